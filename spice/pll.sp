@@ -1,0 +1,41 @@
+* pll: every analog block of the transmit clock, below the logic
+
+.subckt pll ref early div_clk div_rst st0 st1 st2 st3
++ coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6
++ fine_t0 fine_t1 fine_t2 fine_t3 fine_t4 fine_t5 fine_t6 fine_t7
++ fine_t8 fine_t9 fine_t10 fine_t11 fine_t12 fine_t13 fine_t14
++ fine_b0 fine_b1 fine_b2 fine_b3
++ pd_trim0 pd_trim1 pd_trim2 pd_trim3 en tail_trim0 tail_trim1
++ clk_p clk_n vdd vss
+
+* bias
+xbias en tail_trim0 tail_trim1 itail ibias_div ibias_c2c ibias_buf vbias vdd vss bias
+
+* oscillator
+xtank outp outn itail
++ coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6
++ fine_t0 fine_t1 fine_t2 fine_t3 fine_t4 fine_t5 fine_t6 fine_t7
++ fine_t8 fine_t9 fine_t10 fine_t11 fine_t12 fine_t13 fine_t14
++ fine_b0 fine_b1 fine_b2 fine_b3 vdd vss tank
+
+* output buffer
+xbuf outp outn clk_p clk_n ibias_buf vdd vss cml_buf
+
+* feedback divider, 5 GHz to 156.25 MHz
+xdiv2 outp outn div2p div2n ibias_div vbias vdd vss cml_div2
+xc2c div2p div2n div2_cmos ibias_c2c vdd vss cml2cmos
+xtspc div2_cmos div4 vdd vss tspc_div2
+xdiv8 div4 div_rst div_clk st0 st1 st2 st3 vdd vss div8
+
+* detector
+xpd ref div_clk pd_trim0 pd_trim1 pd_trim2 pd_trim3 early vdd vss bbpd
+
+* wire estimates between blocks, 0.2 fF/um
+cw_outp outp vss 8f
+cw_outn outn vss 8f
+cw_div2p div2p vss 4f
+cw_div2n div2n vss 4f
+cw_div2_cmos div2_cmos vss 3f
+cw_div4 div4 vss 3f
+cw_div_clk div_clk vss 10f
+.ends pll
