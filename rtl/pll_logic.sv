@@ -1,0 +1,109 @@
+`timescale 1ps/1ps
+module pll_logic (
+  input  logic              clk_ref,
+  input  logic              rst_n,
+  input  logic              early,
+  input  logic              dither_en,
+
+  input  logic [6:0]        preset_coarse,
+  input  logic [23:0]       preset_integ,
+
+  input  logic [7:0]        acq_updates,
+  input  logic [7:0]        kp_acq_m,
+  input  logic signed [3:0] kp_acq_e,
+  input  logic [7:0]        ki_acq_m,
+  input  logic signed [3:0] ki_acq_e,
+  input  logic [7:0]        kp_trk_m,
+  input  logic signed [3:0] kp_trk_e,
+  input  logic [7:0]        ki_trk_m,
+  input  logic signed [3:0] ki_trk_e,
+
+  output logic [6:0]        coarse,
+  output logic [14:0]       fine_t,
+  output logic [3:0]        fine_b,
+  output logic              fine_sat,
+  output logic              track
+);
+
+  logic              rst_sync_n;
+  logic              load;
+  logic              update;
+  logic [23:0]       integ;
+  logic [23:0]       code;
+  logic [15:0]       random;
+  logic [7:0]        kp_m;
+  logic signed [3:0] kp_e;
+  logic [7:0]        ki_m;
+  logic signed [3:0] ki_e;
+
+  pll_reset_sync reset_sync (
+    .clk        (clk_ref),
+    .rst_n      (rst_n),
+    .rst_sync_n (rst_sync_n)
+  );
+
+  // presets load on the first edge after the synchronizer releases
+  always_ff @(posedge clk_ref or negedge rst_sync_n) begin
+    if (!rst_sync_n)
+      load <= 1'b1;
+    else
+      load <= 1'b0;
+  end
+
+  always_ff @(posedge clk_ref or negedge rst_sync_n) begin
+    if (!rst_sync_n)
+      coarse <= 7'd64;
+    else if (load)
+      coarse <= preset_coarse;
+  end
+
+  // gear
+  pll_gear gear (
+    .clk         (clk_ref),
+    .rst_n       (rst_sync_n),
+    .load        (load),
+    .update      (update),
+    .acq_updates (acq_updates),
+    .track       (track)
+  );
+
+  assign kp_m = track ? kp_trk_m : kp_acq_m;
+  assign kp_e = track ? kp_trk_e : kp_acq_e;
+  assign ki_m = track ? ki_trk_m : ki_acq_m;
+  assign ki_e = track ? ki_trk_e : ki_acq_e;
+
+  pll_pi_filter filter (
+    .clk          (clk_ref),
+    .rst_n        (rst_sync_n),
+    .load         (load),
+    .early        (early),
+    .preset_integ (preset_integ),
+    .kp_m         (kp_m),
+    .kp_e         (kp_e),
+    .ki_m         (ki_m),
+    .ki_e         (ki_e),
+    .update       (update),
+    .integ        (integ),
+    .code         (code),
+    .sat          (fine_sat)
+  );
+
+  // fine code
+  pll_lfsr lfsr (
+    .clk   (clk_ref),
+    .rst_n (rst_sync_n),
+    .state (random)
+  );
+
+  pll_sigma_delta sigma_delta (
+    .clk       (clk_ref),
+    .rst_n     (rst_sync_n),
+    .load      (load),
+    .code      (code),
+    .dither_en (dither_en),
+    .random    (random),
+    .fine_t    (fine_t),
+    .fine_b    (fine_b)
+  );
+
+endmodule

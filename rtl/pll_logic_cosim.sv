@@ -1,0 +1,33 @@
+`timescale 1ps/1ps
+module pll_logic_cosim #(
+  parameter int PRESET_COARSE = 64, parameter int PRESET_INTEG = 128 << 16,
+  parameter int KP_ACQ_M = 128, KP_ACQ_E = 5, KI_ACQ_M = 128, KI_ACQ_E = -1,
+  parameter int KP_TRK_M = 9, KP_TRK_E = 0, KI_TRK_M = 36, KI_TRK_E = -8,
+  parameter int ACQ_UPDATES = 64, parameter int DITHER = 1
+) (input wire [2:0] din, output wire [27:0] dout);
+
+  // d_cosim maps its first listed input and output to the msb of each vector
+  pll_logic logic_core (
+    .clk_ref       (din[0]),
+    .rst_n         (din[1]),
+    .early         (din[2]),
+    .dither_en     (DITHER != 0),
+    .preset_coarse (7'(PRESET_COARSE)),
+    .preset_integ  (24'(PRESET_INTEG)),
+    .acq_updates   (8'(ACQ_UPDATES)),
+    .kp_acq_m      (8'(KP_ACQ_M)),
+    .kp_acq_e      (4'(KP_ACQ_E)),
+    .ki_acq_m      (8'(KI_ACQ_M)),
+    .ki_acq_e      (4'(KI_ACQ_E)),
+    .kp_trk_m      (8'(KP_TRK_M)),
+    .kp_trk_e      (4'(KP_TRK_E)),
+    .ki_trk_m      (8'(KI_TRK_M)),
+    .ki_trk_e      (4'(KI_TRK_E)),
+    .coarse        (dout[6:0]),
+    .fine_t        (dout[21:7]),
+    .fine_b        (dout[25:22]),
+    .fine_sat      (dout[26]),
+    .track         (dout[27])
+  );
+
+endmodule

@@ -1,0 +1,96 @@
+`timescale 1ps/1ps
+module pll_reset_tb;
+
+  localparam time PERIOD = 6400;
+
+  logic              clk_ref = 1'b0;
+  logic              rst_n;
+  logic              early = 1'b0;
+  logic              dither_en = 1'b1;
+  logic [6:0]        preset_coarse = 7'd90;
+  logic [23:0]       preset_integ = 24'h3C8000;
+  logic [7:0]        acq_updates = 8'd8;
+  logic [7:0]        kp_acq_m = 8'd128, ki_acq_m = 8'd128, kp_trk_m = 8'd9, ki_trk_m = 8'd36;
+  logic signed [3:0] kp_acq_e = 4'sd5, ki_acq_e = -4'sd1, kp_trk_e = 4'sd0, ki_trk_e = -4'sd8;
+  logic [6:0]        coarse;
+  logic [14:0]       fine_t;
+  logic [3:0]        fine_b;
+  logic              fine_sat;
+  logic              track;
+
+  pll_logic dut (.*);
+
+  logic [27:0] outputs;
+  assign outputs = {track, fine_sat, fine_b, fine_t, coarse};
+
+  int  failures = 0;
+  int  checks = 0;
+  bit  clock_on = 1'b0;
+
+  always #(PERIOD / 2) if (clock_on) clk_ref = !clk_ref;
+
+  task automatic expect_known(input string when);
+    checks++;
+    if ($isunknown(outputs)) begin
+      failures++;
+      if (failures <= 20)
+        $display("FAIL at %0t ps (%s): outputs %b", $time, when, outputs);
+    end
+  endtask
+
+  task automatic expect_value(input string when, input logic [27:0] value);
+    checks++;
+    if (outputs !== value) begin
+      failures++;
+      $display("FAIL at %0t ps (%s): outputs %b, expected %b", $time, when, outputs, value);
+    end
+  endtask
+
+  // coarse 64, fine 128, no saturation, acquire gear
+  localparam logic [27:0] RESET_OUTPUTS = {1'b0, 1'b0, 4'd0, 15'b000000011111111, 7'd64};
+
+  initial begin
+    // asynchronous reset with no clock, from an unknown power-up state
+    #100 rst_n = 1'b0;
+    #1;
+    expect_known("reset without clock");
+    expect_value("reset without clock", RESET_OUTPUTS);
+
+    // release, then run on random decisions
+    clock_on = 1'b1;
+    repeat (4) @(posedge clk_ref);
+    @(negedge clk_ref) rst_n = 1'b1;
+    repeat (2000) begin
+      @(negedge clk_ref) early = $urandom % 2;
+      expect_known("running");
+    end
+    if (coarse !== preset_coarse || track !== 1'b1) begin
+      failures++;
+      $display("FAIL: coarse %0d track %b after the run", coarse, track);
+    end
+
+    // reset in mid-cycle must act before the next edge
+    @(posedge clk_ref) #(PERIOD / 4) rst_n = 1'b0;
+    #1;
+    expect_value("reset between edges", RESET_OUTPUTS);
+    repeat (3) @(negedge clk_ref) expect_value("reset held", RESET_OUTPUTS);
+
+    // release on a clock edge and check every cycle again
+    @(posedge clk_ref) rst_n = 1'b1;
+    repeat (500) begin
+      @(negedge clk_ref) early = $urandom % 2;
+      expect_known("after the second release");
+    end
+
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    if (failures == 0)
+      $display("PASS");
+    $finish;
+  end
+
+  // every output change after reset must be known
+  always @(outputs)
+    if (rst_n !== 1'bx) expect_known("output change");
+
+endmodule
