@@ -58,12 +58,14 @@ Reset and presets
 ==============  ============================
 Output          Value in reset
 ==============  ============================
-``coarse``      64
-``fine_t``      0x00FF (fine code 128)
-``fine_b``      0
+``coarse``      ``RESET_COARSE`` (64)
+``fine_t``      from ``RESET_INTEG`` (0x00FF, fine code 128)
+``fine_b``      from ``RESET_INTEG`` (0)
 ``fine_sat``    0
 ``track``       0
 ==============  ============================
+
+The reset values are the parameters ``RESET_COARSE`` and ``RESET_INTEG`` (the integer part gives the fine code). The cosimulation wrapper sets them to its presets, so that the DCO runs at the preset codes while the logic is held in reset and the transistor loop bench can measure it there.
 
 Ports
 -----

@@ -1,5 +1,8 @@
 `timescale 1ps/1ps
-module pll_logic (
+module pll_logic #(
+  parameter logic [6:0]  RESET_COARSE = 7'd64,
+  parameter logic [23:0] RESET_INTEG  = 24'h800000
+) (
   input  logic              clk_ref,
   input  logic              rst_n,
   input  logic              early,
@@ -52,7 +55,7 @@ module pll_logic (
 
   always_ff @(posedge clk_ref or negedge rst_sync_n) begin
     if (!rst_sync_n)
-      coarse <= 7'd64;
+      coarse <= RESET_COARSE;
     else if (load)
       coarse <= preset_coarse;
   end
@@ -72,7 +75,7 @@ module pll_logic (
   assign ki_m = track ? ki_trk_m : ki_acq_m;
   assign ki_e = track ? ki_trk_e : ki_acq_e;
 
-  pll_pi_filter filter (
+  pll_pi_filter #(.RESET_INTEG(RESET_INTEG)) filter (
     .clk          (clk_ref),
     .rst_n        (rst_sync_n),
     .load         (load),
@@ -95,7 +98,7 @@ module pll_logic (
     .state (random)
   );
 
-  pll_sigma_delta sigma_delta (
+  pll_sigma_delta #(.RESET_FINE(RESET_INTEG[23:16])) sigma_delta (
     .clk       (clk_ref),
     .rst_n     (rst_sync_n),
     .load      (load),

@@ -6,8 +6,12 @@ module pll_logic_cosim #(
   parameter int ACQ_UPDATES = 64, parameter int DITHER = 1
 ) (input wire [2:0] din, output wire [27:0] dout);
 
+  // the codes hold their presets through reset, so that a bench starts the dco at them
   // d_cosim maps its first listed input and output to the msb of each vector
-  pll_logic logic_core (
+  pll_logic #(
+    .RESET_COARSE (7'(PRESET_COARSE)),
+    .RESET_INTEG  (24'(PRESET_INTEG))
+  ) logic_core (
     .clk_ref       (din[0]),
     .rst_n         (din[1]),
     .early         (din[2]),

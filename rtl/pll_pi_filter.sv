@@ -1,5 +1,7 @@
 `timescale 1ps/1ps
-module pll_pi_filter (
+module pll_pi_filter #(
+  parameter logic [23:0] RESET_INTEG = 24'h800000
+) (
   input  logic              clk,
   input  logic              rst_n,
   input  logic              load,
@@ -16,7 +18,6 @@ module pll_pi_filter (
 );
 
   localparam logic [23:0] CODE_MAX = 24'hFF0000;
-  localparam logic [23:0] CODE_MID = 24'h800000;
 
   // step of a pair of equal decisions in units of 2^-16 lsb, m * 2^(e + 9)
   function automatic logic [23:0] pair_step(input logic [7:0] m, input logic signed [3:0] e);
@@ -69,8 +70,8 @@ module pll_pi_filter (
     if (!rst_n) begin
       first  <= 1'b0;
       second <= 1'b0;
-      integ  <= CODE_MID;
-      code   <= CODE_MID;
+      integ  <= RESET_INTEG;
+      code   <= RESET_INTEG;
       sat    <= 1'b0;
     end else if (load) begin
       first  <= 1'b0;

@@ -1,6 +1,7 @@
 `timescale 1ps/1ps
 module pll_sigma_delta #(
-  parameter int DITHER_BITS = 10
+  parameter int DITHER_BITS = 10,
+  parameter logic [7:0] RESET_FINE = 8'd128
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -11,8 +12,6 @@ module pll_sigma_delta #(
   output logic [14:0] fine_t,
   output logic [3:0]  fine_b
 );
-
-  localparam logic [7:0] FINE_MID = 8'd128;
 
   function automatic logic [14:0] thermometer(input logic [3:0] value);
     logic [14:0] bits;
@@ -39,8 +38,8 @@ module pll_sigma_delta #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       accum  <= '0;
-      fine_t <= thermometer(FINE_MID[7:4]);
-      fine_b <= FINE_MID[3:0];
+      fine_t <= thermometer(RESET_FINE[7:4]);
+      fine_b <= RESET_FINE[3:0];
     end else begin
       accum  <= load ? 16'd0 : sum[15:0];
       fine_t <= thermometer(fine_next[7:4]);
