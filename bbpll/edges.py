@@ -1,0 +1,75 @@
+import numpy as np
+
+
+def waveform(t, v):
+    """Check a sampled waveform and return it as float arrays."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.ndim != 1:
+        raise ValueError("time and signal must be one-dimensional")
+    if len(t) != len(v):
+        raise ValueError("time has %d points, signal %d" % (len(t), len(v)))
+    if len(t) < 2:
+        raise ValueError("fewer than two points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("non-finite sample")
+
+    # ngspice can repeat a time point at a breakpoint, so only a step back is an error
+    if np.any(np.diff(t) < 0):
+        raise ValueError("time axis is not monotonic")
+    return t, v
+
+
+def crossings(t, v, level, direction):
+    """Times (s) where v crosses level in the given direction, linearly interpolated."""
+    t, v = waveform(t, v)
+    high = v >= level
+    if direction == "rise":
+        index = np.flatnonzero(~high[:-1] & high[1:])
+    elif direction == "fall":
+        index = np.flatnonzero(high[:-1] & ~high[1:])
+    else:
+        raise ValueError("direction must be 'rise' or 'fall', not %r" % (direction,))
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def frequency(t, v, level, start=0.0):
+    """Mean frequency (Hz) over the whole periods between rising edges after start."""
+    edges = crossings(t, v, level, "rise")
+    edges = edges[edges >= start]
+    if len(edges) < 2:
+        raise ValueError("%d rising edges after %g s, need two" % (len(edges), start))
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def phase_errors(t, ref, div, level, start=0.0):
+    """Nearest div rising edge minus each ref rising edge after start (s), and the ref edges.
+
+    A positive error means that div is late.
+    """
+    t, ref = waveform(t, ref)
+    _, div = waveform(t, div)
+    ref_edges = crossings(t, ref, level, "rise")
+    ref_edges = ref_edges[ref_edges >= start]
+    div_edges = crossings(t, div, level, "rise")
+    if len(ref_edges) == 0 or len(div_edges) == 0:
+        raise ValueError("%d ref and %d div rising edges, need one of each"
+                         % (len(ref_edges), len(div_edges)))
+
+    after = np.clip(np.searchsorted(div_edges, ref_edges), 0, len(div_edges) - 1)
+    before = np.clip(after - 1, 0, len(div_edges) - 1)
+    late = div_edges[after] - ref_edges
+    early = div_edges[before] - ref_edges
+    errors = np.where(np.abs(early) <= np.abs(late), early, late)
+    return errors, ref_edges
+
+
+def largest_abs(values):
+    """The value of largest magnitude, with its sign. The first one wins a tie."""
+    values = np.asarray(values, dtype=float).ravel()
+    if len(values) == 0:
+        raise ValueError("no values")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("non-finite value")
+    return float(values[np.argmax(np.abs(values))])
