@@ -1,0 +1,72 @@
+divider chain, cml_div2 to div8, from a tank-like differential source
+
+* input level and frequency follow the corner's supply
+* slow (1.14 V) gets the weakest tank swing at the top of the coarse range, fast (1.26 V) the largest at the bottom
+.param vin_diff = {vdd < 1.17 ? 0.4 : vdd > 1.23 ? 1.24 : 1.06}
+.param f_in = {vdd < 1.17 ? 5.45e9 : vdd > 1.23 ? 4.9e9 : 5e9}
+.param t_rst = 2n
+.param t_out = {32 / f_in}
+.param t_stop = {t_rst + 8 * t_out}
+
+* supplies
+vdd vdd 0 {vdd}
+vddbias vddbias 0 {vdd}
+
+* stand-ins for the bias block
+ibdiv vddbias ibias_div 0.25m
+ibc2c vddbias ibias_c2c 0.1m
+vvbias vbias 0 0.8
+
+* tank stand-in
+* 75 ohm a side is half the tank's parallel resistance at tt, and the outputs sit at vdd like the coil's centre tap
+vsrcp srcp 0 sin({vdd} {vin_diff / 2} {f_in})
+vsrcn srcn 0 sin({vdd} {-vin_diff / 2} {f_in})
+rsrcp srcp inp 75
+rsrcn srcn inn 75
+
+* start the cml latches off balance, since a noiseless symmetric divider can rest at its midpoint
+.ic v(div2n)=0.8
+
+* reset from the logic, released after the first few nanoseconds
+vrst rst 0 pwl(0 {vdd} {t_rst} {vdd} {t_rst + 50p} 0)
+
+* chain
+xdiv2 inp inn div2p div2n ibias_div vbias vdd 0 cml_div2
+xc2c div2p div2n div2_cmos ibias_c2c vdd 0 cml2cmos
+xtspc div2_cmos div4 vdd 0 tspc_div2
+xdiv8 div4 rst div_clk st0 st1 st2 st3 vdd 0 div8
+
+* wire estimates between blocks, 0.2 fF/um
+cw_inp inp 0 8f
+cw_inn inn 0 8f
+cw_div2p div2p 0 4f
+cw_div2n div2n 0 4f
+cw_div2_cmos div2_cmos 0 3f
+cw_div4 div4 0 3f
+cw_div_clk div_clk 0 10f
+
+* loads
+* the detector's replica input stage and the counter's synchronizer inputs
+cl_div_clk div_clk 0 10f
+cl_st0 st0 0 2f
+cl_st1 st1 0 2f
+cl_st2 st2 0 2f
+cl_st3 st3 0 2f
+
+.options method=trap
+.tran {1 / (50 * f_in)} {t_stop} 0 {1 / (50 * f_in)}
+
+* the first output cycle after reset is skipped, the next four are measured
+.meas tran t_first when v(div_clk)={vdd / 2} rise=2
+.meas tran t_last when v(div_clk)={vdd / 2} rise=6
+.meas tran t_fall when v(div_clk)={vdd / 2} fall=2
+.meas tran div_ratio param='(t_last - t_first) / 4 * f_in'
+.meas tran duty_pct param='100 * (t_fall - t_first) / ((t_last - t_first) / 4)'
+.meas tran i_chain avg i(vdd) from={t_rst + 2 * t_out} to={t_rst + 6 * t_out}
+.meas tran power_mw param='-1000 * i_chain * vdd'
+
+.control
+set num_threads=1
+.endc
+
+.end
