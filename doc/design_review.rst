@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before design by working concrete cases through it: headroom, range, stability and start-up at the worst corner, the logic's sequences, and the CPU time of the longest run. A second reading of the plan and the specification added four cases (R1 to R4). Each fault below has its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures name their run and are schematic figures at tt unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With 6 coarse bits over 4.65 to 5.35 GHz, cap_cmim at ±10% and the coil at ±3% push f_max to 5.07 GHz at slow and f_min to 4.94 GHz at fast, and the band overlap falls to 19% with a -20% fine spread.
+     - high
+     - 7 coarse bits over 4.55 to 5.45 GHz at tt, band step near 7 MHz, fine range about 30 MHz.
+     - dco bench rows tuning_low, tuning_high and band_overlap at every corner. The crossings of cap_cmim against MOS corners are not run yet and are listed (crossings_check).
+   * - 2
+     - A varactor finger at the W/L optimum is many times the LSB, so binary units built unlike the unary unit miss at the unit boundaries (336 kHz at code 15 to 16 at fast).
+     - high
+     - Every fine unit from one identical finger, weighted by finger count, with a series cap_cmim. fine_step_khz is taken over every unit boundary on the bands that hold 4.9 to 5.1 GHz.
+     - dco bench row fine_step at every corner, on the schematic bank. The extracted bank is listed (fine_step_extracted).
+   * - 3
+     - A third of an LSB is no power of two, so the plan's spreads fill the 1.4 to 2.6 MHz bandwidth window.
+     - high
+     - Gains are mantissas with 8 fractional bits times a power of two (built in the logic). Bandwidth is defined on the jitter transfer with the loop's own noise, with the loop-gain calibration converged.
+     - Logic testbench (gain format). The model bench row loop_bandwidth and the calibration are not built and are listed.
+   * - 4
+     - A 42 ns first search window decides a trial 42 MHz off wrongly, and a binary search ends off target with cal_fail low.
+     - high
+     - Windows that resolve 3 MHz, nearest band by a half-band offset or count-and-compute, re-search on fine saturation, FAIL with its own status bit.
+     - Not built. Listed (band_search).
+   * - 5
+     - A reference edge inside the Gray counter's clock-to-output delay after the Johnson wrap reads 8 counts off.
+     - high
+     - Two Gray counters on opposite div_clk edges, the sampled Johnson state picks the copy farthest from its update.
+     - Not built. Listed (frequency_counter).
+   * - 6
+     - An NMOS-only pair gives (2/π)·I·Rp, so 6 mA gave 0.58 V at tt and 0.42 V at slow, with 5 dB less phase-noise margin and too little drive for cml_div2.
+     - medium
+     - Tail 11 mA at tt from the constant-gm reference. Device voltages checked against the 1.5 V rating, with the itail trim at fast.
+     - dco bench prints amplitude_v and vdev_max_v at every corner, and the row device_voltage holds vdev_max_v to 1.5 V.
+   * - 7
+     - cml_div2's clock pair at the tank's 1.2 V common mode is in triode, and the tank gives too little swing at slow to steer it fully.
+     - medium
+     - Clock pair AC-coupled through cap_cmim and biased near 0.8 V. cml_buf's input is AC-coupled the same way.
+     - divider bench at slow with 0.4 V differential at 5.45 GHz, run once and recorded (div_ratio 32, duty 49.6%, 53 s CPU). It is now the row divide_ratio at every corner.
+   * - 8
+     - Four lock-detector windows of 64 updates take 3.3 µs after settling, so lock time overruns 10 µs.
+     - high
+     - lock_time_us from reset to the lock flag, held within ±15 ps, windows of 16 updates.
+     - Not built. The model bench row lock_time is listed.
+   * - 9
+     - The plan's CI time summed to 242 CPU minutes, the loop's 30 minutes equalled its run limit, a mid-scale fine preset started the loop 5.6 MHz off, and 1% of mean time step moves f by one fine LSB.
+     - medium
+     - Presets from the loop bench's own DCO measurement at the corner, a run limit by count of reference cycles, a pinned time step for fine steps.
+     - The loop bench measures the DCO with the loop's own blocks, loads and time step, sets the presets for 5.000 GHz, and prints its CPU time (README results).
+   * - 10
+     - The explicit gate and well resistors cannot sit in the drawn bank, because LVS refuses ideal elements.
+     - low
+     - They sit in the tank netlist above the bank and carry only what rfmode=1 leaves out.
+     - spice/tank.sp.
+   * - R1
+     - div8 powered up in one of the eight states outside the wanted Johnson cycle repeats an illegal cycle with three uneven edges every 32 DCO cycles, and no reset reaches it.
+     - high
+     - Self-correcting feedback (d2 = q1 and (q0 or q3)) brings each of the 16 states into the cycle within 5 clocks, and div8 has an active-high reset.
+     - div8_states bench, 16 copies from every state, row div8_self_correcting at every corner (0 illegal starts; plain Johnson feedback gives 8).
+   * - R2
+     - Lag-one autocorrelation of the decisions has a minimum in Kp, so sign-sign LMS drives Kp the wrong way on one side of it, and the side moves with the reference's jitter.
+     - high
+     - The calibration must correlate at a lag beyond the loop latency, where the correlation falls steadily with Kp, with one target and sign at every corner.
+     - Not built. The rule stands in the listed loop_gain_calibration item.
+   * - R3
+     - Nothing aligns div_clk to the reference, so acquisition can start 3.1 ns out, wind the fine code to its end and trip the re-search, and one favourable phase can pass the lock-time row.
+     - medium
+     - div8 has a reset input, which the sequencer must release on a reference edge on entering ACQUIRE. lock_time_us must be the worst over starting phases across a reference period.
+     - div8's reset is built and used by the loop bench. The sequencer and the phase sweep are not built and are listed (sequencer, lock_time_over_phase).
+   * - R4
+     - Fine varactor gates at vdd through the coil see vdd plus the swing (1.73 V at tt, 1.88 V at fast) against the 1.5 V rating, and no row limits device voltages.
+     - high
+     - The fine gates are AC-coupled through cap_cmim and biased at 0.7 vdd through rhigh. The dco bench prints the largest device voltage.
+     - Row device_voltage (dco.vdev_max_v at most 1.5 V) at every corner.
