@@ -1,0 +1,535 @@
+import math
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from bbpll import spice
+
+ROOT = Path(__file__).resolve().parents[1]
+
+COARSE_BITS = 7
+FINE_UNARY = 15
+FINE_BINARY = 4
+FINE_MAX = 16 * FINE_UNARY + 2 ** FINE_BINARY - 1
+COARSE_MAX = 2 ** COARSE_BITS - 1
+COARSE_PINS = ["coarse%d" % i for i in range(COARSE_BITS)]
+FINE_PINS = ["fine_t%d" % i for i in range(FINE_UNARY)] + ["fine_b%d" % i for i in range(FINE_BINARY)]
+
+# stand-in for the bias block's itail: the architecture's tail current at 27 C and hot, and the
+# trimmed value at cold, which holds every device under 1.5 V at the top of the range
+TAIL_REF = {"cold": 0.375e-3, "room": 0.55e-3, "hot": 0.60e-3}
+BAND_LOW, BAND_HIGH = 4.9e9, 5.1e9
+TARGET = 5.0e9
+FINE_MID = 128
+
+# same time step and start in every tank run, so that runs compare within a fine LSB
+TMAX = 3.3e-12
+SETTLE = 4e-9
+STOP = 12e-9
+
+# start current in the coil, set in the operating point and removed at t = 0
+START_CURRENT = 56e-3
+START_EDGE = 2e-12
+
+# next stages, as an estimate where their netlists are missing
+LOAD_ESTIMATE = """* next stages: cml_div2 through its 150 fF coupling and cml_buf, 45 fF a side (estimate)
+cload_p outp 0 45f
+cload_n outn 0 45f
+"""
+
+# stand-ins for the bias block's outputs to the next stages, values at tt
+NEXT_STAGES = """* next stages on their own schematics, with stand-ins for their bias
+.include {root}/spice/cml_div2.sp
+.include {root}/spice/cml_buf.sp
+idiv vdd ibias_div 0.25m
+ibuf vdd ibias_buf 0.3m
+vbias vbias 0 0.8
+xdiv2 outp outn div2p div2n ibias_div vbias vdd 0 cml_div2
+xoutbuf outp outn clk_p clk_n ibias_buf vdd 0 cml_buf
+
+* cml2cmos input (estimate) and the serializer's clock input
+cdiv2p div2p 0 15f
+cdiv2n div2n 0 15f
+cclkp clk_p 0 50f
+cclkn clk_n 0 50f
+"""
+
+KIT_MOSFETS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def code_levels(coarse, fine):
+    """Pin name to logic level for a coarse code and a fine code."""
+    if not 0 <= coarse <= COARSE_MAX or not 0 <= fine <= FINE_MAX:
+        raise BenchError("code out of range: coarse %d, fine %d" % (coarse, fine))
+    levels = {pin: (coarse >> i) & 1 for i, pin in enumerate(COARSE_PINS)}
+    for i in range(FINE_UNARY):
+        levels["fine_t%d" % i] = int(i < fine // 16)
+    for i in range(FINE_BINARY):
+        levels["fine_b%d" % i] = (fine % 16 >> i) & 1
+    return levels
+
+
+def next_stages():
+    """Lines that load the tank with cml_div2 and cml_buf, or the estimate while they are missing."""
+    if all((ROOT / "spice" / name).exists() for name in ("cml_div2.sp", "cml_buf.sp")):
+        return NEXT_STAGES.format(root=ROOT)
+    return LOAD_ESTIMATE
+
+
+def tail_reference(corner):
+    if corner.temp < 0:
+        return TAIL_REF["cold"]
+    return TAIL_REF["hot"] if corner.temp > 60 else TAIL_REF["room"]
+
+
+def start_lines(prefix="xtank"):
+    """Bench line that presets the coil current near the final amplitude.
+
+    The source sits between the coil's inner nodes, so that its current does not cross the
+    coil's series resistance in the operating point and leave an offset on the AC-coupled gates.
+    """
+    return ("istart %s.xcoil.nb %s.xcoil.na pwl(0 %g %g 0)\n" % (prefix, prefix, START_CURRENT, START_EDGE))
+
+
+def tank_deck(corner, coarse, fine, extra=None, stop=STOP, save=()):
+    """Deck of the tank alone at one code, with its bias stand-in and code buffers.
+
+    extra replaces the next stages (next_stages()) with lines of the caller's own. save
+    names more vectors for the raw file.
+    """
+    vdd = corner.vdd
+    levels = code_levels(coarse, fine)
+    drivers = []
+    for pin in COARSE_PINS + FINE_PINS:
+        drivers.append("v%s %s_in 0 %g" % (pin, pin, vdd * levels[pin]))
+        drivers.append("xbuf_%s %s %s_in vdd_logic 0 sg13g2_buf_2" % (pin, pin, pin))
+    vectors = " ".join(["v(outp)", "v(outn)"] + list(save))
+    return f"""* dco tank, coarse {coarse} fine {fine}
+.include {corner.header}
+.include {corner.netlist}
+.include {spice.stdcell_netlist()}
+.include {ROOT}/spice/tank.sp
+
+vdd vdd 0 {vdd}
+vdd_logic vdd_logic 0 {vdd}
+
+* stand-in for the bias block's itail output
+iref vdd tail_ref {tail_reference(corner)}
+
+* codes through kit buffers
+{chr(10).join(drivers)}
+
+xtank outp outn tail_ref {" ".join(COARSE_PINS)}
++ {" ".join(FINE_PINS)} vdd 0 tank
+
+{next_stages() if extra is None else extra}
+{start_lines()}
+.option method=trap
+.control
+set num_threads=1
+tran {TMAX:.4g} {stop:.4g} 0 {TMAX:.4g}
+write tank.raw {vectors}
+.endc
+.end
+"""
+
+
+def read_raw(path):
+    """Vectors of a binary ngspice raw file, real data only."""
+    data = Path(path).read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise BenchError("%s is no binary raw file" % path)
+    header = data[:marker].decode("latin-1").splitlines()
+    count = points = None
+    names = []
+    for i, line in enumerate(header):
+        if line.startswith("No. Variables:"):
+            count = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            points = int(line.split(":")[1])
+        elif line.startswith("Variables:"):
+            names = [header[i + 1 + k].split()[1].lower() for k in range(count)]
+    if not count or not points or len(names) != count:
+        raise BenchError("%s has a broken header" % path)
+    values = np.frombuffer(data, dtype="<f8", offset=marker + 8)
+    if values.size < count * points:
+        raise BenchError("%s is truncated" % path)
+    table = values[:count * points].reshape(points, count)
+    return {name: table[:, k] for k, name in enumerate(names)}
+
+
+def rising_crossings(t, v):
+    """Times where v rises through zero, linearly interpolated."""
+    index = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    return t[index] - v[index] * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+
+
+def frequency(t, v, start):
+    edges = rising_crossings(t, v)
+    edges = edges[edges >= start]
+    if len(edges) < 10:
+        raise BenchError("%d rising crossings after %.3g s: the tank does not oscillate" % (len(edges), start))
+    return (len(edges) - 1) / (edges[-1] - edges[0]), edges
+
+
+def flatten(text, top, prefix, ports):
+    """Kit MOSFETs under one instance: (name, {d, g, s, b: node}) with ngspice node names."""
+    cells = {}
+    current = None
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        key = words[0].lower()
+        if key == ".subckt":
+            current = cells.setdefault(words[1].lower(), {"ports": [], "body": []})
+            current["ports"] = [w.lower() for w in words[2:] if "=" not in w]
+        elif key == ".ends":
+            current = None
+        elif current is not None:
+            current["body"].append(line)
+    found = []
+
+    def walk(cell, prefix, binding):
+        for line in cells[cell]["body"]:
+            words = line.split()
+            if not words[0].lower().startswith("x"):
+                continue
+            nodes = [w.lower() for w in words[1:] if "=" not in w]
+            sub, nodes = nodes[-1], nodes[:-1]
+            name = prefix + "." + words[0].lower()
+            mapped = [binding.get(n, prefix + "." + n) for n in nodes]
+            if sub in KIT_MOSFETS:
+                found.append((name, dict(zip("dgsb", mapped))))
+            elif sub in cells:
+                walk(sub, name, dict(zip(cells[sub]["ports"], mapped)))
+
+    walk(top, prefix, dict(zip(cells[top]["ports"], ports)))
+    return found
+
+
+def tank_mosfets(corner):
+    text = Path(corner.netlist).read_text() + "\n" + (ROOT / "spice/tank.sp").read_text()
+    ports = ["outp", "outn", "tail_ref"] + COARSE_PINS + FINE_PINS + ["vdd", "0"]
+    return flatten(text, "tank", "xtank", ports)
+
+
+class TankRun:
+    """One transient of the tank: frequency, amplitude and the largest device voltage."""
+
+    def __init__(self, corner, workdir, coarse, fine, extra=None, name=None, record_bias=False):
+        self.coarse, self.fine = coarse, fine
+        mosfets = tank_mosfets(corner)
+        nodes = sorted({n for _, pins in mosfets for n in pins.values()} - {"0", "outp", "outn"})
+        save = ["v(%s)" % n for n in nodes]
+        if record_bias:
+            save += ["v(xtank.fbias)", "v(xtank.cbias)"]
+        name = name or "tank_c%d_f%d" % (coarse, fine)
+        workdir = Path(workdir) / name
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        spice.run(tank_deck(corner, coarse, fine, extra, save=save), workdir, name)
+        self.cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        data = read_raw(workdir / "tank.raw")
+        t = data["time"]
+        swing = data["v(outp)"] - data["v(outn)"]
+        self.frequency, edges = frequency(t, swing, SETTLE)
+        window = (t >= edges[0]) & (t <= edges[-1])
+        self.amplitude = 0.5 * (swing[window].max() - swing[window].min())
+        if record_bias:
+            self.fbias = data["v(xtank.fbias)"][window].mean()
+            self.cbias = data["v(xtank.cbias)"][window].mean()
+
+        def volts(node):
+            return np.zeros(window.sum()) if node == "0" else data["v(%s)" % node][window]
+
+        self.vdev = 0.0
+        self.vdev_device = ""
+        for device, pins in mosfets:
+            d, g, s, b = (volts(pins[k]) for k in "dgsb")
+            for kind, v in (("vgs", g - s), ("vgd", g - d), ("vds", d - s), ("vgb", g - b)):
+                if np.abs(v).max() > self.vdev:
+                    self.vdev, self.vdev_device = np.abs(v).max(), "%s %s" % (device, kind)
+
+
+def measure_frequency(corner, workdir, coarse, fine, extra=None):
+    """Frequency of the tank at one code, in Hz."""
+    return TankRun(corner, workdir, coarse, fine, extra).frequency
+
+
+def tank_resistors():
+    """Values of the explicit gate and well resistors in spice/tank.sp."""
+    text = (ROOT / "spice/tank.sp").read_text()
+    gate = re.search(r"^rgatep\s+outp\s+finep\s+(\S+)", text, re.MULTILINE)
+    well = re.search(r"^rwell_fine_t0\s+fine_t0\s+fine_t0_w\s+(\S+)", text, re.MULTILINE)
+    if not gate or not well:
+        raise BenchError("spice/tank.sp has no explicit gate or well resistor")
+    return gate.group(1), well.group(1)
+
+
+def bank_instance(k, levels, drive, sources):
+    """One bank with the tank's gate and well resistors, control pins at the given levels."""
+    gate, well = tank_resistors()
+    lines = []
+    pins = []
+    for pin in COARSE_PINS + FINE_PINS:
+        pins.append("%s_%d" % (pin, k))
+        driver = sources[pin] if sources else ("high" if levels[pin] else "0")
+        lines.append("r%s_%d %s_%d %s %s" % (pin, k, pin, k, driver, well))
+    lines.append("vsp%d %sp outp_%d 0" % (k, drive, k))
+    lines.append("vsn%d %sn outn_%d 0" % (k, drive, k))
+    lines.append("rgatep%d outp_%d finep_%d %s" % (k, k, k, gate))
+    lines.append("rgaten%d outn_%d finen_%d %s" % (k, k, k, gate))
+    lines.append("xbank%d outp_%d outn_%d finep_%d finen_%d %s\n+ %s 0 fbias cbias bank"
+                 % (k, k, k, k, k, " ".join(pins[:COARSE_BITS]), " ".join(pins[COARSE_BITS:])))
+    return "\n".join(lines)
+
+
+def bank_header(corner, fbias, cbias):
+    return f"""* bank capacitance
+.include {corner.header}
+.include {corner.netlist}
+
+vhigh high 0 {corner.vdd}
+vfbias fbias 0 {fbias:.5f}
+vcbias cbias 0 {cbias:.5f}
+"""
+
+
+def coarse_deck(corner, amplitude, freq, fbias, cbias, cycles=3):
+    """The bank with every pin low, then with each coarse bit high, under the same sine."""
+    low = {pin: 0 for pin in COARSE_PINS + FINE_PINS}
+    states = [low] + [dict(low, **{pin: 1}) for pin in COARSE_PINS]
+    period = 1 / freq
+    step = period / 80
+    currents = " ".join("i(vsp%d) i(vsn%d)" % (k, k) for k in range(len(states)))
+    return (bank_header(corner, fbias, cbias)
+            + "vdrivep drivep 0 sin(%g %.5f %.6e)\n" % (corner.vdd, amplitude / 2, freq)
+            + "vdriven driven 0 sin(%g %.5f %.6e)\n\n" % (corner.vdd, -amplitude / 2, freq)
+            + "\n".join(bank_instance(k, s, "drive", None) for k, s in enumerate(states))
+            + f"""
+
+.option method=trap
+.control
+set num_threads=1
+tran {step:.4e} {cycles * period:.6e} 0 {step:.4e}
+write coarse.raw {currents}
+.endc
+.end
+""")
+
+
+def fine_deck(corner, freq, fbias, cbias):
+    """One bank, small signal at its operating point, each fine unit switched in turn."""
+    sources = {pin: "%s_drive" % pin for pin in COARSE_PINS + FINE_PINS}
+    drivers = "\n".join("v%s %s 0 0" % (pin, node) for pin, node in sources.items())
+    omega = 2 * math.pi * freq
+    steps = []
+    for pin in ["reference"] + FINE_PINS:
+        if pin != "reference":
+            steps.append("alter v%s dc=%g" % (pin, corner.vdd))
+        steps.append("op\nac lin 1 %.6e %.6e" % (freq, freq))
+        steps.append("let cap_%s = imag(i(vsp0) - i(vsn0)) / %.8e" % (pin, 2 * omega))
+        steps.append("print cap_%s" % pin)
+        if pin != "reference":
+            steps.append("alter v%s dc=0" % pin)
+    return (bank_header(corner, fbias, cbias)
+            + "vdrivep drivep 0 dc %g ac 0.5\n" % corner.vdd
+            + "vdriven driven 0 dc %g ac 0.5 180\n" % corner.vdd
+            + drivers + "\n\n"
+            + bank_instance(0, None, "drive", sources)
+            + "\n\n.control\nset num_threads=1\nset numdgt=15\n" + "\n".join(steps) + "\n.endc\n.end\n")
+
+
+def fundamental(t, x, freq, start):
+    """Cosine and sine amplitudes of x at freq over whole cycles from start."""
+    period = 1 / freq
+    cycles = int((t[-1] - start) / period + 1e-6)
+    if cycles < 1:
+        raise BenchError("less than one cycle to integrate")
+    stop = start + cycles * period
+    grid = np.linspace(start, stop, 200 * cycles + 1)
+    y = np.interp(grid, t, x)
+    phase = 2 * np.pi * freq * grid
+    return (2 / (stop - start) * np.trapezoid(y * np.cos(phase), grid),
+            2 / (stop - start) * np.trapezoid(y * np.sin(phase), grid))
+
+
+class BankCapacitance:
+    """Differential capacitance that each coarse bit adds and each fine unit removes.
+
+    The coarse bits come from a transient under the tank's own swing, because their off
+    state is a junction that the swing moves. The fine units see a tenth of the swing behind
+    their series caps, so they come from a small-signal run, which resolves an LSB exactly.
+    """
+
+    def __init__(self, corner, workdir, amplitude, freq, fbias, cbias):
+        workdir = Path(workdir) / "bank"
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        spice.run(coarse_deck(corner, amplitude, freq, fbias, cbias), workdir, "coarse")
+        log = spice.run(fine_deck(corner, freq, fbias, cbias), workdir, "fine")
+        self.cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+
+        data = read_raw(workdir / "coarse.raw")
+        t = data["time"]
+        omega = 2 * np.pi * freq
+        swing = []
+        for k in range(COARSE_BITS + 1):
+            current = 0.5 * (data["i(vsp%d)" % k] - data["i(vsn%d)" % k])
+            cosine, _ = fundamental(t, current, freq, 1 / freq)
+            swing.append(cosine / (omega * amplitude))
+        self.coarse = [c - swing[0] for c in swing[1:]]
+
+        found = spice.measures(log)
+        missing = [p for p in ["reference"] + FINE_PINS if "cap_" + p not in found]
+        if missing:
+            raise BenchError("fine bank run gave no capacitance for %s" % ", ".join(missing))
+        self.fine = {pin: found["cap_reference"] - found["cap_" + pin] for pin in FINE_PINS}
+        if min(self.coarse) <= 0 or min(self.fine.values()) <= 0:
+            raise BenchError("a bank element moves the wrong way: coarse %s, fine %s" % (self.coarse, self.fine))
+
+    def coarse_added(self, coarse):
+        return sum(c for i, c in enumerate(self.coarse) if (coarse >> i) & 1)
+
+    def fine_removed(self, fine):
+        levels = code_levels(0, fine)
+        return sum(self.fine[pin] for pin in FINE_PINS if levels[pin])
+
+
+class TuningModel:
+    """1/(2 pi f)^2 as a quadratic in the bank's capacitance change, through three tank runs.
+
+    A tank with constant L and fixed capacitance would be linear. The quadratic term takes up
+    the pair's capacitance, which moves with the swing and so with the band.
+    """
+
+    def __init__(self, bank, runs):
+        self.bank = bank
+        x = [self.bank_change(r.coarse, r.fine) for r in runs]
+        y = [1 / (2 * np.pi * r.frequency) ** 2 for r in runs]
+        self.coefficients = np.polyfit(x, y, 2)
+
+    def bank_change(self, coarse, fine):
+        return self.bank.coarse_added(coarse) - self.bank.fine_removed(fine)
+
+    def frequency(self, coarse, fine):
+        return 1 / (2 * np.pi * math.sqrt(np.polyval(self.coefficients, self.bank_change(coarse, fine))))
+
+    def band(self, target):
+        """The coarse code whose mid fine code lies closest to target."""
+        return min(range(COARSE_MAX + 1), key=lambda c: abs(self.frequency(c, FINE_MID) - target))
+
+
+def bands_in_use(model):
+    """Coarse codes whose band reaches into 4.9 to 5.1 GHz."""
+    return [c for c in range(COARSE_MAX + 1)
+            if model.frequency(c, 0) <= BAND_HIGH and model.frequency(c, FINE_MAX) >= BAND_LOW]
+
+
+def overlap(model, bands):
+    """Least overlap of adjacent bands as a share of a band, and the coarse code where it falls."""
+    worst, where = None, None
+    for c in range(COARSE_MAX):
+        if c not in bands and c + 1 not in bands:
+            continue
+        width = model.frequency(c, FINE_MAX) - model.frequency(c, 0)
+        share = 100 * (model.frequency(c + 1, FINE_MAX) - model.frequency(c, 0)) / width
+        if worst is None or share < worst:
+            worst, where = share, c
+    return worst, where
+
+
+def largest_fine_step(model, bands):
+    """Largest step between adjacent fine codes on the given bands, and where it falls."""
+    worst, where = 0.0, None
+    for c in bands:
+        f = [model.frequency(c, k) for k in range(FINE_MAX + 1)]
+        for k in range(FINE_MAX):
+            if f[k + 1] - f[k] > worst:
+                worst, where = f[k + 1] - f[k], (c, k)
+    return worst, where
+
+
+def main():
+    corner = spice.Corner()
+    workdir = corner.dir / "dco"
+    try:
+        low = TankRun(corner, workdir, COARSE_MAX, 0)
+        high = TankRun(corner, workdir, 0, FINE_MAX)
+
+        # 1/f^2 is close to linear in the coarse code, which is enough to find a band near 5 GHz
+        share = (1 / TARGET ** 2 - 1 / high.frequency ** 2) / (1 / low.frequency ** 2 - 1 / high.frequency ** 2)
+        guess = min(COARSE_MAX, max(0, int(round(share * COARSE_MAX))))
+        middle = TankRun(corner, workdir, guess, FINE_MID, record_bias=True)
+        runs = [low, high, middle]
+        bank = BankCapacitance(corner, workdir, middle.amplitude, middle.frequency, middle.fbias, middle.cbias)
+        model = TuningModel(bank, runs)
+
+        # the band that holds 5.000 GHz, run again to check the fit; one fine LSB up, so that
+        # the check never repeats the middle run
+        band = model.band(TARGET)
+        check = TankRun(corner, workdir, band, FINE_MID + 1)
+        runs.append(check)
+    except (spice.SimulationError, BenchError) as error:
+        print("dco bench failed: %s" % error, file=sys.stderr)
+        return 1
+
+    bands = bands_in_use(model)
+    if not bands:
+        print("dco bench failed: no band reaches 4.9 to 5.1 GHz", file=sys.stderr)
+        return 1
+    share, share_at = overlap(model, bands)
+    step, step_at = largest_fine_step(model, bands)
+    model_error = check.frequency - model.frequency(check.coarse, check.fine)
+    cpu = sum(r.cpu for r in runs) + bank.cpu
+    worst = max(runs, key=lambda r: r.vdev)
+    write_csv(corner, model, runs)
+
+    for r in runs:
+        print("# tank, coarse %d fine %d: %.6f GHz, amplitude %.3f V, largest device voltage %.3f V (%s), cpu %.1f s"
+              % (r.coarse, r.fine, r.frequency / 1e9, r.amplitude, r.vdev, r.vdev_device, r.cpu))
+    print("# bank capacitance at %.3f V and %.4f GHz, cpu %.1f s" % (middle.amplitude, middle.frequency / 1e9, bank.cpu))
+    print("# coarse bits add %s fF" % ", ".join("%.3f" % (c * 1e15) for c in bank.coarse))
+    print("# fine units remove %s aF" % ", ".join("%s %.2f" % (p, bank.fine[p] * 1e18) for p in FINE_PINS))
+    print("# bands %d to %d reach 4.9 to 5.1 GHz; least overlap between bands %d and %d; "
+          "largest fine step on band %d from code %d to %d"
+          % (bands[0], bands[-1], share_at, share_at + 1, step_at[0], step_at[1], step_at[1] + 1))
+
+    print("f_min_ghz = %.5f" % (low.frequency / 1e9))
+    print("f_max_ghz = %.5f" % (high.frequency / 1e9))
+    print("overlap_pct = %.2f" % share)
+    print("fine_step_khz = %.2f" % (step / 1e3))
+    print("amplitude_v = %.4f" % check.amplitude)
+    print("vdev_max_v = %.4f" % worst.vdev)
+    print("model_error_khz = %.1f" % (model_error / 1e3))
+    print("cpu_s = %.1f" % cpu)
+    return 0
+
+
+def write_csv(corner, model, runs):
+    path = Path(corner.dir) / "tuning.csv"
+    rows = ["# dco bench, corner %s, schematic" % corner.name, "kind,coarse,fine,f_hz"]
+    for c in range(COARSE_MAX + 1):
+        for k in (0, FINE_MAX):
+            rows.append("model,%d,%d,%.1f" % (c, k, model.frequency(c, k)))
+    for r in runs:
+        rows.append("tank,%d,%d,%.1f" % (r.coarse, r.fine, r.frequency))
+    path.write_text("\n".join(rows) + "\n")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

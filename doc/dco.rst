@@ -1,0 +1,229 @@
+DCO tank
+========
+
+The oscillator is an LC tank with an NMOS cross-coupled pair. The tank netlist
+(``spice/tank.sp``) joins three leaf cells, ``coil``, ``dco_core`` and ``bank``, and
+adds the explicit gate and well resistors of the fine bank and the bias divider of the
+bank. The coil's centre tap is at vdd, so both outputs sit at vdd and swing about it.
+A 7-bit coarse bank of cap_cmim pairs sets the band and a fine bank of two-state MOS
+varactors, 15 unary units of 16 LSB and 4 binary units, tunes within it.
+
+Ports
+-----
+
+The tank keeps the ports of the architecture. The bank has two bias pins after vss,
+which ``tank.sp`` drives.
+
+=================  =========  ====================================================
+Pin                Direction  Function
+=================  =========  ====================================================
+outp, outn         inout      tank nodes, DC level vdd
+tail_ref           in         0.55 mA from the bias block, mirrored 1:20
+coarse0..6         in         1 switches the bit's capacitor in (frequency down)
+fine_t0..14        in         thermometer, 1 puts the unit in its low state (up)
+fine_b0..3         in         binary units of 1, 2, 4 and 8 LSB, 1 is up
+vdd, vss           supply
+fbias (bank)       in         fine varactor gate bias, 0.7 vdd
+cbias (bank)       in         off-state bias of the coarse switches, 0.25 vdd
+=================  =========  ====================================================
+
+Coil
+----
+
+The kit has no inductor, so the coil is a pi model: two uncoupled halves of 0.3 nH,
+each with 0.94 Ω in series, and 25 fF from each end to the substrate. This gives
+0.6 nH and Q = 10 at 5 GHz and 27 °C. The series resistance follows the TopMetal2
+sheet resistance coefficient of 3800 ppm/K from the SG13G2 Process Specification,
+Sec. 2.13, and the corner parameter coil_r. The inductance follows coil_l.
+
+Core
+----
+
+The pair (512 µm, L = 0.13 µm) runs at gm/ID near 12.5, which gives start-up at the
+slow corner at the bottom of the range, where the coil Q is near 6. Its gates are
+AC-coupled through 1.06 pF and biased at 0.8 vdd through 5 kΩ, so that about half of
+the tank swing reaches them. With DC-coupled gates the gate would reach vdd plus the swing
+(1.9 V at fast) against the bulk. The chosen bias splits the stress about evenly
+between gate-bulk, gate-drain and drain-source. The tail is a 1:20 mirror at
+L = 0.26 µm that holds its current down to 0.3 V on its drain.
+
+Coarse bank
+-----------
+
+Each bit is a pair of cap_cmim (11.2 fF × 2\ :sup:`i` a side) to a differential
+NMOS switch, with both switch nodes tied to cbias through 100 kΩ of rhigh. When a
+bit is on, the switch sees Vgs = 0.9 V. When it is off, its nodes swing about 0.25 vdd,
+which keeps the gate below threshold and the junctions reversed. The low bits are up
+to 14% larger than binary because the switch junctions weigh more there. The
+bench measures each bit under the tank swing, and each bit doubles the one below it
+to 0.3%.
+
+Fine bank and varactor sizing
+-----------------------------
+
+Every fine unit is a pair of sg13_lv_nmos with rfmode=1, gate to the tank through a
+series cap_cmim and source and drain on the unit's control line. The gate is biased
+at fbias through rhigh. With control low the channel inverts (high capacitance), and
+with control high the device is depleted (low capacitance).
+
+The finger follows the series-resistance minimum of the high-Q varactor analysis in
+"A Study of Low-Phase Noise Voltage-Controlled Oscillators beyond Quasi-millimeter
+Wave", Sec. 4(2), equations 8 to 10, and "A Study of LC Resonators for
+Low-Phase-Noise Voltage-Controlled Oscillators in Quasi-Millimeter and Millimeter
+Wave", Ch. 2-1. The gate and back-gate resistances depend on W/L in opposite ways,
+so their sum has a minimum at
+
+.. math:: W_v / L_v = \sqrt{\rho_b / (4 \rho_g)}
+
+With ρ\ :sub:`g` = 3 Ω/sq (the kit's rshg) and ρ\ :sub:`b` = 4.1 kΩ/sq (the
+inverted channel at Vgs = 0.85 V, from a DC run of the kit model), the optimum is
+18.5, so the finger is 2.4 µm by 0.13 µm.
+
+One LSB is 4 such fingers behind 2.36 fF. The series cap scales the change of the 4
+fingers, several femtofarads, down to 77 aF differential. It also keeps the gate near
+fbias, because only about a fifth of the swing reaches the gate. Every unit uses the
+same finger, weighted by finger count (ng = 4 to 64), and its series cap and bias
+resistor scale with the weight. No unit has fewer than 4 fingers because the kit model
+adds a length offset below ng = 3. The binary units' caps are 0.5 to 6% larger,
+because the bias resistor's edge capacitance does not scale with its width. The bank
+holds 150 kit devices.
+
+Explicit resistors
+------------------
+
+``tank.sp`` places 1 Ω between each tank node and finep or finen, and 20 Ω between
+each fine control pin and its driver. LVS of the drawn bank refuses ideal elements,
+so these sit above the bank. rfmode=1 already models the distributed poly gate
+(rshg, rgo) and the bulk network (rbulko, rwello). The resistors therefore carry only
+the feed from the tank to the fine array and the contacts and route of each control
+line, so nothing is counted twice.
+
+Start-up
+--------
+
+Every tank run starts from its operating point with 56 mA flowing through the coil
+from a bench source between the coil's inner nodes, which is removed at t = 0. The
+tank then starts at about 1 V differential, near the final amplitude, and its
+amplitude settles within 3 ns. The bias nodes take longer, and the frequency still
+drifts by about 40 ppm from the first to the second half of the measured window, alike
+in every run. Preset node voltages (.ic) cannot do this: without uic the coil shorts
+outp to outn in the operating point, and a preset on the AC-coupled gates latches the
+pair and decays over tens of nanoseconds. A bench above the tank takes the same line
+from ``bench.dco.start_lines``, with the tank's instance path as its argument
+(``xpll.xtank`` in the loop bench).
+
+dco bench
+---------
+
+``bench/dco.py`` runs four transients of the tank with its code buffers (sg13g2_buf_2)
+and a 0.55 mA stand-in current source for itail. The tank drives the schematics of
+cml_div2 and cml_buf, whose bias comes from stand-in sources (0.25 mA, 0.3 mA and
+0.8 V). The divider output carries 15 fF a side for cml2cmos and the buffer output
+50 fF a side for the serializer, both estimates. The itail stand-in follows the
+architecture's tail current with temperature: 12 mA when hot and 7.5 mA when cold,
+which is the trimmed value that holds every device under 1.5 V at the top of the
+range.
+Every run uses trap integration, the same TMAX of 3.3 ps (53 steps a cycle at 5.7 GHz)
+and the same start, and measures from 4 to 12 ns.
+
+The runs give f_min_ghz (coarse 127, fine 0), f_max_ghz (coarse 0, fine 255) and a
+run near 5 GHz. A second run of the bank alone then measures the capacitance that each
+coarse bit adds, under a sine of the tank's swing, and that each fine unit removes, in
+a small-signal run. The fine units see only a fifth of the swing, and a small-signal
+run resolves an LSB exactly. 1/(2πf)\ :sup:`2` is fitted as a quadratic in the bank
+capacitance through the three transients. A fourth transient at the band that the fit
+picks for 5.000 GHz checks the fit (model_error_khz).
+
+From the fit the bench takes overlap_pct, the least overlap of adjacent coarse bands
+as a share of the lower band, over every band that reaches 4.9 to 5.1 GHz, and
+fine_step_khz, the largest step between adjacent fine codes, every unit boundary
+included, on the same bands. amplitude_v is the differential peak of the run at
+5 GHz. vdev_max_v is the largest absolute Vgs, Vgd, Vds or Vgb of any MOSFET in the
+tank over the measured window of every run.
+
+Results
+-------
+
+Schematic of coil, dco_core and bank. Each column is one run of
+``signoff sim signoff/pll.toml dco --corner CORNER``.
+
+======================  ========  ========  ========  =================
+Figure                  tt        slow      fast      specification
+======================  ========  ========  ========  =================
+f_min_ghz               4.563     4.299     4.834     4.9 or less
+f_max_ghz               5.450     5.231     5.701     5.1 or more
+overlap_pct             75.6      76.5      75.1      30 or more
+fine_step_khz           120.4     155.7     101.5     200 or less
+amplitude_v             1.095     0.885     1.064
+vdev_max_v              1.374     1.194     1.417     1.5 (kit rating)
+model_error_khz         -77       102       -20
+cpu_s                   134       135       126       240 (budget)
+======================  ========  ========  ========  =================
+
+The least overlap falls at the coarse transition 63 to 64 at tt, 31 to 32 at slow and
+95 to 96 at fast. The largest fine step falls on the highest band in use, at the
+boundary from fine code 239 to 240 at tt.
+
+The same bench was run once by hand, outside CI and with a header written like
+signoff's, at the two crossings where cap_cmim and the MOS devices move apart. The
+first takes ff devices with cap_cmim and resistors at wcs, 1.26 V, -40 °C, coil_l 1.03
+and coil_r 0.9. The second takes ss devices with bcs, 1.14 V, 105 °C, coil_l 0.97 and
+coil_r 1.1.
+
+======================  ============  ============
+Figure                  ff, cap wcs   ss, cap bcs
+======================  ============  ============
+f_min_ghz               4.337         4.797
+f_max_ghz               5.204         5.731
+overlap_pct             77.5          72.7
+fine_step_khz           144.6         104.5
+amplitude_v             1.234         0.684
+vdev_max_v              1.364         1.190
+======================  ============  ============
+
+The smallest amplitude at 5 GHz, 0.68 V differential, falls at the ss crossing.
+
+.. figure:: img/tuning_tt.png
+
+   Bands of the fit and the four tank transients, dco bench at tt, schematic.
+
+Leeson budget
+-------------
+
+The pair switches fully, so the amplitude is (2/π) · I · Rp, and Rp follows from the
+measured amplitude at 5 GHz. The estimate uses F = 3 and the signal power A²/2Rp.
+It is an estimate, and the phase noise row is judged on the dco_noise bench.
+
+==========================  ========  ========  ========
+At 5 GHz, 1 MHz offset      tt        slow      fast
+==========================  ========  ========  ========
+Tail current (mA)           11        12        7.5
+Amplitude (V)               1.095     0.885     1.064
+Rp (Ω)                      156       116       223
+Tank Q                      8.3       6.0       12.2
+Leeson estimate (dBc/Hz)    -122.3    -117.9    -124.9
+==========================  ========  ========  ========
+
+The coil takes most of the loss. At tt the coil alone has Q = 10 and the tank 8.3,
+so the bank, the pair and the next stages together hold Q near 49.
+
+Change note
+-----------
+
+The varactor sizing follows the 22 GHz VCO of "A Study of Low-Phase Noise
+Voltage-Controlled Oscillators beyond Quasi-millimeter Wave", Sec. 4(2), and of "A
+Study of LC Resonators for Low-Phase-Noise Voltage-Controlled Oscillators in
+Quasi-Millimeter and Millimeter Wave", Ch. 2-8. This design departs from it as follows.
+
+* Frequency. At 5 GHz instead of 22 GHz the varactor's own Q is high whatever its
+  shape, so the W/L optimum gains less here than there.
+* Coil-limited Q. The coil (Q = 10) sets the tank Q. The optimum keeps the fine bank
+  from adding loss, and the Leeson budget rests on the coil.
+* Two-state varactors. The published varactors are tuned continuously. Here every unit
+  is either inverted or depleted, and the frequency is set by how many units are on.
+  Each unit sits behind a series cap, which the published design does not need.
+* Inversion-mode NMOS. The kit's sg13_lv_nmos with rfmode=1 serves as the varactor,
+  and the inverted channel, contacted at source and drain, takes the place of the
+  published device's back gate in ρ\ :sub:`b`.
+* cap_cmim coarse steps. The band is set by switched cap_cmim, and the varactors cover
+  only 30 MHz.
