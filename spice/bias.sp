@@ -1,0 +1,55 @@
+* bias: constant-gm reference, mirrored out to the blocks
+* sized by operating-point runs at tt, slow and fast (bench/bias.sp), not from the gm/ID tables
+
+.subckt bias en trim0 trim1 itail ibias_div ibias_c2c ibias_buf vbias vdd vss
+
+* enable and trim inverters
+xm_en_p enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xm_en_n enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
+xm_t0_p trim0b trim0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xm_t0_n trim0b trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* core, 50 ua a branch
+* long devices keep the mirror error from channel-length modulation near 1%
+xm_p1 pgate pgate vdd vdd sg13_lv_pmos w=20u l=1u ng=4   ; vsg near 0.6 v leaves 0.6 v for the outputs
+xm_p2 ngate pgate vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+xm_n1 ngate ngate vss vss sg13_lv_nmos w=2u l=1u   ; 1x side of the beta multiplier
+xm_n2 pgate ngate sdeg vss sg13_lv_nmos w=8u l=1u ng=4   ; 4x side, current set by delta vgs over rdeg
+xrdeg sdeg vss vss rppd w=2u l=26.5u   ; about 3.5 kohm, 50 ua at tt
+
+* start-up
+* a weak long pmos keeps sense high until ngate rises, then the strong nmos pulls it low
+xm_s1 sense ngate vss vss sg13_lv_nmos w=2u l=0.13u
+xm_s2 sense vss vdd vdd sg13_lv_pmos w=0.3u l=8u   ; a few ua when running
+xm_s3 pgate sense kick vss sg13_lv_nmos w=1u l=0.13u
+xm_s4 kick en vss vss sg13_lv_nmos w=1u l=0.13u
+
+* disable
+xm_d1 pgate en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm_d2 ngate enb vss vss sg13_lv_nmos w=1u l=0.13u
+
+* vbias, 25 ua into rppd over a diode
+* the diode's vgs rises at cold as the reference current falls, so vbias holds near 0.8 v
+xm_vb vbias pgate vdd vdd sg13_lv_pmos w=10u l=1u ng=2
+xrvb vbias vb_diode vss rppd w=0.5u l=18u   ; about 9.5 kohm
+xm_vb_diode vb_diode vb_diode vss vss sg13_lv_nmos w=1u l=0.5u
+xcvb vbias vss cap_cmim w=10u l=10u   ; keeps kickback of the ac-coupled pairs off vbias
+
+* current outputs, 50 ua units
+xm_div ibias_div pgate vdd vdd sg13_lv_pmos w=20u l=1u ng=4 m=5
+xm_c2c ibias_c2c pgate vdd vdd sg13_lv_pmos w=20u l=1u ng=4 m=2
+xm_buf ibias_buf pgate vdd vdd sg13_lv_pmos w=20u l=1u ng=4 m=6
+
+* itail, 55 ua units: 8 fixed, 2 on while trim1 is low, 1 on while trim0 is high
+xm_tail itail pgate vdd vdd sg13_lv_pmos w=22u l=1u ng=4 m=8
+xm_tail_t1 tail_t1 pgate vdd vdd sg13_lv_pmos w=22u l=1u ng=4 m=2
+xm_sw_t1 itail trim1 tail_t1 vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xm_tail_t0 tail_t0 pgate vdd vdd sg13_lv_pmos w=22u l=1u ng=4
+xm_sw_t0 itail trim0b tail_t0 vdd sg13_lv_pmos w=4u l=0.13u
+
+* wire estimates on the long output runs
+cw_itail itail vss 20f
+cw_div ibias_div vss 20f
+cw_c2c ibias_c2c vss 20f
+cw_buf ibias_buf vss 20f
+.ends bias
