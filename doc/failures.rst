@@ -3,6 +3,24 @@ Design failures
 
 Each entry is a failure met while the first loop was built, with its cause and the fix that was kept.
 
+Tank
+----
+
+Binary fine units small
+   The binary units came out up to 9% below their weight (1.34 LSB at the boundary from code 15 to 16), because the edge capacitance of each unit's bias resistor does not scale with its width. The binary series caps were trimmed by 0.5 to 6%, and the boundary step is now 1.00 LSB at tt and 1.03 LSB at slow.
+
+Coarse MSB transition oversized
+   The switch junctions weigh more in the low coarse bits, so the binary transitions were uneven. The low bits' caps were enlarged by up to 14%, and every bit is now within 0.3% of twice the one below it.
+
+Oscillator weak at slow, overstressed at fast
+   The first core nearly stopped at slow at 4.26 GHz (0.11 V) and put 1.8 V on its devices at fast. The pair grew to 512 µm with its gates AC-coupled and biased at 0.8 vdd, and the itail trim lowers the tail to 7.5 mA at fast. Slow at the bottom of the range now gives 0.55 V, and fast stays under 1.5 V.
+
+Fine unit length offset
+   The kit model applies a length offset to rfmode=1 devices with fewer than three fingers, which would break the match between units. The LSB unit has 4 fingers and no unit has fewer.
+
+Tank preset by initial condition
+   ``.ic`` cannot preset this tank. Without ``uic`` the coil shorts the outputs in the operating point, and a preset on the AC-coupled gates latched the pair. The operating point is now taken with 56 mA through the coil's inner nodes, removed at the start, so the tank starts near its final amplitude.
+
 Divider
 -------
 
@@ -21,6 +39,33 @@ Measures evaluated twice
 cml2cmos duty at 53.6%
    The first inverter's PMOS was too weak. Widening it from 2 µm to 3 µm brought the duty at tt to 49.5%.
 
+Detector, bias and output buffer
+--------------------------------
+
+Detector decided far too late
+   With a mid-supply threshold the StrongARM held early at 0 even with div 150 ps late. It now compares div single-ended against 0.75 vdd from an rppd divider, decoupled by 150 fF.
+
+Aperture delay left as offset
+   The replica of the clock input stage alone left 60 to 90 ps of aperture delay as static error. The first div inverter is made weaker than its twin, and the residual stays within 0.7 ps across corners.
+
+Pass gate in the wrong pin order
+   One revision wired a pass gate with its pins out of the kit's drain, gate, source, bulk order, which shorted div. The pins follow the kit's order.
+
+Decision read too early at slow
+   The bbpd bench read early before the retiming flop had switched at slow, and printed the failing value. The read time moved from 7.1 ns to 7.6 ns.
+
+Comparisons in ngspice control
+   In ``let``, ``>`` is a file redirection, so comparisons in the bench use ``gt`` and ``lt``. A 20 ps time step moved the offset by 1.4 ps, so the bench uses 10 ps, which agrees with 5 ps.
+
+Offset trim without effect
+   The trim's MOS capacitors never inverted, and on the latch's internal nodes the whole range was under 1 ps. They now sit on the latch outputs, about 0.8 ps a step.
+
+Mismatch spread at slow
+   The detector's offset spread at slow is 2.9 ps (standard deviation), and 2 of 20 samples exceed 6 ps (6.95 ps worst). Larger bench drivers lowered it from 3.6 ps. Doubled timing-path widths, timing paths split into four instances, a larger latch and a differential input did not lower it. The row stays open at slow.
+
+Output buffer tail in triode
+   The first stage's tail sat at 0.12 V and ran 1.2 mA instead of 2 mA. The pair was widened, the input biased at 0.8 vdd from the cell's own rppd divider, and the tail ratios raised by 10%.
+
 Logic
 -----
 
@@ -29,6 +74,27 @@ No reset event in Icarus
 
 Codes at mid-scale during reset
    The first logic reset its codes to coarse 64 and fine 128 and loaded the presets only after release, so the DCO ran on other codes while the loop bench measured it. The reset values became parameters, which the cosimulation wrapper sets to its presets.
+
+Model
+-----
+
+Logic image frozen in d_cosim
+   A Verilog stub without a timescale ran at Icarus's default of 1 s, so its outputs never changed within the run. Every module of the logic carries ```timescale 1ps/1ps``, and d_cosim's output delay, 1 ns by default, is set in the deck.
+
+Operating point against the tank's initial condition
+   ``.ic`` on the Verilog-A tank's voltage fights the inductor, which is a short at DC, and the operating point was singular. The model deck starts with ``uic``.
+
+Decisions on the time grid
+   An adc_bridge fires at the first time point after a crossing, so the detector's decisions were quantized to the time step. A second source places a time point where the DCO crossing meets the reference edge at the sampling flop.
+
+Measures at microseconds
+   ``meas`` keeps seven significant digits of an absolute time, 1 ps at 1 µs. Phase errors are measured as one trig/targ interval, and each measure starts from a sentinel, because a failed measure keeps its old value.
+
+Oscillator locked to the time step
+   With a maximum step of 4 ps, exactly 50 steps of the 200 ps period, the model's oscillator locked to the time grid and tracking looked settled when it was not. The model and the transistor loop use 3.9 ps, and a 1 ps run agrees with it within 0.5 ps.
+
+Tracking gear losing lock
+   With acquire gains of 16 LSB and 1/2 or 1/4 LSB and 64 acquire updates, the model pulled in and then drifted to 40 to 70 ps in tracking, because the acquire limit cycle and the integrator's windup were both larger than the tracking gear can remove. The model uses an acquire Kp of 2 LSB, Ki of 1/16 LSB and 255 updates.
 
 Loop bench
 ----------
