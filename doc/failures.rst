@@ -105,6 +105,15 @@ Kit cells wired backwards
 d_cosim bit order
    d_cosim maps the first node of each list to the most significant bit of the Verilog vector. The loop deck lists the inputs as early, rst_n, clk_ref and the outputs from track down to coarse0.
 
+Product tracking gain in a short run
+   The first transistor loop used acquire gains of 12 LSB and 1/32 LSB for 12 updates, then the product's tracking gains (Kp 9/256 LSB). It pulled the 100 ps step in to 47 ps and then drifted out to 23.5 ps over the last 32 cycles (bench run at tt), because the tracking gear settles over microseconds. The transistor run uses a second gear of 6 LSB.
+
+Frequency drift after start
+   A proportional-only acquire (12 LSB) with a 4 LSB second gear pulled the step in to 50 ps and then lost it again (59 ps over the last 32 cycles at tt, 186 ps at slow). The DCO in the whole loop drifted by about 1.6 MHz over the first 400 ns, with its amplitude rising from 1.03 to 1.09 V, while the tank alone with ideal bias settles within 60 ns. The loop now has integral action in both gears (Ki 1/2 LSB), chosen with a phase-domain sketch of the loop against drifts up to 3 MHz. The source of the slow drift in the whole loop is not yet found and is listed.
+
+Preset from a linear fine slope
+   The first preset search took the fine slope from codes 128 and 192 and extrapolated, which left the DCO 581 kHz off at fast. The search now takes two secant steps on integer codes and sets the fraction from the last one.
+
 KLU with d_cosim
    ``.option klu`` on the whole-loop deck made ngspice end with a segmentation fault at the operating point. The loop runs with the default sparse solver.
 
