@@ -105,11 +105,15 @@ Kit cells wired backwards
 d_cosim bit order
    d_cosim maps the first node of each list to the most significant bit of the Verilog vector. The loop deck lists the inputs as early, rst_n, clk_ref and the outputs from track down to coarse0.
 
-Product tracking gain in a short run
-   The first transistor loop used acquire gains of 12 LSB and 1/32 LSB for 12 updates, then the product's tracking gains (Kp 9/256 LSB). It pulled the 100 ps step in to 47 ps and then drifted out to 23.5 ps over the last 32 cycles (bench run at tt), because the tracking gear settles over microseconds. The transistor run uses a second gear of 6 LSB.
+Lock of the transistor loop at tt
+   Each attempt is one loop bench run at tt from a 100 ps step, with the phase error over the last 32 reference cycles.
 
-Frequency drift after start
-   A proportional-only acquire (12 LSB) with a 4 LSB second gear pulled the step in to 50 ps and then lost it again (59 ps over the last 32 cycles at tt, 186 ps at slow). The DCO in the whole loop drifted by about 1.6 MHz over the first 400 ns, with its amplitude rising from 1.03 to 1.09 V, while the tank alone with ideal bias settles within 60 ns. The loop now has integral action in both gears (Ki 1/2 LSB), chosen with a phase-domain sketch of the loop against drifts up to 3 MHz. The source of the slow drift in the whole loop is not yet found and is listed.
+   1. Acquire 12 LSB and 1/32 LSB for 12 updates, then the product's tracking gains (Kp 9/256 LSB): pulled in to 16 ps and drifted back out, 23.5 ps. The tracking gear settles over microseconds.
+   2. Acquire 12 LSB proportional only for 10 updates, then 4 LSB and 1/64 LSB: reached 50 ps and lost it again, 59 ps (186 ps at slow).
+   3. Acquire 32 LSB and 1/2 LSB for 6 updates, then 6 LSB and 1/2 LSB: overshot to -57 ps, 57 ps (188 ps at slow). The integrator wound up during the pull-in.
+   4. Acquire 16 LSB and 1/16 LSB for 12 updates, then 10 LSB and 1/8 LSB over 72 cycles, so that the second gear's proportional path alone covers about 1.7 MHz: the phase ran straight through zero to -37.8 ps before the decisions turned, and then held between -18 and -33 ps, 37.8 ps (129 ps at slow).
+
+   Two causes are left. The DCO in the whole loop drifts by about 2 MHz over the first 300 ns, downward, with its amplitude rising from 1.03 to 1.09 V, while the tank alone with ideal bias settles within 60 ns. And the loop settles about 25 ps early in the 50% crossings at the detector, because bbpd compares div against 0.75 vdd and div8's output edge is slower than the kit inverters that drive div in the bbpd bench. Both are listed, and the row stays open.
 
 Preset from a linear fine slope
    The first preset search took the fine slope from codes 128 and 192 and extrapolated, which left the DCO 581 kHz off at fast. The search now takes two secant steps on integer codes and sets the fraction from the last one.

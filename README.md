@@ -25,7 +25,31 @@ ref_clk 156.25 MHz ──┬─────────────────�
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from one run of `signoff run signoff/pll.toml`, the whole CI run of this revision on the schematic (no block is drawn yet). Limits are the specification's. Mismatch rows give the worst of 20 fixed-seed samples.
+
+| Row | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| DCO lowest frequency (tuning_low) | at most 4.9 GHz | 4.563 | 4.299 | 4.834 | dco |
+| DCO highest frequency (tuning_high) | at least 5.1 GHz | 5.450 | 5.231 | 5.701 | dco |
+| Least band overlap (band_overlap) | at least 30% | 75.6 | 76.5 | 75.1 | dco |
+| Largest fine step (fine_step) | at most 200 kHz | 120.4 | 155.7 | 101.5 | dco, schematic bank |
+| Largest tank device voltage (device_voltage, own row) | at most 1.5 V | 1.374 | 1.194 | 1.417 | dco |
+| DCO differential amplitude (printed) | | 1.095 V | 0.885 V | 1.064 V | dco |
+| Detector static phase error (pd_offset) | at most 6 ps | 4.45 | **6.95, open** | 2.89 | bbpd, 20 samples |
+| Output duty cycle (duty_cycle) | 47 to 53% | 49.62 to 50.45 | 49.48 to 50.61 | 49.61 to 50.37 | duty, 20 samples |
+| Divider ratio (divide_ratio, own row) | 32 | 32 | 32 | 32 | divider |
+| div8 illegal starts of 16 (div8_self_correcting, own row) | 0 | 0 | 0 | 0 | div8_states |
+| Closed loop phase error, last 32 cycles (lock_typical) | at most 15 ps | **37.8, open** | | | loop |
+| Closed loop phase error at every corner (lock_corners) | at most 15 ps | **37.8, open** | **128.9, open** | FAST_LOOP | loop |
+| Supply power in closed loop (power) | at most 50 mW | 26.2 | | | loop |
+| Loop bench CPU time a corner | 20 min budgeted | 35.0 min | 34.0 min | FAST_CPU | loop |
+
+The transistor loop is every analog block as a kit netlist, with the logic in d_cosim and kit buffers between them. The loop bench measures the DCO in the whole loop with the logic held in reset, sets the coarse and fine presets for 5.000 GHz by secant steps, places the reference 100 ps ahead of the divider and runs 72 reference cycles, acquire then a second gear. It pulls the 100 ps step in, but it settles about 25 ps off in the 50% crossings at the detector and misses the 15 ps row, so lock on transistors is not yet signed off at any corner. The causes, the four attempts and the plot of the run at tt (doc/img/lock_tt.png, schematic) are in the failure notes. Each corner takes more than the 20 minutes of one core budgeted for it, so the row at every corner will need the two-run substitute of the specification.
+
+Rows of the model (loop_bandwidth, jitter, lock_time), phase noise, the model's agreement, the logic bench and the flow are not built yet, and stand in `signoff/pending` with every other open item. The behavioural loop (`make model-loop`, model) locks at tt from the same 100 ps step to 2.06 ps over the last 32 of 700 reference cycles with its own gains.
+
+The divider bench at slow with 0.4 V differential at 5.45 GHz divides by 32 with 49.6% duty at div8's output, in 53 s of CPU.
+
 
 ## Commands
 
