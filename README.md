@@ -40,9 +40,9 @@ Every figure below is from one run of `signoff run signoff/pll.toml`, the whole 
 | Divider ratio (divide_ratio, own row) | 32 | 32 | 32 | 32 | divider |
 | div8 illegal starts of 16 (div8_self_correcting, own row) | 0 | 0 | 0 | 0 | div8_states |
 | Closed loop phase error, last 32 cycles (lock_typical) | at most 15 ps | **37.8, open** | | | loop |
-| Closed loop phase error at every corner (lock_corners) | at most 15 ps | **37.8, open** | **128.9, open** | FAST_LOOP | loop |
+| Closed loop phase error at every corner (lock_corners) | at most 15 ps | **37.8, open** | **128.9, open** | **no figure, open** (over the 60-minute limit) | loop |
 | Supply power in closed loop (power) | at most 50 mW | 26.2 | | | loop |
-| Loop bench CPU time a corner | 20 min budgeted | 35.0 min | 34.0 min | FAST_CPU | loop |
+| Loop bench CPU time a corner | 20 min budgeted | 35.0 min | 34.0 min | over 56 min, stopped | loop |
 
 The transistor loop is every analog block as a kit netlist, with the logic in d_cosim and kit buffers between them. The loop bench measures the DCO in the whole loop with the logic held in reset, sets the coarse and fine presets for 5.000 GHz by secant steps, places the reference 100 ps ahead of the divider and runs 72 reference cycles, acquire then a second gear. It pulls the 100 ps step in, but it settles about 25 ps off in the 50% crossings at the detector and misses the 15 ps row, so lock on transistors is not yet signed off at any corner. The causes, the four attempts and the plot of the run at tt (doc/img/lock_tt.png, schematic) are in the failure notes. Each corner takes more than the 20 minutes of one core budgeted for it, so the row at every corner will need the two-run substitute of the specification.
 
