@@ -67,6 +67,8 @@ Run the tests as CI does (installs what it needs, builds the logic image and the
 bash .ci/run
 ```
 
+The whole CI run took 67 minutes on 8 cores, 66 of them in `signoff run`, where the loop bench at fast is the critical path and stops at its 60-minute limit. On a machine with 2 cores the benches queue, and the run would exceed CI's two hours.
+
 Other targets: `make dco`, `make bbpd`, `make duty`, `make divider`, `make div8_states` (one bench at `CORNER`, default tt), `make model-loop` and `make model-plot` (the behavioural loop), `make logic-sim` (logic testbenches), `make tables` (gm/ID and delay tables from the kit's models).
 
 ## Layout of the repository
