@@ -90,7 +90,7 @@ vdd_stim vdd_stim 0 {vdd}
 vref ref_source 0 pulse(0 {vdd} {ref_delay:.6e} {REF_EDGE:.3e} {REF_EDGE:.3e} {T_REF / 2 - REF_EDGE:.6e} {T_REF:.6e})
 rref ref_source ref_pad 100
 xref1 ref_b ref_pad vdd_stim 0 sg13g2_inv_2
-xref2 ref ref_b vdd_stim 0 sg13g2_inv_4
+xref2 ref_in ref_b vdd_stim 0 sg13g2_inv_4
 
 * divider reset and logic reset, stimulus only
 vdivrst div_rst_source 0 pwl(0 {vdd} {DIV_RESET:.4e} {vdd} {DIV_RESET + 50e-12:.4e} 0)
@@ -98,7 +98,7 @@ xdivrst div_rst div_rst_source vdd_stim 0 sg13g2_buf_1
 vrstn rst_n 0 pwl(0 0 {release:.6e} 0 {release + 50e-12:.6e} {vdd})
 
 * the IP
-xpll ref early div_clk div_rst st0 st1 st2 st3
+xpll ref_in ref_clk early div_clk div_count div_rst st0 st1 st2 st3
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6
 + fine_t0 fine_t1 fine_t2 fine_t3 fine_t4 fine_t5 fine_t6 fine_t7
 + fine_t8 fine_t9 fine_t10 fine_t11 fine_t12 fine_t13 fine_t14
@@ -106,12 +106,14 @@ xpll ref early div_clk div_rst st0 st1 st2 st3
 + 0 0 0 vdd vdd {trim0} {trim1}
 + clk_p clk_n vdd 0 pll
 
-* serializer clock input
+* serializer clock input, and the clock pins of the logic and the frequency counter (estimates)
 cload_p clk_p 0 50f
 cload_n clk_n 0 50f
+cload_ref_clk ref_clk 0 20f
+cload_div_count div_count 0 20f
 
 * logic: decisions in through adc bridges, codes out through dac bridges and kit buffers
-aref [early rst_n ref] [d_early d_rst_n d_ref] to_logic
+aref [early rst_n ref_clk] [d_early d_rst_n d_ref] to_logic
 .model to_logic adc_bridge(in_low={0.4 * vdd:.4f} in_high={0.6 * vdd:.4f} rise_delay=1e-12 fall_delay=1e-12)
 alogic [d_early d_rst_n d_ref] [{digital_codes}] logic
 .model logic d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay=20p)
@@ -126,7 +128,7 @@ acode [{digital_codes}] [{code_nodes}] from_logic
 .control
 set num_threads=1
 tran {TMAX:.3e} {stop:.6e} 0 {TMAX:.3e}
-write loop.raw v(ref) v(div_clk) v(xpll.outp) v(xpll.outn) v(early) i(vdd) i(vdd_logic) v(fine_t0) v(fine_b0) v(fine_b3)
+write loop.raw v(xpll.ref) v(div_clk) v(xpll.outp) v(xpll.outn) v(early) i(vdd) i(vdd_logic) v(fine_t0) v(fine_b0) v(fine_b3)
 .endc
 .end
 """
@@ -150,7 +152,7 @@ def open_loop(corner, workdir, coarse, fine):
     swing = data["v(xpll.outp)"] - data["v(xpll.outn)"]
     f = frequency(t, swing, 0.0, MEASURE_START)
     div_edges = crossings(t, data["v(div_clk)"], corner.vdd / 2, "rise")
-    ref_edges = crossings(t, data["v(ref)"], corner.vdd / 2, "rise")
+    ref_edges = crossings(t, data["v(xpll.ref)"], corner.vdd / 2, "rise")
     if len(ref_edges) < 1:
         raise LoopError("no reference edge in the open-loop run")
     chain = ref_edges[0] - (T_REF / 2 + REF_EDGE / 2)
@@ -216,7 +218,7 @@ def main():
     data = run_deck(corner, workdir, "closed", coarse, integ, stop, ref_delay, release)
 
     t = data["time"]
-    errors, ref_times = phase_errors(t, data["v(ref)"], data["v(div_clk)"], corner.vdd / 2)
+    errors, ref_times = phase_errors(t, data["v(xpll.ref)"], data["v(div_clk)"], corner.vdd / 2)
     active = ref_times > release
     ref_times, errors = ref_times[active], errors[active]
     if len(errors) < SETTLED_CYCLES + 8:
@@ -238,6 +240,7 @@ def main():
     print("preset_fine = %.4f" % (integ / 65536))
     print("fine_step_khz_loop = %.2f" % (slope / 1e3))
     print("phase_error_ps = %.3f" % abs(largest_abs(last) * 1e12))
+    print("mean_error_ps = %.3f" % (np.mean(last) * 1e12))
     print("power_mw = %.3f" % (power * 1e3))
     print("cpu_min = %.2f" % ((cpu.ru_utime + cpu.ru_stime) / 60))
 
