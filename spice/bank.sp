@@ -12,7 +12,10 @@ xcfix outp outn cap_cmim w=18.82u l=18.82u
 * larger, because the switch's own junctions weigh more there, so that each bit doubles the one
 * below it under the tank swing.
 * switch 4 um a finger at Vgs 0.9 V, 1.9 ohm and Q 45 with the 0.37 pF of the top bit
-* cbias (0.25 vdd) through 100 kohm keeps the off switch off and its junctions reversed over the swing
+* cbias (0.25 vdd) keeps the off switch off and its junctions reversed over the swing
+* bias rhigh near 4 ns / C of the switch node, 100 kohm at most: 4.8 kohm on bit 6 down to 76 kohm
+* on bit 2. A switching bit kicks its nodes, and an off bit's junction moves the frequency by about
+* 17 MHz/V, so the nodes must settle fast. The lower values cost about 1% of tank Q per off MSB.
 xccp0 outp cp0 cap_cmim w=2.91u l=2.91u
 xccn0 outn cn0 cap_cmim w=2.91u l=2.91u
 xmsw0 cp0 coarse0 cn0 vss sg13_lv_nmos w=4u l=0.13u ng=1
@@ -28,32 +31,32 @@ xrcn1 cbias cn1 vss rhigh w=0.5u l=34u
 xccp2 outp cp2 cap_cmim w=5.55u l=5.55u
 xccn2 outn cn2 cap_cmim w=5.55u l=5.55u
 xmsw2 cp2 coarse2 cn2 vss sg13_lv_nmos w=16u l=0.13u ng=4
-xrcp2 cbias cp2 vss rhigh w=0.5u l=34u
-xrcn2 cbias cn2 vss rhigh w=0.5u l=34u
+xrcp2 cbias cp2 vss rhigh w=0.5u l=23.4u
+xrcn2 cbias cn2 vss rhigh w=0.5u l=23.4u
 
 xccp3 outp cp3 cap_cmim w=7.78u l=7.78u
 xccn3 outn cn3 cap_cmim w=7.78u l=7.78u
 xmsw3 cp3 coarse3 cn3 vss sg13_lv_nmos w=32u l=0.13u ng=8
-xrcp3 cbias cp3 vss rhigh w=0.5u l=34u
-xrcn3 cbias cn3 vss rhigh w=0.5u l=34u
+xrcp3 cbias cp3 vss rhigh w=0.5u l=11.6u
+xrcn3 cbias cn3 vss rhigh w=0.5u l=11.6u
 
 xccp4 outp cp4 cap_cmim w=10.95u l=10.95u
 xccn4 outn cn4 cap_cmim w=10.95u l=10.95u
 xmsw4 cp4 coarse4 cn4 vss sg13_lv_nmos w=64u l=0.13u ng=16
-xrcp4 cbias cp4 vss rhigh w=0.5u l=34u
-xrcn4 cbias cn4 vss rhigh w=0.5u l=34u
+xrcp4 cbias cp4 vss rhigh w=0.5u l=5.77u
+xrcn4 cbias cn4 vss rhigh w=0.5u l=5.77u
 
 xccp5 outp cp5 cap_cmim w=15.47u l=15.47u
 xccn5 outn cn5 cap_cmim w=15.47u l=15.47u
 xmsw5 cp5 coarse5 cn5 vss sg13_lv_nmos w=128u l=0.13u ng=32
-xrcp5 cbias cp5 vss rhigh w=0.5u l=34u
-xrcn5 cbias cn5 vss rhigh w=0.5u l=34u
+xrcp5 cbias cp5 vss rhigh w=0.5u l=2.83u
+xrcn5 cbias cn5 vss rhigh w=0.5u l=2.83u
 
 xccp6 outp cp6 cap_cmim w=21.87u l=21.87u
 xccn6 outn cn6 cap_cmim w=21.87u l=21.87u
 xmsw6 cp6 coarse6 cn6 vss sg13_lv_nmos w=256u l=0.13u ng=64
-xrcp6 cbias cp6 vss rhigh w=0.5u l=34u
-xrcn6 cbias cn6 vss rhigh w=0.5u l=34u
+xrcp6 cbias cp6 vss rhigh w=0.5u l=1.38u
+xrcn6 cbias cn6 vss rhigh w=0.5u l=1.38u
 
 * fine, two-state varactors behind series cap_cmim
 * finger 2.4/0.13 um, at the Wv/Lv optimum sqrt(rho_b / 4 rho_g) = 18.5 with rshg 3 ohm/sq

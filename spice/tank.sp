@@ -11,9 +11,12 @@ xbank outp outn finep finen coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coar
 + fine_b0_w fine_b1_w fine_b2_w fine_b3_w vss fbias cbias bank
 
 * bank bias: fine gates at 0.7 vdd, coarse off state at 0.25 vdd
-xrbias1 vdd fbias vss rhigh w=0.5u l=10.04u
-xrbias2 fbias cbias vss rhigh w=0.5u l=15.11u
-xrbias3 cbias vss vss rhigh w=0.5u l=8.35u
+* 0.5 ma, so that fbias (500 ohm) and cbias (450 ohm) settle in about 5 ns against the 10 pF of
+* varactor gates and 3 pF of coarse switch nodes behind them. Every code step pushes charge from
+* the control lines and switch gates onto both nodes.
+xrbias1 vdd fbias vss rppd w=3u l=8.07u
+xrbias2 fbias cbias vss rppd w=3u l=12.24u
+xrbias3 cbias vss vss rppd w=3u l=6.68u
 xcfbias fbias vss cap_cmim w=25.8u l=25.8u
 xccbias cbias vss cap_cmim w=25.8u l=25.8u
 
