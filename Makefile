@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/pll.toml
 CORNER ?= tt
 
-.PHONY: all build test pytest signoff loop dco bbpd duty divider div8_states tables clean
+.PHONY: all build test pytest signoff loop dco bbpd duty divider div8_states drift tables clean
 
 all: build
 
@@ -23,6 +23,10 @@ signoff: build
 
 loop dco bbpd duty divider div8_states: build
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+# start drift of the DCO with the bias block and the loop's loads, tt only, outside CI
+drift: build
+	$(SIGNOFF) sim $(CONFIG) drift --corner tt
 
 tables:
 	$(PYTHON) tools/gmid_tables.py

@@ -33,6 +33,7 @@ STOP = 12e-9
 # start current in the coil, set in the operating point and removed at t = 0
 START_CURRENT = 56e-3
 START_EDGE = 2e-12
+CODE_RISE = 30e-12
 
 # next stages, as an estimate where their netlists are missing
 LOAD_ESTIMATE = """* next stages: cml_div2 through its 150 fF coupling and cml_buf, 45 fF a side (estimate)
@@ -98,18 +99,27 @@ def start_lines(prefix="xtank"):
     return ("istart %s.xcoil.nb %s.xcoil.na pwl(0 %g %g 0)\n" % (prefix, prefix, START_CURRENT, START_EDGE))
 
 
-def tank_deck(corner, coarse, fine, extra=None, stop=STOP, save=()):
+def tank_deck(corner, coarse, fine, extra=None, stop=STOP, save=(), tail=None, code_edge=None):
     """Deck of the tank alone at one code, with its bias stand-in and code buffers.
 
-    extra replaces the next stages (next_stages()) with lines of the caller's own. save
-    names more vectors for the raw file.
+    extra replaces the next stages (next_stages()) with lines of the caller's own, and tail
+    replaces the stand-in for itail. With code_edge (s), every code starts at 0 in the
+    operating point and steps to its level at that time, as the loop's logic does after its
+    first evaluation. save names more vectors for the raw file.
     """
     vdd = corner.vdd
     levels = code_levels(coarse, fine)
     drivers = []
     for pin in COARSE_PINS + FINE_PINS:
-        drivers.append("v%s %s_in 0 %g" % (pin, pin, vdd * levels[pin]))
+        level = vdd * levels[pin]
+        if code_edge is None or not level:
+            drivers.append("v%s %s_in 0 %g" % (pin, pin, level))
+        else:
+            drivers.append("v%s %s_in 0 pwl(0 0 %.4g 0 %.4g %g)"
+                           % (pin, pin, code_edge, code_edge + CODE_RISE, level))
         drivers.append("xbuf_%s %s %s_in vdd_logic 0 sg13g2_buf_2" % (pin, pin, pin))
+    if tail is None:
+        tail = "* stand-in for the bias block's itail output\niref vdd tail_ref %g\n" % tail_reference(corner)
     vectors = " ".join(["v(outp)", "v(outn)"] + list(save))
     return f"""* dco tank, coarse {coarse} fine {fine}
 .include {corner.header}
@@ -120,9 +130,7 @@ def tank_deck(corner, coarse, fine, extra=None, stop=STOP, save=()):
 vdd vdd 0 {vdd}
 vdd_logic vdd_logic 0 {vdd}
 
-* stand-in for the bias block's itail output
-iref vdd tail_ref {tail_reference(corner)}
-
+{tail}
 * codes through kit buffers
 {chr(10).join(drivers)}
 
