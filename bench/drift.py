@@ -8,7 +8,8 @@ from bbpll.edges import crossings
 from bbpll.raw import RawFileError, read_raw
 from bench import dco
 
-# the band that holds 5.0 GHz at tt, fine code at mid-scale
+# 4.96 GHz at tt. Bit 6 stays off, the most sensitive switch node, while bits 0 to 5 switch on
+# at start.
 COARSE = 63
 FINE = 128
 

@@ -51,8 +51,9 @@ Coarse bank
 -----------
 
 Each bit is a pair of cap_cmim (11.2 fF × 2\ :sup:`i` a side) to a differential
-NMOS switch, with both switch nodes tied to cbias through 100 kΩ of rhigh. When a
-bit is on, the switch sees Vgs = 0.9 V. When it is off, its nodes swing about 0.25 vdd,
+NMOS switch, with both switch nodes tied to cbias through rhigh. Each resistor is
+about 4 ns over its node's capacitance, 4.8 kΩ on bit 6 and 76 kΩ on bit 2, and bits
+0 and 1 keep 110 kΩ. When a bit is on, the switch sees Vgs = 0.9 V. When it is off, its nodes swing about 0.25 vdd,
 which keeps the gate below threshold and the junctions reversed. The low bits are up
 to 14% larger than binary because the switch junctions weigh more there. The
 bench measures each bit under the tank swing, and each bit doubles the one below it
@@ -98,6 +99,18 @@ so these sit above the bank. rfmode=1 already models the distributed poly gate
 the feed from the tank to the fine array and the contacts and route of each control
 line, so nothing is counted twice.
 
+Bank bias
+---------
+
+A string of three rppd resistors in ``tank.sp`` sets fbias at 0.7 vdd and cbias at
+0.25 vdd from 0.5 mA, and each node has 1 pF of cap_cmim to vss. The string is
+stiff on purpose. Behind fbias hang the gate nodes of every fine unit, about 10 pF in
+all through their own bias resistors, and behind cbias the coarse switch nodes, about
+3 pF. Each code step couples charge from the control lines and switch gates into these
+nodes, and that charge leaves through the string, so the nodes settle with the
+string's Thevenin resistance (500 Ω at fbias, 450 Ω at cbias) in about 5 ns. The
+coarse switch nodes settle through their own resistors in about 4 ns.
+
 Start-up
 --------
 
@@ -111,6 +124,50 @@ outp to outn in the operating point, and a preset on the AC-coupled gates latche
 pair and decays over tens of nanoseconds. A bench above the tank takes the same line
 from ``bench.dco.start_lines``, with the tank's instance path as its argument
 (``xpll.xtank`` in the loop bench).
+
+Start drift
+-----------
+
+The drift bench (``bench/drift.py``, ``make drift``) runs the DCO open loop for 400 ns
+at tt, coarse 63 and fine 128, with itail, ibias_div, ibias_c2c, ibias_buf and vbias
+from the bias block (enabled, tail trim 00), and with cml_div2, cml2cmos, tspc_div2,
+div8 and cml_buf as in the loop. Its codes start at 0 in the operating point and step
+to their levels 20 ps after start, as the logic's outputs do in the loop bench. It
+prints the frequency, amplitude and bias node means in 20 ns windows, and the drift is
+the spread of the window frequencies from 60 ns to the end. One fine LSB is taken as
+120 kHz.
+
+====================================  ==============  ==============
+Figure (drift bench, tt, schematic)   earlier bias    present bias
+====================================  ==============  ==============
+20 to 40 ns, from the last window     986 kHz         -0.3 kHz
+drift after 60 ns                     1148 kHz        17.6 kHz
+drift after 60 ns (fine LSB)          9.6             0.15
+amplitude, 20 to 40 ns                1.018 V         1.071 V
+amplitude, 380 to 400 ns              1.068 V         1.072 V
+====================================  ==============  ==============
+
+The earlier bias is the first bank bias, a 91 kΩ rhigh string (13 µA) and 100 kΩ on
+every coarse switch node, run once by hand with a header written like signoff's.
+In that run the code step lifted fbias to 1.18 V and cbias to 0.40 V within the first
+40 ns, and they decayed with a time constant near 200 ns, because about 10 pF of
+varactor gate nodes discharged through the string's 21 kΩ. At 400 ns fbias was still
+at 0.90 V and the frequency still falling, so 1148 kHz understates the drift. This is
+the drift that the whole loop showed.
+
+With the present bias the largest window offset from 20 ns on is -44.7 kHz (0.4 LSB,
+40 to 60 ns), and fbias and cbias are within 0.5 mV of their final values from 40 ns.
+The run took 25 CPU-minutes.
+
+Three hand runs with the earlier bias found the slow node. Each ran 200 ns at tt,
+coarse 63 and fine 128, with the codes at their levels in the operating point: the
+dco bench's deck with its stand-in bias, the same with itail from the bias block, and
+the bias block for every output with the divider chain behind cml_div2. All three
+settled within 60 ns to 15 kHz, and pgate and itail of the bias block, the gate bias of
+dco_core, vbias and the AC-coupled inputs of cml_div2 and cml_buf moved by 1 mV or
+less after 20 ns. The dco bench's deck with the codes stepped from 0, as above, drifted
+like the whole loop, so the code step alone moves fbias, cbias and the coarse switch
+nodes.
 
 dco bench
 ---------
@@ -150,22 +207,24 @@ Schematic of coil, dco_core and bank. Each column is one run of
 ======================  ========  ========  ========  =================
 Figure                  tt        slow      fast      specification
 ======================  ========  ========  ========  =================
-f_min_ghz               4.563     4.299     4.834     4.9 or less
-f_max_ghz               5.450     5.231     5.701     5.1 or more
-overlap_pct             75.6      76.5      75.1      30 or more
-fine_step_khz           120.4     155.7     101.5     200 or less
-amplitude_v             1.095     0.885     1.064
-vdev_max_v              1.374     1.194     1.417     1.5 (kit rating)
-model_error_khz         -77       102       -20
-cpu_s                   134       135       126       240 (budget)
+f_min_ghz               4.563     4.300     4.834     4.9 or less
+f_max_ghz               5.457     5.235     5.711     5.1 or more
+overlap_pct             75.3      76.0      74.2      30 or more
+fine_step_khz           121.1     156.3     101.6     200 or less
+amplitude_v             1.084     0.868     1.059
+vdev_max_v              1.354     1.190     1.386     1.5 (kit rating)
+model_error_khz         -70       -2.5      8.9
+cpu_s                   124       148       151       240 (budget)
 ======================  ========  ========  ========  =================
 
-The least overlap falls at the coarse transition 63 to 64 at tt, 31 to 32 at slow and
-95 to 96 at fast. The largest fine step falls on the highest band in use, at the
+The least overlap falls at the coarse transition 55 to 56 at tt, 23 to 24 at slow and
+87 to 88 at fast. The largest fine step falls on the highest band in use, at the
 boundary from fine code 239 to 240 at tt.
 
 The same bench was run once by hand, outside CI and with a header written like
-signoff's, at the two crossings where cap_cmim and the MOS devices move apart. The
+signoff's, at the two crossings where cap_cmim and the MOS devices move apart. These
+runs were made with the earlier bank bias (91 kΩ divider, 100 kΩ on every switch node)
+and have not been repeated since. The
 first takes ff devices with cap_cmim and resistors at wcs, 1.26 V, -40 °C, coil_l 1.03
 and coil_r 0.9. The second takes ss devices with bcs, 1.14 V, 105 °C, coil_l 0.97 and
 coil_r 1.1.
@@ -198,14 +257,14 @@ It is an estimate, and the phase noise row is judged on the dco_noise bench.
 At 5 GHz, 1 MHz offset      tt        slow      fast
 ==========================  ========  ========  ========
 Tail current (mA)           11        12        7.5
-Amplitude (V)               1.095     0.885     1.064
-Rp (Ω)                      156       116       223
-Tank Q                      8.3       6.0       12.2
-Leeson estimate (dBc/Hz)    -122.3    -117.9    -124.9
+Amplitude (V)               1.084     0.868     1.059
+Rp (Ω)                      154       114       222
+Tank Q                      8.2       5.9       12.1
+Leeson estimate (dBc/Hz)    -122.2    -117.6    -124.8
 ==========================  ========  ========  ========
 
-The coil takes most of the loss. At tt the coil alone has Q = 10 and the tank 8.3,
-so the bank, the pair and the next stages together hold Q near 49.
+The coil takes most of the loss. At tt the coil alone has Q = 10 and the tank 8.2,
+so the bank, the pair and the next stages together hold Q near 46.
 
 Change note
 -----------

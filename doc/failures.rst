@@ -21,6 +21,9 @@ Fine unit length offset
 Tank preset by initial condition
    ``.ic`` cannot preset this tank. Without ``uic`` the coil shorts the outputs in the operating point, and a preset on the AC-coupled gates latched the pair. The operating point is now taken with 56 mA through the coil's inner nodes, removed at the start, so the tank starts near its final amplitude.
 
+Start drift after a code step
+   In the whole loop the DCO drifted down by about 2 MHz over its first 300 ns, with its amplitude rising from 1.03 to 1.09 V. The loop's logic holds the codes at 0 in the operating point and sets them just after start, and that step couples charge from the fine control lines and the coarse switch gates into fbias, cbias and the coarse switch nodes. fbias carries about 10 pF of varactor gate nodes and was fed from a 91 kΩ string (21 kΩ Thevenin), so it settled with a time constant near 200 ns, and cbias and the switch nodes (100 kΩ each) followed it. The bias block, the divider chain and the next stages were not involved. A 0.36 mA string alone, in a 200 ns run with the stand-in bias, still drifted 760 kHz after 60 ns through the slow return of the coarse switch nodes. The string now carries 0.5 mA and each switch node's resistor is about 4 ns over its capacitance. The drift bench at tt (schematic) now drifts 17.6 kHz (0.15 fine LSB) after 60 ns, against 1148 kHz (9.6 LSB, still falling at 400 ns) with the earlier bias.
+
 Divider
 -------
 

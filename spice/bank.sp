@@ -13,9 +13,10 @@ xcfix outp outn cap_cmim w=18.82u l=18.82u
 * below it under the tank swing.
 * switch 4 um a finger at Vgs 0.9 V, 1.9 ohm and Q 45 with the 0.37 pF of the top bit
 * cbias (0.25 vdd) keeps the off switch off and its junctions reversed over the swing
-* bias rhigh near 4 ns / C of the switch node, 100 kohm at most: 4.8 kohm on bit 6 down to 76 kohm
-* on bit 2. A switching bit kicks its nodes, and an off bit's junction moves the frequency by about
-* 17 MHz/V, so the nodes must settle fast. The lower values cost about 1% of tank Q per off MSB.
+* bias rhigh of about 4 ns over the switch node's capacitance, 4.8 kohm on bit 6 to 76 kohm on bit 2,
+* 110 kohm on bits 0 and 1. Every switching bit kicks its nodes, and bit 6's off junction moves the
+* frequency by about 17 MHz/V, so the nodes must settle within a few ns. Bit 6 off costs about 1%
+* of tank Q in its resistors.
 xccp0 outp cp0 cap_cmim w=2.91u l=2.91u
 xccn0 outn cn0 cap_cmim w=2.91u l=2.91u
 xmsw0 cp0 coarse0 cn0 vss sg13_lv_nmos w=4u l=0.13u ng=1
