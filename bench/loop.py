@@ -22,16 +22,17 @@ INITIAL_ERROR = 100e-12
 REF_EDGE = 40e-12
 
 # timeline, counted in reference cycles where it can be
+# The logic's codes step from 0 to the presets just after start, and the bank's bias nodes take
+# about 20 ns to settle from that step, so the DCO is measured after them.
 DIV_RESET = 1e-9
-MEASURE_START = 3e-9
-MEASURE_STOP = 9e-9
+MEASURE_START = 20e-9
+MEASURE_STOP = 30e-9
 RUN_CYCLES = 72
 SETTLED_CYCLES = 32
 
 # gains in the logic's format, m * 2^(e - 8) fine LSB per decision
 # Acquire (16 LSB, Ki 1/16 LSB) pulls the 100 ps step in with little windup. The second gear
-# (10 LSB, Ki 1/8 LSB) covers about 1.7 MHz of frequency error by its proportional path alone,
-# because the DCO drifts by up to 2 MHz in the first few hundred ns of the whole loop.
+# (10 LSB, Ki 1/8 LSB) settles within the run.
 # The product's tracking gain settles over microseconds, beyond a transistor run.
 GAINS = dict(KP_ACQ_M=128, KP_ACQ_E=5, KI_ACQ_M=128, KI_ACQ_E=-3,
              KP_TRK_M=160, KP_TRK_E=4, KI_TRK_M=128, KI_TRK_E=-2, ACQ_UPDATES=12, DITHER=1)
