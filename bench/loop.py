@@ -31,11 +31,11 @@ RUN_CYCLES = 72
 SETTLED_CYCLES = 32
 
 # gains in the logic's format, m * 2^(e - 8) fine LSB per decision
-# Acquire (16 LSB, Ki 1/16 LSB) pulls the 100 ps step in with little windup. The second gear
-# (10 LSB, Ki 1/8 LSB) settles within the run.
+# Acquire (16 LSB, Ki 1/8 LSB, 16 updates) pulls the 100 ps step in. The second gear (3 LSB,
+# Ki 1/16 LSB) keeps the limit cycle within about 4 update latencies of 1 ps a cycle.
 # The product's tracking gain settles over microseconds, beyond a transistor run.
-GAINS = dict(KP_ACQ_M=128, KP_ACQ_E=5, KI_ACQ_M=128, KI_ACQ_E=-3,
-             KP_TRK_M=160, KP_TRK_E=4, KI_TRK_M=128, KI_TRK_E=-2, ACQ_UPDATES=12, DITHER=1)
+GAINS = dict(KP_ACQ_M=128, KP_ACQ_E=5, KI_ACQ_M=128, KI_ACQ_E=-2,
+             KP_TRK_M=192, KP_TRK_E=2, KI_TRK_M=128, KI_TRK_E=-3, ACQ_UPDATES=16, DITHER=1)
 
 # itail trim (trim1 trim0) a corner: the tail comes down at fast, where the swing would overstress the pair
 TAIL_TRIM = {"tt": "00", "slow": "00", "fast": "10"}
