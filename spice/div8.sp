@@ -89,14 +89,18 @@ xmps2 st2 qn2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmns3 st3 qn3 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmps3 st3 qn3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* output driver for the detector's div input and its wire
-xmnout out qn3 vss vss sg13_lv_nmos w=1u l=0.13u
-xmpout out qn3 vdd vdd sg13_lv_pmos w=2u l=0.13u
+* output stage for the detector's div pin, copied in refrx
+* it taps q3 through a pre-driver of its own, so the counter's gates on qn3 stay off the edge
+xmnpre outb q3 vss vss sg13_lv_nmos w=1u l=0.13u   ; fanout 4 into the output inverter
+xmppre outb q3 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmnout out outb vss vss sg13_lv_nmos w=4u l=0.13u   ; about 25 ff of pin, buffer and wire
+xmpout out outb vdd vdd sg13_lv_pmos w=8u l=0.13u
 
 * wire estimates
 cwck ck vss 4f
 cwckb ckb vss 4f
 cwrst rst vss 3f
+cwoutb outb vss 1f
 cwout out vss 2f
 
 .ends div8

@@ -1,6 +1,6 @@
 * pll: every analog block of the transmit clock, below the logic
 
-.subckt pll ref early div_clk div_rst st0 st1 st2 st3
+.subckt pll ref_in ref_clk early div_clk div_count div_rst st0 st1 st2 st3
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6
 + fine_t0 fine_t1 fine_t2 fine_t3 fine_t4 fine_t5 fine_t6 fine_t7
 + fine_t8 fine_t9 fine_t10 fine_t11 fine_t12 fine_t13 fine_t14
@@ -27,8 +27,16 @@ xc2c div2p div2n div2_cmos ibias_c2c vdd vss cml2cmos
 xtspc div2_cmos div4 vdd vss tspc_div2
 xdiv8 div4 div_rst div_clk st0 st1 st2 st3 vdd vss div8
 
+* reference receiver
+xrefrx ref_in ref vdd vss refrx
+
 * detector
 xpd ref div_clk pd_trim0 pd_trim1 pd_trim2 pd_trim3 early vdd vss bbpd
+
+* logic clock and frequency counter buffers
+* one cell on each detector pin, so that ref and div_clk carry equal loads
+xref_buf ref_clk ref vdd vss sg13g2_buf_2
+xdiv_buf div_count div_clk vdd vss sg13g2_buf_2
 
 * wire estimates between blocks, 0.2 fF/um
 cw_outp outp vss 8f
@@ -37,5 +45,9 @@ cw_div2p div2p vss 4f
 cw_div2n div2n vss 4f
 cw_div2_cmos div2_cmos vss 3f
 cw_div4 div4 vss 3f
+cw_ref_in ref_in vss 10f
+cw_ref ref vss 10f
 cw_div_clk div_clk vss 10f
+cw_ref_clk ref_clk vss 20f
+cw_div_count div_count vss 20f
 .ends pll
