@@ -1,8 +1,11 @@
-bbpd static phase error
+bbpd static phase error, driven through refrx and div8 as in the loop
 .include sg13g2_stdcell.spice
 
 .param shift=0
 .param period=6.4n
+.param t_clock=0.2n
+.param t_release=0.6n
+.param t_ref=3.53n
 
 * supplies and mid-code trim
 vdd vdd 0 {vdd}
@@ -11,40 +14,73 @@ vtrim1 trim1 0 0
 vtrim2 trim2 0 0
 vtrim3 trim3 0 {vdd}
 
-* ref and div, each through two kit inverters
-vref_source ref_source 0 pulse(0 {vdd} 0.3n 30p 30p {period/2-30p} {period})
-vdiv_source div_source 0 pulse(0 {vdd} {0.3n+shift} 30p 30p {period/2-30p} {period})
-xref1 ref_mid ref_source vdd 0 sg13g2_inv_8
-xref2 ref ref_mid vdd 0 sg13g2_inv_16
-xdiv1 div_mid div_source vdd 0 sg13g2_inv_8
-xdiv2 div div_mid vdd 0 sg13g2_inv_16
+* reference through its source resistance and the loop's inverter chain
+vref_source ref_source 0 pulse(0 {vdd} {t_ref} 30p 30p {period/2-30p} {period})
+rref ref_source ref_pad 100
+xref1 ref_b ref_pad vdd 0 sg13g2_inv_2
+xref2 ref_in ref_b vdd 0 sg13g2_inv_4
+xrefrx ref_in ref vdd 0 refrx
 
-xdut ref div trim0 trim1 trim2 trim3 early vdd 0 bbpd
+* 1.25 GHz clock in place of the tspc output, shifted by the search
+vclock_source clock_source 0 pulse(0 {vdd} {t_clock+shift} 30p 30p {period/16-30p} {period/8})
+rclock clock_source clock_pad 100
+xclock1 clock_b clock_pad vdd 0 sg13g2_inv_1
+xclock2 div4 clock_b vdd 0 sg13g2_inv_2
 
-* logic input and wire estimates
+* div8 reset, released between two clock edges so that div_clk rises on the fourth edge after it
+vrst_source rst_source 0 pwl(0 {vdd} {t_release} {vdd} {t_release+50p} 0)
+xrst rst rst_source vdd 0 sg13g2_buf_1
+xdiv8 div4 rst div_clk st0 st1 st2 st3 vdd 0 div8
+
+xdut ref div_clk trim0 trim1 trim2 trim3 early vdd 0 bbpd
+
+* logic clock and counter buffers on the detector pins, as in pll
+xref_buf ref_clk ref vdd 0 sg13g2_buf_2
+xdiv_buf div_count div_clk vdd 0 sg13g2_buf_2
+
+* wire estimates and logic inputs
+cw_ref_in ref_in 0 10f
 cw_ref ref 0 10f
-cw_div div 0 10f
+cw_div_clk div_clk 0 10f
+cw_ref_clk ref_clk 0 20f
+cw_div_count div_count 0 20f
+cw_div4 div4 0 3f
+cw_rst rst 0 3f
+cl_ref_clk ref_clk 0 5f
+cl_div_count div_count 0 5f
+cl_st0 st0 0 2f
+cl_st1 st1 0 2f
+cl_st2 st2 0 2f
+cl_st3 st3 0 2f
 cearly early 0 5f
 
 .control
 set num_threads=1
-set lo = -20e-12
-set hi = 20e-12
-set shift = 0
-set step = 0
 set failed = 0
 
-* steps 0 and 1 check polarity at div 20 ps late and 20 ps early, the rest bisect
-while $step lt 10
-  if $step = 0
-    set shift = $hi
-  end
+* run 0 finds the skew at the pins with no shift, runs 1 and 2 put div 20 ps late and early there
+* the rest bisect the shift, and the offset is read at the pins of the two runs that bracket the flip
+set step = 0
+set shift = 0
+set skew0 = 0
+set lo = 0
+set hi = 0
+set skew_lo = 0
+set skew_hi = 0
+set ref_rise_ps = -1
+set div_rise_ps = -1
+while $step lt 11
   if $step = 1
-    set shift = $lo
+    let next_shift = 20e-12 - $skew0
+    set shift = $&next_shift
   end
-  if $step gt 1
-    let middle = ($lo + $hi) / 2
-    set shift = $&middle
+  if $step = 2
+    let next_shift = -20e-12 - $skew0
+    set shift = $&next_shift
+  end
+  if $step gt 2
+    let next_shift = ($lo + $hi) / 2
+    set shift = $&next_shift
   end
   alterparam shift = $shift
   reset
@@ -52,44 +88,99 @@ while $step lt 10
   * every transient starts with no plot left, so a failed one can't leave a stale early behind
   destroy all
 
-  * ref samples at 0.3 ns and retimes at 6.7 ns, and early is read 0.9 ns later
-  * a step above 10 ps moves the answer by more than 1 ps
-  tran 10p 7.6n
+  * ref and div_clk rise near 3.8 ns, ref retimes 6.4 ns later and early is read 0.9 ns after that
+  * a 10 ps step moved the offset by up to 0.9 ps, and 5 ps agrees with 2.5 ps within 0.02 ps
+  tran 5p 10.7n
   let last = length(time) - 1
-  if time[last] lt 7.599e-9
+  if time[last] lt 10.699e-9
     set failed = 1
   end
+  let half = v(vdd)[0] / 2
+  let low = 0.2 * v(vdd)[0]
+  let high = 0.8 * v(vdd)[0]
+
+  * edges at the pins, each measure starting from a sentinel
+  let t_ref = -1
+  let t_div = -1
+  meas tran t_ref when v(ref)=$&half rise=1 td=2n
+  meas tran t_div when v(div_clk)=$&half rise=1 td=2n
+  if t_ref lt 0
+    set failed = 1
+  end
+  if t_div lt 0
+    set failed = 1
+  end
+  let skew = t_div - t_ref
+
   let decision = v(early)[last] gt v(vdd)[last] / 2
   let undecided = abs(v(early)[last] - v(vdd)[last] / 2) lt v(vdd)[last] / 4
   if undecided
     set failed = 1
   end
+
   if $step = 0
+    set skew0 = $&skew
+    let ref_rise = -1
+    let div_rise = -1
+    meas tran ref_rise trig v(ref) val=$&low rise=1 td=2n targ v(ref) val=$&high rise=1 td=2n
+    meas tran div_rise trig v(div_clk) val=$&low rise=1 td=2n targ v(div_clk) val=$&high rise=1 td=2n
+    if ref_rise lt 0
+      set failed = 1
+    end
+    if div_rise lt 0
+      set failed = 1
+    end
+    let ref_rise_ps = 1e12 * ref_rise
+    let div_rise_ps = 1e12 * div_rise
+    set ref_rise_ps = $&ref_rise_ps
+    set div_rise_ps = $&div_rise_ps
+  end
+
+  * polarity at the pins, div late must give early high
+  if $step = 1
+    if abs(skew - 20e-12) gt 1e-12
+      set failed = 1
+    end
     if decision = 0
       set failed = 1
     end
+    set hi = $shift
+    set skew_hi = $&skew
   end
-  if $step = 1
+  if $step = 2
+    if abs(skew + 20e-12) gt 1e-12
+      set failed = 1
+    end
     if decision = 1
       set failed = 1
     end
+    set lo = $shift
+    set skew_lo = $&skew
   end
-  if $step gt 1
+
+  if $step gt 2
     if decision
       set hi = $shift
+      set skew_hi = $&skew
     else
       set lo = $shift
+      set skew_lo = $&skew
     end
   end
-  echo "search step $step: shift $shift s, early $&decision"
+  echo "search step $step: shift $shift s, skew at pins $&skew s, early $&decision"
   let next = $step + 1
   set step = $&next
 end
 
-let offset = 1e12 * abs(($lo + $hi) / 2)
+let offset_signed = 1e12 * ($skew_lo + $skew_hi) / 2
+let offset = abs(offset_signed)
 if $failed
+  let offset_signed = 1000
   let offset = 1000
 end
+echo "ref_rise_ps = $ref_rise_ps"
+echo "div_rise_ps = $div_rise_ps"
+echo "offset_signed_ps = $&offset_signed"
 echo "offset_ps = $&offset"
 .endc
 
