@@ -5,14 +5,14 @@
 
 * clock input stage
 * every inverter of the timing path is four instances, so that each carries its own length error
-xm_c1n0 ref_b ref vss vss sg13_lv_nmos w=0.625u l=0.13u
-xm_c1n1 ref_b ref vss vss sg13_lv_nmos w=0.625u l=0.13u
-xm_c1n2 ref_b ref vss vss sg13_lv_nmos w=0.625u l=0.13u
-xm_c1n3 ref_b ref vss vss sg13_lv_nmos w=0.625u l=0.13u
-xm_c1p0 ref_b ref vdd vdd sg13_lv_pmos w=0.9375u l=0.13u
-xm_c1p1 ref_b ref vdd vdd sg13_lv_pmos w=0.9375u l=0.13u
-xm_c1p2 ref_b ref vdd vdd sg13_lv_pmos w=0.9375u l=0.13u
-xm_c1p3 ref_b ref vdd vdd sg13_lv_pmos w=0.9375u l=0.13u
+xm_c1n0 ref_b ref vss vss sg13_lv_nmos w=1.25u l=0.13u
+xm_c1n1 ref_b ref vss vss sg13_lv_nmos w=1.25u l=0.13u
+xm_c1n2 ref_b ref vss vss sg13_lv_nmos w=1.25u l=0.13u
+xm_c1n3 ref_b ref vss vss sg13_lv_nmos w=1.25u l=0.13u
+xm_c1p0 ref_b ref vdd vdd sg13_lv_pmos w=1.875u l=0.13u
+xm_c1p1 ref_b ref vdd vdd sg13_lv_pmos w=1.875u l=0.13u
+xm_c1p2 ref_b ref vdd vdd sg13_lv_pmos w=1.875u l=0.13u
+xm_c1p3 ref_b ref vdd vdd sg13_lv_pmos w=1.875u l=0.13u
 xm_c2n0 clk ref_b vss vss sg13_lv_nmos w=1.875u l=0.13u
 xm_c2n1 clk ref_b vss vss sg13_lv_nmos w=1.875u l=0.13u
 xm_c2n2 clk ref_b vss vss sg13_lv_nmos w=1.875u l=0.13u
@@ -24,14 +24,14 @@ xm_c2p3 clk ref_b vdd vdd sg13_lv_pmos w=2.75u l=0.13u
 
 * replica of the clock input stage on div
 * the first inverter is weaker than its twin, which holds div back by the regeneration time of the latch
-xm_d1n0 div_b div vss vss sg13_lv_nmos w=0.415u l=0.13u
-xm_d1n1 div_b div vss vss sg13_lv_nmos w=0.415u l=0.13u
-xm_d1n2 div_b div vss vss sg13_lv_nmos w=0.415u l=0.13u
-xm_d1n3 div_b div vss vss sg13_lv_nmos w=0.415u l=0.13u
-xm_d1p0 div_b div vdd vdd sg13_lv_pmos w=0.6225u l=0.13u
-xm_d1p1 div_b div vdd vdd sg13_lv_pmos w=0.6225u l=0.13u
-xm_d1p2 div_b div vdd vdd sg13_lv_pmos w=0.6225u l=0.13u
-xm_d1p3 div_b div vdd vdd sg13_lv_pmos w=0.6225u l=0.13u
+xm_d1n0 div_b div vss vss sg13_lv_nmos w=0.72u l=0.13u   ; sets the offset, about 0.5 ps for each 10 nm at tt
+xm_d1n1 div_b div vss vss sg13_lv_nmos w=0.72u l=0.13u
+xm_d1n2 div_b div vss vss sg13_lv_nmos w=0.72u l=0.13u
+xm_d1n3 div_b div vss vss sg13_lv_nmos w=0.72u l=0.13u
+xm_d1p0 div_b div vdd vdd sg13_lv_pmos w=1.08u l=0.13u
+xm_d1p1 div_b div vdd vdd sg13_lv_pmos w=1.08u l=0.13u
+xm_d1p2 div_b div vdd vdd sg13_lv_pmos w=1.08u l=0.13u
+xm_d1p3 div_b div vdd vdd sg13_lv_pmos w=1.08u l=0.13u
 xm_d2n0 div_d div_b vss vss sg13_lv_nmos w=1.875u l=0.13u
 xm_d2n1 div_d div_b vss vss sg13_lv_nmos w=1.875u l=0.13u
 xm_d2n2 div_d div_b vss vss sg13_lv_nmos w=1.875u l=0.13u
@@ -42,7 +42,7 @@ xm_d2p2 div_d div_b vdd vdd sg13_lv_pmos w=2.75u l=0.13u
 xm_d2p3 div_d div_b vdd vdd sg13_lv_pmos w=2.75u l=0.13u
 
 * dummy gates, so that div_d and div_b carry the loads of clk and ref_b
-xm_dummy_n vss div_d vss vss sg13_lv_nmos w=2.8u l=0.13u   ; tail and flip-flop nmos less the input device
+xm_dummy_n vss div_d vss vss sg13_lv_nmos w=4.8u l=0.13u   ; tail and flip-flop nmos less the input device
 xm_dummy_p vdd div_d vdd vdd sg13_lv_pmos w=3.8u l=0.13u   ; precharge and flip-flop pmos
 xm_dummyb_n vss div_b vss vss sg13_lv_nmos w=0.8u l=0.13u   ; flip-flop on ref_b
 xm_dummyb_p vdd div_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u
@@ -54,13 +54,32 @@ xr_vref_bottom vref vss vss rppd w=0.5u l=150u
 xc_vref vref vss cap_cmim w=10u l=10u   ; 150 ff holds vref against kickback from the latch
 
 * strongarm latch
-xm_tail tail clk vss vss sg13_lv_nmos w=6u l=0.13u   ; outputs split about 75 ps after clk at tt
-xm_in1 nodep div_d tail vss sg13_lv_nmos w=4u l=0.13u   ; a larger pair did not lower the offset spread in the mismatch runs
-xm_in2 nodeq vref tail vss sg13_lv_nmos w=4u l=0.13u
-xm_xn1 outn outp nodep vss sg13_lv_nmos w=2u l=0.13u
-xm_xn2 outp outn nodeq vss sg13_lv_nmos w=2u l=0.13u
-xm_xp1 outn outp vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xm_xp2 outp outn vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+* the pairs are four instances each as well, because the kit's length error does not shrink with width
+xm_tail tail clk vss vss sg13_lv_nmos w=12u l=0.13u   ; a short integration halves the offset per mv of latch offset
+xm_in1_0 nodep div_d tail vss sg13_lv_nmos w=2u l=0.13u   ; 8 um in all
+xm_in1_1 nodep div_d tail vss sg13_lv_nmos w=2u l=0.13u
+xm_in1_2 nodep div_d tail vss sg13_lv_nmos w=2u l=0.13u
+xm_in1_3 nodep div_d tail vss sg13_lv_nmos w=2u l=0.13u
+xm_in2_0 nodeq vref tail vss sg13_lv_nmos w=2u l=0.13u
+xm_in2_1 nodeq vref tail vss sg13_lv_nmos w=2u l=0.13u
+xm_in2_2 nodeq vref tail vss sg13_lv_nmos w=2u l=0.13u
+xm_in2_3 nodeq vref tail vss sg13_lv_nmos w=2u l=0.13u
+xm_xn1_0 outn outp nodep vss sg13_lv_nmos w=0.5u l=0.13u
+xm_xn1_1 outn outp nodep vss sg13_lv_nmos w=0.5u l=0.13u
+xm_xn1_2 outn outp nodep vss sg13_lv_nmos w=0.5u l=0.13u
+xm_xn1_3 outn outp nodep vss sg13_lv_nmos w=0.5u l=0.13u
+xm_xn2_0 outp outn nodeq vss sg13_lv_nmos w=0.5u l=0.13u
+xm_xn2_1 outp outn nodeq vss sg13_lv_nmos w=0.5u l=0.13u
+xm_xn2_2 outp outn nodeq vss sg13_lv_nmos w=0.5u l=0.13u
+xm_xn2_3 outp outn nodeq vss sg13_lv_nmos w=0.5u l=0.13u
+xm_xp1_0 outn outp vdd vdd sg13_lv_pmos w=0.375u l=0.13u
+xm_xp1_1 outn outp vdd vdd sg13_lv_pmos w=0.375u l=0.13u
+xm_xp1_2 outn outp vdd vdd sg13_lv_pmos w=0.375u l=0.13u
+xm_xp1_3 outn outp vdd vdd sg13_lv_pmos w=0.375u l=0.13u
+xm_xp2_0 outp outn vdd vdd sg13_lv_pmos w=0.375u l=0.13u
+xm_xp2_1 outp outn vdd vdd sg13_lv_pmos w=0.375u l=0.13u
+xm_xp2_2 outp outn vdd vdd sg13_lv_pmos w=0.375u l=0.13u
+xm_xp2_3 outp outn vdd vdd sg13_lv_pmos w=0.375u l=0.13u
 xm_pre1 outn clk vdd vdd sg13_lv_pmos w=0.75u l=0.13u   ; resets within the low half of ref
 xm_pre2 outp clk vdd vdd sg13_lv_pmos w=0.75u l=0.13u
 xm_pre3 nodep clk vdd vdd sg13_lv_pmos w=0.75u l=0.13u

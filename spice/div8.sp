@@ -90,17 +90,24 @@ xmns3 st3 qn3 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmps3 st3 qn3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * output stage for the detector's div pin, copied in refrx
-* it taps q3 through a pre-driver of its own, so the counter's gates on qn3 stay off the edge
-xmnpre outb q3 vss vss sg13_lv_nmos w=1u l=0.13u   ; fanout 4 into the output inverter
-xmppre outb q3 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmnout out outb vss vss sg13_lv_nmos w=4u l=0.13u   ; about 25 ff of pin, buffer and wire
-xmpout out outb vdd vdd sg13_lv_pmos w=8u l=0.13u
+* it taps q3 through a taper of its own, so the counter's gates on qn3 stay off the edge
+* a sharp edge at the pin keeps the detector's input thresholds from turning into time
+xmno1 out1 q3 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; same load on q3 as the qn3 inverter
+xmpo1 out1 q3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmno2 out2 out1 vss vss sg13_lv_nmos w=0.8u l=0.13u
+xmpo2 out2 out1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xmno3 out3 out2 vss vss sg13_lv_nmos w=2.5u l=0.13u
+xmpo3 out3 out2 vdd vdd sg13_lv_pmos w=5u l=0.13u
+xmnout out out3 vss vss sg13_lv_nmos w=8u l=0.13u   ; about 25 ff of pin, buffer and wire
+xmpout out out3 vdd vdd sg13_lv_pmos w=16u l=0.13u
 
 * wire estimates
 cwck ck vss 4f
 cwckb ckb vss 4f
 cwrst rst vss 3f
-cwoutb outb vss 1f
+cwout1 out1 vss 1f
+cwout2 out2 vss 1f
+cwout3 out3 vss 1f
 cwout out vss 2f
 
 .ends div8

@@ -17,13 +17,19 @@ xmdn vss refq vss vss sg13_lv_nmos w=1.3u l=0.13u
 xmdp vdd refq vdd vdd sg13_lv_pmos w=2.8u l=0.13u
 
 * output stage, as in div8
-xmnpre outb refq vss vss sg13_lv_nmos w=1u l=0.13u
-xmppre outb refq vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmnout ref outb vss vss sg13_lv_nmos w=4u l=0.13u
-xmpout ref outb vdd vdd sg13_lv_pmos w=8u l=0.13u
+xmno1 out1 refq vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmpo1 out1 refq vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmno2 out2 out1 vss vss sg13_lv_nmos w=0.8u l=0.13u
+xmpo2 out2 out1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xmno3 out3 out2 vss vss sg13_lv_nmos w=2.5u l=0.13u
+xmpo3 out3 out2 vdd vdd sg13_lv_pmos w=5u l=0.13u
+xmnout ref out3 vss vss sg13_lv_nmos w=8u l=0.13u
+xmpout ref out3 vdd vdd sg13_lv_pmos w=16u l=0.13u
 
 * wire estimates
-cwoutb outb vss 1f
+cwout1 out1 vss 1f
+cwout2 out2 vss 1f
+cwout3 out3 vss 1f
 cwout ref vss 2f
 
 .ends refrx
