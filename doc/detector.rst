@@ -1,9 +1,9 @@
-Detector, bias and output buffer
-================================
+Reference receiver, detector, bias and output buffer
+===================================================
 
-Three blocks sit around the oscillator. The bang-bang phase detector (bbpd) compares the reference with the divided clock and hands one decision a reference cycle to the logic. The bias block (bias) is a constant-gm reference that sources the tail and bias currents of the other blocks and the bias voltage of the AC-coupled clock pairs. The output buffer (cml_buf) carries the tank's 5 GHz signal to the serializer's differential clock input.
+Four blocks sit around the oscillator. The reference receiver (refrx) brings the 156.25 MHz reference into the IP. The bang-bang phase detector (bbpd) compares the received reference with the divided clock and hands one decision a reference cycle to the logic. The bias block (bias) is a constant-gm reference that sources the tail and bias currents of the other blocks and the bias voltage of the AC-coupled clock pairs. The output buffer (cml_buf) carries the tank's 5 GHz signal to the serializer's differential clock input.
 
-Every cell is a hand-written subcircuit of kit devices, resistors and capacitors. Junction areas are left to the kit's subcircuit, which computes them from the finger count.
+Every cell is a hand-written subcircuit of kit devices, resistors and capacitors. Junction areas are left to the kit's subcircuit, which computes them from the finger count. The currents of refrx and bbpd below were read in a run of the bbpd bench's drive at tt with a supply for each cell (schematic).
 
 .. list-table:: Cells
    :header-rows: 1
@@ -12,10 +12,14 @@ Every cell is a hand-written subcircuit of kit devices, resistors and capacitors
      - Ports
      - Function
      - Supply current at tt
+   * - refrx
+     - ref_in ref vdd vss
+     - CMOS input stage and a copy of div8's output stage
+     - 0.032 mA average at 156.25 MHz
    * - bbpd
      - ref div trim0 trim1 trim2 trim3 early vdd vss
      - StrongARM latch, SR latch, retiming flip-flop
-     - 0.056 mA average at 156.25 MHz
+     - 0.068 mA average at 156.25 MHz
    * - bias
      - en trim0 trim1 itail ibias_div ibias_c2c ibias_buf vbias vdd vss
      - constant-gm reference and mirrors
@@ -25,32 +29,108 @@ Every cell is a hand-written subcircuit of kit devices, resistors and capacitors
      - two CML stages with rppd loads
      - 6.1 mA, ibias included
 
+refrx
+-----
+
+The detector's static offset depends on the edges at its two pins, and its compensation holds only when ref and div arrive with the same edge. The reference receiver therefore ends in a copy of div8's output stage.
+
+ref_in drives a 1 um / 2 um input inverter, and that drives an inverter of the size of the slave output inverter in div8's last flip-flop (0.5 um / 1 um). Its output node carries dummy gates equal to the other loads on q3 in div8 (the slave keeper, the qn3 inverter and the d0 gate). The output stage is then the same as div8's: a taper of four inverters (0.5 um / 1 um, 0.8 um / 1.6 um, 2.5 um / 5 um and 8 um / 16 um) with 1 fF of wire on each internal node and 2 fF on ref. ref is in phase with ref_in.
+
+In pll the logic clock and the frequency counter take their own sg13g2_buf_2 off ref and div_clk, so both detector pins carry the same external load. The pins then differ only by the detector's own first inverters, 12.5 um of gate width on ref against 7.2 um on div, so ref rises about 3 ps slower than div_clk. The compensation includes that difference.
+
+.. list-table:: Nets around the detector in pll
+   :header-rows: 1
+
+   * - Net
+     - Driver
+     - Loads
+   * - ref_in
+     - reference input of the IP
+     - refrx, 10 fF of wire
+   * - ref
+     - refrx
+     - bbpd ref, ref_clk buffer, 10 fF of wire
+   * - div_clk
+     - div8
+     - bbpd div, div_count buffer, 10 fF of wire
+   * - ref_clk
+     - sg13g2_buf_2
+     - logic clock, 20 fF of wire
+   * - div_count
+     - sg13g2_buf_2
+     - frequency counter, 20 fF of wire
+
+.. list-table:: Rise times at the detector pins (20 to 80%), bbpd bench, no mismatch, schematic
+   :header-rows: 1
+
+   * - Corner
+     - ref
+     - div_clk
+   * - tt
+     - 29.5 ps
+     - 26.9 ps
+   * - slow
+     - 40.1 ps
+     - 36.8 ps
+   * - fast
+     - 22.3 ps
+     - 20.1 ps
+
+In the first loop div_clk came from a 1 um / 2 um inverter on qn3 and rose in 61 ps at tt and 84 ps at slow, while ref came from the bench's kit inverters in 18 ps and 24 ps.
+
+The sharp edge matters beyond matching. A threshold error of the detector's first inverters turns into time at the slope of the pin, and these inverters set most of the offset spread (see Mismatch below). With a two-stage output (1 um / 2 um and 4 um / 8 um) the pins rose in 49 ps at slow, and the four-stage taper brings that to 37 to 40 ps. A larger last stage gains little, because its own drain capacitance grows with it.
+
 bbpd
 ----
 
 The detector samples the level of div on the rising edge of ref. If div is still low, its edge comes after that of ref, and early is 1, so the loop must speed up. The decision is retimed by the next rising edge of ref, so early is valid from that edge for one reference cycle.
 
-ref passes two inverters (the clock input stage) to the latch clock clk. div passes a replica of the same two inverters to div_d, the gate of the latch's signal device. The loads of clk and ref_b are repeated on div_d and div_b with dummy gates, so that both paths have the same delay. The latch does not decide at the clock edge but later, while its outputs regenerate. To keep this aperture delay out of the static phase error, the first inverter of the div replica is made weaker than its twin, so that div_d crosses mid-supply about 17 ps after clk at tt. Because both delays follow the speed of the same devices, the residual error stays within 0.7 ps at every corner without mismatch.
+ref passes two inverters (the clock input stage) to the latch clock clk. div passes a replica of the same two inverters to div_d, the gate of the latch's signal device. The loads of clk and ref_b are repeated on div_d and div_b with dummy gates, so that both paths have the same delay. The latch does not decide at the clock edge but later, while its outputs regenerate. To keep this aperture delay out of the static phase error, the first inverter of the div replica is made weaker than its twin (0.72 um against 1.25 um of NMOS in each instance). Because both delays follow the speed of the same devices, the residual error stays near 1 ps at every corner without mismatch (see Results).
 
-Each inverter of both timing paths is built from four parallel instances. The kit's mismatch model draws one channel-length error for each instance, and at 0.13 um that error sets most of the delay mismatch of a stage.
+Each inverter of both timing paths is built from four parallel instances, and so are the latch's input and cross-coupled pairs. The kit's mismatch model draws one channel-length error for each instance, independent of width, so only more instances lower it.
 
-The StrongARM latch compares div_d with vref, a tap at 0.75 vdd of an rppd divider decoupled by 150 fF of cap_cmim. A threshold this high keeps the latch fast when div is low. The outputs set and reset a NAND SR latch, which holds the decision while the StrongARM precharges in the low half of ref. A static transmission-gate master-slave flip-flop, clocked by clk and ref_b, retimes the SR latch output on the next rising edge of ref. The SR latch output moves at least 100 ps after the sampling edge, and about 300 ps after it when the latch starts near balance, which leaves hold margin at that edge and a full cycle of setup for the next.
+The StrongARM latch compares div_d with vref, a tap at 0.75 vdd of an rppd divider decoupled by 150 fF of cap_cmim. A threshold this high keeps the latch fast when div is low. The latch integrates div_d - vref for some tens of picoseconds before it regenerates, so its input-referred offset turns into time at a rate set by that integration. The 12 um tail and the 8 um input pair keep it short. The outputs set and reset a NAND SR latch, which holds the decision while the StrongARM precharges in the low half of ref. A static transmission-gate master-slave flip-flop, clocked by clk and ref_b, retimes the SR latch output on the next rising edge of ref. The SR latch output moves at least 100 ps after the sampling edge, and about 300 ps after it when the latch starts near balance, which leaves hold margin at that edge and a full cycle of setup for the next.
 
 The offset trim is a set of MOS capacitors on the latch outputs. Their gates sit on outn (code side) and outp (fixed side), and each capacitor is large while its trim line is low. The fixed side is tied as code 1000, so mid-code is balanced. The code moves the point where early changes state as follows.
 
-.. list-table:: Offset trim at tt, no mismatch
+.. list-table:: Offset trim at tt, bbpd bench, no mismatch, schematic
    :header-rows: 1
 
    * - trim3..trim0
-     - div delay where early changes state
+     - offset_signed_ps
    * - 0000
-     - -6.2 ps
+     - -5.56 ps
    * - 1000
-     - +0.1 ps
-   * - 1001
-     - +0.6 ps
+     - +0.39 ps
    * - 1111
-     - +6.2 ps
+     - +5.72 ps
+
+Mismatch
+~~~~~~~~
+
+The spread of the offset at slow was traced in nominal runs at slow that put 5 mV in series with the gates of one group of devices. The table gives the move of offset_signed_ps and the contribution that follows from the kit's threshold mismatch of that group. The runs were made on the revision with the 49 ps pin edges and the 0.625 um first inverters.
+
+.. list-table:: Offset sensitivity at slow, 5 mV on the gates of one group, schematic
+   :header-rows: 1
+
+   * - Group
+     - Move for 5 mV
+     - Threshold sigma of the group
+     - Offset sigma
+   * - first ref inverter, NMOS (c1n)
+     - -1.10 ps
+     - 6.9 mV
+     - 1.5 ps
+   * - first div inverter, NMOS (d1n)
+     - +1.09 ps
+     - 7.9 mV
+     - 1.7 ps
+   * - one cross-coupled NMOS side (xn1)
+     - +0.47 ps
+     - 7.7 mV
+     - 0.7 ps
+
+Raising vref by 8.6 mV moved the offset by -3.0 ps with a 6 um tail and a 4 um input pair, and by -1.56 ps with the present 12 um tail and 8 um pair. The first inverters dominated, through the slope of the pin, so the present revision doubles their width at the same ratio and sharpens the pin edges, and the faster latch halves the weight of the latch's own offset.
 
 bias
 ----
@@ -126,32 +206,51 @@ The first stage carries 2 mA into 200 ohm rppd loads and the second 4 mA into 10
 Benches
 -------
 
-bench/bbpd.sp drives ref and div from pulse sources with 30 ps edges through sg13g2_inv_8 and sg13g2_inv_16, with 10 fF of wire on each input and the trim at 1000. div is shifted against ref by the parameter shift. Each run samples at the first rising edge of ref, retimes at the second and reads early 0.9 ns later. The deck first checks polarity (early must be 1 with div 20 ps late and 0 with div 20 ps early), then bisects the shift in eight steps to 0.16 ps. It prints offset_ps, the absolute value of the shift where early changes state, or 1000 when a run fails, stops short, leaves early undecided or shows the wrong polarity. Every transient starts after all plots are destroyed, so a failed run cannot leave a stale value behind.
+bench/bbpd.sp drives the detector as the loop does. The reference is a pulse source with 30 ps edges through 100 ohm, sg13g2_inv_2 and sg13g2_inv_4 into refrx (ref_in, 10 fF of wire). div_clk comes from div8, clocked at 1.25 GHz in place of the TSPC output by a pulse source through 100 ohm, sg13g2_inv_1 and sg13g2_inv_2. div8's reset is asserted through sg13g2_buf_1 for the first clock edge and released at 0.6 ns, so div_clk first rises on the fourth clock edge after the release, near 3.8 ns, together with ref. Both pins carry the loads of pll (10 fF of wire and an sg13g2_buf_2 with 20 fF of wire and 5 fF of logic input on its output), each state output carries 2 fF, and the trim is at 1000.
+
+The parameter shift moves the 1.25 GHz source. A first run at zero shift measures the skew at the pins, which is the 50% crossing of div_clk minus that of ref. The next two runs put div 20 ps late and 20 ps early at the pins, each checked within 1 ps, and early must be 1 and 0 there. Eight bisection steps then narrow the shift to 0.16 ps. offset_signed_ps is the mean of the skews measured in the two runs that bracket the change of early, so it is positive when the loop settles with div late, and offset_ps is its magnitude. Both print 1000 when a run fails, stops short, leaves early undecided, misses an edge or shows the wrong polarity. Every measure starts from a sentinel and every transient from an empty plot, so a failed run cannot leave a stale value behind. The first run also prints the rise times of both pins (ref_rise_ps, div_rise_ps).
+
+The time step is 5 ps. With these edges 10 ps moved the offset by up to 0.9 ps, and 2.5 ps agreed with 5 ps within 0.02 ps at tt.
 
 bench/duty.sp includes the tank and runs it with the bias block, cml_div2 and cml_buf as its loads, at coarse 55 and fine 128 (4.95 GHz at tt) at every corner. The tank is started by 56 mA of coil current in the operating point, removed at t = 0, because an initial condition on the AC-coupled gates would latch the core. cml_div2's outputs carry 5 fF each as an estimate of cml2cmos. duty_pct is the high share of clk_p minus clk_n over the five cycles after 5.5 ns. A period outside 150 to 260 ps or a differential swing below 0.2 V prints 0, so a stopped oscillator fails the row.
 
 Results
 -------
 
-Every figure below is from the schematic, run by signoff with 20 mismatch samples at each corner.
+Every figure below is from the schematic and names its run. The bbpd rows are from bench/bbpd.sp driven through refrx and div8. The duty row is from bench/duty.sp, which this revision does not touch.
 
 .. list-table:: Results
    :header-rows: 1
 
-   * - Row
+   * - Row or figure
+     - Run
      - Limit
      - tt
      - slow
      - fast
    * - pd_offset (bbpd.offset_ps, worst)
+     - bbpd, 20 samples
      - 6 ps or less
-     - 4.45 ps
-     - 6.95 ps, missed
-     - 2.89 ps
+     - 3.36 ps
+     - 5.37 ps
+     - 2.44 ps
+   * - bbpd.offset_signed_ps, mean and standard deviation
+     - bbpd, 20 samples
+     - 
+     - +0.52 ps, 1.56 ps
+     - +1.04 ps, 1.96 ps
+     - -0.27 ps, 1.26 ps
+   * - bbpd.offset_signed_ps, nominal
+     - bbpd, no mismatch
+     - 
+     - +0.39 ps
+     - +1.15 ps
+     - -0.05 ps
    * - duty_cycle (duty.duty_pct, range)
+     - duty, 20 samples
      - 47 to 53%
      - 49.62 to 50.45%
      - 49.48 to 50.61%
      - 49.61 to 50.37%
 
-At slow the detector's signed offset has a mean of -1.0 ps and a standard deviation of 2.9 ps over the 20 samples, and 2 of them exceed 6 ps. The standard deviation is 1.8 ps at tt and 1.4 ps at fast. Runs of an earlier revision with the mismatch switched off group by group (six seeds at slow each) gave about 1.2 ps from the bench's inverters, 1.4 ps from the timing paths and 1.3 ps from the latch. Larger bench inverters lowered the spread at slow from 3.6 to 2.9 ps. Doubling the widths of the timing paths, splitting them into four instances and enlarging the latch did not lower it, so the row at slow stays open.
+pd_offset holds at every corner. The spread at slow fell from 2.9 ps with the bench's first drivers to 1.96 ps, as the sharper pin edges, the doubled first inverters and the faster latch lowered the three largest terms of the sensitivity table. The attempts that led there are listed in the failure notes.

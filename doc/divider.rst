@@ -32,9 +32,9 @@ Every cell is a hand-written subcircuit of kit devices, sized by hand from the g
      - in rst out st0 st1 st2 st3 vdd vss
      - 1.25 GHz CMOS
      - 156.25 MHz CMOS, 50% duty
-     - 0.09 mA
+     - 0.12 mA
 
-The chain draws 3.1 mA (3.7 mW) at tt, against 5.4 mW in the power budget. The bias currents ibias_div (0.25 mA) and ibias_c2c (0.1 mA) are counted in the bias block.
+The chain draws 3.1 mA (3.7 mW) at tt in the divider bench, against 5.4 mW in the power budget. div8's own current was read in a run of the detector bench's drive at tt with a supply of its own (schematic). The bias currents ibias_div (0.25 mA) and ibias_c2c (0.1 mA) are counted in the bias block.
 
 cml_div2
 --------
@@ -61,6 +61,8 @@ div8
 ----
 
 Four static master-slave flip-flops with transmission gates and clocked feedback form a Johnson counter on the rising edge of in. One two-stage clock buffer drives all four. The counter output out is q3 buffered, so it rises once every 8 input cycles with 50% duty. st0 to st3 are q0 to q3 through their own inverters.
+
+out drives the detector's div pin, and its output stage is copied in the reference receiver (refrx), so that both detector pins see the same edge. A taper of four inverters (0.5 um / 1 um, 0.8 um / 1.6 um, 2.5 um / 5 um and 8 um / 16 um) taps q3 directly, so the counter's own gates on qn3 stay off the edge, and the last stage drives the pin, the counter's buffer and their wire (about 25 fF). The first stage puts the same load on q3 as the qn3 inverter. div_clk rises in 26.9 ps (20 to 80%) at tt and 36.8 ps at slow in the detector bench.
 
 Plain Johnson feedback (d0 = not q3, dk = qk-1) leaves the other 8 of the 16 states in a second cycle of length 8, in which out shows three uneven pulses every 8 clocks. The next state of flip-flop 2 is therefore d2 = q1 and (q0 or q3). The extra term changes nothing in the wanted cycle, and every state outside it reaches the cycle within five clocks. This was checked by enumerating the 16 states and on transistors (see below).
 
@@ -120,11 +122,11 @@ bench/div8_states.sp holds 16 copies of div8, each started by initial conditions
    * - divider
      - slow
      - 0.4 V, 5.45 GHz
-     - div_ratio 32, duty_pct 49.6
+     - div_ratio 32, duty_pct 49.7
    * - divider
      - fast
      - 1.24 V, 4.9 GHz
-     - div_ratio 32, duty_pct 49.8
+     - div_ratio 32, duty_pct 49.9
    * - div8_states
      - tt, slow, fast
      - 1.25 GHz
@@ -132,7 +134,7 @@ bench/div8_states.sp holds 16 copies of div8, each started by initial conditions
 
 With plain Johnson feedback in place of the correcting term, div8_states prints illegal_starts = 8 at tt.
 
-The divider bench was also run once by hand at the crossings of the specification's ranges, with the level and frequency set explicitly. It divided by exactly 32 in every case.
+The divider bench was also run once at the crossings of the specification's ranges, with the level and frequency set explicitly, on the revision of div8 before its four-stage output taper. It divided by exactly 32 in every case.
 
 .. list-table:: Crossings, schematic, run by hand
    :header-rows: 1

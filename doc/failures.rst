@@ -55,13 +55,29 @@ Decision read too early at slow
    The bbpd bench read early before the retiming flop had switched at slow, and printed the failing value. The read time moved from 7.1 ns to 7.6 ns.
 
 Comparisons in ngspice control
-   In ``let``, ``>`` is a file redirection, so comparisons in the bench use ``gt`` and ``lt``. A 20 ps time step moved the offset by 1.4 ps, so the bench uses 10 ps, which agrees with 5 ps.
+   In ``let``, ``>`` is a file redirection, so comparisons in the bench use ``gt`` and ``lt``. A 20 ps time step moved the offset by 1.4 ps against 10 ps with the bench's first drivers.
+
+Detector benched with sharper edges than the loop
+   The first transistor loop settled about -25 ps from the 50% crossings at the detector pins at tt, while the bbpd bench gave 4.45 ps. The bench drove div from sg13g2_inv_8 and sg13g2_inv_16, and the loop from div8's 1 um / 2 um inverter on qn3 into about 21 fF, so div_clk rose in 61 ps against 18 ps for ref. The detector's compensation (a weaker first div inverter against 0.75 vdd) moves about 0.5 ps for each ps of div edge. The IP now has a reference receiver (refrx) whose output stage copies div8's, div8's output stage has a pre-driver of its own on q3 and a 4 um / 8 um inverter, the logic clock and the frequency counter take their own buffers off both pins, and the bench drives the pins through refrx and div8 and reads the offset at them.
+
+Time step with the loop's edges
+   With the edges of refrx and div8 a 10 ps step moved the offset by up to 0.9 ps against 5 ps (-0.68 against +0.07 ps at tt, -0.10 against +0.81 ps at fast). The bench uses 5 ps, which agrees with 2.5 ps within 0.02 ps at tt.
+
+Search across div8's reset release
+   With the reference source 200 ps early against div_clk, the pins were 259 ps apart at zero shift at slow, and the search moved the 1.25 GHz clock by -279 ps. A clock edge then crossed div8's reset release, div_clk came one clock later and the run printed 1000. The reference source is placed so that the pins meet at tt with zero shift, which keeps the shift within about 80 ps at every corner.
 
 Offset trim without effect
    The trim's MOS capacitors never inverted, and on the latch's internal nodes the whole range was under 1 ps. They now sit on the latch outputs, about 0.8 ps a step.
 
 Mismatch spread at slow
-   The detector's offset spread at slow is 2.9 ps (standard deviation), and 2 of 20 samples exceed 6 ps (6.95 ps worst). Larger bench drivers lowered it from 3.6 ps. Doubled timing-path widths, timing paths split into four instances, a larger latch and a differential input did not lower it. The row stays open at slow.
+   With the bench's first drivers the detector's offset spread at slow was 2.9 ps (standard deviation), and 2 of 20 samples exceeded 6 ps (6.95 ps worst). Larger bench drivers lowered it from 3.6 ps. Doubled timing-path widths, timing paths split into four instances, a larger latch and a differential input did not lower it. These were the first three attempts. Each further attempt below is one bbpd bench run at slow with 20 mismatch samples, driven through refrx and div8 and read at the pins.
+
+   4. Drive through refrx and div8 with a two-stage output (1 um / 2 um, 4 um / 8 um), pins rising in 49 ps: the run was stopped after six samples, two of which gave -7.6 and -11.2 ps.
+   5. The latch's input and cross-coupled pairs split into four instances each: 7.73 ps worst, 2 of 20 over 6 ps, mean +1.67 ps, standard deviation 3.32 ps.
+   6. Tail from 6 um to 12 um, input pair from 4 um to 8 um, replica dummy on div_d raised to match and d1 retuned to 0.47 um: 6.81 ps worst, 1 of 20 over, mean -0.11 ps, standard deviation 3.07 ps.
+   7. Four-stage taper in div8 and refrx (pins in 38 ps), first inverters doubled to 1.25 um (c1) and 0.72 um (d1) of NMOS an instance: 5.37 ps worst, none of 20 over 6 ps, mean +1.04 ps, standard deviation 1.96 ps. This revision is kept.
+
+   Nominal runs with 5 mV in series with the gates of one group at a time showed why attempts 5 and 6 helped little. The first inverters of both timing paths moved the offset by 0.22 ps/mV, which gives 1.5 to 1.7 ps each from their threshold mismatch, through the slope of the pin. The cross-coupled pair gave 0.7 ps a side, and the larger latch halved the weight of the input pair's offset (vref moved by 8.6 mV: -3.0 ps against -1.56 ps).
 
 Output buffer tail in triode
    The first stage's tail sat at 0.12 V and ran 1.2 mA instead of 2 mA. The pair was widened, the input biased at 0.8 vdd from the cell's own rppd divider, and the tail ratios raised by 10%.

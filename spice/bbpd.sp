@@ -88,7 +88,7 @@ xm_pre4 nodeq clk vdd vdd sg13_lv_pmos w=0.75u l=0.13u
 * offset trim
 * mos caps with the gate on the latch node, large while their trim line is low
 * those on outn follow the code, those on outp are tied as mid-code 1000
-xm_trim0 trim0 outn trim0 vss sg13_lv_nmos w=0.3u l=0.26u   ; about 0.8 ps a step at tt
+xm_trim0 trim0 outn trim0 vss sg13_lv_nmos w=0.3u l=0.26u   ; about 0.75 ps a step at tt
 xm_trim1 trim1 outn trim1 vss sg13_lv_nmos w=0.3u l=0.26u m=2
 xm_trim2 trim2 outn trim2 vss sg13_lv_nmos w=0.3u l=0.26u m=4
 xm_trim3 trim3 outn trim3 vss sg13_lv_nmos w=0.3u l=0.26u m=8
