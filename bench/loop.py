@@ -1,3 +1,4 @@
+import os
 import resource
 import subprocess
 import sys
@@ -28,6 +29,7 @@ DIV_RESET = 1e-9
 MEASURE_START = 20e-9
 MEASURE_STOP = 30e-9
 RUN_CYCLES = 72
+WHOLE_LOOP_CORNERS = ("tt",)
 SETTLED_CYCLES = 32
 
 # gains in the logic's format, m * 2^(e - 8) fine LSB per decision
@@ -203,6 +205,12 @@ def choose_presets(corner, workdir, log):
 
 def main():
     corner = spice.Corner()
+    # The whole transistor loop takes about 50 CPU-minutes a corner, so it runs at tt alone. At
+    # slow and fast the specification's two shorter runs take its place; BBPLL_WHOLE_LOOP=1 runs
+    # the whole loop there by hand.
+    if corner.name not in WHOLE_LOOP_CORNERS and os.environ.get("BBPLL_WHOLE_LOOP") != "1":
+        raise LoopError("the whole transistor loop runs at %s only, and the two-run substitute "
+                        "for %s is not built" % (", ".join(WHOLE_LOOP_CORNERS), corner.name))
     workdir = corner.dir / "loop"
     log = []
     coarse, integ, slope, div_edges, chain = choose_presets(corner, workdir, log)
