@@ -82,3 +82,53 @@ The plan was reviewed before design by working concrete cases through it: headro
      - high
      - The fine gates are AC-coupled through cap_cmim and biased at 0.7 vdd through rhigh. The dco bench prints the largest device voltage.
      - Row device_voltage (dco.vdev_max_v at most 1.5 V) at every corner.
+
+Review of the first loop
+------------------------
+
+The first transistor loop (every block on transistors) was read again with its netlists, benches, lock transient and open list, and the plan's changes were worked through the landed circuits. The rows below are the faults found, each with the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The loop at tt settled about -25 ps from the 50% crossings at the detector pins while the bbpd bench gave 4.45 ps, because div_clk rose in 61 ps from div8's small output inverter and ref in 18 ps from the bench's kit inverters, and the logic clock and counters also loaded both pins.
+     - high
+     - The reference receiver refrx, whose output stage copies div8's, and one kit buffer on each pin for the logic clock and the frequency counter. The bbpd bench drives ref through refrx and div through div8 with the loads of the loop, and reads the offset at the pins.
+     - Row pd_offset at every corner on that bench (20 samples): 3.36, 5.37 and 2.44 ps worst at tt, slow and fast in the CI run of this revision. Row lock_typical on the whole loop at tt. The loop bench prints mean_error_ps beside the bench's offset_signed_ps (+0.39 ps at tt), but the loop's mean has not been shown to agree yet, and that check is listed (loop_mean_error).
+   * - L2
+     - The whole loop drifted down by about 2 MHz over its first 300 ns, so presets measured in short runs were 17 LSB off.
+     - high
+     - The bank's bias nodes (fbias, cbias and the coarse switch nodes) settle within about 20 ns of the code step at start. The loop bench measures the DCO for its presets from 20 ns to 30 ns.
+     - make drift: one 400 ns open-loop run at tt, 17.6 kHz (0.15 LSB) of drift after 60 ns (schematic).
+   * - L3
+     - The transistor loop took 35 CPU-minutes at tt, 34 at slow and over 60 at fast.
+     - high
+     - The whole loop stays at tt. At slow and fast the specification's two runs serve (settling run with the behavioural DCO and dividers, ten transistor cycles started in lock).
+     - The loop bench runs the whole loop at tt only and prints cpu_min (39 CPU-minutes in the CI run, 51 with six runs sharing the cores, README). The two runs are not built, and the bench fails at slow and fast under the listed row lock_corners.
+   * - L4
+     - The loop bench picked the itail trim by corner, and the dco bench stood an ideal current in for itail.
+     - medium
+     - One reset code of the trim for every corner, or a tank amplitude detector read in BIAS_WAIT. Every DCO bench takes itail from the bias block.
+     - Not built. Listed (tail_trim_fast).
+   * - L5
+     - After the band search the DCO can sit 54 LSB from 5.0 GHz, and the clean acquire gear needs 2.6 to 5.1 µs to move its integrator that far.
+     - high
+     - The search presets the fine integrator from its last count, and a pull-in gear runs ahead of the acquire gear.
+     - Not built. Listed (band_search, lock_time).
+   * - L6
+     - At slow and cold the dco bench's operating point warned of a singular matrix at dco_core's gate bias resistor and recovered by gmin stepping.
+     - medium
+     - An operating point without the warning, or a bench that accepts that recovered case alone.
+     - Not built. Listed (crossings_check).
+   * - L7
+     - bench/dco.py kept its own raw reader and crossing finder beside the tested ones in bbpll, and two lock plot scripts existed.
+     - low
+     - One reader, one edge finder, one plot script.
+     - Not done. Listed (one_reader).

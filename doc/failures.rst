@@ -125,14 +125,18 @@ d_cosim bit order
    d_cosim maps the first node of each list to the most significant bit of the Verilog vector. The loop deck lists the inputs as early, rst_n, clk_ref and the outputs from track down to coarse0.
 
 Lock of the transistor loop at tt
-   Each attempt is one loop bench run at tt from a 100 ps step, with the phase error over the last 32 reference cycles.
+   Each attempt is one loop bench run at tt from a 100 ps step, with the phase error over the last 32 reference cycles (schematic). Attempts 5 to 8 were run with ``signoff sim signoff/pll.toml loop``, the slow figures by the same bench at slow before it was limited to the whole loop at tt.
 
    1. Acquire 12 LSB and 1/32 LSB for 12 updates, then the product's tracking gains (Kp 9/256 LSB): pulled in to 16 ps and drifted back out, 23.5 ps. The tracking gear settles over microseconds.
    2. Acquire 12 LSB proportional only for 10 updates, then 4 LSB and 1/64 LSB: reached 50 ps and lost it again, 59 ps (186 ps at slow).
    3. Acquire 32 LSB and 1/2 LSB for 6 updates, then 6 LSB and 1/2 LSB: overshot to -57 ps, 57 ps (188 ps at slow). The integrator wound up during the pull-in.
    4. Acquire 16 LSB and 1/16 LSB for 12 updates, then 10 LSB and 1/8 LSB over 72 cycles, so that the second gear's proportional path alone covers about 1.7 MHz: the phase ran straight through zero to -37.8 ps before the decisions turned, and then held between -18 and -33 ps, 37.8 ps (129 ps at slow).
+   5. The gears of attempt 4 with the reference receiver, div8's stronger output stage and the buffered logic clock and counter, before the drift repair and the detector's resizing: 8.40 ps, mean error +0.12 ps, limit cycle between -12.8 and +7.5 ps, 31.6 CPU-minutes.
+   6. The same gears after the bank bias repair and with the presets measured from 20 to 30 ns: 16.19 ps (18.84 ps at slow), mean error -6.5 ps. The second gear's proportional step of 2.9 ps a cycle, with about four cycles of loop latency, left a sawtooth of 19 ps peak to peak.
+   7. The same with the detector's final sizing: 17.84 ps, mean error -6.6 ps, 52.6 CPU-minutes.
+   8. Acquire 16 LSB and 1/8 LSB for 16 updates, then 3 LSB and 1/16 LSB, chosen with a phase-domain estimate of the limit cycle: 11.46 ps at tt (10.98 ps at slow), met, 50.6 CPU-minutes. The phase overshot to -11.5 ps after the pull-in and was still returning at 0.25 ps a cycle at the end of the run, because the acquire integrator wound up by about 4 LSB, so the run's mean error (-8.38 ps) is not a settled figure. A smaller acquire Ki is the next step.
 
-   Two causes are left. The DCO in the whole loop drifts by about 2 MHz over the first 300 ns, downward, with its amplitude rising from 1.03 to 1.09 V, while the tank alone with ideal bias settles within 60 ns. And the loop settles about 25 ps early in the 50% crossings at the detector, because bbpd compares div against 0.75 vdd and div8's output edge is slower than the kit inverters that drive div in the bbpd bench. Both are listed, and the row stays open.
+   The drift and the detector's drive were the two causes left after attempt 4. Both are repaired (see "Start drift after a code step" and "Detector benched with sharper edges than the loop").
 
 Preset from a linear fine slope
    The first preset search took the fine slope from codes 128 and 192 and extrapolated, which left the DCO 581 kHz off at fast. The search now takes two secant steps on integer codes and sets the fraction from the last one.

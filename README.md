@@ -5,46 +5,51 @@ This IP generates the 5.0 GHz transmit clock of a 10 Gb/s half-rate serializer o
 The fine varactor is the design's own technique. Every fine unit is built from one finger of sg13_lv_nmos (rfmode=1) sized at the series-resistance minimum Wv/Lv = sqrt(rho_b / 4 rho_g) of the high-Q varactor analysis in "A Study of Low-Phase Noise Voltage-Controlled Oscillators beyond Quasi-millimeter Wave" (Sec. 4(2)), with its gate and well resistance drawn out as explicit resistors in the tank netlist.
 
 ```
-ref_clk 156.25 MHz ──┬───────────────────────────────────────┐
-                     │                                       │
-                 ┌───▼──┐ early   ┌──────────────────────────▼──┐
-       div_clk ─►│ bbpd ├────────►│ logic (clk_ref)             │
-                 └──────┘         │ PI filter on decision pairs, │
-                    ▲             │ sigma-delta, gears, presets  │
-                    │             └───┬───────────┬──────────────┘
-                    │           coarse[6:0]   fine_t[14:0], fine_b[3:0]
-                    │             ┌───▼───────────▼───┐      ┌──────┐
-                    │             │ tank: coil,       │◄─────┤ bias │
-                    │             │ dco_core, bank    │      └──────┘
-                    │             └─────────┬─────────┘
-                    │                5 GHz  ├──► cml_buf ──► clk_p, clk_n (50 fF each)
-                    │                       ▼
-                    └── div8 ◄── tspc_div2 ◄── cml2cmos ◄── cml_div2
-                      156.25 MHz  1.25 GHz     2.5 GHz       (AC-coupled)
+ref_in 156.25 MHz ─► refrx ─ ref ─┬──────────── buf ── ref_clk ─────────┐
+                                  │                                    │
+                              ┌───▼──┐ early   ┌───────────────────────▼──────┐
+               div_clk ──────►│ bbpd ├────────►│ logic (ref_clk)              │
+                  │           └──────┘         │ PI filter on decision pairs, │
+                  └─ buf ── div_count          │ sigma-delta, gears, presets  │
+                  ▲                            └───┬───────────┬──────────────┘
+                  │                          coarse[6:0]   fine_t[14:0], fine_b[3:0]
+                  │                            ┌───▼───────────▼───┐      ┌──────┐
+                  │                            │ tank: coil,       │◄─────┤ bias │
+                  │                            │ dco_core, bank    │      └──────┘
+                  │                            └─────────┬─────────┘
+                  │                               5 GHz  ├──► cml_buf ──► clk_p, clk_n (50 fF each)
+                  │                                      ▼
+                  └── div8 ◄── tspc_div2 ◄── cml2cmos ◄── cml_div2
+                 156.25 MHz    1.25 GHz      2.5 GHz      (AC-coupled)
 ```
 
 ## Results
 
-Every figure below is from one run of `signoff run signoff/pll.toml`, the whole CI run of this revision on the schematic (no block is drawn yet). Limits are the specification's. Mismatch rows give the worst of 20 fixed-seed samples.
+Every figure below is from one run of `signoff run signoff/pll.toml`, the whole CI run of this revision on the schematic (no block is drawn yet), except where a row names a hand run. Limits are the specification's. Mismatch rows give the worst of 20 fixed-seed samples.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| DCO lowest frequency (tuning_low) | at most 4.9 GHz | 4.563 | 4.299 | 4.834 | dco |
-| DCO highest frequency (tuning_high) | at least 5.1 GHz | 5.450 | 5.231 | 5.701 | dco |
-| Least band overlap (band_overlap) | at least 30% | 75.6 | 76.5 | 75.1 | dco |
-| Largest fine step (fine_step) | at most 200 kHz | 120.4 | 155.7 | 101.5 | dco, schematic bank |
-| Largest tank device voltage (device_voltage, own row) | at most 1.5 V | 1.374 | 1.194 | 1.417 | dco |
-| DCO differential amplitude (printed) | | 1.095 V | 0.885 V | 1.064 V | dco |
-| Detector static phase error (pd_offset) | at most 6 ps | 4.45 | **6.95, open** | 2.89 | bbpd, 20 samples |
-| Output duty cycle (duty_cycle) | 47 to 53% | 49.62 to 50.45 | 49.48 to 50.61 | 49.61 to 50.37 | duty, 20 samples |
+| DCO lowest frequency (tuning_low) | at most 4.9 GHz | 4.563 | 4.300 | 4.834 | dco |
+| DCO highest frequency (tuning_high) | at least 5.1 GHz | 5.457 | 5.235 | 5.711 | dco |
+| Least band overlap (band_overlap) | at least 30% | 75.3 | 76.0 | 74.2 | dco |
+| Largest fine step (fine_step) | at most 200 kHz | 121.1 | 156.3 | 101.6 | dco, schematic bank |
+| Largest tank device voltage (device_voltage, own row) | at most 1.5 V | 1.354 | 1.190 | 1.386 | dco |
+| DCO differential amplitude (printed) | | 1.084 V | 0.868 V | 1.059 V | dco |
+| Detector static phase error (pd_offset) | at most 6 ps | 3.36 | 5.37 | 2.44 | bbpd, 20 samples, driven through refrx and div8 |
+| Output duty cycle (duty_cycle) | 47 to 53% | 49.63 to 50.46 | 49.47 to 50.61 | 49.62 to 50.37 | duty, 20 samples |
 | Divider ratio (divide_ratio, own row) | 32 | 32 | 32 | 32 | divider |
 | div8 illegal starts of 16 (div8_self_correcting, own row) | 0 | 0 | 0 | 0 | div8_states |
-| Closed loop phase error, last 32 cycles (lock_typical) | at most 15 ps | **37.8, open** | | | loop |
-| Closed loop phase error at every corner (lock_corners) | at most 15 ps | **37.8, open** | **128.9, open** | **no figure, open** (over the 60-minute limit) | loop |
-| Supply power in closed loop (power) | at most 50 mW | 26.2 | | | loop |
-| Loop bench CPU time a corner | 20 min budgeted | 35.0 min | 34.0 min | over 56 min, stopped | loop |
+| Closed loop phase error, last 32 cycles (lock_typical) | at most 15 ps | 11.46 | | | loop |
+| Closed loop phase error at every corner (lock_corners) | at most 15 ps | 11.46 | **open**, 10.98 by a hand run of the whole loop | **open**, not run | loop |
+| Settled mean error at the detector pins (printed) | | -8.38 ps, not settled | | | loop |
+| Supply power in closed loop (power) | at most 50 mW | 26.87 | | | loop |
+| Loop bench CPU time | 20 min budgeted | 38.6 min | 51.2 min (hand run, 6 runs sharing the cores) | | loop |
 
-The transistor loop is every analog block as a kit netlist, with the logic in d_cosim and kit buffers between them. The loop bench measures the DCO in the whole loop with the logic held in reset, sets the coarse and fine presets for 5.000 GHz by secant steps, places the reference 100 ps ahead of the divider and runs 72 reference cycles, acquire then a second gear. It pulls the 100 ps step in, but it settles about 25 ps off in the 50% crossings at the detector and misses the 15 ps row, so lock on transistors is not yet signed off at any corner. The causes, the four attempts and the plot of the run at tt (doc/img/lock_tt.png, schematic) are in the failure notes. Each corner takes more than the 20 minutes of one core budgeted for it, so the row at every corner will need the two-run substitute of the specification.
+The transistor loop is every analog block as a kit netlist, with the logic in d_cosim and kit buffers between them. The reference enters through the IP's own receiver (refrx), whose output stage copies div8's, and the logic clock and the frequency counter take their own buffers off both detector pins. The loop bench measures the DCO in the whole loop from 20 to 30 ns with the logic held in reset, after the bank's bias has settled from the code step at start, sets the coarse and fine presets for 5.000 GHz by secant steps, places the reference 100 ps ahead of the divider and runs 72 reference cycles: acquire (16 LSB, Ki 1/8 LSB) for 16 updates, then a second gear (3 LSB, Ki 1/16 LSB). Both gears are register settings of the product. The row lock_typical is met at tt (doc/img/lock_tt.png, from the CI run, schematic). The run's mean error is not a settled figure, because the phase was still returning from an overshoot at the end of the run (failure notes, attempt 8), and its agreement with the detector bench stays listed (loop_mean_error).
+
+The whole transistor loop takes 39 to 51 minutes of one core a corner, depending on how many runs share the cores, more than the 20 minutes budgeted, so the loop bench runs it at tt only and fails at slow and fast, where the specification's two-run substitute is not built yet (lock_corners stays on the open list). `BBPLL_WHOLE_LOOP=1 make loop CORNER=slow` runs the whole loop there by hand: it gave 10.98 ps at slow on this revision.
+
+The start drift of the first loop is repaired in the bank's bias. `make drift` runs the DCO with the bias block and the loop's loads for 400 ns at tt: it drifts by 17.6 kHz (0.15 fine LSB) after 60 ns (schematic, doc/dco.rst).
 
 Rows of the model (loop_bandwidth, jitter, lock_time), phase noise, the model's agreement, the logic bench and the flow are not built yet, and stand in `signoff/pending` with every other open item. The behavioural loop (`make model-loop`, model) locks at tt from the same 100 ps step to 2.06 ps over the last 32 of 700 reference cycles with its own gains.
 
@@ -67,9 +72,9 @@ Run the tests as CI does (installs what it needs, builds the logic image and the
 bash .ci/run
 ```
 
-The whole CI run took 67 minutes on 8 cores, 66 of them in `signoff run`, where the loop bench at fast is the critical path and stops at its 60-minute limit. On a machine with 2 cores the benches queue, and the run would exceed CI's two hours.
+The whole CI run took 64 minutes on 8 cores, 59 of them in `signoff run`. The loop bench at tt is the critical path: it starts about 20 minutes into the run, after the mismatch samples of bbpd and duty, and takes 39 minutes. On a machine with 2 cores the benches queue, and the run would exceed CI's two hours.
 
-Other targets: `make dco`, `make bbpd`, `make duty`, `make divider`, `make div8_states` (one bench at `CORNER`, default tt), `make model-loop` and `make model-plot` (the behavioural loop), `make logic-sim` (logic testbenches), `make tables` (gm/ID and delay tables from the kit's models).
+Other targets: `make dco`, `make bbpd`, `make duty`, `make divider`, `make div8_states` (one bench at `CORNER`, default tt), `make drift` (the 400 ns start-drift run at tt, outside CI), `make model-loop` and `make model-plot` (the behavioural loop), `make logic-sim` (logic testbenches), `make tables` (gm/ID and delay tables from the kit's models).
 
 ## Layout of the repository
 
