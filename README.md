@@ -43,11 +43,11 @@ Every figure below is from one run of `signoff run signoff/pll.toml`, the whole 
 | Closed loop phase error at every corner (lock_corners) | at most 15 ps | 11.46 | **open**, 10.98 by a hand run of the whole loop | **open**, not run | loop |
 | Settled mean error at the detector pins (printed) | | -8.38 ps, not settled | | | loop |
 | Supply power in closed loop (power) | at most 50 mW | 26.87 | | | loop |
-| Loop bench CPU time | 20 min budgeted | 38.6 min | 51.2 min (hand run, 6 runs sharing the cores) | | loop |
+| Loop bench CPU time (printed cpu_min) | 30 min at tt in the architecture's CI budget | 38.6 min, over budget | 51.2 min (hand run, 6 runs sharing the cores) | | loop |
 
 The transistor loop is every analog block as a kit netlist, with the logic in d_cosim and kit buffers between them. The reference enters through the IP's own receiver (refrx), whose output stage copies div8's, and the logic clock and the frequency counter take their own buffers off both detector pins. The loop bench measures the DCO in the whole loop from 20 to 30 ns with the logic held in reset, after the bank's bias has settled from the code step at start, sets the coarse and fine presets for 5.000 GHz by secant steps, places the reference 100 ps ahead of the divider and runs 72 reference cycles: acquire (16 LSB, Ki 1/8 LSB) for 16 updates, then a second gear (3 LSB, Ki 1/16 LSB). Both gears are register settings of the product. The row lock_typical is met at tt (doc/img/lock_tt.png, from the CI run, schematic). The run's mean error is not a settled figure, because the phase was still returning from an overshoot at the end of the run (failure notes, attempt 8), and its agreement with the detector bench stays listed (loop_mean_error).
 
-The whole transistor loop takes 39 to 51 minutes of one core a corner, depending on how many runs share the cores, more than the 20 minutes budgeted, so the loop bench runs it at tt only and fails at slow and fast, where the specification's two-run substitute is not built yet (lock_corners stays on the open list). `BBPLL_WHOLE_LOOP=1 make loop CORNER=slow` runs the whole loop there by hand: it gave 10.98 ps at slow on this revision.
+The whole transistor loop takes 39 to 51 minutes of one core a corner, depending on how many runs share the cores, more than the 20 minutes a corner at which the specification's two-run substitute takes over, so the loop bench runs it at tt only and fails at slow and fast, where the specification's two-run substitute is not built yet (lock_corners stays on the open list). `BBPLL_WHOLE_LOOP=1 make loop CORNER=slow` runs the whole loop there by hand: it gave 10.98 ps at slow on this revision.
 
 The start drift of the first loop is repaired in the bank's bias. `make drift` runs the DCO with the bias block and the loop's loads for 400 ns at tt: it drifts by 17.6 kHz (0.15 fine LSB) after 60 ns (schematic, doc/dco.rst).
 
@@ -72,7 +72,7 @@ Run the tests as CI does (installs what it needs, builds the logic image and the
 bash .ci/run
 ```
 
-The whole CI run took 64 minutes on 8 cores, 59 of them in `signoff run`. The loop bench at tt is the critical path: it starts about 20 minutes into the run, after the mismatch samples of bbpd and duty, and takes 39 minutes. On a machine with 2 cores the benches queue, and the run would exceed CI's two hours.
+The whole CI run took 64 minutes on 8 cores, 59 of them in `signoff run`. The loop bench at tt is the critical path: it starts about 20 minutes into the run, after the mismatch samples of bbpd and duty, and takes 39 minutes. On a machine with 2 cores the benches queue, and the run would exceed CI's two hours. Both miss the architecture's CI budget: the specification aims at 30 minutes and the architecture budgets 30 CPU-minutes for the loop at tt and 6 for the bbpd bench a corner, which now takes about 55 with its 20 samples. This stands on the open list (ci_time).
 
 Other targets: `make dco`, `make bbpd`, `make duty`, `make divider`, `make div8_states` (one bench at `CORNER`, default tt), `make drift` (the 400 ns start-drift run at tt, outside CI), `make model-loop` and `make model-plot` (the behavioural loop), `make logic-sim` (logic testbenches), `make tables` (gm/ID and delay tables from the kit's models).
 
