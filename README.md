@@ -47,7 +47,7 @@ Every figure below is from one run of `signoff run signoff/pll.toml`, the whole 
 
 The transistor loop is every analog block as a kit netlist, with the logic in d_cosim and kit buffers between them. The reference enters through the IP's own receiver (refrx), whose output stage copies div8's, and the logic clock and the frequency counter take their own buffers off both detector pins. The loop bench measures the DCO in the whole loop from 20 to 30 ns with the logic held in reset, after the bank's bias has settled from the code step at start, sets the coarse and fine presets for 5.000 GHz by secant steps, places the reference 100 ps ahead of the divider and runs 72 reference cycles: acquire (16 LSB, Ki 1/8 LSB) for 16 updates, then a second gear (3 LSB, Ki 1/16 LSB). Both gears are register settings of the product. The row lock_typical is met at tt (doc/img/lock_tt.png, from the CI run, schematic). The run's mean error is not a settled figure, because the phase was still returning from an overshoot at the end of the run (failure notes, attempt 8), and its agreement with the detector bench stays listed (loop_mean_error).
 
-The whole transistor loop takes 39 to 51 minutes of one core a corner, depending on how many runs share the cores, more than the 20 minutes a corner at which the specification's two-run substitute takes over, so the loop bench runs it at tt only and fails at slow and fast, where the specification's two-run substitute is not built yet (lock_corners stays on the open list). `BBPLL_WHOLE_LOOP=1 make loop CORNER=slow` runs the whole loop there by hand: it gave 10.98 ps at slow on this revision.
+The whole transistor loop takes 39 to 51 minutes of one core a corner, depending on how many runs share the cores, more than the 30 minutes a corner beyond which the specification lets two shorter runs take its place, so the loop bench runs it at tt only and fails at slow and fast, where the specification's two-run substitute is not built yet (lock_corners stays on the open list). `BBPLL_WHOLE_LOOP=1 make loop CORNER=slow` runs the whole loop there by hand: it gave 10.98 ps at slow on this revision.
 
 The start drift of the first loop is repaired in the bank's bias. `make drift` runs the DCO with the bias block and the loop's loads for 400 ns at tt: it drifts by 17.6 kHz (0.15 fine LSB) after 60 ns (schematic, doc/dco.rst).
 
