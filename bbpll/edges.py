@@ -34,12 +34,20 @@ def crossings(t, v, level, direction):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
-def frequency(t, v, level, start=0.0):
-    """Mean frequency (Hz) over the whole periods between rising edges after start."""
+def rising_edges(t, v, level, start=0.0, least=2):
+    """Rising crossings of level after start (s). Fewer than least is an error."""
+    if least < 2:
+        raise ValueError("least must be 2 or more, not %r" % (least,))
     edges = crossings(t, v, level, "rise")
     edges = edges[edges >= start]
-    if len(edges) < 2:
-        raise ValueError("%d rising edges after %g s, need two" % (len(edges), start))
+    if len(edges) < least:
+        raise ValueError("%d rising edges after %g s, need %d" % (len(edges), start, least))
+    return edges
+
+
+def frequency(t, v, level, start=0.0, least=2):
+    """Mean frequency (Hz) over the whole periods between rising edges after start."""
+    edges = rising_edges(t, v, level, start, least)
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 

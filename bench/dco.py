@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from bbpll import spice
+from bbpll.edges import frequency, rising_edges
+from bbpll.raw import RawFileError, read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -18,9 +20,10 @@ COARSE_MAX = 2 ** COARSE_BITS - 1
 COARSE_PINS = ["coarse%d" % i for i in range(COARSE_BITS)]
 FINE_PINS = ["fine_t%d" % i for i in range(FINE_UNARY)] + ["fine_b%d" % i for i in range(FINE_BINARY)]
 
-# stand-in for the bias block's itail: the architecture's tail current at 27 C and hot, and the
-# trimmed value at cold, which holds every device under 1.5 V at the top of the range
-TAIL_REF = {"cold": 0.375e-3, "room": 0.55e-3, "hot": 0.60e-3}
+# itail trim at reset (trim1, trim0), the product's register value. The bias block's
+# reference falls at cold and rises at hot, so this one code holds the fast corner under the
+# device rating and still starts the slow one.
+RESET_TRIM = (0, 0)
 BAND_LOW, BAND_HIGH = 4.9e9, 5.1e9
 TARGET = 5.0e9
 FINE_MID = 128
@@ -35,27 +38,26 @@ START_CURRENT = 56e-3
 START_EDGE = 2e-12
 CODE_RISE = 30e-12
 
-# next stages, as an estimate where their netlists are missing
-LOAD_ESTIMATE = """* next stages: cml_div2 through its 150 fF coupling and cml_buf, 45 fF a side (estimate)
-cload_p outp 0 45f
-cload_n outn 0 45f
+BIAS_BLOCK = """* bias block, enabled, itail trim at its reset code
+.include {root}/spice/bias.sp
+xbias vdd {trim0} {trim1} tail_ref ibias_div ibias_c2c ibias_buf vbias vdd 0 bias
 """
 
-# stand-ins for the bias block's outputs to the next stages, values at tt
-NEXT_STAGES = """* next stages on their own schematics, with stand-ins for their bias
+NEXT_STAGES = """* next stages on their own schematics, biased by the bias block
 .include {root}/spice/cml_div2.sp
+.include {root}/spice/cml2cmos.sp
 .include {root}/spice/cml_buf.sp
-idiv vdd ibias_div 0.25m
-ibuf vdd ibias_buf 0.3m
-vbias vbias 0 0.8
 xdiv2 outp outn div2p div2n ibias_div vbias vdd 0 cml_div2
+xc2c div2p div2n div2_cmos ibias_c2c vdd 0 cml2cmos
 xoutbuf outp outn clk_p clk_n ibias_buf vdd 0 cml_buf
 
-* cml2cmos input (estimate) and the serializer's clock input
-cdiv2p div2p 0 15f
-cdiv2n div2n 0 15f
+* tspc_div2 input and wire (estimate), serializer clock input
+cdiv2_cmos div2_cmos 0 6f
 cclkp clk_p 0 50f
 cclkn clk_n 0 50f
+
+* the divider's latches start off balance
+.ic v(div2n)=0.8
 """
 
 KIT_MOSFETS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -78,16 +80,14 @@ def code_levels(coarse, fine):
 
 
 def next_stages():
-    """Lines that load the tank with cml_div2 and cml_buf, or the estimate while they are missing."""
-    if all((ROOT / "spice" / name).exists() for name in ("cml_div2.sp", "cml_buf.sp")):
-        return NEXT_STAGES.format(root=ROOT)
-    return LOAD_ESTIMATE
+    """Lines that load the tank with cml_div2, cml2cmos and cml_buf."""
+    return NEXT_STAGES.format(root=ROOT)
 
 
-def tail_reference(corner):
-    if corner.temp < 0:
-        return TAIL_REF["cold"]
-    return TAIL_REF["hot"] if corner.temp > 60 else TAIL_REF["room"]
+def bias_block(vdd, trim=RESET_TRIM):
+    """The bias block at an itail trim code (trim1, trim0), pins tied to the rails."""
+    trim1, trim0 = (vdd if bit else 0 for bit in trim)
+    return BIAS_BLOCK.format(root=ROOT, trim0=trim0, trim1=trim1)
 
 
 def start_lines(prefix="xtank"):
@@ -100,10 +100,11 @@ def start_lines(prefix="xtank"):
 
 
 def tank_deck(corner, coarse, fine, extra=None, stop=STOP, save=(), tail=None, code_edge=None):
-    """Deck of the tank alone at one code, with its bias stand-in and code buffers.
+    """Deck of the tank at one code, with the bias block, the next stages and code buffers.
 
     extra replaces the next stages (next_stages()) with lines of the caller's own, and tail
-    replaces the stand-in for itail. With code_edge (s), every code starts at 0 in the
+    replaces the bias block at its reset code (bias_block()), which must then drive tail_ref
+    and whatever bias pins extra uses. With code_edge (s), every code starts at 0 in the
     operating point and steps to its level at that time, as the loop's logic does after its
     first evaluation. save names more vectors for the raw file.
     """
@@ -119,7 +120,7 @@ def tank_deck(corner, coarse, fine, extra=None, stop=STOP, save=(), tail=None, c
                            % (pin, pin, code_edge, code_edge + CODE_RISE, level))
         drivers.append("xbuf_%s %s %s_in vdd_logic 0 sg13g2_buf_2" % (pin, pin, pin))
     if tail is None:
-        tail = "* stand-in for the bias block's itail output\niref vdd tail_ref %g\n" % tail_reference(corner)
+        tail = bias_block(vdd)
     vectors = " ".join(["v(outp)", "v(outn)"] + list(save))
     return f"""* dco tank, coarse {coarse} fine {fine}
 .include {corner.header}
@@ -147,45 +148,6 @@ write tank.raw {vectors}
 .endc
 .end
 """
-
-
-def read_raw(path):
-    """Vectors of a binary ngspice raw file, real data only."""
-    data = Path(path).read_bytes()
-    marker = data.find(b"Binary:\n")
-    if marker < 0:
-        raise BenchError("%s is no binary raw file" % path)
-    header = data[:marker].decode("latin-1").splitlines()
-    count = points = None
-    names = []
-    for i, line in enumerate(header):
-        if line.startswith("No. Variables:"):
-            count = int(line.split(":")[1])
-        elif line.startswith("No. Points:"):
-            points = int(line.split(":")[1])
-        elif line.startswith("Variables:"):
-            names = [header[i + 1 + k].split()[1].lower() for k in range(count)]
-    if not count or not points or len(names) != count:
-        raise BenchError("%s has a broken header" % path)
-    values = np.frombuffer(data, dtype="<f8", offset=marker + 8)
-    if values.size < count * points:
-        raise BenchError("%s is truncated" % path)
-    table = values[:count * points].reshape(points, count)
-    return {name: table[:, k] for k, name in enumerate(names)}
-
-
-def rising_crossings(t, v):
-    """Times where v rises through zero, linearly interpolated."""
-    index = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
-    return t[index] - v[index] * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
-
-
-def frequency(t, v, start):
-    edges = rising_crossings(t, v)
-    edges = edges[edges >= start]
-    if len(edges) < 10:
-        raise BenchError("%d rising crossings after %.3g s: the tank does not oscillate" % (len(edges), start))
-    return (len(edges) - 1) / (edges[-1] - edges[0]), edges
 
 
 def flatten(text, top, prefix, ports):
@@ -252,10 +214,14 @@ class TankRun:
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         spice.run(tank_deck(corner, coarse, fine, extra, save=save), workdir, name)
         self.cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-        data = read_raw(workdir / "tank.raw")
+        data = read_raw(workdir / "tank.raw", names=["time", "v(outp)", "v(outn)"])
         t = data["time"]
         swing = data["v(outp)"] - data["v(outn)"]
-        self.frequency, edges = frequency(t, swing, SETTLE)
+        try:
+            self.frequency = frequency(t, swing, 0.0, SETTLE, least=10)
+            edges = rising_edges(t, swing, 0.0, SETTLE, least=10)
+        except ValueError as error:
+            raise BenchError("%s: the tank does not oscillate (%s)" % (name, error)) from None
         window = (t >= edges[0]) & (t <= edges[-1])
         self.amplitude = 0.5 * (swing[window].max() - swing[window].min())
         if record_bias:
@@ -492,7 +458,7 @@ def main():
         band = model.band(TARGET)
         check = TankRun(corner, workdir, band, FINE_MID + 1)
         runs.append(check)
-    except (spice.SimulationError, BenchError) as error:
+    except (spice.SimulationError, BenchError, RawFileError) as error:
         print("dco bench failed: %s" % error, file=sys.stderr)
         return 1
 

@@ -22,7 +22,7 @@ FINE_LSB = 120e3
 CODE_EDGE = 20e-12
 DIV_RESET = 1e-9
 
-BIAS = """* bias block, enabled, tail trim 00
+BIAS = """* bias block, enabled, itail trim at its reset code 00
 xbias vdd 0 0 tail_ref ibias_div ibias_c2c ibias_buf vbias vdd 0 bias
 """
 
@@ -99,7 +99,7 @@ def main():
     drift = max(settled) - min(settled)
     early = rows[1][1] - final
 
-    print("# coarse %d fine %d, bias block at trim 00, loads as in the loop" % (COARSE, FINE))
+    print("# coarse %d fine %d, bias block at its reset trim 00, loads as in the loop" % (COARSE, FINE))
     print("# window_ns  f_ghz        from_end_khz  amplitude_v  fbias_v  cbias_v  tail_ref_v  vbias_v")
     for start, f, amplitude, means in rows:
         print("# %4.0f       %.6f  %9.1f     %.4f       %s"

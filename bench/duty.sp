@@ -4,7 +4,7 @@ duty cycle of the output buffer on the tank
 
 vdd vdd 0 {vdd}
 
-* bias block, enabled, itail trim at nominal
+* bias block, enabled, itail trim at its reset code 00
 xbias vdd 0 0 itail ibias_div ibias_c2c ibias_buf vbias vdd 0 bias
 
 * codes through kit buffers: coarse 55, fine 128, near 5.0 ghz at tt and held at every corner

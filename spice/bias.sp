@@ -8,6 +8,8 @@ xm_en_p enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xm_en_n enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
 xm_t0_p trim0b trim0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xm_t0_n trim0b trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xm_t1_p trim1b trim1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xm_t1_n trim1b trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * core, 50 ua a branch
 * long devices keep the mirror error from channel-length modulation near 1%
@@ -40,12 +42,15 @@ xm_div ibias_div pgate vdd vdd sg13_lv_pmos w=20u l=1u ng=4 m=5
 xm_c2c ibias_c2c pgate vdd vdd sg13_lv_pmos w=20u l=1u ng=4 m=2
 xm_buf ibias_buf pgate vdd vdd sg13_lv_pmos w=20u l=1u ng=4 m=6
 
-* itail, 55 ua units: 8 fixed, 2 on while trim1 is low, 1 on while trim0 is high
-xm_tail itail pgate vdd vdd sg13_lv_pmos w=22u l=1u ng=4 m=8
-xm_tail_t1 tail_t1 pgate vdd vdd sg13_lv_pmos w=22u l=1u ng=4 m=2
-xm_sw_t1 itail trim1 tail_t1 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xm_tail_t0 tail_t0 pgate vdd vdd sg13_lv_pmos w=22u l=1u ng=4
+* itail, 55 ua units, 7.75 at reset (426 ua, 8.5 ma in the tail), each trim bit adds current
+* the reset level holds the pair under 1.5 v on the top band at fast, where rppd at bcs lifts
+* this reference by about a quarter while the cold coil raises the tank's parallel resistance
+xm_tail itail pgate vdd vdd sg13_lv_pmos w=22u l=1u ng=4 m=7
+xm_tail_q itail pgate vdd vdd sg13_lv_pmos w=16.5u l=1u ng=3   ; three quarters of a unit, same finger
+xm_tail_t0 tail_t0 pgate vdd vdd sg13_lv_pmos w=11u l=1u ng=2   ; half a unit, on while trim0 is high
 xm_sw_t0 itail trim0b tail_t0 vdd sg13_lv_pmos w=4u l=0.13u
+xm_tail_t1 tail_t1 pgate vdd vdd sg13_lv_pmos w=22u l=1u ng=4   ; one unit, on while trim1 is high
+xm_sw_t1 itail trim1b tail_t1 vdd sg13_lv_pmos w=4u l=0.13u
 
 * wire estimates on the long output runs
 cw_itail itail vss 20f

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from bbpll.edges import crossings, frequency, largest_abs, phase_errors
-from bbpll.raw import read_raw
+from bbpll.edges import crossings, frequency, largest_abs, phase_errors, rising_edges
+from bbpll.raw import RawFileError, read_raw
 
 EDGE = 50e-12
 
@@ -173,6 +173,37 @@ def test_bad_direction():
         crossings([0, 1], [0, 1], 0.5, "up")
 
 
+def test_rising_edges_of_a_tank_swing():
+    f = 5.1e9
+    time = grid(12e-9, 3.3e-12)
+    swing = 0.9 * np.sin(2 * np.pi * f * time)
+    edges = rising_edges(time, swing, 0.0, start=4e-9, least=10)
+    assert len(edges) == 41
+    np.testing.assert_allclose(edges, np.arange(21, 62) / f, atol=2e-14)
+    assert frequency(time, swing, 0.0, start=4e-9, least=10) == pytest.approx(f, rel=1e-6)
+
+
+def test_swapped_outputs_give_the_other_edges():
+    f = 5e9
+    time = grid(4e-9, 3.3e-12)
+    swing = np.sin(2 * np.pi * f * time)
+    swapped = rising_edges(time, -swing, 0.0)
+    np.testing.assert_allclose(swapped, crossings(time, swing, 0.0, "fall"), atol=1e-16)
+    np.testing.assert_allclose(swapped, (np.arange(len(swapped)) + 0.5) / f, atol=2e-14)
+
+
+def test_least_edges():
+    time = grid(4e-9, 3.3e-12)
+    swing = np.sin(2 * np.pi * 1e9 * time)
+    assert len(rising_edges(time, swing, 0.0, least=3)) == 3
+    with pytest.raises(ValueError):
+        rising_edges(time, swing, 0.0, least=4)
+    with pytest.raises(ValueError):
+        frequency(time, swing, 0.0, least=10)
+    with pytest.raises(ValueError):
+        rising_edges(time, swing, 0.0, least=1)
+
+
 def test_too_few_edges():
     time = grid(3e-9)
     one_edge = square(time, [1e-9], [2e-9])
@@ -201,3 +232,17 @@ def test_ngspice_pulses(cases):
     np.testing.assert_allclose(edges, 0.125e-9 + 2e-9 * np.arange(4), atol=1e-15)
     np.testing.assert_allclose(errors, 60e-12, atol=1e-15)
     assert largest_abs(errors) == pytest.approx(60e-12, abs=1e-15)
+
+
+def test_ngspice_file_cut_or_garbled(cases, tmp_path):
+    data = (cases / "rc_tran_binary.raw").read_bytes()
+    cut = tmp_path / "cut.raw"
+    cut.write_bytes(data[:-100])
+    with pytest.raises(RawFileError):
+        read_raw(cut, names=["time", "v(ref)"])
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_bytes(data.replace(b"No. Points:", b"No. Pts:", 1))
+    with pytest.raises(RawFileError):
+        read_raw(garbled, names=["time", "v(ref)"])
+    with pytest.raises(RawFileError):
+        read_raw(cases / "rc_tran_binary.raw", names=["v(outp)"])
