@@ -33,5 +33,5 @@ model-deck: model-build
 	$(NGSPICE) -b model/loop.sp
 
 model-plot:
-	$(PYTHON) model/plot_lock.py $(MODEL_BUILD)/run_tt/lock_tt.txt doc/img/lock_model_tt.png \
+	$(PYTHON) tools/plot_lock.py $(MODEL_BUILD)/run_tt/lock_tt.txt doc/img/lock_model_tt.png \
 	  --title "run_model.py at tt, 100 ps step, behavioural model"
