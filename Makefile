@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/pll.toml
 CORNER ?= tt
 
-.PHONY: all build test pytest signoff loop dco bbpd duty divider div8_states drift tables clean
+.PHONY: all build test pytest signoff loop dco bbpd duty divider div8_states drift crossings tables clean
 
 all: build
 
@@ -27,6 +27,12 @@ loop dco bbpd duty divider div8_states: build
 # start drift of the DCO with the bias block and the loop's loads, tt only, outside CI
 drift: build
 	$(SIGNOFF) sim $(CONFIG) drift --corner tt
+
+# each block's shortest bench once at the crossings of the ranges, outside CI
+crossings: build
+	mkdir -p build
+	set -o pipefail; $(SIGNOFF) sim signoff/crossings.toml dco divider div8_states bbpd duty bias --samples 0 -j 2 \
+	  --out build/signoff/crossings 2>&1 | tee build/crossings.log
 
 tables:
 	$(PYTHON) tools/gmid_tables.py
