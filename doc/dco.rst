@@ -18,7 +18,7 @@ which ``tank.sp`` drives.
 Pin                Direction  Function
 =================  =========  ====================================================
 outp, outn         inout      tank nodes, DC level vdd
-tail_ref           in         0.55 mA from the bias block, mirrored 1:20
+tail_ref           in         itail from the bias block, mirrored 1:20
 coarse0..6         in         1 switches the bit's capacitor in (frequency down)
 fine_t0..14        in         thermometer, 1 puts the unit in its low state (up)
 fine_b0..3         in         binary units of 1, 2, 4 and 8 LSB, 1 is up
@@ -46,6 +46,44 @@ the tank swing reaches them. With DC-coupled gates the gate would reach vdd plus
 (1.9 V at fast) against the bulk. The chosen bias splits the stress about evenly
 between gate-bulk, gate-drain and drain-source. The tail is a 1:20 mirror at
 L = 0.26 µm that holds its current down to 0.3 V on its drain.
+
+Tail current
+------------
+
+The tail mirrors itail of the bias block, a constant-gm reference on an rppd resistor.
+Its trim (tail_trim1, tail_trim0) is a register of the product, and its reset code 00
+serves every corner, because the frequency counter cannot tell the process corner and
+nothing sets the trim before the band search.
+
+=====  ==========  ==================
+Code   Units       itail at tt (µA)
+=====  ==========  ==================
+00     7.75        428 (reset)
+01     8.25        455
+10     8.75        483
+11     9.25        510
+=====  ==========  ==================
+
+A unit is 55 µA at tt, so a step is half a unit (6.5%). The reference rises by about
+0.4% per kelvin, but the resistor corner pairs with the temperature against it: at fast
+the rppd corner (bcs, 10% low) lifts the current by about a quarter and the cold coil
+raises the tank's parallel resistance, while at slow the wcs resistor cuts it. The reset
+code is therefore set by the fast corner, where the drain-source voltage of the pair on
+the top band limits it (1.448 V against the kit's 1.5 V), and the slow corner runs at
+0.68 V differential at 5 GHz.
+
+============================  ========  ========  ========
+Bias bench, schematic         tt        slow      fast
+============================  ========  ========  ========
+itail at reset (µA)           428       472       402
+ibias_div (µA)                252       278       235
+ibias_c2c (µA)                101       111       94
+ibias_buf (µA)                295       299       278
+vbias (V)                     0.801     0.907     0.706
+============================  ========  ========  ========
+
+The figures are from ``bench/bias.sp``, each output into a diode like the input of the
+block it feeds, run by ``signoff sim`` on a configuration with that bench.
 
 Coarse bank
 -----------
@@ -173,13 +211,11 @@ dco bench
 ---------
 
 ``bench/dco.py`` runs four transients of the tank with its code buffers (sg13g2_buf_2)
-and a 0.55 mA stand-in current source for itail. The tank drives the schematics of
-cml_div2 and cml_buf, whose bias comes from stand-in sources (0.25 mA, 0.3 mA and
-0.8 V). The divider output carries 15 fF a side for cml2cmos and the buffer output
-50 fF a side for the serializer, both estimates. The itail stand-in follows the
-architecture's tail current with temperature: 12 mA when hot and 7.5 mA when cold,
-which is the trimmed value that holds every device under 1.5 V at the top of the
-range.
+and the bias block, enabled at its reset trim, which drives tail_ref and biases the
+next stages. The tank drives the schematics of cml_div2 and cml_buf, and cml_div2
+drives cml2cmos, so that ibias_div, ibias_c2c, ibias_buf and vbias all carry their
+loads. cml2cmos's output carries 6 fF for tspc_div2 and its wire, and the buffer
+output 50 fF a side for the serializer, both estimates.
 Every run uses trap integration, the same TMAX of 3.3 ps (53 steps a cycle at 5.7 GHz)
 and the same start, and measures from 4 to 12 ns.
 
@@ -201,46 +237,27 @@ tank over the measured window of every run.
 Results
 -------
 
-Schematic of coil, dco_core and bank. Each column is one run of
-``signoff sim signoff/pll.toml dco --corner CORNER``.
+Schematic of coil, dco_core and bank, with the bias block at its reset trim. Each column
+is one run of ``signoff sim signoff/pll.toml dco --corner CORNER``.
 
 ======================  ========  ========  ========  =================
 Figure                  tt        slow      fast      specification
 ======================  ========  ========  ========  =================
-f_min_ghz               4.563     4.300     4.834     4.9 or less
-f_max_ghz               5.457     5.235     5.711     5.1 or more
+f_min_ghz               4.559     4.293     4.836     4.9 or less
+f_max_ghz               5.485     5.234     5.702     5.1 or more
 overlap_pct             75.3      76.0      74.2      30 or more
-fine_step_khz           121.1     156.3     101.6     200 or less
-amplitude_v             1.084     0.868     1.059
-vdev_max_v              1.354     1.190     1.386     1.5 (kit rating)
-model_error_khz         -70       -2.5      8.9
-cpu_s                   124       148       151       240 (budget)
+fine_step_khz           126.1     159.2     100.7     200 or less
+amplitude_v             0.856     0.680     1.130
+vdev_max_v              1.242     1.160     1.448     1.5 (kit rating)
+model_error_khz         -0.2      49.9      3.9
+cpu_s                   135       151       164       240 (budget)
 ======================  ========  ========  ========  =================
 
-The least overlap falls at the coarse transition 55 to 56 at tt, 23 to 24 at slow and
-87 to 88 at fast. The largest fine step falls on the highest band in use, at the
-boundary from fine code 239 to 240 at tt.
-
-The same bench was run once by hand, outside CI and with a header written like
-signoff's, at the two crossings where cap_cmim and the MOS devices move apart. These
-runs were made with the earlier bank bias (91 kΩ divider, 100 kΩ on every switch node)
-and have not been repeated since. The
-first takes ff devices with cap_cmim and resistors at wcs, 1.26 V, -40 °C, coil_l 1.03
-and coil_r 0.9. The second takes ss devices with bcs, 1.14 V, 105 °C, coil_l 0.97 and
-coil_r 1.1.
-
-======================  ============  ============
-Figure                  ff, cap wcs   ss, cap bcs
-======================  ============  ============
-f_min_ghz               4.337         4.797
-f_max_ghz               5.204         5.731
-overlap_pct             77.5          72.7
-fine_step_khz           144.6         104.5
-amplitude_v             1.234         0.684
-vdev_max_v              1.364         1.190
-======================  ============  ============
-
-The smallest amplitude at 5 GHz, 0.68 V differential, falls at the ss crossing.
+The largest device voltage at fast is the drain-source voltage of the pair on the
+highest band (coarse 0, fine 255, 1.42 V amplitude). At 5 GHz it is 1.285 V, the gate
+to bulk of the coarse MSB switch. The smallest amplitude, 0.38 V at slow on the lowest
+band (coarse 127), lies outside the bands that reach 4.9 to 5.1 GHz. The runs at the
+crossings of the ranges are kept in the document "Crossings of the ranges".
 
 .. figure:: img/tuning_tt.png
 
@@ -256,15 +273,16 @@ It is an estimate, and the phase noise row is judged on the dco_noise bench.
 ==========================  ========  ========  ========
 At 5 GHz, 1 MHz offset      tt        slow      fast
 ==========================  ========  ========  ========
-Tail current (mA)           11        12        7.5
-Amplitude (V)               1.084     0.868     1.059
-Rp (Ω)                      154       114       222
-Tank Q                      8.2       5.9       12.1
-Leeson estimate (dBc/Hz)    -122.2    -117.6    -124.8
+Tail current (mA)           8.56      9.45      8.04
+Amplitude (V)               0.856     0.680     1.130
+Rp (Ω)                      157       113       221
+Tank Q                      8.3       5.8       12.1
+Leeson estimate (dBc/Hz)    -120.2    -115.5    -125.4
 ==========================  ========  ========  ========
 
-The coil takes most of the loss. At tt the coil alone has Q = 10 and the tank 8.2,
-so the bank, the pair and the next stages together hold Q near 46.
+The tail current is twenty times itail from the bias bench. The coil takes most of the
+loss. At tt the coil alone has Q = 10 and the tank 8.3, so the bank, the pair and the
+next stages together hold Q near 50.
 
 Change note
 -----------

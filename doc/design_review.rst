@@ -116,7 +116,7 @@ The first transistor loop (every block on transistors) was read again with its n
      - The loop bench picked the itail trim by corner, and the dco bench stood an ideal current in for itail.
      - medium
      - One reset code of the trim for every corner, or a tank amplitude detector read in BIAS_WAIT. Every DCO bench takes itail from the bias block.
-     - Not built. Listed (tail_trim_fast).
+     - The trim steps by half a unit and its reset code 00 gives 7.75 units (428 µA at tt). The dco bench and the duty bench take itail, ibias_div, ibias_c2c, ibias_buf and vbias from the bias block at that code. Row device_voltage on the dco bench: 1.242, 1.160 and 1.448 V at tt, slow and fast, and 1.157 to 1.319 V at the four crossings (schematic). Row duty_cycle at tt with 20 samples: 49.75 to 50.37%. The loop bench still picks the trim by corner, which stays listed (tail_trim_fast).
    * - L5
      - After the band search the DCO can sit 54 LSB from 5.0 GHz, and the clean acquire gear needs 2.6 to 5.1 µs to move its integrator that far.
      - high
@@ -126,9 +126,9 @@ The first transistor loop (every block on transistors) was read again with its n
      - At slow and cold the dco bench's operating point warned of a singular matrix at dco_core's gate bias resistor and recovered by gmin stepping.
      - medium
      - An operating point without the warning, or a bench that accepts that recovered case alone.
-     - Not built. Listed (crossings_check).
+     - The crossings run (document "Crossings of the ranges"): at slow_cold every deck of the dco bench converged without the warning, and the bench still stops on any singular matrix. The review's case was not reproduced, so its cause is unknown (document "Design failures", section "Tank").
    * - L7
      - bench/dco.py kept its own raw reader and crossing finder beside the tested ones in bbpll, and two lock plot scripts existed.
      - low
      - One reader, one edge finder, one plot script.
-     - Not done. Listed (one_reader).
+     - Every Python bench reads through ``bbpll.raw`` and ``bbpll.edges``, and ``tools/plot_lock.py`` plots both the transistor loop and the model. pytest on bbpll: a tank-like swing with known edges, swapped outputs, a least edge count, and cut or garbled raw files.

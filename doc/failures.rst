@@ -24,6 +24,12 @@ Tank preset by initial condition
 Start drift after a code step
    In the whole loop the DCO drifted down by about 2 MHz over its first 300 ns, with its amplitude rising from 1.03 to 1.09 V. The loop's logic holds the codes at 0 in the operating point and sets them just after start, and that step couples charge from the fine control lines and the coarse switch gates into fbias, cbias and the coarse switch nodes. fbias carries about 10 pF of varactor gate nodes and was fed from a 91 kΩ string (21 kΩ Thevenin), so it settled with a time constant near 200 ns, and cbias and the switch nodes (100 kΩ each) followed it. The bias block, the divider chain and the next stages were not involved. A 0.36 mA string alone, in a 200 ns run with the stand-in bias, still drifted 760 kHz after 60 ns through the slow return of the coarse switch nodes. The string now carries 0.5 mA and each switch node's resistor is about 4 ns over its capacitance. The drift bench at tt (schematic) now drifts 17.6 kHz (0.15 fine LSB) after 60 ns, against 1148 kHz (9.6 LSB, still falling at 400 ns) with the earlier bias.
 
+Tail trim picked by corner
+   The loop bench set the itail trim by corner and the dco bench stood an ideal current in for itail, so no single product setting was shown to work. With itail from the bias block at the earlier code 00 (10 units, 551 µA at tt), the dco bench at fast put 1.663 V drain-source on the pair on the highest band (coarse 0, fine 255, 1.65 V amplitude), against the kit's 1.5 V. The constant-gm reference goes as the inverse square of its rppd, and the resistor's bcs corner comes with the cold corner, so its own slope of about 0.4% per kelvin is cancelled (bias bench, schematic: 515 µA at fast, 551 at tt, 600 at slow). A steeper slope from rhigh (-2300 ppm/K) was worked through from the kit's corner and temperature coefficients and dropped. Its sheet resistance spreads by 25%, so at bcs and cold it sits where rppd does, and at ss with bcs and hot it would multiply the current by about 2.2. The trim now steps by half a unit, and its reset code 00 gives 7.75 units (428 µA at tt). The dco bench at fast gives 1.448 V, and slow runs at 0.68 V differential at 5 GHz instead of 0.89 V.
+
+Singular matrix at slow and cold
+   In the review's run at slow devices and cold (1.14 V, -40 °C, cap_cmim bcs) the dco bench's operating point warned of a singular matrix at the gate bias resistor of dco_core and recovered by gmin stepping, and ``bbpll.spice.run`` stopped the bench on the warning. The warning did not return at the crossing slow_cold of the crossings run (ss, res and cap bcs, coil_l 0.97, coil_r 0.9), where every tank and bank deck of the dco bench converged without it. Operating-point runs of the earlier bench's tank decks (ideal itail source, coarse 127, 0 and 102) also converged without it, with the present bank at res bcs, wcs and typ, and with the bank bias before the 0.5 mA string at res bcs. The cause was not found. The bench was left unchanged, so any singular matrix still stops it.
+
 Divider
 -------
 
@@ -155,3 +161,6 @@ Raw files not kept
 
 Start current on a missing node
    The tank's start current is placed between the coil's inner nodes by hierarchical name. Given the path of the pll instance instead of the tank's (``xpll.xcoil.na`` for ``xpll.xtank.xcoil.na``), ngspice 45 made a segmentation fault while parsing rather than an error. The loop bench passes the tank's full instance path.
+
+Two readers of raw files
+   ``bench/dco.py`` kept its own binary raw reader and zero-crossing finder beside the tested ones in ``bbpll``. Its reader took no ASCII file and did not reject a garbled header line, a non-finite value or trailing data. The bench now reads through ``bbpll.raw.read_raw`` and ``bbpll.edges``, which gained ``rising_edges`` and a least edge count, so that a stopped tank still fails the bench.
