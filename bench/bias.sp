@@ -35,6 +35,23 @@ echo "ibias_c2c_ua = $&ibias_c2c_ua"
 echo "ibias_buf_ua = $&ibias_buf_ua"
 echo "vbias_v = $&vbias_v"
 echo "supply_ua = $&supply_ua"
+
+* itail at the other trim codes, enabled from zero again
+let high = v(vdd)[0]
+set logic_high = $&high
+alter vtrim0 dc = $logic_high
+tran 1n 2u
+let itail_01_ua = 1e6 * i(vsense_tail)[length(time) - 1]
+echo "itail_01_ua = $&itail_01_ua"
+alter vtrim0 dc = 0
+alter vtrim1 dc = $logic_high
+tran 1n 2u
+let itail_10_ua = 1e6 * i(vsense_tail)[length(time) - 1]
+echo "itail_10_ua = $&itail_10_ua"
+alter vtrim0 dc = $logic_high
+tran 1n 2u
+let itail_11_ua = 1e6 * i(vsense_tail)[length(time) - 1]
+echo "itail_11_ua = $&itail_11_ua"
 .endc
 
 .end

@@ -53,37 +53,37 @@ Tail current
 The tail mirrors itail of the bias block, a constant-gm reference on an rppd resistor.
 Its trim (tail_trim1, tail_trim0) is a register of the product, and its reset code 00
 serves every corner, because the frequency counter cannot tell the process corner and
-nothing sets the trim before the band search.
+nothing sets the trim before the band search. A unit is 55 µA at tt, and each trim step
+is half a unit.
 
-=====  ==========  ==================
-Code   Units       itail at tt (µA)
-=====  ==========  ==================
-00     7.75        428 (reset)
-01     8.25        455
-10     8.75        483
-11     9.25        510
-=====  ==========  ==================
+=====  =====  ========  ========  ========
+Code   Units  tt (µA)   slow      fast
+=====  =====  ========  ========  ========
+00     7.75   428       472       402
+01     8.25   455       502       427
+10     8.75   482       530       453
+11     9.25   509       558       478
+=====  =====  ========  ========  ========
 
-A unit is 55 µA at tt, so a step is half a unit (6.5%). The reference rises by about
-0.4% per kelvin, but the resistor corner pairs with the temperature against it: at fast
-the rppd corner (bcs, 10% low) lifts the current by about a quarter and the cold coil
-raises the tank's parallel resistance, while at slow the wcs resistor cuts it. The reset
-code is therefore set by the fast corner, where the drain-source voltage of the pair on
-the top band limits it (1.448 V against the kit's 1.5 V), and the slow corner runs at
-0.68 V differential at 5 GHz.
+The reference rises by about 0.4% per kelvin, but the resistor corner pairs with the
+temperature against it. At fast the rppd corner (bcs, 10% low) lifts the current by about
+a quarter and the cold coil raises the tank's parallel resistance, while at slow the wcs
+resistor cuts it. The reset code is therefore set by the fast corner, where the
+drain-source voltage of the pair on the top band limits it (1.448 V against the kit's
+1.5 V), and the slow corner runs at 0.68 V differential at 5 GHz.
 
 ============================  ========  ========  ========
-Bias bench, schematic         tt        slow      fast
+Output at reset               tt        slow      fast
 ============================  ========  ========  ========
-itail at reset (µA)           428       472       402
 ibias_div (µA)                252       278       235
 ibias_c2c (µA)                101       111       94
 ibias_buf (µA)                295       299       278
 vbias (V)                     0.801     0.907     0.706
 ============================  ========  ========  ========
 
-The figures are from ``bench/bias.sp``, each output into a diode like the input of the
-block it feeds, run by ``signoff sim`` on a configuration with that bench.
+Both tables are from the bias bench (``bench/bias.sp``, each output into a diode like the
+input of the block it feeds, schematic), run by ``signoff sim signoff/crossings.toml bias
+--corner tt,slow,fast``.
 
 Coarse bank
 -----------
