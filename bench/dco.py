@@ -20,10 +20,9 @@ COARSE_MAX = 2 ** COARSE_BITS - 1
 COARSE_PINS = ["coarse%d" % i for i in range(COARSE_BITS)]
 FINE_PINS = ["fine_t%d" % i for i in range(FINE_UNARY)] + ["fine_b%d" % i for i in range(FINE_BINARY)]
 
-# itail trim at reset (trim1, trim0), the product's register value. The bias block's
-# reference falls at cold and rises at hot, so this one code holds the fast corner under the
-# device rating and still starts the slow one.
+# itail trim (trim1, trim0) at the register's reset, the one setting for every corner
 RESET_TRIM = (0, 0)
+
 BAND_LOW, BAND_HIGH = 4.9e9, 5.1e9
 TARGET = 5.0e9
 FINE_MID = 128
