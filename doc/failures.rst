@@ -13,7 +13,7 @@ Coarse MSB transition oversized
    The switch junctions weigh more in the low coarse bits, so the binary transitions were uneven. The low bits' caps were enlarged by up to 14%, and every bit is now within 0.3% of twice the one below it.
 
 Oscillator weak at slow, overstressed at fast
-   The first core nearly stopped at slow at 4.26 GHz (0.11 V) and put 1.8 V on its devices at fast. The pair grew to 512 µm with its gates AC-coupled and biased at 0.8 vdd. With the bias block at the reset trim (next entry), slow at the bottom of the range gives 0.38 V, and fast stays under 1.5 V.
+   The first core nearly stopped at slow at 4.26 GHz (0.11 V) and put 1.8 V on its devices at fast. The pair grew to 512 µm with its gates AC-coupled and biased at 0.8 vdd. With the bias block at the reset trim (see "Tail trim picked by corner"), slow at the bottom of the range gives 0.38 V, and fast stays under 1.5 V.
 
 Fine unit length offset
    The kit model applies a length offset to rfmode=1 devices with fewer than three fingers, which would break the match between units. The LSB unit has 4 fingers and no unit has fewer.
