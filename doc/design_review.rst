@@ -116,7 +116,7 @@ The first transistor loop (every block on transistors) was read again with its n
      - The loop bench picked the itail trim by corner, and the dco bench stood an ideal current in for itail.
      - medium
      - One reset code of the trim for every corner, or a tank amplitude detector read in BIAS_WAIT. Every DCO bench takes itail from the bias block.
-     - The trim steps by half a unit and its reset code 00 gives 7.75 units (428 µA at tt). The dco bench and the duty bench take itail, ibias_div, ibias_c2c, ibias_buf and vbias from the bias block at that code. Row device_voltage on the dco bench: 1.242, 1.160 and 1.448 V at tt, slow and fast, and 1.157 to 1.319 V at the four crossings (schematic). Row duty_cycle at tt with 20 samples: 49.75 to 50.37%. The loop bench still picks the trim by corner, which stays listed (tail_trim_fast).
+     - The trim steps by half a unit and its reset code 00 gives 7.75 units (428 µA at tt). The dco bench and the duty bench take itail, ibias_div, ibias_c2c, ibias_buf and vbias from the bias block at that code. Row device_voltage on the dco bench: 1.242, 1.160 and 1.448 V at tt, slow and fast, and 1.157 to 1.319 V at the four crossings (schematic). Row duty_cycle with 20 samples: 49.75 to 50.37% at tt and 49.75 to 50.34% at fast. The loop bench still picks the trim by corner, which stays listed (tail_trim_fast).
    * - L5
      - After the band search the DCO can sit 54 LSB from 5.0 GHz, and the clean acquire gear needs 2.6 to 5.1 µs to move its integrator that far.
      - high
