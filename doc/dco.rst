@@ -154,8 +154,8 @@ Start-up
 
 Every tank run starts from its operating point with 56 mA flowing through the coil
 from a bench source between the coil's inner nodes, which is removed at t = 0. The
-tank then starts at about 1 V differential, near the final amplitude, and its
-amplitude settles within 3 ns. The bias nodes take longer, and the frequency still
+tank then starts at about 1 V differential, near the final amplitude (0.86 V at tt at
+the reset trim), and its amplitude settles within 3 ns. The bias nodes take longer, and the frequency still
 drifts by about 40 ppm from the first to the second half of the measured window, alike
 in every run. Preset node voltages (.ic) cannot do this: without uic the coil shorts
 outp to outn in the operating point, and a preset on the AC-coupled gates latches the
@@ -168,22 +168,22 @@ Start drift
 
 The drift bench (``bench/drift.py``, ``make drift``) runs the DCO open loop for 400 ns
 at tt, coarse 63 and fine 128, with itail, ibias_div, ibias_c2c, ibias_buf and vbias
-from the bias block (enabled, tail trim 00), and with cml_div2, cml2cmos, tspc_div2,
+from the bias block (enabled, reset trim 00), and with cml_div2, cml2cmos, tspc_div2,
 div8 and cml_buf as in the loop. Its codes start at 0 in the operating point and step
 to their levels 20 ps after start, as the logic's outputs do in the loop bench. It
 prints the frequency, amplitude and bias node means in 20 ns windows, and the drift is
 the spread of the window frequencies from 60 ns to the end. One fine LSB is taken as
 120 kHz.
 
-====================================  ==============  ==============
-Figure (drift bench, tt, schematic)   earlier bias    present bias
-====================================  ==============  ==============
-20 to 40 ns, from the last window     986 kHz         -0.3 kHz
-drift after 60 ns                     1148 kHz        17.6 kHz
-drift after 60 ns (fine LSB)          9.6             0.15
-amplitude, 20 to 40 ns                1.018 V         1.071 V
-amplitude, 380 to 400 ns              1.068 V         1.072 V
-====================================  ==============  ==============
+====================================  ==============  ==============  ==============
+Figure (drift bench, tt, schematic)   earlier bias    10 units        reset trim
+====================================  ==============  ==============  ==============
+20 to 40 ns, from the last window     986 kHz         -0.3 kHz        -70.3 kHz
+drift after 60 ns                     1148 kHz        17.6 kHz        9.6 kHz
+drift after 60 ns (fine LSB)          9.6             0.15            0.08
+amplitude, 20 to 40 ns                1.018 V         1.071 V         0.835 V
+amplitude, 380 to 400 ns              1.068 V         1.072 V         0.836 V
+====================================  ==============  ==============  ==============
 
 The earlier bias is the first bank bias, a 91 kΩ rhigh string (13 µA) and 100 kΩ on
 every coarse switch node, run once by hand with a header written like signoff's.
@@ -193,9 +193,12 @@ varactor gate nodes discharged through the string's 21 kΩ. At 400 ns fbias was 
 at 0.90 V and the frequency still falling, so 1148 kHz understates the drift. This is
 the drift that the whole loop showed.
 
-With the present bias the largest window offset from 20 ns on is -44.7 kHz (0.4 LSB,
-40 to 60 ns), and fbias and cbias are within 0.5 mV of their final values from 40 ns.
-The run took 25 CPU-minutes.
+The last two columns have the present bank bias. The first of them ran with itail at
+10 units (the trim's earlier code 00), where the largest window offset from 20 ns on was
+-44.7 kHz (0.4 LSB, 40 to 60 ns) and the run took 25 CPU-minutes. At the reset trim
+(7.75 units) the largest offset from 20 ns on is -70.3 kHz (0.6 LSB, 20 to 40 ns), fbias
+and cbias are within 0.3 mV of their final values from 40 ns, and the run took 20
+CPU-minutes (``signoff sim signoff/pll.toml drift --corner tt``).
 
 Three hand runs with the earlier bias found the slow node. Each ran 200 ns at tt,
 coarse 63 and fine 128, with the codes at their levels in the operating point: the
