@@ -31,7 +31,7 @@ drift: build
 # each block's shortest bench once at the crossings of the ranges, outside CI
 crossings: build
 	mkdir -p build
-	set -o pipefail; $(SIGNOFF) sim signoff/crossings.toml dco divider div8_states bbpd duty bias --samples 0 -j 2 \
+	set -o pipefail; $(SIGNOFF) sim mk/crossings.toml dco divider div8_states bbpd duty bias --samples 0 -j 2 \
 	  --corner slow_cold,fast_hot,fast_passives_wcs,slow_passives_bcs \
 	  --out build/signoff/crossings 2>&1 | tee build/crossings.log
 

@@ -5,7 +5,7 @@ The specification's corners pair slow devices with low supply and heat, and fast
 with high supply and cold, with the passives (rppd, rhigh, cap_cmim and the coil) at the
 matching corner. The ranges also allow the crossings below, and each block's shortest
 bench is run once at each of them, outside CI, by ``make crossings``. That target runs
-``signoff sim signoff/crossings.toml dco divider div8_states bbpd duty bias --samples 0
+``signoff sim mk/crossings.toml dco divider div8_states bbpd duty bias --samples 0
 -j 2`` at the four crossings. The configuration holds the cells, spice options and
 benches of the sign-off configuration, its three corners and the crossings, and every
 figure below is from that run, on the schematics, without mismatch samples. The bias

@@ -82,7 +82,7 @@ vbias (V)                     0.801     0.907     0.706
 ============================  ========  ========  ========
 
 Both tables are from the bias bench (``bench/bias.sp``, each output into a diode like the
-input of the block it feeds, schematic), run by ``signoff sim signoff/crossings.toml bias
+input of the block it feeds, schematic), run by ``signoff sim mk/crossings.toml bias
 --corner tt,slow,fast``.
 
 Coarse bank
