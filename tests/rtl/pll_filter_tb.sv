@@ -19,6 +19,14 @@ module pll_filter_tb;
   logic              fine_sat;
   logic              track;
 
+  // sequencer inputs at rest, as in the cosimulation wrapper
+  logic              restart = 1'b0, regear = 1'b0, alt_shift_en = 1'b0, alternation = 1'b0;
+  logic [7:0]        acq_step = 8'd0;
+  logic [3:0]        acq_halvings = 4'd0;
+  logic [7:0]        pull_updates = 8'd0, kp_pull_m = 8'd0, ki_pull_m = 8'd0;
+  logic signed [3:0] kp_pull_e = 4'sd0, ki_pull_e = 4'sd0;
+  logic              update, pull;
+
   pll_logic dut (.*);
 
   always #(PERIOD / 2) clk_ref = !clk_ref;

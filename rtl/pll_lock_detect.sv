@@ -1,0 +1,77 @@
+`timescale 1ps/1ps
+module pll_lock_detect (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       clear,
+  input  logic       early,
+  input  logic [7:0] lock_run,
+  input  logic [7:0] unlock_run,
+  output logic       alternation,
+  output logic       lock,
+  output logic       lost
+);
+
+  // windows of 16 updates, two decisions an update
+  localparam int WINDOW = 32;
+
+  logic       last;
+  logic [7:0] run;
+  logic [7:0] run_next;
+  logic [4:0] position;
+  logic       clean;
+  logic [2:0] clean_windows;
+
+  assign run_next = (early == last) ? ((run == 8'hFF) ? run : run + 8'd1) : 8'd1;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      last          <= 1'b0;
+      run           <= '0;
+      position      <= '0;
+      clean         <= 1'b1;
+      clean_windows <= '0;
+      alternation   <= 1'b0;
+      lock          <= 1'b0;
+      lost          <= 1'b0;
+    end else if (clear) begin
+      last          <= early;
+      run           <= '0;
+      position      <= '0;
+      clean         <= 1'b1;
+      clean_windows <= '0;
+      alternation   <= 1'b0;
+      lock          <= 1'b0;
+      lost          <= 1'b0;
+    end else begin
+      last <= early;
+      run  <= run_next;
+      lost <= 1'b0;
+
+      // loss of lock on one long run
+      if (lock && run_next > unlock_run) begin
+        lock          <= 1'b0;
+        lost          <= 1'b1;
+        clean_windows <= '0;
+      end
+
+      if (position == 5'(WINDOW - 1)) begin
+        position <= '0;
+        clean    <= 1'b1;
+        if (clean && run_next <= lock_run) begin
+          alternation <= 1'b1;
+          if (clean_windows == 3'd3 && !(lock && run_next > unlock_run))
+            lock <= 1'b1;
+          if (clean_windows != 3'd4)
+            clean_windows <= clean_windows + 3'd1;
+        end else begin
+          clean_windows <= '0;
+        end
+      end else begin
+        position <= position + 5'd1;
+        if (run_next > lock_run)
+          clean <= 1'b0;
+      end
+    end
+  end
+
+endmodule

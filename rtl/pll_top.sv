@@ -1,0 +1,252 @@
+`timescale 1ps/1ps
+module pll_top (
+  input  logic        clk_ref,
+  input  logic        rst_n,
+  input  logic        early,
+  input  logic        div_count,
+  input  logic [3:0]  st,
+  input  logic        tspc,
+
+  input  logic [5:0]  reg_addr,
+  input  logic [7:0]  reg_wdata,
+  input  logic        reg_we,
+  output logic [7:0]  reg_rdata,
+
+  output logic [6:0]  coarse,
+  output logic [14:0] fine_t,
+  output logic [3:0]  fine_b,
+  output logic        div_rst,
+  output logic        bias_en,
+  output logic [1:0]  itail_trim,
+  output logic [3:0]  pd_trim,
+  output logic        lock,
+  output logic        fail
+);
+
+  logic              rst_sync_n;
+
+  logic              enable, skip_search, cal_freeze, dither_en, alt_shift_en, ki_follow;
+  logic [6:0]        preset_coarse;
+  logic [23:0]       preset_integ;
+  logic [7:0]        pull_updates, acq_updates, acq_step;
+  logic [3:0]        acq_halvings;
+  logic [7:0]        kp_pull_m, kp_acq_m, ki_pull_m, ki_acq_m, kp_trk_m, ki_trk_m;
+  logic signed [3:0] kp_pull_e, kp_acq_e, ki_pull_e, ki_acq_e, kp_trk_e, ki_trk_e;
+  logic [7:0]        bias_wait, window, rail_tolerance, fine_per_count, settle;
+  logic [15:0]       target_count;
+  logic [3:0]        search_offset;
+  logic [7:0]        lock_run, unlock_run;
+  logic [3:0]        cal_lag, cal_block;
+  logic signed [7:0] cal_target;
+  logic [7:0]        cal_kp_min, cal_kp_max;
+
+  logic [2:0]        state;
+  logic              search_start, search_done, search_fail, measure, count_done;
+  logic [6:0]        search_coarse, sequence_coarse;
+  logic [23:0]       search_integ, sequence_integ;
+  logic [15:0]       count;
+  logic              hold, regear, cal_load, cal_fail, sat_fail;
+  logic [1:0]        researches;
+  logic              update, pull, track, fine_sat;
+  logic              alternation, lost;
+  logic [7:0]        cal_kp;
+  logic              cal_limit;
+  logic [7:0]        fine;
+
+  pll_reset_sync reset_sync (
+    .clk        (clk_ref),
+    .rst_n      (rst_n),
+    .rst_sync_n (rst_sync_n)
+  );
+
+  pll_regs regs (
+    .clk            (clk_ref),
+    .rst_n          (rst_sync_n),
+    .addr           (reg_addr),
+    .wdata          (reg_wdata),
+    .we             (reg_we),
+    .rdata          (reg_rdata),
+    .enable         (enable),
+    .skip_search    (skip_search),
+    .cal_freeze     (cal_freeze),
+    .dither_en      (dither_en),
+    .alt_shift_en   (alt_shift_en),
+    .ki_follow      (ki_follow),
+    .preset_coarse  (preset_coarse),
+    .preset_integ   (preset_integ),
+    .pull_updates   (pull_updates),
+    .acq_updates    (acq_updates),
+    .acq_step       (acq_step),
+    .acq_halvings   (acq_halvings),
+    .kp_pull_m      (kp_pull_m),
+    .kp_pull_e      (kp_pull_e),
+    .ki_pull_m      (ki_pull_m),
+    .ki_pull_e      (ki_pull_e),
+    .kp_acq_m       (kp_acq_m),
+    .kp_acq_e       (kp_acq_e),
+    .ki_acq_m       (ki_acq_m),
+    .ki_acq_e       (ki_acq_e),
+    .kp_trk_m       (kp_trk_m),
+    .kp_trk_e       (kp_trk_e),
+    .ki_trk_m       (ki_trk_m),
+    .ki_trk_e       (ki_trk_e),
+    .bias_wait      (bias_wait),
+    .window         (window),
+    .target_count   (target_count),
+    .search_offset  (search_offset),
+    .rail_tolerance (rail_tolerance),
+    .fine_per_count (fine_per_count),
+    .settle         (settle),
+    .lock_run       (lock_run),
+    .unlock_run     (unlock_run),
+    .cal_lag        (cal_lag),
+    .cal_target     (cal_target),
+    .cal_block      (cal_block),
+    .cal_kp_min     (cal_kp_min),
+    .cal_kp_max     (cal_kp_max),
+    .itail_trim     (itail_trim),
+    .pd_trim        (pd_trim),
+    .status         ({cal_limit, fine_sat, sat_fail, cal_fail, lock, state}),
+    .coarse         (coarse),
+    .cal_kp         (cal_kp),
+    .fine           (fine),
+    .progress       ({4'd0, pull, track, researches})
+  );
+
+  pll_sequencer sequencer (
+    .clk           (clk_ref),
+    .rst_n         (rst_sync_n),
+    .enable        (enable),
+    .skip_search   (skip_search),
+    .bias_wait     (bias_wait),
+    .preset_coarse (preset_coarse),
+    .preset_integ  (preset_integ),
+    .search_done   (search_done),
+    .search_fail   (search_fail),
+    .search_coarse (search_coarse),
+    .search_integ  (search_integ),
+    .update        (update),
+    .track         (track),
+    .fine_sat      (fine_sat),
+    .fine_high     (fine_t[7]),
+    .lost          (lost),
+    .state         (state),
+    .search_start  (search_start),
+    .hold          (hold),
+    .regear        (regear),
+    .div_rst       (div_rst),
+    .coarse        (sequence_coarse),
+    .integ         (sequence_integ),
+    .cal_load      (cal_load),
+    .cal_fail      (cal_fail),
+    .sat_fail      (sat_fail),
+    .researches    (researches)
+  );
+
+  pll_freq_counter counter (
+    .clk     (clk_ref),
+    .rst_n   (rst_sync_n),
+    .div_clk (div_count),
+    .st      (st),
+    .tspc    (tspc),
+    .measure (measure),
+    .window  (window),
+    .count   (count),
+    .done    (count_done)
+  );
+
+  pll_band_search search (
+    .clk            (clk_ref),
+    .rst_n          (rst_sync_n),
+    .start          (search_start),
+    .target         (target_count),
+    .offset         (search_offset),
+    .rail_tolerance (rail_tolerance),
+    .fine_per_count (fine_per_count),
+    .settle         (settle),
+    .count          (count),
+    .count_done     (count_done),
+    .measure        (measure),
+    .coarse         (search_coarse),
+    .integ          (search_integ),
+    .done           (search_done),
+    .fail           (search_fail)
+  );
+
+  // the lock detector starts after the pull-in gear, so that its first alternation ends acquire
+  pll_lock_detect lock_detect (
+    .clk         (clk_ref),
+    .rst_n       (rst_sync_n),
+    .clear       (hold || regear || pull),
+    .early       (early),
+    .lock_run    (lock_run),
+    .unlock_run  (unlock_run),
+    .alternation (alternation),
+    .lock        (lock),
+    .lost        (lost)
+  );
+
+  pll_gain_cal gain_cal (
+    .clk      (clk_ref),
+    .rst_n    (rst_sync_n),
+    .load     (cal_load),
+    .active   (state == 3'd4 && !cal_freeze),
+    .early    (early),
+    .kp_start (kp_trk_m),
+    .lag      (cal_lag),
+    .target   (cal_target),
+    .block    (cal_block),
+    .kp_min   (cal_kp_min),
+    .kp_max   (cal_kp_max),
+    .kp       (cal_kp),
+    .limit    (cal_limit)
+  );
+
+  // loop core, held at the sequencer's codes outside ACQUIRE and TRACK
+  pll_logic loop (
+    .clk_ref       (clk_ref),
+    .rst_n         (rst_sync_n),
+    .early         (early),
+    .dither_en     (dither_en),
+    .restart       (hold),
+    .regear        (regear),
+    .preset_coarse (sequence_coarse),
+    .preset_integ  (sequence_integ),
+    .pull_updates  (pull_updates),
+    .acq_updates   (acq_updates),
+    .acq_step      (acq_step),
+    .acq_halvings  (acq_halvings),
+    .alt_shift_en  (alt_shift_en),
+    .alternation   (alternation),
+    .kp_acq_m      (kp_acq_m),
+    .kp_acq_e      (kp_acq_e),
+    .ki_acq_m      (ki_acq_m),
+    .ki_acq_e      (ki_acq_e),
+    .kp_pull_m     (kp_pull_m),
+    .kp_pull_e     (kp_pull_e),
+    .ki_pull_m     (ki_pull_m),
+    .ki_pull_e     (ki_pull_e),
+    .kp_trk_m      (cal_kp),
+    .kp_trk_e      (kp_trk_e),
+    .ki_trk_m      (ki_follow ? cal_kp : ki_trk_m),
+    .ki_trk_e      (ki_trk_e),
+    .coarse        (coarse),
+    .fine_t        (fine_t),
+    .fine_b        (fine_b),
+    .fine_sat      (fine_sat),
+    .update        (update),
+    .pull          (pull),
+    .track         (track)
+  );
+
+  // fine code for the status read
+  always_comb begin
+    fine = {4'd0, fine_b};
+    for (int k = 0; k < 15; k++)
+      fine = fine + (fine_t[k] ? 8'd16 : 8'd0);
+  end
+
+  assign bias_en = enable;
+  assign fail    = cal_fail || sat_fail;
+
+endmodule
