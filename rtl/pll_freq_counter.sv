@@ -6,7 +6,7 @@ module pll_freq_counter (
   input  logic [3:0]  st,
   input  logic        tspc,
   input  logic        measure,
-  input  logic [7:0]  window,
+  input  logic [8:0]  window,
   output logic [15:0] count,
   output logic        done
 );
@@ -101,7 +101,7 @@ module pll_freq_counter (
 
   // window
   logic [15:0] start;
-  logic [7:0]  remaining;
+  logic [8:0]  remaining;
   logic        busy;
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -118,12 +118,12 @@ module pll_freq_counter (
         remaining <= window;
         busy      <= 1'b1;
       end else if (busy) begin
-        if (remaining <= 8'd1) begin
+        if (remaining <= 9'd1) begin
           count <= snapshot - start;
           done  <= 1'b1;
           busy  <= 1'b0;
         end else begin
-          remaining <= remaining - 8'd1;
+          remaining <= remaining - 9'd1;
         end
       end
     end

@@ -3,6 +3,7 @@ module pll_lock_detect (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       clear,
+  input  logic       lock_enable,
   input  logic       early,
   input  logic [7:0] lock_run,
   input  logic [7:0] unlock_run,
@@ -59,9 +60,9 @@ module pll_lock_detect (
         clean    <= 1'b1;
         if (clean && run_next <= lock_run) begin
           alternation <= 1'b1;
-          if (clean_windows == 3'd3 && !(lock && run_next > unlock_run))
+          if (lock_enable && clean_windows == 3'd3 && !(lock && run_next > unlock_run))
             lock <= 1'b1;
-          if (clean_windows != 3'd4)
+          if (lock_enable && clean_windows != 3'd4)
             clean_windows <= clean_windows + 3'd1;
         end else begin
           clean_windows <= '0;

@@ -34,9 +34,9 @@ module pll_regs (
   output logic [7:0]        bias_wait,
   output logic [7:0]        window,
   output logic [15:0]       target_count,
-  output logic [3:0]        search_offset,
   output logic [7:0]        rail_tolerance,
   output logic [7:0]        fine_per_count,
+  output logic [7:0]        band_lsb,
   output logic [7:0]        settle,
   output logic [7:0]        lock_run,
   output logic [7:0]        unlock_run,
@@ -67,15 +67,15 @@ module pll_regs (
       4:       return 8'd64;
       5:       return 8'd255;
       6:       return 8'd16;
-      7:       return 8'd6;
+      7:       return 8'd10;
       8:       return 8'd128;
-      9:       return 8'h04;
+      9:       return 8'h06;
       10:      return 8'd128;
-      11:      return 8'h0F;
+      11:      return 8'h0C;
       12:      return 8'd128;
-      13:      return 8'h02;
-      14:      return 8'd128;
-      15:      return 8'h0D;
+      13:      return 8'h06;
+      14:      return 8'd64;
+      15:      return 8'h02;
       16:      return 8'd34;
       17:      return 8'h0E;
       18:      return 8'd34;
@@ -84,9 +84,9 @@ module pll_regs (
       21:      return 8'd104;
       22:      return 8'h80;
       23:      return 8'h06;
-      24:      return 8'd1;
-      25:      return 8'd5;
-      26:      return 8'd99;
+      24:      return 8'd10;
+      25:      return 8'd99;
+      26:      return 8'd55;
       27:      return 8'd8;
       28:      return 8'd12;
       29:      return 8'd48;
@@ -156,9 +156,9 @@ module pll_regs (
   assign bias_wait      = value[20];
   assign window         = value[21];
   assign target_count   = {value[23], value[22]};
-  assign search_offset  = value[24][3:0];
-  assign rail_tolerance = value[25];
-  assign fine_per_count = value[26];
+  assign rail_tolerance = value[24];
+  assign fine_per_count = value[25];
+  assign band_lsb       = value[26];
   assign settle         = value[27];
   assign lock_run       = value[28];
   assign unlock_run     = value[29];

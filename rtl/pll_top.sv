@@ -32,9 +32,8 @@ module pll_top (
   logic [3:0]        acq_halvings;
   logic [7:0]        kp_pull_m, kp_acq_m, ki_pull_m, ki_acq_m, kp_trk_m, ki_trk_m;
   logic signed [3:0] kp_pull_e, kp_acq_e, ki_pull_e, ki_acq_e, kp_trk_e, ki_trk_e;
-  logic [7:0]        bias_wait, window, rail_tolerance, fine_per_count, settle;
+  logic [7:0]        bias_wait, window, rail_tolerance, fine_per_count, band_lsb, settle;
   logic [15:0]       target_count;
-  logic [3:0]        search_offset;
   logic [7:0]        lock_run, unlock_run;
   logic [3:0]        cal_lag, cal_block;
   logic signed [7:0] cal_target;
@@ -45,6 +44,7 @@ module pll_top (
   logic [6:0]        search_coarse, sequence_coarse;
   logic [23:0]       search_integ, sequence_integ;
   logic [15:0]       count;
+  logic [8:0]        measure_window;
   logic              hold, regear, cal_load, cal_fail, sat_fail;
   logic [1:0]        researches;
   logic              update, pull, track, fine_sat;
@@ -93,9 +93,9 @@ module pll_top (
     .bias_wait      (bias_wait),
     .window         (window),
     .target_count   (target_count),
-    .search_offset  (search_offset),
     .rail_tolerance (rail_tolerance),
     .fine_per_count (fine_per_count),
+    .band_lsb       (band_lsb),
     .settle         (settle),
     .lock_run       (lock_run),
     .unlock_run     (unlock_run),
@@ -150,7 +150,7 @@ module pll_top (
     .st      (st),
     .tspc    (tspc),
     .measure (measure),
-    .window  (window),
+    .window  (measure_window),
     .count   (count),
     .done    (count_done)
   );
@@ -159,25 +159,29 @@ module pll_top (
     .clk            (clk_ref),
     .rst_n          (rst_sync_n),
     .start          (search_start),
+    .window         (window),
     .target         (target_count),
-    .offset         (search_offset),
     .rail_tolerance (rail_tolerance),
     .fine_per_count (fine_per_count),
+    .band_lsb       (band_lsb),
     .settle         (settle),
     .count          (count),
     .count_done     (count_done),
     .measure        (measure),
+    .measure_window (measure_window),
     .coarse         (search_coarse),
     .integ          (search_integ),
     .done           (search_done),
     .fail           (search_fail)
   );
 
-  // the lock detector starts after the pull-in gear, so that its first alternation ends acquire
+  // the lock detector starts after the pull-in gear, so that its first alternation ends acquire,
+  // and counts windows towards lock in the tracking gear alone
   pll_lock_detect lock_detect (
     .clk         (clk_ref),
     .rst_n       (rst_sync_n),
     .clear       (hold || regear || pull),
+    .lock_enable (track),
     .early       (early),
     .lock_run    (lock_run),
     .unlock_run  (unlock_run),
