@@ -11,6 +11,7 @@ module pll_gear (
   input  logic [3:0] acq_halvings,
   input  logic       alt_shift_en,
   input  logic       alternation,
+  input  logic       settled,
   output logic       pull,
   output logic       track,
   output logic [3:0] halvings
@@ -46,17 +47,19 @@ module pll_gear (
       end else begin
         count <= count_next[7:0];
       end
-    end else if (update && !track) begin
+    end else if (update && !track && acq_step == 8'd0) begin
       count <= count_next[7:0];
-      track <= (count_next == {1'b0, acq_updates}) || (alt_shift_en && alternation && ramp_done);
-
-      // acquire gains halve every acq_step updates, acq_halvings times
-      if (acq_step != 8'd0 && !ramp_done) begin
-        if (step_count == acq_step - 8'd1) begin
+      track <= (count_next == {1'b0, acq_updates}) || (alt_shift_en && alternation);
+    end else if (update && !track) begin
+      // acquire gains halve after acq_step updates and a settled window, acq_halvings times,
+      // so that a loop that has lost the phase keeps its gains until it returns
+      track <= ramp_done && (!alt_shift_en || alternation);
+      if (!ramp_done) begin
+        if (step_count < acq_step - 8'd1) begin
+          step_count <= step_count + 8'd1;
+        end else if (settled) begin
           step_count <= '0;
           halvings   <= halvings + 4'd1;
-        end else begin
-          step_count <= step_count + 8'd1;
         end
       end
     end

@@ -8,6 +8,7 @@ module pll_lock_detect (
   input  logic [7:0] lock_run,
   input  logic [7:0] unlock_run,
   output logic       alternation,
+  output logic       settled,
   output logic       lock,
   output logic       lost
 );
@@ -32,6 +33,7 @@ module pll_lock_detect (
       clean         <= 1'b1;
       clean_windows <= '0;
       alternation   <= 1'b0;
+      settled       <= 1'b0;
       lock          <= 1'b0;
       lost          <= 1'b0;
     end else if (clear) begin
@@ -41,6 +43,7 @@ module pll_lock_detect (
       clean         <= 1'b1;
       clean_windows <= '0;
       alternation   <= 1'b0;
+      settled       <= 1'b0;
       lock          <= 1'b0;
       lost          <= 1'b0;
     end else begin
@@ -48,8 +51,8 @@ module pll_lock_detect (
       run  <= run_next;
       lost <= 1'b0;
 
-      // loss of lock on one long run
-      if (lock && run_next > unlock_run) begin
+      // loss of lock on one long run, and a run at the counter's end in tracking without lock
+      if ((lock && run_next > unlock_run) || (lock_enable && run_next == 8'hFF)) begin
         lock          <= 1'b0;
         lost          <= 1'b1;
         clean_windows <= '0;
@@ -58,6 +61,7 @@ module pll_lock_detect (
       if (position == 5'(WINDOW - 1)) begin
         position <= '0;
         clean    <= 1'b1;
+        settled  <= clean && run_next <= lock_run;
         if (clean && run_next <= lock_run) begin
           alternation <= 1'b1;
           if (lock_enable && clean_windows == 3'd3 && !(lock && run_next > unlock_run))

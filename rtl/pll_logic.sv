@@ -19,6 +19,7 @@ module pll_logic #(
   input  logic [3:0]        acq_halvings,
   input  logic              alt_shift_en,
   input  logic              alternation,
+  input  logic              settled,
   input  logic [7:0]        kp_acq_m,
   input  logic signed [3:0] kp_acq_e,
   input  logic [7:0]        ki_acq_m,
@@ -91,6 +92,7 @@ module pll_logic #(
     .acq_halvings (acq_halvings),
     .alt_shift_en (alt_shift_en),
     .alternation  (alternation),
+    .settled      (settled),
     .pull         (pull),
     .track        (track),
     .halvings     (halvings)

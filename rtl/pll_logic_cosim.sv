@@ -27,6 +27,7 @@ module pll_logic_cosim #(
     .acq_halvings  (4'd0),
     .alt_shift_en  (1'b0),
     .alternation   (1'b0),
+    .settled       (1'b0),
     .kp_acq_m      (8'(KP_ACQ_M)),
     .kp_acq_e      (4'(KP_ACQ_E)),
     .ki_acq_m      (8'(KI_ACQ_M)),

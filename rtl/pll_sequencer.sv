@@ -7,6 +7,7 @@ module pll_sequencer (
   input  logic [7:0]  bias_wait,
   input  logic [6:0]  preset_coarse,
   input  logic [23:0] preset_integ,
+  input  logic [7:0]  band_lsb,
   input  logic        search_done,
   input  logic        search_fail,
   input  logic [6:0]  search_coarse,
@@ -113,9 +114,10 @@ module pll_sequencer (
                 sat_fail <= 1'b1;
                 state    <= FAIL;
               end else begin
+                // the new band starts where the rail left the frequency
                 researches <= researches + 2'd1;
                 coarse_q   <= fine_high ? coarse_q - 7'd1 : coarse_q + 7'd1;
-                integ_q    <= 24'h800000;
+                integ_q    <= fine_high ? {8'd255 - band_lsb, 16'd0} : {band_lsb, 16'd0};
                 align      <= '0;
               end
             end else if (update) begin
@@ -137,7 +139,7 @@ module pll_sequencer (
   // the gears restart on the same edge, so that a stale track cannot return the state to TRACK
   assign regear   = enable && state == TRACK && lost;
   assign hold     = (state != ACQUIRE && state != TRACK) || align != ALIGN_LOOP;
-  assign cal_load = (state == RESET);
+  assign cal_load = hold;
   assign coarse   = (state == BAND_SEARCH) ? search_coarse : coarse_q;
   assign integ    = (state == BAND_SEARCH) ? 24'h800000 : integ_q;
 

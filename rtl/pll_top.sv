@@ -48,7 +48,7 @@ module pll_top (
   logic              hold, regear, cal_load, cal_fail, sat_fail;
   logic [1:0]        researches;
   logic              update, pull, track, fine_sat;
-  logic              alternation, lost;
+  logic              alternation, settled, lost;
   logic [7:0]        cal_kp;
   logic              cal_limit;
   logic [7:0]        fine;
@@ -121,6 +121,7 @@ module pll_top (
     .bias_wait     (bias_wait),
     .preset_coarse (preset_coarse),
     .preset_integ  (preset_integ),
+    .band_lsb      (band_lsb),
     .search_done   (search_done),
     .search_fail   (search_fail),
     .search_coarse (search_coarse),
@@ -186,6 +187,7 @@ module pll_top (
     .lock_run    (lock_run),
     .unlock_run  (unlock_run),
     .alternation (alternation),
+    .settled     (settled),
     .lock        (lock),
     .lost        (lost)
   );
@@ -222,6 +224,7 @@ module pll_top (
     .acq_halvings  (acq_halvings),
     .alt_shift_en  (alt_shift_en),
     .alternation   (alternation),
+    .settled       (settled),
     .kp_acq_m      (kp_acq_m),
     .kp_acq_e      (kp_acq_e),
     .ki_acq_m      (ki_acq_m),

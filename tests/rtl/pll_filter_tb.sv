@@ -20,7 +20,7 @@ module pll_filter_tb;
   logic              track;
 
   // sequencer inputs at rest, as in the cosimulation wrapper
-  logic              restart = 1'b0, regear = 1'b0, alt_shift_en = 1'b0, alternation = 1'b0;
+  logic              restart = 1'b0, regear = 1'b0, alt_shift_en = 1'b0, alternation = 1'b0, settled = 1'b0;
   logic [7:0]        acq_step = 8'd0;
   logic [3:0]        acq_halvings = 4'd0;
   logic [7:0]        pull_updates = 8'd0, kp_pull_m = 8'd0, ki_pull_m = 8'd0;
