@@ -10,7 +10,7 @@ YOSYS        ?= yosys
 # parameter overrides for the cosimulation image, for example -Ppll_logic_cosim.ACQ_UPDATES=64
 LOGIC_PARAMS ?=
 
-.PHONY: logic logic-sim logic-cosim-smoke logic-synth FORCE
+.PHONY: logic logic-sim logic-cosim-smoke logic-synth logic-bench FORCE
 
 BUILD_TARGETS += $(LOGIC_BUILD)/pll_logic_cosim.vvp
 
@@ -42,7 +42,13 @@ logic-cosim-smoke: $(LOGIC_BUILD)/pll_logic_cosim.vvp
 
 FORCE:
 
+LOGIC_ALL := $(sort $(wildcard rtl/*.sv))
+
 logic-synth:
 	mkdir -p $(LOGIC_BUILD)
 	TMPDIR=/tmp $(YOSYS) -q -l $(LOGIC_BUILD)/synth.log \
-	  -p "read_slang $(LOGIC_CORE); synth -top pll_logic; select -assert-none t:*latch* t:*LATCH*; stat"
+	  -p "read_slang $(LOGIC_ALL); synth -top pll_top; select -assert-none t:*latch* t:*LATCH*; stat"
+
+# the logic bench as signoff runs it, with its images built in build/logic/bench
+logic-bench:
+	$(PYTHON) -m bench.logic

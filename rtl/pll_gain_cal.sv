@@ -58,22 +58,21 @@ module pll_gain_cal (
         sum      <= '0;
         position <= '0;
       end else if (position == last) begin
-        // correlation above target means too little gain
+        // correlation above target means too little gain, and a step clamped at either end
+        // sets limit until the next load
         if ((24'(sum) <<< 7) + (product ? 24'sd128 : -24'sd128) > threshold) begin
           if (raised >= 13'({kp_max, 4'd0})) begin
             gain  <= {kp_max, 4'd0};
             limit <= 1'b1;
           end else begin
-            gain  <= raised[11:0];
-            limit <= 1'b0;
+            gain <= raised[11:0];
           end
         end else begin
           if (lowered <= {kp_min, 4'd0}) begin
             gain  <= {kp_min, 4'd0};
             limit <= 1'b1;
           end else begin
-            gain  <= lowered;
-            limit <= 1'b0;
+            gain <= lowered;
           end
         end
         sum      <= '0;

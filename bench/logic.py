@@ -1,0 +1,261 @@
+"""Logic bench: the product logic in its phase-domain loop, its unit testbenches and synthesis."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+ENVIRONMENT = [ROOT / "model" / "pll_env.sv", ROOT / "model" / "pll_phase_tb.sv"]
+FITS = ROOT / "tests" / "cases" / "logic" / "dco_fit.txt"
+SEQUENCE = ROOT / "tests" / "cases" / "logic" / "cosim_sequence.txt"
+
+# the transistor loop bench compiles the wrapper from exactly these files
+COSIM = ["rtl/pll_logic_cosim.sv", "rtl/pll_reset_sync.sv", "rtl/pll_lfsr.sv", "rtl/pll_gear.sv",
+         "rtl/pll_pi_filter.sv", "rtl/pll_sigma_delta.sv", "rtl/pll_logic.sv"]
+
+F_TARGET = 5.0e9
+LOCK_LIMIT_US = 10.0
+PHASE_LIMIT_PS = 15.0
+KP_PER_PAIR_HZ = 8.0e3
+STATES = {"RESET": 0, "BIAS_WAIT": 1, "BAND_SEARCH": 2, "ACQUIRE": 3, "TRACK": 4, "FAIL": 5}
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def read_fits(path=FITS):
+    """Corner name to (f_min_ghz, f_max_ghz, fine_step_khz) from the case table."""
+    fits = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split("#")[0].split()
+        if len(words) == 4:
+            fits[words[0]] = tuple(float(word) for word in words[1:])
+    return fits
+
+
+def tuning(f_min_ghz, f_max_ghz, fine_step_khz):
+    """1/f^2 = base + coarse * code + fine * code, f_min at coarse 127 and fine 0, f_max at 0 and 255."""
+    fine = -2.0 * fine_step_khz * 1e3 / F_TARGET ** 3
+    base = 1.0 / (f_max_ghz * 1e9) ** 2 - 255 * fine
+    coarse = (1.0 / (f_min_ghz * 1e9) ** 2 - base) / 127
+    return base, coarse, fine
+
+
+def ideal_codes(base, coarse, fine):
+    """Coarse code whose fine code for the target lies nearest mid-scale, and that fine code."""
+    best = None
+    for code in range(128):
+        value = (1.0 / F_TARGET ** 2 - base - coarse * code) / fine
+        if best is None or abs(value - 128) < abs(best[1] - 128):
+            best = (code, value)
+    return best
+
+
+def tuning_args(base, coarse, fine):
+    return ["+inv_f2_base=%.6e" % base, "+inv_f2_coarse=%.6e" % coarse, "+inv_f2_fine=%.6e" % fine]
+
+
+def nominal_kp(fine_step_khz):
+    """Tracking Kp mantissa (exponent -2) for 8 kHz a decision pair."""
+    return KP_PER_PAIR_HZ / 2 / (fine_step_khz * 1e3) * 1024
+
+
+def figures(text):
+    return {name: float(value) for name, value in FIGURE.findall(text)}
+
+
+def run(command, folder):
+    done = subprocess.run([str(part) for part in command], cwd=folder, env=dict(os.environ, TMPDIR="/tmp"),
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if done.returncode != 0:
+        raise BenchError("%s failed:\n%s" % (Path(str(command[0])).name, done.stdout[-3000:]))
+    return done.stdout
+
+
+def compile_image(folder, top, sources, name):
+    image = folder / (name + ".vvp")
+    run(["iverilog", "-g2012", "-s", top, "-o", image] + [str(source) for source in sources], folder)
+    return image
+
+
+class Bench:
+    def __init__(self, folder):
+        self.folder = folder
+        self.results = []
+        self.crashed = False
+
+    def record(self, name, ok, detail):
+        self.results.append((name, ok, detail))
+        print("case %s: %s%s" % (name, "pass" if ok else "FAIL", " (%s)" % detail if detail else ""), flush=True)
+
+    def loop(self, name, args, check):
+        try:
+            text = run(["vvp", "-n", self.phase_image] + args, self.folder)
+            found = figures(text)
+            ok, detail = check(found)
+        except (BenchError, KeyError) as error:
+            self.crashed = True
+            ok, detail = False, "no result: %s" % str(error).splitlines()[0]
+        self.record(name, ok, detail)
+
+
+def lock_check(corner_codes=None, limit_us=LOCK_LIMIT_US):
+    def check(found):
+        detail = "lock %.2f us, error %.2f ps, coarse %d, fine %.1f" % (
+            found["lock_time_us"], found["phase_error_ps"], found["coarse"], found["fine"])
+        ok = (found["locked"] == 1 and 0 < found["lock_time_us"] <= limit_us
+              and 0 <= found["phase_error_ps"] <= PHASE_LIMIT_PS and found["state"] == STATES["TRACK"]
+              and found["fail"] == 0)
+        if corner_codes is not None:
+            ok = ok and found["coarse"] in corner_codes
+        return ok, detail
+    return check
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "bench")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    bench = Bench(folder)
+    fits = read_fits()
+
+    # images built from source in this run
+    bench.phase_image = compile_image(folder, "pll_phase_tb", ENVIRONMENT + RTL, "pll_phase_tb")
+    counter_image = compile_image(folder, "logic_counter_tb",
+                                  [ROOT / "model" / "pll_env.sv", ROOT / "bench" / "logic_counter_tb.sv"] + RTL,
+                                  "logic_counter_tb")
+    registers_image = compile_image(folder, "logic_regs_tb", [ROOT / "bench" / "logic_regs_tb.sv"] + RTL,
+                                    "logic_regs_tb")
+    sequence_image = compile_image(folder, "pll_cosim_sequence_tb",
+                                   [ROOT / "tests" / "rtl" / "pll_cosim_sequence_tb.sv"] + [ROOT / f for f in COSIM],
+                                   "pll_cosim_sequence_tb")
+
+    # lock from reset on each corner's fitted dco
+    for corner in ("tt", "slow", "fast"):
+        shape = tuning(*fits[corner])
+        code = ideal_codes(*shape)[0]
+        bench.loop("lock_%s" % corner, tuning_args(*shape) + ["+run_us=14"], lock_check({code - 1, code, code + 1}))
+
+    # a band whose count at mid-scale fine lies within one of the target, and 5 GHz midway between two bands
+    base, coarse, fine = tuning(*fits["tt"])
+    within_one = 1.0 / F_TARGET ** 2 - coarse * 60 - fine * (128 + 0.5 * 3.0e6 / 121.1e3 / 2)
+    bench.loop("count_within_one", tuning_args(within_one, coarse, fine) + ["+run_us=14", "+seed=11"],
+               lock_check({59, 60, 61}))
+    band = coarse / -fine
+    band_edge = 1.0 / F_TARGET ** 2 - coarse * 60 - fine * (128 + band / 2)
+    bench.loop("band_edge", tuning_args(band_edge, coarse, fine) + ["+run_us=14", "+seed=12"], lock_check({59, 60}))
+
+    # fine saturation moves the band once and locks, and a weak coarse bank fails after two moves
+    def research_check(found):
+        ok, detail = lock_check(limit_us=14.0)(found)
+        return ok and found["researches"] == 1, detail + ", %d re-search" % found["researches"]
+    bench.loop("fine_saturation_research", ["+mode=preset", "+preset_band_offset=3", "+preset_offset_lsb=200",
+                                            "+run_us=16"], research_check)
+
+    weak = coarse / 5
+    weak_base = 1.0 / F_TARGET ** 2 - weak * 64 - fine * 128
+
+    def saturation_fail_check(found):
+        ok = (found["state"] == STATES["FAIL"] and found["sat_fail"] == 1 and found["cal_fail"] == 0
+              and found["researches"] == 2 and found["fail"] == 1)
+        return ok, "state %d, sat_fail %d, cal_fail %d, %d re-searches" % (
+            found["state"], found["sat_fail"], found["cal_fail"], found["researches"])
+    bench.loop("fine_saturation_fail", tuning_args(weak_base, weak, fine) + [
+        "+mode=preset", "+preset_band_offset=14", "+preset_offset_lsb=200", "+run_us=16"], saturation_fail_check)
+
+    # a range that cannot reach 5 GHz, and a dead oscillator
+    def search_fail_check(found):
+        ok = (found["state"] == STATES["FAIL"] and found["cal_fail"] == 1 and found["sat_fail"] == 0
+              and found["fail"] == 1)
+        return ok, "state %d, cal_fail %d, sat_fail %d, coarse %d" % (
+            found["state"], found["cal_fail"], found["sat_fail"], found["coarse"])
+    low = 1.0 / (4.9e9) ** 2 - 255 * fine
+    bench.loop("range_below_target", tuning_args(low, coarse, fine) + ["+run_us=8"], search_fail_check)
+    bench.loop("dead_oscillator", ["+dco_dead=1", "+run_us=6"], search_fail_check)
+
+    # calibration from four times too high and too low, frozen, and one that cannot converge
+    kp = nominal_kp(fits["tt"][2])
+
+    def calibration_check(found):
+        ratio = found["cal_kp_m"] / kp
+        return 0.7 <= ratio <= 1.4 and found["cal_limit"] == 0, "Kp mantissa %d, %.2f of %.1f" % (
+            found["cal_kp_m"], ratio, kp)
+    bench.loop("calibration_from_high", ["+mode=preset", "+reg_kp_trk_m=%d" % round(4 * kp), "+run_us=100"],
+               calibration_check)
+    bench.loop("calibration_from_low", ["+mode=preset", "+reg_kp_trk_m=%d" % round(kp / 4), "+run_us=100"],
+               calibration_check)
+    bench.loop("calibration_frozen", ["+mode=preset", "+reg_control=63", "+reg_kp_trk_m=%d" % round(4 * kp),
+                                      "+run_us=30"],
+               lambda found: (found["cal_kp_m"] == round(4 * kp), "Kp mantissa %d" % found["cal_kp_m"]))
+
+    # a target below any correlation that the loop reaches drives the gain to its ceiling
+    def limit_check(found):
+        return (found["cal_limit"] == 1 and found["cal_kp_m"] == 255,
+                "Kp mantissa %d, limit %d" % (found["cal_kp_m"], found["cal_limit"]))
+    bench.loop("calibration_cannot_converge", ["+mode=preset", "+reg_cal_target=-100", "+run_us=60"], limit_check)
+
+    # a reference phase step loses lock and the loop locks again
+    def relock_check(found):
+        ok = (found["lock_losses"] >= 1 and found["locked"] == 1 and found["state"] == STATES["TRACK"]
+              and 0 < found["relock_us"] <= LOCK_LIMIT_US)
+        return ok, "%d losses, relock %.2f us" % (found["lock_losses"], found["relock_us"])
+    bench.loop("loss_and_relock", ["+ref_step_ps=1000", "+ref_step_us=12", "+run_us=24"], relock_check)
+
+    # reference phase through the johnson wrap with the counter's clock-to-output delays
+    try:
+        found = figures(run(["vvp", "-n", counter_image], folder))
+        ok = found["counter_windows"] >= 400 and found["counter_errors"] == 0
+        bench.record("johnson_wrap", ok, "%d windows, %d beyond two counts, %d at two, largest %d" % (
+            found["counter_windows"], found["counter_errors"], found["counter_state_race"],
+            found["counter_largest_error"]))
+    except (BenchError, KeyError) as error:
+        bench.crashed = True
+        bench.record("johnson_wrap", False, "no result: %s" % str(error).splitlines()[0])
+
+    # registers, and no unknown output from reset on
+    try:
+        found = figures(run(["vvp", "-n", registers_image], folder))
+        bench.record("registers", found["register_failures"] == 0 and found["register_checks"] > 100,
+                     "%d checks, %d failed" % (found["register_checks"], found["register_failures"]))
+        bench.record("reset_unknowns", found["reset_failures"] == 0 and found["reset_checks"] > 3000,
+                     "%d checks, %d failed" % (found["reset_checks"], found["reset_failures"]))
+    except (BenchError, KeyError) as error:
+        bench.crashed = True
+        bench.record("registers", False, "no result: %s" % str(error).splitlines()[0])
+
+    # the cosimulation wrapper's codes for a fixed decision sequence, against the recorded revision
+    try:
+        text = run(["vvp", "-n", sequence_image], folder)
+        got = [line for line in text.splitlines() if re.match(r"^\d+ ", line)]
+        want = [line for line in SEQUENCE.read_text().splitlines() if not line.startswith("#")]
+        differ = sum(1 for a, b in zip(got, want) if a != b) + abs(len(got) - len(want))
+        bench.record("cosim_sequence", differ == 0, "%d cycles, %d differ" % (len(want), differ))
+    except BenchError as error:
+        bench.crashed = True
+        bench.record("cosim_sequence", False, "no result: %s" % str(error).splitlines()[0])
+
+    # synthesis with no latch
+    script = ("read_slang %s; synth -top pll_top; select -assert-none t:*latch* t:*LATCH*; stat"
+              % " ".join(str(path) for path in RTL))
+    log = folder / "synth.log"
+    try:
+        run(["yosys", "-q", "-l", log, "-p", script], folder)
+        text = log.read_text()
+        cells = re.findall(r"(\d+) +cells", text)
+        ok = "Found and reported 0 problems" in text
+        bench.record("synthesis", ok, "%s cells, no latch" % (cells[-1] if cells else "?"))
+    except BenchError as error:
+        bench.record("synthesis", False, str(error).splitlines()[0])
+
+    failures = sum(1 for _, ok, _ in bench.results if not ok)
+    print("failures = %d" % failures)
+    print("cases = %d" % len(bench.results))
+    return 1 if bench.crashed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

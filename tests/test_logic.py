@@ -1,0 +1,74 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from bench import logic
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def test_fit_table_has_three_corners():
+    fits = logic.read_fits()
+    assert set(fits) == {"tt", "slow", "fast"}
+    assert fits["tt"] == (4.563, 5.457, 121.1)
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_tuning_returns_the_fitted_figures(corner):
+    f_min, f_max, step = logic.read_fits()[corner]
+    base, coarse, fine = logic.tuning(f_min, f_max, step)
+    assert (base + 127 * coarse) ** -0.5 == pytest.approx(f_min * 1e9, rel=1e-9)
+    assert (base + 255 * fine) ** -0.5 == pytest.approx(f_max * 1e9, rel=1e-9)
+    f_mid = (1 / logic.F_TARGET ** 2 + fine) ** -0.5
+    assert f_mid - logic.F_TARGET == pytest.approx(step * 1e3, rel=1e-3)
+
+
+def test_ideal_codes_put_the_target_near_mid_scale():
+    shape = logic.tuning(*logic.read_fits()["tt"])
+    code, fine = logic.ideal_codes(*shape)
+    base, coarse, step = shape
+    assert (base + coarse * code + step * fine) ** -0.5 == pytest.approx(logic.F_TARGET, rel=1e-12)
+    band = coarse / -step
+    assert abs(fine - 128) <= band / 2 + 1e-9
+
+
+def test_nominal_kp_gives_8_khz_a_pair():
+    kp = logic.nominal_kp(121.1)
+    assert 2 * kp / 1024 * 121.1e3 == pytest.approx(8.0e3)
+
+
+def test_figures_reads_name_value_lines():
+    text = "case x: pass\nlock_time_us = 7.25\nlocked = 1\nnot a figure\n"
+    assert logic.figures(text) == {"lock_time_us": 7.25, "locked": 1.0}
+
+
+def test_lock_check_needs_lock_within_limits():
+    check = logic.lock_check({55, 56})
+    good = dict(lock_time_us=8.0, phase_error_ps=0.3, coarse=56, fine=117.5, locked=1, state=4, fail=0)
+    assert check(good)[0]
+    assert not check(dict(good, lock_time_us=10.5))[0]
+    assert not check(dict(good, phase_error_ps=16.0))[0]
+    assert not check(dict(good, coarse=58))[0]
+    assert not check(dict(good, lock_time_us=-1.0, locked=0))[0]
+
+
+def test_environment_locks_at_tt(tmp_path):
+    image = logic.compile_image(tmp_path, "pll_phase_tb", logic.ENVIRONMENT + logic.RTL, "phase")
+    found = logic.figures(logic.run(["vvp", "-n", image, "+run_us=12"], tmp_path))
+    assert found["locked"] == 1 and 0 < found["lock_time_us"] <= logic.LOCK_LIMIT_US, found
+    assert found["phase_error_ps"] <= logic.PHASE_LIMIT_PS, found
+
+
+def test_cosim_wrapper_sequence_is_unchanged(tmp_path):
+    sources = [ROOT / "tests" / "rtl" / "pll_cosim_sequence_tb.sv"] + [ROOT / name for name in logic.COSIM]
+    image = logic.compile_image(tmp_path, "pll_cosim_sequence_tb", sources, "sequence")
+    got = [line for line in logic.run(["vvp", "-n", image], tmp_path).splitlines() if re.match(r"^\d+ ", line)]
+    want = [line for line in logic.SEQUENCE.read_text().splitlines() if not line.startswith("#")]
+    assert got == want
+
+
+def test_fault_patch_says_it_is_deliberate():
+    text = (ROOT / "tests" / "faults" / "counter_pick_inverted.patch").read_text()
+    assert text.startswith("deliberate test bug")
+    assert "rtl/pll_freq_counter.sv" in text
