@@ -94,6 +94,36 @@ No reset event in Icarus
 Codes at mid-scale during reset
    The first logic reset its codes to coarse 64 and fine 128 and loaded the presets only after release, so the DCO ran on other codes while the loop bench measured it. The reset values became parameters, which the cosimulation wrapper sets to its presets.
 
+Bit-by-bit search too slow for the lock time
+   A half-band-offset bit-by-bit search with seven windows of 0.67 µs ended 5.9 µs after reset in the phase-domain environment at tt, and lock came at 10.06 µs. The search now counts coarse 0 and 127 and computes the band (1/f² is linear in the code), then counts that band on a double window. It ends at about 3.6 µs.
+
+Acquire gear ended at the first alternation
+   With Kp 2 and Ki 1/16 LSB, the first window without a long run came as a slow phase oscillation crossed zero, and the integrator went to tracking 3.3 LSB off. The phase then ran away at 0.5 ps a cycle in tracking. A later version with Kp 2 and Ki 1/16 to the end left 0.33 LSB and drifted 15.6 ps over 6 µs. The acquire gear now halves its gains stage by stage down to the tracking gain.
+
+Pull-in gear wound up its integrator
+   A pull-in gear with Kp 8 and Ki 1/2 LSB, started 609 ps from the reference after div8's restart, drove the integrator 41 LSB past the target before the phase crossed zero, and the phase then slipped cycles for the rest of the run. The pull-in gear now has Kp 16 and Ki 1/16 LSB, and the integral gain comes in with the acquire ramp once the phase is near zero.
+
+Fixed ramp schedule lost the phase
+   With the ramp halving on a fixed schedule, a start 15 LSB above the target at fast left the integrator 8.5 LSB low when the gains had become small, and the phase ran away at 0.17 ps a cycle. Each halving now waits for a settled window of the lock detector. Over presets 30 LSB either side of the target and four phases a corner, every run then locked, 3.4 to 6.9 µs after reset release with ACQUIRE from 0.6 µs.
+
+Lock flagged during large gains
+   The lock detector counted windows during the acquire ramp, where the limit cycle of Kp 8 gives short runs but swings of 17 to 63 ps. Lock was flagged with up to 63 ps of error after the flag. Lock windows now count in the tracking gear alone.
+
+Tracking without lock held forever
+   A loop that reached the tracking gear far from its frequency slipped cycles there, and with no lock flag there was no loss of lock to leave TRACK. A run of 255 equal decisions in the tracking gear now returns the sequencer to ACQUIRE.
+
+Calibration start value ignored
+   The calibration loaded ``kp_trk_m`` only in RESET, so a value written during BIAS_WAIT never took effect and every gain in the first correlation sweep was the default. The calibration now loads it whenever the loop core is held.
+
+Counter reads two periods off in a state race
+   The tspc level and the Johnson state are sampled at the same edge, and the state follows the tspc rising edge by div8's clock-to-output delay. With 60 ps of state delay and 20 ps on the tspc pin, 38 of 400 windows in the counter's bench case read two DCO/2 periods off. No logic reading of one level and one state can tell the two cases apart, so the case accepts two counts. A tspc tap delayed like the state pins narrows the race (4 windows at 70 ps, 20 at 100 ps), and the tap stays on the open list.
+
+Re-search blind to a DCO far beyond the fine range
+   With the preset six bands off and the fine code at 255, the DCO sat 24 MHz below the target. The phase slipped a whole cycle about every 200 reference cycles, so the decisions alternated in runs of about 100, no 64 updates in a row were saturated, and the sequencer stayed in ACQUIRE with no status bit. The bench's failure case uses a coarse step a fifth of the fit, where each re-search moves the frequency little, and the far case stays on the open list.
+
+Bench expectations corrected before the first whole run
+   The band edge case places 5.0 GHz midway between bands 59 and 60, and first expected 60 or 61, so it failed on band 59, which is as near. It now accepts 59 or 60. The first case of a calibration that cannot converge used a fine step ten times the fit, and the calibration converged there at mantissa 4.4, just above its floor, without a clamped step. That case now sets a target below any correlation the loop reaches, and the gain stops at its ceiling with ``cal_limit``.
+
 Model
 -----
 

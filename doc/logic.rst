@@ -1,7 +1,208 @@
 Loop logic
 ==========
 
-The loop logic turns the bang-bang detector's decisions into the DCO's coarse and fine codes. It runs in one clock domain, clk_ref at 156.25 MHz, and every output is a flip-flop, so the bank sees one clean edge a reference cycle. The top module is ``pll_logic`` in ``rtl/``. A proportional-integral filter updates on pairs of decisions at 78.125 MHz, and a first-order ΣΔ modulator at 156.25 MHz turns the fraction of its code into the fine LSB. The sequencer, band search, loop-gain calibration, lock detector and register block are not yet part of it. Their values reach the logic as inputs (presets and gains) and the coarse code is taken from its preset.
+The loop logic turns the bang-bang detector's decisions into the DCO's coarse and fine codes, finds the band at start-up, holds the loop gain and reports lock. The top module is ``pll_top`` in ``rtl/``. Every flip-flop but the frequency counter's Gray counters runs on clk_ref at 156.25 MHz, and the Gray counters run on div_count, the frequency counter's buffered copy of div_clk. One asynchronous active-low reset, ``rst_n``, is released through a two-flop synchronizer on clk_ref, and every output is a flip-flop or a function of flip-flops that is defined while reset is held, with or without a clock.
+
+========================  ==================================================================
+Module                    Function
+========================  ==================================================================
+``pll_top``               top: register block, sequencer, counter, search, lock, calibration
+``pll_regs``              8-bit register port, reset values, status
+``pll_sequencer``         start-up states, div8 reset, re-search, status bits
+``pll_freq_counter``      Gray counters on div_count, synchronizers, window count
+``pll_band_search``       count-and-compute band search and fine preset
+``pll_lock_detect``       run-length lock, loss of lock, alternation and settled windows
+``pll_gain_cal``          sign-sign LMS on the tracking Kp mantissa
+``pll_logic``             loop core: PI filter, gears, ΣΔ, held at presets on restart
+``pll_gear``              pull-in, acquire with its gain ramp, tracking
+``pll_pi_filter``         PI filter on decision pairs
+``pll_sigma_delta``       first-order ΣΔ with LFSR dither, thermometer and binary outputs
+``pll_lfsr``, ``pll_reset_sync``  dither source, reset synchronizer
+``pll_logic_cosim``       d_cosim wrapper of the loop core for the transistor loop
+========================  ==================================================================
+
+Sequencer
+---------
+
+=============  =====  ===========================================================================
+State          Code   Action and exit
+=============  =====  ===========================================================================
+RESET          0      clears the status bits; next cycle BIAS_WAIT
+BIAS_WAIT      1      ``bias_en`` high, div8 held in reset, waits ``bias_wait`` cycles; then
+                      ACQUIRE with the preset codes if ``skip_search`` is set, else BAND_SEARCH
+BAND_SEARCH    2      div8 running, the search drives the coarse code with the fine code at 128;
+                      ACQUIRE with its codes, or FAIL with ``cal_fail``
+ACQUIRE        3      div8 restarted, then pull-in and acquire gears; TRACK when the gear
+                      reaches tracking; re-search or FAIL with ``sat_fail`` on saturation
+TRACK          4      tracking gear and calibration; ACQUIRE on loss of lock
+FAIL           5      codes held; left only through reset or ``enable`` low
+=============  =====  ===========================================================================
+
+``enable`` low returns every state to RESET. Outside ACQUIRE and TRACK, and for the first 8 cycles of every entry to ACQUIRE from BIAS_WAIT, BAND_SEARCH or a re-search, the loop core is held on restart: its integrator, code and coarse code follow the sequencer's presets, its ΣΔ is cleared and its gear is back at the start.
+
+div8's reset ``div_rst`` is high in RESET and BIAS_WAIT and for the first 4 cycles of such an entry to ACQUIRE. It comes from a flip-flop on the falling edge of clk_ref, so div8 restarts half a reference period before the next rising edge and its first output edge follows four tspc edges later, within one tspc period of that rising edge. The starting phase error is therefore bounded by one tspc period (0.8 ns) plus the divider's delays. The filter starts 4 cycles after the release, so that its first decisions come from the restarted divider. A loss of lock restarts the gears without a restart of div8 or a new preset.
+
+In ACQUIRE, 64 consecutive updates with ``fine_sat`` move the coarse code one band towards the rail that the fine code holds and restart ACQUIRE with the integrator at ``255 - band_lsb`` or ``band_lsb``, where the frequency of the rail was. A third saturation, or one at coarse 0 or 127, ends in FAIL with ``sat_fail``. Note that a DCO far beyond the fine range slips cycles, so its decisions alternate in runs shorter than 64 updates and this rule does not see it (section Failures of the design notes, and the open list).
+
+Frequency counter
+-----------------
+
+A 12-bit Gray counter counts rising edges of div_count, and a copy takes its value on every falling edge. Both copies, the div8 state pins st0 to st3 and the tspc output pass two-flop synchronizers into clk_ref. The sampled Johnson state gives the place in the div_clk cycle, and the copy is picked by it:
+
+=================  ==========================  =====================================
+Johnson index      Copy                        Last update of that copy
+=================  ==========================  =====================================
+2, 3               falling-edge copy           at index 7 to 0, two or more back
+4, 5               falling-edge copy plus 1    at index 7 to 0, four or more back
+6, 7, 0, 1         rising-edge copy            at index 3 to 4, two or more back
+=================  ==========================  =====================================
+
+div_clk rises between index 3 and 4 and falls between 7 and 0, so a copy that the reference edge catches in its update is never read, and the Gray code and the Johnson state each change one bit at a time. The snapshot in DCO/2 periods is ``{copy, index + 4, not tspc}``. A window count is the difference of two snapshots ``window`` cycles apart, and a window of 104 cycles (0.666 µs) counts 1664 DCO/2 periods at 5.0 GHz, so one count is 3.0 MHz of DCO frequency.
+
+The tspc level and the Johnson state are read at the same edge, and the state follows a tspc rising edge by div8's clock-to-output delay. A reference edge inside that delay reads the tspc level high with the state not yet advanced, which is two DCO/2 periods early. A window count is therefore within one count of the periods counted by the environment, and within two when one of its snapshots falls in that delay (38 of 400 windows in the bench's case with 60 ps of state delay and 20 ps on the tspc pin). The race narrows as the delay of the counter's tspc tap approaches that of the state pins: the same case gave 4 windows at two counts with 70 ps on the tspc pin and 20 with 100 ps. The tap is an open item of the analog side.
+
+Band search
+-----------
+
+1/f² is linear in both codes, so the search counts two bands and computes the third:
+
+1. Coarse 0 and coarse 127, fine 128, one window each (count_top, count_bottom).
+2. With counts for frequencies, the band for the target count N0 is ``127 (top² - N0²) bottom² / ((top² - bottom²) N0²)``, computed with one shared multiplier and a restoring divider to half a band and rounded.
+3. The computed band is counted on a double window (1.5 MHz a count), and the fine preset is ``128 + (2 N0 - count) fine_per_count / 8`` LSB.
+4. A preset more than half of ``band_lsb`` from 128 moves the band by one and the preset by ``band_lsb``, so the band is the nearest to 5.0 GHz within the counts' error and the fine code starts within a few LSB of it.
+5. A count of zero (dead oscillator), a range whose top count is not above its bottom count, or a band at coarse 0 or 127 whose double-window count misses the target by more than ``rail_tolerance`` counts, ends the search with ``cal_fail``.
+
+Each code step is followed by ``settle`` cycles before its window. The search takes 2 × (8 + 104) + (8 + 208) cycles and about 20 more for the pipeline and the division, 3.0 µs.
+
+Gears
+-----
+
+======================  ======================  ==========================  =============================
+Gear                    Kp (LSB a decision)     Ki (LSB a decision)         Length
+======================  ======================  ==========================  =============================
+pull-in                 16                      1/16                        ``pull_updates`` (32)
+acquire, start          16                      1/2                         ``acq_step`` (12) updates a
+                                                                            stage, ``acq_halvings`` (9)
+                                                                            stages
+acquire, end            1/32                    1/1024
+tracking                calibrated (34, -2:     mantissa follows Kp, -8:    until loss of lock
+                        0.033)                  5.2e-4
+======================  ======================  ==========================  =============================
+
+The pull-in gear pulls the phase in from the divider restart with a large Kp and little integral gain, so the integrator does not wind up while the phase error is large. The acquire gear then halves both exponents every ``acq_step`` updates, but only after a window of the lock detector has been settled (no run over ``lock_run``), so a loop that has lost the phase keeps its gains until it returns. When the last halving is done and the lock detector has seen alternation, the gear shifts to tracking. The integrator keeps its value across every shift. With ``acq_step`` at 0 the acquire gear keeps its gains and lasts ``acq_updates`` updates or until the first alternation, which is how the transistor loop's short gears are set.
+
+Loop-gain calibration
+---------------------
+
+In TRACK, unless ``cal_freeze`` is set, the calibration correlates each decision with the one ``cal_lag`` decisions before it (+1 when equal, -1 when not) and sums the products over a block of 2^``cal_block`` decisions. A sum above ``cal_target``/128 of the block means the loop is too slow and raises the tracking Kp mantissa by a sixteenth, otherwise it is lowered by a sixteenth (at least a sixteenth of a mantissa LSB). The mantissa stays within ``cal_kp_min`` and ``cal_kp_max``, and a step clamped at either end sets ``cal_limit`` until the next restart. The mantissa starts at ``kp_trk_m`` on every restart of the loop core and keeps its value across a loss of lock. The tracking Ki mantissa follows it when ``ki_follow`` is set, so Kp/Ki stays at 64 with the default exponents.
+
+The lag and target were found with the phase-domain environment (``pll_phase_tb``, preset mode, calibration frozen, 150 µs, statistics from 10 µs) at each corner's fitted tuning, with the tracking Kp set to 8 kHz a decision pair (mantissa 33.8 at tt, 26.2 at slow and 40.3 at fast with exponent -2) and scaled around it. The detector saw 74 to 91 fs rms of phase error and 100 fs rms of decision noise. At lags up to 5 the correlation barely moves with Kp, because the loop's latency (retiming, pair, fine register) is about 4 cycles. From lag 7 on it falls steadily with Kp, and at lag 8 it is the same at every corner for the same Kp · f_step:
+
+============  ==============  ==============  ==============
+Kp scale      tt, lag 8       slow, lag 8     fast, lag 8
+============  ==============  ==============  ==============
+0.25          0.137
+0.5           0.124
+0.71          0.096           0.091           0.093
+1             0.048           0.059           0.046
+1.41          -0.013          -0.006          -0.014
+2             -0.062
+4             -0.226
+============  ==============  ==============  ==============
+
+The lag is therefore 8 and the target 5/128 (0.039), a little below the mean at scale 1, because the sign-sign loop settles where half of its blocks lie above the target, and blocks of 256 decisions (1.64 µs). With these settings, 100 µs runs from the nominal mantissa with seeds 1 to 4 ended at 34 to 39 at tt (nominal 33.8), 23 to 27 at slow (26.2) and 34 to 49 at fast (40.3), 0.92 to 1.09 of nominal on average. These runs were made with an earlier acquire gear, and the tracking gear they measure has not changed since.
+
+Lock detector
+-------------
+
+The detector counts the run of equal decisions and looks at windows of 32 decisions (16 updates). A window is settled when no run in it exceeded ``lock_run`` (12). The first settled window after the pull-in gear sets ``alternation``. In the tracking gear, four settled windows in a row set ``lock``. A run over ``unlock_run`` (48) while locked, or a run of 255 decisions in the tracking gear without lock, clears ``lock`` and returns the sequencer from TRACK to ACQUIRE, where the gears restart from the present integrator. The detector is cleared while the loop core is held and during the pull-in gear, so lock is never flagged while the large acquire gains swing the phase.
+
+Registers
+---------
+
+The port is synchronous to clk_ref: ``reg_we`` writes ``reg_wdata`` to ``reg_addr`` on a rising edge, and ``reg_rdata`` shows the register at ``reg_addr`` one cycle later. Addresses 0x00 to 0x23 are read and write, 0x30 to 0x34 are read-only status, and every other address reads 0. Exponents are two's complement in bits 3 to 0. The reset values are the product's defaults.
+
+=======  ===================  =======  ===============================================================
+Address  Name                 Reset    Function
+=======  ===================  =======  ===============================================================
+0x00     control              0x39     bit 0 enable, 1 skip_search, 2 cal_freeze, 3 dither_en,
+                                       4 alt_shift_en, 5 ki_follow
+0x01     preset_coarse        64       coarse code when the search is skipped
+0x02     preset_fine          128      integer part of the fine preset
+0x03     preset_fraction      0        fraction of the fine preset, 1/256 LSB
+0x04     pull_updates         32       pull-in gear length, updates
+0x05     acq_updates          255      acquire length when acq_step is 0
+0x06     acq_step             12       updates a stage of the acquire ramp, 0 without ramp
+0x07     acq_halvings         9        stages of the acquire ramp
+0x08     kp_pull_m            128      pull-in Kp mantissa
+0x09     kp_pull_e            5        pull-in Kp exponent (16 LSB)
+0x0A     ki_pull_m            128      pull-in Ki mantissa
+0x0B     ki_pull_e            -4       pull-in Ki exponent (1/16 LSB)
+0x0C     kp_acq_m             128      acquire Kp mantissa
+0x0D     kp_acq_e             5        acquire Kp exponent at the start of the ramp (16 LSB)
+0x0E     ki_acq_m             64       acquire Ki mantissa
+0x0F     ki_acq_e             1        acquire Ki exponent at the start of the ramp (1/2 LSB)
+0x10     kp_trk_m             34       tracking Kp mantissa, the calibration's start
+0x11     kp_trk_e             -2       tracking Kp exponent (0.033 LSB)
+0x12     ki_trk_m             34       tracking Ki mantissa when ki_follow is clear
+0x13     ki_trk_e             -8       tracking Ki exponent
+0x14     bias_wait            78       BIAS_WAIT length, cycles (0.5 µs)
+0x15     window               104      search window, cycles (0.666 µs, 3.0 MHz a count)
+0x16     target_low           0x80     target count for one window at 5.0 GHz (1664)
+0x17     target_high          0x06
+0x18     rail_tolerance       10       double-window counts allowed at coarse 0 or 127
+0x19     fine_per_count       99       fine LSB per window count, quarter LSB (24.75)
+0x1A     band_lsb             55       coarse step in fine LSB
+0x1B     settle               8        cycles after a code step before a window
+0x1C     lock_run             12       longest run in a settled window, decisions
+0x1D     unlock_run           48       run that loses lock, decisions
+0x1E     cal_lag              8        calibration lag, decisions
+0x1F     cal_target           5        calibration target, 1/128, two's complement
+0x20     cal_block            8        calibration block, 2^n decisions
+0x21     cal_kp_min           4        lowest calibrated mantissa
+0x22     cal_kp_max           255      highest calibrated mantissa
+0x23     trim                 0x80     bits 1 to 0 itail_trim, bits 7 to 4 pd_trim (mid-code 8)
+0x30     status               read     bits 2 to 0 state, 3 lock, 4 cal_fail, 5 sat_fail,
+                                       6 fine_sat, 7 cal_limit
+0x31     coarse               read     coarse code
+0x32     cal_kp               read     calibrated tracking Kp mantissa
+0x33     fine                 read     fine code
+0x34     progress             read     bits 1 to 0 re-searches, 2 track, 3 pull
+=======  ===================  =======  ===============================================================
+
+The trims are products of the register block only: ``itail_trim`` resets to 00, which the bias block must accept at every corner, and ``pd_trim`` to mid-code.
+
+Ports
+-----
+
+=================  =========  ======  ==========================================================
+Port               Direction  Bits    Function
+=================  =========  ======  ==========================================================
+``clk_ref``        in         1       reference clock, 156.25 MHz
+``rst_n``          in         1       asynchronous reset, active low
+``early``          in         1       retimed decision, high when the divided clock is late
+``div_count``      in         1       div_clk through the counter's buffer
+``st``             in         4       div8 state q0 to q3 (st[0] is q0)
+``tspc``           in         1       tspc_div2 output, 1.25 GHz
+``reg_addr``       in         6       register address
+``reg_wdata``      in         8       write data
+``reg_we``         in         1       write enable
+``reg_rdata``      out        8       read data, registered
+``coarse``         out        7       coarse bank code
+``fine_t``         out        15      fine bank unary units
+``fine_b``         out        4       fine bank binary units
+``div_rst``        out        1       div8 reset, released on a falling clk_ref edge
+``bias_en``        out        1       bias block enable
+``itail_trim``     out        2       tail current trim
+``pd_trim``        out        4       detector offset trim
+``lock``           out        1       lock flag
+``fail``           out        1       cal_fail or sat_fail
+=================  =========  ======  ==========================================================
+
+Loop core
+---------
+
+``pll_logic`` holds the filter, the ΣΔ and the gears. ``restart`` high loads ``preset_coarse`` and ``preset_integ`` on every edge, clears the pair phase and the ΣΔ, and puts the gear back at its start. ``regear`` restarts the gears alone. The sequencer drives both.
 
 Filter
 ------
@@ -45,54 +246,6 @@ Fine code
 
 Each clk_ref cycle the ΣΔ adds the 16-bit fraction of the code and a dither word to its accumulator, and the carry is added to the integer part. The dither is the low 10 bits of a 16-bit Galois LFSR (x^16 + x^14 + x^13 + x^11 + 1, seed 0xACE1), at most 1/64 LSB, and ``dither_en`` low sets it to zero. The dither raises the mean code by 0.008 LSB, which the integrator removes in closed loop. Near the top of the range the dither can carry 2, so the sum is limited to 255. The thermometer and binary outputs are registered from the next fine code, so they change together on the clock edge.
 
-Gears
------
-
-After reset the filter uses the acquire gains (``kp_acq_*``, ``ki_acq_*``) for ``acq_updates`` updates, then the tracking gains (``kp_trk_*``, ``ki_trk_*``) and ``track`` is asserted. With ``acq_updates`` at zero the filter starts in tracking. The integrator keeps its value across the shift, and only the gains change. The shift on the lock detector's first alternation is not yet implemented.
-
-Reset and presets
------------------
-
-``rst_n`` resets every flip-flop asynchronously and is released through a two-flop synchronizer on clk_ref. While reset is held the outputs take the values below, even without a clock. On the third rising edge after ``rst_n`` rises, the integrator and code load ``preset_integ``, ``coarse`` loads ``preset_coarse``, and the pair phase, ΣΔ accumulator and update counter are cleared. The first decision is sampled on the fourth edge, and the first update is made on the fifth. The LFSR restarts from its seed at every reset, so runs repeat exactly.
-
-==============  ============================
-Output          Value in reset
-==============  ============================
-``coarse``      ``RESET_COARSE`` (64)
-``fine_t``      from ``RESET_INTEG`` (0x00FF, fine code 128)
-``fine_b``      from ``RESET_INTEG`` (0)
-``fine_sat``    0
-``track``       0
-==============  ============================
-
-The reset values are the parameters ``RESET_COARSE`` and ``RESET_INTEG`` (the integer part gives the fine code). The cosimulation wrapper sets them to its presets, so that the DCO runs at the preset codes while the logic is held in reset and the transistor loop bench can measure it there.
-
-Ports
------
-
-=====================  =========  ======  =================================================
-Port                   Direction  Bits    Function
-=====================  =========  ======  =================================================
-``clk_ref``            in         1       reference clock, 156.25 MHz
-``rst_n``              in         1       asynchronous reset, active low
-``early``              in         1       decision, high when the divided clock is late
-``dither_en``          in         1       enables the ΣΔ dither
-``preset_coarse``      in         7       coarse code loaded at reset
-``preset_integ``       in         24      integrator loaded at reset
-``acq_updates``        in         8       number of updates in the acquire gear
-``kp_acq_m``, ``_e``   in         8, 4    acquire proportional gain
-``ki_acq_m``, ``_e``   in         8, 4    acquire integral gain
-``kp_trk_m``, ``_e``   in         8, 4    tracking proportional gain
-``ki_trk_m``, ``_e``   in         8, 4    tracking integral gain
-``coarse``             out        7       coarse bank code
-``fine_t``             out        15      fine bank unary units, 16 LSB each
-``fine_b``             out        4       fine bank binary units
-``fine_sat``           out        1       fine code held at a rail
-``track``              out        1       tracking gear
-=====================  =========  ======  =================================================
-
-The gain and preset inputs are read continuously and must be static, or change only between updates, once the register block drives them.
-
 Timing
 ------
 
@@ -111,7 +264,7 @@ update to ``fine_sat``, ``track``           0 (same edge)
 Cosimulation
 ------------
 
-``rtl/pll_logic_cosim.sv`` wraps ``pll_logic`` for ngspice's d_cosim with Icarus Verilog. It has one input vector and one output vector, and takes the presets, gains, gear length and dither enable as parameters. Overrides are given to iverilog as ``-Ppll_logic_cosim.NAME=value``, for example through ``make logic LOGIC_PARAMS="-Ppll_logic_cosim.ACQ_UPDATES=96"``. The image is written to ``build/logic/pll_logic_cosim.vvp``.
+``rtl/pll_logic_cosim.sv`` wraps the loop core ``pll_logic`` for ngspice's d_cosim with Icarus Verilog. It holds no sequencer, so its presets skip the band search, and it ties the core's sequencer inputs to rest (no restart, no pull-in gear, no ramp, no shift on alternation), which keeps its two gears cycle for cycle as they were before the sequencer was added. The transistor loop bench compiles it from the seven files of the loop core and the wrapper alone. It has one input vector and one output vector, and takes the presets, gains, gear length and dither enable as parameters. Overrides are given to iverilog as ``-Ppll_logic_cosim.NAME=value``, for example through ``make logic LOGIC_PARAMS="-Ppll_logic_cosim.ACQ_UPDATES=96"``. The image is written to ``build/logic/pll_logic_cosim.vvp``.
 
 ================  =========  ===========  ========================================================
 Parameter         Default    Gain         Reason
@@ -141,24 +294,87 @@ The model line names the image by a path that is relative to the directory in wh
 
 ``tests/cosim_smoke.sp`` is a complete example with bridges on both sides. It is run from ``build/logic`` by ``make logic-cosim-smoke``.
 
+Phase-domain environment
+------------------------
+
+``model/pll_env.sv`` (module ``pll_env``) closes the loop around the product RTL in Icarus Verilog, event-driven on a 1 fs time step, and ``model/pll_phase_tb.sv`` (top ``pll_phase_tb``) joins it to ``pll_top``. They are compiled with ``iverilog -g2012 -s pll_phase_tb model/pll_env.sv model/pll_phase_tb.sv rtl/*.sv``. The DCO period follows 1/f² = base + coarse · code_coarse + fine · code_fine from the codes at each tspc edge, with white period jitter, and the tspc output toggles every second DCO cycle. div8 is the self-correcting Johnson counter with its synchronous reset. The detector compares the div_clk edge nearest each reference edge with it, adds its offset and Gaussian decision noise, decides at random within its metastable spread, and shows the decision on ``early`` one reference cycle later. A divider edge further than a quarter period away is judged by the div_clk level, as the latch does.
+
+===========================  ==========================  =====================================================
+Plusarg                      Default (tt)                Meaning
+===========================  ==========================  =====================================================
+``+inv_f2_base=``            3.40750e-20 s²              1/f² at both codes 0
+``+inv_f2_coarse=``          1.09870e-22 s²              1/f² a coarse step (frequency down)
+``+inv_f2_fine=``            -1.9376e-24 s²              1/f² a fine LSB (frequency up)
+``+dco_jitter_fs=``          3                           rms white period jitter a DCO cycle
+``+dco_start_ns=``           300                         DCO start after ``bias_en``
+``+dco_dead=``               0                           1 for an oscillator that never starts
+``+pd_offset_ps=``           0                           detector offset, positive settles div early
+``+pd_sigma_ps=``            0.1                         rms decision noise at the detector
+``+pd_meta_fs=``             5                           spread of random decisions
+``+div_delay_ps=``           100                         tspc rising edge to div_clk
+``+st_delay_ps=``            60                          tspc rising edge to st0..st3
+``+count_delay_ps=``         150                         div_clk to div_count (buffer and counter clock)
+``+tspc_delay_ps=``          20                          tspc output to the counter's pin
+``+ref_phase_ps=``           0                           reference phase against the DCO's start
+``+ref_jitter_fs=``          20                          rms reference edge jitter
+``+ref_mod_ps=``, ``_hz=``   0, 1e6                      sinusoidal reference phase modulation
+``+ref_step_ps=``, ``_us=``  0, off                      reference phase step at a time
+``+seed=``                   1                           integer seed
+``+run_us=``                 12                          run length from reset release
+``+mode=``                   reset                       ``reset``, or ``preset`` (search skipped, codes of
+                                                         the tuning for 5.0 GHz)
+``+preset_offset_lsb=``      0                           preset mode: fine preset offset
+``+preset_band_offset=``     0                           preset mode: coarse preset offset
+``+reg_NAME=``                                           register override (decimal), written in BIAS_WAIT
+``+stats_from_us=``          off                         mean and rms phase error, decision correlations
+``+trace=PATH``                                          one line a reference cycle
+===========================  ==========================  =====================================================
+
+A trace line holds the time (ns), the phase error at the detector (ps, ±3200 when no divider edge is near), the coarse code, the fine code with its fraction, the state, the lock flag and the decision. The run prints ``lock_time_us`` (reset release to the first lock flag, -1 if never), ``locked``, ``state``, ``coarse``, ``fine``, ``fail``, ``cal_fail``, ``sat_fail``, ``researches``, ``cal_kp_m``, ``cal_limit``, ``phase_error_ps`` (largest absolute error from the first lock flag to the end, -1 without lock), ``lock_losses`` and ``relock_us``, and with ``+stats_from_us`` also ``mean_error_ps``, ``rms_error_ps`` and ``corr_1`` to ``corr_15``.
+
+In reset mode, a sweep of six seeds and reference phases a corner (pll_phase_tb, model, this revision's defaults) locked in 7.25 to 9.10 µs at tt, 7.05 to 7.87 µs at slow and 6.23 to 7.25 µs at fast, with at most 0.30 ps of error after the flag. The search ends at about 3.6 µs, so the gears and the lock detector take 2.6 to 5.5 µs.
+
 Verification
 ------------
 
-The tests are in ``tests/test_rtl.py`` and run in pytest. The testbenches in ``tests/rtl`` are self-checking and print ``PASS`` with zero failures.
+The logic bench (``bench/logic.py``, ``signoff sim signoff/pll.toml logic --corner tt`` or ``make logic-bench``) builds its images from source, runs its cases one after another and prints ``failures`` and ``cases``. A case that fails is printed with its name and counted. The loop cases run ``pll_phase_tb`` with each corner's fitted DCO, taken from the dco bench's results in the case table ``tests/cases/logic/dco_fit.txt``. A lock case passes with the lock flag within 10 µs, at most 15 ps of phase error from the flag to the end, TRACK, no failure bit and the band next to the ideal one.
 
-======================  ====================================================================  ==============================
-Test                    Checks                                                                Result
-======================  ====================================================================  ==============================
-``pll_filter_tb``       integrator, code, ``fine_sat`` and ``track`` against a model          9608 checks, 0 failures
-                        after every update, random decisions and gains, both rails
-                        without windup, the smallest Ki, a preset above 255, fine
-                        outputs within one code of the integer part every cycle, and
-                        the ΣΔ mean within 0.0015 LSB over 1024 cycles
-``pll_reset_tb``        no x or z on any output from reset assertion (with no clock),         3112 checks, 0 failures
-                        through release and 2500 cycles of random decisions, and reset
-                        values on an assertion between clock edges
-Synthesis               Yosys ``read_slang`` and ``synth -top pll_logic`` with no latch       121 flip-flops, 0 latches
-``cosim_smoke.sp``      d_cosim run with default parameters: fine code 128 in reset,          128, 163.5, 95.7, 64, 0, 1
-                        above 144 after early = 1, below 112 after early = 0, coarse 64,
-                        no saturation and tracking at the end
-======================  ====================================================================  ==============================
+Results of ``signoff sim signoff/pll.toml logic --corner tt`` on this revision (model, failures = 0, cases = 19):
+
+===============================  ========================================================  ====================================
+Case                             Checks                                                    Result
+===============================  ========================================================  ====================================
+lock_tt, lock_slow, lock_fast    lock from reset on the fitted DCO                         8.69, 7.66, 6.23 µs, 0.25, 0.26,
+                                                                                           0.22 ps, bands 56, 24, 99
+count_within_one                 band 60 half a count above the target at mid-scale        7.25 µs, band 60
+band_edge                        5.0 GHz midway between bands 59 and 60                    8.48 µs, band 59, fine 99.6
+fine_saturation_research         preset three bands low with fine 255, one re-search       1 re-search, 6.84 µs, band 58
+                                 and lock
+fine_saturation_fail             coarse step a fifth of the fit, 14 bands off: FAIL        FAIL, sat_fail, 2 re-searches
+                                 with sat_fail after two re-searches
+range_below_target               DCO top at 4.9 GHz: FAIL with cal_fail                    FAIL, cal_fail, band 0
+dead_oscillator                  no DCO edge: FAIL with cal_fail                           FAIL, cal_fail
+calibration_from_high            tracking Kp mantissa 135: within 0.7 to 1.4 of 33.8       32 (0.95)
+calibration_from_low             tracking Kp mantissa 8: within 0.7 to 1.4 of 33.8         29 (0.86)
+calibration_frozen               mantissa 135 with cal_freeze                              135
+calibration_cannot_converge      target -100/128: mantissa at 255 and cal_limit            255, cal_limit 1
+loss_and_relock                  1 ns reference step at 12 µs: loss, relock within 10 µs   1 loss, relock 4.71 µs
+johnson_wrap                     400 windows of 8 cycles as the reference walks through    0 beyond two counts, 38 at two
+                                 every Johnson state, counter delays of the environment
+registers                        reset values, two patterns, read-only status, unused      136 checks, 0 failed
+                                 addresses, trims and enable
+reset_unknowns                   no x or z on any output from reset without a clock,       3166 checks, 0 failed
+                                 through 3000 cycles, and after a reset between edges
+cosim_sequence                   wrapper codes for a fixed decision sequence against       1200 cycles, 0 differ
+                                 ``tests/cases/logic/cosim_sequence.txt``
+synthesis                        Yosys ``read_slang``, ``synth -top pll_top``, no latch    16124 generic cells, no latch
+===============================  ========================================================  ====================================
+
+The bench's fault, ``tests/faults/counter_pick_inverted.patch``, makes the counter read the copy nearest its update. On a patched copy the bench printed ``johnson_wrap`` as failed (15 windows off by 16 counts) and ``failures = 1``.
+
+pytest runs ``tests/test_rtl.py`` (the loop core's filter and reset testbenches, its synthesis and the d_cosim smoke run) and ``tests/test_logic.py`` (the bench's helpers, lock at tt in the environment, the wrapper's recorded sequence and the fault patch's header).
+
+Not run
+-------
+
+The logic has not been through the OpenROAD flow, and its timing is unknown. The band search's 32-bit multiplier and 64-bit division steps make up most of the 16124 generic cells and may need a sequential multiplier to close at 156.25 MHz. The transistor loop was not run with this revision, and the wrapper it compiles is checked here only against its recorded code sequence. The lock time over starting phases across a whole reference period at every corner belongs to the model bench.
