@@ -35,29 +35,36 @@ module pll_band_search (
   logic [15:0]  count_top;
   logic [15:0]  count_bottom;
   logic [15:0]  count_final;
-  logic [31:0]  top_squared;
-  logic [31:0]  bottom_squared;
-  logic [31:0]  target_squared;
-  logic [63:0]  numerator;
-  logic [63:0]  denominator;
+  logic [25:0]  top_squared;
+  logic [25:0]  bottom_squared;
+  logic [25:0]  target_squared;
+  logic [59:0]  numerator;
+  logic [51:0]  denominator;
   logic [8:0]   quotient;
   logic [3:0]   divide_step;
-  logic [31:0]  factor_a;
-  logic [31:0]  factor_b;
-  logic [63:0]  product;
+  logic [25:0]  factor_a;
+  logic [25:0]  factor_b;
+  logic [51:0]  product;
+  logic [25:0]  top_narrow;
+  logic [25:0]  bottom_narrow;
+  logic [25:0]  target_narrow;
 
-  // one multiplier, shared by the steps of the computation
-  assign product = factor_a * factor_b;
+  // one multiplier, shared by the steps of the computation; single-window counts stay below 2^13
+  // for windows up to 255 cycles and the top of the range
+  assign product       = factor_a * factor_b;
+  assign top_narrow    = 26'(count_top[12:0]);
+  assign bottom_narrow = 26'(count_bottom[12:0]);
+  assign target_narrow = 26'(target[12:0]);
 
   always_comb begin
     factor_a = '0;
     factor_b = '0;
     case (state)
-      SQUARE_TOP:    begin factor_a = 32'(count_top);                   factor_b = 32'(count_top);    end
-      SQUARE_BOTTOM: begin factor_a = 32'(count_bottom);                factor_b = 32'(count_bottom); end
-      SQUARE_TARGET: begin factor_a = 32'(target);                      factor_b = 32'(target);       end
-      NUMERATOR:     begin factor_a = top_squared - target_squared;     factor_b = bottom_squared;    end
-      DENOMINATOR:   begin factor_a = top_squared - bottom_squared;     factor_b = target_squared;    end
+      SQUARE_TOP:    begin factor_a = top_narrow;                     factor_b = top_narrow;     end
+      SQUARE_BOTTOM: begin factor_a = bottom_narrow;                  factor_b = bottom_narrow;  end
+      SQUARE_TARGET: begin factor_a = target_narrow;                  factor_b = target_narrow;  end
+      NUMERATOR:     begin factor_a = top_squared - target_squared;   factor_b = bottom_squared; end
+      DENOMINATOR:   begin factor_a = top_squared - bottom_squared;   factor_b = target_squared; end
       default: ;
     endcase
   end
@@ -149,23 +156,23 @@ module pll_band_search (
         // 1/f^2 is linear in the code, so the band for the target is
         // 127 (top^2 - target^2) bottom^2 / ((top^2 - bottom^2) target^2), counts for frequencies
         SQUARE_TOP: begin
-          top_squared <= product[31:0];
+          top_squared <= product[25:0];
           state       <= SQUARE_BOTTOM;
         end
 
         SQUARE_BOTTOM: begin
-          bottom_squared <= product[31:0];
+          bottom_squared <= product[25:0];
           state          <= SQUARE_TARGET;
         end
 
         SQUARE_TARGET: begin
-          target_squared <= product[31:0];
+          target_squared <= product[25:0];
           state          <= NUMERATOR;
         end
 
         NUMERATOR: begin
           // a range whose top lies below the target ends at the top band and fails its check
-          numerator <= (top_squared > target_squared) ? product * 64'd254 : '0;
+          numerator <= (top_squared > target_squared) ? 60'(product) * 60'd254 : '0;
           state     <= DENOMINATOR;
         end
 
@@ -184,8 +191,8 @@ module pll_band_search (
 
         // restoring division, one quotient bit a cycle, twice the band to round it
         DIVIDE: begin
-          if (numerator >= (denominator << divide_step)) begin
-            numerator <= numerator - (denominator << divide_step);
+          if (numerator >= (60'(denominator) << divide_step)) begin
+            numerator <= numerator - (60'(denominator) << divide_step);
             quotient  <= quotient | (9'd1 << divide_step);
           end
           if (divide_step == 4'd0) begin
@@ -196,10 +203,10 @@ module pll_band_search (
             divide_step <= divide_step - 4'd1;
           end
           if (divide_step == 4'd0) begin
-            if ((numerator >= denominator ? quotient | 9'd1 : quotient) >= 9'd254)
+            if ((numerator >= 60'(denominator) ? quotient | 9'd1 : quotient) >= 9'd254)
               coarse <= 7'd127;
             else
-              coarse <= 7'(((numerator >= denominator ? quotient | 9'd1 : quotient) + 9'd1) >> 1);
+              coarse <= 7'(((numerator >= 60'(denominator) ? quotient | 9'd1 : quotient) + 9'd1) >> 1);
           end
         end
 
