@@ -332,7 +332,7 @@ Plusarg                      Default (tt)                Meaning
 
 A trace line holds the time (ns), the phase error at the detector (ps, ±3200 when no divider edge is near), the coarse code, the fine code with its fraction, the state, the lock flag and the decision. The run prints ``lock_time_us`` (reset release to the first lock flag, -1 if never), ``locked``, ``state``, ``coarse``, ``fine``, ``fail``, ``cal_fail``, ``sat_fail``, ``researches``, ``cal_kp_m``, ``cal_limit``, ``phase_error_ps`` (largest absolute error from the first lock flag to the end, -1 without lock), ``lock_losses`` and ``relock_us``, and with ``+stats_from_us`` also ``mean_error_ps``, ``rms_error_ps`` and ``corr_1`` to ``corr_15``.
 
-In reset mode, a sweep of six seeds and reference phases a corner (pll_phase_tb, model, this revision's defaults) locked in 7.25 to 9.10 µs at tt, 7.05 to 7.87 µs at slow and 6.23 to 7.25 µs at fast, with at most 0.30 ps of error after the flag. The search ends at about 3.6 µs, so the gears and the lock detector take 2.6 to 5.5 µs.
+In reset mode, a sweep of six seeds and reference phases a corner (pll_phase_tb, model, this revision's defaults) locked in 7.25 to 9.10 µs at tt, 7.05 to 7.87 µs at slow and 6.23 to 7.25 µs at fast, with at most 0.30 ps of error after the flag. The search ends at about 3.6 µs, so the gears and the lock detector take 2.6 to 5.5 µs. Sixteen reference phases 400 ps apart with seeds 20 to 35 gave at worst 8.49 µs at tt, 8.08 µs at slow and 7.87 µs at fast, with at most 0.4 ps of error after the flag.
 
 Verification
 ------------
@@ -367,7 +367,7 @@ reset_unknowns                   no x or z on any output from reset without a cl
                                  through 3000 cycles, and after a reset between edges
 cosim_sequence                   wrapper codes for a fixed decision sequence against       1200 cycles, 0 differ
                                  ``tests/cases/logic/cosim_sequence.txt``
-synthesis                        Yosys ``read_slang``, ``synth -top pll_top``, no latch    16124 generic cells, no latch
+synthesis                        Yosys ``read_slang``, ``synth -top pll_top``, no latch    13443 generic cells, no latch
 ===============================  ========================================================  ====================================
 
 The bench's fault, ``tests/faults/counter_pick_inverted.patch``, makes the counter read the copy nearest its update. On a patched copy the bench printed ``johnson_wrap`` as failed (15 windows off by 16 counts) and ``failures = 1``.
@@ -377,4 +377,4 @@ pytest runs ``tests/test_rtl.py`` (the loop core's filter and reset testbenches,
 Not run
 -------
 
-The logic has not been through the OpenROAD flow, and its timing is unknown. The band search's 32-bit multiplier and 64-bit division steps make up most of the 16124 generic cells and may need a sequential multiplier to close at 156.25 MHz. The transistor loop was not run with this revision, and the wrapper it compiles is checked here only against its recorded code sequence. The lock time over starting phases across a whole reference period at every corner belongs to the model bench.
+The logic has not been through the OpenROAD flow, and its timing is unknown. The band search's 26-bit multiplier and 60-bit division steps make up much of the 13443 generic cells and may need a sequential multiplier to close at 156.25 MHz. The transistor loop was not run with this revision, and the wrapper it compiles is checked here only against its recorded code sequence. The lock time over starting phases across a whole reference period at every corner belongs to the model bench.
