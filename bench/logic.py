@@ -130,6 +130,8 @@ def main():
                                   "logic_counter_tb")
     registers_image = compile_image(folder, "logic_regs_tb", [ROOT / "bench" / "logic_regs_tb.sv"] + RTL,
                                     "logic_regs_tb")
+    preset_image = compile_image(folder, "pll_top_preset_tb", [ROOT / "tests" / "rtl" / "pll_top_preset_tb.sv"] + RTL,
+                                 "pll_top_preset_tb")
     sequence_image = compile_image(folder, "pll_cosim_sequence_tb",
                                    [ROOT / "tests" / "rtl" / "pll_cosim_sequence_tb.sv"] + [ROOT / f for f in COSIM],
                                    "pll_cosim_sequence_tb")
@@ -237,6 +239,15 @@ def main():
     except BenchError as error:
         bench.crashed = True
         bench.record("cosim_sequence", False, "no result: %s" % str(error).splitlines()[0])
+
+    # the product with the search skipped and the wrapper's settings, against the wrapper
+    try:
+        found = figures(run(["vvp", "-n", preset_image], folder))
+        bench.record("top_skip_matches_wrapper", found["top_differ"] == 0 and found["top_cycles"] >= 1500,
+                     "%d cycles, %d differ" % (found["top_cycles"], found["top_differ"]))
+    except (BenchError, KeyError) as error:
+        bench.crashed = True
+        bench.record("top_skip_matches_wrapper", False, "no result: %s" % str(error).splitlines()[0])
 
     # synthesis with no latch
     script = ("read_slang %s; synth -top pll_top; select -assert-none t:*latch* t:*LATCH*; stat"

@@ -264,7 +264,7 @@ update to ``fine_sat``, ``track``           0 (same edge)
 Cosimulation
 ------------
 
-``rtl/pll_logic_cosim.sv`` wraps the loop core ``pll_logic`` for ngspice's d_cosim with Icarus Verilog. It holds no sequencer, so its presets skip the band search, and it ties the core's sequencer inputs to rest (no restart, no pull-in gear, no ramp, no shift on alternation), which keeps its two gears cycle for cycle as they were before the sequencer was added. The transistor loop bench compiles it from the seven files of the loop core and the wrapper alone. It has one input vector and one output vector, and takes the presets, gains, gear length and dither enable as parameters. Overrides are given to iverilog as ``-Ppll_logic_cosim.NAME=value``, for example through ``make logic LOGIC_PARAMS="-Ppll_logic_cosim.ACQ_UPDATES=96"``. The image is written to ``build/logic/pll_logic_cosim.vvp``.
+``rtl/pll_logic_cosim.sv`` wraps the loop core ``pll_logic`` for ngspice's d_cosim with Icarus Verilog. It holds no sequencer, so its presets skip the band search, and it ties the core's sequencer inputs to rest (no restart, no pull-in gear, no ramp, no shift on alternation), which keeps its two gears cycle for cycle as they were before the sequencer was added. The transistor loop bench compiles it from the seven files of the loop core and the wrapper alone. ``pll_top`` with ``skip_search``, ``pull_updates`` and ``acq_step`` at 0, ``alt_shift_en`` and ``ki_follow`` clear, ``cal_freeze`` set and the wrapper's gains in its registers gives the wrapper's codes cycle for cycle from the first cycle out of the restart. The comparison needs the dither off in both, because the product's LFSR has run since reset, and a preset with no bits below the register's 1/256 LSB. It has one input vector and one output vector, and takes the presets, gains, gear length and dither enable as parameters. Overrides are given to iverilog as ``-Ppll_logic_cosim.NAME=value``, for example through ``make logic LOGIC_PARAMS="-Ppll_logic_cosim.ACQ_UPDATES=96"``. The image is written to ``build/logic/pll_logic_cosim.vvp``.
 
 ================  =========  ===========  ========================================================
 Parameter         Default    Gain         Reason
@@ -339,7 +339,7 @@ Verification
 
 The logic bench (``bench/logic.py``, ``signoff sim signoff/pll.toml logic --corner tt`` or ``make logic-bench``) builds its images from source, runs its cases one after another and prints ``failures`` and ``cases``. A case that fails is printed with its name and counted. The loop cases run ``pll_phase_tb`` with each corner's fitted DCO, taken from the dco bench's results in the case table ``tests/cases/logic/dco_fit.txt``. A lock case passes with the lock flag within 10 µs, at most 15 ps of phase error from the flag to the end, TRACK, no failure bit and the band next to the ideal one.
 
-Results of ``signoff sim signoff/pll.toml logic --corner tt`` on this revision (model, failures = 0, cases = 19):
+Results of ``signoff sim signoff/pll.toml logic --corner tt`` on this revision (model, failures = 0, cases = 20):
 
 ===============================  ========================================================  ====================================
 Case                             Checks                                                    Result
@@ -367,12 +367,15 @@ reset_unknowns                   no x or z on any output from reset without a cl
                                  through 3000 cycles, and after a reset between edges
 cosim_sequence                   wrapper codes for a fixed decision sequence against       1200 cycles, 0 differ
                                  ``tests/cases/logic/cosim_sequence.txt``
+top_skip_matches_wrapper         ``pll_top`` with the search skipped and the wrapper's     1500 cycles, 0 differ
+                                 presets, gains and gear set through its registers,
+                                 against the wrapper, dither off in both
 synthesis                        Yosys ``read_slang``, ``synth -top pll_top``, no latch    13443 generic cells, no latch
 ===============================  ========================================================  ====================================
 
 The bench's fault, ``tests/faults/counter_pick_inverted.patch``, makes the counter read the copy nearest its update. On a patched copy the bench printed ``johnson_wrap`` as failed (15 windows off by 16 counts) and ``failures = 1``.
 
-pytest runs ``tests/test_rtl.py`` (the loop core's filter and reset testbenches, its synthesis and the d_cosim smoke run) and ``tests/test_logic.py`` (the bench's helpers, lock at tt in the environment, the wrapper's recorded sequence and the fault patch's header).
+pytest runs ``tests/test_rtl.py`` (the loop core's filter and reset testbenches, its synthesis and the d_cosim smoke run) and ``tests/test_logic.py`` (the bench's helpers, lock at tt in the environment, the wrapper's recorded sequence, the product against the wrapper with the search skipped, and the fault patch's header).
 
 Not run
 -------

@@ -68,6 +68,13 @@ def test_cosim_wrapper_sequence_is_unchanged(tmp_path):
     assert got == want
 
 
+def test_product_with_search_skipped_matches_the_wrapper(tmp_path):
+    sources = [ROOT / "tests" / "rtl" / "pll_top_preset_tb.sv"] + logic.RTL
+    image = logic.compile_image(tmp_path, "pll_top_preset_tb", sources, "preset")
+    found = logic.figures(logic.run(["vvp", "-n", image], tmp_path))
+    assert found["top_cycles"] >= 1500 and found["top_differ"] == 0, found
+
+
 def test_fault_patch_says_it_is_deliberate():
     text = (ROOT / "tests" / "faults" / "counter_pick_inverted.patch").read_text()
     assert text.startswith("deliberate test bug")
