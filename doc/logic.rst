@@ -17,7 +17,8 @@ Module                    Function
 ``pll_gear``              pull-in, acquire with its gain ramp, tracking
 ``pll_pi_filter``         PI filter on decision pairs
 ``pll_sigma_delta``       first-order ΣΔ with LFSR dither, thermometer and binary outputs
-``pll_lfsr``, ``pll_reset_sync``  dither source, reset synchronizer
+``pll_lfsr``              dither source
+``pll_reset_sync``        reset synchronizer
 ``pll_logic_cosim``       d_cosim wrapper of the loop core for the transistor loop
 ========================  ==================================================================
 
@@ -42,7 +43,7 @@ FAIL           5      codes held; left only through reset or ``enable`` low
 
 div8's reset ``div_rst`` is high in RESET and BIAS_WAIT and for the first 4 cycles of such an entry to ACQUIRE. It comes from a flip-flop on the falling edge of clk_ref, so div8 restarts half a reference period before the next rising edge and its first output edge follows four tspc edges later, within one tspc period of that rising edge. The starting phase error is therefore bounded by one tspc period (0.8 ns) plus the divider's delays. The filter starts 4 cycles after the release, so that its first decisions come from the restarted divider. A loss of lock restarts the gears without a restart of div8 or a new preset.
 
-In ACQUIRE, 64 consecutive updates with ``fine_sat`` move the coarse code one band towards the rail that the fine code holds and restart ACQUIRE with the integrator at ``255 - band_lsb`` or ``band_lsb``, where the frequency of the rail was. A third saturation, or one at coarse 0 or 127, ends in FAIL with ``sat_fail``. Note that a DCO far beyond the fine range slips cycles, so its decisions alternate in runs shorter than 64 updates and this rule does not see it (section Failures of the design notes, and the open list).
+In ACQUIRE, 64 consecutive updates with ``fine_sat`` move the coarse code one band towards the rail that the fine code holds and restart ACQUIRE with the integrator at ``255 - band_lsb`` or ``band_lsb``, where the frequency of the rail was. A third saturation, or one at coarse 0 or 127, ends in FAIL with ``sat_fail``. Note that a DCO far beyond the fine range slips cycles, so its decisions alternate in runs shorter than 64 updates and this rule does not see it (Design failures, section Logic, and the open list).
 
 Frequency counter
 -----------------
@@ -96,7 +97,7 @@ Loop-gain calibration
 
 In TRACK, unless ``cal_freeze`` is set, the calibration correlates each decision with the one ``cal_lag`` decisions before it (+1 when equal, -1 when not) and sums the products over a block of 2^``cal_block`` decisions. A sum above ``cal_target``/128 of the block means the loop is too slow and raises the tracking Kp mantissa by a sixteenth, otherwise it is lowered by a sixteenth (at least a sixteenth of a mantissa LSB). The mantissa stays within ``cal_kp_min`` and ``cal_kp_max``, and a step clamped at either end sets ``cal_limit`` until the next restart. The mantissa starts at ``kp_trk_m`` on every restart of the loop core and keeps its value across a loss of lock. The tracking Ki mantissa follows it when ``ki_follow`` is set, so Kp/Ki stays at 64 with the default exponents.
 
-The lag and target were found with the phase-domain environment (``pll_phase_tb``, preset mode, calibration frozen, 150 µs, statistics from 10 µs) at each corner's fitted tuning, with the tracking Kp set to 8 kHz a decision pair (mantissa 33.8 at tt, 26.2 at slow and 40.3 at fast with exponent -2) and scaled around it. The detector saw 74 to 91 fs rms of phase error and 100 fs rms of decision noise. At lags up to 5 the correlation barely moves with Kp, because the loop's latency (retiming, pair, fine register) is about 4 cycles. From lag 7 on it falls steadily with Kp, and at lag 8 it is the same at every corner for the same Kp · f_step:
+The lag and target were found with the phase-domain environment (``pll_phase_tb``, preset mode, calibration frozen, 150 µs, statistics from 10 µs) at each corner's fitted tuning, with the tracking Kp set to 8 kHz a decision pair (mantissa 33.8 at tt, 26.2 at slow and 40.3 at fast with exponent -2) and scaled around it. At scales 0.71 to 1.41 the detector saw 74 to 91 fs rms of phase error and 100 fs rms of decision noise. Up to lag 4 the correlation is not monotonic in Kp and rises again at the highest gain, because the loop's latency (retiming, pair, fine register) is about 4 cycles. From lag 5 on it falls steadily with Kp, and at lag 8 it is the same at every corner for the same Kp · f_step:
 
 ============  ==============  ==============  ==============
 Kp scale      tt, lag 8       slow, lag 8     fast, lag 8
@@ -110,7 +111,7 @@ Kp scale      tt, lag 8       slow, lag 8     fast, lag 8
 4             -0.226
 ============  ==============  ==============  ==============
 
-The lag is therefore 8 and the target 5/128 (0.039), a little below the mean at scale 1, because the sign-sign loop settles where half of its blocks lie above the target, and blocks of 256 decisions (1.64 µs). With these settings, 100 µs runs from the nominal mantissa with seeds 1 to 4 ended at 34 to 39 at tt (nominal 33.8), 23 to 27 at slow (26.2) and 34 to 49 at fast (40.3), 0.92 to 1.09 of nominal on average. These runs were made with an earlier acquire gear, and the tracking gear they measure has not changed since.
+The lag is therefore 8 and the target 5/128 (0.039), a little below the mean at scale 1, because the sign-sign loop settles where half of its blocks lie above the target, and blocks of 256 decisions (1.64 µs). With these settings, 100 µs runs of this revision from the nominal mantissa with seeds 1 to 4 ended at 28 to 41 at tt (nominal 33.8), 22 to 28 at slow (26.2) and 30 to 50 at fast (40.3), 0.94 to 1.02 of nominal on average. A single run's mantissa wanders by about a fifth about its mean, because each block's correlation carries a noise of about 0.1 against a slope of about 0.15 for a doubling of Kp.
 
 Lock detector
 -------------
