@@ -111,7 +111,7 @@ Kp scale      tt, lag 8       slow, lag 8     fast, lag 8
 4             -0.226
 ============  ==============  ==============  ==============
 
-The lag is therefore 8 and the target 5/128 (0.039), a little below the mean at scale 1, because the sign-sign loop settles where half of its blocks lie above the target, and blocks of 256 decisions (1.64 µs). With these settings, 100 µs runs of this revision from the nominal mantissa with seeds 1 to 4 ended at 28 to 41 at tt (nominal 33.8), 22 to 28 at slow (26.2) and 30 to 50 at fast (40.3), 0.94 to 1.02 of nominal on average. A single run's mantissa wanders by about a fifth about its mean, because each block's correlation carries a noise of about 0.1 against a slope of about 0.15 for a doubling of Kp.
+The lag is therefore 8 and the target 5/128 (0.039), a little below the mean at scale 1, because the sign-sign loop settles where half of its blocks lie above the target, and blocks of 256 decisions (1.64 µs). With these settings, 100 µs runs of this revision from the nominal mantissa with seeds 1 to 4 ended at 28 to 41 at tt (nominal 33.8), 22 to 28 at slow (26.2) and 30 to 50 at fast (40.3), 0.94 to 1.02 of nominal on average. A single run's mantissa wanders by about a fifth about its mean, because the correlation of one block of 256 decisions carries a noise near 0.07, against a slope of about 0.1 for a doubling of Kp.
 
 Lock detector
 -------------
