@@ -298,7 +298,7 @@ The model line names the image by a path that is relative to the directory in wh
 Phase-domain environment
 ------------------------
 
-``model/pll_env.sv`` (module ``pll_env``) closes the loop around the product RTL in Icarus Verilog, event-driven on a 1 fs time step, and ``model/pll_phase_tb.sv`` (top ``pll_phase_tb``) joins it to ``pll_top``. They are compiled with ``iverilog -g2012 -s pll_phase_tb model/pll_env.sv model/pll_phase_tb.sv rtl/*.sv``. The DCO period follows 1/f² = base + coarse · code_coarse + fine · code_fine from the codes at each tspc edge, with white period jitter, and the tspc output toggles every second DCO cycle. div8 is the self-correcting Johnson counter with its synchronous reset. The detector compares the div_clk edge nearest each reference edge with it, adds its offset and Gaussian decision noise, decides at random within its metastable spread, and shows the decision on ``early`` one reference cycle later. A divider edge further than a quarter period away is judged by the div_clk level, as the latch does.
+``model/pll_env.sv`` (module ``pll_env``) closes the loop around the product RTL in Icarus Verilog, event-driven on a 1 fs time step, and ``model/pll_phase_tb.sv`` (top ``pll_phase_tb``) joins it to ``pll_top``. They are compiled with ``iverilog -g2012 -s pll_phase_tb model/pll_env.sv model/pll_phase_tb.sv rtl/*.sv``. The DCO period follows 1/f² = base + coarse · code_coarse + fine · code_fine from the codes at each tspc edge, with white period jitter, and the tspc output toggles every second DCO cycle. div8 is the self-correcting Johnson counter with its synchronous reset. The detector compares the div_clk edge nearest each reference edge with it, adds its offset and Gaussian decision noise, decides at random within its metastable spread, and shows the decision on ``early`` one reference cycle later. A divider edge further than a quarter period away is judged by the div_clk level, as the latch does. The DCO has no flicker noise and its bank settles at once.
 
 ===========================  ==========================  =====================================================
 Plusarg                      Default (tt)                Meaning
