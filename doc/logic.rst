@@ -335,6 +335,18 @@ A trace line holds the time (ns), the phase error at the detector (ps, ±3200 wh
 
 In reset mode, a sweep of six seeds and reference phases a corner (pll_phase_tb, model, this revision's defaults) locked in 7.25 to 9.10 µs at tt, 7.05 to 7.87 µs at slow and 6.23 to 7.25 µs at fast, with at most 0.30 ps of error after the flag. The search ends at about 3.6 µs, so the gears and the lock detector take 2.6 to 5.5 µs. Sixteen reference phases 400 ps apart with seeds 20 to 35 gave at worst 8.49 µs at tt, 8.08 µs at slow and 7.87 µs at fast, with at most 0.4 ps of error after the flag.
 
+The lock time depends on the DCO's own jitter, which the environment takes as 3 fs a cycle by default. Single runs at tt (seed 1, phase 0) gave:
+
+=========================  ==========================  ===============================
+DCO jitter, fs a cycle     lock_time_us                phase_error_ps after the flag
+=========================  ==========================  ===============================
+3                          8.48                        0.23
+5                          10.53                       0.33
+10                         none within 14 µs           
+=========================  ==========================  ===============================
+
+With more jitter the phase wanders further within the 2 MHz tracking loop, and the detector's windows see runs over ``lock_run`` more often, both in the acquire ramp, which waits for settled windows, and in tracking, where lock needs four. ``lock_run`` at 16, 20, 24 or 32 did not shorten the lock time consistently in the same runs. The DCO's jitter from its fitted phase noise decides which row applies, and the model bench's lock_time at each corner will show it.
+
 Verification
 ------------
 
