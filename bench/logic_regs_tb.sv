@@ -2,7 +2,7 @@
 module logic_regs_tb;
 
   localparam time PERIOD = 6400;
-  localparam int  WRITABLE = 36;
+  localparam int  WRITABLE = 37;
 
   logic        clk_ref = 1'b0;
   logic        rst_n;
@@ -36,8 +36,9 @@ module logic_regs_tb;
       16: return 8'd34;  17: return 8'h0E;  18: return 8'd34;  19: return 8'h08;
       20: return 8'd78;  21: return 8'd104; 22: return 8'h80;  23: return 8'h06;
       24: return 8'd10;  25: return 8'd99;  26: return 8'd55;  27: return 8'd8;
-      28: return 8'd12;  29: return 8'd48;  30: return 8'd8;   31: return 8'd5;
-      32: return 8'd8;   33: return 8'd4;   34: return 8'd255; 35: return 8'h80;
+      28: return 8'd12;  29: return 8'd24;  30: return 8'd128; 31: return 8'd8;
+      32: return 8'd5;   33: return 8'd8;   34: return 8'd4;   35: return 8'd255;
+      36: return 8'h80;
       default: return 8'd0;
     endcase
   endfunction
@@ -171,7 +172,7 @@ module logic_regs_tb;
       end
 
     // trims reach their outputs
-    write_register(35, 8'hB2);
+    write_register(36, 8'hB2);
     @(negedge clk_ref);
     register_checks++;
     if (itail_trim !== 2'b10 || pd_trim !== 4'hB) begin

@@ -90,7 +90,7 @@ tracking                calibrated (34, -2:     mantissa follows Kp, -8:    unti
                         0.033)                  5.2e-4
 ======================  ======================  ==========================  =============================
 
-The pull-in gear pulls the phase in from the divider restart with a large Kp and little integral gain, so the integrator does not wind up while the phase error is large. The acquire gear then halves both exponents every ``acq_step`` updates, but only after a window of the lock detector has been settled (no run over ``lock_run``), so a loop that has lost the phase keeps its gains until it returns. When the last halving is done and the lock detector has seen alternation, the gear shifts to tracking. The integrator keeps its value across every shift. With ``acq_step`` at 0 the acquire gear keeps its gains and lasts ``acq_updates`` updates or until the first alternation, which is how the transistor loop's short gears are set.
+The pull-in gear pulls the phase in from the divider restart with a large Kp and little integral gain, so the integrator does not wind up while the phase error is large. The acquire gear then halves both exponents every ``acq_step`` updates, but only after a window of the lock detector has been settled (no run over ``settle_run``), so a loop that has lost the phase keeps its gains until it returns. When the last halving is done and the lock detector has seen alternation, the gear shifts to tracking. The integrator keeps its value across every shift. With ``acq_step`` at 0 the acquire gear keeps its gains and lasts ``acq_updates`` updates or until the first alternation, which is how the transistor loop's short gears are set.
 
 Loop-gain calibration
 ---------------------
@@ -116,12 +116,12 @@ The lag is therefore 8 and the target 5/128 (0.039), a little below the mean at 
 Lock detector
 -------------
 
-The detector counts the run of equal decisions and looks at windows of 32 decisions (16 updates). A window is settled when no run in it exceeded ``lock_run`` (12). The first settled window after the pull-in gear sets ``alternation``. In the tracking gear, four settled windows in a row set ``lock``. A run over ``unlock_run`` (48) while locked, or a run of 255 decisions in the tracking gear without lock, clears ``lock`` and returns the sequencer from TRACK to ACQUIRE, where the gears restart from the present integrator. The detector is cleared while the loop core is held and during the pull-in gear, so lock is never flagged while the large acquire gains swing the phase.
+The detector counts the run of equal decisions and looks at windows of 32 decisions (16 updates). A window is settled when no run in it exceeded ``settle_run`` (12), and the first settled window after the pull-in gear sets ``alternation``. In the tracking gear, four windows in a row with no run over ``lock_run`` (24) set ``lock``. A run over ``unlock_run`` (128) while locked, or a run of 255 decisions in the tracking gear without lock, clears ``lock`` and returns the sequencer from TRACK to ACQUIRE, where the gears restart from the present integrator. The detector is cleared while the loop core is held and during the pull-in gear, so lock is never flagged while the large acquire gains swing the phase.
 
 Registers
 ---------
 
-The port is synchronous to clk_ref: ``reg_we`` writes ``reg_wdata`` to ``reg_addr`` on a rising edge, and ``reg_rdata`` shows the register at ``reg_addr`` one cycle later. Addresses 0x00 to 0x23 are read and write, 0x30 to 0x34 are read-only status, and every other address reads 0. Exponents are two's complement in bits 3 to 0. The reset values are the product's defaults.
+The port is synchronous to clk_ref: ``reg_we`` writes ``reg_wdata`` to ``reg_addr`` on a rising edge, and ``reg_rdata`` shows the register at ``reg_addr`` one cycle later. Addresses 0x00 to 0x24 are read and write, 0x30 to 0x34 are read-only status, and every other address reads 0. Exponents are two's complement in bits 3 to 0. The reset values are the product's defaults.
 
 =======  ===================  =======  ===============================================================
 Address  Name                 Reset    Function
@@ -155,14 +155,15 @@ Address  Name                 Reset    Function
 0x19     fine_per_count       99       fine LSB per window count, quarter LSB (24.75)
 0x1A     band_lsb             55       coarse step in fine LSB
 0x1B     settle               8        cycles after a code step before a window
-0x1C     lock_run             12       longest run in a settled window, decisions
-0x1D     unlock_run           48       run that loses lock, decisions
-0x1E     cal_lag              8        calibration lag, decisions
-0x1F     cal_target           5        calibration target, 1/128, two's complement
-0x20     cal_block            8        calibration block, 2^n decisions
-0x21     cal_kp_min           4        lowest calibrated mantissa
-0x22     cal_kp_max           255      highest calibrated mantissa
-0x23     trim                 0x80     bits 1 to 0 itail_trim, bits 7 to 4 pd_trim (mid-code 8)
+0x1C     settle_run           12       longest run in a settled window of the acquire gear, decisions
+0x1D     lock_run             24       longest run in a window that counts towards lock, decisions
+0x1E     unlock_run           128      run that loses lock, decisions
+0x1F     cal_lag              8        calibration lag, decisions
+0x20     cal_target           5        calibration target, 1/128, two's complement
+0x21     cal_block            8        calibration block, 2^n decisions
+0x22     cal_kp_min           4        lowest calibrated mantissa
+0x23     cal_kp_max           255      highest calibrated mantissa
+0x24     trim                 0x80     bits 1 to 0 itail_trim, bits 7 to 4 pd_trim (mid-code 8)
 0x30     status               read     bits 2 to 0 state, 3 lock, 4 cal_fail, 5 sat_fail,
                                        6 fine_sat, 7 cal_limit
 0x31     coarse               read     coarse code
@@ -333,19 +334,21 @@ Plusarg                      Default (tt)                Meaning
 
 A trace line holds the time (ns), the phase error at the detector (ps, ±3200 when no divider edge is near), the coarse code, the fine code with its fraction, the state, the lock flag and the decision. The run prints ``lock_time_us`` (reset release to the first lock flag, -1 if never), ``locked``, ``state``, ``coarse``, ``fine``, ``fail``, ``cal_fail``, ``sat_fail``, ``researches``, ``cal_kp_m``, ``cal_limit``, ``phase_error_ps`` (largest absolute error from the first lock flag to the end, -1 without lock), ``lock_losses`` and ``relock_us``, and with ``+stats_from_us`` also ``mean_error_ps``, ``rms_error_ps`` and ``corr_1`` to ``corr_15``.
 
-In reset mode, a sweep of six seeds and reference phases a corner (pll_phase_tb, model, this revision's defaults) locked in 7.25 to 9.10 µs at tt, 7.05 to 7.87 µs at slow and 6.23 to 7.25 µs at fast, with at most 0.30 ps of error after the flag. The search ends at about 3.6 µs, so the gears and the lock detector take 2.6 to 5.5 µs. Sixteen reference phases 400 ps apart with seeds 20 to 35 gave at worst 8.49 µs at tt, 8.08 µs at slow and 7.87 µs at fast, with at most 0.4 ps of error after the flag.
+In reset mode, a sweep of six seeds and reference phases a corner (pll_phase_tb, model, this revision's defaults) locked in 7.05 to 8.08 µs at tt, 6.64 to 7.25 µs at slow and 6.23 to 6.64 µs at fast, with at most 0.30 ps of error after the flag. The search ends at about 3.6 µs, so the gears and the lock detector take 2.6 to 4.5 µs. Sixteen reference phases 400 ps apart with seeds 20 to 35 gave at worst 8.08 µs at tt, 7.46 µs at slow and 7.25 µs at fast, with at most 0.4 ps of error after the flag.
 
-The lock time depends on the DCO's own jitter, which the environment takes as 3 fs a cycle by default. Single runs at tt (seed 1, phase 0) gave:
+The lock time depends on the DCO's own jitter, which the environment takes as 3 fs a cycle by default. Runs at tt with seeds 1 to 8 and reference phases 800 ps apart gave:
 
 =========================  ==========================  ===============================
 DCO jitter, fs a cycle     lock_time_us                phase_error_ps after the flag
 =========================  ==========================  ===============================
-3                          8.48                        0.23
-5                          10.53                       0.33
-10                         none within 14 µs           
+3                          6.43 to 7.87                0.31 or less
+5                          6.64 to 9.51                0.39 or less
+7                          6.64 to 10.33               0.73 or less
+10                         8.28 to 11.56, one without  1.17 or less
+                           lock in 14 µs
 =========================  ==========================  ===============================
 
-With more jitter the phase wanders further within the 2 MHz tracking loop, and the detector's windows see runs over ``lock_run`` more often, both in the acquire ramp, which waits for settled windows, and in tracking, where lock needs four. ``lock_run`` at 16, 20, 24 or 32 did not shorten the lock time consistently in the same runs. The DCO's jitter from its fitted phase noise decides which row applies, and the model bench's lock_time at each corner will show it.
+With more jitter the phase wanders further within the 2 MHz tracking loop, and the lock detector's windows see longer runs, in the acquire ramp, which waits for settled windows, and in tracking, where lock needs four. The ramp judges its windows by ``settle_run`` (12) and lock by the longer ``lock_run`` (24): with one threshold of 12 for both, the same runs at 5 fs gave 8.48 to 13.60 µs. With ``unlock_run`` at 48, one run at 5 fs lost lock on a run of 49 decisions and swung 23.7 ps in the new acquisition, so a loss now needs a run over 128 decisions, which a reference step of 1 ns still gives at once. The DCO's jitter from its fitted phase noise decides which row applies, and the model bench's lock_time at each corner will show it.
 
 Verification
 ------------

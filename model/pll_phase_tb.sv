@@ -102,10 +102,11 @@ module pll_phase_tb;
     override("target_low", 22); override("target_high", 23);
     override("rail_tolerance", 24); override("fine_per_count", 25);
     override("band_lsb", 26); override("settle", 27);
-    override("lock_run", 28); override("unlock_run", 29);
-    override("cal_lag", 30); override("cal_target", 31);
-    override("cal_block", 32); override("cal_kp_min", 33);
-    override("cal_kp_max", 34); override("trim", 35);
+    override("settle_run", 28); override("lock_run", 29);
+    override("unlock_run", 30); override("cal_lag", 31);
+    override("cal_target", 32); override("cal_block", 33);
+    override("cal_kp_min", 34); override("cal_kp_max", 35);
+    override("trim", 36);
   endtask
 
   // coarse code whose fine code for the target lies nearest mid-scale, and that fine code

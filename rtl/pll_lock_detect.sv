@@ -5,6 +5,7 @@ module pll_lock_detect (
   input  logic       clear,
   input  logic       lock_enable,
   input  logic       early,
+  input  logic [7:0] settle_run,
   input  logic [7:0] lock_run,
   input  logic [7:0] unlock_run,
   output logic       alternation,
@@ -21,6 +22,7 @@ module pll_lock_detect (
   logic [7:0] run_next;
   logic [4:0] position;
   logic       clean;
+  logic       calm;
   logic [2:0] clean_windows;
 
   assign run_next = (early == last) ? ((run == 8'hFF) ? run : run + 8'd1) : 8'd1;
@@ -31,6 +33,7 @@ module pll_lock_detect (
       run           <= '0;
       position      <= '0;
       clean         <= 1'b1;
+      calm          <= 1'b1;
       clean_windows <= '0;
       alternation   <= 1'b0;
       settled       <= 1'b0;
@@ -41,6 +44,7 @@ module pll_lock_detect (
       run           <= '0;
       position      <= '0;
       clean         <= 1'b1;
+      calm          <= 1'b1;
       clean_windows <= '0;
       alternation   <= 1'b0;
       settled       <= 1'b0;
@@ -61,9 +65,13 @@ module pll_lock_detect (
       if (position == 5'(WINDOW - 1)) begin
         position <= '0;
         clean    <= 1'b1;
-        settled  <= clean && run_next <= lock_run;
-        if (clean && run_next <= lock_run) begin
+        calm     <= 1'b1;
+
+        // the acquire gear judges its windows by settle_run, lock by lock_run
+        settled <= calm && run_next <= settle_run;
+        if (calm && run_next <= settle_run)
           alternation <= 1'b1;
+        if (clean && run_next <= lock_run) begin
           if (lock_enable && clean_windows == 3'd3 && !(lock && run_next > unlock_run))
             lock <= 1'b1;
           if (lock_enable && clean_windows != 3'd4)
@@ -75,6 +83,8 @@ module pll_lock_detect (
         position <= position + 5'd1;
         if (run_next > lock_run)
           clean <= 1'b0;
+        if (run_next > settle_run)
+          calm <= 1'b0;
       end
     end
   end

@@ -38,6 +38,7 @@ module pll_regs (
   output logic [7:0]        fine_per_count,
   output logic [7:0]        band_lsb,
   output logic [7:0]        settle,
+  output logic [7:0]        settle_run,
   output logic [7:0]        lock_run,
   output logic [7:0]        unlock_run,
   output logic [3:0]        cal_lag,
@@ -55,7 +56,7 @@ module pll_regs (
   input  logic [7:0]        progress
 );
 
-  localparam int WRITABLE = 36;
+  localparam int WRITABLE = 37;
 
   // reset values, the product's defaults
   function automatic logic [7:0] reset_value(input int address);
@@ -89,13 +90,14 @@ module pll_regs (
       26:      return 8'd55;
       27:      return 8'd8;
       28:      return 8'd12;
-      29:      return 8'd48;
-      30:      return 8'd8;
-      31:      return 8'd5;
-      32:      return 8'd8;
-      33:      return 8'd4;
-      34:      return 8'd255;
-      35:      return 8'h80;
+      29:      return 8'd24;
+      30:      return 8'd128;
+      31:      return 8'd8;
+      32:      return 8'd5;
+      33:      return 8'd8;
+      34:      return 8'd4;
+      35:      return 8'd255;
+      36:      return 8'h80;
       default: return 8'd0;
     endcase
   endfunction
@@ -160,14 +162,15 @@ module pll_regs (
   assign fine_per_count = value[25];
   assign band_lsb       = value[26];
   assign settle         = value[27];
-  assign lock_run       = value[28];
-  assign unlock_run     = value[29];
-  assign cal_lag        = value[30][3:0];
-  assign cal_target     = value[31];
-  assign cal_block      = value[32][3:0];
-  assign cal_kp_min     = value[33];
-  assign cal_kp_max     = value[34];
-  assign itail_trim     = value[35][1:0];
-  assign pd_trim        = value[35][7:4];
+  assign settle_run     = value[28];
+  assign lock_run       = value[29];
+  assign unlock_run     = value[30];
+  assign cal_lag        = value[31][3:0];
+  assign cal_target     = value[32];
+  assign cal_block      = value[33][3:0];
+  assign cal_kp_min     = value[34];
+  assign cal_kp_max     = value[35];
+  assign itail_trim     = value[36][1:0];
+  assign pd_trim        = value[36][7:4];
 
 endmodule

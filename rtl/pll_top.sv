@@ -34,7 +34,7 @@ module pll_top (
   logic signed [3:0] kp_pull_e, kp_acq_e, ki_pull_e, ki_acq_e, kp_trk_e, ki_trk_e;
   logic [7:0]        bias_wait, window, rail_tolerance, fine_per_count, band_lsb, settle;
   logic [15:0]       target_count;
-  logic [7:0]        lock_run, unlock_run;
+  logic [7:0]        settle_run, lock_run, unlock_run;
   logic [3:0]        cal_lag, cal_block;
   logic signed [7:0] cal_target;
   logic [7:0]        cal_kp_min, cal_kp_max;
@@ -97,6 +97,7 @@ module pll_top (
     .fine_per_count (fine_per_count),
     .band_lsb       (band_lsb),
     .settle         (settle),
+    .settle_run     (settle_run),
     .lock_run       (lock_run),
     .unlock_run     (unlock_run),
     .cal_lag        (cal_lag),
@@ -184,6 +185,7 @@ module pll_top (
     .clear       (hold || regear || pull),
     .lock_enable (track),
     .early       (early),
+    .settle_run  (settle_run),
     .lock_run    (lock_run),
     .unlock_run  (unlock_run),
     .alternation (alternation),
