@@ -360,33 +360,33 @@ Results of ``signoff sim signoff/pll.toml logic --corner tt`` on this revision (
 ===============================  ========================================================  ====================================
 Case                             Checks                                                    Result
 ===============================  ========================================================  ====================================
-lock_tt, lock_slow, lock_fast    lock from reset on the fitted DCO                         8.69, 7.66, 6.23 µs, 0.25, 0.26,
+lock_tt, lock_slow, lock_fast    lock from reset on the fitted DCO                         7.87, 7.25, 6.23 µs, 0.25, 0.26,
                                                                                            0.22 ps, bands 56, 24, 99
 count_within_one                 band 60 half a count above the target at mid-scale        7.25 µs, band 60
-band_edge                        5.0 GHz midway between bands 59 and 60                    8.48 µs, band 59, fine 99.6
-fine_saturation_research         preset three bands low with fine 255, one re-search       1 re-search, 6.84 µs, band 58
+band_edge                        5.0 GHz midway between bands 59 and 60                    7.87 µs, band 59, fine 99.6
+fine_saturation_research         preset three bands low with fine 255, one re-search       1 re-search, 4.99 µs, band 58
                                  and lock
 fine_saturation_fail             coarse step a fifth of the fit, 14 bands off: FAIL        FAIL, sat_fail, 2 re-searches
                                  with sat_fail after two re-searches
 range_below_target               DCO top at 4.9 GHz: FAIL with cal_fail                    FAIL, cal_fail, band 0
 dead_oscillator                  no DCO edge: FAIL with cal_fail                           FAIL, cal_fail
 calibration_from_high            tracking Kp mantissa 135: within 0.7 to 1.4 of 33.8       32 (0.95)
-calibration_from_low             tracking Kp mantissa 8: within 0.7 to 1.4 of 33.8         29 (0.86)
+calibration_from_low             tracking Kp mantissa 8: within 0.7 to 1.4 of 33.8         33 (0.98)
 calibration_frozen               mantissa 135 with cal_freeze                              135
 calibration_cannot_converge      target -100/128: mantissa at 255 and cal_limit            255, cal_limit 1
 loss_and_relock                  1 ns reference step at 12 µs: loss, relock within 10 µs   1 loss, relock 4.71 µs
 johnson_wrap                     400 windows of 8 cycles as the reference walks through    0 beyond two counts, 38 at two
                                  every Johnson state, counter delays of the environment
-registers                        reset values, two patterns, read-only status, unused      136 checks, 0 failed
+registers                        reset values, two patterns, read-only status, unused      138 checks, 0 failed
                                  addresses, trims and enable
-reset_unknowns                   no x or z on any output from reset without a clock,       3166 checks, 0 failed
+reset_unknowns                   no x or z on any output from reset without a clock,       3169 checks, 0 failed
                                  through 3000 cycles, and after a reset between edges
 cosim_sequence                   wrapper codes for a fixed decision sequence against       1200 cycles, 0 differ
                                  ``tests/cases/logic/cosim_sequence.txt``
 top_skip_matches_wrapper         ``pll_top`` with the search skipped and the wrapper's     1500 cycles, 0 differ
                                  presets, gains and gear set through its registers,
                                  against the wrapper, dither off in both
-synthesis                        Yosys ``read_slang``, ``synth -top pll_top``, no latch    13443 generic cells, no latch
+synthesis                        Yosys ``read_slang``, ``synth -top pll_top``, no latch    13461 generic cells, no latch
 ===============================  ========================================================  ====================================
 
 The bench's fault, ``tests/faults/counter_pick_inverted.patch``, makes the counter read the copy nearest its update. On a patched copy the bench printed ``johnson_wrap`` as failed (15 windows off by 16 counts) and ``failures = 1``.
@@ -396,4 +396,4 @@ pytest runs ``tests/test_rtl.py`` (the loop core's filter and reset testbenches,
 Not run
 -------
 
-The logic has not been through the OpenROAD flow, and its timing is unknown. The band search's 26-bit multiplier and 60-bit division steps make up much of the 13443 generic cells and may need a sequential multiplier to close at 156.25 MHz. The transistor loop was not run with this revision, and the wrapper it compiles is checked here only against its recorded code sequence. The lock time over starting phases across a whole reference period at every corner belongs to the model bench.
+The logic has not been through the OpenROAD flow, and its timing is unknown. The band search's 26-bit multiplier and 60-bit division steps make up much of the 13461 generic cells and may need a sequential multiplier to close at 156.25 MHz. The transistor loop was not run with this revision, and the wrapper it compiles is checked here only against its recorded code sequence. The lock time over starting phases across a whole reference period at every corner belongs to the model bench.
