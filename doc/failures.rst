@@ -121,6 +121,9 @@ Counter reads two periods off in a state race
 Re-search blind to a DCO far beyond the fine range
    With the preset six bands off and the fine code at 255, the DCO sat 24 MHz below the target. The phase slipped a whole cycle about every 200 reference cycles, so the decisions alternated in runs of about 100, no 64 updates in a row were saturated, and the sequencer stayed in ACQUIRE with no status bit. The bench's failure case uses a coarse step a fifth of the fit, where each re-search moves the frequency little, and the far case stays on the open list.
 
+Lock late and lost with more DCO jitter
+   With 5 fs of white DCO jitter a cycle instead of 3, lock came at 8.48 to 13.60 µs over eight seeds and phases at tt, because the ramp and the lock windows shared one run threshold of 12, and one run lost lock on a run of 49 decisions against ``unlock_run`` of 48 and swung 23.7 ps in the new acquisition. The ramp now keeps 12 (``settle_run``), lock windows allow 24 (``lock_run``) and a loss needs a run over 128. The same runs then locked in 6.64 to 9.51 µs with no loss.
+
 Bench expectations corrected before the first whole run
    The band edge case places 5.0 GHz midway between bands 59 and 60, and first expected 60 or 61, so it failed on band 59, which is as near. It now accepts 59 or 60. The first case of a calibration that cannot converge used a fine step ten times the fit, and the calibration converged there at mantissa 4.4, just above its floor, without a clamped step. That case now sets a target below any correlation the loop reaches, and the gain stops at its ceiling with ``cal_limit``.
 
