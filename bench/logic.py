@@ -1,5 +1,3 @@
-"""Logic bench: the product logic in its phase-domain loop, its unit testbenches and synthesis."""
-
 import os
 import re
 import subprocess
