@@ -1,0 +1,182 @@
+import math
+
+import numpy as np
+
+from bbpll.edges import crossings, waveform
+
+BOLTZMANN = 1.380649e-23
+
+
+class IsfError(ValueError):
+    pass
+
+
+def kick_response(t, v, kicks, width, settle, start):
+    """Phase and phase shift of each kick in one transient of a kicked oscillator.
+
+    v is the differential tank voltage and kicks the centre times (s) of short current
+    pulses of half-width width. Around each kick, the zero crossings from the previous kick's
+    settling to the next kick are fitted with one period, an offset of the falling crossings
+    and a step at the kick. Crossings from width before a kick to settle after it are left
+    out, so the step is the shift that the kick leaves once the tank has settled, and the
+    local fit follows a slow drift of the frequency.
+
+    Returns the phase of each kick (rad, 0 at the rising crossing of v), its phase shift
+    (rad, positive when the kick advances the oscillator) and the mean period (s).
+    """
+    t, v = waveform(t, v)
+    kicks = np.asarray(kicks, dtype=float)
+    if kicks.ndim != 1 or len(kicks) == 0:
+        raise IsfError("no kicks")
+    if np.any(np.diff(kicks) <= width + settle):
+        raise IsfError("kicks closer than their settling time")
+    if kicks[0] - start < 0 or kicks[-1] + settle >= t[-1]:
+        raise IsfError("kicks outside the transient")
+
+    rise = crossings(t, v, 0.0, "rise")
+    fall = crossings(t, v, 0.0, "fall")
+    times = np.concatenate([rise, fall])
+    falling = np.concatenate([np.zeros(len(rise)), np.ones(len(fall))])
+    order = np.argsort(times)
+    times, falling = times[order], falling[order]
+    keep = times >= start
+    times, falling = times[keep], falling[keep]
+    if len(times) < 8:
+        raise IsfError("%d crossings after %g s: the tank does not oscillate" % (len(times), start))
+    if np.any(falling[1:] == falling[:-1]):
+        raise IsfError("rising and falling crossings do not alternate")
+    rank = np.arange(len(times), dtype=float)
+
+    edges = np.concatenate([[start], kicks, [t[-1]]])
+    shifts = np.empty(len(kicks))
+    periods = np.empty(len(kicks))
+    phases = np.empty(len(kicks))
+    for k, kick in enumerate(kicks):
+        before = (times >= (edges[k] + settle if k else start)) & (times <= kick - width)
+        after = (times >= kick + settle) & (times <= (edges[k + 2] - width if k + 1 < len(kicks) else t[-1]))
+        if np.count_nonzero(before) < 3 or np.count_nonzero(after) < 3:
+            raise IsfError("fewer than three crossings on a side of kick %d" % k)
+        used = before | after
+        matrix = np.column_stack([np.ones(len(times)), rank - rank[used][0], falling, after.astype(float)])
+        solution, *_ = np.linalg.lstsq(matrix[used], times[used], rcond=None)
+        periods[k] = 2 * solution[1]
+        shifts[k] = -2 * math.pi * solution[3] / periods[k]
+        last = rise[rise <= kick - width]
+        if len(last) == 0:
+            raise IsfError("no rising crossing before kick %d" % k)
+        phases[k] = 2 * math.pi * ((kick - last[-1]) / periods[k] % 1.0)
+    return phases, shifts, float(np.mean(periods))
+
+
+def fit_isf(phases, values, order):
+    """Fourier coefficients [c0, a1, b1, a2, b2, ...] of a periodic function from samples.
+
+    The function is c0 + sum(a_n cos(n x) + b_n sin(n x)), fitted by least squares.
+    """
+    phases = np.asarray(phases, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if phases.shape != values.shape or phases.ndim != 1:
+        raise IsfError("phases and values differ in shape")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(values))):
+        raise IsfError("non-finite sample")
+    if len(phases) < 2 * order + 2:
+        raise IsfError("%d samples for order %d" % (len(phases), order))
+    solution, *_ = np.linalg.lstsq(_basis(phases, order), values, rcond=None)
+    return solution
+
+
+def evaluate_isf(coefficients, phases):
+    order = (len(coefficients) - 1) // 2
+    return _basis(np.asarray(phases, dtype=float), order) @ np.asarray(coefficients)
+
+
+def _basis(phases, order):
+    columns = [np.ones(len(phases))]
+    for n in range(1, order + 1):
+        columns += [np.cos(n * phases), np.sin(n * phases)]
+    return np.column_stack(columns)
+
+
+class Source:
+    """One noise current at the tank, cyclostationary over the bias points of a cycle.
+
+    white holds the density (A^2/Hz) of the white part at each phase. flicker holds the
+    signed amplitude (A/sqrt(Hz)) of the 1/f part at frequency reference, with the sign of
+    the source's transfer to the tank. A source whose sign is not known has signed False,
+    and its flicker is then bounded from above with the magnitude of the ISF.
+    """
+
+    def __init__(self, name, group, phases, white, flicker=None, reference=1e6, signed=True):
+        self.name, self.group = name, group
+        self.phases = np.asarray(phases, dtype=float)
+        self.white = np.asarray(white, dtype=float)
+        self.flicker = np.zeros(len(self.phases)) if flicker is None else np.asarray(flicker, dtype=float)
+        self.reference = reference
+        self.signed = signed
+        if not (self.phases.shape == self.white.shape == self.flicker.shape) or self.phases.ndim != 1:
+            raise IsfError("%s: phases and densities differ in shape" % name)
+        if len(self.phases) < 2:
+            raise IsfError("%s: fewer than two bias points" % name)
+        if not (np.all(np.isfinite(self.white)) and np.all(np.isfinite(self.flicker))):
+            raise IsfError("%s: non-finite density" % name)
+        if np.any(self.white < 0):
+            raise IsfError("%s: negative density" % name)
+
+
+class PhaseNoise:
+    """Single-sideband phase noise L(f) = white / f^2 + flicker / f^3 for each group (1/Hz units)."""
+
+    def __init__(self, white=None, flicker=None):
+        self.white = dict(white or {})
+        self.flicker = dict(flicker or {})
+
+    @property
+    def groups(self):
+        return sorted(set(self.white) | set(self.flicker))
+
+    def coefficients(self, group=None):
+        """(white, flicker) so that L(f) = white / f^2 + flicker / f^3, for one group or all."""
+        groups = self.groups if group is None else [group]
+        return (sum(self.white.get(g, 0.0) for g in groups),
+                sum(self.flicker.get(g, 0.0) for g in groups))
+
+    def dbc(self, offset, group=None):
+        """L(offset) in dBc/Hz."""
+        white, flicker = self.coefficients(group)
+        offset = np.asarray(offset, dtype=float)
+        if np.any(offset <= 0):
+            raise IsfError("offsets must be positive")
+        return 10 * np.log10(white / offset ** 2 + flicker / offset ** 3)
+
+    def corner(self):
+        """Offset (Hz) where the 1/f^3 part meets the 1/f^2 part."""
+        white, flicker = self.coefficients()
+        return flicker / white
+
+
+def hajimiri(coefficients, sources):
+    """Phase noise from an ISF in rad/C and noise currents at the tank.
+
+    The effective ISF of a source is the ISF times its noise modulation, so the white part
+    gives L(f) = mean(h^2 S) / (2 (2 pi f)^2) and the 1/f part, through the ISF's mean,
+    L(f) = mean(h a)^2 f_ref / f / (2 (2 pi f)^2). Sources of one group add in power.
+    """
+    result = PhaseNoise()
+    for source in sources:
+        h = evaluate_isf(coefficients, source.phases)
+        white = np.mean(h ** 2 * source.white) / (2 * (2 * math.pi) ** 2)
+        if source.signed:
+            mean = np.mean(h * source.flicker)
+        else:
+            mean = np.mean(np.abs(h) * np.abs(source.flicker))
+        flicker = mean ** 2 * source.reference / (2 * (2 * math.pi) ** 2)
+        result.white[source.group] = result.white.get(source.group, 0.0) + white
+        result.flicker[source.group] = result.flicker.get(source.group, 0.0) + flicker
+    return result
+
+
+def leeson_dbc(offset, frequency, q, amplitude, rp, noise_factor=3.0, temperature=300.0):
+    """Leeson's estimate in dBc/Hz, with the signal power amplitude^2 / (2 rp)."""
+    power = amplitude ** 2 / (2 * rp)
+    return 10 * math.log10(2 * noise_factor * BOLTZMANN * temperature / power
+                           * (frequency / (2 * q * offset)) ** 2)
