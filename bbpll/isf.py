@@ -52,7 +52,9 @@ def kick_response(t, v, kicks, width, settle, start):
     periods = np.empty(len(kicks))
     phases = np.empty(len(kicks))
     for k, kick in enumerate(kicks):
-        before = (times >= (edges[k] + settle if k else start)) & (times <= kick - width)
+        # the first kick's window is as long as the others', away from the start's own settling
+        low = edges[k] + settle if k else max(start, kick - (edges[2] - kick) + settle)
+        before = (times >= low) & (times <= kick - width)
         after = (times >= kick + settle) & (times <= (edges[k + 2] - width if k + 1 < len(kicks) else t[-1]))
         if np.count_nonzero(before) < 3 or np.count_nonzero(after) < 3:
             raise IsfError("fewer than three crossings on a side of kick %d" % k)

@@ -148,6 +148,12 @@ class Isf:
         scale = np.sqrt(np.mean(self.values[single] ** 2))
         self.residual = np.sqrt(np.mean((self.values[single] - fitted[single]) ** 2)) / scale
         self.linearity = np.max(np.abs(self.values[~single] - fitted[~single])) / scale
+        # standard error of the mean term, which sets the flicker upconversion
+        count = np.count_nonzero(single)
+        spread = np.sum((self.values[single] - fitted[single]) ** 2) / (count - len(self.coefficients))
+        basis = np.column_stack([evaluate_isf(np.eye(len(self.coefficients))[n], phases[single])
+                                 for n in range(len(self.coefficients))])
+        self.dc_error = math.sqrt(spread * np.linalg.inv(basis.T @ basis)[0, 0])
         self.rms = math.sqrt(np.mean(evaluate_isf(self.coefficients, np.linspace(0, 2 * math.pi, 721)[:-1]) ** 2))
         self.dc = self.coefficients[0]
 
@@ -386,10 +392,10 @@ def main():
           " transient, so the ISF comes from charge kicks and the noise from .noise at frozen bias points")
     print("# schematic bank, coarse %d fine %d: %.4f GHz, amplitude %.3f V differential (probe %.4f GHz at coarse %d)"
           % (result.coarse, FINE, result.frequency / 1e9, result.amplitude, result.probe / 1e9, FIRST_COARSE))
-    print("# isf from %d kicks of %.0f fC and %d of %.0f fC: rms %.4g rad/pC, dc %.4g rad/pC, fit residual %.1f%%,"
-          " doubled kicks off the fit by %.1f%% of rms"
+    print("# isf from %d kicks of %.0f fC and %d of %.0f fC: rms %.4g rad/pC, dc %.3g +- %.1g rad/pC,"
+          " fit residual %.1f%%, doubled kicks off the fit by %.1f%% of rms"
           % (KICKS, KICK_CHARGE * 1e15, DOUBLED, 2 * KICK_CHARGE * 1e15, isf.rms * 1e-12, isf.dc * 1e-12,
-             100 * isf.residual, 100 * isf.linearity))
+             isf.dc_error * 1e-12, 100 * isf.residual, 100 * isf.linearity))
     print("# %d bias points; strongest flicker %s, density slope %.2f from 100 kHz to 1 MHz"
           % (BIAS_POINTS, result.densities.strongest_flicker, result.densities.flicker_slope))
     for g in GROUPS:
