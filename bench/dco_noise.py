@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from bbpll import spice
+from bbpll.edges import frequency, rising_edges
+from bbpll.raw import RawFileError, read_raw
 from bbpll.isf import IsfError, Source, evaluate_isf, fit_isf, hajimiri, kick_response, leeson_dbc
 from bench import dco
 from bench.dco import BenchError
@@ -37,6 +39,7 @@ HOLD_NODES = ("outp", "outn", "xtank.xcore.gatep", "xtank.xcore.gaten")
 # frequency that the noise runs use
 HOLD_INDUCTANCE = 1.0
 FLICKER_REFERENCE = 1e6
+SECTION = "noise_plot"
 FLICKER_LOW = 1e5
 
 # devices whose flicker is weighed with its sign over the cycle: the nodes of a test current
@@ -53,6 +56,10 @@ SIGNED = {
     "n.xtank.xcore.xrtop": ("vdd", "xtank.xcore.gbias", True),
     "n.xtank.xcore.xrbot": ("xtank.xcore.gbias", "0", True),
 }
+
+# the bias block reaches the tank only through tail_ref, so its devices take the sign pattern
+# of a current into tail_ref, which xmref's test source gives
+THROUGH_TAIL_REF = ("n.xbias.", "n.xtank.xcore.xmref")
 
 GROUPS = ("tail", "pair", "coil", "bank", "varactor", "bias", "load")
 TAIL_MIRROR = 20
@@ -96,9 +103,15 @@ def probe_frequency(corner, workdir):
     """Frequency at coarse 63 and mid fine, on the dco bench's own step."""
     deck = dco.tank_deck(corner, FIRST_COARSE, FINE, stop=8e-9)
     spice.run(deck, workdir / "probe", "probe")
-    data = dco.read_raw(workdir / "probe" / "tank.raw")
-    freq, _ = dco.frequency(data["time"], data["v(outp)"] - data["v(outn)"], dco.SETTLE)
-    return freq
+    data = read_raw(workdir / "probe" / "tank.raw", names=["time", "v(outp)", "v(outn)"])
+    return oscillation(data["time"], data["v(outp)"] - data["v(outn)"], dco.SETTLE)
+
+
+def oscillation(t, vd, start):
+    try:
+        return frequency(t, vd, 0.0, start, least=10)
+    except ValueError as error:
+        raise BenchError("the tank does not oscillate (%s)" % error) from None
 
 
 def coarse_for(freq):
@@ -124,15 +137,24 @@ def kick_source(times, charges):
 def kicked_run(corner, workdir, coarse, period):
     times, charges = kick_schedule(period)
     stop = times[-1] + KICK_SPACING * period + 0.2e-9
-    save = ["v(%s)" % n for n in HOLD_NODES[2:]] + ["v(xtank.xcore.tail)"]
+    save = ["v(%s)" % n for n in HOLD_NODES[2:]] + ["v(xtank.xcore.tail)", "i(vitail)"]
     deck = dco.tank_deck(corner, coarse, FINE, extra=dco.next_stages() + kick_source(times, charges),
-                         stop=stop, save=save)
+                         stop=stop, save=save, tail=measured_tail(corner))
     deck = strip_control(deck) + dco.start_lines() + control([
         "tran %.4g %.6g 0 %.4g" % (STEP, stop, STEP),
         "write tank.raw v(outp) v(outn) " + " ".join(save),
     ])
     spice.run(deck, workdir / "kicks", "kicks")
-    return dco.read_raw(workdir / "kicks" / "tank.raw"), times, charges
+    data = read_raw(workdir / "kicks" / "tank.raw", names=["time", "v(outp)", "v(outn)", "i(vitail)"] + save)
+    return data, times, charges
+
+
+def measured_tail(corner):
+    """The bias block as the tank deck places it, with a 0 V source in its itail output."""
+    block = dco.bias_block(corner.vdd)
+    if block.count(" tail_ref ") != 1:
+        raise BenchError("the bias block line has no single tail_ref pin")
+    return block.replace(" tail_ref ", " itail_out ") + "vitail itail_out tail_ref 0\n"
 
 
 class Isf:
@@ -161,7 +183,7 @@ class Isf:
 def bias_points(t, data, period, first_kick):
     """Node voltages at BIAS_POINTS phases of the last whole cycle before the kicks."""
     vd = data["v(outp)"] - data["v(outn)"]
-    rise = dco.rising_crossings(t, vd)
+    rise = rising_edges(t, vd, 0.0, dco.SETTLE - 2e-9)
     rise = rise[rise < first_kick - KICK_WIDTH - period]
     if len(rise) == 0:
         raise BenchError("no settled cycle before the first kick")
@@ -186,13 +208,11 @@ def noise_deck(corner, coarse, freq, values):
     for j in range(BIAS_POINTS):
         for node in HOLD_NODES:
             steps.append("alter vh_%s dc=%.6f" % (node.replace(".", "_"), values[node][j]))
-        steps.append("noise v(outp,outn) itest lin 1 %.6e %.6e 1" % (freq, freq))
-        steps.append("write white%d.raw" % j)
-        steps.append("noise v(outp,outn) itest lin 1 %g %g 1" % (FLICKER_REFERENCE, FLICKER_REFERENCE))
-        steps.append("write flicker%d.raw" % j)
-        if j == 0:
-            steps.append("noise v(outp,outn) itest lin 1 %g %g 1" % (FLICKER_LOW, FLICKER_LOW))
-            steps.append("write low.raw")
+        runs = [("white", freq), ("flicker", FLICKER_REFERENCE)] + ([("low", FLICKER_LOW)] if j == 0 else [])
+        for name, f in runs:
+            steps.append("noise v(outp,outn) itest lin 1 %.6e %.6e 1" % (f, f))
+            steps.append("echo %s %s %d" % (SECTION, name, j))
+            steps.append("print all")
         steps.append("op")
         for k, (plus, minus, follows) in enumerate(SIGNED.values()):
             if follows:
@@ -211,6 +231,18 @@ def noise_deck(corner, coarse, freq, values):
                 steps.append("alter @isign%d[acmag]=0" % k)
                 steps.append("alter @itest[acmag]=1")
     return deck + "\n".join(lines) + "\n\n" + control(steps)
+
+
+def sections(log):
+    """The printed noise plots of the log, by (analysis, bias point)."""
+    found = {}
+    parts = re.split(r"^%s (\w+) (\d+)\s*$" % SECTION, log, flags=re.MULTILINE)
+    for name, point, text in zip(parts[1::3], parts[2::3], parts[3::3]):
+        values = {k: np.array([v]) for k, v in spice.measures(text).items()}
+        if "onoise_spectrum" not in values or "inoise_spectrum" not in values:
+            raise BenchError("noise plot %s %s printed no spectrum" % (name, point))
+        found[name, int(point)] = values
+    return found
 
 
 def device_totals(plot):
@@ -236,27 +268,32 @@ def device_key(device):
     return re.sub(r"\.(nsg13_lv_[np]mos|nr1)$", "", device)
 
 
+def is_signed(device):
+    key = device_key(device)
+    return key in SIGNED or key.startswith(THROUGH_TAIL_REF[0])
+
+
 class NoiseDensities:
     """Noise current densities at the tank, differential, from .noise at each bias point."""
 
     def __init__(self, corner, workdir, coarse, freq, phases, values):
-        folder = workdir / "noise"
-        folder.mkdir(parents=True, exist_ok=True)
-        for old in folder.glob("*.raw"):
-            old.unlink()
-        log = spice.run(noise_deck(corner, coarse, freq, values), folder, "noise")
+        log = spice.run(noise_deck(corner, coarse, freq, values), workdir / "noise", "noise")
         found = spice.measures(log)
+        plots = sections(log)
+        missing = [(n, j) for j in range(BIAS_POINTS) for n in ("white", "flicker") if (n, j) not in plots]
+        if missing or ("low", 0) not in plots:
+            raise BenchError("noise log lacks the plots %s" % (missing or [("low", 0)]))
         white, flicker = {}, {}
         self.gain = np.empty(BIAS_POINTS)
         for j in range(BIAS_POINTS):
-            plot = dco.read_raw(folder / ("white%d.raw" % j))
+            plot = plots["white", j]
             gain = plot["onoise_spectrum"][0] / plot["inoise_spectrum"][0]
             self.gain[j] = gain
             totals, _ = device_totals(plot)
             for device, density in totals.items():
                 white.setdefault(device, np.zeros(BIAS_POINTS))[j] = (density[0] / gain) ** 2
 
-            plot = dco.read_raw(folder / ("flicker%d.raw" % j))
+            plot = plots["flicker", j]
             gain_low = plot["onoise_spectrum"][0] / plot["inoise_spectrum"][0]
             _, parts = device_totals(plot)
             test = found.get("transfer_%d_test_re" % j)
@@ -265,6 +302,8 @@ class NoiseDensities:
             for device, density in parts.items():
                 amplitude = density[0] / gain_low
                 key = device_key(device)
+                if key.startswith(THROUGH_TAIL_REF[0]):
+                    key = THROUGH_TAIL_REF[1]
                 if key in SIGNED:
                     k = list(SIGNED).index(key)
                     transfer = found.get("transfer_%d_%d_re" % (j, k))
@@ -275,7 +314,7 @@ class NoiseDensities:
                 flicker.setdefault(device, np.zeros(BIAS_POINTS))[j] = amplitude
 
         # slope of the flicker density, from the first bias point
-        plot = dco.read_raw(folder / "low.raw")
+        plot = plots["low", 0]
         _, lower = device_totals(plot)
         gain_lower = plot["onoise_spectrum"][0] / plot["inoise_spectrum"][0]
         high = sum(flicker[d][0] ** 2 for d in flicker)
@@ -288,7 +327,7 @@ class NoiseDensities:
         for device in white:
             self.sources.append(Source(device, group_of(device), phases, white[device],
                                        flicker.get(device), FLICKER_REFERENCE,
-                                       signed=device_key(device) in SIGNED))
+                                       signed=is_signed(device)))
         self.strongest_flicker = max(flicker, key=lambda d: np.sum(flicker[d] ** 2))
 
     def group_density(self, group):
@@ -310,8 +349,13 @@ class Result:
         data, times, charges = kicked_run(corner, workdir, self.coarse, estimate)
         t = data["time"]
         vd = data["v(outp)"] - data["v(outn)"]
-        self.frequency, edges = dco.frequency(t, vd[:np.searchsorted(t, times[0] - KICK_WIDTH)], dco.SETTLE - 2e-9)
+        settled = np.searchsorted(t, times[0] - KICK_WIDTH)
+        self.frequency = oscillation(t[:settled], vd[:settled], dco.SETTLE - 2e-9)
+        edges = rising_edges(t[:settled], vd[:settled], 0.0, dco.SETTLE - 2e-9)
         window = (t >= edges[0]) & (t <= edges[-1])
+        self.reference = np.mean(data["i(vitail)"][window])
+        if self.reference <= 0:
+            raise BenchError("itail reads %.3g A: the bias block does not feed the tail" % self.reference)
         self.amplitude = 0.5 * (vd[window].max() - vd[window].min())
         self.isf = Isf(t, vd, times, charges)
         phases, values = bias_points(t, data, 1 / self.frequency, times[0])
@@ -320,8 +364,8 @@ class Result:
         self.noise = hajimiri(self.isf.coefficients, self.densities.sources)
         self.cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
-        # leeson beside it, from the amplitude and the nominal tail
-        self.tail = TAIL_MIRROR * dco.tail_reference(corner)
+        # leeson beside it, from the amplitude and the tail at the mirror's nominal ratio
+        self.tail = TAIL_MIRROR * self.reference
         self.rp = math.pi * self.amplitude / (2 * self.tail)
         inductance = COIL_L * corner.params.get("coil_l", 1.0)
         self.q = self.rp / (2 * math.pi * self.frequency * inductance)
@@ -381,7 +425,7 @@ def main():
     workdir = corner.dir / "dco_noise"
     try:
         result = measure(corner, workdir)
-    except (spice.SimulationError, BenchError, IsfError) as error:
+    except (spice.SimulationError, BenchError, IsfError, RawFileError) as error:
         print("dco_noise bench failed: %s" % error, file=sys.stderr)
         return 1
     write_csv(corner.dir / "phase_noise.csv", result, corner)
@@ -404,7 +448,8 @@ def main():
             print("# %-8s mean white density %.3g A^2/Hz, at 1 MHz white %.1f and flicker %.1f dBc/Hz"
                   % (g, result.densities.group_density(g), 10 * math.log10(max(w / 1e12, 1e-30)),
                      10 * math.log10(max(f / 1e18, 1e-30))))
-    print("# leeson with F = 3, Q %.2f, Rp %.0f ohm, tail %.2f mA (nominal)" % (result.q, result.rp, result.tail * 1e3))
+    print("# leeson with F = 3, Q %.2f, Rp %.0f ohm, tail %.2f mA (itail %.1f uA from the bias block at its reset code,"
+          " times 20)" % (result.q, result.rp, result.tail * 1e3, result.reference * 1e6))
     for g in GROUPS:
         if g in noise.groups:
             print("pn_%s_dbc = %.2f" % (g, noise.dbc(1e6, g)))

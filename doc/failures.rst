@@ -155,3 +155,24 @@ Raw files not kept
 
 Start current on a missing node
    The tank's start current is placed between the coil's inner nodes by hierarchical name. Given the path of the pll instance instead of the tank's (``xpll.xcoil.na`` for ``xpll.xtank.xcoil.na``), ngspice 45 made a segmentation fault while parsing rather than an error. The loop bench passes the tank's full instance path.
+
+Phase-noise bench
+-----------------
+
+ISF read against the wrong kick times
+   The first reading of the kicked transient at tt took its kick times from a period estimate that inverted the coarse-code correction, 1.5% off at coarse 58. Over 26 kicks the assumed phases slipped by more than a cycle, and the ISF came out as scatter (fit residual 95% of its rms). The bench now reads the transient with the one schedule that wrote its deck, and the estimate of the period is fixed.
+
+Start settling in the first kick's reading
+   The first kick's window reached back to 2 ns, where the tank was still settling, and the crossings there curved by about 10 fs. The first kick read 3% of the ISF's rms off the fit, and the ISF's mean came out at 0.0026 rad/pC (tt), with a fit residual of 2.2%. Every kick is now read with a local fit over windows of the same length, and the residual fell to 0.4% with a mean of 0.0010 ± 0.0004 rad/pC.
+
+Gate bias resistors bounded without sign
+   The frozen bias points drive current through the 5 kΩ gate bias resistors of dco_core (up to 60 µA), and rhigh has 1/f noise that scales with its current. Weighed with the magnitude of the ISF, as a bound, their flicker gave -111.7 dBc/Hz at 1 MHz (tt), above every other group. Their current reverses over the cycle, so the bench now signs each resistor's flicker by the direction of its current and by the sign of its transfer to the tank, which gives -131.4 dBc/Hz. Only devices whose flicker is negligible keep the bound.
+
+Duplicate names in the noise plot
+   PSP names two flicker generators of each MOSFET alike, and the project's raw reader rejects a plot that lists a vector twice. The bench prints each noise plot into the log, one section an analysis, and takes each device's flicker as its total less its named thermal parts.
+
+Integrated plot written for the spectrum
+   A noise analysis over two frequencies leaves the integrated plot current, so a plain ``write`` after it wrote integrated noise instead of densities. Every noise run is now a single frequency. ``set appendwrite`` also appended to the raw file of an earlier run in the same folder, and the bench no longer appends.
+
+Tail current read with the wrong sign
+   The first run after the bias block took over itail read the current of the 0 V source in its output with the wrong sign, and Leeson's estimate stopped on a negative Rp. The sign is fixed and a current that is not positive now fails the run.
