@@ -11,18 +11,20 @@ class IsfError(ValueError):
     pass
 
 
-def kick_response(t, v, kicks, width, settle, start):
+def kick_response(t, v, kicks, width, settle, start, recovery=None, drift_order=4):
     """Phase and phase shift of each kick in one transient of a kicked oscillator.
 
     v is the differential tank voltage and kicks the centre times (s) of short current
-    pulses of half-width width. Around each kick, the zero crossings from the previous kick's
-    settling to the next kick are fitted with one period, an offset of the falling crossings
-    and a step at the kick. Crossings from width before a kick to settle after it are left
-    out, so the step is the shift that the kick leaves once the tank has settled, and the
-    local fit follows a slow drift of the frequency.
+    pulses of half-width width. Every zero crossing after start is fitted at once with one
+    period, an offset of the falling crossings, a slow polynomial drift and, for each kick,
+    a step plus a second step that grows as 1 - exp(-(t - kick) / recovery). The second step
+    is the phase that the amplitude's recovery still adds (AM to PM), which outlasts the
+    spacing of the kicks. recovery (s) is searched for the least residual when None.
+    Crossings from width before a kick to settle after it are left out.
 
-    Returns the phase of each kick (rad, 0 at the rising crossing of v), its phase shift
-    (rad, positive when the kick advances the oscillator) and the mean period (s).
+    Returns the phase of each kick (rad, 0 at the rising crossing of v), its whole phase
+    shift (rad, positive when the kick advances the oscillator), the period (s) and the
+    recovery time (s).
     """
     t, v = waveform(t, v)
     kicks = np.asarray(kicks, dtype=float)
@@ -45,29 +47,52 @@ def kick_response(t, v, kicks, width, settle, start):
         raise IsfError("%d crossings after %g s: the tank does not oscillate" % (len(times), start))
     if np.any(falling[1:] == falling[:-1]):
         raise IsfError("rising and falling crossings do not alternate")
-    rank = np.arange(len(times), dtype=float)
 
-    edges = np.concatenate([[start], kicks, [t[-1]]])
-    shifts = np.empty(len(kicks))
-    periods = np.empty(len(kicks))
-    phases = np.empty(len(kicks))
-    for k, kick in enumerate(kicks):
-        # the first kick's window is as long as the others', away from the start's own settling
-        low = edges[k] + settle if k else max(start, kick - (edges[2] - kick) + settle)
-        before = (times >= low) & (times <= kick - width)
-        after = (times >= kick + settle) & (times <= (edges[k + 2] - width if k + 1 < len(kicks) else t[-1]))
-        if np.count_nonzero(before) < 3 or np.count_nonzero(after) < 3:
-            raise IsfError("fewer than three crossings on a side of kick %d" % k)
-        used = before | after
-        matrix = np.column_stack([np.ones(len(times)), rank - rank[used][0], falling, after.astype(float)])
+    used = np.ones(len(times), dtype=bool)
+    for kick in kicks:
+        used &= ~((times > kick - width) & (times < kick + settle))
+    bounds = np.concatenate([[start], kicks, [t[-1]]])
+    for k in range(len(kicks) + 1):
+        if np.count_nonzero(used & (times >= bounds[k]) & (times <= bounds[k + 1])) < 2:
+            raise IsfError("fewer than two crossings between kicks %d and %d" % (k - 1, k))
+
+    span = times[-1] - times[0]
+    scaled = (times - 0.5 * (times[0] + times[-1])) / span
+    fixed = [np.ones(len(times)), np.arange(len(times), dtype=float), falling]
+    fixed += [scaled ** p for p in range(2, drift_order + 1)]
+    after = [(times > kick).astype(float) for kick in kicks]
+
+    def solve(tau):
+        grow = [a * (1 - np.exp(-np.clip(times - kick, 0, None) / tau)) for a, kick in zip(after, kicks)]
+        matrix = np.column_stack(fixed + after + grow)
         solution, *_ = np.linalg.lstsq(matrix[used], times[used], rcond=None)
-        periods[k] = 2 * solution[1]
-        shifts[k] = -2 * math.pi * solution[3] / periods[k]
+        residual = np.sum((matrix[used] @ solution - times[used]) ** 2)
+        return residual, solution
+
+    if recovery is None:
+        grid = np.geomspace(20e-12, 5e-9, 40)
+        residuals = [solve(tau)[0] for tau in grid]
+        best = int(np.argmin(residuals))
+        low, high = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
+        for _ in range(30):
+            third = (high - low) / 3
+            if solve(low + third)[0] < solve(high - third)[0]:
+                high -= third
+            else:
+                low += third
+        recovery = 0.5 * (low + high)
+    _, solution = solve(recovery)
+
+    count = len(kicks)
+    period = 2 * solution[1]
+    steps = solution[len(fixed):len(fixed) + count] + solution[len(fixed) + count:]
+    phases = np.empty(count)
+    for k, kick in enumerate(kicks):
         last = rise[rise <= kick - width]
         if len(last) == 0:
             raise IsfError("no rising crossing before kick %d" % k)
-        phases[k] = 2 * math.pi * ((kick - last[-1]) / periods[k] % 1.0)
-    return phases, shifts, float(np.mean(periods))
+        phases[k] = 2 * math.pi * ((kick - last[-1]) / period % 1.0)
+    return phases, -2 * math.pi * steps / period, period, recovery
 
 
 def fit_isf(phases, values, order):

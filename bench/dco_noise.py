@@ -24,13 +24,15 @@ STEP = 0.997e-12
 
 # kicks: a triangle of 2 ps half-width, 10 fC (about 5 mrad at the most sensitive phase).
 # Spacing by 3.382 periods walks the phase by the golden fraction, so the phases spread evenly
-# whatever the exact frequency.
+# whatever the exact frequency. The amplitude recovers in about 0.7 ns, longer than the
+# spacing, so the reading fits each kick's late phase as well (kick_response).
 KICK_CHARGE = 10e-15
 KICK_WIDTH = 2e-12
 KICKS = 26
 DOUBLED = 4
 KICK_SPACING = 3.382
-KICK_SETTLE = 0.3e-9
+KICK_SETTLE = 0.1e-9
+ISF_LEAD = 1e-9
 ISF_ORDER = 6
 
 BIAS_POINTS = 16
@@ -136,7 +138,7 @@ def kick_source(times, charges):
 
 def kicked_run(corner, workdir, coarse, period):
     times, charges = kick_schedule(period)
-    stop = times[-1] + KICK_SPACING * period + 0.2e-9
+    stop = times[-1] + 1.5e-9
     save = ["v(%s)" % n for n in HOLD_NODES[2:]] + ["v(xtank.xcore.tail)", "i(vitail)"]
     deck = dco.tank_deck(corner, coarse, FINE, extra=dco.next_stages() + kick_source(times, charges),
                          stop=stop, save=save, tail=measured_tail(corner))
@@ -161,8 +163,8 @@ class Isf:
     """ISF (rad/C) of a differential charge into outp, from the kicked transient."""
 
     def __init__(self, t, vd, times, charges):
-        phases, shifts, self.period = kick_response(t, vd, times, KICK_WIDTH, KICK_SETTLE,
-                                                    dco.SETTLE - 2e-9)
+        phases, shifts, self.period, self.recovery = kick_response(t, vd, times, KICK_WIDTH, KICK_SETTLE,
+                                                                   times[0] - ISF_LEAD)
         single = charges == KICK_CHARGE
         self.phases, self.values = phases, shifts / charges
         self.coefficients = fit_isf(phases[single], self.values[single], ISF_ORDER)
@@ -402,10 +404,13 @@ def plot(csv_path, png_path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    lines = [line for line in Path(csv_path).read_text().splitlines() if not line.startswith("#")]
+    text = Path(csv_path).read_text().splitlines()
+    if not text or not text[0].startswith("# "):
+        raise BenchError("%s: no run line" % csv_path)
+    lines = [line for line in text if not line.startswith("#")]
     names = lines[0].split(",")
     table = np.array([[float(x) for x in line.split(",")] for line in lines[1:]])
-    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
+    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=80)
     for k, name in enumerate(names[1:], start=1):
         if np.all(np.isnan(table[:, k])):
             continue
@@ -416,6 +421,7 @@ def plot(csv_path, png_path):
     axes.set_ylim(-190, -60)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7, ncol=2)
+    axes.set_title(text[0][2:].split(";")[0], fontsize=9)
     figure.tight_layout()
     figure.savefig(png_path)
 
@@ -440,6 +446,8 @@ def main():
           " fit residual %.1f%%, doubled kicks off the fit by %.1f%% of rms"
           % (KICKS, KICK_CHARGE * 1e15, DOUBLED, 2 * KICK_CHARGE * 1e15, isf.rms * 1e-12, isf.dc * 1e-12,
              isf.dc_error * 1e-12, 100 * isf.residual, 100 * isf.linearity))
+    print("# isf first harmonic %.4f cos + %.4f sin rad/pC (sin: AM to PM), amplitude recovery %.2f ns"
+          % (isf.coefficients[1] * 1e-12, isf.coefficients[2] * 1e-12, isf.recovery * 1e9))
     print("# %d bias points; strongest flicker %s, density slope %.2f from 100 kHz to 1 MHz"
           % (BIAS_POINTS, result.densities.strongest_flicker, result.densities.flicker_slope))
     for g in GROUPS:

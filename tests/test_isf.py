@@ -113,13 +113,16 @@ def drift(t, stop):
     return 2 * math.pi * 2e-5 * F0 * t ** 2 / stop
 
 
-def kicked_sine(kicks, shifts, stop, step=1e-12, amplitude=1.0, settle=60e-12):
+def kicked_sine(kicks, shifts, stop, step=1e-12, amplitude=1.0, settle=60e-12, slow=None, recovery=0.7e-9):
+    """Sine whose phase steps by shifts at kicks, with a later part slow that grows with recovery."""
     t = np.arange(0, stop, step)
     phase = 2 * math.pi * F0 * t + drift(t, stop)
     envelope = np.ones_like(t)
-    for kick, shift in zip(kicks, shifts):
+    slow = np.zeros(len(kicks)) if slow is None else slow
+    for kick, shift, late in zip(kicks, shifts, slow):
         after = np.clip((t - kick) / settle, 0, None)
-        phase += shift * (1 - np.exp(-after * 4)) * (t > kick)
+        phase += (shift - late) * (1 - np.exp(-after * 4)) * (t > kick)
+        phase += late * (1 - np.exp(-np.clip(t - kick, 0, None) / recovery)) * (t > kick)
         envelope += 20 * shift * np.exp(-after) * (t > kick)
     return t, amplitude * envelope * np.sin(phase)
 
@@ -127,31 +130,34 @@ def kicked_sine(kicks, shifts, stop, step=1e-12, amplitude=1.0, settle=60e-12):
 def test_kicks_recover_a_sinusoidal_isf():
     period = 1 / F0
     kicks = 2e-9 + 3.382 * period * np.arange(30)
-    stop = kicks[-1] + 1e-9
+    stop = kicks[-1] + 3e-9
 
-    # each kick's phase includes the shifts of the kicks before it
+    # each kick's phase includes the shifts of the kicks before it; the part in phase with
+    # the voltage (sin) arrives slowly, as AM to PM does
     true_phase = np.empty(len(kicks))
     shifts = np.empty(len(kicks))
     for k, kick in enumerate(kicks):
         true_phase[k] = (2 * math.pi * F0 * kick + drift(kick, stop) + shifts[:k].sum()) % (2 * math.pi)
-        shifts[k] = 4e-3 * np.cos(true_phase[k]) + 5e-4
-    t, v = kicked_sine(kicks, shifts, stop)
-    phases, found, measured_period = kick_response(t, v, kicks, 2e-12, 0.3e-9, 1e-9)
+        shifts[k] = 4e-3 * np.cos(true_phase[k]) - 1.2e-3 * np.sin(true_phase[k]) + 5e-4
+    late = -1.2e-3 * np.sin(true_phase)
+    t, v = kicked_sine(kicks, shifts, stop, slow=late)
+    phases, found, measured_period, recovery = kick_response(t, v, kicks, 2e-12, 0.1e-9, 1e-9)
 
     assert measured_period == pytest.approx(period, rel=1e-4)
+    assert recovery == pytest.approx(0.7e-9, rel=0.2)
     wrapped = (phases - true_phase + math.pi) % (2 * math.pi) - math.pi
     assert np.max(np.abs(wrapped)) < 0.02
     assert found == pytest.approx(shifts, abs=1e-4)
     coefficients = fit_isf(phases, found / 10e-15, 3)
     assert coefficients[0] == pytest.approx(5e-4 / 10e-15, rel=0.05)
     assert coefficients[1] == pytest.approx(4e-3 / 10e-15, rel=0.02)
-    assert abs(coefficients[2]) < 0.02 * 4e-3 / 10e-15
+    assert coefficients[2] == pytest.approx(-1.2e-3 / 10e-15, rel=0.05)
 
 
 def test_kick_shift_sign_is_an_advance():
     kicks = np.array([2e-9, 3e-9])
     t, v = kicked_sine(kicks, [+5e-3, -5e-3], 4e-9)
-    _, found, _ = kick_response(t, v, kicks, 2e-12, 0.3e-9, 1e-9)
+    _, found, _, _ = kick_response(t, v, kicks, 2e-12, 0.3e-9, 1e-9)
     assert found[0] == pytest.approx(5e-3, abs=2e-4)
     assert found[1] == pytest.approx(-5e-3, abs=2e-4)
 
