@@ -130,11 +130,17 @@ class Source:
     white holds the density (A^2/Hz) of the white part at each phase. flicker holds the
     signed amplitude (A/sqrt(Hz)) of the 1/f part at frequency reference, with the sign of
     the source's transfer to the tank. A source whose sign is not known has signed False,
-    and its flicker is then bounded from above with the magnitude of the ISF.
+    and its flicker is then bounded from above with the magnitude of the ISF. A source whose
+    slow noise reaches the phase by another path than the tank, such as the tail current
+    through frequency pushing, gives its 1/f amplitude (A/sqrt(Hz) at reference) as pushed,
+    and hajimiri() weighs it with the measured sensitivity instead of the ISF.
     """
 
-    def __init__(self, name, group, phases, white, flicker=None, reference=1e6, signed=True):
+    def __init__(self, name, group, phases, white, flicker=None, reference=1e6, signed=True, pushed=None):
         self.name, self.group = name, group
+        self.pushed = pushed
+        if pushed is not None and not (math.isfinite(pushed) and pushed >= 0):
+            raise IsfError("%s: pushed amplitude %r" % (name, pushed))
         self.phases = np.asarray(phases, dtype=float)
         self.white = np.asarray(white, dtype=float)
         self.flicker = np.zeros(len(self.phases)) if flicker is None else np.asarray(flicker, dtype=float)
@@ -181,18 +187,23 @@ class PhaseNoise:
         return flicker / white
 
 
-def hajimiri(coefficients, sources):
+def hajimiri(coefficients, sources, pushing=None):
     """Phase noise from an ISF in rad/C and noise currents at the tank.
 
     The effective ISF of a source is the ISF times its noise modulation, so the white part
     gives L(f) = mean(h^2 S) / (2 (2 pi f)^2) and the 1/f part, through the ISF's mean,
-    L(f) = mean(h a)^2 f_ref / f / (2 (2 pi f)^2). Sources of one group add in power.
+    L(f) = mean(h a)^2 f_ref / f / (2 (2 pi f)^2). A pushed source's 1/f part takes
+    pushing (rad/s/A) in place of mean(h a) / a. Sources of one group add in power.
     """
     result = PhaseNoise()
     for source in sources:
         h = evaluate_isf(coefficients, source.phases)
         white = np.mean(h ** 2 * source.white) / (2 * (2 * math.pi) ** 2)
-        if source.signed:
+        if source.pushed is not None:
+            if pushing is None:
+                raise IsfError("%s is pushed, and no pushing is given" % source.name)
+            mean = pushing * source.pushed
+        elif source.signed:
             mean = np.mean(h * source.flicker)
         else:
             mean = np.mean(np.abs(h) * np.abs(source.flicker))

@@ -59,9 +59,12 @@ SIGNED = {
     "n.xtank.xcore.xrbot": ("xtank.xcore.gbias", "0", True),
 }
 
-# the bias block reaches the tank only through tail_ref, so its devices take the sign pattern
-# of a current into tail_ref, which xmref's test source gives
-THROUGH_TAIL_REF = ("n.xbias.", "n.xtank.xcore.xmref")
+# Slow noise of the tail current moves the frequency through the tail node as well as through
+# the tank, which a differential kick does not see. These devices' 1/f noise is referred to the
+# tail current and weighed with the pushing of two tank runs that differ by PUSH_SHARE of tail.
+TAIL_PATH = ("n.xtank.xcore.xmtail", "n.xtank.xcore.xmref", "n.xbias.")
+PUSH_SHARE = 0.02
+PUSH_START = 6e-9
 
 GROUPS = ("tail", "pair", "coil", "bank", "varactor", "bias", "load")
 TAIL_MIRROR = 20
@@ -149,6 +152,18 @@ def kicked_run(corner, workdir, coarse, period):
     spice.run(deck, workdir / "kicks", "kicks")
     data = read_raw(workdir / "kicks" / "tank.raw", names=["time", "v(outp)", "v(outn)", "i(vitail)"] + save)
     return data, times, charges
+
+
+def pushing(corner, workdir, coarse, tail):
+    """Frequency pushing (rad/s/A) by extra current drawn from the tail node, and its frequencies."""
+    found = []
+    for k, extra in enumerate((0.0, PUSH_SHARE * tail)):
+        lines = dco.next_stages() + "* extra tail current\nipush xtank.xcore.tail 0 dc %.6g\n" % extra
+        name = "push%d" % k
+        spice.run(dco.tank_deck(corner, coarse, FINE, extra=lines), workdir / name, name)
+        data = read_raw(workdir / name / "tank.raw", names=["time", "v(outp)", "v(outn)"])
+        found.append(oscillation(data["time"], data["v(outp)"] - data["v(outn)"], PUSH_START))
+    return 2 * math.pi * (found[1] - found[0]) / (PUSH_SHARE * tail), found
 
 
 def measured_tail(corner):
@@ -270,9 +285,8 @@ def device_key(device):
     return re.sub(r"\.(nsg13_lv_[np]mos|nr1)$", "", device)
 
 
-def is_signed(device):
-    key = device_key(device)
-    return key in SIGNED or key.startswith(THROUGH_TAIL_REF[0])
+def in_tail_path(device):
+    return device_key(device).startswith(TAIL_PATH)
 
 
 class NoiseDensities:
@@ -285,8 +299,9 @@ class NoiseDensities:
         missing = [(n, j) for j in range(BIAS_POINTS) for n in ("white", "flicker") if (n, j) not in plots]
         if missing or ("low", 0) not in plots:
             raise BenchError("noise log lacks the plots %s" % (missing or [("low", 0)]))
-        white, flicker = {}, {}
+        white, flicker, at_tail = {}, {}, {}
         self.gain = np.empty(BIAS_POINTS)
+        self.tail_transfer = np.empty(BIAS_POINTS)
         for j in range(BIAS_POINTS):
             plot = plots["white", j]
             gain = plot["onoise_spectrum"][0] / plot["inoise_spectrum"][0]
@@ -301,11 +316,14 @@ class NoiseDensities:
             test = found.get("transfer_%d_test_re" % j)
             if test is None:
                 raise BenchError("no transfer of the test current at bias point %d" % j)
+            tail = list(SIGNED).index("n.xtank.xcore.xmtail")
+            self.tail_transfer[j] = found.get("transfer_%d_%d_re" % (j, tail), math.nan) / test
             for device, density in parts.items():
                 amplitude = density[0] / gain_low
                 key = device_key(device)
-                if key.startswith(THROUGH_TAIL_REF[0]):
-                    key = THROUGH_TAIL_REF[1]
+                if in_tail_path(device):
+                    at_tail.setdefault(device, np.zeros(BIAS_POINTS))[j] = amplitude
+                    continue
                 if key in SIGNED:
                     k = list(SIGNED).index(key)
                     transfer = found.get("transfer_%d_%d_re" % (j, k))
@@ -319,18 +337,25 @@ class NoiseDensities:
         plot = plots["low", 0]
         _, lower = device_totals(plot)
         gain_lower = plot["onoise_spectrum"][0] / plot["inoise_spectrum"][0]
-        high = sum(flicker[d][0] ** 2 for d in flicker)
+        high = sum(flicker[d][0] ** 2 for d in flicker) + sum(at_tail[d][0] ** 2 for d in at_tail)
         low = sum((lower[d][0] / gain_lower) ** 2 for d in lower)
         if high <= 0 or low <= 0:
             raise BenchError("no flicker noise at the first bias point")
         self.flicker_slope = math.log10(low / high) / math.log10(FLICKER_REFERENCE / FLICKER_LOW)
 
+        # tail-path flicker as tail current, from the points where the pair is switched over
+        if not np.all(np.isfinite(self.tail_transfer)):
+            raise BenchError("no transfer of the tail at some bias point")
+        switched = np.abs(self.tail_transfer) >= 0.8 * np.max(np.abs(self.tail_transfer))
+        pushed = {d: math.sqrt(np.mean((a[switched] / self.tail_transfer[switched]) ** 2))
+                  for d, a in at_tail.items()}
+
         self.sources = []
         for device in white:
             self.sources.append(Source(device, group_of(device), phases, white[device],
                                        flicker.get(device), FLICKER_REFERENCE,
-                                       signed=is_signed(device)))
-        self.strongest_flicker = max(flicker, key=lambda d: np.sum(flicker[d] ** 2))
+                                       signed=device_key(device) in SIGNED, pushed=pushed.get(device)))
+        self.strongest_flicker = max(pushed, key=pushed.get)
 
     def group_density(self, group):
         """Cycle-mean white density (A^2/Hz) of one group."""
@@ -362,12 +387,16 @@ class Result:
         self.isf = Isf(t, vd, times, charges)
         phases, values = bias_points(t, data, 1 / self.frequency, times[0])
 
+        self.tail = TAIL_MIRROR * self.reference
+        self.pushing, self.push_frequencies = pushing(corner, workdir, self.coarse, self.tail)
+
         self.densities = NoiseDensities(corner, workdir, self.coarse, self.frequency, phases, values)
-        self.noise = hajimiri(self.isf.coefficients, self.densities.sources)
+        self.noise = hajimiri(self.isf.coefficients, self.densities.sources, self.pushing)
         self.cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        h = evaluate_isf(self.isf.coefficients, phases)
+        self.tank_pushing = np.mean(h * self.densities.tail_transfer)
 
         # leeson beside it, from the amplitude and the tail at the mirror's nominal ratio
-        self.tail = TAIL_MIRROR * self.reference
         self.rp = math.pi * self.amplitude / (2 * self.tail)
         inductance = COIL_L * corner.params.get("coil_l", 1.0)
         self.q = self.rp / (2 * math.pi * self.frequency * inductance)
@@ -448,7 +477,11 @@ def main():
              isf.dc_error * 1e-12, 100 * isf.residual, 100 * isf.linearity))
     print("# isf first harmonic %.4f cos + %.4f sin rad/pC (sin: AM to PM), amplitude recovery %.2f ns"
           % (isf.coefficients[1] * 1e-12, isf.coefficients[2] * 1e-12, isf.recovery * 1e9))
-    print("# %d bias points; strongest flicker %s, density slope %.2f from 100 kHz to 1 MHz"
+    print("# pushing by the tail current %.2f MHz/mA from two tank runs (%.4f and %.4f GHz), against %.2f MHz/mA"
+          " through the tank alone (ISF times the tail's transfer)"
+          % (result.pushing / (2 * math.pi) * 1e-6 * 1e-3, result.push_frequencies[0] / 1e9,
+             result.push_frequencies[1] / 1e9, result.tank_pushing / (2 * math.pi) * 1e-6 * 1e-3))
+    print("# %d bias points; strongest tail-path flicker %s, density slope %.2f from 100 kHz to 1 MHz"
           % (BIAS_POINTS, result.densities.strongest_flicker, result.densities.flicker_slope))
     for g in GROUPS:
         if g in noise.groups:

@@ -163,7 +163,10 @@ ISF read against the wrong kick times
    The first reading of the kicked transient at tt took its kick times from a period estimate that inverted the coarse-code correction, 1.5% off at coarse 58. Over 26 kicks the assumed phases slipped by more than a cycle, and the ISF came out as scatter (fit residual 95% of its rms). The bench now reads the transient with the one schedule that wrote its deck, and the estimate of the period is fixed.
 
 Start settling in the first kick's reading
-   The first kick's window reached back to 2 ns, where the tank was still settling, and the crossings there curved by about 10 fs. The first kick read 3% of the ISF's rms off the fit, and the ISF's mean came out at 0.0026 rad/pC (tt), with a fit residual of 2.2%. Every kick is now read with a local fit over windows of the same length, and the residual fell to 0.4% with a mean of 0.0010 ± 0.0004 rad/pC.
+   The first kick's window reached back to 2 ns, where the tank was still settling, and the crossings there curved by about 10 fs. The first kick read 3% of the ISF's rms off the fit, and the ISF's mean came out at 0.0026 rad/pC (tt), with a fit residual of 2.2%. With the first kick read over a window as long as the others' the residual fell to 0.4% and the mean to 0.0010 ± 0.0004 rad/pC. The fit now starts 1 ns before the first kick.
+
+ISF read before the amplitude had recovered
+   Each kick was first read from crossings 0.3 to 0.68 ns after it. A run with three kicks 4 ns apart against an unkicked run of the same tank showed that a kick at the voltage peak keeps moving the phase for about 3 ns, with a time constant of 0.7 ns, while the amplitude recovers: 31.5 fs of the final shift at tt (14% of the shift of a kick at the zero crossing) and 37 fs at fast (23%), of which the early reading caught about half at fast and little at tt. This is the AM-to-PM part of the ISF, through which the tail's flicker reaches the phase. The early reading gave the sine term of the ISF as -0.0045 rad/pC at tt and -0.048 rad/pC at fast. The bench now fits every crossing with a step and a late part growing with the recovery time for each kick, which gives +0.093 rad/pC at tt and -0.124 rad/pC at fast, within 2% of the cosine term of the long-window runs.
 
 Gate bias resistors bounded without sign
    The frozen bias points drive current through the 5 kΩ gate bias resistors of dco_core (up to 60 µA), and rhigh has 1/f noise that scales with its current. Weighed with the magnitude of the ISF, as a bound, their flicker gave -111.7 dBc/Hz at 1 MHz (tt), above every other group. Their current reverses over the cycle, so the bench now signs each resistor's flicker by the direction of its current and by the sign of its transfer to the tank, which gives -131.4 dBc/Hz. Only devices whose flicker is negligible keep the bound.

@@ -60,6 +60,20 @@ def test_flicker_upconverts_through_the_dc_term():
     assert unsigned.dbc(1e6) == pytest.approx(expected, abs=0.1)
 
 
+def test_pushed_flicker_follows_the_sensitivity():
+    # 2 MHz/mA of pushing and 1 nA/sqrt(Hz) of tail flicker at 1 MHz: a tone of known deviation
+    pushing = 2 * math.pi * 2e9
+    noise = hajimiri(cosine_isf(3e11), [Source("t", "tail", PHASES, np.zeros(64), pushed=1e-9)], pushing)
+    deviation = 2e9 * 1e-9
+    expected = 10 * math.log10(deviation ** 2 / (2 * 1e6 ** 2))
+    assert noise.dbc(1e6) == pytest.approx(expected, abs=0.01)
+    assert noise.dbc(1e5) - noise.dbc(1e6) == pytest.approx(30.0, abs=0.01)
+    with pytest.raises(IsfError):
+        hajimiri(cosine_isf(3e11), [Source("t", "tail", PHASES, np.zeros(64), pushed=1e-9)])
+    with pytest.raises(IsfError):
+        Source("t", "tail", PHASES, np.zeros(64), pushed=-1e-9)
+
+
 def test_groups_add_in_power():
     white = np.full(64, 1e-22)
     sources = [Source("a", "coil", PHASES, white), Source("b", "coil", PHASES, white),
