@@ -61,7 +61,9 @@ SIGNED = {
 
 # Slow noise of the tail current moves the frequency through the tail node as well as through
 # the tank, which a differential kick does not see. These devices' 1/f noise is referred to the
-# tail current and weighed with the pushing of two tank runs that differ by PUSH_SHARE of tail.
+# tail current and weighed with the pushing of two tank runs with PUSH_SHARE of the tail drawn
+# from or fed into the tail node. The pushing bends with the amplitude, so the difference is
+# taken about the nominal current.
 TAIL_PATH = ("n.xtank.xcore.xmtail", "n.xtank.xcore.xmref", "n.xbias.")
 PUSH_SHARE = 0.02
 PUSH_START = 6e-9
@@ -155,15 +157,15 @@ def kicked_run(corner, workdir, coarse, period):
 
 
 def pushing(corner, workdir, coarse, tail):
-    """Frequency pushing (rad/s/A) by extra current drawn from the tail node, and its frequencies."""
+    """Frequency pushing (rad/s/A) by current drawn from the tail node, and the two frequencies."""
     found = []
-    for k, extra in enumerate((0.0, PUSH_SHARE * tail)):
+    for k, extra in enumerate((-PUSH_SHARE * tail, PUSH_SHARE * tail)):
         lines = dco.next_stages() + "* extra tail current\nipush xtank.xcore.tail 0 dc %.6g\n" % extra
         name = "push%d" % k
         spice.run(dco.tank_deck(corner, coarse, FINE, extra=lines), workdir / name, name)
         data = read_raw(workdir / name / "tank.raw", names=["time", "v(outp)", "v(outn)"])
         found.append(oscillation(data["time"], data["v(outp)"] - data["v(outn)"], PUSH_START))
-    return 2 * math.pi * (found[1] - found[0]) / (PUSH_SHARE * tail), found
+    return 2 * math.pi * (found[1] - found[0]) / (2 * PUSH_SHARE * tail), found
 
 
 def measured_tail(corner):

@@ -168,6 +168,9 @@ Start settling in the first kick's reading
 ISF read before the amplitude had recovered
    Each kick was first read from crossings 0.3 to 0.68 ns after it. A run with three kicks 4 ns apart against an unkicked run of the same tank showed that a kick at the voltage peak keeps moving the phase for about 3 ns, with a time constant of 0.7 ns, while the amplitude recovers: 31.5 fs of the final shift at tt (14% of the shift of a kick at the zero crossing) and 37 fs at fast (23%), of which the early reading caught about half at fast and little at tt. This is the AM-to-PM part of the ISF, through which the tail's flicker reaches the phase. The early reading gave the sine term of the ISF as -0.0045 rad/pC at tt and -0.048 rad/pC at fast. The bench now fits every crossing with a step and a late part growing with the recovery time for each kick, which gives +0.093 rad/pC at tt and -0.124 rad/pC at fast, within 2% of the cosine term of the long-window runs.
 
+Tail flicker weighed with the tank's ISF alone
+   The tail current's 1/f noise was first referred to a differential current at the tank and weighed with the ISF of a differential kick. That gave 4.60 MHz/mA of pushing at tt, and the flicker of the bias block and the tail mirror set the phase noise: -106.57 dBc/Hz at tt, -103.77 at slow and -105.03 at fast (dco_noise bench, schematic). Two tank runs at the 5 GHz code with 2% more current drawn from the tail node moved the frequency by 1.48 MHz/mA at tt, because a slower tail current also moves the tail node and with it the pair's capacitance, which a differential kick does not reach. The bench now refers the tail path's 1/f noise to the tail current and weighs it with the pushing of these two runs.
+
 Gate bias resistors bounded without sign
    The frozen bias points drive current through the 5 kΩ gate bias resistors of dco_core (up to 60 µA), and rhigh has 1/f noise that scales with its current. Weighed with the magnitude of the ISF, as a bound, their flicker gave -111.7 dBc/Hz at 1 MHz (tt), above every other group. Their current reverses over the cycle, so the bench now signs each resistor's flicker by the direction of its current and by the sign of its transfer to the tank, which gives -131.4 dBc/Hz. Only devices whose flicker is negligible keep the bound.
 
