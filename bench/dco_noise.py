@@ -449,7 +449,7 @@ def plot(csv_path, png_path):
         axes.semilogx(table[:, 0], table[:, k], label=name, **style)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_ylim(-190, -60)
+    axes.set_ylim(-180, -30)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7, ncol=2)
     axes.set_title(text[0][2:].split(";")[0], fontsize=9)
