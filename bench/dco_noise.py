@@ -28,7 +28,7 @@ STEP = 0.997e-12
 # spacing, so the reading fits each kick's late phase as well (kick_response).
 KICK_CHARGE = 10e-15
 KICK_WIDTH = 2e-12
-KICKS = 26
+KICKS = 24
 DOUBLED = 4
 KICK_SPACING = 3.382
 KICK_SETTLE = 0.1e-9
@@ -47,12 +47,11 @@ FLICKER_LOW = 1e5
 # devices whose flicker is weighed with its sign over the cycle: the nodes of a test current
 # in the flicker source's direction, and whether that direction follows the device's current.
 # A resistor's 1/f noise scales with its current, which reverses over the cycle in the gate
-# bias resistors, and the tail's noise reaches the tank through the commutating pair.
+# bias resistors. The tail device's transfer also refers the tail path to the tail current.
 SIGNED = {
     "n.xtank.xcore.xmpairp": ("outp", "xtank.xcore.tail", False),
     "n.xtank.xcore.xmpairn": ("outn", "xtank.xcore.tail", False),
     "n.xtank.xcore.xmtail": ("xtank.xcore.tail", "0", False),
-    "n.xtank.xcore.xmref": ("tail_ref", "0", False),
     "n.xtank.xcore.xrgp": ("xtank.xcore.gbias", "xtank.xcore.gatep", True),
     "n.xtank.xcore.xrgn": ("xtank.xcore.gbias", "xtank.xcore.gaten", True),
     "n.xtank.xcore.xrtop": ("vdd", "xtank.xcore.gbias", True),
@@ -66,7 +65,8 @@ SIGNED = {
 # taken about the nominal current.
 TAIL_PATH = ("n.xtank.xcore.xmtail", "n.xtank.xcore.xmref", "n.xbias.")
 PUSH_SHARE = 0.02
-PUSH_START = 6e-9
+PUSH_START = 5e-9
+PUSH_STOP = 10e-9
 
 GROUPS = ("tail", "pair", "coil", "bank", "varactor", "bias", "load")
 TAIL_MIRROR = 20
@@ -162,7 +162,7 @@ def pushing(corner, workdir, coarse, tail):
     for k, extra in enumerate((-PUSH_SHARE * tail, PUSH_SHARE * tail)):
         lines = dco.next_stages() + "* extra tail current\nipush xtank.xcore.tail 0 dc %.6g\n" % extra
         name = "push%d" % k
-        spice.run(dco.tank_deck(corner, coarse, FINE, extra=lines), workdir / name, name)
+        spice.run(dco.tank_deck(corner, coarse, FINE, extra=lines, stop=PUSH_STOP), workdir / name, name)
         data = read_raw(workdir / name / "tank.raw", names=["time", "v(outp)", "v(outn)"])
         found.append(oscillation(data["time"], data["v(outp)"] - data["v(outn)"], PUSH_START))
     return 2 * math.pi * (found[1] - found[0]) / (2 * PUSH_SHARE * tail), found
