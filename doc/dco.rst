@@ -266,6 +266,153 @@ Leeson estimate (dBc/Hz)    -122.2    -117.6    -124.8
 The coil takes most of the loss. At tt the coil alone has Q = 10 and the tank 8.2,
 so the bank, the pair and the next stages together hold Q near 46.
 
+Phase noise
+-----------
+
+The dco_noise bench (``bench/dco_noise.py``) estimates the phase noise of the tank from its
+impulse sensitivity function (ISF) and the noise of its devices, after "A General Theory of
+Phase Noise in Electrical Oscillators" (Hajimiri and Lee). ngspice has no periodic noise
+analysis and its devices are silent in transient, so every figure in this section is an
+estimate from simulated sensitivities and device noise.
+
+The tank runs as on the dco bench, with the bias block at its reset trim, the next stages
+and the code buffers. A first run at coarse 63 and fine 128 gives the frequency, and the
+coarse code for 5.0 GHz follows from 0.29% of 1/f\ :sup:`2` a code. All further runs use
+that code and fine 128.
+
+ISF
+~~~
+
+One transient at the 5 GHz code runs on a 0.997 ps step (200 steps a cycle). After 4 ns,
+26 charge kicks of 10 fC and then 4 of 20 fC are injected into outp and drawn from outn,
+each a triangle 4 ps wide, 3.382 periods apart, so that their phases walk evenly over the
+cycle. A kick at the voltage peak moves the amplitude, which recovers in about 0.7 ns, and
+the phase keeps moving for about 3 ns (AM to PM), longer than the kick spacing. The zero
+crossings of outp - outn from 1 ns before the first kick are therefore fitted at once with
+a period, a slow drift and, for each kick, a step and a late part that grows with the
+recovery time, which the fit also finds. The whole shift over the charge is the ISF at the
+kick's phase, with phase 0 at the rising crossing of outp - outn. A sixth-order Fourier
+series is fitted to the 10 fC kicks, and the 20 fC kicks check linearity against it.
+
+Runs with three kicks 4 ns apart, each read against an unkicked run of the same tank, gave
+the same late part within 2% of the ISF's cosine term at tt and at fast.
+
+Noise at the bias points
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Sixteen instants of the last settled cycle before the first kick are frozen. outp, outn
+and the pair's two gates are held at their instant voltages through 1 H, which sets the
+operating point and is open at every noise frequency. At each point .noise runs with the
+default sparse solver at the oscillation frequency and at 1 MHz, with a 1 A test current
+into outp and out of outn as its input, so that each device's output noise over the gain
+is its noise current across the tank. The white density of a device is taken at the
+oscillation frequency, its 1/f part at 1 MHz as its total less its thermal parts. The
+1/f density falls with a slope of 1.00 from 100 kHz to 1 MHz at every corner.
+
+A device's 1/f noise counts with its sign over the cycle. An AC test current at each device
+of dco_core (pair, tail, mirror reference, gate bias resistors) gives the sign of its
+transfer at every point, and a resistor's noise also takes the direction of its current.
+Devices with negligible 1/f noise (bank, next stages) are bounded with the magnitude of the
+ISF.
+
+The tail current reaches the phase through the tail node as well as through the tank, so
+a differential kick does not see all of its effect. The 1/f noise of the tail path (tail
+device, mirror reference and bias block) is therefore referred to the tail current, at the
+points where the pair is switched over, and weighed with the pushing of two more tank runs
+with 2% of the tail current drawn from or fed into the tail node.
+
+Estimate
+~~~~~~~~
+
+With h the ISF, S the white density and a the signed 1/f amplitude at 1 MHz of a device,
+and K the pushing for the tail path,
+
+.. math:: L(f) = \sum \frac{\overline{h^2 S}}{2 (2 \pi f)^2}
+   + \sum \frac{\overline{h a}^{\,2}}{2 (2 \pi f)^2} \frac{1\ \mathrm{MHz}}{f}
+   + \sum_{\mathrm{tail\ path}} \frac{K^2 a_t^2}{2 (2 \pi f)^2} \frac{1\ \mathrm{MHz}}{f}
+
+where the bar is the mean over the cycle and a\ :sub:`t` the device's 1/f amplitude in the
+tail current. Devices add in power within a group:
+
+==========  ==========================================================================
+Group       Devices
+==========  ==========================================================================
+tail        tail device and mirror reference of dco_core
+pair        cross-coupled pair
+coil        series resistance of the coil
+bank        coarse switches and their bias resistors, gate and well resistors, code buffers
+varactor    fine units
+bias        bias block, gate bias of dco_core, bank bias string
+load        cml_div2, cml2cmos and cml_buf
+==========  ==========================================================================
+
+Leeson's estimate is printed beside the total, with F = 3, the measured amplitude, Rp =
+πA/(2I) and I twenty times the itail current measured at the bias block's output.
+
+The nodes behind series capacitors (varactor gates, coarse switch nodes) and the next
+stages' inputs stay at their DC bias in the noise runs. The white density at the
+oscillation frequency stands for every harmonic that folds.
+
+``bench.dco_noise.measure(corner, workdir)`` runs the bench at one corner and returns its
+result, whose ``noise`` gives L(f) (``noise.dbc(offsets)``) and the coefficients of the
+1/f\ :sup:`2` and 1/f\ :sup:`3` parts (``noise.coefficients()``).
+``bench.dco_noise.phase_noise(corner, workdir, offsets)`` returns L(f) over offsets from
+10 kHz to 80 MHz with the same coefficients.
+
+Results
+~~~~~~~
+
+Schematic bank. Each column is one run of
+``signoff sim signoff/pll.toml dco_noise --corner CORNER``, at 1 MHz offset.
+
+======================================  ========  ========  ========  =================
+Figure                                  tt        slow      fast      specification
+======================================  ========  ========  ========  =================
+coarse code (fine 128)                  58        23        95
+frequency (GHz)                         5.005     5.012     5.031
+amplitude (V, differential)             0.863     0.688     1.140
+tail current (mA)                       8.63      9.56      8.06
+ISF cosine term (rad/pC)                0.720     0.959     0.511
+ISF sine term, AM to PM (rad/pC)        0.092     0.151     -0.116
+pushing by the tail (MHz/mA)            2.73      3.56      -6.38
+pn_tail_dbc                             -119.38   -117.10   -113.94
+pn_pair_dbc                             -122.22   -118.03   -127.06
+pn_coil_dbc                             -125.36   -120.60   -130.77
+pn_bank_dbc                             -133.17   -130.20   -137.27
+pn_varactor_dbc                         -137.90   -133.78   -142.46
+pn_bias_dbc                             -111.46   -109.67   -104.95
+pn_load_dbc                             -140.96   -138.17   -144.55
+pn_1mhz_dbc                             -110.33   -108.14   -104.40   -106 or less
+flicker_corner_khz                      4456      3226      46230
+leeson_1mhz_dbc                         -120.22   -115.55   -125.43
+cpu_min                                 4.54      4.68      5.00      5 (budget)
+======================================  ========  ========  ========  =================
+
+.. figure:: img/phase_noise_tt.png
+
+   Phase noise by group against offset, dco_noise bench at tt, schematic bank.
+
+The ISF's fit residual was 0.4 to 1.3% of its rms, and the 20 fC kicks lay within 1.4
+to 3.4% of the fit. The row is met at tt and slow and missed at fast.
+
+The estimate lies 7 to 21 dB above Leeson's. White noise alone gives -117.7 dBc/Hz at
+tt, -114.4 at slow and -121.1 at fast, within 1.2 to 4.3 dB of Leeson with F = 3. The
+passive groups alone (coil, bank, varactor, load) give -124.4, -119.9 and -129.5, within
+0.7 dB of Leeson with F = 1, which checks the ISF and the referral of the tank's own
+noise. The rest is 1/f noise of the tail path, which Leeson's formula leaves out. The
+bias block's constant-gm core (xm_p1, xm_n1, xm_p2 and xm_n2 at 50 µA a branch) reaches
+the tail through itail's 7.75 units and the 1:20 mirror, about 155 times in current, and
+the tail current pushes the frequency. At fast the amplitude is 1.14 V, the sign of the
+AM-to-PM term turns, and the pushing grows to -6.4 MHz/mA. The flicker corner therefore
+lies above 1 MHz at every corner, so the phase noise at 1 MHz is set by the bias block.
+
+The same runs' densities, with the noise of the bias block and of the mirror reference 20 dB
+lower at 1 MHz, give -118.7 dBc/Hz at tt, -114.9 at slow and -119.9 at fast. A low-pass on
+the tail mirror's gate with its corner near 100 kHz would give such a reduction. This
+change to dco_core has not been made, so the row stays open at fast.
+
+The bank is the schematic, and the row is judged on the extracted bank once it is drawn.
+
 Change note
 -----------
 

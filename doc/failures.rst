@@ -166,10 +166,10 @@ Start settling in the first kick's reading
    The first kick's window reached back to 2 ns, where the tank was still settling, and the crossings there curved by about 10 fs. The first kick read 3% of the ISF's rms off the fit, and the ISF's mean came out at 0.0026 rad/pC (tt), with a fit residual of 2.2%. With the first kick read over a window as long as the others' the residual fell to 0.4% and the mean to 0.0010 ± 0.0004 rad/pC. The fit now starts 1 ns before the first kick.
 
 ISF read before the amplitude had recovered
-   Each kick was first read from crossings 0.3 to 0.68 ns after it. A run with three kicks 4 ns apart against an unkicked run of the same tank showed that a kick at the voltage peak keeps moving the phase for about 3 ns, with a time constant of 0.7 ns, while the amplitude recovers: 31.5 fs of the final shift at tt (14% of the shift of a kick at the zero crossing) and 37 fs at fast (23%), of which the early reading caught about half at fast and little at tt. This is the AM-to-PM part of the ISF, through which the tail's flicker reaches the phase. The early reading gave the sine term of the ISF as -0.0045 rad/pC at tt and -0.048 rad/pC at fast. The bench now fits every crossing with a step and a late part growing with the recovery time for each kick, which gives +0.093 rad/pC at tt and -0.124 rad/pC at fast, within 2% of the cosine term of the long-window runs.
+   Each kick was first read from crossings 0.3 to 0.68 ns after it. A run with three kicks 4 ns apart against an unkicked run of the same tank showed that a kick at the voltage peak keeps moving the phase for about 3 ns, with a time constant of 0.7 ns, while the amplitude recovers: 31.5 fs of the final shift at tt (14% of the shift of a kick at the zero crossing) and 37 fs at fast (23%), of which the early reading caught about half at fast and little at tt. This is the AM-to-PM part of the ISF, through which the tail's flicker reaches the phase. The early reading gave the sine term of the ISF as -0.0045 rad/pC at tt and -0.048 rad/pC at fast. The bench now fits every crossing with a step and a late part growing with the recovery time for each kick, which gives about +0.09 rad/pC at tt and -0.12 rad/pC at fast, within 2% of the cosine term of the long-window runs.
 
 Tail flicker weighed with the tank's ISF alone
-   The tail current's 1/f noise was first referred to a differential current at the tank and weighed with the ISF of a differential kick. That gave 4.60 MHz/mA of pushing at tt, and the flicker of the bias block and the tail mirror set the phase noise: -106.57 dBc/Hz at tt, -103.77 at slow and -105.03 at fast (dco_noise bench, schematic). Two tank runs at the 5 GHz code with 2% more current drawn from the tail node moved the frequency by 1.48 MHz/mA at tt, because a slower tail current also moves the tail node and with it the pair's capacitance, which a differential kick does not reach. The bench now refers the tail path's 1/f noise to the tail current and weighs it with the pushing of these two runs.
+   The tail current's 1/f noise was first referred to a differential current at the tank and weighed with the ISF of a differential kick. That gave 4.60 MHz/mA of pushing at tt, and the flicker of the bias block and the tail mirror set the phase noise: -106.57 dBc/Hz at tt, -103.77 at slow and -105.03 at fast (dco_noise bench, schematic). Two tank runs at the 5 GHz code with 2% of the tail current drawn from or fed into the tail node moved the frequency by 2.73 MHz/mA at tt, because a slow tail current also moves the tail node and with it the pair's capacitances, which a differential kick does not reach. The bench now refers the tail path's 1/f noise to the tail current and weighs it with the pushing of these two runs. The pushing bends with the current: a run with the trim's half unit on (6.3% more tail) moved the frequency by only 1.48 MHz/mA, and a one-sided difference of 2% gave 2.57 MHz/mA, so the bench takes the difference about the nominal current.
 
 Gate bias resistors bounded without sign
    The frozen bias points drive current through the 5 kΩ gate bias resistors of dco_core (up to 60 µA), and rhigh has 1/f noise that scales with its current. Weighed with the magnitude of the ISF, as a bound, their flicker gave -111.7 dBc/Hz at 1 MHz (tt), above every other group. Their current reverses over the cycle, so the bench now signs each resistor's flicker by the direction of its current and by the sign of its transfer to the tank, which gives -131.4 dBc/Hz. Only devices whose flicker is negligible keep the bound.
@@ -182,3 +182,14 @@ Integrated plot written for the spectrum
 
 Tail current read with the wrong sign
    The first run after the bias block took over itail read the current of the 0 V source in its output with the wrong sign, and Leeson's estimate stopped on a negative Rp. The sign is fixed and a current that is not positive now fails the run.
+
+Phase noise missed at fast
+   The dco_noise bench gives -104.40 dBc/Hz at 1 MHz at fast against the specification's -106 (schematic bank), while tt gives -110.33 and slow -108.14. The 1/f noise of the bias block's constant-gm core, mirrored about 155 times into the tail, sets it through the tail current's pushing, -6.38 MHz/mA at fast, where the amplitude is 1.14 V. Leeson's estimate, which has no 1/f term, is -125.43. The same run's densities with the noise of the bias block and of the mirror reference 20 dB lower give -119.9 dBc/Hz. No design change has been tried yet. The fix belongs in dco_core (a low-pass on the tail mirror's gate) or in the bias block's itail output.
+
+   The fast figure through the bench's revisions, each a dco_noise run at fast with the bias block at its reset trim:
+
+   1. ISF read 0.3 ns after each kick, tail flicker through the tank's ISF: -112.50 dBc/Hz.
+   2. ISF with the amplitude's recovery: -105.03 dBc/Hz.
+   3. Tail path through the pushing of a one-sided 2% step: -103.94 dBc/Hz.
+   4. Pushing about the nominal current: -104.34 dBc/Hz.
+   5. 24 single kicks instead of 26 and shorter pushing runs, for the CPU budget: -104.40 dBc/Hz (5.00 CPU-minutes).
