@@ -267,16 +267,21 @@ def sections(log):
 def device_totals(plot):
     """Output noise (V/sqrt(Hz)) of each device, and each device's flicker part."""
     names = {k for k in plot if k.startswith("onoise_") and k != "onoise_spectrum"}
+    parts = {}
+    for name in names:
+        owners = [name[:i] for i in range(len("onoise_"), len(name)) if name[i] == "_" and name[:i] in names]
+        if owners:
+            parts.setdefault(max(owners, key=len), []).append(name)
     totals = {}
     flicker = {}
     for name in names:
-        if any(name.startswith(other + "_") for other in names if len(other) < len(name)):
+        if any(name[:i] in names for i in range(len("onoise_"), len(name)) if name[i] == "_"):
             continue
         device = name[len("onoise_"):]
-        parts = [k for k in names if k.startswith(name + "_")]
-        thermal = sum(plot[k] ** 2 for k in parts if not k.endswith(("_flicker", "_1overf")))
+        own = parts.get(name, [])
+        thermal = sum(plot[k] ** 2 for k in own if not k.endswith(("_flicker", "_1overf")))
         totals[device] = plot[name]
-        flicker[device] = np.sqrt(np.clip(plot[name] ** 2 - thermal, 0, None)) if parts else 0 * plot[name]
+        flicker[device] = np.sqrt(np.clip(plot[name] ** 2 - thermal, 0, None)) if own else 0 * plot[name]
     if not totals:
         raise BenchError("noise run gave no device contributions")
     return totals, flicker
@@ -364,12 +369,17 @@ class NoiseDensities:
         return sum(np.mean(s.white) for s in self.sources if s.group == group)
 
 
+def cpu_seconds():
+    """User time of this process and of its finished ngspice runs."""
+    return sum(resource.getrusage(who).ru_utime for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+
+
 class Result:
     """Everything the bench measures at one corner."""
 
     def __init__(self, corner, workdir):
         workdir = Path(workdir)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        before = cpu_seconds()
         self.probe = probe_frequency(corner, workdir)
         self.coarse = coarse_for(self.probe)
 
@@ -394,7 +404,7 @@ class Result:
 
         self.densities = NoiseDensities(corner, workdir, self.coarse, self.frequency, phases, values)
         self.noise = hajimiri(self.isf.coefficients, self.densities.sources, self.pushing)
-        self.cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        self.cpu = cpu_seconds() - before
         h = evaluate_isf(self.isf.coefficients, phases)
         self.tank_pushing = np.mean(h * self.densities.tail_transfer)
 
