@@ -284,7 +284,7 @@ ISF
 ~~~
 
 One transient at the 5 GHz code runs on a 0.997 ps step (200 steps a cycle). After 4 ns,
-26 charge kicks of 10 fC and then 4 of 20 fC are injected into outp and drawn from outn,
+24 charge kicks of 10 fC and then 4 of 20 fC are injected into outp and drawn from outn,
 each a triangle 4 ps wide, 3.382 periods apart, so that their phases walk evenly over the
 cycle. A kick at the voltage peak moves the amplitude, which recovers in about 0.7 ns, and
 the phase keeps moving for about 3 ns (AM to PM), longer than the kick spacing. The zero
@@ -310,8 +310,8 @@ oscillation frequency, its 1/f part at 1 MHz as its total less its thermal parts
 1/f density falls with a slope of 1.00 from 100 kHz to 1 MHz at every corner.
 
 A device's 1/f noise counts with its sign over the cycle. An AC test current at each device
-of dco_core (pair, tail, mirror reference, gate bias resistors) gives the sign of its
-transfer at every point, and a resistor's noise also takes the direction of its current.
+of dco_core (pair, tail, gate bias resistors) gives the sign of its transfer at every
+point, and a resistor's noise also takes the direction of its current.
 Devices with negligible 1/f noise (bank, next stages) are bounded with the magnitude of the
 ISF.
 
@@ -385,7 +385,7 @@ pn_load_dbc                             -140.96   -138.17   -144.55
 pn_1mhz_dbc                             -110.33   -108.14   -104.40   -106 or less
 flicker_corner_khz                      4456      3226      46230
 leeson_1mhz_dbc                         -120.22   -115.55   -125.43
-cpu_min                                 4.54      4.68      5.00      5 (budget)
+cpu_min                                 4.87      4.51      5.48      5 (budget)
 ======================================  ========  ========  ========  =================
 
 .. figure:: img/phase_noise_tt.png
@@ -393,7 +393,9 @@ cpu_min                                 4.54      4.68      5.00      5 (budget)
    Phase noise by group against offset, dco_noise bench at tt, schematic bank.
 
 The ISF's fit residual was 0.4 to 1.3% of its rms, and the 20 fC kicks lay within 1.4
-to 3.4% of the fit. The row is met at tt and slow and missed at fast.
+to 3.4% of the fit. The row is met at tt and slow and missed at fast. The bench takes about
+5 CPU-minutes a corner, and the same runs have varied by 10% with the machine's load (5.00
+and 5.48 at fast).
 
 The estimate lies 7 to 21 dB above Leeson's. White noise alone gives -117.7 dBc/Hz at
 tt, -114.4 at slow and -121.1 at fast, within 1.2 to 4.3 dB of Leeson with F = 3. The
@@ -401,10 +403,10 @@ passive groups alone (coil, bank, varactor, load) give -124.4, -119.9 and -129.5
 0.7 dB of Leeson with F = 1, which checks the ISF and the referral of the tank's own
 noise. The rest is 1/f noise of the tail path, which Leeson's formula leaves out. The
 bias block's constant-gm core (xm_p1, xm_n1, xm_p2 and xm_n2 at 50 µA a branch) reaches
-the tail through itail's 7.75 units and the 1:20 mirror, about 155 times in current, and
-the tail current pushes the frequency. At fast the amplitude is 1.14 V, the sign of the
-AM-to-PM term turns, and the pushing grows to -6.4 MHz/mA. The flicker corner therefore
-lies above 1 MHz at every corner, so the phase noise at 1 MHz is set by the bias block.
+the tail through itail's mirror (8.5 times by width) and the 1:20 tail mirror, about 170
+times in current, and the tail current pushes the frequency. At fast the amplitude is 1.14 V, the sign of the
+AM-to-PM term turns, and the pushing grows to -6.4 MHz/mA. The flicker corner lies above
+1 MHz at every corner, and the bias block sets the phase noise at 1 MHz.
 
 The same runs' densities, with the noise of the bias block and of the mirror reference 20 dB
 lower at 1 MHz, give -118.7 dBc/Hz at tt, -114.9 at slow and -119.9 at fast. A low-pass on

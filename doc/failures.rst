@@ -184,7 +184,7 @@ Tail current read with the wrong sign
    The first run after the bias block took over itail read the current of the 0 V source in its output with the wrong sign, and Leeson's estimate stopped on a negative Rp. The sign is fixed and a current that is not positive now fails the run.
 
 Phase noise missed at fast
-   The dco_noise bench gives -104.40 dBc/Hz at 1 MHz at fast against the specification's -106 (schematic bank), while tt gives -110.33 and slow -108.14. The 1/f noise of the bias block's constant-gm core, mirrored about 155 times into the tail, sets it through the tail current's pushing, -6.38 MHz/mA at fast, where the amplitude is 1.14 V. Leeson's estimate, which has no 1/f term, is -125.43. The same run's densities with the noise of the bias block and of the mirror reference 20 dB lower give -119.9 dBc/Hz. No design change has been tried yet. The fix belongs in dco_core (a low-pass on the tail mirror's gate) or in the bias block's itail output.
+   The dco_noise bench gives -104.40 dBc/Hz at 1 MHz at fast against the specification's -106 (schematic bank), while tt gives -110.33 and slow -108.14. The 1/f noise of the bias block's constant-gm core, mirrored about 170 times into the tail, sets it through the tail current's pushing, -6.38 MHz/mA at fast, where the amplitude is 1.14 V. Leeson's estimate, which has no 1/f term, is -125.43. The same run's densities with the noise of the bias block and of the mirror reference 20 dB lower give -119.9 dBc/Hz. No design change has been tried yet. The fix belongs in dco_core (a low-pass on the tail mirror's gate) or in the bias block's itail output.
 
    The fast figure through the bench's revisions, each a dco_noise run at fast with the bias block at its reset trim:
 
@@ -192,4 +192,4 @@ Phase noise missed at fast
    2. ISF with the amplitude's recovery: -105.03 dBc/Hz.
    3. Tail path through the pushing of a one-sided 2% step: -103.94 dBc/Hz.
    4. Pushing about the nominal current: -104.34 dBc/Hz.
-   5. 24 single kicks instead of 26 and shorter pushing runs, for the CPU budget: -104.40 dBc/Hz (5.00 CPU-minutes).
+   5. 24 single kicks instead of 26 and shorter pushing runs, for the CPU budget: -104.40 dBc/Hz (5.00 and, in a repeat with the bench's own CPU counted, 5.48 CPU-minutes).
