@@ -18,7 +18,7 @@ which ``tank.sp`` drives.
 Pin                Direction  Function
 =================  =========  ====================================================
 outp, outn         inout      tank nodes, DC level vdd
-tail_ref           in         0.55 mA from the bias block, mirrored 1:20
+tail_ref           in         itail from the bias block, mirrored 1:20
 coarse0..6         in         1 switches the bit's capacitor in (frequency down)
 fine_t0..14        in         thermometer, 1 puts the unit in its low state (up)
 fine_b0..3         in         binary units of 1, 2, 4 and 8 LSB, 1 is up
@@ -46,6 +46,44 @@ the tank swing reaches them. With DC-coupled gates the gate would reach vdd plus
 (1.9 V at fast) against the bulk. The chosen bias splits the stress about evenly
 between gate-bulk, gate-drain and drain-source. The tail is a 1:20 mirror at
 L = 0.26 µm that holds its current down to 0.3 V on its drain.
+
+Tail current
+------------
+
+The tail mirrors itail of the bias block, a constant-gm reference on an rppd resistor.
+Its trim (tail_trim1, tail_trim0) is a register of the product, and its reset code 00
+serves every corner, because the frequency counter cannot tell the process corner and
+nothing sets the trim before the band search. A unit is 55 µA at tt, and each trim step
+is half a unit.
+
+=====  =====  ========  ========  ========
+Code   Units  tt (µA)   slow      fast
+=====  =====  ========  ========  ========
+00     7.75   428       472       402
+01     8.25   455       502       427
+10     8.75   482       530       453
+11     9.25   509       558       478
+=====  =====  ========  ========  ========
+
+The reference rises by about 0.4% per kelvin, but the resistor corner pairs with the
+temperature against it. At fast the rppd corner (bcs, 10% low) lifts the current by about
+a quarter and the cold coil raises the tank's parallel resistance, while at slow the wcs
+resistor cuts it. The reset code is therefore set by the fast corner, where the
+drain-source voltage of the pair on the top band limits it (1.448 V against the kit's
+1.5 V), and the slow corner runs at 0.68 V differential at 5 GHz.
+
+============================  ========  ========  ========
+Output at reset               tt        slow      fast
+============================  ========  ========  ========
+ibias_div (µA)                252       278       235
+ibias_c2c (µA)                101       111       94
+ibias_buf (µA)                295       299       278
+vbias (V)                     0.801     0.907     0.706
+============================  ========  ========  ========
+
+Both tables are from the bias bench (``bench/bias.sp``, each output into a diode like the
+input of the block it feeds, schematic), run by ``signoff sim signoff/crossings.toml bias
+--corner tt,slow,fast``.
 
 Coarse bank
 -----------
@@ -116,8 +154,8 @@ Start-up
 
 Every tank run starts from its operating point with 56 mA flowing through the coil
 from a bench source between the coil's inner nodes, which is removed at t = 0. The
-tank then starts at about 1 V differential, near the final amplitude, and its
-amplitude settles within 3 ns. The bias nodes take longer, and the frequency still
+tank then starts at about 1 V differential, near the final amplitude (0.86 V at tt at
+the reset trim), and its amplitude settles within 3 ns. The bias nodes take longer, and the frequency still
 drifts by about 40 ppm from the first to the second half of the measured window, alike
 in every run. Preset node voltages (.ic) cannot do this: without uic the coil shorts
 outp to outn in the operating point, and a preset on the AC-coupled gates latches the
@@ -130,22 +168,22 @@ Start drift
 
 The drift bench (``bench/drift.py``, ``make drift``) runs the DCO open loop for 400 ns
 at tt, coarse 63 and fine 128, with itail, ibias_div, ibias_c2c, ibias_buf and vbias
-from the bias block (enabled, tail trim 00), and with cml_div2, cml2cmos, tspc_div2,
+from the bias block (enabled, reset trim 00), and with cml_div2, cml2cmos, tspc_div2,
 div8 and cml_buf as in the loop. Its codes start at 0 in the operating point and step
 to their levels 20 ps after start, as the logic's outputs do in the loop bench. It
 prints the frequency, amplitude and bias node means in 20 ns windows, and the drift is
 the spread of the window frequencies from 60 ns to the end. One fine LSB is taken as
 120 kHz.
 
-====================================  ==============  ==============
-Figure (drift bench, tt, schematic)   earlier bias    present bias
-====================================  ==============  ==============
-20 to 40 ns, from the last window     986 kHz         -0.3 kHz
-drift after 60 ns                     1148 kHz        17.6 kHz
-drift after 60 ns (fine LSB)          9.6             0.15
-amplitude, 20 to 40 ns                1.018 V         1.071 V
-amplitude, 380 to 400 ns              1.068 V         1.072 V
-====================================  ==============  ==============
+====================================  ==============  ==============  ==============
+Figure (drift bench, tt, schematic)   earlier bias    10 units        reset trim
+====================================  ==============  ==============  ==============
+20 to 40 ns, from the last window     986 kHz         -0.3 kHz        -70.3 kHz
+drift after 60 ns                     1148 kHz        17.6 kHz        9.6 kHz
+drift after 60 ns (fine LSB)          9.6             0.15            0.08
+amplitude, 20 to 40 ns                1.018 V         1.071 V         0.835 V
+amplitude, 380 to 400 ns              1.068 V         1.072 V         0.836 V
+====================================  ==============  ==============  ==============
 
 The earlier bias is the first bank bias, a 91 kΩ rhigh string (13 µA) and 100 kΩ on
 every coarse switch node, run once by hand with a header written like signoff's.
@@ -155,9 +193,12 @@ varactor gate nodes discharged through the string's 21 kΩ. At 400 ns fbias was 
 at 0.90 V and the frequency still falling, so 1148 kHz understates the drift. This is
 the drift that the whole loop showed.
 
-With the present bias the largest window offset from 20 ns on is -44.7 kHz (0.4 LSB,
-40 to 60 ns), and fbias and cbias are within 0.5 mV of their final values from 40 ns.
-The run took 25 CPU-minutes.
+The last two columns have the present bank bias. The first of them ran with itail at
+10 units (the trim's earlier code 00), where the largest window offset from 20 ns on was
+-44.7 kHz (0.4 LSB, 40 to 60 ns) and the run took 25 CPU-minutes. At the reset trim
+(7.75 units) the largest offset from 20 ns on is -70.3 kHz (0.6 LSB, 20 to 40 ns), fbias
+and cbias are within 0.3 mV of their final values from 40 ns, and the run took 20
+CPU-minutes (``signoff sim signoff/pll.toml drift --corner tt``).
 
 Three hand runs with the earlier bias found the slow node. Each ran 200 ns at tt,
 coarse 63 and fine 128, with the codes at their levels in the operating point: the
@@ -173,13 +214,11 @@ dco bench
 ---------
 
 ``bench/dco.py`` runs four transients of the tank with its code buffers (sg13g2_buf_2)
-and a 0.55 mA stand-in current source for itail. The tank drives the schematics of
-cml_div2 and cml_buf, whose bias comes from stand-in sources (0.25 mA, 0.3 mA and
-0.8 V). The divider output carries 15 fF a side for cml2cmos and the buffer output
-50 fF a side for the serializer, both estimates. The itail stand-in follows the
-architecture's tail current with temperature: 12 mA when hot and 7.5 mA when cold,
-which is the trimmed value that holds every device under 1.5 V at the top of the
-range.
+and the bias block, enabled at its reset trim, which drives tail_ref and biases the
+next stages. The tank drives the schematics of cml_div2 and cml_buf, and cml_div2
+drives cml2cmos, so that ibias_div, ibias_c2c, ibias_buf and vbias all carry their
+loads. cml2cmos's output carries 6 fF for tspc_div2 and its wire, and the buffer
+output 50 fF a side for the serializer, both estimates.
 Every run uses trap integration, the same TMAX of 3.3 ps (53 steps a cycle at 5.7 GHz)
 and the same start, and measures from 4 to 12 ns.
 
@@ -201,46 +240,27 @@ tank over the measured window of every run.
 Results
 -------
 
-Schematic of coil, dco_core and bank. Each column is one run of
-``signoff sim signoff/pll.toml dco --corner CORNER``.
+Schematic of coil, dco_core and bank, with the bias block at its reset trim. Each column
+is one run of ``signoff sim signoff/pll.toml dco --corner CORNER``.
 
 ======================  ========  ========  ========  =================
 Figure                  tt        slow      fast      specification
 ======================  ========  ========  ========  =================
-f_min_ghz               4.563     4.300     4.834     4.9 or less
-f_max_ghz               5.457     5.235     5.711     5.1 or more
+f_min_ghz               4.559     4.293     4.836     4.9 or less
+f_max_ghz               5.485     5.234     5.702     5.1 or more
 overlap_pct             75.3      76.0      74.2      30 or more
-fine_step_khz           121.1     156.3     101.6     200 or less
-amplitude_v             1.084     0.868     1.059
-vdev_max_v              1.354     1.190     1.386     1.5 (kit rating)
-model_error_khz         -70       -2.5      8.9
-cpu_s                   124       148       151       240 (budget)
+fine_step_khz           126.1     159.2     100.7     200 or less
+amplitude_v             0.856     0.680     1.130
+vdev_max_v              1.242     1.160     1.448     1.5 (kit rating)
+model_error_khz         -0.2      49.9      3.9
+cpu_s                   135       151       164       240 (budget)
 ======================  ========  ========  ========  =================
 
-The least overlap falls at the coarse transition 55 to 56 at tt, 23 to 24 at slow and
-87 to 88 at fast. The largest fine step falls on the highest band in use, at the
-boundary from fine code 239 to 240 at tt.
-
-The same bench was run once by hand, outside CI and with a header written like
-signoff's, at the two crossings where cap_cmim and the MOS devices move apart. These
-runs were made with the earlier bank bias (91 kΩ divider, 100 kΩ on every switch node)
-and have not been repeated since. The
-first takes ff devices with cap_cmim and resistors at wcs, 1.26 V, -40 °C, coil_l 1.03
-and coil_r 0.9. The second takes ss devices with bcs, 1.14 V, 105 °C, coil_l 0.97 and
-coil_r 1.1.
-
-======================  ============  ============
-Figure                  ff, cap wcs   ss, cap bcs
-======================  ============  ============
-f_min_ghz               4.337         4.797
-f_max_ghz               5.204         5.731
-overlap_pct             77.5          72.7
-fine_step_khz           144.6         104.5
-amplitude_v             1.234         0.684
-vdev_max_v              1.364         1.190
-======================  ============  ============
-
-The smallest amplitude at 5 GHz, 0.68 V differential, falls at the ss crossing.
+The largest device voltage at fast is the drain-source voltage of the pair on the
+highest band (coarse 0, fine 255, 1.42 V amplitude). At 5 GHz it is 1.285 V, the gate
+to bulk of the coarse MSB switch. The smallest amplitude, 0.38 V at slow on the lowest
+band (coarse 127), lies outside the bands that reach 4.9 to 5.1 GHz. The runs at the
+crossings of the ranges are kept in the document "Crossings of the ranges".
 
 .. figure:: img/tuning_tt.png
 
@@ -256,15 +276,16 @@ It is an estimate, and the phase noise row is judged on the dco_noise bench.
 ==========================  ========  ========  ========
 At 5 GHz, 1 MHz offset      tt        slow      fast
 ==========================  ========  ========  ========
-Tail current (mA)           11        12        7.5
-Amplitude (V)               1.084     0.868     1.059
-Rp (Ω)                      154       114       222
-Tank Q                      8.2       5.9       12.1
-Leeson estimate (dBc/Hz)    -122.2    -117.6    -124.8
+Tail current (mA)           8.56      9.45      8.04
+Amplitude (V)               0.856     0.680     1.130
+Rp (Ω)                      157       113       221
+Tank Q                      8.3       5.8       12.1
+Leeson estimate (dBc/Hz)    -120.2    -115.5    -125.4
 ==========================  ========  ========  ========
 
-The coil takes most of the loss. At tt the coil alone has Q = 10 and the tank 8.2,
-so the bank, the pair and the next stages together hold Q near 46.
+The tail current is twenty times itail from the bias bench. The coil takes most of the
+loss. At tt the coil alone has Q = 10 and the tank 8.3, so the bank, the pair and the
+next stages together hold Q near 50.
 
 Phase noise
 -----------
