@@ -59,26 +59,26 @@ is half a unit.
 =====  =====  ========  ========  ========
 Code   Units  tt (µA)   slow      fast
 =====  =====  ========  ========  ========
-00     7.75   428       472       402
-01     8.25   455       502       427
-10     8.75   482       530       453
-11     9.25   509       558       478
+00     7.75   428       490       385
+01     8.25   455       520       409
+10     8.75   482       550       434
+11     9.25   509       580       458
 =====  =====  ========  ========  ========
 
 The reference rises by about 0.4% per kelvin, but the resistor corner pairs with the
 temperature against it. At fast the rppd corner (bcs, 10% low) lifts the current by about
 a quarter and the cold coil raises the tank's parallel resistance, while at slow the wcs
 resistor cuts it. The reset code is therefore set by the fast corner, where the
-drain-source voltage of the pair on the top band limits it (1.448 V against the kit's
-1.5 V), and the slow corner runs at 0.68 V differential at 5 GHz.
+drain-source voltage of the pair on the top band limits it (1.409 V against the kit's
+1.5 V), and the slow corner runs at 0.71 V differential at 5 GHz.
 
 ============================  ========  ========  ========
 Output at reset               tt        slow      fast
 ============================  ========  ========  ========
-ibias_div (µA)                252       278       235
-ibias_c2c (µA)                101       111       94
-ibias_buf (µA)                295       299       278
-vbias (V)                     0.801     0.907     0.706
+ibias_div (µA)                251       289       225
+ibias_c2c (µA)                100       115       90
+ibias_buf (µA)                297       308       268
+vbias (V)                     0.802     0.921     0.693
 ============================  ========  ========  ========
 
 Both tables are from the bias bench (``bench/bias.sp``, each output into a diode like the
@@ -246,19 +246,19 @@ is one run of ``signoff sim signoff/pll.toml dco --corner CORNER``.
 ======================  ========  ========  ========  =================
 Figure                  tt        slow      fast      specification
 ======================  ========  ========  ========  =================
-f_min_ghz               4.559     4.293     4.836     4.9 or less
-f_max_ghz               5.485     5.234     5.702     5.1 or more
+f_min_ghz               4.560     4.294     4.837     4.9 or less
+f_max_ghz               5.486     5.235     5.710     5.1 or more
 overlap_pct             75.3      76.0      74.2      30 or more
-fine_step_khz           126.1     159.2     100.7     200 or less
-amplitude_v             0.856     0.680     1.130
-vdev_max_v              1.242     1.160     1.448     1.5 (kit rating)
-model_error_khz         -0.2      49.9      3.9
-cpu_s                   135       151       164       240 (budget)
+fine_step_khz           126.1     159.0     101.2     200 or less
+amplitude_v             0.851     0.706     1.087
+vdev_max_v              1.241     1.161     1.409     1.5 (kit rating)
+model_error_khz         -0.1      55.6      26.8
+cpu_s                   131       147       133       240 (budget)
 ======================  ========  ========  ========  =================
 
 The largest device voltage at fast is the drain-source voltage of the pair on the
-highest band (coarse 0, fine 255, 1.42 V amplitude). At 5 GHz it is 1.285 V, the gate
-to bulk of the coarse MSB switch. The smallest amplitude, 0.38 V at slow on the lowest
+highest band (coarse 0, fine 255, 1.38 V amplitude). At 5 GHz it is 1.285 V, the gate
+to bulk of the coarse MSB switch. The smallest amplitude, 0.40 V at slow on the lowest
 band (coarse 127), lies outside the bands that reach 4.9 to 5.1 GHz. The runs at the
 crossings of the ranges are kept in the document "Crossings of the ranges".
 
@@ -276,11 +276,11 @@ It is an estimate, and the phase noise row is judged on the dco_noise bench.
 ==========================  ========  ========  ========
 At 5 GHz, 1 MHz offset      tt        slow      fast
 ==========================  ========  ========  ========
-Tail current (mA)           8.56      9.45      8.04
-Amplitude (V)               0.856     0.680     1.130
-Rp (Ω)                      157       113       221
-Tank Q                      8.3       5.8       12.1
-Leeson estimate (dBc/Hz)    -120.2    -115.5    -125.4
+Tail current (mA)           8.55      9.79      7.69
+Amplitude (V)               0.851     0.706     1.087
+Rp (Ω)                      156       113       222
+Tank Q                      8.3       5.8       12.2
+Leeson estimate (dBc/Hz)    -120.1    -115.9    -125.1
 ==========================  ========  ========  ========
 
 The tail current is twenty times itail from the bias bench. The coil takes most of the
@@ -389,50 +389,48 @@ Schematic bank. Each column is one run of
 ======================================  ========  ========  ========  =================
 Figure                                  tt        slow      fast      specification
 ======================================  ========  ========  ========  =================
-coarse code (fine 128)                  58        23        95
-frequency (GHz)                         5.005     5.012     5.031
-amplitude (V, differential)             0.863     0.688     1.140
-tail current (mA)                       8.63      9.56      8.06
-ISF cosine term (rad/pC)                0.720     0.959     0.511
-ISF sine term, AM to PM (rad/pC)        0.092     0.151     -0.116
-pushing by the tail (MHz/mA)            2.73      3.56      -6.38
-pn_tail_dbc                             -119.38   -117.10   -113.94
-pn_pair_dbc                             -122.22   -118.03   -127.06
-pn_coil_dbc                             -125.36   -120.60   -130.77
-pn_bank_dbc                             -133.17   -130.20   -137.27
-pn_varactor_dbc                         -137.90   -133.78   -142.46
-pn_bias_dbc                             -111.46   -109.67   -104.95
-pn_load_dbc                             -140.96   -138.17   -144.55
-pn_1mhz_dbc                             -110.33   -108.14   -104.40   -106 or less
-flicker_corner_khz                      4456      3226      46230
-leeson_1mhz_dbc                         -120.22   -115.55   -125.43
-cpu_min                                 4.87      4.51      5.48      5 (budget)
+coarse code (fine 128)                  58        23        96
+frequency (GHz)                         5.006     5.013     5.029
+amplitude (V, differential)             0.858     0.714     1.098
+tail current (mA)                       8.58      9.88      7.69
+ISF cosine term (rad/pC)                0.723     0.922     0.533
+ISF sine term, AM to PM (rad/pC)        0.089     0.139     -0.073
+pushing by the tail (MHz/mA)            2.86      3.38      -4.43
+pn_tail_dbc                             -119.15   -117.35   -117.09
+pn_pair_dbc                             -122.21   -118.37   -126.73
+pn_coil_dbc                             -125.33   -120.95   -130.54
+pn_bank_dbc                             -133.15   -130.55   -137.07
+pn_varactor_dbc                         -137.88   -134.13   -142.24
+pn_bias_dbc                             -117.50   -116.34   -115.09
+pn_load_dbc                             -140.59   -138.21   -144.04
+pn_1mhz_dbc                             -114.02   -111.83   -112.69   -106 or less
+flicker_corner_khz                      1283      905       5731
+leeson_1mhz_dbc                         -120.18   -115.88   -125.15
+cpu_min                                 5.34      4.74      4.61      5 (budget)
 ======================================  ========  ========  ========  =================
 
 .. figure:: img/phase_noise_tt.png
 
    Phase noise by group against offset, dco_noise bench at tt, schematic bank.
 
-The ISF's fit residual was 0.4 to 1.3% of its rms, and the 20 fC kicks lay within 1.4
-to 3.4% of the fit. The row is met at tt and slow and missed at fast. The bench takes about
-5 CPU-minutes a corner, and the same runs have varied by 10% with the machine's load (5.00
-and 5.48 at fast).
+The ISF's fit residual was 0.3 to 1.2% of its rms, and the 20 fC kicks lay within 1.4
+to 2.9% of the fit. The row is met at every corner. The bench takes about 5 CPU-minutes a
+corner, and the same runs have varied by 10% with the machine's load.
 
-The estimate lies 7 to 21 dB above Leeson's. White noise alone gives -117.7 dBc/Hz at
-tt, -114.4 at slow and -121.1 at fast, within 1.2 to 4.3 dB of Leeson with F = 3. The
-passive groups alone (coil, bank, varactor, load) give -124.4, -119.9 and -129.5, within
-0.7 dB of Leeson with F = 1, which checks the ISF and the referral of the tank's own
-noise. The rest is 1/f noise of the tail path, which Leeson's formula leaves out. The
-bias block's constant-gm core (xm_p1, xm_n1, xm_p2 and xm_n2 at 50 µA a branch) reaches
-the tail through itail's mirror (8.5 times by width) and the 1:20 tail mirror, about 170
-times in current, and the tail current pushes the frequency. At fast the amplitude is 1.14 V, the sign of the
-AM-to-PM term turns, and the pushing grows to -6.4 MHz/mA. The flicker corner lies above
-1 MHz at every corner, and the bias block sets the phase noise at 1 MHz.
+The estimate lies 6 to 13 dB above Leeson's. The passive groups alone (coil, bank,
+varactor, load) fall within about 1 dB of Leeson with F = 1, which checks the ISF and the
+referral of the tank's own noise. The rest is 1/f noise of the tail path, which Leeson's
+formula leaves out. The bias block's constant-gm core reaches the tail through itail's
+mirror (8.5 times by width) and the 1:20 tail mirror, about 170 times in current, and the
+tail current pushes the frequency. The flicker corner lies near 1 MHz at tt and slow and
+at 5.7 MHz at fast, where the amplitude is 1.1 V and the sign of the AM-to-PM term turns.
 
-The same runs' densities, with the noise of the bias block and of the mirror reference 20 dB
-lower at 1 MHz, give -118.7 dBc/Hz at tt, -114.9 at slow and -119.9 at fast. A low-pass on
-the tail mirror's gate with its corner near 100 kHz would give such a reduction. This
-change to dco_core has not been made, so the row stays open at fast.
+With the bias block's core and mirrors at 1 µm length the bench gave -110.33, -108.14 and
+-104.40 dBc/Hz at tt, slow and fast, with the bias group at -111.5, -109.7 and -105.0, and
+the row missed at fast. Every device on pgate and ngate now has twice the length and twice
+the width (four times the area, the same W/L), which lowers the core's 1/f noise in the
+tail current. The reset itail moved by -0.1% at tt, +3.7% at slow and -4.3% at fast
+(bias bench). The table above is from the longer devices.
 
 The bank is the schematic, and the row is judged on the extracted bank once it is drawn.
 

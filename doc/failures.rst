@@ -226,7 +226,7 @@ Tail current read with the wrong sign
    The first run after the bias block took over itail read the current of the 0 V source in its output with the wrong sign, and Leeson's estimate stopped on a negative Rp. The sign is fixed and a current that is not positive now fails the run.
 
 Phase noise missed at fast
-   The dco_noise bench gives -104.40 dBc/Hz at 1 MHz at fast against the specification's -106 (schematic bank), while tt gives -110.33 and slow -108.14. The 1/f noise of the bias block's constant-gm core, mirrored about 170 times into the tail, sets it through the tail current's pushing, -6.38 MHz/mA at fast, where the amplitude is 1.14 V. Leeson's estimate, which has no 1/f term, is -125.43. The same run's densities with the noise of the bias block and of the mirror reference 20 dB lower give -119.9 dBc/Hz. No design change has been tried yet. The fix belongs in dco_core (a low-pass on the tail mirror's gate) or in the bias block's itail output.
+   The dco_noise bench gave -104.40 dBc/Hz at 1 MHz at fast against the specification's -106 (schematic bank), while tt gave -110.33 and slow -108.14. The 1/f noise of the bias block's constant-gm core, mirrored about 170 times into the tail, set it through the tail current's pushing, -6.38 MHz/mA at fast, where the amplitude was 1.14 V. Leeson's estimate, which has no 1/f term, is -125.43. A low-pass on the tail mirror's gate was not taken, because a corner near 100 kHz would settle over microseconds at start-up, beyond the lock-time budget's 0.5 µs for bias and DCO start. The core's devices and every mirror device on its gates now have twice the length and twice the width, four times the area at the same W/L. dco_noise then gave -114.02, -111.83 and -112.69 dBc/Hz at tt, slow and fast, with the bias group at -117.5, -116.3 and -115.1, and the dco rows stayed met (device voltage 1.409 V at fast).
 
    The fast figure through the bench's revisions, each a dco_noise run at fast with the bias block at its reset trim:
 
@@ -235,3 +235,4 @@ Phase noise missed at fast
    3. Tail path through the pushing of a one-sided 2% step: -103.94 dBc/Hz.
    4. Pushing about the nominal current: -104.34 dBc/Hz.
    5. 24 single kicks instead of 26 and shorter pushing runs, for the CPU budget: -104.40 dBc/Hz (5.00 and, in a repeat with the bench's own CPU counted, 5.48 CPU-minutes).
+   6. Bias core and mirrors at 2 µm length and twice the width: -112.69 dBc/Hz (4.61 CPU-minutes).

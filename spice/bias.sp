@@ -12,11 +12,12 @@ xm_t1_p trim1b trim1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xm_t1_n trim1b trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * core, 50 ua a branch
-* long devices keep the mirror error from channel-length modulation near 1%
-xm_p1 pgate pgate vdd vdd sg13_lv_pmos w=20u l=1u ng=4   ; vsg near 0.6 v leaves 0.6 v for the outputs
-xm_p2 ngate pgate vdd vdd sg13_lv_pmos w=20u l=1u ng=4
-xm_n1 ngate ngate vss vss sg13_lv_nmos w=2u l=1u   ; 1x side of the beta multiplier
-xm_n2 pgate ngate sdeg vss sg13_lv_nmos w=8u l=1u ng=4   ; 4x side, current set by delta vgs over rdeg
+* long devices keep the mirror error from channel-length modulation near 1%, and
+* 2 um by twice the width keeps their 1/f noise, mirrored 170 times into the tail, off the dco's phase noise
+xm_p1 pgate pgate vdd vdd sg13_lv_pmos w=40u l=2u ng=8   ; vsg near 0.6 v leaves 0.6 v for the outputs
+xm_p2 ngate pgate vdd vdd sg13_lv_pmos w=40u l=2u ng=8
+xm_n1 ngate ngate vss vss sg13_lv_nmos w=4u l=2u ng=2   ; 1x side of the beta multiplier
+xm_n2 pgate ngate sdeg vss sg13_lv_nmos w=16u l=2u ng=8   ; 4x side, current set by delta vgs over rdeg
 xrdeg sdeg vss vss rppd w=2u l=26.5u   ; about 3.5 kohm, 50 ua at tt
 
 * start-up
@@ -32,24 +33,24 @@ xm_d2 ngate enb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * vbias, 25 ua into rppd over a diode
 * the diode's vgs rises at cold as the reference current falls, so vbias holds near 0.8 v
-xm_vb vbias pgate vdd vdd sg13_lv_pmos w=10u l=1u ng=2
+xm_vb vbias pgate vdd vdd sg13_lv_pmos w=20u l=2u ng=4
 xrvb vbias vb_diode vss rppd w=0.5u l=18u   ; about 9.5 kohm
 xm_vb_diode vb_diode vb_diode vss vss sg13_lv_nmos w=1u l=0.5u
 xcvb vbias vss cap_cmim w=10u l=10u   ; keeps kickback of the ac-coupled pairs off vbias
 
 * current outputs, 50 ua units
-xm_div ibias_div pgate vdd vdd sg13_lv_pmos w=20u l=1u ng=4 m=5
-xm_c2c ibias_c2c pgate vdd vdd sg13_lv_pmos w=20u l=1u ng=4 m=2
-xm_buf ibias_buf pgate vdd vdd sg13_lv_pmos w=20u l=1u ng=4 m=6
+xm_div ibias_div pgate vdd vdd sg13_lv_pmos w=40u l=2u ng=8 m=5
+xm_c2c ibias_c2c pgate vdd vdd sg13_lv_pmos w=40u l=2u ng=8 m=2
+xm_buf ibias_buf pgate vdd vdd sg13_lv_pmos w=40u l=2u ng=8 m=6
 
 * itail, 55 ua units, 7.75 at reset (426 ua, 8.5 ma in the tail), each trim bit adds current
 * the reset level holds the pair under 1.5 v on the top band at fast, where rppd at bcs lifts
 * this reference by about a quarter while the cold coil raises the tank's parallel resistance
-xm_tail itail pgate vdd vdd sg13_lv_pmos w=22u l=1u ng=4 m=7
-xm_tail_q itail pgate vdd vdd sg13_lv_pmos w=16.5u l=1u ng=3   ; three quarters of a unit, same finger
-xm_tail_t0 tail_t0 pgate vdd vdd sg13_lv_pmos w=11u l=1u ng=2   ; half a unit, on while trim0 is high
+xm_tail itail pgate vdd vdd sg13_lv_pmos w=44u l=2u ng=8 m=7
+xm_tail_q itail pgate vdd vdd sg13_lv_pmos w=33u l=2u ng=6   ; three quarters of a unit, same finger
+xm_tail_t0 tail_t0 pgate vdd vdd sg13_lv_pmos w=22u l=2u ng=4   ; half a unit, on while trim0 is high
 xm_sw_t0 itail trim0b tail_t0 vdd sg13_lv_pmos w=4u l=0.13u
-xm_tail_t1 tail_t1 pgate vdd vdd sg13_lv_pmos w=22u l=1u ng=4   ; one unit, on while trim1 is high
+xm_tail_t1 tail_t1 pgate vdd vdd sg13_lv_pmos w=44u l=2u ng=8   ; one unit, on while trim1 is high
 xm_sw_t1 itail trim1b tail_t1 vdd sg13_lv_pmos w=4u l=0.13u
 
 * wire estimates on the long output runs
