@@ -23,6 +23,10 @@ slow_passives_bcs      ss       1.14     105     bcs               0.97    1.1
 The coil's resistance follows the temperature of each crossing on top of coil_r. The bias
 block runs at its reset trim (code 00) in every bench that holds it.
 
+These runs were made before the bias block's core and mirrors were lengthened for the DCO's
+phase noise, which moved the reset itail by +3.7% at slow and -4.3% at fast. The crossings
+have not been run again since.
+
 Results
 -------
 
