@@ -49,8 +49,8 @@ xm_dummyb_p vdd div_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 
 * threshold for div at 0.75 vdd
 * a high threshold keeps the latch fast when div is low
-xr_vref_top vdd vref vss rppd w=0.5u l=50u   ; 11 ua through the pair
-xr_vref_bottom vref vss vss rppd w=0.5u l=150u
+xr_vref_top vdd vref vss rppd w=2u l=20u   ; 110 ua, so kickback decays within the half cycle before sampling
+xr_vref_bottom vref vss vss rppd w=2u l=60u
 xc_vref vref vss cap_cmim w=10u l=10u   ; 150 ff holds vref against kickback from the latch
 
 * strongarm latch
