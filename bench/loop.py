@@ -29,8 +29,9 @@ REF_EDGE = 40e-12
 # about 20 ns to settle from that step, so the DCO is measured after them.
 DIV_RESET = 1e-9
 MEASURE_START = 20e-9
-MEASURE_STOP = 30e-9
+MEASURE_STOP = 28e-9
 RELEASE_CYCLES = 2.5
+EARLIEST_EDGE = 0.2e-9
 RUN_CYCLES = 58
 SETTLING_RUN_CYCLES = 72
 WHOLE_LOOP_CORNERS = ("tt",)
@@ -46,17 +47,15 @@ GAINS = dict(KP_ACQ_M=128, KP_ACQ_E=5, KI_ACQ_M=128, KI_ACQ_E=-5,
              KP_TRK_M=192, KP_TRK_E=2, KI_TRK_M=128, KI_TRK_E=-3, ACQ_UPDATES=10, DITHER=1)
 ACQ_KP_LSB = 16
 
-# itail trim (trim1 trim0) a corner: the tail comes down at fast, where the swing would overstress the pair
-TAIL_TRIM = {"tt": "00", "slow": "00", "fast": "10"}
-
 # ten cycles on transistors from lock: div late by the offset up to edge TEN_FLIP, early after it
-# With the logic released between edges 2 and 3, the decisions on edges 1 and 2 raise the code from
-# edge 5 for two updates, and the first pair after the flip lowers it from edge 11 (settling deck).
+# With the logic released between edges 2 and 3, the pair of decisions on edges 4 and 5 raises
+# the code from edge 8 and the first pair after the flip lowers it from edge 10. The windows
+# take one edge either side.
 TEN_CYCLES = 10
 TEN_OFFSET = 40e-12
-TEN_FLIP = 8
-TEN_UP = (5, 10)
-TEN_DOWN = 11
+TEN_FLIP = 6
+TEN_UP = (7, 10)
+TEN_DOWN = (10, 13)
 
 # detector sweep: div moves across ref and back, in 1 ps steps near zero and 2 ps beyond 4 ps
 DETECTOR_SKEWS = [-8e-12, -6e-12] + [k * 1e-12 for k in range(-4, 5)] + [6e-12, 8e-12]
@@ -128,8 +127,9 @@ def logic_lines(vvp, vdd, release, code_nodes, buffered):
     outputs = " ".join(code_nodes[i] for i in reversed(range(28)))
     lines = f"""* logic: decisions in through adc bridges, codes out through dac bridges
 vrstn rst_n 0 pwl(0 0 {release:.6e} 0 {release + 50e-12:.6e} {vdd})
+* one threshold, because an unknown state between two would reach Icarus as a second clock edge
 aref [early rst_n ref_clk] [d_early d_rst_n d_ref] to_logic
-.model to_logic adc_bridge(in_low={0.4 * vdd:.4f} in_high={0.6 * vdd:.4f} rise_delay=1e-12 fall_delay=1e-12)
+.model to_logic adc_bridge(in_low={0.5 * vdd:.4f} in_high={0.5 * vdd:.4f} rise_delay=1e-12 fall_delay=1e-12)
 alogic [d_early d_rst_n d_ref] [{digital_codes}] logic
 .model logic d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay=20p)
 acode [{digital_codes}] [{outputs}] from_logic
@@ -144,7 +144,6 @@ acode [{digital_codes}] [{outputs}] from_logic
 def deck(corner, vvp, stop, ref_starts, release):
     """The whole loop: transistor blocks, the logic in d_cosim, kit buffers between them."""
     vdd = corner.vdd
-    trim1, trim0 = ("vdd" if bit == "1" else "0" for bit in TAIL_TRIM[corner.name])
     probes = " ".join(PROBES + ["v(%s)" % name for name, _ in CODE_BITS if name.startswith("fine")])
     code_nodes = ["code%d" % i for i in range(28)]
     return f"""* closed loop on transistors
@@ -164,13 +163,13 @@ vdd_stim vdd_stim 0 {vdd}
 vdivrst div_rst_source 0 pwl(0 {vdd} {DIV_RESET:.4e} {vdd} {DIV_RESET + 50e-12:.4e} 0)
 xdivrst div_rst div_rst_source vdd_stim 0 sg13g2_buf_1
 
-* the IP
+* the IP, detector trim at mid-code, itail trim at its reset code 00
 xpll ref_in ref_clk early div_clk div_count div_rst st0 st1 st2 st3
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6
 + fine_t0 fine_t1 fine_t2 fine_t3 fine_t4 fine_t5 fine_t6 fine_t7
 + fine_t8 fine_t9 fine_t10 fine_t11 fine_t12 fine_t13 fine_t14
 + fine_b0 fine_b1 fine_b2 fine_b3
-+ 0 0 0 vdd vdd {trim0} {trim1}
++ 0 0 0 vdd vdd 0 0
 + clk_p clk_n vdd 0 pll
 
 * serializer clock input, and the clock pins of the logic and the frequency counter (estimates)
@@ -373,7 +372,9 @@ def step_start(div_edges, chain, error):
     edges = div_edges[div_edges > MEASURE_START]
     if len(edges) < 1:
         raise LoopError("no divider edge in the open-loop run")
-    return (edges[0] - error - chain - REF_EDGE / 2) % T_REF
+    start = (edges[0] - error - chain - REF_EDGE / 2) % T_REF
+    # a cycle later where an offset of the first edge could reach back past zero
+    return start + T_REF if start < EARLIEST_EDGE else start
 
 
 def loop_errors(data, vdd, release, ref="v(xpll.ref)"):
@@ -503,7 +504,7 @@ def ten_cycles(corner, workdir, coarse, integ, runs, slope):
     errors, _ = phase_errors(t, data["v(xpll.ref)"], data["v(div_clk)"], vdd / 2)
 
     window = div_edges[div_edges > release - T_REF / 2][:TEN_CYCLES + 1]
-    if len(window) < TEN_CYCLES + 1 or len(ref_edges) < TEN_DOWN + 2:
+    if len(window) < TEN_CYCLES + 1 or len(ref_edges) < TEN_DOWN[1] + 1:
         raise LoopError("the ten-cycle run holds %d divider edges after release" % len(window))
     counts = [int(np.sum((dco_edges > a) & (dco_edges <= b))) for a, b in zip(window[:-1], window[1:])]
 
@@ -513,10 +514,10 @@ def ten_cycles(corner, workdir, coarse, integ, runs, slope):
         return (len(inside) - 1) / (inside[-1] - inside[0])
 
     base = np.mean([cycle_frequency(k) for k in range(1, TEN_UP[0])])
-    up = np.mean([cycle_frequency(k) for k in range(*TEN_UP)]) - base
-    down = cycle_frequency(TEN_DOWN) - base
+    up = max(cycle_frequency(k) for k in range(*TEN_UP)) - base
+    down = min(cycle_frequency(k) for k in range(*TEN_DOWN)) - base
     threshold = ACQ_KP_LSB * slope
-    for k in range(1, TEN_DOWN + 1):
+    for k in range(1, TEN_DOWN[1]):
         print("# ten cycles: edge %2d  error %7.2f ps  DCO %+8.1f kHz"
               % (k, errors[k] * 1e12, (cycle_frequency(k) - base) / 1e3))
     return counts, up, down, threshold
@@ -571,7 +572,7 @@ def model_tune(corner, workdir, coarse, integ, tank, d_transistor, pd_offset, lo
 
 def model_closed(workdir, coarse, integ, tank, settings, placed, step, cycles):
     """The behavioural loop on the same step, presets and gears. Returns its errors from release."""
-    settings = dict(settings, ref_delay=settings["ref_delay"] + step - placed)
+    settings = dict(settings, ref_delay=settings["ref_delay"] + placed - step)
     settings["t_reset"] = settings["ref_delay"] + RELEASE_CYCLES * T_REF
     vvp = compile_logic(workdir, coarse, integ)
     text = run_model.write_deck(tank, vvp, settings, cycles + 4, workdir)
