@@ -482,6 +482,33 @@ def settling_run(corner, workdir, coarse, integ, tank, runs, log):
     return errors, ref_times, d_transistor
 
 
+def cycle_counts(dco_edges, div_edges):
+    """DCO rising edges in each divider period."""
+    return [int(np.sum((dco_edges > a) & (dco_edges <= b))) for a, b in zip(div_edges[:-1], div_edges[1:])]
+
+
+def cycle_frequencies(dco_edges, ref_edges):
+    """DCO frequency in each reference cycle, from the DCO's rising edges inside it."""
+    frequencies = []
+    for a, b in zip(ref_edges[:-1], ref_edges[1:]):
+        inside = dco_edges[(dco_edges > a) & (dco_edges <= b)]
+        if len(inside) < 2:
+            raise LoopError("%d DCO edges between reference edges at %.3f and %.3f ns"
+                            % (len(inside), a * 1e9, b * 1e9))
+        frequencies.append((len(inside) - 1) / (inside[-1] - inside[0]))
+    return np.array(frequencies)
+
+
+def correction(frequencies, up, down):
+    """Largest rise of the DCO frequency in the cycles of up and largest fall in those of down.
+
+    Both are taken against the mean of the cycles from the second to the one before up.
+    """
+    base = np.mean(frequencies[1:up[0]])
+    return (float(np.max(frequencies[up[0]:up[1]]) - base),
+            float(np.min(frequencies[down[0]:down[1]]) - base))
+
+
 def ten_cycles(corner, workdir, coarse, integ, runs, slope):
     """Ten reference cycles on transistors from lock, div late and then early by TEN_OFFSET.
 
@@ -506,20 +533,14 @@ def ten_cycles(corner, workdir, coarse, integ, runs, slope):
     window = div_edges[div_edges > release - T_REF / 2][:TEN_CYCLES + 1]
     if len(window) < TEN_CYCLES + 1 or len(ref_edges) < TEN_DOWN[1] + 1:
         raise LoopError("the ten-cycle run holds %d divider edges after release" % len(window))
-    counts = [int(np.sum((dco_edges > a) & (dco_edges <= b))) for a, b in zip(window[:-1], window[1:])]
-
-    # DCO frequency between reference edges, counted from the first edge after release
-    def cycle_frequency(k):
-        inside = dco_edges[(dco_edges > ref_edges[k]) & (dco_edges <= ref_edges[k + 1])]
-        return (len(inside) - 1) / (inside[-1] - inside[0])
-
-    base = np.mean([cycle_frequency(k) for k in range(1, TEN_UP[0])])
-    up = max(cycle_frequency(k) for k in range(*TEN_UP)) - base
-    down = min(cycle_frequency(k) for k in range(*TEN_DOWN)) - base
+    counts = cycle_counts(dco_edges, window)
+    frequencies = cycle_frequencies(dco_edges, ref_edges[:TEN_DOWN[1] + 1])
+    up, down = correction(frequencies, TEN_UP, TEN_DOWN)
     threshold = ACQ_KP_LSB * slope
+    base = np.mean(frequencies[1:TEN_UP[0]])
     for k in range(1, TEN_DOWN[1]):
         print("# ten cycles: edge %2d  error %7.2f ps  DCO %+8.1f kHz"
-              % (k, errors[k] * 1e12, (cycle_frequency(k) - base) / 1e3))
+              % (k, errors[k] * 1e12, (frequencies[k] - base) / 1e3))
     return counts, up, down, threshold
 
 
