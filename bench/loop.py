@@ -100,12 +100,10 @@ def compile_logic(workdir, coarse, integ, gains=None, tag="logic"):
     return vvp
 
 
-def clock_source(name, node, vdd, starts, stop):
+def clock_source(name, node, vdd, starts):
     """Clock with a rising ramp starting at each time of starts, high for half a period."""
     points = ["0 0"]
     for start in starts:
-        if start + T_REF / 2 + REF_EDGE > stop:
-            break
         points += ["%.6e 0" % start, "%.6e %g" % (start + REF_EDGE, vdd),
                    "%.6e %g" % (start + T_REF / 2, vdd), "%.6e 0" % (start + T_REF / 2 + REF_EDGE)]
     return "%s %s 0 pwl(%s)" % (name, node, " ".join(points))
@@ -113,7 +111,7 @@ def clock_source(name, node, vdd, starts, stop):
 
 def reference_lines(vdd, starts, stop):
     return f"""* reference clock through a kit inverter chain (kit cells list their output first)
-{clock_source("vref", "ref_source", vdd, starts, stop)}
+{clock_source("vref", "ref_source", vdd, starts)}
 rref ref_source ref_pad 100
 xref1 ref_b ref_pad vdd_stim 0 sg13g2_inv_2
 xref2 ref_in ref_b vdd_stim 0 sg13g2_inv_4
@@ -259,7 +257,7 @@ vdd vdd 0 {vdd}
 vdd_stim vdd_stim 0 {vdd}
 
 {reference_lines(vdd, ref_starts, stop)}
-{clock_source("vdiv", "div_drive", vdd, div_starts, stop)}
+{clock_source("vdiv", "div_drive", vdd, div_starts)}
 {pins_lines("div_drive")}
 .option method=trap
 .control
@@ -407,10 +405,21 @@ def print_settled(run, errors):
               % (run, len(errors) - settle, SETTLED_CYCLES))
 
 
-def whole_loop(corner, workdir, coarse, integ, runs):
+def preset_edges(runs, integ, slope):
+    """Divider edges of the last open-loop run, moved to the DCO frequency at the preset.
+
+    The logic holds the integer part of the preset through reset, so the loop's DCO runs that
+    much away from the last open-loop run until release, and its edges drift by some picoseconds.
+    """
+    code, last = runs[-1]
+    f_preset = last["f"] + ((integ >> 16) - code) * slope
+    return last["div_edges"] * last["f"] / f_preset
+
+
+def whole_loop(corner, workdir, coarse, integ, runs, slope):
     """The closed loop on transistors from a 100 ps step. Returns errors and the raw data."""
     last = runs[-1][1]
-    ref_delay = step_start(last["div_edges"], last["chain"], INITIAL_ERROR)
+    ref_delay = step_start(preset_edges(runs, integ, slope), last["chain"], INITIAL_ERROR)
     release = ref_delay + RELEASE_CYCLES * T_REF
     stop = ref_delay + (RUN_CYCLES + 3) * T_REF
     data = run_deck(corner, workdir, "closed", coarse, integ, stop, periodic(ref_delay, stop), release)
@@ -517,7 +526,7 @@ def ten_cycles(corner, workdir, coarse, integ, runs, slope):
     """
     vdd = corner.vdd
     last = runs[-1][1]
-    aligned = step_start(last["div_edges"], last["chain"], 0.0)
+    aligned = step_start(preset_edges(runs, integ, slope), last["chain"], 0.0)
     release = aligned + RELEASE_CYCLES * T_REF
     stop = aligned + (3 + TEN_CYCLES) * T_REF + 1.5e-9
     starts = [aligned + k * T_REF + (-TEN_OFFSET if k < TEN_FLIP else TEN_OFFSET)
@@ -628,7 +637,7 @@ def main():
     log = []
     tank, settings, placed = model_tune(corner, workdir, coarse, integ, tank, d_transistor, offset, log)
     if whole:
-        errors, ref_times, data, release = whole_loop(corner, workdir, coarse, integ, runs)
+        errors, ref_times, data, release = whole_loop(corner, workdir, coarse, integ, runs, slope)
         name = "whole transistor loop"
         print_settled(name, errors)
         t = data["time"]

@@ -82,6 +82,9 @@ Mismatch spread at slow
 
    Nominal runs with 5 mV in series with the gates of one group at a time showed why attempts 5 and 6 helped little. The first inverters of both timing paths moved the offset by 0.22 ps/mV, which gives 1.5 to 1.7 ps each from their threshold mismatch, through the slope of the pin. The cross-coupled pair gave 0.7 ps a side, and the larger latch halved the weight of the input pair's offset (vref moved by 8.6 mV: -3.0 ps against -1.56 ps).
 
+Reference node of the latch kicked in operation
+   The loop settled near -6.2 ps at slow while the bbpd bench gave +1.15 ps. A sweep of div across ref through refrx and a copy of div8's output stage, one decision a reference cycle as in the loop, gave -5.22 ps at slow (loop bench's detector sweep, schematic). At each sampling edge vref sat 18.6 mV above its value in the operating point. The latch's kickback on the 150 fF node decayed with the 3 ns time constant of its 20 kOhm divider, and the bbpd bench, which decides once from the operating point, never saw it. The divider now carries 110 uA (about 2 kOhm, 0.3 ns). vref is within 0.2 mV of its operating point at the sampling edge, and the sweep gives -2.22 ps at slow.
+
 Output buffer tail in triode
    The first stage's tail sat at 0.12 V and ran 1.2 mA instead of 2 mA. The pair was widened, the input biased at 0.8 vdd from the cell's own rppd divider, and the tail ratios raised by 10%.
 
@@ -108,6 +111,12 @@ Decisions on the time grid
 
 Measures at microseconds
    ``meas`` keeps seven significant digits of an absolute time, 1 ps at 1 µs. Phase errors are measured as one trig/targ interval, and each measure starts from a sentinel, because a failed measure keeps its old value.
+
+Resonator below its LC frequency
+   The Verilog-A resonator with its cubic limiter ran 0.24% below the frequency of its fitted L and C (4.9877 GHz against 5.0000 GHz at slow), about 90 fine LSB. The loop bench retunes the fixed capacitance from open runs of the model until it runs within 20 kHz of 5.000 GHz at the presets, which took three runs at slow, and the settling run uses the retuned resonator.
+
+Behavioural divider faster than its drive
+   At slow the kit inverters and the copy of div8's output stage that carry the behavioural divider's output to the detector's div pin take 440 ps, more than the whole transistor divider from the tank to div_clk, so no positive delay of the XSPICE divider matched it. The divider then takes one DCO cycle more, which puts div_clk at the same phase of the tank.
 
 Oscillator locked to the time step
    With a maximum step of 4 ps, exactly 50 steps of the 200 ps period, the model's oscillator locked to the time grid and tracking looked settled when it was not. The model and the transistor loop use 3.9 ps, and a 1 ps run agrees with it within 0.5 ps.
@@ -136,10 +145,18 @@ Lock of the transistor loop at tt
    7. The same with the detector's final sizing: 17.84 ps, mean error -6.6 ps, 52.6 CPU-minutes.
    8. Acquire 16 LSB and 1/8 LSB for 16 updates, then 3 LSB and 1/16 LSB, chosen with a phase-domain estimate of the limit cycle: 11.46 ps at tt (10.98 ps at slow), met, 50.6 CPU-minutes. The phase overshot to -11.5 ps after the pull-in and was still returning at 0.25 ps a cycle at the end of the run, because the acquire integrator wound up by about 4 LSB, so the run's mean error (-8.38 ps) is not a settled figure. A smaller acquire Ki is the next step.
 
+   9. Acquire 16 LSB and 1/64 LSB for 10 updates, then 3 LSB and 1/16 LSB, 58 cycles, with the logic clocked twice a reference cycle (see "Logic clocked twice per reference edge"): the acquire gear ended after 10 cycles with the phase at 55 ps, and the second gear pulled the rest in at about 1 ps a cycle, 42.97 ps, mean error +21.5 ps, settled at cycle 47, 32.2 CPU-minutes.
+
    The drift and the detector's drive were the two causes left after attempt 4. Both are repaired (see "Start drift after a code step" and "Detector benched with sharper edges than the loop").
+
+Logic clocked twice per reference edge
+   The adc_bridge that brings ref_clk, early and rst_n into d_cosim had an undefined band between 0.4 and 0.6 vdd. d_cosim passed the unknown state to Icarus, which took both 0 to x and x to 1 as rising edges, so the logic ran twice each reference cycle: the filter updated on single decisions every cycle, and the acquire gear lasted half the cycles set. A settling run at slow changed the fine code on consecutive reference edges, where the same logic alone in Icarus updates on every second one. The bridge now switches at vdd/2 with no undefined band. Attempts 1 to 9 above ran with the fault.
 
 Preset from a linear fine slope
    The first preset search took the fine slope from codes 128 and 192 and extrapolated, which left the DCO 581 kHz off at fast. The search now takes two secant steps on integer codes and sets the fraction from the last one.
+
+Coarse search from a fixed band step
+   With a fixed band step of 7 MHz the preset search at slow went from coarse 64 (4.693 GHz) to 20 and 24, four whole-loop runs before the fine secant. The search now starts at the band of 5.000 GHz at tt and takes 1/f^2 as linear in the coarse code, with the slope from the last two codes or from the design's coarse step as a share of the tank capacitance.
 
 KLU with d_cosim
    ``.option klu`` on the whole-loop deck made ngspice end with a segmentation fault at the operating point. The loop runs with the default sparse solver.

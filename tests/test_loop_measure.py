@@ -102,3 +102,13 @@ def test_step_start_stays_after_zero():
     assert whole_periods(20.1e-9 - meet) < 1e-6
     late = loop.step_start(edges, 0.3e-9, 100e-12)
     assert whole_periods(late - start + 100e-12) < 1e-6
+
+
+def test_preset_edges_follow_the_preset_frequency():
+    edges = np.array([20.0e-9, 26.4e-9])
+    runs = [(128, {}), (112, {"f": 4.998e9, "div_edges": edges})]
+    # a preset 16 LSB higher at 125 kHz a step runs 2 MHz faster, so the edges come earlier
+    moved = loop.preset_edges(runs, 128 << 16, 125e3)
+    np.testing.assert_allclose(moved, edges * 4.998 / 5.000)
+    assert np.all(moved < edges)
+    assert np.all(loop.preset_edges(runs, 112 << 16, 125e3) == edges)
