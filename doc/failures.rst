@@ -134,7 +134,7 @@ d_cosim bit order
    d_cosim maps the first node of each list to the most significant bit of the Verilog vector. The loop deck lists the inputs as early, rst_n, clk_ref and the outputs from track down to coarse0.
 
 Lock of the transistor loop at tt
-   Each attempt is one loop bench run at tt from a 100 ps step, with the phase error over the last 32 reference cycles (schematic). Attempts 5 to 8 were run with ``signoff sim signoff/pll.toml loop``, the slow figures by the same bench at slow before it was limited to the whole loop at tt.
+   Each attempt is one loop bench run at tt from a 100 ps step, with the phase error over the last 32 reference cycles (schematic). Attempts 5 to 10 were run with ``signoff sim signoff/pll.toml loop``, the slow figures by the same bench at slow before it was limited to the whole loop at tt.
 
    1. Acquire 12 LSB and 1/32 LSB for 12 updates, then the product's tracking gains (Kp 9/256 LSB): pulled in to 16 ps and drifted back out, 23.5 ps. The tracking gear settles over microseconds.
    2. Acquire 12 LSB proportional only for 10 updates, then 4 LSB and 1/64 LSB: reached 50 ps and lost it again, 59 ps (186 ps at slow).
@@ -144,10 +144,20 @@ Lock of the transistor loop at tt
    6. The same gears after the bank bias repair and with the presets measured from 20 to 30 ns: 16.19 ps (18.84 ps at slow), mean error -6.5 ps. The second gear's proportional step of 2.9 ps a cycle, with about four cycles of loop latency, left a sawtooth of 19 ps peak to peak.
    7. The same with the detector's final sizing: 17.84 ps, mean error -6.6 ps, 52.6 CPU-minutes.
    8. Acquire 16 LSB and 1/8 LSB for 16 updates, then 3 LSB and 1/16 LSB, chosen with a phase-domain estimate of the limit cycle: 11.46 ps at tt (10.98 ps at slow), met, 50.6 CPU-minutes. The phase overshot to -11.5 ps after the pull-in and was still returning at 0.25 ps a cycle at the end of the run, because the acquire integrator wound up by about 4 LSB, so the run's mean error (-8.38 ps) is not a settled figure. A smaller acquire Ki is the next step.
-
    9. Acquire 16 LSB and 1/64 LSB for 10 updates, then 3 LSB and 1/16 LSB, 58 cycles, with the logic clocked twice a reference cycle (see "Logic clocked twice per reference edge"): the acquire gear ended after 10 cycles with the phase at 55 ps, and the second gear pulled the rest in at about 1 ps a cycle, 42.97 ps, mean error +21.5 ps, settled at cycle 47, 32.2 CPU-minutes.
+   10. The gears of attempt 9 with the logic clocked once a reference cycle, the detector's vref divider at 110 uA and the itail trim at its reset code 00: 8.73 ps, settled at cycle 23, mean error -3.24 ps in a limit cycle from -8.73 to +1.99 ps, 31.6 CPU-minutes. This revision is kept.
 
    The drift and the detector's drive were the two causes left after attempt 4. Both are repaired (see "Start drift after a code step" and "Detector benched with sharper edges than the loop").
+
+Settled mean error against the detector bench
+   Each attempt below compares the loop's mean error over its last 32 cycles with the bbpd bench's nominal offset (positive when the loop settles with div late, schematic).
+
+   1. Attempt 8 of the lock above: -8.38 ps at tt against +0.39 ps, with the phase still returning from an overshoot. The acquire integrator had wound up by about 4 LSB. Acquire now hands over after its pull-in with a Ki of 1/64 LSB.
+   2. A hand run of the whole loop at slow centred near -6.2 ps against +1.15 ps. The detector sweep gave -5.22 ps at slow, which located the difference in the detector's periodic state (see "Reference node of the latch kicked in operation"). The vref divider was stiffened.
+   3. Attempt 10 of the lock at tt: -3.24 ps against -0.71 ps, and the settling run at slow: -3.43 ps against +0.68 ps (bbpd bench after the vref repair). Both bench figures lie inside the settled limit cycle. The sweep through div8 itself gives -2.01 ps at tt and -3.01 ps at slow, and its rising and falling halves differ by 1.0 ps, which is memory from one decision to the next. The rest of the detector's shift in operation was not traced to a node, and the code step's disturbance of the DCO was not separated from the limit cycle's own asymmetry.
+
+Transistor runs at fast
+   At fast every run with the whole loop on transistors slows down about 7 ns after start. The maximum step of 3.9 ps holds until then, and in the next 2 ns the step falls below 0.2 ps, so a 28 ns open-loop run takes about 15 CPU-minutes against 2 at tt. It happens at coarse 57 and at coarse 92 alike, with the old and the new vref divider. In a 9 ns run that saved every node, the supply currents alternated in sign at every step, the master keeper node of the detector's retiming flip-flop (mf_p) sat at 1.45 V against the 1.26 V supply after the first falling edge of ref, and the StrongARM's tail floated near 0.6 V. Swapping the master keeper's PMOS stack did not change the step. The cause is not found, and the loop bench was not run at fast.
 
 Logic clocked twice per reference edge
    The adc_bridge that brings ref_clk, early and rst_n into d_cosim had an undefined band between 0.4 and 0.6 vdd. d_cosim passed the unknown state to Icarus, which took both 0 to x and x to 1 as rising edges, so the logic ran twice each reference cycle: the filter updated on single decisions every cycle, and the acquire gear lasted half the cycles set. A settling run at slow changed the fine code on consecutive reference edges, where the same logic alone in Icarus updates on every second one. The bridge now switches at vdd/2 with no undefined band. Attempts 1 to 9 above ran with the fault.

@@ -1,0 +1,198 @@
+Loop bench
+==========
+
+The loop bench (``bench/loop.py``, bench ``loop`` in the sign-off configuration) closes the PLL around a 100 ps phase step at each corner and compares the behavioural model with it. Every run starts from preset coarse and fine codes that the bench measures on the whole transistor loop at that corner, so that the loop settles phase rather than frequency. At tt the whole loop runs on transistors. At slow and fast, where the whole loop would take more than 30 CPU-minutes, the specification's two runs take its place: a settling run with a behavioural DCO and divider, and ten reference cycles on transistors alone from lock.
+
+Every run feeds the reference through a 100 Ohm source and a kit inverter chain (sg13g2_inv_2, sg13g2_inv_4) with 40 ps edges, uses trap integration with a 3.9 ps maximum step and sets ``num_threads=1``. The logic is the project's SystemVerilog in d_cosim (Icarus), reached through adc_bridges with one threshold at vdd/2 and left through dac_bridges. The itail trim is at its reset code 00 and the detector's trim at mid-code 1000 in every run.
+
+Runs
+----
+
+.. list-table:: Runs of the loop bench
+   :header-rows: 1
+
+   * - Run
+     - Corners
+     - Blocks
+     - Content
+   * - open-loop
+     - all
+     - whole loop on transistors, logic held in reset
+     - 28 ns at one code, DCO frequency measured from 20 to 28 ns after the bank's bias has settled from the code step at start; divider edges and the delays of the reference chain and of the divider chain
+   * - detector sweep
+     - all
+     - refrx on ref, a second refrx as div8's output stage on div, bbpd, the logic clock and counter buffers and their loads
+     - div moved across ref from -8 to +8 ps and back, one decision a reference cycle
+   * - whole loop
+     - tt
+     - every block on transistors, logic in d_cosim, kit buffers between logic and bank
+     - 58 reference cycles after release from a 100 ps step
+   * - settling run
+     - slow, fast
+     - behavioural DCO (Verilog-A) and divider (XSPICE); refrx, div8's output stage, bbpd and the logic as in the whole loop
+     - 72 reference cycles after release from a 100 ps step
+   * - ten cycles
+     - slow, fast
+     - whole loop on transistors
+     - 10 reference cycles after release from lock, div 40 ps late up to edge 6 and 40 ps early after it
+   * - model
+     - all
+     - behavioural loop of ``model/loop.sp``: Verilog-A DCO, XSPICE divider and detector, the same logic
+     - open runs that retune the resonator, then the same step, presets and gears as the run it is compared with
+
+Presets
+-------
+
+The logic holds its coarse code and the integer part of its fine preset through reset, so an open-loop run with the logic in reset shows the DCO as the loop will see it. The coarse search starts at code 57, the band of 5.000 GHz at tt, and takes 1/f^2 as linear in the coarse code until 5.000 GHz lies within the fine range. A second run 16 or more codes away on the same band gives the local fine step, and the secant through the two runs gives the fine preset with its fraction. The reference is then placed so that its first edge after release meets div_clk 100 ps early (div late).
+
+Gears
+-----
+
+The transistor runs use a short acquire gear and a faster tracking gear than the product's, because the product's tracking gear settles over microseconds. Both are register settings of the product, and the model runs the same gears.
+
+.. list-table:: Gears, gains per decision in fine LSB
+   :header-rows: 1
+
+   * - Register
+     - Acquire
+     - Second gear
+   * - Kp
+     - 16 (KP_ACQ_M 128, KP_ACQ_E 5)
+     - 3 (KP_TRK_M 192, KP_TRK_E 2)
+   * - Ki
+     - 1/64 (KI_ACQ_M 128, KI_ACQ_E -5)
+     - 1/16 (KI_TRK_M 128, KI_TRK_E -3)
+   * - Length
+     - 10 filter updates (ACQ_UPDATES), 20 reference cycles
+     - to the end of the run
+
+Acquire moves the phase by about 4.9 ps a cycle at tt and pulls the 100 ps step in within its 20 cycles, so its integrator moves by half an LSB at most. The second gear keeps the limit cycle within about 5 ps. The logic updates on pairs of decisions, and a decision reaches the DCO three to four reference edges after the edge that it samples.
+
+Two-run substitute
+------------------
+
+The settling run keeps on transistors everything that sets the settled phase at the detector: refrx, div8's output stage, the detector and the logic clock and counter buffers on both pins, because a bridge's ideal ramp on the detector's div pin would move the settled phase by about 10 ps. div8's output stage is a second refrx instance, whose output stage and dummy loads copy div8's, driven from the behavioural divider through the same inverter chain as the reference. The DCO is the resonator of ``model/dco.va`` with its fine step and capacitance fitted to the two open-loop runs of the corner, its coil at the corner's coil_l and its amplitude from the open-loop run. The divider is an XSPICE divide-by-32 whose delay is fitted so that div_clk follows the tank's rising zero crossing by the delay that the transistor divider showed in the open-loop run. phase_error_ps and mean_error_ps at slow and fast come from this run.
+
+The ten-cycle run starts the whole transistor loop from the presets with the reference aligned to the open-loop divider edges, then offset 40 ps so that div is late up to edge 6 and early after it. It shows the divider's count (32 DCO cycles in each of the ten divider periods after release, count_per_ref) and the sign of the loop's correction: the DCO frequency must rise by more than half of acquire's proportional step (16 LSB) in cycles 7 to 9 and fall by as much in cycles 10 to 12, against its mean over cycles 1 to 6 (correction_up_khz, correction_down_khz, correction_sign_ok). The bench exits with an error when a count or a sign is wrong.
+
+Model comparison
+----------------
+
+The model's resonator starts from the same fit, its divider delay from the transistor divider's and its detector offset from the detector sweep of the same run. Open runs of the model with every gain at zero retune the resonator's fixed capacitance until it runs within 20 kHz of 5.000 GHz at the presets, because its limiter pulls it below the LC frequency. The model then runs the same step, presets and gears, released between the same reference edges. step_error_pct is the largest difference of the two phase-error trajectories, each averaged over one filter update (two reference cycles), as a share of the step. It compares the model with the whole transistor loop at tt and with the settling run at slow and fast.
+
+Detector sweep
+--------------
+
+The sweep moves div across ref in the loop's drive and reads one decision each reference cycle, so the detector works as it does in the loop, with every node in its periodic state. It prints the offset at which the decisions turn (sweep_offset_ps, positive when the loop settles with div late) and the difference between the rising and the falling sweep (sweep_hysteresis_ps), which shows memory from one decision to the next. The model takes its detector offset from it.
+
+Results
+-------
+
+.. list-table:: Figures of the loop bench (schematic unless marked model)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Run
+   * - preset_coarse, preset_fine
+     - 57, 120.62
+     - 23, 127.49
+     - not run
+     - open-loop
+   * - fine_step_khz_loop
+     - 114.94
+     - 140.28
+     - not run
+     - open-loop
+   * - sweep_offset_ps (sweep_hysteresis_ps)
+     - -2.41 (1.00)
+     - -2.22 (1.00)
+     - not run
+     - detector sweep
+   * - settle_cycle
+     - 23
+     - 34
+     - not run
+     - whole loop at tt, settling run at slow
+   * - phase_error_ps (lock_typical, lock_corners, at most 15 ps)
+     - 8.73
+     - 9.73
+     - not run
+     - whole loop at tt, settling run at slow
+   * - mean_error_ps
+     - -3.24
+     - -3.43
+     - not run
+     - whole loop at tt, settling run at slow
+   * - power_mw (at most 50 mW)
+     - 23.99
+     -
+     -
+     - whole loop
+   * - count_per_ref
+     -
+     - 32
+     - not run
+     - ten cycles
+   * - correction_up_khz, correction_down_khz
+     -
+     - +4500, -4351
+     - not run
+     - ten cycles
+   * - correction_sign_ok
+     -
+     - 1
+     - not run
+     - ten cycles
+   * - step_error_pct (model_agreement, at most 20%)
+     - 5.61
+     - 6.03
+     - not run
+     - model against the whole loop at tt and the settling run at slow (model)
+   * - cpu_min
+     - 31.62
+     - 20.51
+     - not run
+     - every run of the bench at the corner
+
+The figures come from ``signoff sim signoff/pll.toml loop --corner tt`` and ``--corner slow`` on this revision (schematic, no mismatch samples). The whole loop at tt pulls the step in at 4.9 ps a cycle through acquire, settles at cycle 23 and then holds a limit cycle between -8.7 and +2.0 ps with a period of about 24 cycles. The model follows it within 5.6% of the step over every filter update.
+
+The settling run's errors move in steps of about 3.9 ps, because the behavioural divider's adc_bridge fires at the first time point after the tank's zero crossing and the maximum step is 3.9 ps. The detector decides on the same quantized edge, so the mean error at the pins is not biased, but phase_error_ps at slow can carry up to one step of this quantization.
+
+Fast was not run. Every transistor run at fast slows down about 7 ns after start: the time step falls from 3.9 ps to below 0.2 ps and a 28 ns open-loop run takes about 15 CPU-minutes (Design failures, "Transistor runs at fast"). The presets and the ten-cycle run did not fit the session, so lock_corners, model_agreement and the mean error at fast stay open.
+
+Settled mean error
+------------------
+
+The loop settles where the detector's decisions turn, so its settled mean error must agree with the detector's offset within the limit cycle. The table compares the loop with the detector bench's nominal offset (bbpd bench, one decision from the operating point, div through div8) and with the detector sweep of the loop bench (one decision a reference cycle, every node in its periodic state).
+
+.. list-table:: Detector offset and settled mean error, ps, positive when the loop settles with div late (schematic)
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - slow
+   * - bbpd bench, nominal, div through div8
+     - -0.71
+     - +0.68
+   * - detector sweep, div through div8 itself
+     - -2.01
+     - -3.01
+   * - detector sweep, div through refrx's copy of div8's output stage
+     - -2.41
+     - -2.22
+   * - loop mean error over the last 32 cycles
+     - -3.24
+     - -3.43
+   * - range of the settled limit cycle
+     - -8.73 to +1.99
+     - -9.73 to +1.99
+
+At both corners the bench's nominal offset lies inside the settled limit cycle, and the mean error differs from it by less than half of the limit cycle's peak-to-peak swing. The detector in operation sits 1.3 ps (tt) and 3.7 ps (slow) below its single-decision figure, with div through div8 in both. Of that, a hysteresis of 1.0 ps between the rising and the falling sweep is memory from one decision to the next, and the rest was not traced to a node. The copy of div8's output stage moves the sweep by 0.4 ps at tt and 0.8 ps at slow against div8 itself. The loop's mean then differs from the sweep by the limit cycle's asymmetry: its mean over 32 cycles of a triangle of about 24 cycles is not its centre. The sweeps through div8 itself were run by hand with the loop bench's drive (schematic), outside the bench.
+
+CPU time
+--------
+
+The bench at tt took 31.6 CPU-minutes against the aim of 30: two open-loop runs (about 2 minutes each), the detector sweep (1.7 minutes), four model runs (under half a minute) and the closed run of 61 reference cycles (25.5 minutes). At slow it took 20.5 CPU-minutes against the aim of 15: four open-loop runs for the coarse search and the fine secant (6.9 minutes), the sweep (1.8 minutes), the settling run with its open part (5.4 minutes), the ten-cycle run (6.3 minutes) and the model (under half a minute).
