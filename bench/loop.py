@@ -1,4 +1,3 @@
-import math
 import resource
 import subprocess
 import sys
