@@ -88,6 +88,9 @@ Mismatch spread at slow
 
    Nominal runs with 5 mV in series with the gates of one group at a time showed why attempts 5 and 6 helped little. The first inverters of both timing paths moved the offset by 0.22 ps/mV, which gives 1.5 to 1.7 ps each from their threshold mismatch, through the slope of the pin. The cross-coupled pair gave 0.7 ps a side, and the larger latch halved the weight of the input pair's offset (vref moved by 8.6 mV: -3.0 ps against -1.56 ps).
 
+Reference node of the latch kicked in operation
+   The loop settled near -6.2 ps at slow while the bbpd bench gave +1.15 ps. A sweep of div across ref through refrx and a copy of div8's output stage, one decision a reference cycle as in the loop, gave -5.22 ps at slow (loop bench's detector sweep, schematic). At each sampling edge vref sat 18.6 mV above its value in the operating point. The latch's kickback on the 150 fF node decayed with the 3 ns time constant of its 20 kOhm divider, and the bbpd bench, which decides once from the operating point, never saw it. The divider now carries 110 uA (about 2 kOhm, 0.3 ns). vref is within 0.2 mV of its operating point at the sampling edge, and the sweep gives -2.22 ps at slow.
+
 Output buffer tail in triode
    The first stage's tail sat at 0.12 V and ran 1.2 mA instead of 2 mA. The pair was widened, the input biased at 0.8 vdd from the cell's own rppd divider, and the tail ratios raised by 10%.
 
@@ -148,6 +151,12 @@ Decisions on the time grid
 Measures at microseconds
    ``meas`` keeps seven significant digits of an absolute time, 1 ps at 1 µs. Phase errors are measured as one trig/targ interval, and each measure starts from a sentinel, because a failed measure keeps its old value.
 
+Resonator below its LC frequency
+   The Verilog-A resonator with its cubic limiter ran 0.24% below the frequency of its fitted L and C (4.9877 GHz against 5.0000 GHz at slow), about 90 fine LSB. The loop bench retunes the fixed capacitance from open runs of the model until it runs within 20 kHz of 5.000 GHz at the presets, which took three runs at slow, and the settling run uses the retuned resonator.
+
+Behavioural divider faster than its drive
+   At slow the kit inverters and the copy of div8's output stage that carry the behavioural divider's output to the detector's div pin take 440 ps, more than the whole transistor divider from the tank to div_clk, so no positive delay of the XSPICE divider matched it. The divider then takes one DCO cycle more, which puts div_clk at the same phase of the tank.
+
 Oscillator locked to the time step
    With a maximum step of 4 ps, exactly 50 steps of the 200 ps period, the model's oscillator locked to the time grid and tracking looked settled when it was not. The model and the transistor loop use 3.9 ps, and a 1 ps run agrees with it within 0.5 ps.
 
@@ -164,7 +173,7 @@ d_cosim bit order
    d_cosim maps the first node of each list to the most significant bit of the Verilog vector. The loop deck lists the inputs as early, rst_n, clk_ref and the outputs from track down to coarse0.
 
 Lock of the transistor loop at tt
-   Each attempt is one loop bench run at tt from a 100 ps step, with the phase error over the last 32 reference cycles (schematic). Attempts 5 to 8 were run with ``signoff sim signoff/pll.toml loop``, the slow figures by the same bench at slow before it was limited to the whole loop at tt.
+   Each attempt is one loop bench run at tt from a 100 ps step, with the phase error over the last 32 reference cycles (schematic). Attempts 5 to 10 were run with ``signoff sim signoff/pll.toml loop``, the slow figures by the same bench at slow before it was limited to the whole loop at tt.
 
    1. Acquire 12 LSB and 1/32 LSB for 12 updates, then the product's tracking gains (Kp 9/256 LSB): pulled in to 16 ps and drifted back out, 23.5 ps. The tracking gear settles over microseconds.
    2. Acquire 12 LSB proportional only for 10 updates, then 4 LSB and 1/64 LSB: reached 50 ps and lost it again, 59 ps (186 ps at slow).
@@ -174,11 +183,29 @@ Lock of the transistor loop at tt
    6. The same gears after the bank bias repair and with the presets measured from 20 to 30 ns: 16.19 ps (18.84 ps at slow), mean error -6.5 ps. The second gear's proportional step of 2.9 ps a cycle, with about four cycles of loop latency, left a sawtooth of 19 ps peak to peak.
    7. The same with the detector's final sizing: 17.84 ps, mean error -6.6 ps, 52.6 CPU-minutes.
    8. Acquire 16 LSB and 1/8 LSB for 16 updates, then 3 LSB and 1/16 LSB, chosen with a phase-domain estimate of the limit cycle: 11.46 ps at tt (10.98 ps at slow), met, 50.6 CPU-minutes. The phase overshot to -11.5 ps after the pull-in and was still returning at 0.25 ps a cycle at the end of the run, because the acquire integrator wound up by about 4 LSB, so the run's mean error (-8.38 ps) is not a settled figure. A smaller acquire Ki is the next step.
+   9. Acquire 16 LSB and 1/64 LSB for 10 updates, then 3 LSB and 1/16 LSB, 58 cycles, with the logic clocked twice a reference cycle (see "Logic clocked twice per reference edge"): the acquire gear ended after 10 cycles with the phase at 55 ps, and the second gear pulled the rest in at about 1 ps a cycle, 42.97 ps, mean error +21.5 ps, settled at cycle 47, 32.2 CPU-minutes.
+   10. The gears of attempt 9 with the logic clocked once a reference cycle, the detector's vref divider at 110 uA and the itail trim at its reset code 00: 8.73 ps, settled at cycle 23, mean error -3.24 ps in a limit cycle from -8.73 to +1.99 ps, 31.6 CPU-minutes. This revision is kept.
 
    The drift and the detector's drive were the two causes left after attempt 4. Both are repaired (see "Start drift after a code step" and "Detector benched with sharper edges than the loop").
 
+Settled mean error against the detector bench
+   Each attempt below compares the loop's mean error over its last 32 cycles with the bbpd bench's nominal offset (positive when the loop settles with div late, schematic).
+
+   1. Attempt 8 of the lock above: -8.38 ps at tt against +0.39 ps, with the phase still returning from an overshoot. The acquire integrator had wound up by about 4 LSB. Acquire now hands over after its pull-in with a Ki of 1/64 LSB.
+   2. A hand run of the whole loop at slow centred near -6.2 ps against +1.15 ps. The detector sweep gave -5.22 ps at slow, which located the difference in the detector's periodic state (see "Reference node of the latch kicked in operation"). The vref divider was stiffened.
+   3. Attempt 10 of the lock at tt: -3.24 ps against -0.71 ps, and the settling run at slow: -3.43 ps against +0.68 ps (bbpd bench after the vref repair). Both bench figures lie inside the settled limit cycle. The sweep through div8 itself gives -2.01 ps at tt and -3.01 ps at slow, and its rising and falling halves differ by 1.0 ps, which is memory from one decision to the next. The rest of the detector's shift in operation was not traced to a node, and the code step's disturbance of the DCO was not separated from the limit cycle's own asymmetry.
+
+Transistor runs at fast
+   At fast every run with the whole loop on transistors slows down about 7 ns after start. The maximum step of 3.9 ps holds until then, and in the next 2 ns the step falls below 0.2 ps, so a 28 ns open-loop run takes about 15 CPU-minutes against 2 at tt. It happens at coarse 57 and at coarse 92 alike, with the old and the new vref divider. In a 9 ns run that saved every node, the internal nodes of the TSPC divider and the keeper stacks of div8's flip-flops swung up to 0.29 V beyond the rails on every edge once div8 was counting (xtspc.a down to -0.29 V, xdiv8.xff3.pm up to 1.52 V against the 1.26 V supply), which forward-biases their junctions, and the supply currents alternated in sign at every step. The same runs without the detector or without refrx slowed down alike, and neither Gear integration nor a damped trapezoidal rule restored the step. These cells are outside the loop bench, so the step was left as it is and the loop bench was not run at fast in this session.
+
+Logic clocked twice per reference edge
+   The adc_bridge that brings ref_clk, early and rst_n into d_cosim had an undefined band between 0.4 and 0.6 vdd. d_cosim passed the unknown state to Icarus, which took both 0 to x and x to 1 as rising edges, so the logic ran twice each reference cycle: the filter updated on single decisions every cycle, and the acquire gear lasted half the cycles set. A settling run at slow changed the fine code on consecutive reference edges, where the same logic alone in Icarus updates on every second one. The bridge now switches at vdd/2 with no undefined band. Attempts 1 to 9 above ran with the fault.
+
 Preset from a linear fine slope
    The first preset search took the fine slope from codes 128 and 192 and extrapolated, which left the DCO 581 kHz off at fast. The search now takes two secant steps on integer codes and sets the fraction from the last one.
+
+Coarse search from a fixed band step
+   With a fixed band step of 7 MHz the preset search at slow went from coarse 64 (4.693 GHz) to 20 and 24, four whole-loop runs before the fine secant. The search now starts at the band of 5.000 GHz at tt and takes 1/f^2 as linear in the coarse code, with the slope from the last two codes or from the design's coarse step as a share of the tank capacitance.
 
 KLU with d_cosim
    ``.option klu`` on the whole-loop deck made ngspice end with a segmentation fault at the operating point. The loop runs with the default sparse solver.
