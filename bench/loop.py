@@ -34,6 +34,10 @@ EARLIEST_EDGE = 0.2e-9
 RUN_CYCLES = 58
 SETTLING_RUN_CYCLES = 72
 WHOLE_LOOP_CORNERS = ("tt",)
+# At fast every transistor run of the loop's netlist falls to steps below 0.2 ps about 7 ns
+# after start, so that its runs would overrun the bench's limit. The bench fails there at once
+# until the cause is found (Design failures, Transistor runs at fast).
+STALLED_CORNERS = ("fast",)
 SETTLED_CYCLES = 32
 SETTLE_BAND = 15e-12
 
@@ -612,6 +616,9 @@ def model_closed(workdir, coarse, integ, tank, settings, placed, step, cycles):
 
 def main():
     corner = spice.Corner()
+    if corner.name in STALLED_CORNERS:
+        raise LoopError("transistor runs of the loop stall at %s (time step below 0.2 ps), "
+                        "not run" % corner.name)
     whole = corner.name in WHOLE_LOOP_CORNERS
     workdir = corner.dir / "loop"
     log = []

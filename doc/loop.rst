@@ -161,7 +161,7 @@ The figures come from ``signoff sim signoff/pll.toml loop --corner tt`` and ``--
 
 The settling run's errors move in steps of about 3.9 ps, because the behavioural divider's adc_bridge fires at the first time point after the tank's zero crossing and the maximum step is 3.9 ps. The detector decides on the same quantized edge, so the mean error at the pins is not biased, but phase_error_ps at slow can carry up to one step of this quantization.
 
-Fast was not run. Every transistor run at fast slows down about 7 ns after start: the time step falls from 3.9 ps to below 0.2 ps and a 28 ns open-loop run takes about 15 CPU-minutes (Design failures, "Transistor runs at fast"). The presets and the ten-cycle run did not fit the session, so lock_corners, model_agreement and the mean error at fast stay open.
+Fast was not run. Every transistor run at fast slows down about 7 ns after start: the time step falls from 3.9 ps to below 0.2 ps and a 28 ns open-loop run takes about 15 CPU-minutes (Design failures, "Transistor runs at fast"). The bench therefore stops at fast at once with an error, and lock_corners, model_agreement and the mean error at fast stay open.
 
 Settled mean error
 ------------------
