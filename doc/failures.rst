@@ -196,7 +196,7 @@ Settled mean error against the detector bench
    3. Attempt 10 of the lock at tt: -3.24 ps against -0.71 ps, and the settling run at slow: -3.43 ps against +0.68 ps (bbpd bench after the vref repair). Both bench figures lie inside the settled limit cycle. The sweep through div8 itself gives -2.01 ps at tt and -3.01 ps at slow, and its rising and falling halves differ by 1.0 ps, which is memory from one decision to the next. The rest of the detector's shift in operation was not traced to a node, and the code step's disturbance of the DCO was not separated from the limit cycle's own asymmetry.
 
 Transistor runs at fast
-   At fast every run with the whole loop on transistors slows down about 7 ns after start. The maximum step of 3.9 ps holds until then, and in the next 2 ns the step falls below 0.2 ps, so a 28 ns open-loop run takes about 15 CPU-minutes against 2 at tt. It happens at coarse 57 and at coarse 92 alike, with the old and the new vref divider. In a 9 ns run that saved every node, the internal nodes of the TSPC divider and the keeper stacks of div8's flip-flops swung up to 0.29 V beyond the rails on every edge once div8 was counting (xtspc.a down to -0.29 V, xdiv8.xff3.pm up to 1.52 V against the 1.26 V supply), which forward-biases their junctions, and the supply currents alternated in sign at every step. The same runs without the detector or without refrx slowed down alike, and neither Gear integration nor a damped trapezoidal rule restored the step. The cause is not found, so the loop bench stops at fast with an error (a listed miss) rather than overrun its limit.
+   At fast every run with the whole loop on transistors slows down about 7 ns after start. The maximum step of 3.9 ps holds until then, and in the next 2 ns the step falls below 0.2 ps, so a 28 ns open-loop run takes about 15 CPU-minutes against 2 at tt. It happens at coarse 57 and at coarse 92 alike, with the old and the new vref divider. In a 9 ns run that saved every node, the internal nodes of the TSPC divider and the keeper stacks of div8's flip-flops swung up to 0.29 V beyond the rails on every edge once div8 was counting (xtspc.a down to -0.29 V, xdiv8.xff3.pm up to 1.52 V against the 1.26 V supply), which forward-biases their junctions, and the supply currents alternated in sign at every step. The same runs without the detector or without refrx slowed down alike, and neither Gear integration nor a damped trapezoidal rule restored the step. Wire estimates of 0.3 to 0.5 fF on every internal node of the TSPC divider and of div8's flip-flops did not restore it either: the first open-loop run at fast was still going after 6.8 CPU-minutes, against about 2 at tt, and was stopped. The cause is not found, so the loop bench stops at fast with an error (a listed miss) rather than overrun its limit.
 
 Logic clocked twice per reference edge
    The adc_bridge that brings ref_clk, early and rst_n into d_cosim had an undefined band between 0.4 and 0.6 vdd. d_cosim passed the unknown state to Icarus, which took both 0 to x and x to 1 as rising edges, so the logic ran twice each reference cycle: the filter updated on single decisions every cycle, and the acquire gear lasted half the cycles set. A settling run at slow changed the fine code on consecutive reference edges, where the same logic alone in Icarus updates on every second one. The bridge now switches at vdd/2 with no undefined band. Attempts 1 to 9 above ran with the fault.
