@@ -1,0 +1,466 @@
+import math
+import resource
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from bbpll import spice
+from bbpll.edges import crossings
+from bbpll.raw import RawFileError, read_raw
+from bench import dco
+from model import budget
+
+ROOT = Path(__file__).resolve().parents[1]
+F_TARGET = budget.F_OUT
+
+# reference source, a stated assumption: white floor over the detector's Nyquist band
+REF_FLOOR_DBC = -150.0
+
+LEESON_F = 3.0
+PN_OFFSET = 1e6
+
+# tracking gains in the logic's format, m * 2^(e - 8) fine LSB a decision; the calibration
+# moves the Kp mantissa from its reset value
+KP_START = (160, -2)
+KI_TRACK = (45, -7)
+
+# detector search: bracket at the pins, then bisection to this width
+BRACKET = 8e-12
+SEARCH_STEPS = 6
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+# dco
+
+class DcoFit:
+    """Tuning of the tank at the codes the fit needs, with 1/f^2 linear in both codes.
+
+    Mid-scale and a second band locate the band of 5.000 GHz. The fine slope comes from the
+    two ends of that band, and the coarse slope from mid-scale to the band's middle.
+    """
+
+    def __init__(self, corner, workdir):
+        self.runs = []
+        middle = self.tank(corner, workdir, 64, 128)
+        second = self.tank(corner, workdir, 96 if middle.frequency > F_TARGET else 32, 128)
+        slope = (second.frequency ** -2 - middle.frequency ** -2) / (second.coarse - 64)
+        if slope <= 0:
+            raise ModelError("the coarse code does not lower the frequency")
+        band = int(round(64 + (F_TARGET ** -2 - middle.frequency ** -2) / slope))
+        band = min(127, max(0, band))
+        low = self.tank(corner, workdir, band, 0)
+        high = self.tank(corner, workdir, band, 255)
+
+        fine = (high.frequency ** -2 - low.frequency ** -2) / 255
+        centre = (high.frequency ** -2 + low.frequency ** -2) / 2
+        coarse = (centre - 127.5 * fine - (middle.frequency ** -2 - 128 * fine)) / (band - 64) \
+            if band != 64 else slope
+        base = middle.frequency ** -2 - 64 * coarse - 128 * fine
+        self.tuning = budget.Tuning(base, coarse, fine)
+        self.band = band
+        self.amplitude = (low.amplitude + high.amplitude) / 2
+        self.check = second
+        self.check_error = second.frequency - self.tuning.frequency(second.coarse, 128)
+
+    def tank(self, corner, workdir, coarse, fine):
+        run = dco.TankRun(corner, workdir, coarse, fine)
+        self.runs.append(run)
+        return run
+
+
+def tank_ac(corner, workdir, coarse, fine, f_centre):
+    """Differential impedance of the tank with the pair's tail off: Rp at the peak and Q
+    from the -3 dB width."""
+    deck = dco.tank_deck(corner, coarse, fine, tail="* tail off\niref vdd tail_ref 0\n")
+    deck = deck.replace(dco.start_lines(), "")
+    deck = deck[:deck.index(".control")] + f"""iinj outn outp dc 0 ac 1
+.control
+set num_threads=1
+ac lin 2001 {0.8 * f_centre:.6e} {1.2 * f_centre:.6e}
+let zdiff = v(outp) - v(outn)
+write tank_ac.raw zdiff
+.endc
+.end
+"""
+    workdir = Path(workdir) / "tank_ac"
+    spice.run(deck, workdir, "tank_ac")
+    data = read_raw(workdir / "tank_ac.raw")
+    f = np.real(data["frequency"])
+    z = np.abs(data["zdiff"])
+    peak = int(np.argmax(z))
+    if peak in (0, len(z) - 1):
+        raise ModelError("the tank's resonance lies outside the ac sweep")
+    half = z[peak] / math.sqrt(2)
+    lower = np.interp(half, z[:peak + 1], f[:peak + 1])
+    upper = np.interp(-half, -z[peak:], f[peak:])
+    return z[peak], f[peak] / (upper - lower), f[peak]
+
+
+# detector and divider
+
+def bbpd_body():
+    """The circuit of the detector's bench, refrx and div8 driving it, without its control."""
+    lines = (ROOT / "bench/bbpd.sp").read_text().splitlines()[1:]
+    text = "\n".join(lines)
+    text = text[:text.index(".control")]
+    return text.replace(".include sg13g2_stdcell.spice", ".include %s" % spice.stdcell_netlist())
+
+
+# timing stages whose noise is taken by .noise, as (input node, output node) in the bench
+REF_STAGES = [("ref_in", "xrefrx.ref_b"), ("xrefrx.ref_b", "xrefrx.refq"), ("xrefrx.refq", "xrefrx.out1"),
+              ("xrefrx.out1", "xrefrx.out2"), ("xrefrx.out2", "xrefrx.out3"), ("xrefrx.out3", "ref"),
+              ("ref", "xdut.ref_b"), ("xdut.ref_b", "xdut.clk")]
+DIV_STAGES = [("div4", "xdiv8.ckb"), ("xdiv8.ckb", "xdiv8.ck"), ("xdiv8.xff3.s", "xdiv8.q3"),
+              ("xdiv8.q3", "xdiv8.out1"), ("xdiv8.out1", "xdiv8.out2"), ("xdiv8.out2", "xdiv8.out3"),
+              ("xdiv8.out3", "div_clk"), ("div_clk", "xdut.div_b"), ("xdut.div_b", "xdut.div_d")]
+# timing stages that are no inverter: the transmission gate into the last flip-flop's slave,
+# the tspc stage, cml2cmos and cml_div2
+OTHER_STAGES = 4
+
+
+def detector_deck(corner):
+    saved = sorted({node for stage in REF_STAGES + DIV_STAGES for node in stage}
+                   | {"xdut.outp", "xdut.outn", "xdut.vref", "early"})
+    vectors = " ".join("v(%s)" % n for n in saved)
+    return f"""* bbpd flip point through refrx and div8, no mismatch
+.include {corner.header}
+.include {corner.netlist}
+{bbpd_body()}
+.control
+set num_threads=1
+set step = 0
+set shift = 0
+set lo = 0
+set hi = 0
+while $step lt {3 + SEARCH_STEPS}
+  if $step = 1
+    let next_shift = {BRACKET:.4e} - $skew0
+    set shift = $&next_shift
+  end
+  if $step = 2
+    let next_shift = {-BRACKET:.4e} - $skew0
+    set shift = $&next_shift
+  end
+  if $step gt 2
+    let next_shift = ($lo + $hi) / 2
+    set shift = $&next_shift
+  end
+  alterparam shift = $shift
+  reset
+  destroy all
+  tran 5p 10.7n
+  let half = v(vdd)[0] / 2
+  let t_ref = -1
+  let t_div = -1
+  meas tran t_ref when v(ref)=$&half rise=1 td=2n
+  meas tran t_div when v(div_clk)=$&half rise=1 td=2n
+  let skew = t_div - t_ref
+  let last = length(time) - 1
+  let decision = v(early)[last] gt v(vdd)[last] / 2
+  if $step = 0
+    set skew0 = $&skew
+  end
+  if $step = 1
+    set hi = $shift
+    let polarity = decision
+    set pol = $&polarity
+  end
+  if $step = 2
+    set lo = $shift
+  end
+  if $step gt 2
+    if decision = $pol
+      set hi = $shift
+    else
+      set lo = $shift
+    end
+  end
+  write detector_{{$step}}.raw {vectors}
+  echo "step_$step = $&skew $&decision"
+  let next = $step + 1
+  set step = $&next
+end
+.endc
+.end
+"""
+
+
+class Detector:
+    """Flip point of the detector at its pins, regeneration of the latch, and the slew of
+    every timing node at its crossing."""
+
+    def __init__(self, corner, workdir):
+        workdir = Path(workdir) / "detector"
+        log = spice.run(detector_deck(corner), workdir, "detector")
+        steps = []
+        for k in range(3 + SEARCH_STEPS):
+            m = [line for line in log.splitlines() if line.startswith("step_%d = " % k)]
+            if len(m) != 1:
+                raise ModelError("detector step %d printed nothing" % k)
+            skew, decision = (float(v) for v in m[0].split("=")[1].split())
+            steps.append((skew, decision > 0.5, read_raw(workdir / ("detector_%d.raw" % k))))
+
+        # early high with div late is the loop's sign; the other sign is carried into the loop
+        if abs(steps[1][0] - BRACKET) > 1e-12 or abs(steps[2][0] + BRACKET) > 1e-12:
+            raise ModelError("the detector's bracket missed its skew at the pins")
+        if steps[1][1] == steps[2][1]:
+            raise ModelError("the detector gives one decision for div 8 ps late and early")
+        self.sign = 1 if steps[1][1] else -1
+        late = [s for s in steps[1:] if s[1] == steps[1][1]]
+        early = [s for s in steps[1:] if s[1] != steps[1][1]]
+        upper = min(s[0] for s in late)
+        lower = max(s[0] for s in early)
+        if lower >= upper:
+            raise ModelError("decisions do not flip at one skew")
+        self.offset = (upper + lower) / 2
+        self.resolution = upper - lower
+
+        # regeneration: time for the latch to reach half the supply against the distance from the flip
+        vdd = corner.vdd
+        times, distances = [], []
+        for skew, _, data in steps[1:]:
+            t = data["time"]
+            clock = crossings(t, data["v(xdut.clk)"], vdd / 2, "rise")
+            split = np.abs(data["v(xdut.outp)"] - data["v(xdut.outn)"])
+            clock = clock[clock > 2e-9]
+            after = (t > clock[0]) & (split > vdd / 2)
+            if clock.size and after.any():
+                times.append(t[after][0] - clock[0])
+                distances.append(abs(skew - self.offset))
+        times, distances = np.array(times), np.array(distances)
+        near = distances > 0
+        if near.sum() >= 3:
+            slope, _ = np.polyfit(np.log(distances[near]), times[near], 1)
+            self.tau = -slope
+        else:
+            self.tau = float("nan")
+        self.decision_time = times.max() if times.size else float("nan")
+
+        # slews from the run with no shift
+        data = steps[0][2]
+        t = data["time"]
+        pin = crossings(t, data["v(ref)"], vdd / 2, "rise")
+        pin = pin[pin > 2e-9][0]
+        self.vref = float(np.mean(data["v(xdut.vref)"]))
+        self.slews = {}
+        for _, node in REF_STAGES + DIV_STAGES:
+            level = self.vref if node == "xdut.div_d" else vdd / 2
+            self.slews[node] = slew_at(t, data["v(%s)" % node], level, pin)
+        self.cpu = 0.0
+
+
+def slew_at(t, v, level, near):
+    """|dv/dt| at the crossing of level nearest the time near."""
+    edges = np.concatenate([crossings(t, v, level, "rise"), crossings(t, v, level, "fall")])
+    if edges.size == 0:
+        raise ModelError("no crossing of %.3f V" % level)
+    edge = edges[np.argmin(np.abs(edges - near))]
+    k = int(np.clip(np.searchsorted(t, edge), 1, len(t) - 1))
+    return abs((v[k] - v[k - 1]) / (t[k] - t[k - 1]))
+
+
+def stage_noise(corner, workdir, name, force, node, level):
+    """rms noise (V) at a stage's output with its input held where the output crosses level,
+    over 1 MHz to 1 THz. ngspice prints the integrated total as an rms voltage."""
+    deck = f"""* noise of one timing stage at its crossing
+.include {corner.header}
+.include {corner.netlist}
+{bbpd_body()}
+vforce {force} 0 dc 0 ac 1
+.control
+set num_threads=1
+dc vforce 0 {corner.vdd} 2m
+let cross = -1
+meas dc cross when v({node})={level:.5f} cross=1
+if cross lt 0
+  echo "no_crossing = 1"
+end
+alter vforce dc = $&cross
+noise v({node}) vforce dec 20 1e6 1e12
+setplot noise2
+print onoise_total
+.endc
+.end
+"""
+    log = spice.run(deck, Path(workdir) / "noise", name)
+    found = spice.measures(log)
+    if "no_crossing" in found or "onoise_total" not in found:
+        raise ModelError("noise of %s: no crossing or no total" % node)
+    return found["onoise_total"]
+
+
+def divider_deck(corner, amplitude):
+    vdd = corner.vdd
+    period = 1 / F_TARGET
+    stop = 2e-9 + 3 * 32 * period
+    return f"""* divider chain delay from a tank-like source at 5.000 GHz
+.include {corner.header}
+.include {corner.netlist}
+.include {spice.stdcell_netlist()}
+vdd vdd 0 {vdd}
+vddbias vddbias 0 {vdd}
+ibdiv vddbias ibias_div 0.25m
+ibc2c vddbias ibias_c2c 0.1m
+vvbias vbias 0 0.8
+vsrcp srcp 0 sin({vdd} {amplitude / 2:.4f} {F_TARGET:.6e})
+vsrcn srcn 0 sin({vdd} {-amplitude / 2:.4f} {F_TARGET:.6e})
+rsrcp srcp inp 75
+rsrcn srcn inn 75
+.ic v(div2n)=0.8
+vrst rst 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
+xdiv2 inp inn div2p div2n ibias_div vbias vdd 0 cml_div2
+xc2c div2p div2n div2_cmos ibias_c2c vdd 0 cml2cmos
+xtspc div2_cmos div4 vdd 0 tspc_div2
+xdiv8 div4 rst div_clk st0 st1 st2 st3 vdd 0 div8
+cw_inp inp 0 8f
+cw_inn inn 0 8f
+cw_div2p div2p 0 4f
+cw_div2n div2n 0 4f
+cw_div2_cmos div2_cmos 0 3f
+cw_div4 div4 0 3f
+cw_div_clk div_clk 0 10f
+cl_div_clk div_clk 0 10f
+cl_st0 st0 0 2f
+cl_st1 st1 0 2f
+cl_st2 st2 0 2f
+cl_st3 st3 0 2f
+.option method=trap
+.control
+set num_threads=1
+tran {period / 50:.4e} {stop:.4e} 0 {period / 50:.4e}
+write divider.raw v(srcp) v(srcn) v(div2p) v(div2n) v(div2_cmos) v(div4) v(div_clk)
+.endc
+.end
+"""
+
+
+def divider_delay(corner, workdir, amplitude):
+    """Delay from the tank's rising zero crossing to div_clk, stage by stage, so that every
+    step back is shorter than its input's period."""
+    workdir = Path(workdir) / "divider"
+    spice.run(divider_deck(corner, amplitude), workdir, "divider")
+    data = read_raw(workdir / "divider.raw")
+    t = data["time"]
+    half = corner.vdd / 2
+    out = crossings(t, data["v(div_clk)"], half, "rise")
+    out = out[out > 2.5e-9]
+    if len(out) < 2:
+        raise ModelError("div_clk gave %d edges" % len(out))
+    if abs((out[1] - out[0]) * F_TARGET - 32) > 0.05:
+        raise ModelError("the divider chain does not divide by 32")
+    chain = [crossings(t, data["v(div4)"], half, "rise"),
+             crossings(t, data["v(div2_cmos)"], half, "rise"),
+             np.concatenate([crossings(t, data["v(div2p)"] - data["v(div2n)"], 0, d) for d in ("rise", "fall")]),
+             crossings(t, data["v(srcp)"] - data["v(srcn)"], 0, "rise")]
+    edge = out[-1]
+    for stage in chain:
+        stage = np.sort(stage)
+        before = stage[stage < edge]
+        if before.size == 0:
+            raise ModelError("no input edge ahead of the divider's output")
+        edge = before[-1]
+    return out[-1] - edge
+
+
+# lock time through the logic's phase-domain environment
+
+def lock_environment():
+    tb = ROOT / "model/pll_phase_tb.sv"
+    return tb if tb.exists() else None
+
+
+def main():
+    corner = spice.Corner()
+    workdir = corner.dir / "model"
+    started = time.time()
+
+    fit = DcoFit(corner, workdir)
+    tuning = fit.tuning
+    rp, q, f_peak = tank_ac(corner, workdir, fit.band, 128, F_TARGET)
+    leeson = budget.leeson(PN_OFFSET, F_TARGET, q, fit.amplitude, rp, LEESON_F, corner.temp)
+    dco_jitter = budget.period_jitter(leeson, PN_OFFSET, F_TARGET)
+
+    detector = Detector(corner, workdir)
+    div_delay = divider_delay(corner, workdir, fit.amplitude)
+
+    # two runs at a time
+    jobs = [(path, "%s%d" % (path, k), force, node)
+            for path, table in (("ref", REF_STAGES), ("div", DIV_STAGES))
+            for k, (force, node) in enumerate(table)]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        noise = list(pool.map(lambda job: stage_noise(
+            corner, workdir, job[1], job[2], job[3],
+            detector.vref if job[3] == "xdut.div_d" else corner.vdd / 2), jobs))
+    stages = [(path, node, sigma, detector.slews[node], sigma / detector.slews[node])
+              for (path, _, _, node), sigma in zip(jobs, noise)]
+    largest = max(s[4] for s in stages)
+    pd_sigma = math.sqrt(sum(s[4] ** 2 for s in stages) + OTHER_STAGES * largest ** 2)
+    ref_jitter = budget.floor_jitter(REF_FLOOR_DBC, budget.F_REF)
+    sources = budget.Sources(dco_jitter, ref_jitter, pd_sigma, detector.offset, detector.sign)
+
+    coarse, fine = tuning.band()
+    tracking = budget.Tracking(tuning, sources, KP_START, KI_TRACK, coarse=coarse, fine=fine)
+    cpu = cpu_seconds()
+
+    print("# figures from the model: block runs at %s, fit, and the phase-domain loop in python" % corner.name)
+    for r in fit.runs:
+        print("# model fit, tank coarse %d fine %d: %.6f GHz, amplitude %.3f V" % (r.coarse, r.fine, r.frequency / 1e9, r.amplitude))
+    print("# model fit, 1/f^2 = %.6e + %.6e coarse %+.6e fine s^2; band %d, fine %.2f for 5.000 GHz; "
+          "fine step %.1f kHz; error at coarse %d fine 128 %.1f kHz"
+          % (tuning.base, tuning.coarse, tuning.fine, coarse, fine, tuning.fine_step(coarse, fine) / 1e3,
+             fit.check.coarse, fit.check_error / 1e3))
+    print("# model fit, tank with the tail off: Rp %.1f ohm, Q %.2f at %.4f GHz" % (rp, q, f_peak / 1e9))
+    print("# model noise, dco by the Leeson estimate (F = 3, the Q and amplitude above), as the dco_noise "
+          "bench is not merged: %.1f dBc/Hz at 1 MHz, %.2f fs a cycle" % (leeson, dco_jitter * 1e15))
+    print("# model noise, reference floor %.0f dBc/Hz (assumed) over 78.125 MHz: %.1f fs an edge"
+          % (REF_FLOOR_DBC, ref_jitter * 1e15))
+    for path, node, sigma, slew, jitter in stages:
+        print("# model noise, %s stage %s: %.3f mV rms, %.2f V/ns, %.1f fs" % (path, node, sigma * 1e3, slew * 1e-9, jitter * 1e15))
+    print("# model noise, %d stages that are no inverter counted at %.1f fs each; decision noise %.1f fs"
+          % (OTHER_STAGES, largest * 1e15, pd_sigma * 1e15))
+    print("# model detector: flip at %.3f ps (resolved to %.3f ps), regeneration %.1f ps, divider delay %.1f ps"
+          % (detector.offset * 1e12, detector.resolution * 1e12, detector.tau * 1e12, div_delay * 1e12))
+    print("# model loop: kp mantissa per seed %s, detector rms %.1f fs, modulation %.2f fs"
+          % (" ".join(str(k) for k in tracking.kp_m), tracking.error_rms * 1e15, tracking.amplitude * 1e15))
+    for f, g in zip(tracking.frequencies, tracking.gains):
+        print("# model loop: transfer at %.3f MHz %.2f dB" % (f / 1e6, 20 * math.log10(g)))
+
+    print("inv_f2_base = %.6e" % tuning.base)
+    print("inv_f2_coarse = %.6e" % tuning.coarse)
+    print("inv_f2_fine = %.6e" % tuning.fine)
+    print("fine_step_khz = %.2f" % (tuning.fine_step(coarse, fine) / 1e3))
+    print("tank_q = %.3f" % q)
+    print("amplitude_v = %.4f" % fit.amplitude)
+    print("pn_1mhz_leeson_dbc = %.2f" % leeson)
+    print("dco_jitter_fs = %.3f" % (dco_jitter * 1e15))
+    print("ref_jitter_fs = %.2f" % (ref_jitter * 1e15))
+    print("pd_offset_ps = %.3f" % (detector.offset * 1e12))
+    print("pd_sigma_ps = %.4f" % (pd_sigma * 1e12))
+    print("div_delay_ps = %.2f" % (div_delay * 1e12))
+    print("cal_kp_m = %d" % int(np.median(tracking.kp_m)))
+    print("cal_target = %.4f" % budget.CAL_TARGET)
+    print("bandwidth_mhz = %.4f" % (tracking.bandwidth / 1e6))
+    print("jitter_ps = %.4f" % (tracking.jitter * 1e12))
+    print("wall_min = %.2f" % ((time.time() - started) / 60))
+    print("cpu_min = %.2f" % (cpu / 60))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ModelError, spice.SimulationError, budget.BudgetError, RawFileError, ValueError) as error:
+        print("model bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,428 @@
+import math
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+F_REF = 156.25e6
+T_REF = 1 / F_REF
+N_DIV = 32
+F_OUT = N_DIV * F_REF
+
+FINE_MAX = 255
+CODE_MAX = FINE_MAX << 16
+FRACTION = (1 << 16) - 1
+
+# lfsr and dither as in the logic
+LFSR_SEED = 0xACE1
+LFSR_TAPS = 0xB400
+DITHER_BITS = 10
+
+# loop-gain calibration: sign-sign lms on the tracking kp mantissa
+# The lag lies beyond the loop's latency of four edges, where the correlation falls with Kp.
+CAL_LAG = 8
+CAL_WINDOW = 4096
+CAL_TARGET = -0.026
+
+JITTER_BAND = (10e3, 78e6)
+SWEEP = (0.2e6, 10e6)
+
+
+class BudgetError(ValueError):
+    pass
+
+
+# noise sources
+
+def leeson(offset, f0, q, amplitude, rp, noise_factor=3.0, temp_c=27.0):
+    """Leeson's phase noise (dBc/Hz) of an LC oscillator with no flicker corner.
+
+    amplitude is the differential peak across the tank and rp its parallel resistance, so
+    the signal power is amplitude^2 / (2 rp).
+    """
+    if min(offset, f0, q, amplitude, rp, noise_factor) <= 0:
+        raise BudgetError("leeson needs positive inputs")
+    power = amplitude ** 2 / (2 * rp)
+    density = 2 * noise_factor * BOLTZMANN * (temp_c + 273.15) / power
+    return 10 * math.log10(density * (1 + (f0 / (2 * q * offset)) ** 2))
+
+
+def period_jitter(pn_dbc, offset, f0):
+    """rms white period jitter (s) a cycle that gives pn_dbc at offset in the 1/f^2 region."""
+    return math.sqrt(10 ** (pn_dbc / 10) * offset ** 2 / f0 ** 3)
+
+
+def white_fm_noise(jitter, offset, f0):
+    """Phase noise (dBc/Hz) at offset of a clock with white period jitter (s rms a cycle)."""
+    return 10 * math.log10(jitter ** 2 * f0 ** 3 / offset ** 2)
+
+
+def floor_jitter(floor_dbc, f_clock, bandwidth=None):
+    """rms edge jitter (s) of a white phase-noise floor over bandwidth (Nyquist by default)."""
+    bandwidth = f_clock / 2 if bandwidth is None else bandwidth
+    return math.sqrt(2 * 10 ** (floor_dbc / 10) * bandwidth) / (2 * math.pi * f_clock)
+
+
+def white_pm_noise(jitter, f_clock, f_sample):
+    """Phase noise (dBc/Hz) of white edge jitter sampled at f_sample, referred to f_clock."""
+    return 10 * math.log10((2 * math.pi * f_clock * jitter) ** 2 / f_sample)
+
+
+# estimators
+
+def _series(x, least):
+    x = np.asarray(x, dtype=float)
+    if x.ndim != 1:
+        raise BudgetError("a time-error series must be one-dimensional")
+    if len(x) < least:
+        raise BudgetError("%d samples, need at least %d" % (len(x), least))
+    if not np.all(np.isfinite(x)):
+        raise BudgetError("non-finite sample in the time-error series")
+    return x
+
+
+def time_error(edges, period=None):
+    """Time-interval error (s) of a run of edges against the best straight line, or against
+    the given period from the first edge."""
+    edges = _series(edges, 8)
+    if np.any(np.diff(edges) <= 0):
+        raise BudgetError("edges are not increasing")
+    k = np.arange(len(edges))
+    if period is None:
+        slope, start = np.polyfit(k, edges, 1)
+        return edges - (start + slope * k)
+    return edges - (edges[0] + period * k)
+
+
+def spectrum(x, fs, segment=None):
+    """One-sided power spectral density of x (unit^2/Hz) by Welch's method, Hann windows
+    with half overlap, the mean of each segment removed."""
+    x = _series(x, 16)
+    if fs <= 0:
+        raise BudgetError("sample rate must be positive")
+    segment = segment or 1 << int(math.log2(len(x) // 4 if len(x) >= 64 else len(x)))
+    if segment > len(x) or segment < 16:
+        raise BudgetError("segment of %d for %d samples" % (segment, len(x)))
+    window = np.hanning(segment + 1)[:-1]
+    scale = 1 / (fs * np.sum(window ** 2))
+    step = segment // 2
+    total = np.zeros(segment // 2 + 1)
+    count = 0
+    for start in range(0, len(x) - segment + 1, step):
+        piece = x[start:start + segment]
+        piece = (piece - piece.mean()) * window
+        total += np.abs(np.fft.rfft(piece)) ** 2
+        count += 1
+    density = total * scale / count
+    density[1:-1] *= 2
+    return np.fft.rfftfreq(segment, 1 / fs), density
+
+
+def phase_noise(x, fs, f0, segment=None):
+    """Single-sideband phase noise (dBc/Hz) of a clock at f0 from its time error x (s),
+    sampled at fs. The zero-frequency bin is left out."""
+    f, density = spectrum(x, fs, segment)
+    with np.errstate(divide="ignore"):
+        level = 10 * np.log10((2 * np.pi * f0) ** 2 * density / 2)
+    return f[1:], level[1:]
+
+
+def integrated_jitter(f, density, f_low, f_high):
+    """rms jitter (s) from a one-sided time-error density (s^2/Hz) between f_low and f_high."""
+    f = np.asarray(f, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if f.shape != density.shape or f.ndim != 1 or len(f) < 3:
+        raise BudgetError("frequency and density must be matching one-dimensional arrays")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(density))) or np.any(density < 0):
+        raise BudgetError("density must be finite and not negative")
+    if np.any(np.diff(f) <= 0):
+        raise BudgetError("frequencies are not increasing")
+    width = f[1] - f[0]
+    if f_low < f[1] or f_high > f[-1] + width / 2 or f_low >= f_high:
+        raise BudgetError("band %.3g to %.3g Hz outside the spectrum's %.3g to %.3g Hz"
+                          % (f_low, f_high, f[1], f[-1]))
+    inside = (f >= f_low) & (f <= f_high)
+    return math.sqrt(np.sum(density[inside]) * width)
+
+
+def lock_in(x, frequency, fs):
+    """Complex amplitude of the tone at frequency in x."""
+    x = _series(x, 16)
+    n = np.arange(len(x))
+    return 2 * np.mean(x * np.exp(-2j * np.pi * frequency * n / fs))
+
+
+def corner_frequency(f, gain):
+    """Frequency where a transfer magnitude first falls through -3 dB, interpolated in log f
+    and dB. The response must start above -3 dB and fall through it inside the sweep."""
+    f = np.asarray(f, dtype=float)
+    gain = np.asarray(gain, dtype=float)
+    if f.shape != gain.shape or f.ndim != 1 or len(f) < 2:
+        raise BudgetError("frequency and gain must be matching one-dimensional arrays")
+    if not (np.all(np.isfinite(gain)) and np.all(gain > 0)) or np.any(np.diff(f) <= 0):
+        raise BudgetError("gains must be positive and frequencies increasing")
+    level = 20 * np.log10(gain) + 10 * math.log10(2)
+    if level[0] < 0:
+        raise BudgetError("the response is below -3 dB at %.3g Hz, the start of the sweep" % f[0])
+    below = np.flatnonzero(level < 0)
+    if len(below) == 0:
+        raise BudgetError("the response stays above -3 dB up to %.3g Hz" % f[-1])
+    k = below[0]
+    share = level[k - 1] / (level[k - 1] - level[k])
+    return float(np.exp(np.log(f[k - 1]) + share * (np.log(f[k]) - np.log(f[k - 1]))))
+
+
+# phase-domain loop
+
+class Tuning:
+    """The DCO's fitted tuning, 1/f^2 = base + coarse * code_coarse + fine * code_fine."""
+
+    def __init__(self, base, coarse, fine):
+        if base <= 0 or coarse <= 0 or fine >= 0:
+            raise BudgetError("tuning must fall with the fine code and rise with the coarse code")
+        self.base, self.coarse, self.fine = base, coarse, fine
+
+    def frequency(self, coarse, fine):
+        return 1 / math.sqrt(self.base + self.coarse * coarse + self.fine * fine)
+
+    def fine_step(self, coarse, fine=128):
+        return self.frequency(coarse, fine + 0.5) - self.frequency(coarse, fine - 0.5)
+
+    def band(self, target=F_OUT):
+        """Coarse code whose mid fine code is nearest target, and the fine code of target."""
+        coarse = int(round((1 / target ** 2 - self.base - 128 * self.fine) / self.coarse))
+        coarse = min(127, max(0, coarse))
+        fine = (1 / target ** 2 - self.base - self.coarse * coarse) / self.fine
+        if not 0 <= fine <= FINE_MAX:
+            raise BudgetError("no band holds %.4g Hz (fine code %.1f)" % (target, fine))
+        return coarse, fine
+
+
+class Sources:
+    """rms noise of each source, in seconds."""
+
+    def __init__(self, dco_period, reference, detector, offset=0.0, sign=1):
+        self.dco_period = dco_period
+        self.sign = sign
+        self.reference = reference
+        self.detector = detector
+        self.offset = offset
+
+
+def pair_step(mantissa, exponent):
+    """Filter step of a pair of equal decisions in 2^-16 fine LSB, m * 2^(e + 9)."""
+    if not -8 <= exponent <= 7:
+        raise BudgetError("gain exponent %d outside -8 to 7" % exponent)
+    return np.asarray(mantissa, dtype=np.int64) << (exponent + 9)
+
+
+def lfsr_words(count, state=LFSR_SEED):
+    """Successive states of the logic's Galois lfsr, first the given state."""
+    words = np.empty(count, dtype=np.int64)
+    for k in range(count):
+        words[k] = state
+        state = (state >> 1) ^ (LFSR_TAPS if state & 1 else 0)
+    return words, state
+
+
+class PhaseLoop:
+    """Reference-cycle model of the tracking loop, a batch of copies run side by side.
+
+    Every copy holds its own filter, sigma-delta and DCO phase. The decision taken at edge n
+    is retimed at n + 1 and used by the filter at n + latency (2); the code that an update
+    writes is picked up by the sigma-delta one edge later, and the bank's code holds for one
+    cycle.
+    """
+
+    def __init__(self, tuning, sources, kp, ki, copies=1, coarse=None, fine=None,
+                 dither=True, seeds=(1,), latency=2):
+        self.tuning = tuning
+        self.sources = sources
+        self.copies = copies
+        self.seeds = list(seeds)
+        if copies % len(self.seeds):
+            raise BudgetError("copies must be a multiple of the seeds")
+        if coarse is None:
+            coarse, fine = tuning.band()
+        self.coarse = coarse
+        self.kp_e, self.ki_e = kp[1], ki[1]
+        self.kp_m = np.full(copies, kp[0], dtype=np.int64)
+        self.ki_step = int(pair_step(ki[0], ki[1]))
+        start = int(round(fine * 65536))
+        self.integ = np.full(copies, start, dtype=np.int64)
+        self.code = self.integ.copy()
+        self.accum = np.zeros(copies, dtype=np.int64)
+        self.fine = np.full(copies, start >> 16, dtype=np.int64)
+        self.first = np.zeros(copies, dtype=bool)
+
+        # the retiming pipeline starts with opposite decisions, so that the first pair is balanced
+        if latency < 1:
+            raise BudgetError("a decision needs at least one edge to reach the filter")
+        self.pipe = [np.full(copies, k % 2 == 1) for k in range(latency)]
+        self.second = False
+        self.lfsr = LFSR_SEED
+        self.dither = dither
+        self.phase = np.zeros(copies)
+        self.cycle = 0
+        self.generators = [np.random.default_rng(s) for s in self.seeds]
+
+        # calibration state
+        self.history = np.zeros((CAL_LAG, copies), dtype=np.int64)
+        self.slot = 0
+        self.corr = np.zeros(copies, dtype=np.int64)
+        self.count = 0
+
+        # periods of the 256 fine codes of the band, for 32 DCO cycles
+        codes = np.arange(FINE_MAX + 1)
+        self.periods = N_DIV * np.sqrt(tuning.base + tuning.coarse * coarse + tuning.fine * codes) - T_REF
+
+    def replicate(self, times):
+        """A loop with each copy repeated times over, in the same state."""
+        other = PhaseLoop.__new__(PhaseLoop)
+        other.__dict__.update(self.__dict__)
+        for name in ("kp_m", "integ", "code", "accum", "fine", "first", "phase", "corr"):
+            setattr(other, name, np.repeat(getattr(self, name), times))
+        other.pipe = [np.repeat(p, times) for p in self.pipe]
+        other.history = np.repeat(self.history, times, axis=1)
+        other.copies = self.copies * times
+        other.seed_of = np.repeat(np.arange(self.copies) % len(self.seeds), times)
+        other.generators = [np.random.default_rng(s + 1000 * (self.cycle + 1)) for s in self.seeds]
+        return other
+
+    def run(self, cycles, calibrate=False, modulation=None, block=4096):
+        """Run cycles reference cycles, and return the DCO's time error, the detector's
+        phase error (both s, cycles x copies) and the decisions.
+
+        modulation is a pair of arrays (amplitude s, frequency Hz), one value a copy, of a
+        sinusoidal phase modulation of the reference, counted from the first cycle of this run.
+        """
+        copies = self.copies
+        seed_of = getattr(self, "seed_of", np.arange(copies) % len(self.seeds))
+        src = self.sources
+        dco_sigma = src.dco_period * math.sqrt(N_DIV)
+        out = np.empty((cycles, copies))
+        error = np.empty((cycles, copies))
+        decisions = np.empty((cycles, copies), dtype=bool)
+        kp_shift = self.kp_e + 9
+        inverted = src.sign < 0
+        if modulation is not None:
+            amplitude, frequency = (np.asarray(v, dtype=float) for v in modulation)
+            omega = 2 * np.pi * frequency * T_REF
+        for start in range(0, cycles, block):
+            size = min(block, cycles - start)
+            draws = [g.standard_normal((3, size)) for g in self.generators]
+            noise = np.stack(draws, axis=2)[:, :, seed_of]
+            words, self.lfsr = lfsr_words(size, self.lfsr)
+            dither = words & ((1 << DITHER_BITS) - 1) if self.dither else np.zeros(size, dtype=np.int64)
+            ref = src.reference * noise[0]
+            if modulation is not None:
+                n = self.cycle + np.arange(size)[:, None] - self._mod_start
+                ref = ref + amplitude * np.sin(omega * n)
+            detector = src.detector * noise[1] - src.offset - ref
+            wander = dco_sigma * noise[2]
+            for k in range(size):
+                seen = self.phase + detector[k]
+                early = (seen > 0) ^ inverted
+                out[start + k] = self.phase
+                error[start + k] = seen + src.offset
+                decisions[start + k] = early
+                used = self.pipe.pop()
+                self.pipe.insert(0, early)
+
+                # sigma-delta on the code before this edge's update
+                total = self.accum + (self.code & FRACTION) + dither[k]
+                self.fine = np.minimum((self.code >> 16) + (total >> 16), FINE_MAX)
+                self.accum = total & FRACTION
+
+                # filter on pairs
+                if self.second:
+                    sign = (self.first & used).astype(np.int64) - (~self.first & ~used).astype(np.int64)
+                    self.integ = np.clip(self.integ + self.ki_step * sign, 0, CODE_MAX)
+                    self.code = np.clip(self.integ + (self.kp_m << kp_shift) * sign, 0, CODE_MAX)
+                else:
+                    self.first = used
+                self.second = not self.second
+
+                if calibrate:
+                    self._calibrate(used)
+
+                self.phase = self.phase + self.periods[self.fine] + wander[k]
+            self.cycle += size
+        return out, error, decisions
+
+    def start_modulation(self):
+        self._mod_start = self.cycle
+
+    def _calibrate(self, used):
+        value = 2 * used.astype(np.int64) - 1
+        self.corr += value * self.history[self.slot]
+        self.history[self.slot] = value
+        self.slot = (self.slot + 1) % CAL_LAG
+        self.count += 1
+        if self.count == CAL_WINDOW:
+            threshold = int(round(CAL_TARGET * CAL_WINDOW))
+            self.kp_m = np.clip(self.kp_m + np.where(self.corr > threshold, 1, -1), 1, 255)
+            self.corr[:] = 0
+            self.count = 0
+
+
+def correlation(decisions, lag):
+    """Mean product of the decisions (as +-1) at the given lag, for each copy."""
+    value = 2 * np.asarray(decisions, dtype=float) - 1
+    return np.mean(value[lag:] * value[:-lag], axis=0)
+
+
+def sweep_frequencies(points=13):
+    return np.geomspace(SWEEP[0], SWEEP[1], points)
+
+
+class Tracking:
+    """Figures of the tracking loop: calibration, jitter transfer and output jitter.
+
+    Each seed's loop first runs with the calibration active, then freezes its Kp, and runs
+    once more without modulation and once for each sweep frequency, all with the same noise,
+    so that the transfer comes from the difference of the modulated and plain runs.
+    """
+
+    def __init__(self, tuning, sources, kp, ki, seeds=(1, 2, 3, 4), calibrate=True,
+                 calibration_cycles=600000, settle_cycles=4000, cycles=1 << 17,
+                 frequencies=None, coarse=None, fine=None, latency=2):
+        frequencies = sweep_frequencies() if frequencies is None else np.asarray(frequencies)
+        loop = PhaseLoop(tuning, sources, kp, ki, copies=len(seeds), seeds=seeds,
+                         coarse=coarse, fine=fine, latency=latency)
+        _, error, decisions = loop.run(calibration_cycles, calibrate=calibrate)
+        tail = slice(calibration_cycles // 2, None)
+        self.kp_m = loop.kp_m.copy()
+        self.error_rms = float(np.sqrt(np.mean((error[tail] - error[tail].mean(axis=0)) ** 2)))
+        self.correlation = {lag: correlation(decisions[tail], lag) for lag in range(1, 9)}
+
+        amplitude = 0.1 * self.error_rms
+        runs = len(frequencies) + 1
+        batch = loop.replicate(runs)
+        amplitudes = np.tile(np.r_[0.0, np.full(len(frequencies), amplitude)], len(seeds))
+        rates = np.tile(np.r_[0.0, frequencies], len(seeds))
+        batch.start_modulation()
+        out, error, decisions = batch.run(settle_cycles + cycles, modulation=(amplitudes, rates))
+        out = out[settle_cycles:].reshape(-1, len(seeds), runs)
+        plain = out[:, :, 0]
+        gains = []
+        for j, f in enumerate(frequencies):
+            n0 = batch.cycle - cycles
+            difference = out[:, :, j + 1] - plain
+            phases = np.exp(-2j * np.pi * f * T_REF * (n0 + np.arange(cycles) - batch._mod_start))
+            tone = 2 * np.mean(difference * phases[:, None], axis=0)
+            # the reference moves by amplitude * sin, whose phasor is -1j * amplitude
+            gains.append(np.abs(np.mean(tone / (-1j * amplitude))))
+        self.frequencies = frequencies
+        self.gains = np.array(gains)
+        self.amplitude = amplitude
+        self.bandwidth = corner_frequency(frequencies, self.gains)
+
+        self.tie = plain
+        densities = []
+        for s in range(len(seeds)):
+            f, density = spectrum(plain[:, s], F_REF, segment=1 << 15)
+            densities.append(density)
+        self.spectrum_f = f
+        self.spectrum = np.mean(densities, axis=0)
+        self.jitter = integrated_jitter(f, self.spectrum, *JITTER_BAND)
+        self.fine_codes = batch.fine.reshape(len(seeds), runs)[:, 0]

@@ -1,0 +1,171 @@
+import math
+
+import numpy as np
+import pytest
+
+from bbpll.edges import crossings
+from model import budget
+
+FS = budget.F_REF
+
+
+def white_series(sigma, count=1 << 16, seed=3):
+    return sigma * np.random.default_rng(seed).standard_normal(count)
+
+
+def noisy_tone(f_tone, sigma, cycles=1 << 14, points=32, seed=5):
+    """A sampled sinusoid whose every cycle is shifted by white time error of rms sigma."""
+    shift = sigma * np.random.default_rng(seed).standard_normal(cycles)
+    t = np.arange(cycles * points) / (points * f_tone)
+    cycle = np.minimum((t * f_tone).astype(int), cycles - 1)
+    return t, np.sin(2 * np.pi * f_tone * (t - shift[cycle])), shift
+
+
+def test_white_phase_noise_level_and_jitter():
+    sigma = 300e-15
+    f, level = budget.phase_noise(white_series(sigma), FS, budget.F_OUT, segment=4096)
+    expected = budget.white_pm_noise(sigma, budget.F_OUT, FS)
+    band = (f > 1e6) & (f < 70e6)
+    assert abs(np.mean(level[band]) - expected) < 1.0
+
+    f, density = budget.spectrum(white_series(sigma, 1 << 17), FS, segment=1 << 15)
+    jitter = budget.integrated_jitter(f, density, 10e3, 78e6)
+    assert jitter == pytest.approx(sigma * math.sqrt((78e6 - 10e3) / (FS / 2)), rel=0.05)
+
+
+def test_tone_from_sampled_sinusoid():
+    sigma = 2e-12
+    t, v, shift = noisy_tone(FS, sigma)
+    edges = crossings(t, v, 0.0, "rise")
+    error = budget.time_error(edges)
+    assert np.std(error) == pytest.approx(sigma, rel=0.05)
+
+    f, level = budget.phase_noise(error, FS, FS, segment=2048)
+    expected = budget.white_pm_noise(sigma, FS, FS)
+    assert abs(np.median(level[(f > 1e6) & (f < 70e6)]) - expected) < 1.0
+    f, density = budget.spectrum(error, FS, segment=2048)
+    assert budget.integrated_jitter(f, density, 100e3, 78e6) == pytest.approx(sigma, rel=0.05)
+
+
+def test_spur_is_counted_in_the_jitter():
+    sigma, spur = 100e-15, 500e-15
+    n = np.arange(1 << 17)
+    x = white_series(sigma, 1 << 17) + spur * np.sin(2 * np.pi * 5e6 * n / FS)
+    f, density = budget.spectrum(x, FS, segment=1 << 15)
+    expected = math.sqrt(sigma ** 2 + spur ** 2 / 2)
+    assert budget.integrated_jitter(f, density, 10e3, 78e6) == pytest.approx(expected, rel=0.05)
+
+
+def test_random_walk_phase_noise():
+    jitter = 5e-15
+    x = np.cumsum(white_series(jitter * math.sqrt(32), count=1 << 17))
+    f, level = budget.phase_noise(x, FS, budget.F_OUT, segment=1 << 14)
+    band = (f > 200e3) & (f < 2e6)
+    expected = [budget.white_fm_noise(jitter, fk, budget.F_OUT) for fk in f[band]]
+    assert abs(np.mean(level[band] - expected)) < 1.0
+
+
+def test_leeson_matches_the_tank_budget():
+    assert budget.leeson(1e6, 5e9, 8.2, 1.084, 154.0, 3.0, 27.0) == pytest.approx(-122.2, abs=0.1)
+    assert budget.leeson(1e6, 5e9, 8.2, 1.084, 154.0, 6.0, 27.0) == pytest.approx(-119.2, abs=0.1)
+    pn = -117.6
+    assert budget.white_fm_noise(budget.period_jitter(pn, 1e6, 5e9), 2e6, 5e9) == pytest.approx(pn - 6.02, abs=0.01)
+
+
+def test_reference_floor():
+    assert budget.floor_jitter(-150, 156.25e6) == pytest.approx(402.6e-15, rel=1e-3)
+    assert budget.floor_jitter(-147, 156.25e6) / budget.floor_jitter(-150, 156.25e6) == pytest.approx(math.sqrt(2), rel=0.01)
+
+
+def test_first_order_corner():
+    f = budget.sweep_frequencies()
+    for corner in (1.5e6, 2.0e6, 3.0e6):
+        gain = np.abs(1 / (1 + 1j * f / corner))
+        assert budget.corner_frequency(f, gain) == pytest.approx(corner, rel=0.03)
+
+
+def test_corner_with_peaking_takes_the_fall():
+    f = budget.sweep_frequencies(40)
+    s = 2j * np.pi * f
+    wn, zeta = 2 * np.pi * 1.5e6, 0.5
+    gain = np.abs((2 * zeta * wn * s + wn ** 2) / (s ** 2 + 2 * zeta * wn * s + wn ** 2))
+    fine = np.geomspace(f[0], f[-1], 20000)
+    sf = 2j * np.pi * fine
+    exact = np.abs((2 * zeta * wn * sf + wn ** 2) / (sf ** 2 + 2 * zeta * wn * sf + wn ** 2))
+    truth = fine[np.flatnonzero(exact < 1 / math.sqrt(2))[0]]
+    assert gain.max() > 1.2
+    assert budget.corner_frequency(f, gain) == pytest.approx(truth, rel=0.03)
+
+
+def test_lock_in():
+    n = np.arange(20000)
+    x = 3.0 * np.sin(2 * np.pi * 1e6 * n / FS + 0.4)
+    tone = budget.lock_in(x, 1e6, FS)
+    assert abs(tone) == pytest.approx(3.0, rel=0.01)
+    assert np.angle(tone) == pytest.approx(0.4 - math.pi / 2, abs=0.01)
+
+
+@pytest.mark.parametrize("bad", [[], [1.0] * 5, [1.0, float("nan")] * 20, [[1.0, 2.0]] * 20, None])
+def test_bad_series_fails(bad):
+    with pytest.raises((budget.BudgetError, TypeError)):
+        budget.spectrum(bad, FS)
+
+
+def test_bad_inputs_fail():
+    f = np.linspace(0, 78e6, 100)
+    with pytest.raises(budget.BudgetError):
+        budget.integrated_jitter(f, np.ones(99), 10e3, 78e6)
+    with pytest.raises(budget.BudgetError):
+        budget.integrated_jitter(f, -np.ones(100), 1e6, 78e6)
+    with pytest.raises(budget.BudgetError):
+        budget.integrated_jitter(f, np.ones(100), 1e3, 78e6)
+    with pytest.raises(budget.BudgetError):
+        budget.integrated_jitter(f[::-1], np.ones(100), 1e6, 10e6)
+    with pytest.raises(budget.BudgetError):
+        budget.corner_frequency([1e6, 2e6], [0.5, 0.4])
+    with pytest.raises(budget.BudgetError):
+        budget.corner_frequency([1e6, 2e6], [1.0, 0.9])
+    with pytest.raises(budget.BudgetError):
+        budget.corner_frequency([1e6, 2e6, 3e6], [1.0, float("nan"), 0.1])
+    with pytest.raises(budget.BudgetError):
+        budget.time_error([0, 1, 2, 2, 3, 4, 5, 6, 7])
+    with pytest.raises(budget.BudgetError):
+        budget.leeson(1e6, 5e9, 0, 1.0, 150.0)
+    with pytest.raises(budget.BudgetError):
+        budget.Tuning(4e-20, 1e-22, 1e-24)
+
+
+def tuning(step=120e3):
+    f0 = budget.F_OUT
+    fine = -2 / f0 ** 3 * step
+    coarse = 2 / f0 ** 3 * 7.1e6
+    return budget.Tuning(1 / f0 ** 2 - 62 * coarse - 108.4 * fine, coarse, fine)
+
+
+def test_loop_holds_lock_at_the_right_code():
+    tune = tuning()
+    coarse, fine = tune.band()
+    assert (coarse, fine) == (62, pytest.approx(108.4))
+    sources = budget.Sources(2e-15, 50e-15, 50e-15)
+    loop = budget.PhaseLoop(tune, sources, (90, -2), (45, -7), copies=2, seeds=(1, 2),
+                            coarse=coarse, fine=fine + 0.3)
+    out, error, decisions = loop.run(20000)
+    assert np.max(np.abs(error[10000:])) < 2e-12
+    assert np.mean(loop.integ) / 65536 == pytest.approx(108.4, abs=0.2)
+    assert 0.3 < decisions[10000:].mean() < 0.7
+
+
+def test_loop_latency():
+    tune = tuning()
+    coarse, fine = tune.band()
+    sources = budget.Sources(0.0, 0.0, 0.0, offset=-1e-9)
+    loop = budget.PhaseLoop(tune, sources, (128, 0), (0, 0), copies=1, coarse=coarse,
+                            fine=int(fine), dither=False)
+    out, _, decisions = loop.run(8)
+    assert decisions.all()
+    step = np.diff(out[:, 0])
+
+    # decision 1 closes the first pair at edge 3, the sigma-delta takes the code at edge 4,
+    # and the bank holds it over cycle 4
+    assert np.allclose(step[:4], step[0], rtol=0, atol=1e-22)
+    assert step[0] - step[4] == pytest.approx(budget.T_REF * tune.fine_step(coarse) / budget.F_OUT, rel=0.02)
