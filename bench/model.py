@@ -23,10 +23,10 @@ REF_FLOOR_DBC = -150.0
 LEESON_F = 3.0
 PN_OFFSET = 1e6
 
-# tracking gains in the logic's format, m * 2^(e - 8) fine LSB a decision; the calibration
-# moves the Kp mantissa from its reset value
+# tracking gains in the logic's format, m * 2^(e - 8) fine LSB a decision. The calibration
+# starts the Kp mantissa here, and Ki follows it at 2^-6 of Kp.
 KP_START = (160, -2)
-KI_TRACK = (45, -7)
+KI_TRACK = (160, -8)
 
 # detector search: bracket at the pins, then bisection to this width
 BRACKET = 8e-12
@@ -377,9 +377,79 @@ def divider_delay(corner, workdir, amplitude):
 
 # lock time through the logic's phase-domain environment
 
-def lock_environment():
-    tb = ROOT / "model/pll_phase_tb.sv"
-    return tb if tb.exists() else None
+LOCK_RUN_US = 14.0
+LOCK_PHASES = 16
+# dco tuning moved by these amounts, so that the band search ends on either side of 5.000 GHz
+LOCK_SHIFTS = (-1.5e6, 1.5e6)
+LOCK_ERROR_PS = 15.0
+ACQUIRE = 3
+
+
+def compile_environment(workdir):
+    sources = [ROOT / "model/pll_env.sv", ROOT / "model/pll_phase_tb.sv"]
+    sources += sorted(p for p in (ROOT / "rtl").glob("*.sv") if p.name != "pll_logic_cosim.sv")
+    image = Path(workdir) / "phase.vvp"
+    image.parent.mkdir(parents=True, exist_ok=True)
+    done = subprocess.run(["iverilog", "-g2012", "-s", "pll_phase_tb", "-o", str(image)] + [str(p) for p in sources],
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if done.returncode != 0:
+        raise ModelError("iverilog failed on the phase-domain environment:\n" + done.stdout[-2000:])
+    return image
+
+
+def lock_run(image, workdir, name, plusargs):
+    trace = Path(workdir) / (name + ".trace")
+    command = ["vvp", "-n", str(image)] + ["+%s=%s" % item for item in plusargs.items()]
+    command.append("+trace=%s" % trace)
+    done = subprocess.run(command, cwd=workdir, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (Path(workdir) / (name + ".log")).write_text(done.stdout)
+    found = spice.measures(done.stdout)
+    if done.returncode != 0 or "lock_time_us" not in found or "phase_error_ps" not in found:
+        raise ModelError("phase-domain run %s printed no lock time" % name)
+
+    # fine code on entering ACQUIRE, against the code of 5.000 GHz in that band
+    found["residual_lsb"] = float("nan")
+    for line in trace.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 6 and int(words[4]) == ACQUIRE:
+            found["entry_coarse"] = int(words[2])
+            found["entry_fine"] = float(words[3])
+            break
+    trace.unlink()
+    return found
+
+
+def lock_sweep(workdir, tuning, sources, div_delay):
+    """Lock from reset over starting phases across a reference period and both sides of the
+    band search's residual, one run at a time."""
+    workdir = Path(workdir) / "lock"
+    image = compile_environment(workdir)
+    runs = []
+    for shift in LOCK_SHIFTS:
+        base = tuning.base - 2 * shift / F_TARGET ** 3
+        shifted = budget.Tuning(base, tuning.coarse, tuning.fine)
+        for k in range(LOCK_PHASES):
+            phase = k * budget.T_REF / LOCK_PHASES
+            plusargs = {"inv_f2_base": "%.6e" % base, "inv_f2_coarse": "%.6e" % tuning.coarse,
+                        "inv_f2_fine": "%.6e" % tuning.fine, "dco_jitter_fs": "%.4f" % (sources.dco_period * 1e15),
+                        "pd_offset_ps": "%.4f" % (-sources.offset * 1e12), "pd_sigma_ps": "%.4f" % (sources.detector * 1e12),
+                        "div_delay_ps": "%.2f" % (div_delay * 1e12), "ref_jitter_fs": "%.2f" % (sources.reference * 1e15),
+                        "ref_phase_ps": "%.2f" % (phase * 1e12), "seed": str(k + 1), "run_us": "%.1f" % LOCK_RUN_US,
+                        "mode": "reset"}
+            found = lock_run(image, workdir, "lock_%+.1fmhz_%02d" % (shift / 1e6, k), plusargs)
+            if "entry_coarse" in found:
+                ideal = (F_TARGET ** -2 - shifted.base - shifted.coarse * found["entry_coarse"]) / shifted.fine
+                found["residual_lsb"] = found["entry_fine"] - ideal
+            found["shift"] = shift
+            found["phase"] = phase
+            runs.append(found)
+    return runs
+
+
+def lock_figure(run):
+    if run["lock_time_us"] < 0 or run["phase_error_ps"] > LOCK_ERROR_PS:
+        return LOCK_RUN_US
+    return run["lock_time_us"]
 
 
 def main():
@@ -413,11 +483,14 @@ def main():
 
     coarse, fine = tuning.band()
     tracking = budget.Tracking(tuning, sources, KP_START, KI_TRACK, coarse=coarse, fine=fine)
+    lock = lock_sweep(workdir, tuning, sources, div_delay) if lock_environment() else None
     cpu = cpu_seconds()
 
-    print("# figures from the model: block runs at %s, fit, and the phase-domain loop in python" % corner.name)
+    print("# figures from the model: block runs at %s, fit, the phase-domain loop in python and "
+          "the logic's phase-domain environment in icarus" % corner.name)
     for r in fit.runs:
-        print("# model fit, tank coarse %d fine %d: %.6f GHz, amplitude %.3f V" % (r.coarse, r.fine, r.frequency / 1e9, r.amplitude))
+        print("# model fit, tank coarse %d fine %d: %.6f GHz, amplitude %.3f V, cpu %.1f s"
+              % (r.coarse, r.fine, r.frequency / 1e9, r.amplitude, r.cpu))
     print("# model fit, 1/f^2 = %.6e + %.6e coarse %+.6e fine s^2; band %d, fine %.2f for 5.000 GHz; "
           "fine step %.1f kHz; error at coarse %d fine 128 %.1f kHz"
           % (tuning.base, tuning.coarse, tuning.fine, coarse, fine, tuning.fine_step(coarse, fine) / 1e3,
@@ -431,12 +504,32 @@ def main():
         print("# model noise, %s stage %s: %.3f mV rms, %.2f V/ns, %.1f fs" % (path, node, sigma * 1e3, slew * 1e-9, jitter * 1e15))
     print("# model noise, %d stages that are no inverter counted at %.1f fs each; decision noise %.1f fs"
           % (OTHER_STAGES, largest * 1e15, pd_sigma * 1e15))
-    print("# model detector: flip at %.3f ps (resolved to %.3f ps), regeneration %.1f ps, divider delay %.1f ps"
-          % (detector.offset * 1e12, detector.resolution * 1e12, detector.tau * 1e12, div_delay * 1e12))
-    print("# model loop: kp mantissa per seed %s, detector rms %.1f fs, modulation %.2f fs"
-          % (" ".join(str(k) for k in tracking.kp_m), tracking.error_rms * 1e15, tracking.amplitude * 1e15))
+    print("# model detector: flip at %.3f ps (resolved to %.3f ps), sign %+d, regeneration %.1f ps; divider delay %.1f ps"
+          % (detector.offset * 1e12, detector.resolution * 1e12, detector.sign, detector.tau * 1e12, div_delay * 1e12))
+    cal = budget.CALIBRATION
+    print("# model loop: calibration lag %d, target %d/128, block 2^%d, kp mantissa per seed %s, "
+          "detector rms %.1f fs, modulation %.2f fs"
+          % (cal.lag, cal.target, cal.block, " ".join(str(k) for k in tracking.kp_m),
+             tracking.error_rms * 1e15, tracking.amplitude * 1e15))
+    print("# model loop: decision correlation at lag %d after calibration %+.4f"
+          % (cal.lag, float(np.mean(tracking.correlation[cal.lag]))))
     for f, g in zip(tracking.frequencies, tracking.gains):
         print("# model loop: transfer at %.3f MHz %.2f dB" % (f / 1e6, 20 * math.log10(g)))
+    print("# model loop: output jitter 10 kHz to 78 MHz %.1f fs, reference %.1f fs and dco %.1f fs of it "
+          "by the measured transfer" % ((tracking.jitter * 1e15,) + tuple(x * 1e15 for x in tracking.parts(sources))))
+    if lock is None:
+        print("# model lock: model/pll_phase_tb.sv is missing, so lock_time_us is not printed")
+    else:
+        worst = max(lock, key=lambda r: lock_figure(r))
+        residuals = [r["residual_lsb"] for r in lock if not math.isnan(r["residual_lsb"])]
+        for r in lock:
+            print("# model lock: shift %+.1f MHz, phase %6.1f ps: lock %.3f us, largest error after it %.2f ps, "
+                  "residual %+.2f LSB, state %d" % (r["shift"] / 1e6, r["phase"] * 1e12, r["lock_time_us"],
+                                                   r["phase_error_ps"], r["residual_lsb"], r["state"]))
+        print("# model lock: %d runs of %.0f us, residual at the search's end from %+.2f to %+.2f LSB; a run that "
+              "never locks or leaves +-%.0f ps counts as the run's length"
+              % (len(lock), LOCK_RUN_US, min(residuals, default=float("nan")), max(residuals, default=float("nan")),
+                 LOCK_ERROR_PS))
 
     print("inv_f2_base = %.6e" % tuning.base)
     print("inv_f2_coarse = %.6e" % tuning.coarse)
@@ -451,9 +544,14 @@ def main():
     print("pd_sigma_ps = %.4f" % (pd_sigma * 1e12))
     print("div_delay_ps = %.2f" % (div_delay * 1e12))
     print("cal_kp_m = %d" % int(np.median(tracking.kp_m)))
-    print("cal_target = %.4f" % budget.CAL_TARGET)
-    print("bandwidth_mhz = %.4f" % (tracking.bandwidth / 1e6))
+    print("cal_target = %.4f" % (cal.target / 128))
+    if tracking.bandwidth is not None:
+        print("bandwidth_mhz = %.4f" % (tracking.bandwidth / 1e6))
+    else:
+        print("# model loop: no -3 dB point in the sweep (%s), so bandwidth_mhz is not printed" % tracking.bandwidth_error)
     print("jitter_ps = %.4f" % (tracking.jitter * 1e12))
+    if lock is not None:
+        print("lock_time_us = %.4f" % lock_figure(worst))
     print("wall_min = %.2f" % ((time.time() - started) / 60))
     print("cpu_min = %.2f" % (cpu / 60))
 

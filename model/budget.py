@@ -17,11 +17,22 @@ LFSR_SEED = 0xACE1
 LFSR_TAPS = 0xB400
 DITHER_BITS = 10
 
-# loop-gain calibration: sign-sign lms on the tracking kp mantissa
+# loop-gain calibration as pll_gain_cal: sign-sign on the tracking Kp mantissa, steps of a
+# sixteenth of the gain, from the correlation of each decision with the one lag edges before.
 # The lag lies beyond the loop's latency of four edges, where the correlation falls with Kp.
-CAL_LAG = 8
-CAL_WINDOW = 4096
-CAL_TARGET = -0.026
+class Calibration:
+    def __init__(self, lag=6, target=-3, block=14, kp_min=4, kp_max=255):
+        if not 1 <= lag <= 15 or not -128 <= target <= 127 or not 0 <= block <= 15:
+            raise BudgetError("calibration setting out of its register's range")
+        self.lag, self.target, self.block = lag, target, block
+        self.kp_min, self.kp_max = kp_min, kp_max
+
+    def register_values(self):
+        return {"cal_lag": self.lag, "cal_target": self.target & 255, "cal_block": self.block,
+                "cal_kp_min": self.kp_min, "cal_kp_max": self.kp_max}
+
+
+CALIBRATION = Calibration()
 
 JITTER_BAND = (10e3, 78e6)
 SWEEP = (0.2e6, 10e6)
@@ -234,7 +245,7 @@ class PhaseLoop:
     """
 
     def __init__(self, tuning, sources, kp, ki, copies=1, coarse=None, fine=None,
-                 dither=True, seeds=(1,), latency=2):
+                 dither=True, seeds=(1,), latency=2, calibration=CALIBRATION, ki_follow=True):
         self.tuning = tuning
         self.sources = sources
         self.copies = copies
@@ -245,8 +256,11 @@ class PhaseLoop:
             coarse, fine = tuning.band()
         self.coarse = coarse
         self.kp_e, self.ki_e = kp[1], ki[1]
-        self.kp_m = np.full(copies, kp[0], dtype=np.int64)
-        self.ki_step = int(pair_step(ki[0], ki[1]))
+        pair_step(kp[0], kp[1])
+        pair_step(ki[0], ki[1])
+        self.ki_m = ki[0]
+        self.ki_follow = ki_follow
+        self.gain = np.full(copies, kp[0] << 4, dtype=np.int64)
         start = int(round(fine * 65536))
         self.integ = np.full(copies, start, dtype=np.int64)
         self.code = self.integ.copy()
@@ -266,10 +280,10 @@ class PhaseLoop:
         self.generators = [np.random.default_rng(s) for s in self.seeds]
 
         # calibration state
-        self.history = np.zeros((CAL_LAG, copies), dtype=np.int64)
-        self.slot = 0
-        self.corr = np.zeros(copies, dtype=np.int64)
-        self.count = 0
+        self.calibration = calibration
+        self.history = [np.zeros(copies, dtype=bool) for _ in range(16)]
+        self.sum = np.zeros(copies, dtype=np.int64)
+        self.position = 0
 
         # periods of the 256 fine codes of the band, for 32 DCO cycles
         codes = np.arange(FINE_MAX + 1)
@@ -279,10 +293,10 @@ class PhaseLoop:
         """A loop with each copy repeated times over, in the same state."""
         other = PhaseLoop.__new__(PhaseLoop)
         other.__dict__.update(self.__dict__)
-        for name in ("kp_m", "integ", "code", "accum", "fine", "first", "phase", "corr"):
+        for name in ("gain", "integ", "code", "accum", "fine", "first", "phase", "sum"):
             setattr(other, name, np.repeat(getattr(self, name), times))
         other.pipe = [np.repeat(p, times) for p in self.pipe]
-        other.history = np.repeat(self.history, times, axis=1)
+        other.history = [np.repeat(h, times) for h in self.history]
         other.copies = self.copies * times
         other.seed_of = np.repeat(np.arange(self.copies) % len(self.seeds), times)
         other.generators = [np.random.default_rng(s + 1000 * (self.cycle + 1)) for s in self.seeds]
@@ -303,6 +317,7 @@ class PhaseLoop:
         error = np.empty((cycles, copies))
         decisions = np.empty((cycles, copies), dtype=bool)
         kp_shift = self.kp_e + 9
+        ki_shift = self.ki_e + 9
         inverted = src.sign < 0
         if modulation is not None:
             amplitude, frequency = (np.asarray(v, dtype=float) for v in modulation)
@@ -336,8 +351,10 @@ class PhaseLoop:
                 # filter on pairs
                 if self.second:
                     sign = (self.first & used).astype(np.int64) - (~self.first & ~used).astype(np.int64)
-                    self.integ = np.clip(self.integ + self.ki_step * sign, 0, CODE_MAX)
-                    self.code = np.clip(self.integ + (self.kp_m << kp_shift) * sign, 0, CODE_MAX)
+                    kp_m = self.gain >> 4
+                    ki_m = kp_m if self.ki_follow else self.ki_m
+                    self.integ = np.clip(self.integ + (ki_m << ki_shift) * sign, 0, CODE_MAX)
+                    self.code = np.clip(self.integ + (kp_m << kp_shift) * sign, 0, CODE_MAX)
                 else:
                     self.first = used
                 self.second = not self.second
@@ -352,17 +369,26 @@ class PhaseLoop:
     def start_modulation(self):
         self._mod_start = self.cycle
 
+    @property
+    def kp_m(self):
+        return self.gain >> 4
+
     def _calibrate(self, used):
-        value = 2 * used.astype(np.int64) - 1
-        self.corr += value * self.history[self.slot]
-        self.history[self.slot] = value
-        self.slot = (self.slot + 1) % CAL_LAG
-        self.count += 1
-        if self.count == CAL_WINDOW:
-            threshold = int(round(CAL_TARGET * CAL_WINDOW))
-            self.kp_m = np.clip(self.kp_m + np.where(self.corr > threshold, 1, -1), 1, 255)
-            self.corr[:] = 0
-            self.count = 0
+        cal = self.calibration
+        product = np.where(used == self.history[cal.lag - 1], 1, -1)
+        self.history.pop()
+        self.history.insert(0, used)
+        if self.position == (1 << cal.block) - 1:
+            above = (self.sum + product) * 128 > cal.target << cal.block
+            step = np.maximum(self.gain >> 4, 1)
+            raised = np.minimum(self.gain + step, cal.kp_max << 4)
+            lowered = np.maximum(self.gain - step, cal.kp_min << 4)
+            self.gain = np.where(above, raised, lowered)
+            self.sum[:] = 0
+            self.position = 0
+        else:
+            self.sum += product
+            self.position += 1
 
 
 def correlation(decisions, lag):
@@ -385,10 +411,10 @@ class Tracking:
 
     def __init__(self, tuning, sources, kp, ki, seeds=(1, 2, 3, 4), calibrate=True,
                  calibration_cycles=600000, settle_cycles=4000, cycles=1 << 17,
-                 frequencies=None, coarse=None, fine=None, latency=2):
+                 frequencies=None, coarse=None, fine=None, latency=2, calibration=CALIBRATION):
         frequencies = sweep_frequencies() if frequencies is None else np.asarray(frequencies)
         loop = PhaseLoop(tuning, sources, kp, ki, copies=len(seeds), seeds=seeds,
-                         coarse=coarse, fine=fine, latency=latency)
+                         coarse=coarse, fine=fine, latency=latency, calibration=calibration)
         _, error, decisions = loop.run(calibration_cycles, calibrate=calibrate)
         tail = slice(calibration_cycles // 2, None)
         self.kp_m = loop.kp_m.copy()
@@ -415,7 +441,11 @@ class Tracking:
         self.frequencies = frequencies
         self.gains = np.array(gains)
         self.amplitude = amplitude
-        self.bandwidth = corner_frequency(frequencies, self.gains)
+        self.bandwidth, self.bandwidth_error = None, ""
+        try:
+            self.bandwidth = corner_frequency(frequencies, self.gains)
+        except BudgetError as error:
+            self.bandwidth_error = str(error)
 
         self.tie = plain
         densities = []
@@ -426,3 +456,17 @@ class Tracking:
         self.spectrum = np.mean(densities, axis=0)
         self.jitter = integrated_jitter(f, self.spectrum, *JITTER_BAND)
         self.fine_codes = batch.fine.reshape(len(seeds), runs)[:, 0]
+
+    def parts(self, sources):
+        """Output jitter (s) of the reference alone through the measured |H|, and of the dco alone
+        through 1 - |H|, over the jitter band, with |H| taken as 1 below the sweep and 0 above.
+        The split ignores the phase of H, so it is a guide beside the loop's own figure."""
+        f = self.spectrum_f
+        inside = (f >= JITTER_BAND[0]) & (f <= JITTER_BAND[1])
+        f = f[inside]
+        gain = np.interp(np.log(f), np.log(self.frequencies), self.gains, left=1.0, right=0.0)
+        width = self.spectrum_f[1] - self.spectrum_f[0]
+        reference = 2 * sources.reference ** 2 / F_REF * gain ** 2
+        # white period jitter a dco cycle: a random walk of the output time, 1/f^2 in density
+        dco = sources.dco_period ** 2 * F_OUT / (2 * np.pi ** 2 * f ** 2) * (1 - np.minimum(gain, 1.0)) ** 2
+        return math.sqrt(np.sum(reference) * width), math.sqrt(np.sum(dco) * width)

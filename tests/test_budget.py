@@ -160,7 +160,7 @@ def test_loop_latency():
     coarse, fine = tune.band()
     sources = budget.Sources(0.0, 0.0, 0.0, offset=-1e-9)
     loop = budget.PhaseLoop(tune, sources, (128, 0), (0, 0), copies=1, coarse=coarse,
-                            fine=int(fine), dither=False)
+                            fine=int(fine), dither=False, ki_follow=False)
     out, _, decisions = loop.run(8)
     assert decisions.all()
     step = np.diff(out[:, 0])
