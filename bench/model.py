@@ -385,6 +385,10 @@ LOCK_ERROR_PS = 15.0
 ACQUIRE = 3
 
 
+def lock_environment():
+    return all((ROOT / name).exists() for name in ("model/pll_env.sv", "model/pll_phase_tb.sv"))
+
+
 def compile_environment(workdir):
     sources = [ROOT / "model/pll_env.sv", ROOT / "model/pll_phase_tb.sv"]
     sources += sorted(p for p in (ROOT / "rtl").glob("*.sv") if p.name != "pll_logic_cosim.sv")
@@ -514,7 +518,7 @@ def main():
     print("# model loop: decision correlation at lag %d after calibration %+.4f"
           % (cal.lag, float(np.mean(tracking.correlation[cal.lag]))))
     for f, g in zip(tracking.frequencies, tracking.gains):
-        print("# model loop: transfer at %.3f MHz %.2f dB" % (f / 1e6, 20 * math.log10(g)))
+        print("# model loop: transfer at %.3f MHz %.2f dB" % (f / 1e6, 20 * math.log10(g) if g > 0 else -math.inf))
     print("# model loop: output jitter 10 kHz to 78 MHz %.1f fs, reference %.1f fs and dco %.1f fs of it "
           "by the measured transfer" % ((tracking.jitter * 1e15,) + tuple(x * 1e15 for x in tracking.parts(sources))))
     if lock is None:
