@@ -11,7 +11,7 @@ import numpy as np
 from bbpll import spice
 from bbpll.edges import crossings
 from bbpll.raw import RawFileError, read_raw
-from bench import dco
+from bench import dco, dco_noise
 from model import budget
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -81,10 +81,18 @@ class DcoFit:
         return run
 
 
+def bias_block(corner):
+    """The bias block at its reset trim from the corner's netlist, with itail on its own node."""
+    lines = dco.bias_block(corner.vdd).replace(" tail_ref ", " itail_unused ").splitlines()
+    return "\n".join(line for line in lines if not line.startswith(".include")) + "\n"
+
+
 def tank_ac(corner, workdir, coarse, fine, f_centre):
     """Differential impedance of the tank with the pair's tail off: Rp at the peak and Q
     from the -3 dB width."""
-    deck = dco.tank_deck(corner, coarse, fine, tail="* tail off\niref vdd tail_ref 0\n")
+    # the bias block still feeds the next stages, and its itail goes to a dummy load
+    tail = bias_block(corner) + "rdummy itail_unused 0 1k\n"
+    deck = dco.tank_deck(corner, coarse, fine, tail=tail)
     deck = deck.replace(dco.start_lines(), "")
     deck = deck[:deck.index(".control")] + f"""iinj outn outp dc 0 ac 1
 .control
@@ -311,10 +319,7 @@ def divider_deck(corner, amplitude):
 .include {corner.netlist}
 .include {spice.stdcell_netlist()}
 vdd vdd 0 {vdd}
-vddbias vddbias 0 {vdd}
-ibdiv vddbias ibias_div 0.25m
-ibc2c vddbias ibias_c2c 0.1m
-vvbias vbias 0 0.8
+{bias_block(corner)}rdummy itail_unused 0 1k
 vsrcp srcp 0 sin({vdd} {amplitude / 2:.4f} {F_TARGET:.6e})
 vsrcn srcn 0 sin({vdd} {-amplitude / 2:.4f} {F_TARGET:.6e})
 rsrcp srcp inp 75
@@ -465,7 +470,12 @@ def main():
     tuning = fit.tuning
     rp, q, f_peak = tank_ac(corner, workdir, fit.band, 128, F_TARGET)
     leeson = budget.leeson(PN_OFFSET, F_TARGET, q, fit.amplitude, rp, LEESON_F, corner.temp)
-    dco_jitter = budget.period_jitter(leeson, PN_OFFSET, F_TARGET)
+
+    # L(f) = white / f^2 + flicker / f^3 from the dco_noise bench's .noise and ISF
+    dco_result = dco_noise.measure(corner, workdir / "dco_noise")
+    white, flicker = dco_result.noise.coefficients()
+    pn = dco_result.noise.dbc(PN_OFFSET)
+    dco_jitter = math.sqrt(white / F_TARGET ** 3)
 
     detector = Detector(corner, workdir)
     div_delay = divider_delay(corner, workdir, fit.amplitude)
@@ -500,8 +510,10 @@ def main():
           % (tuning.base, tuning.coarse, tuning.fine, coarse, fine, tuning.fine_step(coarse, fine) / 1e3,
              fit.check.coarse, fit.check_error / 1e3))
     print("# model fit, tank with the tail off: Rp %.1f ohm, Q %.2f at %.4f GHz" % (rp, q, f_peak / 1e9))
-    print("# model noise, dco by the Leeson estimate (F = 3, the Q and amplitude above), as the dco_noise "
-          "bench is not merged: %.1f dBc/Hz at 1 MHz, %.2f fs a cycle" % (leeson, dco_jitter * 1e15))
+    print("# model noise, dco from the dco_noise bench's .noise and impulse sensitivity function at coarse %d: "
+          "%.1f dBc/Hz at 1 MHz, flicker corner %.1f kHz, %.2f fs a cycle of white period jitter; Leeson with "
+          "F = 3 and the Q and amplitude above gives %.1f dBc/Hz" % (dco_result.coarse, pn, dco_result.noise.corner() / 1e3,
+                                                                   dco_jitter * 1e15, leeson))
     print("# model noise, reference floor %.0f dBc/Hz (assumed) over 78.125 MHz: %.1f fs an edge"
           % (REF_FLOOR_DBC, ref_jitter * 1e15))
     for path, node, sigma, slew, jitter in stages:
@@ -520,7 +532,8 @@ def main():
     for f, g in zip(tracking.frequencies, tracking.gains):
         print("# model loop: transfer at %.3f MHz %.2f dB" % (f / 1e6, 20 * math.log10(g) if g > 0 else -math.inf))
     print("# model loop: output jitter 10 kHz to 78 MHz %.1f fs, reference %.1f fs and dco %.1f fs of it "
-          "by the measured transfer" % ((tracking.jitter * 1e15,) + tuple(x * 1e15 for x in tracking.parts(sources))))
+          "by the measured transfer, dco flicker %.1f fs beside it (the python loop has no flicker)"
+          % ((tracking.jitter * 1e15,) + tuple(x * 1e15 for x in tracking.parts(sources, flicker))))
     if lock is None:
         print("# model lock: model/pll_phase_tb.sv is missing, so lock_time_us is not printed")
     else:
@@ -541,6 +554,7 @@ def main():
     print("fine_step_khz = %.2f" % (tuning.fine_step(coarse, fine) / 1e3))
     print("tank_q = %.3f" % q)
     print("amplitude_v = %.4f" % fit.amplitude)
+    print("dco_pn_1mhz_dbc = %.2f" % pn)
     print("pn_1mhz_leeson_dbc = %.2f" % leeson)
     print("dco_jitter_fs = %.3f" % (dco_jitter * 1e15))
     print("ref_jitter_fs = %.2f" % (ref_jitter * 1e15))
@@ -563,6 +577,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ModelError, spice.SimulationError, budget.BudgetError, RawFileError, ValueError) as error:
+    except (ModelError, spice.SimulationError, budget.BudgetError, RawFileError, ValueError,
+            dco.BenchError, dco_noise.BenchError, dco_noise.IsfError) as error:
         print("model bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -457,16 +457,19 @@ class Tracking:
         self.jitter = integrated_jitter(f, self.spectrum, *JITTER_BAND)
         self.fine_codes = batch.fine.reshape(len(seeds), runs)[:, 0]
 
-    def parts(self, sources):
-        """Output jitter (s) of the reference alone through the measured |H|, and of the dco alone
-        through 1 - |H|, over the jitter band, with |H| taken as 1 below the sweep and 0 above.
-        The split ignores the phase of H, so it is a guide beside the loop's own figure."""
+    def parts(self, sources, flicker=0.0):
+        """Output jitter (s) of the reference alone through the measured |H|, and of the dco's
+        white and flicker noise alone through 1 - |H|, over the jitter band, with |H| taken as 1
+        below the sweep and 0 above. flicker is the coefficient of L(f) = flicker / f^3. The
+        split ignores the phase of H, so it is a guide beside the loop's own figure."""
         f = self.spectrum_f
         inside = (f >= JITTER_BAND[0]) & (f <= JITTER_BAND[1])
         f = f[inside]
         gain = np.interp(np.log(f), np.log(self.frequencies), self.gains, left=1.0, right=0.0)
         width = self.spectrum_f[1] - self.spectrum_f[0]
         reference = 2 * sources.reference ** 2 / F_REF * gain ** 2
+        rejection = (1 - np.minimum(gain, 1.0)) ** 2
         # white period jitter a dco cycle: a random walk of the output time, 1/f^2 in density
-        dco = sources.dco_period ** 2 * F_OUT / (2 * np.pi ** 2 * f ** 2) * (1 - np.minimum(gain, 1.0)) ** 2
-        return math.sqrt(np.sum(reference) * width), math.sqrt(np.sum(dco) * width)
+        white = sources.dco_period ** 2 * F_OUT / (2 * np.pi ** 2 * f ** 2) * rejection
+        pink = 2 * flicker / f ** 3 / (2 * np.pi * F_OUT) ** 2 * rejection
+        return tuple(math.sqrt(np.sum(x) * width) for x in (reference, white, pink))
