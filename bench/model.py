@@ -493,7 +493,7 @@ def main():
     largest = max(s[4] for s in stages)
     pd_sigma = math.sqrt(sum(s[4] ** 2 for s in stages) + OTHER_STAGES * largest ** 2)
     ref_jitter = budget.floor_jitter(REF_FLOOR_DBC, budget.F_REF)
-    sources = budget.Sources(dco_jitter, ref_jitter, pd_sigma, detector.offset, detector.sign)
+    sources = budget.Sources(dco_jitter, ref_jitter, pd_sigma, detector.offset, detector.sign, flicker)
 
     coarse, fine = tuning.band()
     tracking = budget.Tracking(tuning, sources, KP_START, KI_TRACK, coarse=coarse, fine=fine)
@@ -532,7 +532,7 @@ def main():
     for f, g in zip(tracking.frequencies, tracking.gains):
         print("# model loop: transfer at %.3f MHz %.2f dB" % (f / 1e6, 20 * math.log10(g) if g > 0 else -math.inf))
     print("# model loop: output jitter 10 kHz to 78 MHz %.1f fs, reference %.1f fs and dco %.1f fs of it "
-          "by the measured transfer, dco flicker %.1f fs beside it (the python loop has no flicker)"
+          "and dco flicker %.1f fs by the measured transfer"
           % ((tracking.jitter * 1e15,) + tuple(x * 1e15 for x in tracking.parts(sources, flicker))))
     if lock is None:
         print("# model lock: model/pll_phase_tb.sv is missing, so lock_time_us is not printed")

@@ -209,14 +209,37 @@ class Tuning:
 
 
 class Sources:
-    """rms noise of each source, in seconds."""
+    """rms noise of each source in seconds: the dco's white period jitter a cycle, the
+    reference's and the detector's jitter an edge. flicker is the dco's coefficient in
+    L(f) = flicker / f^3, offset the detector's flip point and sign its polarity."""
 
-    def __init__(self, dco_period, reference, detector, offset=0.0, sign=1):
+    def __init__(self, dco_period, reference, detector, offset=0.0, sign=1, flicker=0.0):
         self.dco_period = dco_period
         self.sign = sign
         self.reference = reference
         self.detector = detector
         self.offset = offset
+        self.flicker = flicker
+
+
+# flicker fm as a sum of first-order processes, two corners a decade
+FLICKER_CORNERS = np.geomspace(1e3, 30e6, 10)
+
+
+class Flicker:
+    """Fractional frequency noise with a one-sided density of h / f, h = 2 flicker / f0^2,
+    from first-order processes of equal variance h ln(r) at corners a ratio r apart."""
+
+    def __init__(self, flicker, copies, corners=FLICKER_CORNERS):
+        ratio = corners[1] / corners[0]
+        variance = 2 * flicker / F_OUT ** 2 * math.log(ratio)
+        self.decay = np.exp(-2 * np.pi * corners * T_REF)[:, None]
+        self.drive = np.sqrt(variance * (1 - self.decay ** 2))
+        self.state = np.sqrt(variance) * np.zeros((len(corners), copies))
+
+    def step(self, draw):
+        self.state = self.decay * self.state + self.drive * draw
+        return self.state.sum(axis=0)
 
 
 def pair_step(mantissa, exponent):
@@ -276,6 +299,7 @@ class PhaseLoop:
         self.lfsr = LFSR_SEED
         self.dither = dither
         self.phase = np.zeros(copies)
+        self.flicker = Flicker(sources.flicker, copies) if sources.flicker > 0 else None
         self.cycle = 0
         self.generators = [np.random.default_rng(s) for s in self.seeds]
 
@@ -297,6 +321,10 @@ class PhaseLoop:
             setattr(other, name, np.repeat(getattr(self, name), times))
         other.pipe = [np.repeat(p, times) for p in self.pipe]
         other.history = [np.repeat(h, times) for h in self.history]
+        if self.flicker is not None:
+            other.flicker = Flicker.__new__(Flicker)
+            other.flicker.__dict__.update(self.flicker.__dict__)
+            other.flicker.state = np.repeat(self.flicker.state, times, axis=1)
         other.copies = self.copies * times
         other.seed_of = np.repeat(np.arange(self.copies) % len(self.seeds), times)
         other.generators = [np.random.default_rng(s + 1000 * (self.cycle + 1)) for s in self.seeds]
@@ -326,6 +354,9 @@ class PhaseLoop:
             size = min(block, cycles - start)
             draws = [g.standard_normal((3, size)) for g in self.generators]
             noise = np.stack(draws, axis=2)[:, :, seed_of]
+            if self.flicker is not None:
+                corners = len(self.flicker.decay)
+                pink = np.stack([g.standard_normal((size, corners)) for g in self.generators], axis=2)[:, :, seed_of]
             words, self.lfsr = lfsr_words(size, self.lfsr)
             dither = words & ((1 << DITHER_BITS) - 1) if self.dither else np.zeros(size, dtype=np.int64)
             ref = src.reference * noise[0]
@@ -363,6 +394,8 @@ class PhaseLoop:
                     self._calibrate(used)
 
                 self.phase = self.phase + self.periods[self.fine] + wander[k]
+                if self.flicker is not None:
+                    self.phase = self.phase - T_REF * self.flicker.step(pink[k])
             self.cycle += size
         return out, error, decisions
 

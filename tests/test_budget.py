@@ -169,3 +169,18 @@ def test_loop_latency():
     # and the bank holds it over cycle 4
     assert np.allclose(step[:4], step[0], rtol=0, atol=1e-22)
     assert step[0] - step[4] == pytest.approx(budget.T_REF * tune.fine_step(coarse) / budget.F_OUT, rel=0.02)
+
+
+def test_flicker_fm_level():
+    flicker = 1e7
+    tune = tuning()
+    coarse, fine = tune.band()
+    loop = budget.PhaseLoop(tune, budget.Sources(0.0, 0.0, 0.0, flicker=flicker), (0, -2), (0, -8),
+                            copies=1, coarse=coarse, fine=int(fine), dither=False)
+    out, _, _ = loop.run(1 << 16)
+    x = out[:, 0] - out[0, 0] - np.arange(1 << 16) * (out[-1, 0] - out[0, 0]) / ((1 << 16) - 1)
+    f, level = budget.phase_noise(np.diff(x), FS, budget.F_OUT, segment=1 << 12)
+    band = (f > 100e3) & (f < 3e6)
+    # the first difference adds |2 sin(pi f / fs)|^2 to the density
+    expected = 10 * np.log10(flicker / f[band] ** 3 * (2 * np.sin(np.pi * f[band] / FS)) ** 2)
+    assert abs(np.mean(level[band] - expected)) < 1.0
