@@ -1,10 +1,146 @@
-Behavioural loop model
-======================
+Loop model
+==========
+
+The loop model has two halves. The model bench (``bench/model.py``, bench ``model``) simulates the blocks that set the loop's dynamics and noise at one corner, fits them, and runs the loop in the phase domain: a Python loop (``model/budget.py``) for the tracking figures and the noise budget, and the logic's own phase-domain environment in Icarus Verilog for lock from reset. The behavioural loop in ngspice, described at the end of this chapter, is compared with the transistor loop on a phase step. Every figure of this chapter is a model figure.
+
+Model bench
+-----------
+
+The bench runs at the corner that signoff hands it, through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, with every cell of the IP on its schematic. Each figure comes from this run, and nothing is read from another bench or kept between runs. The block runs are:
+
+======================  ===================================================================  ================================
+Run                     What it gives                                                        Deck
+======================  ===================================================================  ================================
+dco_noise               L(f) = white / f² + flicker / f³ from .noise at the cycle's bias     ``measure`` of the dco_noise
+                        points and the impulse sensitivity function                          bench, imported
+Four tank transients    frequency and amplitude at coarse 64 fine 128, at a second band      ``TankRun`` of the dco bench,
+                        (coarse 32 or 96), and at fine 0 and 255 of the band nearest          imported
+                        5.000 GHz
+Tank AC                 Rp at the resonance and Q from the -3 dB width, with the tail off    the dco bench's tank deck, itail
+                        and the next stages on the tank, for the Leeson estimate             to a dummy load, AC current
+                                                                                              across the tank
+Detector search         flip point at the pins, sign, regeneration time constant, and the    the circuit of ``bench/bbpd.sp``
+                        slew of every timing node at its crossing                             (refrx and div8 driving the
+                                                                                              detector), no mismatch
+Stage noise, 17 runs    rms noise at the output of each timing inverter with its input       the same circuit, one stage's
+                        held where the output crosses its threshold                          input held by a DC source
+Divider chain           delay from the tank's rising zero crossing to div_clk                cml_div2 to div8 from a 75 Ω
+                                                                                              source at the measured amplitude,
+                                                                                              biased by the bias block
+======================  ===================================================================  ================================
+
+The detector search runs one transient at the pins' own skew, two at div 8 ps late and 8 ps early, which give the sign (early high with div late), and six bisection steps, so the flip point is resolved to 0.25 ps. The flip point is the skew (div minus ref at the 50% crossings of the pins) at which ``early`` changes. The bench prints ``cpu_min``, the CPU time of its own process and of every simulation it started. Without the dco_noise runs it took 5.5 CPU-minutes a corner, of which 1.7 are the tank transients and 1.5 the stage noise runs.
+
+DCO tuning fit
+~~~~~~~~~~~~~~
+
+Capacitance is linear in both codes, so 1/f² is taken as linear in them:
+
+.. code-block:: text
+
+   1/f^2 = base + a * coarse + b * fine
+
+b comes from the two ends of the band nearest 5.000 GHz, a from mid-scale to the middle of that band, and base from mid-scale. The second band only serves to find that band, and the fit's error there is printed (2.3 MHz at coarse 32 at tt, where the pair's capacitance has moved with the larger swing). The band and fine code for 5.000 GHz and the fine step at that code follow from the fit.
+
+Noise sources
+~~~~~~~~~~~~~
+
+Each source is sized from this run as below.
+
+==================  ==========================================================================================
+Source              Sizing
+==================  ==========================================================================================
+DCO                 the dco_noise bench's L(f) = white / f² + flicker / f³. The white term gives the white period
+                    jitter of one DCO cycle, σT = sqrt(white / f0³). The flicker term enters as fractional
+                    frequency noise of density 2 · flicker / (f0² f), the sum of ten first-order processes of
+                    equal variance with corners from 1 kHz to 30 MHz. Leeson's estimate, L(Δf) = 10 log(2FkT/Ps · (1 + (f0 / 2QΔf)²)) with F = 3,
+                    Ps = A²/2Rp, the Q and Rp of the tank AC run and the amplitude A of the band's two transients,
+                    is printed for comparison.
+Reference           a 156.25 MHz source with a white floor of -150 dBc/Hz, a stated assumption, taken over the
+                    detector's Nyquist band: σref = sqrt(2 · 10^(-15) · 78.125 MHz) / (2π · 156.25 MHz) = 402.6 fs
+                    an edge.
+Detector, divider   the sum over the timing stages of both pin paths of (vn / slew)², where vn is the stage's
+                    output noise from .noise (1 MHz to 1 THz) at its crossing and the slew is taken at the same
+                    crossing in the detector search. The ref path counts refrx's six inverters and the detector's
+                    two clock inverters, the div path div8's clock buffer, its last flip-flop's slave inverter, its
+                    four output inverters and the detector's two div inverters. Four timing stages are no inverter
+                    (the transmission gate into the slave, the TSPC stage, cml2cmos and cml_div2), and each is
+                    counted at the largest figure of the others.
+==================  ==========================================================================================
+
+A stage held at its crossing keeps its full small-signal gain over the whole .noise run, while in a transient it passes through that point within its edge, so the detector and divider figure is high. The StrongARM latch's own input noise is not counted.
+
+Phase-domain loop
+-----------------
+
+``model/budget.py`` runs the tracking loop once a reference cycle, with the logic's quantization, latency, pair update, gains, sigma-delta and calibration. x is the time error of the DCO's 32n-th edge against the ideal 5.000 GHz clock, r the reference's time error, and w a seeded unit normal draw. At reference edge n:
+
+.. code-block:: text
+
+   e(n)     = x(n) - r(n) + σpd · w                       phase error at the detector, div late positive
+   d(n)     = e(n) - t_flip > 0                           decision (early), inverted if the detector's sign is
+   u(n)     = d(n - 2)                                    retimed at n + 1, used by the filter at n + 2
+   on every second edge, with s = [u(n-1) and u(n)] - [not u(n-1) and not u(n)]
+     I      = clamp(I + Ki · s),  C = clamp(I + Kp · s)  in 2^-16 LSB, Kp = m · 2^(e+9), clamp to 0 .. 255.0
+   ΣΔ       : q = a + frac(C) + dither(n),  a = q mod 2^16
+   fine(n)  = min(int(C) + q div 2^16, 255)                on the code before this edge's update
+   x(n + 1) = x(n) + 32 / f(coarse, fine(n)) - T_ref + sqrt(32) · σT · w - T_ref · y(n)
+
+where y is the DCO's flicker frequency noise.
+
+The dither is the low 10 bits of the logic's LFSR (x^16 + x^14 + x^13 + x^11 + 1, seed 0xACE1). A decision taken at edge n first moves the DCO over cycle n + 3, the fourth edge after it. The Kp mantissa comes from the calibration, Ki follows it with an exponent six lower (Kp/Ki = 64, the logic's ``ki_follow``), and the tracking exponents are -2 and -8.
+
+The calibration is the logic's ``pll_gain_cal``. Over each block of 2^b decisions it counts +1 for a decision equal to the one ``lag`` edges before it and -1 otherwise. If the mean exceeds target/128, the gain (8.4 bits) rises by a sixteenth, otherwise it falls by a sixteenth, between the mantissas 4 and 255. The correlation falls with Kp at lags beyond the loop's latency of four edges. The model runs with these settings:
+
+=================  =======  ===============================================================
+Setting            Value    Reason
+=================  =======  ===============================================================
+``cal_lag``        6        beyond the latency, where the correlation falls with Kp
+``cal_target``     1        +0.0078, the correlation at lag 6 near 2 MHz with the tt noise
+``cal_block``      14       16384 decisions; with 128 the frozen mantissas of six seeds spread
+                            from 90 to 209
+``kp_trk``         160, -2  start of the calibration
+=================  =======  ===============================================================
+
+With the tt noise and the DCO's flicker (dco_noise bench at tt, flicker corner 3.96 MHz), open-loop Kp mantissas of 150, 180, 210 and 240 gave 1.76, 2.24, 2.62 and 3.27 MHz and lag-6 correlations of +0.016, +0.001, -0.010 and -0.018. Without the flicker the same loop gives about -0.025 at 2 MHz, so the single-lag target depends on the DCO's flicker, which moves the correlation of every short lag alike. The difference of the correlations at lags 6 and 2 cancels it: in the Python loop a target of -8/128 on that difference held 1.96 MHz with no flicker, 2.02 MHz with a flicker coefficient three times the tt figure, and 2.02 MHz with the detector noise cut from 553 to 300 fs. ``pll_gain_cal`` has one lag, so the model runs the single lag.
+
+Figures
+~~~~~~~
+
+Four seeds first run 600 000 cycles with the calibration active, starting from ``kp_trk``, and then freeze it. Each seed's loop is copied fourteen times: one copy runs on without modulation and the others with a sinusoidal phase modulation of the reference at 13 frequencies from 0.2 to 10 MHz, all with the same noise draws, for 4000 cycles to settle and 131 072 cycles to measure. The modulation's amplitude is a tenth of the rms phase error at the detector before it. The transfer at each frequency is the tone of the difference between the modulated and plain copies' DCO time error, over the reference's own tone, averaged over the seeds. ``bandwidth_mhz`` is the first -3 dB crossing, interpolated in log frequency and dB.
+
+``jitter_ps`` is the rms DCO time error of the plain copies from 10 kHz to 78 MHz, from Welch spectra (Hann windows of 32768 cycles, half overlap) averaged over the seeds. It holds the limit cycle and the sigma-delta's quantization with the device noise. The bench also prints the reference's and the DCO's parts through the measured transfer, as a guide.
+
+``lock_time_us`` comes from the logic's phase-domain environment (``model/pll_env.sv``, ``model/pll_phase_tb.sv``, top ``pll_phase_tb``) with the product's RTL, compiled by Icarus Verilog and run by vvp one run at a time. Each run starts from reset with the product's register defaults and the fitted tuning, detector, divider and noise figures of this corner as plusargs, and lasts 14 µs. The starting phase of the reference steps across a reference period in 16 steps, and the DCO's tuning is moved by -1.5 MHz and +1.5 MHz, so that the band search ends on both sides of 5.000 GHz. The figure is the worst run's time from reset release to the lock flag. A run whose phase error leaves ±15 ps after the flag, or that never locks, counts as 14 µs. The environment's detector takes ``pd_offset_ps`` as minus the flip point, so that its decision flips at the measured skew, and it has no input for the detector's sign.
+
+
+Results
+-------
+
+Each column is one run of ``signoff sim signoff/pll.toml model --corner CORNER`` on this revision, with every block on its schematic. Every figure is a model figure, and the noise figures are estimates from simulated sensitivities and device noise.
+
+RESULTS_TABLE
+
+The lock sweep's residual at the end of the band search ranged over RESIDUALS LSB, so both signs were run at every corner. The output jitter is dominated by the reference, whose floor the loop passes below its bandwidth, and by the limit cycle and sigma-delta quantization, which the loop's own figure holds. The reference's, the DCO's white and the DCO's flicker parts through the measured transfer came to PARTS fs at tt.
+
+Before the dco_noise bench was merged, the same bench with the DCO's noise from the Leeson estimate gave 1.83, 2.15 and 2.04 MHz, 0.174, 0.255 and 0.143 ps, and 9.10, 8.90 and 9.10 µs at tt, slow and fast, with the calibration target at -3/128 (see the failure notes for the change of target).
+
+Not run
+~~~~~~~
+
+* The bench takes about 12 CPU-minutes a corner against an aim of 8, of which about 6 are the dco_noise runs.
+* The Python loop has no metastability, and the StrongARM latch's own input noise is not counted in the decision noise. The bench prints the latch's regeneration time constant but passes it to neither loop.
+* The logic's phase-domain environment has no input for the DCO's flicker or for the detector's sign, so the lock sweep runs with white DCO noise and a detector of the right sign whatever the detector runs give.
+* The Python loop starts the calibration at a Kp mantissa of 160, not from the product's reset value, and convergence from far off is not run here.
+* The behavioural ngspice loop below is not fitted to the corner by this bench and is not run by it.
+
+Behavioural loop in ngspice
+---------------------------
 
 The behavioural model closes the whole loop in ngspice at the typical corner. The DCO is a Verilog-A resonator built by OpenVAF, the divider and the bang-bang detector are XSPICE digital models with explicit delays, and the loop logic is the project's own SystemVerilog, run by Icarus Verilog through d_cosim. The reference is an ideal 156.25 MHz pulse source, which is outside the IP. The deck is ``model/loop.sp`` and ``model/run_model.py`` presets the codes, writes the deck and runs it. The parameters below are taken from the architecture's tank budget and will later be fitted to the transistor benches at each corner.
 
 DCO
----
+~~~
 
 ``model/dco.va`` is a differential LC tank between ``outp`` and ``outn`` with its centre tap at ``vdd``. It uses ``ddt`` only, because OpenVAF gives wrong results for ``cross``, ``timer``, ``transition``, ``idtmod`` and ``absdelay``. The coil current is carried on an internal node.
 
@@ -45,7 +181,7 @@ Parameter           Typical     Origin
 The ports are ``outp outn vdd vss coarse0 .. coarse6 fine_t0 .. fine_t14 fine_b0 .. fine_b3``. The model is built by ``openvaf model/dco.va -o build/model/dco.osdi``. In ngspice 45 it is loaded by ``pre_osdi`` in the deck's ``.control`` section, since a plain ``osdi`` there runs after the netlist has been parsed and the model is then unknown. An ``osdi`` line in ``.spiceinit`` works as well.
 
 Divider and detector
---------------------
+~~~~~~~~~~~~~~~~~~~~
 
 An adc_bridge turns the differential tank voltage into the DCO clock, and a d_fdiv divides it by 32 with a 50% duty. The detector is a d_dff that samples div on the rising edge of ref, followed by a retiming d_dff on the next rising edge of ref. ``early`` is the retimed complement of the sample, so it is asserted when div is late. The logic gets the decision one reference cycle after its sampling edge. Every XSPICE delay is set in the deck:
 
@@ -66,17 +202,17 @@ A positive ``pd_offset`` delays div at the sampling flop, so the loop settles wi
 An adc_bridge only changes state at the first time point after its input crosses the threshold, which would add up to one time step (3.9 ps) of error to every decision. The deck therefore places a time point by a pulse source (``vsample``) at the instant where a DCO crossing must fall to meet the ref edge at the sampling flop, and the 0.01 ps it adds to that instant breaks the tie. Each decision is then exact to the integration accuracy. The same is done for ref, whose bridge threshold sits just below vdd, so that its edge is taken at the end of the source's ramp, which is a time point.
 
 Logic
------
+~~~~~
 
 ``rtl/pll_logic_cosim.sv`` is elaborated by iverilog with the presets and gains as parameters and runs in a d_cosim instance. d_cosim maps the first node of a list to the most significant bit, so the input list is ``[early rst_n ref_d]`` and the output list runs from ``track`` down to ``coarse0``. The outputs reach the DCO through dac_bridges from 0 to vdd. Reset is released before the first ref edge, the presets are loaded on the third edge, and the first decision is sampled on the fourth, which is the edge where the phase step is set. The filter, its number formats and its gears are described in the loop logic chapter.
 
 Presets
--------
+~~~~~~~
 
 ``run_model.py`` finds the presets in three short runs with every gain mantissa at zero, so that the logic holds its presets with the ΣΔ running. The first run at coarse 64 and fine 128 gives the ratio of the simulated frequency to the ideal LC frequency, which includes the integration error of trap at the chosen time step and the limiter's small shift. The coarse code is chosen to put the fine code nearest mid-scale, the second run trims the fine code with its fraction, and the third checks it. Each run also moves ref so that div is late by the requested step at the first sampled edge. At tt this gives coarse 62 and fine 107.919, and the DCO runs at 5.000 GHz within 3 kHz.
 
 Phase error
------------
+~~~~~~~~~~~
 
 The phase error is taken at every ref rising edge as div minus ref at the detector inputs, positive when div is late. The div edge is the interpolated zero crossing of the tank voltage that caused it, plus ``t_clk_bridge + t_div``, and not the quantized digital event. It is measured as one trig-targ interval, because ``meas`` keeps only seven significant digits of an absolute time, which is 1 ps at 1 µs.
 
@@ -95,17 +231,17 @@ Figure               Definition
 ``settle_cycles`` equal to the run length minus the first edge means that the error never settled.
 
 Simulation settings
--------------------
+~~~~~~~~~~~~~~~~~~~
 
 Every run uses trap integration, ``num_threads=1`` and a fixed maximum time step of 3.9 ps, about 51 steps a DCO cycle. A step that divides the DCO period exactly must be avoided. At 4.0 ps the numerical error repeats in every cycle, and the oscillator locks to the time grid strongly enough to hold the tracking gear at a fixed phase error, so a loop that was still slewing appeared settled. The decision noise generator is seeded (``--seed``, 1 by default) and nothing else in the model is random.
 
 Running
--------
+~~~~~~~
 
 ``make model-loop`` builds ``build/model/dco.osdi`` and runs ``python3 model/run_model.py``, which compiles each logic image it needs into ``build/model`` and writes its run into ``build/model/run_tt``. ``make model-plot`` draws ``doc/img/lock_model_tt.png`` from that run. ``make model-deck`` runs the committed ``model/loop.sp`` as it stands from the repository root, with the presets of the table below compiled into ``build/model/logic.vvp``. The main options of ``run_model.py`` are ``--step-ps`` (100 by default, negative when div is early), ``--cycles``, ``--gain NAME=VALUE`` for any logic parameter, ``--pd-offset-ps`` and ``--pd-noise-ps``. The CPU time of each run is printed.
 
 Results at tt
--------------
+~~~~~~~~~~~~~
 
 Every run below starts from the presets with div late by 100 ps and uses the tracking gains of the loop logic chapter (Kp of 9, 0 and Ki of 9, -6). Only the acquire gear was changed. Kp and Ki are given in fine LSB per decision. A run is counted as settled when its error stays within ±5 ps, and CPU is the loop run alone on one core.
 
@@ -132,6 +268,6 @@ The third row, run again at a 1 ps time step (226 s of CPU), follows the 3.9 ps 
 With the default gains, a step with div early by 100 ps settles in 171 cycles, and 0.5 ps rms of decision noise leaves the settling at 177 cycles. The committed deck run by ``make model-deck`` gives the same figures as the last row, in 89 s and 114 s of CPU in two runs on a loaded machine.
 
 Limitations
------------
+~~~~~~~~~~~
 
 The model covers the typical corner only, and its tank, delays and detector offset are the budget's values rather than fitted ones. It has no device noise, and decision noise is off unless it is requested. The phase error is noiseless, so ``phase_error_ps`` from this deck is a settling figure and never a jitter figure.
