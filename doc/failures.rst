@@ -177,6 +177,31 @@ Preset from a linear fine slope
 KLU with d_cosim
    ``.option klu`` on the whole-loop deck made ngspice end with a segmentation fault at the operating point. The loop runs with the default sparse solver.
 
+Model bench
+-----------
+
+Stage noise runs without an AC source
+   The first model bench run stopped at its first stage noise run, because ngspice's ``noise`` needs an AC value on its input source and aborted without it. The source that holds each stage's input now carries ``ac 1``.
+
+Loop bandwidth and the calibration target
+   Each attempt is one model bench run (``signoff sim signoff/pll.toml model``, model) with the calibration converged and then frozen.
+
+   1. A first calibration of the model's own (one mantissa step a window of 4096 decisions at lag 8, target -0.020, taken from loops with 100 to 150 fs of detector noise), DCO noise by Leeson: 1.32 MHz at tt, missed. The detector and divider noise measured at tt is 553 fs, and with it the correlation near 2 MHz lies lower, about -0.026 at lag 8.
+   2. The logic's calibration (steps of a sixteenth of the gain, lag 6, blocks of 2^14 decisions) with the target at -3/128 from open-loop sweeps with the tt noise, DCO noise by Leeson: 1.83 MHz at tt, 2.15 at slow and 2.04 at fast, met.
+   3. The same with the dco_noise bench's white term in the loop: 2.24 MHz at tt, met.
+   4. The same with the dco_noise bench's flicker term in the loop as well (flicker corner 3.96 MHz at tt): 3.42 MHz at tt, missed, with the Kp mantissas at 239 to 255. The DCO's flicker wanders the phase slowly and raises the correlation of every short lag, so the calibration raised Kp until it met its limit.
+   5. The target moved to +1/128 at lag 6, from open-loop sweeps with the flicker at tt: 2.05 MHz at tt and 1.82 MHz at slow, met, and 3.25 MHz at fast, missed, with every Kp mantissa at 255. The dco_noise bench gives a flicker corner of 3.96 MHz at tt, 3.13 MHz at slow and 51.2 MHz at fast, and no single target holds the bandwidth over that spread.
+   6. The Python loop alone, with each corner's fitted figures of attempt 5, and a calibration on the difference of the correlations at lags 6 and 2 (target -8/128): 2.21 MHz at tt, 2.01 MHz at slow and 2.05 MHz at fast. This needs a second lag in ``pll_gain_cal``, so the bench still runs the single lag and the row stays open at fast.
+
+Lock time at fast
+   Each attempt is the model bench's lock sweep (16 starting phases, the DCO tuning moved by -1.5 and +1.5 MHz, model).
+
+   1. The logic of the first phase-domain environment: 8.28 µs at tt and 8.69 µs at slow, met, and 11.96 µs at fast, missed. The runs with the tuning moved by +1.5 MHz and starting phases from 4.4 to 6.0 ns locked at 11.1 to 12.0 µs, with the search's residual at -0.9 LSB and the phase within 1.4 ps after the flag.
+   2. The logic with separate run thresholds for the acquire ramp and the lock windows, the sweep run by hand with the fitted figures of attempt 1: 8.69, 8.89 and 8.48 µs at tt, slow and fast. LOCKBENCH
+
+Calibration blocks of 128 decisions
+   With the logic's default block of 2^7 decisions, one block's correlation has a spread of 0.09 against a change of 0.0025 for one step of the gain, and the frozen Kp mantissas of six seeds at tt spread from 90 to 209 (Python loop, tt noise, 600 000 cycles). The model runs with blocks of 2^14, where they spread from 149 to 191.
+
 Measurement code
 ----------------
 

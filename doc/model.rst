@@ -29,7 +29,7 @@ Divider chain           delay from the tank's rising zero crossing to div_clk   
                                                                                               biased by the bias block
 ======================  ===================================================================  ================================
 
-The detector search runs one transient at the pins' own skew, two at div 8 ps late and 8 ps early, which give the sign (early high with div late), and six bisection steps, so the flip point is resolved to 0.25 ps. The flip point is the skew (div minus ref at the 50% crossings of the pins) at which ``early`` changes. The bench prints ``cpu_min``, the CPU time of its own process and of every simulation it started. Without the dco_noise runs it took 5.5 CPU-minutes a corner, of which 1.7 are the tank transients and 1.5 the stage noise runs.
+The detector search runs one transient at the pins' own skew, two at div 8 ps late and 8 ps early, which give the sign (early high with div late), and six bisection steps, so the flip point is resolved to 0.25 ps. The flip point is the skew (div minus ref at the 50% crossings of the pins) at which ``early`` changes. The bench prints ``cpu_min``, the CPU time of its own process and of every simulation it started: 12.4 to 13.3 minutes a corner, of which about 6 are the dco_noise runs, 1.7 the tank transients, 1.5 the stage noise runs and 1 the lock sweep.
 
 DCO tuning fit
 ~~~~~~~~~~~~~~
@@ -40,7 +40,7 @@ Capacitance is linear in both codes, so 1/f² is taken as linear in them:
 
    1/f^2 = base + a * coarse + b * fine
 
-b comes from the two ends of the band nearest 5.000 GHz, a from mid-scale to the middle of that band, and base from mid-scale. The second band only serves to find that band, and the fit's error there is printed (2.3 MHz at coarse 32 at tt, where the pair's capacitance has moved with the larger swing). The band and fine code for 5.000 GHz and the fine step at that code follow from the fit.
+b comes from the two ends of the band nearest 5.000 GHz, a from mid-scale to the middle of that band, and base from mid-scale. The second band only serves to find that band, and the fit's error there is printed (5.0 MHz at coarse 32 at tt, where the pair's capacitance has moved with the larger swing). The band and fine code for 5.000 GHz and the fine step at that code follow from the fit.
 
 Noise sources
 ~~~~~~~~~~~~~
@@ -121,14 +121,16 @@ Each column is one run of ``signoff sim signoff/pll.toml model --corner CORNER``
 
 RESULTS_TABLE
 
-The lock sweep's residual at the end of the band search ranged over RESIDUALS LSB, so both signs were run at every corner. The output jitter is dominated by the reference, whose floor the loop passes below its bandwidth, and by the limit cycle and sigma-delta quantization, which the loop's own figure holds. The reference's, the DCO's white and the DCO's flicker parts through the measured transfer came to PARTS fs at tt.
+The lock sweep's residual at the end of the band search ranged over RESIDUALS LSB, so both signs were run at every corner. Through the measured transfer the reference gives PARTS at tt. These account for less than half of the loop's own figure. The rest is the detector's and divider's noise, which the loop passes as it passes the reference's, and the bang-bang loop's own dither with the sigma-delta's quantization.
+
+A detector whose output buffer is driven from the wrong latch node (``tests/faults/bbpd_early_inverted.patch``, a deliberate test bug applied to a copy) gives a detector sign of -1 in the search, and the Python loop then runs away: the same bench at tt on the patched copy printed ``jitter_ps`` of 5613 and no ``bandwidth_mhz``, with the Kp mantissa at 255. It is the ``[[fault]]`` of the jitter row.
 
 Before the dco_noise bench was merged, the same bench with the DCO's noise from the Leeson estimate gave 1.83, 2.15 and 2.04 MHz, 0.174, 0.255 and 0.143 ps, and 9.10, 8.90 and 9.10 µs at tt, slow and fast, with the calibration target at -3/128 (see the failure notes for the change of target).
 
 Not run
 ~~~~~~~
 
-* The bench takes about 12 CPU-minutes a corner against an aim of 8, of which about 6 are the dco_noise runs.
+* The bench takes 12 to 13 CPU-minutes a corner against an aim of 8, of which about 6 are the dco_noise runs.
 * The Python loop has no metastability, and the StrongARM latch's own input noise is not counted in the decision noise. The bench prints the latch's regeneration time constant but passes it to neither loop.
 * The logic's phase-domain environment has no input for the DCO's flicker or for the detector's sign, so the lock sweep runs with white DCO noise and a detector of the right sign whatever the detector runs give.
 * The Python loop starts the calibration at a Kp mantissa of 160, not from the product's reset value, and convergence from far off is not run here.
