@@ -28,7 +28,7 @@ PN_OFFSET = 1e6
 KP_START = (160, -2)
 KI_TRACK = (160, -8)
 
-# detector search: bracket at the pins, then bisection to this width
+# detector search: bracket at the pins, then this many bisection steps
 BRACKET = 8e-12
 SEARCH_STEPS = 6
 
@@ -267,7 +267,6 @@ class Detector:
         for _, node in REF_STAGES + DIV_STAGES:
             level = self.vref if node == "xdut.div_d" else vdd / 2
             self.slews[node] = slew_at(t, data["v(%s)" % node], level, pin)
-        self.cpu = 0.0
 
 
 def slew_at(t, v, level, near):

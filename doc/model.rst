@@ -121,7 +121,7 @@ Each column is one run of ``signoff sim signoff/pll.toml model --corner CORNER``
 
 RESULTS_TABLE
 
-The lock sweep's residual at the end of the band search ranged over RESIDUALS LSB, so both signs were run at every corner. Through the measured transfer the reference gives PARTS at tt. These account for less than half of the loop's own figure. The rest is the detector's and divider's noise, which the loop passes as it passes the reference's, and the bang-bang loop's own dither with the sigma-delta's quantization.
+The band search's residual, the fine code on entering ACQUIRE less the code of 5.000 GHz in that band, ranged RESIDUALS (fine LSB), so both signs were run at every corner. Through the measured transfer the reference gives PARTS at tt. These account for less than half of the loop's own figure. The rest is the detector's and divider's noise, which the loop passes as it passes the reference's, and the bang-bang loop's own dither with the sigma-delta's quantization.
 
 A detector whose output buffer is driven from the wrong latch node (``tests/faults/bbpd_early_inverted.patch``, a deliberate test bug applied to a copy) gives a detector sign of -1 in the search, and the Python loop then runs away: the same bench at tt on the patched copy printed ``jitter_ps`` of 5613 and no ``bandwidth_mhz``, with the Kp mantissa at 255. It is the ``[[fault]]`` of the jitter row.
 
