@@ -119,9 +119,26 @@ Results
 
 Each column is one run of ``signoff sim signoff/pll.toml model --corner CORNER`` on this revision, with every block on its schematic. Every figure is a model figure, and the noise figures are estimates from simulated sensitivities and device noise.
 
-RESULTS_TABLE
+==================================================================  ========  ========  ========
+Figure                                                              tt        slow      fast    
+==================================================================  ========  ========  ========
+Loop bandwidth (MHz), row 1.4 to 2.6                                2.05      1.82      3.25    
+Integrated jitter 10 kHz to 78 MHz (ps), row 2.0, stretch 1.6       0.240     0.326     0.328   
+Lock from reset, worst of 32 runs (µs), row 10                      8.69      8.89      8.48    
+Calibrated Kp mantissa, median of 4 seeds                           168       169       255     
+Fine step at the 5.000 GHz code (kHz)                               114.7     138.3     93.1    
+Tank Q, tail off                                                    7.99      6.14      10.83   
+Tank amplitude (V)                                                  0.856     0.680     1.129   
+DCO phase noise at 1 MHz, dco_noise (dBc/Hz)                        -110.7    -108.2    -103.9  
+Leeson estimate at 1 MHz (dBc/Hz)                                   -120.0    -115.6    -124.9  
+DCO white period jitter (fs a cycle)                                3.69      5.38      2.49    
+Detector and divider decision noise (fs)                            554       850       354     
+Detector flip point, div minus ref (ps)                             0.38      1.10      -0.10   
+Divider chain delay (ps)                                            757       994       594     
+CPU (minutes)                                                       13.4      12.3      13.5    
+==================================================================  ========  ========  ========
 
-The band search's residual, the fine code on entering ACQUIRE less the code of 5.000 GHz in that band, ranged RESIDUALS (fine LSB), so both signs were run at every corner. Through the measured transfer the reference gives PARTS at tt. These account for less than half of the loop's own figure. The rest is the detector's and divider's noise, which the loop passes as it passes the reference's, and the bang-bang loop's own dither with the sigma-delta's quantization.
+The band search's residual, the fine code on entering ACQUIRE less the code of 5.000 GHz in that band, ranged from -2.5 to +23.6 at tt, from -17.4 to +4.3 at slow and from -0.9 to +29.1 at fast (fine LSB), so both signs were run at every corner. Through the measured transfer the reference gives 76.6 fs, the DCO's white noise 27.7 fs and its flicker 23.5 fs at tt. These account for less than half of the loop's own figure. The rest is the detector's and divider's noise, which the loop passes as it passes the reference's, and the bang-bang loop's own dither with the sigma-delta's quantization.
 
 A detector whose output buffer is driven from the wrong latch node (``tests/faults/bbpd_early_inverted.patch``, a deliberate test bug applied to a copy) gives a detector sign of -1 in the search, and the Python loop then runs away: the same bench at tt on the patched copy printed ``jitter_ps`` of 5613 and no ``bandwidth_mhz``, with the Kp mantissa at 255. It is the ``[[fault]]`` of the jitter row.
 
