@@ -29,7 +29,7 @@ Divider chain           delay from the tank's rising zero crossing to div_clk   
                                                                                               biased by the bias block
 ======================  ===================================================================  ================================
 
-The detector search runs one transient at the pins' own skew, two at div 8 ps late and 8 ps early, which give the sign (early high with div late), and six bisection steps, so the flip point is resolved to 0.25 ps. The flip point is the skew (div minus ref at the 50% crossings of the pins) at which ``early`` changes. The bench prints ``cpu_min``, the CPU time of its own process and of every simulation it started: 12.4 to 13.3 minutes a corner, of which about 6 are the dco_noise runs, 1.7 the tank transients, 1.5 the stage noise runs and 1 the lock sweep.
+The detector search runs one transient at the pins' own skew, two at div 8 ps late and 8 ps early, which give the sign (early high with div late), and six bisection steps, so the flip point is resolved to 0.25 ps. The flip point is the skew (div minus ref at the 50% crossings of the pins) at which ``early`` changes. The bench prints ``cpu_min``, the CPU time of its own process and of every simulation it started: 12.3 to 13.5 minutes a corner, of which about 6 are the dco_noise runs, 1.7 the tank transients, 1.5 the stage noise runs and 1 the lock sweep.
 
 DCO tuning fit
 ~~~~~~~~~~~~~~
@@ -147,7 +147,7 @@ Before the dco_noise bench was merged, the same bench with the DCO's noise from 
 Not run
 ~~~~~~~
 
-* The bench takes 12 to 13 CPU-minutes a corner against an aim of 8, of which about 6 are the dco_noise runs.
+* The bench takes 12 to 14 CPU-minutes a corner against an aim of 8, of which about 6 are the dco_noise runs.
 * The Python loop has no metastability, and the StrongARM latch's own input noise is not counted in the decision noise. The bench prints the latch's regeneration time constant but passes it to neither loop.
 * The logic's phase-domain environment has no input for the DCO's flicker or for the detector's sign, so the lock sweep runs with white DCO noise and a detector of the right sign whatever the detector runs give.
 * The Python loop starts the calibration at a Kp mantissa of 160, not from the product's reset value, and convergence from far off is not run here.
