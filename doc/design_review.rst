@@ -101,7 +101,7 @@ The first transistor loop (every block on transistors) was read again with its n
      - The loop at tt settled about -25 ps from the 50% crossings at the detector pins while the bbpd bench gave 4.45 ps, because div_clk rose in 61 ps from div8's small output inverter and ref in 18 ps from the bench's kit inverters, and the logic clock and counters also loaded both pins.
      - high
      - The reference receiver refrx, whose output stage copies div8's, and one kit buffer on each pin for the logic clock and the frequency counter. The bbpd bench drives ref through refrx and div through div8 with the loads of the loop, and reads the offset at the pins.
-     - Row pd_offset at every corner on that bench (20 samples): 3.36, 5.37 and 2.44 ps worst at tt, slow and fast in the CI run of this revision. Row lock_typical on the whole loop at tt. The loop bench prints mean_error_ps beside the bench's offset_signed_ps (+0.39 ps at tt), but the loop's mean has not been shown to agree yet, and that check is listed (loop_mean_error).
+     - Row pd_offset at every corner on that bench (20 samples), 4.90 ps worst at slow after the loop's vref repair (signoff sim bbpd at slow, 20 samples). Row lock_typical on the whole loop at tt. The loop bench prints mean_error_ps beside the bench's nominal offset: -3.24 ps against -0.71 ps at tt and -3.43 ps against +0.68 ps at slow (settling run), each inside the settled limit cycle (document "Loop bench"). Not shown at fast, where the loop bench does not run (listed, loop_mean_error).
    * - L2
      - The whole loop drifted down by about 2 MHz over its first 300 ns, so presets measured in short runs were 17 LSB off.
      - high
@@ -111,17 +111,17 @@ The first transistor loop (every block on transistors) was read again with its n
      - The transistor loop took 35 CPU-minutes at tt, 34 at slow and over 60 at fast.
      - high
      - The whole loop stays at tt. At slow and fast the specification's two runs serve (settling run with the behavioural DCO and dividers, ten transistor cycles started in lock).
-     - The loop bench runs the whole loop at tt only and prints cpu_min (39 CPU-minutes in the CI run, 51 with six runs sharing the cores, README). The two runs are not built, and the bench fails at slow and fast under the listed row lock_corners.
+     - The loop bench runs the whole loop at tt (31.6 CPU-minutes by hand) and the two runs at slow (20.5 CPU-minutes), and prints cpu_min and a comment naming the run before each figure. At fast every transistor run of the loop's netlist falls to steps below 0.2 ps about 7 ns after start, so the bench stops there with an error, listed under lock_corners.
    * - L4
      - The loop bench picked the itail trim by corner, and the dco bench stood an ideal current in for itail.
      - medium
      - One reset code of the trim for every corner, or a tank amplitude detector read in BIAS_WAIT. Every DCO bench takes itail from the bias block.
-     - The trim steps by half a unit and its reset code 00 gives 7.75 units (428 µA at tt). The dco bench and the duty bench take itail, ibias_div, ibias_c2c, ibias_buf and vbias from the bias block at that code. Row device_voltage on the dco bench: 1.242, 1.160 and 1.448 V at tt, slow and fast, and 1.157 to 1.319 V at the four crossings (schematic). Row duty_cycle with 20 samples: 49.75 to 50.37% at tt and 49.75 to 50.34% at fast. The loop bench still picks the trim by corner, which stays listed (tail_trim_fast).
+     - The trim steps by half a unit and its reset code 00 gives 7.75 units (428 µA at tt). The dco bench and the duty bench take itail, ibias_div, ibias_c2c, ibias_buf and vbias from the bias block at that code. Row device_voltage on the dco bench: 1.241, 1.161 and 1.409 V at tt, slow and fast after the bias block's core was lengthened (signoff sim dco at each corner), and 1.157 to 1.319 V at the four crossings before that change (schematic). Row duty_cycle with 20 samples: 49.75 to 50.37% at tt and 49.75 to 50.34% at fast. The loop bench runs at the reset code at every corner.
    * - L5
      - After the band search the DCO can sit 54 LSB from 5.0 GHz, and the clean acquire gear needs 2.6 to 5.1 µs to move its integrator that far.
      - high
      - The search presets the fine integrator from its last count, and a pull-in gear runs ahead of the acquire gear.
-     - Not built. Listed (band_search, lock_time).
+     - The search counts the two ends of the coarse range, computes the band (1/f² is linear in the code), checks it on a double window and presets the fine integrator from that count. A pull-in gear and an acquire ramp that halves its gains on settled windows follow. Logic bench cases count_within_one, band_edge and lock from reset at each corner's fitted DCO (document "Loop logic"), and lock_time over 16 starting phases and both signs of the residual on the model bench.
    * - L6
      - At slow and cold the dco bench's operating point warned of a singular matrix at dco_core's gate bias resistor and recovered by gmin stepping.
      - medium

@@ -225,12 +225,15 @@ Loop bandwidth and the calibration target
    4. The same with the dco_noise bench's flicker term in the loop as well (flicker corner 3.96 MHz at tt): 3.42 MHz at tt, missed, with the Kp mantissas at 239 to 255. The DCO's flicker wanders the phase slowly and raises the correlation of every short lag, so the calibration raised Kp until it met its limit.
    5. The target moved to +1/128 at lag 6, from open-loop sweeps with the flicker at tt: 2.05 MHz at tt and 1.82 MHz at slow, met, and 3.25 MHz at fast, missed, with every Kp mantissa at 255. The dco_noise bench gives a flicker corner of 3.96 MHz at tt, 3.13 MHz at slow and 51.2 MHz at fast, and no single target holds the bandwidth over that spread.
    6. The Python loop alone, with each corner's fitted figures of attempt 5, and a calibration on the difference of the correlations at lags 6 and 2 (target -8/128): 2.21 MHz at tt, 2.01 MHz at slow and 2.05 MHz at fast. This needs a second lag in ``pll_gain_cal``, so the bench still runs the single lag and the row stays open at fast.
+   7. After the bias block's core was lengthened (phase noise at fast), the flicker corner of the dco_noise bench fell to 1.28 MHz at tt, 0.91 MHz at slow and 5.7 MHz at fast, and the same target of +1/128 gave 1.33 MHz at tt and 1.27 MHz at slow, missed, and 2.07 MHz at fast, met.
+   8. The target at 0, chosen with the Python loop alone on attempt 7's fitted figures (targets of +1, 0 and, with the logic's lag 8 and blocks of 2^8, +5 and +3): 1.66 MHz at tt, 1.45 MHz at slow and 2.21 MHz at fast, met at every corner (model bench, each corner once).
 
-Lock time at fast
+Lock time
    Each attempt is the model bench's lock sweep (16 starting phases, the DCO tuning moved by -1.5 and +1.5 MHz, model).
 
    1. The logic of the first phase-domain environment: 8.28 µs at tt and 8.69 µs at slow, met, and 11.96 µs at fast, missed. The runs with the tuning moved by +1.5 MHz and starting phases from 4.4 to 6.0 ns locked at 11.1 to 12.0 µs, with the search's residual at -0.9 LSB and the phase within 1.4 ps after the flag.
    2. The logic with separate run thresholds for the acquire ramp and the lock windows, the sweep run by hand with the fitted figures of attempt 1: 8.69, 8.89 and 8.48 µs at tt, slow and fast. The bench on that revision then gave 8.69, 8.89 and 8.48 µs.
+   3. After the bias block's core was lengthened: 8.69 µs at tt and 8.89 µs at fast, met, and 10.80 µs at slow, missed. Two of the 32 runs at slow took 10.72 and 10.80 µs (tuning moved by +1.5 MHz from phase 0, and by -1.5 MHz from 0.4 ns), the other 30 within 9.51 µs, all in TRACK within 2.6 ps after the flag. The slow corner's DCO white jitter is 5.25 fs a cycle in this revision, where the logic bench's lock runs reach 9.5 µs at 5 fs and 10.3 µs at 7 fs (lock_time_dco_jitter).
 
 Calibration blocks of 128 decisions
    With the logic's default block of 2^7 decisions, one block's correlation has a spread of 0.09 against a change of 0.0025 for one step of the gain, and the frozen Kp mantissas of six seeds at tt spread from 90 to 209 (Python loop, tt noise, 600 000 cycles). The model runs with blocks of 2^14, where they spread from 149 to 191.

@@ -29,7 +29,7 @@ Divider chain           delay from the tank's rising zero crossing to div_clk   
                                                                                               biased by the bias block
 ======================  ===================================================================  ================================
 
-The detector search runs one transient at the pins' own skew, two at div 8 ps late and 8 ps early, which give the sign (early high with div late), and six bisection steps, so the flip point is resolved to 0.25 ps. The flip point is the skew (div minus ref at the 50% crossings of the pins) at which ``early`` changes. The bench prints ``cpu_min``, the CPU time of its own process and of every simulation it started: 12.3 to 13.5 minutes a corner, of which about 6 are the dco_noise runs, 1.7 the tank transients, 1.5 the stage noise runs and 1 the lock sweep.
+The detector search runs one transient at the pins' own skew, two at div 8 ps late and 8 ps early, which give the sign (early high with div late), and six bisection steps, so the flip point is resolved to 0.25 ps. The flip point is the skew (div minus ref at the 50% crossings of the pins) at which ``early`` changes. The bench prints ``cpu_min``, the CPU time of its own process and of every simulation it started: 11.0 to 11.5 minutes a corner in the runs of the results below, of which about 5 are the dco_noise runs, 1.7 the tank transients, 1.5 the stage noise runs and 1 the lock sweep.
 
 DCO tuning fit
 ~~~~~~~~~~~~~~
@@ -96,13 +96,15 @@ The calibration is the logic's ``pll_gain_cal``. Over each block of 2^b decision
 Setting            Value    Reason
 =================  =======  ===============================================================
 ``cal_lag``        6        beyond the latency, where the correlation falls with Kp
-``cal_target``     1        +0.0078, the correlation at lag 6 near 2 MHz with the tt noise
+``cal_target``     0        the correlation at lag 6 between 1.4 and 2.6 MHz at every corner
 ``cal_block``      14       16384 decisions; with 128 the frozen mantissas of six seeds spread
                             from 90 to 209
 ``kp_trk``         160, -2  start of the calibration
 =================  =======  ===============================================================
 
 With the tt noise and the DCO's flicker (dco_noise bench at tt, flicker corner 3.96 MHz), open-loop Kp mantissas of 150, 180, 210 and 240 gave 1.76, 2.24, 2.62 and 3.27 MHz and lag-6 correlations of +0.016, +0.001, -0.010 and -0.018. Without the flicker the same loop gives about -0.025 at 2 MHz, so the single-lag target depends on the DCO's flicker, which moves the correlation of every short lag alike. The difference of the correlations at lags 6 and 2 cancels it: in the Python loop a target of -8/128 on that difference held 1.96 MHz with no flicker, 2.02 MHz with a flicker coefficient three times the tt figure, and 2.02 MHz with the detector noise cut from 553 to 300 fs. ``pll_gain_cal`` has one lag, so the model runs the single lag.
+
+Those sweeps were made with the bias block's earlier core, whose flicker set a corner of 3.96 MHz at tt and 51.2 MHz at fast. With the longer core the corners are 1.28, 0.91 and 5.7 MHz, and the target of 0 gives 1.66, 1.45 and 2.21 MHz at tt, slow and fast (results below). These settings are the model's. The logic's reset values (lag 8, target 5/128, blocks of 2^8) came from the phase-domain environment with 100 fs of decision noise, and the Python loop with this revision's noise gives 0.63 to 0.95 MHz with them, so the two are not reconciled yet (listed, calibration_registers).
 
 Figures
 ~~~~~~~
@@ -122,20 +124,20 @@ Each column is one run of ``signoff sim signoff/pll.toml model --corner CORNER``
 ==================================================================  ========  ========  ========
 Figure                                                              tt        slow      fast    
 ==================================================================  ========  ========  ========
-Loop bandwidth (MHz), row 1.4 to 2.6                                2.05      1.82      3.25    
-Integrated jitter 10 kHz to 78 MHz (ps), row 2.0, stretch 1.6       0.240     0.326     0.328   
-Lock from reset, worst of 32 runs (µs), row 10                      8.69      8.89      8.48    
-Calibrated Kp mantissa, median of 4 seeds                           168       169       255     
-Fine step at the 5.000 GHz code (kHz)                               114.7     138.3     93.1    
-Tank Q, tail off                                                    7.99      6.14      10.83   
-Tank amplitude (V)                                                  0.856     0.680     1.129   
-DCO phase noise at 1 MHz, dco_noise (dBc/Hz)                        -110.7    -108.2    -103.9  
-Leeson estimate at 1 MHz (dBc/Hz)                                   -120.0    -115.6    -124.9  
-DCO white period jitter (fs a cycle)                                3.69      5.38      2.49    
-Detector and divider decision noise (fs)                            554       850       354     
-Detector flip point, div minus ref (ps)                             0.38      1.10      -0.10   
-Divider chain delay (ps)                                            757       994       594     
-CPU (minutes)                                                       13.4      12.3      13.5    
+Loop bandwidth (MHz), row 1.4 to 2.6                                1.66      1.45      2.21
+Integrated jitter 10 kHz to 78 MHz (ps), row 2.0, stretch 1.6       0.204     0.268     0.190
+Lock from reset, worst of 32 runs (µs), row 10                      8.69      10.80     8.89
+Calibrated Kp mantissa, median of 4 seeds                           140       149       168
+Fine step at the 5.000 GHz code (kHz)                               114.9     138.2     93.7
+Tank Q, tail off                                                    7.99      6.14      10.83
+Tank amplitude (V)                                                  0.851     0.706     1.087
+DCO phase noise at 1 MHz, dco_noise (dBc/Hz)                        -114.0    -111.8    -112.7
+Leeson estimate at 1 MHz (dBc/Hz)                                   -119.9    -116.0    -124.6
+DCO white period jitter (fs a cycle)                                3.73      5.25      2.53
+Detector and divider decision noise (fs)                            553       850       353
+Detector flip point, div minus ref (ps)                             -0.89     0.60      -0.10
+Divider chain delay (ps)                                            757       992       596
+CPU (minutes)                                                       11.5      11.0      11.1
 ==================================================================  ========  ========  ========
 
 The band search's residual, the fine code on entering ACQUIRE less the code of 5.000 GHz in that band, ranged from -2.5 to +23.6 at tt, from -17.4 to +4.3 at slow and from -0.9 to +29.1 at fast (fine LSB), so both signs were run at every corner. Through the measured transfer the reference gives 76.6 fs, the DCO's white noise 27.7 fs and its flicker 23.5 fs at tt. These account for less than half of the loop's own figure. The rest is the detector's and divider's noise, which the loop passes as it passes the reference's, and the bang-bang loop's own dither with the sigma-delta's quantization.

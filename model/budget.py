@@ -21,7 +21,7 @@ DITHER_BITS = 10
 # sixteenth of the gain, from the correlation of each decision with the one lag edges before.
 # The lag lies beyond the loop's latency of four edges, where the correlation falls with Kp.
 class Calibration:
-    def __init__(self, lag=6, target=1, block=14, kp_min=4, kp_max=255):
+    def __init__(self, lag=6, target=0, block=14, kp_min=4, kp_max=255):
         if not 1 <= lag <= 15 or not -128 <= target <= 127 or not 0 <= block <= 15:
             raise BudgetError("calibration setting out of its register's range")
         self.lag, self.target, self.block = lag, target, block
