@@ -89,7 +89,7 @@ ref passes two inverters (the clock input stage) to the latch clock clk. div pas
 
 Each inverter of both timing paths is built from four parallel instances, and so are the latch's input and cross-coupled pairs. The kit's mismatch model draws one channel-length error for each instance, independent of width, so only more instances lower it.
 
-The StrongARM latch compares div_d with vref, a tap at 0.75 vdd of an rppd divider decoupled by 150 fF of cap_cmim. A threshold this high keeps the latch fast when div is low. The latch integrates div_d - vref for some tens of picoseconds before it regenerates, so its input-referred offset turns into time at a rate set by that integration. The 12 um tail and the 8 um input pair keep it short. The outputs set and reset a NAND SR latch, which holds the decision while the StrongARM precharges in the low half of ref. A static transmission-gate master-slave flip-flop, clocked by clk and ref_b, retimes the SR latch output on the next rising edge of ref. The SR latch output moves at least 100 ps after the sampling edge, and about 300 ps after it when the latch starts near balance, which leaves hold margin at that edge and a full cycle of setup for the next.
+The StrongARM latch compares div_d with vref, a tap at 0.75 vdd of an rppd divider decoupled by 150 fF of cap_cmim. The divider draws 110 uA, so that the latch's kickback on vref decays within the half cycle before the next sampling edge. With 11 uA (3 ns) vref sat 18.6 mV high at each sampling edge in the loop, which the bbpd bench's single decision never showed (document "Loop bench"). A threshold this high keeps the latch fast when div is low. The latch integrates div_d - vref for some tens of picoseconds before it regenerates, so its input-referred offset turns into time at a rate set by that integration. The 12 um tail and the 8 um input pair keep it short. The outputs set and reset a NAND SR latch, which holds the decision while the StrongARM precharges in the low half of ref. A static transmission-gate master-slave flip-flop, clocked by clk and ref_b, retimes the SR latch output on the next rising edge of ref. The SR latch output moves at least 100 ps after the sampling edge, and about 300 ps after it when the latch starts near balance, which leaves hold margin at that edge and a full cycle of setup for the next.
 
 The offset trim is a set of MOS capacitors on the latch outputs. Their gates sit on outn (code side) and outp (fixed side), and each capacitor is large while its trim line is low. The fixed side is tied as code 1000, so mid-code is balanced. The code moves the point where early changes state as follows.
 
@@ -135,7 +135,7 @@ Raising vref by 8.6 mV moved the offset by -3.0 ps with a 6 um tail and a 4 um i
 bias
 ----
 
-The reference is a beta multiplier with a 4:1 NMOS pair and an rppd source resistor of about 3.5 kohm, giving 50 uA in each branch at tt. The current therefore follows 1/(mu R^2), so it rises at hot and falls at cold. All devices of the core and of the mirrors are 1 um long, which keeps the output error from channel-length modulation near 1% with the outputs at 0.45 to 0.65 V.
+The reference is a beta multiplier with a 4:1 NMOS pair and an rppd source resistor of about 3.5 kohm, giving 50 uA in each branch at tt. The current therefore follows 1/(mu R^2), so it rises at hot and falls at cold. All devices of the core and of the mirrors are 2 um long, which keeps the output error from channel-length modulation near 1% with the outputs at 0.45 to 0.65 V. The length and the doubled width (four times the area of the first revision's 1 um devices) also keep the core's 1/f noise, which the itail mirror and the tail mirror carry into the DCO's tail about 170 times, below the tank's own noise (document "DCO", section "Phase noise").
 
 A start-up branch senses the NMOS gate. While it is low, a weak 8 um long PMOS holds the sense node high and an NMOS pulls the PMOS gate down until the core conducts. When en is low, the PMOS gate is pulled to vdd, the NMOS gate to vss and the start-up branch is cut, so every output is off.
 
