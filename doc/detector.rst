@@ -19,7 +19,7 @@ Every cell is a hand-written subcircuit of kit devices, resistors and capacitors
    * - bbpd
      - ref div trim0 trim1 trim2 trim3 early vdd vss
      - StrongARM latch, SR latch, retiming flip-flop
-     - 0.068 mA average at 156.25 MHz
+     - 0.068 mA average at 156.25 MHz, read before the vref divider went from 11 to 110 uA
    * - bias
      - en trim0 trim1 itail ibias_div ibias_c2c ibias_buf vbias vdd vss
      - constant-gm reference and mirrors
