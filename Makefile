@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/pll.toml
 CORNER ?= tt
 
-.PHONY: all build test pytest signoff loop dco bbpd duty divider div8_states drift crossings tables clean
+.PHONY: all build test pytest signoff loop dco dco_noise model bbpd duty divider div8_states drift crossings tables clean
 
 all: build
 
@@ -21,7 +21,7 @@ pytest:
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
 
-loop dco bbpd duty divider div8_states: build
+loop dco dco_noise model bbpd duty divider div8_states: build
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # start drift of the DCO with the bias block and the loop's loads, tt only, outside CI
