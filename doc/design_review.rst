@@ -101,7 +101,7 @@ The first transistor loop (every block on transistors) was read again with its n
      - The loop at tt settled about -25 ps from the 50% crossings at the detector pins while the bbpd bench gave 4.45 ps, because div_clk rose in 61 ps from div8's small output inverter and ref in 18 ps from the bench's kit inverters, and the logic clock and counters also loaded both pins.
      - high
      - The reference receiver refrx, whose output stage copies div8's, and one kit buffer on each pin for the logic clock and the frequency counter. The bbpd bench drives ref through refrx and div through div8 with the loads of the loop, and reads the offset at the pins.
-     - Row pd_offset at every corner on that bench (20 samples), 4.90 ps worst at slow after the loop's vref repair (signoff sim bbpd at slow, 20 samples). Row lock_typical on the whole loop at tt. The loop bench prints mean_error_ps beside the bench's nominal offset: -3.24 ps against -0.71 ps at tt and -3.43 ps against +0.68 ps at slow (settling run), each inside the settled limit cycle (document "Loop bench"). Not shown at fast, where the loop bench does not run (listed, loop_mean_error).
+     - Row pd_offset at every corner on that bench (20 samples): 3.21, 4.90 and 2.28 ps worst at tt, slow and fast in the CI run of this revision, after the loop's vref repair. Row lock_typical on the whole loop at tt. The loop bench prints mean_error_ps beside the bench's nominal offset: -3.24 ps against -0.71 ps at tt and -3.43 ps against +0.68 ps at slow (settling run), each inside the settled limit cycle (document "Loop bench"). Not shown at fast, where the loop bench does not run (listed, loop_mean_error).
    * - L2
      - The whole loop drifted down by about 2 MHz over its first 300 ns, so presets measured in short runs were 17 LSB off.
      - high

@@ -217,7 +217,7 @@ bench/duty.sp includes the tank and runs it with the bias block, cml_div2 and cm
 Results
 -------
 
-Every figure below is from the schematic and names its run. The bbpd rows are from bench/bbpd.sp driven through refrx and div8. The duty row is from bench/duty.sp, which this revision does not touch.
+Every figure below is from the schematic. The rows with 20 samples are from the CI run of this revision (signoff run, with the vref divider at 110 uA and the bias block's longer core). The nominal offsets are from bbpd bench runs without mismatch on the same circuits (document "Loop bench"); fast was not run without mismatch. The bbpd rows are from bench/bbpd.sp driven through refrx and div8, the duty row from bench/duty.sp.
 
 .. list-table:: Results
    :header-rows: 1
@@ -231,26 +231,26 @@ Every figure below is from the schematic and names its run. The bbpd rows are fr
    * - pd_offset (bbpd.offset_ps, worst)
      - bbpd, 20 samples
      - 6 ps or less
-     - 3.36 ps
-     - 5.37 ps
-     - 2.44 ps
+     - 3.21 ps
+     - 4.90 ps
+     - 2.28 ps
    * - bbpd.offset_signed_ps, mean and standard deviation
      - bbpd, 20 samples
      - 
-     - +0.52 ps, 1.56 ps
-     - +1.04 ps, 1.96 ps
-     - -0.27 ps, 1.26 ps
+     - +0.27 ps, 1.60 ps
+     - +0.83 ps, 2.10 ps
+     - -0.34 ps, 1.25 ps
    * - bbpd.offset_signed_ps, nominal
      - bbpd, no mismatch
      - 
-     - +0.39 ps
-     - +1.15 ps
-     - -0.05 ps
+     - -0.71 ps
+     - +0.68 ps
+     - not run
    * - duty_cycle (duty.duty_pct, range)
      - duty, 20 samples
      - 47 to 53%
-     - 49.62 to 50.45%
-     - 49.48 to 50.61%
-     - 49.61 to 50.37%
+     - 49.77 to 50.38%
+     - 49.68 to 50.51%
+     - 49.73 to 50.36%
 
-pd_offset holds at every corner. The spread at slow fell from 2.9 ps with the bench's first drivers to 1.96 ps, as the sharper pin edges, the doubled first inverters and the faster latch lowered the three largest terms of the sensitivity table. The attempts that led there are listed in the failure notes.
+pd_offset holds at every corner. The spread at slow fell from 2.9 ps with the bench's first drivers to 1.96 ps on the revision before the vref change (2.10 ps now), as the sharper pin edges, the doubled first inverters and the faster latch lowered the three largest terms of the sensitivity table. The attempts that led there are listed in the failure notes.

@@ -10,7 +10,9 @@ ref_in 156.25 MHz ─► refrx ─ ref ─┬───────────�
                               ┌───▼──┐ early   ┌───────────────────────▼──────┐
                div_clk ──────►│ bbpd ├────────►│ logic (ref_clk)              │
                   │           └──────┘         │ PI filter on decision pairs, │
-                  └─ buf ── div_count          │ sigma-delta, gears, presets  │
+                  ├─ buf ── div_count ────────►│ sigma-delta, gears, counter, │
+                  │                            │ band search, calibration,    │
+                  │                            │ lock detector, registers     │
                   ▲                            └───┬───────────┬──────────────┘
                   │                          coarse[6:0]   fine_t[14:0], fine_b[3:0]
                   │                            ┌───▼───────────▼───┐      ┌──────┐
@@ -25,36 +27,39 @@ ref_in 156.25 MHz ─► refrx ─ ref ─┬───────────�
 
 ## Results
 
-Every figure below is from one run of `signoff run signoff/pll.toml`, the whole CI run of this revision on the schematic (no block is drawn yet), except where a row names a hand run. Limits are the specification's. Mismatch rows give the worst of 20 fixed-seed samples.
+Every figure below is from one run of `signoff run signoff/pll.toml`, the whole CI run of this revision, on the schematic (no block is drawn yet). Limits are the specification's. Model rows come from the model bench, whose block runs are made at the same corner in the same run; every other row is transistors. Misses and open items stand in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| DCO lowest frequency (tuning_low) | at most 4.9 GHz | 4.563 | 4.300 | 4.834 | dco |
-| DCO highest frequency (tuning_high) | at least 5.1 GHz | 5.457 | 5.235 | 5.711 | dco |
+| DCO lowest frequency (tuning_low) | at most 4.9 GHz | 4.560 | 4.294 | 4.837 | dco |
+| DCO highest frequency (tuning_high) | at least 5.1 GHz | 5.486 | 5.235 | 5.710 | dco |
 | Least band overlap (band_overlap) | at least 30% | 75.3 | 76.0 | 74.2 | dco |
-| Largest fine step (fine_step) | at most 200 kHz | 121.1 | 156.3 | 101.6 | dco, schematic bank |
-| Largest tank device voltage (device_voltage, own row) | at most 1.5 V | 1.354 | 1.190 | 1.386 | dco |
-| DCO differential amplitude (printed) | | 1.084 V | 0.868 V | 1.059 V | dco |
-| Detector static phase error (pd_offset) | at most 6 ps | 3.36 | 5.37 | 2.44 | bbpd, 20 samples, driven through refrx and div8 |
-| Output duty cycle (duty_cycle) | 47 to 53% | 49.63 to 50.46 | 49.47 to 50.61 | 49.62 to 50.37 | duty, 20 samples |
+| Largest fine step (fine_step) | at most 200 kHz | 126.1 | 159.0 | 101.2 | dco, schematic bank |
+| Largest tank device voltage (device_voltage, own row) | at most 1.5 V | 1.241 | 1.161 | 1.409 | dco, itail at the reset trim |
+| DCO differential amplitude (printed) | | 0.851 V | 0.706 V | 1.087 V | dco |
+| DCO phase noise at 1 MHz (phase_noise) | at most -106 dBc/Hz | -114.02 | -111.83 | -112.69 | dco_noise, estimate from the ISF and .noise, schematic bank |
+| Leeson estimate at 1 MHz, F = 3 (printed) | | -120.18 | -115.88 | -125.15 | dco_noise |
+| Detector static phase error (pd_offset) | at most 6 ps | 3.21 | 4.90 | 2.28 | bbpd, 20 samples, driven through refrx and div8 |
+| Output duty cycle (duty_cycle) | 47 to 53% | 49.77 to 50.38 | 49.68 to 50.51 | 49.73 to 50.36 | duty, 20 samples |
 | Divider ratio (divide_ratio, own row) | 32 | 32 | 32 | 32 | divider |
 | div8 illegal starts of 16 (div8_self_correcting, own row) | 0 | 0 | 0 | 0 | div8_states |
-| Closed loop phase error, last 32 cycles (lock_typical) | at most 15 ps | 11.46 | | | loop |
-| Closed loop phase error at every corner (lock_corners) | at most 15 ps | 11.46 | **open**, 10.98 by a hand run of the whole loop | **open**, not run | loop |
-| Settled mean error at the detector pins (printed) | | -8.38 ps, not settled | | | loop |
-| Supply power in closed loop (power) | at most 50 mW | 26.87 | | | loop |
-| Loop bench CPU time (printed cpu_min) | 30 min at tt in the architecture's CI budget | 38.6 min, over budget | 51.2 min (hand run, 6 runs sharing the cores) | | loop |
+| Loop bandwidth in tracking gear (loop_bandwidth) | 1.4 to 2.6 MHz | 1.66 | 1.45 | 2.21 | model |
+| Integrated jitter, 10 kHz to 78 MHz (jitter, stretch 1.6) | at most 2.0 ps | 0.204 | 0.268 | 0.190 | model, from device noise |
+| Lock from reset (lock_time) | at most 10 µs | 8.69 | **10.80, missed** | 8.89 | model, worst of 32 starting phases and tunings |
+| Closed loop phase error, last 32 cycles (lock_typical) | at most 15 ps | LOOP_TT_ERR | | | loop, whole transistor loop |
+| Closed loop phase error at every corner (lock_corners) | at most 15 ps | LOOP_TT_ERR | LOOP_SLOW_ERR | **not run** | loop: whole transistor loop at tt, settling run at slow |
+| Model against transistors on a phase step (model_agreement) | at most 20% | LOOP_TT_STEP | LOOP_SLOW_STEP | **not run** | loop |
+| Settled mean error at the detector pins (printed) | | LOOP_TT_MEAN | LOOP_SLOW_MEAN | | loop |
+| Supply power in closed loop (power) | at most 50 mW | LOOP_TT_POWER | | | loop |
+| Logic bench failures and cases (logic_bench, logic_cases) | 0, at least 3 | 0 of 20 | | | logic, RTL in Icarus around the phase-domain model |
 
-The transistor loop is every analog block as a kit netlist, with the logic in d_cosim and kit buffers between them. The reference enters through the IP's own receiver (refrx), whose output stage copies div8's, and the logic clock and the frequency counter take their own buffers off both detector pins. The loop bench measures the DCO in the whole loop from 20 to 30 ns with the logic held in reset, after the bank's bias has settled from the code step at start, sets the coarse and fine presets for 5.000 GHz by secant steps, places the reference 100 ps ahead of the divider and runs 72 reference cycles: acquire (16 LSB, Ki 1/8 LSB) for 16 updates, then a second gear (3 LSB, Ki 1/16 LSB). Both gears are register settings of the product. The row lock_typical is met at tt (doc/img/lock_tt.png, from the CI run, schematic). The run's mean error is not a settled figure, because the phase was still returning from an overshoot at the end of the run (failure notes, attempt 8), and its agreement with the detector bench stays listed (loop_mean_error).
+The transistor loop at tt is every analog block as a kit netlist, with the logic in d_cosim and kit buffers between them. The reference enters through the IP's own receiver (refrx), and the logic clock and the frequency counter take their own buffers off both detector pins. The bench measures the DCO in the whole loop with the logic held in reset, sets the coarse and fine presets for 5.000 GHz by secant steps, places the reference 100 ps ahead of the divider and runs an acquire gear (Ki 1/64 LSB, 10 updates) and a faster tracking gear than the product's, both register settings of the product (doc/loop.rst). At slow the specification's two runs take its place: the settling run with the behavioural DCO and divider fitted at the corner, with refrx, div8's output stage, the detector and the logic real, and ten reference cycles on the whole transistor loop started in lock, which counted LOOP_SLOW_COUNT DCO cycles a reference cycle and moved the DCO by LOOP_SLOW_UP and LOOP_SLOW_DOWN kHz after div late and early. At fast every transistor run of the loop's netlist falls to time steps below 0.2 ps about 7 ns after start, and the bench stops there with an error until the cause is found (lock_corners, model_agreement and loop_mean_error stay listed, doc/failures.rst).
 
-The whole transistor loop takes 39 to 51 minutes of one core a corner, depending on how many runs share the cores, more than the 30 minutes a corner beyond which the specification lets two shorter runs take its place, so the loop bench runs it at tt only and fails at slow and fast, where the specification's two-run substitute is not built yet (lock_corners stays on the open list). `BBPLL_WHOLE_LOOP=1 make loop CORNER=slow` runs the whole loop there by hand: it gave 10.98 ps at slow on this revision.
+The logic (rtl/) holds the sequencer, the two-edge Gray frequency counter with the Johnson pick, the count-and-compute band search that presets the fine integrator, the pull-in, acquire and tracking gears, the sign-sign loop-gain calibration, the run-length lock detector and the 8-bit register block (doc/logic.rst). Its bench closes the loop around the phase-domain model in Icarus and runs 20 cases, among them lock from reset on each corner's fitted DCO, a range that cannot reach 5.0 GHz, calibration from a gain four times too high and too low, loss of lock and re-lock, and the reference phase swept through the Johnson wrap, with a reset test on every output and a Yosys synthesis with no latch. The model bench (doc/model.rst) fits the DCO, divider and detector at the corner, sizes each noise source from .noise and the dco_noise bench, and runs the Python phase-domain loop for bandwidth and jitter and the logic's own RTL for lock time.
 
-The start drift of the first loop is repaired in the bank's bias. `make drift` runs the DCO with the bias block and the loop's loads for 400 ns at tt: it drifts by 17.6 kHz (0.15 fine LSB) after 60 ns (schematic, doc/dco.rst).
+Three planted faults, each a patch applied to a copy by signoff, are caught in the same run: div8's self-correcting term taken from the wrong stage (div8_self_correcting), the counter's Johnson pick inverted (logic_bench), and the detector's output buffer on the wrong latch node (jitter, through the model).
 
-Rows of the model (loop_bandwidth, jitter, lock_time), phase noise, the model's agreement, the logic bench and the flow are not built yet, and stand in `signoff/pending` with every other open item. The behavioural loop (`make model-loop`, model) locks at tt from the same 100 ps step to 2.06 ps over the last 32 of 700 reference cycles with its own gains.
-
-The divider bench at slow with 0.4 V differential at 5.45 GHz divides by 32 with 49.6% duty at div8's output, in 53 s of CPU.
-
+`make crossings` runs each block's shortest bench once at the crossings of the ranges, outside CI (doc/crossings.rst). Every row those benches carry was met there except the detector's nominal offset at slow devices and cold (10.21 ps, listed). `make drift` runs the DCO with the bias block and the loop's loads for 400 ns at tt (0.08 fine LSB of drift after 60 ns, doc/dco.rst).
 
 ## Commands
 
@@ -74,7 +79,7 @@ bash .ci/run
 
 The whole CI run took 64 minutes on 8 cores, 59 of them in `signoff run`. The loop bench at tt is the critical path: it starts about 20 minutes into the run, after the mismatch samples of bbpd and duty, and takes 39 minutes. On a machine with 2 cores the benches queue, and the run would exceed CI's two hours. Both miss the architecture's CI budget: the specification aims at 30 minutes and the architecture budgets 30 CPU-minutes for the loop at tt and 6 for the bbpd bench a corner, which now takes about 55 with its 20 samples. This stands on the open list (ci_time).
 
-Other targets: `make dco`, `make bbpd`, `make duty`, `make divider`, `make div8_states` (one bench at `CORNER`, default tt), `make drift` (the 400 ns start-drift run at tt, outside CI), `make model-loop` and `make model-plot` (the behavioural loop), `make logic-sim` (logic testbenches), `make tables` (gm/ID and delay tables from the kit's models).
+Other targets: `make dco`, `make dco_noise`, `make model`, `make bbpd`, `make duty`, `make divider`, `make div8_states` (one bench at `CORNER`, default tt), `make drift` (the 400 ns start-drift run at tt) and `make crossings` (the crossings of the ranges), both outside CI, `make model-loop` and `make model-plot` (the behavioural loop), `make logic-sim`, `make logic-bench` and `make logic-synth` (logic testbenches, the logic bench, synthesis), `make tables` (gm/ID and delay tables from the kit's models).
 
 ## Layout of the repository
 
@@ -94,6 +99,7 @@ Other targets: `make dco`, `make bbpd`, `make duty`, `make divider`, `make div8_
 ## Documents
 
 - doc/dco.rst: tank, varactor sizing, Leeson budget and change note
-- doc/divider.rst, doc/detector.rst, doc/logic.rst, doc/model.rst, doc/tables.rst
+- doc/divider.rst, doc/detector.rst, doc/logic.rst, doc/model.rst, doc/loop.rst, doc/tables.rst
+- doc/crossings.rst: each block's shortest bench at the crossings of the ranges
 - doc/design_review.rst: the faults found in the plan, their fixes and the runs that cover them
 - doc/failures.rst: the design failures met on the way, with cause and fix
