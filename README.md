@@ -46,18 +46,18 @@ Every figure below is from one run of `signoff run signoff/pll.toml`, the whole 
 | Loop bandwidth in tracking gear (loop_bandwidth) | 1.4 to 2.6 MHz | 1.66 | 1.45 | 2.21 | model |
 | Integrated jitter, 10 kHz to 78 MHz (jitter, stretch 1.6) | at most 2.0 ps | 0.204 | 0.268 | 0.190 | model, from device noise |
 | Lock from reset (lock_time) | at most 10 µs | 8.69 | **10.80, missed** | 8.89 | model, worst of 32 starting phases and tunings |
-| Closed loop phase error, last 32 cycles (lock_typical) | at most 15 ps | LOOP_TT_ERR | | | loop, whole transistor loop |
-| Closed loop phase error at every corner (lock_corners) | at most 15 ps | LOOP_TT_ERR | LOOP_SLOW_ERR | **not run** | loop: whole transistor loop at tt, settling run at slow |
-| Model against transistors on a phase step (model_agreement) | at most 20% | LOOP_TT_STEP | LOOP_SLOW_STEP | **not run** | loop |
-| Settled mean error at the detector pins (printed) | | LOOP_TT_MEAN | LOOP_SLOW_MEAN | | loop |
-| Supply power in closed loop (power) | at most 50 mW | LOOP_TT_POWER | | | loop |
+| Closed loop phase error, last 32 cycles (lock_typical) | at most 15 ps | 7.51 | | | loop, whole transistor loop |
+| Closed loop phase error at every corner (lock_corners) | at most 15 ps | 7.51 | 10.88 (settling run) | **not run** | loop: whole transistor loop at tt, settling run at slow |
+| Model against transistors on a phase step (model_agreement) | at most 20% | 4.87 | 11.12 (against the settling run) | **not run** | loop |
+| Settled mean error at the detector pins (printed) | | -3.17 ps (last 32 cycles -7.51 to +1.64 ps) | -1.56 ps (settling run, -10.88 to +4.77 ps) | | loop |
+| Supply power in closed loop (power) | at most 50 mW | 23.82 | | | loop |
 | Logic bench failures and cases (logic_bench, logic_cases) | 0, at least 3 | 0 of 20 | | | logic, RTL in Icarus around the phase-domain model |
 
-The transistor loop at tt is every analog block as a kit netlist, with the logic in d_cosim and kit buffers between them. The reference enters through the IP's own receiver (refrx), and the logic clock and the frequency counter take their own buffers off both detector pins. The bench measures the DCO in the whole loop with the logic held in reset, sets the coarse and fine presets for 5.000 GHz by secant steps, places the reference 100 ps ahead of the divider and runs an acquire gear (Ki 1/64 LSB, 10 updates) and a faster tracking gear than the product's, both register settings of the product (doc/loop.rst). At slow the specification's two runs take its place: the settling run with the behavioural DCO and divider fitted at the corner, with refrx, div8's output stage, the detector and the logic real, and ten reference cycles on the whole transistor loop started in lock, which counted LOOP_SLOW_COUNT DCO cycles a reference cycle and moved the DCO by LOOP_SLOW_UP and LOOP_SLOW_DOWN kHz after div late and early. At fast every transistor run of the loop's netlist falls to time steps below 0.2 ps about 7 ns after start, and the bench stops there with an error until the cause is found (lock_corners, model_agreement and loop_mean_error stay listed, doc/failures.rst).
+The transistor loop at tt is every analog block as a kit netlist, with the logic in d_cosim and kit buffers between them. The reference enters through the IP's own receiver (refrx), and the logic clock and the frequency counter take their own buffers off both detector pins. The bench measures the DCO in the whole loop with the logic held in reset, sets the coarse and fine presets for 5.000 GHz by secant steps, places the reference 100 ps ahead of the divider and runs an acquire gear (Ki 1/64 LSB, 10 updates) and a faster tracking gear than the product's, both register settings of the product (doc/loop.rst). At slow the specification's two runs take its place: the settling run with the behavioural DCO and divider fitted at the corner, with refrx, div8's output stage, the detector and the logic real, and ten reference cycles on the whole transistor loop started in lock, which counted 32 DCO cycles a reference cycle and moved the DCO by +4494 and -4538 kHz after div late and early. At fast every transistor run of the loop's netlist falls to time steps below 0.2 ps about 7 ns after start, and the bench stops there with an error until the cause is found (lock_corners, model_agreement and loop_mean_error stay listed, doc/failures.rst).
 
 The logic (rtl/) holds the sequencer, the two-edge Gray frequency counter with the Johnson pick, the count-and-compute band search that presets the fine integrator, the pull-in, acquire and tracking gears, the sign-sign loop-gain calibration, the run-length lock detector and the 8-bit register block (doc/logic.rst). Its bench closes the loop around the phase-domain model in Icarus and runs 20 cases, among them lock from reset on each corner's fitted DCO, a range that cannot reach 5.0 GHz, calibration from a gain four times too high and too low, loss of lock and re-lock, and the reference phase swept through the Johnson wrap, with a reset test on every output and a Yosys synthesis with no latch. The model bench (doc/model.rst) fits the DCO, divider and detector at the corner, sizes each noise source from .noise and the dco_noise bench, and runs the Python phase-domain loop for bandwidth and jitter and the logic's own RTL for lock time.
 
-Three planted faults, each a patch applied to a copy by signoff, are caught in the same run: div8's self-correcting term taken from the wrong stage (div8_self_correcting), the counter's Johnson pick inverted (logic_bench), and the detector's output buffer on the wrong latch node (jitter, through the model).
+Three planted faults, each a patch applied to a copy by signoff, were caught in the same run (faults, 3 of 3): div8's self-correcting term taken from the wrong stage (div8_self_correcting), the counter's Johnson pick inverted (logic_bench), and the detector's output buffer on the wrong latch node (jitter, through the model).
 
 `make crossings` runs each block's shortest bench once at the crossings of the ranges, outside CI (doc/crossings.rst). Every row those benches carry was met there except the detector's nominal offset at slow devices and cold (10.21 ps, listed). `make drift` runs the DCO with the bias block and the loop's loads for 400 ns at tt (0.08 fine LSB of drift after 60 ns, doc/dco.rst).
 
@@ -77,7 +77,7 @@ Run the tests as CI does (installs what it needs, builds the logic image and the
 bash .ci/run
 ```
 
-The whole CI run took 64 minutes on 8 cores, 59 of them in `signoff run`. The loop bench at tt is the critical path: it starts about 20 minutes into the run, after the mismatch samples of bbpd and duty, and takes 39 minutes. On a machine with 2 cores the benches queue, and the run would exceed CI's two hours. Both miss the architecture's CI budget: the specification aims at 30 minutes and the architecture budgets 30 CPU-minutes for the loop at tt and 6 for the bbpd bench a corner, which now takes about 55 with its 20 samples. This stands on the open list (ci_time).
+The whole CI run of this revision took 79 minutes on 8 cores. signoff started the loop bench about 20 minutes into the run, after the mismatch samples of bbpd and duty, although the configuration lists it first, and the loop bench at tt took 31.6 CPU-minutes (20.0 at slow). The planted faults then rerun their rows, the model bench's at every corner. This misses the specification's aim of 30 minutes and stands on the open list (ci_time), and the bbpd bench, about 55 CPU-minutes a corner with its 20 samples, is the largest share.
 
 Other targets: `make dco`, `make dco_noise`, `make model`, `make bbpd`, `make duty`, `make divider`, `make div8_states` (one bench at `CORNER`, default tt), `make drift` (the 400 ns start-drift run at tt) and `make crossings` (the crossings of the ranges), both outside CI, `make model-loop` and `make model-plot` (the behavioural loop), `make logic-sim`, `make logic-bench` and `make logic-synth` (logic testbenches, the logic bench, synthesis), `make tables` (gm/ID and delay tables from the kit's models).
 
