@@ -10,6 +10,7 @@ all: build
 
 -include mk/logic.mk
 -include mk/model.mk
+-include mk/layout.mk
 
 build: $(BUILD_TARGETS)
 
