@@ -4,8 +4,9 @@
 + fine_t0 fine_t1 fine_t2 fine_t3 fine_t4 fine_t5 fine_t6 fine_t7 fine_t8 fine_t9 fine_t10 fine_t11 fine_t12 fine_t13 fine_t14
 + fine_b0 fine_b1 fine_b2 fine_b3 vss fbias cbias
 
-* fixed part of the tank capacitance, sets the top of the range
-xcfix outp outn cap_cmim w=18.82u l=18.82u
+* fixed part of the tank capacitance, sets the top of the range; 31 fF smaller than
+* before the drawing, to return the wiring capacitance that the extraction adds
+xcfix outp outn cap_cmim w=18.26u l=18.26u
 
 * coarse, binary cap_cmim pairs across a differential switch
 * squares of 11.2 fF x 2^i a side for a 7.1 MHz band step at 5 GHz. The low bits are 0.1 to 14%

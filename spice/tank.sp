@@ -23,27 +23,29 @@ xccbias cbias vss cap_cmim w=25.8u l=25.8u
 * explicit gate and well resistance of the drawn fine bank
 * plain resistors, because LVS of the drawn bank refuses them inside it. rfmode=1 already models
 * the poly gate (rshg 3 ohm/sq, rgo) and the bulk network (rbulko, rwello), so these carry only
-* the feed from the tank to the fine array and the contacts and route of each control line.
-rgatep outp finep 1
-rgaten outn finen 1
-rwell_fine_t0 fine_t0 fine_t0_w 20
-rwell_fine_t1 fine_t1 fine_t1_w 20
-rwell_fine_t2 fine_t2 fine_t2_w 20
-rwell_fine_t3 fine_t3 fine_t3_w 20
-rwell_fine_t4 fine_t4 fine_t4_w 20
-rwell_fine_t5 fine_t5 fine_t5_w 20
-rwell_fine_t6 fine_t6 fine_t6_w 20
-rwell_fine_t7 fine_t7 fine_t7_w 20
-rwell_fine_t8 fine_t8 fine_t8_w 20
-rwell_fine_t9 fine_t9 fine_t9_w 20
-rwell_fine_t10 fine_t10 fine_t10_w 20
-rwell_fine_t11 fine_t11 fine_t11_w 20
-rwell_fine_t12 fine_t12 fine_t12_w 20
-rwell_fine_t13 fine_t13 fine_t13_w 20
-rwell_fine_t14 fine_t14 fine_t14_w 20
-rwell_fine_b0 fine_b0 fine_b0_w 20
-rwell_fine_b1 fine_b1 fine_b1_w 20
-rwell_fine_b2 fine_b2 fine_b2_w 20
-rwell_fine_b3 fine_b3 fine_b3_w 20
+* the drawn routes, worked out from the layout's sheet and via resistances in the dco document:
+* 0.45 ohm of the centre-fed topmetal1 feed plus 0.3 ohm of the units' gate via stacks and straps,
+* and 0.7 ohm from each control pin through its connector and source-drain bar.
+rgatep outp finep 0.75
+rgaten outn finen 0.75
+rwell_fine_t0 fine_t0 fine_t0_w 0.7
+rwell_fine_t1 fine_t1 fine_t1_w 0.7
+rwell_fine_t2 fine_t2 fine_t2_w 0.7
+rwell_fine_t3 fine_t3 fine_t3_w 0.7
+rwell_fine_t4 fine_t4 fine_t4_w 0.7
+rwell_fine_t5 fine_t5 fine_t5_w 0.7
+rwell_fine_t6 fine_t6 fine_t6_w 0.7
+rwell_fine_t7 fine_t7 fine_t7_w 0.7
+rwell_fine_t8 fine_t8 fine_t8_w 0.7
+rwell_fine_t9 fine_t9 fine_t9_w 0.7
+rwell_fine_t10 fine_t10 fine_t10_w 0.7
+rwell_fine_t11 fine_t11 fine_t11_w 0.7
+rwell_fine_t12 fine_t12 fine_t12_w 0.7
+rwell_fine_t13 fine_t13 fine_t13_w 0.7
+rwell_fine_t14 fine_t14 fine_t14_w 0.7
+rwell_fine_b0 fine_b0 fine_b0_w 0.7
+rwell_fine_b1 fine_b1 fine_b1_w 0.7
+rwell_fine_b2 fine_b2 fine_b2_w 0.7
+rwell_fine_b3 fine_b3 fine_b3_w 0.7
 
 .ends tank
