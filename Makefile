@@ -20,6 +20,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
+	$(SIGNOFF) run signoff/bank.toml
 	$(SIGNOFF) run $(CONFIG)
 
 loop dco dco_noise model bbpd duty divider div8_states: build

@@ -43,6 +43,11 @@ class Corner:
                        for k, v in environ.items()
                        if k in ("SIGNOFF_COIL_L", "SIGNOFF_COIL_R")}
 
+    def bank_view(self):
+        """'extracted bank' when signoff handed the bank's extraction, else 'schematic'."""
+        text = self.netlist.read_text(errors="replace") if self.netlist.exists() else ""
+        return "extracted bank" if re.search(r"^\* bank, extracted by", text, re.M) else "schematic"
+
 
 _ERROR = re.compile(r"^\s*(error|fatal)\b|could not find|singular matrix|timestep too small|"
                     r"no such (vector|file)|unknown (subckt|model)", re.IGNORECASE | re.MULTILINE)

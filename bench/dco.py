@@ -495,7 +495,7 @@ def main():
 
 def write_csv(corner, model, runs):
     path = Path(corner.dir) / "tuning.csv"
-    rows = ["# dco bench, corner %s, schematic" % corner.name, "kind,coarse,fine,f_hz"]
+    rows = ["# dco bench, corner %s, %s" % (corner.name, corner.bank_view()), "kind,coarse,fine,f_hz"]
     for c in range(COARSE_MAX + 1):
         for k in (0, FINE_MAX):
             rows.append("model,%d,%d,%.1f" % (c, k, model.frequency(c, k)))

@@ -75,9 +75,29 @@ COIL_L = 0.6e-9
 OFFSETS = np.logspace(4, math.log10(80e6), 60)
 
 
-def group_of(device):
+def bank_varactors(netlist):
+    """Instance names of the bank's rfmode=1 MOSFETs, the fine varactors, whether the bank is
+    the schematic or its extraction, whose instances are only numbered."""
+    names, inside = set(), False
+    for line in Path(netlist).read_text().lower().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = words[1] == "bank"
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and "rfmode=1" in words:
+            names.add(words[0])
+    return frozenset(names)
+
+
+def group_of(device, varactors=frozenset()):
     """Noise group of a device from its instance path (without the onoise_ prefix)."""
     path = device.split(".", 1)[1] if "." in device else device
+    parts = path.split(".")
+    if parts[:2] == ["xtank", "xbank"] and len(parts) > 2 and parts[2] in varactors:
+        return "varactor"
     rules = [
         ("xtank.xcoil.", "coil"),
         ("xtank.xcore.xmtail", "tail"), ("xtank.xcore.xmref", "tail"),
@@ -358,8 +378,9 @@ class NoiseDensities:
                   for d, a in at_tail.items()}
 
         self.sources = []
+        varactors = bank_varactors(corner.netlist)
         for device in white:
-            self.sources.append(Source(device, group_of(device), phases, white[device],
+            self.sources.append(Source(device, group_of(device, varactors), phases, white[device],
                                        flicker.get(device), FLICKER_REFERENCE,
                                        signed=device_key(device) in SIGNED, pushed=pushed.get(device)))
         self.strongest_flicker = max(pushed, key=pushed.get)
@@ -432,8 +453,8 @@ def phase_noise(corner, workdir, offsets=OFFSETS):
 
 
 def write_csv(path, result, corner):
-    rows = ["# dco_noise bench, corner %s, schematic; estimates from simulated sensitivities and device noise"
-            % corner.name, "offset_hz," + ",".join(GROUPS) + ",total"]
+    rows = ["# dco_noise bench, corner %s, %s; estimates from simulated sensitivities and device noise"
+            % (corner.name, corner.bank_view()), "offset_hz," + ",".join(GROUPS) + ",total"]
     for f in OFFSETS:
         values = [result.noise.dbc(f, g) if g in result.noise.groups else float("nan") for g in GROUPS]
         rows.append("%.6g," % f + ",".join("%.3f" % v for v in values) + ",%.3f" % result.noise.dbc(f))
@@ -481,8 +502,8 @@ def main():
     white, flicker = noise.coefficients()
     print("# estimates from simulated sensitivities and device noise: ngspice devices are silent in"
           " transient, so the ISF comes from charge kicks and the noise from .noise at frozen bias points")
-    print("# schematic bank, coarse %d fine %d: %.4f GHz, amplitude %.3f V differential (probe %.4f GHz at coarse %d)"
-          % (result.coarse, FINE, result.frequency / 1e9, result.amplitude, result.probe / 1e9, FIRST_COARSE))
+    print("# %s, coarse %d fine %d: %.4f GHz, amplitude %.3f V differential (probe %.4f GHz at coarse %d)"
+          % (corner.bank_view(), result.coarse, FINE, result.frequency / 1e9, result.amplitude, result.probe / 1e9, FIRST_COARSE))
     print("# isf from %d kicks of %.0f fC and %d of %.0f fC: rms %.4g rad/pC, dc %.3g +- %.1g rad/pC,"
           " fit residual %.1f%%, doubled kicks off the fit by %.1f%% of rms"
           % (KICKS, KICK_CHARGE * 1e15, DOUBLED, 2 * KICK_CHARGE * 1e15, isf.rms * 1e-12, isf.dc * 1e-12,

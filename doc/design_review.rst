@@ -132,3 +132,39 @@ The first transistor loop (every block on transistors) was read again with its n
      - low
      - One reader, one edge finder, one plot script.
      - Every Python bench reads through ``bbpll.raw`` and ``bbpll.edges``, and ``tools/plot_lock.py`` plots both the transistor loop and the model. pytest on bbpll: a tank-like swing with known edges, swapped outputs, a least edge count, and cut or garbled raw files.
+
+Faults found while drawing the bank
+-----------------------------------
+
+The plan's layout section was worked through while the bank was drawn, extracted and returned to the benches. The rows below are the faults found, each with the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The plan returns Magic's extraction to every bench. Magic writes one MOSFET a gate finger (2183 in the bank), the kit's rfmode=1 model gives each single finger the length offset of devices under three fingers, and one tank transient at tt took 29 minutes instead of under one, which the loop bench could never afford.
+     - high
+     - ``layout/merge_fingers.py`` joins each device's fingers again and keeps every element and wiring capacitor of Magic's netlist. The bank's ``extracted`` key names that netlist in ``signoff/pll.toml`` and ``signoff/bank.toml``.
+     - signoff matches the joined netlist against the schematic and checks its capacitance against Magic's in every run that simulates the bank. One finger-by-finger transient at tt gave 4.506 GHz against 4.525 GHz joined (document "DCO tank", section "Extraction").
+   * - D2
+     - The fine series caps were sized to the nanometre (21.044, 1.344 and 2.662 µm), off the kit's 5 nm grid, so the drawing failed DRC.
+     - low
+     - Widths on the 5 nm grid (21.045, 1.345 and 2.66 µm).
+     - DRC of ``signoff/bank.toml`` with the kit's KLayout deck.
+   * - D3
+     - The tuning range carried no allowance for wiring capacitance, and the extraction brought f_max at slow to 5.117 GHz, 0.3% above the specification.
+     - high
+     - The fixed cap is 31 fF smaller (18.26 µm a side), which leaves about 1.4% at both ends of the range.
+     - dco bench rows tuning_low and tuning_high at every corner on the extracted bank: f_max 5.179 GHz at slow, f_min 4.832 GHz at fast.
+   * - D4
+     - The plan puts every explicit resistor of the fine bank in series with a control pin, but the two halves of a unit draw opposite currents, which meet at the unit's connector and never reach the pin.
+     - low
+     - rwell carries the drawn route (0.7 Ω) for the even-order current, and the per-half route, which cannot sit outside the drawn cell, is left out and estimated.
+     - Working in the document "DCO tank", section "Explicit resistors".
+

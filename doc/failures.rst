@@ -30,6 +30,18 @@ Tail trim picked by corner
 Singular matrix at slow and cold
    In the review's run at slow devices and cold (1.14 V, -40 °C, cap_cmim bcs) the dco bench's operating point warned of a singular matrix at the gate bias resistor of dco_core and recovered by gmin stepping, and ``bbpll.spice.run`` stopped the bench on the warning. The warning did not return at the crossing slow_cold of the crossings run (ss, res and cap bcs, coil_l 0.97, coil_r 0.9), where every tank and bank deck of the dco bench converged without it. Operating-point runs of the earlier bench's tank decks (ideal itail source, coarse 127, 0 and 102) also converged without it, with the present bank at res bcs, wcs and typ, and with the bank bias before the 0.5 mA string at res bcs. The cause was not found. The bench was left unchanged, so any singular matrix still stops it.
 
+Bank layout
+-----------
+
+Fine caps off the drawing grid
+   The first drawing failed DRC with 72 off-grid edges each on MIM and Metal5 and 16 on Vmim, because the fine series caps were 21.044, 1.344 and 2.662 µm wide, solved exactly for their weights. The widths are now 21.045, 1.345 and 2.66 µm, on the kit's 5 nm grid, and the drawing is clean.
+
+Finger-by-finger extraction
+   Magic writes one MOSFET for each gate finger (2183 in the bank). With rfmode=1 the kit model gives each single finger the length offset of devices under three fingers, and one tank transient of the dco bench at tt ran for 29 minutes, against under a minute with the fingers joined, and gave 0.4% lower frequency (4.506 against 4.525 GHz at coarse 127, fine 0). ``layout/merge_fingers.py`` joins the fingers of each device again and keeps every wiring capacitor, and the benches simulate that netlist through the bank's ``extracted`` key (document "DCO tank", section "Extraction").
+
+Top of the range at slow after extraction
+   With the extracted bank the dco bench gave f_max 5.117 GHz at slow (5.235 on the schematic), 0.3% above the specification's 5.1 GHz, and f_min 4.795 GHz at fast. The extraction adds about 22 fF to each tank node, 63 fF to finep and finen and 17.5 fF to each unary gate node. The fixed cap was cut by 31 fF (18.82 to 18.26 µm a side), which puts both ends about 1.4% inside the specification: 5.179 GHz at slow and 4.832 GHz at fast.
+
 Divider
 -------
 

@@ -260,7 +260,7 @@ def draw(out):
         halves[0].vias(1, 3, x + 0.1, -0.2, x + 0.9, 0.2)
         halves[0].place(kit[kit("nmos", w=round(SWITCH_W * ng, 4), l=0.13, ng=ng)], xs, -SWITCH_W / 2)
         halves[0].rect(METAL[1], x + 1.3, -2.46, x + 1.56, 2.46)
-        label(top, 1, f"coarse{bit}", x + 1.43, 0.0, 0.1)
+        label(top, 1, f"coarse{bit}", x + 1.43, 1.2, 0.1)
         for half, fingers in zip(halves, (range(0, ng + 1, 2), range(1, ng + 1, 2))):
             half.gate_bar(xs, width, SWITCH_W / 2 + 0.18, ng)
             half.rect(METAL[1], x + 1.3, 2.2, xs + 0.3, 2.46)

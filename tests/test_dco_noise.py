@@ -25,6 +25,21 @@ def test_groups_of_tank_devices():
         assert dco_noise.group_of(device) == group, device
 
 
+def test_varactors_of_the_extracted_bank(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(
+        ".subckt coil a b\nX0 a b c sg13_lv_nmos w=1u l=0.13u rfmode=1\n.ends coil\n"
+        ".subckt bank outp outn finep finen\n"
+        "X0 fine_t4 gt4p fine_t4 vss sg13_lv_nmos w=153.6u l=0.13u ng=64 pre_layout=0 rfmode=1\n"
+        "X12 cp6 coarse6 cn6 vss sg13_lv_nmos w=256u l=0.13u ng=64 pre_layout=0\n"
+        "Cw3 gt4p vss 1e-15\n.ends bank\n")
+    varactors = dco_noise.bank_varactors(netlist)
+    assert varactors == {"x0"}
+    assert dco_noise.group_of("n.xtank.xbank.x0.nsg13_lv_nmos", varactors) == "varactor"
+    assert dco_noise.group_of("n.xtank.xbank.x12.nsg13_lv_nmos", varactors) == "bank"
+    assert dco_noise.group_of("n.xtank.xcoil.x0.nsg13_lv_nmos", varactors) == "coil"
+
+
 def test_device_key_drops_the_model():
     assert dco_noise.device_key("n.xtank.xcore.xmtail.nsg13_lv_nmos") == "n.xtank.xcore.xmtail"
     assert dco_noise.device_key("n.xtank.xcore.xrgp.nr1") == "n.xtank.xcore.xrgp"
