@@ -201,6 +201,9 @@ gate nodes of the binary units            2.5 to 9.2
 switch nodes of coarse bit 6 (cp6, cn6)   59
 ========================================  ===========
 
+The bank's schematic never carried wire estimates, so the extraction adds to nothing. The
+10 fF on each of outp and outn in ``dco_core.sp`` stand for the core's own routes and stay.
+
 Of the 17.5 fF on a unary gate node, 10 fF go to vss (mostly the cap's bottom plate and
 the via stack), 5.7 fF to the unit's own control line and 1.4 fF to finep.
 
