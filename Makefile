@@ -2,9 +2,10 @@ SHELL := bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/pll.toml
+BANK_CONFIG := signoff/bank.toml
 CORNER ?= tt
 
-.PHONY: all build test pytest signoff loop dco dco_noise model bbpd duty divider div8_states drift crossings tables clean
+.PHONY: all build test pytest signoff loop dco dco_noise model bbpd duty divider div8_states bank_bench drift crossings tables clean
 
 all: build
 
@@ -23,6 +24,10 @@ signoff: build
 
 loop dco dco_noise model bbpd duty divider div8_states: build
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+# the bank alone, every fine code
+bank_bench:
+	$(SIGNOFF) sim $(BANK_CONFIG) bank --corner $(CORNER)
 
 # start drift of the DCO with the bias block and the loop's loads, tt only, outside CI
 drift: build

@@ -266,6 +266,53 @@ crossings of the ranges are kept in the document "Crossings of the ranges".
 
    Bands of the fit and the four tank transients, dco bench at tt, schematic.
 
+Bank bench
+----------
+
+``bench/bank.py`` measures the bank alone for the row bank_fine_step of
+``signoff/bank.toml``, which limits the largest differential capacitance step between
+adjacent fine codes to 131 aF on the extracted bank. The bank is held at the tank's bias:
+outp, outn, finep and finen at vdd, fbias at 0.7 vdd, cbias at 0.25 vdd and the coarse
+code at 64. A 5 GHz differential sine drives finep and finen, and the same sine drives
+outp and outn, as the 1 Ω feed does in the tank. Its differential peak is the dco bench's
+amplitude_v at the corner (0.851, 0.706 and 1.087 V at tt, slow and fast), the tank's
+swing on the band that holds 5 GHz. The control pins sit at 0 or vdd as the logic drives
+them, so fine code k turns on the first ⌊k / 16⌋ units of fine_t and sets fine_b to
+k mod 16.
+
+Every fine code from 0 to 255 is a transient of its own, all in one ngspice run whose
+control block alters the control pins between transients. Each transient runs four
+cycles with trap integration and a largest step of 1.1 ps. The capacitance is the cosine
+part of the differential current over the last two cycles, divided by ω and the
+differential peak. A missing or short transient fails the bench. fine_step_af is the
+largest \|C(k+1) − C(k)\|, fine_step_code the lower code of that pair, and fine_range_ff
+is C(0) − C(255). The bench probes the bank's ports only, so the flat extracted netlist
+runs unchanged once the layout is set in ``signoff/bank.toml``. Every code's capacitance
+is written to bank_caps.csv in the run's folder.
+
+Schematic of the bank. Each column is one run of ``signoff sim signoff/bank.toml bank
+--corner CORNER``.
+
+======================  ========  ========  ========  =================
+Figure                  tt        slow      fast      specification
+======================  ========  ========  ========  =================
+fine_step_af            78.92     92.77     66.74     131 or less
+fine_step_code          239       63        210
+fine_range_ff           19.638    22.344    16.824
+C at fine 0 (fF)        262.96    282.13    242.53
+cpu_s                   501       508       471
+======================  ========  ========  ========  =================
+
+At tt and slow the largest step falls on a unit boundary (codes 15 to 16, 31 to 32 and
+so on), and the fifteen boundaries agree within 0.01 aF, so fine_step_code names one of
+them. At fast the boundaries give the smallest steps (64.0 aF), and the largest is
+fine_b0 turning on from an even code, which the 128 even codes repeat within 0.2 aF.
+
+A step ΔC moves the tank by f ΔC / 2C, which grows as f\ :sup:`3` with a given coil.
+At slow, 92.77 aF in the 1.64 pF tank is 141 kHz at 5 GHz, and the dco bench's 159.0 kHz
+falls on the highest band in use, near 5.2 GHz. The same reading puts the dco bench's
+step at 5.13 GHz at tt and 5.09 GHz at fast.
+
 Leeson budget
 -------------
 
