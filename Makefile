@@ -21,14 +21,14 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
-	$(SIGNOFF) run signoff/bank.toml
+	$(SIGNOFF) run $(BANK_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
 loop dco dco_noise model bbpd duty divider div8_states: build
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # the bank alone, every fine code
-bank_bench:
+bank_bench: build
 	$(SIGNOFF) sim $(BANK_CONFIG) bank --corner $(CORNER)
 
 # start drift of the DCO with the bias block and the loop's loads, tt only, outside CI

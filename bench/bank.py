@@ -23,9 +23,9 @@ STOP = (SETTLE_CYCLES + MEASURE_CYCLES) * PERIOD
 FBIAS = 0.7
 CBIAS = 0.25
 
-# differential peak of the tank near 5 GHz, amplitude_v of the dco bench on the schematic
+# differential peak of the tank near 5 GHz, amplitude_v of the dco bench with the extracted bank
 # (signoff sim signoff/pll.toml dco at each corner)
-AMPLITUDE = {"tt": 0.851, "slow": 0.706, "fast": 1.087}
+AMPLITUDE = {"tt": 0.855, "slow": 0.718, "fast": 1.088}
 
 
 def raw_name(code):

@@ -166,10 +166,10 @@ The control and bias pins lie on the axis inside the block, so that the logic's 
 reach them from above (the coarse pins from Metal2, since a Metal3 vss line joins the
 coarse taps along the axis).
 
-The bank measures 668.6 µm by 73.0 µm (48 810 µm²). KLayout's DRC with the kit's deck
-finds no violation in 15 s, Magic and netgen match its 150 devices and 33 ports in 7 s,
-and ``signoff extract`` writes Magic's capacitance-only netlist in 7 s (``signoff run
-signoff/bank.toml``, wall-clock times on this machine).
+The bank measures 668.6 µm by 73.0 µm (48 809 µm², signoff's bank.area_um2). In one
+``signoff run signoff/bank.toml`` on this machine, KLayout's DRC with the kit's deck found
+no violation in 12 s, Magic and netgen matched its 150 devices and 33 ports in 6 s, and
+the extraction took 6 s (wall-clock times).
 
 .. figure:: img/bank_layout.png
 
@@ -407,20 +407,31 @@ is C(0) − C(255). The bench probes the bank's ports only, so the flat extracte
 runs unchanged once the layout is set in ``signoff/bank.toml``. Every code's capacitance
 is written to bank_caps.csv in the run's folder.
 
-Schematic of the bank. Each column is one run of ``signoff sim signoff/bank.toml bank
---corner CORNER``.
+Extracted bank (fingers joined). Each column is one corner of ``signoff run
+signoff/bank.toml`` on the revision that drew the bank, which passed DRC, LVS and the
+row at every corner and caught the layout fault. The schematic bank's figures follow in
+brackets (``signoff sim signoff/bank.toml bank --corner CORNER`` before the drawing).
 
-======================  ========  ========  ========  =================
-Figure                  tt        slow      fast      specification
-======================  ========  ========  ========  =================
-fine_step_af            78.92     92.77     66.74     131 or less
-fine_step_code          239       63        210
-fine_range_ff           19.638    22.344    16.824
-C at fine 0 (fF)        262.96    282.13    242.53
-cpu_s                   501       508       471
-======================  ========  ========  ========  =================
+======================  ===============  ===============  ===============  =================
+Figure                  tt               slow             fast             specification
+======================  ===============  ===============  ===============  =================
+fine_step_af            75.80 (78.92)    81.81 (92.77)    68.81 (66.74)    131 or less
+fine_step_code          254 (239)        142 (63)         222 (210)
+fine_range_ff           18.379 (19.638)  20.251 (22.344)  16.278 (16.824)
+C at fine 0 (fF)        278.11 (262.96)  294.51 (282.13)  260.34 (242.53)
+cpu_s                   666 (501)        675 (508)        681 (471)
+======================  ===============  ===============  ===============  =================
 
-At tt and slow the largest step falls on a unit boundary (codes 15 to 16, 31 to 32 and
+The extraction adds about 15 fF of wiring between finep and finen and takes 3 to 10% off
+the fine range, because each gate node's wiring capacitance to vss and to its control
+line shares the swing with the varactor. It also moves the unit boundaries: every
+boundary step is now about 0.8 of the mean step (56.9 to 58.9 aF at tt against 72.1 aF,
+44.2 to 46.2 against 63.8 at fast), and the largest steps fall inside the binary count.
+The binary units therefore weigh more against the unary ones than on the schematic, and
+the loop sees a differential nonlinearity of -0.2 LSB at each boundary. The CPU times of the extracted runs were taken
+with three corners and the loop bench sharing the machine.
+
+On the schematic bank, at tt and slow the largest step fell on a unit boundary (codes 15 to 16, 31 to 32 and
 so on), and the fifteen boundaries agree within 0.01 aF, so fine_step_code names one of
 them. At fast the boundaries give the smallest steps (64.0 aF), and the largest is
 fine_b0 turning on from an even code, which the 128 even codes repeat within 0.2 aF.
