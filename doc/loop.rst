@@ -168,6 +168,8 @@ Settled mean error
 
 The loop settles where the detector's decisions turn, so its settled mean error must agree with the detector's offset within the limit cycle. The table compares the loop with the detector bench's nominal offset (bbpd bench, one decision from the operating point, div through div8) and with the detector sweep of the loop bench (one decision a reference cycle, every node in its periodic state).
 
+With the drawn bank (its extraction, fingers joined) the whole loop at tt still locks. One run of ``signoff sim signoff/pll.toml loop --corner tt`` on the revision that drew the bank gave presets of coarse 53 and fine 130.04, a fine step of 105.92 kHz in the loop, settle_cycle 24, phase_error_ps 8.18, mean_error_ps -2.80, power 23.82 mW and step_error_pct 8.92, in 35.8 CPU-minutes with other runs sharing the machine. The drawn bank's wiring capacitance, with its fixed cap cut by 31 fF, moved the band for 5 GHz from coarse 57 to 53.
+
 .. list-table:: Detector offset and settled mean error, ps, positive when the loop settles with div late (schematic)
    :header-rows: 1
 
