@@ -21,7 +21,7 @@ The plan was reviewed before design by working concrete cases through it: headro
      - A varactor finger at the W/L optimum is many times the LSB, so binary units built unlike the unary unit miss at the unit boundaries (336 kHz at code 15 to 16 at fast).
      - high
      - Every fine unit from one identical finger, weighted by finger count, with a series cap_cmim. fine_step_khz is taken over every unit boundary on the bands that hold 4.9 to 5.1 GHz.
-     - dco bench row fine_step at every corner, on the schematic bank. The extracted bank is listed (fine_step_extracted).
+     - dco bench row fine_step at every corner on the extracted bank (120.5, 145.6 and 100.4 kHz at tt, slow and fast), and the bank bench row bank_fine_step of ``signoff/bank.toml`` on the bank alone (75.8, 81.8 and 68.8 aF against 131 aF).
    * - 3
      - A third of an LSB is no power of two, so the plan's spreads fill the 1.4 to 2.6 MHz bandwidth window.
      - high

@@ -217,7 +217,7 @@ bench/duty.sp includes the tank and runs it with the bias block, cml_div2 and cm
 Results
 -------
 
-Every figure below is from the schematic. The rows with 20 samples are from the CI run of this revision (signoff run, with the vref divider at 110 uA and the bias block's longer core). The nominal offsets are from bbpd bench runs without mismatch on the same circuits (document "Loop bench"); fast was not run without mismatch. The bbpd rows are from bench/bbpd.sp driven through refrx and div8, the duty row from bench/duty.sp.
+Every figure below is from the schematic, except that the duty bench's tank holds the drawn bank's extraction. The rows with 20 samples are from the CI run of this revision (signoff run, with the vref divider at 110 uA and the bias block's longer core). On the schematic bank the duty row gave 49.77 to 50.38%, 49.68 to 50.51% and 49.73 to 50.36%. The nominal offsets are from bbpd bench runs without mismatch on the same circuits (document "Loop bench"); fast was not run without mismatch. The bbpd rows are from bench/bbpd.sp driven through refrx and div8, the duty row from bench/duty.sp.
 
 .. list-table:: Results
    :header-rows: 1
@@ -249,8 +249,8 @@ Every figure below is from the schematic. The rows with 20 samples are from the 
    * - duty_cycle (duty.duty_pct, range)
      - duty, 20 samples
      - 47 to 53%
-     - 49.77 to 50.38%
-     - 49.68 to 50.51%
-     - 49.73 to 50.36%
+     - 49.62 to 50.29%
+     - 49.48 to 50.40%
+     - 49.61 to 50.30%
 
 pd_offset holds at every corner. The spread at slow fell from 2.9 ps with the bench's first drivers to 1.96 ps on the revision before the vref change (2.10 ps now), as the sharper pin edges, the doubled first inverters and the faster latch lowered the three largest terms of the sensitivity table. The attempts that led there are listed in the failure notes.

@@ -43,7 +43,7 @@ Top of the range at slow after extraction
    With the extracted bank the dco bench gave f_max 5.117 GHz at slow (5.235 on the schematic), 0.3% above the specification's 5.1 GHz, and f_min 4.795 GHz at fast. The extraction adds about 22 fF to each tank node, 63 fF to finep and finen and 17.5 fF to each unary gate node. The fixed cap was cut by 31 fF (18.82 to 18.26 µm a side), which puts both ends about 1.4% inside the specification: 5.179 GHz at slow and 4.832 GHz at fast.
 
 Loop bandwidth at fast with the drawn bank
-   With the extracted bank the model bench gave a loop bandwidth of 2.91 MHz at fast, above the specification's 2.6 MHz, against 2.21 MHz on the schematic bank (1.61 and 1.51 MHz at tt and slow, both met). The calibration, which nulls the correlation of the decisions at lag 6, settled at a Kp mantissa of 216 at fast, against 131 to 169 at tt and slow. The DCO's 1/f noise at fast rose with the extraction (flicker corner 8.2 MHz against 5.7 MHz on the dco_noise bench), and slow wander correlates the decisions over the lag, so the likely cause is that the calibration raises the gain against the DCO's flicker. This is not yet tested, no fix has been tried, and the row stands on the open list.
+   With the extracted bank the model bench gave a loop bandwidth of 2.91 MHz at fast, above the specification's 2.6 MHz, against 2.21 MHz on the schematic bank (1.61 and 1.51 MHz at tt and slow, both met). The calibration, which nulls the correlation of the decisions at lag 6, settled at a Kp mantissa of 216 at fast, against 131 to 169 at tt and slow. The DCO's 1/f noise at fast rose with the extraction (flicker corner 8.2 MHz against 5.7 MHz on the dco_noise bench), and slow wander correlates the decisions over the lag, so the likely cause is that the calibration raises the gain against the DCO's flicker. The model document's sweeps showed the same dependence and a difference of two lags that cancels it, which the logic's calibration does not have. No fix has been tried yet, and the row stands on the open list.
 
 Divider
 -------

@@ -6,7 +6,7 @@ The loop model has two halves. The model bench (``bench/model.py``, bench ``mode
 Model bench
 -----------
 
-The bench runs at the corner that signoff hands it, through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, with every cell of the IP on its schematic. Each figure comes from this run, and nothing is read from another bench or kept between runs. The block runs are:
+The bench runs at the corner that signoff hands it, through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, with every cell of the IP on its schematic but the drawn bank, which is its extraction. Each figure comes from this run, and nothing is read from another bench or kept between runs. The block runs are:
 
 ======================  ===================================================================  ================================
 Run                     What it gives                                                        Deck
@@ -119,28 +119,30 @@ Four seeds first run 600 000 cycles with the calibration active, starting from `
 Results
 -------
 
-Each column is one run of ``signoff sim signoff/pll.toml model --corner CORNER`` on this revision, with every block on its schematic. Every figure is a model figure, and the noise figures are estimates from simulated sensitivities and device noise.
+Each column is one corner of the model bench in the whole CI run of this revision, with every block on its schematic but the bank, which is its extraction (fingers joined). Every figure is a model figure, and the noise figures are estimates from simulated sensitivities and device noise. The schematic bank's figures from the CI run before the drawing follow in brackets.
 
-==================================================================  ========  ========  ========
-Figure                                                              tt        slow      fast    
-==================================================================  ========  ========  ========
-Loop bandwidth (MHz), row 1.4 to 2.6                                1.66      1.45      2.21
-Integrated jitter 10 kHz to 78 MHz (ps), row 2.0, stretch 1.6       0.204     0.268     0.190
-Lock from reset, worst of 32 runs (µs), row 10                      8.69      10.80     8.89
-Calibrated Kp mantissa, median of 4 seeds                           140       149       168
-Fine step at the 5.000 GHz code (kHz)                               114.9     138.2     93.7
-Tank Q, tail off                                                    7.99      6.14      10.83
-Tank amplitude (V)                                                  0.851     0.706     1.087
-DCO phase noise at 1 MHz, dco_noise (dBc/Hz)                        -114.0    -111.8    -112.7
-Leeson estimate at 1 MHz (dBc/Hz)                                   -119.9    -116.0    -124.6
-DCO white period jitter (fs a cycle)                                3.73      5.25      2.53
-Detector and divider decision noise (fs)                            553       850       353
-Detector flip point, div minus ref (ps)                             -0.89     0.60      -0.10
-Divider chain delay (ps)                                            757       992       596
-CPU (minutes)                                                       11.5      11.0      11.1
-==================================================================  ========  ========  ========
+==================================================================  ===============  ===============  ===============
+Figure                                                              tt               slow             fast
+==================================================================  ===============  ===============  ===============
+Loop bandwidth (MHz), row 1.4 to 2.6                                1.61 (1.66)      1.51 (1.45)      2.91 (2.21)
+Integrated jitter 10 kHz to 78 MHz (ps), row 2.0, stretch 1.6       0.200 (0.204)    0.265 (0.268)    0.204 (0.190)
+Lock from reset, worst of 32 runs (µs), row 10                      10.58 (8.69)     11.39 (10.80)    9.10 (8.89)
+Calibrated Kp mantissa, median of 4 seeds                           149 (140)        158 (149)        216 (168)
+Fine step at the 5.000 GHz code (kHz)                               105.7 (114.9)    125.4 (138.2)    91.5 (93.7)
+Tank Q, tail off                                                    8.11 (7.99)      6.27 (6.14)      10.95 (10.83)
+Tank amplitude (V)                                                  0.855 (0.851)    0.718 (0.706)    1.088 (1.087)
+DCO phase noise at 1 MHz, dco_noise (dBc/Hz)                        -114.3 (-114.0)  -112.0 (-111.8)  -111.3 (-112.7)
+Leeson estimate at 1 MHz (dBc/Hz)                                   -120.0 (-119.9)  -116.2 (-116.0)  -124.7 (-124.6)
+DCO white period jitter (fs a cycle)                                3.78 (3.73)      5.27 (5.25)      2.55 (2.53)
+Detector and divider decision noise (fs)                            553 (553)        850 (850)        353 (353)
+Detector flip point, div minus ref (ps)                             -0.89 (-0.89)    0.60 (0.60)      -0.10 (-0.10)
+Divider chain delay (ps)                                            757 (757)        993 (992)        596 (596)
+CPU (minutes)                                                       12.5 (11.5)      11.4 (11.0)      12.1 (11.1)
+==================================================================  ===============  ===============  ===============
 
-The band search's residual, the fine code on entering ACQUIRE less the code of 5.000 GHz in that band, ranged from -2.5 to +23.6 at tt, from -17.4 to +4.3 at slow and from -0.9 to +29.1 at fast (fine LSB), so both signs were run at every corner. Through the measured transfer the reference gives 76.6 fs, the DCO's white noise 27.7 fs and its flicker 23.5 fs at tt. These account for less than half of the loop's own figure. The rest is the detector's and divider's noise, which the loop passes as it passes the reference's, and the bang-bang loop's own dither with the sigma-delta's quantization.
+With the extracted bank the bandwidth misses at fast and the lock time at tt and slow, and both rows stand on the open list. At fast the calibration settled at a Kp mantissa of 216, where the DCO's flicker corner rose from 5.7 to 8.2 MHz with the extraction. As the sweeps above show, the single-lag target moves with the DCO's flicker, and the difference of two lags would cancel it. The lock time's worst runs are single runs (one of 32 at tt at 10.58 µs, two at slow at 10.12 and 11.39 µs), and the others lie within 9.10 µs at tt and 9.30 µs at slow.
+
+The band search's residual, the fine code on entering ACQUIRE less the code of 5.000 GHz in that band, ranged from -10.65 to +17.73 at tt, from +5.09 to +29.01 at slow and from -26.53 to +33.15 at fast (fine LSB). At slow both tunings therefore ended on the same side of 5.000 GHz, and the negative sign was not run there. On the schematic bank the residual ranged from -2.5 to +23.6 at tt, from -17.4 to +4.3 at slow and from -0.9 to +29.1 at fast. Through the measured transfer the reference gives 69.8 fs, the DCO's white noise 31.4 fs and its flicker 15.4 fs at tt. These account for less than half of the loop's own figure. The rest is the detector's and divider's noise, which the loop passes as it passes the reference's, and the bang-bang loop's own dither with the sigma-delta's quantization.
 
 A detector whose output buffer is driven from the wrong latch node (``tests/faults/bbpd_early_inverted.patch``, a deliberate test bug applied to a copy) gives a detector sign of -1 in the search, and the Python loop then runs away: the same bench at tt on the patched copy printed ``jitter_ps`` of 5613 and no ``bandwidth_mhz``, with the Kp mantissa at 255. It is the ``[[fault]]`` of the jitter row.
 

@@ -27,37 +27,40 @@ ref_in 156.25 MHz ─► refrx ─ ref ─┬───────────�
 
 ## Results
 
-Every figure below is from one run of `signoff run signoff/pll.toml`, the whole CI run of this revision, on the schematic (no block is drawn yet). Limits are the specification's. Model rows come from the model bench, whose block runs are made at the same corner in the same run; every other row is transistors. Misses and open items stand in `signoff/pending`.
+Every figure below is from one run of `signoff run signoff/pll.toml`, the whole CI run of this revision. The bank is drawn, and every bench that holds it simulates its extraction (Magic's capacitance, fingers joined, doc/dco.rst); every other block is its schematic. Limits are the specification's. Model rows come from the model bench, whose block runs are made at the same corner in the same run; every other row is transistors. Misses and open items stand in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| DCO lowest frequency (tuning_low) | at most 4.9 GHz | 4.560 | 4.294 | 4.837 | dco |
-| DCO highest frequency (tuning_high) | at least 5.1 GHz | 5.486 | 5.235 | 5.710 | dco |
-| Least band overlap (band_overlap) | at least 30% | 75.3 | 76.0 | 74.2 | dco |
-| Largest fine step (fine_step) | at most 200 kHz | 126.1 | 159.0 | 101.2 | dco, schematic bank |
-| Largest tank device voltage (device_voltage, own row) | at most 1.5 V | 1.241 | 1.161 | 1.409 | dco, itail at the reset trim |
-| DCO differential amplitude (printed) | | 0.851 V | 0.706 V | 1.087 V | dco |
-| DCO phase noise at 1 MHz (phase_noise) | at most -106 dBc/Hz | -114.02 | -111.83 | -112.69 | dco_noise, estimate from the ISF and .noise, schematic bank |
-| Leeson estimate at 1 MHz, F = 3 (printed) | | -120.18 | -115.88 | -125.15 | dco_noise |
+| DCO lowest frequency (tuning_low) | at most 4.9 GHz | 4.561 | 4.303 | 4.832 | dco, extracted bank |
+| DCO highest frequency (tuning_high) | at least 5.1 GHz | 5.420 | 5.179 | 5.628 | dco, extracted bank |
+| Least band overlap (band_overlap) | at least 30% | 74.8 | 74.4 | 74.8 | dco, extracted bank |
+| Largest fine step (fine_step) | at most 200 kHz | 120.5 | 145.6 | 100.4 | dco, extracted bank |
+| Largest fine capacitance step of the bank alone (bank_fine_step, signoff/bank.toml) | at most 131 aF | 75.8 | 81.8 | 68.8 | bank, extracted bank |
+| Largest tank device voltage (device_voltage, own row) | at most 1.5 V | 1.231 | 1.162 | 1.415 | dco, itail at the reset trim |
+| DCO differential amplitude (printed) | | 0.855 V | 0.718 V | 1.088 V | dco |
+| DCO phase noise at 1 MHz (phase_noise) | at most -106 dBc/Hz | -114.32 | -111.99 | -111.30 | dco_noise, estimate from the ISF and .noise, extracted bank |
+| Leeson estimate at 1 MHz, F = 3 (printed) | | -120.22 | -115.97 | -125.17 | dco_noise |
 | Detector static phase error (pd_offset) | at most 6 ps | 3.21 | 4.90 | 2.28 | bbpd, 20 samples, driven through refrx and div8 |
-| Output duty cycle (duty_cycle) | 47 to 53% | 49.77 to 50.38 | 49.68 to 50.51 | 49.73 to 50.36 | duty, 20 samples |
+| Output duty cycle (duty_cycle) | 47 to 53% | 49.62 to 50.29 | 49.48 to 50.40 | 49.61 to 50.30 | duty, 20 samples |
 | Divider ratio (divide_ratio, own row) | 32 | 32 | 32 | 32 | divider |
 | div8 illegal starts of 16 (div8_self_correcting, own row) | 0 | 0 | 0 | 0 | div8_states |
-| Loop bandwidth in tracking gear (loop_bandwidth) | 1.4 to 2.6 MHz | 1.66 | 1.45 | 2.21 | model |
-| Integrated jitter, 10 kHz to 78 MHz (jitter, stretch 1.6) | at most 2.0 ps | 0.204 | 0.268 | 0.190 | model, from device noise |
-| Lock from reset (lock_time) | at most 10 µs | 8.69 | **10.80, missed** | 8.89 | model, worst of 32 starting phases and tunings |
-| Closed loop phase error, last 32 cycles (lock_typical) | at most 15 ps | 7.51 | | | loop, whole transistor loop |
-| Closed loop phase error at every corner (lock_corners) | at most 15 ps | 7.51 | 10.88 (settling run) | **not run** | loop: whole transistor loop at tt, settling run at slow |
-| Model against transistors on a phase step (model_agreement) | at most 20% | 4.87 | 11.12 (against the settling run) | **not run** | loop |
-| Settled mean error at the detector pins (printed) | | -3.17 ps (last 32 cycles -7.51 to +1.64 ps) | -1.56 ps (settling run, -10.88 to +4.77 ps) | | loop |
+| Loop bandwidth in tracking gear (loop_bandwidth) | 1.4 to 2.6 MHz | 1.61 | 1.51 | **2.91, missed** | model |
+| Integrated jitter, 10 kHz to 78 MHz (jitter, stretch 1.6) | at most 2.0 ps | 0.200 | 0.265 | 0.204 | model, from device noise |
+| Lock from reset (lock_time) | at most 10 µs | **10.58, missed** | **11.39, missed** | 9.10 | model, worst of 32 starting phases and tunings |
+| Closed loop phase error, last 32 cycles (lock_typical) | at most 15 ps | 8.18 | | | loop, whole transistor loop |
+| Closed loop phase error at every corner (lock_corners) | at most 15 ps | 8.18 | 10.42 (settling run) | **not run** | loop: whole transistor loop at tt, settling run at slow |
+| Model against transistors on a phase step (model_agreement) | at most 20% | 8.92 | 9.67 (against the settling run) | **not run** | loop |
+| Settled mean error at the detector pins (printed) | | -2.80 ps (last 32 cycles -8.18 to +5.94 ps) | -2.97 ps (settling run, -10.42 to +2.85 ps) | | loop |
 | Supply power in closed loop (power) | at most 50 mW | 23.82 | | | loop |
 | Logic bench failures and cases (logic_bench, logic_cases) | 0, at least 3 | 0 of 20 | | | logic, RTL in Icarus around the phase-domain model |
 
-The transistor loop at tt is every analog block as a kit netlist, with the logic in d_cosim and kit buffers between them. The reference enters through the IP's own receiver (refrx), and the logic clock and the frequency counter take their own buffers off both detector pins. The bench measures the DCO in the whole loop with the logic held in reset, sets the coarse and fine presets for 5.000 GHz by secant steps, places the reference 100 ps ahead of the divider and runs an acquire gear (Ki 1/64 LSB, 10 updates) and a faster tracking gear than the product's, both register settings of the product (doc/loop.rst). At slow the specification's two runs take its place: the settling run with the behavioural DCO and divider fitted at the corner, with refrx, div8's output stage, the detector and the logic real, and ten reference cycles on the whole transistor loop started in lock, which counted 32 DCO cycles a reference cycle and moved the DCO by +4494 and -4538 kHz after div late and early. At fast every transistor run of the loop's netlist falls to time steps below 0.2 ps about 7 ns after start, and the bench stops there with an error until the cause is found (lock_corners, model_agreement and loop_mean_error stay listed, doc/failures.rst).
+The drawn bank (layout/bank.py, 668.6 µm by 73.0 µm) passes `signoff run signoff/bank.toml` in the same CI run: the kit's KLayout DRC finds nothing, Magic and netgen match its 150 devices and 33 ports, and the row bank_fine_step holds at every corner. With the extraction, the loop bandwidth at fast and the lock time at tt now miss. Both stand on the open list with their likely causes (doc/model.rst).
+
+The transistor loop at tt is every analog block as a kit netlist, with the logic in d_cosim and kit buffers between them. The reference enters through the IP's own receiver (refrx), and the logic clock and the frequency counter take their own buffers off both detector pins. The bench measures the DCO in the whole loop with the logic held in reset, sets the coarse and fine presets for 5.000 GHz by secant steps, places the reference 100 ps ahead of the divider and runs an acquire gear (Ki 1/64 LSB, 10 updates) and a faster tracking gear than the product's, both register settings of the product (doc/loop.rst). At slow the specification's two runs take its place: the settling run with the behavioural DCO and divider fitted at the corner, with refrx, div8's output stage, the detector and the logic real, and ten reference cycles on the whole transistor loop started in lock, which counted 32 DCO cycles a reference cycle and moved the DCO by +4154 and -3990 kHz after div late and early. At fast every transistor run of the loop's netlist falls to time steps below 0.2 ps about 7 ns after start, and the bench stops there with an error until the cause is found (lock_corners, model_agreement and loop_mean_error stay listed, doc/failures.rst).
 
 The logic (rtl/) holds the sequencer, the two-edge Gray frequency counter with the Johnson pick, the count-and-compute band search that presets the fine integrator, the pull-in, acquire and tracking gears, the sign-sign loop-gain calibration, the run-length lock detector and the 8-bit register block (doc/logic.rst). Its bench closes the loop around the phase-domain model in Icarus and runs 20 cases, among them lock from reset on each corner's fitted DCO, a range that cannot reach 5.0 GHz, calibration from a gain four times too high and too low, loss of lock and re-lock, and the reference phase swept through the Johnson wrap, with a reset test on every output and a Yosys synthesis with no latch. The model bench (doc/model.rst) fits the DCO, divider and detector at the corner, sizes each noise source from .noise and the dco_noise bench, and runs the Python phase-domain loop for bandwidth and jitter and the logic's own RTL for lock time.
 
-Three planted faults, each a patch applied to a copy by signoff, were caught in the same run (faults, 3 of 3): div8's self-correcting term taken from the wrong stage (div8_self_correcting), the counter's Johnson pick inverted (logic_bench), and the detector's output buffer on the wrong latch node (jitter, through the model).
+Four planted faults, each a patch applied to a copy by signoff, were caught in the same run: div8's self-correcting term taken from the wrong stage (div8_self_correcting), the counter's Johnson pick inverted (logic_bench) and the detector's output buffer on the wrong latch node (jitter, through the model) in signoff/pll.toml, and the one-LSB fine unit's gate via stack starting a level too high in layout/bank.py (lvs) in signoff/bank.toml.
 
 `make crossings` runs each block's shortest bench once at the crossings of the ranges, outside CI (doc/crossings.rst). Every row those benches carry was met there except the detector's nominal offset at slow devices and cold (10.21 ps, listed). `make drift` runs the DCO with the bias block and the loop's loads for 400 ns at tt (0.08 fine LSB of drift after 60 ns, doc/dco.rst).
 
