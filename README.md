@@ -27,7 +27,7 @@ ref_in 156.25 MHz ─► refrx ─ ref ─┬───────────�
 
 ## Results
 
-Every figure below is from one run of `signoff run signoff/pll.toml`, the whole CI run of this revision. The bank is drawn, and every bench that holds it simulates its extraction (Magic's capacitance, fingers joined, doc/dco.rst); every other block is its schematic. Limits are the specification's. Model rows come from the model bench, whose block runs are made at the same corner in the same run; every other row is transistors. Misses and open items stand in `signoff/pending`.
+Every figure below is from one run of `signoff run signoff/pll.toml`, the whole CI run of this revision (commit 4211167). The bank is drawn, and every bench that holds it simulates its extraction (Magic's capacitance, fingers joined, doc/dco.rst); every other block is its schematic. Limits are the specification's. Model rows come from the model bench, whose block runs are made at the same corner in the same run; every other row is transistors. Misses and open items stand in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -80,7 +80,7 @@ Run the tests as CI does (installs what it needs, builds the logic image, the Ve
 bash .ci/run
 ```
 
-The whole CI run of this revision took 79 minutes on 8 cores. signoff started the loop bench about 20 minutes into the run, after the mismatch samples of bbpd and duty, although the configuration lists it first, and the loop bench at tt took 31.6 CPU-minutes (20.0 at slow). The planted faults then rerun their rows, the model bench's at every corner. This misses the specification's aim of 30 minutes and stands on the open list (ci_time), and the bbpd bench, about 55 CPU-minutes a corner with its 20 samples, is the largest share.
+The whole CI run of this revision (commit 4211167) passed with SIGNOFF PASS for signoff/bank.toml and SIGNOFF OPEN for signoff/pll.toml in 110 minutes on 8 cores, of which the first 26 shared the machine with the end of an earlier whole run. That earlier run (commit 09b85f2, the same circuits, with loop_bandwidth not yet listed) took 89 minutes alone and gave the same figures. signoff/bank.toml takes about 12 minutes, most of it in the bank bench (about 11 CPU-minutes a corner). In signoff/pll.toml signoff starts the loop bench after the mismatch samples of bbpd and duty, although the configuration lists it first, and the loop bench at tt took 31.0 CPU-minutes (16.4 at slow) in the run alone. The planted faults then rerun their rows, the model bench's at every corner. This misses the specification's aim of 30 minutes and stands on the open list (ci_time), and the bbpd bench, about 55 CPU-minutes a corner with its 20 samples, is the largest share.
 
 Other targets: `make layout` (the bank's GDS from layout/bank.py), `make extract` (Magic's extraction through `signoff extract` and the fingers joined), `make layout-plot`, `make bank_bench` (the bank alone at `CORNER`), `make dco`, `make dco_noise`, `make model`, `make bbpd`, `make duty`, `make divider`, `make div8_states` (one bench at `CORNER`, default tt), `make drift` (the 400 ns start-drift run at tt) and `make crossings` (the crossings of the ranges), both outside CI, `make model-loop` and `make model-plot` (the behavioural loop), `make logic-sim`, `make logic-bench` and `make logic-synth` (logic testbenches, the logic bench, synthesis), `make tables` (gm/ID and delay tables from the kit's models).
 
