@@ -295,7 +295,7 @@ def draw(out):
 
     # outp and outn strips over the cap plates
     coarse_end = columns[-1][1] + 1.9 + columns[-1][3] + 1.2
-    halves[0].rect(METAL[6], 0.56, *COARSE_BUS[:1], coarse_end, COARSE_BUS[1])
+    halves[0].rect(METAL[6], 0.56, COARSE_BUS[0], coarse_end, COARSE_BUS[1])
     halves[1].rect(METAL[6], outn_left, COARSE_BUS[0], coarse_end, COARSE_BUS[1])
     label(top, 6, "outp", coarse_end - 1.0, sum(COARSE_BUS) / 2, 0.5)
     label(top, 6, "outn", coarse_end - 1.0, -sum(COARSE_BUS) / 2, 0.5)
@@ -308,6 +308,9 @@ def draw(out):
 
     # fine row, mirrored about the axis; each unit's control line crosses the axis on metal2
     first, last = row[1][1] + fine_x, row[-1][1] + fine_x
+    lengths = {resistor[1] for _, _, _, resistor, _ in row if resistor}
+    assert len(lengths) == 1, "fbias runs along the far ends of equal fine resistors"
+    fbias_y = RES_Y + lengths.pop() + 0.15
     for half in halves:
         for unit, x, ng, resistor, cap in row:
             x += fine_x
@@ -317,10 +320,10 @@ def draw(out):
                 continue
             cap = (cap[0], cap[1], cap[2] + fine_x)
             draw_fine_unit(half, kit, x, ng, finger, resistor, cap)
-        half.rect(METAL[6], first, *FINE_BUS[:1], last - GAP, FINE_BUS[1])
-        half.rect(METAL[1], first, RES_Y + 20.15 - 0.0, fine_end, RES_Y + 20.75)
-        half.vias(1, 2, fine_end - 0.6, RES_Y + 20.15, fine_end, RES_Y + 20.75)
-    halves[0].rect(METAL[2], fine_end - 0.6, -(RES_Y + 20.75), fine_end, RES_Y + 20.75)
+        half.rect(METAL[6], first, FINE_BUS[0], last - GAP, FINE_BUS[1])
+        half.rect(METAL[1], first, fbias_y, fine_end, fbias_y + 0.6)
+        half.vias(1, 2, fine_end - 0.6, fbias_y, fine_end, fbias_y + 0.6)
+    halves[0].rect(METAL[2], fine_end - 0.6, -(fbias_y + 0.6), fine_end, fbias_y + 0.6)
     label(top, 2, "fbias", fine_end - 0.3, 0.0)
     label(top, 6, "finep", (first + last) / 2, sum(FINE_BUS) / 2, 0.5)
     label(top, 6, "finen", (first + last) / 2, -sum(FINE_BUS) / 2, 0.5)

@@ -23,7 +23,7 @@ xccbias cbias vss cap_cmim w=25.8u l=25.8u
 * explicit gate and well resistance of the drawn fine bank
 * plain resistors, because LVS of the drawn bank refuses them inside it. rfmode=1 already models
 * the poly gate (rshg 3 ohm/sq, rgo) and the bulk network (rbulko, rwello), so these carry only
-* the drawn routes, worked out from the layout's sheet and via resistances in the dco document:
+* the drawn routes, worked out from the layout's sheet and via resistances (DCO tank, Explicit resistors):
 * 0.45 ohm of the centre-fed topmetal1 feed plus 0.3 ohm of the units' gate via stacks and straps,
 * and 0.7 ohm from each control pin through its connector and source-drain bar.
 rgatep outp finep 0.75
