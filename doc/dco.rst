@@ -204,7 +204,9 @@ switch nodes of coarse bit 6 (cp6, cn6)   59
 The bank's schematic never carried wire estimates, so the extraction adds to nothing. The
 10 fF on each of outp and outn in ``dco_core.sp`` stand for the core's own routes and stay.
 
-Of the 17.5 fF on a unary gate node, 10 fF go to vss (mostly the cap's bottom plate and
+The table sums the wiring capacitors of the extracted netlist that ``make extract`` writes
+on the revision that drew the bank (extracted, no simulation). Of the 17.5 fF on a unary
+gate node, 10 fF go to vss (mostly the cap's bottom plate and
 the via stack), 5.7 fF to the unit's own control line and 1.4 fF to finep.
 
 Explicit resistors

@@ -45,6 +45,9 @@ Top of the range at slow after extraction
 Loop bandwidth at fast with the drawn bank
    With the extracted bank the model bench gave a loop bandwidth of 2.91 MHz at fast, above the specification's 2.6 MHz, against 2.21 MHz on the schematic bank (1.61 and 1.51 MHz at tt and slow, both met). The calibration, which nulls the correlation of the decisions at lag 6, settled at a Kp mantissa of 216 at fast, against 131 to 169 at tt and slow. The DCO's 1/f noise at fast rose with the extraction (flicker corner 8.2 MHz against 5.7 MHz on the dco_noise bench), and slow wander correlates the decisions over the lag, so the likely cause is that the calibration raises the gain against the DCO's flicker. The model document's sweeps showed the same dependence and a difference of two lags that cancels it, which the logic's calibration does not have. No fix has been tried yet, and the row stands on the open list.
 
+Varactor group lost in the extraction
+   The first dco_noise runs on the extracted bank printed no pn_varactor_dbc and counted the varactors in the bank group, because the bench picked them by their schematic names (xvf...) and the extraction only numbers its devices. The bench now takes the bank's rfmode=1 devices from the netlist that signoff hands it, in the schematic and in the extraction alike, and a pytest case covers both.
+
 Divider
 -------
 
@@ -249,6 +252,7 @@ Lock time
    1. The logic of the first phase-domain environment: 8.28 µs at tt and 8.69 µs at slow, met, and 11.96 µs at fast, missed. The runs with the tuning moved by +1.5 MHz and starting phases from 4.4 to 6.0 ns locked at 11.1 to 12.0 µs, with the search's residual at -0.9 LSB and the phase within 1.4 ps after the flag.
    2. The logic with separate run thresholds for the acquire ramp and the lock windows, the sweep run by hand with the fitted figures of attempt 1: 8.69, 8.89 and 8.48 µs at tt, slow and fast. The bench on that revision then gave 8.69, 8.89 and 8.48 µs.
    3. After the bias block's core was lengthened: 8.69 µs at tt and 8.89 µs at fast, met, and 10.80 µs at slow, missed. Two of the 32 runs at slow took 10.72 and 10.80 µs (tuning moved by +1.5 MHz from phase 0, and by -1.5 MHz from 0.4 ns), the other 30 within 9.51 µs, all in TRACK within 2.6 ps after the flag. The slow corner's DCO white jitter is 5.25 fs a cycle in this revision, where the logic bench's lock runs reach 9.5 µs at 5 fs and 10.3 µs at 7 fs (lock_time_dco_jitter).
+   The drawn bank is no attempt on this row, but it moved it: with the extracted bank the CI run gave 10.58 µs at tt (one run of 32, the others within 9.10 µs), 11.39 µs at slow (runs at 10.12 and 11.39 µs) and 9.10 µs at fast (model).
 
 Calibration blocks of 128 decisions
    With the logic's default block of 2^7 decisions, one block's correlation has a spread of 0.09 against a change of 0.0025 for one step of the gain, and the frozen Kp mantissas of six seeds at tt spread from 90 to 209 (Python loop, tt noise, 600 000 cycles). The model runs with blocks of 2^14, where they spread from 149 to 191.
