@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -66,7 +67,10 @@ def run(deck, workdir, name="run", init=()):
     text = spiceinit.read_text()
     for line in init:
         text += line + "\n"
-    (workdir / ".spiceinit").write_text(text)
+    # written whole and renamed into place, so that no ngspice ever reads half a file
+    partial = workdir / (".spiceinit.%d.%d" % (os.getpid(), threading.get_ident()))
+    partial.write_text(text)
+    os.replace(partial, workdir / ".spiceinit")
     deck_path = workdir / (name + ".sp")
     deck_path.write_text(deck)
     log_path = workdir / (name + ".log")

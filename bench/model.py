@@ -302,7 +302,8 @@ print onoise_total
 .endc
 .end
 """
-    log = spice.run(deck, Path(workdir) / "noise", name)
+    # one folder a stage: the two threads below must not share a .spiceinit
+    log = spice.run(deck, Path(workdir) / "noise" / name, name)
     found = spice.measures(log)
     if "no_crossing" in found or "onoise_total" not in found:
         raise ModelError("noise of %s: no crossing or no total" % node)

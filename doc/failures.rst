@@ -234,6 +234,9 @@ Model bench
 Stage noise runs without an AC source
    The first model bench run stopped at its first stage noise run, because ngspice's ``noise`` needs an AC value on its input source and aborted without it. The source that holds each stage's input now carries ``ac 1``.
 
+Two stage runs in one folder
+   The model bench runs two stage-noise jobs at a time, and both wrote and read ``.spiceinit`` in one folder. In one whole CI run, on the copy with the planted detector fault, one ngspice read the file while the other thread was rewriting it, loaded no device models and stopped on an unknown model at tt, so the fault was not judged. Each stage now runs in a folder of its own, and the runner writes ``.spiceinit`` whole under a temporary name and renames it into place.
+
 Loop bandwidth and the calibration target
    Each attempt is one model bench run (``signoff sim signoff/pll.toml model``, model) with the calibration converged and then frozen.
 
