@@ -424,7 +424,6 @@ def lock_run(image, workdir, name, plusargs):
             found["entry_coarse"] = int(words[2])
             found["entry_fine"] = float(words[3])
             break
-    trace.unlink()
     return found
 
 

@@ -615,24 +615,3 @@ the row missed at fast. Every device on pgate and ngate now has twice the length
 the width (four times the area, the same W/L), which lowers the core's 1/f noise in the
 tail current. The reset itail moved by -0.1% at tt, +3.7% at slow and -4.3% at fast
 (bias bench). The table above is from the longer devices.
-
-Change note
------------
-
-The varactor sizing follows the 22 GHz VCO of "A Study of Low-Phase Noise
-Voltage-Controlled Oscillators beyond Quasi-millimeter Wave", Sec. 4(2), and of "A
-Study of LC Resonators for Low-Phase-Noise Voltage-Controlled Oscillators in
-Quasi-Millimeter and Millimeter Wave", Ch. 2-8. This design departs from it as follows.
-
-* Frequency. At 5 GHz instead of 22 GHz the varactor's own Q is high whatever its
-  shape, so the W/L optimum gains less here than there.
-* Coil-limited Q. The coil (Q = 10) sets the tank Q. The optimum keeps the fine bank
-  from adding loss, and the Leeson budget rests on the coil.
-* Two-state varactors. The published varactors are tuned continuously. Here every unit
-  is either inverted or depleted, and the frequency is set by how many units are on.
-  Each unit sits behind a series cap, which the published design does not need.
-* Inversion-mode NMOS. The kit's sg13_lv_nmos with rfmode=1 serves as the varactor,
-  and the inverted channel, contacted at source and drain, takes the place of the
-  published device's back gate in ρ\ :sub:`b`.
-* cap_cmim coarse steps. The band is set by switched cap_cmim, and the varactors cover
-  only 30 MHz.

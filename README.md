@@ -103,7 +103,8 @@ Other targets: `make layout` (the bank's GDS from layout/bank.py), `make extract
 
 ## Documents
 
-- doc/dco.rst: tank, varactor sizing, the drawn bank and its extraction, Leeson budget and change note
+- doc/dco.rst: tank, varactor sizing, the drawn bank and its extraction, Leeson budget, phase noise
+- doc/change_note.rst: the departures from the published 22 GHz design and why
 - doc/divider.rst, doc/detector.rst, doc/logic.rst, doc/model.rst, doc/loop.rst, doc/tables.rst
 - doc/crossings.rst: each block's shortest bench at the crossings of the ranges
 - doc/design_review.rst: the faults found in the plan, their fixes and the runs that cover them
