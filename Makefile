@@ -12,6 +12,7 @@ all: build
 -include mk/logic.mk
 -include mk/model.mk
 -include mk/layout.mk
+-include mk/plots.mk
 
 build: $(BUILD_TARGETS)
 

@@ -29,27 +29,29 @@ def read(path):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="tuning range of the DCO from the dco bench's tuning.csv")
-    parser.add_argument("csv")
+    parser = argparse.ArgumentParser(description="tuning range of the DCO from the dco bench's tuning.csv, one panel a corner")
+    parser.add_argument("csv", nargs="+")
     parser.add_argument("png")
     args = parser.parse_args()
     try:
-        run, bands, measured = read(args.csv)
+        corners = [read(path) for path in args.csv]
     except (OSError, ValueError, KeyError) as error:
         print("plot_tuning: %s" % error, file=sys.stderr)
         return 1
 
-    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
-    codes = sorted(bands)
-    axis.vlines(codes, [min(bands[c]) for c in codes], [max(bands[c]) for c in codes],
-                color="tab:blue", linewidth=1, label="band, fine 0 to 255 (fit)")
-    axis.plot([c for c, _ in measured], [f for _, f in measured], "o", color="tab:red",
-              markersize=4, label="tank transient")
-    axis.axhspan(4.9, 5.1, color="0.9", zorder=0, label="4.9 to 5.1 GHz")
-    axis.set_xlabel("coarse code")
-    axis.set_ylabel("frequency (GHz)")
-    axis.set_title(run, fontsize=9)
-    axis.legend(fontsize=7, loc="upper right")
+    figure, axes = plt.subplots(1, len(corners), figsize=(3.2 * len(corners) + 1, 3.6), dpi=100,
+                                sharey=True, squeeze=False)
+    for axis, (run, bands, measured) in zip(axes[0], corners):
+        codes = sorted(bands)
+        axis.vlines(codes, [min(bands[c]) for c in codes], [max(bands[c]) for c in codes],
+                    color="tab:blue", linewidth=1, label="band, fine 0 to 255 (fit)")
+        axis.plot([c for c, _ in measured], [f for _, f in measured], "o", color="tab:red",
+                  markersize=4, label="tank transient")
+        axis.axhspan(4.9, 5.1, color="0.9", zorder=0, label="4.9 to 5.1 GHz")
+        axis.set_xlabel("coarse code")
+        axis.set_title(run, fontsize=8)
+    axes[0][0].set_ylabel("frequency (GHz)")
+    axes[0][0].legend(fontsize=7, loc="upper right")
     figure.tight_layout()
     Path(args.png).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(args.png)
