@@ -12,6 +12,7 @@ all: build
 -include mk/logic.mk
 -include mk/model.mk
 -include mk/layout.mk
+-include mk/striped.mk
 
 build: $(BUILD_TARGETS)
 

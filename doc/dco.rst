@@ -34,7 +34,8 @@ The kit has no inductor, so the coil is a pi model: two uncoupled halves of 0.3 
 each with 0.94 Ω in series, and 25 fF from each end to the substrate. This gives
 0.6 nH and Q = 10 at 5 GHz and 27 °C. The series resistance follows the TopMetal2
 sheet resistance coefficient of 3800 ppm/K from the SG13G2 Process Specification,
-Sec. 2.13, and the corner parameter coil_r. The inductance follows coil_l.
+Sec. 2.13, and the corner parameter coil_r. The inductance follows coil_l. A second
+model with a striped conductor is described under Striped coil.
 
 Core
 ----
@@ -615,6 +616,207 @@ the row missed at fast. Every device on pgate and ngate now has twice the length
 the width (four times the area, the same W/L), which lowers the core's 1/f noise in the
 tail current. The reset itail moved by -0.1% at tt, +3.7% at slow and -4.3% at fast
 (bias bench). The table above is from the longer devices.
+
+Striped coil
+------------
+
+``spice/coil_striped.sp`` holds a second model of the coil, subcircuit coil_striped, with
+the ports, inductance and corner parameters of ``coil``. Its TopMetal2 trace is split
+lengthwise into two stripes with a gap between them, so that at 5 GHz the current flows
+along four side faces instead of two. The model follows the striped inductor of "A Study
+of LC Resonators for Low-Phase-Noise Voltage-Controlled Oscillators in Quasi-Millimeter
+and Millimeter Wave", Ch. 4-2 and 4-3 (equations 4-2 to 4-17) and Ch. 4-4, and of "A Study of
+Low-Phase Noise Voltage-Controlled Oscillators beyond Quasi-millimeter Wave", Sec. 4(2)
+(skin effect, equations 5 to 7, and striped inductor, equations 11 to 17). By Ch. 1.3 of
+the thesis the coil sets the tank Q wherever the capacitors' Q is much higher, which is
+the case here (coil 10, the rest of the tank about 48 at tt). ``bbpll/coil.py`` does the
+working below, and ``tests/test_coil.py`` checks it.
+
+Model
+~~~~~
+
+The product model gives no geometry, so the plain outline is taken as the one circular
+turn of TopMetal2 that has both of its figures, 0.6 nH and 1.885 Ω at 5 GHz and 27 °C.
+The inductance is that of a loop with the trace's geometric mean radius,
+0.2235 (W + T), and the resistance is the skin-effect form of equation 4-8 (first line)
+with the effective thickness and width of equations 4-6 and 4-7.
+
+==========================================  ==========================================
+Kit figure                                  Source
+==========================================  ==========================================
+TopMetal2 thickness 3.0 µm                  ``libs.tech/parasitics/itf/sg13g2_typ.itf``,
+                                            and the 3.0 µm height in
+                                            ``libs.tech/klayout/tech/d25/sg13g2_beol.lyd25``
+sheet resistance 11 mΩ/sq                   ``sg13g2_typ.itf`` (Magic's
+                                            ``ihp-sg13g2-extract.tech`` gives 11, with 7
+                                            and 14.5 at its corners)
+ρ = 3.3 µΩ·cm at 27 °C                      sheet resistance times thickness
+TC1 3800 ppm/K                              SG13G2 Process Specification, Sec. 2.13
+minimum width and space 2.0 µm              ``sg13g2_typ.itf``
+to substrate 3.233 aF/µm² and 31.175 aF/µm  ``libs.tech/magic/ihp-sg13g2-extract.tech``
+==========================================  ==========================================
+
+The plain outline is a trace 5.51 µm wide on a loop of 114.3 µm radius (718 µm long),
+with 1.434 Ω at DC. At 5 GHz the skin depth is 1.29 µm, so the 3.0 µm metal is 2.3 skin
+depths thick and the trace 4.3 wide. Both faces' skins already reach most of the
+thickness, and the skin effect adds only 31% to the DC resistance.
+
+TopMetal2's minimum width allows two stripes of 2.76 µm (three would be 1.84 µm). They
+keep the plain trace's metal width, as in the thesis's inductor, and the 2.0 µm gap widens
+the trace to 7.51 µm. A wider trace on the same loop has 0.570 nH, so the loop's radius is
+grown by 4.2% to 119.2 µm to restore 0.6 nH. The resistance of the two stripes is taken
+stripe by stripe with equations 4-6 to 4-8. Equation 4-12 prints the thickness term's
+exponent as T/2n, and T/2 is used here because each stripe keeps the full thickness.
+
+==========================================  ========  ========  ========
+At 5 GHz                                    -40 °C    27 °C     105 °C
+==========================================  ========  ========  ========
+skin depth (µm)                             1.116     1.293     1.472
+plain trace, DC (Ω)                         1.069     1.434     1.859
+plain trace, 5 GHz (Ω)                      1.491     1.885     2.336
+two stripes, 5 GHz, loop grown (Ω)          1.378     1.773     2.229
+striped against plain                       0.924     0.941     0.954
+the same, on the plain loop's length        0.887     0.902     0.915
+==========================================  ========  ========  ========
+
+The thin-skin ratio of equations 4-15 and 14, (W + T) / (W + nT), gives 0.739 for this
+trace. It holds only where the metal is many skin depths thick and wide, which it is not
+at 5 GHz, so the full forms are used. Striping takes 6% off the coil's resistance here,
+against 1.61 times in Q that the thesis calculates, and about measures, for three stripes
+of copper 3.3 µm thick near 25 GHz. Note that the thesis expects proximity effect to take
+some of the gain away, and that the model counts the coil's whole 1.885 Ω as conductor
+loss. Any substrate or via loss in it does not scale, and leaves less to gain.
+
+coil_striped therefore has 2 × 0.8865 Ω in series (the plain 0.9425 Ω times 0.9406), Q
+10.6 at 5 GHz and 27 °C. The resistors keep the plain coil's TC1 and coil_r, and the
+inductors coil_l, so that the two models differ in the ratio alone. At the corner
+temperatures the ratio of the two models is therefore 1.8% above the equations' at
+-40 °C and 1.4% below it at 105 °C. Across the tuning range the ratio moves from 0.949 at 4.3 GHz
+to 0.934 at 5.6 GHz, and the resistor keeps its 5 GHz value, as in ``coil``.
+
+The loop of the plain outline has 57.6 fF to the substrate (area and fringe), against the
+model's 2 × 25 fF. The striped trace adds 7.3 fF, with the gap counted as plate because
+2 µm is small against TopMetal2's 11.2 µm over the substrate. Counting the fringe of the
+inner edges in full would add 49 fF and is not used. Each end of coil_striped therefore
+carries 28.6 fF.
+
+Tank budget
+~~~~~~~~~~~
+
+Leeson's estimate is the one that the dco_noise bench prints: F = 3, the amplitude A and
+tail current I of the bench's run at 5 GHz, Rp = πA/(2I), Q = Rp/(2πfL) with L the
+corner's coil inductance, and the signal power A²/2Rp. The expected striped figures put
+the striped coil's loss in place of the plain one's, in parallel with the rest of the
+tank (bank, pair and next stages) as the plain run leaves it, at the same tail current.
+
+======================================  ========  ========  ========
+At 5 GHz, 1 MHz offset                  tt        slow      fast
+======================================  ========  ========  ========
+Coil Q, plain                           10.00     7.21      14.57
+Coil Q, striped                         10.63     7.66      15.49
+Q of the rest of the tank               47.8      28.9      73.9
+Tail current (mA)                       8.58      9.88      7.69
+Plain: amplitude (V)                    0.858     0.714     1.102
+Plain: Rp (Ω)                           157       113       225
+Plain: tank Q                           8.34      5.86      12.22
+Plain: Leeson (dBc/Hz)                  -120.22   -115.97   -125.17
+Striped, expected: amplitude (V)        0.901     0.748     1.159
+Striped, expected: tank Q               8.76      6.14      12.85
+Striped, expected: Leeson (dBc/Hz)      -120.85   -116.58   -125.82
+Striped: amplitude (V)                  0.910     0.760     1.155
+Striped: Rp (Ω)                         167       121       236
+Striped: tank Q                         8.85      6.24      12.79
+Striped: Leeson (dBc/Hz)                -120.97   -116.80   -125.77
+======================================  ========  ========  ========
+
+The plain and striped rows are the dco_noise bench's own figures (coil and dco_core
+schematics with the extracted bank) from the runs under Results below. The rest of the
+tank follows from the plain run, and the expected rows from it and the coil models, with
+no further simulation. The striped coil lifts the tank Q by 5 to 7% and the amplitude by
+5 to 6% at the same tail current, and Leeson's estimate improves by 0.6 to 0.8 dB. The
+simulated runs agree with the expected rows within 0.2 dB.
+
+Results
+~~~~~~~
+
+Coil and dco_core schematics with the extracted bank (fingers joined), bias block at its
+reset trim. The striped columns are one run of ``make striped_coil``, which is
+``signoff sim mk/striped.toml dco dco_noise --corner tt,slow,fast`` with the cell coil
+read from spice/coil_striped.sp. The plain columns are one run of ``signoff sim
+signoff/pll.toml dco dco_noise --corner tt,slow,fast`` on the same revision, which gave
+the figures of the CI run with the drawn bank (dco bench under Results, dco_noise bench
+under Phase noise) to the last digit.
+
+=====================  ===============  ===============  ===============  ===========
+Figure                 tt               slow             fast             limit
+=====================  ===============  ===============  ===============  ===========
+pn_1mhz_dbc            -116.21          -112.77          -107.97          -106
+(plain)                (-114.32)        (-111.99)        (-111.30)
+leeson_1mhz_dbc        -120.97          -116.80          -125.77
+(plain)                (-120.22)        (-115.97)        (-125.17)
+pn_tail_dbc            -121.80          -118.34          -112.21
+(plain)                (-119.55)        (-117.61)        (-115.63)
+pn_bias_dbc            -120.45          -117.41          -110.15
+(plain)                (-117.96)        (-116.62)        (-113.60)
+pn_coil_dbc            -126.02          -121.74          -131.03
+(plain)                (-125.20)        (-120.89)        (-130.51)
+pushing (MHz/mA)       1.74             2.89             -8.07
+(plain)                (2.65)           (3.23)           (-5.33)
+flicker_corner_khz     524              766              19527
+(plain)                (1068)           (823)            (8166)
+amplitude_v            0.908            0.765            1.139
+(plain)                (0.855)          (0.718)          (1.088)
+vdev_max_v             1.245            1.164            1.461            1.5
+(plain)                (1.231)          (1.162)          (1.415)
+f_min_ghz              4.565            4.310            4.831            4.9
+(plain)                (4.561)          (4.303)          (4.832)
+f_max_ghz              5.415            5.183            5.617            5.1
+(plain)                (5.420)          (5.179)          (5.628)
+fine_step_khz          118.8            144.1            99.5             200
+(plain)                (120.5)          (145.6)          (100.4)
+=====================  ===============  ===============  ===============  ===========
+
+pn_1mhz_dbc, the pn groups, the pushing and the flicker corner come from the dco_noise
+bench, and the rest from the dco bench. Every row of the specification is still met with
+the striped coil.
+
+The white groups follow the tank Q. The coil group falls by 0.5 to 0.9 dB, about as the
+Leeson estimate does. The totals move by more, and in both directions, because the
+tail path's 1/f noise sets them and reaches the phase through the pushing by the tail
+current. With either coil the pushing changes sign between slow and fast as the
+amplitude grows (the striped runs' AM-to-PM term of the ISF turns from 0.083 rad/pC at tt
+to -0.144 at fast). The larger swing of the striped coil
+brings the pushing closer to zero at tt and slow, which takes 1.9 and 0.8 dB off the
+total, and further from it at fast (-8.07 against -5.33 MHz/mA), which adds 3.3 dB. At
+fast the striped coil leaves 2.0 dB to the -106 dBc/Hz limit, against 5.3 dB with the
+plain coil. At tt the ISF's fit residual was 3.1% of its rms and the 20 fC kicks lay 5.6%
+off the fit, against 0.7 to 2.0% and up to 3.8% in the plain runs.
+
+The ends of the range move by -11 to +7 MHz (0.2% or less), with the added 3.6 fF at
+each end and the larger swing on the bank's junctions, and the fine step falls by 1%.
+
+Decision
+~~~~~~~~
+
+``coil`` stays the product coil. At 5 GHz the TopMetal2 trace is only 2.3 skin depths
+thick, so two stripes take 6% off its resistance and 0.6 to 0.8 dB off Leeson's estimate,
+and the phase noise at fast is worse by 3.3 dB.
+
+Swapping the coil would take the following:
+
+* Amplitude and device voltage at fast. The dco bench gives 1.139 V and 1.461 V, 39 mV
+  below the 1.5 V rating against 85 mV with ``coil``.
+* Tail trim. The reset code 00 is already the lowest tail, and it serves every corner
+  because the counter cannot tell the corner. Bringing the fast amplitude back to
+  1.09 V needs a tail about 5% lower at every corner, which gives back most of the gain
+  at tt and slow (with the amplitude unchanged, Leeson's gain is about 0.2 dB). The phase
+  noise at fast also needs the pushing by the tail current, or the tail path's 1/f noise,
+  brought down.
+* Tuning range. f_min and f_max keep at least 69 MHz to their rows (f_min at fast), and
+  the band overlap is unchanged (74.4 to 74.8%).
+* Fine step. 99.5 to 144.1 kHz against the 200 kHz row, 1% below the plain coil's.
+* The model bench fits its DCO (amplitude, fine step, tuning) to the tank at each corner,
+  and the loop rows would need that run again.
 
 Change note
 -----------
