@@ -777,17 +777,17 @@ fine_step_khz          118.8            144.1            99.5             200
 =====================  ===============  ===============  ===============  ===========
 
 pn_1mhz_dbc, the pn groups, the pushing and the flicker corner come from the dco_noise
-bench, and the rest from the dco bench. Every row of the specification is still met with
-the striped coil.
+bench, and the rest from the dco bench. Every row that the two benches feed (tuning, band
+overlap, fine step, phase noise and device voltage) is still met with the striped coil,
+and the band overlap stays at 74.4 to 74.8%.
 
 The white groups follow the tank Q. The coil group falls by 0.5 to 0.9 dB, about as the
 Leeson estimate does. The totals move by more, and in both directions, because the
 tail path's 1/f noise sets them and reaches the phase through the pushing by the tail
 current. With either coil the pushing changes sign between slow and fast as the
 amplitude grows (the striped runs' AM-to-PM term of the ISF turns from 0.083 rad/pC at tt
-to -0.144 at fast). The larger swing of the striped coil
-brings the pushing closer to zero at tt and slow, which takes 1.9 and 0.8 dB off the
-total, and further from it at fast (-8.07 against -5.33 MHz/mA), which adds 3.3 dB. At
+to -0.144 at fast). The larger swing of the striped coil brings the pushing closer to
+zero at tt and slow, which takes 1.9 and 0.8 dB off the total, and further from it at fast (-8.07 against -5.33 MHz/mA), which adds 3.3 dB. At
 fast the striped coil leaves 2.0 dB to the -106 dBc/Hz limit, against 5.3 dB with the
 plain coil. At tt the ISF's fit residual was 3.1% of its rms and the 20 fC kicks lay 5.6%
 off the fit, against 0.7 to 2.0% and up to 3.8% in the plain runs.
@@ -799,8 +799,9 @@ Decision
 ~~~~~~~~
 
 ``coil`` stays the product coil. At 5 GHz the TopMetal2 trace is only 2.3 skin depths
-thick, so two stripes take 6% off its resistance and 0.6 to 0.8 dB off Leeson's estimate,
-and the phase noise at fast is worse by 3.3 dB.
+thick, so two stripes take 6% off its resistance and 0.6 to 0.8 dB off Leeson's estimate.
+The simulated phase noise is 1.9 and 0.8 dB lower at tt and slow but 3.3 dB higher at
+fast, so the striped coil is not better at every corner.
 
 Swapping the coil would take the following:
 
@@ -812,8 +813,7 @@ Swapping the coil would take the following:
   at tt and slow (with the amplitude unchanged, Leeson's gain is about 0.2 dB). The phase
   noise at fast also needs the pushing by the tail current, or the tail path's 1/f noise,
   brought down.
-* Tuning range. f_min and f_max keep at least 69 MHz to their rows (f_min at fast), and
-  the band overlap is unchanged (74.4 to 74.8%).
+* Tuning range. f_min and f_max keep at least 69 MHz to their rows (f_min at fast).
 * Fine step. 99.5 to 144.1 kHz against the 200 kHz row, 1% below the plain coil's.
 * The model bench fits its DCO (amplitude, fine step, tuning) to the tank at each corner,
   and the loop rows would need that run again.
