@@ -13,6 +13,7 @@ all: build
 -include mk/model.mk
 -include mk/layout.mk
 -include mk/plots.mk
+-include mk/striped.mk
 
 build: $(BUILD_TARGETS)
 
