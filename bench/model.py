@@ -522,12 +522,13 @@ def main():
     print("# model detector: flip at %.3f ps (resolved to %.3f ps), sign %+d, regeneration %.1f ps; divider delay %.1f ps"
           % (detector.offset * 1e12, detector.resolution * 1e12, detector.sign, detector.tau * 1e12, div_delay * 1e12))
     cal = budget.CALIBRATION
-    print("# model loop: calibration lag %d, target %d/128, block 2^%d, kp mantissa per seed %s, "
+    print("# model loop: calibration lags %d and %d, target %d/128, block 2^%d, kp mantissa per seed %s, "
           "detector rms %.1f fs, modulation %.2f fs"
-          % (cal.lag, cal.target, cal.block, " ".join(str(k) for k in tracking.kp_m),
+          % (cal.lag_a, cal.lag_b, cal.target, cal.block, " ".join(str(k) for k in tracking.kp_m),
              tracking.error_rms * 1e15, tracking.amplitude * 1e15))
-    print("# model loop: decision correlation at lag %d after calibration %+.4f"
-          % (cal.lag, float(np.mean(tracking.correlation[cal.lag]))))
+    print("# model loop: decision correlation after calibration %s, calibrated difference %+.4f"
+          % (" ".join("%d: %+.4f" % (lag, float(np.mean(tracking.correlation[lag]))) for lag in range(1, 11)),
+             float(np.mean(cal.statistic(tracking.correlation)))))
     for f, g in zip(tracking.frequencies, tracking.gains):
         print("# model loop: transfer at %.3f MHz %.2f dB" % (f / 1e6, 20 * math.log10(g) if g > 0 else -math.inf))
     print("# model loop: output jitter 10 kHz to 78 MHz %.1f fs, reference %.1f fs and dco %.1f fs of it "

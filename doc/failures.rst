@@ -43,7 +43,21 @@ Top of the range at slow after extraction
    With the extracted bank the dco bench gave f_max 5.117 GHz at slow (5.235 on the schematic), 0.3% above the specification's 5.1 GHz, and f_min 4.795 GHz at fast. The extraction adds about 22 fF to each tank node, 63 fF to finep and finen and 17.5 fF to each unary gate node. The fixed cap was cut by 31 fF (18.82 to 18.26 µm a side), which puts both ends about 1.4% inside the specification: 5.179 GHz at slow and 4.832 GHz at fast.
 
 Loop bandwidth at fast with the drawn bank
-   With the extracted bank the model bench gave a loop bandwidth of 2.91 MHz at fast, above the specification's 2.6 MHz, against 2.21 MHz on the schematic bank (1.61 and 1.51 MHz at tt and slow, both met). The calibration, which nulls the correlation of the decisions at lag 6, settled at a Kp mantissa of 216 at fast, against 131 to 169 at tt and slow. The DCO's 1/f noise at fast rose with the extraction (flicker corner 8.2 MHz against 5.7 MHz on the dco_noise bench), and slow wander correlates the decisions over the lag, so the likely cause is that the calibration raises the gain against the DCO's flicker. The model document's sweeps showed the same dependence and a difference of two lags that cancels it, which the logic's calibration does not have. No fix has been tried yet, and the row stands on the open list.
+   With the extracted bank the model bench gave a loop bandwidth of 2.91 MHz at fast, above the specification's 2.6 MHz, against 2.21 MHz on the schematic bank (1.61 and 1.51 MHz at tt and slow, both met, in the whole CI run of commit 4211167). The calibration, which nulled the correlation of the decisions at lag 6, settled at a Kp mantissa of 216 at fast, against 131 to 169 at tt and slow. The DCO's 1/f noise at fast rose with the extraction (flicker corner 8.2 MHz against 5.7 MHz on the dco_noise bench), and its slow wander correlates the decisions over the lag, so the calibration raised the gain against the DCO's flicker. The same bench run alone at fast on commit 720871d, whose circuits and calibration are those of that CI run, gave the same 2.91 MHz and Kp mantissas of 216 and 217.
+
+   The attempt below is one model bench run a corner (``signoff sim signoff/pll.toml model --corner C``, model, extracted bank), each corner alone. Lock time comes from the logic's reset values, which the attempt left as they were.
+
+   1. ``pll_gain_cal`` takes a second lag and calibrates on the correlation at ``cal_lag_a`` less the correlation at ``cal_lag_b``, and the Python calibration does the same step for step. The model runs lags 6 and 2 with a target of -7/128 and blocks of 2^14, picked with the Python loop on the fitted figures of the single-lag runs at tt (the CI run) and at fast (the run alone) (document "Loop model", section "Phase-domain loop"). Met at every corner:
+
+      ======  ==============  ==============================  ==========  =============
+      Corner  Bandwidth, MHz  Kp mantissas (median)           Jitter, ps  Lock time, µs
+      ======  ==============  ==============================  ==========  =============
+      tt      1.956           169 149 191 168 (168)           0.203       10.584
+      slow    1.739           169 191 191 191 (191)           0.270       11.388
+      fast    1.866           149 168 149 169 (158)           0.210       9.100
+      ======  ==============  ==============================  ==========  =============
+
+      The single-lag figures were 1.61, 1.51 and 2.91 MHz, 0.200, 0.265 and 0.204 ps, and 10.58, 11.39 and 9.10 µs at tt, slow and fast. Jitter rose by 3 to 6 fs, and lock time did not move. The calibrated difference ended at -0.054 at every corner, while the correlation at lag 6 alone ended at -0.008 at tt, -0.009 at slow and +0.024 at fast.
 
 Varactor group lost in the extraction
    The first dco_noise runs on the extracted bank printed no pn_varactor_dbc and counted the varactors in the bank group, because the bench picked them by their schematic names (xvf...) and the extraction only numbers its devices. The bench now takes the bank's rfmode=1 devices from the netlist that signoff hands it, in the schematic and in the extraction alike, and a pytest case covers both.
@@ -248,6 +262,7 @@ Loop bandwidth and the calibration target
    6. The Python loop alone, with each corner's fitted figures of attempt 5, and a calibration on the difference of the correlations at lags 6 and 2 (target -8/128): 2.21 MHz at tt, 2.01 MHz at slow and 2.05 MHz at fast. This needs a second lag in ``pll_gain_cal``, so the bench still runs the single lag and the row stays open at fast.
    7. After the bias block's core was lengthened (phase noise at fast), the flicker corner of the dco_noise bench fell to 1.28 MHz at tt, 0.91 MHz at slow and 5.7 MHz at fast, and the same target of +1/128 gave 1.33 MHz at tt and 1.27 MHz at slow, missed, and 2.07 MHz at fast, met.
    8. The target at 0, chosen with the Python loop alone on attempt 7's fitted figures (targets of +1, 0 and, with the logic's lag 8 and blocks of 2^8, +5 and +3): 1.66 MHz at tt, 1.45 MHz at slow and 2.21 MHz at fast, met at every corner (model bench, each corner once).
+   9. With the extracted bank the same target gave 2.91 MHz at fast, and the calibration now runs on the difference of lags 6 and 2, which ``pll_gain_cal`` has since (Loop bandwidth at fast with the drawn bank).
 
 Lock time
    Each attempt is the model bench's lock sweep (16 starting phases, the DCO tuning moved by -1.5 and +1.5 MHz, model).

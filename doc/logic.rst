@@ -95,9 +95,11 @@ The pull-in gear pulls the phase in from the divider restart with a large Kp and
 Loop-gain calibration
 ---------------------
 
-In TRACK, unless ``cal_freeze`` is set, the calibration correlates each decision with the one ``cal_lag`` decisions before it (+1 when equal, -1 when not) and sums the products over a block of 2^``cal_block`` decisions. A sum above ``cal_target``/128 of the block means the loop is too slow and raises the tracking Kp mantissa by a sixteenth, otherwise it is lowered by a sixteenth (at least a sixteenth of a mantissa LSB). The mantissa stays within ``cal_kp_min`` and ``cal_kp_max``, and a step clamped at either end sets ``cal_limit`` until the next restart. The mantissa starts at ``kp_trk_m`` on every restart of the loop core and keeps its value across a loss of lock. The tracking Ki mantissa follows it when ``ki_follow`` is set, so Kp/Ki stays at 64 with the default exponents.
+In TRACK, unless ``cal_freeze`` is set, the calibration compares each decision with the one ``cal_lag_a`` decisions before it and with the one ``cal_lag_b`` decisions before it. Each comparison counts +1 when the two decisions are equal and -1 when not, and the calibration sums the first count less the second over a block of 2^``cal_block`` decisions. With ``cal_lag_b`` at 0 the second count is left out, and the sum is the correlation at ``cal_lag_a`` alone. A sum above ``cal_target``/128 of the block means the loop is too slow and raises the tracking Kp mantissa by a sixteenth, otherwise it is lowered by a sixteenth (at least a sixteenth of a mantissa LSB). The mantissa stays within ``cal_kp_min`` and ``cal_kp_max``, and a step clamped at either end sets ``cal_limit`` until the next restart. The mantissa starts at ``kp_trk_m`` on every restart of the loop core and keeps its value across a loss of lock. The tracking Ki mantissa follows it when ``ki_follow`` is set, so Kp/Ki stays at 64 with the default exponents.
 
-The lag and target were found with the phase-domain environment (``pll_phase_tb``, preset mode, calibration frozen, 150 µs, statistics from 10 µs) at each corner's fitted tuning, with the tracking Kp set to 8 kHz a decision pair (mantissa 33.8 at tt, 26.2 at slow and 40.3 at fast with exponent -2) and scaled around it. At scales 0.71 to 1.41 the detector saw 74 to 91 fs rms of phase error and 100 fs rms of decision noise. Up to lag 4 the correlation is not monotonic in Kp and rises again at the highest gain, because the loop's latency (retiming, pair, fine register) is about 4 cycles. From lag 5 on it falls steadily with Kp, and at lag 8 it is the same at every corner for the same Kp · f_step:
+The second lag is there for the DCO's flicker noise. Its slow wander lifts the correlation of every short lag by about the same amount, so a single-lag target moves the calibrated gain with the flicker, which differs by corner. The difference of a lag beyond the loop's latency and a short lag removes that common part, and it still falls with Kp because the long lag falls faster. The model bench runs lags 6 and 2 with a target of -7/128 and blocks of 2^14 (document "Loop model", section "Phase-domain loop"). ``tests/rtl/pll_gain_cal_tb.sv`` runs ``pll_gain_cal`` on a recorded decision sequence, and pytest compares its gain after every decision with the model's calibration for four settings, among them a single lag and the ends of the fields.
+
+The reset values keep a single lag (``cal_lag_b`` at 0). Its lag and target were found with the phase-domain environment (``pll_phase_tb``, preset mode, calibration frozen, 150 µs, statistics from 10 µs) at each corner's fitted tuning, with the tracking Kp set to 8 kHz a decision pair (mantissa 33.8 at tt, 26.2 at slow and 40.3 at fast with exponent -2) and scaled around it. At scales 0.71 to 1.41 the detector saw 74 to 91 fs rms of phase error and 100 fs rms of decision noise. Up to lag 4 the correlation is not monotonic in Kp and rises again at the highest gain, because the loop's latency (retiming, pair, fine register) is about 4 cycles. From lag 5 on it falls steadily with Kp, and at lag 8 it is the same at every corner for the same Kp · f_step:
 
 ============  ==============  ==============  ==============
 Kp scale      tt, lag 8       slow, lag 8     fast, lag 8
@@ -112,6 +114,8 @@ Kp scale      tt, lag 8       slow, lag 8     fast, lag 8
 ============  ==============  ==============  ==============
 
 The lag is therefore 8 and the target 5/128 (0.039), a little below the mean at scale 1, because the sign-sign loop settles where half of its blocks lie above the target, and blocks of 256 decisions (1.64 µs). With these settings, 100 µs runs of this revision from the nominal mantissa with seeds 1 to 4 ended at 28 to 41 at tt (nominal 33.8), 22 to 28 at slow (26.2) and 30 to 50 at fast (40.3), 0.94 to 1.02 of nominal on average. A single run's mantissa wanders by about a fifth about its mean, because the correlation of one block of 256 decisions carries a noise near 0.07, against a slope of about 0.1 for a doubling of Kp.
+
+These reset values are not the model's. The detector and divider noise that the model bench measures is 353 to 850 fs rms, several times the 100 fs above, and with it the Python loop gives 0.63 to 0.95 MHz on the reset values. The model's settings cannot become the reset values while the calibration cases below run at the environment's default noise and hold the mantissa to 8 kHz a decision pair. At that noise the phase error of about 80 fs is set by the fine step and the sigma-delta, and the correlation at lag 2 is near 0.2 from the pair update (0.199 at mantissa 34, frozen, tt). The model's settings then took a tt run from the mantissa 34 down to 9 in 3.5 ms, a quarter of the cases' nominal 33.8, and one block of 2^14 decisions (105 µs) already outlasts the cases' 100 µs runs. With the model bench's fitted figures at tt (tuning, 553 fs of decision noise, 3.78 fs of DCO jitter, 402.6 fs of reference jitter) the same settings took the RTL in the environment from 80 to 148 in 3.5 ms, against 149 to 168 for the Python loop, which also has the DCO's flicker. Each of these runs is one ``pll_phase_tb`` run in preset mode with seed 1 (model).
 
 Lock detector
 -------------
@@ -158,7 +162,8 @@ Address  Name                 Reset    Function
 0x1C     settle_run           12       longest run in a settled window of the acquire gear, decisions
 0x1D     lock_run             24       longest run in a window that counts towards lock, decisions
 0x1E     unlock_run           128      run that loses lock, decisions
-0x1F     cal_lag              8        calibration lag, decisions
+0x1F     cal_lag              8        bits 3 to 0 cal_lag_a, 7 to 4 cal_lag_b (0 for a single lag),
+                                       calibration lags, decisions
 0x20     cal_target           5        calibration target, 1/128, two's complement
 0x21     cal_block            8        calibration block, 2^n decisions
 0x22     cal_kp_min           4        lowest calibrated mantissa
@@ -386,14 +391,14 @@ cosim_sequence                   wrapper codes for a fixed decision sequence aga
 top_skip_matches_wrapper         ``pll_top`` with the search skipped and the wrapper's     1500 cycles, 0 differ
                                  presets, gains and gear set through its registers,
                                  against the wrapper, dither off in both
-synthesis                        Yosys ``read_slang``, ``synth -top pll_top``, no latch    13461 generic cells, no latch
+synthesis                        Yosys ``read_slang``, ``synth -top pll_top``, no latch    13532 generic cells, no latch
 ===============================  ========================================================  ====================================
 
 The bench's fault, ``tests/faults/counter_pick_inverted.patch``, makes the counter read the copy nearest its update. On a patched copy the bench printed ``johnson_wrap`` as failed (15 windows off by 16 counts) and ``failures = 1``.
 
-pytest runs ``tests/test_rtl.py`` (the loop core's filter and reset testbenches, its synthesis and the d_cosim smoke run) and ``tests/test_logic.py`` (the bench's helpers, lock at tt in the environment, the wrapper's recorded sequence, the product against the wrapper with the search skipped, and the fault patch's header).
+pytest runs ``tests/test_rtl.py`` (the loop core's filter and reset testbenches, its synthesis, the d_cosim smoke run and ``pll_gain_cal`` against the model's calibration) and ``tests/test_logic.py`` (the bench's helpers, lock at tt in the environment, the wrapper's recorded sequence, the product against the wrapper with the search skipped, and the fault patch's header).
 
 Not run
 -------
 
-The logic has not been through the OpenROAD flow, and its timing is unknown. The band search's 26-bit multiplier and 60-bit division steps make up much of the 13461 generic cells and may need a sequential multiplier to close at 156.25 MHz. The transistor loop was not run with this revision, and the wrapper it compiles is checked here only against its recorded code sequence. The lock time over starting phases across a whole reference period at every corner belongs to the model bench.
+The logic has not been through the OpenROAD flow, and its timing is unknown. The band search's 26-bit multiplier and 60-bit division steps make up much of the 13532 generic cells and may need a sequential multiplier to close at 156.25 MHz. The transistor loop was not run with this revision, and the wrapper it compiles is checked here only against its recorded code sequence. The lock time over starting phases across a whole reference period at every corner belongs to the model bench.

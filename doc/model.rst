@@ -90,21 +90,41 @@ where y is the DCO's flicker frequency noise.
 
 The dither is the low 10 bits of the logic's LFSR (x^16 + x^14 + x^13 + x^11 + 1, seed 0xACE1). A decision taken at edge n first moves the DCO over cycle n + 3, the fourth edge after it. The Kp mantissa comes from the calibration, Ki follows it with an exponent six lower (Kp/Ki = 64, the logic's ``ki_follow``), and the tracking exponents are -2 and -8.
 
-The calibration is the logic's ``pll_gain_cal``. Over each block of 2^b decisions it counts +1 for a decision equal to the one ``lag`` edges before it and -1 otherwise. If the mean exceeds target/128, the gain (8.4 bits) rises by a sixteenth, otherwise it falls by a sixteenth, between the mantissas 4 and 255. The correlation falls with Kp at lags beyond the loop's latency of four edges. The model runs with these settings:
+The calibration is the logic's ``pll_gain_cal``. Over each block of 2^b decisions it counts +1 for a decision equal to the one ``lag_a`` edges before it and -1 otherwise, less the same count at ``lag_b``. If the mean exceeds target/128, the gain (8.4 bits) rises by a sixteenth, otherwise it falls by a sixteenth, between the mantissas 4 and 255. The correlation falls with Kp at lags beyond the loop's latency of four edges, and the DCO's flicker lifts every short lag by about the same amount, so the difference of a long and a short lag follows the loop gain and not the flicker. ``Calibration`` in ``model/budget.py`` holds the register fields, and the model's step is checked against the RTL's gain after every decision of a recorded sequence (pytest, ``tests/test_rtl.py``). The model runs with these settings:
 
 =================  =======  ===============================================================
 Setting            Value    Reason
 =================  =======  ===============================================================
-``cal_lag``        6        beyond the latency, where the correlation falls with Kp
-``cal_target``     0        the correlation at lag 6 between 1.4 and 2.6 MHz at every corner
+``cal_lag_a``      6        beyond the latency, where the correlation falls with Kp
+``cal_lag_b``      2        a short lag, lifted by the flicker as lag 6 is
+``cal_target``     -7       the difference near 2 MHz at tt and fast (sweeps below)
 ``cal_block``      14       16384 decisions; with 128 the frozen mantissas of six seeds spread
                             from 90 to 209
 ``kp_trk``         160, -2  start of the calibration
 =================  =======  ===============================================================
 
-With the tt noise and the DCO's flicker (dco_noise bench at tt, flicker corner 3.96 MHz), open-loop Kp mantissas of 150, 180, 210 and 240 gave 1.76, 2.24, 2.62 and 3.27 MHz and lag-6 correlations of +0.016, +0.001, -0.010 and -0.018. Without the flicker the same loop gives about -0.025 at 2 MHz, so the single-lag target depends on the DCO's flicker, which moves the correlation of every short lag alike. The difference of the correlations at lags 6 and 2 cancels it: in the Python loop a target of -8/128 on that difference held 1.96 MHz with no flicker, 2.02 MHz with a flicker coefficient three times the tt figure, and 2.02 MHz with the detector noise cut from 553 to 300 fs. ``pll_gain_cal`` has one lag, so the model runs the single lag.
+The target comes from open-loop runs of the Python loop on the fitted figures of the model bench at tt and fast (extracted bank, single-lag revision), with the tracking Kp mantissa held (``tools/calibration_sweep.py`` on the bench's log, option ``--held``). The lag columns hold the decision correlations:
 
-Those sweeps were made with the bias block's earlier core, whose flicker set a corner of 3.96 MHz at tt and 51.2 MHz at fast. With the longer core the corners are 1.28, 0.91 and 5.7 MHz, and the target of 0 gives 1.66, 1.45 and 2.21 MHz at tt, slow and fast (results below). These settings are the model's. The logic's reset values (lag 8, target 5/128, blocks of 2^8) came from the phase-domain environment with 100 fs of decision noise, and the Python loop with this revision's noise gives 0.63 to 0.95 MHz with them, so the two are not reconciled yet (listed, calibration_registers).
+==========================  ====  ==============  ==========  ==========  ==========
+Corner, DCO flicker corner  Kp    Bandwidth, MHz  Lag 6       Lag 2       Difference
+==========================  ====  ==============  ==========  ==========  ==========
+tt, 1.07 MHz                150   1.64            -0.0007     +0.0473     -0.0480
+tt                          180   1.99            -0.0096     +0.0489     -0.0585
+tt                          210   2.50            -0.0175     +0.0542     -0.0717
+tt                          250   3.08            -0.0260     +0.0590     -0.0850
+fast, 8.17 MHz              120   1.36            +0.0584     +0.0985     -0.0401
+fast                        150   1.77            +0.0300     +0.0831     -0.0531
+fast                        180   2.23            +0.0119     +0.0779     -0.0660
+fast                        216   2.88            -0.0029     +0.0763     -0.0792
+tt, flicker times 8         180   1.92            +0.0410     +0.0983     -0.0573
+tt, flicker times 8         250   3.06            +0.0042     +0.0868     -0.0826
+==========================  ====  ==============  ==========  ==========  ==========
+
+At 2 MHz the lag-6 correlation is -0.010 at tt and about +0.021 at fast, which is why the single lag with a target of 0 gave 2.91 MHz at fast. The difference is -0.059 and -0.060 there, and a flicker eight times the tt figure moves it by less than 0.002. With the calibration running (option ``--calibration``), the Python loop alone on the same figures gave 1.90 MHz at tt and 1.96 MHz at fast with a target of -7/128, and 2.13 and 2.46 MHz with -8/128. Each figure of this paragraph and the table is a run of 4 seeds with 131 072 cycles a sweep frequency, and the held runs take their correlations from the last 100 000 of 200 000 cycles.
+
+Earlier sweeps, with the bias block's earlier core (flicker corner 3.96 MHz at tt), showed the same. A target of -8/128 on the difference held 1.96 MHz with no flicker, 2.02 MHz with a flicker coefficient three times the tt figure and 2.02 MHz with the detector noise cut from 553 to 300 fs, while the correlation at lag 6 alone near 2 MHz was about -0.025 with no flicker and +0.001 with the tt flicker.
+
+These settings are the model's. The logic's reset values (lag 8 alone, target 5/128, blocks of 2^8, Kp mantissa 34) came from the phase-domain environment with 100 fs of decision noise, and the Python loop with this revision's noise gives 0.63 to 0.95 MHz with them, so the two are not reconciled yet (listed, calibration_registers). The model's settings cannot simply become the reset values, because the logic bench's calibration cases run at the environment's default noise of 100 fs, where the model's settings calibrate a tt run to a quarter of the cases' nominal mantissa (document "Loop logic", section "Loop-gain calibration").
 
 Figures
 ~~~~~~~
@@ -119,7 +139,7 @@ Four seeds first run 600 000 cycles with the calibration active, starting from `
 Results
 -------
 
-Each column is one corner of the model bench in the whole CI run of this revision, with every block on its schematic but the bank, which is its extraction (fingers joined). Every figure is a model figure, and the noise figures are estimates from simulated sensitivities and device noise. The schematic bank's figures from the CI run before the drawing follow in brackets.
+Each column is one corner of the model bench in the whole CI run of commit 4211167, with the single-lag calibration and every block on its schematic but the bank, which is its extraction (fingers joined). Every figure is a model figure, and the noise figures are estimates from simulated sensitivities and device noise. The schematic bank's figures from the CI run before the drawing follow in brackets.
 
 ==================================================================  ===============  ===============  ===============
 Figure                                                              tt               slow             fast
@@ -140,7 +160,21 @@ Divider chain delay (ps)                                            757 (757)   
 CPU (minutes)                                                       12.5 (11.5)      11.4 (11.0)      12.1 (11.1)
 ==================================================================  ===============  ===============  ===============
 
-With the extracted bank the bandwidth misses at fast and the lock time at tt and slow, and both rows stand on the open list. At fast the calibration settled at a Kp mantissa of 216, where the DCO's flicker corner rose from 5.7 to 8.2 MHz with the extraction. As the sweeps above show, the single-lag target moves with the DCO's flicker, and the difference of two lags would cancel it. The lock time's worst runs are single runs (one of 32 at tt at 10.58 µs, two at slow at 10.12 and 11.39 µs), and the others lie within 9.10 µs at tt and 9.30 µs at slow.
+With the extracted bank and the single lag the bandwidth missed at fast, where the calibration settled at a Kp mantissa of 216 and the DCO's flicker corner rose from 5.7 to 8.2 MHz with the extraction. The two-lag calibration of this revision brings every corner inside the row. Its figures come from the model bench run alone at each corner (``signoff sim signoff/pll.toml model --corner C``, extracted bank, model). The block runs and fitted figures are those of the table above to the printed digit, so only the loop's rows are given:
+
+==================================================================  ===============  ===============  ===============
+Figure                                                              tt               slow             fast
+==================================================================  ===============  ===============  ===============
+Loop bandwidth (MHz), row 1.4 to 2.6                                1.956            1.739            1.866
+Integrated jitter 10 kHz to 78 MHz (ps), row 2.0, stretch 1.6       0.203            0.270            0.210
+Lock from reset, worst of 32 runs (µs), row 10                      10.58            11.39            9.10
+Calibrated Kp mantissa, median of 4 seeds                           168              191              158
+Calibrated difference of lags 6 and 2, after calibration            -0.054           -0.054           -0.054
+Correlation at lag 6, after calibration                             -0.008           -0.009           +0.024
+CPU (minutes)                                                       11.2             10.5             11.8
+==================================================================  ===============  ===============  ===============
+
+The lock sweep runs the logic's reset values, which this revision leaves as they were, so the lock time is the single-lag figure and still misses at tt and slow. The worst runs are single runs (one of 32 at tt at 10.58 µs, two at slow at 10.12 and 11.39 µs), and the others lie within 9.10 µs at tt and 9.30 µs at slow.
 
 The band search's residual, the fine code on entering ACQUIRE less the code of 5.000 GHz in that band, ranged from -10.65 to +17.73 at tt, from +5.09 to +29.01 at slow and from -26.53 to +33.15 at fast (fine LSB). At slow both tunings therefore ended on the same side of 5.000 GHz, and the negative sign was not run there. On the schematic bank the residual ranged from -2.5 to +23.6 at tt, from -17.4 to +4.3 at slow and from -0.9 to +29.1 at fast. Through the measured transfer the reference gives 69.8 fs, the DCO's white noise 31.4 fs and its flicker 15.4 fs at tt. These account for less than half of the loop's own figure. The rest is the detector's and divider's noise, which the loop passes as it passes the reference's, and the bang-bang loop's own dither with the sigma-delta's quantization.
 

@@ -18,18 +18,25 @@ LFSR_TAPS = 0xB400
 DITHER_BITS = 10
 
 # loop-gain calibration as pll_gain_cal: sign-sign on the tracking Kp mantissa, steps of a
-# sixteenth of the gain, from the correlation of each decision with the one lag edges before.
-# The lag lies beyond the loop's latency of four edges, where the correlation falls with Kp.
+# sixteenth of the gain, from the correlation of each decision with the one lag_a edges before,
+# less its correlation with the one lag_b edges before (none with lag_b at 0).
+# lag_a lies beyond the loop's latency of four edges, where the correlation falls with Kp, and
+# the short lag_b takes out the DCO's flicker, which lifts every short lag alike.
 class Calibration:
-    def __init__(self, lag=6, target=0, block=14, kp_min=4, kp_max=255):
-        if not 1 <= lag <= 15 or not -128 <= target <= 127 or not 0 <= block <= 15:
+    def __init__(self, lag_a=6, lag_b=2, target=-7, block=14, kp_min=4, kp_max=255):
+        if not 1 <= lag_a <= 15 or not 0 <= lag_b <= 15 or not -128 <= target <= 127 or not 0 <= block <= 15:
             raise BudgetError("calibration setting out of its register's range")
-        self.lag, self.target, self.block = lag, target, block
+        self.lag_a, self.lag_b, self.target, self.block = lag_a, lag_b, target, block
         self.kp_min, self.kp_max = kp_min, kp_max
 
     def register_values(self):
-        return {"cal_lag": self.lag, "cal_target": self.target & 255, "cal_block": self.block,
+        return {"cal_lag": self.lag_a | self.lag_b << 4, "cal_target": self.target & 255, "cal_block": self.block,
                 "cal_kp_min": self.kp_min, "cal_kp_max": self.kp_max}
+
+    def statistic(self, correlations):
+        """The calibrated quantity from the decision correlations by lag."""
+        value = correlations[self.lag_a]
+        return value - correlations[self.lag_b] if self.lag_b else value
 
 
 CALIBRATION = Calibration()
@@ -408,7 +415,9 @@ class PhaseLoop:
 
     def _calibrate(self, used):
         cal = self.calibration
-        product = np.where(used == self.history[cal.lag - 1], 1, -1)
+        product = np.where(used == self.history[cal.lag_a - 1], 1, -1)
+        if cal.lag_b:
+            product = product - np.where(used == self.history[cal.lag_b - 1], 1, -1)
         self.history.pop()
         self.history.insert(0, used)
         if self.position == (1 << cal.block) - 1:
@@ -452,7 +461,7 @@ class Tracking:
         tail = slice(calibration_cycles // 2, None)
         self.kp_m = loop.kp_m.copy()
         self.error_rms = float(np.sqrt(np.mean((error[tail] - error[tail].mean(axis=0)) ** 2)))
-        self.correlation = {lag: correlation(decisions[tail], lag) for lag in range(1, 9)}
+        self.correlation = {lag: correlation(decisions[tail], lag) for lag in range(1, 16)}
 
         amplitude = 0.1 * self.error_rms
         runs = len(frequencies) + 1

@@ -6,7 +6,8 @@ module pll_gain_cal (
   input  logic              active,
   input  logic              early,
   input  logic [7:0]        kp_start,
-  input  logic [3:0]        lag,
+  input  logic [3:0]        lag_a,
+  input  logic [3:0]        lag_b,
   input  logic signed [7:0] target,
   input  logic [3:0]        block,
   input  logic [7:0]        kp_min,
@@ -16,21 +17,25 @@ module pll_gain_cal (
 );
 
   logic [15:0]        history;
-  logic               product;
-  logic signed [15:0] sum;
+  logic               equal_a;
+  logic               equal_b;
+  logic signed [2:0]  product;
+  logic signed [17:0] sum;
   logic [15:0]        position;
   logic [15:0]        last;
-  logic signed [23:0] threshold;
+  logic signed [24:0] threshold;
   logic [11:0]        gain;
   logic [11:0]        step;
   logic [12:0]        raised;
   logic [11:0]        lowered;
 
-  // decision against the one lag decisions before it, +1 when equal
-  assign product = !(early ^ history[lag - 4'd1]);
+  // +1 when the decision equals the one lag_a before it, less the same at lag_b unless lag_b is 0
+  assign equal_a = !(early ^ history[lag_a - 4'd1]);
+  assign equal_b = !(early ^ history[lag_b - 4'd1]);
+  assign product = (equal_a ? 3'sd1 : -3'sd1) - (lag_b == 4'd0 ? 3'sd0 : (equal_b ? 3'sd1 : -3'sd1));
 
   // target in 1/128, scaled to the block of 2^block decisions
-  assign threshold = 24'(target) <<< block;
+  assign threshold = 25'(target) <<< block;
   assign last      = (16'd1 << block) - 16'd1;
 
   // steps of a sixteenth of the gain, and at least a sixteenth of a mantissa lsb
@@ -60,7 +65,7 @@ module pll_gain_cal (
       end else if (position == last) begin
         // correlation above target means too little gain, and a step clamped at either end
         // sets limit until the next load
-        if ((24'(sum) <<< 7) + (product ? 24'sd128 : -24'sd128) > threshold) begin
+        if (((25'(sum) + 25'(product)) <<< 7) > threshold) begin
           if (raised >= 13'({kp_max, 4'd0})) begin
             gain  <= {kp_max, 4'd0};
             limit <= 1'b1;
@@ -78,7 +83,7 @@ module pll_gain_cal (
         sum      <= '0;
         position <= '0;
       end else begin
-        sum      <= sum + (product ? 16'sd1 : -16'sd1);
+        sum      <= sum + 18'(product);
         position <= position + 16'd1;
       end
     end

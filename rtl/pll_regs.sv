@@ -41,7 +41,8 @@ module pll_regs (
   output logic [7:0]        settle_run,
   output logic [7:0]        lock_run,
   output logic [7:0]        unlock_run,
-  output logic [3:0]        cal_lag,
+  output logic [3:0]        cal_lag_a,
+  output logic [3:0]        cal_lag_b,
   output logic signed [7:0] cal_target,
   output logic [3:0]        cal_block,
   output logic [7:0]        cal_kp_min,
@@ -165,7 +166,8 @@ module pll_regs (
   assign settle_run     = value[28];
   assign lock_run       = value[29];
   assign unlock_run     = value[30];
-  assign cal_lag        = value[31][3:0];
+  assign cal_lag_a      = value[31][3:0];
+  assign cal_lag_b      = value[31][7:4];
   assign cal_target     = value[32];
   assign cal_block      = value[33][3:0];
   assign cal_kp_min     = value[34];

@@ -35,7 +35,7 @@ module pll_top (
   logic [7:0]        bias_wait, window, rail_tolerance, fine_per_count, band_lsb, settle;
   logic [15:0]       target_count;
   logic [7:0]        settle_run, lock_run, unlock_run;
-  logic [3:0]        cal_lag, cal_block;
+  logic [3:0]        cal_lag_a, cal_lag_b, cal_block;
   logic signed [7:0] cal_target;
   logic [7:0]        cal_kp_min, cal_kp_max;
 
@@ -100,7 +100,8 @@ module pll_top (
     .settle_run     (settle_run),
     .lock_run       (lock_run),
     .unlock_run     (unlock_run),
-    .cal_lag        (cal_lag),
+    .cal_lag_a      (cal_lag_a),
+    .cal_lag_b      (cal_lag_b),
     .cal_target     (cal_target),
     .cal_block      (cal_block),
     .cal_kp_min     (cal_kp_min),
@@ -201,7 +202,8 @@ module pll_top (
     .active   (state == 3'd4 && !cal_freeze),
     .early    (early),
     .kp_start (kp_trk_m),
-    .lag      (cal_lag),
+    .lag_a    (cal_lag_a),
+    .lag_b    (cal_lag_b),
     .target   (cal_target),
     .block    (cal_block),
     .kp_min   (cal_kp_min),
