@@ -26,17 +26,17 @@ The plan was reviewed before design by working concrete cases through it: headro
      - A third of an LSB is no power of two, so the plan's spreads fill the 1.4 to 2.6 MHz bandwidth window.
      - high
      - Gains are mantissas with 8 fractional bits times a power of two (built in the logic). Bandwidth is defined on the jitter transfer with the loop's own noise, with the loop-gain calibration converged.
-     - Logic testbench (gain format). The model bench row loop_bandwidth and the calibration are not built and are listed.
+     - Logic testbench (gain format) and the model bench row loop_bandwidth at every corner with the calibration converged (model).
    * - 4
      - A 42 ns first search window decides a trial 42 MHz off wrongly, and a binary search ends off target with cal_fail low.
      - high
      - Windows that resolve 3 MHz, nearest band by a half-band offset or count-and-compute, re-search on fine saturation, FAIL with its own status bit.
-     - Not built. Listed (band_search).
+     - Built in ``pll_band_search`` (doc/logic.rst, Band search). The logic bench's cases count_within_one, band_edge, fine_saturation_research, fine_saturation_fail and the range that cannot reach 5.0 GHz. A DCO more than about two bands beyond the fine range is not seen by the re-search rule (listed, research_far_beyond).
    * - 5
      - A reference edge inside the Gray counter's clock-to-output delay after the Johnson wrap reads 8 counts off.
      - high
      - Two Gray counters on opposite div_clk edges, the sampled Johnson state picks the copy farthest from its update.
-     - Not built. Listed (frequency_counter).
+     - Built in ``pll_freq_counter`` (doc/logic.rst, Frequency counter). The logic bench's case johnson_wrap sweeps the reference phase through the wrap. A count two periods off from the tspc tap remains (listed, counter_tspc_tap).
    * - 6
      - An NMOS-only pair gives (2/π)·I·Rp, so 6 mA gave 0.58 V at tt and 0.42 V at slow, with 5 dB less phase-noise margin and too little drive for cml_div2.
      - medium
@@ -51,7 +51,7 @@ The plan was reviewed before design by working concrete cases through it: headro
      - Four lock-detector windows of 64 updates take 3.3 µs after settling, so lock time overruns 10 µs.
      - high
      - lock_time_us from reset to the lock flag, held within ±15 ps, windows of 16 updates.
-     - Not built. The model bench row lock_time is listed.
+     - Built in ``pll_lock_detect``. The model bench row lock_time at every corner, worst of 32 runs from reset (missed at tt and slow, listed with its attempts).
    * - 9
      - The plan's CI time summed to 242 CPU minutes, the loop's 30 minutes equalled its run limit, a mid-scale fine preset started the loop 5.6 MHz off, and 1% of mean time step moves f by one fine LSB.
      - medium
@@ -71,12 +71,12 @@ The plan was reviewed before design by working concrete cases through it: headro
      - Lag-one autocorrelation of the decisions has a minimum in Kp, so sign-sign LMS drives Kp the wrong way on one side of it, and the side moves with the reference's jitter.
      - high
      - The calibration must correlate at a lag beyond the loop latency, where the correlation falls steadily with Kp, with one target and sign at every corner.
-     - Not built. The rule stands in the listed loop_gain_calibration item.
+     - Built in ``pll_gain_cal``, which correlates at a lag beyond the latency (lag 8 at reset), or on the difference of two lags (6 less 2 in the model, row C1 below). The model bench row loop_bandwidth at every corner.
    * - R3
      - Nothing aligns div_clk to the reference, so acquisition can start 3.1 ns out, wind the fine code to its end and trip the re-search, and one favourable phase can pass the lock-time row.
      - medium
      - div8 has a reset input, which the sequencer must release on a reference edge on entering ACQUIRE. lock_time_us must be the worst over starting phases across a reference period.
-     - div8's reset is built and used by the loop bench. The sequencer and the phase sweep are not built and are listed (sequencer, lock_time_over_phase).
+     - The sequencer releases div8's reset on a falling clk_ref edge on entering ACQUIRE (doc/logic.rst, Sequencer), and lock_time_us is the worst of 16 starting phases across a reference period at two tunings (model bench).
    * - R4
      - Fine varactor gates at vdd through the coil see vdd plus the swing (1.73 V at tt, 1.88 V at fast) against the 1.5 V rating, and no row limits device voltages.
      - high
