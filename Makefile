@@ -10,6 +10,7 @@ CORNER ?= tt
 all: build
 
 -include mk/logic.mk
+-include mk/flow.mk
 -include mk/model.mk
 -include mk/layout.mk
 

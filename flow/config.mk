@@ -1,0 +1,55 @@
+export DESIGN_NAME     = pll_top
+export DESIGN_NICKNAME = pll_top
+export PLATFORM        = ihp-sg13g2
+
+export PLL_FLOW_DIR  := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+export PLL_ROOT      := $(abspath $(PLL_FLOW_DIR)/..)
+
+# synthesis
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES      = $(filter-out %/pll_logic_cosim.sv,$(wildcard $(PLL_ROOT)/rtl/*.sv))
+export SDC_FILE           = $(PLL_FLOW_DIR)/pll_top.sdc
+
+# with the stock Kogge-Stone map of the carry chains, abc -fast inside synth ran for over
+# 11 CPU-minutes without an end, so the arithmetic is mapped by yosys' own Booth pass instead
+export SYNTH_OPERATIONS_ARGS = -booth
+export ABC_AREA = 1
+
+# cts and post-cts repair read the sdc again under this name, because SDC_FILE is gone by then
+export PLL_SDC_FILE = $(PLL_FLOW_DIR)/pll_top.sdc
+
+# corners
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+
+# floorplan
+export CORE_UTILIZATION = 50
+export PLACE_DENSITY    = 0.62
+export MAKE_TRACKS      = $(PLL_FLOW_DIR)/make_tracks.tcl
+
+# clock tree
+# Liberty's fanout limit of 8 holds on the clock nets too, so leaves are clustered by 8 at most
+export CTS_CLUSTER_SIZE       = 8
+export CTS_CLUSTER_DIAMETER   = 50
+export CTS_BUF_DISTANCE       = 100
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(PLL_FLOW_DIR)/post_cts.tcl
+export HOLD_SLACK_MARGIN      = 0.05
+
+# timing repair
+# The band search's multiplier and the PI filter's adders miss setup at slow by several ns,
+# which no sizing or buffering recovers, so repair is bounded by count: a tenth of the failing
+# endpoints, 200 passes after the tree and none after global routing. Hold is repaired after the
+# tree with the margin above.
+export TNS_END_PERCENT          = 10
+export SKIP_INCREMENTAL_REPAIR  = 1
+export PLL_SETUP_REPAIR_PASSES  = 200
+
+# routing
+export FASTROUTE_TCL = $(PLL_FLOW_DIR)/fastroute.tcl
+
+# decap cells as fill after routing break the rules, so fill uses filler cells only
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+export NUM_CORES = 2
