@@ -154,6 +154,34 @@ Lock late and lost with more DCO jitter
 Bench expectations corrected before the first whole run
    The band edge case places 5.0 GHz midway between bands 59 and 60, and first expected 60 or 61, so it failed on band 59, which is as near. It now accepts 59 or 60. The first case of a calibration that cannot converge used a fine step ten times the fit, and the calibration converged there at mantissa 4.4, just above its floor, without a clamped step. That case now sets a target below any correlation the loop reaches, and the gain stops at its ceiling with ``cal_limit``.
 
+Logic flow
+----------
+
+abc without an end on prefix adders
+   With the stock flow's Kogge-Stone map of the carry chains, the ``abc -fast`` step inside Yosys' ``synth`` ran for over 11 CPU-minutes on ``pll_top`` and was stopped. Yosys' own Han-Carlson map stopped the same way within 4 minutes, while plain ripple carries synthesised in 10 s. The flow now maps the arithmetic with Yosys' Booth pass (``SYNTH_OPERATIONS_ARGS = -booth``) and ripple-carry adders, and synthesis takes about 25 s.
+
+ABC clock period of zero
+   The stock flow reads the clock period for ABC from a line ``set clk_period`` or a literal ``-period`` in the SDC, and the first SDC gave the period through another variable, so ABC was told 0 ps. The variable is now named ``clk_period``.
+
+Clock groups dropped the Gray bound
+   With ``set_clock_groups -asynchronous`` on clk_ref and div_clk, OpenSTA reported no path from the Gray counters to their synchronizers, because the groups act as false paths and outrank ``set_max_delay``. The domains are now kept apart by ``set_max_delay -ignore_clock_latency`` bounds in both directions and hold false paths, so the 1.0 ns bound on the Gray bits stays timed.
+
+Setup repair without a bound
+   Stock repair after the clock tree took 269 s and inserted 679 buffers, and repair after global routing took 219 s more, while the worst slack at slow moved from -9.2 to -10.9 ns. Repair is now bounded by count (200 passes after the tree, none after global routing, a tenth of the failing endpoints).
+
+Setup missed at slow
+   The band search's ``NUMERATOR`` step computes a 26 by 26 bit product and its multiple by 254 in one clk_ref cycle, and the PI filter adds, clamps, adds and clamps again in one cycle. At the slow corner with ripple-carry adders these paths take about 17 ns against 6.4 ns, and no sizing or buffering closes them. The fix belongs to the RTL (a multiplier that takes several cycles, or a pipeline stage in the filter, with matching multicycle paths). Attempts:
+
+   ================================================================  ======================================
+   Change                                                            Worst setup slack
+   ================================================================  ======================================
+   Stock repair after the tree and after global routing              -10.86 ns at slow after global routing,
+                                                                     stopped in detailed routing
+   Repair bounded by count, none after global routing                -10.58 ns at slow, -0.71 ns at fast,
+                                                                     routed (flow bench, commit 7e4563e)
+   Han-Carlson prefix adders from Yosys in place of ripple carry     none, synthesis did not end
+   ================================================================  ======================================
+
 Model
 -----
 

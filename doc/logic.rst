@@ -393,7 +393,63 @@ The bench's fault, ``tests/faults/counter_pick_inverted.patch``, makes the count
 
 pytest runs ``tests/test_rtl.py`` (the loop core's filter and reset testbenches, its synthesis and the d_cosim smoke run) and ``tests/test_logic.py`` (the bench's helpers, lock at tt in the environment, the wrapper's recorded sequence, the product against the wrapper with the search skipped, and the fault patch's header).
 
+Place and route
+---------------
+
+The logic is placed and routed by the PDK's stock OpenROAD flow (ORFS, platform ihp-sg13g2) from ``flow/run.sh``, with its settings in ``flow/config.mk`` and its constraints in ``flow/pll_top.sdc``. ORFS reads ``rtl/*.sv`` through Yosys' ``read_slang`` (``SYNTH_HDL_FRONTEND = slang``) and leaves out the cosimulation wrapper. The arithmetic is mapped by Yosys' Booth pass with ripple-carry adders, because ABC did not finish on the stock prefix adders (Design failures, Logic flow).
+
+Floorplan
+   The die is 626.6 µm square at 50% core utilisation, with the platform's 17.5 µm core margin for the power rings, and global placement aims at a density of 0.62. Pins are placed by the flow's pin placer on Metal2 and Metal3. Routing tracks are made at the cell site's pitches (0.48 µm in x, 0.42 µm in y) on Metal1 to Metal5, and global routing takes 30% off every layer's capacity. Fill uses filler cells only.
+
+Clock tree
+   Leaves are clustered by 8 at most, because the library's fanout limit of 8 holds on the clock nets too, and buffers are spaced 100 µm apart from the root. Timing repair after the tree runs in ``flow/post_cts.tcl``, which reads the SDC again with the tree built so that the port budgets count from it, repairs setup within 200 passes and hold with a 50 ps margin, and legalises the placement again.
+
+The constraints are:
+
+=======================================  ===========================================================================
+Constraint                               Value and reason
+=======================================  ===========================================================================
+clk_ref                                  6.4 ns (156.25 MHz), uncertainty 0.2 ns for setup and 0.05 ns for hold
+div_clk on ``div_count``                 6.4 ns, at no fixed phase to clk_ref; both edges clock the Gray counters
+Derate                                   0.95 early and 1.05 late on cells and nets, data and clock paths
+div_clk to the Gray synchronizers        at most 1.0 ns, clock latency aside, no hold check. The counter reads the
+                                         copy that last changed two Johnson states (1.6 ns) before the state it
+                                         samples, and the rest is left to the div_count tree.
+clk_ref to div_clk                       at most 6.4 ns, no hold check. Only the synchronized reset crosses, and the
+                                         first count after its release changes bit 0 alone.
+``st[3:0]``, ``tspc``                    at most 1.0 ns to their synchronizers, no hold check, as for the Gray bits
+``rst_n``                                at most 6.4 ns to the reset synchronizer, no hold check
+``early``                                input delay 1.0 ns late, 0.1 ns early, from the detector's retiming flop
+``reg_addr``, ``reg_wdata``, ``reg_we``  input delay 2.0 ns late, 0.1 ns early, a third of the cycle for the
+                                         register port's controller
+Codes, ``div_rst``, trims, ``bias_en``   output delay 1.0 ns late, 0 early, for the kit buffers in front of the
+                                         bank, the trims and div8
+``reg_rdata``, ``lock``, ``fail``        output delay 2.0 ns late, 0 early
+Ports                                    driven by sg13g2_buf_4, outputs loaded with 10 fF, fanout at most 8
+=======================================  ===========================================================================
+
+Clock groups are not used, because OpenSTA lets them override the bounds on the crossings. Port delays count from the mean clock arrival at the registers once the tree is built.
+
+The flow repairs timing at the slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners together (``CORNERS = slow fast``). The bench ``bench/flow.py`` then times the routed design once for each corner, with that corner's Liberty alone, the SDC and the flow's extracted SPEF, and reads the derate back as the ratio of a register endpoint's arrival with and without the SDC's derates. Power is taken at the typical Liberty (1.2 V, 25 °C) on the routed netlist and SPEF, with an activity of 0.1 toggles a clock period on every data input and both clocks at 156.25 MHz. ``make flow`` runs the bench in ``build/flow/bench``.
+
+Results of ``signoff sim signoff/pll.toml flow`` on commit 7e4563e of the flow branch, from the routed logic:
+
+=============================  ==========  =============
+Figure                         Value       Specification
+=============================  ==========  =============
+Worst setup slack              -10.58 ns   at least 0
+Worst hold slack               0.056 ns    at least 0
+Route and antenna violations   0           0
+Derate                         5.00%       at least 5%
+Cells                          19373
+Area                           219034 µm²
+Power at typical               37.2 mW
+Flow CPU time                  61.7 min
+=============================  ==========  =============
+
+The worst setup slack is -10.58 ns at slow and -0.71 ns at fast, at the band search's ``numerator`` register and the PI filter's ``code``, whose arithmetic takes about 17 ns at slow in one clk_ref cycle. No repair in the flow closes them (Design failures, Logic flow), and the RTL must spread them over more cycles. Hold is 0.203 ns at slow and 0.056 ns at fast. Detailed routing ended with no violation after 5 iterations, and check_antennas found no net or pin violation. The flow took 61.7 CPU-minutes (34 minutes on 2 threads), of which detailed routing took 47, against the 8 CPU-minutes in the architecture's CI budget. The power at typical is 37.2 mW against the 2 mW that the architecture's budget gives the logic. Of it, 19.5 mW is in the combinational logic, 9.3 mW in the flip-flops and 8.3 mW in the clock tree. The RTL has about 1000 flip-flops, every one clocked on every cycle with no clock gate.
+
 Not run
 -------
 
-The logic has not been through the OpenROAD flow, and its timing is unknown. The band search's 26-bit multiplier and 60-bit division steps make up much of the 13461 generic cells and may need a sequential multiplier to close at 156.25 MHz. The transistor loop was not run with this revision, and the wrapper it compiles is checked here only against its recorded code sequence. The lock time over starting phases across a whole reference period at every corner belongs to the model bench.
+The transistor loop was not run with this revision, and the wrapper it compiles is checked here only against its recorded code sequence. The lock time over starting phases across a whole reference period at every corner belongs to the model bench.
