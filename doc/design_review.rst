@@ -168,3 +168,58 @@ The plan's layout section was worked through while the bank was drawn, extracted
      - rwell carries the drawn route (0.7 Ω) for the even-order current, and the per-half route, which cannot sit outside the drawn cell, is left out and estimated.
      - Working in the document "DCO tank", section "Explicit resistors".
 
+
+Review of the two-lag calibration
+---------------------------------
+
+The loop-gain calibration was changed from one lag to the difference of two (document "Behavioural model", calibration), which departs from the plan's lag-one autocorrelation. The change was reviewed by working cases through ``pll_gain_cal``, its register fields and the model's mirror: Icarus runs of the RTL, a bit-for-bit comparison with the model, and runs of the Python loop on the fitted tt figures and on slow-like and fast-like noise taken from the model document. The arithmetic held in every case (no overflow or wrap at blocks of 2^15 with targets -128 and +127, the mirror exact over 49 000 to 98 000 decisions a case, the history after a restart holding real decisions). The faults found are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The reset values (lag 8 alone, target 5/128, blocks of 2^8) calibrate the Python loop at tt to a Kp mantissa near 63 (44 to 88 over 8 seeds), about 0.7 MHz, below the bandwidth row. The row is met only with the model's settings, and the lock sweep runs the reset values.
+     - high
+     - None yet. The model's settings (0x1F = 0x26, target -7, blocks of 2^14, start 160) as reset values need the logic bench's calibration cases to run at the measured noise.
+     - Listed (calibration_registers).
+   * - C2
+     - From the reset start of 34, the model's settings take about 26 blocks of 2^14 decisions (2.7 ms) to reach the steady gain, while lock is flagged within about 10 µs. No status bit says that the calibration has settled.
+     - medium
+     - None yet. A start near the steady gain, shorter first blocks and a settled status bit.
+     - Listed (calibration_settling).
+   * - C3
+     - The calibrated gain of one part wanders by about ±20% (tt, blocks 16 to 80, 8 seeds: 131 to 203), and a slow-like part frozen at its low tail (146) gives 1.35 MHz. The bench averages four seeds.
+     - medium
+     - None yet. Smaller steps after the first sign changes, or a frozen mean of the last gains.
+     - Listed (calibration_spread).
+   * - C4
+     - The two-lag statistic also follows the white noise at the detector: with 150 fs of detector noise and 100 fs of reference jitter the loop calibrates to 1.12 MHz. The measured detector noise is 353 fs or more.
+     - low
+     - The noise range that the target holds for is stated in the model document.
+     - Model bench at every corner with the measured noise.
+   * - C5
+     - Lags written in the wrong nibbles (0x1F = 0x62) or equal lags drive the gain to its ceiling or make every product zero, and nothing rejects them.
+     - low
+     - None yet. The register table states that lag a is the longer lag.
+     - Listed (calibration_guards).
+   * - C6
+     - A lag a of 0 reads the history's last bit and acts as lag 16, which the model rejects, so the mirror test cannot cover it.
+     - low
+     - None yet.
+     - Listed (calibration_guards).
+   * - C7
+     - cal_limit is set by a step that lands exactly on a bound without clamping, a start above cal_kp_max is never pulled to it, and cal_kp_min of 0 allows a tracking Kp of 0.
+     - low
+     - None yet. Strict compares, a clamped start and a floor of 1.
+     - Listed (calibration_guards).
+   * - C8
+     - The RTL against model test covers blocks 2 to 5 and targets up to 5, and never cal_limit, lag a of 0, lag b at or above lag a, active low or a load in mid-run.
+     - low
+     - None yet.
+     - Listed (calibration_guards).

@@ -163,7 +163,8 @@ Address  Name                 Reset    Function
 0x1D     lock_run             24       longest run in a window that counts towards lock, decisions
 0x1E     unlock_run           128      run that loses lock, decisions
 0x1F     cal_lag              8        bits 3 to 0 cal_lag_a, 7 to 4 cal_lag_b (0 for a single lag),
-                                       calibration lags, decisions
+                                       calibration lags, decisions; cal_lag_b must be shorter than
+                                       cal_lag_a, and a cal_lag_a of 0 acts as 16
 0x20     cal_target           5        calibration target, 1/128, two's complement
 0x21     cal_block            8        calibration block, 2^n decisions
 0x22     cal_kp_min           4        lowest calibrated mantissa
