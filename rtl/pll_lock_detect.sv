@@ -17,15 +17,18 @@ module pll_lock_detect (
   // windows of 16 updates, two decisions an update
   localparam int WINDOW = 32;
 
+  // the tracking gear without lock is left at this run (6.5 us), see the lock detector's sizing
+  localparam logic [9:0] TRACK_RUN = 10'd1023;
+
   logic       last;
-  logic [7:0] run;
-  logic [7:0] run_next;
+  logic [9:0] run;
+  logic [9:0] run_next;
   logic [4:0] position;
   logic       clean;
   logic       calm;
   logic [2:0] clean_windows;
 
-  assign run_next = (early == last) ? ((run == 8'hFF) ? run : run + 8'd1) : 8'd1;
+  assign run_next = (early == last) ? ((run == TRACK_RUN) ? run : run + 10'd1) : 10'd1;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -55,8 +58,8 @@ module pll_lock_detect (
       run  <= run_next;
       lost <= 1'b0;
 
-      // loss of lock on one long run, and a run at the counter's end in tracking without lock
-      if ((lock && run_next > unlock_run) || (lock_enable && run_next == 8'hFF)) begin
+      // loss of lock on one long run, and a run of TRACK_RUN in tracking without lock
+      if ((lock && run_next > 10'(unlock_run)) || (lock_enable && run_next == TRACK_RUN)) begin
         lock          <= 1'b0;
         lost          <= 1'b1;
         clean_windows <= '0;
@@ -68,11 +71,11 @@ module pll_lock_detect (
         calm     <= 1'b1;
 
         // the acquire gear judges its windows by settle_run, lock by lock_run
-        settled <= calm && run_next <= settle_run;
-        if (calm && run_next <= settle_run)
+        settled <= calm && run_next <= 10'(settle_run);
+        if (calm && run_next <= 10'(settle_run))
           alternation <= 1'b1;
-        if (clean && run_next <= lock_run) begin
-          if (lock_enable && clean_windows == 3'd3 && !(lock && run_next > unlock_run))
+        if (clean && run_next <= 10'(lock_run)) begin
+          if (lock_enable && clean_windows == 3'd3 && !(lock && run_next > 10'(unlock_run)))
             lock <= 1'b1;
           if (lock_enable && clean_windows != 3'd4)
             clean_windows <= clean_windows + 3'd1;
@@ -81,9 +84,9 @@ module pll_lock_detect (
         end
       end else begin
         position <= position + 5'd1;
-        if (run_next > lock_run)
+        if (run_next > 10'(lock_run))
           clean <= 1'b0;
-        if (run_next > settle_run)
+        if (run_next > 10'(settle_run))
           calm <= 1'b0;
       end
     end
