@@ -17,8 +17,10 @@ module pll_lock_detect (
   // windows of 16 updates, two decisions an update
   localparam int WINDOW = 32;
 
-  // the tracking gear without lock is left at this run (6.5 us), see the lock detector's sizing
+  // tracking without lock ends on one run of TRACK_RUN or a second run of SLIP_RUN. A converging
+  // tracking gear can make one run of several hundred decisions, while a slipping loop repeats its runs.
   localparam logic [9:0] TRACK_RUN = 10'd1023;
+  localparam logic [9:0] SLIP_RUN  = 10'd255;
 
   logic       last;
   logic [9:0] run;
@@ -27,6 +29,7 @@ module pll_lock_detect (
   logic       clean;
   logic       calm;
   logic [2:0] clean_windows;
+  logic       long_run_seen;
 
   assign run_next = (early == last) ? ((run == TRACK_RUN) ? run : run + 10'd1) : 10'd1;
 
@@ -38,6 +41,7 @@ module pll_lock_detect (
       clean         <= 1'b1;
       calm          <= 1'b1;
       clean_windows <= '0;
+      long_run_seen <= 1'b0;
       alternation   <= 1'b0;
       settled       <= 1'b0;
       lock          <= 1'b0;
@@ -49,6 +53,7 @@ module pll_lock_detect (
       clean         <= 1'b1;
       calm          <= 1'b1;
       clean_windows <= '0;
+      long_run_seen <= 1'b0;
       alternation   <= 1'b0;
       settled       <= 1'b0;
       lock          <= 1'b0;
@@ -58,8 +63,12 @@ module pll_lock_detect (
       run  <= run_next;
       lost <= 1'b0;
 
-      // loss of lock on one long run, and a run of TRACK_RUN in tracking without lock
-      if ((lock && run_next > 10'(unlock_run)) || (lock_enable && run_next == TRACK_RUN)) begin
+      if (lock_enable && !lock && early != last && run >= SLIP_RUN)
+        long_run_seen <= 1'b1;
+
+      // loss of lock on one long run, and the end of tracking without lock
+      if ((lock && run_next > 10'(unlock_run)) || (lock_enable && run_next == TRACK_RUN)
+          || (lock_enable && !lock && long_run_seen && run_next == SLIP_RUN)) begin
         lock          <= 1'b0;
         lost          <= 1'b1;
         clean_windows <= '0;
