@@ -16,6 +16,7 @@ module pll_lock_detect (
 
   // windows of 16 updates, two decisions an update
   localparam int WINDOW = 32;
+  localparam logic [2:0] LOCK_WINDOWS = 3'd3;
 
   // tracking without lock ends on one run of TRACK_RUN or a second run of SLIP_RUN. A converging
   // tracking gear can make one run of several hundred decisions, while a slipping loop repeats its runs.
@@ -84,9 +85,9 @@ module pll_lock_detect (
         if (calm && run_next <= 10'(settle_run))
           alternation <= 1'b1;
         if (clean && run_next <= 10'(lock_run)) begin
-          if (lock_enable && clean_windows == 3'd3 && !(lock && run_next > 10'(unlock_run)))
+          if (lock_enable && clean_windows == LOCK_WINDOWS - 3'd1 && !(lock && run_next > 10'(unlock_run)))
             lock <= 1'b1;
-          if (lock_enable && clean_windows != 3'd4)
+          if (lock_enable && clean_windows != LOCK_WINDOWS)
             clean_windows <= clean_windows + 3'd1;
         end else begin
           clean_windows <= '0;
