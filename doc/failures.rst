@@ -151,7 +151,7 @@ Lock flagged during large gains
    The lock detector counted windows during the acquire ramp, where the limit cycle of Kp 8 gives short runs but swings of 17 to 63 ps. Lock was flagged with up to 63 ps of error after the flag. Lock windows now count in the tracking gear alone.
 
 Tracking without lock held forever
-   A loop that reached the tracking gear far from its frequency slipped cycles there, and with no lock flag there was no loss of lock to leave TRACK. A run of 255 equal decisions in the tracking gear now returns the sequencer to ACQUIRE.
+   A loop that reached the tracking gear far from its frequency slipped cycles there, and with no lock flag there was no loss of lock to leave TRACK. A run of 255 equal decisions in the tracking gear then returned the sequencer to ACQUIRE. That limit also ended tracking gears that were converging, so the tracking gear without lock is now left on a run of 1023 decisions or on a second run of 255 (see Lock time).
 
 Calibration start value ignored
    The calibration loaded ``kp_trk_m`` only in RESET, so a value written during BIAS_WAIT never took effect and every gain in the first correlation sweep was the default. The calibration now loads it whenever the loop core is held.
@@ -271,6 +271,11 @@ Lock time
    2. The logic with separate run thresholds for the acquire ramp and the lock windows, the sweep run by hand with the fitted figures of attempt 1: 8.69, 8.89 and 8.48 µs at tt, slow and fast. The bench on that revision then gave 8.69, 8.89 and 8.48 µs.
    3. After the bias block's core was lengthened: 8.69 µs at tt and 8.89 µs at fast, met, and 10.80 µs at slow, missed. Two of the 32 runs at slow took 10.72 and 10.80 µs (tuning moved by +1.5 MHz from phase 0, and by -1.5 MHz from 0.4 ns), the other 30 within 9.51 µs, all in TRACK within 2.6 ps after the flag. The slow corner's DCO white jitter is 5.25 fs a cycle in this revision, where the logic bench's lock runs reach 9.5 µs at 5 fs and 10.3 µs at 7 fs (lock_time_dco_jitter).
    The drawn bank is no attempt on this row, but it moved it: with the extracted bank the CI run gave 10.58 µs at tt (one run of 32, the others within 9.10 µs), 11.39 µs at slow (runs at 10.12 and 11.39 µs) and 9.10 µs at fast (model).
+
+   The attempts below are one model bench run a corner (``signoff sim signoff/pll.toml model --corner C``, model, extracted bank). Loop bandwidth and jitter come from the Python loop, which does not run the RTL, and did not move: 1.956, 1.739 and 1.866 MHz and 0.203, 0.270 and 0.210 ps at tt, slow and fast.
+
+   4. The tracking gear without lock is left on one run of 1023 decisions, or on a second run of 255, instead of on one run of 255 (commit b7dca5b): 9.10 µs at tt and 9.10 µs at fast, met, and 10.12 µs at slow, missed. The runs at 10.58 µs (tt) and 11.39 µs (slow) had gone back from TRACK to ACQUIRE on the old limit while they were converging. At tt the run with the tuning moved by -1.5 MHz from 2400 ps made 274 equal decisions from the shift at 5.55 µs, while its error turned at -2.8 ps, and it now locks at 8.48 µs instead of 10.58 µs. The lock sweep of the earlier logic, run with the fitted figures of this bench run at slow, gives 11.39 µs again for the tuning moved by +1.5 MHz from 400 ps: tracking from 6.57 µs at -0.8 ps, a run of 257 decisions, ACQUIRE again at 8.32 µs. With this change it locks at 9.71 µs. The run left at slow (tuning moved by -1.5 MHz, from 5600 ps) never leaves TRACK. It enters ACQUIRE at 3.6 µs about 700 ps from the reference, shifts to tracking at 7.08 µs, makes one run of 187 decisions with its error turning at -2.3 ps, and locks at 10.12 µs on the way back through the flip point (+0.60 ps).
+   5. The logic of attempt 4 with lock on three clean windows instead of four (commit 5e0c5e9): 8.90 µs at tt, 9.92 µs at slow and 8.90 µs at fast, met at every corner. The worst run at slow is still the one with the tuning moved by -1.5 MHz from 5600 ps, now one lock window earlier, so the margin there is 0.08 µs, less than one window. The phase error after the flag stayed within 3.23 ps at tt, 2.83 ps at slow and 2.06 ps at fast, with no loss of lock, as with four windows. This revision is kept.
 
 Calibration blocks of 128 decisions
    With the logic's default block of 2^7 decisions, one block's correlation has a spread of 0.09 against a change of 0.0025 for one step of the gain, and the frozen Kp mantissas of six seeds at tt spread from 90 to 209 (Python loop, tt noise, 600 000 cycles). The model runs with blocks of 2^14, where they spread from 149 to 191.

@@ -120,7 +120,13 @@ These reset values are not the model's. The detector and divider noise that the 
 Lock detector
 -------------
 
-The detector counts the run of equal decisions and looks at windows of 32 decisions (16 updates). A window is settled when no run in it exceeded ``settle_run`` (12), and the first settled window after the pull-in gear sets ``alternation``. In the tracking gear, four windows in a row with no run over ``lock_run`` (24) set ``lock``. A run over ``unlock_run`` (128) while locked, or a run of 255 decisions in the tracking gear without lock, clears ``lock`` and returns the sequencer from TRACK to ACQUIRE, where the gears restart from the present integrator. The detector is cleared while the loop core is held and during the pull-in gear, so lock is never flagged while the large acquire gains swing the phase.
+The detector counts the run of equal decisions and looks at windows of 32 decisions (16 updates). A window is settled when no run in it exceeded ``settle_run`` (12), and the first settled window after the pull-in gear sets ``alternation``. In the tracking gear, three windows in a row with no run over ``lock_run`` (24) set ``lock``, which takes at least 96 decisions (0.61 µs). A run over ``unlock_run`` (128) while locked clears ``lock`` and returns the sequencer from TRACK to ACQUIRE, where the gears restart from the present integrator. The detector is cleared while the loop core is held and during the pull-in gear, so lock is never flagged while the large acquire gains swing the phase.
+
+The tracking gear without lock is left in the same way on one run of 1023 decisions (6.5 µs), or on a second run of 255 decisions after an earlier run of at least 255. The run counter has 10 bits and stops at 1023. Both limits are fixed in ``pll_lock_detect``.
+
+The first limit must outlast the one long run that a converging tracking gear makes. The acquire ramp hands over on a settled window, and with the decision noise of the model (553 fs at tt, 850 fs at slow) a window of 32 decisions can pass as settled while the phase drifts by about 1 ps across it. That is a drift of 0.03 ps a cycle, or about 23 kHz (0.22 LSB at tt). With every decision equal, the tracking integrator moves by Ki = 34 · 2^-16 = 5.2e-4 LSB a decision, so it takes about 420 decisions to stop such a drift and about as many to bring the phase back to the flip point, 850 in all. A limit of 255 cut short a loop that was converging. In the model bench's lock sweep at tt, the run with the tuning moved by -1.5 MHz and the reference at 2400 ps shifted to tracking at 5.55 µs with the phase at -1.3 ps, and then made 274 equal decisions while its error turned at -2.8 ps (a residual near 0.12 LSB). The earlier limit of 255 sent it back to ACQUIRE at 7.52 µs, and it locked at 10.58 µs after a second acquire ramp. With the present limits and three lock windows it locks at 8.28 µs (model).
+
+The second limit keeps a slipping loop from staying in TRACK. A DCO Δf away from 5.0 GHz moves the divider's phase by Δf/f · 6.4 ns a reference cycle, so its decisions change sign every half period of div_clk (1.6 ns), in runs of about 1.25e9/Δf decisions (Δf in Hz). Runs of 255 decisions or more come from offsets below 4.9 MHz. Offsets from 1.2 to 4.9 MHz are therefore caught on their second run, and lower ones on the run of 1023. A loop more than 4.9 MHz off makes shorter runs and is not caught (research_far_beyond in the open list covers the same blind spot in ACQUIRE).
 
 Registers
 ---------
@@ -339,7 +345,7 @@ Plusarg                      Default (tt)                Meaning
 
 A trace line holds the time (ns), the phase error at the detector (ps, ±3200 when no divider edge is near), the coarse code, the fine code with its fraction, the state, the lock flag and the decision. The run prints ``lock_time_us`` (reset release to the first lock flag, -1 if never), ``locked``, ``state``, ``coarse``, ``fine``, ``fail``, ``cal_fail``, ``sat_fail``, ``researches``, ``cal_kp_m``, ``cal_limit``, ``phase_error_ps`` (largest absolute error from the first lock flag to the end, -1 without lock), ``lock_losses`` and ``relock_us``, and with ``+stats_from_us`` also ``mean_error_ps``, ``rms_error_ps`` and ``corr_1`` to ``corr_15``.
 
-In reset mode, a sweep of six seeds and reference phases a corner (pll_phase_tb, model, this revision's defaults) locked in 7.05 to 8.08 µs at tt, 6.64 to 7.25 µs at slow and 6.23 to 6.64 µs at fast, with at most 0.30 ps of error after the flag. The search ends at about 3.6 µs, so the gears and the lock detector take 2.6 to 4.5 µs. Sixteen reference phases 400 ps apart with seeds 20 to 35 gave at worst 8.08 µs at tt, 7.46 µs at slow and 7.25 µs at fast, with at most 0.4 ps of error after the flag.
+In reset mode, a sweep of six seeds and reference phases a corner (pll_phase_tb, model, the defaults of an earlier revision with four lock windows) locked in 7.05 to 8.08 µs at tt, 6.64 to 7.25 µs at slow and 6.23 to 6.64 µs at fast, with at most 0.30 ps of error after the flag. The search ends at about 3.6 µs, so the gears and the lock detector take 2.6 to 4.5 µs. Sixteen reference phases 400 ps apart with seeds 20 to 35 gave at worst 8.08 µs at tt, 7.46 µs at slow and 7.25 µs at fast, with at most 0.4 ps of error after the flag.
 
 The lock time depends on the DCO's own jitter, which the environment takes as 3 fs a cycle by default. Runs at tt with seeds 1 to 8 and reference phases 800 ps apart gave:
 
@@ -347,13 +353,14 @@ The lock time depends on the DCO's own jitter, which the environment takes as 3 
 DCO jitter, fs a cycle     lock_time_us                phase_error_ps after the flag
 =========================  ==========================  ===============================
 3                          6.43 to 7.87                0.31 or less
-5                          6.64 to 9.51                0.39 or less
-7                          6.64 to 10.33               0.73 or less
-10                         8.28 to 11.56, one without  1.17 or less
-                           lock in 14 µs
+5                          6.43 to 9.30                0.39 or less
+7                          6.64 to 10.12               0.73 or less
+10                         8.07 to 10.33               1.17 or less
 =========================  ==========================  ===============================
 
-With more jitter the phase wanders further within the 2 MHz tracking loop, and the lock detector's windows see longer runs, in the acquire ramp, which waits for settled windows, and in tracking, where lock needs four. The ramp judges its windows by ``settle_run`` (12) and lock by the longer ``lock_run`` (24): with one threshold of 12 for both, the same runs at 5 fs gave 8.48 to 13.60 µs. With ``unlock_run`` at 48, one run at 5 fs lost lock on a run of 49 decisions and swung 23.7 ps in the new acquisition, so a loss now needs a run over 128 decisions, which a reference step of 1 ns still gives at once. The DCO's jitter from its fitted phase noise decides which row applies, and the model bench's lock_time at each corner will show it.
+These are runs of this revision (``pll_phase_tb``, model, no loss of lock). With four lock windows and the earlier end of tracking without lock, the same runs gave 6.64 to 8.08, 6.64 to 9.51, 6.84 to 10.33 and 8.28 to 12.17 µs.
+
+With more jitter the phase wanders further within the 2 MHz tracking loop, and the lock detector's windows see longer runs, in the acquire ramp, which waits for settled windows, and in tracking, where lock needs three. The ramp judges its windows by ``settle_run`` (12) and lock by the longer ``lock_run`` (24): with one threshold of 12 for both, the same runs at 5 fs gave 8.48 to 13.60 µs. With ``unlock_run`` at 48, one run at 5 fs lost lock on a run of 49 decisions and swung 23.7 ps in the new acquisition, so a loss now needs a run over 128 decisions, which a reference step of 1 ns still gives at once. The DCO's jitter from its fitted phase noise decides which row applies, and the model bench's lock_time at each corner will show it.
 
 Verification
 ------------
@@ -365,21 +372,21 @@ Results of ``signoff sim signoff/pll.toml logic --corner tt`` on this revision (
 ===============================  ========================================================  ====================================
 Case                             Checks                                                    Result
 ===============================  ========================================================  ====================================
-lock_tt, lock_slow, lock_fast    lock from reset on the fitted DCO                         7.87, 7.25, 6.23 µs, 0.25, 0.26,
+lock_tt, lock_slow, lock_fast    lock from reset on the fitted DCO                         7.66, 7.05, 6.02 µs, 0.25, 0.26,
                                                                                            0.22 ps, bands 56, 24, 99
-count_within_one                 band 60 half a count above the target at mid-scale        7.25 µs, band 60
-band_edge                        5.0 GHz midway between bands 59 and 60                    7.87 µs, band 59, fine 99.6
-fine_saturation_research         preset three bands low with fine 255, one re-search       1 re-search, 4.99 µs, band 58
+count_within_one                 band 60 half a count above the target at mid-scale        7.05 µs, band 60
+band_edge                        5.0 GHz midway between bands 59 and 60                    7.66 µs, band 59, fine 99.6
+fine_saturation_research         preset three bands low with fine 255, one re-search       1 re-search, 4.79 µs, band 58
                                  and lock
 fine_saturation_fail             coarse step a fifth of the fit, 14 bands off: FAIL        FAIL, sat_fail, 2 re-searches
                                  with sat_fail after two re-searches
 range_below_target               DCO top at 4.9 GHz: FAIL with cal_fail                    FAIL, cal_fail, band 0
 dead_oscillator                  no DCO edge: FAIL with cal_fail                           FAIL, cal_fail
 calibration_from_high            tracking Kp mantissa 135: within 0.7 to 1.4 of 33.8       32 (0.95)
-calibration_from_low             tracking Kp mantissa 8: within 0.7 to 1.4 of 33.8         33 (0.98)
+calibration_from_low             tracking Kp mantissa 8: within 0.7 to 1.4 of 33.8         37 (1.09)
 calibration_frozen               mantissa 135 with cal_freeze                              135
 calibration_cannot_converge      target -100/128: mantissa at 255 and cal_limit            255, cal_limit 1
-loss_and_relock                  1 ns reference step at 12 µs: loss, relock within 10 µs   1 loss, relock 4.71 µs
+loss_and_relock                  1 ns reference step at 12 µs: loss, relock within 10 µs   1 loss, relock 4.51 µs
 johnson_wrap                     400 windows of 8 cycles as the reference walks through    0 beyond two counts, 38 at two
                                  every Johnson state, counter delays of the environment
 registers                        reset values, two patterns, read-only status, unused      138 checks, 0 failed
@@ -391,7 +398,7 @@ cosim_sequence                   wrapper codes for a fixed decision sequence aga
 top_skip_matches_wrapper         ``pll_top`` with the search skipped and the wrapper's     1500 cycles, 0 differ
                                  presets, gains and gear set through its registers,
                                  against the wrapper, dither off in both
-synthesis                        Yosys ``read_slang``, ``synth -top pll_top``, no latch    13532 generic cells, no latch
+synthesis                        Yosys ``read_slang``, ``synth -top pll_top``, no latch    13552 generic cells, no latch
 ===============================  ========================================================  ====================================
 
 The bench's fault, ``tests/faults/counter_pick_inverted.patch``, makes the counter read the copy nearest its update. On a patched copy the bench printed ``johnson_wrap`` as failed (15 windows off by 16 counts) and ``failures = 1``.
@@ -401,4 +408,4 @@ pytest runs ``tests/test_rtl.py`` (the loop core's filter and reset testbenches,
 Not run
 -------
 
-The logic has not been through the OpenROAD flow, and its timing is unknown. The band search's 26-bit multiplier and 60-bit division steps make up much of the 13532 generic cells and may need a sequential multiplier to close at 156.25 MHz. The transistor loop was not run with this revision, and the wrapper it compiles is checked here only against its recorded code sequence. The lock time over starting phases across a whole reference period at every corner belongs to the model bench.
+The logic has not been through the OpenROAD flow, and its timing is unknown. The band search's 26-bit multiplier and 60-bit division steps make up much of the 13552 generic cells and may need a sequential multiplier to close at 156.25 MHz. The transistor loop was not run with this revision, and the wrapper it compiles is checked here only against its recorded code sequence. The lock time over starting phases across a whole reference period at every corner belongs to the model bench.

@@ -174,7 +174,7 @@ Correlation at lag 6, after calibration                             -0.008      
 CPU (minutes)                                                       11.2             10.5             11.8
 ==================================================================  ===============  ===============  ===============
 
-The lock sweep runs the logic's reset values, which this revision leaves as they were, so the lock time is the single-lag figure and still misses at tt and slow. The worst runs are single runs (one of 32 at tt at 10.58 µs, two at slow at 10.12 and 11.39 µs), and the others lie within 9.10 µs at tt and 9.30 µs at slow.
+The lock time in this table is that of the logic before its lock detector was changed for the lock-time row. Its worst runs were single runs (one of 32 at tt at 10.58 µs, two at slow at 10.12 and 11.39 µs), and the runs at 10.58 and 11.39 µs had gone back from TRACK to ACQUIRE on a run of 255 equal decisions while their tracking gear was still converging. The lock detector now leaves the tracking gear without lock on a run of 1023 decisions or a second run of 255, and flags lock after three clean windows instead of four (document "Loop logic", section "Lock detector"). The same bench run alone at each corner on that logic gives 8.90 µs at tt, 9.92 µs at slow and 8.90 µs at fast, with at most 3.23 ps of error after the flag and every run in TRACK (model, extracted bank). The other figures of that run are those of the table above. The worst run at slow, with the tuning moved by -1.5 MHz from 5600 ps, spends 3.5 µs in ACQUIRE after starting about 700 ps from the reference and leaves 0.08 µs of margin.
 
 The band search's residual, the fine code on entering ACQUIRE less the code of 5.000 GHz in that band, ranged from -10.65 to +17.73 at tt, from +5.09 to +29.01 at slow and from -26.53 to +33.15 at fast (fine LSB). At slow both tunings therefore ended on the same side of 5.000 GHz, and the negative sign was not run there. On the schematic bank the residual ranged from -2.5 to +23.6 at tt, from -17.4 to +4.3 at slow and from -0.9 to +29.1 at fast. Through the measured transfer the reference gives 69.8 fs, the DCO's white noise 31.4 fs and its flicker 15.4 fs at tt. These account for less than half of the loop's own figure. The rest is the detector's and divider's noise, which the loop passes as it passes the reference's, and the bang-bang loop's own dither with the sigma-delta's quantization.
 
