@@ -16,16 +16,23 @@ module pll_lock_detect (
 
   // windows of 16 updates, two decisions an update
   localparam int WINDOW = 32;
+  localparam logic [2:0] LOCK_WINDOWS = 3'd3;
+
+  // tracking without lock ends on one run of TRACK_RUN or a second run of SLIP_RUN. A converging
+  // tracking gear can make one run of several hundred decisions, while a slipping loop repeats its runs.
+  localparam logic [9:0] TRACK_RUN = 10'd1023;
+  localparam logic [9:0] SLIP_RUN  = 10'd255;
 
   logic       last;
-  logic [7:0] run;
-  logic [7:0] run_next;
+  logic [9:0] run;
+  logic [9:0] run_next;
   logic [4:0] position;
   logic       clean;
   logic       calm;
   logic [2:0] clean_windows;
+  logic       long_run_seen;
 
-  assign run_next = (early == last) ? ((run == 8'hFF) ? run : run + 8'd1) : 8'd1;
+  assign run_next = (early == last) ? ((run == TRACK_RUN) ? run : run + 10'd1) : 10'd1;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -35,6 +42,7 @@ module pll_lock_detect (
       clean         <= 1'b1;
       calm          <= 1'b1;
       clean_windows <= '0;
+      long_run_seen <= 1'b0;
       alternation   <= 1'b0;
       settled       <= 1'b0;
       lock          <= 1'b0;
@@ -46,6 +54,7 @@ module pll_lock_detect (
       clean         <= 1'b1;
       calm          <= 1'b1;
       clean_windows <= '0;
+      long_run_seen <= 1'b0;
       alternation   <= 1'b0;
       settled       <= 1'b0;
       lock          <= 1'b0;
@@ -55,8 +64,12 @@ module pll_lock_detect (
       run  <= run_next;
       lost <= 1'b0;
 
-      // loss of lock on one long run, and a run at the counter's end in tracking without lock
-      if ((lock && run_next > unlock_run) || (lock_enable && run_next == 8'hFF)) begin
+      if (lock_enable && !lock && early != last && run >= SLIP_RUN)
+        long_run_seen <= 1'b1;
+
+      // loss of lock on one long run, and the end of tracking without lock
+      if ((lock && run_next > 10'(unlock_run)) || (lock_enable && run_next == TRACK_RUN)
+          || (lock_enable && !lock && long_run_seen && run_next == SLIP_RUN)) begin
         lock          <= 1'b0;
         lost          <= 1'b1;
         clean_windows <= '0;
@@ -68,22 +81,22 @@ module pll_lock_detect (
         calm     <= 1'b1;
 
         // the acquire gear judges its windows by settle_run, lock by lock_run
-        settled <= calm && run_next <= settle_run;
-        if (calm && run_next <= settle_run)
+        settled <= calm && run_next <= 10'(settle_run);
+        if (calm && run_next <= 10'(settle_run))
           alternation <= 1'b1;
-        if (clean && run_next <= lock_run) begin
-          if (lock_enable && clean_windows == 3'd3 && !(lock && run_next > unlock_run))
+        if (clean && run_next <= 10'(lock_run)) begin
+          if (lock_enable && clean_windows == LOCK_WINDOWS - 3'd1 && !(lock && run_next > 10'(unlock_run)))
             lock <= 1'b1;
-          if (lock_enable && clean_windows != 3'd4)
+          if (lock_enable && clean_windows != LOCK_WINDOWS)
             clean_windows <= clean_windows + 3'd1;
         end else begin
           clean_windows <= '0;
         end
       end else begin
         position <= position + 5'd1;
-        if (run_next > lock_run)
+        if (run_next > 10'(lock_run))
           clean <= 1'b0;
-        if (run_next > settle_run)
+        if (run_next > 10'(settle_run))
           calm <= 1'b0;
       end
     end
