@@ -23,12 +23,12 @@ Figures at tt (typical devices, 1.2 V, 27 °C), from the run named under Results
 Parameter                           Value                Source
 ==================================  ===================  =========================
 Output frequency                    5.000 GHz            N = 32, 156.25 MHz reference
-Tuning range                        @TT_FMIN@ to @TT_FMAX@ GHz      transistors, extracted bank
-Fine step                           @TT_STEP@ kHz           transistors, extracted bank
-Phase noise at 1 MHz                @TT_PN@ dBc/Hz        estimate, extracted bank
-Integrated jitter, 10 kHz to 78 MHz  @TT_JIT@ ps rms         model, from device noise
-Loop bandwidth, tracking gear        @TT_BW@ MHz             model
-Lock from reset                      @TT_LOCK@ µs             model, worst of 32 runs
+Tuning range                        4.561 to 5.420 GHz      transistors, extracted bank
+Fine step                           120.5 kHz           transistors, extracted bank
+Phase noise at 1 MHz                -114.32 dBc/Hz        estimate, extracted bank
+Integrated jitter, 10 kHz to 78 MHz  0.203 ps rms         model, from device noise
+Loop bandwidth, tracking gear        1.96 MHz             model
+Lock from reset                      10.58 µs             model, worst of 32 runs
 Power, closed loop                   @TOTAL_MW@ mW              transistors and routed logic
 Bank area                           668.6 µm × 73.0 µm   drawn
 ==================================  ===================  =========================
@@ -107,7 +107,7 @@ After ``rst_n`` is released, the sequencer enables the bias block and waits 0.5 
 counts the DCO at coarse 0 and 127, computes the band for 5.0 GHz, counts it on a double
 window and presets the fine code (about 3 µs). It then restarts the divider, runs the
 pull-in and acquire gears, shifts to the tracking gear and calibrates the tracking gain.
-``lock`` is set after four windows of 16 updates in which no run of equal decisions exceeds
+``lock`` is set after three windows of 16 updates in which no run of equal decisions exceeds
 ``lock_run``, and cleared on a run over ``unlock_run``, which returns the loop to the acquire
 gear. A range that cannot reach 5.0 GHz, or three saturations of the fine code, ends in FAIL
 with ``fail`` set (doc/logic.rst, Sequencer).
@@ -115,12 +115,52 @@ with ``fail`` set (doc/logic.rst, Sequencer).
 .. figure:: img/lock_reset_tt.png
 
    Lock from reset at tt, the slowest of the 32 runs of the model bench's lock sweep
-   (the logic's RTL in its phase-domain environment, model), @RUN@.
+   (the logic's RTL in its phase-domain environment, model), the release run of commit 23acd18 (``signoff run signoff/pll.toml --release``).
 
 Results
 -------
 
-@RESULTS@
+The figures below come from one whole sign-off run, named here, in which every bench ran at
+its corner and judged its rows. The bank is drawn, and every bench that holds it simulates
+its extraction (Magic's capacitance, fingers joined). Every other analog block is its
+schematic, with junction areas and estimated wire loads. Model figures come from the model
+bench, whose block runs, fit and noise sources are made at the same corner in the same run.
+Limits are the specification's, and a miss is marked.
+
+Run: @RESULTS_RUN@.
+
+======================================  ===============  ==========  ==========  ==========  ===================
+Row                                     Limit            tt          slow        fast        Source
+======================================  ===============  ==========  ==========  ==========  ===================
+Lowest frequency (GHz)                  at most 4.9      @fmin@
+Highest frequency (GHz)                 at least 5.1     @fmax@
+Least band overlap (%)                  at least 30      @ovl@
+Largest fine step (kHz)                 at most 200      @step@
+Largest bank capacitance step (aF)      at most 131      75.8        81.8        68.8        extracted, bank alone
+Largest tank device voltage (V)         at most 1.5      @vdev@
+Differential amplitude (V)                               @amp@
+Phase noise at 1 MHz (dBc/Hz)           at most -106     @pn@
+Detector static phase error (ps)        at most 6        @pd@
+Output duty cycle (%)                   47 to 53         @duty@
+Divider ratio                           32               32          32          32          schematic
+Loop bandwidth, tracking (MHz)          1.4 to 2.6       @bw@
+Integrated jitter (ps rms)              at most 2.0      @jit@
+Lock from reset (µs)                    at most 10       @lock@
+Closed-loop phase error (ps)            at most 15       @pe@
+Model against transistors (%)           at most 20       @agree@
+Power, closed loop (mW)                 at most 50       @pwr@       n/a         n/a         schematic, whole loop
+Logic setup slack (ns)                  at least 0       @setup@
+Logic hold slack (ns)                   at least 0       @hold@
+Routing and antenna violations          0                @viol@
+Timing derate (%)                       at least 5       @derate@
+======================================  ===============  ==========  ==========  ==========  ===================
+
+The jitter row has a stretch goal of 1.6 ps. The detector and duty rows are the worst of 20
+mismatch samples a corner, before trim. The closed-loop phase error is the largest error over
+the last 32 reference cycles: at tt of the whole transistor loop, at slow of the settling run
+with the behavioural DCO and divider (the specification's two runs), and at fast it is not run
+(see Open items). The flow rows are one run of the kit's stock OpenROAD flow on the logic,
+timed at the slow and fast Liberty corners.
 
 Phase noise
 -----------
@@ -134,7 +174,7 @@ and tail current) stands beside it.
 
 .. figure:: img/phase_noise_tt.png
 
-   Phase noise by source group against offset at tt, dco_noise bench, extracted bank, @RUN@.
+   Phase noise by source group against offset at tt, dco_noise bench, extracted bank, the release run of commit 23acd18 (``signoff run signoff/pll.toml --release``).
 
 Power
 -----
@@ -147,7 +187,7 @@ Tuning
 .. figure:: img/tuning_corners.png
 
    Bands of the fit and the tank transients at tt, slow and fast, dco bench, extracted bank,
-   @RUN@.
+   the release run of commit 23acd18 (``signoff run signoff/pll.toml --release``).
 
 Closed loop on transistors
 --------------------------
@@ -155,7 +195,7 @@ Closed loop on transistors
 .. figure:: img/lock_tt.png
 
    The whole transistor loop at tt from a 100 ps phase step, with the model on the same
-   step (loop bench, extracted bank), @RUN@.
+   step (loop bench, extracted bank), the release run of commit 23acd18 (``signoff run signoff/pll.toml --release``).
 
 Layout
 ------

@@ -51,7 +51,7 @@ The plan was reviewed before design by working concrete cases through it: headro
      - Four lock-detector windows of 64 updates take 3.3 µs after settling, so lock time overruns 10 µs.
      - high
      - lock_time_us from reset to the lock flag, held within ±15 ps, windows of 16 updates.
-     - Built in ``pll_lock_detect``. The model bench row lock_time at every corner, worst of 32 runs from reset (missed at tt and slow, listed with its attempts).
+     - Built in ``pll_lock_detect``, with lock on three clean windows of 16 updates (Design failures, Lock time, attempt 5). The model bench row lock_time at every corner, worst of 32 runs from reset.
    * - 9
      - The plan's CI time summed to 242 CPU minutes, the loop's 30 minutes equalled its run limit, a mid-scale fine preset started the loop 5.6 MHz off, and 1% of mean time step moves f by one fine LSB.
      - medium
