@@ -194,7 +194,11 @@ Setup missed at slow
    Repair bounded by count, none after global routing                -10.58 ns at slow, -0.71 ns at fast,
                                                                      routed (flow bench, commit 7e4563e)
    Han-Carlson prefix adders from Yosys in place of ripple carry     none, synthesis did not end
+   Band search on shift-add multipliers, both outcomes of a pair     -0.70 ns at slow, +0.75 ns at fast,
+   computed in parallel in the PI filter (not kept)                  routed, 12 456 cells, 28.0 mW
    ================================================================  ======================================
+
+   The fourth attempt changed the RTL and kept its results bit for bit (the filter against the previous filter over 40 000 random cycles, the search over 400 random searches), and the logic bench passed. The worst path left runs from the gear's ``halvings`` register through the lowered exponent and the step shift into the filter's integrator. It was not kept, because the shift-add multipliers lengthen the band search by 63 cycles (0.40 µs), and lock_time at slow is 9.92 µs against 10 µs. It returns once the multiplications overlap the search's counting windows.
 
 Model
 -----
