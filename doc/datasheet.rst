@@ -170,7 +170,31 @@ The phase noise is an estimate from the impulse sensitivity function and the dev
 devices are silent in transient. The Leeson budget (F = 3, tank Q from the measured amplitude
 and tail current) stands beside it.
 
-@PHASE_NOISE@
+================================  ==========  ==========  ==========
+At 1 MHz offset (dBc/Hz)          tt          slow        fast
+================================  ==========  ==========  ==========
+Simulated, every source           -114.32     -111.99     -111.30
+Leeson, F = 3                     -120.22     -115.97     -125.17
+Tank Q, Rp (Ω)                    8.35, 157   5.86, 113   12.22, 225
+Tail group                        -119.55     -117.61     -115.63
+Bias block                        -117.96     -116.62     -113.60
+Cross-coupled pair                -122.08     -118.33     -126.85
+Coil                              -125.20     -120.89     -130.51
+Bank (switches, caps)             -133.09     -130.73     -137.02
+Varactors                         -139.14     -135.63     -143.43
+Next stages (load)                -140.47     -138.20     -144.01
+Flicker corner (kHz)              1068        822         8166
+================================  ==========  ==========  ==========
+
+The specification's limit is -106 dBc/Hz at slow and hot, and every corner meets it. The
+simulated figure lies 4 to 14 dB above Leeson's, because the 1/f noise of the tail path (the
+bias block's core, the itail mirror and the tail) reaches the frequency through the pushing
+by the tail current, which Leeson's formula leaves out. The passive groups alone fall near
+Leeson's figure with F = 1 (doc/dco.rst, Phase noise).
+
+With the striped-conductor coil in place of the product coil, the same bench gives -116.21,
+-112.77 and -107.97 dBc/Hz at tt, slow and fast (``make striped_coil``, extracted bank), better
+at tt and slow and worse at fast, so the product keeps its coil (doc/dco.rst, Striped coil).
 
 .. figure:: img/phase_noise_tt.png
 

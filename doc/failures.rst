@@ -196,9 +196,12 @@ Setup missed at slow
    Han-Carlson prefix adders from Yosys in place of ripple carry     none, synthesis did not end
    Band search on shift-add multipliers, both outcomes of a pair     -0.70 ns at slow, +0.75 ns at fast,
    computed in parallel in the PI filter (not kept)                  routed, 12 456 cells, 28.0 mW
+   As the fourth, with the filter's top clamps taken from the signs  -1.34 ns at slow, +0.76 ns at fast,
+   of the sums against a headroom registered on the first edge       routed
+   (not kept)
    ================================================================  ======================================
 
-   The fourth attempt changed the RTL and kept its results bit for bit (the filter against the previous filter over 40 000 random cycles, the search over 400 random searches), and the logic bench passed. The worst path left runs from the gear's ``halvings`` register through the lowered exponent and the step shift into the filter's integrator. It was not kept, because the shift-add multipliers lengthen the band search by 63 cycles (0.40 µs), and lock_time at slow is 9.92 µs against 10 µs. It returns once the multiplications overlap the search's counting windows.
+   The fourth and fifth attempts changed the RTL and kept its results bit for bit (the filter against the previous filter over 40 000 random cycles, the search over 400 random searches), and the logic bench passed. The worst path left runs from the gear's ``halvings`` register through the lowered exponent and the step shift into the filter's integrator. It was not kept, because the shift-add multipliers lengthen the band search by 63 cycles (0.40 µs), and lock_time at slow is 9.92 µs against 10 µs. It returns once the multiplications overlap the search's counting windows.
 
 Model
 -----
