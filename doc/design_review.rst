@@ -223,3 +223,38 @@ The loop-gain calibration was changed from one lag to the difference of two (doc
      - low
      - None yet.
      - Listed (calibration_guards).
+
+Review of the lock detector's change
+------------------------------------
+
+The lock detector was changed from the plan's four clean windows to three, and the tracking gear without lock now ends on one run of 1023 decisions or a second run of 255, where it ended on one run of 255 (Design failures, Lock time, attempts 4 and 5). The change was reviewed by running the RTL in its phase-domain environment in four versions (three or four windows, the old or the new limits): the reset sweep at tt, slow and fast (96 runs, tuning moved by ±1.5 MHz, 16 phases, no fault: lock at 6.02 to 9.10 µs, within 2.52 ps after the flag), and hand-overs forced into the tracking gear at the flip point with a known frequency residual (preset mode, acquire integrator off, 30 µs runs, seeds fixed). The detector and DCO noise of those runs were set near the model bench's figures, not fitted. The faults found are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - Three windows flag lock while a residual drift still crosses the noise band. A hand-over with -0.2 LSB (24 kHz) at tt, seed 2, flagged lock at 3.45 µs with the phase still moving, lost it on a run of 129 at 4.29 µs, and the pull-in gear then swung the phase to -26.3 and +23.7 ps. Five of 36 hand-overs at 0.15 to 0.2 LSB failed the ±15 ps rule after the flag with three windows, none with four.
+     - high
+     - None yet. Four windows again with the lock-time margin found elsewhere, and a loss of lock that returns to the end of the acquire ramp instead of the pull-in gear.
+     - Listed (lock_detector_false_lock). The model bench's lock sweep from reset did not meet the case.
+   * - K2
+     - With a hand-over residual of ±0.3 LSB (36 kHz) the first run in tracking lasts 797 to 876 decisions, and the overshoot that follows either reaches the second-run limit (lock at 12.84 µs) or is flagged at the turnaround and lost (22.8 ps). All 8 such runs failed, while the old limit of 255 locked all 8 at 8.41 to 9.84 µs.
+     - medium
+     - None yet. A bound on the hand-over residual, or an exit on the first run over about 255 back to the last acquire stage with the integrator kept.
+     - Listed (lock_detector_handover).
+   * - K3
+     - The logic document gave the slipping loop's runs as 1.25e9/Δf decisions and its limits as 4.9 and 1.2 MHz. Runs in the environment were 374 to 442 at 6.0 MHz (left TRACK) and 226 to 240 at 11.0 MHz (never left).
+     - low
+     - The document now gives 2.5e9/Δf, 9.8 and 2.4 MHz, and the runs.
+     - Document "Loop logic", section Lock detector.
+   * - K4
+     - Run-length lock cannot tell frequency. A coarse preset 30 bands low (about 200 MHz off) locked at 3.04 µs with runs of 11 to 12 decisions and never lost lock. Runs stay under lock_run up to about 100 MHz off. This is the plan's detector, not the change.
+     - medium
+     - None yet. Lock qualified by a frequency-counter window within about 3 MHz of the target.
+     - Listed (lock_frequency_blind).

@@ -126,7 +126,7 @@ The tracking gear without lock is left in the same way on one run of 1023 decisi
 
 The first limit must outlast the one long run that a converging tracking gear makes. The acquire ramp hands over on a settled window, and with the decision noise of the model (553 fs at tt, 850 fs at slow) a window of 32 decisions can pass as settled while the phase drifts by about 1 ps across it. That is a drift of 0.03 ps a cycle, or about 23 kHz (0.22 LSB at tt). With every decision equal, the tracking integrator moves by Ki = 34 · 2^-16 = 5.2e-4 LSB a decision, so it takes about 420 decisions to stop such a drift and about as many to bring the phase back to the flip point, 850 in all. A limit of 255 cut short a loop that was converging. In the model bench's lock sweep at tt, the run with the tuning moved by -1.5 MHz and the reference at 2400 ps shifted to tracking at 5.55 µs with the phase at -1.3 ps, and then made 274 equal decisions while its error turned at -2.8 ps (a residual near 0.12 LSB). The earlier limit of 255 sent it back to ACQUIRE at 7.52 µs, and it locked at 10.58 µs after a second acquire ramp. With the present limits and three lock windows it locks at 8.28 µs (model).
 
-The second limit keeps a slipping loop from staying in TRACK. A DCO Δf away from 5.0 GHz moves the divider's phase by Δf/f · 6.4 ns a reference cycle, so its decisions change sign every half period of div_clk (1.6 ns), in runs of about 1.25e9/Δf decisions (Δf in Hz). Runs of 255 decisions or more come from offsets below 4.9 MHz. Offsets from 1.2 to 4.9 MHz are therefore caught on their second run, and lower ones on the run of 1023. A loop more than 4.9 MHz off makes shorter runs and is not caught (research_far_beyond in the open list covers the same blind spot in ACQUIRE).
+The second limit keeps a slipping loop from staying in TRACK. A DCO Δf away from 5.0 GHz moves the divider's phase by Δf/f · 6.4 ns a reference cycle, so its decisions change sign every half period of div_clk (3.2 ns), in runs of about 2.5e9/Δf decisions (Δf in Hz). Runs of 255 decisions or more come from offsets below 9.8 MHz. Offsets from 2.4 to 9.8 MHz are therefore caught on their second run, and lower ones on the run of 1023. A loop more than 9.8 MHz off makes shorter runs and is not caught (research_far_beyond in the open list covers the same blind spot in ACQUIRE). In the phase-domain environment the runs were 374 to 442 decisions at 6.0 MHz, which left TRACK, and 226 to 240 at 11.0 MHz, which neither left TRACK nor locked within 40 µs.
 
 Registers
 ---------
