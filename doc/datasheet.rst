@@ -19,19 +19,19 @@ Summary
 
 Figures at tt (typical devices, 1.2 V, 27 °C), from the run named under Results.
 
-==================================  ===================  =========================
-Parameter                           Value                Source
-==================================  ===================  =========================
-Output frequency                    5.000 GHz            N = 32, 156.25 MHz reference
-Tuning range                        4.561 to 5.420 GHz      transistors, extracted bank
-Fine step                           120.5 kHz           transistors, extracted bank
-Phase noise at 1 MHz                -114.32 dBc/Hz        estimate, extracted bank
-Integrated jitter, 10 kHz to 78 MHz  0.203 ps rms         model, from device noise
-Loop bandwidth, tracking gear        1.96 MHz             model
-Lock from reset                      10.58 µs             model, worst of 32 runs
-Power, closed loop                   @TOTAL_MW@ mW              transistors and routed logic
-Bank area                           668.6 µm × 73.0 µm   drawn
-==================================  ===================  =========================
+===================================  ==================  ============================
+Parameter                            Value               Source
+===================================  ==================  ============================
+Output frequency                     5.000 GHz           N = 32, 156.25 MHz reference
+Tuning range                         4.561 to 5.420 GHz  transistors, extracted bank
+Fine step                            120.5 kHz           transistors, extracted bank
+Phase noise at 1 MHz                 -114.32 dBc/Hz      estimate, extracted bank
+Integrated jitter, 10 kHz to 78 MHz  0.203 ps rms        model, from device noise
+Loop bandwidth, tracking gear        1.96 MHz            model
+Lock from reset                      8.90 µs             model, worst of 32 runs
+Power, closed loop                   56.2 mW             transistors and routed logic
+Bank area                            668.6 µm × 73.0 µm  drawn
+===================================  ==================  ============================
 
 Pins
 ----
@@ -203,7 +203,21 @@ at tt and slow and worse at fast, so the product keeps its coil (doc/dco.rst, St
 Power
 -----
 
-@POWER@
+=======================================  ==========  ===========================================
+At tt, 1.2 V                             mW          Source
+=======================================  ==========  ===========================================
+Analog blocks and kit buffers, closed    23.82       loop bench, whole transistor loop, supply
+loop                                                 current over the last 32 reference cycles
+Logic, routed                            32.42       flow bench, OpenSTA at the typical Liberty,
+                                                     0.10 toggles a clock period on every input
+Total                                    56.24       against 50 in the architecture's budget
+=======================================  ==========  ===========================================
+
+The specification's power row (50 mW or less at typical, transistors, closed loop) is judged on
+the transistor loop alone and is met. With the routed logic the total exceeds the
+architecture's 50 mW. The logic's figure is an estimate with activity propagated from its
+inputs, not from a simulation, and it counts the band search's arithmetic as switching while it
+is idle. It stands on the open list (logic_power).
 
 Tuning
 ------
@@ -235,4 +249,19 @@ that holds it simulates Magic's extraction.
 Open items
 ----------
 
-@OPEN@
+The specification is not met in full. Every row and part that misses stands in
+``signoff/pending`` with its reason and attempts, and a release waits for them. The rows of
+the specification among them:
+
+* lock_corners and model_agreement at fast. Every transistor run of the loop's netlist at fast
+  falls to time steps below 0.2 ps about 7 ns after start, so neither the settling run nor the
+  ten transistor cycles are run there (doc/failures.rst, Transistor runs at fast).
+* flow_setup. The routed logic misses setup at slow by 9.36 ns and at fast by
+  0.28 ns, on the band search's multiplier and the PI filter's adders in one cycle. An
+  RTL attempt that spreads them over cycles reached -0.70 ns at slow, but it lengthens the band
+  search by 0.40 µs against the lock time's 0.08 µs of margin at slow, so it is not kept yet.
+
+The other open items are the logic's power, the detector's offset at slow devices and cold
+(10.21 ps at the crossing of the ranges, outside the specification's corners), the CI time,
+and the faults that the design reviews found in the calibration and the lock detector
+(doc/design_review.rst).

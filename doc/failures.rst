@@ -305,6 +305,7 @@ Lock time
    1. The logic of the first phase-domain environment: 8.28 µs at tt and 8.69 µs at slow, met, and 11.96 µs at fast, missed. The runs with the tuning moved by +1.5 MHz and starting phases from 4.4 to 6.0 ns locked at 11.1 to 12.0 µs, with the search's residual at -0.9 LSB and the phase within 1.4 ps after the flag.
    2. The logic with separate run thresholds for the acquire ramp and the lock windows, the sweep run by hand with the fitted figures of attempt 1: 8.69, 8.89 and 8.48 µs at tt, slow and fast. The bench on that revision then gave 8.69, 8.89 and 8.48 µs.
    3. After the bias block's core was lengthened: 8.69 µs at tt and 8.89 µs at fast, met, and 10.80 µs at slow, missed. Two of the 32 runs at slow took 10.72 and 10.80 µs (tuning moved by +1.5 MHz from phase 0, and by -1.5 MHz from 0.4 ns), the other 30 within 9.51 µs, all in TRACK within 2.6 ps after the flag. The slow corner's DCO white jitter is 5.25 fs a cycle in this revision, where the logic bench's lock runs reach 9.5 µs at 5 fs and 10.3 µs at 7 fs (lock_time_dco_jitter).
+
    The drawn bank is no attempt on this row, but it moved it: with the extracted bank the CI run gave 10.58 µs at tt (one run of 32, the others within 9.10 µs), 11.39 µs at slow (runs at 10.12 and 11.39 µs) and 9.10 µs at fast (model).
 
    The attempts below are one model bench run a corner (``signoff sim signoff/pll.toml model --corner C``, model, extracted bank). Loop bandwidth and jitter come from the Python loop, which does not run the RTL, and did not move: 1.956, 1.739 and 1.866 MHz and 0.203, 0.270 and 0.210 ps at tt, slow and fast.

@@ -14,19 +14,19 @@ Run                     What it gives                                           
 dco_noise               L(f) = white / f² + flicker / f³ from .noise at the cycle's bias     ``measure`` of the dco_noise
                         points and the impulse sensitivity function                          bench, imported
 Four tank transients    frequency and amplitude at coarse 64 fine 128, at a second band      ``TankRun`` of the dco bench,
-                        (coarse 32 or 96), and at fine 0 and 255 of the band nearest          imported
+                        (coarse 32 or 96), and at fine 0 and 255 of the band nearest         imported
                         5.000 GHz
 Tank AC                 Rp at the resonance and Q from the -3 dB width, with the tail off    the dco bench's tank deck, itail
                         and the next stages on the tank, for the Leeson estimate             to a dummy load, AC current
-                                                                                              across the tank
+                                                                                             across the tank
 Detector search         flip point at the pins, sign, regeneration time constant, and the    the circuit of ``bench/bbpd.sp``
-                        slew of every timing node at its crossing                             (refrx and div8 driving the
-                                                                                              detector), no mismatch
+                        slew of every timing node at its crossing                            (refrx and div8 driving the
+                                                                                             detector), no mismatch
 Stage noise, 17 runs    rms noise at the output of each timing inverter with its input       the same circuit, one stage's
                         held where the output crosses its threshold                          input held by a DC source
 Divider chain           delay from the tank's rising zero crossing to div_clk                cml_div2 to div8 from a 75 Ω
-                                                                                              source at the measured amplitude,
-                                                                                              biased by the bias block
+                                                                                             source at the measured amplitude,
+                                                                                             biased by the bias block
 ======================  ===================================================================  ================================
 
 The detector search runs one transient at the pins' own skew, two at div 8 ps late and 8 ps early, which give the sign (early high with div late), and six bisection steps, so the flip point is resolved to 0.25 ps. The flip point is the skew (div minus ref at the 50% crossings of the pins) at which ``early`` changes. The bench prints ``cpu_min``, the CPU time of its own process and of every simulation it started: 11.0 to 11.5 minutes a corner in the runs of the results below, of which about 5 are the dco_noise runs, 1.7 the tank transients, 1.5 the stage noise runs and 1 the lock sweep.
@@ -277,15 +277,15 @@ The phase error is taken at every ref rising edge as div minus ref at the detect
 
 The deck prints these figures:
 
-===================  ==============================================================
-Figure               Definition
-===================  ==============================================================
-``initial_error_ps`` error at the first sampled edge
-``phase_error_ps``   largest absolute error over the last 32 reference cycles
-``settle_cycles``    reference cycles from the first sampled edge to the last edge
-                     whose error lies outside ±``settle_band`` (5 ps)
-``dco_ghz``          mean DCO frequency from the first sampled edge to the end
-===================  ==============================================================
+====================  ==============================================================
+Figure                Definition
+====================  ==============================================================
+``initial_error_ps``  error at the first sampled edge
+``phase_error_ps``    largest absolute error over the last 32 reference cycles
+``settle_cycles``     reference cycles from the first sampled edge to the last edge
+                      whose error lies outside ±``settle_band`` (5 ps)
+``dco_ghz``           mean DCO frequency from the first sampled edge to the end
+====================  ==============================================================
 
 ``settle_cycles`` equal to the run length minus the first edge means that the error never settled.
 
