@@ -1,5 +1,5 @@
 Reference receiver, detector, bias and output buffer
-===================================================
+====================================================
 
 Four blocks sit around the oscillator. The reference receiver (refrx) brings the 156.25 MHz reference into the IP. The bang-bang phase detector (bbpd) compares the received reference with the divided clock and hands one decision a reference cycle to the logic. The bias block (bias) is a constant-gm reference that sources the tail and bias currents of the other blocks and the bias voltage of the AC-coupled clock pairs. The output buffer (cml_buf) carries the tank's 5 GHz signal to the serializer's differential clock input.
 
