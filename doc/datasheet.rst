@@ -115,7 +115,7 @@ with ``fail`` set (doc/logic.rst, Sequencer).
 .. figure:: img/lock_reset_tt.png
 
    Lock from reset at tt, the slowest of the 32 runs of the model bench's lock sweep
-   (the logic's RTL in its phase-domain environment, model), the release run of commit 23acd18 (``signoff run signoff/pll.toml --release``).
+   (the logic's RTL in its phase-domain environment, model), the CI run of commit f691f26.
 
 Results
 -------
@@ -127,32 +127,32 @@ schematic, with junction areas and estimated wire loads. Model figures come from
 bench, whose block runs, fit and noise sources are made at the same corner in the same run.
 Limits are the specification's, and a miss is marked.
 
-Run: @RESULTS_RUN@.
+Run: the whole CI run of commit f691f26 (``bash .ci/run`` on a fresh clone, ``signoff run signoff/pll.toml`` and ``signoff run signoff/bank.toml``). A figure marked * misses or was not run.
 
 ======================================  ===============  ==========  ==========  ==========  ===================
 Row                                     Limit            tt          slow        fast        Source
 ======================================  ===============  ==========  ==========  ==========  ===================
-Lowest frequency (GHz)                  at most 4.9      @fmin@
-Highest frequency (GHz)                 at least 5.1     @fmax@
-Least band overlap (%)                  at least 30      @ovl@
-Largest fine step (kHz)                 at most 200      @step@
+Lowest frequency (GHz)                  at most 4.9      4.561       4.303       4.832       transistors, extracted bank
+Highest frequency (GHz)                 at least 5.1     5.420       5.179       5.628       transistors, extracted bank
+Least band overlap (%)                  at least 30      74.8        74.4        74.8        transistors, extracted bank
+Largest fine step (kHz)                 at most 200      120.5       145.6       100.4       transistors, extracted bank
 Largest bank capacitance step (aF)      at most 131      75.8        81.8        68.8        extracted, bank alone
-Largest tank device voltage (V)         at most 1.5      @vdev@
-Differential amplitude (V)                               @amp@
-Phase noise at 1 MHz (dBc/Hz)           at most -106     @pn@
-Detector static phase error (ps)        at most 6        @pd@
-Output duty cycle (%)                   47 to 53         @duty@
+Largest tank device voltage (V)         at most 1.5      1.231       1.162       1.415       transistors, extracted bank
+Differential amplitude (V)                               0.855       0.718       1.088       transistors, extracted bank
+Phase noise at 1 MHz (dBc/Hz)           at most -106     -114.32     -111.99     -111.30     estimate, extracted bank
+Detector static phase error (ps)        at most 6        3.21        4.90        2.28        schematic, 20 samples
+Output duty cycle (%)                   47 to 53         49.6-50.3   49.5-50.4   49.6-50.3   schematic, 20 samples
 Divider ratio                           32               32          32          32          schematic
-Loop bandwidth, tracking (MHz)          1.4 to 2.6       @bw@
-Integrated jitter (ps rms)              at most 2.0      @jit@
-Lock from reset (µs)                    at most 10       @lock@
-Closed-loop phase error (ps)            at most 15       @pe@
-Model against transistors (%)           at most 20       @agree@
-Power, closed loop (mW)                 at most 50       @pwr@       n/a         n/a         schematic, whole loop
-Logic setup slack (ns)                  at least 0       @setup@
-Logic hold slack (ns)                   at least 0       @hold@
-Routing and antenna violations          0                @viol@
-Timing derate (%)                       at least 5       @derate@
+Loop bandwidth, tracking (MHz)          1.4 to 2.6       1.96        1.74        1.87        model
+Integrated jitter (ps rms)              at most 2.0      0.203       0.270       0.210       model
+Lock from reset (µs)                    at most 10       8.90        9.92        8.90        model, worst of 32
+Closed-loop phase error (ps)            at most 15       8.18        10.42       not run*    transistors (slow: settling run)
+Model against transistors (%)           at most 20       8.92        9.67        not run*    model against transistors
+Power, closed loop (mW)                 at most 50       23.82                               transistors, whole loop
+Logic setup slack (ns)                  at least 0       -9.36*                              routed logic, worse of slow and fast
+Logic hold slack (ns)                   at least 0       0.056                               routed logic, worse of slow and fast
+Routing and antenna violations          0                0                                   routed logic
+Timing derate (%)                       at least 5       5.0                                 routed logic, read back
 ======================================  ===============  ==========  ==========  ==========  ===================
 
 The jitter row has a stretch goal of 1.6 ps. The detector and duty rows are the worst of 20
@@ -168,7 +168,8 @@ Phase noise
 The phase noise is an estimate from the impulse sensitivity function and the devices'
 .noise densities (dco_noise bench), because ngspice has no periodic noise analysis and its
 devices are silent in transient. The Leeson budget (F = 3, tank Q from the measured amplitude
-and tail current) stands beside it.
+and tail current) stands beside it. Both come from the dco_noise bench at every corner in the
+CI run of commit f691f26 (extracted bank).
 
 ================================  ==========  ==========  ==========
 At 1 MHz offset (dBc/Hz)          tt          slow        fast
@@ -198,7 +199,7 @@ at tt and slow and worse at fast, so the product keeps its coil (doc/dco.rst, St
 
 .. figure:: img/phase_noise_tt.png
 
-   Phase noise by source group against offset at tt, dco_noise bench, extracted bank, the release run of commit 23acd18 (``signoff run signoff/pll.toml --release``).
+   Phase noise by source group against offset at tt, dco_noise bench, extracted bank, the CI run of commit f691f26.
 
 Power
 -----
@@ -225,7 +226,7 @@ Tuning
 .. figure:: img/tuning_corners.png
 
    Bands of the fit and the tank transients at tt, slow and fast, dco bench, extracted bank,
-   the release run of commit 23acd18 (``signoff run signoff/pll.toml --release``).
+   the CI run of commit f691f26.
 
 Closed loop on transistors
 --------------------------
@@ -233,7 +234,7 @@ Closed loop on transistors
 .. figure:: img/lock_tt.png
 
    The whole transistor loop at tt from a 100 ps phase step, with the model on the same
-   step (loop bench, extracted bank), the release run of commit 23acd18 (``signoff run signoff/pll.toml --release``).
+   step (loop bench, extracted bank), the CI run of commit f691f26.
 
 Layout
 ------

@@ -382,9 +382,10 @@ to bulk of the coarse MSB switch. The smallest amplitude, 0.40 V at slow on the 
 band (coarse 127), lies outside the bands that reach 4.9 to 5.1 GHz. The runs at the
 crossings of the ranges are kept in the document "Crossings of the ranges".
 
-.. figure:: img/tuning_tt.png
+.. figure:: img/tuning_corners.png
 
-   Bands of the fit and the four tank transients, dco bench at tt, extracted bank.
+   Bands of the fit and the four tank transients at tt, slow and fast, dco bench, extracted
+   bank, CI run of commit f691f26 (``make plots``).
 
 Bank bench
 ----------
@@ -599,7 +600,8 @@ pushing (-5.33 against -4.43 MHz/mA).
 
 .. figure:: img/phase_noise_tt.png
 
-   Phase noise by group against offset, dco_noise bench at tt, extracted bank.
+   Phase noise by group against offset, dco_noise bench at tt, extracted bank, CI run of
+   commit f691f26 (``make plots``).
 
 The ISF's fit residual was 0.7 to 2.0% of its rms, and the 20 fC kicks lay within 0.6
 to 3.8% of the fit. The row is met at every corner. The bench takes about 5 CPU-minutes a

@@ -27,7 +27,7 @@ ref_in 156.25 MHz ─► refrx ─ ref ─┬───────────�
 
 ## Results
 
-Every figure below is from one run of `signoff run signoff/pll.toml`, the whole CI run of this revision (commit 4211167). The bank is drawn, and every bench that holds it simulates its extraction (Magic's capacitance, fingers joined, doc/dco.rst); every other block is its schematic. Limits are the specification's. Model rows come from the model bench, whose block runs are made at the same corner in the same run; every other row is transistors. Misses and open items stand in `signoff/pending`.
+Every figure below is from one whole CI run of this revision's code (commit f691f26, `bash .ci/run` on a fresh clone: `signoff run signoff/bank.toml` and `signoff run signoff/pll.toml`). The bank is drawn, and every bench that holds it simulates its extraction (Magic's capacitance, fingers joined, doc/dco.rst); every other block is its schematic. Limits are the specification's. Model rows come from the model bench, whose block runs are made at the same corner in the same run, the flow rows from the logic routed by the stock OpenROAD flow, and every other row is transistors. Misses and open items stand in `signoff/pending`, and the datasheet (doc/datasheet.rst) holds the same figures with the pins, registers and operating conditions.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -44,17 +44,22 @@ Every figure below is from one run of `signoff run signoff/pll.toml`, the whole 
 | Output duty cycle (duty_cycle) | 47 to 53% | 49.62 to 50.29 | 49.48 to 50.40 | 49.61 to 50.30 | duty, 20 samples |
 | Divider ratio (divide_ratio, own row) | 32 | 32 | 32 | 32 | divider |
 | div8 illegal starts of 16 (div8_self_correcting, own row) | 0 | 0 | 0 | 0 | div8_states |
-| Loop bandwidth in tracking gear (loop_bandwidth) | 1.4 to 2.6 MHz | 1.61 | 1.51 | **2.91, missed** | model |
-| Integrated jitter, 10 kHz to 78 MHz (jitter, stretch 1.6) | at most 2.0 ps | 0.200 | 0.265 | 0.204 | model, from device noise |
-| Lock from reset (lock_time) | at most 10 µs | **10.58, missed** | **11.39, missed** | 9.10 | model, worst of 32 starting phases and tunings |
+| Loop bandwidth in tracking gear (loop_bandwidth) | 1.4 to 2.6 MHz | 1.96 | 1.74 | 1.87 | model, two-lag calibration |
+| Integrated jitter, 10 kHz to 78 MHz (jitter, stretch 1.6) | at most 2.0 ps | 0.203 | 0.270 | 0.210 | model, from device noise |
+| Lock from reset (lock_time) | at most 10 µs | 8.90 | 9.92 | 8.90 | model, worst of 32 starting phases and tunings |
 | Closed loop phase error, last 32 cycles (lock_typical) | at most 15 ps | 8.18 | | | loop, whole transistor loop |
 | Closed loop phase error at every corner (lock_corners) | at most 15 ps | 8.18 | 10.42 (settling run) | **not run** | loop: whole transistor loop at tt, settling run at slow |
 | Model against transistors on a phase step (model_agreement) | at most 20% | 8.92 | 9.67 (against the settling run) | **not run** | loop |
 | Settled mean error at the detector pins (printed) | | -2.80 ps (last 32 cycles -8.18 to +5.94 ps) | -2.97 ps (settling run, -10.42 to +2.85 ps) | | loop |
-| Supply power in closed loop (power) | at most 50 mW | 23.82 | | | loop |
+| Supply power in closed loop (power) | at most 50 mW | 23.82 | | | loop, analog blocks and kit buffers |
 | Logic bench failures and cases (logic_bench, logic_cases) | 0, at least 3 | 0 of 20 | | | logic, RTL in Icarus around the phase-domain model |
+| Worst setup slack, slow and fast Liberty, 5% derate (flow_setup) | at least 0 ns | **-9.36, missed** (slow; -0.28 at fast) | | | flow, routed logic |
+| Worst hold slack (flow_hold) | at least 0 ns | 0.056 (fast; 0.207 at slow) | | | flow, routed logic |
+| Routing and antenna violations (flow_violations) | 0 | 0 | | | flow, routed logic |
+| Derate read back from the timing (flow_derate) | at least 5% | 5.00 | | | flow, routed logic |
+| Logic power at typical (printed) | | 32.4 mW | | | flow, OpenSTA, 0.10 toggles a cycle on every input |
 
-The drawn bank (layout/bank.py, 668.6 µm by 73.0 µm) passes `signoff run signoff/bank.toml` in the same CI run: the kit's KLayout DRC finds nothing, Magic and netgen match its 150 devices and 33 ports, and the row bank_fine_step holds at every corner. With the extraction, the loop bandwidth at fast and the lock time at tt now miss. Both stand on the open list with their likely causes (doc/model.rst).
+The drawn bank (layout/bank.py, 668.6 µm by 73.0 µm) passes `signoff run signoff/bank.toml` in the same CI run: the kit's KLayout DRC finds nothing, Magic and netgen match its 150 devices and 33 ports, and the row bank_fine_step holds at every corner. The loop bandwidth at fast and the lock time at tt and slow, which missed with the extracted bank, are met: the calibration now works on the difference of the decision correlations at lags 6 and 2, which the DCO's flicker moves far less than a single lag, and the lock detector no longer sends a converging tracking gear back to ACQUIRE (doc/model.rst, doc/logic.rst, doc/failures.rst). The lock time at slow keeps 0.08 µs of margin. The routed logic misses setup on the band search's multiplier and the PI filter's adders, and its power of 32.4 mW brings the IP's total at tt to 56.2 mW against the 50 mW of the architecture's budget (both listed).
 
 The transistor loop at tt is every analog block as a kit netlist, with the logic in d_cosim and kit buffers between them. The reference enters through the IP's own receiver (refrx), and the logic clock and the frequency counter take their own buffers off both detector pins. The bench measures the DCO in the whole loop with the logic held in reset, sets the coarse and fine presets for 5.000 GHz by secant steps, places the reference 100 ps ahead of the divider and runs an acquire gear (Ki 1/64 LSB, 10 updates) and a faster tracking gear than the product's, both register settings of the product (doc/loop.rst). At slow the specification's two runs take its place: the settling run with the behavioural DCO and divider fitted at the corner, with refrx, div8's output stage, the detector and the logic real, and ten reference cycles on the whole transistor loop started in lock, which counted 32 DCO cycles a reference cycle and moved the DCO by +4154 and -3990 kHz after div late and early. At fast every transistor run of the loop's netlist falls to time steps below 0.2 ps about 7 ns after start, and the bench stops there with an error until the cause is found (lock_corners, model_agreement and loop_mean_error stay listed, doc/failures.rst).
 
@@ -63,6 +68,21 @@ The logic (rtl/) holds the sequencer, the two-edge Gray frequency counter with t
 Four planted faults, each a patch applied to a copy by signoff, were caught in the same run: div8's self-correcting term taken from the wrong stage (div8_self_correcting), the counter's Johnson pick inverted (logic_bench) and the detector's output buffer on the wrong latch node (jitter, through the model) in signoff/pll.toml, and the one-LSB fine unit's gate via stack starting a level too high in layout/bank.py (lvs) in signoff/bank.toml.
 
 `make crossings` runs each block's shortest bench once at the crossings of the ranges, outside CI (doc/crossings.rst). Every row those benches carry was met there except the detector's nominal offset at slow devices and cold (10.21 ps, listed). `make drift` runs the DCO with the bias block and the loop's loads for 400 ns at tt (0.08 fine LSB of drift after 60 ns, doc/dco.rst).
+
+## Release
+
+One run of `signoff run signoff/pll.toml --release` on commit 23acd18 (the circuits and logic of the CI run of commit 4211167, with the model bench's stage-noise runs in folders of their own) ended SIGNOFF FAIL: 15 of the 23 specification items passed, and the three planted faults of signoff/pll.toml were caught. `signoff run signoff/bank.toml --release` on the same commit ended SIGNOFF PASS (DRC clean, LVS matched, the extraction checked, bank_fine_step met at every corner, the layout fault caught). The items that stopped the release, and where each stands in the CI run of this revision:
+
+| Item | In the release run | In the CI run of this revision |
+|---|---|---|
+| loop_bandwidth | 2.91 MHz at fast, missed | 1.96, 1.74 and 1.87 MHz at tt, slow and fast, met |
+| lock_time | 10.58 µs at tt and 11.39 µs at slow, missed | 8.90, 9.92 and 8.90 µs, met |
+| lock_corners | not measured at fast: every transistor run of the loop there falls to time steps below 0.2 ps | unchanged, listed |
+| model_agreement | not measured at fast, for the same reason | unchanged, listed |
+| flow_setup | no flow bench yet | -9.36 ns at slow and -0.28 ns at fast, missed, listed with five attempts |
+| flow_hold, flow_violations, flow_derate | no flow bench yet | hold 0.056 ns, no violation, derate 5.00%, met |
+
+Every other row and part that is not yet met stands in signoff/pending with its reason, and a release waits for them too. The row with three or more recorded attempts that still misses is flow_setup (five attempts, doc/failures.rst, Logic flow; the two RTL attempts, -0.70 and -1.34 ns at slow, are not kept because they lengthen the band search past the lock-time margin at slow), and it is not yet shown out of reach, because the multiplications can overlap the counting windows. lock_time, with three attempts that missed, is met by the fourth and fifth (doc/failures.rst, Lock time), with 0.08 µs to spare at slow.
 
 ## Commands
 
