@@ -445,22 +445,23 @@ Clock groups are not used, because OpenSTA lets them override the bounds on the 
 
 The flow repairs timing at the slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners together (``CORNERS = slow fast``). The bench ``bench/flow.py`` then times the routed design once for each corner, with that corner's Liberty alone, the SDC and the flow's extracted SPEF, and reads the derate back as the ratio of a register endpoint's arrival with and without the SDC's derates. Power is taken at the typical Liberty (1.2 V, 25 °C) on the routed netlist and SPEF, with an activity of 0.1 toggles a clock period on every data input and both clocks at 156.25 MHz. ``make flow`` runs the bench in ``build/flow/bench``.
 
-Results of ``signoff sim signoff/pll.toml flow`` on commit 7e4563e of the flow branch, from the routed logic:
+Results of the flow bench in the whole CI run of commit f691f26, from the routed logic (the first column), and of ``signoff sim signoff/pll.toml flow`` on commit 7e4563e, before the lock detector and calibration changes:
 
-=============================  ==========  =============
-Figure                         Value       Specification
-=============================  ==========  =============
-Worst setup slack              -10.58 ns   at least 0
-Worst hold slack               0.056 ns    at least 0
-Route and antenna violations   0           0
-Derate                         5.00%       at least 5%
-Cells                          19373
-Area                           219034 µm²
-Power at typical               37.2 mW
-Flow CPU time                  61.7 min
-=============================  ==========  =============
+=============================  ============  ============  =============
+Figure                         f691f26 (CI)  7e4563e       Specification
+=============================  ============  ============  =============
+Worst setup slack              -9.36 ns      -10.58 ns     at least 0
+Setup slack at fast            -0.28 ns      -0.71 ns
+Worst hold slack               0.056 ns      0.056 ns      at least 0
+Route and antenna violations   0             0             0
+Derate                         5.00%         5.00%         at least 5%
+Cells                          18877         19373
+Area                           214288 µm²    219034 µm²
+Power at typical               32.4 mW       37.2 mW
+Flow CPU time                  73.3 min      61.7 min
+=============================  ============  ============  =============
 
-The worst setup slack is -10.58 ns at slow and -0.71 ns at fast, at the band search's ``numerator`` register and the PI filter's ``code``, whose arithmetic takes about 17 ns at slow in one clk_ref cycle. No repair in the flow closes them (Design failures, Logic flow), and the RTL must spread them over more cycles. Hold is 0.203 ns at slow and 0.056 ns at fast. Detailed routing ended with no violation after 5 iterations, and check_antennas found no net or pin violation. The flow took 61.7 CPU-minutes (34 minutes on 2 threads), of which detailed routing took 47, against the 8 CPU-minutes in the architecture's CI budget. The power at typical is 37.2 mW against the 2 mW that the architecture's budget gives the logic. Of it, 19.5 mW is in the combinational logic, 9.3 mW in the flip-flops and 8.3 mW in the clock tree. The RTL has about 1000 flip-flops, every one clocked on every cycle with no clock gate.
+On commit 7e4563e the worst setup slack was -10.58 ns at slow and -0.71 ns at fast, at the band search's ``numerator`` register and the PI filter's ``code``, whose arithmetic takes about 17 ns at slow in one clk_ref cycle. No repair in the flow closes them (Design failures, Logic flow), and the RTL must spread them over more cycles. Hold was 0.203 ns at slow and 0.056 ns at fast. Detailed routing ended with no violation after 5 iterations, and check_antennas found no net or pin violation. The flow took 61.7 CPU-minutes (34 minutes on 2 threads), of which detailed routing took 47, and 73.3 CPU-minutes (39.8 minutes) in the CI run with the machine full, against the 8 CPU-minutes in the architecture's CI budget. The power at typical was 37.2 mW (32.4 mW in the CI run) against the 2 mW that the architecture's budget gives the logic. Of it, 19.5 mW is in the combinational logic, 9.3 mW in the flip-flops and 8.3 mW in the clock tree. The RTL has about 1000 flip-flops, every one clocked on every cycle with no clock gate.
 
 Not run
 -------
