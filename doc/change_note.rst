@@ -43,8 +43,8 @@ Coil-limited Q
 --------------
 
 The kit has no inductor model, and the specification sets the coil as a pi network with a
-Q of 10. The tank Q is then 8.3 at tt, 5.8 at slow and 12.2 at fast (doc/dco.rst, Leeson
-budget), and the fine bank, the pair and the next stages together hold it near 50. The
+Q of 10. The tank Q is then 8.35 at tt, 5.86 at slow and 12.22 at fast (dco_noise bench,
+extracted bank, CI run of commit f691f26; doc/dco.rst, Leeson budget), and the fine bank, the pair and the next stages together hold it near 50. The
 Leeson budget rests on the coil, and the phase noise margin comes from the amplitude that
 the tail current buys, not from the varactor. The striped-conductor coil of the thesis
 (Ch. 4-3 and 4-4) and the report (Sec. 4(2), equations 11 to 17) is modelled as a second
@@ -57,7 +57,7 @@ A digital loop needs equal, monotonic steps and no analog control node, so every
 is either inverted or depleted and the frequency follows the number of units on. The
 published varactors are tuned continuously between 0 and 1.2 V on the back gate, where the
 capacitance per volt and its noise sensitivity change along the curve. Each unit here sits
-behind a series cap_cmim, which scales the change of its fingers down to 77 aF a least
+behind a series cap_cmim, which scales the change of its fingers down to 77 aF (schematic) a least
 significant bit and keeps the gate near its bias (about a fifth of the swing reaches it).
 The published design needs no series cap. The inverted channel, contacted at source and
 drain, takes the place of the back gate in ρ\ :sub:`b`. The kit's own varactor

@@ -194,7 +194,8 @@ by the tail current, which Leeson's formula leaves out. The passive groups alone
 Leeson's figure with F = 1 (doc/dco.rst, Phase noise).
 
 With the striped-conductor coil in place of the product coil, the same bench gives -116.21,
--112.77 and -107.97 dBc/Hz at tt, slow and fast (``make striped_coil``, extracted bank), better
+-112.77 and -107.97 dBc/Hz at tt, slow and fast (one run of ``make striped_coil`` on commit 555feef, coil and core
+schematics with the extracted bank), better
 at tt and slow and worse at fast, so the product keeps its coil (doc/dco.rst, Striped coil).
 
 .. figure:: img/phase_noise_tt.png

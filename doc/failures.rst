@@ -286,6 +286,12 @@ Stage noise runs without an AC source
 Two stage runs in one folder
    The model bench runs two stage-noise jobs at a time, and both wrote and read ``.spiceinit`` in one folder. In one whole CI run, on the copy with the planted detector fault, one ngspice read the file while the other thread was rewriting it, loaded no device models and stopped on an unknown model at tt, so the fault was not judged. Each stage now runs in a folder of its own, and the runner writes ``.spiceinit`` whole under a temporary name and renames it into place.
 
+Model bench time-out under load
+   With the machine full (a whole sign-off run and three helpers' benches), one model bench run at tt took over 20 minutes of wall time for about 12 CPU-minutes and was stopped by its time-out, so it printed no figure. The bench's limit is now 40 minutes, and in the CI run of commit f691f26 it took 14 to 15 CPU-minutes a corner.
+
+Stale Leeson table
+   The Leeson budget in the document "DCO tank" still held the figures of the schematic bank after the drawn bank was extracted (Rp 156, 113 and 222 Ω). It now holds the dco_noise bench's figures on the extracted bank (157, 113 and 225 Ω), and the datasheet takes its table from the same run.
+
 Loop bandwidth and the calibration target
    Each attempt is one model bench run (``signoff sim signoff/pll.toml model``, model) with the calibration converged and then frozen.
 
