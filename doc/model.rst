@@ -124,7 +124,7 @@ At 2 MHz the lag-6 correlation is -0.010 at tt and about +0.021 at fast, which i
 
 Earlier sweeps, with the bias block's earlier core (flicker corner 3.96 MHz at tt), showed the same. A target of -8/128 on the difference held 1.96 MHz with no flicker, 2.02 MHz with a flicker coefficient three times the tt figure and 2.02 MHz with the detector noise cut from 553 to 300 fs, while the correlation at lag 6 alone near 2 MHz was about -0.025 with no flicker and +0.001 with the tt flicker.
 
-The difference still follows the white noise at the detector. With the tt tuning and flicker, 150 fs of detector noise and 100 fs of reference jitter, the Python loop (model, runs of the calibration's review on the fitted tt figures of a model bench run of commit 1c7da19) calibrated to 1.12 MHz, and with 250 fs and 127 fs to 1.67 MHz. The target of -7/128 therefore holds the row for detector noise of about 250 fs and more, and the model bench measures 353 to 850 fs at the three corners (design review, row C4).
+The difference still follows the white noise at the detector. With the tt tuning and flicker, 150 fs of detector noise and 100 fs of reference jitter, the Python loop (model, runs of the calibration's review on the fitted tt figures of an earlier model bench run with the extracted bank, whose commit was not recorded) calibrated to 1.12 MHz, and with 250 fs and 127 fs to 1.67 MHz. The target of -7/128 therefore holds the row for detector noise of about 250 fs and more, and the model bench measures 353 to 850 fs at the three corners (design review, row C4).
 
 These settings are the model's. The logic's reset values (lag 8 alone, target 5/128, blocks of 2^8, Kp mantissa 34) came from the phase-domain environment with 100 fs of decision noise, and the Python loop with this revision's noise gives 0.63 to 0.95 MHz with them, so the two are not reconciled yet (listed, calibration_registers). The model's settings cannot simply become the reset values, because the logic bench's calibration cases run at the environment's default noise of 100 fs, where the model's settings calibrate a tt run to a quarter of the cases' nominal mantissa (document "Loop logic", section "Loop-gain calibration").
 
