@@ -23,9 +23,14 @@ test: build pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the bank's configuration runs beside the loop's on two cores, its output shown after
 signoff: build
-	$(SIGNOFF) run $(BANK_CONFIG)
-	$(SIGNOFF) run $(CONFIG)
+	mkdir -p build
+	$(SIGNOFF) run $(BANK_CONFIG) -j 2 > build/signoff_bank.log 2>&1 & bank=$$!; \
+	$(SIGNOFF) run $(CONFIG); pll=$$?; \
+	wait $$bank; bank=$$?; \
+	echo "signoff run $(BANK_CONFIG):"; cat build/signoff_bank.log; \
+	test $$pll -eq 0 && test $$bank -eq 0
 
 loop dco dco_noise model bbpd duty divider div8_states: build
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
