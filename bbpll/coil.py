@@ -68,6 +68,24 @@ def dc_resistance(length, width, temp=NOMINAL_TEMP, thickness=THICKNESS):
     return resistivity(temp) * length / (width * thickness)
 
 
+def dc_share(length, width, frequency, temp=NOMINAL_TEMP, thickness=THICKNESS):
+    """DC part of a plain conductor's resistance at frequency, the rest being the skin effect's."""
+    return dc_resistance(length, width, temp, thickness) / ac_resistance(length, width, frequency, temp=temp,
+                                                                         thickness=thickness)
+
+
+def split_resistance(resistance, share, temp):
+    """Resistance at temp of a conductor with resistance at 27 C, of which share is the DC part.
+
+    The DC part follows the resistivity and the skin part its square root, as for a skin
+    thin against the metal.
+    """
+    if not 0 <= share <= 1:
+        raise CoilError("DC share %g is outside 0 to 1" % share)
+    scale = resistivity(temp) / RESISTIVITY
+    return resistance * (share * scale + (1 - share) * math.sqrt(scale))
+
+
 def high_frequency_ratio(width, stripes, thickness=THICKNESS):
     """Striped against plain resistance in the limit of a thin skin, (W + T) / (W + nT)."""
     return (width + thickness) / (width + stripes * thickness)

@@ -1,4 +1,6 @@
 import math
+import re
+from pathlib import Path
 
 import pytest
 
@@ -70,3 +72,52 @@ def test_bad_inputs():
         coil.striped(0.6e-9, 2 * PLAIN_HALF, 5e9, 3)
     with pytest.raises(coil.CoilError):
         coil.outline(0.6e-9, 1e3, 5e9)
+
+
+def test_split_resistance_known_answer():
+    # 3 / TC1 above 27 C the resistivity is four times its value, and its root twice
+    hot = 27 + 3 / coil.TC1
+    assert coil.split_resistance(1.0, 0.75, hot) == pytest.approx(3.5, rel=1e-9)
+    assert coil.split_resistance(1.0, 0.75, 27) == pytest.approx(1.0, rel=1e-12)
+    assert coil.split_resistance(2.0, 1.0, 105) == pytest.approx(2.0 * (1 + coil.TC1 * 78), rel=1e-12)
+    with pytest.raises(coil.CoilError):
+        coil.split_resistance(1.0, 1.2, 27)
+    with pytest.raises(coil.CoilError):
+        coil.split_resistance(1.0, -0.1, 27)
+
+
+def product_coil_share():
+    width, radius = coil.outline(0.6e-9, 2 * PLAIN_HALF, 5e9)
+    return coil.dc_share(2 * math.pi * radius, width, 5e9), width, radius
+
+
+def test_product_coil_split_between_whole_tc_and_full_working():
+    share, width, radius = product_coil_share()
+    assert share == pytest.approx(0.7606, abs=5e-4)
+    for temp in (-40, 105):
+        whole = 2 * PLAIN_HALF * (1 + coil.TC1 * (temp - 27))
+        full = coil.ac_resistance(2 * math.pi * radius, width, 5e9, temp=temp)
+        split = coil.split_resistance(2 * PLAIN_HALF, share, temp)
+        assert min(whole, full) < split < max(whole, full)
+        assert split == pytest.approx(full, rel=0.025)
+
+
+def test_product_coil_netlist_follows_the_split():
+    share, _, _ = product_coil_share()
+    text = (Path(__file__).resolve().parents[1] / "spice" / "coil.sp").read_text()
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^(r\w+) \w+ \w+ \{([\d.]+) \* coil_r\}(.*)$", line)
+        if match:
+            values[match.group(1)] = (float(match.group(2)), dict(re.findall(r"(tc\d)=(\S+)", match.group(3))))
+    assert set(values) == {"rdca", "rskina", "rdcb", "rskinb"}
+    for side in "ab":
+        dc, dc_tc = values["rdc" + side]
+        skin, skin_tc = values["rskin" + side]
+        assert dc == pytest.approx(PLAIN_HALF * share, abs=1e-4)
+        assert dc + skin == pytest.approx(PLAIN_HALF, abs=1e-9)
+        assert float(dc_tc["tc1"]) == pytest.approx(coil.TC1)
+        assert "tc2" not in dc_tc
+        # square root of 1 + a dT to second order: 1 + a dT / 2 - a^2 dT^2 / 8
+        assert float(skin_tc["tc1"]) == pytest.approx(coil.TC1 / 2)
+        assert float(skin_tc["tc2"]) == pytest.approx(-coil.TC1 ** 2 / 8, rel=1e-3)
