@@ -32,10 +32,29 @@ Coil
 
 The kit has no inductor, so the coil is a pi model: two uncoupled halves of 0.3 nH,
 each with 0.94 Ω in series, and 25 fF from each end to the substrate. This gives
-0.6 nH and Q = 10 at 5 GHz and 27 °C. The series resistance follows the TopMetal2
-sheet resistance coefficient of 3800 ppm/K from the SG13G2 Process Specification,
-Sec. 2.13, and the corner parameter coil_r. The inductance follows coil_l. A second
-model with a striped conductor is described under Striped coil.
+0.6 nH and Q = 10 at 5 GHz and 27 °C. The inductance follows coil_l, and the series
+resistance follows the corner parameter coil_r and the temperature.
+
+Each half's series resistance is two resistors: the DC part, 0.7168 Ω, and the part that
+the skin effect adds at 5 GHz, 0.2257 Ω. The split is the plain outline's DC share at
+5 GHz and 27 °C, 0.7606, from the working under Striped coil. The DC part follows the
+TopMetal2 sheet resistance coefficient of 3800 ppm/K from the SG13G2 Process
+Specification, Sec. 2.13. The skin part goes as ρ/δ, the square root of the resistivity,
+which the resistor takes to second order (tc1 1900 ppm/K, tc2 -1.805 ppm/K²).
+
+=============================================  ========  ========  ========
+Coil series resistance at 5 GHz (Ω, coil_r 1)  -40 °C    27 °C     105 °C
+=============================================  ========  ========  ========
+coil, DC and skin parts                        1.459     1.885     2.372
+TC1 on the whole resistance (earlier model)    1.405     1.885     2.444
+full skin-effect working (Striped coil)        1.491     1.885     2.336
+=============================================  ========  ========  ========
+
+The square-root rule assumes a skin thin against the metal, while at 5 GHz the 3 µm
+TopMetal2 is only 2.0 to 2.7 skin depths thick, so the model still lies 2.1% below the
+full working at -40 °C and 1.5% above it at 105 °C. The earlier model was 5.8% below
+and 4.6% above. ``tests/test_coil.py`` holds the netlist's values to the working. A
+second model with a striped conductor is described under Striped coil.
 
 Core
 ----
@@ -368,6 +387,9 @@ model_error_khz         -3.9 (-0.1)        154.7 (55.6)       -533.4 (26.8)
 cpu_s                   187 (131)          170 (147)          213 (133)          240 (budget)
 ======================  =================  =================  =================  =================
 
+These runs applied TC1 to the coil's whole resistance. The figures with its present
+split are under Coil skin effect against temperature.
+
 The extraction lowered the top of the range by about 1.5% and the fixed cap was cut by
 31 fF to bring it back (document "Design failures", section "Bank layout"). The fine step
 fell by 1 to 8%, because the wiring capacitance on each gate node takes a share of the
@@ -592,7 +614,9 @@ leeson_1mhz_dbc                         -120.22   -115.97   -125.17
 cpu_min                                 6.98      5.68      6.07      5 (budget)
 ======================================  ========  ========  ========  =================
 
-On the schematic bank the same bench gave -114.02, -111.83 and -112.69 dBc/Hz (CI run of
+These runs applied TC1 to the coil's whole resistance (see Coil skin effect against
+temperature for the present coil). On the schematic bank the same bench gave -114.02,
+-111.83 and -112.69 dBc/Hz (CI run of
 the revision before the drawing). The extraction moves the total by 0.3, 0.2 and
 -1.4 dB. At fast the band for 5 GHz moved from coarse 96 to 91, the amplitude rose
 slightly, and the tail path's 1/f noise, which sets the total there, rose with the
@@ -621,6 +645,55 @@ the row missed at fast. Every device on pgate and ngate now has twice the length
 the width (four times the area, the same W/L), which lowers the core's 1/f noise in the
 tail current. The reset itail moved by -0.1% at tt, +3.7% at slow and -4.3% at fast
 (bias bench). The table above is from the longer devices.
+
+Coil skin effect against temperature
+------------------------------------
+
+With the coil's temperature coefficient on its DC part alone (section Coil), the coil
+loses about 3% less at 105 °C and 4% more at -40 °C than with TC1 on its whole
+resistance. Each column below is one run of ``signoff sim signoff/pll.toml dco --corner
+CORNER`` and one of ``signoff sim signoff/pll.toml dco_noise --corner CORNER`` on this
+branch before merge (coil and dco_core schematics, extracted bank, bias block at its
+reset trim). The CI figures in brackets are those of the tables above, with TC1 on the
+whole resistance.
+
+=====================  ===============  ===============  ===============  ===========
+Figure                 tt               slow             fast             limit
+=====================  ===============  ===============  ===============  ===========
+pn_1mhz_dbc            -114.31          -112.39          -114.10          -106
+(CI)                   (-114.32)        (-111.99)        (-111.30)
+leeson_1mhz_dbc        -120.22          -116.40          -124.80
+pn_tail_dbc            -119.55          -117.96          -118.61
+pn_bias_dbc            -117.95          -117.00          -116.65
+pn_coil_dbc            -125.20          -121.35          -130.15
+pushing (MHz/mA)       2.65             3.07             -3.62
+flicker_corner_khz     1068             809              3616
+f_min_ghz              4.561            4.307            4.831            4.9
+(CI)                   (4.561)          (4.303)          (4.832)
+f_max_ghz              5.420            5.183            5.633            5.1
+(CI)                   (5.420)          (5.179)          (5.628)
+fine_step_khz          120.5            144.7            101.1            200
+(CI)                   (120.5)          (145.6)          (100.4)
+amplitude_v            0.855            0.739            1.056
+vdev_max_v             1.231            1.163            1.387            1.5
+(CI)                   (1.231)          (1.162)          (1.415)
+cpu_min, dco           5.0              5.6              4.7
+cpu_min, dco_noise     14.64            10.78            10.24
+=====================  ===============  ===============  ===============  ===========
+
+At tt the coil is unchanged, and the runs repeat the CI figures within 0.01 dB. At slow
+(105 °C) the coil's lower loss lifts the amplitude by 3% and the phase noise improves by
+0.4 dB. At fast (-40 °C) the higher loss lowers the amplitude from 1.088 to 1.056 V, which
+takes 28 mV off the largest device voltage and brings the pushing by the tail current from
+-5.33 to -3.62 MHz/mA. The tail path's 1/f noise, which sets the total there, falls with
+it, and the phase noise improves by 2.8 dB, with the flicker corner at 3.6 MHz instead of
+8.2 MHz. Every row that the two benches feed is still met. The ISF's fit residual was
+0.6 to 2.0% of its rms, and the 20 fC kicks lay 1.2 to 3.8% off the fit. The CPU times
+were taken with the machine shared by other runs.
+
+The model bench fits its DCO to the dco bench at each corner. Its figures and the loop's
+elsewhere in these documents were made with TC1 on the whole resistance and were not
+run again.
 
 Striped coil
 ------------
@@ -693,8 +766,9 @@ some of the gain away, and that the model counts the coil's whole 1.885 Ω as co
 loss. Any substrate or via loss in it does not scale, and leaves less to gain.
 
 coil_striped therefore has 2 × 0.8865 Ω in series (the plain 0.9425 Ω times 0.9406), Q
-10.6 at 5 GHz and 27 °C. The resistors keep the plain coil's TC1 and coil_r, and the
-inductors coil_l, so that the two models differ in the ratio alone. At the corner
+10.6 at 5 GHz and 27 °C. The resistors keep TC1 on their whole resistance, as ``coil``
+had it when the runs below were made, and coil_r, and the inductors coil_l, so that the
+two models differed in the ratio alone. At the corner
 temperatures the ratio of the two models is therefore 1.8% above the equations' at
 -40 °C and 1.4% below it at 105 °C. Across the tuning range the ratio moves from 0.949 at 4.3 GHz
 to 0.934 at 5.6 GHz, and the resistor keeps its 5 GHz value, as in ``coil``.
