@@ -31,7 +31,7 @@ Singular matrix at slow and cold
    In the review's run at slow devices and cold (1.14 V, -40 °C, cap_cmim bcs) the dco bench's operating point warned of a singular matrix at the gate bias resistor of dco_core and recovered by gmin stepping, and ``bbpll.spice.run`` stopped the bench on the warning. The warning did not return at the crossing slow_cold of the crossings run (ss, res and cap bcs, coil_l 0.97, coil_r 0.9), where every tank and bank deck of the dco bench converged without it. Operating-point runs of the earlier bench's tank decks (ideal itail source, coarse 127, 0 and 102) also converged without it, with the present bank at res bcs, wcs and typ, and with the bank bias before the 0.5 mA string at res bcs. The cause was not found. The bench was left unchanged, so any singular matrix still stops it.
 
 Coil temperature coefficient on the whole resistance
-   The coil applied TopMetal2's DC coefficient of 3800 ppm/K to its whole 5 GHz series resistance, while the skin effect's share (0.24 of it at 27 °C) goes only as the square root of the resistivity. The full skin-effect working of the striped coil gave 4.6% less resistance at 105 °C and 5.8% more at -40 °C. Each half is now a DC resistor with TC1 and a skin resistor with the square root's second-order coefficients, with the same total at 27 °C. The model still lies 1.5% above the full working at 105 °C and 2.1% below it at -40 °C, because the metal is only 2.0 to 2.7 skin depths thick. The phase noise moved by -0.4 dB at slow and -2.8 dB at fast (document "DCO tank", section "Coil skin effect against temperature").
+   The coil applied TopMetal2's DC coefficient of 3800 ppm/K to its whole 5 GHz series resistance, while the skin effect's share (0.24 of it at 27 °C) goes only as the square root of the resistivity. It lay 4.6% above the full skin-effect working of the striped coil at 105 °C and 5.8% below it at -40 °C. Each half is now a DC resistor with TC1 and a skin resistor with the square root's second-order coefficients, with the same total at 27 °C. The model still lies 1.5% above the full working at 105 °C and 2.1% below it at -40 °C, because the metal is only 2.0 to 2.7 skin depths thick. The phase noise moved by -0.4 dB at slow and -2.8 dB at fast (document "DCO tank", section "Coil skin effect against temperature").
 
 Bank layout
 -----------
