@@ -165,7 +165,7 @@ vdivrst div_rst_source 0 pwl(0 {vdd} {DIV_RESET:.4e} {vdd} {DIV_RESET + 50e-12:.
 xdivrst div_rst div_rst_source vdd_stim 0 sg13g2_buf_1
 
 * the IP, detector trim at mid-code, itail trim at its reset code 00
-xpll ref_in ref_clk early div_clk div_count div_rst st0 st1 st2 st3
+xpll ref_in ref_clk early div_clk div_count div_rst st0 st1 st2 st3 tspc_count
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6
 + fine_t0 fine_t1 fine_t2 fine_t3 fine_t4 fine_t5 fine_t6 fine_t7
 + fine_t8 fine_t9 fine_t10 fine_t11 fine_t12 fine_t13 fine_t14

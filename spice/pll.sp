@@ -1,6 +1,6 @@
 * pll: every analog block of the transmit clock, below the logic
 
-.subckt pll ref_in ref_clk early div_clk div_count div_rst st0 st1 st2 st3
+.subckt pll ref_in ref_clk early div_clk div_count div_rst st0 st1 st2 st3 tspc_count
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6
 + fine_t0 fine_t1 fine_t2 fine_t3 fine_t4 fine_t5 fine_t6 fine_t7
 + fine_t8 fine_t9 fine_t10 fine_t11 fine_t12 fine_t13 fine_t14
@@ -37,6 +37,15 @@ xpd ref div_clk pd_trim0 pd_trim1 pd_trim2 pd_trim3 early vdd vss bbpd
 * one cell on each detector pin, so that ref and div_clk carry equal loads
 xref_buf ref_clk ref vdd vss sg13g2_buf_2
 xdiv_buf div_count div_clk vdd vss sg13g2_buf_2
+
+* frequency counter's tspc tap
+* five buffers bring the tspc edge to the counter with about div8's delay from in to st0..st3,
+* so that the counter reads the tspc level and the johnson state of one moment
+xtap1 tap1 div4 vdd vss sg13g2_buf_1
+xtap2 tap2 tap1 vdd vss sg13g2_buf_1
+xtap3 tap3 tap2 vdd vss sg13g2_buf_1
+xtap4 tap4 tap3 vdd vss sg13g2_buf_1
+xtap5 tspc_count tap4 vdd vss sg13g2_buf_1
 
 * wire estimates between blocks, 0.2 fF/um
 cw_outp outp vss 8f
