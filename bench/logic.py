@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 ENVIRONMENT = [ROOT / "model" / "pll_env.sv", ROOT / "model" / "pll_phase_tb.sv"]
 FITS = ROOT / "tests" / "cases" / "logic" / "dco_fit.txt"
+DELAYS = ROOT / "tests" / "cases" / "logic" / "counter_delays.txt"
 SEQUENCE = ROOT / "tests" / "cases" / "logic" / "cosim_sequence.txt"
 
 # the transistor loop bench compiles the wrapper from exactly these files
@@ -34,6 +35,27 @@ def read_fits(path=FITS):
         if len(words) == 4:
             fits[words[0]] = tuple(float(word) for word in words[1:])
     return fits
+
+
+def read_delays(path=DELAYS):
+    """Corner name to the tap's rise and the state pins' rise and fall delays (ps), from the case table."""
+    delays = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split("#")[0].split()
+        if not words:
+            continue
+        if len(words) != 10:
+            raise BenchError("%s: a corner needs the tap's delay and eight state delays: %s" % (Path(path).name, line))
+        values = tuple(float(word) for word in words[1:])
+        delays[words[0]] = {"tap": values[0], "rise": values[1:5], "fall": values[5:9]}
+    return delays
+
+
+def delay_args(delays):
+    """Plusargs of the environment for the counter's input delays of one corner."""
+    return ["+tspc_delay_ps=%.1f" % delays["tap"],
+            "+st_rise_ps=" + ",".join("%.1f" % value for value in delays["rise"]),
+            "+st_fall_ps=" + ",".join("%.1f" % value for value in delays["fall"])]
 
 
 def tuning(f_min_ghz, f_max_ghz, fine_step_khz):
@@ -205,14 +227,21 @@ def main():
         return ok, "%d losses, relock %.2f us" % (found["lock_losses"], found["relock_us"])
     bench.loop("loss_and_relock", ["+ref_step_ps=1000", "+ref_step_us=12", "+run_us=24"], relock_check)
 
-    # reference phase through the johnson wrap with the counter's clock-to-output delays
+    # reference phase through the johnson wrap, with the counter's input delays of each corner
     try:
-        found = figures(run(["vvp", "-n", counter_image], folder))
-        ok = found["counter_windows"] >= 400 and found["counter_errors"] == 0
-        bench.record("johnson_wrap", ok, "%d windows, %d beyond two counts, %d at two, largest %d" % (
-            found["counter_windows"], found["counter_errors"], found["counter_state_race"],
-            found["counter_largest_error"]))
-    except (BenchError, KeyError) as error:
+        details, ok = [], True
+        table = read_delays()
+        if set(table) != {"tt", "slow", "fast"}:
+            raise BenchError("counter delays for %s, not tt, slow and fast" % ", ".join(sorted(table)))
+        for corner in ("tt", "slow", "fast"):
+            found = figures(run(["vvp", "-n", counter_image] + delay_args(table[corner]), folder))
+            ok = ok and found["counter_windows"] >= 400 and found["counter_errors"] == 0
+            details.append("%s: %d windows, %d beyond two counts, %d at two, largest %d" % (
+                corner, found["counter_windows"], found["counter_errors"], found["counter_state_race"],
+                found["counter_largest_error"]))
+            print("johnson_wrap_at_two_%s = %d" % (corner, found["counter_state_race"]))
+        bench.record("johnson_wrap", ok, "; ".join(details))
+    except (BenchError, KeyError, ValueError) as error:
         bench.crashed = True
         bench.record("johnson_wrap", False, "no result: %s" % str(error).splitlines()[0])
 

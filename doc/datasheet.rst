@@ -55,7 +55,7 @@ The register port is synchronous to ref_clk, the reference after the receiver an
 buffer. Between the logic and the analog blocks run the codes (coarse, fine_t, fine_b), the
 trims (tail_trim, pd_trim), the bias enable, div8's reset, the detector's decision (early),
 the divided clock for the counter (div_count), div8's state (st0 to st3) and the tspc
-output. Their ports are listed in doc/logic.rst and doc/dco.rst.
+output through its tap (tspc_count). Their ports are listed in doc/logic.rst and doc/dco.rst.
 
 Registers
 ---------

@@ -36,7 +36,7 @@ The plan was reviewed before design by working concrete cases through it: headro
      - A reference edge inside the Gray counter's clock-to-output delay after the Johnson wrap reads 8 counts off.
      - high
      - Two Gray counters on opposite div_clk edges, the sampled Johnson state picks the copy farthest from its update.
-     - Built in ``pll_freq_counter`` (doc/logic.rst, Frequency counter). The logic bench's case johnson_wrap sweeps the reference phase through the wrap. A count two periods off from the tspc tap remains (listed, counter_tspc_tap).
+     - Built in ``pll_freq_counter`` (doc/logic.rst, Frequency counter). The logic bench's case johnson_wrap sweeps the reference phase through the wrap. The tspc output reaches the counter through a tap of five kit buffers whose delay is about that of the state pins, and the case runs with each corner's measured delays. A count two periods off remains in a few windows, from the spread of the state pins' own delays (document "Loop logic", section Frequency counter).
    * - 6
      - An NMOS-only pair gives (2/π)·I·Rp, so 6 mA gave 0.58 V at tt and 0.42 V at slow, with 5 dB less phase-noise margin and too little drive for cml_div2.
      - medium

@@ -34,7 +34,7 @@ Every cell is a hand-written subcircuit of kit devices, sized by hand from the g
      - 156.25 MHz CMOS, 50% duty
      - 0.12 mA
 
-The chain draws 3.1 mA (3.7 mW) at tt in the divider bench, against 5.4 mW in the power budget. div8's own current was read in a run of the detector bench's drive at tt with a supply of its own (schematic). The bias currents ibias_div (0.25 mA) and ibias_c2c (0.1 mA) are counted in the bias block.
+The chain draws 3.2 mA (3.8 mW) at tt in the divider bench with the counter tap, against 5.4 mW in the power budget. div8's own current was read in a run of the detector bench's drive at tt with a supply of its own (schematic). The bias currents ibias_div (0.25 mA) and ibias_c2c (0.1 mA) are counted in the bias block.
 
 cml_div2
 --------
@@ -99,10 +99,19 @@ Reset is synchronous. While rst is high every d input is low, so one clock edge 
      - 0 0 0 1
      - 1
 
+Counter tap
+-----------
+
+The frequency counter reads the tspc output's level as the lowest bit of its count and st0 to st3 as the next three, both through synchronizers on the same reference edge. Every rising edge of div4 changes one state pin, after div8's delay through its clock buffer, a flip-flop and two inverters. The tspc output therefore reaches the counter through a tap of its own in ``pll``, five sg13g2_buf_1 in series on div4, whose delay is about that of the state pins at every corner. A reference edge that falls between the tap's edge and the state pin's edge reads a count two DCO/2 periods off, so the counter's error follows the difference of the two delays. The tap's output is the port tspc_count of ``pll``.
+
+The state pins differ among themselves by up to 54 ps at tt, because q3 also drives d0's gate and the output stage, and a pin's rising and falling edges differ by 8 to 16 ps. The tap's delay lies within their range, 12 ps above their mean at tt. The first stage loads div4 like one more sg13g2_buf_1 input, and the tap draws about 0.1 mW.
+
 Verification
 ------------
 
 bench/divider.sp drives the whole chain from a differential sine through 75 ohm a side, which is half the tank's parallel resistance at tt, with its common mode at vdd like the coil's centre tap. The source's EMF is the stated level, so the level at the pins is a few percent lower. Ideal current sources (ibias_div, ibias_c2c) and an ideal 0.8 V source (vbias) outside the IP stand in for the bias block. Each block is loaded by the next. div_clk carries 10 fF for the detector's replica input stage and 10 fF of wire, and each state output carries 2 fF. rst is released 2 ns after the start, the first output cycle is skipped, and the next four are measured. div_ratio is the measured number of input cycles per output cycle and must be exactly 32, and duty_pct is the high time of div_clk over its period.
+
+The bench carries the counter tap on div4 as in ``pll``, with 2 fF on tspc_count, and measures the delays from a rising div4 edge at vdd/2 to the tap's rise and to each state pin's rise and fall (tap_rise_ps, st0_rise_ps to st3_fall_ps), over the third output cycle after reset, and tap_fall_ps from the falling div4 edge. Each delay is taken modulo the div4 period, so that the edge that caused it need not be found. st_mean_ps is the mean of the eight state delays and tap_skew_ps the tap's rise less that mean. No row reads them. ``tests/test_counter_tap_meas.py`` runs the same measures on pulses of known delay.
 
 The level (vin_diff, differential peak) and the frequency (f_in) are parameters that follow the corner's supply: 0.4 V at 5.45 GHz at slow (1.14 V), 1.24 V at 4.9 GHz at fast (1.26 V), and 1.06 V at 5.0 GHz at tt. A row's ``at`` (or ``--at`` on the command line) can override either, because the last .param wins.
 
@@ -131,6 +140,21 @@ bench/div8_states.sp holds 16 copies of div8, each started by initial conditions
      - tt, slow, fast
      - 1.25 GHz
      - illegal_starts 0
+
+The delays of the counter's inputs, from the divider bench on this branch before merge (``signoff sim signoff/pll.toml divider --corner CORNER``, schematic, one run a corner, 1.2, 1.0 and 1.3 CPU-minutes). The same runs gave div_ratio 32 and duty_pct 49.8, 49.7 and 49.9, and power_mw 3.84, 3.21 and 4.34 (3.74 at tt without the tap).
+
+================================  ===========  ===========  ===========
+Delay from the rising div4 edge   tt           slow         fast
+================================  ===========  ===========  ===========
+tap_rise_ps                       278.9        392.9        200.8
+tap_fall_ps (from the fall)       283.3        396.6        203.2
+state pins, rising                254.5-300.9  359.1-422.2  183.9-217.2
+state pins, falling               246.6-285.3  346.2-401.5  176.9-205.6
+st_mean_ps                        266.7        375.2        192.1
+tap_skew_ps                       12.2         17.7         8.8
+================================  ===========  ===========  ===========
+
+The tap follows the state pins across the corners within 5% of their mean. The eight delays of each corner are copied into ``tests/cases/logic/counter_delays.txt``, from which the logic bench's case johnson_wrap sets its environment (document "Loop logic", section Frequency counter).
 
 With plain Johnson feedback in place of the correcting term, div8_states prints illegal_starts = 8 at tt.
 

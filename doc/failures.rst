@@ -83,6 +83,9 @@ Measures evaluated twice
 cml2cmos duty at 53.6%
    The first inverter's PMOS was too weak. Widening it from 2 µm to 3 µm brought the duty at tt to 49.5%.
 
+State pins late against the environment
+   The phase-domain environment took 60 ps from a tspc rising edge to div8's state pins and 20 ps to the counter's tspc pin. The divider bench on transistors gave 246 to 301 ps to the state pins at tt, 346 to 422 ps at slow and 177 to 217 ps at fast, through div8's clock buffer, a flip-flop and two inverters. With those state delays and the tspc output on 20 ps, the counter's case read two counts off in 39 of 400 windows at tt. The counter now takes the tspc output through five sg13g2_buf_1 in ``pll`` (279, 393 and 201 ps), and the case runs with the measured delays of each corner. st3 stays 29 to 63 ps later than st2, because q3 also drives d0 and the output stage, and that spread is left in div8.
+
 Detector, bias and output buffer
 --------------------------------
 
@@ -160,7 +163,7 @@ Calibration start value ignored
    The calibration loaded ``kp_trk_m`` only in RESET, so a value written during BIAS_WAIT never took effect and every gain in the first correlation sweep was the default. The calibration now loads it whenever the loop core is held.
 
 Counter reads two periods off in a state race
-   The tspc level and the Johnson state are sampled at the same edge, and the state follows the tspc rising edge by div8's clock-to-output delay. With 60 ps of state delay and 20 ps on the tspc pin, 38 of 400 windows in the counter's bench case read two DCO/2 periods off. No logic reading of one level and one state can tell the two cases apart, so the case accepts two counts. A tspc tap delayed like the state pins narrows the race (4 windows at 70 ps, 20 at 100 ps), and the tap stays on the open list.
+   The tspc level and the Johnson state are sampled at the same edge, and the state follows the tspc rising edge by div8's clock-to-output delay. With 60 ps of state delay and 20 ps on the tspc pin, 38 of 400 windows in the counter's bench case read two DCO/2 periods off. No logic reading of one level and one state can tell the two cases apart, so the case accepts two counts. A tspc tap delayed like the state pins narrows the race (4 windows at 70 ps, 20 at 100 ps). The tap is now five kit buffers in ``pll``, and with each corner's measured delays the case reads two counts off in 4, 30 and 2 of 400 windows at tt, slow and fast, because the four state pins' own delays spread by 54 to 76 ps (see State pins late against the environment).
 
 Re-search blind to a DCO far beyond the fine range
    With the preset six bands off and the fine code at 255, the DCO sat 24 MHz below the target. The phase slipped a whole cycle about every 200 reference cycles, so the decisions alternated in runs of about 100, no 64 updates in a row were saturated, and the sequencer stayed in ACQUIRE with no status bit. The bench's failure case uses a coarse step a fifth of the fit, where each re-search moves the frequency little, and the far case stays on the open list.

@@ -60,7 +60,7 @@ Johnson index      Copy                        Last update of that copy
 
 div_clk rises between index 3 and 4 and falls between 7 and 0, so a copy that the reference edge catches in its update is never read, and the Gray code and the Johnson state each change one bit at a time. The snapshot in DCO/2 periods is ``{copy, index + 4, not tspc}``. A window count is the difference of two snapshots ``window`` cycles apart, and a window of 104 cycles (0.666 µs) counts 1664 DCO/2 periods at 5.0 GHz, so one count is 3.0 MHz of DCO frequency.
 
-The tspc level and the Johnson state are read at the same edge, and the state follows a tspc rising edge by div8's clock-to-output delay. A reference edge inside that delay reads the tspc level high with the state not yet advanced, which is two DCO/2 periods early. A window count is therefore within one count of the periods counted by the environment, and within two when one of its snapshots falls in that delay (38 of 400 windows in the bench's case with 60 ps of state delay and 20 ps on the tspc pin). The race narrows as the delay of the counter's tspc tap approaches that of the state pins: the same case gave 4 windows at two counts with 70 ps on the tspc pin and 20 with 100 ps. The tap is an open item of the analog side.
+The tspc level and the Johnson state are read at the same edge. The state follows a rising tspc edge by div8's delay from its clock to st0 to st3 (246 to 301 ps at tt on transistors), and the tspc output reaches the counter as tspc_count, through a tap of five kit buffers in ``pll`` with about the same delay (279 ps at tt, document "Feedback divider", section Counter tap). A reference edge between the tap's edge and the state pin's edge reads the level and the state of two different moments, which is two DCO/2 periods off. A window count is therefore within one count of the periods counted by the environment, and within two when one of its snapshots falls in that gap. The four state pins differ among themselves (by 54 ps at tt and 76 ps at slow), so no single tap meets all of them, and the bench's case johnson_wrap, run with each corner's measured delays, still reads two counts off in 4, 30 and 2 of 400 windows at tt, slow and fast. The case's reference walks about 15 ps a window, so every gap wider than that adds its crossings in full, which is why slow, with the widest spread, gives the most. With the same state delays and 20 ps on the tspc pin, as without the tap, the tt case gave 39.
 
 Band search
 -----------
@@ -327,8 +327,11 @@ Plusarg                      Default (tt)                Meaning
 ``+pd_meta_fs=``             5                           spread of random decisions
 ``+div_delay_ps=``           100                         tspc rising edge to div_clk
 ``+st_delay_ps=``            60                          tspc rising edge to st0..st3
+``+st_rise_ps=``             st_delay_ps                 tspc rising edge to the rise of st0, st1, st2, st3,
+                                                         four values separated by commas
+``+st_fall_ps=``             st_delay_ps                 the same, to their fall
 ``+count_delay_ps=``         150                         div_clk to div_count (buffer and counter clock)
-``+tspc_delay_ps=``          20                          tspc output to the counter's pin
+``+tspc_delay_ps=``          20                          tspc output through its tap to the counter's pin
 ``+ref_phase_ps=``           0                           reference phase against the DCO's start
 ``+ref_jitter_fs=``          20                          rms reference edge jitter
 ``+ref_mod_ps=``, ``_hz=``   0, 1e6                      sinusoidal reference phase modulation
@@ -343,6 +346,8 @@ Plusarg                      Default (tt)                Meaning
 ``+stats_from_us=``          off                         mean and rms phase error, decision correlations
 ``+trace=PATH``                                          one line a reference cycle
 ===========================  ==========================  =====================================================
+
+The state and tspc delays' defaults are estimates that predate the counter tap. Only johnson_wrap sets the measured ones, and every other case, the model bench's lock sweep among them, runs with the defaults.
 
 A trace line holds the time (ns), the phase error at the detector (ps, ±3200 when no divider edge is near), the coarse code, the fine code with its fraction, the state, the lock flag and the decision. The run prints ``lock_time_us`` (reset release to the first lock flag, -1 if never), ``locked``, ``state``, ``coarse``, ``fine``, ``fail``, ``cal_fail``, ``sat_fail``, ``researches``, ``cal_kp_m``, ``cal_limit``, ``phase_error_ps`` (largest absolute error from the first lock flag to the end, -1 without lock), ``lock_losses`` and ``relock_us``, and with ``+stats_from_us`` also ``mean_error_ps``, ``rms_error_ps`` and ``corr_1`` to ``corr_15``.
 
@@ -388,8 +393,9 @@ calibration_from_low             tracking Kp mantissa 8: within 0.7 to 1.4 of 33
 calibration_frozen               mantissa 135 with cal_freeze                              135
 calibration_cannot_converge      target -100/128: mantissa at 255 and cal_limit            255, cal_limit 1
 loss_and_relock                  1 ns reference step at 12 µs: loss, relock within 10 µs   1 loss, relock 4.51 µs
-johnson_wrap                     400 windows of 8 cycles as the reference walks through    0 beyond two counts, 38 at two
-                                 every Johnson state, counter delays of the environment
+johnson_wrap                     400 windows of 8 cycles as the reference walks through    0 beyond two counts at each corner,
+                                 every Johnson state, with each corner's tap and state     at two 4, 30 and 2 (tt, slow,
+                                 delays from ``tests/cases/logic/counter_delays.txt``      fast)
 registers                        reset values, two patterns, read-only status, unused      138 checks, 0 failed
                                  addresses, trims and enable
 reset_unknowns                   no x or z on any output from reset without a clock,       3169 checks, 0 failed
@@ -402,7 +408,7 @@ top_skip_matches_wrapper         ``pll_top`` with the search skipped and the wra
 synthesis                        Yosys ``read_slang``, ``synth -top pll_top``, no latch    13552 generic cells, no latch
 ===============================  ========================================================  ====================================
 
-The bench's fault, ``tests/faults/counter_pick_inverted.patch``, makes the counter read the copy nearest its update. On a patched copy the bench printed ``johnson_wrap`` as failed (15 windows off by 16 counts) and ``failures = 1``.
+The bench's fault, ``tests/faults/counter_pick_inverted.patch``, makes the counter read the copy nearest its update. On a patched copy the bench printed ``johnson_wrap`` as failed (15 windows off by 16 counts) and ``failures = 1``. With the measured delays of each corner, the counter's testbench on a patched copy read 12, 13 and 13 windows 16 counts off at tt, slow and fast (this branch before merge, run by hand).
 
 pytest runs ``tests/test_rtl.py`` (the loop core's filter and reset testbenches, its synthesis, the d_cosim smoke run and ``pll_gain_cal`` against the model's calibration) and ``tests/test_logic.py`` (the bench's helpers, lock at tt in the environment, the wrapper's recorded sequence, the product against the wrapper with the search skipped, and the fault patch's header).
 

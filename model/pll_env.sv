@@ -27,6 +27,8 @@ module pll_env (
   real    st_delay_ps   = 60.0;
   real    count_delay_ps = 150.0;
   real    tspc_delay_ps = 20.0;
+  real    st_rise_ps [4];
+  real    st_fall_ps [4];
   real    retime_ps     = 50.0;
   real    ref_phase_ps  = 0.0;
   real    ref_jitter_fs = 20.0;
@@ -40,6 +42,21 @@ module pll_env (
   localparam real PI    = 3.14159265358979;
 
   integer seed_dco, seed_ref, seed_pd;
+  string  delays_text;
+
+  // st0 to st3 in one plusarg, comma separated
+  task automatic read_delays(input string name, input logic rising);
+    real value [4];
+    if (!$value$plusargs({name, "=%s"}, delays_text))
+      return;
+    if ($sscanf(delays_text, "%f,%f,%f,%f", value[0], value[1], value[2], value[3]) != 4)
+      $fatal(1, "+%s= needs four delays separated by commas, got '%s'", name, delays_text);
+    for (int k = 0; k < 4; k++)
+      if (rising)
+        st_rise_ps[k] = value[k];
+      else
+        st_fall_ps[k] = value[k];
+  endtask
 
   initial begin
     void'($value$plusargs("inv_f2_base=%f", inv_f2_base));
@@ -55,6 +72,12 @@ module pll_env (
     void'($value$plusargs("st_delay_ps=%f", st_delay_ps));
     void'($value$plusargs("count_delay_ps=%f", count_delay_ps));
     void'($value$plusargs("tspc_delay_ps=%f", tspc_delay_ps));
+    for (int k = 0; k < 4; k++) begin
+      st_rise_ps[k] = st_delay_ps;
+      st_fall_ps[k] = st_delay_ps;
+    end
+    read_delays("st_rise_ps", 1'b1);
+    read_delays("st_fall_ps", 1'b0);
     void'($value$plusargs("ref_phase_ps=%f", ref_phase_ps));
     void'($value$plusargs("ref_jitter_fs=%f", ref_jitter_fs));
     void'($value$plusargs("ref_mod_ps=%f", ref_mod_ps));
@@ -118,7 +141,10 @@ module pll_env (
     else
       q_next = {q[2], q[1] & (q[0] | q[3]), q[0], !q[3]};
     q = q_next;
-    st      <= #(st_delay_ps * 1.0e3) q_next;
+    st[0]   <= #((q_next[0] ? st_rise_ps[0] : st_fall_ps[0]) * 1.0e3) q_next[0];
+    st[1]   <= #((q_next[1] ? st_rise_ps[1] : st_fall_ps[1]) * 1.0e3) q_next[1];
+    st[2]   <= #((q_next[2] ? st_rise_ps[2] : st_fall_ps[2]) * 1.0e3) q_next[2];
+    st[3]   <= #((q_next[3] ? st_rise_ps[3] : st_fall_ps[3]) * 1.0e3) q_next[3];
     div_clk <= #(div_delay_ps * 1.0e3) q_next[3];
   end
 

@@ -79,3 +79,40 @@ def test_fault_patch_says_it_is_deliberate():
     text = (ROOT / "tests" / "faults" / "counter_pick_inverted.patch").read_text()
     assert text.startswith("deliberate test bug")
     assert "rtl/pll_freq_counter.sv" in text
+
+
+def test_counter_delay_table_has_three_corners():
+    table = logic.read_delays()
+    assert set(table) == {"tt", "slow", "fast"}
+    for delays in table.values():
+        states = delays["rise"] + delays["fall"]
+        assert len(delays["rise"]) == 4 and len(delays["fall"]) == 4
+        assert min(states) < delays["tap"] < max(states)
+
+
+def test_read_delays_and_their_plusargs(tmp_path):
+    path = tmp_path / "delays.txt"
+    path.write_text("# corner tap st rise st fall\ntt 280 250 260 270 300 240 255 265 290\n")
+    table = logic.read_delays(path)
+    assert table == {"tt": {"tap": 280.0, "rise": (250.0, 260.0, 270.0, 300.0), "fall": (240.0, 255.0, 265.0, 290.0)}}
+    assert logic.delay_args(table["tt"]) == ["+tspc_delay_ps=280.0", "+st_rise_ps=250.0,260.0,270.0,300.0",
+                                             "+st_fall_ps=240.0,255.0,265.0,290.0"]
+    path.write_text("tt 280 250 260 270 300 240 255 265\n")
+    with pytest.raises(logic.BenchError):
+        logic.read_delays(path)
+    path.write_text("tt 280 250 260 270 300 240 255 265 x\n")
+    with pytest.raises(ValueError):
+        logic.read_delays(path)
+
+
+def test_state_delays_reach_the_counter(tmp_path):
+    sources = [ROOT / "model" / "pll_env.sv", ROOT / "bench" / "logic_counter_tb.sv"] + logic.RTL
+    image = logic.compile_image(tmp_path, "logic_counter_tb", sources, "counter")
+    matched = {"tap": 280.0, "rise": (280.0,) * 4, "fall": (280.0,) * 4}
+    found = logic.figures(logic.run(["vvp", "-n", image] + logic.delay_args(matched), tmp_path))
+    assert found["counter_windows"] == 400 and found["counter_state_race"] == 0, found
+    late = dict(matched, rise=(280.0, 280.0, 280.0, 330.0))
+    found = logic.figures(logic.run(["vvp", "-n", image] + logic.delay_args(late), tmp_path))
+    assert found["counter_state_race"] > 0 and found["counter_errors"] == 0, found
+    with pytest.raises(logic.BenchError):
+        logic.run(["vvp", "-n", image, "+st_rise_ps=280,280,280"], tmp_path)
