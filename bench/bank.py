@@ -113,6 +113,7 @@ def main():
     try:
         corner = spice.Corner()
         workdir = corner.dir / "bank"
+        (workdir / "bank.log").unlink(missing_ok=True)
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         log = spice.run(deck(corner), workdir, "bank")
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before

@@ -10,8 +10,8 @@ from bench.dco import BenchError, FINE_MAX, FINE_PINS, code_levels
 VDD = 1.2
 
 # stand-in bank: a fixed part, a shunt to vss on each side, and one capacitor a fine
-# pin across finep and finen, switched in while the pin is low. ngspice's sw element
-# stays open in an AC analysis, so a behavioural conductance does the switching.
+# pin across finep and finen, switched in while the pin is low. An sw element stayed open
+# in ngspice 45's AC analysis whatever its control, so a behavioural conductance switches.
 FIXED = 200e-15
 SHUNT = 20e-15
 LSB = 50e-18
