@@ -394,56 +394,106 @@ Bank bench
 ``signoff/bank.toml``, which limits the largest differential capacitance step between
 adjacent fine codes to 131 aF on the extracted bank. The bank is held at the tank's bias:
 outp, outn, finep and finen at vdd, fbias at 0.7 vdd, cbias at 0.25 vdd and the coarse
-code at 64. A 5 GHz differential sine drives finep and finen, and the same sine drives
-outp and outn, as the 1 Ω feed does in the tank. Its differential peak is the dco bench's
-amplitude_v at the corner (0.851, 0.706 and 1.087 V at tt, slow and fast), the tank's
-swing on the band that holds 5 GHz. The control pins sit at 0 or vdd as the logic drives
-them, so fine code k turns on the first ⌊k / 16⌋ units of fine_t and sets fine_b to
-k mod 16.
+code at 64. The control pins sit at 0 or vdd as the logic drives them, so fine code k
+turns on the first ⌊k / 16⌋ units of fine_t and sets fine_b to k mod 16.
 
-Every fine code from 0 to 255 is a transient of its own, all in one ngspice run whose
-control block alters the control pins between transients. Each transient runs four
-cycles with trap integration and a largest step of 1.1 ps. The capacitance is the cosine
-part of the differential current over the last two cycles, divided by ω and the
-differential peak. A missing or short transient fails the bench. fine_step_af is the
-largest \|C(k+1) − C(k)\|, fine_step_code the lower code of that pair, and fine_range_ff
-is C(0) − C(255). The bench probes the bank's ports only, so the flat extracted netlist
-runs unchanged once the layout is set in ``signoff/bank.toml``. Every code's capacitance
-is written to bank_caps.csv in the run's folder.
+One ngspice run steps through every fine code from 0 to 255. For each code the control
+block alters the fine pins and runs an AC analysis at 5 GHz about the code's own operating
+point. finep and outp carry 0.5 V and finen and outn the same in antiphase, as the 1 Ω
+feed gives them in the tank. The capacitance is the imaginary part of the differential
+current, half of i(finep) − i(finen), over ω and the 1 V differential drive, and each
+code's value is printed to the log as cap_NNN. A code that is missing, printed twice or
+unreadable, and a capacitance that is not finite or not positive, fail the bench.
+fine_step_af is the largest \|C(k+1) − C(k)\|, fine_step_code the lower code of that
+pair, fine_range_ff is C(0) − C(255), and fine_reversals counts the codes after which the
+capacitance does not fall (the bench lists them in a comment). Every code's capacitance
+is written to bank_caps.csv in the run's folder. The bench probes the bank's ports only,
+so the flat extracted netlist runs unchanged.
 
-Extracted bank (fingers joined). Each column is one corner of ``signoff run
-signoff/bank.toml`` on the revision that drew the bank, which passed DRC, LVS and the
-row at every corner and caught the layout fault. The schematic bank's figures follow in
-brackets (``signoff sim signoff/bank.toml bank --corner CORNER`` before the drawing).
+Small signal and the tank's swing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tank swings finep and finen by 0.72 to 1.09 V differential, but the series caps pass
+only part of it to the varactor gates. In an AC run at tt (extracted bank, coarse 64, run
+by hand with signoff's header), the gate node of the first unary unit carried 18% of
+finep's voltage with its control pin low (channel inverted) and 24% with it high
+(depleted), so no gate moves by more than about 130 mV peak at fast.
+
+Until this revision the bench ran one transient for each code under a 5 GHz sine of the
+dco bench's amplitude_v (0.855, 0.718 and 1.088 V differential peak at tt, slow and fast),
+four cycles at a largest step of 1.1 ps, and took the cosine part of the differential
+current over the last two cycles. Both benches were run on the same extracted netlist at
+every corner: the transient bench on this branch before the change (commit 0c5755a), the
+AC bench on this branch before merge, each with ``signoff sim signoff/bank.toml bank
+--corner CORNER``.
+
+==========================================  ===============  ===============  ===============
+Figure, extracted bank                      tt               slow             fast
+==========================================  ===============  ===============  ===============
+fine_step_af, transient (code)              75.80 (254)      81.81 (142)      68.81 (222)
+fine_step_af, AC (code)                     75.80 (142)      81.89 (158)      68.75 (206)
+AC less transient, every step (aF)          -0.02 to 0.07    -0.01 to 0.11    -0.12 to 0.20
+mean step, transient and AC (aF)            72.08, 72.11     79.42, 79.48     63.83, 63.85
+fine_range_ff, transient and AC             18.379, 18.388   20.251, 20.268   16.278, 16.281
+C at fine 0, transient and AC (fF)          278.11, 278.09   294.51, 294.50   260.34, 260.32
+swing's share of each code's C (aF)         14 to 22         7 to 25          17 to 20
+cpu_s, transient and AC                     1600, 14.6       1569, 17.3       1268, 28.0
+==========================================  ===============  ===============  ===============
+
+The swing adds 7 to 25 aF to the capacitance of every code (under 0.01%), and nearly the
+same to neighbouring codes, so it drops out of the steps. At tt and slow the difference
+between the benches follows a step's place in the binary count, the same in every block
+of 16 codes within 0.05 aF: the AC steps are up to 0.11 aF (0.14%) larger inside the count
+and 0.005 to 0.02 aF smaller at a unit boundary. At fast the difference scatters with no
+such pattern, and the transient's own repeated steps scatter as much (its tied largest
+steps spread over 0.2 aF at fast and 0.05 aF at tt, the AC bench's over 0.001 aF), so
+most of it is the transient's time-step error. Every step of the AC bench lies within
+0.20 aF (0.3%) of the transient's, and the largest step within 0.08 aF, above it at slow
+and below it at fast. The AC bench therefore stands in for the bank under the tank's
+swing, with more than 49 aF of margin to the limit at every corner.
+
+Both benches find the same largest steps, fine_b0 turning on beside fine_b1 and fine_b2
+at every code k from 118 on with k mod 8 = 6, so fine_step_code names one of them and can
+move from one run to the next. With the machine shared, the transient bench took 21 to 27
+CPU-minutes a corner here (666 to 681 s in the CI run of commit f691f26), the AC bench 15
+to 28 CPU-seconds, and each whole ``signoff sim`` of the AC bench 24 to 42 CPU-seconds.
+
+Results
+~~~~~~~
+
+Each column is the AC bench's run above (extracted bank, fingers joined), and the
+schematic bank's figures follow in brackets (``signoff sim signoff/bank.toml bank
+--corner CORNER --schematic``, this branch before merge).
 
 ======================  ===============  ===============  ===============  =================
 Figure                  tt               slow             fast             specification
 ======================  ===============  ===============  ===============  =================
-fine_step_af            75.80 (78.92)    81.81 (92.77)    68.81 (66.74)    131 or less
-fine_step_code          254 (239)        142 (63)         222 (210)
-fine_range_ff           18.379 (19.638)  20.251 (22.344)  16.278 (16.824)
-C at fine 0 (fF)        278.11 (262.96)  294.51 (282.13)  260.34 (242.53)
-cpu_s                   666 (501)        675 (508)        681 (471)
+fine_step_af            75.80 (79.11)    81.89 (92.97)    68.75 (66.73)    131 or less
+fine_step_code          142 (31)         158 (31)         206 (0)
+fine_range_ff           18.388 (19.642)  20.268 (22.353)  16.281 (16.825)
+C at fine 0 (fF)        278.09 (262.95)  294.50 (282.13)  260.32 (242.52)
+fine_reversals          0 (0)            0 (0)            0 (0)
+cpu_s                   14.6 (16.7)      17.3 (17.8)      28.0 (13.4)
 ======================  ===============  ===============  ===============  =================
 
-The extraction adds about 15 fF of wiring between finep and finen and takes 3 to 10% off
+The extraction adds about 15 fF of wiring between finep and finen and takes 3 to 9% off
 the fine range, because each gate node's wiring capacitance to vss and to its control
 line shares the swing with the varactor. It also moves the unit boundaries: every
-boundary step is now about 0.8 of the mean step (56.9 to 58.9 aF at tt against 72.1 aF,
-44.2 to 46.2 against 63.8 at fast), and the largest steps fall inside the binary count.
+boundary step is about 0.8 of the mean step (56.9 to 58.9 aF at tt against 72.1 aF,
+44.1 to 46.1 against 63.9 at fast), and the largest steps fall inside the binary count.
 The binary units therefore weigh more against the unary ones than on the schematic, and
-the loop sees a differential nonlinearity of -0.2 LSB at each boundary. The CPU times of the extracted runs were taken
-with three corners and the loop bench sharing the machine.
+the loop sees a differential nonlinearity of -0.2 LSB at each boundary.
 
-On the schematic bank, at tt and slow the largest step fell on a unit boundary (codes 15 to 16, 31 to 32 and
-so on), and the fifteen boundaries agree within 0.01 aF, so fine_step_code names one of
-them. At fast the boundaries give the smallest steps (64.0 aF), and the largest is
-fine_b0 turning on from an even code, which the 128 even codes repeat within 0.2 aF.
+On the schematic bank, at tt and slow the largest step falls on a unit boundary (codes
+15 to 16, 31 to 32 and so on), and the fifteen boundaries agree within 0.01 aF, so
+fine_step_code names one of them. At fast the boundaries give the smallest steps
+(64.2 aF), and the largest is fine_b0 turning on from an even code, which the 128 even
+codes repeat within 0.01 aF.
 
 A step ΔC moves the tank by f ΔC / 2C, which grows as f\ :sup:`3` with a given coil.
-At slow, 92.77 aF in the 1.64 pF tank is 141 kHz at 5 GHz, and the dco bench's 159.0 kHz
-falls on the highest band in use, near 5.2 GHz. The same reading puts the dco bench's
-step at 5.13 GHz at tt and 5.09 GHz at fast.
+At slow, 92.97 aF (schematic) in the 1.64 pF tank is 142 kHz at 5 GHz, and the dco
+bench's 159.0 kHz on the schematic bank falls on the highest band in use, near 5.2 GHz.
+The same reading puts the dco bench's step at about 5.12 GHz at tt and 5.09 GHz at fast.
 
 Leeson budget
 -------------

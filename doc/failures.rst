@@ -337,6 +337,9 @@ Start current on a missing node
 Two readers of raw files
    ``bench/dco.py`` kept its own binary raw reader and zero-crossing finder beside the tested ones in ``bbpll``. Its reader took no ASCII file and did not reject a garbled header line, a non-finite value or trailing data. The bench now reads through ``bbpll.raw.read_raw`` and ``bbpll.edges``, which gained ``rising_edges`` and a least edge count, so that a stopped tank still fails the bench.
 
+Bank bench over its CPU budget
+   The bank bench ran one transient of four cycles at a 1.1 ps step for each of the 256 fine codes, and took 666 to 681 CPU-seconds a corner in the CI run of commit f691f26 (about 14 minutes of wall time for ``signoff/bank.toml``), against the architecture's 2 CPU-minutes. It now takes every code from an AC analysis at 5 GHz about the code's own operating point, all in one ngspice run, in 15 to 28 CPU-seconds a corner. Run beside the transient bench on the same extracted netlist at every corner, every step agreed within 0.20 aF and the largest step within 0.08 aF (document "DCO tank", section "Bank bench").
+
 Phase-noise bench
 -----------------
 
