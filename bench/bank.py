@@ -37,6 +37,7 @@ def control_lines(vdd):
         lines += code_changes(levels, wanted, vdd)
         levels = wanted
         lines.append("ac lin 1 %.6e %.6e" % (FREQ, FREQ))
+        # half the difference of the port currents, over omega and the 1 V differential drive
         lines.append("let cap_%03d = imag(i(vsensep) - i(vsensen)) / %.8e" % (code, 4 * math.pi * FREQ))
         lines.append("print cap_%03d" % code)
         lines.append("destroy all")
