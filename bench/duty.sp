@@ -2,6 +2,9 @@ duty cycle of the output buffer on the tank
 .include sg13g2_stdcell.spice
 .include $ROOT/spice/tank.sp
 
+* klu factors the extracted bank's matrix about three times faster than the default solver
+.option klu
+
 vdd vdd 0 {vdd}
 
 * bias block, enabled, itail trim at its reset code 00
@@ -60,28 +63,31 @@ cw_div2p div2p 0 4f
 cw_div2n div2n 0 4f
 
 * start current in the coil, set in the operating point and removed at t = 0
-* an initial condition on the ac-coupled gates would latch the core, so the coil current presets the swing
-istart outn outp pwl(0 56m 2p 0)
+* it flows between the coil's inner nodes, so that no drop across the coil's series resistance
+* is left on the ac-coupled gates. 7 ma starts the tank at about a sixth of its swing: the
+* buffer's input coupling keeps an offset in proportion to the start current, and the swing
+* grows to its final value within 2 ns.
+istart xtank.xcoil.nb xtank.xcoil.na pwl(0 7m 2p 0)
 
 .control
 set num_threads=1
-tran 3.5p 7n 0 3.5p
+tran 3.5p 4.35n 0 3.5p
 let clk_diff = v(clk_p) - v(clk_n)
 
-* five cycles after the coupling caps have settled
-meas tran rise1 when clk_diff=0 rise=1 td=5.5n
-meas tran rise6 when clk_diff=0 rise=6 td=5.5n
-meas tran fall1 when clk_diff=0 fall=1 td=5.5n
-meas tran fall2 when clk_diff=0 fall=2 td=5.5n
-meas tran fall3 when clk_diff=0 fall=3 td=5.5n
-meas tran fall4 when clk_diff=0 fall=4 td=5.5n
-meas tran fall5 when clk_diff=0 fall=5 td=5.5n
-meas tran fall6 when clk_diff=0 fall=6 td=5.5n
-meas tran rise2 when clk_diff=0 rise=2 td=5.5n
-meas tran rise3 when clk_diff=0 rise=3 td=5.5n
-meas tran rise4 when clk_diff=0 rise=4 td=5.5n
-meas tran rise5 when clk_diff=0 rise=5 td=5.5n
-meas tran swing max clk_diff from=5.5n to=7n
+* five cycles after the start has settled, ending before 4.35 ns at the slowest period
+meas tran rise1 when clk_diff=0 rise=1 td=3n
+meas tran rise6 when clk_diff=0 rise=6 td=3n
+meas tran fall1 when clk_diff=0 fall=1 td=3n
+meas tran fall2 when clk_diff=0 fall=2 td=3n
+meas tran fall3 when clk_diff=0 fall=3 td=3n
+meas tran fall4 when clk_diff=0 fall=4 td=3n
+meas tran fall5 when clk_diff=0 fall=5 td=3n
+meas tran fall6 when clk_diff=0 fall=6 td=3n
+meas tran rise2 when clk_diff=0 rise=2 td=3n
+meas tran rise3 when clk_diff=0 rise=3 td=3n
+meas tran rise4 when clk_diff=0 rise=4 td=3n
+meas tran rise5 when clk_diff=0 rise=5 td=3n
+meas tran swing max clk_diff from=3n to=4.35n
 
 let period = (rise6 - rise1) / 5
 if fall1 gt rise1
