@@ -63,15 +63,16 @@ cw_div2p div2p 0 4f
 cw_div2n div2n 0 4f
 
 * start current in the coil, set in the operating point and removed at t = 0
-* it flows between the coil's inner nodes, so that no drop across the coil's series resistance
-* is left on the ac-coupled gates. 7 ma starts the tank at about a sixth of its swing: the
-* buffer's input coupling keeps an offset in proportion to the start current, and the swing
-* grows to its final value within 2 ns.
+* it flows between the coil's inner nodes, so that the coil's series resistance leaves no offset
+* on the ac-coupled gates. it is kept small because the buffer's input coupling holds an offset
+* in proportion to the start current for about a nanosecond. the tank reaches its full swing within 3 ns.
 istart xtank.xcoil.nb xtank.xcoil.na pwl(0 7m 2p 0)
 
 .control
 set num_threads=1
-tran 3.5p 4.35n 0 3.5p
+
+* 5 ps gives about 40 steps a cycle, fewer than the 50 used for frequency, and moves duty_pct by at most 0.02 against 3.5 ps
+tran 5p 4.35n 0 5p
 let clk_diff = v(clk_p) - v(clk_n)
 
 * five cycles after the start has settled, ending before 4.35 ns at the slowest period
