@@ -271,7 +271,10 @@ in every run. Preset node voltages (.ic) cannot do this: without uic the coil sh
 outp to outn in the operating point, and a preset on the AC-coupled gates latches the
 pair and decays over tens of nanoseconds. A bench above the tank takes the same line
 from ``bench.dco.start_lines``, with the tank's instance path as its argument
-(``xpll.xtank`` in the loop bench).
+(``xpll.xtank`` in the loop bench). The duty bench, a plain deck, has its own source
+between the same nodes at 7 mA, because its output buffer's input coupling keeps an
+offset in proportion to the start current (document "Reference receiver, detector,
+bias and output buffer", section "Benches").
 
 Start drift
 -----------

@@ -212,12 +212,79 @@ The parameter shift moves the 1.25 GHz source. A first run at zero shift measure
 
 The time step is 5 ps. With these edges 10 ps moved the offset by up to 0.9 ps, and 2.5 ps agreed with 5 ps within 0.02 ps at tt.
 
-bench/duty.sp includes the tank and runs it with the bias block, cml_div2 and cml_buf as its loads, at coarse 55 and fine 128 (4.95 GHz at tt) at every corner. The tank is started by 56 mA of coil current in the operating point, removed at t = 0, because an initial condition on the AC-coupled gates would latch the core. cml_div2's outputs carry 5 fF each as an estimate of cml2cmos. duty_pct is the high share of clk_p minus clk_n over the five cycles after 5.5 ns. A period outside 150 to 260 ps or a differential swing below 0.2 V prints 0, so a stopped oscillator fails the row.
+bench/duty.sp includes the tank and runs it with the bias block, cml_div2 and cml_buf as its loads, at coarse 55 and fine 128 (4.95 GHz at tt) at every corner. The codes reach the bank through sg13g2_buf_1 cells. cml_div2's outputs carry 5 fF each as an estimate of cml2cmos. The tank is started by 7 mA of coil current from a source between the coil's inner nodes, set in the operating point and removed at t = 0 (document "DCO tank", section "Start-up"). duty_pct is the high share of clk_p minus clk_n over the five cycles after 3 ns, and the run stops at 4.35 ns, which holds six periods at slow. A period outside 150 to 260 ps or a differential swing below 0.2 V prints 0, so a stopped oscillator fails the row.
+
+The earlier bench took the start current across outp and outn, ran 7 ns at 3.5 ps and read after 5.5 ns. Its 56 mA crossed the coil's series resistance in the operating point and put 105 mV between the tank outputs, which the AC-coupled gates of the core, cml_div2 and cml_buf stored as an offset when the tank started. The core's gates return with a time constant near 10 ns, so at 5.5 ns the tank's own duty still read 0.05 points high. A source between the inner nodes leaves no such offset. An abrupt start still leaves cml_buf's input coupling (150 fF, 5 kOhm, about 1 ns) with an offset in proportion to the coil current, and at 56 mA the output needed about 5 ns at slow to come within 0.01 points of its settled duty. At 7 mA it is within 0.012 points at 3 ns at every corner, and the tank's swing is then within about 1% of its final value at each corner. The step is 5 ps, and the deck uses KLU, which factors the matrix of the extracted bank about three times faster than the default solver.
+
+Every figure in the next table is on the extracted bank and the schematics of the other blocks. The nominal runs are ``signoff sim signoff/pll.toml duty --corner C --samples 0``, on commit 0fffdc4 for the earlier bench and on this branch before merge for the new one. The rows at 3.5 ps are the new deck before its step was raised (commit 7c312df). The settled figures are from the new start run for 20 ns at 3.5 ps by hand (ngspice on signoff's generated deck), read over five cycles from 18.2 ns, and from the earlier deck run for 40 ns and read from 38.2 ns.
+
+.. list-table:: Duty bench, nominal sample
+   :header-rows: 1
+
+   * - duty_pct (%)
+     - tt
+     - slow
+     - fast
+   * - Earlier bench (read after 5.5 ns)
+     - 50.0496
+     - 50.0475
+     - 50.0277
+   * - New bench (read after 3 ns, 5 ps)
+     - 50.0026
+     - 50.0109
+     - 49.9828
+   * - New start at 3.5 ps, read after 3 ns
+     - 50.0032
+     - 50.0120
+     - 50.0001
+   * - New start at 3.5 ps, settled (from 18.2 ns)
+     - 49.9999
+     - 50.0006
+     - 49.9917 to 50.0052 over 5 to 18 ns
+   * - Earlier start, settled (from 38.2 ns)
+     - 50.0015
+     - not run
+     - not run
+
+The new bench reads within 0.05 points of the earlier one at each corner, and the whole difference is the earlier bench's unsettled offset. At fast the five-cycle figure moves by up to 0.007 points from one window to the next even after 18 ns. The 5 ps step moved duty_pct by at most 0.017 points against 3.5 ps (0.034% of the figure) in six runs of the new deck: the three nominal runs above, and samples 2 at tt, 4 and 11 at fast (50.2069 against 50.2052, 49.5958 against 49.5917 and 50.2583 against 50.2605).
+
+The time of one call of ``signoff sim signoff/pll.toml duty --corner C --samples 20 -j 1`` on one core is below, as its CPU time (user time of the whole call, which includes about 13 s of the bank's LVS and extraction) and as the sum of the runs' spans that tools/bench_cpu.py prints in CI. signoff kept two samples running on the one core, so each span counts about twice its run's CPU. Both benches ran on this branch before merge, on a machine shared with other runs (load near 8 on 8 cores).
+
+.. list-table:: Duty bench, 20 samples, one core
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - duty_pct range (%)
+     - CPU minutes
+     - Sum of spans (minutes)
+   * - Earlier (7 ns, 3.5 ps)
+     - tt
+     - 49.624 to 50.287
+     - 7.1
+     - 13.7
+   * - New (4.35 ns, 5 ps, KLU)
+     - tt
+     - 49.5765 to 50.2427
+     - 3.1
+     - 5.7
+   * - New
+     - slow
+     - 49.4525 to 50.3617
+     - 2.6
+     - 4.9
+   * - New
+     - fast
+     - 49.5958 to 50.2583
+     - 3.3
+     - 6.1
+
+The new deck at 3.5 ps (commit 7c312df) took 5.7 CPU-minutes and 10.8 minutes of spans for the 20 samples at fast.
 
 Results
 -------
 
-Every figure below is from the schematic, except that the duty bench's tank holds the drawn bank's extraction. The rows with 20 samples are from the CI run of this revision (signoff run, with the vref divider at 110 uA and the bias block's longer core). On the schematic bank the duty row gave 49.77 to 50.38%, 49.68 to 50.51% and 49.73 to 50.36%. The nominal offsets are from bbpd bench runs without mismatch on the same circuits (document "Loop bench"); fast was not run without mismatch. The bbpd rows are from bench/bbpd.sp driven through refrx and div8, the duty row from bench/duty.sp.
+Every figure below is from the schematic, except that the duty bench's tank holds the drawn bank's extraction. The bbpd rows with 20 samples are from the CI run of this revision (signoff run, with the vref divider at 110 uA and the bias block's longer core). On the schematic bank the earlier duty bench gave 49.77 to 50.38%, 49.68 to 50.51% and 49.73 to 50.36%. The nominal offsets are from bbpd bench runs without mismatch on the same circuits (document "Loop bench"); fast was not run without mismatch. The bbpd rows are from bench/bbpd.sp driven through refrx and div8, the duty row from bench/duty.sp as described under "Benches", in ``signoff sim signoff/pll.toml duty --corner C --samples 20 -j 1`` on this branch before merge. The CI run gave 49.62 to 50.29%, 49.48 to 50.40% and 49.61 to 50.30% with the earlier duty bench.
 
 .. list-table:: Results
    :header-rows: 1
@@ -249,8 +316,8 @@ Every figure below is from the schematic, except that the duty bench's tank hold
    * - duty_cycle (duty.duty_pct, range)
      - duty, 20 samples
      - 47 to 53%
-     - 49.62 to 50.29%
-     - 49.48 to 50.40%
-     - 49.61 to 50.30%
+     - 49.58 to 50.24%
+     - 49.45 to 50.36%
+     - 49.60 to 50.26%
 
 pd_offset holds at every corner. The spread at slow fell from 2.9 ps with the bench's first drivers to 1.96 ps on the revision before the vref change (2.10 ps now), as the sharper pin edges, the doubled first inverters and the faster latch lowered the three largest terms of the sensitivity table. The attempts that led there are listed in the failure notes.

@@ -126,6 +126,9 @@ Reference node of the latch kicked in operation
 Output buffer tail in triode
    The first stage's tail sat at 0.12 V and ran 1.2 mA instead of 2 mA. The pair was widened, the input biased at 0.8 vdd from the cell's own rppd divider, and the tail ratios raised by 10%.
 
+Duty bench over its time and read unsettled
+   With 20 samples at tt the duty bench took 13.7 minutes of run spans, the time CI prints, against the architecture's 10 a corner (7.1 CPU-minutes on one core, signoff sim on this branch before merge). It ran 7 ns at 3.5 ps and read after 5.5 ns. Its 56 mA start current ran across outp and outn, so the coil's series resistance put 105 mV between them in the operating point, and the AC-coupled gates of the core kept that offset with a time constant near 10 ns. The nominal figure read 0.05 points high at tt and slow (50.0496% against 50.0015% once settled at 38 ns). The start current now flows between the coil's inner nodes and is cut to 7 mA, the read starts at 3 ns, the run stops at 4.35 ns with a 5 ps step, and the deck uses KLU (document "Reference receiver, detector, bias and output buffer", section "Benches"). The same call now takes 5.7 minutes of spans (3.1 CPU-minutes), at most 6.1 at any corner, and the nominal figures moved from 50.05, 50.05 and 50.03% to 50.00, 50.01 and 49.98% at tt, slow and fast.
+
 Logic
 -----
 
