@@ -248,7 +248,7 @@ Every figure in the next table is on the extracted bank and the schematics of th
 
 The new bench reads within 0.05 points of the earlier one at each corner, and the whole difference is the earlier bench's unsettled offset. At fast the five-cycle figure moves by up to 0.007 points from one window to the next even after 18 ns. The 5 ps step moved duty_pct by at most 0.017 points against 3.5 ps (0.034% of the figure) in six runs of the new deck: the three nominal runs above, and samples 2 at tt, 4 and 11 at fast (50.2069 against 50.2052, 49.5958 against 49.5917 and 50.2583 against 50.2605).
 
-The time of one call of ``signoff sim signoff/pll.toml duty --corner C --samples 20 -j 1`` on one core is below, as its CPU time (user time of the whole call, which includes about 13 s of the bank's LVS and extraction) and as the sum of the runs' spans that tools/bench_cpu.py prints in CI. signoff kept two samples running on the one core, so each span counts about twice its run's CPU. Both benches ran on this branch before merge, on a machine shared with other runs (load near 8 on 8 cores).
+The time of one call of ``signoff sim signoff/pll.toml duty --corner C --samples 20 -j 1`` on one core is below, as its CPU time (user time of the whole call, which includes about 13 s of the bank's LVS and extraction) and as the sum of the runs' spans that tools/bench_cpu.py prints in CI. signoff kept two samples running on the one core, so each span counts about twice its run's CPU. The earlier bench is the deck of commit 0fffdc4 and the new one that of this branch before merge, both run in the same worktree on a machine shared with other runs (load near 8 on 8 cores).
 
 .. list-table:: Duty bench, 20 samples, one core
    :header-rows: 1
