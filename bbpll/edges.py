@@ -81,3 +81,28 @@ def largest_abs(values):
     if not np.all(np.isfinite(values)):
         raise ValueError("non-finite value")
     return float(values[np.argmax(np.abs(values))])
+
+
+def crossing_resolution(t, v, level=0.0):
+    """Largest shift (s) between the linear and the cubic interpolation of v's rising crossings.
+
+    The cubic runs through the two points either side of each crossing, so the shift estimates
+    the error of the linear crossings that the loop's coupling takes from the accepted points.
+    """
+    t, v = waveform(t, v)
+    high = v >= level
+    index = np.flatnonzero(~high[:-1] & high[1:])
+    index = index[(index >= 1) & (index + 2 < len(t))]
+    if len(index) == 0:
+        raise ValueError("no rising crossing with two points either side")
+    largest = 0.0
+    for i in index:
+        linear = t[i] + (level - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i])
+        span = t[i - 1:i + 3] - t[i]
+        roots = np.roots(np.polyfit(span, v[i - 1:i + 3] - level, 3))
+        inside = [r.real for r in roots if abs(r.imag) < 1e-9 * span[-1] and 0 <= r.real <= span[2]]
+        if not inside:
+            raise ValueError("the cubic through the points at %g s has no crossing between them" % t[i])
+        cubic = t[i] + min(inside, key=lambda r: abs(t[i] + r - linear))
+        largest = max(largest, abs(cubic - linear))
+    return largest

@@ -50,8 +50,21 @@ class Corner:
         return "extracted bank" if re.search(r"^\* bank, extracted by", text, re.M) else "schematic"
 
 
-_ERROR = re.compile(r"^\s*(error|fatal)\b|could not find|singular matrix|timestep too small|"
-                    r"no such (vector|file)|unknown (subckt|model)", re.IGNORECASE | re.MULTILINE)
+ERROR = re.compile(r"^\s*(error|fatal)\b|could not find|singular matrix|timestep too small|"
+                   r"no such (vector|file)|unknown (subckt|model)", re.IGNORECASE | re.MULTILINE)
+
+
+def write_spiceinit(workdir, init=()):
+    """The kit's .spiceinit with the extra lines of init, in workdir, where ngspice reads it."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    text = (pdk_root() / KIT / "libs.tech/ngspice/.spiceinit").read_text()
+    for line in init:
+        text += line + "\n"
+    # written whole and renamed into place, so that no ngspice ever reads half a file
+    partial = workdir / (".spiceinit.%d.%d" % (os.getpid(), threading.get_ident()))
+    partial.write_text(text)
+    os.replace(partial, workdir / ".spiceinit")
 
 
 def run(deck, workdir, name="run", init=()):
@@ -62,15 +75,7 @@ def run(deck, workdir, name="run", init=()):
     log or a missing log raises SimulationError, so a failed run can never read as a result.
     """
     workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    spiceinit = pdk_root() / KIT / "libs.tech/ngspice/.spiceinit"
-    text = spiceinit.read_text()
-    for line in init:
-        text += line + "\n"
-    # written whole and renamed into place, so that no ngspice ever reads half a file
-    partial = workdir / (".spiceinit.%d.%d" % (os.getpid(), threading.get_ident()))
-    partial.write_text(text)
-    os.replace(partial, workdir / ".spiceinit")
+    write_spiceinit(workdir, init)
     deck_path = workdir / (name + ".sp")
     deck_path.write_text(deck)
     log_path = workdir / (name + ".log")
@@ -81,7 +86,7 @@ def run(deck, workdir, name="run", init=()):
     if not log_path.exists():
         raise SimulationError("%s: ngspice wrote no log\n%s" % (name, proc.stdout[-2000:]))
     log = log_path.read_text(errors="replace")
-    bad = _ERROR.search(log) or _ERROR.search(proc.stdout)
+    bad = ERROR.search(log) or ERROR.search(proc.stdout)
     if proc.returncode != 0 or bad:
         where = bad.group(0) if bad else "exit %d" % proc.returncode
         raise SimulationError("%s failed (%s), see %s" % (name, where, log_path))

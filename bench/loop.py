@@ -5,15 +5,16 @@ from pathlib import Path
 
 import numpy as np
 
-from bbpll import spice
+from bbpll import cosim, spice
 from bench import dco
-from bbpll.edges import crossings, frequency, phase_errors, largest_abs
+from bbpll.edges import crossing_resolution, crossings, frequency, phase_errors, largest_abs
 from bbpll.raw import read_raw
 from model import behavioural
 from model import run_model
 
 ROOT = Path(__file__).resolve().parents[1]
-RTL = ["rtl/pll_logic_cosim.sv", "rtl/pll_reset_sync.sv", "rtl/pll_lfsr.sv", "rtl/pll_gear.sv",
+STEP_TOP = "logic_step_tb"
+RTL = ["bench/logic_step_tb.sv", "rtl/pll_logic_cosim.sv", "rtl/pll_reset_sync.sv", "rtl/pll_lfsr.sv", "rtl/pll_gear.sv",
        "rtl/pll_pi_filter.sv", "rtl/pll_sigma_delta.sv", "rtl/pll_logic.sv"]
 
 F_TARGET = 5.0e9
@@ -34,10 +35,6 @@ EARLIEST_EDGE = 0.2e-9
 RUN_CYCLES = 58
 SETTLING_RUN_CYCLES = 72
 WHOLE_LOOP_CORNERS = ("tt",)
-# At fast every transistor run of the loop's netlist falls to steps below 0.2 ps about 7 ns
-# after start, so that its runs would overrun the bench's limit. The bench fails there at once
-# until the cause is found (Design failures, Transistor runs at fast).
-STALLED_CORNERS = ("fast",)
 SETTLED_CYCLES = 32
 SETTLE_BAND = 15e-12
 
@@ -73,6 +70,7 @@ FINE_LIMITS = (40, 216)
 CODE_BITS = ([("coarse%d" % i, i) for i in range(7)]
              + [("fine_t%d" % i, 7 + i) for i in range(15)]
              + [("fine_b%d" % i, 22 + i) for i in range(4)])
+CODE_SOURCES = {"vcode%d" % bit: bit for _, bit in CODE_BITS}
 
 # divider chain and detector nodes, for the fit of the behavioural divider and the offset trace
 PROBES = ["v(xpll.div2p)", "v(xpll.div2n)", "v(xpll.div2_cmos)", "v(xpll.div4)", "v(xpll.xpd.vref)",
@@ -82,20 +80,22 @@ PROBES = ["v(xpll.div2p)", "v(xpll.div2n)", "v(xpll.div2_cmos)", "v(xpll.div4)",
 MODEL_TUNE_RUNS = 3
 MODEL_TUNE_TOLERANCE = 20e3
 
-# behavioural divider: adc bridge on the DCO, and the ramp into the copy of div8's output stage
-T_DCO_BRIDGE = 1e-12
+# behavioural divider, counted by the coupling on the tank's interpolated rising zero crossings
+# Its delay must exceed two time steps, because a crossing is known only at the next accepted point.
+DIV_DELAY_MIN = 10e-12
 
 
 class LoopError(RuntimeError):
     pass
 
 
-def compile_logic(workdir, coarse, integ, gains=None, tag="logic"):
+def compile_logic(workdir, coarse, integ, gains=None, tag="logic", top="pll_logic_cosim"):
+    """The logic with its presets and gears, in d_cosim's wrapper or in the stepping testbench."""
     params = dict(gains or GAINS, PRESET_COARSE=coarse, PRESET_INTEG=integ)
     Path(workdir).mkdir(parents=True, exist_ok=True)
-    vvp = Path(workdir) / ("%s_c%d_i%d.vvp" % (tag, coarse, integ))
-    command = ["iverilog", "-g2012", "-o", str(vvp), "-s", "pll_logic_cosim"]
-    command += ["-Ppll_logic_cosim.%s=%d" % (k, v) for k, v in params.items()]
+    vvp = Path(workdir) / ("%s_%s_c%d_i%d.vvp" % (tag, top, coarse, integ))
+    command = ["iverilog", "-g2012", "-o", str(vvp), "-s", top]
+    command += ["-P%s.%s=%d" % (top, k, v) for k, v in params.items()]
     command += [str(ROOT / f) for f in RTL]
     done = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     if done.returncode != 0:
@@ -112,7 +112,7 @@ def clock_source(name, node, vdd, starts):
     return "%s %s 0 pwl(%s)" % (name, node, " ".join(points))
 
 
-def reference_lines(vdd, starts, stop):
+def reference_lines(vdd, starts):
     return f"""* reference clock through a kit inverter chain (kit cells list their output first)
 {clock_source("vref", "ref_source", vdd, starts)}
 rref ref_source ref_pad 100
@@ -121,33 +121,44 @@ xref2 ref_in ref_b vdd_stim 0 sg13g2_inv_4
 """
 
 
-def logic_lines(vvp, vdd, release, code_nodes, buffered):
-    """The logic in d_cosim, decisions in through adc bridges, codes out through dac bridges."""
-    # d_cosim lists the most significant bit first
-    digital_codes = " ".join("d_code%d" % i for i in reversed(range(28)))
-    outputs = " ".join(code_nodes[i] for i in reversed(range(28)))
-    lines = f"""* logic: decisions in through adc bridges, codes out through dac bridges
-vrstn rst_n 0 pwl(0 0 {release:.6e} 0 {release + 50e-12:.6e} {vdd})
-* one threshold, because an unknown state between two would reach Icarus as a second clock edge
-aref [early rst_n ref_clk] [d_early d_rst_n d_ref] to_logic
-.model to_logic adc_bridge(in_low={0.5 * vdd:.4f} in_high={0.5 * vdd:.4f} rise_delay=1e-12 fall_delay=1e-12)
-alogic [d_early d_rst_n d_ref] [{digital_codes}] logic
-.model logic d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay=20p)
-acode [{digital_codes}] [{outputs}] from_logic
-.model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2:.4f} input_load=1e-15 t_rise=30e-12 t_fall=30e-12)
-"""
+def code_lines(codes, vdd, external, buffered):
+    """A source for each code bit at the logic's level, held, or moved by the coupling when external.
+
+    Buffered, the sources drive code<bit> and kit buffers take the bits to the bank, as the
+    logic's output cells will.
+    """
+    kind = " external" if external else ""
+    lines = ["* code bits %s" % ("from the logic through the coupling" if external else "held at the presets")]
+    for name, bit in CODE_BITS:
+        node = "code%d" % bit if buffered else name
+        lines.append("vcode%d %s 0 dc %.4f%s" % (bit, node, vdd * codes[bit], kind))
     if buffered:
-        lines += "\n".join("xcodebuf%d %s code%d vdd_logic 0 sg13g2_buf_2" % (bit, name, bit)
-                           for name, bit in CODE_BITS) + "\n"
-    return lines
+        lines += ["xcodebuf%d %s code%d vdd_logic 0 sg13g2_buf_2" % (bit, name, bit) for name, bit in CODE_BITS]
+    return "\n".join(lines) + "\n"
 
 
-def deck(corner, vvp, stop, ref_starts, release):
-    """The whole loop: transistor blocks, the logic in d_cosim, kit buffers between them."""
+def control(stop, saves):
+    return f""".control
+set num_threads=1
+tran {TMAX:.3e} {stop:.6e} 0 {TMAX:.3e}
+write loop.raw {" ".join(saves)}
+.endc
+"""
+
+
+def commands(stop, saves):
+    return ["set num_threads=1", "tran %.3e %.6e 0 %.3e" % (TMAX, stop, TMAX), "write loop.raw " + " ".join(saves)]
+
+
+WHOLE_SAVES = (["v(xpll.ref)", "v(ref_clk)", "v(div_clk)", "v(xpll.outp)", "v(xpll.outn)", "v(early)",
+                "i(vdd)", "i(vdd_logic)"] + PROBES
+               + ["v(%s)" % name for name, _ in CODE_BITS if name.startswith("fine")])
+
+
+def deck(corner, codes, external, stop, ref_starts, extra=""):
+    """The whole loop on transistors, its codes held or coupled to the logic, kit buffers to the bank."""
     vdd = corner.vdd
-    probes = " ".join(PROBES + ["v(%s)" % name for name, _ in CODE_BITS if name.startswith("fine")])
-    code_nodes = ["code%d" % i for i in range(28)]
-    return f"""* closed loop on transistors
+    return f"""* whole loop on transistors
 .include {corner.header}
 .include {corner.netlist}
 .include {spice.stdcell_netlist()}
@@ -159,7 +170,7 @@ vdd vdd 0 {vdd}
 vdd_logic vdd_logic 0 {vdd}
 vdd_stim vdd_stim 0 {vdd}
 
-{reference_lines(vdd, ref_starts, stop)}
+{reference_lines(vdd, ref_starts)}
 * divider reset, stimulus only
 vdivrst div_rst_source 0 pwl(0 {vdd} {DIV_RESET:.4e} {vdd} {DIV_RESET + 50e-12:.4e} 0)
 xdivrst div_rst div_rst_source vdd_stim 0 sg13g2_buf_1
@@ -179,17 +190,12 @@ cload_n clk_n 0 50f
 cload_ref_clk ref_clk 0 20f
 cload_div_count div_count 0 20f
 
-{logic_lines(vvp, vdd, release, code_nodes, True)}
+{code_lines(codes, vdd, external, True)}
 * preset tank state, and a kick for the divider's latches, which a noiseless run can hold at their midpoint
 {dco.start_lines("xpll.xtank")}.ic v(xpll.div2n)={0.8:.3f}
-
+{extra}
 .option method=trap
-.control
-set num_threads=1
-tran {TMAX:.3e} {stop:.6e} 0 {TMAX:.3e}
-write loop.raw v(xpll.ref) v(div_clk) v(xpll.outp) v(xpll.outn) v(early) i(vdd) i(vdd_logic) {probes}
-.endc
-.end
+.save {" ".join(WHOLE_SAVES)}
 """
 
 
@@ -218,7 +224,11 @@ cload_div_count div_count 0 20f
 """
 
 
-def settling_deck(corner, vvp, tank, t_div, stop, ref_starts, release):
+SETTLING_SAVES = ["v(ref)", "v(ref_clk)", "v(div_clk)", "v(div_drive)", "v(outp)", "v(outn)", "v(early)",
+                  "v(xpd.vref)"]
+
+
+def settling_deck(corner, codes, external, tank, ref_starts):
     """Behavioural DCO and divider, with refrx, div8's output stage, the detector and the logic real."""
     vdd = corner.vdd
     code_nodes = [name for name, _ in sorted(CODE_BITS, key=lambda item: item[1])]
@@ -230,21 +240,16 @@ def settling_deck(corner, vvp, tank, t_div, stop, ref_starts, release):
 vdd vdd 0 {vdd}
 vdd_stim vdd_stim 0 {vdd}
 
-{reference_lines(vdd, ref_starts, stop)}
+{reference_lines(vdd, ref_starts)}
 * DCO, started by a coil current that is removed at t = 0
 {behavioural.dco_lines("dco_fit", tank, code_nodes)}istart outn outp pwl(0 {dco.START_CURRENT} {dco.START_EDGE} 0)
 
-* divide by 32 into div8's output stage, through the same drive as ref
-{behavioural.divider_lines("outp", "outn", "div_drive", T_DCO_BRIDGE, t_div, vdd, REF_EDGE)}
+* divide by 32 into div8's output stage, through the same drive as ref, counted by the coupling
+vdiv div_drive 0 dc 0 external
 {pins_lines("div_drive")}
-{logic_lines(vvp, vdd, release, code_nodes + ["fine_sat", "track"], False)}
+{code_lines(codes, vdd, external, False)}
 .option method=trap
-.control
-pre_osdi {behavioural_osdi()}
-set num_threads=1
-tran {TMAX:.3e} {stop:.6e} 0 {TMAX:.3e}
-write loop.raw v(ref) v(div_clk) v(div_drive) v(outp) v(outn) v(early) v(xpd.vref)
-.endc
+.save {" ".join(SETTLING_SAVES)}
 .end
 """
 
@@ -259,7 +264,7 @@ def detector_deck(corner, ref_starts, div_starts, stop):
 vdd vdd 0 {vdd}
 vdd_stim vdd_stim 0 {vdd}
 
-{reference_lines(vdd, ref_starts, stop)}
+{reference_lines(vdd, ref_starts)}
 {clock_source("vdiv", "div_drive", vdd, div_starts)}
 {pins_lines("div_drive")}
 .option method=trap
@@ -276,10 +281,30 @@ def behavioural_osdi():
     return run_model.build_osdi()
 
 
-def run_deck(corner, workdir, name, coarse, integ, stop, ref_starts, release):
-    vvp = compile_logic(workdir, coarse, integ)
-    spice.run(deck(corner, vvp, stop, ref_starts, release), workdir, name)
-    return read_raw(Path(workdir) / "loop.raw")
+def print_points(name, points, stop):
+    print("# %s: %d time points, %.0f a ns" % (name, points, points / (stop * 1e9)))
+
+
+def run_deck(corner, workdir, name, coarse, integ, stop, ref_starts, release=None):
+    """The whole loop on transistors, its codes held at the presets or, with a release, coupled to the logic.
+
+    Neither holds an XSPICE instance: at fast any one of them brings the time step down to
+    about 0.15 ps (Design failures, Transistor runs at fast).
+    """
+    vvp = compile_logic(workdir, coarse, integ, top=STEP_TOP)
+    codes = cosim.reset_codes(vvp)
+    if release is None:
+        text = deck(corner, codes, False, stop, ref_starts) + control(stop, WHOLE_SAVES) + ".end\n"
+        spice.run(text, workdir, name)
+        data = read_raw(Path(workdir) / "loop.raw")
+        print_points(name, len(data["time"]), stop)
+        return data, []
+    text = deck(corner, codes, True, stop, ref_starts) + ".end\n"
+    _, points, edges = cosim.run(text, workdir, name, commands(stop, WHOLE_SAVES), stop, corner.vdd,
+                                 vvp=vvp, sources=CODE_SOURCES, release=release,
+                                 progress=dict(stage="%s %s" % (corner.name, name), div="div_clk"))
+    print_points(name, points, stop)
+    return read_raw(Path(workdir) / "loop.raw"), edges
 
 
 def periodic(first, stop):
@@ -293,8 +318,7 @@ def open_loop(corner, workdir, coarse, fine):
     rising edges, the delay of the reference chain and the run's waveforms.
     """
     name = "open_c%d_f%d" % (coarse, fine)
-    data = run_deck(corner, workdir, name, coarse, fine, MEASURE_STOP,
-                    periodic(T_REF / 2, MEASURE_STOP), 2 * MEASURE_STOP)
+    data, _ = run_deck(corner, workdir, name, coarse, fine, MEASURE_STOP, periodic(T_REF / 2, MEASURE_STOP))
     t = data["time"]
     swing = data["v(xpll.outp)"] - data["v(xpll.outn)"]
     f = frequency(t, swing, 0.0, MEASURE_START)
@@ -425,7 +449,7 @@ def whole_loop(corner, workdir, coarse, integ, runs, slope):
     ref_delay = step_start(preset_edges(runs, integ, slope), last["chain"], INITIAL_ERROR)
     release = ref_delay + RELEASE_CYCLES * T_REF
     stop = ref_delay + (RUN_CYCLES + 3) * T_REF
-    data = run_deck(corner, workdir, "closed", coarse, integ, stop, periodic(ref_delay, stop), release)
+    data, _ = run_deck(corner, workdir, "closed", coarse, integ, stop, periodic(ref_delay, stop), release)
     errors, ref_times = loop_errors(data, corner.vdd, release)
     write_table(workdir / "lock.csv", "closed loop on transistors at %s" % corner.name, ref_times, errors)
     for k, (tr, e) in enumerate(zip(ref_times, errors)):
@@ -443,6 +467,11 @@ def divider_delay(run, vdd):
     return behavioural.chain_delay(t, stages, MEASURE_START)
 
 
+def divider(delay):
+    """The coupling's divide by 32 on the tank's rising zero crossings, with its delay and edge."""
+    return dict(outp="outp", outn="outn", source="vdiv", ratio=32, high=16, count=16, delay=delay, edge=REF_EDGE)
+
+
 def settling_run(corner, workdir, coarse, integ, tank, runs, log):
     """The settling run of the two-run substitute, from the same 100 ps step and presets.
 
@@ -452,11 +481,15 @@ def settling_run(corner, workdir, coarse, integ, tank, runs, log):
     vdd = corner.vdd
     last = runs[-1][1]
     d_transistor = divider_delay(last, vdd)
-    t_div = max(1e-12, d_transistor - last["chain"] - T_DCO_BRIDGE - REF_EDGE / 2)
-    vvp = compile_logic(workdir, coarse, integ)
+    t_div = max(DIV_DELAY_MIN, d_transistor - last["chain"] - REF_EDGE / 2)
+    vvp = compile_logic(workdir, coarse, integ, top=STEP_TOP)
+    codes = cosim.reset_codes(vvp)
+    init = ["osdi " + str(behavioural_osdi())]
     starts = periodic(T_REF / 2, MEASURE_STOP)
-    spice.run(settling_deck(corner, vvp, tank, t_div, MEASURE_STOP, starts, 2 * MEASURE_STOP),
-              workdir, "settling_open")
+    _, points, _ = cosim.run(settling_deck(corner, codes, False, tank, starts), workdir, "settling_open",
+                             commands(MEASURE_STOP, SETTLING_SAVES), MEASURE_STOP, vdd, init,
+                             divider=divider(t_div))
+    print_points("settling_open", points, MEASURE_STOP)
     data = read_raw(workdir / "loop.raw")
     t = data["time"]
     swing = data["v(outp)"] - data["v(outn)"]
@@ -469,11 +502,11 @@ def settling_run(corner, workdir, coarse, integ, tank, runs, log):
         raise LoopError("no divider or reference edge in the settling run's open part")
     drive_edges = crossings(t, data["v(div_drive)"], vdd / 2, "rise")
     front = float(np.median([e - drive_edges[drive_edges < e][-1] for e in late]))
-    d_model = T_DCO_BRIDGE + t_div + REF_EDGE / 2 + front
+    d_model = t_div + REF_EDGE / 2 + front
     # Where the transistor divider is faster than the drive of div8's output stage, the
     # behavioural divider takes one DCO cycle more, which gives the same phase at the pin.
     shift = d_transistor - d_model
-    while t_div + shift < 1e-12:
+    while t_div + shift < DIV_DELAY_MIN:
         shift += 1 / F_TARGET
     t_div += shift
     chain = ref_edges[0] - (T_REF / 2 + REF_EDGE / 2)
@@ -484,14 +517,18 @@ def settling_run(corner, workdir, coarse, integ, tank, runs, log):
     ref_delay = step_start(late + shift, chain, INITIAL_ERROR)
     release = ref_delay + RELEASE_CYCLES * T_REF
     stop = ref_delay + (SETTLING_RUN_CYCLES + 3) * T_REF
-    spice.run(settling_deck(corner, vvp, tank, t_div, stop, periodic(ref_delay, stop), release),
-              workdir, "settling")
+    _, points, _ = cosim.run(settling_deck(corner, codes, True, tank, periodic(ref_delay, stop)), workdir,
+                             "settling", commands(stop, SETTLING_SAVES), stop, vdd, init, vvp=vvp,
+                             sources=CODE_SOURCES, release=release, divider=divider(t_div),
+                             progress=dict(stage="%s settling run" % corner.name, div="div_clk"))
+    print_points("settling", points, stop)
     data = read_raw(workdir / "loop.raw")
     errors, ref_times = loop_errors(data, vdd, release, ref="v(ref)")
     write_table(workdir / "settling.csv", "settling run at %s" % corner.name, ref_times, errors)
     for k, (tr, e) in enumerate(zip(ref_times, errors)):
         print("# settling run cycle %3d  t %8.3f ns  error %8.2f ps" % (k, tr * 1e9, e * 1e12))
-    return errors, ref_times, d_transistor
+    resolution = crossing_resolution(data["time"], data["v(outp)"] - data["v(outn)"])
+    return errors, ref_times, resolution
 
 
 def cycle_counts(dco_edges, div_edges):
@@ -534,7 +571,7 @@ def ten_cycles(corner, workdir, coarse, integ, runs, slope):
     stop = aligned + (3 + TEN_CYCLES) * T_REF + 1.5e-9
     starts = [aligned + k * T_REF + (-TEN_OFFSET if k < TEN_FLIP else TEN_OFFSET)
               for k in range(4 + TEN_CYCLES)]
-    data = run_deck(corner, workdir, "ten_cycles", coarse, integ, stop, starts, release)
+    data, _ = run_deck(corner, workdir, "ten_cycles", coarse, integ, stop, starts, release)
     t = data["time"]
     swing = data["v(xpll.outp)"] - data["v(xpll.outn)"]
     dco_edges = crossings(t, swing, 0.0, "rise")
@@ -616,9 +653,6 @@ def model_closed(workdir, coarse, integ, tank, settings, placed, step, cycles):
 
 def main():
     corner = spice.Corner()
-    if corner.name in STALLED_CORNERS:
-        raise LoopError("transistor runs of the loop stall at %s (time step below 0.2 ps), "
-                        "not run" % corner.name)
     whole = corner.name in WHOLE_LOOP_CORNERS
     workdir = corner.dir / "loop"
     log = []
@@ -653,9 +687,11 @@ def main():
         print("# whole transistor loop")
         print("power_mw = %.3f" % (power * 1e3))
     else:
-        errors, ref_times, _ = settling_run(corner, workdir, coarse, integ, tank, runs, log)
+        errors, ref_times, resolution = settling_run(corner, workdir, coarse, integ, tank, runs, log)
         name = "settling run, behavioural DCO and divider, detector pins and logic real"
         print_settled(name, errors)
+        print("# settling run: divider edges on the tank's zero crossings interpolated between time points, "
+              "phase resolution %.4f ps (largest shift against a cubic through four points)" % (resolution * 1e12))
         counts, up, down, threshold = ten_cycles(corner, workdir, coarse, integ, runs, slope)
         odd = [c for c in counts if c != 32]
         print("# ten cycles on transistors from lock")

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bbpll.edges import crossings, frequency, largest_abs, phase_errors, rising_edges
+from bbpll.edges import crossing_resolution, crossings, frequency, largest_abs, phase_errors, rising_edges
 from bbpll.raw import RawFileError, read_raw
 
 EDGE = 50e-12
@@ -246,3 +246,28 @@ def test_ngspice_file_cut_or_garbled(cases, tmp_path):
         read_raw(garbled, names=["time", "v(ref)"])
     with pytest.raises(RawFileError):
         read_raw(cases / "rc_tran_binary.raw", names=["v(outp)"])
+
+
+# interpolation of crossings
+
+def test_resolution_of_a_sampled_sine():
+    f, step = 5e9, 3.9e-12
+    t = np.arange(0, 2e-9, step)
+    v = np.sin(2 * np.pi * f * t + 0.3)
+    exact = (np.arange(1, 10) - 0.3 / (2 * np.pi)) / f
+    linear = crossings(t, v, 0.0, "rise")
+    true_error = np.max(np.abs(linear[:len(exact)] - exact[:len(linear)]))
+    found = crossing_resolution(t, v)
+    assert 0.5 * true_error < found < 2 * true_error
+    assert found < 0.01e-12
+
+
+def test_resolution_of_a_ramp_is_zero():
+    t = np.arange(0, 1e-9, 3.9e-12)
+    v = np.where(t < 0.5e-9, t - 0.3e-9, 0.2e-9)
+    assert crossing_resolution(t, v) == pytest.approx(0.0, abs=1e-18)
+
+
+def test_resolution_needs_a_crossing():
+    with pytest.raises(ValueError):
+        crossing_resolution([0, 1e-12, 2e-12, 3e-12], [1, 2, 3, 4])
