@@ -281,6 +281,11 @@ def behavioural_osdi():
     return run_model.build_osdi()
 
 
+def stage(corner, text):
+    """A progress line on standard error, which the bench's buffered output would hold to its end."""
+    print("loop %s: %s" % (corner.name, text), file=sys.stderr, flush=True)
+
+
 def print_points(name, points, stop):
     print("# %s: %d time points, %.0f a ns" % (name, points, points / (stop * 1e9)))
 
@@ -318,6 +323,7 @@ def open_loop(corner, workdir, coarse, fine):
     rising edges, the delay of the reference chain and the run's waveforms.
     """
     name = "open_c%d_f%d" % (coarse, fine)
+    stage(corner, "open-loop run at coarse %d, fine %.3f" % (coarse, fine / 65536))
     data, _ = run_deck(corner, workdir, name, coarse, fine, MEASURE_STOP, periodic(T_REF / 2, MEASURE_STOP))
     t = data["time"]
     swing = data["v(xpll.outp)"] - data["v(xpll.outn)"]
@@ -449,6 +455,7 @@ def whole_loop(corner, workdir, coarse, integ, runs, slope):
     ref_delay = step_start(preset_edges(runs, integ, slope), last["chain"], INITIAL_ERROR)
     release = ref_delay + RELEASE_CYCLES * T_REF
     stop = ref_delay + (RUN_CYCLES + 3) * T_REF
+    stage(corner, "whole loop on transistors, %d reference cycles" % (RUN_CYCLES + 3))
     data, _ = run_deck(corner, workdir, "closed", coarse, integ, stop, periodic(ref_delay, stop), release)
     errors, ref_times = loop_errors(data, corner.vdd, release)
     write_table(workdir / "lock.csv", "closed loop on transistors at %s" % corner.name, ref_times, errors)
@@ -486,6 +493,7 @@ def settling_run(corner, workdir, coarse, integ, tank, runs, log):
     codes = cosim.reset_codes(vvp)
     init = ["osdi " + str(behavioural_osdi())]
     starts = periodic(T_REF / 2, MEASURE_STOP)
+    stage(corner, "settling run, open part with the logic in reset")
     _, points, _ = cosim.run(settling_deck(corner, codes, False, tank, starts), workdir, "settling_open",
                              commands(MEASURE_STOP, SETTLING_SAVES), MEASURE_STOP, vdd, init,
                              divider=divider(t_div))
@@ -517,6 +525,7 @@ def settling_run(corner, workdir, coarse, integ, tank, runs, log):
     ref_delay = step_start(late + shift, chain, INITIAL_ERROR)
     release = ref_delay + RELEASE_CYCLES * T_REF
     stop = ref_delay + (SETTLING_RUN_CYCLES + 3) * T_REF
+    stage(corner, "settling run, %d reference cycles" % (SETTLING_RUN_CYCLES + 3))
     _, points, _ = cosim.run(settling_deck(corner, codes, True, tank, periodic(ref_delay, stop)), workdir,
                              "settling", commands(stop, SETTLING_SAVES), stop, vdd, init, vvp=vvp,
                              sources=CODE_SOURCES, release=release, divider=divider(t_div),
@@ -571,6 +580,7 @@ def ten_cycles(corner, workdir, coarse, integ, runs, slope):
     stop = aligned + (3 + TEN_CYCLES) * T_REF + 1.5e-9
     starts = [aligned + k * T_REF + (-TEN_OFFSET if k < TEN_FLIP else TEN_OFFSET)
               for k in range(4 + TEN_CYCLES)]
+    stage(corner, "ten cycles on transistors from lock")
     data, _ = run_deck(corner, workdir, "ten_cycles", coarse, integ, stop, starts, release)
     t = data["time"]
     swing = data["v(xpll.outp)"] - data["v(xpll.outn)"]
@@ -605,6 +615,7 @@ def detector_sweep(corner, workdir):
     stop = first + (len(skews) + 1.5) * T_REF
     ref_starts = [first + k * T_REF for k in range(len(skews) + 2)]
     div_starts = [first + k * T_REF + (skews[k] if k < len(skews) else 0.0) for k in range(len(skews) + 2)]
+    stage(corner, "detector sweep")
     spice.run(detector_deck(corner, ref_starts, div_starts, stop), workdir, "detector")
     data = read_raw(workdir / "loop.raw")
     t = data["time"]
@@ -631,6 +642,7 @@ def model_tune(corner, workdir, coarse, integ, tank, d_transistor, pd_offset, lo
     vvp = compile_logic(workdir, coarse, integ, still, "still")
     for attempt in range(MODEL_TUNE_RUNS):
         text = run_model.write_deck(tank, vvp, settings, 40, workdir)
+        stage(corner, "model open run %d" % attempt)
         found, _ = run_model.simulate(text, workdir, "model_open%d" % attempt)
         f_model = found["dco_ghz"] * 1e9
         log.append("model open run %d: DCO %.6f GHz" % (attempt, f_model / 1e9))
@@ -640,8 +652,9 @@ def model_tune(corner, workdir, coarse, integ, tank, d_transistor, pd_offset, lo
     return tank, settings, found["initial_error_ps"] * 1e-12
 
 
-def model_closed(workdir, coarse, integ, tank, settings, placed, step, cycles):
+def model_closed(corner, workdir, coarse, integ, tank, settings, placed, step, cycles):
     """The behavioural loop on the same step, presets and gears. Returns its errors from release."""
+    stage(corner, "model closed run")
     settings = dict(settings, ref_delay=settings["ref_delay"] + placed - step)
     settings["t_reset"] = settings["ref_delay"] + RELEASE_CYCLES * T_REF
     vvp = compile_logic(workdir, coarse, integ)
@@ -703,7 +716,7 @@ def main():
         print("# ten cycles on transistors from lock")
         print("correction_sign_ok = %d" % sign_ok)
 
-    model_errors = model_closed(workdir, coarse, integ, tank, settings, placed, errors[0], len(errors))
+    model_errors = model_closed(corner, workdir, coarse, integ, tank, settings, placed, errors[0], len(errors))
     for line in log:
         print("# " + line)
     for k, (a, b) in enumerate(zip(errors, model_errors)):

@@ -19,7 +19,7 @@ Module                    Function
 ``pll_sigma_delta``       first-order ΣΔ with LFSR dither, thermometer and binary outputs
 ``pll_lfsr``              dither source
 ``pll_reset_sync``        reset synchronizer
-``pll_logic_cosim``       d_cosim wrapper of the loop core for the transistor loop
+``pll_logic_cosim``       loop core wrapper for d_cosim and the transistor loop's coupling
 ========================  ==================================================================
 
 Sequencer
@@ -278,7 +278,7 @@ update to ``fine_sat``, ``track``           0 (same edge)
 Cosimulation
 ------------
 
-``rtl/pll_logic_cosim.sv`` wraps the loop core ``pll_logic`` for ngspice's d_cosim with Icarus Verilog. It holds no sequencer, so its presets skip the band search, and it ties the core's sequencer inputs to rest (no restart, no pull-in gear, no ramp, no shift on alternation), which keeps its two gears cycle for cycle as they were before the sequencer was added. The transistor loop bench compiles it from the seven files of the loop core and the wrapper alone. ``pll_top`` with ``skip_search``, ``pull_updates`` and ``acq_step`` at 0, ``alt_shift_en`` and ``ki_follow`` clear, ``cal_freeze`` set and the wrapper's gains in its registers gives the wrapper's codes cycle for cycle from the first cycle out of the restart. The comparison needs the dither off in both, because the product's LFSR has run since reset, and a preset with no bits below the register's 1/256 LSB. It has one input vector and one output vector, and takes the presets, gains, gear length and dither enable as parameters. Overrides are given to iverilog as ``-Ppll_logic_cosim.NAME=value``, for example through ``make logic LOGIC_PARAMS="-Ppll_logic_cosim.ACQ_UPDATES=96"``. The image is written to ``build/logic/pll_logic_cosim.vvp``.
+``rtl/pll_logic_cosim.sv`` wraps the loop core ``pll_logic`` for ngspice's d_cosim with Icarus Verilog. It holds no sequencer, so its presets skip the band search, and it ties the core's sequencer inputs to rest (no restart, no pull-in gear, no ramp, no shift on alternation), which keeps its two gears cycle for cycle as they were before the sequencer was added. The behavioural loop runs it in d_cosim. The transistor loop bench runs it inside the stepping testbench ``bench/logic_step_tb.sv``, one reference edge a line on its standard input (Loop bench, Coupling to the logic), compiled from the seven files of the loop core, the wrapper and the testbench alone. ``pll_top`` with ``skip_search``, ``pull_updates`` and ``acq_step`` at 0, ``alt_shift_en`` and ``ki_follow`` clear, ``cal_freeze`` set and the wrapper's gains in its registers gives the wrapper's codes cycle for cycle from the first cycle out of the restart. The comparison needs the dither off in both, because the product's LFSR has run since reset, and a preset with no bits below the register's 1/256 LSB. It has one input vector and one output vector, and takes the presets, gains, gear length and dither enable as parameters. Overrides are given to iverilog as ``-Ppll_logic_cosim.NAME=value``, for example through ``make logic LOGIC_PARAMS="-Ppll_logic_cosim.ACQ_UPDATES=96"``. The image is written to ``build/logic/pll_logic_cosim.vvp``.
 
 ================  =========  ===========  ========================================================
 Parameter         Default    Gain         Reason
