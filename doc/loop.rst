@@ -36,11 +36,11 @@ Runs
      - div moved across ref from -8 to +8 ps and back, one decision a reference cycle
    * - whole loop
      - tt
-     - every block on transistors, logic in d_cosim, kit buffers between logic and bank
+     - every block on transistors, logic through the coupling, kit buffers between logic and bank
      - 58 reference cycles after release from a 100 ps step
    * - settling run
      - slow, fast
-     - behavioural DCO (Verilog-A) and divider (XSPICE); refrx, div8's output stage, bbpd and the logic as in the whole loop
+     - behavioural DCO (Verilog-A) and divider (counted by the coupling); refrx, div8's output stage, bbpd and the logic as in the whole loop
      - 72 reference cycles after release from a 100 ps step
    * - ten cycles
      - slow, fast
@@ -82,7 +82,7 @@ Acquire moves the phase by about 4.9 ps a cycle at tt and pulls the 100 ps step 
 Two-run substitute
 ------------------
 
-The settling run keeps on transistors everything that sets the settled phase at the detector: refrx, div8's output stage, the detector and the logic clock and counter buffers on both pins, because a bridge's ideal ramp on the detector's div pin would move the settled phase by about 10 ps. div8's output stage is a second refrx instance, whose output stage and dummy loads copy div8's, driven from the behavioural divider through the same inverter chain as the reference. The DCO is the resonator of ``model/dco.va`` with its fine step and capacitance fitted to the two open-loop runs of the corner, its coil at the corner's coil_l and its amplitude from the open-loop run. The divider is an XSPICE divide-by-32 whose delay is fitted so that div_clk follows the tank's rising zero crossing by the delay that the transistor divider showed in the open-loop run, or by one DCO cycle more where the drive of the output stage alone is slower than that (at slow). phase_error_ps and mean_error_ps at slow and fast come from this run.
+The settling run keeps on transistors everything that sets the settled phase at the detector: refrx, div8's output stage, the detector and the logic clock and counter buffers on both pins, because a bridge's ideal ramp on the detector's div pin would move the settled phase by about 10 ps. div8's output stage is a second refrx instance, whose output stage and dummy loads copy div8's, driven from the behavioural divider through the same inverter chain as the reference. The DCO is the resonator of ``model/dco.va`` with its fine step and capacitance fitted to the two open-loop runs of the corner, its coil at the corner's coil_l and its amplitude from the open-loop run. The divider is a divide-by-32 kept by the coupling. It counts the tank's rising zero crossings, each interpolated linearly between two accepted time points, and ramps an external source (div_drive) from 0 to vdd in 40 ps, starting a fitted delay after every 32nd crossing and falling 16 crossings later. The delay is fitted so that div_clk follows the tank's crossing by the delay that the transistor divider showed in the open-loop run, or by one DCO cycle more where that would leave less than 10 ps (two time steps, since a crossing is known only at the next accepted point) or where the drive of the output stage alone is slower than the transistor divider (at slow). The divider's edge is therefore not bound to the time grid. Its phase resolution is the error of the interpolated crossing, which the bench prints beside the settling run's figures as the largest shift between the linear crossing and a cubic through the four nearest points. phase_error_ps and mean_error_ps at slow and fast come from this run.
 
 The ten-cycle run starts the whole transistor loop from the presets with the reference aligned to the open-loop divider edges, then offset 40 ps so that div is late up to edge 6 and early after it. It shows the divider's count (32 DCO cycles in each of the ten divider periods after release, count_per_ref) and the sign of the loop's correction: the DCO frequency must rise by more than half of acquire's proportional step (16 LSB) in cycles 7 to 9 and fall by as much in cycles 10 to 12, against its mean over cycles 1 to 6 (correction_up_khz, correction_down_khz, correction_sign_ok). The bench exits with an error when a count or a sign is wrong.
 
