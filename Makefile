@@ -27,8 +27,18 @@ signoff: build
 	$(SIGNOFF) run $(BANK_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
-loop dco dco_noise model bbpd duty divider div8_states: build
+dco dco_noise model bbpd duty divider div8_states: build
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+# signoff prints a bench's output when it ends, so the loop bench's log is followed while it runs
+LOOP_OUT := build/signoff/pll.sim.loop
+LOOP_LOG := $(LOOP_OUT)/spec/loop/$(CORNER)/command.log
+loop: build
+	rm -f $(LOOP_LOG)
+	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out $(LOOP_OUT) & pid=$$!; \
+	while kill -0 $$pid 2>/dev/null && [ ! -f $(LOOP_LOG) ]; do sleep 1; done; \
+	tail --pid=$$pid -n +1 -F $(LOOP_LOG) 2>/dev/null; \
+	wait $$pid
 
 # the bank alone, every fine code
 bank_bench: build
