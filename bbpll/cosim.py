@@ -145,6 +145,8 @@ class Coupling:
         self.early = early
         self.release = release
         self.divider = divider
+        if progress is not None and "ref" not in progress:
+            progress = dict(progress, ref=clock)
         self.progress = progress
         self.ramps = {}
         self.bits = {}
@@ -159,8 +161,8 @@ class Coupling:
         self.points = 0
         self.edges = []
         self.breaks = []
+        self.ref_edges = []
         self.div_edges = []
-        self.last_error = None
 
     def signals(self):
         names = []
@@ -169,7 +171,7 @@ class Coupling:
         if self.divider is not None:
             names += [self.divider["outp"], self.divider["outn"]]
         if self.progress is not None:
-            names += [self.progress["div"]]
+            names += [self.progress["ref"], self.progress["div"]]
         return sorted(set(names))
 
     def value(self, name, t):
@@ -190,6 +192,10 @@ class Coupling:
             edge = rising_crossing(t0, v0[self.progress["div"]], t, values[self.progress["div"]], self.level)
             if edge is not None:
                 self.div_edges.append(edge)
+            edge = rising_crossing(t0, v0[self.progress["ref"]], t, values[self.progress["ref"]], self.level)
+            if edge is not None:
+                self.ref_edges.append(edge)
+                self.report()
         if self.logic is not None:
             edge = rising_crossing(t0, v0[self.clock], t, values[self.clock], self.level)
             if edge is not None:
@@ -218,18 +224,14 @@ class Coupling:
         if moved:
             self.breaks += [start, start + CODE_EDGE]
         self.edges.append((edge, int(early), int(rst_n), code_word(codes)))
-        self.report(edge)
 
-    def report(self, edge):
-        """Print the error of the reference edge before this one, now that its div edge is known."""
-        if self.progress is None or len(self.edges) < 2:
+    def report(self):
+        """Print the error at the detector's ref edge before the last one, now that its div edge is known."""
+        if len(self.ref_edges) < 2 or not self.div_edges:
             return
-        last = self.edges[-2][0]
-        near = [d - last for d in self.div_edges[-4:]]
-        if not near:
-            return
-        error = min(near, key=abs)
-        cycle = len(self.edges) - 2
+        last = self.ref_edges[-2]
+        error = min((d - last for d in self.div_edges[-4:]), key=abs)
+        cycle = len(self.ref_edges) - 2
         print("%s: reference cycle %d at %.2f ns, phase error %+.2f ps"
               % (self.progress["stage"], cycle, last * 1e9, error * 1e12), file=sys.stderr, flush=True)
 

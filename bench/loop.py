@@ -307,7 +307,7 @@ def run_deck(corner, workdir, name, coarse, integ, stop, ref_starts, release=Non
     text = deck(corner, codes, True, stop, ref_starts) + ".end\n"
     _, points, edges = cosim.run(text, workdir, name, commands(stop, WHOLE_SAVES), stop, corner.vdd,
                                  vvp=vvp, sources=CODE_SOURCES, release=release,
-                                 progress=dict(stage="%s %s" % (corner.name, name), div="div_clk"))
+                                 progress=dict(stage="%s %s" % (corner.name, name), ref="xpll.ref", div="div_clk"))
     print_points(name, points, stop)
     return read_raw(Path(workdir) / "loop.raw"), edges
 
@@ -529,7 +529,7 @@ def settling_run(corner, workdir, coarse, integ, tank, runs, log):
     _, points, _ = cosim.run(settling_deck(corner, codes, True, tank, periodic(ref_delay, stop)), workdir,
                              "settling", commands(stop, SETTLING_SAVES), stop, vdd, init, vvp=vvp,
                              sources=CODE_SOURCES, release=release, divider=divider(t_div),
-                             progress=dict(stage="%s settling run" % corner.name, div="div_clk"))
+                             progress=dict(stage="%s settling run" % corner.name, ref="ref", div="div_clk"))
     print_points("settling", points, stop)
     data = read_raw(workdir / "loop.raw")
     errors, ref_times = loop_errors(data, vdd, release, ref="v(ref)")

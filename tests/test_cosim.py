@@ -199,3 +199,17 @@ def test_same_codes_as_dcosim(tmp_path):
     assert [word for *_, word in found] == words
     # the run crosses acquire into the second gear, so the fine code must have moved
     assert len(set(words)) > 5
+
+
+def test_progress_prints_the_error_at_the_detector(capsys):
+    coupling = cosim.Coupling(VDD, progress=dict(stage="tt test", ref="ref", div="div"))
+    for k in range(3):
+        t = k * PERIOD
+        coupling.accept(t, {"ref": 0.0, "div": 0.0})
+        coupling.accept(t + 4e-12, {"ref": 1.2, "div": 0.0})
+        coupling.accept(t + 10e-12, {"ref": 1.2, "div": 0.0})
+        coupling.accept(t + 14e-12, {"ref": 1.2, "div": 1.2})
+        coupling.accept(t + PERIOD / 2, {"ref": 0.0, "div": 0.0})
+    lines = capsys.readouterr().err.splitlines()
+    assert lines == ["tt test: reference cycle 0 at 0.00 ns, phase error +10.00 ps",
+                     "tt test: reference cycle 1 at 6.40 ns, phase error +10.00 ps"]
