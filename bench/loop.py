@@ -438,15 +438,20 @@ def print_settled(run, errors):
               % (run, len(errors) - settle, SETTLED_CYCLES))
 
 
+def reset_frequency(runs, integ, slope):
+    """The transistor DCO's frequency at the code that the logic holds through reset."""
+    code, last = runs[-1]
+    return last["f"] + ((integ >> 16) - code) * slope
+
+
 def preset_edges(runs, integ, slope):
     """Divider edges of the last open-loop run, moved to the DCO frequency at the preset.
 
     The logic holds the integer part of the preset through reset, so the loop's DCO runs that
     much away from the last open-loop run until release, and its edges drift by some picoseconds.
     """
-    code, last = runs[-1]
-    f_preset = last["f"] + ((integ >> 16) - code) * slope
-    return last["div_edges"] * last["f"] / f_preset
+    last = runs[-1][1]
+    return last["div_edges"] * last["f"] / reset_frequency(runs, integ, slope)
 
 
 def whole_loop(corner, workdir, coarse, integ, runs, slope):
@@ -479,7 +484,7 @@ def divider(delay):
     return dict(outp="outp", outn="outn", source="vdiv", ratio=32, high=16, count=16, delay=delay, edge=REF_EDGE)
 
 
-def settling_run(corner, workdir, coarse, integ, tank, runs, log):
+def settling_run(corner, workdir, coarse, integ, tank, runs, slope, log):
     """The settling run of the two-run substitute, from the same 100 ps step and presets.
 
     A first run with the logic in reset measures the behavioural divider's delay against the
@@ -520,9 +525,15 @@ def settling_run(corner, workdir, coarse, integ, tank, runs, log):
     chain = ref_edges[0] - (T_REF / 2 + REF_EDGE / 2)
     log.append("divider delay %.1f ps (transistors), %.1f ps (behavioural, first run), %.1f ps fitted"
                % (d_transistor * 1e12, d_model * 1e12, (d_model + shift) * 1e12))
-    log.append("settling run DCO %.6f GHz with the logic in reset" % (f_open / 1e9))
+    # The fitted resonator ran 296 kHz above the transistor DCO at fast, which the second gear's
+    # integrator took longer than the run to take up. It is retuned to the transistor DCO at the
+    # code held through reset, and the open part's edges are moved with it.
+    f_wanted = reset_frequency(runs, integ, slope)
+    tank = behavioural.retune(tank, f_open, f_wanted)
+    log.append("settling run DCO %.6f GHz with the logic in reset, retuned to %.6f GHz"
+               % (f_open / 1e9, f_wanted / 1e9))
 
-    ref_delay = step_start(late + shift, chain, INITIAL_ERROR)
+    ref_delay = step_start((late + shift) * f_open / f_wanted, chain, INITIAL_ERROR)
     release = ref_delay + RELEASE_CYCLES * T_REF
     stop = ref_delay + (SETTLING_RUN_CYCLES + 3) * T_REF
     stage(corner, "settling run, %d reference cycles" % (SETTLING_RUN_CYCLES + 3))
@@ -700,7 +711,7 @@ def main():
         print("# whole transistor loop")
         print("power_mw = %.3f" % (power * 1e3))
     else:
-        errors, ref_times, resolution = settling_run(corner, workdir, coarse, integ, tank, runs, log)
+        errors, ref_times, resolution = settling_run(corner, workdir, coarse, integ, tank, runs, slope, log)
         name = "settling run, behavioural DCO and divider, detector pins and logic real"
         print_settled(name, errors)
         print("# settling run: divider edges on the tank's zero crossings interpolated between time points, "
