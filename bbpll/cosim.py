@@ -344,7 +344,7 @@ def simulate(job):
         log.write("command: %s\n" % command)
         if library.ngSpice_Command(command.encode()) != 0:
             fail("command failed: %s" % command)
-    if coupling.previous is None or coupling.previous[0] < job["stop"] * (1 - 1e-9):
+    if coupling.previous is None or coupling.previous[0] < job["stop"] - 1e-12:
         fail("the run ended at %s s, before %g s" % (coupling.previous and coupling.previous[0], job["stop"]))
     log.write("points: %d\n" % coupling.points)
     log.close()

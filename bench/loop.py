@@ -127,11 +127,12 @@ def code_lines(codes, vdd, external, buffered):
     Buffered, the sources drive code<bit> and kit buffers take the bits to the bank, as the
     logic's output cells will.
     """
-    kind = " external" if external else ""
     lines = ["* code bits %s" % ("from the logic through the coupling" if external else "held at the presets")]
     for name, bit in CODE_BITS:
         node = "code%d" % bit if buffered else name
-        lines.append("vcode%d %s 0 dc %.4f%s" % (bit, node, vdd * codes[bit], kind))
+        # ngspice adds an external source's dc value to what the coupling gives, so it must be 0
+        level = "dc 0 external" if external else "dc %.4f" % (vdd * codes[bit])
+        lines.append("vcode%d %s 0 %s" % (bit, node, level))
     if buffered:
         lines += ["xcodebuf%d %s code%d vdd_logic 0 sg13g2_buf_2" % (bit, name, bit) for name, bit in CODE_BITS]
     return "\n".join(lines) + "\n"
