@@ -184,21 +184,40 @@ write dcosim.raw ref_clk {analog}
     return edges, words
 
 
+def test_external_sources_have_no_dc_offset():
+    # ngspice adds a source's dc value to the external value, which would hold a bit set at reset
+    codes = [1] * cosim.CODE_BITS
+    lines = [line for line in loop.code_lines(codes, VDD, True, True).splitlines() if line.startswith("vcode")]
+    assert len(lines) == 26 and all(line.endswith(" dc 0 external") for line in lines)
+    held = [line for line in loop.code_lines(codes, VDD, False, True).splitlines() if line.startswith("vcode")]
+    assert all(line.endswith(" dc 1.2000") for line in held)
+
+
 def test_same_codes_as_dcosim(tmp_path):
     edges, words = dcosim_codes(tmp_path)
     vvp = loop.compile_logic(tmp_path, 57, 120 << 16, top=loop.STEP_TOP)
-    sources = {"vcode%d" % i: i for i in range(28)}
-    lines = "\n".join("vcode%d code%d 0 dc 0 external" % (i, i) for i in range(28))
-    deck = "logic through the coupling\n%s%s\n.end\n" % (stimulus(), lines)
+    sources = {name: bit for name, bit in loop.CODE_SOURCES.items()}
+    lines = loop.code_lines(cosim.reset_codes(vvp), VDD, True, False)
+    deck = "logic through the coupling\n%s%s.end\n" % (stimulus(), lines)
     stop = CYCLES * PERIOD
-    log, points, found = cosim.run(deck, tmp_path, "coupled", ["tran 10p %.6e 0 10p" % stop], stop, VDD,
+    nodes = " ".join(name for name, _ in loop.CODE_BITS)
+    log, points, found = cosim.run(deck, tmp_path, "coupled",
+                                   ["tran 10p %.6e 0 10p" % stop, "write coupled.raw " + nodes], stop, VDD,
                                    vvp=vvp, sources=sources, release=RELEASE)
     assert points > 1000
     assert len(found) == len(edges) == CYCLES
     np.testing.assert_allclose([edge for edge, *_ in found], edges, atol=1e-13)
-    assert [word for *_, word in found] == words
-    # the run crosses acquire into the second gear, so the fine code must have moved
+    mask = (1 << 26) - 1
+    assert [word & mask for *_, word in found] == [word & mask for word in words]
+    # the run crosses acquire into the second gear, so the fine code must have moved both ways
     assert len(set(words)) > 5
+
+    # the nodes carry the codes, 1 ns after each edge
+    data = read_raw(tmp_path / "coupled.raw")
+    for edge, word in zip(edges, words):
+        levels = {bit: np.interp(edge + 1e-9, data["time"], data["v(%s)" % name]) for name, bit in loop.CODE_BITS}
+        for bit, level in levels.items():
+            assert level == pytest.approx(VDD * ((word >> bit) & 1), abs=1e-6)
 
 
 def test_progress_prints_the_error_at_the_detector(capsys):
