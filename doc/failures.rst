@@ -250,7 +250,16 @@ Lock of the transistor loop at tt
    6. The same gears after the bank bias repair and with the presets measured from 20 to 30 ns: 16.19 ps (18.84 ps at slow), mean error -6.5 ps. The second gear's proportional step of 2.9 ps a cycle, with about four cycles of loop latency, left a sawtooth of 19 ps peak to peak.
    7. The same with the detector's final sizing: 17.84 ps, mean error -6.6 ps, 52.6 CPU-minutes.
    8. Acquire 16 LSB and 1/8 LSB for 16 updates, then 3 LSB and 1/16 LSB, chosen with a phase-domain estimate of the limit cycle: 11.46 ps at tt (10.98 ps at slow), met, 50.6 CPU-minutes. The phase overshot to -11.5 ps after the pull-in and was still returning at 0.25 ps a cycle at the end of the run, because the acquire integrator wound up by about 4 LSB, so the run's mean error (-8.38 ps) is not a settled figure. A smaller acquire Ki is the next step.
-   9. Acquire 16 LSB and 1/64 LSB for 10 updates, then 3 LSB and 1/16 LSB, 58 cycles, with the logic clocked twice a reference cycle (see "Logic clocked twice per reference edge"): the acquire gear ended after 10 cycles with the phase at 55 ps, and the second gear pulled the rest in at about 1 ps a cycle, 42.97 ps, mean error +21.5 ps, settled at cycle 47, 32.2 CPU-minutes.
+   9. Acquire 16 LSB and 1/64 LSB for 10 updates, then 3 LSB and 1/16 LSB, 58 cycles, with the logic clocked twice a reference cycle (see "External code sources offset by their dc value
+   The first coupled runs declared each code source as ``dc <level at reset> external``. ngspice adds a source's dc value to the value that the coupling returns, so every code bit that was set at reset stayed set. The loops could raise their codes but never clear a bit that was set at reset: the settling run at fast (first attempt) drifted to -28.7 ps over its last 32 cycles with its fine code at 118 while the resonator ran as at 126, the settling run at slow held -19 ps with early low for 45 cycles, and the whole loop at tt ran away past -98 ps. The run of the logic alone had compared the coupling's code words and not the node voltages, which is why it passed. The external sources now have dc 0, and the test of the coupling reads every code node 1 ns after each edge.
+
+Settling run's resonator off the transistor DCO
+   At fast the resonator fitted to the two open-loop runs ran 149 kHz above the transistor DCO at the code held through reset (5.000118 against 4.999969 GHz at coarse 96 and fine 124, a run of the resonator alone), which the second gear's integrator (1/16 LSB a decision) takes tens of cycles to take up. The settling run now retunes the resonator's fixed capacitance to the transistor DCO's frequency at that code, measured in its open part, and moves the open part's divider edges with it.
+
+Coupled run ended short of its stop
+   The tran command carries the stop time with seven digits, so a run could end up to 0.05 ps before the stop that the coupling checks, and the settling run at slow failed at its end. The check now accepts an end within 1 ps of the stop.
+
+Logic clocked twice per reference edge"): the acquire gear ended after 10 cycles with the phase at 55 ps, and the second gear pulled the rest in at about 1 ps a cycle, 42.97 ps, mean error +21.5 ps, settled at cycle 47, 32.2 CPU-minutes.
    10. The gears of attempt 9 with the logic clocked once a reference cycle, the detector's vref divider at 110 uA and the itail trim at its reset code 00: 8.73 ps, settled at cycle 23, mean error -3.24 ps in a limit cycle from -8.73 to +1.99 ps, 31.6 CPU-minutes. This revision is kept.
 
    The drift and the detector's drive were the two causes left after attempt 4. Both are repaired (see "Start drift after a code step" and "Detector benched with sharper edges than the loop").
