@@ -217,7 +217,7 @@ bench/duty.sp includes the tank and runs it with the bias block, cml_div2 and cm
 Results
 -------
 
-Every figure below is from the schematic, except that the duty bench's tank holds the drawn bank's extraction. The rows with 20 samples are from the CI run of this revision (signoff run, with the vref divider at 110 uA and the bias block's longer core). On the schematic bank the duty row gave 49.77 to 50.38%, 49.68 to 50.51% and 49.73 to 50.36%. The nominal offsets are from bbpd bench runs without mismatch on the same circuits (document "Loop bench"); fast was not run without mismatch. The bbpd rows are from bench/bbpd.sp driven through refrx and div8, the duty row from bench/duty.sp.
+Every figure below is from the schematic, except that the duty bench's tank holds the drawn bank's extraction. The rows with 20 samples are from the CI run of this revision (signoff run, with the vref divider at 110 uA and the bias block's longer core). On the schematic bank the duty row gave 49.77 to 50.38%, 49.68 to 50.51% and 49.73 to 50.36%. The nominal offsets are from bbpd bench runs without mismatch on the same circuits (document "Loop bench"), the one at fast from ``signoff sim signoff/pll.toml bbpd --corner fast --samples 0`` on commit 51a3e2f. The bbpd rows are from bench/bbpd.sp driven through refrx and div8, the duty row from bench/duty.sp.
 
 .. list-table:: Results
    :header-rows: 1
@@ -245,7 +245,7 @@ Every figure below is from the schematic, except that the duty bench's tank hold
      - 
      - -0.71 ps
      - +0.68 ps
-     - not run
+     - -0.21 ps
    * - duty_cycle (duty.duty_pct, range)
      - duty, 20 samples
      - 47 to 53%

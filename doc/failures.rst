@@ -254,10 +254,19 @@ Lock of the transistor loop at tt
    The first coupled runs declared each code source as ``dc <level at reset> external``. ngspice adds a source's dc value to the value that the coupling returns, so every code bit that was set at reset stayed set. The loops could raise their codes but never clear a bit that was set at reset: the settling run at fast (first attempt) drifted to -28.7 ps over its last 32 cycles with its fine code at 118 while the resonator ran as at 126, the settling run at slow held -19 ps with early low for 45 cycles, and the whole loop at tt ran away past -98 ps. The run of the logic alone had compared the coupling's code words and not the node voltages, which is why it passed. The external sources now have dc 0, and the test of the coupling reads every code node 1 ns after each edge.
 
 Settling run's resonator off the transistor DCO
-   At fast the resonator fitted to the two open-loop runs ran 149 kHz above the transistor DCO at the code held through reset (5.000118 against 4.999969 GHz at coarse 96 and fine 124, a run of the resonator alone), which the second gear's integrator (1/16 LSB a decision) takes tens of cycles to take up. The settling run now retunes the resonator's fixed capacitance to the transistor DCO's frequency at that code, measured in its open part, and moves the open part's divider edges with it.
+   At fast the resonator fitted to the two open-loop runs ran 227 kHz above the transistor DCO at the code held through reset (5.000197 against 4.999970 GHz at coarse 96 and fine 124, in the settling run's open part), which the second gear's integrator (1/16 LSB a decision) takes tens of cycles to take up. The settling run now retunes the resonator's fixed capacitance to the transistor DCO's frequency at that code, measured in its open part, and moves the open part's divider edges with it.
 
 Coupled run ended short of its stop
    The tran command carries the stop time with seven digits, so a run could end up to 0.05 ps before the stop that the coupling checks, and the settling run at slow failed at its end. The check now accepts an end within 1 ps of the stop.
+
+Lock at fast in the settling run
+   With the coupling in place the loop bench runs at fast, and the settling run there misses lock_corners (at most 15 ps over the last 32 of its 72 cycles after release). The fine step at fast is 85 kHz, so the acquire gear's ten updates of 16 LSB pull in about 72 ps of the 100 ps step, and the second gear (3 LSB) takes the rest at about 1 ps a cycle. Attempts:
+
+   1. The first coupled run, with the code bits held by their dc value and the resonator off the transistor DCO (both above), drifted to -28.71 ps and never settled.
+   2. The coupling mended and the resonator retuned (bench at fast, commit 51a3e2f): settled at cycle 43, first crossed zero at cycle 59, and gave 17.24 ps over the last 32 cycles, all of it from the pull-in. The limit cycle after it stays between -6.39 and +5 ps.
+   3. FAST_ATTEMPT3
+
+   No fix is kept yet. The acquire gear's length or gain could follow the corner's measured fine step, as the product's calibration does for the tracking gear, or the settling run could run longer.
 
 Logic clocked twice per reference edge"): the acquire gear ended after 10 cycles with the phase at 55 ps, and the second gear pulled the rest in at about 1 ps a cycle, 42.97 ps, mean error +21.5 ps, settled at cycle 47, 32.2 CPU-minutes.
    10. The gears of attempt 9 with the logic clocked once a reference cycle, the detector's vref divider at 110 uA and the itail trim at its reset code 00: 8.73 ps, settled at cycle 23, mean error -3.24 ps in a limit cycle from -8.73 to +1.99 ps, 31.6 CPU-minutes. This revision is kept.

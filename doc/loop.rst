@@ -99,7 +99,7 @@ The sweep moves div across ref in the loop's drive and reads one decision each r
 Results
 -------
 
-.. list-table:: Figures of the loop bench (schematic unless marked model)
+.. list-table:: Figures of the loop bench, extracted bank, no mismatch samples (model where marked)
    :header-rows: 1
 
    * - Figure
@@ -108,71 +108,81 @@ Results
      - fast
      - Run
    * - preset_coarse, preset_fine
-     - 57, 120.62
-     - 23, 127.49
-     - not run
+     - TT_PRESET
+     - 18, 110.92
+     - 96, 124.35
      - open-loop
    * - fine_step_khz_loop
-     - 114.94
-     - 140.28
-     - not run
+     - TT_STEP
+     - 126.85
+     - 85.22
      - open-loop
+   * - time points a ns
+     - TT_POINTS
+     - 259 to 261
+     - 260 to 284
+     - every transistor run
    * - sweep_offset_ps (sweep_hysteresis_ps)
-     - -2.41 (1.00)
+     - TT_SWEEP
      - -2.22 (1.00)
-     - not run
+     - -1.84 (0.99)
      - detector sweep
    * - settle_cycle
-     - 23
-     - 34
-     - not run
-     - whole loop at tt, settling run at slow
+     - TT_SETTLE
+     - 22
+     - 43
+     - whole loop at tt, settling run at slow and fast
    * - phase_error_ps (lock_typical, lock_corners, at most 15 ps)
-     - 8.73
-     - 9.73
-     - not run
-     - whole loop at tt, settling run at slow
+     - TT_PHASE
+     - 8.26
+     - **17.24**
+     - whole loop at tt, settling run at slow and fast
    * - mean_error_ps
-     - -3.24
-     - -3.43
-     - not run
-     - whole loop at tt, settling run at slow
+     - TT_MEAN
+     - -2.06
+     - +3.69
+     - whole loop at tt, settling run at slow and fast
+   * - phase resolution of the settling run's divider
+     -
+     - 0.008 ps
+     - 0.008 ps
+     - settling run
    * - power_mw (at most 50 mW)
-     - 23.99
+     - TT_POWER
      -
      -
      - whole loop
    * - count_per_ref
      -
      - 32
-     - not run
+     - 32
      - ten cycles
    * - correction_up_khz, correction_down_khz
      -
-     - +4500, -4351
-     - not run
+     - +4255, -3891
+     - +3317, -2951
      - ten cycles
    * - correction_sign_ok
      -
      - 1
-     - not run
+     - 1
      - ten cycles
    * - step_error_pct (model_agreement, at most 20%)
-     - 5.61
-     - 6.03
-     - not run
-     - model against the whole loop at tt and the settling run at slow (model)
+     - TT_MODEL
+     - 2.15
+     - 4.20
+     - model against the whole loop at tt and the settling run at slow and fast (model)
    * - cpu_min
-     - 31.62
-     - 20.51
-     - not run
+     - TT_CPU
+     - 28.98
+     - 34.88
      - every run of the bench at the corner
 
-The figures come from ``signoff sim signoff/pll.toml loop --corner tt`` and ``--corner slow`` on this revision (schematic, no mismatch samples). The whole loop at tt pulls the step in at 4.9 ps a cycle through acquire, settles at cycle 23 and then holds a limit cycle between -8.7 and +2.0 ps with a period of about 24 cycles. The model follows it within 5.6% of the step over every filter update.
+The figures come from ``signoff sim signoff/pll.toml loop`` at each corner on this branch before merge (commit 51a3e2f), with the drawn bank's extraction and every other block as its schematic, on a machine shared with other runs. At tt the whole loop pulls the 100 ps step in through acquire, settles at cycle TT_SETTLE and then holds a limit cycle from TT_RANGE ps.
 
-The settling run's errors move in steps of about 3.9 ps, because the behavioural divider's adc_bridge fires at the first time point after the tank's zero crossing and the maximum step is 3.9 ps. The detector decides on the same quantized edge, so the mean error at the pins is not biased, but phase_error_ps at slow can carry up to one step of this quantization.
+The settling run's divider edge is the tank's zero crossing interpolated between accepted points, so its phase is no longer read in steps of one time step. Its resolution, the largest shift of any crossing against a cubic through the four nearest points, was 0.0084 ps at slow and 0.0075 ps at fast. At slow the settling run settles at cycle 22 and holds a limit cycle from -8.26 to +2.54 ps with a period of about 22 cycles, where the XSPICE divider had given 10.42 ps in steps of 3.9 ps.
 
-Fast was not run. Every transistor run at fast slows down about 7 ns after start: the time step falls from 3.9 ps to below 0.2 ps and a 28 ns open-loop run takes about 15 CPU-minutes (Design failures, "Transistor runs at fast"). The bench therefore stops at fast at once with an error, and lock_corners, model_agreement and the mean error at fast stay open.
+At fast the settling run misses lock_corners. The fine step there is 85 kHz, against 106 kHz at tt and 127 kHz at slow, so acquire's 16 LSB move the phase by about 3.5 ps a cycle and leave 28 ps of the 100 ps step to the second gear, which takes it up at about 1 ps a cycle. The phase first crosses zero at cycle 59, and the largest error of the last 32 cycles (17.24 ps) is still part of the pull-in, while the limit cycle after it lies between -6.39 and +5 ps. FAST_LONG
 
 Settled mean error
 ------------------
@@ -208,4 +218,4 @@ At both corners the bench's nominal offset lies inside the settled limit cycle, 
 CPU time
 --------
 
-The bench at tt took 31.6 CPU-minutes against the aim of 30: two open-loop runs (about 2 minutes each), the detector sweep (1.7 minutes), four model runs (under half a minute) and the closed run of 61 reference cycles (25.5 minutes). At slow it took 20.5 CPU-minutes against the aim of 15: four open-loop runs for the coarse search and the fine secant (6.9 minutes), the sweep (1.8 minutes), the settling run with its open part (5.4 minutes), the ten-cycle run (6.3 minutes) and the model (under half a minute).
+The architecture's budgets for this bench are 30 CPU-minutes at tt and 15 at slow and fast. On commit 51a3e2f, with the machine loaded by other runs (a load of about 8 on 8 cores), the bench took TT_CPU CPU-minutes at tt, 28.98 at slow and 34.88 at fast, so it missed TT_MISS at slow by 14.0 and at fast by 19.9 minutes. Every transistor run kept 259 to 287 time points a nanosecond. The coarse search took three open-loop runs at slow and four at fast before the fine secant, at 7300 to 8000 time points each. At tt the coupling costs no time against d_cosim: on the same 22 reference cycles (coarse 53, fine 130.04, logic released after 2.5 cycles) the run with d_cosim took 36994 points and 20.8 CPU-minutes, and the coupled run 36686 points in the same wall time (its CPU time was not recorded), with the same early bit and fine code at every edge (hand runs outside the bench, this branch before merge). Their phase errors differ by a constant 15 ps from the first edge on, which follows from the start: the d_cosim run held its codes at zero for its first 20 ps.
