@@ -263,8 +263,8 @@ Lock at fast in the settling run
    With the coupling in place the loop bench runs at fast, and the settling run there misses lock_corners (at most 15 ps over the last 32 of its 72 cycles after release). The fine step at fast is 85 kHz, so the acquire gear's ten updates of 16 LSB pull in about 72 ps of the 100 ps step, and the second gear (3 LSB) takes the rest at about 1 ps a cycle. Attempts:
 
    1. The first coupled run, with the code bits held by their dc value and the resonator off the transistor DCO (both above), drifted to -28.71 ps and never settled.
-   2. The coupling mended and the resonator retuned (bench at fast, commit 51a3e2f): settled at cycle 43, first crossed zero at cycle 59, and gave 17.24 ps over the last 32 cycles, all of it from the pull-in. The limit cycle after it stays between -6.39 and +5 ps.
-   3. FAST_ATTEMPT3
+   2. The coupling mended and the resonator retuned (bench at fast, commit 51a3e2f): settled at cycle 43, first crossed zero at cycle 59, and gave 17.24 ps over the last 32 cycles, all of it from the pull-in. The 13 cycles after the crossing stay between -6.39 and -0.31 ps.
+   3. The same settling run lengthened to 104 cycles after release (a hand run of the bench's functions at fast with the same presets, outside the bench, this branch before merge): settled at cycle 56 and gave 6.48 ps over its last 32 cycles (-6.48 to +0.96 ps, mean -2.84 ps) in 13.1 CPU-minutes with its two open-loop runs. This meets the row, but the bench's run was not lengthened, because a whole bench run at fast with it did not fit in the time left.
 
    No fix is kept yet. The acquire gear's length or gain could follow the corner's measured fine step, as the product's calibration does for the tracking gear, or the settling run could run longer.
 

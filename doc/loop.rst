@@ -108,37 +108,37 @@ Results
      - fast
      - Run
    * - preset_coarse, preset_fine
-     - TT_PRESET
+     - 53, 130.45
      - 18, 110.92
      - 96, 124.35
      - open-loop
    * - fine_step_khz_loop
-     - TT_STEP
+     - 105.75
      - 126.85
      - 85.22
      - open-loop
    * - time points a ns
-     - TT_POINTS
+     - 259 to 260
      - 259 to 261
      - 260 to 284
      - every transistor run
    * - sweep_offset_ps (sweep_hysteresis_ps)
-     - TT_SWEEP
+     - -2.41 (1.00)
      - -2.22 (1.00)
      - -1.84 (0.99)
      - detector sweep
    * - settle_cycle
-     - TT_SETTLE
+     - 24
      - 22
      - 43
      - whole loop at tt, settling run at slow and fast
    * - phase_error_ps (lock_typical, lock_corners, at most 15 ps)
-     - TT_PHASE
+     - 7.89
      - 8.26
      - **17.24**
      - whole loop at tt, settling run at slow and fast
    * - mean_error_ps
-     - TT_MEAN
+     - -2.16
      - -2.06
      - +3.69
      - whole loop at tt, settling run at slow and fast
@@ -148,7 +148,7 @@ Results
      - 0.008 ps
      - settling run
    * - power_mw (at most 50 mW)
-     - TT_POWER
+     - 23.83
      -
      -
      - whole loop
@@ -168,21 +168,21 @@ Results
      - 1
      - ten cycles
    * - step_error_pct (model_agreement, at most 20%)
-     - TT_MODEL
+     - 8.49
      - 2.15
      - 4.20
      - model against the whole loop at tt and the settling run at slow and fast (model)
    * - cpu_min
-     - TT_CPU
+     - 49.25
      - 28.98
      - 34.88
      - every run of the bench at the corner
 
-The figures come from ``signoff sim signoff/pll.toml loop`` at each corner on this branch before merge (commit 51a3e2f), with the drawn bank's extraction and every other block as its schematic, on a machine shared with other runs. At tt the whole loop pulls the 100 ps step in through acquire, settles at cycle TT_SETTLE and then holds a limit cycle from TT_RANGE ps.
+The figures come from ``signoff sim signoff/pll.toml loop`` at each corner on this branch before merge (commit 51a3e2f), with the drawn bank's extraction and every other block as its schematic, on a machine shared with other runs. At tt the whole loop pulls the 100 ps step in through acquire, settles at cycle 24 and then holds a limit cycle from -7.89 to +7.05 ps.
 
-The settling run's divider edge is the tank's zero crossing interpolated between accepted points, so its phase is no longer read in steps of one time step. Its resolution, the largest shift of any crossing against a cubic through the four nearest points, was 0.0084 ps at slow and 0.0075 ps at fast. At slow the settling run settles at cycle 22 and holds a limit cycle from -8.26 to +2.54 ps with a period of about 22 cycles, where the XSPICE divider had given 10.42 ps in steps of 3.9 ps.
+The settling run's divider edge is the tank's zero crossing interpolated between accepted points, so its phase is no longer read in steps of one time step. Its resolution, the largest shift of any crossing against a cubic through the four nearest points, was 0.0084 ps at slow and 0.0075 ps at fast. At slow the settling run settles at cycle 22 and holds a limit cycle from -8.26 to +2.54 ps with a period of about 24 cycles, where the XSPICE divider had given 10.42 ps in steps of 3.9 ps (CI run of commit f691f26).
 
-At fast the settling run misses lock_corners. The fine step there is 85 kHz, against 106 kHz at tt and 127 kHz at slow, so acquire's 16 LSB move the phase by about 3.5 ps a cycle and leave 28 ps of the 100 ps step to the second gear, which takes it up at about 1 ps a cycle. The phase first crosses zero at cycle 59, and the largest error of the last 32 cycles (17.24 ps) is still part of the pull-in, while the limit cycle after it lies between -6.39 and +5 ps. FAST_LONG
+At fast the settling run misses lock_corners. The fine step there is 85 kHz, against 106 kHz at tt and 127 kHz at slow, so acquire's 16 LSB move the phase by about 3.5 ps a cycle and leave 28 ps of the 100 ps step to the second gear, which takes it up at about 1 ps a cycle. The phase first crosses zero at cycle 59, and the largest error of the last 32 cycles (17.24 ps) is still part of the pull-in, while the 13 cycles after it lie between -6.39 and -0.31 ps. The same settling run lengthened to 104 cycles (a hand run outside the bench with the same presets) settled at cycle 56 and gave 6.48 ps over its last 32 cycles, from -6.48 to +0.96 ps with a mean of -2.84 ps, against the bbpd bench's nominal offset of -0.21 ps at fast.
 
 Settled mean error
 ------------------
@@ -215,7 +215,9 @@ With the drawn bank (its extraction, fingers joined) the whole loop at tt still 
 
 At both corners the bench's nominal offset lies inside the settled limit cycle, and the mean error differs from it by less than half of the limit cycle's peak-to-peak swing. The detector in operation sits 1.3 ps (tt) and 3.7 ps (slow) below its single-decision figure, with div through div8 in both. Of that, a hysteresis of 1.0 ps between the rising and the falling sweep is memory from one decision to the next, and the rest was not traced to a node. The copy of div8's output stage moves the sweep by 0.4 ps at tt and 0.8 ps at slow against div8 itself. The loop's mean then differs from the sweep by the limit cycle's asymmetry: its mean over 32 cycles of a triangle of about 24 cycles is not its centre. The sweeps through div8 itself were run by hand with the loop bench's drive (schematic), outside the bench.
 
+With the coupling (loop bench on commit 51a3e2f, extracted bank) the mean error over the last 32 cycles was -2.16 ps at tt (limit cycle -7.89 to +7.05 ps) and -2.06 ps at slow (-8.26 to +2.54 ps), against the bbpd bench's nominal -0.71 and +0.68 ps, which agree under the rule above. At fast the 72-cycle settling run gave +3.69 ps with the pull-in still in its window. The 104-cycle hand run gave -2.84 ps (-6.48 to +0.96 ps) against the bbpd bench's nominal -0.21 ps at fast, inside the limit cycle and 2.6 ps from it, within half its swing (3.7 ps).
+
 CPU time
 --------
 
-The architecture's budgets for this bench are 30 CPU-minutes at tt and 15 at slow and fast. On commit 51a3e2f, with the machine loaded by other runs (a load of about 8 on 8 cores), the bench took TT_CPU CPU-minutes at tt, 28.98 at slow and 34.88 at fast, so it missed TT_MISS at slow by 14.0 and at fast by 19.9 minutes. Every transistor run kept 259 to 287 time points a nanosecond. The coarse search took three open-loop runs at slow and four at fast before the fine secant, at 7300 to 8000 time points each. At tt the coupling costs no time against d_cosim: on the same 22 reference cycles (coarse 53, fine 130.04, logic released after 2.5 cycles) the run with d_cosim took 36994 points and 20.8 CPU-minutes, and the coupled run 36686 points in the same wall time (its CPU time was not recorded), with the same early bit and fine code at every edge (hand runs outside the bench, this branch before merge). Their phase errors differ by a constant 15 ps from the first edge on, which follows from the start: the d_cosim run held its codes at zero for its first 20 ps.
+The architecture's budgets for this bench are 30 CPU-minutes at tt and 15 at slow and fast. On commit 51a3e2f, with the machine loaded by other runs (a load of about 8 on 8 cores), the bench took 49.25 CPU-minutes at tt, 28.98 at slow and 34.88 at fast, so it missed at tt by 19.3 minutes, at slow by 14.0 and at fast by 19.9 minutes. Every transistor run kept 259 to 287 time points a nanosecond: the presets took three open-loop runs at tt and slow and four at fast, of 7255 to 7962 points each, the whole loop at tt 102311 points and the ten-cycle runs 22911 (slow) and 25469 (fast). At tt the coupling takes about as long as d_cosim did: on the same 22 reference cycles (coarse 53, fine 130.04, logic released after 2.5 cycles) the run with d_cosim took 36994 points and 20.8 CPU-minutes, and the coupled run 36686 points in the same wall time (its CPU time was not recorded), with the same early bit and fine code at every edge (hand runs outside the bench, this branch before merge). Their phase errors differ by a constant 15 ps from the first edge on, which follows from the start: the d_cosim run held its codes at zero for its first 20 ps.
