@@ -61,7 +61,7 @@ Every figure below is from one whole CI run of this revision's code (commit f691
 
 The drawn bank (layout/bank.py, 668.6 µm by 73.0 µm) passes `signoff run signoff/bank.toml` in the same CI run: the kit's KLayout DRC finds nothing, Magic and netgen match its 150 devices and 33 ports, and the row bank_fine_step holds at every corner. The loop bandwidth at fast and the lock time at tt and slow, which missed with the extracted bank, are met: the calibration now works on the difference of the decision correlations at lags 6 and 2, which the DCO's flicker moves far less than a single lag, and the lock detector no longer sends a converging tracking gear back to ACQUIRE (doc/model.rst, doc/logic.rst, doc/failures.rst). The lock time at slow keeps 0.08 µs of margin. A review of the lock detector's change found that its three lock windows (the plan has four) can flag lock while a forced tracking hand-over still drifts, and the new exit rule can make such a hand-over lock late; the model bench's sweep from reset did not meet either, and both stand on the open list with the review's other findings (doc/design_review.rst). The routed logic misses setup on the band search's multiplier and the PI filter's adders, and its power of 32.4 mW brings the IP's total at tt to 56.2 mW against the 50 mW of the architecture's budget (both listed).
 
-The transistor loop at tt is every analog block as a kit netlist, with the logic's RTL in Icarus coupled to it through ngspice's shared library and kit buffers between them. The reference enters through the IP's own receiver (refrx), and the logic clock and the frequency counter take their own buffers off both detector pins. The bench measures the DCO in the whole loop with the logic held in reset, sets the coarse and fine presets for 5.000 GHz by secant steps, places the reference 100 ps ahead of the divider and runs an acquire gear (Ki 1/64 LSB, 10 updates) and a faster tracking gear than the product's, both register settings of the product (doc/loop.rst). At slow the specification's two runs take its place: the settling run with the behavioural DCO and divider fitted at the corner, with refrx, div8's output stage, the detector and the logic real, and ten reference cycles on the whole transistor loop started in lock, which counted 32 DCO cycles a reference cycle and moved the DCO by +4154 and -3990 kHz after div late and early. At fast any XSPICE instance in a transistor deck brought the time step down to about 0.15 ps, so no transistor run holds one: the open-loop runs hold the codes with constant sources, and the closed runs step the logic at each interpolated reference edge from Python (doc/loop.rst, Coupling to the logic).
+The transistor loop at tt is every analog block as a kit netlist, with the logic's RTL in Icarus coupled to it through ngspice's shared library and kit buffers between them. The reference enters through the IP's own receiver (refrx), and the logic clock and the frequency counter take their own buffers off both detector pins. The bench measures the DCO in the whole loop with the logic held in reset, sets the coarse and fine presets for 5.000 GHz by secant steps, places the reference 100 ps ahead of the divider and runs an acquire gear (Ki 1/64 LSB, 10 updates) and a faster tracking gear than the product's, both register settings of the product (doc/loop.rst). At slow the specification's two runs take its place: the settling run with the behavioural DCO and divider fitted at the corner, with refrx, div8's output stage, the detector and the logic real, and ten reference cycles on the whole transistor loop started in lock, which counted 32 DCO cycles a reference cycle and moved the DCO by +4154 and -3990 kHz after div late and early. At fast any XSPICE instance in a transistor deck brought the time step down to about 0.15 ps, so no transistor run holds one: the open-loop runs hold the codes with constant sources, and the closed runs step the logic at each interpolated reference edge from Python (doc/loop.rst, Coupling to the logic). With it the bench ran at every corner on commit 51a3e2f (extracted bank): lock_corners gave 7.89 ps at tt, 8.26 ps at slow and 17.24 ps at fast, where the settling run's 72 cycles end before the second gear has taken up the step (listed), and model_agreement 8.49, 2.15 and 4.20%. `make loop CORNER=tt` prints each stage and, in the closed runs, every reference cycle with its phase error while it runs.
 
 The logic (rtl/) holds the sequencer, the two-edge Gray frequency counter with the Johnson pick, the count-and-compute band search that presets the fine integrator, the pull-in, acquire and tracking gears, the sign-sign loop-gain calibration, the run-length lock detector and the 8-bit register block (doc/logic.rst). Its bench closes the loop around the phase-domain model in Icarus and runs 20 cases, among them lock from reset on each corner's fitted DCO, a range that cannot reach 5.0 GHz, calibration from a gain four times too high and too low, loss of lock and re-lock, and the reference phase swept through the Johnson wrap, with a reset test on every output and a Yosys synthesis with no latch. The model bench (doc/model.rst) fits the DCO, divider and detector at the corner, sizes each noise source from .noise and the dco_noise bench, and runs the Python phase-domain loop for bandwidth and jitter and the logic's own RTL for lock time.
 
