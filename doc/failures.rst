@@ -250,7 +250,22 @@ Lock of the transistor loop at tt
    6. The same gears after the bank bias repair and with the presets measured from 20 to 30 ns: 16.19 ps (18.84 ps at slow), mean error -6.5 ps. The second gear's proportional step of 2.9 ps a cycle, with about four cycles of loop latency, left a sawtooth of 19 ps peak to peak.
    7. The same with the detector's final sizing: 17.84 ps, mean error -6.6 ps, 52.6 CPU-minutes.
    8. Acquire 16 LSB and 1/8 LSB for 16 updates, then 3 LSB and 1/16 LSB, chosen with a phase-domain estimate of the limit cycle: 11.46 ps at tt (10.98 ps at slow), met, 50.6 CPU-minutes. The phase overshot to -11.5 ps after the pull-in and was still returning at 0.25 ps a cycle at the end of the run, because the acquire integrator wound up by about 4 LSB, so the run's mean error (-8.38 ps) is not a settled figure. A smaller acquire Ki is the next step.
-   9. Acquire 16 LSB and 1/64 LSB for 10 updates, then 3 LSB and 1/16 LSB, 58 cycles, with the logic clocked twice a reference cycle (see "External code sources offset by their dc value
+   9. Acquire 16 LSB and 1/64 LSB for 10 updates, then 3 LSB and 1/16 LSB, 58 cycles, with the logic clocked twice a reference cycle (see "Logic clocked twice per reference edge"): the acquire gear ended after 10 cycles with the phase at 55 ps, and the second gear pulled the rest in at about 1 ps a cycle, 42.97 ps, mean error +21.5 ps, settled at cycle 47, 32.2 CPU-minutes.
+   10. The gears of attempt 9 with the logic clocked once a reference cycle, the detector's vref divider at 110 uA and the itail trim at its reset code 00: 8.73 ps, settled at cycle 23, mean error -3.24 ps in a limit cycle from -8.73 to +1.99 ps, 31.6 CPU-minutes. This revision is kept.
+
+   The drift and the detector's drive were the two causes left after attempt 4. Both are repaired (see "Start drift after a code step" and "Detector benched with sharper edges than the loop").
+
+Settled mean error against the detector bench
+   Each attempt below compares the loop's mean error over its last 32 cycles with the bbpd bench's nominal offset (positive when the loop settles with div late, schematic).
+
+   1. Attempt 8 of the lock above: -8.38 ps at tt against +0.39 ps, with the phase still returning from an overshoot. The acquire integrator had wound up by about 4 LSB. Acquire now hands over after its pull-in with a Ki of 1/64 LSB.
+   2. A hand run of the whole loop at slow centred near -6.2 ps against +1.15 ps. The detector sweep gave -5.22 ps at slow, which located the difference in the detector's periodic state (see "Reference node of the latch kicked in operation"). The vref divider was stiffened.
+   3. Attempt 10 of the lock at tt: -3.24 ps against -0.71 ps, and the settling run at slow: -3.43 ps against +0.68 ps (bbpd bench after the vref repair). Both bench figures lie inside the settled limit cycle. The sweep through div8 itself gives -2.01 ps at tt and -3.01 ps at slow, and its rising and falling halves differ by 1.0 ps, which is memory from one decision to the next. The rest of the detector's shift in operation was not traced to a node, and the code step's disturbance of the DCO was not separated from the limit cycle's own asymmetry.
+
+Transistor runs at fast
+   At fast every transistor run of the loop slowed down about 7 ns after start, with its time step falling from 3.9 ps to about 0.15 ps, so the bench stopped at fast with an error. The cause is any XSPICE instance in a transistor deck at that corner. The open-loop deck at fast (coarse 57, fine 128, 10 ns, codes as constant sources through the kit buffers, ``tools/xspice_stall.py``) took 2795 time points, between 266 and 310 in every nanosecond, and 76 CPU-seconds. The same deck with one adc_bridge on a grounded node, connected to nothing else, had not finished after 11.5 CPU-minutes and was stopped (this branch before merge, schematic with the drawn bank's extraction). At tt the two kinds of deck take the same points and time. Node voltages beyond the rails, other integration methods, wire estimates on the divider's internal nodes and minbreak had not changed it, and the mechanism inside ngspice was not traced. The fix kept is that no transistor run holds an XSPICE instance: open-loop runs hold the codes with constant sources, and the closed runs reach the logic through ngspice's shared library (Loop bench, Coupling to the logic). The loop bench then kept 259 to 287 time points a nanosecond in every transistor run at every corner.
+
+External code sources offset by their dc value
    The first coupled runs declared each code source as ``dc <level at reset> external``. ngspice adds a source's dc value to the value that the coupling returns, so every code bit that was set at reset stayed set. The loops could raise their codes but never clear a bit that was set at reset: the settling run at fast (first attempt) drifted to -28.7 ps over its last 32 cycles with its fine code at 118 while the resonator ran as at 126, the settling run at slow held -19 ps with early low for 45 cycles, and the whole loop at tt ran away past -98 ps. The run of the logic alone had compared the coupling's code words and not the node voltages, which is why it passed. The external sources now have dc 0, and the test of the coupling reads every code node 1 ns after each edge.
 
 Settling run's resonator off the transistor DCO
@@ -267,36 +282,6 @@ Lock at fast in the settling run
    3. The same settling run lengthened to 104 cycles after release (a hand run of the bench's functions at fast with the same presets, outside the bench, this branch before merge): settled at cycle 56 and gave 6.48 ps over its last 32 cycles (-6.48 to +0.96 ps, mean -2.84 ps) in 13.1 CPU-minutes with its two open-loop runs. This meets the row, but the bench's run was not lengthened, because a whole bench run at fast with it did not fit in the time left.
 
    No fix is kept yet. The acquire gear's length or gain could follow the corner's measured fine step, as the product's calibration does for the tracking gear, or the settling run could run longer.
-
-Logic clocked twice per reference edge"): the acquire gear ended after 10 cycles with the phase at 55 ps, and the second gear pulled the rest in at about 1 ps a cycle, 42.97 ps, mean error +21.5 ps, settled at cycle 47, 32.2 CPU-minutes.
-   10. The gears of attempt 9 with the logic clocked once a reference cycle, the detector's vref divider at 110 uA and the itail trim at its reset code 00: 8.73 ps, settled at cycle 23, mean error -3.24 ps in a limit cycle from -8.73 to +1.99 ps, 31.6 CPU-minutes. This revision is kept.
-
-   The drift and the detector's drive were the two causes left after attempt 4. Both are repaired (see "Start drift after a code step" and "Detector benched with sharper edges than the loop").
-
-Settled mean error against the detector bench
-   Each attempt below compares the loop's mean error over its last 32 cycles with the bbpd bench's nominal offset (positive when the loop settles with div late, schematic).
-
-   1. Attempt 8 of the lock above: -8.38 ps at tt against +0.39 ps, with the phase still returning from an overshoot. The acquire integrator had wound up by about 4 LSB. Acquire now hands over after its pull-in with a Ki of 1/64 LSB.
-   2. A hand run of the whole loop at slow centred near -6.2 ps against +1.15 ps. The detector sweep gave -5.22 ps at slow, which located the difference in the detector's periodic state (see "Reference node of the latch kicked in operation"). The vref divider was stiffened.
-   3. Attempt 10 of the lock at tt: -3.24 ps against -0.71 ps, and the settling run at slow: -3.43 ps against +0.68 ps (bbpd bench after the vref repair). Both bench figures lie inside the settled limit cycle. The sweep through div8 itself gives -2.01 ps at tt and -3.01 ps at slow, and its rising and falling halves differ by 1.0 ps, which is memory from one decision to the next. The rest of the detector's shift in operation was not traced to a node, and the code step's disturbance of the DCO was not separated from the limit cycle's own asymmetry.
-
-Transistor runs at fast
-   At fast every transistor run of the loop slowed down about 7 ns after start, with its time step falling from 3.9 ps to about 0.15 ps, so the bench stopped at fast with an error. The cause is any XSPICE instance in a transistor deck at that corner. The open-loop deck at fast (coarse 57, fine 128, 10 ns, codes as constant sources through the kit buffers, ``tools/xspice_stall.py``) took 2795 time points, between 266 and 310 in every nanosecond, and 76 CPU-seconds. The same deck with one adc_bridge on a grounded node, connected to nothing else, had not finished after 11.5 CPU-minutes and was stopped (this branch before merge, schematic with the drawn bank). At tt the two kinds of deck take the same points and time, and node voltages beyond the rails, other integration methods, wire estimates on the divider's internal nodes and minbreak had not changed it. The mechanism inside ngspice was not traced. The fix kept is that no transistor run holds an XSPICE instance: open-loop runs hold the codes with constant sources, and the closed runs reach the logic through ngspice's shared library (Loop bench, Coupling to the logic).
-
-Logic clocked twice per reference edge"): the acquire gear ended after 10 cycles with the phase at 55 ps, and the second gear pulled the rest in at about 1 ps a cycle, 42.97 ps, mean error +21.5 ps, settled at cycle 47, 32.2 CPU-minutes.
-   10. The gears of attempt 9 with the logic clocked once a reference cycle, the detector's vref divider at 110 uA and the itail trim at its reset code 00: 8.73 ps, settled at cycle 23, mean error -3.24 ps in a limit cycle from -8.73 to +1.99 ps, 31.6 CPU-minutes. This revision is kept.
-
-   The drift and the detector's drive were the two causes left after attempt 4. Both are repaired (see "Start drift after a code step" and "Detector benched with sharper edges than the loop").
-
-Settled mean error against the detector bench
-   Each attempt below compares the loop's mean error over its last 32 cycles with the bbpd bench's nominal offset (positive when the loop settles with div late, schematic).
-
-   1. Attempt 8 of the lock above: -8.38 ps at tt against +0.39 ps, with the phase still returning from an overshoot. The acquire integrator had wound up by about 4 LSB. Acquire now hands over after its pull-in with a Ki of 1/64 LSB.
-   2. A hand run of the whole loop at slow centred near -6.2 ps against +1.15 ps. The detector sweep gave -5.22 ps at slow, which located the difference in the detector's periodic state (see "Reference node of the latch kicked in operation"). The vref divider was stiffened.
-   3. Attempt 10 of the lock at tt: -3.24 ps against -0.71 ps, and the settling run at slow: -3.43 ps against +0.68 ps (bbpd bench after the vref repair). Both bench figures lie inside the settled limit cycle. The sweep through div8 itself gives -2.01 ps at tt and -3.01 ps at slow, and its rising and falling halves differ by 1.0 ps, which is memory from one decision to the next. The rest of the detector's shift in operation was not traced to a node, and the code step's disturbance of the DCO was not separated from the limit cycle's own asymmetry.
-
-Transistor runs at fast
-   At fast every run with the whole loop on transistors slows down about 7 ns after start. The maximum step of 3.9 ps holds until then, and in the next 2 ns the step falls below 0.2 ps, so a 28 ns open-loop run takes about 15 CPU-minutes against 2 at tt. It happens at coarse 57 and at coarse 92 alike, with the old and the new vref divider. In a 9 ns run that saved every node, the internal nodes of the TSPC divider and the keeper stacks of div8's flip-flops swung up to 0.29 V beyond the rails on every edge once div8 was counting (xtspc.a down to -0.29 V, xdiv8.xff3.pm up to 1.52 V against the 1.26 V supply), which forward-biases their junctions, and the supply currents alternated in sign at every step. The same runs without the detector or without refrx slowed down alike, and neither Gear integration nor a damped trapezoidal rule restored the step. Wire estimates of 0.3 to 0.5 fF on every internal node of the TSPC divider and of div8's flip-flops did not restore it either: the first open-loop run at fast was still going after 6.8 CPU-minutes, against about 2 at tt, and was stopped. The cause is not found, so the loop bench stops at fast with an error (a listed miss) rather than overrun its limit.
 
 Logic clocked twice per reference edge
    The adc_bridge that brings ref_clk, early and rst_n into d_cosim had an undefined band between 0.4 and 0.6 vdd. d_cosim passed the unknown state to Icarus, which took both 0 to x and x to 1 as rising edges, so the logic ran twice each reference cycle: the filter updated on single decisions every cycle, and the acquire gear lasted half the cycles set. A settling run at slow changed the fine code on consecutive reference edges, where the same logic alone in Icarus updates on every second one. The bridge now switches at vdd/2 with no undefined band. Attempts 1 to 9 above ran with the fault.
