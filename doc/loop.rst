@@ -8,13 +8,13 @@ Every run feeds the reference through a 100 Ohm source and a kit inverter chain 
 Coupling to the logic
 ---------------------
 
-With the logic in reset (open-loop runs, the settling run's open part) the code bits are constant sources at the levels that the logic gives in reset, read from the logic itself. In the closed runs the transistor deck runs in ngspice's shared library (``/usr/local/lib/libngspice.so``), driven from Python through ctypes by ``bbpll/cosim.py`` in a child process of the bench. The code bits are voltage sources declared ``external``, whose value ngspice asks for at every evaluation. At each accepted time point the coupling reads ref_clk and early, finds a rising crossing of vdd/2 on ref_clk by linear interpolation between the two points, and reads early at that instant. It then steps the logic by one reference edge and ramps every code bit that changed to its new level, from 20 ps to 50 ps after the edge, with breakpoints at both ends. These are the delay of d_cosim and the 30 ps edge of the dac bridges that the coupling replaced. rst_n is high for every edge later than the release time plus 25 ps (the midpoint of the former 50 ps ramp).
+With the logic in reset (open-loop runs, the settling run's open part) the code bits are constant sources at the levels that the logic gives in reset, read from the logic itself. In the closed runs the transistor deck runs in ngspice's shared library (``/usr/local/lib/libngspice.so``), driven from Python through ctypes by ``bbpll/cosim.py`` in a child process of the bench. The code bits are voltage sources declared ``external``, whose value ngspice asks for at every evaluation. Their dc value must be 0, because ngspice adds it to the external value. At each accepted time point the coupling reads ref_clk and early, finds a rising crossing of vdd/2 on ref_clk by linear interpolation between the two points, and reads early at that instant. It then steps the logic by one reference edge and ramps every code bit that changed to its new level, from 20 ps to 50 ps after the edge, with breakpoints at both ends. These are the delay of d_cosim and the 30 ps edge of the dac bridges that the coupling replaced. rst_n is high for every edge later than the release time plus 25 ps (the midpoint of the former 50 ps ramp).
 
 The logic is the project's RTL, run once for the whole transistor run in one Icarus process. ``bench/logic_step_tb.sv`` wraps ``pll_logic_cosim`` with the same parameters, reads one line per reference edge from its standard input (early and rst_n), raises the clock 1 ps later, as the input bridges did, and prints the 28 code bits. A reply that is not exactly 28 bits of 0 and 1 fails the run, and so does a ramp that would start before the last accepted time point or overlap the previous one.
 
 The shared library reads the same ``.spiceinit`` as the ngspice binary (the kit's OSDI models, and the behavioural DCO's for the settling run) from the run folder, and its output is written to the run's log. The error rules of ``bbpll/spice.py`` apply to it: an error line, a singular matrix or a time step too small fails the run, as does a run that ends before its stop time. Each closed run prints its reference cycles with their phase error to the bench's standard error while it runs, and every transistor run prints its number of time points per nanosecond.
 
-On a run of the logic alone (``tests/test_cosim.py``, 40 reference edges with an early sequence that changes mid-cycle) the coupling gives the same 28 code bits at every edge as the logic in d_cosim behind adc and dac bridges.
+On a run of the logic alone (``tests/test_cosim.py``, 40 reference edges with an early sequence that changes mid-cycle) the coupling gives the same coarse and fine code at every edge as the logic in d_cosim behind adc and dac bridges, and the code nodes carry them. On 22 reference cycles of the whole transistor loop at tt the two couplings read the same early bit and gave the same fine code at every edge (CPU time, below).
 
 Runs
 ----
