@@ -631,6 +631,7 @@ def detector_sweep(corner, workdir):
     spice.run(detector_deck(corner, ref_starts, div_starts, stop), workdir, "detector")
     data = read_raw(workdir / "loop.raw")
     t = data["time"]
+    print_points("detector", len(t), stop)
     ref_edges = crossings(t, data["v(ref)"], vdd / 2, "rise")
     errors, _ = phase_errors(t, data["v(ref)"], data["v(div_clk)"], vdd / 2)
     # the decision on edge k is retimed by edge k + 1 and read half a cycle later
