@@ -284,7 +284,7 @@ The new deck at 3.5 ps (commit 7c312df) took 5.7 CPU-minutes and 10.8 minutes of
 Results
 -------
 
-Every figure below is from the schematic, except that the duty bench's tank holds the drawn bank's extraction. The bbpd rows with 20 samples are from the CI run of this revision (signoff run, with the vref divider at 110 uA and the bias block's longer core). On the schematic bank the earlier duty bench gave 49.77 to 50.38%, 49.68 to 50.51% and 49.73 to 50.36%. The nominal offsets are from bbpd bench runs without mismatch on the same circuits (document "Loop bench"); fast was not run without mismatch. The bbpd rows are from bench/bbpd.sp driven through refrx and div8, the duty row from bench/duty.sp as described under "Benches", in ``signoff sim signoff/pll.toml duty --corner C --samples 20 -j 1`` on this branch before merge. The CI run gave 49.62 to 50.29%, 49.48 to 50.40% and 49.61 to 50.30% with the earlier duty bench.
+Every figure below is from the schematic, except that the duty bench's tank holds the drawn bank's extraction. The bbpd rows with 20 samples are from the CI run of this revision (signoff run, with the vref divider at 110 uA and the bias block's longer core). On the schematic bank the earlier duty bench gave 49.77 to 50.38%, 49.68 to 50.51% and 49.73 to 50.36%. The nominal offsets are from bbpd bench runs without mismatch on the same circuits (document "Loop bench"), the one at fast from ``signoff sim signoff/pll.toml bbpd --corner fast --samples 0`` on commit 51a3e2f. The bbpd rows are from bench/bbpd.sp driven through refrx and div8, the duty row from bench/duty.sp as described under "Benches", in ``signoff sim signoff/pll.toml duty --corner C --samples 20 -j 1`` on this branch before merge. The CI run gave 49.62 to 50.29%, 49.48 to 50.40% and 49.61 to 50.30% with the earlier duty bench.
 
 .. list-table:: Results
    :header-rows: 1
@@ -312,7 +312,7 @@ Every figure below is from the schematic, except that the duty bench's tank hold
      - 
      - -0.71 ps
      - +0.68 ps
-     - not run
+     - -0.21 ps
    * - duty_cycle (duty.duty_pct, range)
      - duty, 20 samples
      - 47 to 53%
