@@ -54,36 +54,36 @@ cearly early 0 5f
 vpace_sine pace_sine 0 sin(0 1 25e9)
 vpace_window pace_window 0 pulse(0 1 {t_first-10p} 10p 10p 600p {period})
 space pace_sine pace pace_window 0 pace_switch
-.model pace_switch sw vt=0.5 vh=0 ron=1 roff=1e12
+.model pace_switch sw vt=0.5 vh=0 ron=1 roff=1e9
 cpace pace 0 1p
 
 .control
 set num_threads=1
 
 * schedule
-* Cycle 0 puts div 20 ps early. Every later cycle is a probe of one of two bisections, chosen by
-* the decision of the cycle before it: after a 0 it probes the rising threshold, as a sweep of div
-* from early to late would meet it, and after a 1 the falling threshold. The decision is read on
-* the SR latch 1.5 ns after the edge, so that it can choose the next cycle, and must reach early
-* at the next edge. When both brackets are narrower than the resolution, a last cycle puts div
-* 20 ps late.
+* Cycle 0 puts div 20 ps early. Every later cycle probes one of two bisections, chosen by the
+* decision of the cycle before it: after a 0 it probes the rising threshold, as a sweep of div from
+* early to late would meet it, and after a 1 the falling threshold. When the bisection so chosen
+* is already narrower than the resolution, the cycle puts div 20 ps late or early instead, which
+* must turn the decision and hands the next cycle to the other bisection. When both are narrower,
+* a last cycle puts div 20 ps late. The decision is read on the SR latch 2.5 ns after the edge, so
+* that it can choose the next cycle, and must reach early at the next edge.
 let period = 6.4e-9
 let t_first = 1e-9
-let t_read = 1.5e-9
+let t_read = 2.5e-9
 let far = 20
 let span = 7.5
 let resolution = 0.25
-let most_probes = 16
-let t_stop = t_first + (most_probes + 1) * period + t_read
+let most_cycles = 18
+let t_stop = t_first + (most_cycles + 1) * period + t_read
 let supply = @vdd[dc]
 let high_time = period / 2 - 30e-12
 
 let failed = 0
 let probes = 0
-let finishing = 0
 let decision_before = 0
 let shift_now = 0 - far
-let kind_now = -1
+let kind_now = 2
 let rise_lo = 0
 let rise_hi = 0
 let rise_lo_cycle = -1
@@ -100,10 +100,11 @@ stop when time > $&t_pause
 tran 1p $&t_stop 0 300p
 
 let edge = 0
-while edge le most_probes + 1
+while edge le most_cycles + 1
   let points = length(time)
   let t_now = time[points - 1]
-  if t_now lt t_pause
+  if t_now lt t_pause - 1e-12
+    echo "failed: the run stopped short of cycle $&edge"
     let failed = 1
     break
   end
@@ -111,9 +112,11 @@ while edge le most_probes + 1
   let latch = v(xdut.q)[points - 1]
   let early_now = v(early)[points - 1]
   if abs(latch - half) lt half / 2
+    echo "failed: latch undecided on cycle $&edge"
     let failed = 1
   end
   if abs(early_now - half) lt half / 2
+    echo "failed: early undecided after cycle $&edge"
     let failed = 1
   end
   let decision = latch gt half
@@ -121,19 +124,18 @@ while edge le most_probes + 1
   * early carries the decision of the cycle before
   if edge gt 0
     if (early_now gt half) ne decision_before
+      echo "failed: early differs from the latch's decision before cycle $&edge"
       let failed = 1
     end
   end
 
-  * cycle 0, div 20 ps early: the skew at the pins centres both bisections on the pins
+  * cycle 0: the skew at the pins centres both bisections on the pins
   if edge eq 0
-    if decision
-      let failed = 1
-    end
+    let t_from = t_first - 0.3e-9
     let t_ref0 = -1
     let t_div0 = -1
-    meas tran t_ref0 when v(ref)=$&half rise=1
-    meas tran t_div0 when v(div_clk)=$&half rise=1
+    meas tran t_ref0 when v(ref)=$&half rise=1 td=$&t_from
+    meas tran t_div0 when v(div_clk)=$&half rise=1 td=$&t_from
     if t_ref0 lt 0
       let failed = 1
     end
@@ -147,6 +149,19 @@ while edge le most_probes + 1
     let fall_hi = rise_hi
   end
 
+  * div 20 ps early must give 0, and 20 ps late 1
+  if kind_now eq 2
+    if decision
+      echo "failed: div 20 ps early gave 1 on cycle $&edge"
+      let failed = 1
+    end
+  end
+  if kind_now ge 3
+    if decision eq 0
+      echo "failed: div 20 ps late gave 0 on cycle $&edge"
+      let failed = 1
+    end
+  end
   if kind_now eq 0
     if decision
       let rise_hi = shift_now
@@ -165,35 +180,39 @@ while edge le most_probes + 1
       let fall_lo_cycle = edge
     end
   end
-  echo "cycle $&edge: shift $&shift_now ps, probe $&kind_now, decision $&decision"
+  echo "cycle $&edge: shift $&shift_now ps, kind $&kind_now, decision $&decision"
 
-  * last cycle, div 20 ps late
-  if finishing
-    if decision eq 0
-      let failed = 1
-    end
+  if kind_now eq 4
     break
   end
 
   * next cycle
   let decision_before = decision
-  if (rise_hi - rise_lo le resolution) and (fall_hi - fall_lo le resolution)
-    let finishing = 1
-  end
-  if probes ge most_probes
-    let finishing = 1
-  end
-  if finishing
-    let kind_now = -1
+  let rise_done = rise_hi - rise_lo le resolution
+  let fall_done = fall_hi - fall_lo le resolution
+  if (rise_done and fall_done) or (edge ge most_cycles)
+    let kind_now = 4
     let shift_now = far
   else
-    let kind_now = decision
     if decision
-      let shift_now = (fall_lo + fall_hi) / 2
+      if fall_done
+        let kind_now = 2
+        let shift_now = 0 - far
+      else
+        let kind_now = 1
+        let shift_now = (fall_lo + fall_hi) / 2
+        let probes = probes + 1
+      end
     else
-      let shift_now = (rise_lo + rise_hi) / 2
+      if rise_done
+        let kind_now = 3
+        let shift_now = far
+      else
+        let kind_now = 0
+        let shift_now = (rise_lo + rise_hi) / 2
+        let probes = probes + 1
+      end
     end
-    let probes = probes + 1
   end
   let delay = t_first + 1e-12 * shift_now
   alter @vdiv_source[pulse] = [ 0 $&supply $&delay 30p 30p $&high_time $&period ]
@@ -206,16 +225,8 @@ while edge le most_probes + 1
 end
 
 * both ends of each bracket must have been probed
-if rise_lo_cycle lt 0
-  let failed = 1
-end
-if rise_hi_cycle lt 0
-  let failed = 1
-end
-if fall_lo_cycle lt 0
-  let failed = 1
-end
-if fall_hi_cycle lt 0
+if (rise_lo_cycle lt 0) or (rise_hi_cycle lt 0) or (fall_lo_cycle lt 0) or (fall_hi_cycle lt 0)
+  echo "failed: a threshold lies beyond 7.5 ps at the pins"
   let failed = 1
 end
 
