@@ -46,15 +46,16 @@ cl_div_count div_count 0 5f
 cearly early 0 5f
 
 * step pacing
-* A 25 GHz sine switched onto a spare capacitor holds the time step near 5 ps from the source edge
-* of each cycle to 600 ps after it, where the skew and the decision are made, and lets it grow to
-* 300 ps elsewhere. A 5 ps limit over the whole cycle costs three times as much. The sine is
-* switched, because a behavioural source on the capacitor sets no step limit, and its frequency
-* divides no 300 ps, so that a long step cannot sample it at one phase.
+* A 25 GHz sine gated onto a spare capacitor holds the time step near 5 ps for 600 ps from each
+* source edge, where the skew and the decision are made, and lets it grow to 300 ps elsewhere. A
+* 5 ps limit over the whole cycle costs three times as much. The gated sine is a current into the
+* capacitor, because a behavioural voltage across it sets no step limit and a switch stopped a run
+* with a vanishing step. Its frequency divides no 300 ps, so that a long step cannot sample it at
+* one phase.
 vpace_sine pace_sine 0 sin(0 1 25e9)
 vpace_window pace_window 0 pulse(0 1 {t_first-10p} 10p 10p 600p {period})
-space pace_sine pace pace_window 0 pace_switch
-.model pace_switch sw vt=0.5 vh=0 ron=1 roff=1e9
+bpace 0 pace i = v(pace_sine) * v(pace_window)
+rpace pace 0 1
 cpace pace 0 1p
 
 .control
