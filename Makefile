@@ -5,7 +5,7 @@ CONFIG := signoff/pll.toml
 BANK_CONFIG := signoff/bank.toml
 CORNER ?= tt
 
-.PHONY: all build test pytest signoff loop dco dco_noise model bbpd duty divider div8_states bank_bench drift crossings tables clean
+.PHONY: all build test pytest signoff loop dco dco_noise model bbpd bbpd_step bbpd_sign duty divider div8_states bank_bench drift crossings tables clean
 
 all: build
 
@@ -27,7 +27,7 @@ signoff: build
 	$(SIGNOFF) run $(BANK_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
-loop dco dco_noise model bbpd duty divider div8_states: build
+loop dco dco_noise model bbpd bbpd_step bbpd_sign duty divider div8_states: build
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # the bank alone, every fine code
