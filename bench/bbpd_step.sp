@@ -62,10 +62,11 @@ cpace pace 0 1p
 set num_threads=1
 
 * schedule
-* Cycle 0 puts div 20 ps early. Every later cycle probes one of two bisections, chosen by the
-* decision of the cycle before it: after a 0 it probes the rising threshold, as a sweep of div from
-* early to late would meet it, and after a 1 the falling threshold. When the bisection so chosen
-* is already narrower than the resolution, the cycle puts div 20 ps late or early instead, which
+* Cycle 0 puts div's source 20 ps early, and the skew it gives at the pins refers every later
+* cycle to the pins. Each later cycle probes one of two bisections, chosen by the decision of the
+* cycle before it: after a 0 it probes the rising threshold, as a sweep of div from early to late
+* would meet it, and after a 1 the falling threshold. When the bisection so chosen is already
+* narrower than the resolution, the cycle puts div 20 ps late or early at the pins instead, which
 * must turn the decision and hands the next cycle to the other bisection. When both are narrower,
 * a last cycle puts div 20 ps late. The decision is read on the SR latch 2.5 ns after the edge, so
 * that it can choose the next cycle, and must reach early at the next edge.
@@ -82,6 +83,7 @@ let high_time = period / 2 - 30e-12
 
 let failed = 0
 let probes = 0
+let center = 0
 let decision_before = 0
 let shift_now = 0 - far
 let kind_now = 2
@@ -130,7 +132,7 @@ while edge le most_cycles + 1
     end
   end
 
-  * cycle 0: the skew at the pins centres both bisections on the pins
+  * cycle 0: the skew at the pins less the source's delay
   if edge eq 0
     let t_from = t_first - 0.3e-9
     let t_ref0 = -1
@@ -193,12 +195,12 @@ while edge le most_cycles + 1
   let fall_done = fall_hi - fall_lo le resolution
   if (rise_done and fall_done) or (edge ge most_cycles)
     let kind_now = 4
-    let shift_now = far
+    let shift_now = far - center
   else
     if decision
       if fall_done
         let kind_now = 2
-        let shift_now = 0 - far
+        let shift_now = 0 - far - center
       else
         let kind_now = 1
         let shift_now = (fall_lo + fall_hi) / 2
@@ -207,7 +209,7 @@ while edge le most_cycles + 1
     else
       if rise_done
         let kind_now = 3
-        let shift_now = far
+        let shift_now = far - center
       else
         let kind_now = 0
         let shift_now = (rise_lo + rise_hi) / 2
