@@ -212,12 +212,119 @@ The parameter shift moves the 1.25 GHz source. A first run at zero shift measure
 
 The time step is 5 ps. With these edges 10 ps moved the offset by up to 0.9 ps, and 2.5 ps agreed with 5 ps within 0.02 ps at tt.
 
+Offset in operation
+~~~~~~~~~~~~~~~~~~~
+
+bench/bbpd.sp decides once, on the first edge of ref after the operating point. bench/bbpd_step.sp (bench bbpd_step) measures the detector as the loop uses it, one decision a reference cycle with every node in its periodic state, and takes one transient a sample. ref is driven as in bench/bbpd.sp. div comes from a second pulse source through the same 100 ohm, sg13g2_inv_2 and sg13g2_inv_4 into a second refrx, whose output stage is a copy of div8's, as in the loop bench's detector sweep. The pins carry the same loads as in bench/bbpd.sp, and the trim is at 1000.
+
+The detector's decision depends on the one before it. After a 0 it turns at the rising threshold, which a sweep of div from early to late meets, and after a 1 at the falling threshold. The control block stops the transient 2.5 ns after each edge of ref, reads the decision on the SR latch (xdut.q), alters the delay of div's source for the next cycle and resumes. Cycle 0 puts div 20 ps early, and its skew at the pins centres two bisections of 7.5 ps either side of zero skew at the pins. Each later cycle probes the bisection that the decision before it selects. Once that bisection is narrower than 0.25 ps, the cycle puts div 20 ps late or early instead, which turns the decision and hands the next cycle to the other bisection. When both are narrower, a last cycle puts div 20 ps late. A run takes 12 probes in 14 to 17 cycles. The decision must reach early at the next edge of ref, so the latch read only chooses the next cycle and the figures rest on early.
+
+.. list-table:: Figures of bench/bbpd_step.sp
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - rising_ps
+     - skew at the pins (div_clk minus ref, 50% crossings) midway between the last probes either side of the rising threshold
+   * - falling_ps
+     - the same for the falling threshold
+   * - offset_signed_ps
+     - mean of rising_ps and falling_ps, positive when the loop settles with div late
+   * - offset_ps
+     - magnitude of offset_signed_ps
+   * - hysteresis_ps
+     - rising_ps less falling_ps
+   * - bracket_ps
+     - the wider of the two final brackets at the pins
+   * - probes
+     - probe cycles of both bisections
+   * - ref_rise_ps, div_rise_ps
+     - 20 to 80% rise times at the pins on cycle 0
+
+offset_signed_ps, offset_ps and hysteresis_ps print 1000 and the line "failed:" names the cause when the transient stops short of a cycle, the latch or early sits within a quarter of the supply of mid-rail at a read, early does not carry the latch's decision of the cycle before, a cycle with div 20 ps early or late decides the wrong way, an end of either bracket is never probed (a threshold beyond 7.5 ps), or a measure fails.
+
+The time step is held near 5 ps for 600 ps from each source edge, where the skews and the decision are made, by a 25 GHz sine gated as a current into a spare capacitor, and grows to 300 ps elsewhere. The bisections stop at 0.234 ps in the source's delay, and at a fixed 5 ps step the final brackets at the pins are 0.24 ps wide. On the paced step they came out 0.17 to 0.61 ps wide in the 20-sample runs below, because the skew at the pins then varies by up to about 0.2 ps between cycles of equal delay. Each threshold lies within half of bracket_ps of its figure.
+
+The table compares the two benches without mismatch, each run with ``signoff sim`` at ``--samples 0`` on this branch before merge (schematic). The fixed-step row is bench/bbpd_step.sp with a fixed 5 ps step over every cycle, and the div8 row drives div through div8 itself from a shifted 1.25 GHz clock as bench/bbpd.sp does, both run by hand with signoff's header for the corner. Through div8 the offset at tt agrees with refrx's copy within 0.03 ps, and so did a rising sweep in 0.25 ps steps (-1.75 against -1.78 ps). At slow the hand variant placed div8's first edge 75 ps later than bench/bbpd.sp does, and at fast its final brackets came out 2.6 ps wide, so neither gave a figure.
+
+.. list-table:: Nominal offset, ps, positive when the loop settles with div late (schematic)
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - slow
+     - fast
+   * - bench/bbpd.sp, offset_signed_ps (one decision from the operating point)
+     - -0.71
+     - +0.68
+     - -0.21
+   * - bench/bbpd_step.sp, offset_signed_ps
+     - -2.24
+     - -2.53
+     - -1.72
+   * - bench/bbpd_step.sp, rising_ps and falling_ps
+     - -1.78, -2.70
+     - -2.05, -3.00
+     - -1.38, -2.07
+   * - bench/bbpd_step.sp at a fixed 5 ps step, offset_signed_ps
+     - -2.14
+     - -2.59
+     - -1.69
+   * - bench/bbpd_step.sp with div through div8, offset_signed_ps
+     - -2.21
+     - no result
+     - no result
+
+The two benches differ by 1.5 ps at tt and fast and by 3.2 ps at slow. bench/bbpd.sp therefore still feeds pd_offset, because a bench that replaces it must agree with it within 0.3 ps on the nominal sample at every corner. The difference lies in the detector's state, not in the method. In the operating point the StrongARM's tail node sits at 0.75 V. In operation it is discharged at every decision and recharges through the input pair during the precharge, and it reaches only 0.57 V by the next sampling edge at tt. With div held 1.2 ps early at the pins (tt), the first decision from the operating point was 0 and the next three were 1. The same bisection at a fixed 5 ps step, with each probe after a cycle of the other decision, gave -2.32 ps at tt, and sweeps of div from early to late and from late to early in 0.25 ps steps turned at -1.78 and -2.57 ps (hand runs at tt at the fixed 5 ps step, schematic). The loop bench's detector sweep, in 1 ps steps, gave -2.41 ps at tt and -2.22 ps at slow (document "Loop bench", section "Settled mean error").
+
+With mismatch bench/bbpd_step.sp holds pd_offset's 6 ps at every corner, with less margin than bench/bbpd.sp. Each run is ``signoff sim signoff/pll.toml bbpd --corner C -j 2`` with the bench bbpd pointed at bench/bbpd_step.sp for the run (this branch before merge, schematic, 20 samples). The CPU time is that of the whole command on a shared machine.
+
+.. list-table:: bench/bbpd_step.sp with 20 mismatch samples (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - offset_ps, worst
+     - 4.49 ps
+     - 5.64 ps
+     - 3.32 ps
+   * - offset_signed_ps, mean and standard deviation
+     - -1.82 ps, 1.40 ps
+     - -2.06 ps, 1.93 ps
+     - -1.48 ps, 1.05 ps
+   * - hysteresis_ps, range
+     - 0.46 to 0.98 ps
+     - 0.73 to 1.42 ps
+     - 0.47 to 1.09 ps
+   * - bracket_ps, range
+     - 0.17 to 0.43 ps
+     - 0.22 to 0.33 ps
+     - 0.22 to 0.61 ps
+   * - cycles a sample
+     - 14 to 17
+     - 14 to 16
+     - 14 to 17
+   * - CPU time, 20 samples
+     - 6.0 minutes
+     - 6.6 minutes
+     - 6.3 minutes
+   * - bench/bbpd.sp, offset_ps, worst (CI run of commit f691f26)
+     - 3.21 ps
+     - 4.90 ps
+     - 2.28 ps
+
+bench/bbpd.sp took 225, 224 and 243 CPU-seconds for its nominal sample at tt, slow and fast on the same machine, and bench/bbpd_step.sp about 22. Of bench/bbpd.sp's time, each of its 11 transients (10.7 ns at the fixed 5 ps step) took 12.6 CPU-seconds when run alone at tt, while each reset with its reparse of the kit's libraries took 0.5 seconds and each operating point 0.4 seconds. The time therefore goes into the fixed step over cycles in which nothing switches, and bench/bbpd_step.sp spends its 5 ps steps only near the edges.
+
+bench/bbpd_sign.sp (bench bbpd_sign) checks the sign of the decision in one transient of three reference cycles, with the drive and loads of bench/bbpd_step.sp. div's source is 20 ps late on cycle 0 and 20 ps early on cycles 1 and 2, which puts div 16.6 to 18.1 ps late and 21.9 to 23.1 ps early at the pins over the three corners. Each decision is read on early 1.5 ns after the next edge of ref, and sign_errors counts the decisions that are wrong or within a quarter of the supply of mid-rail. A skew at the pins short of 15 ps, a transient that stops short or a failed measure prints 1000. The row bbpd_decision_sign holds sign_errors at 0. The time step is at most 10 ps, which is coarse for the offset but ample for 20 ps. A run takes about 8 CPU-seconds a corner.
+
 bench/duty.sp includes the tank and runs it with the bias block, cml_div2 and cml_buf as its loads, at coarse 55 and fine 128 (4.95 GHz at tt) at every corner. The tank is started by 56 mA of coil current in the operating point, removed at t = 0, because an initial condition on the AC-coupled gates would latch the core. cml_div2's outputs carry 5 fF each as an estimate of cml2cmos. duty_pct is the high share of clk_p minus clk_n over the five cycles after 5.5 ns. A period outside 150 to 260 ps or a differential swing below 0.2 V prints 0, so a stopped oscillator fails the row.
 
 Results
 -------
 
-Every figure below is from the schematic, except that the duty bench's tank holds the drawn bank's extraction. The rows with 20 samples are from the CI run of this revision (signoff run, with the vref divider at 110 uA and the bias block's longer core). On the schematic bank the duty row gave 49.77 to 50.38%, 49.68 to 50.51% and 49.73 to 50.36%. The nominal offsets are from bbpd bench runs without mismatch on the same circuits (document "Loop bench"); fast was not run without mismatch. The bbpd rows are from bench/bbpd.sp driven through refrx and div8, the duty row from bench/duty.sp.
+Every figure below is from the schematic, except that the duty bench's tank holds the drawn bank's extraction. The rows with 20 samples are from the CI run of this revision (signoff run, with the vref divider at 110 uA and the bias block's longer core). On the schematic bank the duty row gave 49.77 to 50.38%, 49.68 to 50.51% and 49.73 to 50.36%. The nominal offsets are from bbpd bench runs without mismatch on the same circuits (document "Loop bench" for tt and slow, this branch before merge for fast). The bbpd rows are from bench/bbpd.sp driven through refrx and div8, the duty row from bench/duty.sp.
 
 .. list-table:: Results
    :header-rows: 1
@@ -245,7 +352,13 @@ Every figure below is from the schematic, except that the duty bench's tank hold
      - 
      - -0.71 ps
      - +0.68 ps
-     - not run
+     - -0.21 ps
+   * - bbpd_decision_sign (bbpd_sign.sign_errors)
+     - bbpd_sign, no mismatch, this branch before merge
+     - at most 0
+     - 0
+     - 0
+     - 0
    * - duty_cycle (duty.duty_pct, range)
      - duty, 20 samples
      - 47 to 53%
@@ -253,4 +366,4 @@ Every figure below is from the schematic, except that the duty bench's tank hold
      - 49.48 to 50.40%
      - 49.61 to 50.30%
 
-pd_offset holds at every corner. The spread at slow fell from 2.9 ps with the bench's first drivers to 1.96 ps on the revision before the vref change (2.10 ps now), as the sharper pin edges, the doubled first inverters and the faster latch lowered the three largest terms of the sensitivity table. The attempts that led there are listed in the failure notes.
+With the planted fault that takes early from the slave's other node, bbpd_sign gave 2 wrong decisions at tt (a patched copy of this branch). pd_offset holds at every corner. The spread at slow fell from 2.9 ps with the bench's first drivers to 1.96 ps on the revision before the vref change (2.10 ps now), as the sharper pin edges, the doubled first inverters and the faster latch lowered the three largest terms of the sensitivity table. The attempts that led there are listed in the failure notes.

@@ -107,6 +107,21 @@ Time step with the loop's edges
 Search across div8's reset release
    With the reference source 200 ps early against div_clk, the pins were 259 ps apart at zero shift at slow, and the search moved the 1.25 GHz clock by -279 ps. A clock edge then crossed div8's reset release, div_clk came one clock later and the run printed 1000. The reference source is placed so that the pins meet at tt with zero shift, which keeps the shift within about 80 ps at every corner.
 
+Single decision from the operating point
+   bench/bbpd.sp decides once, on the first edge of ref after the operating point, and gave -0.71, +0.68 and -0.21 ps at tt, slow and fast (nominal, schematic, this branch before merge), while the detector in operation (bench/bbpd_step.sp, one decision a reference cycle) gave -2.24, -2.53 and -1.72 ps. In the operating point the StrongARM's tail node sits at 0.75 V. In operation it is discharged at every decision and recharges through the input pair during the 3.2 ns of precharge, and it reaches only 0.57 V by the next sampling edge (tt), while vref is within 0.2 mV of its operating point. With div held 1.2 ps early at the pins (tt), the first decision was 0 and the next three were 1. This is the part of the detector's shift in operation that was not traced to a node (document "Loop bench", section "Settled mean error"). The difference exceeds 0.3 ps at every corner, so bench/bbpd.sp still feeds pd_offset, and the detector itself was not changed.
+
+Long time steps over many reference cycles
+   A transient of whole reference cycles at the fixed 5 ps step costs about 5 CPU-seconds a cycle. With a 20 ps or 50 ps maximum step the skews at the pins came out up to 0.7 ps off and the decisions out of order. A sine on a spare capacitor set no step limit while a behavioural source drove it. With behavioural ref and div sources, whose ramps set no breakpoints, the thresholds moved by 1.5 ps against the same deck at 5 ps, and leaving the cycles between probes on the long step moved them by 0.2 ps. bench/bbpd_step.sp keeps pulse sources, whose delay the control block alters between cycles, and paces every cycle for 600 ps after its edge with a sine gated as a current into a capacitor.
+
+One bisection starved of probes
+   In the first 20-sample run of bench/bbpd_step.sp at tt, 7 samples printed 1000. Once the rising bisection was narrow, every probe near it decided 0 and chose the rising bisection again, so the falling one was never narrowed and the run ran out of cycles. A cycle with div 20 ps late or early now hands over to the other bisection.
+
+Pacing switch stopped the run
+   With the pacing sine switched onto its capacitor (ron 1 Ohm, roff 1 TOhm), sample 10 at slow and, with roff 1 GOhm, sample 10 at tt stopped with a time step of 4e-22 s at xrefrx.out1, 0.7 to 0.9 ns after a source edge, after the switch had opened. The sine now drives the capacitor as a current gated by the window, with no switch, and both samples complete.
+
+Decision read during metastability
+   With roff 1 GOhm the slow sample above went on, but one probe lay so close to the falling threshold that the StrongARM's outputs held near 0.54 V for 600 ps, and the SR latch was still at mid-rail when it was read 1.5 ns after the edge, so the run printed 1000. The latch is now read 2.5 ns after the edge.
+
 Offset trim without effect
    The trim's MOS capacitors never inverted, and on the latch's internal nodes the whole range was under 1 ps. They now sit on the latch outputs, about 0.8 ps a step.
 

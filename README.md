@@ -102,7 +102,7 @@ bash .ci/run
 
 The whole CI run of this revision's code (commit f691f26, a fresh clone with HOME empty) passed in 105 minutes on 8 cores: SIGNOFF PASS for signoff/bank.toml and SIGNOFF OPEN for signoff/pll.toml, with every failure on the open list, the three planted faults of signoff/pll.toml and the one of signoff/bank.toml caught, and 210 pytest tests passed. The install, build and pytest took about 3 minutes and signoff/bank.toml about 14, most of it in the bank bench (256 transients a corner). In signoff/pll.toml the benches took 66 minutes and the planted faults 25 more, because the detector fault reruns the model bench at every corner. With the machine full, the loop bench at tt took 42.7 CPU-minutes (30.4 in the release run on 23acd18, against the architecture's 30), the loop bench at slow 21.5 (15), the model bench 14 to 15 a corner (8), and the flow bench 73.3 CPU-minutes on 2 threads, 39.8 minutes of wall time (8). This misses the specification's aim of 30 minutes and stands on the open list (ci_time), and the bbpd bench, about 55 CPU-minutes a corner with its 20 samples, is the largest share.
 
-Other targets: `make flow` (the logic through the stock OpenROAD flow, the flow bench), `make plots PLOT_RUN=build/signoff/pll` (the datasheet's plots from a whole run's folder), `make striped_coil` (the dco and dco_noise benches with the striped-conductor coil at every corner, outside CI), `make layout` (the bank's GDS from layout/bank.py), `make extract` (Magic's extraction through `signoff extract` and the fingers joined), `make layout-plot`, `make bank_bench` (the bank alone at `CORNER`), `make dco`, `make dco_noise`, `make model`, `make bbpd`, `make duty`, `make divider`, `make div8_states` (one bench at `CORNER`, default tt), `make drift` (the 400 ns start-drift run at tt) and `make crossings` (the crossings of the ranges), both outside CI, `make model-loop` and `make model-plot` (the behavioural loop), `make logic-sim`, `make logic-bench` and `make logic-synth` (logic testbenches, the logic bench, synthesis), `make tables` (gm/ID and delay tables from the kit's models).
+Other targets: `make flow` (the logic through the stock OpenROAD flow, the flow bench), `make plots PLOT_RUN=build/signoff/pll` (the datasheet's plots from a whole run's folder), `make striped_coil` (the dco and dco_noise benches with the striped-conductor coil at every corner, outside CI), `make layout` (the bank's GDS from layout/bank.py), `make extract` (Magic's extraction through `signoff extract` and the fingers joined), `make layout-plot`, `make bank_bench` (the bank alone at `CORNER`), `make dco`, `make dco_noise`, `make model`, `make bbpd`, `make bbpd_step`, `make bbpd_sign`, `make duty`, `make divider`, `make div8_states` (one bench at `CORNER`, default tt), `make drift` (the 400 ns start-drift run at tt) and `make crossings` (the crossings of the ranges), both outside CI, `make model-loop` and `make model-plot` (the behavioural loop), `make logic-sim`, `make logic-bench` and `make logic-synth` (logic testbenches, the logic bench, synthesis), `make tables` (gm/ID and delay tables from the kit's models).
 
 ## Layout of the repository
 
