@@ -315,6 +315,24 @@ With mismatch bench/bbpd_step.sp holds pd_offset's 6 ps at every corner, with le
      - 4.90 ps
      - 2.28 ps
 
+The row is to run at -40 and 105 C at every corner as well. One run of ``signoff sim signoff/pll.toml bbpd_step --corner tt,slow,fast --at temp=-40,105`` (this branch before merge, schematic, no mismatch) took 121 CPU-seconds for its six runs and gave the offsets below. At 105 C the offset in operation lies 4.3 to 4.9 ps from zero at tt and fast before mismatch, against a spread of 1 to 2 ps.
+
+.. list-table:: offset_signed_ps of bench/bbpd_step.sp at the row's other temperatures, no mismatch (schematic)
+   :header-rows: 1
+
+   * - Devices, supply
+     - -40 C
+     - 105 C
+   * - tt, 1.2 V
+     - +0.24 ps
+     - -4.33 ps
+   * - ss, 1.14 V (slow)
+     - +4.25 ps
+     - -2.53 ps
+   * - ff, 1.26 V (fast)
+     - -1.72 ps
+     - -4.89 ps
+
 bench/bbpd.sp took 225, 224 and 243 CPU-seconds for its nominal sample at tt, slow and fast on the same machine, and bench/bbpd_step.sp about 22. Of bench/bbpd.sp's time, each of its 11 transients (10.7 ns at the fixed 5 ps step) took 12.6 CPU-seconds when run alone at tt, while each reset with its reparse of the kit's libraries took 0.5 seconds and each operating point 0.4 seconds. The time therefore goes into the fixed step over cycles in which nothing switches, and bench/bbpd_step.sp spends its 5 ps steps only near the edges.
 
 bench/bbpd_sign.sp (bench bbpd_sign) checks the sign of the decision in one transient of three reference cycles, with the drive and loads of bench/bbpd_step.sp. div's source is 20 ps late on cycle 0 and 20 ps early on cycles 1 and 2, which puts div 16.6 to 18.1 ps late and 21.9 to 23.1 ps early at the pins over the three corners. Each decision is read on early 1.5 ns after the next edge of ref, and sign_errors counts the decisions that are wrong or within a quarter of the supply of mid-rail. A skew at the pins short of 15 ps, a transient that stops short or a failed measure prints 1000. The row bbpd_decision_sign holds sign_errors at 0. The time step is at most 10 ps, which is coarse for the offset but ample for 20 ps. A run takes about 8 CPU-seconds a corner.
