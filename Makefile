@@ -5,7 +5,7 @@ CONFIG := signoff/pll.toml
 BANK_CONFIG := signoff/bank.toml
 CORNER ?= tt
 
-.PHONY: all build test pytest signoff loop dco dco_noise model bbpd duty divider div8_states bank_bench drift crossings tables clean
+.PHONY: all build test pytest signoff loop dco dco_noise model bbpd bbpd_step bbpd_sign duty divider div8_states bank_bench drift crossings tables clean
 
 all: build
 
@@ -32,7 +32,7 @@ signoff: build
 	echo "signoff run $(BANK_CONFIG):"; cat build/signoff_bank.log; \
 	test $$pll -eq 0 && test $$bank -eq 0
 
-dco dco_noise model bbpd duty divider div8_states: build
+dco dco_noise model bbpd bbpd_step bbpd_sign duty divider div8_states: build
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # signoff prints a bench's output when it ends, so the loop bench's log is followed while it runs
