@@ -1,4 +1,5 @@
 import resource
+from concurrent.futures import ThreadPoolExecutor
 import subprocess
 import sys
 from pathlib import Path
@@ -33,7 +34,8 @@ MEASURE_STOP = 28e-9
 RELEASE_CYCLES = 2.5
 EARLIEST_EDGE = 0.2e-9
 RUN_CYCLES = 58
-SETTLING_RUN_CYCLES = 72
+# at fast the acquire gear pulls in about 72 of the 100 ps, and the second gear takes until about cycle 56
+SETTLING_RUN_CYCLES = 104
 WHOLE_LOOP_CORNERS = ("tt",)
 SETTLED_CYCLES = 32
 SETTLE_BAND = 15e-12
@@ -694,42 +696,56 @@ def main():
     tank = behavioural.fit_tank(coarse, (code_a, run_a["f"]), (code_b, run_b["f"]),
                                 corner.params.get("coil_l", 1.0), run_b["amplitude"])
     d_transistor = divider_delay(run_b, corner.vdd)
-    offset, hysteresis = detector_sweep(corner, workdir)
-    print("# detector sweep on refrx and div8's output stage, transistors")
-    print("sweep_offset_ps = %.3f" % (offset * 1e12))
-    print("# detector sweep on refrx and div8's output stage, transistors")
-    print("sweep_hysteresis_ps = %.3f" % (hysteresis * 1e12))
 
+    # the detector sweep and the model's tuning, and the ten cycles, each in a folder of its own
+    # beside the settling or whole-loop run, so that the bench's wall time is its longest run
+    side = workdir / "model"
     log = []
-    tank, settings, placed = model_tune(corner, workdir, coarse, integ, tank, d_transistor, offset, log)
-    if whole:
-        errors, ref_times, data, release = whole_loop(corner, workdir, coarse, integ, runs, slope)
-        name = "whole transistor loop"
-        print_settled(name, errors)
-        t = data["time"]
-        window = (t >= ref_times[-SETTLED_CYCLES]) & (t <= ref_times[-1])
-        current = -(data["i(vdd)"] + data["i(vdd_logic)"])
-        power = corner.vdd * np.trapezoid(current[window], t[window]) / (t[window][-1] - t[window][0])
-        print("# whole transistor loop")
-        print("power_mw = %.3f" % (power * 1e3))
-    else:
-        errors, ref_times, resolution = settling_run(corner, workdir, coarse, integ, tank, runs, slope, log)
-        name = "settling run, behavioural DCO and divider, detector pins and logic real"
-        print_settled(name, errors)
-        print("# settling run: divider edges on the tank's zero crossings interpolated between time points, "
-              "phase resolution %.4f ps (largest shift against a cubic through four points)" % (resolution * 1e12))
-        counts, up, down, threshold = ten_cycles(corner, workdir, coarse, integ, runs, slope)
-        odd = [c for c in counts if c != 32]
-        print("# ten cycles on transistors from lock")
-        print("count_per_ref = %d" % (odd[0] if odd else 32))
-        print("# ten cycles on transistors from lock, DCO moved after div late and after div early")
-        print("correction_up_khz = %.1f" % (up / 1e3))
-        print("correction_down_khz = %.1f" % (down / 1e3))
-        sign_ok = up > threshold and down < -threshold
-        print("# ten cycles on transistors from lock")
-        print("correction_sign_ok = %d" % sign_ok)
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        def sweep_and_tune():
+            offset, hysteresis = detector_sweep(corner, side)
+            return (offset, hysteresis) + model_tune(corner, side, coarse, integ, tank, d_transistor, offset, log)
 
-    model_errors = model_closed(corner, workdir, coarse, integ, tank, settings, placed, errors[0], len(errors))
+        tuned = pool.submit(sweep_and_tune)
+        if whole:
+            closed = pool.submit(whole_loop, corner, workdir, coarse, integ, runs, slope)
+        else:
+            closed = pool.submit(settling_run, corner, workdir, coarse, integ, tank, runs, slope, log)
+            ten = pool.submit(ten_cycles, corner, workdir / "ten", coarse, integ, runs, slope)
+        offset, hysteresis, tank, settings, placed = tuned.result()
+        print("# detector sweep on refrx and div8's output stage, transistors")
+        print("sweep_offset_ps = %.3f" % (offset * 1e12))
+        print("# detector sweep on refrx and div8's output stage, transistors")
+        print("sweep_hysteresis_ps = %.3f" % (hysteresis * 1e12))
+
+        if whole:
+            errors, ref_times, data, release = closed.result()
+            name = "whole transistor loop"
+            print_settled(name, errors)
+            t = data["time"]
+            window = (t >= ref_times[-SETTLED_CYCLES]) & (t <= ref_times[-1])
+            current = -(data["i(vdd)"] + data["i(vdd_logic)"])
+            power = corner.vdd * np.trapezoid(current[window], t[window]) / (t[window][-1] - t[window][0])
+            print("# whole transistor loop")
+            print("power_mw = %.3f" % (power * 1e3))
+        else:
+            errors, ref_times, resolution = closed.result()
+            name = "settling run, behavioural DCO and divider, detector pins and logic real"
+            print_settled(name, errors)
+            print("# settling run: divider edges on the tank's zero crossings interpolated between time points, "
+                  "phase resolution %.4f ps (largest shift against a cubic through four points)" % (resolution * 1e12))
+            counts, up, down, threshold = ten.result()
+            odd = [c for c in counts if c != 32]
+            print("# ten cycles on transistors from lock")
+            print("count_per_ref = %d" % (odd[0] if odd else 32))
+            print("# ten cycles on transistors from lock, DCO moved after div late and after div early")
+            print("correction_up_khz = %.1f" % (up / 1e3))
+            print("correction_down_khz = %.1f" % (down / 1e3))
+            sign_ok = up > threshold and down < -threshold
+            print("# ten cycles on transistors from lock")
+            print("correction_sign_ok = %d" % sign_ok)
+
+    model_errors = model_closed(corner, side, coarse, integ, tank, settings, placed, errors[0], len(errors))
     for line in log:
         print("# " + line)
     for k, (a, b) in enumerate(zip(errors, model_errors)):
