@@ -76,22 +76,22 @@ xm_in2_0 nodeq ref_d tail vss sg13_lv_nmos w=2u l=0.13u
 xm_in2_1 nodeq ref_d tail vss sg13_lv_nmos w=2u l=0.13u
 xm_in2_2 nodeq ref_d tail vss sg13_lv_nmos w=2u l=0.13u
 xm_in2_3 nodeq ref_d tail vss sg13_lv_nmos w=2u l=0.13u
-xm_xn1_0 outn outp nodep vss sg13_lv_nmos w=0.5u l=0.13u
-xm_xn1_1 outn outp nodep vss sg13_lv_nmos w=0.5u l=0.13u
-xm_xn1_2 outn outp nodep vss sg13_lv_nmos w=0.5u l=0.13u
-xm_xn1_3 outn outp nodep vss sg13_lv_nmos w=0.5u l=0.13u
-xm_xn2_0 outp outn nodeq vss sg13_lv_nmos w=0.5u l=0.13u
-xm_xn2_1 outp outn nodeq vss sg13_lv_nmos w=0.5u l=0.13u
-xm_xn2_2 outp outn nodeq vss sg13_lv_nmos w=0.5u l=0.13u
-xm_xn2_3 outp outn nodeq vss sg13_lv_nmos w=0.5u l=0.13u
-xm_xp1_0 outn outp vdd vdd sg13_lv_pmos w=0.375u l=0.13u
-xm_xp1_1 outn outp vdd vdd sg13_lv_pmos w=0.375u l=0.13u
-xm_xp1_2 outn outp vdd vdd sg13_lv_pmos w=0.375u l=0.13u
-xm_xp1_3 outn outp vdd vdd sg13_lv_pmos w=0.375u l=0.13u
-xm_xp2_0 outp outn vdd vdd sg13_lv_pmos w=0.375u l=0.13u
-xm_xp2_1 outp outn vdd vdd sg13_lv_pmos w=0.375u l=0.13u
-xm_xp2_2 outp outn vdd vdd sg13_lv_pmos w=0.375u l=0.13u
-xm_xp2_3 outp outn vdd vdd sg13_lv_pmos w=0.375u l=0.13u
+xm_xn1_0 outn outp nodep vss sg13_lv_nmos w=1u l=0.13u   ; regeneration at slow and cold, where both pairs sit near threshold
+xm_xn1_1 outn outp nodep vss sg13_lv_nmos w=1u l=0.13u
+xm_xn1_2 outn outp nodep vss sg13_lv_nmos w=1u l=0.13u
+xm_xn1_3 outn outp nodep vss sg13_lv_nmos w=1u l=0.13u
+xm_xn2_0 outp outn nodeq vss sg13_lv_nmos w=1u l=0.13u
+xm_xn2_1 outp outn nodeq vss sg13_lv_nmos w=1u l=0.13u
+xm_xn2_2 outp outn nodeq vss sg13_lv_nmos w=1u l=0.13u
+xm_xn2_3 outp outn nodeq vss sg13_lv_nmos w=1u l=0.13u
+xm_xp1_0 outn outp vdd vdd sg13_lv_pmos w=0.75u l=0.13u
+xm_xp1_1 outn outp vdd vdd sg13_lv_pmos w=0.75u l=0.13u
+xm_xp1_2 outn outp vdd vdd sg13_lv_pmos w=0.75u l=0.13u
+xm_xp1_3 outn outp vdd vdd sg13_lv_pmos w=0.75u l=0.13u
+xm_xp2_0 outp outn vdd vdd sg13_lv_pmos w=0.75u l=0.13u
+xm_xp2_1 outp outn vdd vdd sg13_lv_pmos w=0.75u l=0.13u
+xm_xp2_2 outp outn vdd vdd sg13_lv_pmos w=0.75u l=0.13u
+xm_xp2_3 outp outn vdd vdd sg13_lv_pmos w=0.75u l=0.13u
 xm_pre1 outn clk vdd vdd sg13_lv_pmos w=0.75u l=0.13u   ; resets within the low half of ref
 xm_pre2 outp clk vdd vdd sg13_lv_pmos w=0.75u l=0.13u
 xm_pre3 nodep clk vdd vdd sg13_lv_pmos w=0.75u l=0.13u
