@@ -13,14 +13,30 @@ xm_c1p0 ref_b ref vdd vdd sg13_lv_pmos w=1.875u l=0.13u
 xm_c1p1 ref_b ref vdd vdd sg13_lv_pmos w=1.875u l=0.13u
 xm_c1p2 ref_b ref vdd vdd sg13_lv_pmos w=1.875u l=0.13u
 xm_c1p3 ref_b ref vdd vdd sg13_lv_pmos w=1.875u l=0.13u
-xm_c3n0 ref_d ref_b vss vss sg13_lv_nmos w=1.875u l=0.13u   ; edge into the latch, as on div_d
-xm_c3n1 ref_d ref_b vss vss sg13_lv_nmos w=1.875u l=0.13u
-xm_c3n2 ref_d ref_b vss vss sg13_lv_nmos w=1.875u l=0.13u
-xm_c3n3 ref_d ref_b vss vss sg13_lv_nmos w=1.875u l=0.13u
-xm_c3p0 ref_d ref_b vdd vdd sg13_lv_pmos w=2.75u l=0.13u
-xm_c3p1 ref_d ref_b vdd vdd sg13_lv_pmos w=2.75u l=0.13u
-xm_c3p2 ref_d ref_b vdd vdd sg13_lv_pmos w=2.75u l=0.13u
-xm_c3p3 ref_d ref_b vdd vdd sg13_lv_pmos w=2.75u l=0.13u
+xm_c3n0 ref_m ref_b vss vss sg13_lv_nmos w=0.5u l=0.13u   ; two stages more than clk, so the tail is on before the race
+xm_c3n1 ref_m ref_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm_c3n2 ref_m ref_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm_c3n3 ref_m ref_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm_c3p0 ref_m ref_b vdd vdd sg13_lv_pmos w=0.75u l=0.13u
+xm_c3p1 ref_m ref_b vdd vdd sg13_lv_pmos w=0.75u l=0.13u
+xm_c3p2 ref_m ref_b vdd vdd sg13_lv_pmos w=0.75u l=0.13u
+xm_c3p3 ref_m ref_b vdd vdd sg13_lv_pmos w=0.75u l=0.13u
+xm_c4n0 ref_n ref_m vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm_c4n1 ref_n ref_m vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm_c4n2 ref_n ref_m vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm_c4n3 ref_n ref_m vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm_c4p0 ref_n ref_m vdd vdd sg13_lv_pmos w=0.75u l=0.13u
+xm_c4p1 ref_n ref_m vdd vdd sg13_lv_pmos w=0.75u l=0.13u
+xm_c4p2 ref_n ref_m vdd vdd sg13_lv_pmos w=0.75u l=0.13u
+xm_c4p3 ref_n ref_m vdd vdd sg13_lv_pmos w=0.75u l=0.13u
+xm_c5n0 ref_d ref_n vss vss sg13_lv_nmos w=1.875u l=0.13u   ; edge into the latch, as on div_d
+xm_c5n1 ref_d ref_n vss vss sg13_lv_nmos w=1.875u l=0.13u
+xm_c5n2 ref_d ref_n vss vss sg13_lv_nmos w=1.875u l=0.13u
+xm_c5n3 ref_d ref_n vss vss sg13_lv_nmos w=1.875u l=0.13u
+xm_c5p0 ref_d ref_n vdd vdd sg13_lv_pmos w=2.75u l=0.13u
+xm_c5p1 ref_d ref_n vdd vdd sg13_lv_pmos w=2.75u l=0.13u
+xm_c5p2 ref_d ref_n vdd vdd sg13_lv_pmos w=2.75u l=0.13u
+xm_c5p3 ref_d ref_n vdd vdd sg13_lv_pmos w=2.75u l=0.13u
 
 * latch clock
 xm_c2n0 clk ref_b vss vss sg13_lv_nmos w=1.875u l=0.13u   ; tail, precharge and flip-flop
@@ -41,14 +57,30 @@ xm_d1p0 div_b div vdd vdd sg13_lv_pmos w=1.875u l=0.13u
 xm_d1p1 div_b div vdd vdd sg13_lv_pmos w=1.875u l=0.13u
 xm_d1p2 div_b div vdd vdd sg13_lv_pmos w=1.875u l=0.13u
 xm_d1p3 div_b div vdd vdd sg13_lv_pmos w=1.875u l=0.13u
-xm_d2n0 div_d div_b vss vss sg13_lv_nmos w=1.875u l=0.13u   ; equal to c3
-xm_d2n1 div_d div_b vss vss sg13_lv_nmos w=1.875u l=0.13u
-xm_d2n2 div_d div_b vss vss sg13_lv_nmos w=1.875u l=0.13u
-xm_d2n3 div_d div_b vss vss sg13_lv_nmos w=1.875u l=0.13u
-xm_d2p0 div_d div_b vdd vdd sg13_lv_pmos w=2.75u l=0.13u
-xm_d2p1 div_d div_b vdd vdd sg13_lv_pmos w=2.75u l=0.13u
-xm_d2p2 div_d div_b vdd vdd sg13_lv_pmos w=2.75u l=0.13u
-xm_d2p3 div_d div_b vdd vdd sg13_lv_pmos w=2.75u l=0.13u
+xm_d2n0 div_m div_b vss vss sg13_lv_nmos w=0.5u l=0.13u   ; equal to c3
+xm_d2n1 div_m div_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm_d2n2 div_m div_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm_d2n3 div_m div_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm_d2p0 div_m div_b vdd vdd sg13_lv_pmos w=0.75u l=0.13u
+xm_d2p1 div_m div_b vdd vdd sg13_lv_pmos w=0.75u l=0.13u
+xm_d2p2 div_m div_b vdd vdd sg13_lv_pmos w=0.75u l=0.13u
+xm_d2p3 div_m div_b vdd vdd sg13_lv_pmos w=0.75u l=0.13u
+xm_d4n0 div_n div_m vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm_d4n1 div_n div_m vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm_d4n2 div_n div_m vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm_d4n3 div_n div_m vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm_d4p0 div_n div_m vdd vdd sg13_lv_pmos w=0.75u l=0.13u
+xm_d4p1 div_n div_m vdd vdd sg13_lv_pmos w=0.75u l=0.13u
+xm_d4p2 div_n div_m vdd vdd sg13_lv_pmos w=0.75u l=0.13u
+xm_d4p3 div_n div_m vdd vdd sg13_lv_pmos w=0.75u l=0.13u
+xm_d5n0 div_d div_n vss vss sg13_lv_nmos w=1.875u l=0.13u
+xm_d5n1 div_d div_n vss vss sg13_lv_nmos w=1.875u l=0.13u
+xm_d5n2 div_d div_n vss vss sg13_lv_nmos w=1.875u l=0.13u
+xm_d5n3 div_d div_n vss vss sg13_lv_nmos w=1.875u l=0.13u
+xm_d5p0 div_d div_n vdd vdd sg13_lv_pmos w=2.75u l=0.13u
+xm_d5p1 div_d div_n vdd vdd sg13_lv_pmos w=2.75u l=0.13u
+xm_d5p2 div_d div_n vdd vdd sg13_lv_pmos w=2.75u l=0.13u
+xm_d5p3 div_d div_n vdd vdd sg13_lv_pmos w=2.75u l=0.13u
 
 * replica of the latch clock inverter and its loads, so that div_b switches as ref_b does
 xm_d3n0 clock_dummy div_b vss vss sg13_lv_nmos w=1.875u l=0.13u   ; equal to c2
