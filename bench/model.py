@@ -130,10 +130,12 @@ def bbpd_body():
 # timing stages whose noise is taken by .noise, as (input node, output node) in the bench
 REF_STAGES = [("ref_in", "xrefrx.ref_b"), ("xrefrx.ref_b", "xrefrx.refq"), ("xrefrx.refq", "xrefrx.out1"),
               ("xrefrx.out1", "xrefrx.out2"), ("xrefrx.out2", "xrefrx.out3"), ("xrefrx.out3", "ref"),
-              ("ref", "xdut.ref_b"), ("xdut.ref_b", "xdut.ref_d")]
+              ("ref", "xdut.ref_b"), ("xdut.ref_b", "xdut.ref_m"), ("xdut.ref_m", "xdut.ref_n"),
+              ("xdut.ref_n", "xdut.ref_d")]
 DIV_STAGES = [("div4", "xdiv8.ckb"), ("xdiv8.ckb", "xdiv8.ck"), ("xdiv8.xff3.s", "xdiv8.q3"),
               ("xdiv8.q3", "xdiv8.out1"), ("xdiv8.out1", "xdiv8.out2"), ("xdiv8.out2", "xdiv8.out3"),
-              ("xdiv8.out3", "div_clk"), ("div_clk", "xdut.div_b"), ("xdut.div_b", "xdut.div_d")]
+              ("xdiv8.out3", "div_clk"), ("div_clk", "xdut.div_b"), ("xdut.div_b", "xdut.div_m"),
+              ("xdut.div_m", "xdut.div_n"), ("xdut.div_n", "xdut.div_d")]
 # timing stages that are no inverter: the transmission gate into the last flip-flop's slave,
 # the tspc stage, cml2cmos and cml_div2
 OTHER_STAGES = 4

@@ -91,9 +91,9 @@ bbpd
 
 The detector samples the level of div on the rising edge of ref. If div is still low, its edge comes after that of ref, and early is 1, so the loop must speed up. The decision is retimed by the next rising edge of ref, so early is valid from that edge for one reference cycle.
 
-ref and div pass through equal input stages. The first inverter of each (c1 and d1, 1.25 um / 1.875 um in each instance) is the load on the pin, and the second (c3 and d2) drives one side of the StrongARM latch's input pair, ref_d and div_d. A third inverter on ref_b (c2) makes the latch clock clk, which drives the tail, the precharge devices and the retiming flip-flop. Its twin on div_b (d3) drives dummy gates of the same widths, and two more dummy gates on div_b stand for the flip-flop's gates on ref_b, so that both paths carry the same loads.
+ref and div pass through equal input stages. The first inverter of each (c1 and d1, 1.25 um / 1.875 um in each instance) is the load on the pin. Three more inverters on each side (c3, c4 and c5 on ref, d2, d4 and d5 on div) drive the two sides of the StrongARM latch's input pair, ref_d and div_d. A single inverter on ref_b (c2) makes the latch clock clk, which drives the tail, the precharge devices and the retiming flip-flop. Its twin on div_b (d3) drives dummy gates of the same widths, and two more dummy gates on div_b stand for the flip-flop's gates on ref_b, so that both paths carry the same loads.
 
-The latch thus races the two edges against each other. The tail turns on with ref, and the input pair integrates ref_d - div_d while both rise. Both pass the same stages and rise with the same slope, so their difference during the race is set by the skew at the pins alone and does not depend on when the latch integrates it. The latch's own speed, which follows its overdrive and differs from that of an inverter over the corners, therefore drops out of the static phase error, and without mismatch the error stays within about 1 ps at every corner and crossing that was run (see Results).
+The latch thus races the two edges against each other. clk leads ref_d by two inverter delays, so the tail is on and its node is low before either input reaches threshold. The input pair then integrates ref_d - div_d while both rise. Both pass the same stages and rise with the same slope, so their difference during the race is set by the skew at the pins alone and does not depend on when the latch integrates it. The latch's own speed, which follows its overdrive and differs from that of an inverter over the corners, therefore drops out of the static phase error, and without mismatch the error stays within about 1 ps at every corner and crossing that was run (see Results). The lead of clk matters. With clk and the inputs from the same stage, the tail node was still high when both inputs had risen, and at slow_cold a mismatch sample then compared two inputs near vdd and read div 20 ps early as late.
 
 Each inverter of both timing paths is built from four parallel instances, and so are the latch's input and cross-coupled pairs. The kit's mismatch model draws one channel-length error for each instance, independent of width, so only more instances lower it. The 12 um tail and the 8 um input pair keep the integration short.
 
@@ -140,7 +140,7 @@ The spread of the offset was traced on the earlier detector, which compared div_
      - 7.7 mV
      - 0.7 ps
 
-The first inverters dominated, through the slope of the pin. The present pins rise in 22 to 40 ps, and the first div inverter now has the 1.25 um of NMOS of its twin, which lowers its threshold sigma. The second inverters (c3 and d2) and the input pair now also set the race, so their mismatch counts as well. The sensitivities of the present circuit were not measured.
+The first inverters dominated, through the slope of the pin. The present pins rise in 22 to 40 ps, and the first div inverter now has the 1.25 um of NMOS of its twin, which lowers its threshold sigma. The later inverters of both data paths and the input pair now also set the race, so their mismatch counts as well. The sensitivities of the present circuit were not measured.
 
 bias
 ----

@@ -128,7 +128,8 @@ Offset at slow devices and cold
 
    1. ref_d from an inverter equal to d2 on the vref side of the pair, d1 equal to c1, vref removed: +2.96 ps at slow_cold and +2.32 ps at fast_hot, but -3.71 ps at tt, +3.26 ps at slow and -4.03 ps at fast. The sign followed the state that the NAND SR latch took from the operating point (q high at tt, low at slow), because the NAND input whose series device is on loads its latch output more. The same load is a likely part of the memory from one decision to the next under "Settled mean error against the detector bench", which was not run again.
    2. As 1, with an inverter on each latch output and a NOR SR latch behind them: -0.37, -0.66 and -0.35 ps at tt, slow and fast, -0.96 ps at slow_cold and +0.18 ps at fast_hot. The step bench (bench/bbpd_step.sp) printed 1000 at slow_cold, because a decision less than 0.1 ps from balance left both latch outputs near 0.56 V and resolved about 1.6 ns after the ref edge, after the bench had read the SR latch.
-   3. As 2, with the cross-coupled pairs doubled (4 um of NMOS and 3 um of PMOS a side). This revision is kept, and its figures are in the detector's Results.
+   3. As 2, with the cross-coupled pairs doubled (4 um of NMOS and 3 um of PMOS a side). The bbpd bench gave -0.24, -0.57 and -0.07 ps at tt, slow and fast, -1.06 ps at slow_cold and -0.25 ps at fast_hot (signoff sim, no mismatch, commit 81e5182), but its second mismatch sample at slow_cold printed 1000, because early stayed 1 with div 20 ps early. clk came from the same stage as ref_d and carried the heavier load, so the tail node was still high, and kicked up by the rising inputs, when both inputs had risen. The latch then compared two inputs near vdd, where the skew leaves only millivolts.
+   4. As 3, with two small inverters added to each data path, so that clk leads ref_d by two inverter delays. This revision is kept, and its figures are in the detector's Results.
 
 Output buffer tail in triode
    The first stage's tail sat at 0.12 V and ran 1.2 mA instead of 2 mA. The pair was widened, the input biased at 0.8 vdd from the cell's own rppd divider, and the tail ratios raised by 10%.
