@@ -75,7 +75,7 @@ CODE_BITS = ([("coarse%d" % i, i) for i in range(7)]
              + [("fine_b%d" % i, 22 + i) for i in range(4)])
 
 # divider chain and detector nodes, for the fit of the behavioural divider and the offset trace
-PROBES = ["v(xpll.div2p)", "v(xpll.div2n)", "v(xpll.div2_cmos)", "v(xpll.div4)", "v(xpll.xpd.ref_d)",
+PROBES = ["v(xpll.div2p)", "v(xpll.div2n)", "v(xpll.div2_cmos)", "v(xpll.div4)", "v(xpll.xpd.vref)",
           "v(xpll.xpd.outp)", "v(xpll.xpd.outn)", "v(xpll.xpd.div_d)", "v(xpll.xpd.clk)"]
 
 # the model's resonator is retuned until it runs within this of 5.000 GHz at the presets
@@ -243,7 +243,7 @@ vdd_stim vdd_stim 0 {vdd}
 pre_osdi {behavioural_osdi()}
 set num_threads=1
 tran {TMAX:.3e} {stop:.6e} 0 {TMAX:.3e}
-write loop.raw v(ref) v(div_clk) v(div_drive) v(outp) v(outn) v(early) v(xpd.ref_d)
+write loop.raw v(ref) v(div_clk) v(div_drive) v(outp) v(outn) v(early) v(xpd.vref)
 .endc
 .end
 """
@@ -266,7 +266,7 @@ vdd_stim vdd_stim 0 {vdd}
 .control
 set num_threads=1
 tran {TMAX:.3e} {stop:.6e} 0 {TMAX:.3e}
-write loop.raw v(ref) v(div_clk) v(early) v(xpd.ref_d)
+write loop.raw v(ref) v(div_clk) v(early) v(xpd.vref)
 .endc
 .end
 """

@@ -130,12 +130,10 @@ def bbpd_body():
 # timing stages whose noise is taken by .noise, as (input node, output node) in the bench
 REF_STAGES = [("ref_in", "xrefrx.ref_b"), ("xrefrx.ref_b", "xrefrx.refq"), ("xrefrx.refq", "xrefrx.out1"),
               ("xrefrx.out1", "xrefrx.out2"), ("xrefrx.out2", "xrefrx.out3"), ("xrefrx.out3", "ref"),
-              ("ref", "xdut.ref_b"), ("xdut.ref_b", "xdut.ref_m"), ("xdut.ref_m", "xdut.ref_n"),
-              ("xdut.ref_n", "xdut.ref_d")]
+              ("ref", "xdut.ref_b"), ("xdut.ref_b", "xdut.clk")]
 DIV_STAGES = [("div4", "xdiv8.ckb"), ("xdiv8.ckb", "xdiv8.ck"), ("xdiv8.xff3.s", "xdiv8.q3"),
               ("xdiv8.q3", "xdiv8.out1"), ("xdiv8.out1", "xdiv8.out2"), ("xdiv8.out2", "xdiv8.out3"),
-              ("xdiv8.out3", "div_clk"), ("div_clk", "xdut.div_b"), ("xdut.div_b", "xdut.div_m"),
-              ("xdut.div_m", "xdut.div_n"), ("xdut.div_n", "xdut.div_d")]
+              ("xdiv8.out3", "div_clk"), ("div_clk", "xdut.div_b"), ("xdut.div_b", "xdut.div_d")]
 # timing stages that are no inverter: the transmission gate into the last flip-flop's slave,
 # the tspc stage, cml2cmos and cml_div2
 OTHER_STAGES = 4
@@ -143,7 +141,7 @@ OTHER_STAGES = 4
 
 def detector_deck(corner):
     saved = sorted({node for stage in REF_STAGES + DIV_STAGES for node in stage}
-                   | {"xdut.outp", "xdut.outn", "early"})
+                   | {"xdut.outp", "xdut.outn", "xdut.vref", "early"})
     vectors = " ".join("v(%s)" % n for n in saved)
     return f"""* bbpd flip point through refrx and div8, no mismatch
 .include {corner.header}
@@ -264,9 +262,11 @@ class Detector:
         t = data["time"]
         pin = crossings(t, data["v(ref)"], vdd / 2, "rise")
         pin = pin[pin > 2e-9][0]
+        self.vref = float(np.mean(data["v(xdut.vref)"]))
         self.slews = {}
         for _, node in REF_STAGES + DIV_STAGES:
-            self.slews[node] = slew_at(t, data["v(%s)" % node], vdd / 2, pin)
+            level = self.vref if node == "xdut.div_d" else vdd / 2
+            self.slews[node] = slew_at(t, data["v(%s)" % node], level, pin)
 
 
 def slew_at(t, v, level, near):
@@ -484,7 +484,9 @@ def main():
             for path, table in (("ref", REF_STAGES), ("div", DIV_STAGES))
             for k, (force, node) in enumerate(table)]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        noise = list(pool.map(lambda job: stage_noise(corner, workdir, job[1], job[2], job[3], corner.vdd / 2), jobs))
+        noise = list(pool.map(lambda job: stage_noise(
+            corner, workdir, job[1], job[2], job[3],
+            detector.vref if job[3] == "xdut.div_d" else corner.vdd / 2), jobs))
     stages = [(path, node, sigma, detector.slews[node], sigma / detector.slews[node])
               for (path, _, _, node), sigma in zip(jobs, noise)]
     largest = max(s[4] for s in stages)

@@ -30,9 +30,11 @@ have not been run again since.
 Results
 -------
 
-Every row of the specification that these benches carry is met at every crossing, except
-pd_offset at slow_cold, where the detector's nominal offset is 10.21 ps against 6 ps. That
-case is listed as open (bbpd_offset_slow_cold), because the detector is not changed here.
+Every row of the specification that these benches carry was met at every crossing in that
+run, except pd_offset at slow_cold, where the detector's nominal offset was 10.21 ps against
+6 ps (9.58 ps with the bbpd bench of commit 0c5755a). That case stays open
+(bbpd_offset_slow_cold), and the attempts at a detector that meets it are under "Detector
+attempts" below.
 
 **dco** (rows tuning_low, tuning_high, band_overlap, fine_step, device_voltage)
 
@@ -97,3 +99,25 @@ vbias_v                 0.782      0.837     0.654              0.936
 The tail current spans 6.0 to 12.0 mA over the crossings, against 8.0 to 9.5 mA at the
 three corners. The pair still starts at the lowest (fast_passives_wcs), where the cold
 coil keeps the tank's parallel resistance high.
+
+Detector attempts
+-----------------
+
+A detector whose latch races the ref and div edges against each other was run at the
+crossings on the schematics (document "Design failures", section "Offset at slow devices and
+cold"). Its last attempt (commit 3dad532) gave the figures below with the bbpd bench, from
+``signoff sim mk/crossings.toml bbpd --corner CROSSING`` with ``--samples 0`` and with
+``--samples 10`` (seeds 1 to 10). It was not kept, because the mismatch samples at slow_cold
+reach 7.91 ps. fast_hot was not run with mismatch.
+
+======================  =========  ========  =============
+Figure                  slow_cold  fast_hot  specification
+======================  =========  ========  =============
+offset_signed_ps        -0.28      +0.07
+offset_ps, 10 samples   7.91                 6 or less
+mean, 10 samples        -0.22
+sd, 10 samples          4.21
+ref_rise_ps             34.7       29.5
+div_rise_ps             34.7       29.3
+cpu_s, nominal          275        237
+======================  =========  ========  =============

@@ -32,11 +32,11 @@ Every cell is a hand-written subcircuit of kit devices, resistors and capacitors
 refrx
 -----
 
-The detector races the edges at its two pins, so its static offset is small only when ref and div arrive with the same edge. The reference receiver therefore ends in a copy of div8's output stage.
+The detector's static offset depends on the edges at its two pins, and its compensation holds only when ref and div arrive with the same edge. The reference receiver therefore ends in a copy of div8's output stage.
 
 ref_in drives a 1 um / 2 um input inverter, and that drives an inverter of the size of the slave output inverter in div8's last flip-flop (0.5 um / 1 um). Its output node carries dummy gates equal to the other loads on q3 in div8 (the slave keeper, the qn3 inverter and the d0 gate). The output stage is then the same as div8's: a taper of four inverters (0.5 um / 1 um, 0.8 um / 1.6 um, 2.5 um / 5 um and 8 um / 16 um) with 1 fF of wire on each internal node and 2 fF on ref. ref is in phase with ref_in.
 
-In pll the logic clock and the frequency counter take their own sg13g2_buf_2 off ref and div_clk, and the detector's first inverters are equal, so both pins carry the same load.
+In pll the logic clock and the frequency counter take their own sg13g2_buf_2 off ref and div_clk, so both detector pins carry the same external load. The pins then differ only by the detector's own first inverters, 12.5 um of gate width on ref against 7.2 um on div, so ref rises about 3 ps slower than div_clk. The compensation includes that difference.
 
 .. list-table:: Nets around the detector in pll
    :header-rows: 1
@@ -60,27 +60,21 @@ In pll the logic clock and the frequency counter take their own sg13g2_buf_2 off
      - sg13g2_buf_2
      - frequency counter, 20 fF of wire
 
-.. list-table:: Rise times at the detector pins (20 to 80%), bbpd bench, no mismatch, schematic, commit 81e5182
+.. list-table:: Rise times at the detector pins (20 to 80%), bbpd bench, no mismatch, schematic
    :header-rows: 1
 
    * - Corner
      - ref
      - div_clk
    * - tt
-     - 29.1 ps
-     - 29.2 ps
+     - 29.5 ps
+     - 26.9 ps
    * - slow
-     - 39.7 ps
-     - 39.8 ps
+     - 40.1 ps
+     - 36.8 ps
    * - fast
-     - 22.0 ps
-     - 22.1 ps
-   * - slow_cold
-     - 34.6 ps
-     - 34.5 ps
-   * - fast_hot
-     - 29.2 ps
-     - 29.0 ps
+     - 22.3 ps
+     - 20.1 ps
 
 In the first loop div_clk came from a 1 um / 2 um inverter on qn3 and rose in 61 ps at tt and 84 ps at slow, while ref came from the bench's kit inverters in 18 ps and 24 ps.
 
@@ -91,15 +85,11 @@ bbpd
 
 The detector samples the level of div on the rising edge of ref. If div is still low, its edge comes after that of ref, and early is 1, so the loop must speed up. The decision is retimed by the next rising edge of ref, so early is valid from that edge for one reference cycle.
 
-ref and div pass through equal input stages. The first inverter of each (c1 and d1, 1.25 um / 1.875 um in each instance) is the load on the pin. Three more inverters on each side (c3, c4 and c5 on ref, d2, d4 and d5 on div) drive the two sides of the StrongARM latch's input pair, ref_d and div_d. A single inverter on ref_b (c2) makes the latch clock clk, which drives the tail, the precharge devices and the retiming flip-flop. Its twin on div_b (d3) drives dummy gates of the same widths, and two more dummy gates on div_b stand for the flip-flop's gates on ref_b, so that both paths carry the same loads.
+ref passes two inverters (the clock input stage) to the latch clock clk. div passes a replica of the same two inverters to div_d, the gate of the latch's signal device. The loads of clk and ref_b are repeated on div_d and div_b with dummy gates, so that both paths have the same delay. The latch does not decide at the clock edge but later, while its outputs regenerate. To keep this aperture delay out of the static phase error, the first inverter of the div replica is made weaker than its twin (0.72 um against 1.25 um of NMOS in each instance). Because both delays follow the speed of the same devices, the residual error stays near 1 ps at every corner without mismatch (see Results). They follow it differently, though. The aperture delay follows the latch's overdrive above threshold and the compensation follows inverter delay, so at slow devices and cold (ss, 1.14 V, -40 °C) the two part and the error is 9.58 ps (document "Crossings of the ranges" and the failure notes).
 
-The latch thus races the two edges against each other. clk leads ref_d by two inverter delays, so the tail is on and its node is low before either input reaches threshold. The input pair then integrates ref_d - div_d while both rise. Both pass the same stages and rise with the same slope, so their difference during the race is set by the skew at the pins alone and does not depend on when the latch integrates it. The latch's own speed, which follows its overdrive and differs from that of an inverter over the corners, therefore drops out of the static phase error, and without mismatch the error stays within about 1 ps at every corner and crossing that was run (see Results). The lead of clk matters. With clk and the inputs from the same stage, the tail node was still high when both inputs had risen, and at slow_cold a mismatch sample then compared two inputs near vdd and read div 20 ps early as late.
+Each inverter of both timing paths is built from four parallel instances, and so are the latch's input and cross-coupled pairs. The kit's mismatch model draws one channel-length error for each instance, independent of width, so only more instances lower it.
 
-Each inverter of both timing paths is built from four parallel instances, and so are the latch's input and cross-coupled pairs. The kit's mismatch model draws one channel-length error for each instance, independent of width, so only more instances lower it. The 12 um tail and the 8 um input pair keep the integration short.
-
-The cross-coupled pairs have 4 um of NMOS and 3 um of PMOS a side. Near balance at slow devices and cold (ss, 1.14 V, -40 °C) both latch outputs fall to about 0.56 V, where both pairs are close to their thresholds, and the decision can take nanoseconds to regenerate. With half these widths, a decision less than 0.1 ps from balance in the step bench (bench/bbpd_step.sp) at slow_cold resolved about 1.6 ns after the ref edge.
-
-Each latch output drives one inverter (set on outp, clear on outn), and these drive a NOR SR latch that holds the decision while the StrongARM precharges in the low half of ref. Before the decision both inverters have the same input and output, so outp and outn carry equal loads whatever the SR latch holds. A NAND SR latch on outp and outn would load them by its state, because the input whose series device is on sees more gate capacitance, and the offset would then move with the previous decision (see the failure notes). A static transmission-gate master-slave flip-flop, clocked by clk and ref_b, retimes q on the next rising edge of ref, a full cycle after the decision.
+The StrongARM latch compares div_d with vref, a tap at 0.75 vdd of an rppd divider decoupled by 150 fF of cap_cmim. The divider draws 110 uA, so that the latch's kickback on vref decays within the half cycle before the next sampling edge. With 11 uA (3 ns) vref sat 18.6 mV high at each sampling edge in the loop, which the bbpd bench's single decision never showed (document "Loop bench"). A threshold this high keeps the latch fast when div is low. The latch integrates div_d - vref for some tens of picoseconds before it regenerates, so its input-referred offset turns into time at a rate set by that integration. The 12 um tail and the 8 um input pair keep it short. The outputs set and reset a NAND SR latch, which holds the decision while the StrongARM precharges in the low half of ref. Each NAND input sees more gate capacitance while its series device is on, so the SR latch loads outp and outn according to the decision it holds, and the offset depends on the previous decision. In a latch that races both edges (failure notes) this moved the offset by about 3.5 ps either way. Its size in this circuit was not measured. A static transmission-gate master-slave flip-flop, clocked by clk and ref_b, retimes the SR latch output on the next rising edge of ref. The SR latch output moves at least 100 ps after the sampling edge, and about 300 ps after it when the latch starts near balance, which leaves hold margin at that edge and a full cycle of setup for the next.
 
 The offset trim is a set of MOS capacitors on the latch outputs. Their gates sit on outn (code side) and outp (fixed side), and each capacitor is large while its trim line is low. The fixed side is tied as code 1000, so mid-code is balanced. The code moves the point where early changes state as follows.
 
@@ -118,9 +108,9 @@ The offset trim is a set of MOS capacitors on the latch outputs. Their gates sit
 Mismatch
 ~~~~~~~~
 
-The spread of the offset was traced on the earlier detector, which compared div_d with a fixed threshold at 0.75 vdd, in nominal runs at slow that put 5 mV in series with the gates of one group of devices. The table gives the move of offset_signed_ps and the contribution that follows from the kit's threshold mismatch of that group. Those runs were made with 49 ps pin edges and 0.625 um first inverters.
+The spread of the offset at slow was traced in nominal runs at slow that put 5 mV in series with the gates of one group of devices. The table gives the move of offset_signed_ps and the contribution that follows from the kit's threshold mismatch of that group. The runs were made on the revision with the 49 ps pin edges and the 0.625 um first inverters.
 
-.. list-table:: Offset sensitivity at slow on the earlier detector, 5 mV on the gates of one group, schematic
+.. list-table:: Offset sensitivity at slow, 5 mV on the gates of one group, schematic
    :header-rows: 1
 
    * - Group
@@ -140,7 +130,7 @@ The spread of the offset was traced on the earlier detector, which compared div_
      - 7.7 mV
      - 0.7 ps
 
-The first inverters dominated, through the slope of the pin. The present pins rise in 22 to 40 ps, and the first div inverter now has the 1.25 um of NMOS of its twin, which lowers its threshold sigma. The later inverters of both data paths and the input pair now also set the race, so their mismatch counts as well. The sensitivities of the present circuit were not measured.
+Raising vref by 8.6 mV moved the offset by -3.0 ps with a 6 um tail and a 4 um input pair, and by -1.56 ps with the present 12 um tail and 8 um pair. The first inverters dominated, through the slope of the pin, so the present revision doubles their width at the same ratio and sharpens the pin edges, and the faster latch halves the weight of the latch's own offset.
 
 bias
 ----

@@ -62,10 +62,10 @@ Reference           a 156.25 MHz source with a white floor of -150 dBc/Hz, a sta
 Detector, divider   the sum over the timing stages of both pin paths of (vn / slew)², where vn is the stage's
                     output noise from .noise (1 MHz to 1 THz) at its crossing and the slew is taken at the same
                     crossing in the detector search. The ref path counts refrx's six inverters and the detector's
-                    four ref inverters into the latch, the div path div8's clock buffer, its last flip-flop's slave
-                    inverter, its four output inverters and the detector's four div inverters. Four timing stages
-                    are no inverter (the transmission gate into the slave, the TSPC stage, cml2cmos and
-                    cml_div2), and each is counted at the largest figure of the others.
+                    two clock inverters, the div path div8's clock buffer, its last flip-flop's slave inverter, its
+                    four output inverters and the detector's two div inverters. Four timing stages are no inverter
+                    (the transmission gate into the slave, the TSPC stage, cml2cmos and cml_div2), and each is
+                    counted at the largest figure of the others.
 ==================  ==========================================================================================
 
 A stage held at its crossing keeps its full small-signal gain over the whole .noise run, while in a transient it passes through that point within its edge, so the detector and divider figure is high. The StrongARM latch's own input noise is not counted.

@@ -1,11 +1,11 @@
 * bbpd: strongarm bang-bang detector with sr latch and retiming flip-flop
-* the latch races the two edges against each other, so its own speed drops out of the offset
+* sizes set by transient runs of bench/bbpd.sp at tt, with the mismatch run at every corner
 
 .subckt bbpd ref div trim0 trim1 trim2 trim3 early vdd vss
 
-* ref input stage
+* clock input stage
 * every inverter of the timing path is four instances, so that each carries its own length error
-xm_c1n0 ref_b ref vss vss sg13_lv_nmos w=1.25u l=0.13u   ; sets the pin load, equal on div
+xm_c1n0 ref_b ref vss vss sg13_lv_nmos w=1.25u l=0.13u
 xm_c1n1 ref_b ref vss vss sg13_lv_nmos w=1.25u l=0.13u
 xm_c1n2 ref_b ref vss vss sg13_lv_nmos w=1.25u l=0.13u
 xm_c1n3 ref_b ref vss vss sg13_lv_nmos w=1.25u l=0.13u
@@ -13,33 +13,7 @@ xm_c1p0 ref_b ref vdd vdd sg13_lv_pmos w=1.875u l=0.13u
 xm_c1p1 ref_b ref vdd vdd sg13_lv_pmos w=1.875u l=0.13u
 xm_c1p2 ref_b ref vdd vdd sg13_lv_pmos w=1.875u l=0.13u
 xm_c1p3 ref_b ref vdd vdd sg13_lv_pmos w=1.875u l=0.13u
-xm_c3n0 ref_m ref_b vss vss sg13_lv_nmos w=0.5u l=0.13u   ; two stages more than clk, so the tail is on before the race
-xm_c3n1 ref_m ref_b vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm_c3n2 ref_m ref_b vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm_c3n3 ref_m ref_b vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm_c3p0 ref_m ref_b vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xm_c3p1 ref_m ref_b vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xm_c3p2 ref_m ref_b vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xm_c3p3 ref_m ref_b vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xm_c4n0 ref_n ref_m vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm_c4n1 ref_n ref_m vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm_c4n2 ref_n ref_m vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm_c4n3 ref_n ref_m vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm_c4p0 ref_n ref_m vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xm_c4p1 ref_n ref_m vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xm_c4p2 ref_n ref_m vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xm_c4p3 ref_n ref_m vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xm_c5n0 ref_d ref_n vss vss sg13_lv_nmos w=1.875u l=0.13u   ; edge into the latch, as on div_d
-xm_c5n1 ref_d ref_n vss vss sg13_lv_nmos w=1.875u l=0.13u
-xm_c5n2 ref_d ref_n vss vss sg13_lv_nmos w=1.875u l=0.13u
-xm_c5n3 ref_d ref_n vss vss sg13_lv_nmos w=1.875u l=0.13u
-xm_c5p0 ref_d ref_n vdd vdd sg13_lv_pmos w=2.75u l=0.13u
-xm_c5p1 ref_d ref_n vdd vdd sg13_lv_pmos w=2.75u l=0.13u
-xm_c5p2 ref_d ref_n vdd vdd sg13_lv_pmos w=2.75u l=0.13u
-xm_c5p3 ref_d ref_n vdd vdd sg13_lv_pmos w=2.75u l=0.13u
-
-* latch clock
-xm_c2n0 clk ref_b vss vss sg13_lv_nmos w=1.875u l=0.13u   ; tail, precharge and flip-flop
+xm_c2n0 clk ref_b vss vss sg13_lv_nmos w=1.875u l=0.13u
 xm_c2n1 clk ref_b vss vss sg13_lv_nmos w=1.875u l=0.13u
 xm_c2n2 clk ref_b vss vss sg13_lv_nmos w=1.875u l=0.13u
 xm_c2n3 clk ref_b vss vss sg13_lv_nmos w=1.875u l=0.13u
@@ -48,82 +22,64 @@ xm_c2p1 clk ref_b vdd vdd sg13_lv_pmos w=2.75u l=0.13u
 xm_c2p2 clk ref_b vdd vdd sg13_lv_pmos w=2.75u l=0.13u
 xm_c2p3 clk ref_b vdd vdd sg13_lv_pmos w=2.75u l=0.13u
 
-* div input stage, the same as on ref
-xm_d1n0 div_b div vss vss sg13_lv_nmos w=1.25u l=0.13u   ; equal to c1, so the race starts level
-xm_d1n1 div_b div vss vss sg13_lv_nmos w=1.25u l=0.13u
-xm_d1n2 div_b div vss vss sg13_lv_nmos w=1.25u l=0.13u
-xm_d1n3 div_b div vss vss sg13_lv_nmos w=1.25u l=0.13u
-xm_d1p0 div_b div vdd vdd sg13_lv_pmos w=1.875u l=0.13u
-xm_d1p1 div_b div vdd vdd sg13_lv_pmos w=1.875u l=0.13u
-xm_d1p2 div_b div vdd vdd sg13_lv_pmos w=1.875u l=0.13u
-xm_d1p3 div_b div vdd vdd sg13_lv_pmos w=1.875u l=0.13u
-xm_d2n0 div_m div_b vss vss sg13_lv_nmos w=0.5u l=0.13u   ; equal to c3
-xm_d2n1 div_m div_b vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm_d2n2 div_m div_b vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm_d2n3 div_m div_b vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm_d2p0 div_m div_b vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xm_d2p1 div_m div_b vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xm_d2p2 div_m div_b vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xm_d2p3 div_m div_b vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xm_d4n0 div_n div_m vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm_d4n1 div_n div_m vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm_d4n2 div_n div_m vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm_d4n3 div_n div_m vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm_d4p0 div_n div_m vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xm_d4p1 div_n div_m vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xm_d4p2 div_n div_m vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xm_d4p3 div_n div_m vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xm_d5n0 div_d div_n vss vss sg13_lv_nmos w=1.875u l=0.13u
-xm_d5n1 div_d div_n vss vss sg13_lv_nmos w=1.875u l=0.13u
-xm_d5n2 div_d div_n vss vss sg13_lv_nmos w=1.875u l=0.13u
-xm_d5n3 div_d div_n vss vss sg13_lv_nmos w=1.875u l=0.13u
-xm_d5p0 div_d div_n vdd vdd sg13_lv_pmos w=2.75u l=0.13u
-xm_d5p1 div_d div_n vdd vdd sg13_lv_pmos w=2.75u l=0.13u
-xm_d5p2 div_d div_n vdd vdd sg13_lv_pmos w=2.75u l=0.13u
-xm_d5p3 div_d div_n vdd vdd sg13_lv_pmos w=2.75u l=0.13u
+* replica of the clock input stage on div
+* the first inverter is weaker than its twin, which holds div back by the regeneration time of the latch
+xm_d1n0 div_b div vss vss sg13_lv_nmos w=0.72u l=0.13u   ; sets the offset, about 0.5 ps for each 10 nm at tt
+xm_d1n1 div_b div vss vss sg13_lv_nmos w=0.72u l=0.13u
+xm_d1n2 div_b div vss vss sg13_lv_nmos w=0.72u l=0.13u
+xm_d1n3 div_b div vss vss sg13_lv_nmos w=0.72u l=0.13u
+xm_d1p0 div_b div vdd vdd sg13_lv_pmos w=1.08u l=0.13u
+xm_d1p1 div_b div vdd vdd sg13_lv_pmos w=1.08u l=0.13u
+xm_d1p2 div_b div vdd vdd sg13_lv_pmos w=1.08u l=0.13u
+xm_d1p3 div_b div vdd vdd sg13_lv_pmos w=1.08u l=0.13u
+xm_d2n0 div_d div_b vss vss sg13_lv_nmos w=1.875u l=0.13u
+xm_d2n1 div_d div_b vss vss sg13_lv_nmos w=1.875u l=0.13u
+xm_d2n2 div_d div_b vss vss sg13_lv_nmos w=1.875u l=0.13u
+xm_d2n3 div_d div_b vss vss sg13_lv_nmos w=1.875u l=0.13u
+xm_d2p0 div_d div_b vdd vdd sg13_lv_pmos w=2.75u l=0.13u
+xm_d2p1 div_d div_b vdd vdd sg13_lv_pmos w=2.75u l=0.13u
+xm_d2p2 div_d div_b vdd vdd sg13_lv_pmos w=2.75u l=0.13u
+xm_d2p3 div_d div_b vdd vdd sg13_lv_pmos w=2.75u l=0.13u
 
-* replica of the latch clock inverter and its loads, so that div_b switches as ref_b does
-xm_d3n0 clock_dummy div_b vss vss sg13_lv_nmos w=1.875u l=0.13u   ; equal to c2
-xm_d3n1 clock_dummy div_b vss vss sg13_lv_nmos w=1.875u l=0.13u
-xm_d3n2 clock_dummy div_b vss vss sg13_lv_nmos w=1.875u l=0.13u
-xm_d3n3 clock_dummy div_b vss vss sg13_lv_nmos w=1.875u l=0.13u
-xm_d3p0 clock_dummy div_b vdd vdd sg13_lv_pmos w=2.75u l=0.13u
-xm_d3p1 clock_dummy div_b vdd vdd sg13_lv_pmos w=2.75u l=0.13u
-xm_d3p2 clock_dummy div_b vdd vdd sg13_lv_pmos w=2.75u l=0.13u
-xm_d3p3 clock_dummy div_b vdd vdd sg13_lv_pmos w=2.75u l=0.13u
-xm_dummy_n vss clock_dummy vss vss sg13_lv_nmos w=12.8u l=0.13u   ; tail and flip-flop nmos on clk
-xm_dummy_p vdd clock_dummy vdd vdd sg13_lv_pmos w=3.8u l=0.13u   ; precharge and flip-flop pmos on clk
-xm_dummyb_n vss div_b vss vss sg13_lv_nmos w=0.8u l=0.13u   ; flip-flop nmos on ref_b
-xm_dummyb_p vdd div_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u   ; flip-flop pmos on ref_b
+* dummy gates, so that div_d and div_b carry the loads of clk and ref_b
+xm_dummy_n vss div_d vss vss sg13_lv_nmos w=4.8u l=0.13u   ; tail and flip-flop nmos less the input device
+xm_dummy_p vdd div_d vdd vdd sg13_lv_pmos w=3.8u l=0.13u   ; precharge and flip-flop pmos
+xm_dummyb_n vss div_b vss vss sg13_lv_nmos w=0.8u l=0.13u   ; flip-flop on ref_b
+xm_dummyb_p vdd div_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+
+* threshold for div at 0.75 vdd
+* a high threshold keeps the latch fast when div is low
+xr_vref_top vdd vref vss rppd w=2u l=20u   ; 110 ua, so kickback decays within the half cycle before sampling
+xr_vref_bottom vref vss vss rppd w=2u l=60u
+xc_vref vref vss cap_cmim w=10u l=10u   ; 150 ff holds vref against kickback from the latch
 
 * strongarm latch
-* div_d and ref_d rise with the same slope, so their difference during the race does not depend on when the
-* latch integrates it; the pairs are four instances each, because the kit's length error does not shrink with width
-xm_tail tail clk vss vss sg13_lv_nmos w=12u l=0.13u   ; a short integration lowers the weight of the latch offset
+* the pairs are four instances each as well, because the kit's length error does not shrink with width
+xm_tail tail clk vss vss sg13_lv_nmos w=12u l=0.13u   ; a short integration halves the offset per mv of latch offset
 xm_in1_0 nodep div_d tail vss sg13_lv_nmos w=2u l=0.13u   ; 8 um in all
 xm_in1_1 nodep div_d tail vss sg13_lv_nmos w=2u l=0.13u
 xm_in1_2 nodep div_d tail vss sg13_lv_nmos w=2u l=0.13u
 xm_in1_3 nodep div_d tail vss sg13_lv_nmos w=2u l=0.13u
-xm_in2_0 nodeq ref_d tail vss sg13_lv_nmos w=2u l=0.13u
-xm_in2_1 nodeq ref_d tail vss sg13_lv_nmos w=2u l=0.13u
-xm_in2_2 nodeq ref_d tail vss sg13_lv_nmos w=2u l=0.13u
-xm_in2_3 nodeq ref_d tail vss sg13_lv_nmos w=2u l=0.13u
-xm_xn1_0 outn outp nodep vss sg13_lv_nmos w=1u l=0.13u   ; regeneration at slow and cold, where both pairs sit near threshold
-xm_xn1_1 outn outp nodep vss sg13_lv_nmos w=1u l=0.13u
-xm_xn1_2 outn outp nodep vss sg13_lv_nmos w=1u l=0.13u
-xm_xn1_3 outn outp nodep vss sg13_lv_nmos w=1u l=0.13u
-xm_xn2_0 outp outn nodeq vss sg13_lv_nmos w=1u l=0.13u
-xm_xn2_1 outp outn nodeq vss sg13_lv_nmos w=1u l=0.13u
-xm_xn2_2 outp outn nodeq vss sg13_lv_nmos w=1u l=0.13u
-xm_xn2_3 outp outn nodeq vss sg13_lv_nmos w=1u l=0.13u
-xm_xp1_0 outn outp vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xm_xp1_1 outn outp vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xm_xp1_2 outn outp vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xm_xp1_3 outn outp vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xm_xp2_0 outp outn vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xm_xp2_1 outp outn vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xm_xp2_2 outp outn vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xm_xp2_3 outp outn vdd vdd sg13_lv_pmos w=0.75u l=0.13u
+xm_in2_0 nodeq vref tail vss sg13_lv_nmos w=2u l=0.13u
+xm_in2_1 nodeq vref tail vss sg13_lv_nmos w=2u l=0.13u
+xm_in2_2 nodeq vref tail vss sg13_lv_nmos w=2u l=0.13u
+xm_in2_3 nodeq vref tail vss sg13_lv_nmos w=2u l=0.13u
+xm_xn1_0 outn outp nodep vss sg13_lv_nmos w=0.5u l=0.13u
+xm_xn1_1 outn outp nodep vss sg13_lv_nmos w=0.5u l=0.13u
+xm_xn1_2 outn outp nodep vss sg13_lv_nmos w=0.5u l=0.13u
+xm_xn1_3 outn outp nodep vss sg13_lv_nmos w=0.5u l=0.13u
+xm_xn2_0 outp outn nodeq vss sg13_lv_nmos w=0.5u l=0.13u
+xm_xn2_1 outp outn nodeq vss sg13_lv_nmos w=0.5u l=0.13u
+xm_xn2_2 outp outn nodeq vss sg13_lv_nmos w=0.5u l=0.13u
+xm_xn2_3 outp outn nodeq vss sg13_lv_nmos w=0.5u l=0.13u
+xm_xp1_0 outn outp vdd vdd sg13_lv_pmos w=0.375u l=0.13u
+xm_xp1_1 outn outp vdd vdd sg13_lv_pmos w=0.375u l=0.13u
+xm_xp1_2 outn outp vdd vdd sg13_lv_pmos w=0.375u l=0.13u
+xm_xp1_3 outn outp vdd vdd sg13_lv_pmos w=0.375u l=0.13u
+xm_xp2_0 outp outn vdd vdd sg13_lv_pmos w=0.375u l=0.13u
+xm_xp2_1 outp outn vdd vdd sg13_lv_pmos w=0.375u l=0.13u
+xm_xp2_2 outp outn vdd vdd sg13_lv_pmos w=0.375u l=0.13u
+xm_xp2_3 outp outn vdd vdd sg13_lv_pmos w=0.375u l=0.13u
 xm_pre1 outn clk vdd vdd sg13_lv_pmos w=0.75u l=0.13u   ; resets within the low half of ref
 xm_pre2 outp clk vdd vdd sg13_lv_pmos w=0.75u l=0.13u
 xm_pre3 nodep clk vdd vdd sg13_lv_pmos w=0.75u l=0.13u
@@ -142,20 +98,14 @@ xm_fix2 vss outp vss vss sg13_lv_nmos w=0.3u l=0.26u m=4
 xm_fix3 vdd outp vdd vss sg13_lv_nmos w=0.3u l=0.26u m=8
 
 * sr latch, set while outp is low
-* outp and outn each see one inverter, an equal load before the decision; a nand latch on them would load them
-* by its state and move the offset by about 3 ps with the previous decision
-xm_setn set outp vss vss sg13_lv_nmos w=0.5u l=0.13u   ; light load on the latch outputs
-xm_setp set outp vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xm_clearn clear outn vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm_clearp clear outn vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xm_q1n q clear vss vss sg13_lv_nmos w=0.5u l=0.13u   ; nor latch, pmos stacks doubled
-xm_q2n q qb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm_q1p s1 clear vdd vdd sg13_lv_pmos w=1u l=0.13u
-xm_q2p q qb s1 vdd sg13_lv_pmos w=1u l=0.13u
-xm_qb1n qb set vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm_qb2n qb q vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm_qb1p s2 set vdd vdd sg13_lv_pmos w=1u l=0.13u
-xm_qb2p qb q s2 vdd sg13_lv_pmos w=1u l=0.13u
+xm_s1n1 q outp s1 vss sg13_lv_nmos w=0.5u l=0.13u   ; light load on the latch outputs
+xm_s1n2 s1 qb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm_s1p1 q outp vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xm_s1p2 q qb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xm_s2n1 qb outn s2 vss sg13_lv_nmos w=0.5u l=0.13u
+xm_s2n2 s2 q vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm_s2p1 qb outn vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xm_s2p2 qb q vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * master, transparent while ref is low
 xm_m1n m1 q vss vss sg13_lv_nmos w=0.5u l=0.13u   ; a full reference cycle to settle, so near minimum

@@ -67,7 +67,7 @@ The logic (rtl/) holds the sequencer, the two-edge Gray frequency counter with t
 
 Four planted faults, each a patch applied to a copy by signoff, were caught in the same run: div8's self-correcting term taken from the wrong stage (div8_self_correcting), the counter's Johnson pick inverted (logic_bench) and the detector's output buffer on the wrong latch node (jitter, through the model) in signoff/pll.toml, and the one-LSB fine unit's gate via stack starting a level too high in layout/bank.py (lvs) in signoff/bank.toml.
 
-`make crossings` runs each block's shortest bench once at the crossings of the ranges, outside CI (doc/crossings.rst). Every row those benches carry was met there except the detector's nominal offset at slow devices and cold (10.21 ps, listed). `make drift` runs the DCO with the bias block and the loop's loads for 400 ns at tt (0.08 fine LSB of drift after 60 ns, doc/dco.rst).
+`make crossings` runs each block's shortest bench once at the crossings of the ranges, outside CI (doc/crossings.rst). Every row those benches carry was met there except the detector's nominal offset at slow devices and cold (10.21 ps, listed). A latch that races the two edges brought that to -0.28 ps but spread to 7.91 ps over ten mismatch samples there, so it was not kept (doc/failures.rst). `make drift` runs the DCO with the bias block and the loop's loads for 400 ns at tt (0.08 fine LSB of drift after 60 ns, doc/dco.rst).
 
 ## Release
 
