@@ -107,8 +107,9 @@ A detector whose latch races the ref and div edges against each other was run at
 crossings on the schematics (document "Design failures", section "Offset at slow devices and
 cold"). Its last attempt (commit 3dad532) gave the figures below with the bbpd bench, from
 ``signoff sim mk/crossings.toml bbpd --corner CROSSING`` with ``--samples 0`` and with
-``--samples 10`` (seeds 1 to 10). It was not kept, because the mismatch samples at slow_cold
-reach 7.91 ps. fast_hot was not run with mismatch.
+``--samples 10`` (seeds 1 to 10). It was not kept, because the mismatch samples reach 7.91 ps at
+slow_cold and 7.12 ps at slow (six samples). fast_hot was not run with mismatch. The kept
+detector gives -4.46 ps at fast_hot without mismatch (bbpd bench, this branch).
 
 ======================  =========  ========  =============
 Figure                  slow_cold  fast_hot  specification

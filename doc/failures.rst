@@ -129,7 +129,7 @@ Offset at slow devices and cold
    1. ref_d from an inverter equal to d2 on the vref side of the pair, d1 equal to c1, vref removed: +2.96 ps at slow_cold and +2.32 ps at fast_hot, but -3.71 ps at tt, +3.26 ps at slow and -4.03 ps at fast. The sign followed the state that the NAND SR latch took from the operating point (q high at tt, low at slow), because the NAND input whose series device is on loads its latch output more. The same load is a likely part of the memory from one decision to the next under "Settled mean error against the detector bench", which was not run again.
    2. As 1, with an inverter on each latch output and a NOR SR latch behind them: -0.37, -0.66 and -0.35 ps at tt, slow and fast, -0.96 ps at slow_cold and +0.18 ps at fast_hot. The step bench (bench/bbpd_step.sp) printed 1000 at slow_cold, because a decision less than 0.1 ps from balance left both latch outputs near 0.56 V and resolved about 1.6 ns after the ref edge, after the bench had read the SR latch.
    3. As 2, with the cross-coupled pairs doubled (4 um of NMOS and 3 um of PMOS a side), which cut the regeneration time at slow_cold. The bbpd bench gave -0.24, -0.57 and -0.07 ps at tt, slow and fast, -1.06 ps at slow_cold and -0.25 ps at fast_hot (signoff sim, no mismatch, commit 81e5182), but its second mismatch sample at slow_cold printed 1000, because early stayed 1 with div 20 ps early. clk came from the same stage as ref_d and carried the heavier load, so the tail node was still high, and kicked up by the rising inputs, when both inputs had risen. The latch then compared two inputs near vdd, where the skew leaves only millivolts.
-   4. As 3, with two small inverters added to each data path, so that clk leads ref_d by two inverter delays (commit 3dad532). The bbpd bench gave -0.24, +0.05 and +0.08 ps at tt, slow and fast, -0.28 ps at slow_cold and +0.07 ps at fast_hot without mismatch (signoff sim). With mismatch samples (seeds 1 to 10) at slow_cold the offset had a standard deviation of 4.2 ps and reached -7.91 ps in sample 6, against 6 ps, and at slow SLOWTEXT The inputs of the race differ only while they rise, which likely gives the latch's own offset more weight than against a fixed threshold that div_d passes by 0.3 V; the sensitivities were not measured. The step bench (bench/bbpd_step.sp) ran 20 samples at slow_cold, of which nine gave -2.47 to +2.73 ps and eleven printed 1000: eight used up its 16 probes before both brackets were narrow, one put div 20 ps late at the source for its closing check while the threshold at the pins lay beyond that, and two stopped for reasons not traced. Not kept, because it misses 6 ps at slow_cold and would put pd_offset at slow at risk.
+   4. As 3, with two small inverters added to each data path, so that clk leads ref_d by two inverter delays (commit 3dad532). The bbpd bench gave -0.24, +0.05 and +0.08 ps at tt, slow and fast, -0.28 ps at slow_cold and +0.07 ps at fast_hot without mismatch (signoff sim). With mismatch samples (seeds 1 to 10) at slow_cold the offset had a standard deviation of 4.2 ps and reached -7.91 ps in sample 6, against 6 ps. At slow six samples gave -7.12 to +3.80 ps (standard deviation 4.1 ps), where the earlier detector's CI run had 4.90 ps worst of 20 and 2.10 ps. The inputs of the race differ only while they rise, which likely gives the latch's own offset more weight than against a fixed threshold that div_d passes by 0.3 V; the sensitivities were not measured. The step bench (bench/bbpd_step.sp) ran 20 samples at slow_cold, of which nine gave -2.47 to +2.73 ps and eleven printed 1000: eight used up its 16 probes before both brackets were narrow, one put div 20 ps late at the source for its closing check while the threshold at the pins lay beyond that, and two stopped for reasons not traced. Not kept, because it misses 6 ps at slow_cold and at slow.
 
 Output buffer tail in triode
    The first stage's tail sat at 0.12 V and ran 1.2 mA instead of 2 mA. The pair was widened, the input biased at 0.8 vdd from the cell's own rppd divider, and the tail ratios raised by 10%.
