@@ -85,11 +85,11 @@ bbpd
 
 The detector samples the level of div on the rising edge of ref. If div is still low, its edge comes after that of ref, and early is 1, so the loop must speed up. The decision is retimed by the next rising edge of ref, so early is valid from that edge for one reference cycle.
 
-ref passes two inverters (the clock input stage) to the latch clock clk. div passes a replica of the same two inverters to div_d, the gate of the latch's signal device. The loads of clk and ref_b are repeated on div_d and div_b with dummy gates, so that both paths have the same delay. The latch does not decide at the clock edge but later, while its outputs regenerate. To keep this aperture delay out of the static phase error, the first inverter of the div replica is made weaker than its twin (0.72 um against 1.25 um of NMOS in each instance). Because both delays follow the speed of the same devices, the residual error stays near 1 ps at every corner without mismatch (see Results).
+ref passes two inverters (the clock input stage) to the latch clock clk. div passes a replica of the same two inverters to div_d, the gate of the latch's signal device. The loads of clk and ref_b are repeated on div_d and div_b with dummy gates, so that both paths have the same delay. The latch does not decide at the clock edge but later, while its outputs regenerate. To keep this aperture delay out of the static phase error, the first inverter of the div replica is made weaker than its twin (0.72 um against 1.25 um of NMOS in each instance). Because both delays follow the speed of the same devices, the residual error stays near 1 ps at every corner without mismatch (see Results). They follow it differently, though. The aperture delay follows the latch's overdrive above threshold and the compensation follows inverter delay, so at slow devices and cold (ss, 1.14 V, -40 °C) the two part and the error is 9.58 ps (document "Crossings of the ranges" and the failure notes).
 
 Each inverter of both timing paths is built from four parallel instances, and so are the latch's input and cross-coupled pairs. The kit's mismatch model draws one channel-length error for each instance, independent of width, so only more instances lower it.
 
-The StrongARM latch compares div_d with vref, a tap at 0.75 vdd of an rppd divider decoupled by 150 fF of cap_cmim. The divider draws 110 uA, so that the latch's kickback on vref decays within the half cycle before the next sampling edge. With 11 uA (3 ns) vref sat 18.6 mV high at each sampling edge in the loop, which the bbpd bench's single decision never showed (document "Loop bench"). A threshold this high keeps the latch fast when div is low. The latch integrates div_d - vref for some tens of picoseconds before it regenerates, so its input-referred offset turns into time at a rate set by that integration. The 12 um tail and the 8 um input pair keep it short. The outputs set and reset a NAND SR latch, which holds the decision while the StrongARM precharges in the low half of ref. A static transmission-gate master-slave flip-flop, clocked by clk and ref_b, retimes the SR latch output on the next rising edge of ref. The SR latch output moves at least 100 ps after the sampling edge, and about 300 ps after it when the latch starts near balance, which leaves hold margin at that edge and a full cycle of setup for the next.
+The StrongARM latch compares div_d with vref, a tap at 0.75 vdd of an rppd divider decoupled by 150 fF of cap_cmim. The divider draws 110 uA, so that the latch's kickback on vref decays within the half cycle before the next sampling edge. With 11 uA (3 ns) vref sat 18.6 mV high at each sampling edge in the loop, which the bbpd bench's single decision never showed (document "Loop bench"). A threshold this high keeps the latch fast when div is low. The latch integrates div_d - vref for some tens of picoseconds before it regenerates, so its input-referred offset turns into time at a rate set by that integration. The 12 um tail and the 8 um input pair keep it short. The outputs set and reset a NAND SR latch, which holds the decision while the StrongARM precharges in the low half of ref. Each NAND input sees more gate capacitance while its series device is on, so the SR latch loads outp and outn according to the decision it holds, and the offset depends on the previous decision. In a latch that races both edges (failure notes) this moved the offset by about 3.5 ps either way. Its size in this circuit was not measured. A static transmission-gate master-slave flip-flop, clocked by clk and ref_b, retimes the SR latch output on the next rising edge of ref. The SR latch output moves at least 100 ps after the sampling edge, and about 300 ps after it when the latch starts near balance, which leaves hold margin at that edge and a full cycle of setup for the next.
 
 The offset trim is a set of MOS capacitors on the latch outputs. Their gates sit on outn (code side) and outp (fixed side), and each capacitor is large while its trim line is low. The fixed side is tied as code 1000, so mid-code is balanced. The code moves the point where early changes state as follows.
 
