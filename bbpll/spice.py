@@ -11,6 +11,10 @@ class SimulationError(RuntimeError):
     pass
 
 
+# CPU seconds of every finished ngspice run of this process, as (name, workdir, seconds)
+usage = []
+
+
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -75,13 +79,20 @@ def run(deck, workdir, name="run", init=()):
     deck_path.write_text(deck)
     log_path = workdir / (name + ".log")
     env = dict(os.environ, PDK=KIT)
-    proc = subprocess.run(["ngspice", "-b", "-o", log_path.name, deck_path.name],
-                          cwd=workdir, env=env, stdin=subprocess.DEVNULL,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    proc = subprocess.Popen(["ngspice", "-b", "-o", log_path.name, deck_path.name],
+                            cwd=workdir, env=env, stdin=subprocess.DEVNULL,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    # reaped by wait4 rather than by subprocess, so that this run's own CPU time is known
+    # even while other threads run ngspice beside it
+    with proc.stdout:
+        output = proc.stdout.read()
+    _, status, rusage = os.wait4(proc.pid, 0)
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    usage.append((name, str(workdir), rusage.ru_utime + rusage.ru_stime))
     if not log_path.exists():
-        raise SimulationError("%s: ngspice wrote no log\n%s" % (name, proc.stdout[-2000:]))
+        raise SimulationError("%s: ngspice wrote no log\n%s" % (name, output[-2000:]))
     log = log_path.read_text(errors="replace")
-    bad = _ERROR.search(log) or _ERROR.search(proc.stdout)
+    bad = _ERROR.search(log) or _ERROR.search(output)
     if proc.returncode != 0 or bad:
         where = bad.group(0) if bad else "exit %d" % proc.returncode
         raise SimulationError("%s failed (%s), see %s" % (name, where, log_path))

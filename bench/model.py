@@ -38,9 +38,30 @@ class ModelError(RuntimeError):
 
 
 def cpu_seconds():
+    return sum(cpu_split())
+
+
+def cpu_split():
+    """CPU seconds of this process and of its finished child processes."""
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    return own.ru_utime + own.ru_stime, children.ru_utime + children.ru_stime
+
+
+class Ledger:
+    """CPU seconds of each stage of the bench, split into Python and child processes."""
+
+    def __init__(self):
+        self.rows = []
+        self.mark = cpu_split()
+
+    def stage(self, name):
+        now = cpu_split()
+        self.rows.append((name, now[0] - self.mark[0], now[1] - self.mark[1]))
+        self.mark = now
+
+    def total(self):
+        return sum(own + children for _, own, children in self.rows)
 
 
 # dco
@@ -76,7 +97,7 @@ class DcoFit:
         self.check_error = second.frequency - self.tuning.frequency(second.coarse, 128)
 
     def tank(self, corner, workdir, coarse, fine):
-        run = dco.TankRun(corner, workdir, coarse, fine)
+        run = dco.TankRun(corner, workdir, coarse, fine, klu=True)
         self.runs.append(run)
         return run
 
@@ -279,6 +300,29 @@ def slew_at(t, v, level, near):
     return abs((v[k] - v[k - 1]) / (t[k] - t[k - 1]))
 
 
+# input sweep of a stage: a coarse pass over the supply, then the fine grid of 2 mV about
+# the crossing that the coarse pass found, so that the fine points are those of a whole sweep
+COARSE_SWEEP = 0.02
+FINE_SWEEP = 0.002
+
+
+def crossing_sweep(source, node, level, top):
+    """Control lines that sweep source from 0 to top and leave it at the input where v(node)
+    first crosses level, printing no_crossing = 1 when it never does."""
+    lines = []
+    for step, low, high, name in ((COARSE_SWEEP, "0", "%g" % top, "near"),
+                                  (FINE_SWEEP, "$&low", "$&high", "cross")):
+        if name == "cross":
+            lines += ["let low = %g * floor(near / %g) - %g" % (FINE_SWEEP, FINE_SWEEP, COARSE_SWEEP),
+                      "if low lt 0", "  let low = 0", "end",
+                      "let high = low + %g" % (2 * COARSE_SWEEP + 2 * FINE_SWEEP)]
+        lines += ["dc %s %s %s %g" % (source, low, high, step),
+                  "let %s = -1" % name,
+                  "meas dc %s when v(%s)=%.5f cross=1" % (name, node, level),
+                  "if %s lt 0" % name, '  echo "no_crossing = 1"', "end"]
+    return "\n".join(lines + ["alter %s dc = $&cross" % source]) + "\n"
+
+
 def stage_noise(corner, workdir, name, force, node, level):
     """rms noise (V) at a stage's output with its input held where the output crosses level,
     over 1 MHz to 1 THz. ngspice prints the integrated total as an rms voltage."""
@@ -289,21 +333,18 @@ def stage_noise(corner, workdir, name, force, node, level):
 vforce {force} 0 dc 0 ac 1
 .control
 set num_threads=1
-dc vforce 0 {corner.vdd} 2m
-let cross = -1
-meas dc cross when v({node})={level:.5f} cross=1
-if cross lt 0
-  echo "no_crossing = 1"
-end
-alter vforce dc = $&cross
-noise v({node}) vforce dec 20 1e6 1e12
-setplot noise2
+{crossing_sweep("vforce", node, level, corner.vdd)}noise v({node}) vforce dec 20 1e6 1e12
 print onoise_total
 .endc
 .end
 """
     # one folder a stage: the two threads below must not share a .spiceinit
     log = spice.run(deck, Path(workdir) / "noise" / name, name)
+    return stage_total(log, node)
+
+
+def stage_total(log, node):
+    """The integrated output noise of a stage run's log, which must have found its crossing."""
     found = spice.measures(log)
     if "no_crossing" in found or "onoise_total" not in found:
         raise ModelError("noise of %s: no crossing or no total" % node)
@@ -342,7 +383,7 @@ cl_st0 st0 0 2f
 cl_st1 st1 0 2f
 cl_st2 st2 0 2f
 cl_st3 st3 0 2f
-.option method=trap
+.option method=trap klu
 .control
 set num_threads=1
 tran {period / 50:.4e} {stop:.4e} 0 {period / 50:.4e}
@@ -427,11 +468,13 @@ def lock_run(image, workdir, name, plusargs):
     return found
 
 
-def lock_sweep(workdir, tuning, sources, div_delay):
+def lock_sweep(workdir, tuning, sources, div_delay, ledger=None):
     """Lock from reset over starting phases across a reference period and both sides of the
     band search's residual, one run at a time."""
     workdir = Path(workdir) / "lock"
     image = compile_environment(workdir)
+    if ledger is not None:
+        ledger.stage("icarus compile")
     runs = []
     for shift in LOCK_SHIFTS:
         base = tuning.base - 2 * shift / F_TARGET ** 3
@@ -451,6 +494,8 @@ def lock_sweep(workdir, tuning, sources, div_delay):
             found["shift"] = shift
             found["phase"] = phase
             runs.append(found)
+    if ledger is not None:
+        ledger.stage("icarus lock runs")
     return runs
 
 
@@ -464,20 +509,26 @@ def main():
     corner = spice.Corner()
     workdir = corner.dir / "model"
     started = time.time()
+    ledger = Ledger()
 
     fit = DcoFit(corner, workdir)
     tuning = fit.tuning
+    ledger.stage("tank transients")
     rp, q, f_peak = tank_ac(corner, workdir, fit.band, 128, F_TARGET)
+    ledger.stage("tank ac")
     leeson = budget.leeson(PN_OFFSET, F_TARGET, q, fit.amplitude, rp, LEESON_F, corner.temp)
 
     # L(f) = white / f^2 + flicker / f^3 from the dco_noise bench's .noise and ISF
-    dco_result = dco_noise.measure(corner, workdir / "dco_noise")
+    dco_result = dco_noise.measure(corner, workdir / "dco_noise", klu=True)
     white, flicker = dco_result.noise.coefficients()
     pn = dco_result.noise.dbc(PN_OFFSET)
     dco_jitter = math.sqrt(white / F_TARGET ** 3)
+    ledger.stage("dco_noise")
 
     detector = Detector(corner, workdir)
+    ledger.stage("detector search")
     div_delay = divider_delay(corner, workdir, fit.amplitude)
+    ledger.stage("divider chain")
 
     # two runs at a time
     jobs = [(path, "%s%d" % (path, k), force, node)
@@ -489,6 +540,7 @@ def main():
             detector.vref if job[3] == "xdut.div_d" else corner.vdd / 2), jobs))
     stages = [(path, node, sigma, detector.slews[node], sigma / detector.slews[node])
               for (path, _, _, node), sigma in zip(jobs, noise)]
+    ledger.stage("stage noise")
     largest = max(s[4] for s in stages)
     pd_sigma = math.sqrt(sum(s[4] ** 2 for s in stages) + OTHER_STAGES * largest ** 2)
     ref_jitter = budget.floor_jitter(REF_FLOOR_DBC, budget.F_REF)
@@ -496,7 +548,8 @@ def main():
 
     coarse, fine = tuning.band()
     tracking = budget.Tracking(tuning, sources, KP_START, KI_TRACK, coarse=coarse, fine=fine)
-    lock = lock_sweep(workdir, tuning, sources, div_delay) if lock_environment() else None
+    ledger.stage("python loop")
+    lock = lock_sweep(workdir, tuning, sources, div_delay, ledger) if lock_environment() else None
     cpu = cpu_seconds()
 
     print("# figures from the model: block runs at %s, fit, the phase-domain loop in python and "
@@ -570,6 +623,11 @@ def main():
     print("jitter_ps = %.4f" % (tracking.jitter * 1e12))
     if lock is not None:
         print("lock_time_us = %.4f" % lock_figure(worst))
+    for name, own, children in ledger.rows:
+        print("# model cpu, %s: %.1f s in python, %.1f s in simulators, %.1f%% of the bench"
+              % (name, own, children, 100 * (own + children) / ledger.total()))
+    for name, folder, seconds in spice.usage:
+        print("# model cpu, ngspice %s: %.1f s" % (Path(folder).relative_to(workdir), seconds))
     print("wall_min = %.2f" % ((time.time() - started) / 60))
     print("cpu_min = %.2f" % (cpu / 60))
 
