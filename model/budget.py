@@ -387,12 +387,13 @@ class PhaseLoop:
                 self.accum = total & FRACTION
 
                 # filter on pairs
+                # +1 for two early decisions, -1 for two late ones; np.clip is slow on small arrays
                 if self.second:
-                    sign = (self.first & used).astype(np.int64) - (~self.first & ~used).astype(np.int64)
+                    sign = used.astype(np.int64) + self.first - 1
                     kp_m = self.gain >> 4
                     ki_m = kp_m if self.ki_follow else self.ki_m
-                    self.integ = np.clip(self.integ + (ki_m << ki_shift) * sign, 0, CODE_MAX)
-                    self.code = np.clip(self.integ + (kp_m << kp_shift) * sign, 0, CODE_MAX)
+                    self.integ = np.minimum(np.maximum(self.integ + (ki_m << ki_shift) * sign, 0), CODE_MAX)
+                    self.code = np.minimum(np.maximum(self.integ + (kp_m << kp_shift) * sign, 0), CODE_MAX)
                 else:
                     self.first = used
                 self.second = not self.second
