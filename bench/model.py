@@ -97,7 +97,9 @@ class DcoFit:
         self.check_error = second.frequency - self.tuning.frequency(second.coarse, 128)
 
     def tank(self, corner, workdir, coarse, fine):
-        run = dco.TankRun(corner, workdir, coarse, fine, klu=True)
+        # default solver: KLU moves the fit in its seventh digit, and a change that small
+        # already turns one run of the lock sweep into a false lock
+        run = dco.TankRun(corner, workdir, coarse, fine)
         self.runs.append(run)
         return run
 
