@@ -42,6 +42,9 @@ class Calibration:
 CALIBRATION = Calibration()
 
 JITTER_BAND = (10e3, 78e6)
+
+# runs of at most this many copies go through the loop on Python numbers
+SCALAR_COPIES = 8
 SWEEP = (0.2e6, 10e6)
 
 
@@ -372,6 +375,11 @@ class PhaseLoop:
                 ref = ref + amplitude * np.sin(omega * n)
             detector = src.detector * noise[1] - src.offset - ref
             wander = dco_sigma * noise[2]
+            if copies <= SCALAR_COPIES:
+                self._run_scalar(start, size, detector, wander, dither, pink if self.flicker is not None else None,
+                                 calibrate, out, error, decisions)
+                self.cycle += size
+                continue
             for k in range(size):
                 seen = self.phase + detector[k]
                 early = (seen > 0) ^ inverted
@@ -406,6 +414,115 @@ class PhaseLoop:
                     self.phase = self.phase - T_REF * self.flicker.step(pink[k])
             self.cycle += size
         return out, error, decisions
+
+    def _run_scalar(self, start, size, detector, wander, dither, pink, calibrate, out, error, decisions):
+        """One block of run() on Python numbers, copy by copy, for a few copies, where numpy's
+        overhead a call outweighs the work. Every operation and its order are those of the
+        array loop, so the results are the same to the last bit."""
+        copies = self.copies
+        offset = self.sources.offset
+        inverted = self.sources.sign < 0
+        kp_shift = self.kp_e + 9
+        ki_shift = self.ki_e + 9
+        follow, ki_fixed = self.ki_follow, self.ki_m
+        periods = self.periods.tolist()
+        detector, wander, dither = detector.tolist(), wander.tolist(), dither.tolist()
+        phase, accum, code = self.phase.tolist(), self.accum.tolist(), self.code.tolist()
+        integ, fine, gain = self.integ.tolist(), self.fine.tolist(), self.gain.tolist()
+        first, second = self.first.tolist(), self.second
+        pipe = [p.tolist() for p in self.pipe]
+        if pink is not None:
+            pink = pink.tolist()
+            decay = self.flicker.decay[:, 0].tolist()
+            drive = self.flicker.drive[:, 0].tolist()
+            state = self.flicker.state.tolist()
+            corners = range(1, len(decay))
+        cal = self.calibration
+        if calibrate:
+            history = [h.tolist() for h in self.history]
+            sums = self.sum.tolist()
+            position = self.position
+            last = (1 << cal.block) - 1
+            threshold = cal.target << cal.block
+            low, high = cal.kp_min << 4, cal.kp_max << 4
+        rows, seen_rows, early_rows = [], [], []
+        lanes = range(copies)
+        for k in range(size):
+            row, noise = detector[k], wander[k]
+            seen = [phase[j] + row[j] for j in lanes]
+            early = [(x > 0) != inverted for x in seen]
+            rows.append(phase[:])
+            seen_rows.append([x + offset for x in seen])
+            early_rows.append(early)
+            used = pipe.pop()
+            pipe.insert(0, early)
+
+            step = dither[k]
+            for j in lanes:
+                total = accum[j] + (code[j] & FRACTION) + step
+                fine[j] = min((code[j] >> 16) + (total >> 16), FINE_MAX)
+                accum[j] = total & FRACTION
+
+            if second:
+                for j in lanes:
+                    sign = used[j] + first[j] - 1
+                    kp_m = gain[j] >> 4
+                    ki_m = kp_m if follow else ki_fixed
+                    integ[j] = min(max(integ[j] + (ki_m << ki_shift) * sign, 0), CODE_MAX)
+                    code[j] = min(max(integ[j] + (kp_m << kp_shift) * sign, 0), CODE_MAX)
+            else:
+                first = used
+            second = not second
+
+            if calibrate:
+                lag_a = history[cal.lag_a - 1]
+                product = [1 if used[j] == lag_a[j] else -1 for j in lanes]
+                if cal.lag_b:
+                    lag_b = history[cal.lag_b - 1]
+                    product = [product[j] - (1 if used[j] == lag_b[j] else -1) for j in lanes]
+                history.pop()
+                history.insert(0, used)
+                if position == last:
+                    for j in lanes:
+                        change = max(gain[j] >> 4, 1)
+                        if (sums[j] + product[j]) * 128 > threshold:
+                            gain[j] = min(gain[j] + change, high)
+                        else:
+                            gain[j] = max(gain[j] - change, low)
+                    sums = [0] * copies
+                    position = 0
+                else:
+                    sums = [sums[j] + product[j] for j in lanes]
+                    position += 1
+
+            for j in lanes:
+                phase[j] = phase[j] + periods[fine[j]] + noise[j]
+            if pink is not None:
+                draw = pink[k]
+                for c in range(len(decay)):
+                    values, inputs = state[c], draw[c]
+                    state[c] = [decay[c] * values[j] + drive[c] * inputs[j] for j in lanes]
+                for j in lanes:
+                    total = state[0][j]
+                    for c in corners:
+                        total += state[c][j]
+                    phase[j] = phase[j] - T_REF * total
+
+        out[start:start + size] = rows
+        error[start:start + size] = seen_rows
+        decisions[start:start + size] = early_rows
+        self.phase = np.array(phase)
+        self.accum, self.code = np.array(accum, dtype=np.int64), np.array(code, dtype=np.int64)
+        self.integ, self.fine = np.array(integ, dtype=np.int64), np.array(fine, dtype=np.int64)
+        self.gain = np.array(gain, dtype=np.int64)
+        self.first, self.second = np.array(first, dtype=bool), second
+        self.pipe = [np.array(p, dtype=bool) for p in pipe]
+        if pink is not None:
+            self.flicker.state = np.array(state)
+        if calibrate:
+            self.history = [np.array(h, dtype=bool) for h in history]
+            self.sum = np.array(sums, dtype=np.int64)
+            self.position = position
 
     def start_modulation(self):
         self._mod_start = self.cycle

@@ -184,3 +184,22 @@ def test_flicker_fm_level():
     # the first difference adds |2 sin(pi f / fs)|^2 to the density
     expected = 10 * np.log10(flicker / f[band] ** 3 * (2 * np.sin(np.pi * f[band] / FS)) ** 2)
     assert abs(np.mean(level[band] - expected)) < 1.0
+
+
+def test_scalar_loop_matches_the_array_loop(monkeypatch):
+    tune = budget.Tuning(3.448e-20, 1.0612e-22, -1.6914e-24)
+    coarse, fine = tune.band()
+    results = []
+    for limit in (budget.SCALAR_COPIES, 0):
+        monkeypatch.setattr(budget, "SCALAR_COPIES", limit)
+        sources = budget.Sources(4e-15, 400e-15, 550e-15, -0.9e-12, flicker=2e-3)
+        loop = budget.PhaseLoop(tune, sources, (160, -2), (160, -8), copies=3, seeds=(1, 2, 3),
+                                coarse=coarse, fine=fine, calibration=budget.Calibration(block=6))
+        runs = loop.run(1500, calibrate=True, block=700) + loop.run(300)
+        results.append((runs, loop.gain.copy(), loop.code.copy(), loop.flicker.state.copy(), loop.position))
+    scalar, array = results
+    for a, b in zip(scalar[0], array[0]):
+        assert np.array_equal(a, b)
+    assert np.array_equal(scalar[1], array[1]) and np.array_equal(scalar[2], array[2])
+    assert np.array_equal(scalar[3], array[3]) and scalar[4] == array[4]
+    assert not np.all(scalar[1] == 160 << 4)
