@@ -98,15 +98,14 @@ def start_lines(prefix="xtank"):
     return ("istart %s.xcoil.nb %s.xcoil.na pwl(0 %g %g 0)\n" % (prefix, prefix, START_CURRENT, START_EDGE))
 
 
-def tank_deck(corner, coarse, fine, extra=None, stop=STOP, save=(), tail=None, code_edge=None, klu=False):
+def tank_deck(corner, coarse, fine, extra=None, stop=STOP, save=(), tail=None, code_edge=None):
     """Deck of the tank at one code, with the bias block, the next stages and code buffers.
 
     extra replaces the next stages (next_stages()) with lines of the caller's own, and tail
     replaces the bias block at its reset code (bias_block()), which must then drive tail_ref
     and whatever bias pins extra uses. With code_edge (s), every code starts at 0 in the
     operating point and steps to its level at that time, as the loop's logic does after its
-    first evaluation. save names more vectors for the raw file. klu selects the KLU solver,
-    for a transient only.
+    first evaluation. save names more vectors for the raw file.
     """
     vdd = corner.vdd
     levels = code_levels(coarse, fine)
@@ -140,7 +139,7 @@ xtank outp outn tail_ref {" ".join(COARSE_PINS)}
 
 {next_stages() if extra is None else extra}
 {start_lines()}
-.option method=trap{" klu" if klu else ""}
+.option method=trap
 .control
 set num_threads=1
 tran {TMAX:.4g} {stop:.4g} 0 {TMAX:.4g}
@@ -202,7 +201,7 @@ def tank_mosfets(corner):
 class TankRun:
     """One transient of the tank: frequency, amplitude and the largest device voltage."""
 
-    def __init__(self, corner, workdir, coarse, fine, extra=None, name=None, record_bias=False, klu=False):
+    def __init__(self, corner, workdir, coarse, fine, extra=None, name=None, record_bias=False):
         self.coarse, self.fine = coarse, fine
         mosfets = tank_mosfets(corner)
         nodes = sorted({n for _, pins in mosfets for n in pins.values()} - {"0", "outp", "outn"})
@@ -212,7 +211,7 @@ class TankRun:
         name = name or "tank_c%d_f%d" % (coarse, fine)
         workdir = Path(workdir) / name
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        spice.run(tank_deck(corner, coarse, fine, extra, save=save, klu=klu), workdir, name)
+        spice.run(tank_deck(corner, coarse, fine, extra, save=save), workdir, name)
         self.cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         data = read_raw(workdir / "tank.raw", names=["time", "v(outp)", "v(outn)"])
         t = data["time"]

@@ -126,9 +126,9 @@ def control(lines):
     return ".control\nset num_threads=1\n" + "\n".join(lines) + "\n.endc\n.end\n"
 
 
-def probe_frequency(corner, workdir, klu=False):
+def probe_frequency(corner, workdir):
     """Frequency at coarse 63 and mid fine, on the dco bench's own step."""
-    deck = dco.tank_deck(corner, FIRST_COARSE, FINE, stop=8e-9, klu=klu)
+    deck = dco.tank_deck(corner, FIRST_COARSE, FINE, stop=8e-9)
     spice.run(deck, workdir / "probe", "probe")
     data = read_raw(workdir / "probe" / "tank.raw", names=["time", "v(outp)", "v(outn)"])
     return oscillation(data["time"], data["v(outp)"] - data["v(outn)"], dco.SETTLE)
@@ -161,12 +161,12 @@ def kick_source(times, charges):
     return "* charge kicks into outp, out of outn\nikick outn outp pwl(%s)\n" % " ".join(points)
 
 
-def kicked_run(corner, workdir, coarse, period, klu=False):
+def kicked_run(corner, workdir, coarse, period):
     times, charges = kick_schedule(period)
     stop = times[-1] + 1.5e-9
     save = ["v(%s)" % n for n in HOLD_NODES[2:]] + ["v(xtank.xcore.tail)", "i(vitail)"]
     deck = dco.tank_deck(corner, coarse, FINE, extra=dco.next_stages() + kick_source(times, charges),
-                         stop=stop, save=save, tail=measured_tail(corner), klu=klu)
+                         stop=stop, save=save, tail=measured_tail(corner))
     deck = strip_control(deck) + dco.start_lines() + control([
         "tran %.4g %.6g 0 %.4g" % (STEP, stop, STEP),
         "write tank.raw v(outp) v(outn) " + " ".join(save),
@@ -176,13 +176,13 @@ def kicked_run(corner, workdir, coarse, period, klu=False):
     return data, times, charges
 
 
-def pushing(corner, workdir, coarse, tail, klu=False):
+def pushing(corner, workdir, coarse, tail):
     """Frequency pushing (rad/s/A) by current drawn from the tail node, and the two frequencies."""
     found = []
     for k, extra in enumerate((-PUSH_SHARE * tail, PUSH_SHARE * tail)):
         lines = dco.next_stages() + "* extra tail current\nipush xtank.xcore.tail 0 dc %.6g\n" % extra
         name = "push%d" % k
-        spice.run(dco.tank_deck(corner, coarse, FINE, extra=lines, stop=PUSH_STOP, klu=klu), workdir / name, name)
+        spice.run(dco.tank_deck(corner, coarse, FINE, extra=lines, stop=PUSH_STOP), workdir / name, name)
         data = read_raw(workdir / name / "tank.raw", names=["time", "v(outp)", "v(outn)"])
         found.append(oscillation(data["time"], data["v(outp)"] - data["v(outn)"], PUSH_START))
     return 2 * math.pi * (found[1] - found[0]) / (2 * PUSH_SHARE * tail), found
@@ -398,17 +398,17 @@ def cpu_seconds():
 
 
 class Result:
-    """Everything the bench measures at one corner. klu runs the transients on the KLU solver."""
+    """Everything the bench measures at one corner."""
 
-    def __init__(self, corner, workdir, klu=False):
+    def __init__(self, corner, workdir):
         workdir = Path(workdir)
         before = cpu_seconds()
-        self.probe = probe_frequency(corner, workdir, klu)
+        self.probe = probe_frequency(corner, workdir)
         self.coarse = coarse_for(self.probe)
 
         # kicked transient, with the settled cycle ahead of the first kick
         estimate = math.sqrt(1 + COARSE_SLOPE * (self.coarse - FIRST_COARSE)) / self.probe
-        data, times, charges = kicked_run(corner, workdir, self.coarse, estimate, klu)
+        data, times, charges = kicked_run(corner, workdir, self.coarse, estimate)
         t = data["time"]
         vd = data["v(outp)"] - data["v(outn)"]
         settled = np.searchsorted(t, times[0] - KICK_WIDTH)
@@ -423,7 +423,7 @@ class Result:
         phases, values = bias_points(t, data, 1 / self.frequency, times[0])
 
         self.tail = TAIL_MIRROR * self.reference
-        self.pushing, self.push_frequencies = pushing(corner, workdir, self.coarse, self.tail, klu)
+        self.pushing, self.push_frequencies = pushing(corner, workdir, self.coarse, self.tail)
 
         self.densities = NoiseDensities(corner, workdir, self.coarse, self.frequency, phases, values)
         self.noise = hajimiri(self.isf.coefficients, self.densities.sources, self.pushing)
@@ -439,13 +439,13 @@ class Result:
                                  temperature=corner.temp + 273.15)
 
 
-def measure(corner, workdir, klu=False):
+def measure(corner, workdir):
     """Run the bench's simulations at one corner and return its Result.
 
     result.noise is a bbpll.isf.PhaseNoise: result.noise.dbc(offsets) gives L(f) in dBc/Hz,
     and result.noise.coefficients() the pair (white, flicker) of L(f) = white / f^2 + flicker / f^3.
     """
-    return Result(corner, workdir, klu)
+    return Result(corner, workdir)
 
 
 def phase_noise(corner, workdir, offsets=OFFSETS):

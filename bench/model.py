@@ -521,7 +521,7 @@ def main():
     leeson = budget.leeson(PN_OFFSET, F_TARGET, q, fit.amplitude, rp, LEESON_F, corner.temp)
 
     # L(f) = white / f^2 + flicker / f^3 from the dco_noise bench's .noise and ISF
-    dco_result = dco_noise.measure(corner, workdir / "dco_noise", klu=True)
+    dco_result = dco_noise.measure(corner, workdir / "dco_noise")
     white, flicker = dco_result.noise.coefficients()
     pn = dco_result.noise.dbc(PN_OFFSET)
     dco_jitter = math.sqrt(white / F_TARGET ** 3)
