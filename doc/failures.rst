@@ -289,6 +289,15 @@ Two stage runs in one folder
 Model bench time-out under load
    With the machine full (a whole sign-off run and three helpers' benches), one model bench run at tt took over 20 minutes of wall time for about 12 CPU-minutes and was stopped by its time-out, so it printed no figure. The bench's limit is now 40 minutes, and in the CI run of commit f691f26 it took 14 to 15 CPU-minutes a corner.
 
+Model bench over its CPU budget
+   The model bench took 14 to 15 CPU-minutes a corner in the CI run of commit f691f26 and 27.6 at tt in a run alone on this branch's base with the machine full, against the architecture's 8. In that run the dco_noise runs took 52% (the kicked transient alone 26%, the noise deck 17%), the detector search 18%, the tuning fit's tanks 15%, the stage noise runs 6%, the lock sweep 5% and the Python loop 4%. The noise deck now skips ngspice's first Newton attempt, which failed at most bias points at tt, the stage sweeps solve 84 points instead of 601, the divider runs on KLU and the Python loop runs its calibration copies on Python numbers (document "Loop model", section "Run time"). With the dco_noise transients on KLU as well the bench took 18.4, 17.5 and 17.7 CPU-minutes at tt, slow and fast on the same full machine (this branch before merge, model), but KLU moved the fast corner's DCO noise by 9% in its flicker corner, so those transients went back to the sparse solver. About 22 CPU-minutes at tt remain (estimate), about 12 in CI, over the budget: the kicked transient, the fit's tanks and the detector search hold about two thirds of it and are spent in device evaluation, and KLU on the fit's tanks moves the lock sweep (next entry). Not met.
+
+False lock after a last-digit change of the fit
+   A first shortened model bench run at tt, with the tuning fit's four tanks on KLU as well, fitted ``inv_f2_fine`` 1.2e-6 off (-1.691372e-24 against -1.691370e-24), and one of the 32 lock runs (tuning moved by -1.5 MHz, from 2400 ps) flagged lock at 6.03 µs, left ±15 ps and locked again, so ``lock_time_us`` read 14 µs. The lock detector flags lock on three clean windows while the phase may still drift (listed, lock_detector_false_lock), and which run meets it follows the fit's last digits. The fit's tanks went back to the sparse solver, so that the lock sweep's inputs are those of the earlier bench to the last digit. The lock detector is not changed.
+
+Stage noise without the first Newton attempt
+   With ``option noopiter`` in the stage noise runs, the detector's clock inverter (``xdut.clk``) gave 1.406 mV rms instead of 1.426 mV at tt, with the same crossing, because its operating point settled with the latch in the other state. The stage runs keep ngspice's default, and all 17 stages then give the earlier figures to the printed digit.
+
 Stale Leeson table
    The Leeson budget in the document "DCO tank" still held the figures of the schematic bank after the drawn bank was extracted (Rp 156, 113 and 222 Ω). It now holds the dco_noise bench's figures on the extracted bank (157, 113 and 225 Ω), and the datasheet takes its table from the same run.
 

@@ -29,7 +29,7 @@ Divider chain           delay from the tank's rising zero crossing to div_clk   
                                                                                              biased by the bias block
 ======================  ===================================================================  ================================
 
-The detector search runs one transient at the pins' own skew, two at div 8 ps late and 8 ps early, which give the sign (early high with div late), and six bisection steps, so the flip point is resolved to 0.25 ps. The flip point is the skew (div minus ref at the 50% crossings of the pins) at which ``early`` changes. The bench prints ``cpu_min``, the CPU time of its own process and of every simulation it started: 11.0 to 11.5 minutes a corner in the runs of the results below, of which about 5 are the dco_noise runs, 1.7 the tank transients, 1.5 the stage noise runs and 1 the lock sweep.
+The detector search runs one transient at the pins' own skew, two at div 8 ps late and 8 ps early, which give the sign (early high with div late), and six bisection steps, so the flip point is resolved to 0.25 ps. The flip point is the skew (div minus ref at the 50% crossings of the pins) at which ``early`` changes. The bench's run time is described under "Run time" below.
 
 DCO tuning fit
 ~~~~~~~~~~~~~~
@@ -69,6 +69,22 @@ Detector, divider   the sum over the timing stages of both pin paths of (vn / sl
 ==================  ==========================================================================================
 
 A stage held at its crossing keeps its full small-signal gain over the whole .noise run, while in a transient it passes through that point within its edge, so the detector and divider figure is high. The StrongARM latch's own input noise is not counted.
+
+Run time
+~~~~~~~~
+
+The bench prints ``cpu_min``, the CPU time of its own process and of every simulation it started, and before it one line for each stage (``# model cpu, STAGE: ...``, Python and child processes apart) and one line for each ngspice run, whose CPU time the runner takes from the process's own resource usage. Five measures keep the bench short without moving what it measures:
+
+* The divider chain runs on ngspice's KLU solver and gave the same delay to 0.01 ps at tt and fast. The tank transients stay on the sparse solver. On a 6 ns tank at tt KLU took 30% less time and moved the frequency by only 1e-11, but on the dco_noise runs at fast it moved the probe by 31 kHz and the difference of the two pushing runs by 4.7% (-1638 against -1562 kHz), and with it the flicker corner from 8165.5 to 7420.4 kHz and the phase noise at 1 MHz from -111.30 to -111.66 dBc/Hz. On the tuning fit it moved the lock sweep (below). KLU stays off every .noise and .ac run as well, because it breaks .noise.
+* In the dco_noise bench's noise deck, ngspice's first plain Newton attempt at each operating point (100 iterations) failed at 144 of the 193 operating points at tt, after which dynamic gmin stepping starts again from zero. The deck sets ``option noopiter`` and goes to gmin stepping at once: 660 iterations a bias point instead of 1872 at tt, with every printed noise density, transfer and bias voltage within 1e-6 of the run without it (1.5e-6 at fast). At fast plain Newton converged at every operating point, and there the option costs about 10% of the deck's time.
+* Each stage noise run sweeps its input over the supply in steps of 20 mV and then over 44 mV about the crossing found, on the 2 mV grid of a whole sweep, so that it solves 84 operating points instead of 601. The crossing and the integrated noise of all 17 stages at tt came out equal to the seven digits that ngspice prints. The stage runs keep ngspice's default first Newton attempt, because with ``noopiter`` the operating point at the detector's clock inverter (``xdut.clk``) settled with the latch in its other state and gave 1.4% less noise.
+* The Python loop runs a batch of up to eight copies, such as the calibration's four seeds, on Python numbers copy by copy, with the operations of the array loop in the same order, and numpy arrays only for the 56 copies of the transfer runs. The results are the same to the last bit (pytest compares the two on a run with flicker and calibration). On the tt figures ``Tracking`` took 37.7 s instead of 63.0 s with identical output (both on the same full machine).
+* Icarus compiles the phase-domain environment once (0.05 s), and vvp runs the 32 lock runs from that image.
+
+Numerical noise of the loops
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both loops amplify a difference in their last digits. The Python loop's decisions depend on its inputs to the last bit, so inputs that differ in their last digits give another trajectory, and its figures move within their own statistical spread. The lock sweep takes its inputs as printed plusargs (the tuning to seven digits, the DCO jitter to 0.1 as, the detector figures to 0.1 fs and the divider delay to 0.01 ps), and a change in those digits moves single runs by a lock window or more. A first shortened run with the fit's tanks on KLU as well moved ``inv_f2_fine`` from -1.691370e-24 to -1.691372e-24, and the run with the tuning moved by -1.5 MHz from 2400 ps then flagged lock at 6.03 µs, left ±15 ps (21.2 ps) and locked again 2.46 µs later, so ``lock_time_us`` read 14 µs (model bench at tt, this branch before merge, model). That is the lock detector's false lock on three clean windows (listed, lock_detector_false_lock). The fit's tanks therefore run on the sparse solver as before, and the tuning is the same to the last digit.
 
 Phase-domain loop
 -----------------
@@ -184,10 +200,57 @@ A detector whose output buffer is driven from the wrong latch node (``tests/faul
 
 Before the dco_noise bench was merged, the same bench with the DCO's noise from the Leeson estimate gave 1.83, 2.15 and 2.04 MHz, 0.174, 0.255 and 0.143 ps, and 9.10, 8.90 and 9.10 µs at tt, slow and fast, with the calibration target at -3/128 (see the failure notes for the change of target).
 
+Figures before and after the run-time measures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench was run alone at each corner (``signoff sim signoff/pll.toml model --corner C``, extracted bank, model) while other benches filled the machine (load average 8 to 10 on 8 cores), which makes every CPU time larger than on an idle machine and varies it by a fifth or more from run to run (the unchanged detector search took 296 s and 186 s at tt, and 109 s and 154 s at fast). The before runs are on the commit before the run-time measures (0c5755a). The slow corner was not run there, and its column holds the loop's figures of the CI run of commit f691f26, whose model bench code is that of 0c5755a. The runs marked KLU are commit abca72d, which also ran the dco_noise transients on KLU and the Python loop on arrays. Only the fast corner was run again on this branch's last revision.
+
+=====================================================  =========  =========  =========  =========  =========  =========  =========
+Figure                                                 tt         tt, KLU    slow, CI   slow, KLU  fast       fast, KLU  fast
+                                                       before                                      before                after
+=====================================================  =========  =========  =========  =========  =========  =========  =========
+Loop bandwidth (MHz), row 1.4 to 2.6                   1.933      1.892      1.74       1.800      1.875      2.177      1.978
+Integrated jitter (ps), row 2.0, stretch 1.6           0.2035     0.2026     0.270      0.2725     0.2096     0.2005     0.2076
+Lock from reset, worst of 32 runs (µs), row 10         8.896      8.896      9.92       9.915      8.896      8.896      8.896
+Calibrated Kp mantissas of the 4 seeds                 169 149    168 168    -          169 168    149 168    169 168    149 168
+                                                       191 168    169 169               216 216    149 169    191 169    168 169
+DCO phase noise at 1 MHz (dBc/Hz)                      -114.32    -114.31    -          -111.99    -111.30    -111.66    -111.30
+DCO flicker corner (kHz)                               1068.0     1068.4     -          822.6      8165.5     7420.4     8165.5
+DCO white period jitter (fs a cycle)                   3.784      3.784      -          5.268      2.545      2.545      2.545
+Decision noise (fs)                                    553.3      553.3      -          849.5      353.4      353.4      353.4
+Detector flip point (ps)                               -0.885     -0.885     -          0.604      -0.100     -0.100     -0.100
+Divider chain delay (ps)                               757.24     757.24     -          992.50     595.57     595.57     595.57
+Tuning fit, ``inv_f2_fine`` (1e-24 s²)                 -1.691370  -1.691370  -          -2.006161  -1.464304  -1.464304  -1.464304
+CPU (minutes), ``cpu_min``                             27.59      18.44      14 to 15   17.54      15.43      17.70      19.67
+=====================================================  =========  =========  =========  =========  =========  =========  =========
+
+At tt the time went as follows. The before run printed no breakdown, so its column is each stage's wall time from the times of its files, and that run's wall time equalled its CPU time within a few seconds. The after column is the CPU time that the bench printed.
+
+=========================================  ================  ============
+Stage                                      Before, wall (s)  After (s)
+=========================================  ================  ============
+Tuning fit, four tank transients           244               222
+Tank AC                                    4                 6
+dco_noise probe                            28                24
+dco_noise kicked transient                 429               250
+dco_noise pushing, two transients          129               56
+dco_noise noise deck                       275               95
+Detector search, nine transients           296               186
+Divider chain                              37                31
+Stage noise, 17 runs, two at a time        54 (wall)         79
+Python loop                                67                61
+Icarus compile and 32 lock runs            80                92
+Whole bench, ``cpu_min``                   1655              1106
+=========================================  ================  ============
+
+The tuning fit, the detector and divider figures, the decision noise and the lock time are the same in every run of a corner, because the tanks and the detector run as before, the stage runs give the same printed digits and the divider's delay keeps its 0.01 ps. With the dco_noise transients on KLU the DCO's noise moved by 0.04% in its flicker corner at tt but by 9% at fast, and the fast corner's Kp mantissas moved from 149 168 149 169 to 169 168 191 169 and its bandwidth from 1.875 to 2.177 MHz. The last revision therefore runs those transients on the sparse solver, and the noise deck's ``noopiter`` leaves every printed density within 1.5e-6 at fast, where plain Newton converged at every operating point and the option costs about 10% of the deck's time. The last revision's fast run gave the DCO noise of the before run to the printed digit and the same 32 lock runs, with one seed's Kp mantissa a sixteenth higher (168 against 149) and the bandwidth at 1.978 MHz (+5.5%). Apart from that, the bandwidth and jitter move with the Python loop's trajectory (see "Numerical noise of the loops"): its bandwidth follows where each seed's calibration froze, and one seed's calibrated gain wanders by about ±20% about its mean (listed, calibration_spread). The same code and fitted figures gave 1.956 MHz at tt in the CI run of commit f691f26 and 1.933 MHz in the before run here, and the first shortened run, whose fit differed by 1.2e-6, gave 1.837 MHz and 0.2014 ps. The planted detector fault was not run on this revision. Its detector search and stage runs are unchanged, so it still gives a detector sign of -1.
+
+In the last revision the dco_noise transients take their earlier time again (at tt 429, 129 and 28 s in the before run against 250, 56 and 24 s on KLU), and the Python loop's change takes about 25 s off, so the bench would take about 22 CPU-minutes at tt on the same full machine, a fifth less than before. The whole-bench figures do not show that at fast: the last revision's run took 19.67 CPU-minutes against 15.43 before, with every stage slower under a heavier load (the unchanged detector search 190 s against 109 s), so only the stage-by-stage comparisons above measure the saving there.
+
 Not run
 ~~~~~~~
 
-* The bench takes 12 to 14 CPU-minutes a corner against an aim of 8, of which about 6 are the dco_noise runs.
+* The bench still takes about 22 CPU-minutes at tt on a full machine (estimated from the runs above), a fifth less than before and so about 12 minutes in CI, against the architecture's 8. The dco_noise runs take about half of it (the kicked transient alone about a third), the tuning fit's tanks and the detector search about a sixth each.
 * The Python loop has no metastability, and the StrongARM latch's own input noise is not counted in the decision noise. The bench prints the latch's regeneration time constant but passes it to neither loop.
 * The logic's phase-domain environment has no input for the DCO's flicker or for the detector's sign, so the lock sweep runs with white DCO noise and a detector of the right sign whatever the detector runs give.
 * The Python loop starts the calibration at a Kp mantissa of 160, not from the product's reset value, and convergence from far off is not run here.
