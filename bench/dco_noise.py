@@ -243,7 +243,9 @@ def noise_deck(corner, coarse, freq, values):
     for k, (device, (plus, minus, _)) in enumerate(SIGNED.items()):
         lines.append("isign%d %s %s dc 0 ac 0" % (k, plus, minus))
 
-    steps = []
+    # plain Newton fails at most of these bias points, and gmin stepping then starts again
+    # from zero, so the 100 iterations of the first attempt are skipped
+    steps = ["option noopiter"]
     for j in range(BIAS_POINTS):
         for node in HOLD_NODES:
             steps.append("alter vh_%s dc=%.6f" % (node.replace(".", "_"), values[node][j]))
