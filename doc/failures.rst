@@ -39,6 +39,9 @@ Bank layout
 Fine caps off the drawing grid
    The first drawing failed DRC with 72 off-grid edges each on MIM and Metal5 and 16 on Vmim, because the fine series caps were 21.044, 1.344 and 2.662 µm wide, solved exactly for their weights. The widths are now 21.045, 1.345 and 2.66 µm, on the kit's 5 nm grid, and the drawing is clean.
 
+Two layout builds at once
+   Four copies of the project that built their bank GDS at the same time failed in two of them, because the kit's PCell library writes and then deletes fixed files under /tmp (via_stack_code_pre.py, bondpad_code_pre.py) each time it loads, and one build deleted the file that another was reading. A build run alone passed. Layout builds are never started side by side: CI builds the GDS once before sign-off, and the only other build is the bank fault's, inside signoff/bank.toml.
+
 Finger-by-finger extraction
    Magic writes one MOSFET for each gate finger (2183 in the bank). With rfmode=1 the kit model gives each single finger the length offset of devices under three fingers, and one tank transient of the dco bench at tt ran for 29 minutes, against under a minute with the fingers joined, and gave 0.4% lower frequency (4.506 against 4.525 GHz at coarse 127, fine 0). ``layout/merge_fingers.py`` joins the fingers of each device again and keeps every wiring capacitor, and the benches simulate that netlist through the bank's ``extracted`` key (document "DCO tank", section "Extraction").
 
@@ -311,9 +314,9 @@ Lock at fast in the settling run
 
    1. The first coupled run, with the code bits held by their dc value and the resonator off the transistor DCO (both above), drifted to -28.71 ps and never settled.
    2. The coupling mended and the resonator retuned (bench at fast, commit 51a3e2f): settled at cycle 43, first crossed zero at cycle 59, and gave 17.24 ps over the last 32 cycles, all of it from the pull-in. The 13 cycles after the crossing stay between -6.39 and -0.31 ps.
-   3. The same settling run lengthened to 104 cycles after release (a hand run of the bench's functions at fast with the same presets, outside the bench, this branch before merge): settled at cycle 56 and gave 6.48 ps over its last 32 cycles (-6.48 to +0.96 ps, mean -2.84 ps) in 13.1 CPU-minutes with its two open-loop runs. This meets the row, but the bench's run was not lengthened, because a whole bench run at fast with it did not fit in the time left.
+   3. The same settling run lengthened to 104 cycles after release (a hand run of the bench's functions at fast with the same presets, outside the bench, this branch before merge): settled at cycle 56 and gave 6.48 ps over its last 32 cycles (-6.48 to +0.96 ps, mean -2.84 ps) in 13.1 CPU-minutes with its two open-loop runs. This meets the row.
 
-   No fix is kept yet. The acquire gear's length or gain could follow the corner's measured fine step, as the product's calibration does for the tracking gear, or the settling run could run longer.
+   The settling run now runs 104 cycles after release at every corner. The bench at fast (``signoff sim signoff/pll.toml loop --corner fast`` on commit 4b4a3fc, drawn bank's extraction, no mismatch) settled at cycle 38 and gave 5.53 ps over its last 32 cycles, mean -2.06 ps, with model_agreement at 7.34%, in 38.5 CPU-minutes and about 31 minutes of wall time beside other runs.
 
 Logic clocked twice per reference edge
    The adc_bridge that brings ref_clk, early and rst_n into d_cosim had an undefined band between 0.4 and 0.6 vdd. d_cosim passed the unknown state to Icarus, which took both 0 to x and x to 1 as rising edges, so the logic ran twice each reference cycle: the filter updated on single decisions every cycle, and the acquire gear lasted half the cycles set. A settling run at slow changed the fine code on consecutive reference edges, where the same logic alone in Icarus updates on every second one. The bridge now switches at vdd/2 with no undefined band. Attempts 1 to 9 above ran with the fault.
