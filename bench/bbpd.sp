@@ -6,6 +6,8 @@ bbpd static phase error, driven through refrx and div8 as in the loop
 .param t_clock=0.2n
 .param t_release=0.6n
 .param t_ref=3.53n
+.param t_window=3.2n
+.param window=1.2n
 
 * supplies and mid-code trim
 vdd vdd 0 {vdd}
@@ -54,6 +56,18 @@ cl_st2 st2 0 2f
 cl_st3 st3 0 2f
 cearly early 0 5f
 
+* step pacing
+* A 25 GHz sine gated as a current into a spare capacitor holds the time step near 5 ps from 3.2 to
+* 4.4 ns, where the clock and ref edges reach the pins and the latch races, and again from 9.6 ns
+* to the end, over the retiming edge and the read of early. Elsewhere the step grows up to 300 ps
+* and div8's 1.25 GHz edges are left to the truncation-error control. The window is the same in
+* every run of the search, so it must reach well past the largest shift.
+vpace_sine pace_sine 0 sin(0 1 25e9)
+vpace_window pace_window 0 pulse(0 1 {t_window} 10p 10p {window} {period})
+bpace 0 pace i = v(pace_sine) * v(pace_window)
+rpace pace 0 1
+cpace pace 0 1p
+
 .control
 set num_threads=1
 set failed = 0
@@ -90,7 +104,7 @@ while $step lt 11
 
   * ref and div_clk rise near 3.8 ns, ref retimes 6.4 ns later and early is read 0.9 ns after that
   * a 10 ps step moved the offset by up to 0.9 ps, and 5 ps agrees with 2.5 ps within 0.02 ps
-  tran 5p 10.7n
+  tran 1p 10.7n 0 300p
   let last = length(time) - 1
   if time[last] lt 10.699e-9
     set failed = 1
@@ -167,7 +181,7 @@ while $step lt 11
       set skew_lo = $&skew
     end
   end
-  echo "search step $step: shift $shift s, skew at pins $&skew s, early $&decision"
+  echo "search step $step: shift $shift s, ref at $&t_ref s, div at $&t_div s, skew at pins $&skew s, early $&decision"
   let next = $step + 1
   set step = $&next
 end
