@@ -210,7 +210,51 @@ bench/bbpd.sp drives the detector as the loop does. The reference is a pulse sou
 
 The parameter shift moves the 1.25 GHz source. A first run at zero shift measures the skew at the pins, which is the 50% crossing of div_clk minus that of ref. The next two runs put div 20 ps late and 20 ps early at the pins, each checked within 1 ps, and early must be 1 and 0 there. Eight bisection steps then narrow the shift to 0.16 ps. offset_signed_ps is the mean of the skews measured in the two runs that bracket the change of early, so it is positive when the loop settles with div late, and offset_ps is its magnitude. Both print 1000 when a run fails, stops short, leaves early undecided, misses an edge or shows the wrong polarity. Every measure starts from a sentinel and every transient from an empty plot, so a failed run cannot leave a stale value behind. The first run also prints the rise times of both pins (ref_rise_ps, div_rise_ps).
 
-The time step is 5 ps. With these edges 10 ps moved the offset by up to 0.9 ps, and 2.5 ps agreed with 5 ps within 0.02 ps at tt.
+The time step is held near 5 ps only where the figure is made, and grows up to 300 ps elsewhere (``tran 1p 10.7n 0 300p``). The first window runs from 3.2 to 4.4 ns and holds the clock edge that makes div_clk, ref's source edge, both pin edges and the latch's race. The second runs from 9.6 ns to the end and holds the retiming edge and the read of early. As in bench/bbpd_step.sp, a 25 GHz sine gated by the window drives a spare 1 pF capacitor with 1 ohm as a current. In the first window the step came out between 0.4 and 8 ps, with a median of 5.25 ps (fast). The window is the same for every run of the search, and it opens 125 ps before the clock edge of the largest shift (-75 ps at slow). div8's earlier edges at 1.25 GHz are left to ngspice's truncation-error control.
+
+At a fixed 5 ps step over the whole transient, 10 ps moved the offset by up to 0.9 ps, and 2.5 ps agreed with 5 ps within 0.02 ps at tt and fast. The table compares the paced step with the fixed 5 ps step without mismatch (schematic). The paced runs are ``signoff sim signoff/pll.toml bbpd --corner C --samples 0`` on this branch before merge. The fixed-step runs are the same command at tt before the change, the previous deck run by hand with signoff's header for slow and fast (2.5 ps at fast), and the fast figure at 5 ps from the Results section. The CPU times are those of the whole command on a shared machine, so they vary by about a quarter with its load.
+
+.. list-table:: Fixed and paced time step, nominal sample (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - offset_signed_ps, fixed 5 ps step
+     - -0.713 ps
+     - +0.681 ps
+     - -0.211 ps
+   * - offset_signed_ps, fixed 2.5 ps step
+     - 
+     - 
+     - -0.232 ps
+   * - offset_signed_ps, paced step
+     - -0.709 ps
+     - +0.763 ps
+     - -0.014 ps
+   * - skew at the pins at zero shift, fixed 5 ps and paced
+     - +0.261, +0.214 ps
+     - +55.472, +55.479 ps
+     - -35.374, -35.609 ps
+   * - div_clk crossing at zero shift, fixed 5 ps and paced
+     - 3.8632, 3.8632 ns
+     - 4.0416, 4.0416 ns
+     - 3.7420, 3.7420 ns
+   * - ref_rise_ps, fixed 5 ps and paced
+     - 29.51, 29.73 ps
+     - 40.06, 40.17 ps
+     - 22.32, 22.24 ps
+   * - div_rise_ps, fixed 5 ps and paced
+     - 26.91, 27.00 ps
+     - 36.80, 36.71 ps
+     - 20.07, 20.32 ps
+   * - CPU time of the nominal sample, fixed 5 ps and paced
+     - 225, 80 s
+     - 224, 75 s
+     - 243, 113 s
+
+div_clk's edge at the pins is unchanged within 0.01 ps at every corner, so div8 keeps its timing on the long step. The paced figure agrees within 0.01 ps at tt, 0.08 ps at slow and 0.20 ps at fast. At fast ref's 22 ps edge crossed mid-rail 0.1 to 0.23 ps later than at the fixed step, and the paced decisions turned between -0.06 and +0.03 ps at the pins, where those of the fixed 2.5 ps step turned between -0.31 and -0.15 ps (Design failures, Paced step at fast).
 
 Offset in operation
 ~~~~~~~~~~~~~~~~~~~

@@ -125,6 +125,9 @@ One bisection starved of probes
 Pacing switch stopped the run
    With the pacing sine switched onto its capacitor (ron 1 Ohm, roff 1 TOhm), sample 10 at slow and, with roff 1 GOhm, sample 10 at tt stopped with a time step of 4e-22 s at xrefrx.out1, 0.7 to 0.9 ns after a source edge, after the switch had opened. The sine now drives the capacitor as a current gated by the window, with no switch, and both samples complete.
 
+Paced step at fast
+   With the time step of bench/bbpd.sp paced near 5 ps by a 25 GHz sine from 3.2 to 4.4 ns and from 9.6 ns, the nominal offset came out -0.014 ps at fast, against -0.211 ps at the fixed 5 ps step and -0.232 ps at a fixed 2.5 ps step (schematic, this branch before merge). tt and slow agreed within 0.01 and 0.08 ps. div_clk's crossing at the pins agreed within 0.01 ps, but ref's 22 ps edge crossed 0.1 to 0.23 ps late and the decisions turned near zero skew instead of between -0.31 and -0.15 ps. A 42 GHz sine, with steps up to about 5 ps, gave +0.068 ps at fast and +0.692 ps at slow, so a finer pace did not bring fast closer. A window held to 5.6 ns gave the same decisions, and so did one opened at 0.1 ns in the five runs made before it was stopped. No fix was found within 0.05 ps. The 25 GHz pace is kept because it agrees within 0.3 ps at every corner in 33 to 46% of the CPU time of the fixed step.
+
 Decision read during metastability
    With roff 1 GOhm the slow sample above went on, but one probe lay so close to the falling threshold that the StrongARM's outputs held near 0.54 V for 600 ps, and the SR latch was still at mid-rail when it was read 1.5 ns after the edge, so the run printed 1000. The latch is now read 2.5 ns after the edge.
 
