@@ -6,8 +6,6 @@ bbpd static phase error, driven through refrx and div8 as in the loop
 .param t_clock=0.2n
 .param t_release=0.6n
 .param t_ref=3.53n
-.param t_window=3.2n
-.param window=1.2n
 
 * supplies and mid-code trim
 vdd vdd 0 {vdd}
@@ -55,18 +53,6 @@ cl_st1 st1 0 2f
 cl_st2 st2 0 2f
 cl_st3 st3 0 2f
 cearly early 0 5f
-
-* step pacing
-* A 25 GHz sine gated as a current into a spare capacitor holds the time step near 5 ps from 3.2 to
-* 4.4 ns, where the clock and ref edges reach the pins and the latch races, and again from 9.6 ns
-* to the end, over the retiming edge and the read of early. Elsewhere the step grows up to 300 ps
-* and div8's 1.25 GHz edges are left to the truncation-error control. The window is the same in
-* every run of the search, so it must reach well past the largest shift.
-vpace_sine pace_sine 0 sin(0 1 25e9)
-vpace_window pace_window 0 pulse(0 1 {t_window} 10p 10p {window} {period})
-bpace 0 pace i = v(pace_sine) * v(pace_window)
-rpace pace 0 1
-cpace pace 0 1p
 
 .control
 set num_threads=1
@@ -197,5 +183,21 @@ echo "div_rise_ps = $div_rise_ps"
 echo "offset_signed_ps = $&offset_signed"
 echo "offset_ps = $&offset"
 .endc
+
+* step pacing
+* A 25 GHz sine gated as a current into a spare capacitor holds the time step near 5 ps from 3.2 to
+* 4.4 ns, where the clock and ref edges reach the pins and the latch races, and again from 9.6 ns
+* to the end, over the retiming edge and the read of early. Elsewhere the step grows up to 300 ps
+* and div8's 1.25 GHz edges are left to the truncation-error control. The window is the same in
+* every run of the search, so it must reach well past the largest shift.
+* The pacing sits after the control block, so that the model bench, which takes the circuit
+* above it and runs its own fixed 5 ps step, leaves it out.
+.param t_window=3.2n
+.param window=1.2n
+vpace_sine pace_sine 0 sin(0 1 25e9)
+vpace_window pace_window 0 pulse(0 1 {t_window} 10p 10p {window} {period})
+bpace 0 pace i = v(pace_sine) * v(pace_window)
+rpace pace 0 1
+cpace pace 0 1p
 
 .end
