@@ -267,12 +267,12 @@ With mismatch the paced bench was run as ``signoff sim signoff/pll.toml bbpd --c
      - fast
    * - offset_ps, worst
      - 3.13 ps
-     - SLOW_WORST
-     - FAST_WORST
+     - 5.01 ps
+     - 2.44 ps
    * - offset_signed_ps, mean and standard deviation
      - +0.34 ps, 1.60 ps
-     - SLOW_MEAN
-     - FAST_MEAN
+     - +0.86 ps, 2.11 ps
+     - -0.39 ps, 1.31 ps
    * - offset_ps, worst, fixed 5 ps step (CI run of commit f691f26)
      - 3.21 ps
      - 4.90 ps
@@ -283,10 +283,10 @@ With mismatch the paced bench was run as ``signoff sim signoff/pll.toml bbpd --c
      - -0.34 ps, 1.25 ps
    * - CPU time, 20 samples, paced
      - 32.8 minutes
-     - SLOW_CPU
-     - FAST_CPU
+     - 28.7 minutes
+     - 30.8 minutes
 
-The paced step takes 33 to 46% of the fixed step's time, about 1.6 CPU-minutes a sample, so a corner of 20 samples still costs about four times the 8 CPU-minutes aimed at.
+The worst samples lie within 0.16 ps of the CI run's, and the spreads within 0.05 ps. The paced step takes 33 to 46% of the fixed step's time, 1.4 to 1.6 CPU-minutes a sample, so a corner of 20 samples still costs about four times the 8 CPU-minutes aimed at. The runs above were made with the pacing placed before the control block. It now follows the control block, so that the model bench, which takes the circuit above that block, keeps its own fixed step, and a nominal run at tt gave the same skews and decisions to the last printed digit.
 
 Offset in operation
 ~~~~~~~~~~~~~~~~~~~
