@@ -555,8 +555,21 @@ def settling_run(corner, workdir, coarse, integ, tank, runs, slope, log):
 
 
 def cycle_counts(dco_edges, div_edges):
-    """DCO rising edges in each divider period."""
-    return [int(np.sum((dco_edges > a) & (dco_edges <= b))) for a, b in zip(div_edges[:-1], div_edges[1:])]
+    """DCO cycles in each divider period, from each divider edge's place among the DCO edges.
+
+    A divider edge within a fraction of a picosecond of a DCO edge would move that DCO edge from one
+    period's count to the next, so each divider edge is placed on the DCO's cycle count with its
+    fraction, and the counts are the rounded differences.
+    """
+    dco_edges = np.asarray(dco_edges)
+    places = []
+    for edge in div_edges:
+        k = int(np.searchsorted(dco_edges, edge))
+        if k < 1 or k >= len(dco_edges):
+            raise LoopError("divider edge at %.3f ns outside the DCO's edges" % (edge * 1e9))
+        before, after = dco_edges[k - 1], dco_edges[k]
+        places.append(k - 1 + (edge - before) / (after - before))
+    return [int(round(b - a)) for a, b in zip(places[:-1], places[1:])]
 
 
 def cycle_frequencies(dco_edges, ref_edges):

@@ -33,6 +33,25 @@ def test_counts_find_a_missed_cycle():
     assert loop.cycle_counts(edges, div) == [32, 31, 32]
 
 
+def test_counts_with_divider_edges_on_dco_edges():
+    # the divider edges land a hair either side of a DCO edge, as at slow with a 400 ps divider delay
+    edges = np.arange(400) * T_DCO + 1e-12
+    div = np.arange(0, 6) * 32 * T_DCO + 1e-12 + np.array([0.05, -0.05, 0.05, -0.05, 0.05, -0.05]) * 1e-12
+    assert loop.cycle_counts(edges, div) == [32] * 5
+
+
+def test_counts_find_an_extra_cycle_on_dco_edges():
+    edges = np.arange(400) * T_DCO + 1e-12
+    div = np.array([0, 32, 65, 97]) * T_DCO + 1e-12 + np.array([0.05, -0.05, 0.05, -0.05]) * 1e-12
+    assert loop.cycle_counts(edges, div) == [32, 33, 32]
+
+
+def test_counts_refuse_edges_outside_the_dco_run():
+    edges = np.arange(100) * T_DCO
+    with pytest.raises(loop.LoopError):
+        loop.cycle_counts(edges, [-1e-9, 32 * T_DCO])
+
+
 # frequency and correction
 
 def test_cycle_frequencies_follow_the_steps():
