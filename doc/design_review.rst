@@ -258,3 +258,38 @@ The lock detector was changed from the plan's four clean windows to three, and t
      - medium
      - None yet. Lock qualified by a frequency-counter window within about 3 MHz of the target.
      - Listed (lock_frequency_blind).
+
+Review of the built design
+--------------------------
+
+Once every row had a bench, the built design was read again with its netlists, logic, flow reports, open list and CI run, and the loop's open-loop deck at fast was run with and without its XSPICE part. The analog and verification findings are below, each with the run that covers it. The logic's findings (S1 to S5, S9, R1 to R5) are taken up separately and stand on the open list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S6
+     - At fast any XSPICE instance in a transistor deck of the loop, even one adc_bridge on a grounded node, brings the time step down to about 0.15 ps after 6 ns, so lock_corners, model_agreement and loop_mean_error were never run there.
+     - high
+     - No transistor run holds an XSPICE instance. Open-loop runs hold the codes with constant sources, and closed runs couple the logic's RTL, run once in Icarus, to ngspice's shared library through external sources stepped at each interpolated reference edge (document "Loop bench", section Coupling to the logic).
+     - Loop bench at tt, slow and fast, with its time points a nanosecond printed for every transistor run (FIGURE_S6).
+   * - S7
+     - CI took 105 of the 120 minutes a run may take.
+     - high
+     - The bank bench takes each fine code's capacitance from one AC point, the duty bench starts its tank without an offset and reads it after 3 ns, the detector fault sits on a short sign bench of its own (bbpd_decision_sign), the loop bench runs its side runs beside its longest run, the model bench lost repeated work, and the bank's configuration runs beside the loop's. FIGURE_BBPD
+     - CI's table of bench times and its wall time (FIGURE_S7).
+   * - S8
+     - The detector's nominal offset is 10.21 ps at slow devices, 1.14 V and -40 °C.
+     - high
+     - None kept. The cause is the latch's sampling delay, which follows its headroom above threshold and grows most at slow and cold, against the fixed delay on the div path that cancels it at the three corners. A latch that races the ref and div edges instead of comparing div with vref took the nominal offset to -0.28 ps at slow and cold, but its mismatch spread reached 7.91 ps there and 7.12 ps at slow (document "Design failures", Offset at slow devices and cold, four attempts).
+     - Listed (bbpd_offset_slow_cold), with 9.58 ps from the bbpd bench at slow and cold.
+   * - S10
+     - The settling run read its phase in steps of one time step (3.8 to 4.0 ps), because the behavioural divider's adc_bridge took the DCO's edge at the first time point after it.
+     - medium
+     - The coupling counts the divider on the behavioural tank's zero crossings, interpolated between time points, so the divider edge is off the time grid. The settling run prints its phase resolution.
+     - Loop bench at slow and fast (FIGURE_S10).
