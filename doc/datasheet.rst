@@ -115,7 +115,7 @@ with ``fail`` set (doc/logic.rst, Sequencer).
 .. figure:: img/lock_reset_tt.png
 
    Lock from reset at tt, the slowest of the 32 runs of the model bench's lock sweep
-   (the logic's RTL in its phase-domain environment, model), the CI run of commit f691f26.
+   (the logic's RTL in its phase-domain environment, model), the CI run of commit b98f3c1.
 
 Results
 -------
@@ -127,28 +127,28 @@ schematic, with junction areas and estimated wire loads. Model figures come from
 bench, whose block runs, fit and noise sources are made at the same corner in the same run.
 Limits are the specification's, and a miss is marked.
 
-Run: the whole CI run of commit f691f26 (``bash .ci/run`` on a fresh clone, ``signoff run signoff/pll.toml`` and ``signoff run signoff/bank.toml``). A figure marked * misses or was not run.
+Run: the whole CI run of commit b98f3c1 (``bash .ci/run`` on a fresh clone, ``signoff run signoff/pll.toml`` and ``signoff run signoff/bank.toml``). A figure marked * misses or was not run.
 
 ======================================  ===============  ==========  ==========  ==========  ===================
 Row                                     Limit            tt          slow        fast        Source
 ======================================  ===============  ==========  ==========  ==========  ===================
-Lowest frequency (GHz)                  at most 4.9      4.561       4.303       4.832       transistors, extracted bank
-Highest frequency (GHz)                 at least 5.1     5.420       5.179       5.628       transistors, extracted bank
+Lowest frequency (GHz)                  at most 4.9      4.561       4.307       4.831       transistors, extracted bank
+Highest frequency (GHz)                 at least 5.1     5.420       5.183       5.633       transistors, extracted bank
 Least band overlap (%)                  at least 30      74.8        74.4        74.8        transistors, extracted bank
-Largest fine step (kHz)                 at most 200      120.5       145.6       100.4       transistors, extracted bank
-Largest bank capacitance step (aF)      at most 131      75.8        81.8        68.8        extracted, bank alone
-Largest tank device voltage (V)         at most 1.5      1.231       1.162       1.415       transistors, extracted bank
-Differential amplitude (V)                               0.855       0.718       1.088       transistors, extracted bank
-Phase noise at 1 MHz (dBc/Hz)           at most -106     -114.32     -111.99     -111.30     estimate, extracted bank
-Detector static phase error (ps)        at most 6        3.21        4.90        2.28        schematic, 20 samples
-Output duty cycle (%)                   47 to 53         49.6-50.3   49.5-50.4   49.6-50.3   schematic, 20 samples
+Largest fine step (kHz)                 at most 200      120.5       144.7       101.1       transistors, extracted bank
+Largest bank capacitance step (aF)      at most 131      75.8        81.9        68.8        extracted, bank alone
+Largest tank device voltage (V)         at most 1.5      1.231       1.163       1.387       transistors, extracted bank
+Differential amplitude (V)                               0.855       0.739       1.056       transistors, extracted bank
+Phase noise at 1 MHz (dBc/Hz)           at most -106     -114.31     -112.39     -114.10     estimate, extracted bank
+Detector static phase error (ps)        at most 6        3.13        5.01        2.44        schematic, 20 samples
+Output duty cycle (%)                   47 to 53         49.6-50.2   49.5-50.3   49.6-50.3   schematic, 20 samples
 Divider ratio                           32               32          32          32          schematic
-Loop bandwidth, tracking (MHz)          1.4 to 2.6       1.96        1.74        1.87        model
-Integrated jitter (ps rms)              at most 2.0      0.203       0.270       0.210       model
-Lock from reset (µs)                    at most 10       8.90        9.92        8.90        model, worst of 32
-Closed-loop phase error (ps)            at most 15       8.18        10.42       not run*    transistors (slow: settling run)
-Model against transistors (%)           at most 20       8.92        9.67        not run*    model against transistors
-Power, closed loop (mW)                 at most 50       23.82                               transistors, whole loop
+Loop bandwidth, tracking (MHz)          1.4 to 2.6       1.96        1.86        1.99        model
+Integrated jitter (ps rms)              at most 2.0      0.203       0.269       0.177       model
+Lock from reset (µs)                    at most 10       9.30        14.0*       8.48        model, worst of 32
+Closed-loop phase error (ps)            at most 15       7.92        8.52        5.53        transistors (slow, fast: settling run)
+Model against transistors (%)           at most 20       7.66        8.45        7.34        model against transistors
+Power, closed loop (mW)                 at most 50       23.92                               transistors, whole loop
 Logic setup slack (ns)                  at least 0       -9.36*                              routed logic, worse of slow and fast
 Logic hold slack (ns)                   at least 0       0.056                               routed logic, worse of slow and fast
 Routing and antenna violations          0                0                                   routed logic
@@ -157,9 +157,10 @@ Timing derate (%)                       at least 5       5.0                    
 
 The jitter row has a stretch goal of 1.6 ps. The detector and duty rows are the worst of 20
 mismatch samples a corner, before trim. The closed-loop phase error is the largest error over
-the last 32 reference cycles: at tt of the whole transistor loop, at slow of the settling run
-with the behavioural DCO and divider (the specification's two runs), and at fast it is not run
-(see Open items). The flow rows are one run of the kit's stock OpenROAD flow on the logic,
+the last 32 reference cycles: at tt of the whole transistor loop, at slow and fast of the
+settling run with the behavioural DCO and divider (the specification's two runs). The lock
+time at slow missed on one of 32 runs, which flagged lock and then broke ±15 ps (see Open
+items). The flow rows are one run of the kit's stock OpenROAD flow on the logic,
 timed at the slow and fast Liberty corners.
 
 Phase noise
@@ -169,26 +170,26 @@ The phase noise is an estimate from the impulse sensitivity function and the dev
 .noise densities (dco_noise bench), because ngspice has no periodic noise analysis and its
 devices are silent in transient. The Leeson budget (F = 3, tank Q from the measured amplitude
 and tail current) stands beside it. Both come from the dco_noise bench at every corner in the
-CI run of commit f691f26 (extracted bank).
+CI run of commit b98f3c1 (extracted bank).
 
 ================================  ==========  ==========  ==========
 At 1 MHz offset (dBc/Hz)          tt          slow        fast
 ================================  ==========  ==========  ==========
-Simulated, every source           -114.32     -111.99     -111.30
-Leeson, F = 3                     -120.22     -115.97     -125.17
-Tank Q, Rp (Ω)                    8.35, 157   5.86, 113   12.22, 225
-Tail group                        -119.55     -117.61     -115.63
-Bias block                        -117.96     -116.62     -113.60
-Cross-coupled pair                -122.08     -118.33     -126.85
-Coil                              -125.20     -120.89     -130.51
-Bank (switches, caps)             -133.09     -130.73     -137.02
-Varactors                         -139.14     -135.63     -143.43
-Next stages (load)                -140.47     -138.20     -144.01
-Flicker corner (kHz)              1068        822         8166
+Simulated, every source           -114.31     -112.39     -114.10
+Leeson, F = 3                     -120.22     -116.40     -124.80
+Tank Q, Rp (Ω)                    8.35, 157   6.06, 117   11.88, 219
+Tail group                        -119.55     -117.96     -118.61
+Bias block                        -117.95     -117.00     -116.65
+Cross-coupled pair                -122.08     -118.77     -126.49
+Coil                              -125.20     -121.35     -130.15
+Bank (switches, caps)             -133.09     -131.06     -136.81
+Varactors                         -139.14     -135.96     -143.22
+Next stages (load)                -140.47     -138.51     -143.82
+Flicker corner (kHz)              1068        809         3616
 ================================  ==========  ==========  ==========
 
 The specification's limit is -106 dBc/Hz at slow and hot, and every corner meets it. The
-simulated figure lies 4 to 14 dB above Leeson's, because the 1/f noise of the tail path (the
+simulated figure lies 4 to 11 dB above Leeson's, because the 1/f noise of the tail path (the
 bias block's core, the itail mirror and the tail) reaches the frequency through the pushing
 by the tail current, which Leeson's formula leaves out. The passive groups alone fall near
 Leeson's figure with F = 1 (doc/dco.rst, Phase noise).
@@ -200,7 +201,7 @@ at tt and slow and worse at fast, so the product keeps its coil (doc/dco.rst, St
 
 .. figure:: img/phase_noise_tt.png
 
-   Phase noise by source group against offset at tt, dco_noise bench, extracted bank, the CI run of commit f691f26.
+   Phase noise by source group against offset at tt, dco_noise bench, extracted bank, the CI run of commit b98f3c1.
 
 Power
 -----
@@ -208,11 +209,11 @@ Power
 =======================================  ==========  ===========================================
 At tt, 1.2 V                             mW          Source
 =======================================  ==========  ===========================================
-Analog blocks and kit buffers, closed    23.82       loop bench, whole transistor loop, supply
+Analog blocks and kit buffers, closed    23.92       loop bench, whole transistor loop, supply
 loop                                                 current over the last 32 reference cycles
 Logic, routed                            32.42       flow bench, OpenSTA at the typical Liberty,
                                                      0.10 toggles a clock period on every input
-Total                                    56.24       against 50 in the architecture's budget
+Total                                    56.34       against 50 in the architecture's budget
 =======================================  ==========  ===========================================
 
 The specification's power row (50 mW or less at typical, transistors, closed loop) is judged on
@@ -227,7 +228,7 @@ Tuning
 .. figure:: img/tuning_corners.png
 
    Bands of the fit and the tank transients at tt, slow and fast, dco bench, extracted bank,
-   the CI run of commit f691f26.
+   the CI run of commit b98f3c1.
 
 Closed loop on transistors
 --------------------------
@@ -235,7 +236,7 @@ Closed loop on transistors
 .. figure:: img/lock_tt.png
 
    The whole transistor loop at tt from a 100 ps phase step, with the model on the same
-   step (loop bench, extracted bank), the CI run of commit f691f26.
+   step (loop bench, extracted bank), the CI run of commit b98f3c1.
 
 Layout
 ------

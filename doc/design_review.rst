@@ -277,12 +277,12 @@ Once every row had a bench, the built design was read again with its netlists, l
      - At fast any XSPICE instance in a transistor deck of the loop, even one adc_bridge on a grounded node, brings the time step down to about 0.15 ps after 6 ns, so lock_corners, model_agreement and loop_mean_error were never run there.
      - high
      - No transistor run holds an XSPICE instance. Open-loop runs hold the codes with constant sources, and closed runs couple the logic's RTL, run once in Icarus, to ngspice's shared library through external sources stepped at each interpolated reference edge (document "Loop bench", section Coupling to the logic).
-     - Loop bench at tt, slow and fast, with its time points a nanosecond printed for every transistor run (FIGURE_S6).
+     - Loop bench at tt, slow and fast, with its time points a nanosecond printed for every transistor run (CI run of commit b98f3c1: lock_corners 7.92, 8.52 and 5.53 ps and model_agreement 7.66, 8.45 and 7.34% at tt, slow and fast, 259 to 291 points a nanosecond; at slow the ten-cycle count read 33 on a divider edge that fell on a DCO edge, since repaired, Design failures, Ten-cycle count on a DCO edge).
    * - S7
      - CI took 105 of the 120 minutes a run may take.
      - high
-     - The bank bench takes each fine code's capacitance from one AC point, the duty bench starts its tank without an offset and reads it after 3 ns, the detector fault sits on a short sign bench of its own (bbpd_decision_sign), the loop bench runs its side runs beside its longest run, the model bench lost repeated work, and the bank's configuration runs beside the loop's. FIGURE_BBPD
-     - CI's table of bench times and its wall time (FIGURE_S7).
+     - The bank bench takes each fine code's capacitance from one AC point, the duty bench starts its tank without an offset and reads it after 3 ns, the detector fault sits on a short sign bench of its own (bbpd_decision_sign), the loop bench runs its side runs beside its longest run, the model bench lost repeated work, and the bank's configuration runs beside the loop's. The detector bench keeps its method and paces its time step near the deciding edges, about 80 CPU-seconds a sample against 225.
+     - CI's table of bench times and its wall time (82 minutes of wall time in the CI run of commit b98f3c1, with the loop bench starting 24 minutes in; listed as ci_time).
    * - S8
      - The detector's nominal offset is 10.21 ps at slow devices, 1.14 V and -40 °C.
      - high
@@ -292,4 +292,4 @@ Once every row had a bench, the built design was read again with its netlists, l
      - The settling run read its phase in steps of one time step (3.8 to 4.0 ps), because the behavioural divider's adc_bridge took the DCO's edge at the first time point after it.
      - medium
      - The coupling counts the divider on the behavioural tank's zero crossings, interpolated between time points, so the divider edge is off the time grid. The settling run prints its phase resolution.
-     - Loop bench at slow and fast (FIGURE_S10).
+     - Loop bench at slow and fast (0.008 ps of phase resolution at slow and fast in the CI run of commit b98f3c1).

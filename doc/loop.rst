@@ -182,7 +182,9 @@ The figures come from ``signoff sim signoff/pll.toml loop`` at each corner on th
 
 The settling run's divider edge is the tank's zero crossing interpolated between accepted points, so its phase is no longer read in steps of one time step. Its resolution, the largest shift of any crossing against a cubic through the four nearest points, was 0.0084 ps at slow and 0.0075 ps at fast. At slow the settling run settles at cycle 22 and holds a limit cycle from -8.26 to +2.54 ps with a period of about 24 cycles, where the XSPICE divider had given 10.42 ps in steps of 3.9 ps (CI run of commit f691f26).
 
-At fast the settling run misses lock_corners. The fine step there is 85 kHz, against 106 kHz at tt and 127 kHz at slow, so acquire's 16 LSB move the phase by about 3.5 ps a cycle and leave 28 ps of the 100 ps step to the second gear, which takes it up at about 1 ps a cycle. The phase first crosses zero at cycle 59, and the largest error of the last 32 cycles (17.24 ps) is still part of the pull-in, while the 13 cycles after it lie between -6.39 and -0.31 ps. The same settling run lengthened to 104 cycles (a hand run outside the bench with the same presets) settled at cycle 56 and gave 6.48 ps over its last 32 cycles, from -6.48 to +0.96 ps with a mean of -2.84 ps, against the bbpd bench's nominal offset of -0.21 ps at fast.
+With 72 cycles after release the settling run at fast missed lock_corners. The fine step there is 85 kHz, against 106 kHz at tt and 127 kHz at slow, so acquire's 16 LSB move the phase by about 3.5 ps a cycle and leave 28 ps of the 100 ps step to the second gear, which takes it up at about 1 ps a cycle. The phase first crosses zero at cycle 59, and the largest error of the last 32 cycles (17.24 ps) is still part of the pull-in, while the 13 cycles after it lie between -6.39 and -0.31 ps. The same settling run lengthened to 104 cycles (a hand run outside the bench with the same presets) settled at cycle 56 and gave 6.48 ps over its last 32 cycles, from -6.48 to +0.96 ps with a mean of -2.84 ps, against the bbpd bench's nominal offset of -0.21 ps at fast. The settling run now runs 104 cycles after release at every corner, and the bench also runs the detector sweep with the model's tuning, and at slow and fast the ten transistor cycles, beside its longest run, each in a folder of its own.
+
+In the CI run of commit b98f3c1 (extracted bank, no mismatch) the bench gave lock_typical 7.92 ps at tt (settled at cycle 24, mean -2.17 ps, power 23.92 mW, model_agreement 7.66%, 102275 time points in the whole loop), lock_corners 8.52 ps at slow (settling run, settled at cycle 22, mean -4.16 ps, model_agreement 8.45%) and 5.53 ps at fast (settled at cycle 38, mean -2.06 ps, model_agreement 7.34%). The settling run's phase resolution was 0.008 ps at slow and 0.0075 ps at fast, and every transistor run kept 259 to 291 time points a nanosecond. The ten transistor cycles at fast counted 32 in every period and moved the DCO by +3466 and -3086 kHz. At slow they moved it by +4117 and -3970 kHz, but the bench stopped on a count of 33: the divider's delay there is two DCO periods, so each divider edge fell on a DCO edge, and the count now places each divider edge among the DCO edges with its fraction, which gives 32 in every period on that run's waveforms (Design failures, Ten-cycle count on a DCO edge). The bench took 47.6 CPU-minutes at tt, 29.6 at slow and 37.0 at fast with the machine full.
 
 Settled mean error
 ------------------

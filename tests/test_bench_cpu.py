@@ -7,11 +7,12 @@ from tools import bench_cpu
 
 def make_run(folder, start, end, log="", command=False):
     folder.mkdir(parents=True)
-    first = folder / ("run.log.cmd" if command else "run.sp")
+    first = folder / ("command.log.cmd" if command else "run.sp")
     first.write_text("* deck\n")
     os.utime(first, (start, start))
-    (folder / "run.log").write_text(log)
-    os.utime(folder / "run.log", (end, end))
+    name = "command.log" if command else "run.log"
+    (folder / name).write_text(log)
+    os.utime(folder / name, (end, end))
 
 
 def test_samples_add_up_by_corner(tmp_path):

@@ -1,6 +1,6 @@
 """Time of each bench of a signoff run, from the run folders it left.
 
-Every run folder holds the deck or command's log (run.log). A command bench prints its own and
+Every run folder holds the deck's log (run.log) or the command's (command.log). A command bench prints its own and
 its children's CPU as cpu_min; a deck run's time is the span from its deck to the last write of
 its log, which for one ngspice thread is its CPU time plus any wait for a core.
 """
@@ -26,11 +26,11 @@ def run_key(run_dir, out):
 
 def run_times(run_dir):
     """Printed CPU minutes (None for a deck) and elapsed minutes of one run folder."""
-    log = run_dir / "run.log"
+    log = run_dir / ("command.log" if (run_dir / "command.log").exists() else "run.log")
     text = log.read_text(errors="replace")
     found = CPU.findall(text)
     cpu = float(found[-1]) if found else None
-    starts = [p.stat().st_mtime for p in run_dir.iterdir() if p.name in ("run.sp", "run.log.cmd")]
+    starts = [p.stat().st_mtime for p in run_dir.iterdir() if p.name in ("run.sp", "run.log.cmd", "command.log.cmd")]
     start = min(starts) if starts else None
     elapsed = (log.stat().st_mtime - start) / 60 if start is not None else None
     return cpu, elapsed
@@ -38,9 +38,9 @@ def run_times(run_dir):
 
 def collect(out):
     out = Path(out)
-    logs = sorted(out.rglob("run.log"))
+    logs = sorted(set(out.rglob("run.log")) | set(out.rglob("command.log")))
     if not logs:
-        raise FileNotFoundError("no run.log below %s" % out)
+        raise FileNotFoundError("no run.log or command.log below %s" % out)
     table = defaultdict(lambda: {"runs": 0, "cpu": 0.0, "cpu_runs": 0, "elapsed": 0.0, "untimed": 0})
     for log in logs:
         row = table[run_key(log.parent, out)]
