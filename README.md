@@ -66,7 +66,7 @@ The drawn bank (layout/bank.py, 668.6 µm by 73.0 µm) passes `signoff run signo
 
 The transistor loop at tt is every analog block as a kit netlist, with the logic's RTL in Icarus and kit buffers between them. The reference enters through the IP's own receiver (refrx), and the logic clock and the frequency counter take their own buffers off both detector pins. The bench measures the DCO in the whole loop with the logic held in reset, sets the coarse and fine presets for 5.000 GHz by secant steps, places the reference 100 ps ahead of the divider and runs an acquire gear (Ki 1/64 LSB, 10 updates) and a faster tracking gear than the product's, both register settings of the product (doc/loop.rst). At slow and fast the specification's two runs take its place: the settling run with the behavioural DCO and divider fitted at the corner, with refrx, div8's output stage, the detector and the logic real, run for 104 reference cycles after release, and ten reference cycles on the whole transistor loop started in lock. At fast any XSPICE instance in a transistor deck brought the time step down to about 0.15 ps, so no transistor run holds one: the open-loop runs hold the codes with constant sources, and the closed runs reach the logic, run once in Icarus, through ngspice's shared library, with external code sources stepped at each interpolated reference edge (doc/loop.rst, Coupling to the logic). Every transistor run kept 259 to 287 time points a nanosecond. The settling run's divider counts the behavioural tank's zero crossings interpolated between time points, so its phase is read to 0.008 ps where the former bridge read it in steps of one time step. `make loop CORNER=tt` prints each stage and, in the closed runs, every reference cycle with its phase error while it runs.
 
-In the CI run the loop bench at slow stopped on a count of 33 in its ten transistor cycles. The DCO's periods were all within 199.5 to 200.2 ps: the divider's delay at slow had become two DCO periods, so each divider edge fell on a DCO edge and the count between divider edges moved one DCO edge from one period to the next. The count now places each divider edge among the DCO edges with its fraction, and on the same run's waveforms gives 32 in all 13 periods (doc/failures.rst, Ten-cycle count on a DCO edge). The slow figures in the table are from that run, whose settling run, model comparison and corrections were complete. The loop bench was not run again at slow after the change.
+In the CI run the loop bench at slow stopped on a count of 33 in its ten transistor cycles. The DCO's periods were all within 199.5 to 200.2 ps: the divider's delay at slow had become two DCO periods, so each divider edge fell on a DCO edge and the count between divider edges moved one DCO edge from one period to the next. The count now places each divider edge among the DCO edges with its fraction, and on the same run's waveforms gives 32 in all 13 periods (doc/failures.rst, Ten-cycle count on a DCO edge). The slow figures in the table are from that run, whose settling run, model comparison and corrections were complete. A run of the loop bench at slow on commit a947f8f (`signoff sim signoff/pll.toml loop --corner slow`) then counted 32 in every period and met lock_corners (8.52 ps) and model_agreement (8.45%).
 
 The lock time at slow missed in the CI run: one of the 32 runs of the model bench's lock sweep (tuning 1.5 MHz low, phase 800 ps) flagged lock at 6.85 µs and then broke ±15 ps (23.3 ps), which the sweep counts as its full 14 µs. This is the lock detector's known false lock on three clean windows (lock_detector_false_lock, design review K1 and S3), met here because the coil's temperature model and the counter tap moved the slow fit. A run of the model bench at every corner on commit 35732de, whose detector deck no longer holds the bbpd bench's step pacing, met the same run and the same 14.0 µs at slow (with 1.87 MHz, 0.268 ps at slow, and every other row met), so lock_time stands on the open list until the lock detector is repaired.
 
