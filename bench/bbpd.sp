@@ -58,41 +58,73 @@ cearly early 0 5f
 set num_threads=1
 set failed = 0
 
-* run 0 finds the skew at the pins with no shift, runs 1 and 2 put div 20 ps late and early there
-* the rest bisect the shift, and the offset is read at the pins of the two runs that bracket the flip
+* run 0 finds the skew at the pins with no shift and decides there. Probes at 10 ps either side
+* at the pins then close the bracket, and a probe that decides like the side it should bracket
+* doubles the reach up to 40 ps. A probe 10 ps inside a bracket wider than 20 ps tightens it.
+* The rest bisect the shift until the bracket is 0.16 ps wide, and the offset is read at the
+* pins of the two runs that bracket the flip.
 set step = 0
+set runs = 0
+set searching = 1
 set shift = 0
 set skew0 = 0
+set reach = 10e-12
+set target_skew = 0
+set bisect = 0
+set lo_found = 0
+set hi_found = 0
 set lo = 0
 set hi = 0
 set skew_lo = 0
 set skew_hi = 0
 set ref_rise_ps = -1
 set div_rise_ps = -1
-while $step lt 11
-  if $step = 1
-    let next_shift = 20e-12 - $skew0
+while $searching
+  * next probe, at the pins unless it bisects
+  set bisect = 0
+  if $step gt 0
+    let target = 0
+    if $hi_found = 0
+      let target = $reach
+    else
+      if $lo_found = 0
+        let target = -$reach
+      else
+        let far_hi = ($skew_hi gt 10.5e-12) * ($skew_lo lt 9.5e-12)
+        let far_lo = ($skew_lo lt -10.5e-12) * ($skew_hi gt -9.5e-12)
+        if far_hi
+          let target = 10e-12
+        else
+          if far_lo
+            let target = -10e-12
+          else
+            set bisect = 1
+          end
+        end
+      end
+    end
+    if $bisect
+      let next_shift = ($lo + $hi) / 2
+    else
+      let next_shift = target - $skew0
+    end
     set shift = $&next_shift
-  end
-  if $step = 2
-    let next_shift = -20e-12 - $skew0
-    set shift = $&next_shift
-  end
-  if $step gt 2
-    let next_shift = ($lo + $hi) / 2
-    set shift = $&next_shift
+    set target_skew = $&target
   end
   alterparam shift = $shift
   reset
 
-  * every transient starts with no plot left, so a failed one can't leave a stale early behind
+  * every transient starts with no plot left, so a failed one can't leave a stale decision behind
   destroy all
 
-  * ref and div_clk rise near 3.8 ns, ref retimes 6.4 ns later and early is read 0.9 ns after that
-  * a 10 ps step moved the offset by up to 0.9 ps, and 5 ps agrees with 2.5 ps within 0.02 ps
-  tran 1p 10.7n 0 300p
+  * ref and div_clk rise near 3.8 ns, and the SR latch holds the decision from 0.3 to 0.8 ns later,
+  * or longer near the flip, so it is read 2.5 ns after the pins and before ref falls; early carries
+  * the decision only after the next ref edge, which bench bbpd_sign checks
+  tran 1p 6.4n 0 300p
+  let runs_next = $runs + 1
+  set runs = $&runs_next
   let last = length(time) - 1
-  if time[last] lt 10.699e-9
+  if time[last] lt 6.399e-9
     set failed = 1
   end
   let half = v(vdd)[0] / 2
@@ -112,8 +144,9 @@ while $step lt 11
   end
   let skew = t_div - t_ref
 
-  let decision = v(early)[last] gt v(vdd)[last] / 2
-  let undecided = abs(v(early)[last] - v(vdd)[last] / 2) lt v(vdd)[last] / 4
+  * the SR latch output q is high for div late, as early will be
+  let decision = v(xdut.q)[last] gt v(vdd)[last] / 2
+  let undecided = abs(v(xdut.q)[last] - v(vdd)[last] / 2) lt v(vdd)[last] / 4
   if undecided
     set failed = 1
   end
@@ -136,48 +169,97 @@ while $step lt 11
     set div_rise_ps = $&div_rise_ps
   end
 
-  * polarity at the pins, div late must give early high
-  if $step = 1
-    if abs(skew - 20e-12) gt 1e-12
-      set failed = 1
+  * a probe must land within 1 ps of its skew at the pins
+  if $step gt 0
+    if $bisect = 0
+      if abs(skew - $target_skew) gt 1e-12
+        set failed = 1
+      end
     end
-    if decision = 0
-      set failed = 1
-    end
-    set hi = $shift
-    set skew_hi = $&skew
-  end
-  if $step = 2
-    if abs(skew + 20e-12) gt 1e-12
-      set failed = 1
-    end
-    if decision = 1
-      set failed = 1
-    end
-    set lo = $shift
-    set skew_lo = $&skew
   end
 
-  if $step gt 2
-    if decision
+  * div late must decide high and div early low, so a decision beyond the other side's is a fault
+  if decision
+    if $lo_found
+      let behind = $shift le $lo
+      if behind
+        set failed = 1
+      end
+    end
+    let nearer = 1
+    if $hi_found
+      let nearer = $shift lt $hi
+    end
+    if nearer
       set hi = $shift
       set skew_hi = $&skew
-    else
+      set hi_found = 1
+    end
+  else
+    if $hi_found
+      let beyond = $shift ge $hi
+      if beyond
+        set failed = 1
+      end
+    end
+    let nearer = 1
+    if $lo_found
+      let nearer = $shift gt $lo
+    end
+    if nearer
       set lo = $shift
       set skew_lo = $&skew
+      set lo_found = 1
     end
   end
-  echo "search step $step: shift $shift s, ref at $&t_ref s, div at $&t_div s, skew at pins $&skew s, early $&decision"
+  echo "search step $step: shift $shift s, ref at $&t_ref s, div at $&t_div s, skew at pins $&skew s, decision $&decision"
+
+  * a probe that left its side missing doubles the reach
+  if $step gt 0
+    if $bisect = 0
+      let missing = ($lo_found = 0) + ($hi_found = 0)
+      if missing
+        let wider = 2 * $reach
+        set reach = $&wider
+        let too_far = $reach gt 41e-12
+        if too_far
+          set failed = 1
+        end
+      end
+    end
+  end
+
+  * the search ends on the bracket's width in the source's shift, which the time grid does not
+  * blur as it does the skew at the pins, or on the count
   let next = $step + 1
   set step = $&next
+  if $lo_found
+    if $hi_found
+      let width = abs($hi - $lo)
+      if width le 0.16e-12
+        set searching = 0
+      end
+    end
+  end
+  if $step gt 13
+    set searching = 0
+  end
+  if $failed
+    set searching = 0
+  end
 end
 
+let width = abs($hi - $lo)
+if width gt 0.16e-12
+  set failed = 1
+end
 let offset_signed = 1e12 * ($skew_lo + $skew_hi) / 2
 let offset = abs(offset_signed)
 if $failed
   let offset_signed = 1000
   let offset = 1000
 end
+echo "search_runs = $runs"
 echo "ref_rise_ps = $ref_rise_ps"
 echo "div_rise_ps = $div_rise_ps"
 echo "offset_signed_ps = $&offset_signed"
@@ -186,9 +268,8 @@ echo "offset_ps = $&offset"
 
 * step pacing
 * A 25 GHz sine gated as a current into a spare capacitor holds the time step near 5 ps from 3.2 to
-* 4.4 ns, where the clock and ref edges reach the pins and the latch races, and again from 9.6 ns
-* to the end, over the retiming edge and the read of early. Elsewhere the step grows up to 300 ps
-* and div8's 1.25 GHz edges are left to the truncation-error control. The window is the same in
+* 4.4 ns, where the clock and ref edges reach the pins and the latch races. Elsewhere the step grows
+* up to 300 ps and div8's 1.25 GHz edges are left to the truncation-error control. The window is the same in
 * every run of the search, so it must reach well past the largest shift.
 * The pacing sits after the control block, so that the model bench, which takes the circuit
 * above it and runs its own fixed 5 ps step, leaves it out.

@@ -165,7 +165,7 @@ def main():
     print("# slack (ns): setup %s, hold %s" % (
         ", ".join("%s %.4f" % item for item in setup.items()), ", ".join("%s %.4f" % item for item in hold.items())))
     print("# route: %d detailed-route violations, %d antenna nets" % (drc, antennas))
-    print("# flow run: %.1f CPU-minutes, %.1f minutes wall, NUM_CORES=2" % (cpu_min, wall_min))
+    print("# flow run: %.1f CPU-minutes, %.1f minutes wall, NUM_CORES=4" % (cpu_min, wall_min))
     print("# worst setup at %s, worst hold at %s" % (setup_corner, hold_corner))
 
     print("setup_slack_ns = %.4f" % setup_slack)

@@ -23,6 +23,9 @@ T_REF = 32 / F_TARGET
 # about 50 steps a DCO cycle, but no divisor of 200 ps, which lets an oscillator lock to the time grid
 TMAX = 3.9e-12
 INITIAL_ERROR = 100e-12
+# The whole transistor loop at tt is the longest run of CI, and ngspice loads its devices on two
+# threads in about 70% of the wall time for about a third more CPU time. Other runs keep one.
+WHOLE_LOOP_THREADS = 2
 REF_EDGE = 40e-12
 
 # timeline, counted in reference cycles where it can be
@@ -140,17 +143,17 @@ def code_lines(codes, vdd, external, buffered):
     return "\n".join(lines) + "\n"
 
 
-def control(stop, saves):
+def control(stop, saves, threads=1):
     return f""".control
-set num_threads=1
+set num_threads={threads}
 tran {TMAX:.3e} {stop:.6e} 0 {TMAX:.3e}
 write loop.raw {" ".join(saves)}
 .endc
 """
 
 
-def commands(stop, saves):
-    return ["set num_threads=1", "tran %.3e %.6e 0 %.3e" % (TMAX, stop, TMAX), "write loop.raw " + " ".join(saves)]
+def commands(stop, saves, threads=1):
+    return ["set num_threads=%d" % threads, "tran %.3e %.6e 0 %.3e" % (TMAX, stop, TMAX), "write loop.raw " + " ".join(saves)]
 
 
 WHOLE_SAVES = (["v(xpll.ref)", "v(ref_clk)", "v(div_clk)", "v(xpll.outp)", "v(xpll.outn)", "v(early)",
@@ -197,7 +200,7 @@ cload_div_count div_count 0 20f
 * preset tank state, and a kick for the divider's latches, which a noiseless run can hold at their midpoint
 {dco.start_lines("xpll.xtank")}.ic v(xpll.div2n)={0.8:.3f}
 {extra}
-.option method=trap
+.option method=trap klu
 .save {" ".join(WHOLE_SAVES)}
 """
 
@@ -251,7 +254,7 @@ vdd_stim vdd_stim 0 {vdd}
 vdiv div_drive 0 dc 0 external
 {pins_lines("div_drive")}
 {code_lines(codes, vdd, external, False)}
-.option method=trap
+.option method=trap klu
 .save {" ".join(SETTLING_SAVES)}
 .end
 """
@@ -270,7 +273,7 @@ vdd_stim vdd_stim 0 {vdd}
 {reference_lines(vdd, ref_starts)}
 {clock_source("vdiv", "div_drive", vdd, div_starts)}
 {pins_lines("div_drive")}
-.option method=trap
+.option method=trap klu
 .control
 set num_threads=1
 tran {TMAX:.3e} {stop:.6e} 0 {TMAX:.3e}
@@ -301,14 +304,15 @@ def run_deck(corner, workdir, name, coarse, integ, stop, ref_starts, release=Non
     """
     vvp = compile_logic(workdir, coarse, integ, top=STEP_TOP)
     codes = cosim.reset_codes(vvp)
+    threads = WHOLE_LOOP_THREADS if corner.name in WHOLE_LOOP_CORNERS else 1
     if release is None:
-        text = deck(corner, codes, False, stop, ref_starts) + control(stop, WHOLE_SAVES) + ".end\n"
+        text = deck(corner, codes, False, stop, ref_starts) + control(stop, WHOLE_SAVES, threads) + ".end\n"
         spice.run(text, workdir, name)
         data = read_raw(Path(workdir) / "loop.raw")
         print_points(name, len(data["time"]), stop)
         return data, []
     text = deck(corner, codes, True, stop, ref_starts) + ".end\n"
-    _, points, edges = cosim.run(text, workdir, name, commands(stop, WHOLE_SAVES), stop, corner.vdd,
+    _, points, edges = cosim.run(text, workdir, name, commands(stop, WHOLE_SAVES, threads), stop, corner.vdd,
                                  vvp=vvp, sources=CODE_SOURCES, release=release,
                                  progress=dict(stage="%s %s" % (corner.name, name), ref="xpll.ref", div="div_clk"))
     print_points(name, points, stop)

@@ -192,7 +192,7 @@ while $step lt {3 + SEARCH_STEPS}
   alterparam shift = $shift
   reset
   destroy all
-  tran 5p 10.7n
+  tran 5p 5.6n
   let half = v(vdd)[0] / 2
   let t_ref = -1
   let t_div = -1
@@ -200,7 +200,7 @@ while $step lt {3 + SEARCH_STEPS}
   meas tran t_div when v(div_clk)=$&half rise=1 td=2n
   let skew = t_div - t_ref
   let last = length(time) - 1
-  let decision = v(early)[last] gt v(vdd)[last] / 2
+  let decision = v(xdut.q)[last] gt v(vdd)[last] / 2
   if $step = 0
     set skew0 = $&skew
   end

@@ -208,9 +208,11 @@ Benches
 
 bench/bbpd.sp drives the detector as the loop does. The reference is a pulse source with 30 ps edges through 100 ohm, sg13g2_inv_2 and sg13g2_inv_4 into refrx (ref_in, 10 fF of wire). div_clk comes from div8, clocked at 1.25 GHz in place of the TSPC output by a pulse source through 100 ohm, sg13g2_inv_1 and sg13g2_inv_2. div8's reset is asserted through sg13g2_buf_1 for the first clock edge and released at 0.6 ns, so div_clk first rises on the fourth clock edge after the release, near 3.8 ns, together with ref. Both pins carry the loads of pll (10 fF of wire and an sg13g2_buf_2 with 20 fF of wire and 5 fF of logic input on its output), each state output carries 2 fF, and the trim is at 1000.
 
-The parameter shift moves the 1.25 GHz source. A first run at zero shift measures the skew at the pins, which is the 50% crossing of div_clk minus that of ref. The next two runs put div 20 ps late and 20 ps early at the pins, each checked within 1 ps, and early must be 1 and 0 there. Eight bisection steps then narrow the shift to 0.16 ps. offset_signed_ps is the mean of the skews measured in the two runs that bracket the change of early, so it is positive when the loop settles with div late, and offset_ps is its magnitude. Both print 1000 when a run fails, stops short, leaves early undecided, misses an edge or shows the wrong polarity. Every measure starts from a sentinel and every transient from an empty plot, so a failed run cannot leave a stale value behind. The first run also prints the rise times of both pins (ref_rise_ps, div_rise_ps).
+The parameter shift moves the 1.25 GHz source. A first run at zero shift measures the skew at the pins, which is the 50% crossing of div_clk minus that of ref, and decides there. Probes at 10 ps either side at the pins, each checked within 1 ps, then close the bracket. A probe that decides like the side it should bracket doubles the reach, up to 40 ps, and a probe at 10 ps inside a bracket wider than 20 ps tightens it, which happens at slow and fast, where the skew at zero shift is +55 and -36 ps. Bisection of the shift then ends when the bracket is 0.16 ps wide. The width is judged on the shift, because the time grid moves the skew at the pins by up to 0.2 ps between runs of nearly equal shift. offset_signed_ps is the mean of the skews measured in the two runs that bracket the change of the decision, so it is positive when the loop settles with div late, and offset_ps is its magnitude. A decision beyond the other side of the bracket (div late read as early or the reverse) is a fault, and so is a search that reaches 40 ps or 14 runs without a bracket of 0.16 ps. Both figures print 1000 then, and also when a run stops short, leaves the decision undecided or misses an edge. Every measure starts from a sentinel and every transient from an empty plot, so a failed run cannot leave a stale value behind. The first run also prints the rise times of both pins (ref_rise_ps, div_rise_ps), and search_runs gives the number of transients.
 
-The time step is held near 5 ps only where the figure is made, and grows up to 300 ps elsewhere (``tran 1p 10.7n 0 300p``). The first window runs from 3.2 to 4.4 ns and holds the clock edge that makes div_clk, ref's source edge, both pin edges and the latch's race. The second runs from 9.6 ns to the end and holds the retiming edge and the read of early. As in bench/bbpd_step.sp, a 25 GHz sine gated by the window drives a spare 1 pF capacitor with 1 ohm as a current. In the first window the step came out between 0.4 and 8 ps, with a median of 5.25 ps (fast). The window is the same for every run of the search, and it opens 125 ps before the clock edge of the largest shift (-75 ps at slow). div8's earlier edges at 1.25 GHz are left to ngspice's truncation-error control.
+Each run ends at 6.4 ns and reads the decision at the SR latch's output q, which early carries only after the next edge of ref. Near the flip q settled 0.8 ns after the pins at slow, and in operation the latch has held near mid-rail for 600 ps (Design failures, Decision read during metastability), so q is read 2.5 ns after the pins, before ref falls. The bbpd_sign bench reads early itself, with div 20 ps late and early in operation, so the retiming flip-flop and the output buffer stay covered at every corner. Until this revision the bench ran each transient to 10.7 ns and read early after the retiming edge, and searched in eleven runs from brackets at 20 ps. A run to 5.6 ns kept 449 of the 830 time points of a run to 10.7 ns at slow, because the step grows to 300 ps after the window, and the new brackets take 8 runs at tt and 10 at slow and fast.
+
+The time step is held near 5 ps only where the figure is made, and grows up to 300 ps elsewhere (``tran 1p 6.4n 0 300p``). The window runs from 3.2 to 4.4 ns and holds the clock edge that makes div_clk, ref's source edge, both pin edges and the latch's race. As in bench/bbpd_step.sp, a 25 GHz sine gated by the window drives a spare 1 pF capacitor with 1 ohm as a current. In the window the step came out between 0.4 and 8 ps, with a median of 5.25 ps (fast). The window is the same for every run of the search, and it opens 125 ps before the clock edge of the 10 ps probe at slow (shift -65 ps). div8's earlier edges at 1.25 GHz are left to ngspice's truncation-error control.
 
 At a fixed 5 ps step over the whole transient, 10 ps moved the offset by up to 0.9 ps, and 2.5 ps agreed with 5 ps within 0.02 ps at tt and fast. The table compares the paced step with the fixed 5 ps step without mismatch (schematic). The paced runs are ``signoff sim signoff/pll.toml bbpd --corner C --samples 0`` on this branch before merge. The fixed-step runs are the same command at tt before the change, the previous deck run by hand with signoff's header for slow and fast (2.5 ps at fast), and the fast figure at 5 ps from the Results section. The CPU times are those of the whole command on a shared machine, so they vary by about a quarter with its load.
 
@@ -231,6 +233,10 @@ At a fixed 5 ps step over the whole transient, 10 ps moved the offset by up to 0
      - -0.232 ps
    * - offset_signed_ps, paced step
      - -0.709 ps
+     - +0.763 ps
+     - -0.014 ps
+   * - offset_signed_ps, paced step, runs to 6.4 ns with 10 ps probes (this revision)
+     - -0.860 ps
      - +0.763 ps
      - -0.014 ps
    * - skew at the pins at zero shift, fixed 5 ps and paced
@@ -255,6 +261,8 @@ At a fixed 5 ps step over the whole transient, 10 ps moved the offset by up to 0
      - 243, 113 s
 
 div_clk's edge at the pins is unchanged within 0.01 ps at every corner, so div8 keeps its timing on the long step. The paced figure agrees within 0.01 ps at tt, 0.08 ps at slow and 0.20 ps at fast. At fast ref's 22 ps edge crossed mid-rail 0.1 to 0.23 ps later than at the fixed step, and the paced decisions turned between -0.06 and +0.03 ps at the pins, where those of the fixed 2.5 ps step turned between -0.31 and -0.15 ps (Design failures, Paced step at fast).
+
+The row of this revision is ``signoff sim signoff/pll.toml bbpd --corner C --samples 0`` before commit. At slow and fast its bisection visits the same shifts as the eleven-run search, because both searches close their brackets at 10 and 20 ps at the pins, and it gives the same figure to the last digit. At tt the bracket's second end is the first run's own skew (+0.21 ps), so the bisection visits other shifts. The figure there was -0.792 ps with the runs ending at 5.6 ns and -0.860 ps with them ending at 6.4 ns, 0.15 ps from the eleven-run search. The two stop times differ only in the time grid, which shows the size of the grid's effect near the flip.
 
 With mismatch the paced bench was run as ``signoff sim signoff/pll.toml bbpd --corner C --samples 20`` on this branch before merge (schematic), with ``-j 2`` at tt and fast and ``-j 1`` at slow. The CPU time is that of the whole command. The fixed-step figures are those of the CI run in the Results section.
 
@@ -287,6 +295,34 @@ With mismatch the paced bench was run as ``signoff sim signoff/pll.toml bbpd --c
      - 30.8 minutes
 
 The worst samples lie within 0.16 ps of the CI run's, and the spreads within 0.05 ps. The paced step takes 33 to 46% of the fixed step's time, 1.4 to 1.6 CPU-minutes a sample, so a corner of 20 samples still costs about four times the 8 CPU-minutes aimed at. The runs above were made with the pacing placed before the control block. It now follows the control block, so that the model bench, which takes the circuit above that block, keeps its own fixed step, and a nominal run at tt gave the same skews and decisions to the last printed digit.
+
+With the runs ending at 6.4 ns and the 10 ps probes the bench was run as ``signoff sim signoff/pll.toml bbpd --corner C -j 2`` at the three corners at once on this revision before commit (schematic, 20 samples). The CPU time is that of the whole command on the loaded machine.
+
+.. list-table:: bench/bbpd.sp with 20 mismatch samples, this revision (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - offset_ps, worst
+     - 3.155 ps
+     - 5.014 ps
+     - 2.435 ps
+   * - offset_signed_ps, mean and standard deviation
+     - +0.31 ps, 1.62 ps
+     - +0.86 ps, 2.11 ps
+     - -0.39 ps, 1.31 ps
+   * - search_runs, fewest and most, and all runs of the 20 samples
+     - 8 to 10, 179
+     - 10, 200
+     - 10, 200
+   * - CPU time, 20 samples
+     - 10.0 minutes
+     - 10.5 minutes
+     - 11.1 minutes
+
+The worst samples and the spreads agree with the eleven-run search within 0.03 ps, and a corner costs about a third of its time, still above the 8 CPU-minutes aimed at.
 
 Offset in operation
 ~~~~~~~~~~~~~~~~~~~

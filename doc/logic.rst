@@ -418,7 +418,7 @@ Place and route
 The logic is placed and routed by the PDK's stock OpenROAD flow (ORFS, platform ihp-sg13g2) from ``flow/run.sh``, with its settings in ``flow/config.mk`` and its constraints in ``flow/pll_top.sdc``. ORFS reads ``rtl/*.sv`` through Yosys' ``read_slang`` (``SYNTH_HDL_FRONTEND = slang``) and leaves out the cosimulation wrapper. The arithmetic is mapped by Yosys' Booth pass with ripple-carry adders, because ABC did not finish on the stock prefix adders (Design failures, Logic flow).
 
 Floorplan
-   The die is 626.6 µm square at 50% core utilisation, with the platform's 17.5 µm core margin for the power rings, and global placement aims at a density of 0.62. Pins are placed by the flow's pin placer on Metal2 and Metal3. Routing tracks are made at the cell site's pitches (0.48 µm in x, 0.42 µm in y) on Metal1 to Metal5, and global routing takes 30% off every layer's capacity. Fill uses filler cells only.
+   The die is 743.3 µm square at 35% core utilisation, with the platform's 17.5 µm core margin for the power rings, and global placement aims at a density of 0.50. Pins are placed by the flow's pin placer on Metal2 and Metal3. Routing tracks are made at the cell site's pitches (0.48 µm in x, 0.42 µm in y) on Metal1 to Metal5, and global routing takes 30% off every layer's capacity. Fill uses filler cells only.
 
 Clock tree
    Leaves are clustered by 8 at most, because the library's fanout limit of 8 holds on the clock nets too, and buffers are spaced 100 µm apart from the root. Timing repair after the tree runs in ``flow/post_cts.tcl``, which reads the SDC again with the tree built so that the port budgets count from it, repairs setup within 200 passes and hold with a 50 ps margin, and legalises the placement again.
@@ -468,6 +468,8 @@ Flow CPU time                  73.3 min      61.7 min
 =============================  ============  ============  =============
 
 On commit 7e4563e the worst setup slack was -10.58 ns at slow and -0.71 ns at fast, at the band search's ``numerator`` register and the PI filter's ``code``, whose arithmetic takes about 17 ns at slow in one clk_ref cycle. No repair in the flow closes them (Design failures, Logic flow), and the RTL must spread them over more cycles. Hold was 0.203 ns at slow and 0.056 ns at fast. Detailed routing ended with no violation after 5 iterations, and check_antennas found no net or pin violation. The flow took 61.7 CPU-minutes (34 minutes on 2 threads), of which detailed routing took 47, and 73.3 CPU-minutes (39.8 minutes) in the CI run with the machine full, against the 8 CPU-minutes in the architecture's CI budget. The power at typical was 37.2 mW (32.4 mW in the CI run) against the 2 mW that the architecture's budget gives the logic. Of it, 19.5 mW is in the combinational logic, 9.3 mW in the flip-flops and 8.3 mW in the clock tree. The RTL has about 1000 flip-flops, every one clocked on every cycle with no clock gate.
+
+The flow now runs on four threads at 35% core utilisation and a placement density of 0.50, because it starts late in CI beside the transistor loop and its detailed routing set its time. Flow runs by hand on the same RTL (ORFS's own make, machine loaded) took 17.4 minutes at 50%, of which detailed routing took 12.9 minutes (45 CPU-minutes) from 4427 violations, and 15.1 minutes at 35%, of which detailed routing took 9.0 minutes (33 CPU-minutes) from 4080. ``signoff sim signoff/pll.toml flow`` on this revision before commit then gave a worst setup slack of -9.12 ns at slow and -0.19 ns at fast, hold 0.222 and 0.063 ns, no routing or antenna violation, 19001 cells and 32.8 mW, in 15.3 minutes and 45.7 CPU-minutes.
 
 Not run
 -------

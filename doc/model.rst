@@ -29,7 +29,7 @@ Divider chain           delay from the tank's rising zero crossing to div_clk   
                                                                                              biased by the bias block
 ======================  ===================================================================  ================================
 
-The detector search runs one transient at the pins' own skew, two at div 8 ps late and 8 ps early, which give the sign (early high with div late), and six bisection steps, so the flip point is resolved to 0.25 ps. The flip point is the skew (div minus ref at the 50% crossings of the pins) at which ``early`` changes. The bench's run time is described under "Run time" below.
+The detector search runs one transient at the pins' own skew, two at div 8 ps late and 8 ps early, which give the sign (early high with div late), and six bisection steps, so the flip point is resolved to 0.25 ps. The flip point is the skew (div minus ref at the 50% crossings of the pins) at which the decision changes. Each run ends at 5.6 ns, at a fixed 5 ps step, and reads the decision at the SR latch's output q, which early carries only after the next edge of ref. The runs ended at 10.7 ns and read early until this revision. At tt the flip point (-0.885 ps), the sign and the regeneration time (65.9 ps) were unchanged, the decision noise moved from 0.5533 to 0.5534 ps through the slews of the shorter run, and the search took 53 CPU-seconds against 105 (``signoff sim signoff/pll.toml model --corner tt`` before and after the change, machine loaded). The Python loop's calibration then ended one seed elsewhere (bandwidth 1.921 against 1.896 MHz), within the spread described under "Numerical noise of the loops", and the lock sweep gave 9.30 µs in both. A run at slow after the change took 43 CPU-seconds in the search and met the same false lock in the lock sweep (14.0 µs, listed). The bench's run time is described under "Run time" below.
 
 DCO tuning fit
 ~~~~~~~~~~~~~~

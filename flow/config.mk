@@ -24,8 +24,10 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # floorplan
-export CORE_UTILIZATION = 50
-export PLACE_DENSITY    = 0.62
+# At 50% the detailed router started from about 4400 violations and took 13 minutes on four
+# threads, at 35% it took 9, with the worst setup slack at slow within 0.3 ns of the denser die
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY    = 0.50
 export MAKE_TRACKS      = $(PLL_FLOW_DIR)/make_tracks.tcl
 
 # clock tree
@@ -52,4 +54,5 @@ export FASTROUTE_TCL = $(PLL_FLOW_DIR)/fastroute.tcl
 # decap cells as fill after routing break the rules, so fill uses filler cells only
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-export NUM_CORES = 2
+# the flow runs late in CI beside the transistor loop, when most other benches have ended
+export NUM_CORES = 4

@@ -12,4 +12,4 @@ export TMPDIR=/tmp
 # make starts in the work folder, because some steps write beside their working directory
 cd "$work"
 exec make --no-print-directory -f "${FLOW_HOME:?FLOW_HOME is not set}/Makefile" \
-  DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" FLOW_VARIANT=pll NUM_CORES=2 "$target"
+  DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" FLOW_VARIANT=pll NUM_CORES=4 "$target"
