@@ -26,6 +26,16 @@ def stdcell_netlist():
     return pdk_root() / KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
+# The whole transistor loop at tt is the longest run of CI and loads its devices on two threads,
+# which stall when other runs take their cores. The command benches that run beside it lower
+# their priority by this much, so that it keeps its cores and they take the rest.
+BESIDE_WHOLE_LOOP_NICE = 10
+
+
+def yield_to_whole_loop():
+    os.nice(BESIDE_WHOLE_LOOP_NICE)
+
+
 class Corner:
     """The corner that signoff hands a command bench through its environment."""
 

@@ -8,6 +8,8 @@ import sys
 import time
 from pathlib import Path
 
+from bbpll import spice
+
 ROOT = Path(__file__).resolve().parents[1]
 FLOW = ROOT / "flow"
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
@@ -116,6 +118,8 @@ def tool_version(command):
 
 
 def main():
+    # the flow runs beside the whole transistor loop at tt, which sets the end of CI
+    spice.yield_to_whole_loop()
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow" / "bench")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     shutil.rmtree(folder / "orfs", ignore_errors=True)

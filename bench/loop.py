@@ -699,6 +699,8 @@ def model_closed(corner, workdir, coarse, integ, tank, settings, placed, step, c
 def main():
     corner = spice.Corner()
     whole = corner.name in WHOLE_LOOP_CORNERS
+    if not whole:
+        spice.yield_to_whole_loop()
     workdir = corner.dir / "loop"
     log = []
     coarse, integ, slope, runs = choose_presets(corner, workdir, log)

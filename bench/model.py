@@ -509,6 +509,7 @@ def lock_figure(run):
 
 def main():
     corner = spice.Corner()
+    spice.yield_to_whole_loop()
     workdir = corner.dir / "model"
     started = time.time()
     ledger = Ledger()

@@ -134,6 +134,9 @@ Paced step at fast
 Decision read during metastability
    With roff 1 GOhm the slow sample above went on, but one probe lay so close to the falling threshold that the StrongARM's outputs held near 0.54 V for 600 ps, and the SR latch was still at mid-rail when it was read 1.5 ns after the edge, so the run printed 1000. The latch is now read 2.5 ns after the edge.
 
+First decision read at the SR latch too soon
+   When bench/bbpd.sp was shortened to read its first decision at the SR latch's output q instead of early after the retiming edge, the runs first ended at 4.6 ns. At slow the nominal search printed 1000: a probe 0.8 ps from the flip left q undecided at 4.6 ns, because the StrongARM's outp crossed mid-rail 0.38 ns after the pins and q 0.68 ns after them. q is now read 2.5 ns after the pins, at 6.4 ns, as in bench/bbpd_step.sp, before ref falls, and the step grows to 300 ps after the decisive edges, so the longer run adds few time points.
+
 Offset trim without effect
    The trim's MOS capacitors never inverted, and on the latch's internal nodes the whole range was under 1 ps. They now sit on the latch outputs, about 0.8 ps a step.
 
@@ -334,7 +337,7 @@ Coarse search from a fixed band step
    With a fixed band step of 7 MHz the preset search at slow went from coarse 64 (4.693 GHz) to 20 and 24, four whole-loop runs before the fine secant. The search now starts at the band of 5.000 GHz at tt and takes 1/f^2 as linear in the coarse code, with the slope from the last two codes or from the design's coarse step as a share of the tank capacitance.
 
 KLU with d_cosim
-   ``.option klu`` on the whole-loop deck made ngspice end with a segmentation fault at the operating point. The loop runs with the default sparse solver.
+   ``.option klu`` on the whole-loop deck made ngspice end with a segmentation fault at the operating point. The loop ran with the default sparse solver until no transistor run held d_cosim (see "Transistor runs at fast"). With the coupling through ngspice's shared library every run of the loop bench takes KLU, which cut the open-loop run at tt from 120 to 90 CPU-seconds with the same frequency to seven digits.
 
 Model bench
 -----------
@@ -356,6 +359,9 @@ False lock after a last-digit change of the fit
 
 Stage noise without the first Newton attempt
    With ``option noopiter`` in the stage noise runs, the detector's clock inverter (``xdut.clk``) gave 1.406 mV rms instead of 1.426 mV at tt, with the same crossing, because its operating point settled with the latch in the other state. The stage runs keep ngspice's default, and all 17 stages then give the earlier figures to the printed digit.
+
+Noise analysis refused on KLU
+   With ``.option klu`` added to the tank deck of bench/dco.py for the dco and dco_noise benches, dco_noise stopped: ngspice's noise analysis does not run with KLU ("Noise simulation is not (yet) supported with 'option KLU'"). The tank deck keeps the default solver, so the dco, dco_noise and model benches run as before. The dco bench alone took 91 CPU-seconds at tt on KLU against 107, too little to hold a second solver setting for it.
 
 Stale Leeson table
    The Leeson budget in the document "DCO tank" still held the figures of the schematic bank after the drawn bank was extracted (Rp 156, 113 and 222 Ω). It now holds the dco_noise bench's figures on the extracted bank (157, 113 and 225 Ω), and the datasheet takes its table from the same run.
