@@ -127,7 +127,7 @@ schematic, with junction areas and estimated wire loads. Model figures come from
 bench, whose block runs, fit and noise sources are made at the same corner in the same run.
 Limits are the specification's, and a miss is marked.
 
-Run: the whole CI run of commit b98f3c1 (``bash .ci/run`` on a fresh clone, ``signoff run signoff/pll.toml`` and ``signoff run signoff/bank.toml``). A figure marked * misses or was not run.
+Run: the whole CI run of commit d79e170 (``bash .ci/run`` on a fresh clone, ``signoff run signoff/pll.toml`` and ``signoff run signoff/bank.toml``). A figure marked * misses or was not run.
 
 ======================================  ===============  ==========  ==========  ==========  ===================
 Row                                     Limit            tt          slow        fast        Source
@@ -140,17 +140,17 @@ Largest bank capacitance step (aF)      at most 131      75.8        81.9       
 Largest tank device voltage (V)         at most 1.5      1.231       1.163       1.387       transistors, extracted bank
 Differential amplitude (V)                               0.855       0.739       1.056       transistors, extracted bank
 Phase noise at 1 MHz (dBc/Hz)           at most -106     -114.31     -112.39     -114.10     estimate, extracted bank
-Detector static phase error (ps)        at most 6        3.13        5.01        2.44        schematic, 20 samples
+Detector static phase error (ps)        at most 6        3.16        5.01        2.44        schematic, 20 samples
 Output duty cycle (%)                   47 to 53         49.6-50.2   49.5-50.3   49.6-50.3   schematic, 20 samples
 Divider ratio                           32               32          32          32          schematic
-Loop bandwidth, tracking (MHz)          1.4 to 2.6       1.96        1.86        1.99        model
-Integrated jitter (ps rms)              at most 2.0      0.203       0.269       0.177       model
+Loop bandwidth, tracking (MHz)          1.4 to 2.6       1.92        1.89        1.95        model
+Integrated jitter (ps rms)              at most 2.0      0.204       0.270       0.177       model
 Lock from reset (µs)                    at most 10       9.30        14.0*       8.48        model, worst of 32
-Closed-loop phase error (ps)            at most 15       7.92        8.52        5.53        transistors (slow, fast: settling run)
-Model against transistors (%)           at most 20       7.66        8.45        7.34        model against transistors
+Closed-loop phase error (ps)            at most 15       7.91        8.49        6.21        transistors (slow, fast: settling run)
+Model against transistors (%)           at most 20       8.09        8.42        6.47        model against transistors
 Power, closed loop (mW)                 at most 50       23.92                               transistors, whole loop
-Logic setup slack (ns)                  at least 0       -9.36*                              routed logic, worse of slow and fast
-Logic hold slack (ns)                   at least 0       0.056                               routed logic, worse of slow and fast
+Logic setup slack (ns)                  at least 0       -9.12*                              routed logic, worse of slow and fast
+Logic hold slack (ns)                   at least 0       0.063                               routed logic, worse of slow and fast
 Routing and antenna violations          0                0                                   routed logic
 Timing derate (%)                       at least 5       5.0                                 routed logic, read back
 ======================================  ===============  ==========  ==========  ==========  ===================
@@ -170,7 +170,7 @@ The phase noise is an estimate from the impulse sensitivity function and the dev
 .noise densities (dco_noise bench), because ngspice has no periodic noise analysis and its
 devices are silent in transient. The Leeson budget (F = 3, tank Q from the measured amplitude
 and tail current) stands beside it. Both come from the dco_noise bench at every corner in the
-CI run of commit b98f3c1 (extracted bank).
+CI run of commit d79e170, which gave the figures of commit b98f3c1 (extracted bank).
 
 ================================  ==========  ==========  ==========
 At 1 MHz offset (dBc/Hz)          tt          slow        fast

@@ -281,8 +281,8 @@ Once every row had a bench, the built design was read again with its netlists, l
    * - S7
      - CI took 105 of the 120 minutes a run may take.
      - high
-     - The bank bench takes each fine code's capacitance from one AC point, the duty bench starts its tank without an offset and reads it after 3 ns, the detector fault sits on a short sign bench of its own (bbpd_decision_sign), the loop bench runs its side runs beside its longest run, the model bench lost repeated work, and the bank's configuration runs beside the loop's. The detector bench keeps its method and paces its time step near the deciding edges, about 80 CPU-seconds a sample against 225.
-     - CI's table of bench times and its wall time (82 minutes of wall time in the CI run of commit b98f3c1, with the loop bench starting 24 minutes in; listed as ci_time).
+     - The bank bench takes each fine code's capacitance from one AC point, the duty bench starts its tank without an offset and reads it after 3 ns, the detector fault sits on a short sign bench of its own (bbpd_decision_sign), the loop bench runs its side runs beside its longest run, the model bench lost repeated work, and the bank's configuration runs beside the loop's. The detector bench keeps its first-decision method, paces its time step near the deciding edges, reads the decision at the SR latch in runs to 6.4 ns and brackets from 10 ps probes, about 30 CPU-seconds a sample against 225. Every transistor run of the loop bench solves on KLU, the whole loop at tt loads its devices on two threads, and the benches beside it lower their priority. The flow runs on four threads at 35% utilisation.
+     - CI's table of bench times and its wall time (32 minutes of wall time in the CI run of commit d79e170, with the loop bench starting about 8 minutes in; the flow, model and detector benches stay over their own budgets, listed as ci_time).
    * - S8
      - The detector's nominal offset is 10.21 ps at slow devices, 1.14 V and -40 °C.
      - high

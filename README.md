@@ -27,7 +27,7 @@ ref_in 156.25 MHz ─► refrx ─ ref ─┬───────────�
 
 ## Results
 
-Every figure below is from one whole CI run (`bash .ci/run` on a fresh clone of commit b98f3c1 with HOME empty and CI=true: `signoff run signoff/bank.toml` and `signoff run signoff/pll.toml`), unless the row names another run. The bank is drawn, and every bench that holds it simulates its extraction (Magic's capacitance, fingers joined, doc/dco.rst); every other block is its schematic. Limits are the specification's. Model rows come from the model bench, whose block runs are made at the same corner in the same run, the flow rows from the logic routed by the stock OpenROAD flow, and every other row is transistors. Misses and open items stand in `signoff/pending`, and the datasheet (doc/datasheet.rst) holds the same figures with the pins, registers and operating conditions.
+Every figure below is from one whole CI run (`bash .ci/run` on a fresh clone of commit d79e170 with HOME empty and CI=true: `signoff run signoff/bank.toml` and `signoff run signoff/pll.toml`), unless the row names another run. The bank is drawn, and every bench that holds it simulates its extraction (Magic's capacitance, fingers joined, doc/dco.rst); every other block is its schematic. Limits are the specification's. Model rows come from the model bench, whose block runs are made at the same corner in the same run, the flow rows from the logic routed by the stock OpenROAD flow, and every other row is transistors. Misses and open items stand in `signoff/pending`, and the datasheet (doc/datasheet.rst) holds the same figures with the pins, registers and operating conditions.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -40,41 +40,41 @@ Every figure below is from one whole CI run (`bash .ci/run` on a fresh clone of 
 | DCO differential amplitude (printed) | | 0.855 V | 0.739 V | 1.056 V | dco |
 | DCO phase noise at 1 MHz (phase_noise) | at most -106 dBc/Hz | -114.31 | -112.39 | -114.10 | dco_noise, estimate from the ISF and .noise, extracted bank |
 | Leeson estimate at 1 MHz, F = 3 (printed) | | -120.22 | -116.40 | -124.80 | dco_noise |
-| Detector static phase error (pd_offset) | at most 6 ps | 3.13 | 5.01 | 2.44 | bbpd, 20 samples, driven through refrx and div8, time step paced near the decisive edges |
+| Detector static phase error (pd_offset) | at most 6 ps | 3.16 | 5.01 | 2.44 | bbpd, 20 samples, driven through refrx and div8, first decision at the SR latch, time step paced near the decisive edges |
 | Detector decision sign, div 20 ps late and early (bbpd_decision_sign, own row) | 0 errors | 0 | 0 | 0 | bbpd_sign |
 | Output duty cycle (duty_cycle) | 47 to 53% | 49.58 to 50.24 | 49.48 to 50.35 | 49.58 to 50.25 | duty, 20 samples |
 | Divider ratio (divide_ratio, own row) | 32 | 32 | 32 | 32 | divider |
 | Counter tap against the mean of the state pins (printed) | | +12.2 ps | +17.7 ps | +8.8 ps | divider |
 | div8 illegal starts of 16 (div8_self_correcting, own row) | 0 | 0 | 0 | 0 | div8_states |
-| Loop bandwidth in tracking gear (loop_bandwidth) | 1.4 to 2.6 MHz | 1.96 | 1.86 | 1.99 | model, two-lag calibration |
-| Integrated jitter, 10 kHz to 78 MHz (jitter, stretch 1.6) | at most 2.0 ps | 0.203 | 0.269 | 0.177 | model, from device noise |
+| Loop bandwidth in tracking gear (loop_bandwidth) | 1.4 to 2.6 MHz | 1.92 | 1.89 | 1.95 | model, two-lag calibration |
+| Integrated jitter, 10 kHz to 78 MHz (jitter, stretch 1.6) | at most 2.0 ps | 0.204 | 0.270 | 0.177 | model, from device noise |
 | Lock from reset (lock_time) | at most 10 µs | 9.30 | **14.0, missed** (one of 32 runs broke ±15 ps after its lock flag) | 8.48 | model, worst of 32 starting phases and tunings |
-| Closed loop phase error, last 32 cycles (lock_typical) | at most 15 ps | 7.92 | | | loop, whole transistor loop |
-| Closed loop phase error at every corner (lock_corners) | at most 15 ps | 7.92 | 8.52 (settling run) | 5.53 (settling run) | loop: whole transistor loop at tt, settling run at slow and fast |
-| Model against transistors on a phase step (model_agreement) | at most 20% | 7.66 | 8.45 (against the settling run) | 7.34 (against the settling run) | loop |
-| Settled mean error at the detector pins (printed) | | -2.17 ps | -4.16 ps (settling run) | -2.06 ps (settling run) | loop |
-| Ten reference cycles on transistors from lock (printed) | 32, both signs | | 32 in every cycle (by the present count on the run's waveforms; the run's own count read 33), +4117 and -3970 kHz | 32 in every cycle, +3466 and -3086 kHz | loop, whole transistor loop |
+| Closed loop phase error, last 32 cycles (lock_typical) | at most 15 ps | 7.91 | | | loop, whole transistor loop |
+| Closed loop phase error at every corner (lock_corners) | at most 15 ps | 7.91 | 8.49 (settling run) | 6.21 (settling run) | loop: whole transistor loop at tt, settling run at slow and fast |
+| Model against transistors on a phase step (model_agreement) | at most 20% | 8.09 | 8.42 (against the settling run) | 6.47 (against the settling run) | loop |
+| Settled mean error at the detector pins (printed) | | -2.18 ps | -4.16 ps (settling run) | -2.61 ps (settling run) | loop |
+| Ten reference cycles on transistors from lock (printed) | 32, both signs | | 32 in every cycle, +4117 and -3970 kHz | 32 in every cycle, +3063 and -3359 kHz | loop, whole transistor loop |
 | Supply power in closed loop (power) | at most 50 mW | 23.92 | | | loop, analog blocks and kit buffers |
 | Logic bench failures and cases (logic_bench, logic_cases) | 0, at least 3 | 0 of 20 | | | logic, RTL in Icarus around the phase-domain model |
-| Worst setup slack, slow and fast Liberty, 5% derate (flow_setup) | at least 0 ns | **-9.36, missed** (slow; -0.28 at fast) | | | flow, routed logic |
-| Worst hold slack (flow_hold) | at least 0 ns | 0.056 (fast; 0.207 at slow) | | | flow, routed logic |
+| Worst setup slack, slow and fast Liberty, 5% derate (flow_setup) | at least 0 ns | **-9.12, missed** (slow; -0.19 at fast) | | | flow, routed logic |
+| Worst hold slack (flow_hold) | at least 0 ns | 0.063 (fast; 0.222 at slow) | | | flow, routed logic |
 | Routing and antenna violations (flow_violations) | 0 | 0 | | | flow, routed logic |
 | Derate read back from the timing (flow_derate) | at least 5% | 5.00 | | | flow, routed logic |
-| Logic power at typical (printed) | | 32.4 mW | | | flow, OpenSTA, 0.10 toggles a cycle on every input |
+| Logic power at typical (printed) | | 32.8 mW | | | flow, OpenSTA, 0.10 toggles a cycle on every input |
 
 The drawn bank (layout/bank.py, 668.6 µm by 73.0 µm) passes `signoff run signoff/bank.toml` in the same CI run: the kit's KLayout DRC finds nothing, Magic and netgen match its 150 devices and 33 ports, and the row bank_fine_step holds at every corner. The bank bench now takes each fine code's capacitance from one 5 GHz AC point about the code's own operating point, which agreed with the former 256 transients within 0.08 aF on the largest step at every corner (doc/dco.rst). The product coil applies the temperature coefficient of TopMetal2 to the DC part of its resistance only, with the skin-effect part following the square root of resistivity, which moved the phase noise at fast from -111.30 to -114.10 dBc/Hz.
 
-The transistor loop at tt is every analog block as a kit netlist, with the logic's RTL in Icarus and kit buffers between them. The reference enters through the IP's own receiver (refrx), and the logic clock and the frequency counter take their own buffers off both detector pins. The bench measures the DCO in the whole loop with the logic held in reset, sets the coarse and fine presets for 5.000 GHz by secant steps, places the reference 100 ps ahead of the divider and runs an acquire gear (Ki 1/64 LSB, 10 updates) and a faster tracking gear than the product's, both register settings of the product (doc/loop.rst). At slow and fast the specification's two runs take its place: the settling run with the behavioural DCO and divider fitted at the corner, with refrx, div8's output stage, the detector and the logic real, run for 104 reference cycles after release, and ten reference cycles on the whole transistor loop started in lock. At fast any XSPICE instance in a transistor deck brought the time step down to about 0.15 ps, so no transistor run holds one: the open-loop runs hold the codes with constant sources, and the closed runs reach the logic, run once in Icarus, through ngspice's shared library, with external code sources stepped at each interpolated reference edge (doc/loop.rst, Coupling to the logic). Every transistor run kept 259 to 287 time points a nanosecond. The settling run's divider counts the behavioural tank's zero crossings interpolated between time points, so its phase is read to 0.008 ps where the former bridge read it in steps of one time step. `make loop CORNER=tt` prints each stage and, in the closed runs, every reference cycle with its phase error while it runs.
+The transistor loop at tt is every analog block as a kit netlist, with the logic's RTL in Icarus and kit buffers between them. The reference enters through the IP's own receiver (refrx), and the logic clock and the frequency counter take their own buffers off both detector pins. The bench measures the DCO in the whole loop with the logic held in reset, sets the coarse and fine presets for 5.000 GHz by secant steps, places the reference 100 ps ahead of the divider and runs an acquire gear (Ki 1/64 LSB, 10 updates) and a faster tracking gear than the product's, both register settings of the product (doc/loop.rst). At slow and fast the specification's two runs take its place: the settling run with the behavioural DCO and divider fitted at the corner, with refrx, div8's output stage, the detector and the logic real, run for 104 reference cycles after release, and ten reference cycles on the whole transistor loop started in lock. At fast any XSPICE instance in a transistor deck brought the time step down to about 0.15 ps, so no transistor run holds one: the open-loop runs hold the codes with constant sources, and the closed runs reach the logic, run once in Icarus, through ngspice's shared library, with external code sources stepped at each interpolated reference edge (doc/loop.rst, Coupling to the logic). Every transistor run solves on KLU, and the whole loop at tt loads the kit's devices on two threads, which took it from about 3 to about 5 reference cycles a minute. The settling run's divider counts the behavioural tank's zero crossings interpolated between time points, so its phase is read to 0.008 ps where the former bridge read it in steps of one time step. `make loop CORNER=tt` prints each stage and, in the closed runs, every reference cycle with its phase error while it runs.
 
-In the CI run the loop bench at slow stopped on a count of 33 in its ten transistor cycles. The DCO's periods were all within 199.5 to 200.2 ps: the divider's delay at slow had become two DCO periods, so each divider edge fell on a DCO edge and the count between divider edges moved one DCO edge from one period to the next. The count now places each divider edge among the DCO edges with its fraction, and on the same run's waveforms gives 32 in all 13 periods (doc/failures.rst, Ten-cycle count on a DCO edge). The slow figures in the table are from that run, whose settling run, model comparison and corrections were complete. A run of the loop bench at slow on commit a947f8f (`signoff sim signoff/pll.toml loop --corner slow`) then counted 32 in every period and met lock_corners (8.52 ps) and model_agreement (8.45%).
+The count of the ten transistor cycles places each divider edge among the DCO edges with its fraction, because at slow the divider's delay is two DCO periods and its edges fall on DCO edges (doc/failures.rst, Ten-cycle count on a DCO edge). It counted 32 in every period at slow and fast in the CI run.
 
-The lock time at slow missed in the CI run: one of the 32 runs of the model bench's lock sweep (tuning 1.5 MHz low, phase 800 ps) flagged lock at 6.85 µs and then broke ±15 ps (23.3 ps), which the sweep counts as its full 14 µs. This is the lock detector's known false lock on three clean windows (lock_detector_false_lock, design review K1 and S3), met here because the coil's temperature model and the counter tap moved the slow fit. A run of the model bench at every corner on commit 35732de, whose detector deck no longer holds the bbpd bench's step pacing, met the same run and the same 14.0 µs at slow (with 1.87 MHz, 0.268 ps at slow, and every other row met), so lock_time stands on the open list until the lock detector is repaired.
+The lock time at slow misses: one of the 32 runs of the model bench's lock sweep (tuning 1.5 MHz low, phase 800 ps) flagged lock at 6.85 µs and then broke ±15 ps (23.3 ps), which the sweep counts as its full 14 µs. This is the lock detector's known false lock on three clean windows (lock_detector_false_lock, design review K1 and S3), met since the coil's temperature model and the counter tap moved the slow fit, and again in the CI run of commit d79e170, so lock_time stands on the open list until the lock detector is repaired.
 
-The detector bench keeps its search of eleven decisions, each the first after the operating point, and paces the time step near 5 ps only around the edges that decide, which cut one sample from about 225 to about 80 CPU-seconds and moved the nominal offset by 0.004, 0.08 and 0.20 ps at tt, slow and fast (doc/detector.rst). A bench of one transient a sample (bbpd_step, outside the rows) measures the detector in operation, one decision a reference cycle: it reads -2.24, -2.53 and -1.72 ps, 1.5 to 3.2 ps from the first-decision figures, because the latch's tail node does not return to its operating point between decisions. The detector's nominal offset at slow devices, 1.14 V and -40 °C is 9.58 ps. Its cause is the latch's sampling delay, which follows the latch's headroom and grows most at slow and cold against the fixed delay on the div path that cancels it at the three corners. A latch that races the ref and div edges brought the nominal offset there to -0.28 ps, but its mismatch spread reached 7.91 ps, so it was not kept (doc/failures.rst, four attempts; listed).
+The detector bench searches from probes 10 ps either side of the pins' own skew and reads each first decision from the operating point at the SR latch 2.5 ns after the pins, in runs that end at 6.4 ns with the time step paced near 5 ps only around the deciding edges. A sample takes 8 runs at tt and 10 at slow and fast against the former 11 runs to 10.7 ns, about 30 CPU-seconds against 80, and the nominal offset stayed within 0.15 ps of the former search (doc/detector.rst). A bench of one transient a sample (bbpd_step, outside the rows) measures the detector in operation, one decision a reference cycle: it reads -2.24, -2.53 and -1.72 ps, 1.5 to 3.2 ps from the first-decision figures, because the latch's tail node does not return to its operating point between decisions. The detector's nominal offset at slow devices, 1.14 V and -40 °C is 9.58 ps. Its cause is the latch's sampling delay, which follows the latch's headroom and grows most at slow and cold against the fixed delay on the div path that cancels it at the three corners. A latch that races the ref and div edges brought the nominal offset there to -0.28 ps, but its mismatch spread reached 7.91 ps, so it was not kept (doc/failures.rst, four attempts; listed).
 
 The logic (rtl/) holds the sequencer, the two-edge Gray frequency counter with the Johnson pick, the count-and-compute band search that presets the fine integrator, the pull-in, acquire and tracking gears, the sign-sign loop-gain calibration, the run-length lock detector and the 8-bit register block (doc/logic.rst). The counter now takes the tspc level through a tap of five kit buffers whose delay follows the state pins' (12, 18 and 9 ps later than their mean at tt, slow and fast), and the logic bench's johnson_wrap case runs at each corner's measured delays: 4, 30 and 2 of 400 windows read two counts off, against 39 at tt without the tap. Its bench closes the loop around the phase-domain model in Icarus and runs 20 cases, with a reset test on every output and a Yosys synthesis with no latch. The model bench (doc/model.rst) fits the DCO, divider and detector at the corner, sizes each noise source from .noise and the dco_noise bench, and runs the Python phase-domain loop for bandwidth and jitter and the logic's own RTL for lock time.
 
-Four planted faults, each a patch applied to a copy by signoff, are checked in every run: div8's self-correcting term taken from the wrong stage (div8_self_correcting), the counter's Johnson pick inverted (logic_bench) and the detector's output buffer on the wrong latch node (bbpd_decision_sign, a three-cycle detector run that replaced the model bench as its catch) in signoff/pll.toml, and the one-LSB fine unit's gate via stack starting a level too high in layout/bank.py (lvs) in signoff/bank.toml. In the CI run of commit b98f3c1 the three faults of signoff/pll.toml and the one of signoff/bank.toml were caught.
+Four planted faults, each a patch applied to a copy by signoff, are checked in every run: div8's self-correcting term taken from the wrong stage (div8_self_correcting), the counter's Johnson pick inverted (logic_bench) and the detector's output buffer on the wrong latch node (bbpd_decision_sign, a three-cycle detector run that replaced the model bench as its catch) in signoff/pll.toml, and the one-LSB fine unit's gate via stack starting a level too high in layout/bank.py (lvs) in signoff/bank.toml. In the CI run of commit d79e170 the three faults of signoff/pll.toml and the one of signoff/bank.toml were caught.
 
 `make crossings` runs each block's shortest bench once at the crossings of the ranges, outside CI (doc/crossings.rst). Every row those benches carry was met there except the detector's nominal offset at slow devices and cold (listed). `make drift` runs the DCO with the bias block and the loop's loads for 400 ns at tt (0.08 fine LSB of drift after 60 ns, doc/dco.rst).
 
@@ -82,14 +82,14 @@ Four planted faults, each a patch applied to a copy by signoff, are checked in e
 
 One run of `signoff run signoff/pll.toml --release` on commit 23acd18 (the circuits and logic of the CI run of commit 4211167, with the model bench's stage-noise runs in folders of their own) ended SIGNOFF FAIL: 15 of the 23 specification items passed, and the three planted faults of signoff/pll.toml were caught. `signoff run signoff/bank.toml --release` on the same commit ended SIGNOFF PASS (DRC clean, LVS matched, the extraction checked, bank_fine_step met at every corner, the layout fault caught). The items that stopped the release, and where each stands in the CI run of this revision:
 
-| Item | In the release run | In the CI run of commit b98f3c1 |
+| Item | In the release run | In the CI run of commit d79e170 |
 |---|---|---|
-| loop_bandwidth | 2.91 MHz at fast, missed | 1.96, 1.86 and 1.99 MHz at tt, slow and fast, met |
+| loop_bandwidth | 2.91 MHz at fast, missed | 1.92, 1.89 and 1.95 MHz at tt, slow and fast, met |
 | lock_time | 10.58 µs at tt and 11.39 µs at slow, missed | 9.30 and 8.48 µs at tt and fast, 14.0 µs at slow on one false lock, missed, listed |
-| lock_corners | not measured at fast: every transistor run of the loop there falls to time steps below 0.2 ps | 7.92, 8.52 and 5.53 ps, met |
-| model_agreement | not measured at fast, for the same reason | 7.66, 8.45 and 7.34%, met |
-| flow_setup | no flow bench yet | -9.36 ns at slow and -0.28 ns at fast, missed, listed with five attempts |
-| flow_hold, flow_violations, flow_derate | no flow bench yet | hold 0.056 ns, no violation, derate 5.00%, met |
+| lock_corners | not measured at fast: every transistor run of the loop there falls to time steps below 0.2 ps | 7.91, 8.49 and 6.21 ps, met |
+| model_agreement | not measured at fast, for the same reason | 8.09, 8.42 and 6.47%, met |
+| flow_setup | no flow bench yet | -9.12 ns at slow and -0.19 ns at fast, missed, listed with five attempts |
+| flow_hold, flow_violations, flow_derate | no flow bench yet | hold 0.063 ns, no violation, derate 5.00%, met |
 
 Every other row and part that is not yet met stands in signoff/pending with its reason, and a release waits for them too. The row with three or more recorded attempts that still misses is flow_setup (five attempts, doc/failures.rst, Logic flow; the two RTL attempts, -0.70 and -1.34 ns at slow, are not kept because they lengthen the band search past the lock-time margin at slow), and it is not yet shown out of reach, because the multiplications can overlap the counting windows. lock_time, met by the fourth and fifth of its attempts in the CI run of commit f691f26 (doc/failures.rst, Lock time), misses again at slow on the lock detector's known false lock, whose repair is the lock detector's own.
 
@@ -109,7 +109,7 @@ Run the tests as CI does (installs what it needs, builds the logic image, the Ve
 bash .ci/run
 ```
 
-The whole CI run of commit b98f3c1 (a fresh clone with HOME empty and CI=true, on 8 cores) took 82 minutes of wall time and 432 CPU-minutes, with other runs beside it for part of that time (a 20-sample detector run on three cores for its first 12 minutes and a model bench run at every corner on three cores for 20 minutes). It ended SIGNOFF PASS for signoff/bank.toml in about 2 minutes, beside the loop's configuration, and SIGNOFF FAIL for signoff/pll.toml: 20 of 24 specification items passed and the three planted faults were caught, 266 pytest tests passed, and .ci/run exited 1. The four failed items were flow_setup (listed), lock_time at slow (since listed, see Results), and lock_corners and model_agreement at slow, where the loop bench stopped on its ten-cycle count (since repaired, see Results). .ci/run prints the time of every bench at its end (tools/bench_cpu.py). In that run, in CPU-minutes a corner as printed by the command benches, or in minutes summed over each deck's runs: the loop bench 47.6 at tt, 29.6 at slow and 37.0 at fast (architecture: 30, 15, 15), the flow bench 88.1 on two threads (52.8 minutes of wall time), the model bench 17.8 to 19.1 (8), dco_noise 8.2 to 8.5 (5), the bbpd bench 33 to 45 minutes over its 20 samples (6), the duty bench 3.2 to 3.9 (10), div8_states 3.3 to 4.1, divider 1.0 to 1.1, dco 6.0 to 7.3 minutes, the planted faults 7 minutes in all. signoff starts the benches in the order of the rows of the locked limits file, so the loop bench began 24 minutes into the run, after the sampled detector and duty rows, and its whole transistor loop at tt then set the end. This misses the 45 minutes of the architecture and the specification's aim of 30, and stands on the open list (ci_time).
+The whole CI run of commit d79e170 (a fresh clone with HOME empty and CI=true, on 8 cores, nothing else running) took 32 minutes of wall time (1967 s). It ended SIGNOFF PASS for signoff/bank.toml beside the loop's configuration, and SIGNOFF OPEN for signoff/pll.toml: 22 of 24 specification items passed, the two that missed (lock_time at slow and flow_setup) are on the open list, and the three planted faults were caught. 269 pytest tests passed, and .ci/run exited 0. .ci/run prints the time of every bench at its end (tools/bench_cpu.py). In that run, in CPU-minutes a corner as printed by the command benches, or in minutes summed over each deck's runs (architecture's budget in brackets): the loop bench 29.2 at tt (30), 13.8 at slow and 16.5 at fast (15), the flow bench 39.5 on four threads in 20.5 minutes of wall time (20), the model bench 8.6 to 9.4 (8), dco_noise 4.4 to 4.7 (5), the bbpd bench 10.5 to 11.5 minutes over its 20 samples (6), the duty bench 1.5 to 2.0 (10), div8_states 1.8 to 2.1, divider 0.5 to 0.6, dco 2.1 to 2.6, the logic bench 0.8 and the planted faults 4 minutes in all. signoff starts the benches in the order of the rows of the locked limits file, so the loop bench began about 8 minutes into the run, and its whole transistor loop at tt, which loads the kit's devices on two threads, took 14 minutes. The model bench, the flow and the loop's settling runs at slow and fast lower their priority (nice 10) while they run beside it, because in a first attempt with every bench at the same priority the machine's load reached 14 and the whole loop ran at one reference cycle in 50 s; that run was stopped. The CI run is within the architecture's 45 minutes, not yet within the specification's aim of 30, and the flow, model and detector benches stay over their own budgets (ci_time).
 
 Other targets: `make flow` (the logic through the stock OpenROAD flow, the flow bench), `make plots PLOT_RUN=build/signoff/pll` (the datasheet's plots from a whole run's folder), `make striped_coil` (the dco and dco_noise benches with the striped-conductor coil at every corner, outside CI), `make layout` (the bank's GDS from layout/bank.py), `make extract` (Magic's extraction through `signoff extract` and the fingers joined), `make layout-plot`, `make bank_bench` (the bank alone at `CORNER`), `make dco`, `make dco_noise`, `make model`, `make bbpd`, `make bbpd_step`, `make bbpd_sign`, `make duty`, `make divider`, `make div8_states` (one bench at `CORNER`, default tt), `make drift` (the 400 ns start-drift run at tt) and `make crossings` (the crossings of the ranges), both outside CI, `make model-loop` and `make model-plot` (the behavioural loop), `make logic-sim`, `make logic-bench` and `make logic-synth` (logic testbenches, the logic bench, synthesis), `make tables` (gm/ID and delay tables from the kit's models).
 
