@@ -327,6 +327,9 @@ Lock at fast in the settling run
 Ten-cycle count on a DCO edge
    In the CI run of commit b98f3c1 the loop bench at slow stopped with a count of 33 in its ten transistor cycles, where the run of commit 51a3e2f had counted 32 in every cycle. The counts were 32, 33, 32 and 31 over four divider periods of 6.397 to 6.400 ns, and every DCO period was 199.5 to 200.2 ps, so no cycle was gained or lost. The divider's delay from the DCO at slow had become 399.4 ps, two DCO periods, with the counter tap's buffers on div4, so each divider edge fell within a fraction of a picosecond of a DCO edge, and counting the DCO edges between two divider edges moved one DCO edge from one period to the next as the correction shifted the phase. Each divider edge is now placed on the DCO's cycle count with its fraction between the two DCO edges around it, and the count of a period is the rounded difference. On the same run's waveforms this gives 32 in all 13 periods, and a test with divider edges 0.05 ps either side of DCO edges checks it, with an extra cycle still counted as 33.
 
+Two-thread loop stalled under full load
+   The first CI run with the whole loop at tt on two ngspice threads had every command bench at the same priority. The three model benches, the loop's settling and ten-cycle runs at slow and fast and the flow on four threads took the machine's load to 14 on 8 cores, and the whole loop ran at one reference cycle in about 50 s against 12 s on a machine loaded to 6, because its two threads wait for each other at every device load. That run was stopped after 21 minutes. The benches that run beside it now lower their priority (nice 10), and in the next CI run the whole loop took 14 minutes and CI 32.
+
 Logic clocked twice per reference edge
    The adc_bridge that brings ref_clk, early and rst_n into d_cosim had an undefined band between 0.4 and 0.6 vdd. d_cosim passed the unknown state to Icarus, which took both 0 to x and x to 1 as rising edges, so the logic ran twice each reference cycle: the filter updated on single decisions every cycle, and the acquire gear lasted half the cycles set. A settling run at slow changed the fine code on consecutive reference edges, where the same logic alone in Icarus updates on every second one. The bridge now switches at vdd/2 with no undefined band. Attempts 1 to 9 above ran with the fault.
 

@@ -3,7 +3,7 @@ Loop bench
 
 The loop bench (``bench/loop.py``, bench ``loop`` in the sign-off configuration) closes the PLL around a 100 ps phase step at each corner and compares the behavioural model with it. Every run starts from preset coarse and fine codes that the bench measures on the whole transistor loop at that corner, so that the loop settles phase rather than frequency. At tt the whole loop runs on transistors. At slow and fast, where the whole loop would take more than 30 CPU-minutes, the specification's two runs take its place: a settling run with a behavioural DCO and divider, and ten reference cycles on transistors alone from lock.
 
-Every run feeds the reference through a 100 Ohm source and a kit inverter chain (sg13g2_inv_2, sg13g2_inv_4) with 40 ps edges, uses trap integration with a 3.9 ps maximum step and sets ``num_threads=1``. The itail trim is at its reset code 00 and the detector's trim at mid-code 1000 in every run. No run that holds transistors holds an XSPICE instance, because at fast a single one brings the time step down to about 0.15 ps (Design failures, Transistor runs at fast).
+Every run feeds the reference through a 100 Ohm source and a kit inverter chain (sg13g2_inv_2, sg13g2_inv_4) with 40 ps edges, uses trap integration with a 3.9 ps maximum step and the KLU solver. The whole loop at tt loads the kit's devices on two threads (``num_threads=2``), every other run on one. The itail trim is at its reset code 00 and the detector's trim at mid-code 1000 in every run. No run that holds transistors holds an XSPICE instance, because at fast a single one brings the time step down to about 0.15 ps (Design failures, Transistor runs at fast).
 
 Coupling to the logic
 ---------------------
@@ -223,3 +223,5 @@ CPU time
 --------
 
 The architecture's budgets for this bench are 30 CPU-minutes at tt and 15 at slow and fast. On commit 51a3e2f, with the machine loaded by other runs (a load of about 8 on 8 cores), the bench took 49.25 CPU-minutes at tt, 28.98 at slow and 34.88 at fast, so it missed at tt by 19.3 minutes, at slow by 14.0 and at fast by 19.9 minutes. Every transistor run kept 259 to 287 time points a nanosecond: the presets took three open-loop runs at tt and slow and four at fast, of 7255 to 7962 points each, the whole loop at tt 102311 points and the ten-cycle runs 22911 (slow) and 25469 (fast). At tt the coupling takes about as long as d_cosim did: on the same 22 reference cycles (coarse 53, fine 130.04, logic released after 2.5 cycles) the run with d_cosim took 36994 points and 20.8 CPU-minutes, and the coupled run 36686 points in the same wall time (its CPU time was not recorded), with the same early bit and fine code at every edge (hand runs outside the bench, this branch before merge). Their phase errors differ by a constant 15 ps from the first edge on, which follows from the start: the d_cosim run held its codes at zero for its first 20 ps.
+
+Every transistor run now solves the extracted bank's matrix with KLU. On the open-loop run at coarse 57 and fine 128 at tt (7255 time points, hand runs with signoff's header, machine loaded) the default solver took 120 CPU-seconds and KLU 90, with the same frequency to seven digits and divider edges within 0.002 ps. On KLU, two threads took 48 s of wall time against 90 s on one for about the same CPU time, and two runs gave the same frequency and edges to every printed digit. Three and four threads took no less wall time on that machine. In the CI run of commit d79e170 (extracted bank) the bench then took 29.2 CPU-minutes at tt, the whole loop on two threads in 14 minutes of wall time, 13.8 at slow and 16.5 at fast, and gave lock_typical 7.91 ps, lock_corners 8.49 and 6.21 ps at slow and fast, and model_agreement 8.09, 8.42 and 6.47%. tt and slow are within 0.03 ps and 0.45 points of the CI run of commit b98f3c1 on the default solver. At fast the lock figure moved from 5.53 to 6.21 ps and the mean error from -2.06 to -2.61 ps, so that corner's settling run follows the solver's rounding at the level of the detector's hysteresis. The model bench, the flow and the loop bench at slow and fast lower their priority while they run beside the whole loop at tt (Design failures, Two-thread loop stalled under full load).
