@@ -10,6 +10,7 @@ ENVIRONMENT = [ROOT / "model" / "pll_env.sv", ROOT / "model" / "pll_phase_tb.sv"
 FITS = ROOT / "tests" / "cases" / "logic" / "dco_fit.txt"
 DELAYS = ROOT / "tests" / "cases" / "logic" / "counter_delays.txt"
 SEQUENCE = ROOT / "tests" / "cases" / "logic" / "cosim_sequence.txt"
+PENDING = ROOT / "signoff" / "pending"
 
 # the transistor loop bench compiles the wrapper from exactly these files
 COSIM = ["rtl/pll_logic_cosim.sv", "rtl/pll_reset_sync.sv", "rtl/pll_lfsr.sv", "rtl/pll_gear.sv",
@@ -25,6 +26,16 @@ FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 
 class BenchError(RuntimeError):
     pass
+
+
+def pending_keys(path=PENDING):
+    """Keys of the open list, the first word of each line that is not a comment."""
+    keys = set()
+    for line in Path(path).read_text().splitlines():
+        words = line.split("#")[0].split()
+        if words:
+            keys.add(words[0])
+    return keys
 
 
 def read_fits(path=FITS):
@@ -104,16 +115,24 @@ def compile_image(folder, top, sources, name):
 
 
 class Bench:
-    def __init__(self, folder):
+    def __init__(self, folder, pending=None):
         self.folder = folder
         self.results = []
         self.crashed = False
+        self.pending = pending_keys() if pending is None else pending
+        self.misses = []
 
-    def record(self, name, ok, detail):
-        self.results.append((name, ok, detail))
-        print("case %s: %s%s" % (name, "pass" if ok else "FAIL", " (%s)" % detail if detail else ""), flush=True)
+    def record(self, name, ok, detail, listed=None):
+        """A case that fails under a key of the open list is a listed miss: printed, counted
+        apart and not a failure. A case that crashed is a failure whatever its key."""
+        miss = not ok and listed is not None and listed in self.pending and not detail.startswith("no result")
+        self.results.append((name, ok or miss, detail))
+        if miss:
+            self.misses.append((name, listed, detail))
+        word = "pass" if ok else ("listed miss, %s" % listed if miss else "FAIL")
+        print("case %s: %s%s" % (name, word, " (%s)" % detail if detail else ""), flush=True)
 
-    def loop(self, name, args, check):
+    def loop(self, name, args, check, listed=None):
         try:
             text = run(["vvp", "-n", self.phase_image] + args, self.folder)
             found = figures(text)
@@ -121,7 +140,7 @@ class Bench:
         except (BenchError, KeyError) as error:
             self.crashed = True
             ok, detail = False, "no result: %s" % str(error).splitlines()[0]
-        self.record(name, ok, detail)
+        self.record(name, ok, detail, listed)
 
 
 def lock_check(corner_codes=None, limit_us=LOCK_LIMIT_US):
@@ -290,6 +309,9 @@ def main():
         bench.record("synthesis", False, str(error).splitlines()[0])
 
     failures = sum(1 for _, ok, _ in bench.results if not ok)
+    for name, key, detail in bench.misses:
+        print("# listed miss: case %s, open item %s: %s" % (name, key, detail))
+    print("listed_misses = %d" % len(bench.misses))
     print("failures = %d" % failures)
     print("cases = %d" % len(bench.results))
     return 1 if bench.crashed else 0

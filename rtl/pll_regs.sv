@@ -54,7 +54,8 @@ module pll_regs (
   input  logic [6:0]        coarse,
   input  logic [7:0]        cal_kp,
   input  logic [7:0]        fine,
-  input  logic [7:0]        progress
+  input  logic [7:0]        progress,
+  input  logic [7:0]        flags
 );
 
   localparam int WRITABLE = 37;
@@ -78,9 +79,9 @@ module pll_regs (
       13:      return 8'h05;
       14:      return 8'd64;
       15:      return 8'h01;
-      16:      return 8'd34;
+      16:      return 8'd160;
       17:      return 8'h0E;
-      18:      return 8'd34;
+      18:      return 8'd160;
       19:      return 8'h08;
       20:      return 8'd78;
       21:      return 8'd104;
@@ -93,9 +94,9 @@ module pll_regs (
       28:      return 8'd12;
       29:      return 8'd24;
       30:      return 8'd128;
-      31:      return 8'd8;
-      32:      return 8'd5;
-      33:      return 8'd8;
+      31:      return 8'h26;
+      32:      return 8'hF9;
+      33:      return 8'd14;
       34:      return 8'd4;
       35:      return 8'd255;
       36:      return 8'h80;
@@ -127,6 +128,7 @@ module pll_regs (
         6'h32:   rdata <= cal_kp;
         6'h33:   rdata <= fine;
         6'h34:   rdata <= progress;
+        6'h35:   rdata <= flags;
         default: rdata <= '0;
       endcase
   end

@@ -52,6 +52,7 @@ module pll_top (
   logic [7:0]        cal_kp;
   logic              cal_limit;
   logic [7:0]        fine;
+  logic              cal_settled, cal_guard, search_again;
 
   pll_reset_sync reset_sync (
     .clk        (clk_ref),
@@ -112,7 +113,8 @@ module pll_top (
     .coarse         (coarse),
     .cal_kp         (cal_kp),
     .fine           (fine),
-    .progress       ({4'd0, pull, track, researches})
+    .progress       ({4'd0, pull, track, researches}),
+    .flags          ({5'd0, search_again, cal_guard, cal_settled})
   );
 
   pll_sequencer sequencer (
@@ -256,6 +258,11 @@ module pll_top (
     for (int k = 0; k < 15; k++)
       fine = fine + (fine_t[k] ? 8'd16 : 8'd0);
   end
+
+  // status flags at 0x35, driven by their blocks as they are built
+  assign cal_settled  = 1'b0;
+  assign cal_guard    = 1'b0;
+  assign search_again = 1'b0;
 
   assign bias_en = enable;
   assign fail    = cal_fail || sat_fail;

@@ -116,3 +116,20 @@ def test_state_delays_reach_the_counter(tmp_path):
     assert found["counter_state_race"] > 0 and found["counter_errors"] == 0, found
     with pytest.raises(logic.BenchError):
         logic.run(["vvp", "-n", image, "+st_rise_ps=280,280,280"], tmp_path)
+
+
+def test_pending_keys_reads_first_words(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# a comment\n\npll:spec:lock_time   missed at slow\nlock_detector_handover   text # more\n")
+    assert logic.pending_keys(path) == {"pll:spec:lock_time", "lock_detector_handover"}
+
+
+def test_a_failing_case_under_an_open_item_is_a_listed_miss(tmp_path, capsys):
+    bench = logic.Bench(tmp_path, pending={"lock_detector_handover"})
+    bench.record("listed", False, "lock 12.8 us", listed="lock_detector_handover")
+    bench.record("unlisted", False, "lock 12.8 us", listed="not_on_the_list")
+    bench.record("crashed", False, "no result: vvp failed", listed="lock_detector_handover")
+    bench.record("plain", False, "x")
+    assert [ok for _, ok, _ in bench.results] == [True, False, False, False]
+    assert bench.misses == [("listed", "lock_detector_handover", "lock 12.8 us")]
+    assert "case listed: listed miss, lock_detector_handover (lock 12.8 us)" in capsys.readouterr().out
