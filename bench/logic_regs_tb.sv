@@ -33,7 +33,7 @@ module logic_regs_tb;
       4: return 8'd32;   5: return 8'd255;  6: return 8'd12;   7: return 8'd9;
       8: return 8'd128;  9: return 8'h05;   10: return 8'd128; 11: return 8'h0C;
       12: return 8'd128; 13: return 8'h05;  14: return 8'd64;  15: return 8'h01;
-      16: return 8'd160;  17: return 8'h0E;  18: return 8'd160;  19: return 8'h08;
+      16: return 8'd40;   17: return 8'h00;  18: return 8'd40;   19: return 8'h0A;
       20: return 8'd78;  21: return 8'd104; 22: return 8'h80;  23: return 8'h06;
       24: return 8'd10;  25: return 8'd99;  26: return 8'd55;  27: return 8'd8;
       28: return 8'd12;  29: return 8'd24;  30: return 8'd128; 31: return 8'h26;

@@ -79,10 +79,10 @@ module pll_regs (
       13:      return 8'h05;
       14:      return 8'd64;
       15:      return 8'h01;
-      16:      return 8'd160;
-      17:      return 8'h0E;
-      18:      return 8'd160;
-      19:      return 8'h08;
+      16:      return 8'd40;
+      17:      return 8'h00;
+      18:      return 8'd40;
+      19:      return 8'h0A;
       20:      return 8'd78;
       21:      return 8'd104;
       22:      return 8'h80;
