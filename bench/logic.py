@@ -4,6 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from model import budget
+
 ROOT = Path(__file__).resolve().parents[1]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 ENVIRONMENT = [ROOT / "model" / "pll_env.sv", ROOT / "model" / "pll_phase_tb.sv"]
@@ -11,6 +13,9 @@ FITS = ROOT / "tests" / "cases" / "logic" / "dco_fit.txt"
 DELAYS = ROOT / "tests" / "cases" / "logic" / "counter_delays.txt"
 SEQUENCE = ROOT / "tests" / "cases" / "logic" / "cosim_sequence.txt"
 PENDING = ROOT / "signoff" / "pending"
+MODEL_NOISE = ROOT / "tests" / "cases" / "logic" / "model_noise.txt"
+CELL_LIBERTY = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
+                / "sg13g2_stdcell_typ_1p20V_25C.lib")
 
 # the transistor loop bench compiles the wrapper from exactly these files
 COSIM = ["rtl/pll_logic_cosim.sv", "rtl/pll_reset_sync.sv", "rtl/pll_lfsr.sv", "rtl/pll_gear.sv",
@@ -19,7 +24,9 @@ COSIM = ["rtl/pll_logic_cosim.sv", "rtl/pll_reset_sync.sv", "rtl/pll_lfsr.sv", "
 F_TARGET = 5.0e9
 LOCK_LIMIT_US = 10.0
 PHASE_LIMIT_PS = 15.0
-KP_PER_PAIR_HZ = 8.0e3
+CALIBRATION_BAND = (0.5, 1.5)
+MODEL_COLUMNS = ("inv_f2_base", "inv_f2_coarse", "inv_f2_fine", "dco_jitter_fs", "pd_sigma_ps", "pd_offset_ps",
+                 "ref_jitter_fs", "div_delay_ps", "cal_kp_m", "kp_exponent")
 STATES = {"RESET": 0, "BIAS_WAIT": 1, "BAND_SEARCH": 2, "ACQUIRE": 3, "TRACK": 4, "FAIL": 5}
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 
@@ -69,6 +76,30 @@ def delay_args(delays):
             "+st_fall_ps=" + ",".join("%.1f" % value for value in delays["fall"])]
 
 
+def read_model_noise(path=MODEL_NOISE):
+    """Corner name to the model bench's fitted tuning, noise and calibrated Kp, from the case table."""
+    table = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split("#")[0].split()
+        if not words:
+            continue
+        if len(words) != len(MODEL_COLUMNS) + 1:
+            raise BenchError("%s: a corner needs %d figures: %s" % (Path(path).name, len(MODEL_COLUMNS), line))
+        table[words[0]] = dict(zip(MODEL_COLUMNS, (float(word) for word in words[1:])))
+    if set(table) != {"tt", "slow", "fast"}:
+        raise BenchError("%s: figures for %s, not tt, slow and fast" % (Path(path).name, ", ".join(sorted(table))))
+    return table
+
+
+def model_noise_args(figures):
+    """Plusargs of the environment for one corner of the model bench, with the detector's flip point
+    turned into the environment's offset as the model bench's lock sweep does."""
+    return ["+inv_f2_base=%.6e" % figures["inv_f2_base"], "+inv_f2_coarse=%.6e" % figures["inv_f2_coarse"],
+            "+inv_f2_fine=%.6e" % figures["inv_f2_fine"], "+dco_jitter_fs=%.4f" % figures["dco_jitter_fs"],
+            "+pd_sigma_ps=%.4f" % figures["pd_sigma_ps"], "+pd_offset_ps=%.4f" % -figures["pd_offset_ps"],
+            "+ref_jitter_fs=%.2f" % figures["ref_jitter_fs"], "+div_delay_ps=%.2f" % figures["div_delay_ps"]]
+
+
 def tuning(f_min_ghz, f_max_ghz, fine_step_khz):
     """1/f^2 = base + coarse * code + fine * code, f_min at coarse 127 and fine 0, f_max at 0 and 255."""
     fine = -2.0 * fine_step_khz * 1e3 / F_TARGET ** 3
@@ -89,11 +120,6 @@ def ideal_codes(base, coarse, fine):
 
 def tuning_args(base, coarse, fine):
     return ["+inv_f2_base=%.6e" % base, "+inv_f2_coarse=%.6e" % coarse, "+inv_f2_fine=%.6e" % fine]
-
-
-def nominal_kp(fine_step_khz):
-    """Tracking Kp mantissa (exponent -2) for 8 kHz a decision pair."""
-    return KP_PER_PAIR_HZ / 2 / (fine_step_khz * 1e3) * 1024
 
 
 def figures(text):
@@ -218,33 +244,128 @@ def main():
     bench.loop("range_below_target", tuning_args(low, coarse, fine) + ["+run_us=8"], search_fail_check)
     bench.loop("dead_oscillator", ["+dco_dead=1", "+run_us=6"], search_fail_check)
 
-    # calibration from four times too high and too low, frozen, and one that cannot converge
-    kp = nominal_kp(fits["tt"][2])
+    # 5 GHz beyond the slow rail by 5 counts of the double window, inside the reset tolerance of 10,
+    # locks at coarse 127, and 20 counts beyond it fails the search
+    try:
+        details, ok = [], True
+        count_hz = F_TARGET / 3328
+        for name, counts in (("inside", 5), ("beyond", 20)):
+            fine_code = 128 - counts * count_hz / (fits["tt"][2] * 1e3)
+            rail = 1.0 / F_TARGET ** 2 - coarse * 127 - fine * fine_code
+            found = figures(run(["vvp", "-n", bench.phase_image] + tuning_args(rail, coarse, fine)
+                                + ["+run_us=14", "+seed=13"], folder))
+            if name == "inside":
+                passed, detail = lock_check({127})(found)
+            else:
+                passed, detail = search_fail_check(found)
+            ok = ok and passed
+            details.append("%s: %s" % (name, detail))
+        bench.record("rail_band_tolerance", ok, "; ".join(details))
+    except (BenchError, KeyError) as error:
+        bench.crashed = True
+        bench.record("rail_band_tolerance", False, "no result: %s" % str(error).splitlines()[0])
 
-    def calibration_check(found):
-        ratio = found["cal_kp_m"] / kp
-        return 0.7 <= ratio <= 1.4 and found["cal_limit"] == 0, "Kp mantissa %d, %.2f of %.1f" % (
-            found["cal_kp_m"], ratio, kp)
-    bench.loop("calibration_from_high", ["+mode=preset", "+reg_kp_trk_m=%d" % round(4 * kp), "+run_us=100"],
-               calibration_check)
-    bench.loop("calibration_from_low", ["+mode=preset", "+reg_kp_trk_m=%d" % round(kp / 4), "+run_us=100"],
-               calibration_check)
-    bench.loop("calibration_frozen", ["+mode=preset", "+reg_control=63", "+reg_kp_trk_m=%d" % round(4 * kp),
-                                      "+run_us=30"],
-               lambda found: (found["cal_kp_m"] == round(4 * kp), "Kp mantissa %d" % found["cal_kp_m"]))
+    # calibration at the model bench's tt noise, from four times the nominal and a quarter of it
+    noise = read_model_noise()["tt"]
+    environment = model_noise_args(noise)
+    kp = noise["cal_kp_m"] * 2.0 ** (noise["kp_exponent"] - budget.KP_RESET[1])
 
-    # a target below any correlation that the loop reaches drives the gain to its ceiling
+    def direction_check(start):
+        def check(found):
+            ratio = found["cal_kp_m"] / kp
+            toward = found["cal_kp_m"] < start if start > kp else found["cal_kp_m"] > start
+            ok = (toward and CALIBRATION_BAND[0] <= ratio <= CALIBRATION_BAND[1] and found["cal_limit"] == 0
+                  and int(found["status_flags"]) & 3 == 1 and found["locked"] == 1)
+            return ok, "Kp mantissa %d from %d, %.2f of %.2f, cal_settled at %.1f us, flags %d" % (
+                found["cal_kp_m"], start, ratio, kp, found["cal_settled_us"], found["status_flags"])
+        return check
+    for name, start in (("calibration_from_high", round(4 * kp)), ("calibration_from_low", round(kp / 4))):
+        bench.loop(name, environment + ["+mode=preset", "+reg_kp_trk_m=%d" % start, "+reg_cal_block=10",
+                                        "+run_us=400"], direction_check(start))
+    bench.loop("calibration_frozen", environment + ["+mode=preset", "+reg_control=63",
+                                                    "+reg_kp_trk_m=%d" % round(4 * kp), "+run_us=30"],
+               lambda found: (found["cal_kp_m"] == round(4 * kp) and int(found["status_flags"]) & 1 == 0,
+                              "Kp mantissa %d, flags %d" % (found["cal_kp_m"], found["status_flags"])))
+
+    # a target below any correlation that the loop reaches holds the gain at its ceiling
     def limit_check(found):
-        return (found["cal_limit"] == 1 and found["cal_kp_m"] == 255,
-                "Kp mantissa %d, limit %d" % (found["cal_kp_m"], found["cal_limit"]))
-    bench.loop("calibration_cannot_converge", ["+mode=preset", "+reg_cal_target=-100", "+run_us=60"], limit_check)
+        return (found["cal_limit"] == 1 and found["cal_kp_m"] == 255 and int(found["status_flags"]) & 1 == 0,
+                "Kp mantissa %d, limit %d, flags %d" % (found["cal_kp_m"], found["cal_limit"], found["status_flags"]))
+    bench.loop("calibration_cannot_converge", environment + ["+mode=preset", "+reg_cal_target=-100",
+                                                             "+reg_cal_block=6", "+run_us=30"], limit_check)
 
-    # a reference phase step loses lock and the loop locks again
+    # each setting the calibration cannot use, written while locked
+    def guard_check(found):
+        ok = (found["locked"] == 1 and found["lock_losses"] == 0 and found["state"] == STATES["TRACK"]
+              and int(found["status_flags"]) & 2 == 2)
+        return ok, "locked %d, %d losses, Kp mantissa %d, flags %d" % (
+            found["locked"], found["lock_losses"], found["cal_kp_m"], found["status_flags"])
+    for name, writes in (("lag_order", ["cal_lag=98"]), ("lag_equal", ["cal_lag=102"]), ("lag_a_zero", ["cal_lag=32"]),
+                         ("kp_min_zero", ["cal_kp_min=0"]), ("start_above_max", ["cal_kp_max=20"]),
+                         ("min_above_max", ["cal_kp_min=60", "cal_kp_max=50"]), ("start_below_min", ["kp_trk_m=0"])):
+        bench.loop("calibration_guard_" + name, environment + ["+mode=preset", "+reg_cal_block=10", "+late_us=10",
+                                                               "+run_us=40"] + ["+late_reg_" + w for w in writes],
+                   guard_check)
+
+    # a 1 ns reference phase step loses lock and the loop locks again in its band
     def relock_check(found):
         ok = (found["lock_losses"] >= 1 and found["locked"] == 1 and found["state"] == STATES["TRACK"]
-              and 0 < found["relock_us"] <= LOCK_LIMIT_US)
-        return ok, "%d losses, relock %.2f us" % (found["lock_losses"], found["relock_us"])
+              and 0 < found["relock_us"] <= LOCK_LIMIT_US and found["searches"] == 1 and found["search_again"] == 0)
+        return ok, "%d losses, relock %.2f us, %d searches" % (
+            found["lock_losses"], found["relock_us"], found["searches"])
     bench.loop("loss_and_relock", ["+ref_step_ps=1000", "+ref_step_us=12", "+run_us=24"], relock_check)
+
+    # a preset 30 bands low slips in short runs, so only the count can refuse lock and send it back to the search
+    def far_preset_check(found):
+        ok, detail = lock_check(limit_us=14.0)(found)
+        ok = (ok and found["search_again"] == 1 and found["searches"] == 1 and found["lock_losses"] == 0
+              and 0 < found["research_us"] < found["lock_time_us"])
+        return ok, detail + ", search again at %.2f us" % found["research_us"]
+    bench.loop("preset_far_below", ["+mode=preset", "+preset_band_offset=30", "+run_us=16"], far_preset_check)
+
+    # the same with the acquire gear ended at the first alternation, so that the tracking gear runs its
+    # lock windows before two counts can send the loop back; the short gear need not lock after the search
+    def short_gear_check(found):
+        ok = (found["search_again"] == 1 and found["searches"] == 1 and found["research_us"] > 0
+              and (found["lock_time_us"] < 0 or found["lock_time_us"] > found["research_us"]))
+        return ok, "first lock %.2f us, search again at %.2f us" % (found["lock_time_us"], found["research_us"])
+    bench.loop("preset_far_below_short_gear", ["+mode=preset", "+preset_band_offset=30", "+reg_acq_step=0",
+                                               "+run_us=8"], short_gear_check)
+
+    # a residual forced on the first hand-over, at the decision noise of the model's slow fit, where a
+    # drifting phase can still give short runs
+    noise = ["+pd_sigma_ps=0.85", "+dco_jitter_fs=5.0", "+ref_jitter_fs=400"]
+
+    def handover_check(found):
+        ok, detail = lock_check()(found)
+        ok = ok and found["lock_losses"] == 0 and found["lock_time_us"] > found["handover_us"] > 0
+        return ok, detail + ", %.2f us after the hand-over, %d losses" % (
+            found["lock_time_us"] - found["handover_us"], found["lock_losses"])
+    for residual in (0.15, 0.3):
+        for sign, word in ((1, "high"), (-1, "low")):
+            bench.loop("handover_%s_%.2f" % (word, residual), noise + [
+                "+handover_offset_lsb=%.2f" % (sign * residual), "+run_us=14", "+seed=%d" % (21 if sign > 0 else 22)],
+                handover_check)
+
+    # a hand-over 100 LSB (12 MHz) off slips in runs of about 200 decisions with counts still in band
+    bench.loop("handover_far", ["+handover_offset_lsb=100", "+run_us=20"], lock_check(limit_us=20.0))
+
+    # a dco moved five bands after lock needs a new search
+    def far_step_check(found):
+        ok = (found["lock_losses"] >= 1 and found["locked"] == 1 and found["state"] == STATES["TRACK"]
+              and found["search_again"] == 1 and found["searches"] == 2 and 0 < found["relock_us"] <= LOCK_LIMIT_US
+              and found["fail"] == 0)
+        return ok, "%d losses, search again at %.2f us, relock %.2f us, coarse %d" % (
+            found["lock_losses"], found["research_us"], found["relock_us"], found["coarse"])
+    bench.loop("dco_step_far", ["+dco_step_bands=5", "+dco_step_us=12", "+run_us=24"], far_step_check)
+
+    # window and target rewritten one byte at a time while locked, to twice their values
+    def rewrite_check(found):
+        ok = (found["locked"] == 1 and found["lock_losses"] == 0 and found["state"] == STATES["TRACK"]
+              and found["searches"] == 1)
+        return ok, "%d losses, state %d" % (found["lock_losses"], found["state"])
+    bench.loop("rewrite_while_locked", ["+late_us=10", "+late_reg_window=208", "+late_reg_target_low=0",
+                                        "+late_reg_target_high=13", "+run_us=16"], rewrite_check)
 
     # reference phase through the johnson wrap, with the counter's input delays of each corner
     try:
@@ -275,6 +396,21 @@ def main():
         bench.crashed = True
         bench.record("registers", False, "no result: %s" % str(error).splitlines()[0])
 
+    # the band search's multicycle operands held up to each capture, over random searches
+    try:
+        image = compile_image(folder, "pll_band_search_match_tb",
+                              [ROOT / "tests" / "rtl" / "pll_band_search_match_tb.sv",
+                               ROOT / "tests" / "cases" / "rtl_reference" / "pll_band_search_reference.sv"] + RTL,
+                              "pll_band_search_match_tb")
+        found = figures(run(["vvp", "-n", image, "+searches=600", "+seed=7"], folder))
+        bench.record("search_multicycle_operands",
+                     found["hold_failures"] == 0 and found["hold_checks"] >= 1000 and found["searches"] >= 600,
+                     "%d captures over %d searches, %d with an operand changed" % (
+                         found["hold_checks"], found["searches"], found["hold_failures"]))
+    except (BenchError, KeyError) as error:
+        bench.crashed = True
+        bench.record("search_multicycle_operands", False, "no result: %s" % str(error).splitlines()[0])
+
     # the cosimulation wrapper's codes for a fixed decision sequence, against the recorded revision
     try:
         text = run(["vvp", "-n", sequence_image], folder)
@@ -295,9 +431,10 @@ def main():
         bench.crashed = True
         bench.record("top_skip_matches_wrapper", False, "no result: %s" % str(error).splitlines()[0])
 
-    # synthesis with no latch
-    script = ("read_slang %s; synth -top pll_top; select -assert-none t:*latch* t:*LATCH*; stat"
-              % " ".join(str(path) for path in RTL))
+    # synthesis with no latch, the clock gates mapped to the kit's cell as in the flow
+    script = ("read_liberty -lib %s; read_slang -D SYNTHESIS %s; synth -top pll_top; "
+              "select -assert-none t:*latch* t:*LATCH*; stat"
+              % (CELL_LIBERTY, " ".join(str(path) for path in RTL)))
     log = folder / "synth.log"
     try:
         run(["yosys", "-q", "-l", log, "-p", script], folder)

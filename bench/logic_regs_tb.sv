@@ -166,10 +166,40 @@ module logic_regs_tb;
     read_register(8'h31, value);
     expect_register("coarse status", value, {1'b0, coarse});
     for (int address = WRITABLE; address < 64; address++)
-      if (address < 8'h30 || address > 8'h34) begin
+      if (address < 8'h30 || address > 8'h35) begin
         read_register(address, value);
         expect_register($sformatf("unused address %0d", address), value, 8'h00);
       end
+
+    // calibration guard at 0x35 bit 1, set while a register holds a value the calibration cannot use
+    write_register(16, 8'd40);
+    write_register(31, 8'h26);
+    write_register(34, 8'd4);
+    write_register(35, 8'd255);
+    read_register(8'h35, value);
+    expect_register("flags with usable calibration settings", value, 8'h00);
+    for (int k = 0; k < 8; k++) begin
+      int address;
+      logic [7:0] written, usable;
+      case (k)
+        0: begin address = 31; written = 8'h62; usable = 8'h26; end
+        1: begin address = 31; written = 8'h66; usable = 8'h26; end
+        2: begin address = 31; written = 8'h20; usable = 8'h26; end
+        3: begin address = 34; written = 8'd0;  usable = 8'd4;  end
+        4: begin address = 35; written = 8'd0;  usable = 8'd255; end
+        5: begin address = 35; written = 8'd20; usable = 8'd255; end
+        6: begin address = 34; written = 8'd100; usable = 8'd4; end
+        default: begin address = 16; written = 8'd0; usable = 8'd40; end
+      endcase
+      write_register(address, written);
+      read_register(8'h35, value);
+      expect_register($sformatf("guard after writing %h to %0d", written, address), value, 8'h02);
+      read_register(address, value);
+      expect_register($sformatf("read back of %0d", address), value, written);
+      write_register(address, usable);
+      read_register(8'h35, value);
+      expect_register($sformatf("guard after restoring %0d", address), value, 8'h00);
+    end
 
     // trims reach their outputs
     write_register(36, 8'hB2);

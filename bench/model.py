@@ -23,10 +23,10 @@ REF_FLOOR_DBC = -150.0
 LEESON_F = 3.0
 PN_OFFSET = 1e6
 
-# tracking gains in the logic's format, m * 2^(e - 8) fine LSB a decision. The calibration
-# starts the Kp mantissa here, and Ki follows it at 2^-6 of Kp.
-KP_START = (160, -2)
-KI_TRACK = (160, -8)
+# tracking gains in the logic's format, m * 2^(e - 8) fine LSB a decision, from the RTL's reset
+# values like the calibration's settings
+KP_START = budget.KP_RESET
+KI_TRACK = budget.KI_RESET
 
 # detector search: bracket at the pins, then this many bisection steps
 BRACKET = 8e-12
@@ -578,10 +578,16 @@ def main():
     print("# model detector: flip at %.3f ps (resolved to %.3f ps), sign %+d, regeneration %.1f ps; divider delay %.1f ps"
           % (detector.offset * 1e12, detector.resolution * 1e12, detector.sign, detector.tau * 1e12, div_delay * 1e12))
     cal = budget.CALIBRATION
-    print("# model loop: calibration lags %d and %d, target %d/128, block 2^%d, kp mantissa per seed %s, "
-          "detector rms %.1f fs, modulation %.2f fs"
-          % (cal.lag_a, cal.lag_b, cal.target, cal.block, " ".join(str(k) for k in tracking.kp_m),
-             tracking.error_rms * 1e15, tracking.amplitude * 1e15))
+    print("# model loop: the RTL's reset values (%s): calibration lags %d and %d, target %d/128, block 2^%d, "
+          "mantissa %d to %d; tracking Kp %d at 2^%d, Ki %s at 2^%d"
+          % (budget.REGISTERS.relative_to(ROOT), cal.lag_a, cal.lag_b, cal.target, cal.block, cal.kp_min, cal.kp_max,
+             KP_START[0], KP_START[1], "following Kp" if budget.KI_FOLLOW else KI_TRACK[0], KI_TRACK[1]))
+    block_us = (1 << cal.block) * budget.T_REF * 1e6
+    print("# model loop: kp mantissa per seed %s, cal_settled after %s blocks of %.0f us, detector rms %.1f fs, "
+          "modulation %.2f fs"
+          % (" ".join(str(k) for k in tracking.kp_m),
+             " ".join("%d" % ((c + 1) >> cal.block) if c >= 0 else "none" for c in tracking.settled_at),
+             block_us, tracking.error_rms * 1e15, tracking.amplitude * 1e15))
     print("# model loop: decision correlation after calibration %s, calibrated difference %+.4f"
           % (" ".join("%d: %+.4f" % (lag, float(np.mean(tracking.correlation[lag]))) for lag in range(1, 11)),
              float(np.mean(cal.statistic(tracking.correlation)))))

@@ -31,7 +31,7 @@ The plan was reviewed before design by working concrete cases through it: headro
      - A 42 ns first search window decides a trial 42 MHz off wrongly, and a binary search ends off target with cal_fail low.
      - high
      - Windows that resolve 3 MHz, nearest band by a half-band offset or count-and-compute, re-search on fine saturation, FAIL with its own status bit.
-     - Built in ``pll_band_search`` (doc/logic.rst, Band search). The logic bench's cases count_within_one, band_edge, fine_saturation_research, fine_saturation_fail and the range that cannot reach 5.0 GHz. A DCO more than about two bands beyond the fine range is not seen by the re-search rule (listed, research_far_beyond).
+     - Built in ``pll_band_search`` (doc/logic.rst, Band search). The logic bench's cases count_within_one, band_edge, fine_saturation_research, fine_saturation_fail and the range that cannot reach 5.0 GHz. A DCO more than about two bands beyond the fine range, which the re-search rule does not see, is caught by the lock detector's count: two full windows in a row more than two bands off return the sequencer to BAND_SEARCH (cases preset_far_below and dco_step_far).
    * - 5
      - A reference edge inside the Gray counter's clock-to-output delay after the Johnson wrap reads 8 counts off.
      - high
@@ -186,13 +186,13 @@ The loop-gain calibration was changed from one lag to the difference of two (doc
    * - C1
      - The reset values (lag 8 alone, target 5/128, blocks of 2^8) calibrate the Python loop at tt to a Kp mantissa near 63 (44 to 88 over 8 seeds), about 0.7 MHz, below the bandwidth row. The row is met only with the model's settings, and the lock sweep runs the reset values.
      - high
-     - None yet. The model's settings (0x1F = 0x26, target -7, blocks of 2^14, start 160) as reset values need the logic bench's calibration cases to run at the measured noise.
-     - Listed (calibration_registers).
+     - The model's settings are the reset values (0x1F = 0x26, target -7/128, blocks of 2^14), with the tracking gains as mantissa 40 at exponent 0, the model's 160 at -2. The model bench reads them from the RTL, and the logic bench's calibration cases run the environment at the noise the model bench fits.
+     - Row loop_bandwidth on the reset values in the model bench at every corner, and the logic bench's calibration cases (document "Loop logic", section Loop-gain calibration).
    * - C2
      - From the reset start of 34, the model's settings take about 26 blocks of 2^14 decisions (2.7 ms) to reach the steady gain, while lock is flagged within about 10 µs. No status bit says that the calibration has settled.
      - medium
-     - None yet. A start near the steady gain, shorter first blocks and a settled status bit.
-     - Listed (calibration_settling).
+     - The reset start is the model's steady gain (40 at exponent 0), and ``cal_settled`` (0x35, bit 0) is set after four reversals of the step direction since the last load. The Python loop from reset settled after 6 to 17 blocks (0.63 to 1.78 ms).
+     - The model bench's printed block of settling per seed; the logic bench's calibration cases print when the bit is set.
    * - C3
      - The calibrated gain of one part wanders by about ±20% (tt, blocks 16 to 80, 8 seeds: 131 to 203), and a slow-like part frozen at its low tail (146) gives 1.35 MHz. The bench averages four seeds.
      - medium
@@ -206,23 +206,23 @@ The loop-gain calibration was changed from one lag to the difference of two (doc
    * - C5
      - Lags written in the wrong nibbles (0x1F = 0x62) or equal lags drive the gain to its ceiling or make every product zero, and nothing rejects them.
      - low
-     - None yet. The register table states that lag a is the longer lag.
-     - Listed (calibration_guards).
+     - Lags in the wrong order or equal run as the reset pair (6 and 2) and set ``cal_guard`` (0x35, bit 1) while they are held. The register reads back as written.
+     - Logic bench guard cases, written while locked, and the register testbench.
    * - C6
      - A lag a of 0 reads the history's last bit and acts as lag 16, which the model rejects, so the mirror test cannot cover it.
      - low
-     - None yet.
-     - Listed (calibration_guards).
+     - A lag a of 0 runs as the reset pair and sets ``cal_guard``.
+     - Logic bench guard case and the RTL against model test.
    * - C7
      - cal_limit is set by a step that lands exactly on a bound without clamping, a start above cal_kp_max is never pulled to it, and cal_kp_min of 0 allows a tracking Kp of 0.
      - low
-     - None yet. Strict compares, a clamped start and a floor of 1.
-     - Listed (calibration_guards).
+     - cal_limit is set only when a step is held at a bound, a start outside the bounds begins at the nearer bound, and a floor or ceiling of 0 runs as 1, each flagged by ``cal_guard``.
+     - RTL against model test (exact landing on a bound), logic bench guard cases.
    * - C8
      - The RTL against model test covers blocks 2 to 5 and targets up to 5, and never cal_limit, lag a of 0, lag b at or above lag a, active low or a load in mid-run.
      - low
-     - None yet.
-     - Listed (calibration_guards).
+     - The test runs 11 settings, among them the guard cases, a hold and a restart in mid-block, and compares the limit, settled and guard bits too.
+     - pytest, tests/test_rtl.py.
 
 Review of the lock detector's change
 ------------------------------------
@@ -241,13 +241,13 @@ The lock detector was changed from the plan's four clean windows to three, and t
    * - K1
      - Three windows flag lock while a residual drift still crosses the noise band. A hand-over with -0.2 LSB (24 kHz) at tt, seed 2, flagged lock at 3.45 µs with the phase still moving, lost it on a run of 129 at 4.29 µs, and the pull-in gear then swung the phase to -26.3 and +23.7 ps. Five of 36 hand-overs at 0.15 to 0.2 LSB failed the ±15 ps rule after the flag with three windows, none with four.
      - high
-     - None yet. Four windows again with the lock-time margin found elsewhere, and a loss of lock that returns to the end of the acquire ramp instead of the pull-in gear.
-     - Listed (lock_detector_false_lock). The model bench's lock sweep from reset did not meet the case.
+     - Four windows again, and lock needs the last full 104-cycle count within ±4 counts of the target. The acquire ramp stops at the first stage whose Kp is no larger than the tracking Kp and ends on a settled window.
+     - Logic bench cases handover_high and handover_low at 0.15 and 0.30 LSB, and the model bench's lock sweep at every corner (no run left ±15 ps after its flag).
    * - K2
      - With a hand-over residual of ±0.3 LSB (36 kHz) the first run in tracking lasts 797 to 876 decisions, and the overshoot that follows either reaches the second-run limit (lock at 12.84 µs) or is flagged at the turnaround and lost (22.8 ps). All 8 such runs failed, while the old limit of 255 locked all 8 at 8.41 to 9.84 µs.
      - medium
-     - None yet. A bound on the hand-over residual, or an exit on the first run over about 255 back to the last acquire stage with the integrator kept.
-     - Listed (lock_detector_handover).
+     - The last ramp stage runs its own updates and hands over on a settled window, which bounds the residual. Forced residuals of ±0.3 to ±1.0 LSB at slow noise locked within 0.65 to 8.92 µs after the hand-over with no loss after the flag.
+     - Logic bench cases handover_high_0.30 and handover_low_0.30, and handover_far (100 LSB).
    * - K3
      - The logic document gave the slipping loop's runs as 1.25e9/Δf decisions and its limits as 4.9 and 1.2 MHz. Runs in the environment were 374 to 442 at 6.0 MHz (left TRACK) and 226 to 240 at 11.0 MHz (never left).
      - low
@@ -256,8 +256,8 @@ The lock detector was changed from the plan's four clean windows to three, and t
    * - K4
      - Run-length lock cannot tell frequency. A coarse preset 30 bands low (about 200 MHz off) locked at 3.04 µs with runs of 11 to 12 decisions and never lost lock. Runs stay under lock_run up to about 100 MHz off. This is the plan's detector, not the change.
      - medium
-     - None yet. Lock qualified by a frequency-counter window within about 3 MHz of the target.
-     - Listed (lock_frequency_blind).
+     - Lock is qualified by the last full 104-cycle count within ±4 counts (about ±12 MHz), and a count outside that band while locked loses lock.
+     - Logic bench cases preset_far_below and preset_far_below_short_gear, and the planted fault lock_ignores_count.
 
 Review of the built design
 --------------------------

@@ -224,6 +224,12 @@ Clock groups dropped the Gray bound
 Setup repair without a bound
    Stock repair after the clock tree took 269 s and inserted 679 buffers, and repair after global routing took 219 s more, while the worst slack at slow moved from -9.2 to -10.9 ns. Repair is now bounded by count (200 passes after the tree, none after global routing, a tenth of the failing endpoints).
 
+Carry select folded into a ripple carry
+   The band search's divider first compared and subtracted its 60-bit remainder in 12-bit sections, each formed for both incoming carries, inside a function. The flow's area-driven ABC script folded the sections back into one ripple carry, and the path into the remainder took 10.4 ns at slow after placement. The section sums and carries are now wires with the keep attribute, which the mapping preserves, and the same path took 5.9 ns at slow in a synthesis of the block alone with the flow's ABC script, timed by OpenSTA without wires. The filter's adds are built the same way.
+
+Multicycle paths that matched no register
+   The first multicycle paths named the counter's count registers ``counter.count\[*``, which OpenSTA matched to no cell, so the paths from the count kept one cycle. The pattern is now ``counter.count?*``. OpenSTA reports such a pattern only as warning STA-0349, so the flow's logs must be read for it after a change to the SDC.
+
 Setup missed at slow
    The band search's ``NUMERATOR`` step computes a 26 by 26 bit product and its multiple by 254 in one clk_ref cycle, and the PI filter adds, clamps, adds and clamps again in one cycle. At the slow corner with ripple-carry adders these paths take about 17 ns against 6.4 ns, and no sizing or buffering closes them. The fix belongs to the RTL (a multiplier that takes several cycles, or a pipeline stage in the filter, with matching multicycle paths). Attempts:
 
@@ -240,9 +246,106 @@ Setup missed at slow
    As the fourth, with the filter's top clamps taken from the signs  -1.34 ns at slow, +0.76 ns at fast,
    of the sums against a headroom registered on the first edge       routed
    (not kept)
+   Squares and 254 (top² - N0²) in the counting windows, the bottom  -4.42 ns at slow after placement, at
+   count's products and the fine preset on three-cycle paths, both   the divider, stopped in detailed
+   integrator outcomes of a pair in its first cycle                  routing
+   As the sixth with the divider's sections kept and the count's     -3.81 ns at slow at the calibration's
+   multicycle paths matched                                          sum, -0.61 ns at the filter's
+                                                                     integrator outcome, +0.75 ns at fast,
+                                                                     routed, 19 533 cells
+   As the seventh with both codes of a pair formed in its second     +0.64 ns at the filter after the
+   cycle and the filter's adds in four kept sections                 clock tree without wires, stopped in
+                                                                     detailed routing
+   As the eighth with the integrator outcomes held unclamped and     -4.01 ns at slow at the calibration's
+   clamped in the second cycle                                       sum, +0.06 ns at the filter, +0.27 ns
+                                                                     at the band search, +0.75 ns at fast,
+                                                                     routed, 20 873 cells
    ================================================================  ======================================
 
    The fourth and fifth attempts changed the RTL and kept its results bit for bit (the filter against the previous filter over 40 000 random cycles, the search over 400 random searches), and the logic bench passed. The worst path left runs from the gear's ``halvings`` register through the lowered exponent and the step shift into the filter's integrator. It was not kept, because the shift-add multipliers lengthen the band search by 63 cycles (0.40 µs), and lock_time at slow is 9.92 µs against 10 µs. It returns once the multiplications overlap the search's counting windows.
+
+   The sixth to ninth attempts are the design described in document "Loop logic", sections "Band search" and "Filter". The search takes 465 cycles from ``start`` to ``done`` with the reset values, as before. Against the previous revision, the filter agreed bit for bit over 40 000 random cycles with gains changed in a pair's first cycle, and over 40 000 more with gains changed on any edge when the previous filter was given every gain one cycle later. The loop core agreed over 60 000 random cycles and the search over 1000 random searches, where at a rail ``cal_fail`` follows the signed rule instead of the previous unsigned comparison. The logic bench passed. Each figure is one run of ``SIGNOFF_DIR=<folder> python3 -m bench.flow`` on the working tree of commit 148c326, with the other blocks as they stood (extracted layout of the logic, slow and fast liberty). In the ninth the filter's and the search's paths meet at slow, and every path that misses ends in the calibration's ``gain_cal`` block.
+
+Loop logic
+----------
+
+Calibration reset values that did not calibrate
+   The calibration's reset values (lag 8 alone, a target of 5/128, blocks of 2^8 and a start of 34 at exponent -2) were found in the phase-domain environment at its default decision noise of 100 fs. The model bench measures 353 to 850 fs, and with that noise the Python loop calibrated those values to 0.63 to 0.95 MHz, below the bandwidth row's 1.4 MHz. The model bench met the row only on settings that no register held at reset. The model's settings (lags 6 and 2, a target of -7/128, blocks of 2^14) are now the reset values, the tracking gains moved to 40 at exponent 0 and Ki at -6 so that four times the nominal fits the 8-bit mantissa, the model bench reads all of them from ``pll_regs``, and the logic bench's calibration cases run at the model bench's fitted noise.
+
+Calibration settings run as written
+   Lags written in the wrong order or equal drove the gain to a rail or gave no correlation, a ``cal_lag_a`` of 0 read the history's last bit as lag 16, a ``cal_kp_min`` of 0 allowed a tracking Kp of 0, a start above ``cal_kp_max`` was never pulled to it, and ``cal_limit`` was set by a step that landed exactly on a bound. These values are now replaced by usable ones and flagged in ``cal_guard``, and ``cal_limit`` follows a step held at a bound. While these were mended, a write of ``cal_block`` below the decisions already counted in a block was found to let the block counter run on to its 16-bit wrap, a block of 65 536 decisions whose sum could reach the limit of its 18-bit register. The block now ends at once when the count reaches or passes its length.
+
+Lock flagged on a slipping DCO
+   The run-length lock detector flagged lock on a DCO about 100 MHz from its target. A preset 30 bands low locked at 3.04 µs with runs of 11 to 12 decisions and never lost lock, because a phase that slips a cycle every few reference cycles also gives short runs. Lock now also needs the last full count of the frequency counter within ±4 counts of the target, a count outside that band loses lock, and two counts in a row more than two bands off return the sequencer to BAND_SEARCH with ``search_again``.
+
+Lock flagged on a drifting hand-over
+   With three lock windows and the earlier tracking gains (Kp 34 at exponent -2), a hand-over forced with a residual of 0.15 to 0.2 LSB flagged lock while the phase still drifted and then broke ±15 ps after the flag in 5 of 36 runs of the phase-domain environment. Lock now takes four windows, and the tracking gains of 40 at exponent 0 take a residual below their Kp of 0.156 LSB without a drift. Residuals of up to ±1.0 LSB forced at the slow fit's noise locked without a loss.
+
+Residual of the acquire ramp not bounded
+   The ramp shifted to tracking on the update after its last halving, so the final gains never acted and the hand-over carried what the stage before had left. Residuals of ±0.3 LSB forced on that hand-over, with the earlier tracking gains, locked as late as 12.84 µs or lost lock after the flag. The last stage now runs its updates and ends on a settled window like the others, and the ramp stops at the first stage whose Kp is no larger than the calibrated tracking Kp.
+
+Far DCO kept in ACQUIRE or TRACK
+   A DCO more than about two bands beyond the fine range slipped in runs shorter than the 64 saturated updates of the re-search rule and stayed in ACQUIRE, and a tracking gear more than 9.8 MHz off made runs under the second-run limit of 255 and stayed in TRACK without lock. Two far counts now start a new search from either state. A hand-over forced 100 LSB (12.1 MHz) off still stayed in TRACK for 30 µs with counts of 4, inside the lock band, and runs of about 200, so the second-run limit is now 128, which catches offsets up to 19.5 MHz.
+
+Preset testbench without a divider clock
+   ``pll_top_preset_tb`` tied div_count low. Its counts of zero lay more than two bands off, so the product went back to BAND_SEARCH and 1274 of 1500 cycles differed from the wrapper. The testbench now drives div_count at exactly 156.25 MHz, which counts the target.
+
+Lock time with the fourth window
+   With the rest of the RTL as in commit 148c326 and the model bench's figures of that commit, the fourth window and the count qualifier took the lock sweep from 7.87, 8.07 and 7.46 µs to 8.07, 8.28 and 7.67 µs at slow, tt and fast. A ramp of 7 halvings that handed over after its last halving gave 7.66, 7.46 and 7.46 µs, but left hand-over residuals up to 0.36 LSB at slow against 0.19 LSB with 9 halvings. The ramp that stops at the tracking gain and ends its last stage on a settled window gave 7.87, 7.66 and 7.46 µs with residuals from -0.16 to +0.22 LSB, and is kept.
+
+Netlist and RTL apart from time zero
+   The first gate-level activity run reached TRACK 1.3 µs before the same testbench on the RTL, and its band search went straight to band 56 where the RTL tried 57 first. ``rst_n`` was low from time zero, so the netlist's flip-flops were reset at once and ``bias_en`` rose at 0 ns, while the RTL's ``always_ff`` blocks saw no falling edge and stayed unknown until the first clk_ref edge at 6.4 ns. The DCO then started 6.4 ns later in the RTL run, div8's phase differed by 70 ps and the first window counted one more. The testbench now holds ``rst_n`` high at time zero and lowers it at 1 ns, and both runs print the same figures.
+
+RTL changed under a running flow
+   A flow bench run by hand on a working tree synthesised ``rtl/`` in its first minute, and 20 minutes later its activity run compiled the RTL again for the comparison with the netlist. The files had changed in between, so the two runs differed (TRACK at 6.418 µs against 6.252 µs) and the bench failed. The bench now copies ``rtl/`` into its folder before the flow, the flow synthesises the copy (``PLL_RTL``), and the activity run simulates the same copy.
+
+Instance named after a keyword
+   ``read_slang`` refused the clock gate's kit cell under the instance name ``cell``, a keyword of SystemVerilog configurations. The instance is named ``gate_cell``.
+
+Logic power over its row
+   In TRACK at typical the logic draws far more than the 3 mW of its row, almost all of it in the clock pins of flip-flops that hold their value and in the clock tree. Attempts, on the synthesised netlist with the activity of its gate-level run in TRACK (standalone OpenSTA at typical, no wires, ideal clock) unless stated:
+
+   ================================================================  ======================================
+   Change                                                            Logic power in TRACK
+   ================================================================  ======================================
+   No clock gate (commit 148c326)                                    9.45 mW
+   Band search on a clock gate                                       6.93 mW
+   As above with the sequencer gated, on the later RTL whose band    6.93 mW, and 12.72 mW on the routed
+   search holds 455 flip-flops                                       logic with its clock trees
+   As above, on the RTL whose lock detector counts windows in        14.95 mW on the routed logic (flow
+   TRACK                                                             bench)
+   As above with the register array gated by ``reg_we`` and the      4.07 mW
+   counter's window logic gated between counts, on a copy of the
+   RTL (not kept, left to the register block's and the counter's
+   own changes)
+   Clock trees from sg13g2_buf_8 (``CTS_BUF_LIST``) where the        11.13 mW against 12.81 mW with the
+   platform's default chose sg13g2_buf_16, same RTL, after the       sg13g2_buf_16 trees, clock buffers 3.60
+   clock tree with placement parasitics (not kept, timing and        against 5.00 mW
+   routing not checked)
+   Register array gated by ``reg_we``, the counter's ``start`` and   4.60 mW
+   ``count`` gated at a window's two ends, the lock detector's
+   copies and judgement on gates of their own, on the RTL whose
+   filter holds 122 flip-flops
+   As above after the clock tree with placement parasitics, trees    7.60 mW, clock trees 2.42 mW
+   of sg13g2_buf_8 in clusters of 50 µm
+   Trees of sg13g2_buf_4, clusters of 50 µm                          6.67 mW, clock trees 1.59 mW
+   Trees of sg13g2_buf_4, clusters of 100 µm                         6.32 mW, clock trees 1.25 mW
+   Trees of sg13g2_buf_4, clusters of 200 µm                         6.29 mW, clock trees 1.21 mW
+   Trees of sg13g2_buf_2, clusters of 100 µm (kept)                  6.04 mW, clock trees 1.02 mW
+   As above on the RTL whose calibration registers its settings,     6.02 mW on the synthesised netlist
+   thresholds and clamped outcomes on every edge (217 flip-flops     (calibration 2.03 mW), 7.70 mW after
+   against 68)                                                       the clock tree (trees 1.40 mW)
+   As above, routed                                                  7.63 mW on the routed logic (flow
+                                                                     bench), clock trees 1.35 mW
+   ================================================================  ======================================
+
+   Timed at slow and fast with placement parasitics, the trees of sg13g2_buf_8, of sg13g2_buf_4 at 100 µm and of sg13g2_buf_2 kept their hold slack at fast between 51 and 55 ps, and the worst setup slack at slow of the four trees timed lay between -3.33 and -3.48 ns. The routed logic with the kept trees has 0.050 ns of hold slack at fast, -0.138 ns of setup slack at slow and no slew, capacitance or fanout violation.
+
+Clock gate over the fanout limit
+   The lock detector's first gate held all 66 flip-flops of its window judgement, the pulse flags with the datapath. Clock tree synthesis built that tree without clusters, and its root buffer drove 16 leaf buffers against Liberty's fanout limit of 8, which ``report_check_types`` reported at slow after the tree. The pulse flags now stay on the free clock, and the gate holds the 60 flip-flops of the error, the step counter and the shift-and-add product. With them no fanout violation was reported after the tree or on the routed logic.
+
+Calibration guards on the update path
+   The calibration's guards (lag pair, floor, ceiling) and the block's threshold were formed from the registers in the same cycle as the block's end, in front of the sum's compare, the step's add and both clamps. After placement the gain's path missed setup at slow by 3.4 ns, and bounded repair then lengthened the sum's path with a chain of 44 buffers to -4.01 ns (flow bench by hand on the working tree of commit 148c326, routed). The settings, thresholds and both clamped outcomes are now registered, the block's end compares the sum with five thresholds at once, and a block of 0 runs as 1. The RTL against model test matches bit for bit on twelve settings. On the synthesised netlist at slow with ideal clocks and no wires, the gain's worst slack went from 0.38 to 2.44 ns and the sum's is 0.50 ns.
 
 Model
 -----
@@ -358,7 +461,7 @@ Model bench over its CPU budget
    The model bench took 14 to 15 CPU-minutes a corner in the CI run of commit f691f26 and 27.6 at tt in a run alone on this branch's base with the machine full, against the architecture's 8. In that run the dco_noise runs took 52% (the kicked transient alone 26%, the noise deck 17%), the detector search 18%, the tuning fit's tanks 15%, the stage noise runs 6%, the lock sweep 5% and the Python loop 4%. The noise deck now skips ngspice's first Newton attempt, which failed at most bias points at tt, the stage sweeps solve 84 points instead of 601, the divider runs on KLU and the Python loop runs its calibration copies on Python numbers (document "Loop model", section "Run time"). With the dco_noise transients on KLU as well the bench took 18.4, 17.5 and 17.7 CPU-minutes at tt, slow and fast on the same full machine (this branch before merge, model), but KLU moved the fast corner's DCO noise by 9% in its flicker corner, so those transients went back to the sparse solver. About 22 CPU-minutes at tt remain (estimate), about 12 in CI, over the budget: the kicked transient, the fit's tanks and the detector search hold about two thirds of it and are spent in device evaluation, and KLU on the fit's tanks moves the lock sweep (next entry). Not met.
 
 False lock after a last-digit change of the fit
-   A first shortened model bench run at tt, with the tuning fit's four tanks on KLU as well, fitted ``inv_f2_fine`` 1.2e-6 off (-1.691372e-24 against -1.691370e-24), and one of the 32 lock runs (tuning moved by -1.5 MHz, from 2400 ps) flagged lock at 6.03 µs, left ±15 ps and locked again, so ``lock_time_us`` read 14 µs. The lock detector flags lock on three clean windows while the phase may still drift (listed, lock_detector_false_lock), and which run meets it follows the fit's last digits. The fit's tanks went back to the sparse solver, so that the lock sweep's inputs are those of the earlier bench to the last digit. The lock detector is not changed.
+   A first shortened model bench run at tt, with the tuning fit's four tanks on KLU as well, fitted ``inv_f2_fine`` 1.2e-6 off (-1.691372e-24 against -1.691370e-24), and one of the 32 lock runs (tuning moved by -1.5 MHz, from 2400 ps) flagged lock at 6.03 µs, left ±15 ps and locked again, so ``lock_time_us`` read 14 µs. The lock detector flags lock on three clean windows while the phase may still drift (since repaired by four windows and the count qualifier, Loop logic), and which run meets it follows the fit's last digits. The fit's tanks went back to the sparse solver, so that the lock sweep's inputs are those of the earlier bench to the last digit. The lock detector is not changed.
 
 Stage noise without the first Newton attempt
    With ``option noopiter`` in the stage noise runs, the detector's clock inverter (``xdut.clk``) gave 1.406 mV rms instead of 1.426 mV at tt, with the same crossing, because its operating point settled with the latch in the other state. The stage runs keep ngspice's default, and all 17 stages then give the earlier figures to the printed digit.

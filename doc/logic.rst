@@ -19,6 +19,7 @@ Module                    Function
 ``pll_sigma_delta``       first-order ΣΔ with LFSR dither, thermometer and binary outputs
 ``pll_lfsr``              dither source
 ``pll_reset_sync``        reset synchronizer
+``pll_clock_gate``        latch-based clock gate, the kit's sg13g2_lgcp_1 in synthesis
 ``pll_logic_cosim``       loop core wrapper for d_cosim and the transistor loop's coupling
 ========================  ==================================================================
 
@@ -34,8 +35,10 @@ BIAS_WAIT      1      ``bias_en`` high, div8 held in reset, waits ``bias_wait`` 
 BAND_SEARCH    2      div8 running, the search drives the coarse code with the fine code at 128;
                       ACQUIRE with its codes, or FAIL with ``cal_fail``
 ACQUIRE        3      div8 restarted, then pull-in and acquire gears; TRACK when the gear
-                      reaches tracking; re-search or FAIL with ``sat_fail`` on saturation
-TRACK          4      tracking gear and calibration; ACQUIRE on loss of lock
+                      reaches tracking; re-search or FAIL with ``sat_fail`` on saturation;
+                      BAND_SEARCH with ``search_again`` on two counts far off
+TRACK          4      tracking gear and calibration; ACQUIRE on loss of lock; BAND_SEARCH
+                      with ``search_again`` on two counts far off
 FAIL           5      codes held; left only through reset or ``enable`` low
 =============  =====  ===========================================================================
 
@@ -43,7 +46,7 @@ FAIL           5      codes held; left only through reset or ``enable`` low
 
 div8's reset ``div_rst`` is high in RESET and BIAS_WAIT and for the first 4 cycles of such an entry to ACQUIRE. It comes from a flip-flop on the falling edge of clk_ref, so div8 restarts half a reference period before the next rising edge and its first output edge follows four tspc edges later, within one tspc period of that rising edge. The starting phase error is therefore bounded by one tspc period (0.8 ns) plus the divider's delays. The filter starts 4 cycles after the release, so that its first decisions come from the restarted divider. A loss of lock restarts the gears without a restart of div8 or a new preset.
 
-In ACQUIRE, 64 consecutive updates with ``fine_sat`` move the coarse code one band towards the rail that the fine code holds and restart ACQUIRE with the integrator at ``255 - band_lsb`` or ``band_lsb``, where the frequency of the rail was. A third saturation, or one at coarse 0 or 127, ends in FAIL with ``sat_fail``. Note that a DCO far beyond the fine range slips cycles, so its decisions alternate in runs shorter than 64 updates and this rule does not see it (Design failures, section Logic, and the open list).
+In ACQUIRE, 64 consecutive updates with ``fine_sat`` move the coarse code one band towards the rail that the fine code holds and restart ACQUIRE with the integrator at ``255 - band_lsb`` or ``band_lsb``, where the frequency of the rail was. A third saturation, or one at coarse 0 or 127, ends in FAIL with ``sat_fail``. A DCO more than about two bands beyond the fine range slips cycles, so its decisions alternate in runs shorter than 64 updates and this rule does not see it. The lock detector's count does. Two full counts in a row more than two bands from the target, in ACQUIRE or in TRACK, start a new band search and set ``search_again`` (bit 2 of 0x35), which is cleared only in RESET. The new search also clears the count of re-searches.
 
 Frequency counter
 -----------------
@@ -62,18 +65,38 @@ div_clk rises between index 3 and 4 and falls between 7 and 0, so a copy that th
 
 The tspc level and the Johnson state are read at the same edge. The state follows a rising tspc edge by div8's delay from its clock to st0 to st3 (246 to 301 ps at tt on transistors), and the tspc output reaches the counter as tspc_count, through a tap of five kit buffers in ``pll`` with about the same delay (279 ps at tt, document "Feedback divider", section Counter tap). A reference edge between the tap's edge and the state pin's edge reads the level and the state of two different moments, which is two DCO/2 periods off. A window count is therefore within one count of the periods counted by the environment, and within two when one of its snapshots falls in that gap. The four state pins differ among themselves (by 54 ps at tt and 76 ps at slow), so no single tap meets all of them, and the bench's case johnson_wrap, run with each corner's measured delays, still reads two counts off in 4, 30 and 2 of 400 windows at tt, slow and fast. The case's reference walks about 15 ps a window, so every gap wider than that adds its crossings in full, which is why slow, with the widest spread, gives the most. With the same state delays and 20 ps on the tspc pin, as without the tap, the tt case gave 39.
 
+The counter serves the band search in BAND_SEARCH and the lock detector in ACQUIRE and TRACK. A start from either takes a new snapshot and restarts the window. The Gray counters and their synchronizers run on every edge of their clocks and must never be held by an enable or a clock gate, in any state. A snapshot taken across a hold reads the periods of the whole hold as one window, and a count of 6656 for 1664 would send a locked loop to BAND_SEARCH.
+
 Band search
 -----------
 
 1/f² is linear in both codes, so the search counts two bands and computes the third:
 
 1. Coarse 0 and coarse 127, fine 128, one window each (count_top, count_bottom).
-2. With counts for frequencies, the band for the target count N0 is ``127 (top² - N0²) bottom² / ((top² - bottom²) N0²)``, computed with one shared multiplier and a restoring divider to half a band and rounded.
+2. With counts for frequencies, the band for the target count N0 is ``127 (top² - N0²) bottom² / ((top² - bottom²) N0²)``, computed to half a band and rounded.
 3. The computed band is counted on a double window (1.5 MHz a count), and the fine preset is ``128 + (2 N0 - count) fine_per_count / 8`` LSB.
 4. A preset more than half of ``band_lsb`` from 128 moves the band by one and the preset by ``band_lsb``, so the band is the nearest to 5.0 GHz within the counts' error and the fine code starts within a few LSB of it.
-5. A count of zero (dead oscillator), a range whose top count is not above its bottom count, or a band at coarse 0 or 127 whose double-window count misses the target by more than ``rail_tolerance`` counts, ends the search with ``cal_fail``.
+5. A count of zero (dead oscillator), a range whose top count is not above its bottom count, or a band at coarse 0 or 127 whose double-window count misses the target by more than ``rail_tolerance`` counts in either direction (a signed comparison of ``2 N0 - count``), ends the search with ``cal_fail``.
 
-Each code step is followed by ``settle`` cycles before its window. The search takes 2 × (8 + 104) + (8 + 208) cycles and about 20 more for the pipeline and the division, 3.0 µs.
+Each code step is followed by ``settle`` cycles before its window. With the reset values the search takes 465 cycles from ``start`` to ``done`` (2.98 µs), 2 × (8 + 104) + (8 + 208) of them in settling and windows.
+
+The arithmetic is spread so that no path between two registers holds more than one carry chain of about 12 bits, or one 24-bit add with its clamp, in a clk_ref cycle. The squares of N0 and of the top count are formed by shift and add, one bit a cycle, while the top and bottom windows are counted, and so are ``254 (top² - N0²)``, ``512 + N0 fine_per_count`` and the rail limits ``2 N0 ± rail_tolerance``. The products that need the bottom count cannot wait for a window, because they set the final band, so they run on three multicycle paths whose operands are held by the search and by the counter, which starts no window until the search asks for one:
+
+==============  =======================================================  =====================================  ======
+Path            Operands                                                 Results                                Cycles
+==============  =======================================================  =====================================  ======
+bottom square   counter ``count``, ``top_squared``                       ``bottom_squared``,                    3
+                                                                         ``bottom_difference``,
+                                                                         ``range_empty``
+product         ``scaled``, ``positive``, ``bottom_squared``,            ``remainder``, ``divisor``             3
+                ``bottom_difference``, ``target_squared``
+preset          counter ``count``, ``target_scaled``,                    ``integ``, ``band_up_held``,           3
+                ``fine_per_count_held``, ``band_lsb_held``               ``band_down_held``
+==============  =======================================================  =====================================  ======
+
+A restoring divider then gives one quotient bit a cycle for eight cycles, with the remainder compared and subtracted in 10-bit sections whose carries are selected. Bit 8 of the quotient is not formed, because a quotient of 256 or more sets every lower bit and gives band 127 as before. The preset is formed from the upper 19 bits of its 32-bit value, which wrap as the 32-bit value does. A window too short for the arithmetic (``settle`` and ``window`` under about 20 cycles together) makes the search wait for it. The search takes ``target_count``, ``fine_per_count``, ``band_lsb`` and ``rail_tolerance`` when it starts, so a write to them during a search acts from the next search.
+
+``tests/rtl/pll_band_search_match_tb.sv`` runs the search beside its previous revision (``tests/cases/rtl_reference``) on random counts and settings, each with a counter of the product's timing, and compares the band and window of every count, the final band, the fine preset and ``cal_fail``. At a rail the previous revision compared through unsigned casts, so there ``cal_fail`` is checked against the signed rule instead. The testbench also checks that the operands of each multicycle path stay unchanged over the three cycles up to its capture.
 
 Gears
 -----
@@ -82,56 +105,170 @@ Gears
 Gear                    Kp (LSB a decision)     Ki (LSB a decision)         Length
 ======================  ======================  ==========================  =============================
 pull-in                 16                      1/16                        ``pull_updates`` (32)
-acquire, start          16                      1/2                         ``acq_step`` (12) updates a
-                                                                            stage, ``acq_halvings`` (9)
-                                                                            stages
-acquire, end            1/32                    1/1024
-tracking                calibrated (34, -2:     mantissa follows Kp, -8:    until loss of lock
-                        0.033)                  5.2e-4
+acquire, start          16                      1/2                         ``acq_step`` (12) updates and
+                                                                            a settled window a stage
+acquire, end            1/8                     1/256                       8 stages at the reset values
+tracking                calibrated (40, 0:      mantissa follows Kp, -6:    until loss of lock
+                        0.156)                  2.4e-3
 ======================  ======================  ==========================  =============================
 
-The pull-in gear pulls the phase in from the divider restart with a large Kp and little integral gain, so the integrator does not wind up while the phase error is large. The acquire gear then halves both exponents every ``acq_step`` updates, but only after a window of the lock detector has been settled (no run over ``settle_run``), so a loop that has lost the phase keeps its gains until it returns. When the last halving is done and the lock detector has seen alternation, the gear shifts to tracking. The integrator keeps its value across every shift. With ``acq_step`` at 0 the acquire gear keeps its gains and lasts ``acq_updates`` updates or until the first alternation, which is how the transistor loop's short gears are set.
+The pull-in gear pulls the phase in from the divider restart with a large Kp and little integral gain, so the integrator does not wind up while the phase error is large. The acquire gear then halves both exponents after every stage of ``acq_step`` updates, but only once a window of the lock detector has been settled (no run over ``settle_run``), so a loop that has lost the phase keeps its gains until it returns. The integrator keeps its value across every shift.
+
+The ramp stops at the first stage whose Kp is no larger than the calibrated tracking Kp (``cal_kp`` at ``kp_trk_e``), and after ``acq_halvings`` halvings at the latest. Smaller acquire gains would only cost time, because the tracking gear takes over at the higher gain. ``pll_top`` compares the two gains from the exponents and the places of the mantissas' leading ones, and registers the number of halvings. With the reset values and the start of 40 the ramp stops after 7 halvings, at Kp 1/8 and Ki 1/256 LSB. The last stage also runs its ``acq_step`` updates and ends on a settled window before the gear shifts to tracking, so the hand-over comes from a loop that has held the phase at the final acquire gains. This bounds the integrator's residual at the hand-over (section Lock detector). With ``acq_step`` at 0 the acquire gear keeps its gains and lasts ``acq_updates`` updates or until the first alternation, which is how the transistor loop's short gears are set.
 
 Loop-gain calibration
 ---------------------
 
-In TRACK, unless ``cal_freeze`` is set, the calibration compares each decision with the one ``cal_lag_a`` decisions before it and with the one ``cal_lag_b`` decisions before it. Each comparison counts +1 when the two decisions are equal and -1 when not, and the calibration sums the first count less the second over a block of 2^``cal_block`` decisions. With ``cal_lag_b`` at 0 the second count is left out, and the sum is the correlation at ``cal_lag_a`` alone. A sum above ``cal_target``/128 of the block means the loop is too slow and raises the tracking Kp mantissa by a sixteenth, otherwise it is lowered by a sixteenth (at least a sixteenth of a mantissa LSB). The mantissa stays within ``cal_kp_min`` and ``cal_kp_max``, and a step clamped at either end sets ``cal_limit`` until the next restart. The mantissa starts at ``kp_trk_m`` on every restart of the loop core and keeps its value across a loss of lock. The tracking Ki mantissa follows it when ``ki_follow`` is set, so Kp/Ki stays at 64 with the default exponents.
+In TRACK, unless ``cal_freeze`` is set, the calibration compares each decision with the one ``cal_lag_a`` decisions before it and with the one ``cal_lag_b`` decisions before it. Each comparison counts +1 when the two decisions are equal and -1 when not, and the calibration sums the first count less the second over a block of 2^``cal_block`` decisions. With ``cal_lag_b`` at 0 the second count is left out, and the sum is the correlation at ``cal_lag_a`` alone. A sum above ``cal_target``/128 of the block means the loop is too slow and raises the tracking Kp mantissa by a sixteenth, otherwise it is lowered by a sixteenth (at least a sixteenth of a mantissa LSB). The mantissa starts at ``kp_trk_m`` on every restart of the loop core and keeps its value across a loss of lock. The tracking Ki mantissa follows it when ``ki_follow`` is set, so Kp/Ki stays at 64 with the reset exponents of 0 and -6.
 
-The second lag is there for the DCO's flicker noise. Its slow wander lifts the correlation of every short lag by about the same amount, so a single-lag target moves the calibrated gain with the flicker, which differs by corner. The difference of a lag beyond the loop's latency and a short lag removes that common part, and it still falls with Kp because the long lag falls faster. The model bench runs lags 6 and 2 with a target of -7/128 and blocks of 2^14 (document "Loop model", section "Phase-domain loop"). ``tests/rtl/pll_gain_cal_tb.sv`` runs ``pll_gain_cal`` on a recorded decision sequence, and pytest compares its gain after every decision with the model's calibration for four settings, among them a single lag and the ends of the fields.
+The mantissa stays within ``cal_kp_min`` and ``cal_kp_max``. ``cal_limit`` is set by a block whose step would have passed a bound and was held at it, and cleared by the next block whose step ends within the bounds and by a restart. A step that lands exactly on a bound does not set it.
 
-The reset values keep a single lag (``cal_lag_b`` at 0). Its lag and target were found with the phase-domain environment (``pll_phase_tb``, preset mode, calibration frozen, 150 µs, statistics from 10 µs) at each corner's fitted tuning, with the tracking Kp set to 8 kHz a decision pair (mantissa 33.8 at tt, 26.2 at slow and 40.3 at fast with exponent -2) and scaled around it. At scales 0.71 to 1.41 the detector saw 74 to 91 fs rms of phase error and 100 fs rms of decision noise. Up to lag 4 the correlation is not monotonic in Kp and rises again at the highest gain, because the loop's latency (retiming, pair, fine register) is about 4 cycles. From lag 5 on it falls steadily with Kp, and at lag 8 it is the same at every corner for the same Kp · f_step:
+The second lag is there for the DCO's flicker noise. Its slow wander lifts the correlation of every short lag by about the same amount, so a single-lag target moves the calibrated gain with the flicker, which differs by corner. The difference of a lag beyond the loop's latency and a short lag removes that common part, and it still falls with Kp because the long lag falls faster. ``cal_lag_a`` must lie beyond the loop's latency of about four decisions (5 or more), because up to lag 4 the correlation does not fall steadily with Kp. The guard below does not check this.
 
-============  ==============  ==============  ==============
-Kp scale      tt, lag 8       slow, lag 8     fast, lag 8
-============  ==============  ==============  ==============
-0.25          0.137
-0.5           0.124
-0.71          0.096           0.091           0.093
-1             0.048           0.059           0.046
-1.41          -0.013          -0.006          -0.014
-2             -0.062
-4             -0.226
-============  ==============  ==============  ==============
+Reset values
+~~~~~~~~~~~~
 
-The lag is therefore 8 and the target 5/128 (0.039), a little below the mean at scale 1, because the sign-sign loop settles where half of its blocks lie above the target, and blocks of 256 decisions (1.64 µs). With these settings, 100 µs runs of this revision from the nominal mantissa with seeds 1 to 4 ended at 28 to 41 at tt (nominal 33.8), 22 to 28 at slow (26.2) and 30 to 50 at fast (40.3), 0.94 to 1.02 of nominal on average. A single run's mantissa wanders by about a fifth about its mean, because the correlation of one block of 256 decisions carries a noise near 0.07, against a slope of about 0.1 for a doubling of Kp.
+The reset values are the settings that the model bench runs at every corner: lags 6 and 2 (``cal_lag`` 0x26), a target of -7/128, blocks of 2^14 decisions (105 µs), mantissas 4 to 255, and a tracking Kp of 40 at exponent 0 with Ki following it at exponent -6. The model bench reads them from the ``reset_value`` function of ``pll_regs`` (document "Loop model", section "Phase-domain loop"), so its loop_bandwidth is that of a part that leaves reset with no register written. The start of 40 at exponent 0 is the same gain as 160 at exponent -2. At exponent -2 the 8-bit mantissa could not hold four times the calibrated gain of about 180, while at exponent 0 both four times the nominal (179) and a quarter of it (11) can be written.
 
-These reset values are not the model's. The detector and divider noise that the model bench measures is 353 to 850 fs rms, several times the 100 fs above, and with it the Python loop gives 0.63 to 0.95 MHz on the reset values. The model's settings cannot become the reset values while the calibration cases below run at the environment's default noise and hold the mantissa to 8 kHz a decision pair. At that noise the phase error of about 80 fs is set by the fine step and the sigma-delta, and the correlation at lag 2 is near 0.2 from the pair update (0.199 at mantissa 34, frozen, tt). The model's settings then took a tt run from the mantissa 34 down to 9 in 3.5 ms, a quarter of the cases' nominal 33.8, and one block of 2^14 decisions (105 µs) already outlasts the cases' 100 µs runs. With the model bench's fitted figures at tt (tuning, 553 fs of decision noise, 3.78 fs of DCO jitter, 402.6 fs of reference jitter) the same settings took the RTL in the environment from 80 to 148 in 3.5 ms, against 149 to 168 for the Python loop, which also has the DCO's flicker. Each of these runs is one ``pll_phase_tb`` run in preset mode with seed 1 (model).
+Earlier reset values kept lag 8 alone, a target of 5/128 and blocks of 2^8, found in the phase-domain environment at its default decision noise of 100 fs. With the 353 to 850 fs that the model bench measures, the Python loop calibrated them to 0.63 to 0.95 MHz, below the bandwidth row, so the model's settings replaced them (Design failures, section "Loop logic").
+
+Settled flag
+~~~~~~~~~~~~
+
+``cal_settled`` (bit 0 of 0x35) is set when the direction of the calibration's steps has reversed four times since the last restart, and a restart clears it. Far from its steady gain the calibration steps the same way in every block, so the first reversal marks the crossing of the steady gain and the later ones come from the noise of each block about it. A calibration that keeps pushing against a bound does not reverse and never settles. From reset with the reset values the mantissa starts within a few steps of its steady gain. In the model bench's Python loop (``signoff sim signoff/pll.toml model --corner C`` on the RTL of this section, four seeds a corner, model) the flag was set after 6 to 15 blocks at tt and at slow (0.63 to 1.57 ms) and after 6 to 17 blocks at fast (1.78 ms), and the bench prints these counts with the calibrated mantissas. Lock is flagged within 10 µs, so the flag follows lock by about a millisecond, while the gain moves within a few steps of its start.
+
+Guards
+~~~~~~
+
+A calibration register that holds a value the calibration cannot use reads back as written, but the calibration runs on a usable value in its place and ``cal_guard`` (bit 1 of 0x35) is high for as long as the value is held:
+
+===========================================================  ==============================
+Value written                                                Value used
+===========================================================  ==============================
+``cal_lag_a`` of 0                                           lags 6 and 2, the reset pair
+``cal_lag_b`` nonzero and equal to or above ``cal_lag_a``    lags 6 and 2, the reset pair
+``cal_kp_min`` of 0                                          floor of 1
+``cal_kp_max`` of 0                                          ceiling of 1
+``cal_kp_min`` above ``cal_kp_max``                          floor equal to the ceiling
+``kp_trk_m`` below the floor or above the ceiling            start at that bound
+``cal_block`` of 0                                           blocks of 2 decisions
+===========================================================  ==============================
+
+A lag pair out of order or equal falls back to the reset pair, because neither a single lag nor the pair as written holds the reset target. A start outside the bounds is only pulled in on the next restart, and a mantissa left beyond a bound written in TRACK is pulled in at the next block's end. A write to ``cal_block`` that makes the block shorter than the decisions already counted ends the block at once, so the block counter never runs on to its 16-bit wrap.
+
+The usable settings, the block's length and its thresholds are registered, so a write takes effect one cycle later. The block's end compares the sum so far with the threshold less each of the five products a decision can add (-2 to 2), and the decision's product picks one. Both outcomes of the step, raised and lowered and each clamped to the bounds, are registered from the gain of the cycle before, and the block's end only picks one. A block of one decision would end before those outcomes follow the last step, which is why a ``cal_block`` of 0 runs as 1. With the guards and clamps in one cycle, the gain's path missed setup at slow by 3.4 ns after placement (Design failures, Loop logic).
+
+``tests/rtl/pll_gain_cal_tb.sv`` runs ``pll_gain_cal`` on a recorded decision sequence with a hold and a restart in mid-block, and pytest compares its gain, ``cal_limit``, ``cal_settled`` and ``cal_guard`` after every decision with the model's calibration for twelve settings, among them a single lag, the ends of the fields and each guarded case. Two further tests check a landing on the ceiling without ``cal_limit`` and the settled flag after four reversals.
+
+Logic bench cases
+~~~~~~~~~~~~~~~~~
+
+The calibration cases run ``pll_phase_tb`` in preset mode with the tuning, the DCO jitter, the decision noise, the detector's flip point, the reference jitter and the divider delay that the model bench fitted at tt (case table ``tests/cases/logic/model_noise.txt``). The nominal mantissa is the model bench's calibrated Kp at tt, 179 at exponent -2 or 44.75 at the reset exponent of 0. The direction cases shorten the block to 2^10 decisions (6.6 µs) through ``cal_block`` and run 400 µs. They pass when the mantissa has moved towards the nominal, ends within 0.5 to 1.5 of it without ``cal_limit``, and ``cal_settled`` is set. The band is wider than the bandwidth row for two reasons. One run on blocks of 2^10 wanders by about ±30% about its mean, and the wander pulls the mean below that of blocks of 2^14, because the correlation falls faster above the steady gain than below it. Runs of ``budget.PhaseLoop`` on the tt row of the table (16 seeds, no flicker, model) ended at 27 to 58 after 400 µs from 11, and at 33 to 62 from 180. The guard cases write each value at 10 µs, after lock, on blocks of 2^10 and end at 40 µs. They pass when lock is held with no loss and ``cal_guard`` reads back as 1.
+
+==================================  ===========================================  ========================================
+Case                                Setting                                      Result (model)
+==================================  ===========================================  ========================================
+calibration_from_high               start 179                                    58 (1.30 of nominal), settled at 193 µs
+calibration_from_low                start 11                                     37 (0.83 of nominal), settled at 82 µs
+calibration_frozen                  ``cal_freeze``, start 179, 30 µs             179, not settled
+calibration_cannot_converge         target -100/128, blocks of 2^6, 30 µs        255 with ``cal_limit``, not settled
+calibration_guard_lag_order         ``cal_lag`` 0x62                             locked, no loss, flag set
+calibration_guard_lag_equal         ``cal_lag`` 0x66                             locked, no loss, flag set
+calibration_guard_lag_a_zero        ``cal_lag`` 0x20                             locked, no loss, flag set
+calibration_guard_kp_min_zero       ``cal_kp_min`` 0                             locked, no loss, flag set
+calibration_guard_start_above_max   ``cal_kp_max`` 20                            locked at mantissa 19, flag set
+calibration_guard_min_above_max     ``cal_kp_min`` 60, ``cal_kp_max`` 50         locked at mantissa 50, flag set
+calibration_guard_start_below_min   ``kp_trk_m`` 0                               locked, no loss, flag set
+==================================  ===========================================  ========================================
+
+The results are those of one run of the logic bench (``SIGNOFF_DIR=<folder> python3 -m bench.logic``) on the RTL of this section, seed 1, which took 115 CPU-seconds in all. The direction cases take about 28 CPU-seconds each and the other calibration cases about 3 each.
 
 Lock detector
 -------------
 
-The detector counts the run of equal decisions and looks at windows of 32 decisions (16 updates). A window is settled when no run in it exceeded ``settle_run`` (12), and the first settled window after the pull-in gear sets ``alternation``. In the tracking gear, three windows in a row with no run over ``lock_run`` (24) set ``lock``, which takes at least 96 decisions (0.61 µs). A run over ``unlock_run`` (128) while locked clears ``lock`` and returns the sequencer from TRACK to ACQUIRE, where the gears restart from the present integrator. The detector is cleared while the loop core is held and during the pull-in gear, so lock is never flagged while the large acquire gains swing the phase.
+The detector counts the run of equal decisions and looks at windows of 32 decisions (16 updates). A window is settled when no run in it exceeded ``settle_run`` (12), and the first settled window after the pull-in gear sets ``alternation``. In the tracking gear, four windows in a row with no run over ``lock_run`` (24) set ``lock`` if the last full count of the frequency counter lies within ±4 counts of the target. This takes at least 128 decisions (0.82 µs). While locked, a run over ``unlock_run`` (128) or a full count outside ±4 counts clears ``lock`` and returns the sequencer from TRACK to ACQUIRE, where the gears restart from the present integrator. The detector is cleared while the loop core is held and during the pull-in gear, so lock is never flagged while the large acquire gains swing the phase.
 
-The tracking gear without lock is left in the same way on one run of 1023 decisions (6.5 µs), or on a second run of 255 decisions after an earlier run of at least 255. The run counter has 10 bits and stops at 1023. Both limits are fixed in ``pll_lock_detect``.
+Counts
+~~~~~~
 
-The first limit must outlast the one long run that a converging tracking gear makes. The acquire ramp hands over on a settled window, and with the decision noise of the model (553 fs at tt, 850 fs at slow) a window of 32 decisions can pass as settled while the phase drifts by about 1 ps across it. That is a drift of 0.03 ps a cycle, or about 23 kHz (0.22 LSB at tt). With every decision equal, the tracking integrator moves by Ki = 34 · 2^-16 = 5.2e-4 LSB a decision, so it takes about 420 decisions to stop such a drift and about as many to bring the phase back to the flip point, 850 in all. A limit of 255 cut short a loop that was converging. In the model bench's lock sweep at tt, the run with the tuning moved by -1.5 MHz and the reference at 2400 ps shifted to tracking at 5.55 µs with the phase at -1.3 ps, and then made 274 equal decisions while its error turned at -2.8 ps (a residual near 0.12 LSB). The earlier limit of 255 sent it back to ACQUIRE at 7.52 µs, and it locked at 10.58 µs after a second acquire ramp. With the present limits and three lock windows it locks at 8.28 µs (model).
+Once the pull-in gear has ended, the detector runs the frequency counter on back-to-back windows of ``window`` cycles (104, one count for 3.0 MHz), with two cycles between windows, in ACQUIRE and TRACK alike. No window therefore spans div8's restart or the pull-in gear, and a loss of lock, which restarts the pull-in gear, also restarts the windows. Each count is judged against the target and against two bands:
 
-The second limit keeps a slipping loop from staying in TRACK. A DCO Δf away from 5.0 GHz moves the divider's phase by Δf/f · 6.4 ns a reference cycle, so its decisions change sign every half period of div_clk (3.2 ns), in runs of about 2.5e9/Δf decisions (Δf in Hz). Runs of 255 decisions or more come from offsets below 9.8 MHz. Offsets from 2.4 to 9.8 MHz are therefore caught on their second run, and lower ones on the run of 1023. A loop more than 9.8 MHz off makes shorter runs and is not caught (research_far_beyond in the open list covers the same blind spot in ACQUIRE). In the phase-domain environment the runs were 374 to 442 decisions at 6.0 MHz, which left TRACK, and 226 to 240 at 11.0 MHz, which neither left TRACK nor locked within 40 µs.
+======================  ==========================================  ==================================
+Test                    Rule                                        With the reset values
+======================  ==========================================  ==================================
+lock band               ``|count - target|`` ≤ 4                    1660 to 1668
+far off                 ``|count - target| · fine_per_count``       5 counts or more (15 MHz)
+                        above ``8 · band_lsb`` (two bands)
+======================  ==========================================  ==================================
+
+The far test multiplies by shift and add over eight cycles. A far count twice in a row starts a new band search with ``search_again`` set. A single far count is not enough, because a reference phase step or the start of ACQUIRE can give one count well off. The lock band leaves room for the counter's own race of two counts, and after a 1 ns reference step at tt the counts read +2, -3 and +2 (model). A loop that slips fast enough to make only short runs, and so passes the run-length test, is more than 30 counts off. ``window`` and ``target_count`` are copied while the loop core is held, that is on every entry to ACQUIRE from BIAS_WAIT, BAND_SEARCH or a re-search, and the counts are judged against the copies. A write of either register while the loop runs, which passes through mixed values byte by byte, therefore takes effect at the next entry.
+
+Limits in TRACK
+~~~~~~~~~~~~~~~
+
+The tracking gear without lock also returns to ACQUIRE, on one run of 1023 decisions (6.5 µs), or on a second run of 128 decisions after an earlier run of at least 128. The run counter has 10 bits and stops at 1023. Both limits are fixed in ``pll_lock_detect``.
+
+The first limit must outlast the one long run that a converging tracking gear makes. A residual r at the hand-over larger than the tracking Kp drifts the phase until the integrator, moving by Ki = 40 · 2^-14 = 2.4e-3 LSB a decision when every decision is equal, has taken r down to Kp. The phase then returns, so the run lasts about twice (r - Kp)/Ki, 120 decisions for 0.3 LSB.
+
+The second limit keeps a slipping loop from staying in TRACK. A DCO Δf away from 5.0 GHz moves the divider's phase by Δf/f · 6.4 ns a reference cycle, so its decisions change sign every half period of div_clk (3.2 ns), in runs of about 2.5e9/Δf decisions (Δf in Hz). Runs of 128 or more come from offsets below 19.5 MHz. Offsets from about 2.4 to 19.5 MHz are therefore caught on their second run, lower ones on the run of 1023, and from 15 MHz on the counts send the loop back to BAND_SEARCH. With a second run of 255, a hand-over forced 100 LSB (12.1 MHz) off at the bench's tt fit made runs of about 200 decisions and counts of 4, and stayed in TRACK without lock for 30 µs. With 128 it left TRACK and locked at 14.2 µs (case handover_far).
+
+Hand-over and lock time
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench's lock sweep (``bench.model.lock_sweep``, 32 runs a corner from reset, tuning moved by ±1.5 MHz, 16 reference phases, 14 µs each) was rerun on this RTL from the tuning, detector, divider and noise figures that the model bench fitted on commit 148c326. The residual is the integrator's distance from the fine code of 5.000 GHz when TRACK is entered.
+
+======  ===============  ==================  ==========================  ===================
+Corner  lock_time_us     Worst run           Residual at the hand-over   Before this change
+======  ===============  ==================  ==========================  ===================
+tt      7.46             +1.5 MHz, 6000 ps   +0.02 to +0.16 LSB          8.07
+slow    7.46             -1.5 MHz, 2400 ps   -0.02 to +0.29 LSB          7.87
+fast    7.87             +1.5 MHz, 3600 ps   -0.10 to +0.10 LSB          7.46
+======  ===============  ==================  ==========================  ===================
+
+The last column is the model bench's own figure on commit 148c326, with three lock windows, no count and a ramp of 9 halvings that handed over right after its last halving. Every run of the sweep locked with its error within 2.9 ps after the flag, none lost lock and none searched again (model). The sweep ran on the whole RTL of this revision, whose band search was also reworked, so the change from the last column is not the lock detector's alone. The fourth window and the count add about 0.2 µs, and the ramp's last halvings, which fell below the tracking gain, took about as much before (Design failures, section Loop logic).
+
+Residuals forced at the hand-over (``+handover_offset_lsb``) with the slow fit's figures, 8 seeds and reference phases each, show what the tracking gear tolerates:
+
+=============  ===================================  ==============================
+Residual       Lock after the hand-over             Largest error after the flag
+=============  ===================================  ==============================
++0.3 LSB       0.80 to 2.08 µs                      2.55 ps
+-0.3 LSB       0.65 to 0.85 µs                      2.41 ps
++0.6 LSB       2.85 to 3.72 µs                      2.57 ps
+-0.6 LSB       1.67 to 2.23 µs                      2.41 ps
++1.0 LSB       6.13 to 8.92 µs                      2.17 ps
+-1.0 LSB       3.51 to 4.90 µs                      2.38 ps
+=============  ===================================  ==============================
+
+No run lost lock after the flag (model, ``pll_phase_tb`` on this RTL, 20 µs each). The sweep's hand-overs came 5.48 to 7.23 µs after reset release with residuals within 0.3 LSB, so a hand-over at that bound still locks by about 9.3 µs.
+
+With the environment's own tt figures and 3, 5, 7 and 10 fs of white DCO jitter a cycle (seeds 1 to 8, reference phases 800 ps apart, 14 µs each), lock came within 6.64 to 7.05, 6.64 to 7.05, 6.64 to 7.05 and 6.64 to 7.25 µs with no loss, against 6.43 to 7.87, 6.43 to 8.08, 6.64 to 9.51 and 6.64 to 9.92 µs on the RTL of commit 148c326 (model).
+
+Logic bench cases
+~~~~~~~~~~~~~~~~~
+
+====================================  ==========================================================  =================================
+Case                                  Setting                                                     Result (model)
+====================================  ==========================================================  =================================
+loss_and_relock                       reference phase step of 1 ns at 12 µs                       1 loss, relock 4.10 µs, no search
+preset_far_below                      preset 30 bands low (200 MHz)                               search again at 2.42 µs, lock 9.56 µs
+preset_far_below_short_gear           as above, ``acq_step`` 0 (tracking at the first             search again at 2.42 µs, no lock
+                                      alternation)
+handover_high_0.15 to _low_0.30       residual of ±0.15 and ±0.3 LSB forced at the hand-over,     lock 0.65 to 0.70 µs after the
+                                      0.85 ps of decision noise, 5 fs of DCO jitter               hand-over, no loss
+handover_far                          residual of 100 LSB (12.1 MHz) forced at the hand-over      lock 14.24 µs
+dco_step_far                          DCO moved 5 bands (about 33 MHz) down at 12 µs              search again at 14.66 µs, relock
+                                                                                                  7.76 µs after the loss
+rewrite_while_locked                  ``window`` 208 and ``target_count`` 3328 written byte by    no loss
+                                      byte at 10 µs
+====================================  ==========================================================  =================================
+
+The results are from one run of the logic bench (``SIGNOFF_DIR=<folder> python3 -m bench.logic``) on this revision. The preset 30 bands low slips in runs of 11 to 12 decisions, which the run-length test alone takes for lock. With the product's gears the count sends it back to the search before the acquire ramp ends. With the short gear the tracking gear reaches its four windows first, and only the count keeps ``lock`` low. ``tests/faults/lock_ignores_count.patch`` drops the count from the lock condition, and the bench then fails that case.
 
 Registers
 ---------
 
-The port is synchronous to clk_ref: ``reg_we`` writes ``reg_wdata`` to ``reg_addr`` on a rising edge, and ``reg_rdata`` shows the register at ``reg_addr`` one cycle later. Addresses 0x00 to 0x24 are read and write, 0x30 to 0x34 are read-only status, and every other address reads 0. Exponents are two's complement in bits 3 to 0. The reset values are the product's defaults.
+The port is synchronous to clk_ref: ``reg_we`` writes ``reg_wdata`` to ``reg_addr`` on a rising edge, and ``reg_rdata`` shows the register at ``reg_addr`` one cycle later. Addresses 0x00 to 0x24 are read and write, 0x30 to 0x35 are read-only status, and every other address reads 0. Exponents are two's complement in bits 3 to 0. The reset values are the product's defaults, and the model bench reads the tracking gains and the calibration settings from them.
 
 =======  ===================  =======  ===============================================================
 Address  Name                 Reset    Function
@@ -144,7 +281,8 @@ Address  Name                 Reset    Function
 0x04     pull_updates         32       pull-in gear length, updates
 0x05     acq_updates          255      acquire length when acq_step is 0
 0x06     acq_step             12       updates a stage of the acquire ramp, 0 without ramp
-0x07     acq_halvings         9        stages of the acquire ramp
+0x07     acq_halvings         9        most halvings of the acquire ramp, which stops earlier at the
+                                       calibrated tracking Kp
 0x08     kp_pull_m            128      pull-in Kp mantissa
 0x09     kp_pull_e            5        pull-in Kp exponent (16 LSB)
 0x0A     ki_pull_m            128      pull-in Ki mantissa
@@ -153,12 +291,13 @@ Address  Name                 Reset    Function
 0x0D     kp_acq_e             5        acquire Kp exponent at the start of the ramp (16 LSB)
 0x0E     ki_acq_m             64       acquire Ki mantissa
 0x0F     ki_acq_e             1        acquire Ki exponent at the start of the ramp (1/2 LSB)
-0x10     kp_trk_m             34       tracking Kp mantissa, the calibration's start
-0x11     kp_trk_e             -2       tracking Kp exponent (0.033 LSB)
-0x12     ki_trk_m             34       tracking Ki mantissa when ki_follow is clear
-0x13     ki_trk_e             -8       tracking Ki exponent
+0x10     kp_trk_m             40       tracking Kp mantissa, the calibration's start
+0x11     kp_trk_e             0        tracking Kp exponent (0.156 LSB)
+0x12     ki_trk_m             40       tracking Ki mantissa when ki_follow is clear
+0x13     ki_trk_e             -6       tracking Ki exponent
 0x14     bias_wait            78       BIAS_WAIT length, cycles (0.5 µs)
-0x15     window               104      search window, cycles (0.666 µs, 3.0 MHz a count)
+0x15     window               104      count window of the search and the lock detector, cycles
+                                       (0.666 µs, 3.0 MHz a count)
 0x16     target_low           0x80     target count for one window at 5.0 GHz (1664)
 0x17     target_high          0x06
 0x18     rail_tolerance       10       double-window counts allowed at coarse 0 or 127
@@ -168,11 +307,10 @@ Address  Name                 Reset    Function
 0x1C     settle_run           12       longest run in a settled window of the acquire gear, decisions
 0x1D     lock_run             24       longest run in a window that counts towards lock, decisions
 0x1E     unlock_run           128      run that loses lock, decisions
-0x1F     cal_lag              8        bits 3 to 0 cal_lag_a, 7 to 4 cal_lag_b (0 for a single lag),
-                                       calibration lags, decisions; cal_lag_b must be shorter than
-                                       cal_lag_a, and a cal_lag_a of 0 acts as 16
-0x20     cal_target           5        calibration target, 1/128, two's complement
-0x21     cal_block            8        calibration block, 2^n decisions
+0x1F     cal_lag              0x26     bits 3 to 0 cal_lag_a, 7 to 4 cal_lag_b (0 for a single lag),
+                                       calibration lags in decisions, cal_lag_b shorter than cal_lag_a
+0x20     cal_target           0xF9     calibration target, 1/128, two's complement (-7)
+0x21     cal_block            14       calibration block, 2^n decisions
 0x22     cal_kp_min           4        lowest calibrated mantissa
 0x23     cal_kp_max           255      highest calibrated mantissa
 0x24     trim                 0x80     bits 1 to 0 itail_trim, bits 7 to 4 pd_trim (mid-code 8)
@@ -182,6 +320,7 @@ Address  Name                 Reset    Function
 0x32     cal_kp               read     calibrated tracking Kp mantissa
 0x33     fine                 read     fine code
 0x34     progress             read     bits 1 to 0 re-searches, 2 track, 3 pull
+0x35     flags                read     bit 0 cal_settled, 1 cal_guard, 2 search_again
 =======  ===================  =======  ===============================================================
 
 The trims are products of the register block only: ``itail_trim`` resets to 00, which the bias block must accept at every corner, and ``pd_trim`` to mid-code.
@@ -229,6 +368,10 @@ The input ``early`` is asserted when the divided clock is late and the DCO must 
    code       = clamp(integrator + Kp * s)
 
 where clamp limits the value to the fine range, 0 to 255. The integrator is clamped as well as the code, so it does not wind up against a rail. ``fine_sat`` is asserted for the update period in which the requested code lies outside the range. An integrator at a rail with an alternating pair (s = 0) is not counted as saturated.
+
+The update is spread over the pair's two cycles. In the first cycle the filter forms the integrator plus and minus its Ki step, and in the second it clamps both and forms the code from each of them plus or minus its Kp step, clamped. The two decisions only select among the results at the last multiplexer, so neither passes through an add. A code formed from an outcome beyond its clamp clamps to the same rail, and it counts as saturated only with a nonzero Kp step, as when the outcome is clamped first. Each add is split into sections of 7, 7, 6 and 6 bits, with every section above the first formed for both incoming carries. Both gains of a pair are taken in its first cycle, so a gain that changes on the pair's middle edge (a register write, a calibration step or a ``regear`` asserted in the first cycle) acts from the next pair, one reference cycle later than in the previous revision. The gear itself moves only on a pair's last edge, so its shifts and halvings act as before. ``pll_logic`` forms the steps ``m * 2^(e + 9)`` from the selected mantissa and exponent and hands them to the filter.
+
+``tests/rtl/pll_filter_match_tb.sv`` runs the filter beside its previous revision (``tests/cases/rtl_reference``). With gains changed in a pair's first cycle the two agree bit for bit, and with gains changed on any edge they agree when the previous filter is given every gain one cycle later. ``tests/rtl/pll_logic_match_tb.sv`` runs the loop core beside its previous revision with random decisions, gains, gear settings, restarts on any edge and regears on a pair's last edge, and compares the codes, the gear and the filter's registers every cycle.
 
 Each gain is an unsigned 8-bit mantissa m and a signed 4-bit exponent e:
 
@@ -470,6 +613,67 @@ Flow CPU time                  73.3 min      61.7 min
 On commit 7e4563e the worst setup slack was -10.58 ns at slow and -0.71 ns at fast, at the band search's ``numerator`` register and the PI filter's ``code``, whose arithmetic takes about 17 ns at slow in one clk_ref cycle. No repair in the flow closes them (Design failures, Logic flow), and the RTL must spread them over more cycles. Hold was 0.203 ns at slow and 0.056 ns at fast. Detailed routing ended with no violation after 5 iterations, and check_antennas found no net or pin violation. The flow took 61.7 CPU-minutes (34 minutes on 2 threads), of which detailed routing took 47, and 73.3 CPU-minutes (39.8 minutes) in the CI run with the machine full, against the 8 CPU-minutes in the architecture's CI budget. The power at typical was 37.2 mW (32.4 mW in the CI run) against the 2 mW that the architecture's budget gives the logic. Of it, 19.5 mW is in the combinational logic, 9.3 mW in the flip-flops and 8.3 mW in the clock tree. The RTL has about 1000 flip-flops, every one clocked on every cycle with no clock gate.
 
 The flow now runs on four threads at 35% core utilisation and a placement density of 0.50, because it starts late in CI beside the transistor loop and its detailed routing set its time. Flow runs by hand on the same RTL (ORFS's own make, machine loaded) took 17.4 minutes at 50%, of which detailed routing took 12.9 minutes (45 CPU-minutes) from 4427 violations, and 15.1 minutes at 35%, of which detailed routing took 9.0 minutes (33 CPU-minutes) from 4080. ``signoff sim signoff/pll.toml flow`` on this revision before commit then gave a worst setup slack of -9.12 ns at slow and -0.19 ns at fast, hold 0.222 and 0.063 ns, no routing or antenna violation, 19001 cells and 32.8 mW, in 15.3 minutes and 45.7 CPU-minutes.
+
+Power
+-----
+
+Registers that keep their value in TRACK run on clock gates. ``pll_clock_gate`` is a latch that is transparent while the clock is low, followed by an AND, and under ``SYNTHESIS`` it is the kit's integrated gate sg13g2_lgcp_1. ORFS defines ``SYNTHESIS`` for ``read_slang``. The logic bench's synthesis case and ``make logic-synth`` define it too and read the kit's typical Liberty as black boxes, so that they still find no latch in the logic. Clock tree synthesis builds a tree of its own behind each gate.
+
+===========================  ==========  ===========================================================
+Gate                         Flip-flops  Clock enabled
+===========================  ==========  ===========================================================
+``search_gate``              463         in RESET, BIAS_WAIT and BAND_SEARCH
+``sequencer_gate``           52          outside TRACK, on ``lost`` or ``far``, or with ``enable`` low
+``regs.value_gate``          296         on ``reg_we``
+``counter.ends_gate``        32          on ``measure`` and on the last cycle of a window
+``lock_detect.copy_gate``    24          on ``load``
+``lock_detect.judge_gate``   60          on ``clear`` and from a count to the end of its judgement
+===========================  ==========  ===========================================================
+
+The search's gate stays open in BIAS_WAIT so that a search cut short by a disable runs on towards IDLE, and in TRACK the sequencer only waits for a loss of lock, a count far off or a disable. The register block's array of configuration values takes a clock only on a write, while ``reg_rdata`` stays on the free clock. The counter's ``start`` is clocked on a window's start and its ``count`` on the window's last cycle. The lock detector's window and target copies are clocked when the loop core is restarted, and the datapath of its count judgement (error, step counter, shift-and-add product) from a count's done pulse to the end of the judgement, 11 cycles in each window of 104. Every gated register's next value equals its present value whenever its gate is closed, so the gates change no result. The changed blocks were run against their ungated versions for 400 000 cycles of random inputs, in a testbench run by hand that the project does not keep, with no difference in any output or register value.
+
+The frequency counter's Gray counters, synchronizers and window counter (``remaining``, ``busy``, ``done``) are never gated. The lock detector runs its windows back to back in ACQUIRE and TRACK, so a gate on the window counter would stay open.
+
+Clock tree synthesis builds every tree from sg13g2_buf_2 alone (``CTS_BUF_LIST``), in clusters of at most 8 sinks within 100 µm. The free clk_ref flip-flops lie scattered among the gated ones, and clusters of 50 µm held about 5 sinks each. After the clock tree with placement parasitics, trees of sg13g2_buf_2 drew 1.02 mW in TRACK against 2.42 mW from sg13g2_buf_8 in clusters of 50 µm, with the same hold slack at fast (Design failures, Logic flow).
+
+The logic's power in TRACK comes from simulated activity. The flow bench copies ``rtl/`` into its folder, and the flow synthesises that copy. The synthesised netlist (``1_2_yosys.v``) is then run in Icarus Verilog with the kit's cell models (``sg13g2_stdcell.v``, ``sg13g2_udp.v``) inside the phase-domain environment, with the tt tuning of the case lock_tt, from the testbench ``flow/activity_tb.sv`` (top ``pll_activity_tb``). The register port stays on the status byte at 0x30 with no write, and the testbench reads the state from it. From the first falling clk_ref edge that shows TRACK, it dumps every net and cell pin of ``dut`` for 20 µs into a VCD with a 1 fs time scale. ``rst_n`` is high at time zero and falls at 1 ns, so that the netlist's flip-flops and the RTL's asynchronous resets leave time zero in the same state.
+
+The same testbench is run on the RTL copy, and the bench fails unless both runs print the same TRACK entry, lock time, codes and flags. The netlist runs with zero delays and no clock tree, so a race at a clock gate would otherwise go unnoticed. The bench also fails on a VCD that is missing, holds no value change after its header, or does not span the TRACK part of the run.
+
+OpenSTA reads the VCD onto the routed design (``6_final.odb`` with its SPEF) with ``read_vcd -scope pll_activity_tb/dut`` and reports power at the typical Liberty (1.2 V, 25 °C). Register and gate names survive placement and routing, so every register output of the routed design must be annotated, and the bench fails otherwise, or on read_vcd's warning that the VCD's clock period is wrong. Cells that the flow added (the clock trees and buffers) take the activity that OpenSTA propagates from the annotated pins and the clocks. The same report gives ``power_mw`` with the default activity of 0.1 toggles a clock period on every input. The slow report also counts the cells of the clock trees by master.
+
+The figures below come from one run of ``python3 -m bench.flow`` on four threads, by hand, on the working tree of commit 148c326 before commit, from the routed logic with the activity of its synthesised netlist:
+
+================================  ==============  =============
+Figure                            Value           Specification
+================================  ==============  =============
+``logic_power_mw``                7.63 mW         at most 3 mW
+``power_mw``, default activity    67.6 mW
+Cells                             20 794
+TRACK from reset                  6.252 µs
+Lock flag from reset              7.042 µs
+Register outputs annotated        1487 of 1487
+================================  ==============  =============
+
+The clock trees hold 322 sg13g2_buf_2 and 46 inverters that clock tree synthesis placed as dummy loads.
+
+==========================================  ==========
+Block, routed, activity in TRACK            Power
+==========================================  ==========
+Calibration ``gain_cal``                    1.99 mW
+Loop core ``loop``                          1.97 mW
+Clock trees                                 1.35 mW
+Frequency counter                           0.94 mW
+Other cells (logic, flow buffers)           0.93 mW
+Lock detector                               0.35 mW
+Register block ``regs``                     0.07 mW
+Reset synchronizer                          0.02 mW
+Band search, sequencer and the gates        0.004 mW
+==========================================  ==========
+
+The flow bench before the gates of the register block, the counter and the lock detector, with the platform's sg13g2_buf_16 trees and a calibration of 68 flip-flops, gave 14.95 mW, of which 6.70 mW in the clock trees and 2.53 mW in the register block's 304 flip-flops. The row is still missed. Of the 536 flip-flops on the free clk_ref tree, about 340 keep their value through the 20 µs of TRACK in the activity run, and each of them still draws about 8 µW at its clock pin before its share of the tree. The calibration holds 167 of them in its registered settings, thresholds, clamped outcomes and gain, and the loop core about 50 in the gear's counters, the filter's held Kp step and the coarse code. The rest of the clock power is in registers that do switch, such as the loop filter, the ΣΔ modulator, the dither LFSR, the counter's synchronizers and the calibration's history and sum.
+
+The activity run and the typical report took 0.7 CPU-minutes and 0.6 minutes of wall time, beside 59.5 CPU-minutes and 19.2 minutes for the flow itself on the shared machine.
 
 Not run
 -------

@@ -84,7 +84,7 @@ The bench prints ``cpu_min``, the CPU time of its own process and of every simul
 Numerical noise of the loops
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Both loops amplify a difference in their last digits. The Python loop's decisions depend on its inputs to the last bit, so inputs that differ in their last digits give another trajectory, and its figures move within their own statistical spread. The lock sweep takes its inputs as printed plusargs (the tuning to seven digits, the DCO jitter to 0.1 as, the detector figures to 0.1 fs and the divider delay to 0.01 ps), and a change in those digits moves single runs by a lock window or more. A first shortened run with the fit's tanks on KLU as well moved ``inv_f2_fine`` from -1.691370e-24 to -1.691372e-24, and the run with the tuning moved by -1.5 MHz from 2400 ps then flagged lock at 6.03 µs, left ±15 ps (21.2 ps) and locked again 2.46 µs later, so ``lock_time_us`` read 14 µs (model bench at tt, this branch before merge, model). That is the lock detector's false lock on three clean windows (listed, lock_detector_false_lock). The fit's tanks therefore run on the sparse solver as before, and the tuning is the same to the last digit.
+Both loops amplify a difference in their last digits. The Python loop's decisions depend on its inputs to the last bit, so inputs that differ in their last digits give another trajectory, and its figures move within their own statistical spread. The lock sweep takes its inputs as printed plusargs (the tuning to seven digits, the DCO jitter to 0.1 as, the detector figures to 0.1 fs and the divider delay to 0.01 ps), and a change in those digits moves single runs by a lock window or more. A first shortened run with the fit's tanks on KLU as well moved ``inv_f2_fine`` from -1.691370e-24 to -1.691372e-24, and the run with the tuning moved by -1.5 MHz from 2400 ps then flagged lock at 6.03 µs, left ±15 ps (21.2 ps) and locked again 2.46 µs later, so ``lock_time_us`` read 14 µs (model bench at tt, this branch before merge, model). That was the lock detector's false lock on three clean windows, since repaired by a fourth window and the count qualifier (document "Loop logic", section Lock detector). The fit's tanks therefore run on the sparse solver as before, and the tuning is the same to the last digit.
 
 Phase-domain loop
 -----------------
@@ -104,9 +104,9 @@ Phase-domain loop
 
 where y is the DCO's flicker frequency noise.
 
-The dither is the low 10 bits of the logic's LFSR (x^16 + x^14 + x^13 + x^11 + 1, seed 0xACE1). A decision taken at edge n first moves the DCO over cycle n + 3, the fourth edge after it. The Kp mantissa comes from the calibration, Ki follows it with an exponent six lower (Kp/Ki = 64, the logic's ``ki_follow``), and the tracking exponents are -2 and -8.
+The dither is the low 10 bits of the logic's LFSR (x^16 + x^14 + x^13 + x^11 + 1, seed 0xACE1). A decision taken at edge n first moves the DCO over cycle n + 3, the fourth edge after it. The Kp mantissa comes from the calibration, Ki follows it with an exponent six lower (Kp/Ki = 64, the logic's ``ki_follow``), and the tracking exponents are 0 and -6, the RTL's reset values.
 
-The calibration is the logic's ``pll_gain_cal``. Over each block of 2^b decisions it counts +1 for a decision equal to the one ``lag_a`` edges before it and -1 otherwise, less the same count at ``lag_b``. If the mean exceeds target/128, the gain (8.4 bits) rises by a sixteenth, otherwise it falls by a sixteenth, between the mantissas 4 and 255. The correlation falls with Kp at lags beyond the loop's latency of four edges, and the DCO's flicker lifts every short lag by about the same amount, so the difference of a long and a short lag follows the loop gain and not the flicker. ``Calibration`` in ``model/budget.py`` holds the register fields, and the model's step is checked against the RTL's gain after every decision of a recorded sequence (pytest, ``tests/test_rtl.py``). The model runs with these settings:
+The calibration is the logic's ``pll_gain_cal``. Over each block of 2^b decisions it counts +1 for a decision equal to the one ``lag_a`` edges before it and -1 otherwise, less the same count at ``lag_b``. If the mean exceeds target/128, the gain (8.4 bits) rises by a sixteenth, otherwise it falls by a sixteenth, between the mantissas 4 and 255. Settings that the logic cannot use are clamped as the logic clamps them, and the settled flag and ``cal_limit`` follow the logic's rules (document "Loop logic", section "Loop-gain calibration"). The correlation falls with Kp at lags beyond the loop's latency of four edges, and the DCO's flicker lifts every short lag by about the same amount, so the difference of a long and a short lag follows the loop gain and not the flicker. ``Calibration`` in ``model/budget.py`` holds the register fields, and the model's step, limit, settled flag and guard are checked against the RTL's after every decision of a recorded sequence (pytest, ``tests/test_rtl.py``). The model runs with these settings, which are the RTL's reset values:
 
 =================  =======  ===============================================================
 Setting            Value    Reason
@@ -116,7 +116,7 @@ Setting            Value    Reason
 ``cal_target``     -7       the difference near 2 MHz at tt and fast (sweeps below)
 ``cal_block``      14       16384 decisions; with 128 the frozen mantissas of six seeds spread
                             from 90 to 209
-``kp_trk``         160, -2  start of the calibration
+``kp_trk``         40, 0    start of the calibration, the same gain as 160 at -2
 =================  =======  ===============================================================
 
 The target comes from open-loop runs of the Python loop on the fitted figures of the model bench at tt and fast (extracted bank, single-lag revision), with the tracking Kp mantissa held (``tools/calibration_sweep.py`` on the bench's log, option ``--held``). The lag columns hold the decision correlations:
@@ -142,7 +142,7 @@ Earlier sweeps, with the bias block's earlier core (flicker corner 3.96 MHz at t
 
 The difference still follows the white noise at the detector. With the tt tuning and flicker, 150 fs of detector noise and 100 fs of reference jitter, the Python loop (model, runs of the calibration's review on the fitted tt figures of an earlier model bench run with the extracted bank, whose commit was not recorded) calibrated to 1.12 MHz, and with 250 fs and 127 fs to 1.67 MHz. The target of -7/128 therefore holds the row for detector noise of about 250 fs and more, and the model bench measures 353 to 850 fs at the three corners (design review, row C4).
 
-These settings are the model's. The logic's reset values (lag 8 alone, target 5/128, blocks of 2^8, Kp mantissa 34) came from the phase-domain environment with 100 fs of decision noise, and the Python loop with this revision's noise gives 0.63 to 0.95 MHz with them, so the two are not reconciled yet (listed, calibration_registers). The model's settings cannot simply become the reset values, because the logic bench's calibration cases run at the environment's default noise of 100 fs, where the model's settings calibrate a tt run to a quarter of the cases' nominal mantissa (document "Loop logic", section "Loop-gain calibration").
+The settings and the tracking gains are read from the ``reset_value`` function of ``pll_regs`` when ``model/budget.py`` is imported, and an entry that cannot be read stops the import with the address and the line. ``KP_START`` and ``KI_TRACK`` of the bench and the defaults of ``Calibration`` come from there, so the bench's loop_bandwidth at every corner is that of the part as it leaves reset. The printed calibration line names the file, and ``cal_kp_m`` is printed at the reset exponent of 0. The sweeps above ran at exponent -2, where the same gains read four times larger. The logic bench's calibration cases run the phase-domain environment at this bench's fitted tt figures (document "Loop logic", section "Loop-gain calibration").
 
 Figures
 ~~~~~~~
@@ -193,6 +193,19 @@ CPU (minutes)                                                       11.2        
 ==================================================================  ===============  ===============  ===============
 
 The lock time in this table is that of the logic before its lock detector was changed for the lock-time row. Its worst runs were single runs (one of 32 at tt at 10.58 µs, two at slow at 10.12 and 11.39 µs), and the runs at 10.58 and 11.39 µs had gone back from TRACK to ACQUIRE on a run of 255 equal decisions while their tracking gear was still converging. The lock detector now leaves the tracking gear without lock on a run of 1023 decisions or a second run of 255, and flags lock after three clean windows instead of four (document "Loop logic", section "Lock detector"). The same bench run alone at each corner on that logic gives 8.90 µs at tt, 9.92 µs at slow and 8.90 µs at fast, with at most 3.23 ps of error after the flag and every run in TRACK (model, extracted bank). The other figures of that run are those of the table above. The worst run at slow, with the tuning moved by -1.5 MHz from 5600 ps, spends 3.5 µs in ACQUIRE after starting about 700 ps from the reference and leaves 0.08 µs of margin.
+
+With the calibration's settings and the tracking gains read from the RTL's reset values (start 40 at exponent 0, Ki following at -6), the bench was run alone at each corner (``signoff sim signoff/pll.toml model --corner C --out <folder>``, extracted bank, model). The working tree then also held changes of the band search, the PI filter and the lock detector in progress, which the lock sweep runs. The fitted figures are those of the runs of commit 148c326 to the printed digit. Those runs had started the Python loop at 160 with exponent -2 and gave 1.921, 1.888 and 1.949 MHz and 0.204, 0.270 and 0.177 ps at tt, slow and fast.
+
+==================================================================  ===============  ===============  ===============
+Figure                                                              tt               slow             fast
+==================================================================  ===============  ===============  ===============
+Loop bandwidth (MHz), row 1.4 to 2.6                                1.889            1.850            2.040
+Integrated jitter 10 kHz to 78 MHz (ps), row 2.0, stretch 1.6       0.202            0.268            0.177
+Lock from reset, worst of 32 runs (µs), row 10                      7.46             7.46             7.87
+Calibrated Kp mantissas of the 4 seeds, exponent 0                  42 42 42 42      47 47 47 53      37 42 42 42
+Blocks of 2^14 decisions to ``cal_settled``, 4 seeds                15 9 7 6         15 9 6 6         17 11 9 6
+CPU (minutes)                                                       7.57             7.43             8.05
+==================================================================  ===============  ===============  ===============
 
 The band search's residual, the fine code on entering ACQUIRE less the code of 5.000 GHz in that band, ranged from -10.65 to +17.73 at tt, from +5.09 to +29.01 at slow and from -26.53 to +33.15 at fast (fine LSB). At slow both tunings therefore ended on the same side of 5.000 GHz, and the negative sign was not run there. On the schematic bank the residual ranged from -2.5 to +23.6 at tt, from -17.4 to +4.3 at slow and from -0.9 to +29.1 at fast. Through the measured transfer the reference gives 69.8 fs, the DCO's white noise 31.4 fs and its flicker 15.4 fs at tt. These account for less than half of the loop's own figure. The rest is the detector's and divider's noise, which the loop passes as it passes the reference's, and the bang-bang loop's own dither with the sigma-delta's quantization.
 
@@ -253,7 +266,7 @@ Not run
 * The bench still takes about 22 CPU-minutes at tt on a full machine (estimated from the runs above), a fifth less than before and so about 12 minutes in CI, against the architecture's 8. The dco_noise runs take about half of it (the kicked transient alone about a third), the tuning fit's tanks and the detector search about a sixth each.
 * The Python loop has no metastability, and the StrongARM latch's own input noise is not counted in the decision noise. The bench prints the latch's regeneration time constant but passes it to neither loop.
 * The logic's phase-domain environment has no input for the DCO's flicker or for the detector's sign, so the lock sweep runs with white DCO noise and a detector of the right sign whatever the detector runs give.
-* The Python loop starts the calibration at a Kp mantissa of 160, not from the product's reset value, and convergence from far off is not run here.
+* Convergence from far off is not run here. The Python loop starts the calibration from the product's reset value, near its steady gain, and the logic bench runs the RTL from four times the nominal and a quarter of it.
 * The behavioural ngspice loop below is not fitted to the corner by this bench and is not run by it.
 
 Behavioural loop in ngspice

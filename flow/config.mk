@@ -6,8 +6,10 @@ export PLL_FLOW_DIR  := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 export PLL_ROOT      := $(abspath $(PLL_FLOW_DIR)/..)
 
 # synthesis
+# the flow bench synthesises its own copy of rtl/, which its activity run then simulates as RTL
+export PLL_RTL            ?= $(PLL_ROOT)/rtl
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES      = $(filter-out %/pll_logic_cosim.sv,$(wildcard $(PLL_ROOT)/rtl/*.sv))
+export VERILOG_FILES      = $(filter-out %/pll_logic_cosim.sv,$(wildcard $(PLL_RTL)/*.sv))
 export SDC_FILE           = $(PLL_FLOW_DIR)/pll_top.sdc
 
 # with the stock Kogge-Stone map of the carry chains, abc -fast inside synth ran for over
@@ -31,9 +33,13 @@ export PLACE_DENSITY    = 0.50
 export MAKE_TRACKS      = $(PLL_FLOW_DIR)/make_tracks.tcl
 
 # clock tree
-# Liberty's fanout limit of 8 holds on the clock nets too, so leaves are clustered by 8 at most
+# Liberty's fanout limit of 8 holds on the clock nets too, so leaves are clustered by 8 at most.
+# The free clk_ref flip-flops lie scattered among gated ones, and a diameter of 50 um left their
+# clusters at about 5 sinks. Trees of sg13g2_buf_2 drew 1.0 mW in TRACK after the tree, against
+# 2.4 mW from sg13g2_buf_8 at 50 um, with no slew violation and hold slack at fast within 3 ps of it.
 export CTS_CLUSTER_SIZE       = 8
-export CTS_CLUSTER_DIAMETER   = 50
+export CTS_CLUSTER_DIAMETER   = 100
+export CTS_BUF_LIST           = sg13g2_buf_2
 export CTS_BUF_DISTANCE       = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(PLL_FLOW_DIR)/post_cts.tcl

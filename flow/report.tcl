@@ -19,15 +19,38 @@ set die [$block getDieArea]
 puts [format "die_um %.2f %.2f" [ord::dbu_to_microns [$die dx]] [ord::dbu_to_microns [$die dy]]]
 
 set cells 0
+set clock_cells [dict create]
 foreach inst [$block getInsts] {
-  if {![[$inst getMaster] isFiller]} { incr cells }
+  set master [$inst getMaster]
+  if {![$master isFiller]} { incr cells }
+  if {[string match clkbuf_* [$inst getName]] || [string match clkload* [$inst getName]]} {
+    dict incr clock_cells [$master getName]
+  }
 }
 puts "cells $cells"
+dict for {name count} $clock_cells {
+  puts "clock_cells $name $count"
+}
 report_design_area
 
 if {$corner eq "typical"} {
   set_power_activity -input -activity $::env(PLL_ACTIVITY)
+  puts "power default"
   report_power -digits 6
+
+  # activity of the gate-level run in TRACK
+  if {[info exists ::env(PLL_VCD)]} {
+    read_vcd -scope $::env(PLL_VCD_SCOPE) $::env(PLL_VCD)
+    set outputs [get_pins -of_objects [all_registers] -filter "direction == output"]
+    set annotated 0
+    foreach pin $outputs {
+      if {[lindex [get_property $pin activity] 2] eq "vcd"} { incr annotated }
+    }
+    puts "vcd_registers $annotated [llength $outputs]"
+    puts "power activity"
+    report_power -digits 6
+    report_power -instances [get_cells *] -digits 6 > $::env(PLL_INSTANCES)
+  }
   exit
 }
 

@@ -43,11 +43,14 @@ logic-cosim-smoke: $(LOGIC_BUILD)/pll_logic_cosim.vvp
 FORCE:
 
 LOGIC_ALL := $(sort $(wildcard rtl/*.sv))
+CELL_LIBERTY ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
+# the clock gates are the kit's cell under SYNTHESIS, read as a black box, so that no latch is left
 logic-synth:
 	mkdir -p $(LOGIC_BUILD)
 	TMPDIR=/tmp $(YOSYS) -q -l $(LOGIC_BUILD)/synth.log \
-	  -p "read_slang $(LOGIC_ALL); synth -top pll_top; select -assert-none t:*latch* t:*LATCH*; stat"
+	  -p "read_liberty -lib $(CELL_LIBERTY); read_slang -D SYNTHESIS $(LOGIC_ALL); synth -top pll_top; \
+	      select -assert-none t:*latch* t:*LATCH*; stat"
 
 # the logic bench as signoff runs it, with its images built in build/logic/bench
 logic-bench:

@@ -1,4 +1,6 @@
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 
@@ -17,21 +19,111 @@ LFSR_SEED = 0xACE1
 LFSR_TAPS = 0xB400
 DITHER_BITS = 10
 
+
+class BudgetError(ValueError):
+    pass
+
+
+# the product's register reset values, read from the RTL's reset_value function
+REGISTERS = Path(__file__).resolve().parents[1] / "rtl" / "pll_regs.sv"
+RESET_ENTRY = re.compile(r"^(\d+|default)\s*:\s*return\s+8'([hdb])([0-9a-fA-F_]+)\s*;$")
+RADIX = {"h": 16, "d": 10, "b": 2}
+ADDRESS = {"control": 0, "kp_trk_m": 16, "kp_trk_e": 17, "ki_trk_m": 18, "ki_trk_e": 19, "cal_lag": 31,
+           "cal_target": 32, "cal_block": 33, "cal_kp_min": 34, "cal_kp_max": 35}
+
+
+def reset_values(path=REGISTERS):
+    """Address to reset value of every writable register of pll_regs, from its reset_value function."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BudgetError("cannot read the register reset values: %s" % error)
+    writable = re.search(r"localparam\s+int\s+WRITABLE\s*=\s*(\d+)\s*;", text)
+    body = re.search(r"function\s+automatic\s+logic\s*\[7:0\]\s*reset_value\s*\(.*?\);\s*case\s*\(\s*\w+\s*\)"
+                     r"(.*?)endcase", text, re.S)
+    if not writable or not body:
+        raise BudgetError("%s: no WRITABLE count or no case in function reset_value" % path.name)
+    values = {}
+    for line in body.group(1).splitlines():
+        line = line.split("//")[0].strip()
+        if not line:
+            continue
+        entry = RESET_ENTRY.match(line)
+        if not entry:
+            raise BudgetError("%s: cannot read the reset value in '%s'" % (path.name, line))
+        address, radix, digits = entry.groups()
+        value = int(digits.replace("_", ""), RADIX[radix])
+        if address == "default":
+            continue
+        if value > 255 or int(address) in values:
+            raise BudgetError("%s: reset value of address %s is out of range or repeated" % (path.name, address))
+        values[int(address)] = value
+    names = {address: name for name, address in ADDRESS.items()}
+    missing = sorted((set(range(int(writable.group(1)))) | set(names)) - set(values))
+    if missing:
+        raise BudgetError("%s: reset_value has no entry for %s" % (
+            path.name, ", ".join("address %d%s" % (a, " (%s)" % names[a] if a in names else "") for a in missing)))
+    return values
+
+
+def signed_field(value, bits=4):
+    value &= (1 << bits) - 1
+    return value - (1 << bits) if value >> (bits - 1) else value
+
+
+RESET = reset_values()
+RESET_LAGS = (RESET[ADDRESS["cal_lag"]] & 15, RESET[ADDRESS["cal_lag"]] >> 4)
+
 # loop-gain calibration as pll_gain_cal: sign-sign on the tracking Kp mantissa, steps of a
 # sixteenth of the gain, from the correlation of each decision with the one lag_a edges before,
 # less its correlation with the one lag_b edges before (none with lag_b at 0).
 # lag_a lies beyond the loop's latency of four edges, where the correlation falls with Kp, and
 # the short lag_b takes out the DCO's flicker, which lifts every short lag alike.
 class Calibration:
-    def __init__(self, lag_a=6, lag_b=2, target=-7, block=14, kp_min=4, kp_max=255):
-        if not 1 <= lag_a <= 15 or not 0 <= lag_b <= 15 or not -128 <= target <= 127 or not 0 <= block <= 15:
+    REVERSALS = 4
+
+    def __init__(self, lag_a=None, lag_b=None, target=None, block=None, kp_min=None, kp_max=None):
+        written = {"lag_a": RESET_LAGS[0] if lag_a is None else lag_a,
+                   "lag_b": RESET_LAGS[1] if lag_b is None else lag_b,
+                   "target": signed_field(RESET[ADDRESS["cal_target"]], 8) if target is None else target,
+                   "block": RESET[ADDRESS["cal_block"]] & 15 if block is None else block,
+                   "kp_min": RESET[ADDRESS["cal_kp_min"]] if kp_min is None else kp_min,
+                   "kp_max": RESET[ADDRESS["cal_kp_max"]] if kp_max is None else kp_max}
+        if (not 0 <= written["lag_a"] <= 15 or not 0 <= written["lag_b"] <= 15 or not -128 <= written["target"] <= 127
+                or not 0 <= written["block"] <= 15 or not 0 <= written["kp_min"] <= 255
+                or not 0 <= written["kp_max"] <= 255):
             raise BudgetError("calibration setting out of its register's range")
-        self.lag_a, self.lag_b, self.target, self.block = lag_a, lag_b, target, block
-        self.kp_min, self.kp_max = kp_min, kp_max
+        self.written = written
+
+        # settings the calibration cannot use, clamped as in pll_gain_cal
+        lag_a, lag_b = written["lag_a"], written["lag_b"]
+        lags_unusable = lag_a == 0 or (lag_b != 0 and lag_b >= lag_a)
+        self.lag_a, self.lag_b = RESET_LAGS if lags_unusable else (lag_a, lag_b)
+        self.target, self.block = written["target"], max(written["block"], 1)
+        self.kp_max = max(written["kp_max"], 1)
+        self.kp_min = min(max(written["kp_min"], 1), self.kp_max)
+        self.guard = (lags_unusable or written["kp_min"] == 0 or written["kp_max"] == 0
+                      or written["kp_min"] > written["kp_max"] or written["block"] == 0)
+
+    @classmethod
+    def from_registers(cls, values):
+        return cls(lag_a=values[ADDRESS["cal_lag"]] & 15, lag_b=values[ADDRESS["cal_lag"]] >> 4,
+                   target=signed_field(values[ADDRESS["cal_target"]], 8), block=values[ADDRESS["cal_block"]] & 15,
+                   kp_min=values[ADDRESS["cal_kp_min"]], kp_max=values[ADDRESS["cal_kp_max"]])
 
     def register_values(self):
-        return {"cal_lag": self.lag_a | self.lag_b << 4, "cal_target": self.target & 255, "cal_block": self.block,
-                "cal_kp_min": self.kp_min, "cal_kp_max": self.kp_max}
+        w = self.written
+        return {"cal_lag": w["lag_a"] | w["lag_b"] << 4, "cal_target": w["target"] & 255, "cal_block": w["block"],
+                "cal_kp_min": w["kp_min"], "cal_kp_max": w["kp_max"]}
+
+    def start(self, kp_start):
+        """Mantissa loaded on a restart, kp_start pulled within the bounds."""
+        return min(max(kp_start, self.kp_min), self.kp_max)
+
+    def flagged(self, kp_start):
+        """cal_guard for these settings and this start."""
+        return self.guard or self.start(kp_start) != kp_start
 
     def statistic(self, correlations):
         """The calibrated quantity from the decision correlations by lag."""
@@ -39,17 +131,18 @@ class Calibration:
         return value - correlations[self.lag_b] if self.lag_b else value
 
 
-CALIBRATION = Calibration()
+CALIBRATION = Calibration.from_registers(RESET)
+
+# tracking gains at reset as (mantissa, exponent), Ki following Kp when ki_follow is set
+KP_RESET = (RESET[ADDRESS["kp_trk_m"]], signed_field(RESET[ADDRESS["kp_trk_e"]]))
+KI_RESET = (RESET[ADDRESS["ki_trk_m"]], signed_field(RESET[ADDRESS["ki_trk_e"]]))
+KI_FOLLOW = bool(RESET[ADDRESS["control"]] >> 5 & 1)
 
 JITTER_BAND = (10e3, 78e6)
 
 # runs of at most this many copies go through the loop on Python numbers
 SCALAR_COPIES = 8
 SWEEP = (0.2e6, 10e6)
-
-
-class BudgetError(ValueError):
-    pass
 
 
 # noise sources
@@ -278,7 +371,7 @@ class PhaseLoop:
     """
 
     def __init__(self, tuning, sources, kp, ki, copies=1, coarse=None, fine=None,
-                 dither=True, seeds=(1,), latency=2, calibration=CALIBRATION, ki_follow=True):
+                 dither=True, seeds=(1,), latency=2, calibration=CALIBRATION, ki_follow=KI_FOLLOW):
         self.tuning = tuning
         self.sources = sources
         self.copies = copies
@@ -293,7 +386,8 @@ class PhaseLoop:
         pair_step(ki[0], ki[1])
         self.ki_m = ki[0]
         self.ki_follow = ki_follow
-        self.gain = np.full(copies, kp[0] << 4, dtype=np.int64)
+        self.gain = np.full(copies, calibration.start(kp[0]) << 4, dtype=np.int64)
+        self.guard = calibration.flagged(kp[0])
         start = int(round(fine * 65536))
         self.integ = np.full(copies, start, dtype=np.int64)
         self.code = self.integ.copy()
@@ -318,6 +412,11 @@ class PhaseLoop:
         self.history = [np.zeros(copies, dtype=bool) for _ in range(16)]
         self.sum = np.zeros(copies, dtype=np.int64)
         self.position = 0
+        self.limit = np.zeros(copies, dtype=bool)
+        self.reversals = np.zeros(copies, dtype=np.int64)
+        self.raised = np.zeros(copies, dtype=bool)
+        self.stepped = False
+        self.settled_at = np.full(copies, -1, dtype=np.int64)
 
         # periods of the 256 fine codes of the band, for 32 DCO cycles
         codes = np.arange(FINE_MAX + 1)
@@ -327,7 +426,8 @@ class PhaseLoop:
         """A loop with each copy repeated times over, in the same state."""
         other = PhaseLoop.__new__(PhaseLoop)
         other.__dict__.update(self.__dict__)
-        for name in ("gain", "integ", "code", "accum", "fine", "first", "phase", "sum"):
+        for name in ("gain", "integ", "code", "accum", "fine", "first", "phase", "sum", "limit", "reversals",
+                     "raised", "settled_at"):
             setattr(other, name, np.repeat(getattr(self, name), times))
         other.pipe = [np.repeat(p, times) for p in self.pipe]
         other.history = [np.repeat(h, times) for h in self.history]
@@ -407,7 +507,7 @@ class PhaseLoop:
                 self.second = not self.second
 
                 if calibrate:
-                    self._calibrate(used)
+                    self._calibrate(used, self.cycle + k)
 
                 self.phase = self.phase + self.periods[self.fine] + wander[k]
                 if self.flicker is not None:
@@ -445,6 +545,8 @@ class PhaseLoop:
             last = (1 << cal.block) - 1
             threshold = cal.target << cal.block
             low, high = cal.kp_min << 4, cal.kp_max << 4
+            limit, reversals = self.limit.tolist(), self.reversals.tolist()
+            raised, stepped, settled_at = self.raised.tolist(), self.stepped, self.settled_at.tolist()
         rows, seen_rows, early_rows = [], [], []
         lanes = range(copies)
         for k in range(size):
@@ -482,13 +584,19 @@ class PhaseLoop:
                     product = [product[j] - (1 if used[j] == lag_b[j] else -1) for j in lanes]
                 history.pop()
                 history.insert(0, used)
-                if position == last:
+                if position >= last:
                     for j in lanes:
                         change = max(gain[j] >> 4, 1)
-                        if (sums[j] + product[j]) * 128 > threshold:
-                            gain[j] = min(gain[j] + change, high)
-                        else:
-                            gain[j] = max(gain[j] - change, low)
+                        above = (sums[j] + product[j]) * 128 > threshold
+                        candidate = gain[j] + change if above else max(gain[j] - change, 0)
+                        gain[j] = min(max(candidate, low), high)
+                        limit[j] = candidate > high or candidate < low
+                        if stepped and above != raised[j] and reversals[j] < cal.REVERSALS:
+                            reversals[j] += 1
+                            if reversals[j] == cal.REVERSALS:
+                                settled_at[j] = self.cycle + k
+                        raised[j] = above
+                    stepped = True
                     sums = [0] * copies
                     position = 0
                 else:
@@ -523,6 +631,9 @@ class PhaseLoop:
             self.history = [np.array(h, dtype=bool) for h in history]
             self.sum = np.array(sums, dtype=np.int64)
             self.position = position
+            self.limit, self.reversals = np.array(limit, dtype=bool), np.array(reversals, dtype=np.int64)
+            self.raised, self.stepped = np.array(raised, dtype=bool), stepped
+            self.settled_at = np.array(settled_at, dtype=np.int64)
 
     def start_modulation(self):
         self._mod_start = self.cycle
@@ -531,19 +642,29 @@ class PhaseLoop:
     def kp_m(self):
         return self.gain >> 4
 
-    def _calibrate(self, used):
+    @property
+    def settled(self):
+        return self.reversals >= self.calibration.REVERSALS
+
+    def _calibrate(self, used, cycle=0):
         cal = self.calibration
         product = np.where(used == self.history[cal.lag_a - 1], 1, -1)
         if cal.lag_b:
             product = product - np.where(used == self.history[cal.lag_b - 1], 1, -1)
         self.history.pop()
         self.history.insert(0, used)
-        if self.position == (1 << cal.block) - 1:
+        if self.position >= (1 << cal.block) - 1:
             above = (self.sum + product) * 128 > cal.target << cal.block
             step = np.maximum(self.gain >> 4, 1)
-            raised = np.minimum(self.gain + step, cal.kp_max << 4)
-            lowered = np.maximum(self.gain - step, cal.kp_min << 4)
-            self.gain = np.where(above, raised, lowered)
+            candidate = np.where(above, self.gain + step, np.maximum(self.gain - step, 0))
+            high, low = cal.kp_max << 4, cal.kp_min << 4
+            self.gain = np.minimum(np.maximum(candidate, low), high)
+            self.limit = (candidate > high) | (candidate < low)
+            turned = (above != self.raised) & (self.reversals < cal.REVERSALS) & self.stepped
+            self.reversals = self.reversals + turned
+            self.settled_at = np.where(turned & (self.reversals == cal.REVERSALS), cycle, self.settled_at)
+            self.raised = above
+            self.stepped = True
             self.sum[:] = 0
             self.position = 0
         else:
@@ -578,6 +699,8 @@ class Tracking:
         _, error, decisions = loop.run(calibration_cycles, calibrate=calibrate)
         tail = slice(calibration_cycles // 2, None)
         self.kp_m = loop.kp_m.copy()
+        self.settled_at = loop.settled_at.copy()
+        self.limit = loop.limit.copy()
         self.error_rms = float(np.sqrt(np.mean((error[tail] - error[tail].mean(axis=0)) ** 2)))
         self.correlation = {lag: correlation(decisions[tail], lag) for lag in range(1, 16)}
 

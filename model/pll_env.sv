@@ -36,7 +36,12 @@ module pll_env (
   real    ref_mod_hz    = 1.0e6;
   real    ref_step_ps   = 0.0;
   real    ref_step_us   = -1.0;
+  real    dco_step_bands = 0.0;
+  real    dco_step_us   = -1.0;
   integer seed          = 1;
+
+  // moved by the testbench, in fine LSB
+  real    fine_offset   = 0.0;
 
   localparam real T_REF = 6.4e6;
   localparam real PI    = 3.14159265358979;
@@ -84,6 +89,8 @@ module pll_env (
     void'($value$plusargs("ref_mod_hz=%f", ref_mod_hz));
     void'($value$plusargs("ref_step_ps=%f", ref_step_ps));
     void'($value$plusargs("ref_step_us=%f", ref_step_us));
+    void'($value$plusargs("dco_step_bands=%f", dco_step_bands));
+    void'($value$plusargs("dco_step_us=%f", dco_step_us));
     void'($value$plusargs("seed=%d", seed));
     seed_dco = 3 * seed + 1;
     seed_ref = 5 * seed + 2;
@@ -99,7 +106,9 @@ module pll_env (
 
   // dco period from the fitted tuning, 1/f^2 linear in both codes
   function automatic real dco_period_fs();
-    real inv_f2 = inv_f2_base + inv_f2_coarse * coarse + inv_f2_fine * fine_code();
+    real inv_f2 = inv_f2_base + inv_f2_coarse * coarse + inv_f2_fine * (fine_code() + fine_offset);
+    if (dco_step_us >= 0.0 && $realtime > dco_step_us * 1.0e9)
+      inv_f2 += inv_f2_coarse * dco_step_bands;
     return (inv_f2 > 0.0) ? $sqrt(inv_f2) * 1.0e15 : 1.0e9;
   endfunction
 

@@ -58,10 +58,13 @@ module pll_phase_tb;
   string  mode = "reset";
   string  trace_path = "";
   real    run_us = 12.0;
+  real    late_us = -1.0;
+  string  register_prefix = "reg_";
   real    stats_from_us = -1.0;
   real    release_ns = 100.0;
   real    preset_offset_lsb = 0.0;
   integer preset_band_offset = 0;
+  real    handover_offset_lsb = 0.0;
   integer trace_file = 0;
 
   // register port
@@ -83,7 +86,7 @@ module pll_phase_tb;
 
   task automatic override(input string name, input int address);
     integer value;
-    if ($value$plusargs({"reg_", name, "=%d"}, value) && !$isunknown(value))
+    if ($value$plusargs({register_prefix, name, "=%d"}, value) && !$isunknown(value))
       write_register(address, value);
   endtask
 
@@ -128,6 +131,11 @@ module pll_phase_tb;
   real    lock_time = -1.0;
   real    last_loss_time = -1.0;
   real    relock_time = -1.0;
+  real    handover_time = -1.0;
+  real    handover_residual = 0.0;
+  real    research_time = -1.0;
+  integer searches = 0;
+  logic [2:0] state_before = 3'd0;
   real    largest_error = 0.0;
   integer losses = 0;
   logic   lock_before = 1'b0;
@@ -137,6 +145,11 @@ module pll_phase_tb;
   integer decision_history [16];
   real    correlation [16];
   integer lag_cycles [16];
+  real    settled_time = -1.0;
+
+  always @(posedge dut.cal_settled)
+    if (settled_time < 0.0)
+      settled_time = $realtime;
 
   function automatic real fine_position();
     return dut.loop.filter.code / 65536.0;
@@ -148,6 +161,20 @@ module pll_phase_tb;
     if (trace_file != 0)
       $fdisplay(trace_file, "%.3f %.4f %0d %.5f %0d %0d %0d", $realtime / 1.0e6, error_ps, coarse,
                 fine_position(), dut.state, lock, env.decision);
+
+    // the dco moves at the first hand-over, as a residual the acquire gear left
+    if (dut.state == 3'd4 && handover_time < 0.0) begin
+      handover_time = $realtime;
+      handover_residual = dut.loop.filter.integ / 65536.0
+                          - (1.0 / (F_TARGET * F_TARGET) - env.inv_f2_base - env.inv_f2_coarse * coarse) / env.inv_f2_fine;
+      env.fine_offset = handover_offset_lsb;
+    end
+    if (dut.state == 3'd2 && state_before != 3'd2) begin
+      searches++;
+      if (state_before == 3'd3 || state_before == 3'd4)
+        research_time = $realtime;
+    end
+    state_before = dut.state;
 
     if (lock && !lock_before) begin
       if (lock_time < 0.0)
@@ -185,14 +212,17 @@ module pll_phase_tb;
     int  preset_coarse;
     real preset_fine;
     int  integ;
+    int  value;
     real mean;
 
     void'($value$plusargs("mode=%s", mode));
     void'($value$plusargs("trace=%s", trace_path));
     void'($value$plusargs("run_us=%f", run_us));
     void'($value$plusargs("stats_from_us=%f", stats_from_us));
+    void'($value$plusargs("late_us=%f", late_us));
     void'($value$plusargs("preset_offset_lsb=%f", preset_offset_lsb));
     void'($value$plusargs("preset_band_offset=%d", preset_band_offset));
+    void'($value$plusargs("handover_offset_lsb=%f", handover_offset_lsb));
     for (int k = 0; k < 16; k++) begin
       decision_history[k] = 0;
       correlation[k] = 0.0;
@@ -221,6 +251,13 @@ module pll_phase_tb;
     end
     overrides();
 
+    // writes while running, from the +late_reg_* plusargs
+    if (late_us >= 0.0) begin
+      #(late_us * 1.0e9 - ($realtime - release_time));
+      register_prefix = "late_reg_";
+      overrides();
+    end
+
     #(run_us * 1.0e9 - ($realtime - release_time));
 
     $display("lock_time_us = %.4f", lock_time < 0.0 ? -1.0 : (lock_time - release_time) / 1.0e9);
@@ -234,9 +271,17 @@ module pll_phase_tb;
     $display("researches = %0d", dut.researches);
     $display("cal_kp_m = %0d", dut.cal_kp);
     $display("cal_limit = %0d", dut.cal_limit);
+    read_register(6'h35, value);
+    $display("status_flags = %0d", value);
+    $display("cal_settled_us = %.4f", settled_time < 0.0 ? -1.0 : (settled_time - release_time) / 1.0e9);
     $display("phase_error_ps = %.4f", lock_time < 0.0 ? -1.0 : largest_error);
     $display("lock_losses = %0d", losses);
     $display("relock_us = %.4f", relock_time < 0.0 ? -1.0 : (relock_time - last_loss_time) / 1.0e9);
+    $display("handover_us = %.4f", handover_time < 0.0 ? -1.0 : (handover_time - release_time) / 1.0e9);
+    $display("handover_residual_lsb = %.4f", handover_residual);
+    $display("searches = %0d", searches);
+    $display("search_again = %0d", dut.search_again);
+    $display("research_us = %.4f", research_time < 0.0 ? -1.0 : (research_time - release_time) / 1.0e9);
     if (stats_cycles > 0) begin
       mean = error_sum / stats_cycles;
       $display("mean_error_ps = %.4f", mean);

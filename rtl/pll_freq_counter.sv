@@ -103,29 +103,48 @@ module pll_freq_counter (
   logic [15:0] start;
   logic [8:0]  remaining;
   logic        busy;
+  logic        closing;
+
+  assign closing = !measure && busy && remaining <= 9'd1;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      start     <= '0;
       remaining <= '0;
       busy      <= 1'b0;
-      count     <= '0;
       done      <= 1'b0;
     end else begin
       done <= 1'b0;
       if (measure) begin
-        start     <= snapshot;
         remaining <= window;
         busy      <= 1'b1;
       end else if (busy) begin
         if (remaining <= 9'd1) begin
-          count <= snapshot - start;
-          done  <= 1'b1;
-          busy  <= 1'b0;
+          done <= 1'b1;
+          busy <= 1'b0;
         end else begin
           remaining <= remaining - 9'd1;
         end
       end
+    end
+  end
+
+  // start and count, clocked only at the two ends of a window
+  logic ends_clk;
+
+  pll_clock_gate ends_gate (
+    .clk       (clk),
+    .enable    (measure || closing),
+    .gated_clk (ends_clk)
+  );
+
+  always_ff @(posedge ends_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      start <= '0;
+      count <= '0;
+    end else if (measure) begin
+      start <= snapshot;
+    end else if (closing) begin
+      count <= snapshot - start;
     end
   end
 

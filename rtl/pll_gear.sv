@@ -51,16 +51,17 @@ module pll_gear (
       count <= count_next[7:0];
       track <= (count_next == {1'b0, acq_updates}) || (alt_shift_en && alternation);
     end else if (update && !track) begin
-      // acquire gains halve after acq_step updates and a settled window, acq_halvings times,
-      // so that a loop that has lost the phase keeps its gains until it returns
-      track <= ramp_done && (!alt_shift_en || alternation);
-      if (!ramp_done) begin
-        if (step_count < acq_step - 8'd1) begin
-          step_count <= step_count + 8'd1;
-        end else if (settled) begin
-          step_count <= '0;
-          halvings   <= halvings + 4'd1;
-        end
+      // Acquire gains halve after acq_step updates and a settled window, acq_halvings times, so
+      // that a loop that has lost the phase keeps its gains until it returns. The last stage also
+      // runs its updates and ends on a settled window, which bounds the residual handed over.
+      if (step_count < acq_step - 8'd1) begin
+        step_count <= step_count + 8'd1;
+      end else if (settled) begin
+        step_count <= '0;
+        if (ramp_done)
+          track <= 1'b1;
+        else
+          halvings <= halvings + 4'd1;
       end
     end
   end

@@ -52,9 +52,9 @@ module pll_logic #(
   logic signed [3:0] kp_e;
   logic [7:0]        ki_m;
   logic signed [3:0] ki_e;
+  logic [23:0]       kp_step;
+  logic [23:0]       ki_step;
   logic [3:0]        halvings;
-  logic signed [3:0] kp_acq_ramp;
-  logic signed [3:0] ki_acq_ramp;
 
   pll_reset_sync reset_sync (
     .clk        (clk_ref),
@@ -98,20 +98,27 @@ module pll_logic #(
     .halvings     (halvings)
   );
 
-  // acquire exponents less the halvings so far, held at the smallest gain
-  function automatic logic signed [3:0] lowered(input logic signed [3:0] e, input logic [3:0] steps);
-    logic signed [5:0] value;
-    value = 6'(e) - 6'(signed'({1'b0, steps}));
-    return (value < -6'sd8) ? -4'sd8 : 4'(value);
+  // step of a pair of equal decisions in units of 2^-16 lsb, m * 2^(e + 9), where e + 8 is e with
+  // its sign bit inverted
+  function automatic logic [23:0] pair_step(input logic [7:0] m, input logic signed [3:0] e);
+    return {15'd0, m, 1'b0} << {!e[3], e[2:0]};
   endfunction
 
-  assign kp_acq_ramp = lowered(kp_acq_e, halvings);
-  assign ki_acq_ramp = lowered(ki_acq_e, halvings);
+  // Acquire exponents less the halvings so far, held at the smallest gain. The subtraction is
+  // made on e + 8, which is e with its sign bit inverted, so that the limit at -8 is its borrow.
+  function automatic logic signed [3:0] lowered(input logic signed [3:0] e, input logic [3:0] steps);
+    logic [4:0] offset;
+    offset = {1'b0, !e[3], e[2:0]} - {1'b0, steps};
+    return offset[4] ? -4'sd8 : {!offset[3], offset[2:0]};
+  endfunction
 
   assign kp_m = track ? kp_trk_m : (pull ? kp_pull_m : kp_acq_m);
-  assign kp_e = track ? kp_trk_e : (pull ? kp_pull_e : kp_acq_ramp);
+  assign kp_e = track ? kp_trk_e : (pull ? kp_pull_e : lowered(kp_acq_e, halvings));
   assign ki_m = track ? ki_trk_m : (pull ? ki_pull_m : ki_acq_m);
-  assign ki_e = track ? ki_trk_e : (pull ? ki_pull_e : ki_acq_ramp);
+  assign ki_e = track ? ki_trk_e : (pull ? ki_pull_e : lowered(ki_acq_e, halvings));
+
+  assign kp_step = pair_step(kp_m, kp_e);
+  assign ki_step = pair_step(ki_m, ki_e);
 
   pll_pi_filter #(.RESET_INTEG(RESET_INTEG)) filter (
     .clk          (clk_ref),
@@ -119,10 +126,8 @@ module pll_logic #(
     .load         (load),
     .early        (early),
     .preset_integ (preset_integ),
-    .kp_m         (kp_m),
-    .kp_e         (kp_e),
-    .ki_m         (ki_m),
-    .ki_e         (ki_e),
+    .kp_step      (kp_step),
+    .ki_step      (ki_step),
     .update       (update),
     .integ        (integ),
     .code         (code),

@@ -7,10 +7,8 @@ module pll_pi_filter #(
   input  logic              load,
   input  logic              early,
   input  logic [23:0]       preset_integ,
-  input  logic [7:0]        kp_m,
-  input  logic signed [3:0] kp_e,
-  input  logic [7:0]        ki_m,
-  input  logic signed [3:0] ki_e,
+  input  logic [23:0]       kp_step,
+  input  logic [23:0]       ki_step,
   output logic              update,
   output logic [23:0]       integ,
   output logic [23:0]       code,
@@ -19,76 +17,143 @@ module pll_pi_filter #(
 
   localparam logic [23:0] CODE_MAX = 24'hFF0000;
 
-  // step of a pair of equal decisions in units of 2^-16 lsb, m * 2^(e + 9)
-  function automatic logic [23:0] pair_step(input logic [7:0] m, input logic signed [3:0] e);
-    logic [4:0] shift;
-    shift = 5'(signed'({e[3], e}) + 5'sd9);
-    return 24'(m) << shift;
-  endfunction
-
-  function automatic logic signed [26:0] apply(input logic signed [26:0] base, input logic [23:0] step,
-                                               input logic up, input logic down);
-    if (up)
-      return base + 27'(step);
-    else if (down)
-      return base - 27'(step);
-    else
-      return base;
-  endfunction
-
-  function automatic logic [23:0] clamp(input logic signed [26:0] value);
-    if (value < 0)
-      return '0;
-    else if (value > 27'(CODE_MAX))
-      return CODE_MAX;
-    else
-      return value[23:0];
-  endfunction
-
-  logic                first;
-  logic                second;
-  logic                up;
-  logic                down;
-  logic signed [26:0]  integ_sum;
-  logic [23:0]         integ_next;
-  logic signed [26:0]  code_sum;
-  logic [23:0]         code_next;
+  logic               first;
+  logic               second;
+  logic               pair_up;
+  logic               pair_down;
+  logic [23:0]        kp_held;
+  logic [25:0]        integ_raised;
+  logic signed [25:0] integ_lowered;
+  logic [25:0]        integ_up;
+  logic signed [25:0] integ_down;
+  logic               integ_over;
+  logic [25:0]        code_raised;
+  logic signed [25:0] code_lowered;
+  logic [23:0]        code_up;
+  logic [23:0]        code_down;
+  logic               sat_up;
+  logic               sat_down;
 
   assign update = second;
 
-  // pair of decisions
-  assign up   = first && early;
-  assign down = !first && !early;
+  // first cycle of a pair: both integrator outcomes
+  pll_split_adder integ_raise (
+    .a        ({2'd0, integ}),
+    .b        ({2'd0, ki_step}),
+    .carry_in (1'b0),
+    .sum      (integ_raised)
+  );
 
-  // integral then proportional path
-  assign integ_sum  = apply(27'(integ), pair_step(ki_m, ki_e), up, down);
-  assign integ_next = clamp(integ_sum);
-  assign code_sum   = apply(27'(integ_next), pair_step(kp_m, kp_e), up, down);
-  assign code_next  = clamp(code_sum);
+  pll_split_adder integ_lower (
+    .a        ({2'd0, integ}),
+    .b        (~{2'd0, ki_step}),
+    .carry_in (1'b1),
+    .sum      (integ_lowered)
+  );
 
+  // second cycle: both codes, and the decisions only at the multiplexers
+  pll_split_adder code_raise (
+    .a        (integ_up),
+    .b        ({2'd0, kp_held}),
+    .carry_in (1'b0),
+    .sum      (code_raised)
+  );
+
+  pll_split_adder code_lower (
+    .a        (integ_down),
+    .b        (~{2'd0, kp_held}),
+    .carry_in (1'b1),
+    .sum      (code_lowered)
+  );
+
+  // The integrator outcomes are held unclamped and clamped only here. Neither the integrator nor
+  // the code exceeds CODE_MAX, so a raised value is clamped at the top alone and a lowered one at
+  // zero alone. A code from an outcome beyond its clamp clamps to the same rail, but is counted as
+  // saturated only with a nonzero Kp step, as when the outcome was clamped first.
+  assign integ_over = (integ_up > 26'(CODE_MAX));
+  assign code_up    = (code_raised > 26'(CODE_MAX)) ? CODE_MAX : code_raised[23:0];
+  assign code_down  = code_lowered[25] ? 24'd0 : code_lowered[23:0];
+  assign sat_up     = (code_raised > 26'(CODE_MAX)) && (!integ_over || kp_held != 24'd0);
+  assign sat_down   = code_lowered[25] && (!integ_down[25] || kp_held != 24'd0);
+
+  assign pair_up   = first && early;
+  assign pair_down = !first && !early;
+
+  // Both gains of a pair are taken in its first cycle, so a gain that changes on the pair's
+  // middle edge acts from the next pair on.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      first  <= 1'b0;
-      second <= 1'b0;
-      integ  <= RESET_INTEG;
-      code   <= RESET_INTEG;
-      sat    <= 1'b0;
+      first           <= 1'b0;
+      second          <= 1'b0;
+      integ           <= RESET_INTEG;
+      code            <= RESET_INTEG;
+      sat             <= 1'b0;
+      integ_up        <= '0;
+      integ_down      <= '0;
+      kp_held         <= '0;
     end else if (load) begin
       first  <= 1'b0;
       second <= 1'b0;
-      integ  <= clamp(27'(preset_integ));
-      code   <= clamp(27'(preset_integ));
+      integ  <= (preset_integ > CODE_MAX) ? CODE_MAX : preset_integ;
+      code   <= (preset_integ > CODE_MAX) ? CODE_MAX : preset_integ;
       sat    <= (preset_integ > CODE_MAX);
     end else begin
       second <= !second;
       if (!second) begin
-        first <= early;
+        first      <= early;
+        integ_up   <= integ_raised;
+        integ_down <= integ_lowered;
+        kp_held    <= kp_step;
+      end else if (pair_up) begin
+        integ <= integ_over ? CODE_MAX : integ_up[23:0];
+        code  <= code_up;
+        sat   <= sat_up;
+      end else if (pair_down) begin
+        integ <= integ_down[25] ? 24'd0 : integ_down[23:0];
+        code  <= code_down;
+        sat   <= sat_down;
       end else begin
-        integ <= integ_next;
-        code  <= code_next;
-        sat   <= (code_sum != 27'(code_next));
+        code <= integ;
+        sat  <= 1'b0;
       end
     end
   end
+
+endmodule
+
+module pll_split_adder (
+  input  logic [25:0] a,
+  input  logic [25:0] b,
+  input  logic        carry_in,
+  output logic [25:0] sum
+);
+
+  // Sections of 7, 7, 6 and 6 bits, each above the first formed for both incoming carries, so
+  // that the carry passes through three selections instead of 26 bits. The keep attributes stop
+  // the area-driven mapping from folding the sections back into one ripple carry.
+  (* keep *) logic [7:0] first_section;
+  (* keep *) logic [7:0] second_section [2];
+  (* keep *) logic [6:0] third_section [2];
+  (* keep *) logic [5:0] fourth_section [2];
+  logic                  second_carry;
+  logic                  third_carry;
+  logic [7:0]            second_sum;
+  logic [6:0]            third_sum;
+
+  assign first_section     = {1'b0, a[6:0]} + {1'b0, b[6:0]} + {7'd0, carry_in};
+  assign second_section[0] = {1'b0, a[13:7]} + {1'b0, b[13:7]};
+  assign second_section[1] = {1'b0, a[13:7]} + {1'b0, b[13:7]} + 8'd1;
+  assign third_section[0]  = {1'b0, a[19:14]} + {1'b0, b[19:14]};
+  assign third_section[1]  = {1'b0, a[19:14]} + {1'b0, b[19:14]} + 7'd1;
+  assign fourth_section[0] = a[25:20] + b[25:20];
+  assign fourth_section[1] = a[25:20] + b[25:20] + 6'd1;
+
+  assign second_sum   = first_section[7] ? second_section[1] : second_section[0];
+  assign second_carry = second_sum[7];
+  assign third_sum    = second_carry ? third_section[1] : third_section[0];
+  assign third_carry  = third_sum[6];
+
+  assign sum = {third_carry ? fourth_section[1] : fourth_section[0], third_sum[5:0], second_sum[6:0],
+                first_section[6:0]};
 
 endmodule

@@ -106,7 +106,16 @@ module pll_regs (
 
   logic [7:0] value [WRITABLE];
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  // the array is clocked on a write alone, and rdata stays on the free clock
+  logic value_clk;
+
+  pll_clock_gate value_gate (
+    .clk       (clk),
+    .enable    (we),
+    .gated_clk (value_clk)
+  );
+
+  always_ff @(posedge value_clk or negedge rst_n) begin
     if (!rst_n) begin
       for (int k = 0; k < WRITABLE; k++)
         value[k] <= reset_value(k);

@@ -17,6 +17,7 @@ module pll_sequencer (
   input  logic        fine_sat,
   input  logic        fine_high,
   input  logic        lost,
+  input  logic        far,
   output logic [2:0]  state,
   output logic        search_start,
   output logic        hold,
@@ -27,7 +28,8 @@ module pll_sequencer (
   output logic        cal_load,
   output logic        cal_fail,
   output logic        sat_fail,
-  output logic [1:0]  researches
+  output logic [1:0]  researches,
+  output logic        search_again
 );
 
   localparam logic [2:0] RESET       = 3'd0;
@@ -61,6 +63,7 @@ module pll_sequencer (
       cal_fail     <= 1'b0;
       sat_fail     <= 1'b0;
       researches   <= '0;
+      search_again <= 1'b0;
     end else begin
       search_start <= 1'b0;
       if (align != ALIGN_LOOP)
@@ -71,11 +74,12 @@ module pll_sequencer (
       end else begin
         case (state)
           RESET: begin
-            wait_count <= bias_wait;
-            cal_fail   <= 1'b0;
-            sat_fail   <= 1'b0;
-            researches <= '0;
-            state      <= BIAS_WAIT;
+            wait_count   <= bias_wait;
+            cal_fail     <= 1'b0;
+            sat_fail     <= 1'b0;
+            researches   <= '0;
+            search_again <= 1'b0;
+            state        <= BIAS_WAIT;
           end
 
           BIAS_WAIT:
@@ -107,6 +111,11 @@ module pll_sequencer (
           ACQUIRE:
             if (align != ALIGN_LOOP) begin
               sat_updates <= '0;
+            end else if (far) begin
+              search_start <= 1'b1;
+              search_again <= 1'b1;
+              researches   <= '0;
+              state        <= BAND_SEARCH;
             end else if (update && fine_sat && sat_updates == 7'd63) begin
               // one band towards the rail the fine code holds, at most twice
               sat_updates <= '0;
@@ -127,8 +136,14 @@ module pll_sequencer (
             end
 
           TRACK:
-            if (lost)
+            if (far) begin
+              search_start <= 1'b1;
+              search_again <= 1'b1;
+              researches   <= '0;
+              state        <= BAND_SEARCH;
+            end else if (lost) begin
               state <= ACQUIRE;
+            end
 
           default: ;
         endcase
@@ -137,7 +152,7 @@ module pll_sequencer (
   end
 
   // the gears restart on the same edge, so that a stale track cannot return the state to TRACK
-  assign regear   = enable && state == TRACK && lost;
+  assign regear   = enable && state == TRACK && lost && !far;
   assign hold     = (state != ACQUIRE && state != TRACK) || align != ALIGN_LOOP;
   assign cal_load = hold;
   assign coarse   = (state == BAND_SEARCH) ? search_coarse : coarse_q;

@@ -40,7 +40,7 @@ module pll_top (
   logic [7:0]        cal_kp_min, cal_kp_max;
 
   logic [2:0]        state;
-  logic              search_start, search_done, search_fail, measure, count_done;
+  logic              search_start, search_done, search_fail, count_done;
   logic [6:0]        search_coarse, sequence_coarse;
   logic [23:0]       search_integ, sequence_integ;
   logic [15:0]       count;
@@ -48,7 +48,10 @@ module pll_top (
   logic              hold, regear, cal_load, cal_fail, sat_fail;
   logic [1:0]        researches;
   logic              update, pull, track, fine_sat;
-  logic              alternation, settled, lost;
+  logic              alternation, settled, lost, far;
+  logic              search_measure, check_measure;
+  logic [8:0]        check_window;
+  logic [3:0]        ramp_halvings;
   logic [7:0]        cal_kp;
   logic              cal_limit;
   logic [7:0]        fine;
@@ -117,8 +120,17 @@ module pll_top (
     .flags          ({5'd0, search_again, cal_guard, cal_settled})
   );
 
+  // in TRACK the sequencer waits for a loss of lock, a count far off or a disable alone
+  logic sequencer_clk;
+
+  pll_clock_gate sequencer_gate (
+    .clk       (clk_ref),
+    .enable    (state != 3'd4 || lost || far || !enable),
+    .gated_clk (sequencer_clk)
+  );
+
   pll_sequencer sequencer (
-    .clk           (clk_ref),
+    .clk           (sequencer_clk),
     .rst_n         (rst_sync_n),
     .enable        (enable),
     .skip_search   (skip_search),
@@ -135,6 +147,7 @@ module pll_top (
     .fine_sat      (fine_sat),
     .fine_high     (fine_t[7]),
     .lost          (lost),
+    .far           (far),
     .state         (state),
     .search_start  (search_start),
     .hold          (hold),
@@ -145,7 +158,8 @@ module pll_top (
     .cal_load      (cal_load),
     .cal_fail      (cal_fail),
     .sat_fail      (sat_fail),
-    .researches    (researches)
+    .researches    (researches),
+    .search_again  (search_again)
   );
 
   pll_freq_counter counter (
@@ -154,14 +168,23 @@ module pll_top (
     .div_clk (div_count),
     .st      (st),
     .tspc    (tspc),
-    .measure (measure),
-    .window  (measure_window),
+    .measure (search_measure || check_measure),
+    .window  (search_measure ? measure_window : check_window),
     .count   (count),
     .done    (count_done)
   );
 
+  // clocked from RESET to BAND_SEARCH, so that a search cut short by a disable runs on towards IDLE
+  logic search_clk;
+
+  pll_clock_gate search_gate (
+    .clk       (clk_ref),
+    .enable    (state <= 3'd2),
+    .gated_clk (search_clk)
+  );
+
   pll_band_search search (
-    .clk            (clk_ref),
+    .clk            (search_clk),
     .rst_n          (rst_sync_n),
     .start          (search_start),
     .window         (window),
@@ -172,7 +195,7 @@ module pll_top (
     .settle         (settle),
     .count          (count),
     .count_done     (count_done),
-    .measure        (measure),
+    .measure        (search_measure),
     .measure_window (measure_window),
     .coarse         (search_coarse),
     .integ          (search_integ),
@@ -183,18 +206,28 @@ module pll_top (
   // the lock detector starts after the pull-in gear, so that its first alternation ends acquire,
   // and counts windows towards lock in the tracking gear alone
   pll_lock_detect lock_detect (
-    .clk         (clk_ref),
-    .rst_n       (rst_sync_n),
-    .clear       (hold || regear || pull),
-    .lock_enable (track),
-    .early       (early),
-    .settle_run  (settle_run),
-    .lock_run    (lock_run),
-    .unlock_run  (unlock_run),
-    .alternation (alternation),
-    .settled     (settled),
-    .lock        (lock),
-    .lost        (lost)
+    .clk            (clk_ref),
+    .rst_n          (rst_sync_n),
+    .load           (hold),
+    .clear          (hold || regear || pull),
+    .lock_enable    (track),
+    .early          (early),
+    .settle_run     (settle_run),
+    .lock_run       (lock_run),
+    .unlock_run     (unlock_run),
+    .window         (window),
+    .target         (target_count),
+    .fine_per_count (fine_per_count),
+    .band_lsb       (band_lsb),
+    .count          (count),
+    .count_done     (count_done),
+    .measure        (check_measure),
+    .measure_window (check_window),
+    .alternation    (alternation),
+    .settled        (settled),
+    .lock           (lock),
+    .lost           (lost),
+    .far            (far)
   );
 
   pll_gain_cal gain_cal (
@@ -211,8 +244,45 @@ module pll_top (
     .kp_min   (cal_kp_min),
     .kp_max   (cal_kp_max),
     .kp       (cal_kp),
-    .limit    (cal_limit)
+    .limit    (cal_limit),
+    .settled  (cal_settled),
+    .guard    (cal_guard)
   );
+
+  // acquire ramp length
+  // The ramp ends at the first stage whose Kp is no larger than the calibrated tracking Kp, or
+  // after acq_halvings halvings. Mantissas are compared from their leading ones, so that no
+  // shifter wider than a mantissa is needed.
+  function automatic logic [2:0] leading_one(input logic [7:0] value);
+    logic [2:0] place;
+    place = '0;
+    for (int k = 1; k < 8; k++)
+      if (value[k])
+        place = 3'(k);
+    return place;
+  endfunction
+
+  logic [2:0]        acq_lead, trk_lead;
+  logic [7:0]        acq_normal, trk_normal;
+  logic signed [6:0] stop_stage;
+
+  assign acq_lead   = leading_one(kp_acq_m);
+  assign trk_lead   = leading_one(cal_kp);
+  assign acq_normal = kp_acq_m << (3'd7 - acq_lead);
+  assign trk_normal = cal_kp << (3'd7 - trk_lead);
+  assign stop_stage = 7'(kp_acq_e) - 7'(kp_trk_e) + 7'(signed'({1'b0, acq_lead})) - 7'(signed'({1'b0, trk_lead}))
+                      + ((acq_normal > trk_normal) ? 7'sd1 : 7'sd0);
+
+  always_ff @(posedge clk_ref or negedge rst_sync_n) begin
+    if (!rst_sync_n)
+      ramp_halvings <= '0;
+    else if (cal_kp == 8'd0 || stop_stage >= 7'(signed'({1'b0, acq_halvings})))
+      ramp_halvings <= acq_halvings;
+    else if (stop_stage < 7'sd0)
+      ramp_halvings <= '0;
+    else
+      ramp_halvings <= 4'(stop_stage);
+  end
 
   // loop core, held at the sequencer's codes outside ACQUIRE and TRACK
   pll_logic loop (
@@ -227,7 +297,7 @@ module pll_top (
     .pull_updates  (pull_updates),
     .acq_updates   (acq_updates),
     .acq_step      (acq_step),
-    .acq_halvings  (acq_halvings),
+    .acq_halvings  (ramp_halvings),
     .alt_shift_en  (alt_shift_en),
     .alternation   (alternation),
     .settled       (settled),
@@ -258,11 +328,6 @@ module pll_top (
     for (int k = 0; k < 15; k++)
       fine = fine + (fine_t[k] ? 8'd16 : 8'd0);
   end
-
-  // status flags at 0x35, driven by their blocks as they are built
-  assign cal_settled  = 1'b0;
-  assign cal_guard    = 1'b0;
-  assign search_again = 1'b0;
 
   assign bias_en = enable;
   assign fail    = cal_fail || sat_fail;

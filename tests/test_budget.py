@@ -1,4 +1,6 @@
 import math
+import re
+import subprocess
 
 import numpy as np
 import pytest
@@ -177,6 +179,8 @@ def test_flicker_fm_level():
     coarse, fine = tune.band()
     loop = budget.PhaseLoop(tune, budget.Sources(0.0, 0.0, 0.0, flicker=flicker), (0, -2), (0, -8),
                             copies=1, coarse=coarse, fine=int(fine), dither=False)
+    # the calibration's floor pulls a start of 0 up to cal_kp_min, so open the loop by hand
+    loop.gain[:] = 0
     out, _, _ = loop.run(1 << 16)
     x = out[:, 0] - out[0, 0] - np.arange(1 << 16) * (out[-1, 0] - out[0, 0]) / ((1 << 16) - 1)
     f, level = budget.phase_noise(np.diff(x), FS, budget.F_OUT, segment=1 << 12)
@@ -196,10 +200,97 @@ def test_scalar_loop_matches_the_array_loop(monkeypatch):
         loop = budget.PhaseLoop(tune, sources, (160, -2), (160, -8), copies=3, seeds=(1, 2, 3),
                                 coarse=coarse, fine=fine, calibration=budget.Calibration(block=6))
         runs = loop.run(1500, calibrate=True, block=700) + loop.run(300)
-        results.append((runs, loop.gain.copy(), loop.code.copy(), loop.flicker.state.copy(), loop.position))
+        results.append((runs, loop.gain.copy(), loop.code.copy(), loop.flicker.state.copy(), loop.position,
+                        loop.limit.copy(), loop.reversals.copy(), loop.settled_at.copy()))
     scalar, array = results
     for a, b in zip(scalar[0], array[0]):
         assert np.array_equal(a, b)
     assert np.array_equal(scalar[1], array[1]) and np.array_equal(scalar[2], array[2])
     assert np.array_equal(scalar[3], array[3]) and scalar[4] == array[4]
     assert not np.all(scalar[1] == 160 << 4)
+    for a, b in zip(scalar[5:], array[5:]):
+        assert np.array_equal(a, b)
+    assert scalar[6].max() > 0
+
+
+# register reset values and calibration guards
+
+REGISTER_TB = """`timescale 1ps/1ps
+module reset_read_tb;
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b1;
+  logic [5:0] addr = '0;
+  logic [7:0] rdata;
+  pll_regs regs (.clk(clk), .rst_n(rst_n), .addr(addr), .wdata(8'd0), .we(1'b0), .rdata(rdata),
+                 .status(8'd0), .coarse(7'd0), .cal_kp(8'd0), .fine(8'd0), .progress(8'd0), .flags(8'd0));
+  always #3200 clk = !clk;
+  initial begin
+    #1000 rst_n = 1'b0;
+    #9000 rst_n = 1'b1;
+    for (int a = 0; a < 37; a++) begin
+      @(negedge clk) addr = 6'(a);
+      @(negedge clk) $display("reset %0d %0d", a, rdata);
+    end
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_reset_values_are_those_of_the_register_block(tmp_path):
+    bench = tmp_path / "reset_read_tb.sv"
+    bench.write_text(REGISTER_TB)
+    image = tmp_path / "reset_read.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-s", "reset_read_tb", "-o", str(image), str(bench),
+                           str(budget.REGISTERS), str(budget.REGISTERS.parent / "pll_clock_gate.sv")],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    read = {int(a): int(v) for a, v in re.findall(r"^reset (\d+) (\d+)$", done.stdout, re.M)}
+    assert len(read) == 37
+    assert budget.reset_values() == read
+
+
+def test_model_settings_come_from_the_reset_values():
+    values = budget.reset_values()
+    assert budget.KP_RESET == (values[16], budget.signed_field(values[17]))
+    assert budget.KI_RESET == (values[18], budget.signed_field(values[19]))
+    assert budget.KI_FOLLOW == bool(values[0] & 0x20)
+    written = budget.CALIBRATION.register_values()
+    assert written == {"cal_lag": values[31], "cal_target": values[32], "cal_block": values[33],
+                       "cal_kp_min": values[34], "cal_kp_max": values[35]}
+    assert not budget.CALIBRATION.flagged(budget.KP_RESET[0])
+
+
+@pytest.mark.parametrize("change, message", [
+    (("16:      return 8'd40;", "16:      return KP_DEFAULT;"), "KP_DEFAULT"),
+    (("16:      return 8'd40;\n", ""), "address 16 (kp_trk_m)"),
+    (("case (address)", "case (index)\n      7: return 8'd9;"), "repeated"),
+    (("reset_value", "initial_value"), "no WRITABLE count or no case")])
+def test_an_unreadable_reset_value_fails(tmp_path, change, message):
+    text = budget.REGISTERS.read_text()
+    assert change[0] in text
+    path = tmp_path / "pll_regs.sv"
+    path.write_text(text.replace(change[0], change[1]))
+    with pytest.raises(budget.BudgetError, match=re.escape(message)):
+        budget.reset_values(path)
+    with pytest.raises(budget.BudgetError, match="cannot read"):
+        budget.reset_values(tmp_path / "missing.sv")
+
+
+@pytest.mark.parametrize("settings, used", [
+    (dict(lag_a=2, lag_b=6), (6, 2, 4, 255)), (dict(lag_a=6, lag_b=6), (6, 2, 4, 255)),
+    (dict(lag_a=0, lag_b=0), (6, 2, 4, 255)), (dict(kp_min=0), (6, 2, 1, 255)),
+    (dict(kp_max=0), (6, 2, 1, 1)), (dict(kp_min=120, kp_max=60), (6, 2, 60, 60))])
+def test_unusable_calibration_settings_are_clamped_and_flagged(settings, used):
+    calibration = budget.Calibration(**settings)
+    assert (calibration.lag_a, calibration.lag_b, calibration.kp_min, calibration.kp_max) == used
+    assert calibration.guard and calibration.flagged(40)
+
+
+def test_a_start_outside_the_bounds_is_pulled_in():
+    calibration = budget.Calibration(kp_min=10, kp_max=100)
+    assert not calibration.guard
+    assert (calibration.start(200), calibration.flagged(200)) == (100, True)
+    assert (calibration.start(3), calibration.flagged(3)) == (10, True)
+    assert (calibration.start(40), calibration.flagged(40)) == (40, False)

@@ -33,11 +33,6 @@ def test_ideal_codes_put_the_target_near_mid_scale():
     assert abs(fine - 128) <= band / 2 + 1e-9
 
 
-def test_nominal_kp_gives_8_khz_a_pair():
-    kp = logic.nominal_kp(121.1)
-    assert 2 * kp / 1024 * 121.1e3 == pytest.approx(8.0e3)
-
-
 def test_figures_reads_name_value_lines():
     text = "case x: pass\nlock_time_us = 7.25\nlocked = 1\nnot a figure\n"
     assert logic.figures(text) == {"lock_time_us": 7.25, "locked": 1.0}
@@ -133,3 +128,26 @@ def test_a_failing_case_under_an_open_item_is_a_listed_miss(tmp_path, capsys):
     assert [ok for _, ok, _ in bench.results] == [True, False, False, False]
     assert bench.misses == [("listed", "lock_detector_handover", "lock 12.8 us")]
     assert "case listed: listed miss, lock_detector_handover (lock 12.8 us)" in capsys.readouterr().out
+
+
+def test_lock_fault_patch_says_it_is_deliberate_and_applies(tmp_path):
+    patch = ROOT / "tests" / "faults" / "lock_ignores_count.patch"
+    assert patch.read_text().startswith("deliberate test bug")
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl" / "pll_lock_detect.sv").write_text((ROOT / "rtl" / "pll_lock_detect.sv").read_text())
+    logic.run(["patch", "-p1", "--dry-run", "-i", patch], tmp_path)
+
+
+def test_far_preset_searches_again_without_lock(tmp_path):
+    image = logic.compile_image(tmp_path, "pll_phase_tb", logic.ENVIRONMENT + logic.RTL, "phase")
+    found = logic.figures(logic.run(["vvp", "-n", image, "+mode=preset", "+preset_band_offset=30", "+run_us=4"],
+                                    tmp_path))
+    assert found["search_again"] == 1 and found["searches"] == 1, found
+    assert found["lock_time_us"] < 0 and 0 < found["research_us"] < 4, found
+
+
+def test_environment_prints_the_hand_over(tmp_path):
+    image = logic.compile_image(tmp_path, "pll_phase_tb", logic.ENVIRONMENT + logic.RTL, "phase")
+    found = logic.figures(logic.run(["vvp", "-n", image, "+handover_offset_lsb=0.3", "+run_us=10"], tmp_path))
+    assert 0 < found["handover_us"] < found["lock_time_us"], found
+    assert abs(found["handover_residual_lsb"]) < 0.3 and found["search_again"] == 0, found

@@ -5,6 +5,7 @@ import pytest
 
 from bbpll import spice
 from bench import model
+from model import budget
 
 
 def sweep_deck(expression):
@@ -82,3 +83,10 @@ def test_ledger_splits_python_and_child_processes():
     assert own_first > 0 and child_first == 0
     assert child_second > 5 * own_second
     assert ledger.total() == pytest.approx(own_first + child_first + own_second + child_second)
+
+
+def test_loop_starts_from_the_reset_values_of_the_rtl():
+    values = budget.reset_values()
+    assert model.KP_START == (values[16], budget.signed_field(values[17]))
+    assert model.KI_TRACK == (values[18], budget.signed_field(values[19]))
+    assert budget.CALIBRATION.register_values()["cal_lag"] == values[31]

@@ -1,3 +1,4 @@
+import copy
 import os
 import re
 import subprocess
@@ -78,29 +79,35 @@ def test_cosim_smoke(tmp_path):
     assert figures["track_end"] == 1, figures
 
 
-def calibration_gains(decisions, lag_a, lag_b, target, block, kp_start, kp_min, kp_max):
+def calibration_states(decisions, active, load, lag_a, lag_b, target, block, kp_start, kp_min, kp_max):
+    """The model's gain, limit, settled and guard after every decision, with pll_gain_cal's
+    load and active applied around the model's calibration step."""
     tuning = budget.Tuning(3.4e-20, 1.0e-22, -1.7e-24)
     sources = budget.Sources(3e-15, 400e-15, 500e-15)
     calibration = budget.Calibration(lag_a=lag_a, lag_b=lag_b, target=target, block=block,
                                      kp_min=kp_min, kp_max=kp_max)
     loop = budget.PhaseLoop(tuning, sources, (kp_start, -2), (kp_start, -8), calibration=calibration)
-    gains = []
-    for decision in decisions:
-        loop._calibrate(np.array([bool(decision)]))
-        gains.append(int(loop.gain[0]))
-    return gains
+    fresh = budget.PhaseLoop(tuning, sources, (kp_start, -2), (kp_start, -8), calibration=calibration)
+    states = []
+    for decision, running, restart in zip(decisions, active, load):
+        used = np.array([bool(decision)])
+        if restart or not running:
+            loop.history.pop()
+            loop.history.insert(0, used)
+            loop.sum[:] = 0
+            loop.position = 0
+            if restart:
+                for name in ("gain", "limit", "reversals", "raised", "stepped"):
+                    setattr(loop, name, copy.copy(getattr(fresh, name)))
+        else:
+            loop._calibrate(used)
+        states.append((int(loop.gain[0]), int(loop.limit[0]), int(loop.settled[0]), int(loop.guard)))
+    return states
 
 
-@pytest.mark.parametrize("lag_a, lag_b, target, block, kp_start", [
-    (6, 2, -8, 4, 120), (6, 0, 0, 3, 40), (8, 2, 5, 5, 250), (15, 14, -128, 2, 6)])
-def test_gain_calibration_matches_the_model(tmp_path, lag_a, lag_b, target, block, kp_start):
-    # decisions in runs of random length, so that short and long lags correlate differently
-    generator = np.random.default_rng(lag_a * 100 + block)
-    decisions = np.repeat(generator.integers(0, 2, 3000), generator.integers(1, 5, 3000))[:6000]
+def run_gain_calibration(tmp_path, decisions, active, load, settings):
     path = tmp_path / "decisions.txt"
-    path.write_text("\n".join(str(int(d)) for d in decisions) + "\n")
-    settings = dict(lag_a=lag_a, lag_b=lag_b, target=target, block=block, kp_start=kp_start, kp_min=4, kp_max=255)
-
+    path.write_text("".join("%d %d %d\n" % row for row in zip(decisions, active, load)))
     image = tmp_path / "pll_gain_cal_tb.vvp"
     result, log = run(["iverilog", "-g2012", "-s", "pll_gain_cal_tb", "-o", image,
                        ROOT / "tests/rtl/pll_gain_cal_tb.sv", RTL / "pll_gain_cal.sv"], tmp_path)
@@ -108,9 +115,99 @@ def test_gain_calibration_matches_the_model(tmp_path, lag_a, lag_b, target, bloc
     result, log = run(["vvp", "-n", image, "+decisions=%s" % path]
                       + ["+%s=%d" % item for item in settings.items()], tmp_path)
     assert result.returncode == 0, log
-    rtl = [int(line.split()[2]) for line in log.splitlines() if line.startswith("gain ")]
-    assert len(rtl) == len(decisions), log[-2000:]
+    states = [tuple(int(word) for word in line.split()[2:6]) for line in log.splitlines() if line.startswith("gain ")]
+    assert len(states) == len(decisions), log[-2000:]
+    return states
 
-    model = calibration_gains(decisions, **settings)
+
+# the last seven write settings that the calibration cannot use: lags out of order, equal lags,
+# lag a of 0, a floor of 0, a start above the ceiling, a floor above the ceiling and a block of 0
+@pytest.mark.parametrize("lag_a, lag_b, target, block, kp_start, kp_min, kp_max", [
+    (6, 2, -8, 4, 120, 4, 255), (6, 0, 0, 3, 40, 4, 255), (8, 2, 5, 5, 250, 4, 255), (15, 14, -128, 2, 6, 4, 255),
+    (6, 2, -7, 9, 40, 4, 255), (2, 6, -7, 4, 40, 4, 255), (6, 6, 0, 4, 40, 4, 255), (0, 2, -7, 4, 40, 4, 255),
+    (6, 2, 20, 3, 8, 0, 255), (6, 2, -40, 3, 200, 4, 100), (6, 2, -7, 4, 40, 120, 60), (6, 2, -7, 0, 40, 4, 255)])
+def test_gain_calibration_matches_the_model(tmp_path, lag_a, lag_b, target, block, kp_start, kp_min, kp_max):
+    # decisions in runs of random length, so that short and long lags correlate differently
+    generator = np.random.default_rng(lag_a * 100 + block)
+    decisions = np.repeat(generator.integers(0, 2, 12000), generator.integers(1, 5, 12000))[:24000]
+    # calibration held for a while, and a restart in mid-block
+    active = np.ones(len(decisions), dtype=int)
+    active[5000:5300] = 0
+    load = np.zeros(len(decisions), dtype=int)
+    load[12345] = 1
+    settings = dict(lag_a=lag_a, lag_b=lag_b, target=target, block=block, kp_start=kp_start, kp_min=kp_min,
+                    kp_max=kp_max)
+
+    rtl = run_gain_calibration(tmp_path, decisions, active, load, settings)
+    model = calibration_states(decisions, active, load, **settings)
     assert rtl == model
-    assert len(set(model)) > 10
+    if kp_min < kp_max:
+        assert len(set(state[0] for state in model)) > 5
+    unusable = (lag_a == 0 or (lag_b != 0 and lag_b >= lag_a) or kp_min == 0 or kp_min > kp_max
+                or not kp_min <= kp_start <= kp_max or block == 0)
+    assert all(state[3] == unusable for state in model)
+
+
+def test_calibration_limit_only_while_held(tmp_path):
+    # 16 + 16/16 lands exactly on a ceiling of 17 without a clamp, and the next raise is held there
+    decisions = np.ones(64, dtype=int)
+    active = np.ones(64, dtype=int)
+    load = np.zeros(64, dtype=int)
+    settings = dict(lag_a=2, lag_b=0, target=-128, block=3, kp_start=16, kp_min=4, kp_max=17)
+    rtl = run_gain_calibration(tmp_path, decisions, active, load, settings)
+    assert rtl == calibration_states(decisions, active, load, **settings)
+    assert rtl[7][:2] == (17 << 4, 0)
+    assert rtl[15][:2] == (17 << 4, 1)
+    assert not any(state[2] for state in rtl)
+
+
+def test_calibration_settles_after_four_reversals(tmp_path):
+    # blocks of equal decisions raise the gain and blocks of alternate pairs lower it at lag 2
+    raise_block, lower_block = [1] * 8, [1, 1, 0, 0] * 2
+    decisions = np.array((raise_block * 2 + lower_block * 2) * 4)
+    active = np.ones(len(decisions), dtype=int)
+    load = np.zeros(len(decisions), dtype=int)
+    settings = dict(lag_a=2, lag_b=0, target=0, block=3, kp_start=40, kp_min=4, kp_max=255)
+    rtl = run_gain_calibration(tmp_path, decisions, active, load, settings)
+    assert rtl == calibration_states(decisions, active, load, **settings)
+    settled = [state[2] for state in rtl]
+    assert settled.index(1) == 8 * 9 - 1
+
+
+REFERENCE = ROOT / "tests" / "cases" / "rtl_reference"
+
+
+def test_filter_matches_previous_revision(tmp_path):
+    # 40 000 cycles with gains changed in a pair's first cycle, then 40 000 with gains changed on
+    # any edge against the previous filter given every gain one cycle later
+    log = compile_and_run("pll_filter_match_tb", [ROOT / "tests/rtl/pll_filter_match_tb.sv", RTL / "pll_pi_filter.sv",
+                                                  REFERENCE / "pll_pi_filter_reference.sv"], tmp_path)
+    figures = {name: float(value) for name, value in FIGURE.findall(log)}
+    assert figures["boundary_cycles"] >= 40000 and figures["any_edge_cycles"] >= 40000, log
+    assert figures["gain_changes"] > 1000 and figures["loads"] > 100 and figures["saturated_cycles"] > 100, log
+    assert figures["failures"] == 0 and "PASS" in log, log
+
+
+def test_band_search_matches_previous_revision(tmp_path):
+    # random counts and settings, with the rail check against the signed rule where the previous
+    # revision's unsigned comparison differs, and the multicycle operands held to each capture
+    log = compile_and_run("pll_band_search_match_tb", [ROOT / "tests/rtl/pll_band_search_match_tb.sv",
+                                                       RTL / "pll_band_search.sv",
+                                                       REFERENCE / "pll_band_search_reference.sv"], tmp_path)
+    figures = {name: float(value) for name, value in FIGURE.findall(log)}
+    assert figures["searches"] >= 400 and figures["rail_searches"] >= 50, log
+    assert figures["hold_checks"] >= 1000 and figures["hold_failures"] == 0, log
+    assert figures["default_search_cycles"] <= figures["default_previous_cycles"], log
+    assert figures["failures"] == 0 and "PASS" in log, log
+
+
+def test_loop_core_matches_previous_revision(tmp_path):
+    # 60 000 cycles of random decisions, gains, gear settings, restarts and regears, against the
+    # previous loop core with its previous filter
+    sources = [ROOT / "tests/rtl/pll_logic_match_tb.sv", *CORE, REFERENCE / "pll_logic_reference.sv",
+               REFERENCE / "pll_pi_filter_reference.sv"]
+    log = compile_and_run("pll_logic_match_tb", sources, tmp_path)
+    figures = {name: float(value) for name, value in FIGURE.findall(log)}
+    assert figures["cycles"] >= 60000 and figures["restarts"] >= 20 and figures["regears"] >= 20, log
+    assert figures["halvings"] >= 100 and figures["saturated_cycles"] > 0, log
+    assert figures["failures"] == 0 and "PASS" in log, log

@@ -61,7 +61,7 @@ def main():
     if args.calibration:
         lag_a, lag_b, target, block = (int(v) for v in args.calibration.split(","))
         calibration = budget.Calibration(lag_a=lag_a, lag_b=lag_b, target=target, block=block)
-        tracking = budget.Tracking(tuning, sources, (160, -2), (160, -8), coarse=coarse, fine=fine,
+        tracking = budget.Tracking(tuning, sources, budget.KP_RESET, budget.KI_RESET, coarse=coarse, fine=fine,
                                    calibration=calibration)
         print("calibration %s: bandwidth %s MHz, jitter %.4f ps, kp %s, statistic %+.4f"
               % (args.calibration, bandwidth(tracking), tracking.jitter * 1e12,

@@ -14,12 +14,14 @@ module pll_gain_cal_tb;
   logic [7:0]        kp_min, kp_max;
   logic [7:0]        kp;
   logic              limit;
+  logic              settled;
+  logic              guard;
 
   pll_gain_cal dut (.*);
 
   always #(PERIOD / 2) clk = !clk;
 
-  int    file, count, value, setting;
+  int    file, count, value, running, restart, setting;
   string path;
 
   initial begin
@@ -41,12 +43,14 @@ module pll_gain_cal_tb;
     @(negedge clk) load = 1'b0;
     active = 1'b1;
 
-    // one decision a cycle, and the gain after it
+    // one decision a cycle with its active and load levels, and the state after it
     count = 0;
-    while ($fscanf(file, "%d", value) == 1) begin
-      early = value[0];
+    while ($fscanf(file, "%d %d %d", value, running, restart) == 3) begin
+      early  = value[0];
+      active = running[0];
+      load   = restart[0];
       @(negedge clk);
-      $display("gain %0d %0d %0d", count, dut.gain, limit);
+      $display("gain %0d %0d %0d %0d %0d", count, dut.gain, limit, settled, guard);
       count++;
     end
     $display("decisions = %0d", count);

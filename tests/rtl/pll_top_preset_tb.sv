@@ -8,6 +8,7 @@ module pll_top_preset_tb;
   logic        rst_n;
   logic        early_wrapper = 1'b0;
   logic        early_top = 1'b0;
+  logic        div_count = 1'b0;
   logic [27:0] dout;
   logic [5:0]  reg_addr = '0;
   logic [7:0]  reg_wdata = '0;
@@ -31,7 +32,7 @@ module pll_top_preset_tb;
     .clk_ref    (clk_ref),
     .rst_n      (rst_n),
     .early      (early_top),
-    .div_count  (1'b0),
+    .div_count  (div_count),
     .st         (4'b0000),
     .tspc       (1'b0),
     .reg_addr   (reg_addr),
@@ -50,6 +51,13 @@ module pll_top_preset_tb;
   );
 
   always #(PERIOD / 2) clk_ref = !clk_ref;
+
+  // div_clk at exactly 5.0 GHz / 32, a quarter period after clk_ref, so that the lock detector's
+  // count meets its target and the product stays in ACQUIRE and TRACK like the wrapper
+  initial begin
+    #(PERIOD / 4);
+    forever #(PERIOD / 2) div_count = !div_count;
+  end
 
   task automatic write_register(input int address, input int value);
     @(negedge clk_ref);
