@@ -26,10 +26,10 @@ Output frequency                     5.000 GHz           N = 32, 156.25 MHz refe
 Tuning range                         4.561 to 5.420 GHz  transistors, extracted bank
 Fine step                            120.5 kHz           transistors, extracted bank
 Phase noise at 1 MHz                 -114.32 dBc/Hz      estimate, extracted bank
-Integrated jitter, 10 kHz to 78 MHz  0.203 ps rms        model, from device noise
-Loop bandwidth, tracking gear        1.96 MHz            model
-Lock from reset                      8.90 µs             model, worst of 32 runs
-Power, closed loop                   56.2 mW             transistors and routed logic
+Integrated jitter, 10 kHz to 78 MHz  0.202 ps rms        model, from device noise
+Loop bandwidth, tracking gear        1.89 MHz            model, reset values
+Lock from reset                      7.46 µs             model, worst of 32 runs
+Power, closed loop                   31.6 mW             transistors and routed logic
 Bank area                            668.6 µm × 73.0 µm  drawn
 ===================================  ==================  ============================
 
@@ -74,7 +74,8 @@ band search               window, target count, fine_per_count, band_lsb, settle
 lock detector             settle_run, lock_run, unlock_run
 calibration               cal_lag, cal_target, cal_block, cal_kp_min, cal_kp_max
 trims                     itail_trim, pd_trim
-status (read)             state, lock, cal_fail, sat_fail, fine_sat, cal_limit, codes
+status (read)             state, lock, cal_fail, sat_fail, fine_sat, cal_limit, codes,
+                          cal_settled, cal_guard, search_again
 ========================  ==========================================================
 
 Operating conditions
@@ -107,10 +108,14 @@ After ``rst_n`` is released, the sequencer enables the bias block and waits 0.5 
 counts the DCO at coarse 0 and 127, computes the band for 5.0 GHz, counts it on a double
 window and presets the fine code (about 3 µs). It then restarts the divider, runs the
 pull-in and acquire gears, shifts to the tracking gear and calibrates the tracking gain.
-``lock`` is set after three windows of 16 updates in which no run of equal decisions exceeds
-``lock_run``, and cleared on a run over ``unlock_run``, which returns the loop to the acquire
-gear. A range that cannot reach 5.0 GHz, or three saturations of the fine code, ends in FAIL
-with ``fail`` set (doc/logic.rst, Sequencer).
+``lock`` is set after four windows of 16 updates in which no run of equal decisions exceeds
+``lock_run``, if the last full 104-cycle count of the frequency counter lies within ±4 counts
+of the target. It is cleared on a run over ``unlock_run`` or a count outside that band, which
+returns the loop to the acquire gear. Two full counts in a row more than two bands off return
+it to the band search and set ``search_again``. A range that cannot reach 5.0 GHz, or three
+saturations of the fine code, ends in FAIL with ``fail`` set (doc/logic.rst, Sequencer). The
+calibration sets ``cal_settled`` about a millisecond after lock, and ``cal_guard`` flags a
+calibration setting it cannot use and replaces.
 
 .. figure:: img/lock_reset_tt.png
 
@@ -127,7 +132,7 @@ schematic, with junction areas and estimated wire loads. Model figures come from
 bench, whose block runs, fit and noise sources are made at the same corner in the same run.
 Limits are the specification's, and a miss is marked.
 
-Run: the whole CI run of commit d79e170 (``bash .ci/run`` on a fresh clone, ``signoff run signoff/pll.toml`` and ``signoff run signoff/bank.toml``). A figure marked * misses or was not run.
+Run: the whole CI run of commit cd36f6c (``bash .ci/run`` on a fresh clone, ``signoff run signoff/pll.toml`` and ``signoff run signoff/bank.toml``). A figure marked * misses or was not run.
 
 ======================================  ===============  ==========  ==========  ==========  ===================
 Row                                     Limit            tt          slow        fast        Source
@@ -143,25 +148,27 @@ Phase noise at 1 MHz (dBc/Hz)           at most -106     -114.31     -112.39    
 Detector static phase error (ps)        at most 6        3.16        5.01        2.44        schematic, 20 samples
 Output duty cycle (%)                   47 to 53         49.6-50.2   49.5-50.3   49.6-50.3   schematic, 20 samples
 Divider ratio                           32               32          32          32          schematic
-Loop bandwidth, tracking (MHz)          1.4 to 2.6       1.92        1.89        1.95        model
-Integrated jitter (ps rms)              at most 2.0      0.204       0.270       0.177       model
-Lock from reset (µs)                    at most 10       9.30        14.0*       8.48        model, worst of 32
+Loop bandwidth, tracking (MHz)          1.4 to 2.6       1.89        1.85        2.04        model
+Integrated jitter (ps rms)              at most 2.0      0.202       0.268       0.177       model
+Lock from reset (µs)                    at most 10       7.46        7.46        7.87        model, worst of 32
 Closed-loop phase error (ps)            at most 15       7.91        8.49        6.21        transistors (slow, fast: settling run)
 Model against transistors (%)           at most 20       8.09        8.42        6.47        model against transistors
 Power, closed loop (mW)                 at most 50       23.92                               transistors, whole loop
-Logic setup slack (ns)                  at least 0       -9.12*                              routed logic, worse of slow and fast
-Logic hold slack (ns)                   at least 0       0.063                               routed logic, worse of slow and fast
+Logic setup slack (ns)                  at least 0       -0.138*                             routed logic, worse of slow and fast
+Logic hold slack (ns)                   at least 0       0.050                               routed logic, worse of slow and fast
 Routing and antenna violations          0                0                                   routed logic
 Timing derate (%)                       at least 5       5.0                                 routed logic, read back
+Logic power in TRACK (mW, own row)      at most 3        7.63*                               routed logic, gate-level activity
 ======================================  ===============  ==========  ==========  ==========  ===================
 
 The jitter row has a stretch goal of 1.6 ps. The detector and duty rows are the worst of 20
 mismatch samples a corner, before trim. The closed-loop phase error is the largest error over
 the last 32 reference cycles: at tt of the whole transistor loop, at slow and fast of the
 settling run with the behavioural DCO and divider (the specification's two runs). The lock
-time at slow missed on one of 32 runs, which flagged lock and then broke ±15 ps (see Open
-items). The flow rows are one run of the kit's stock OpenROAD flow on the logic,
-timed at the slow and fast Liberty corners.
+time is the logic's RTL from reset on its reset values, worst of 32 starting phases and
+tunings, with no run leaving ±15 ps after its flag. The flow rows are one run of the kit's
+stock OpenROAD flow on the logic, timed at the slow and fast Liberty corners, and the logic
+power is that of the routed logic with the activity of a gate-level run in TRACK.
 
 Phase noise
 -----------
@@ -211,16 +218,19 @@ At tt, 1.2 V                             mW          Source
 =======================================  ==========  ===========================================
 Analog blocks and kit buffers, closed    23.92       loop bench, whole transistor loop, supply
 loop                                                 current over the last 32 reference cycles
-Logic, routed                            32.42       flow bench, OpenSTA at the typical Liberty,
-                                                     0.10 toggles a clock period on every input
-Total                                    56.34       against 50 in the architecture's budget
+Logic, routed, in TRACK                  7.63        flow bench, OpenSTA at the typical Liberty
+                                                     with the VCD of a gate-level run of the
+                                                     synthesised netlist, 20 µs of TRACK
+Total                                    31.55       against 50 in the architecture's budget
 =======================================  ==========  ===========================================
 
 The specification's power row (50 mW or less at typical, transistors, closed loop) is judged on
-the transistor loop alone and is met. With the routed logic the total exceeds the
-architecture's 50 mW. The logic's figure is an estimate with activity propagated from its
-inputs, not from a simulation, and it counts the band search's arithmetic as switching while it
-is idle. It stands on the open list (logic_power).
+the transistor loop alone and is met, and the total with the routed logic is within the
+architecture's 50 mW. The logic misses the project's own row of 3 mW (the architecture budgets
+2 mW for it), which stands on the open list. The calibration (1.99 mW), the loop core
+(1.97 mW) and the clock trees (1.35 mW) draw most of it. By OpenSTA's default activity (0.10
+toggles a clock period on every input, propagated) the same logic gives 67.6 mW, which the
+activity run replaces.
 
 Tuning
 ------
@@ -256,15 +266,12 @@ The specification is not met in full. Every row and part that misses stands in
 ``signoff/pending`` with its reason and attempts, and a release waits for them. The rows of
 the specification among them:
 
-* lock_corners and model_agreement at fast. Every transistor run of the loop's netlist at fast
-  falls to time steps below 0.2 ps about 7 ns after start, so neither the settling run nor the
-  ten transistor cycles are run there (doc/failures.rst, Transistor runs at fast).
-* flow_setup. The routed logic misses setup at slow by 9.36 ns and at fast by
-  0.28 ns, on the band search's multiplier and the PI filter's adders in one cycle. An
-  RTL attempt that spreads them over cycles reached -0.70 ns at slow, but it lengthens the band
-  search by 0.40 µs against the lock time's 0.08 µs of margin at slow, so it is not kept yet.
+* flow_setup. The routed logic misses setup at slow by 0.138 ns (+0.739 ns at fast), on a
+  path from the acquire Ki exponent's register through the filter's step shift into its
+  integrator, in the CI run of commit cd36f6c.
+* logic_power, the project's own row. The routed logic draws 7.63 mW at typical in TRACK by
+  the activity of a gate-level run, against 3 mW.
 
-The other open items are the logic's power, the detector's offset at slow devices and cold
-(10.21 ps at the crossing of the ranges, outside the specification's corners), the CI time,
-and the faults that the design reviews found in the calibration and the lock detector
-(doc/design_review.rst).
+The other open items are the loop's settled mean error against the detector's first-decision
+offset, the detector's offset at slow devices and cold (9.58 ps, outside the specification's
+corners), the CI time, and the spread of one part's calibrated gain (doc/design_review.rst).

@@ -262,7 +262,7 @@ The lock detector was changed from the plan's four clean windows to three, and t
 Review of the built design
 --------------------------
 
-Once every row had a bench, the built design was read again with its netlists, logic, flow reports, open list and CI run, and the loop's open-loop deck at fast was run with and without its XSPICE part. The analog and verification findings are below, each with the run that covers it. The logic's findings (S1 to S5, S9, R1 to R5) are taken up separately and stand on the open list.
+Once every row had a bench, the built design was read again with its netlists, logic, flow reports, open list and CI run, and the loop's open-loop deck at fast was run with and without its XSPICE part. The analog and verification findings are below, each with the run that covers it. The logic's findings (S1 to S5, S9, R1 to R5) follow under Review of the built logic.
 
 .. list-table::
    :header-rows: 1
@@ -293,3 +293,73 @@ Once every row had a bench, the built design was read again with its netlists, l
      - medium
      - The coupling counts the divider on the behavioural tank's zero crossings, interpolated between time points, so the divider edge is off the time grid. The settling run prints its phase resolution.
      - Loop bench at slow and fast (0.008 ps of phase resolution at slow and fast in the CI run of commit b98f3c1).
+
+Review of the built logic
+-------------------------
+
+The same reading found the logic's faults below (S1 to S5 and S9), and a second reader worked the plan's repair of them through the built logic and benches (R1 to R5). Figures are from the CI run of commit cd36f6c unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The routed logic missed setup by 9.36 ns at slow and 0.28 ns at fast: the band search formed a 26 by 26 bit product and its multiple by 254 in one reference cycle, and the PI filter added and clamped twice in one.
+     - high
+     - The band search forms the target and top squares bit by bit while the windows are counted, and the products that need the bottom count run on declared three-cycle paths whose operands its state machine holds. The filter forms both outcomes of a pair over its two cycles, and the second decision only drives the final multiplexer. The calibration's settings, thresholds and clamped outcomes are registered (Design failures, Logic flow and Loop logic).
+     - Row flow_setup (-0.138 ns at slow and +0.739 ns at fast, from -9.12 and -0.19 ns in the CI run of commit d79e170, missed by one path from a configuration register into the filter and listed). Bit-for-bit runs against the previous revision in pytest (filter, loop core, search), and the logic bench's case search_multicycle_operands.
+   * - S2
+     - 18 877 cells and 32.4 mW by OpenSTA's default activity, and no figure from real activity.
+     - high
+     - The flow bench simulates the synthesised netlist with the kit's cell models in the lock_tt environment from reset into TRACK and 20 µs beyond, and reads the VCD of the TRACK part before report_power. The band search, the sequencer, the register array, the counter's start and count registers and the lock detector's copies and judgement are clock gated while idle, and the clock trees are built from sg13g2_buf_2 (document "Loop logic", section Power).
+     - Own row logic_power (7.63 mW at typical in TRACK, from 14.95 mW before the register, counter and lock detector gates and the smaller clock buffers, missed and listed, against 67.6 mW by the default activity).
+   * - S3
+     - The lock flag came up on a DCO 100 MHz off, and with three windows on a drifting hand-over.
+     - high
+     - Four clean windows and the last full 104-cycle count within ±4 counts of the target, and a bounded hand-over residual.
+     - Logic bench cases preset_far_below, preset_far_below_short_gear, handover_high and handover_low at 0.15 and 0.30 LSB, handover_far, and the planted fault lock_ignores_count.
+   * - S4
+     - A DCO more than about two bands beyond the fine range stayed in ACQUIRE without a status bit, and one more than 9.8 MHz off stayed in TRACK.
+     - high
+     - Two full windows in a row more than two bands off return the sequencer to BAND_SEARCH and set ``search_again`` (0x35, bit 2).
+     - Logic bench cases dco_step_far and preset_far_below.
+   * - S5
+     - The calibration's reset values gave 0.63 to 0.95 MHz in the Python loop.
+     - high
+     - The model bench's settings are the reset values, and the model bench reads them from the RTL.
+     - Row loop_bandwidth in the model bench at every corner on the reset values (1.89, 1.85 and 2.04 MHz at tt, slow and fast).
+   * - S9
+     - Lock from reset took 9.92 µs at slow, 0.08 µs inside the limit.
+     - medium
+     - The reset tracking gain is the calibrated one, the acquire ramp ends at the first stage whose Kp is no larger than it, and its last stage runs its own updates.
+     - Row lock_time in the model bench's lock sweep at every corner (7.46, 7.46 and 7.87 µs at tt, slow and fast, no run leaving ±15 ps after its flag).
+   * - R1
+     - A fourth lock window and sequential products after the bottom count would take the worst slow run past 10 µs.
+     - high
+     - Only the target and top squares hide in the windows, the bottom-count products take about ten cycles, and the search takes 465 cycles from start to done at the reset settings, as before. The ramp gives back its last halvings.
+     - The slow lock sweep on the combined change (7.46 µs at slow).
+   * - R2
+     - A count band of ±2 counts on short windows would fire on the counter's own race, the ACQUIRE entry, a reference step and the saturation cases.
+     - high
+     - Counts are judged only on full 104-cycle windows after the pull-in gear, ±4 counts for lock, and two windows in a row before BAND_SEARCH.
+     - Logic bench cases fine_saturation_research, fine_saturation_fail and loss_and_relock (1 ns reference step, no new search).
+   * - R3
+     - A counter held by an enable latches a stale snapshot, and a byte-by-byte rewrite of window or target while locked would send the loop to BAND_SEARCH.
+     - high
+     - The Gray counters and synchronizers are never held or gated, and the check uses copies of window and target taken while the loop core is held.
+     - Logic bench case rewrite_while_locked.
+   * - R4
+     - With the model's reset gains an 8-bit mantissa could not hold four times the nominal, and one block of 2^14 decisions outlasts the calibration cases.
+     - medium
+     - The tracking gains reset as mantissa 40 at exponent 0, the same gain as 160 at -2. The direction cases shorten the block to 2^10 through ``cal_block``.
+     - Logic bench cases calibration_from_high and calibration_from_low, and the model bench's loop_bandwidth.
+   * - R5
+     - A two-cycle exception on the filter's integrator would leave the second decision's path through both adds at one cycle.
+     - high
+     - No exception on the filter. Both outcomes are formed over the pair's two cycles.
+     - Row flow_setup and the filter's bit-for-bit runs.

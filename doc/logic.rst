@@ -516,44 +516,59 @@ Verification
 
 The logic bench (``bench/logic.py``, ``signoff sim signoff/pll.toml logic --corner tt`` or ``make logic-bench``) builds its images from source, runs its cases one after another and prints ``failures`` and ``cases``. A case that fails is printed with its name and counted. The loop cases run ``pll_phase_tb`` with each corner's fitted DCO, taken from the dco bench's results in the case table ``tests/cases/logic/dco_fit.txt``. A lock case passes with the lock flag within 10 µs, at most 15 ps of phase error from the flag to the end, TRACK, no failure bit and the band next to the ideal one.
 
-Results of ``signoff sim signoff/pll.toml logic --corner tt`` on this revision (model, failures = 0, cases = 20):
+Results of the logic bench in the whole CI run of commit cd36f6c (model, failures = 0, listed misses = 0, cases = 38). The calibration cases are described under Loop-gain calibration and the lock cases under Lock detector.
 
 ===============================  ========================================================  ====================================
 Case                             Checks                                                    Result
 ===============================  ========================================================  ====================================
-lock_tt, lock_slow, lock_fast    lock from reset on the fitted DCO                         7.66, 7.05, 6.02 µs, 0.25, 0.26,
-                                                                                           0.22 ps, bands 56, 24, 99
-count_within_one                 band 60 half a count above the target at mid-scale        7.05 µs, band 60
-band_edge                        5.0 GHz midway between bands 59 and 60                    7.66 µs, band 59, fine 99.6
+lock_tt, lock_slow, lock_fast    lock from reset on the fitted DCO                         7.05, 6.64, 6.84 µs, 0.37, 0.47,
+                                                                                           0.38 ps, bands 56, 24, 99
+count_within_one                 band 60 half a count above the target at mid-scale        6.43 µs, band 60
+band_edge                        5.0 GHz midway between bands 59 and 60                    6.84 µs, band 60, fine 156.0
 fine_saturation_research         preset three bands low with fine 255, one re-search       1 re-search, 4.79 µs, band 58
                                  and lock
 fine_saturation_fail             coarse step a fifth of the fit, 14 bands off: FAIL        FAIL, sat_fail, 2 re-searches
                                  with sat_fail after two re-searches
 range_below_target               DCO top at 4.9 GHz: FAIL with cal_fail                    FAIL, cal_fail, band 0
 dead_oscillator                  no DCO edge: FAIL with cal_fail                           FAIL, cal_fail
-calibration_from_high            tracking Kp mantissa 135: within 0.7 to 1.4 of 33.8       32 (0.95)
-calibration_from_low             tracking Kp mantissa 8: within 0.7 to 1.4 of 33.8         37 (1.09)
-calibration_frozen               mantissa 135 with cal_freeze                              135
+rail_band_tolerance              target at band 127 within rail_tolerance locks, beyond    6.64 µs at band 127; FAIL,
+                                 it fails with cal_fail                                    cal_fail
+calibration_from_high,           tracking Kp from 179 and from 11 at the model bench's     58 (1.30) and 37 (0.83) of 44.75,
+calibration_from_low             tt noise, blocks of 2^10: within 0.5 to 1.5 of 44.75      settled at 193 and 82 µs
+calibration_frozen               mantissa 179 with cal_freeze                              179
 calibration_cannot_converge      target -100/128: mantissa at 255 and cal_limit            255, cal_limit 1
-loss_and_relock                  1 ns reference step at 12 µs: loss, relock within 10 µs   1 loss, relock 4.51 µs
+calibration_guard_* (7 cases)    a setting the calibration cannot use, written at 10 µs    lock held, no loss, cal_guard read
+                                                                                           back in each
+loss_and_relock                  1 ns reference step at 12 µs: loss, relock within 10 µs   1 loss, relock 4.10 µs, no new
+                                 without a new search                                      search
+preset_far_below,                preset 30 bands low: back to BAND_SEARCH, then lock;      search again at 2.42 µs, lock
+preset_far_below_short_gear      with acq_step at 0, no lock flag before the search        9.56 µs; no lock before it
+handover_high, handover_low      hand-over forced 0.15 and 0.30 LSB off, each sign         lock 0.65 to 0.70 µs after it, no
+                                                                                           loss
+handover_far                     hand-over 100 LSB off                                     lock 14.24 µs
+dco_step_far                     DCO stepped five bands at 12 µs after lock                search again at 14.66 µs, relock
+                                                                                           7.76 µs after the loss
+rewrite_while_locked             window and target rewritten byte by byte while locked     no loss
 johnson_wrap                     400 windows of 8 cycles as the reference walks through    0 beyond two counts at each corner,
                                  every Johnson state, with each corner's tap and state     at two 4, 30 and 2 (tt, slow,
                                  delays from ``tests/cases/logic/counter_delays.txt``      fast)
-registers                        reset values, two patterns, read-only status, unused      138 checks, 0 failed
-                                 addresses, trims and enable
-reset_unknowns                   no x or z on any output from reset without a clock,       3169 checks, 0 failed
+registers                        reset values, two patterns, read-only status and flags,   162 checks, 0 failed
+                                 unused addresses, trims and enable
+reset_unknowns                   no x or z on any output from reset without a clock,       3225 checks, 0 failed
                                  through 3000 cycles, and after a reset between edges
+search_multicycle_operands       operands of the search's three-cycle paths held for the   1535 captures over 601 searches, 0
+                                 cycles the SDC allows                                     changed
 cosim_sequence                   wrapper codes for a fixed decision sequence against       1200 cycles, 0 differ
                                  ``tests/cases/logic/cosim_sequence.txt``
 top_skip_matches_wrapper         ``pll_top`` with the search skipped and the wrapper's     1500 cycles, 0 differ
                                  presets, gains and gear set through its registers,
                                  against the wrapper, dither off in both
-synthesis                        Yosys ``read_slang``, ``synth -top pll_top``, no latch    13552 generic cells, no latch
+synthesis                        Yosys ``read_slang``, ``synth -top pll_top``, no latch    20052 generic cells, no latch
 ===============================  ========================================================  ====================================
 
 The bench's fault, ``tests/faults/counter_pick_inverted.patch``, makes the counter read the copy nearest its update. On a patched copy the bench printed ``johnson_wrap`` as failed (15 windows off by 16 counts) and ``failures = 1``. With the measured delays of each corner, the counter's testbench on a patched copy read 12, 13 and 13 windows 16 counts off at tt, slow and fast (this branch before merge, run by hand).
 
-pytest runs ``tests/test_rtl.py`` (the loop core's filter and reset testbenches, its synthesis, the d_cosim smoke run and ``pll_gain_cal`` against the model's calibration) and ``tests/test_logic.py`` (the bench's helpers, lock at tt in the environment, the wrapper's recorded sequence, the product against the wrapper with the search skipped, and the fault patch's header).
+pytest runs ``tests/test_rtl.py`` (the loop core's filter and reset testbenches, its synthesis, the d_cosim smoke run, ``pll_gain_cal`` against the model's calibration, and the filter, the loop core and the band search against their previous revision in ``tests/cases/rtl_reference``) and ``tests/test_logic.py`` (the bench's helpers, lock at tt in the environment, the wrapper's recorded sequence, the product against the wrapper with the search skipped, and the fault patch's header).
 
 Place and route
 ---------------
@@ -561,7 +576,7 @@ Place and route
 The logic is placed and routed by the PDK's stock OpenROAD flow (ORFS, platform ihp-sg13g2) from ``flow/run.sh``, with its settings in ``flow/config.mk`` and its constraints in ``flow/pll_top.sdc``. ORFS reads ``rtl/*.sv`` through Yosys' ``read_slang`` (``SYNTH_HDL_FRONTEND = slang``) and leaves out the cosimulation wrapper. The arithmetic is mapped by Yosys' Booth pass with ripple-carry adders, because ABC did not finish on the stock prefix adders (Design failures, Logic flow).
 
 Floorplan
-   The die is 743.3 µm square at 35% core utilisation, with the platform's 17.5 µm core margin for the power rings, and global placement aims at a density of 0.50. Pins are placed by the flow's pin placer on Metal2 and Metal3. Routing tracks are made at the cell site's pitches (0.48 µm in x, 0.42 µm in y) on Metal1 to Metal5, and global routing takes 30% off every layer's capacity. Fill uses filler cells only.
+   The die is 887.9 µm square at 35% core utilisation (743.3 µm before the band search's and the calibration's registers were added), with the platform's 17.5 µm core margin for the power rings, and global placement aims at a density of 0.50. Pins are placed by the flow's pin placer on Metal2 and Metal3. Routing tracks are made at the cell site's pitches (0.48 µm in x, 0.42 µm in y) on Metal1 to Metal5, and global routing takes 30% off every layer's capacity. Fill uses filler cells only.
 
 Clock tree
    Leaves are clustered by 8 at most, because the library's fanout limit of 8 holds on the clock nets too, and buffers are spaced 100 µm apart from the root. Timing repair after the tree runs in ``flow/post_cts.tcl``, which reads the SDC again with the tree built so that the port budgets count from it, repairs setup within 200 passes and hold with a 50 ps margin, and legalises the placement again.
@@ -614,6 +629,8 @@ On commit 7e4563e the worst setup slack was -10.58 ns at slow and -0.71 ns at fa
 
 The flow now runs on four threads at 35% core utilisation and a placement density of 0.50, because it starts late in CI beside the transistor loop and its detailed routing set its time. Flow runs by hand on the same RTL (ORFS's own make, machine loaded) took 17.4 minutes at 50%, of which detailed routing took 12.9 minutes (45 CPU-minutes) from 4427 violations, and 15.1 minutes at 35%, of which detailed routing took 9.0 minutes (33 CPU-minutes) from 4080. ``signoff sim signoff/pll.toml flow`` on this revision before commit then gave a worst setup slack of -9.12 ns at slow and -0.19 ns at fast, hold 0.222 and 0.063 ns, no routing or antenna violation, 19001 cells and 32.8 mW, in 15.3 minutes and 45.7 CPU-minutes.
 
+In the whole CI run of commit cd36f6c, with the band search's products on three-cycle paths, the filter's outcomes over the decision pair, the calibration's settings and outcomes registered and the clock gates below, the routed logic gave a worst setup slack of -0.138 ns at slow and +0.739 ns at fast, hold 0.218 and 0.050 ns, no routing or antenna violation, 20 794 cells and a die of 887.9 µm, and 7.63 mW at typical from the activity run (67.6 mW by the default activity). The worst path runs from the acquire Ki exponent's register (``regs.ki_acq_e``, launched from the register array's gated tree) through the lowered exponent and the step shift into the filter's integrator add, so flow_setup stays on the open list. The flow took 65.4 CPU-minutes and 28.1 minutes of wall time on four threads beside the rest of CI, and the bench 66.1 CPU-minutes.
+
 Power
 -----
 
@@ -642,7 +659,7 @@ The same testbench is run on the RTL copy, and the bench fails unless both runs 
 
 OpenSTA reads the VCD onto the routed design (``6_final.odb`` with its SPEF) with ``read_vcd -scope pll_activity_tb/dut`` and reports power at the typical Liberty (1.2 V, 25 °C). Register and gate names survive placement and routing, so every register output of the routed design must be annotated, and the bench fails otherwise, or on read_vcd's warning that the VCD's clock period is wrong. Cells that the flow added (the clock trees and buffers) take the activity that OpenSTA propagates from the annotated pins and the clocks. The same report gives ``power_mw`` with the default activity of 0.1 toggles a clock period on every input. The slow report also counts the cells of the clock trees by master.
 
-The figures below come from one run of ``python3 -m bench.flow`` on four threads, by hand, on the working tree of commit 148c326 before commit, from the routed logic with the activity of its synthesised netlist:
+The figures below come from one run of ``python3 -m bench.flow`` on four threads, by hand, on the working tree of commit 148c326 before commit, from the routed logic with the activity of its synthesised netlist. The whole CI run of commit cd36f6c gave the same figures to the last digit:
 
 ================================  ==============  =============
 Figure                            Value           Specification
