@@ -647,7 +647,7 @@ Gate                         Flip-flops  Clock enabled
 ``lock_detect.judge_gate``   60          on ``clear`` and from a count to the end of its judgement
 ===========================  ==========  ===========================================================
 
-The search's gate stays open in BIAS_WAIT so that a search cut short by a disable runs on towards IDLE, and in TRACK the sequencer only waits for a loss of lock, a count far off or a disable. The register block's array of configuration values takes a clock only on a write, while ``reg_rdata`` stays on the free clock. The counter's ``start`` is clocked on a window's start and its ``count`` on the window's last cycle. The lock detector's window and target copies are clocked when the loop core is restarted, and the datapath of its count judgement (error, step counter, shift-and-add product) from a count's done pulse to the end of the judgement, 11 cycles in each window of 104. Every gated register's next value equals its present value whenever its gate is closed, so the gates change no result. The changed blocks were run against their ungated versions for 400 000 cycles of random inputs, in a testbench run by hand that the project does not keep, with no difference in any output or register value.
+The search's gate stays open in RESET and BIAS_WAIT so that a search cut short by a disable runs on towards IDLE while BIAS_WAIT lasts (``bias_wait`` cycles, 78 at reset). A search cut short more than that before its end and followed by ``skip_search`` into ACQUIRE stays frozen behind its gate, and at the next BAND_SEARCH it runs on from there and does not see its start (listed, search_gate_frozen). In TRACK the sequencer only waits for a loss of lock, a count far off or a disable. The register block's array of configuration values takes a clock only on a write, while ``reg_rdata`` stays on the free clock. The counter's ``start`` is clocked on a window's start and its ``count`` on the window's last cycle. The lock detector's window and target copies are clocked when the loop core is restarted, and the datapath of its count judgement (error, step counter, shift-and-add product) from a count's done pulse to the end of the judgement, 11 cycles in each window of 104. Apart from that case, every gated register's next value equals its present value whenever its gate is closed, so the gates change no result. The changed blocks were run against their ungated versions for 400 000 cycles of random inputs, in a testbench run by hand that the project does not keep, with no difference in any output or register value.
 
 The frequency counter's Gray counters, synchronizers and window counter (``remaining``, ``busy``, ``done``) are never gated. The lock detector runs its windows back to back in ACQUIRE and TRACK, so a gate on the window counter would stay open.
 
