@@ -114,7 +114,7 @@ Run the tests as CI does (installs what it needs, builds the logic image, the Ve
 bash .ci/run
 ```
 
-The whole CI run of commit cd36f6c (a fresh clone with HOME empty and CI=true, on 8 cores, nothing else running) took 42 minutes of wall time. It ended SIGNOFF PASS for signoff/bank.toml beside the loop's configuration, and SIGNOFF OPEN for signoff/pll.toml: 23 of 25 specification items passed, the two that missed (flow_setup and logic_power) are on the open list, and the four planted faults were caught. 325 pytest tests passed, and .ci/run exited 0. .ci/run prints the time of every bench at its end (tools/bench_cpu.py). In that run, in CPU-minutes a corner as printed by the command benches, or in minutes summed over each deck's runs (architecture's budget in brackets): the loop bench 33.6 at tt (30), 15.9 at slow and 20.7 at fast (15), the flow bench with its activity run 66.1 on four threads in 29.3 minutes of wall time (20), the model bench 9.9 to 10.7 (8), dco_noise 4.3 to 4.5 (5), the bbpd bench 10.5 to 13.4 minutes over its 20 samples (6), the duty bench 2.0 to 2.3 (10), div8_states 1.7 to 2.5, divider 0.5 to 0.6, dco 1.8 to 2.1, the logic bench 2.5 minutes and the planted faults 3.9 minutes in all. signoff starts the benches in the order of the rows of the locked limits file, and the model bench, the flow and the loop's settling runs at slow and fast lower their priority (nice 10) beside the whole transistor loop at tt, which loads the kit's devices on two threads and took 16.2 minutes. The flow bench, which grew from 39.5 CPU-minutes and 20.5 minutes of wall time in the CI run of commit d79e170 as the logic grew and gained its clock trees and activity run, now sets the end of the run. The CI run is within the architecture's 45 minutes, not within the specification's aim of 30, and the flow, model, detector and loop benches stay over their own budgets (ci_time).
+The whole CI run of commit cd36f6c (a fresh clone with HOME empty and CI=true, on 8 cores, nothing else running) took 42 minutes of wall time. It ended SIGNOFF PASS for signoff/bank.toml beside the loop's configuration, and SIGNOFF OPEN for signoff/pll.toml: 23 of 25 specification items passed, the two that missed (flow_setup and logic_power) are on the open list, and the four planted faults were caught. 325 pytest tests passed, and .ci/run exited 0. .ci/run prints the time of every bench at its end (tools/bench_cpu.py). In that run, in CPU-minutes a corner as printed by the command benches, or in minutes summed over each deck's runs (architecture's budget in brackets): the loop bench 33.6 at tt (30), 15.9 at slow and 20.7 at fast (15), the flow bench with its activity run 66.1 on four threads in 29.3 minutes of wall time (20), the model bench 9.9 to 10.7 (8), dco_noise 4.3 to 4.5 (5), the bbpd bench 10.5 to 13.4 minutes over its 20 samples (6), the duty bench 2.0 to 2.3 (10), div8_states 1.7 to 2.5, divider 0.5 to 0.6, dco 1.8 to 2.1, the logic bench 2.5 minutes and the planted faults 3.9 minutes in all. signoff starts the benches in the order of the rows of the locked limits file, and the model bench, the flow and the loop's settling runs at slow and fast lower their priority (nice 10) beside the whole transistor loop at tt, which loads the kit's devices on two threads and took 16.2 minutes. The flow bench, which grew from 39.5 CPU-minutes and 20.5 minutes of wall time in the CI run of commit d79e170 as the logic grew and gained its clock trees and activity run, now sets the end of the run. The CI run is within the architecture's 45 minutes, not within the specification's aim of 30, and the flow, model, detector and loop benches stay over their own budgets (ci_time). A second run of .ci/run on a fresh clone of commit c614b9c, whose code is that of commit cd36f6c, beside the project's shared folder took 36 minutes with the same verdicts, rows and faults.
 
 Other targets: `make flow` (the logic through the stock OpenROAD flow, the flow bench), `make plots PLOT_RUN=build/signoff/pll` (the datasheet's plots from a whole run's folder), `make striped_coil` (the dco and dco_noise benches with the striped-conductor coil at every corner, outside CI), `make layout` (the bank's GDS from layout/bank.py), `make extract` (Magic's extraction through `signoff extract` and the fingers joined), `make layout-plot`, `make bank_bench` (the bank alone at `CORNER`), `make dco`, `make dco_noise`, `make model`, `make bbpd`, `make bbpd_step`, `make bbpd_sign`, `make duty`, `make divider`, `make div8_states` (one bench at `CORNER`, default tt), `make drift` (the 400 ns start-drift run at tt) and `make crossings` (the crossings of the ranges), both outside CI, `make model-loop` and `make model-plot` (the behavioural loop), `make logic-sim`, `make logic-bench` and `make logic-synth` (logic testbenches, the logic bench, synthesis), `make tables` (gm/ID and delay tables from the kit's models).
 
