@@ -186,6 +186,10 @@ def read_cells(text):
     return int(number(text, r"^cells %s\s*$" % NUMBER, "cell count"))
 
 
+def read_flipflops(text):
+    return int(number(text, r"^flipflops %s\s*$" % NUMBER, "flip-flop count"))
+
+
 def read_clock_cells(text):
     """Cells of the clock trees by master, from the report script's clock_cells lines."""
     found = re.findall(r"^clock_cells (\S+) (\d+)\s*$", text, re.MULTILINE)
@@ -308,6 +312,7 @@ def main():
             if corner == "slow":
                 antennas = read_antennas(text)
                 cells = read_cells(text)
+                flipflops = read_flipflops(text)
                 clock_cells = read_clock_cells(text)
                 area = read_area(text)
                 die = (number(text, r"^die_um %s " % NUMBER, "die width"),
@@ -350,7 +355,9 @@ def main():
     print("power_mw = %.4f" % activity["power"])
     print("logic_power_mw = %.4f" % activity["logic_power"])
     print("cells = %d" % cells)
+    print("flipflops = %d" % flipflops)
     print("area_um2 = %.1f" % area)
+    print("die_um2 = %.0f" % (die[0] * die[1]))
     print("cpu_min = %.2f" % (cpu_min + activity_cpu_min))
     return 0
 

@@ -28,6 +28,7 @@ foreach inst [$block getInsts] {
   }
 }
 puts "cells $cells"
+puts "flipflops [llength [all_registers -edge_triggered]]"
 dict for {name count} $clock_cells {
   puts "clock_cells $name $count"
 }

@@ -46,6 +46,12 @@ def test_counts_and_power():
     assert flow.read_area(case("report_slow.log")) == pytest.approx(205112)
 
 
+def test_flipflop_count():
+    assert flow.read_flipflops("cells 12\nflipflops 7\n") == 7
+    with pytest.raises(flow.FlowError):
+        flow.read_flipflops("cells 12\n")
+
+
 def test_clock_cells_by_master():
     text = "cells 12\nclock_cells sg13g2_buf_4 140\nclock_cells sg13g2_inv_2 35\n"
     assert flow.read_clock_cells(text) == {"sg13g2_buf_4": 140, "sg13g2_inv_2": 35}
