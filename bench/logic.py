@@ -307,13 +307,58 @@ def main():
                                                                "+run_us=40"] + ["+late_reg_" + w for w in writes],
                    guard_check)
 
-    # a 1 ns reference phase step loses lock and the loop locks again in its band
+    # a 1 ns reference phase step loses lock and the loop locks again in its band, with no ref_lost
     def relock_check(found):
         ok = (found["lock_losses"] >= 1 and found["locked"] == 1 and found["state"] == STATES["TRACK"]
-              and 0 < found["relock_us"] <= LOCK_LIMIT_US and found["searches"] == 1 and found["search_again"] == 0)
-        return ok, "%d losses, relock %.2f us, %d searches" % (
-            found["lock_losses"], found["relock_us"], found["searches"])
+              and 0 < found["relock_us"] <= LOCK_LIMIT_US and found["searches"] == 1 and found["search_again"] == 0
+              and found["ref_lost"] == 0)
+        return ok, "%d losses, relock %.2f us, %d searches, ref_lost %d" % (
+            found["lock_losses"], found["relock_us"], found["searches"], found["ref_lost"])
     bench.loop("loss_and_relock", ["+ref_step_ps=1000", "+ref_step_us=12", "+run_us=24"], relock_check)
+
+    # the reference stopped for 1 us while locked: lock low within 0.1 us with the codes held, and
+    # lock again within the limit from its return with no new search
+    def stop_locked_check(found):
+        ok = (found["lock_time_us"] > 0 and 0 <= found["stop_lock_low_ns"] <= 100.0
+              and found["gap_code_changes"] == 0 and 0 < found["return_lock_us"] <= LOCK_LIMIT_US
+              and found["searches"] == 1 and found["locked"] == 1 and found["state"] == STATES["TRACK"]
+              and found["ref_lost"] == 1 and found["fail"] == 0)
+        return ok, "lock low %.1f ns after the last edge, %d code changes in the gap, lock %.2f us after the " \
+                   "return, %d searches, ref_lost %d" % (found["stop_lock_low_ns"], found["gap_code_changes"],
+                                                         found["return_lock_us"], found["searches"], found["ref_lost"])
+    bench.loop("reference_stop_locked", ["+ref_stop_us=10", "+ref_stop_length_us=1", "+run_us=22"],
+               stop_locked_check)
+
+    # the reference stopped during the search's top count, against a clean search on the same tuning
+    try:
+        clean = figures(run(["vvp", "-n", bench.phase_image, "+run_us=12"], folder))
+        if clean["locked"] != 1 or clean["searches"] != 1 or clean["researches"] != 0:
+            raise BenchError("the clean search did not lock on its first band: locked %d, %d searches" % (
+                clean["locked"], clean["searches"]))
+        for length in (0.3, 1.0):
+            def stop_search_check(found):
+                ok = (found["coarse"] == clean["coarse"] and found["locked"] == 1 and found["searches"] == 1
+                      and found["search_again"] == 0 and found["researches"] == 0 and found["ref_lost"] == 1
+                      and 0 < found["return_lock_us"] <= LOCK_LIMIT_US and found["fail"] == 0)
+                return ok, "coarse %d against %d, lock %.2f us after the return, %d searches, search_again %d" % (
+                    found["coarse"], clean["coarse"], found["return_lock_us"], found["searches"],
+                    found["search_again"])
+            bench.loop("reference_stop_search_%gus" % length,
+                       ["+ref_stop_us=1.0", "+ref_stop_length_us=%g" % length, "+run_us=16"], stop_search_check,
+                       listed="search_restart_while_running")
+    except (BenchError, KeyError) as error:
+        bench.crashed = True
+        bench.record("reference_stop_search", False, "no result: %s" % str(error).splitlines()[0])
+
+    # a running reference never sets ref_lost: 20 ps of jitter with a 100 ps wander, and 1000 ppm fast
+    def running_check(found):
+        ok = (found["ref_lost"] == 0 and found["locked"] == 1 and found["lock_losses"] == 0
+              and found["state"] == STATES["TRACK"])
+        return ok, "ref_lost %d, lock %.2f us, %d losses" % (found["ref_lost"], found["lock_time_us"],
+                                                            found["lock_losses"])
+    bench.loop("reference_jitter", ["+ref_jitter_fs=20000", "+ref_mod_ps=100", "+ref_mod_hz=50e3", "+run_us=14"],
+               running_check)
+    bench.loop("reference_1000ppm", ["+ref_offset_ppm=1000", "+run_us=14"], running_check)
 
     # a preset 30 bands low slips in short runs, so only the count can refuse lock and send it back to the search
     def far_preset_check(found):

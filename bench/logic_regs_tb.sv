@@ -43,6 +43,15 @@ module logic_regs_tb;
     endcase
   endfunction
 
+  // field bits of the register table, the rest read as zero
+  function automatic logic [7:0] table_mask(input int address);
+    case (address)
+      0: return 8'h3F;   1: return 8'h7F;   36: return 8'hF3;
+      7, 9, 11, 13, 15, 17, 19, 33: return 8'h0F;
+      default: return 8'hFF;
+    endcase
+  endfunction
+
   integer reset_failures = 0;
   integer reset_checks = 0;
   integer register_failures = 0;
@@ -139,15 +148,20 @@ module logic_regs_tb;
       read_register(address, value);
       expect_register($sformatf("reset value of %0d", address), value, table_value(address));
     end
+    read_register(8'h35, value);
+    expect_register("ref_lost after reset", value & 8'h08, 8'h00);
 
-    // two patterns through every writable register, enable kept low for the control register
+    // two patterns and ones through every writable register, enable kept low for the control register
     for (int address = 0; address < WRITABLE; address++) begin
       write_register(address, 8'hA4 ^ 8'(address));
       read_register(address, value);
-      expect_register($sformatf("pattern A at %0d", address), value, 8'hA4 ^ 8'(address));
+      expect_register($sformatf("pattern A at %0d", address), value, (8'hA4 ^ 8'(address)) & table_mask(address));
       write_register(address, 8'h5A ^ 8'(address));
       read_register(address, value);
-      expect_register($sformatf("pattern B at %0d", address), value, 8'h5A ^ 8'(address));
+      expect_register($sformatf("pattern B at %0d", address), value, (8'h5A ^ 8'(address)) & table_mask(address));
+      write_register(address, address == 0 ? 8'hFE : 8'hFF);
+      read_register(address, value);
+      expect_register($sformatf("ones at %0d", address), value, (address == 0 ? 8'hFE : 8'hFF) & table_mask(address));
     end
 
     // status is read-only and unused addresses read zero
@@ -200,6 +214,41 @@ module logic_regs_tb;
       read_register(8'h35, value);
       expect_register($sformatf("guard after restoring %0d", address), value, 8'h00);
     end
+
+    // reference stopped with the divider running: ref_lost at 0x35 bit 3 until the byte is written
+    repeat (200) @(negedge clk_ref);
+    read_register(8'h35, value);
+    expect_register("ref_lost with the reference running", value & 8'h08, 8'h00);
+    @(negedge clk_ref) clock_on = 1'b0;
+    #1000000;
+    register_checks++;
+    if (lock !== 1'b0 || $isunknown(outputs)) begin
+      register_failures++;
+      $display("lock %b with the reference stopped", lock);
+    end
+    clock_on = 1'b1;
+    repeat (20) @(negedge clk_ref);
+    read_register(8'h35, value);
+    expect_register("ref_lost after the reference returned", value & 8'h08, 8'h08);
+    read_register(8'h35, value);
+    expect_register("ref_lost read twice", value & 8'h08, 8'h08);
+    write_register(8'h35, 8'h00);
+    read_register(8'h35, value);
+    expect_register("ref_lost after a write", value & 8'h08, 8'h00);
+    repeat (200) @(negedge clk_ref);
+    read_register(8'h35, value);
+    expect_register("ref_lost with the reference running again", value & 8'h08, 8'h00);
+
+    // reset while the reference is stopped and the watchdog has fired
+    @(negedge clk_ref) clock_on = 1'b0;
+    #1000000 rst_n = 1'b0;
+    #1 expect_known("reset with the reference stopped");
+    #100000 clock_on = 1'b1;
+    repeat (3) @(negedge clk_ref);
+    @(posedge clk_ref) rst_n = 1'b1;
+    repeat (200) @(negedge clk_ref);
+    read_register(8'h35, value);
+    expect_register("ref_lost after a reset during a stop", value & 8'h08, 8'h00);
 
     // trims reach their outputs
     write_register(36, 8'hB2);

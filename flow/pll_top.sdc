@@ -60,11 +60,23 @@ set_max_delay 1.0 -ignore_clock_latency -from [get_clocks div_clk] -to $gray_syn
 set_false_path -hold -from [get_clocks div_clk] -to [get_clocks clk_ref]
 
 # clk_ref to div_clk
-# Only the synchronized reset crosses, into the Gray counters' asynchronous clears. Their first
-# count after release changes bit 0 alone, so a release that lands near a div_clk edge costs at
-# most one count in the first window, which the band search's settle time covers.
+# The synchronized reset crosses into the asynchronous clears of the Gray counters and the
+# reference watchdog. The Gray counters' first count after release changes bit 0 alone, so a
+# release that lands near a div_clk edge costs at most one count in the first window, which the
+# band search's settle time covers. div_clk is held while the reset is released, so the watchdog
+# sees no edge near it. The watchdog's reference toggle and acknowledge enter two-flop
+# synchronizers on div_clk, where a change seen one period late only delays the watchdog.
 set_max_delay 6.4 -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks div_clk]
 set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks div_clk]
+
+# reference watchdog to clk_ref and to lock
+# The watchdog's flag enters a two-flop synchronizer on clk_ref, and it also clears the lock
+# output through one gate while the reference is stopped, so that path has no clk_ref edge to
+# meet. Both are bounded by a div_clk period, and their hold checks fall under the div_clk to
+# clk_ref false path above.
+set watchdog_flag [get_cells watchdog.lost*]
+set_max_delay 6.4 -ignore_clock_latency -from $watchdog_flag -to [get_cells watchdog.stop_meta*]
+set_max_delay 6.4 -ignore_clock_latency -from $watchdog_flag -to [get_ports lock]
 
 # band search multicycle paths
 # The bottom count's square, its products and the fine preset each have three reference cycles.

@@ -29,7 +29,7 @@ $(LOGIC_BUILD)/pll_filter_tb.vvp: tests/rtl/pll_filter_tb.sv $(LOGIC_CORE)
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s pll_filter_tb -o $@ $^
 
-$(LOGIC_BUILD)/pll_reset_tb.vvp: tests/rtl/pll_reset_tb.sv $(LOGIC_CORE)
+$(LOGIC_BUILD)/pll_reset_tb.vvp: tests/rtl/pll_reset_tb.sv $(LOGIC_CORE) rtl/pll_ref_watchdog.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s pll_reset_tb -o $@ $^
 

@@ -36,6 +36,9 @@ module pll_env (
   real    ref_mod_hz    = 1.0e6;
   real    ref_step_ps   = 0.0;
   real    ref_step_us   = -1.0;
+  real    ref_offset_ppm = 0.0;
+  real    ref_stop_us   = -1.0;
+  real    ref_stop_length_us = 0.0;
   real    dco_step_bands = 0.0;
   real    dco_step_us   = -1.0;
   integer seed          = 1;
@@ -89,6 +92,9 @@ module pll_env (
     void'($value$plusargs("ref_mod_hz=%f", ref_mod_hz));
     void'($value$plusargs("ref_step_ps=%f", ref_step_ps));
     void'($value$plusargs("ref_step_us=%f", ref_step_us));
+    void'($value$plusargs("ref_offset_ppm=%f", ref_offset_ppm));
+    void'($value$plusargs("ref_stop_us=%f", ref_stop_us));
+    void'($value$plusargs("ref_stop_length_us=%f", ref_stop_length_us));
     void'($value$plusargs("dco_step_bands=%f", dco_step_bands));
     void'($value$plusargs("dco_step_us=%f", dco_step_us));
     void'($value$plusargs("seed=%d", seed));
@@ -164,21 +170,48 @@ module pll_env (
   real    ref_time;
   real    ref_edge_time;
 
+  // The reference stops at ref_stop_us for ref_stop_length_us and returns on its own grid, so
+  // that its phase is that of a clock gated off.
+  real    ref_stop_time = -1.0;
+  real    ref_return_time = -1.0;
+  logic   ref_gap = 1'b0;
+
+  function automatic real next_ref_time();
+    real period = T_REF / (1.0 + ref_offset_ppm * 1.0e-6);
+    real value;
+    value = ref_phase_ps * 1.0e3 + (ref_cycles + 1) * period
+            + ref_mod_ps * 1.0e3 * $sin(2.0 * PI * ref_mod_hz * (ref_cycles + 1) * period * 1.0e-15)
+            + ref_jitter_fs * ($dist_normal(seed_ref, 0, 1000000) / 1.0e6);
+    if (ref_step_us >= 0.0 && value > ref_step_us * 1.0e9)
+      value += ref_step_ps * 1.0e3;
+    return value;
+  endfunction
+
   initial begin
     ref_clk = 1'b0;
     forever begin
-      ref_time = ref_phase_ps * 1.0e3 + (ref_cycles + 1) * T_REF
-                 + ref_mod_ps * 1.0e3 * $sin(2.0 * PI * ref_mod_hz * (ref_cycles + 1) * T_REF * 1.0e-15)
-                 + ref_jitter_fs * ($dist_normal(seed_ref, 0, 1000000) / 1.0e6);
-      if (ref_step_us >= 0.0 && ref_time > ref_step_us * 1.0e9)
-        ref_time += ref_step_ps * 1.0e3;
+      ref_time = next_ref_time();
+      if (ref_stop_us >= 0.0 && ref_stop_time < 0.0 && ref_time >= ref_stop_us * 1.0e9) begin
+        ref_stop_time = ref_edge_time;
+        if (ref_stop_us * 1.0e9 > $realtime)
+          #(ref_stop_us * 1.0e9 - $realtime);
+        ref_gap = 1'b1;
+        while (ref_time < (ref_stop_us + ref_stop_length_us) * 1.0e9) begin
+          ref_cycles++;
+          ref_time = next_ref_time();
+        end
+      end
       if (ref_time < $realtime + 1.0)
         ref_time = $realtime + 1.0;
       #(ref_time - $realtime);
       ref_clk = 1'b1;
       ref_edge_time = $realtime;
+      if (ref_gap) begin
+        ref_gap = 1'b0;
+        ref_return_time = $realtime;
+      end
       ref_cycles++;
-      #(T_REF / 2.0);
+      #(T_REF / (2.0 * (1.0 + ref_offset_ppm * 1.0e-6)));
       ref_clk = 1'b0;
     end
   end

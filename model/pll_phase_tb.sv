@@ -146,10 +146,25 @@ module pll_phase_tb;
   real    correlation [16];
   integer lag_cycles [16];
   real    settled_time = -1.0;
+  real    stop_lock_low = -1.0;
+  real    return_lock = -1.0;
+  integer gap_code_changes = 0;
 
   always @(posedge dut.cal_settled)
     if (settled_time < 0.0)
       settled_time = $realtime;
+
+  // lock and codes around a stop of the reference
+  always @(lock) begin
+    if (!lock && env.ref_stop_time >= 0.0 && stop_lock_low < 0.0)
+      stop_lock_low = $realtime;
+    if (lock && env.ref_return_time >= 0.0 && return_lock < 0.0)
+      return_lock = $realtime;
+  end
+
+  always @(coarse or fine_t or fine_b)
+    if (env.ref_gap)
+      gap_code_changes++;
 
   function automatic real fine_position();
     return dut.loop.filter.code / 65536.0;
@@ -273,6 +288,10 @@ module pll_phase_tb;
     $display("cal_limit = %0d", dut.cal_limit);
     read_register(6'h35, value);
     $display("status_flags = %0d", value);
+    $display("ref_lost = %0d", (value >> 3) & 1);
+    $display("stop_lock_low_ns = %.3f", stop_lock_low < 0.0 ? -1.0 : (stop_lock_low - env.ref_stop_time) / 1.0e6);
+    $display("return_lock_us = %.4f", return_lock < 0.0 ? -1.0 : (return_lock - env.ref_return_time) / 1.0e9);
+    $display("gap_code_changes = %0d", gap_code_changes);
     $display("cal_settled_us = %.4f", settled_time < 0.0 ? -1.0 : (settled_time - release_time) / 1.0e9);
     $display("phase_error_ps = %.4f", lock_time < 0.0 ? -1.0 : largest_error);
     $display("lock_losses = %0d", losses);

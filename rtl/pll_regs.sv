@@ -55,7 +55,9 @@ module pll_regs (
   input  logic [7:0]        cal_kp,
   input  logic [7:0]        fine,
   input  logic [7:0]        progress,
-  input  logic [7:0]        flags
+  input  logic [7:0]        flags,
+  input  logic              ref_lost_set,
+  output logic              ref_lost
 );
 
   localparam int WRITABLE = 37;
@@ -104,6 +106,17 @@ module pll_regs (
     endcase
   endfunction
 
+  // bits that each register holds, the rest read as zero and are not stored
+  function automatic logic [7:0] field_mask(input int address);
+    case (address)
+      0:                                return 8'h3F;
+      1:                                return 8'h7F;
+      7, 9, 11, 13, 15, 17, 19, 33:     return 8'h0F;
+      36:                               return 8'hF3;
+      default:                          return 8'hFF;
+    endcase
+  endfunction
+
   logic [7:0] value [WRITABLE];
 
   // the array is clocked on a write alone, and rdata stays on the free clock
@@ -118,10 +131,22 @@ module pll_regs (
   always_ff @(posedge value_clk or negedge rst_n) begin
     if (!rst_n) begin
       for (int k = 0; k < WRITABLE; k++)
-        value[k] <= reset_value(k);
-    end else if (we && addr < 6'(WRITABLE)) begin
-      value[addr] <= wdata;
+        value[k] <= reset_value(k) & field_mask(k);
+    end else if (we) begin
+      for (int k = 0; k < WRITABLE; k++)
+        if (addr == 6'(k))
+          value[k] <= wdata & field_mask(k);
     end
+  end
+
+  // ref_lost stays set until the flags byte is written
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      ref_lost <= 1'b0;
+    else if (ref_lost_set)
+      ref_lost <= 1'b1;
+    else if (we && addr == 6'h35)
+      ref_lost <= 1'b0;
   end
 
   // read-only status from 0x30

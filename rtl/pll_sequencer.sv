@@ -18,6 +18,8 @@ module pll_sequencer (
   input  logic        fine_high,
   input  logic        lost,
   input  logic        far,
+  input  logic        ref_back,
+  input  logic [7:0]  held_fine,
   output logic [2:0]  state,
   output logic        search_start,
   output logic        hold,
@@ -50,6 +52,7 @@ module pll_sequencer (
   logic [6:0]  coarse_q;
   logic [23:0] integ_q;
   logic        div_rst_request;
+  logic        ref_restart;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -64,10 +67,13 @@ module pll_sequencer (
       sat_fail     <= 1'b0;
       researches   <= '0;
       search_again <= 1'b0;
+      ref_restart  <= 1'b0;
     end else begin
       search_start <= 1'b0;
       if (align != ALIGN_LOOP)
         align <= align + 4'd1;
+      else
+        ref_restart <= 1'b0;
 
       if (!enable) begin
         state <= RESET;
@@ -95,8 +101,11 @@ module pll_sequencer (
               state        <= BAND_SEARCH;
             end
 
+          // a gap in the reference spoils the window in progress, so the search starts again
           BAND_SEARCH:
-            if (search_done) begin
+            if (ref_back) begin
+              search_start <= 1'b1;
+            end else if (search_done) begin
               coarse_q <= search_coarse;
               integ_q  <= search_integ;
               if (search_fail) begin
@@ -108,8 +117,15 @@ module pll_sequencer (
               end
             end
 
+          // after a gap in the reference, ACQUIRE starts again from the codes held through it
           ACQUIRE:
-            if (align != ALIGN_LOOP) begin
+            if (ref_back) begin
+              if (align == ALIGN_LOOP)
+                integ_q <= {held_fine, 16'd0};
+              sat_updates <= '0;
+              align       <= '0;
+              ref_restart <= 1'b1;
+            end else if (align != ALIGN_LOOP) begin
               sat_updates <= '0;
             end else if (far) begin
               search_start <= 1'b1;
@@ -136,7 +152,12 @@ module pll_sequencer (
             end
 
           TRACK:
-            if (far) begin
+            if (ref_back) begin
+              integ_q     <= {held_fine, 16'd0};
+              align       <= '0;
+              ref_restart <= 1'b1;
+              state       <= ACQUIRE;
+            end else if (far) begin
               search_start <= 1'b1;
               search_again <= 1'b1;
               researches   <= '0;
@@ -152,9 +173,11 @@ module pll_sequencer (
   end
 
   // the gears restart on the same edge, so that a stale track cannot return the state to TRACK
-  assign regear   = enable && state == TRACK && lost && !far;
+  assign regear   = enable && state == TRACK && lost && !far && !ref_back;
   assign hold     = (state != ACQUIRE && state != TRACK) || align != ALIGN_LOOP;
-  assign cal_load = hold;
+
+  // the calibrated gain is kept through a gap in the reference
+  assign cal_load = hold && !ref_restart;
   assign coarse   = (state == BAND_SEARCH) ? search_coarse : coarse_q;
   assign integ    = (state == BAND_SEARCH) ? 24'h800000 : integ_q;
 

@@ -56,6 +56,7 @@ module pll_top (
   logic              cal_limit;
   logic [7:0]        fine;
   logic              cal_settled, cal_guard, search_again;
+  logic              lock_found, ref_stopped, ref_back, ref_lost;
 
   pll_reset_sync reset_sync (
     .clk        (clk_ref),
@@ -117,15 +118,28 @@ module pll_top (
     .cal_kp         (cal_kp),
     .fine           (fine),
     .progress       ({4'd0, pull, track, researches}),
-    .flags          ({5'd0, search_again, cal_guard, cal_settled})
+    .flags          ({4'd0, ref_lost, search_again, cal_guard, cal_settled}),
+    .ref_lost_set   (ref_stopped),
+    .ref_lost       (ref_lost)
   );
 
-  // in TRACK the sequencer waits for a loss of lock, a count far off or a disable alone
+  // div_clk-domain watchdog on the reference, which clears lock with no reference edge
+  pll_ref_watchdog watchdog (
+    .clk_ref    (clk_ref),
+    .div_clk    (div_count),
+    .rst_n      (rst_sync_n),
+    .lock_found (lock_found),
+    .lock       (lock),
+    .stopped    (ref_stopped),
+    .returned   (ref_back)
+  );
+
+  // in TRACK the sequencer waits for a loss of lock, a count far off, the reference's return or a disable
   logic sequencer_clk;
 
   pll_clock_gate sequencer_gate (
     .clk       (clk_ref),
-    .enable    (state != 3'd4 || lost || far || !enable),
+    .enable    (state != 3'd4 || lost || far || ref_back || !enable),
     .gated_clk (sequencer_clk)
   );
 
@@ -148,6 +162,8 @@ module pll_top (
     .fine_high     (fine_t[7]),
     .lost          (lost),
     .far           (far),
+    .ref_back      (ref_back),
+    .held_fine     (fine),
     .state         (state),
     .search_start  (search_start),
     .hold          (hold),
@@ -225,7 +241,7 @@ module pll_top (
     .measure_window (check_window),
     .alternation    (alternation),
     .settled        (settled),
-    .lock           (lock),
+    .lock           (lock_found),
     .lost           (lost),
     .far            (far)
   );

@@ -43,7 +43,8 @@ def test_filter_bench(tmp_path):
 
 
 def test_reset_leaves_no_unknown_output(tmp_path):
-    log = compile_and_run("pll_reset_tb", [ROOT / "tests/rtl/pll_reset_tb.sv", *CORE], tmp_path)
+    log = compile_and_run("pll_reset_tb", [ROOT / "tests/rtl/pll_reset_tb.sv", *CORE, RTL / "pll_ref_watchdog.sv"],
+                          tmp_path)
     assert "FAIL" not in log, log
     assert "failures = 0" in log and "PASS" in log, log
 

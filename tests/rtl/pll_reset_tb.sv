@@ -28,6 +28,27 @@ module pll_reset_tb;
 
   pll_logic dut (.*);
 
+  // reference watchdog on a divider clock of its own, with the lock detector's flag from the testbench
+  logic              div_clk = 1'b0;
+  logic              lock_found = 1'b0;
+  logic              watch_lock, watch_stopped, watch_returned;
+  bit                divider_on = 1'b0;
+
+  always #3050 if (divider_on) div_clk = !div_clk;
+
+  pll_ref_watchdog watchdog (
+    .clk_ref    (clk_ref),
+    .div_clk    (div_clk),
+    .rst_n      (rst_n),
+    .lock_found (lock_found),
+    .lock       (watch_lock),
+    .stopped    (watch_stopped),
+    .returned   (watch_returned)
+  );
+
+  logic [2:0] watch;
+  assign watch = {watch_lock, watch_stopped, watch_returned};
+
   logic [27:0] outputs;
   assign outputs = {track, fine_sat, fine_b, fine_t, coarse};
 
@@ -54,6 +75,16 @@ module pll_reset_tb;
     end
   endtask
 
+  task automatic expect_watch(input string when, input logic [2:0] value);
+    checks++;
+    if (watch !== value) begin
+      failures++;
+      if (failures <= 20)
+        $display("FAIL at %0t ps (%s): watchdog lock %b stopped %b returned %b, expected %b", $time, when,
+                 watch_lock, watch_stopped, watch_returned, value);
+    end
+  endtask
+
   // coarse 64, fine 128, no saturation, acquire gear
   localparam logic [27:0] RESET_OUTPUTS = {1'b0, 1'b0, 4'd0, 15'b000000011111111, 7'd64};
 
@@ -63,15 +94,42 @@ module pll_reset_tb;
     #1;
     expect_known("reset without clock");
     expect_value("reset without clock", RESET_OUTPUTS);
+    expect_watch("reset without clock", 3'b000);
 
-    // release, then run on random decisions
+    // release, then run on random decisions with lock found and the divider running
     clock_on = 1'b1;
     repeat (4) @(posedge clk_ref);
     @(negedge clk_ref) rst_n = 1'b1;
+    divider_on = 1'b1;
+    lock_found = 1'b1;
     repeat (2000) begin
       @(negedge clk_ref) early = $urandom % 2;
       expect_known("running");
+      expect_watch("reference running", 3'b100);
     end
+
+    // the reference stops: lock falls within 100 ns with no reference edge
+    @(negedge clk_ref) clock_on = 1'b0;
+    #100000 expect_watch("reference stopped 100 ns", 3'b000);
+    #400000 expect_watch("reference stopped 500 ns", 3'b000);
+
+    // it returns: one pulse of returned, the lock detector cleared as the sequencer restarts, and
+    // the lock output low until the lock detector sets its flag again
+    clock_on = 1'b1;
+    repeat (2) @(posedge clk_ref);
+    #1 expect_watch("second edge after the return", 3'b011);
+    @(posedge clk_ref) #1 expect_watch("third edge after the return", 3'b010);
+    @(posedge clk_ref) lock_found <= 1'b0;
+    repeat (20) @(negedge clk_ref) begin
+      checks++;
+      if (watch_lock !== 1'b0 || watch_returned !== 1'b0) begin
+        failures++;
+        $display("FAIL at %0t ps: watchdog lock %b returned %b while it releases", $time, watch_lock, watch_returned);
+      end
+    end
+    expect_watch("released", 3'b000);
+    lock_found = 1'b1;
+    repeat (200) @(negedge clk_ref) expect_watch("running again", 3'b100);
     if (coarse !== preset_coarse || track !== 1'b1) begin
       failures++;
       $display("FAIL: coarse %0d track %b after the run", coarse, track);
@@ -81,6 +139,7 @@ module pll_reset_tb;
     @(posedge clk_ref) #(PERIOD / 4) rst_n = 1'b0;
     #1;
     expect_value("reset between edges", RESET_OUTPUTS);
+    expect_watch("reset between edges", {lock_found, 2'b00});
     repeat (3) @(negedge clk_ref) expect_value("reset held", RESET_OUTPUTS);
 
     // release on a clock edge and check every cycle again
@@ -100,5 +159,17 @@ module pll_reset_tb;
   // every output change after reset must be known
   always @(outputs)
     if (rst_n !== 1'bx) expect_known("output change");
+
+  // the watchdog's outputs are checked once their change has settled, because they pass through
+  // gates of their own
+  always @(watch)
+    if (rst_n !== 1'bx) begin
+      #1;
+      checks++;
+      if ($isunknown(watch)) begin
+        failures++;
+        $display("FAIL at %0t ps (watchdog output change): %b", $time, watch);
+      end
+    end
 
 endmodule
