@@ -3,6 +3,7 @@ module logic_counter_tb;
 
   localparam int WINDOW = 8;
   localparam int WINDOWS = 400;
+  localparam int RESTARTS = 63;
 
   logic [6:0]  coarse;
   logic [14:0] fine_t;
@@ -48,10 +49,18 @@ module logic_counter_tb;
   integer windows = 0;
   integer difference;
 
+  // the same count at every edge, for windows judged from their end
+  longint ring [32];
+  integer edges = 0;
+  integer restarts = 0;
+  longint end_truth;
+
   always @(posedge ref_clk) begin
     history[2] = history[1];
     history[1] = history[0];
     history[0] = env.toggles;
+    ring[edges % 32] = env.toggles;
+    edges++;
   end
 
   initial begin
@@ -86,7 +95,28 @@ module logic_counter_tb;
       end
     end
 
+    // a second start 1 to 7 cycles into a window cuts it short, and the count must cover the
+    // window cycles before its end
+    for (int k = 0; k < RESTARTS; k++) begin
+      @(negedge ref_clk) measure = 1'b1;
+      @(negedge ref_clk) measure = 1'b0;
+      repeat (k % (WINDOW - 1)) @(negedge ref_clk);
+      measure = 1'b1;
+      @(negedge ref_clk) measure = 1'b0;
+      @(posedge done);
+      @(negedge ref_clk);
+      end_truth = ring[(edges - 3) % 32] - ring[(edges - 3 - WINDOW) % 32];
+      difference = int'(count) - int'(end_truth);
+      restarts++;
+      if (difference > 2 || difference < -2) begin
+        errors++;
+        if (errors <= 5)
+          $display("restart %0d at %.3f ns: count %0d, dco/2 periods %0d", k, $realtime / 1.0e6, count, end_truth);
+      end
+    end
+
     $display("counter_windows = %0d", windows);
+    $display("counter_restarts = %0d", restarts);
     $display("counter_errors = %0d", errors);
     $display("counter_state_race = %0d", race);
     $display("counter_largest_error = %0d", largest);

@@ -11,10 +11,13 @@ module pll_freq_counter (
   output logic        done
 );
 
-  function automatic logic [11:0] gray_to_binary(input logic [11:0] gray);
-    logic [11:0] value;
+  // counts wrap at 2^14 DCO/2 periods, which a 511-cycle window reaches only above 10 GHz
+  localparam int BITS = 10;
+
+  function automatic logic [BITS-1:0] gray_to_binary(input logic [BITS-1:0] gray);
+    logic [BITS-1:0] value;
     value = gray;
-    for (int k = 1; k < 12; k++)
+    for (int k = 1; k < BITS; k++)
       value = value ^ (gray >> k);
     return value;
   endfunction
@@ -34,14 +37,17 @@ module pll_freq_counter (
   endfunction
 
   // div_clk domain: a gray counter on the rising edge and its copy on the falling edge
-  logic [11:0] gray_rise;
-  logic [11:0] gray_fall;
+  logic [BITS-1:0] gray_rise;
+  logic [BITS-1:0] gray_fall;
+  logic [BITS-1:0] rise_next;
+
+  assign rise_next = gray_to_binary(gray_rise) + 1'b1;
 
   always_ff @(posedge div_clk or negedge rst_n) begin
     if (!rst_n)
       gray_rise <= '0;
     else
-      gray_rise <= (gray_to_binary(gray_rise) + 12'd1) ^ ((gray_to_binary(gray_rise) + 12'd1) >> 1);
+      gray_rise <= rise_next ^ (rise_next >> 1);
   end
 
   always_ff @(negedge div_clk or negedge rst_n) begin
@@ -51,13 +57,51 @@ module pll_freq_counter (
       gray_fall <= gray_rise;
   end
 
-  // two-flop synchronizers into clk
-  logic [11:0] rise_meta, rise_sync;
-  logic [11:0] fall_meta, fall_sync;
-  logic [3:0]  st_meta, st_sync;
-  logic        tspc_meta, tspc_sync;
+  // window control
+  // The synchronizers are clocked only while no window is open, through a pending start and
+  // over the last four cycles of a window, so that every snapshot follows at least three of
+  // their edges. A start that comes while they are stopped waits for those three edges, and
+  // its window is counted from the snapshot.
+  logic [3:0]  remaining_high;
+  logic [2:0]  remaining_middle;
+  logic [1:0]  remaining_low;
+  logic [8:0]  remaining;
+  logic [8:0]  loaded;
+  logic        busy;
+  logic        pending;
+  logic [1:0]  flushes;
+  logic        fresh;
+  logic        take_start;
+  logic        closing;
+  logic        sync_enable;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  assign remaining   = {remaining_high, remaining_middle, remaining_low};
+  assign fresh       = flushes == 2'd3;
+  assign take_start  = (measure || pending) && fresh;
+  assign closing     = !measure && busy && !pending && remaining <= 9'd1;
+  assign loaded      = measure ? window : remaining;
+  assign sync_enable = !busy || pending || measure || remaining <= 9'd4;
+
+  logic sync_clk;
+
+  pll_clock_gate sync_gate (
+    .clk       (clk),
+    .enable    (sync_enable),
+    .gated_clk (sync_clk)
+  );
+
+  // two-flop synchronizers into clk
+  // st and tspc are held off the first flops while they are stopped, because tspc toggles at
+  // DCO/4 and the master latch of a stopped flip-flop follows its input.
+  logic [BITS-1:0] rise_meta, rise_sync;
+  logic [BITS-1:0] fall_meta, fall_sync;
+  logic [3:0]      st_meta, st_sync, st_held;
+  logic            tspc_meta, tspc_sync, tspc_held;
+
+  assign st_held   = st & {4{sync_enable}};
+  assign tspc_held = tspc && sync_enable;
+
+  always_ff @(posedge sync_clk or negedge rst_n) begin
     if (!rst_n) begin
       rise_meta <= '0;
       rise_sync <= '0;
@@ -72,26 +116,100 @@ module pll_freq_counter (
       rise_sync <= rise_meta;
       fall_meta <= gray_fall;
       fall_sync <= fall_meta;
-      st_meta   <= st;
+      st_meta   <= st_held;
       st_sync   <= st_meta;
-      tspc_meta <= tspc;
+      tspc_meta <= tspc_held;
       tspc_sync <= tspc_meta;
     end
+  end
+
+  // the synchronizers stop after a start whose window is longer than four cycles
+  always_ff @(posedge sync_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      flushes <= 2'd3;
+      busy    <= 1'b0;
+      pending <= 1'b0;
+      done    <= 1'b0;
+    end else begin
+      done <= closing;
+
+      if (take_start)
+        flushes <= (loaded > 9'd4) ? 2'd0 : 2'd3;
+      else if (!fresh)
+        flushes <= flushes + 2'd1;
+
+      if (measure || pending) begin
+        busy    <= 1'b1;
+        pending <= !fresh;
+      end else if (closing) begin
+        busy <= 1'b0;
+      end
+    end
+  end
+
+  // countdown, its middle bits clocked once in four cycles and its upper bits once in 32
+  logic low_clk;
+  logic middle_clk;
+  logic high_clk;
+
+  pll_clock_gate low_gate (
+    .clk       (clk),
+    .enable    (measure || (busy && !pending)),
+    .gated_clk (low_clk)
+  );
+
+  pll_clock_gate middle_gate (
+    .clk       (clk),
+    .enable    (measure || (busy && !pending && remaining_low == 2'd0)),
+    .gated_clk (middle_clk)
+  );
+
+  pll_clock_gate high_gate (
+    .clk       (clk),
+    .enable    (measure || (busy && !pending && remaining[4:0] == 5'd0)),
+    .gated_clk (high_clk)
+  );
+
+  always_ff @(posedge low_clk or negedge rst_n) begin
+    if (!rst_n)
+      remaining_low <= '0;
+    else if (measure)
+      remaining_low <= window[1:0];
+    else if (!closing)
+      remaining_low <= remaining_low - 2'd1;
+  end
+
+  always_ff @(posedge middle_clk or negedge rst_n) begin
+    if (!rst_n)
+      remaining_middle <= '0;
+    else if (measure)
+      remaining_middle <= window[4:2];
+    else if (!closing)
+      remaining_middle <= remaining_middle - 3'd1;
+  end
+
+  always_ff @(posedge high_clk or negedge rst_n) begin
+    if (!rst_n)
+      remaining_high <= '0;
+    else if (measure)
+      remaining_high <= window[8:5];
+    else if (!closing)
+      remaining_high <= remaining_high - 4'd1;
   end
 
   // snapshot in dco/2 periods
   // div_clk rises between index 3 and 4 and falls between 7 and 0. Each index reads the copy
   // that last changed at least two indices before it, so a copy caught in its update is never read.
-  logic [2:0]  index;
-  logic [11:0] cycles;
-  logic [15:0] snapshot;
+  logic [2:0]      index;
+  logic [BITS-1:0] cycles;
+  logic [BITS+3:0] snapshot;
 
   assign index = johnson_index(st_sync);
 
   always_comb begin
     case (index)
       3'd2, 3'd3: cycles = gray_to_binary(fall_sync);
-      3'd4, 3'd5: cycles = gray_to_binary(fall_sync) + 12'd1;
+      3'd4, 3'd5: cycles = gray_to_binary(fall_sync) + 1'b1;
       default:    cycles = gray_to_binary(rise_sync);
     endcase
   end
@@ -99,53 +217,27 @@ module pll_freq_counter (
   // the tspc output rises as the johnson state advances, so its high level is the first half
   assign snapshot = {cycles, 3'(index + 3'd4), !tspc_sync};
 
-  // window
-  logic [15:0] start;
-  logic [8:0]  remaining;
-  logic        busy;
-  logic        closing;
-
-  assign closing = !measure && busy && remaining <= 9'd1;
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      remaining <= '0;
-      busy      <= 1'b0;
-      done      <= 1'b0;
-    end else begin
-      done <= 1'b0;
-      if (measure) begin
-        remaining <= window;
-        busy      <= 1'b1;
-      end else if (busy) begin
-        if (remaining <= 9'd1) begin
-          done <= 1'b1;
-          busy <= 1'b0;
-        end else begin
-          remaining <= remaining - 9'd1;
-        end
-      end
-    end
-  end
-
   // start and count, clocked only at the two ends of a window
-  logic ends_clk;
+  logic [BITS+3:0] start;
+  logic            ends_clk;
 
   pll_clock_gate ends_gate (
     .clk       (clk),
-    .enable    (measure || closing),
+    .enable    (take_start || closing),
     .gated_clk (ends_clk)
   );
 
   always_ff @(posedge ends_clk or negedge rst_n) begin
     if (!rst_n) begin
-      start <= '0;
-      count <= '0;
-    end else if (measure) begin
+      start           <= '0;
+      count[BITS+3:0] <= '0;
+    end else if (take_start) begin
       start <= snapshot;
     end else if (closing) begin
-      count <= snapshot - start;
+      count[BITS+3:0] <= snapshot - start;
     end
   end
+
+  assign count[15:BITS+4] = '0;
 
 endmodule
