@@ -30,7 +30,7 @@ module pll_lock_detect (
 
   // lock needs the last full count within LOCK_COUNTS of the target. The counter itself can read
   // two counts off, and a slip fast enough to give only short runs is over 30 counts off.
-  localparam logic signed [15:0] LOCK_COUNTS = 16'sd4;
+  localparam logic signed [8:0] LOCK_COUNTS = 9'sd4;
 
   // tracking without lock ends on one run of TRACK_RUN or a second run of SLIP_RUN. A converging
   // tracking gear can make one run of several hundred decisions, while a slipping loop repeats its runs.
@@ -66,23 +66,45 @@ module pll_lock_detect (
   // cycle after that start, so done is ignored on that cycle.
   logic               counting;
   logic               starting;
-  logic signed [15:0] error;
-  logic [15:0]        distance;
+  logic signed [15:0] difference;
+  logic signed [8:0]  error;
+  logic               error_wide;
+  logic [8:0]         error_size;
+  logic [7:0]         distance;
   logic               in_band;
   logic [3:0]         judge_step;
   logic [7:0]         multiplier;
-  logic [15:0]        multiplicand;
-  logic [15:0]        product;
+  logic [11:0]        product;
+  logic [12:0]        product_next;
+  logic               product_far;
   logic               count_ok;
   logic               count_bad;
   logic               far_before;
   logic               judging;
 
-  assign distance = error[15] ? 16'(-error) : 16'(error);
-  assign in_band  = error >= -LOCK_COUNTS && error <= LOCK_COUNTS;
-  assign judging  = counting && count_done && !starting;
+  // the error is held to 9 bits and a flag for anything wider
+  assign difference = signed'(count - target_copy);
+  assign error_size = error[8] ? 9'(-error) : 9'(error);
+  assign distance   = (error_wide || error_size > 9'd255) ? 8'd255 : error_size[7:0];
+  assign in_band    = !error_wide && error >= -LOCK_COUNTS && error <= LOCK_COUNTS;
+  assign judging    = counting && count_done && !starting;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  // distance times fine_per_count from the top bit
+  // The product is held at 2048 once it passes 2047, which is above 8 band_lsb for any band_lsb.
+  assign product_next = {product[10:0], 1'b0} + (multiplier[7] ? 13'(distance) : 13'd0);
+  assign product_far  = product > {1'b0, band_lsb, 3'd0};
+
+  // These registers change only from a count to the end of its judgement and at the start of a
+  // window, so they are clocked only then.
+  logic judge_clk;
+
+  pll_clock_gate judge_gate (
+    .clk       (clk),
+    .enable    (clear || !counting || judging || judge_step != 4'd0 || measure || far),
+    .gated_clk (judge_clk)
+  );
+
+  always_ff @(posedge judge_clk or negedge rst_n) begin
     if (!rst_n) begin
       counting   <= 1'b0;
       starting   <= 1'b0;
@@ -91,6 +113,11 @@ module pll_lock_detect (
       count_bad  <= 1'b0;
       far_before <= 1'b0;
       far        <= 1'b0;
+      error      <= '0;
+      error_wide <= 1'b0;
+      judge_step <= '0;
+      multiplier <= '0;
+      product    <= '0;
     end else if (clear) begin
       counting   <= 1'b0;
       starting   <= 1'b0;
@@ -99,6 +126,7 @@ module pll_lock_detect (
       count_bad  <= 1'b0;
       far_before <= 1'b0;
       far        <= 1'b0;
+      judge_step <= '0;
     end else begin
       measure   <= 1'b0;
       starting  <= 1'b0;
@@ -111,95 +139,179 @@ module pll_lock_detect (
         measure  <= 1'b1;
       end
 
+      // error in quarter fine LSB by shift and add
+      if (judging) begin
+        error      <= difference[8:0];
+        error_wide <= difference[15:9] != {7{difference[8]}};
+        judge_step <= 4'd1;
+      end
+
       // lock band
       if (judge_step == 4'd1) begin
-        count_ok  <= in_band;
-        count_bad <= !in_band;
+        count_ok   <= in_band;
+        count_bad  <= !in_band;
+        multiplier <= fine_per_count;
+        product    <= '0;
+        judge_step <= 4'd2;
+      end else if (judge_step >= 4'd2 && judge_step <= 4'd9) begin
+        if (!product[11])
+          product <= product_next[12:11] != 2'd0 ? 12'h800 : product_next[11:0];
+        multiplier <= multiplier << 1;
+        judge_step <= judge_step + 4'd1;
       end
 
       // more than two bands (8 band_lsb quarter LSB) off, twice in a row
       if (judge_step == 4'd10) begin
-        far_before <= product > {5'd0, band_lsb, 3'd0};
-        far        <= far_before && product > {5'd0, band_lsb, 3'd0};
-      end
-    end
-  end
-
-  // error in quarter fine LSB by shift and add
-  // The datapath holds its value from one judgement to the next count, so it is clocked only from
-  // a count to the end of its judgement. The pulse flags above stay on the free clock, because with
-  // them behind this gate (66 flip-flops) the tree's root buffer drove 16 leaf buffers against the
-  // fanout limit of 8.
-  logic judge_clk;
-
-  pll_clock_gate judge_gate (
-    .clk       (clk),
-    .enable    (clear || judging || judge_step != 4'd0),
-    .gated_clk (judge_clk)
-  );
-
-  always_ff @(posedge judge_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      error        <= '0;
-      judge_step   <= '0;
-      multiplier   <= '0;
-      multiplicand <= '0;
-      product      <= '0;
-    end else if (clear) begin
-      judge_step <= '0;
-    end else begin
-      if (judging) begin
-        error      <= signed'(count - target_copy);
-        judge_step <= 4'd1;
-      end
-
-      if (judge_step == 4'd1) begin
-        multiplier   <= fine_per_count;
-        multiplicand <= (distance > 16'd255) ? 16'd255 : distance;
-        product      <= '0;
-        judge_step   <= 4'd2;
-      end else if (judge_step >= 4'd2 && judge_step <= 4'd9) begin
-        if (multiplier[0])
-          product <= product + multiplicand;
-        multiplier   <= multiplier >> 1;
-        multiplicand <= multiplicand << 1;
-        judge_step   <= judge_step + 4'd1;
-      end
-
-      if (judge_step == 4'd10)
+        far_before <= product_far;
+        far        <= far_before && product_far;
         judge_step <= 4'd0;
+      end
     end
   end
 
   // run length
+  // The upper bits of the run and the window position, and the window's results, are clocked
+  // only when their value changes.
   logic       last;
+  logic [2:0] run_low;
+  logic [6:0] run_high;
   logic [9:0] run;
   logic [9:0] run_next;
+  logic [6:0] run_high_next;
+  logic [1:0] position_low;
+  logic [2:0] position_high;
   logic [4:0] position;
-  logic       clean;
-  logic       calm;
-  logic [2:0] clean_windows;
-  logic       long_run_seen;
+  logic [4:0] position_next;
 
-  assign run_next = (early == last) ? ((run == TRACK_RUN) ? run : run + 10'd1) : 10'd1;
+  assign run           = {run_high, run_low};
+  assign run_next      = (early == last) ? ((run == TRACK_RUN) ? run : run + 10'd1) : 10'd1;
+  assign run_high_next = clear ? 7'd0 : run_next[9:3];
+  assign position      = {position_high, position_low};
+  assign position_next = clear ? 5'd0 : position + 5'd1;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      last          <= 1'b0;
-      run           <= '0;
-      position      <= '0;
-      clean         <= 1'b1;
-      calm          <= 1'b1;
-      clean_windows <= '0;
-      long_run_seen <= 1'b0;
-      alternation   <= 1'b0;
-      settled       <= 1'b0;
-      lock          <= 1'b0;
-      lost          <= 1'b0;
-    end else if (clear) begin
-      last          <= early;
-      run           <= '0;
-      position      <= '0;
+      last         <= 1'b0;
+      run_low      <= '0;
+      position_low <= '0;
+    end else begin
+      last         <= early;
+      run_low      <= clear ? 3'd0 : run_next[2:0];
+      position_low <= position_next[1:0];
+    end
+  end
+
+  logic run_clk;
+  logic position_clk;
+
+  pll_clock_gate run_gate (
+    .clk       (clk),
+    .enable    (run_high_next != run_high),
+    .gated_clk (run_clk)
+  );
+
+  pll_clock_gate position_gate (
+    .clk       (clk),
+    .enable    (position_next[4:2] != position_high),
+    .gated_clk (position_clk)
+  );
+
+  always_ff @(posedge run_clk or negedge rst_n) begin
+    if (!rst_n)
+      run_high <= '0;
+    else
+      run_high <= run_high_next;
+  end
+
+  always_ff @(posedge position_clk or negedge rst_n) begin
+    if (!rst_n)
+      position_high <= '0;
+    else
+      position_high <= position_next[4:2];
+  end
+
+  // window results
+  logic       clean, clean_next;
+  logic       calm, calm_next;
+  logic [2:0] clean_windows, clean_windows_next;
+  logic       long_run_seen, long_run_seen_next;
+  logic       alternation_next;
+  logic       settled_next;
+  logic       lock_next;
+  logic       lost_next;
+
+  always_comb begin
+    clean_next         = clean;
+    calm_next          = calm;
+    clean_windows_next = clean_windows;
+    long_run_seen_next = long_run_seen;
+    alternation_next   = alternation;
+    settled_next       = settled;
+    lock_next          = lock;
+    lost_next          = 1'b0;
+
+    if (clear) begin
+      clean_next         = 1'b1;
+      calm_next          = 1'b1;
+      clean_windows_next = '0;
+      long_run_seen_next = 1'b0;
+      alternation_next   = 1'b0;
+      settled_next       = 1'b0;
+      lock_next          = 1'b0;
+    end else begin
+      if (lock_enable && !lock && early != last && run >= SLIP_RUN)
+        long_run_seen_next = 1'b1;
+
+      // loss of lock on one long run or a count out of band, and the end of tracking without lock
+      if ((lock && (run_next > 10'(unlock_run) || count_bad)) || (lock_enable && run_next == TRACK_RUN)
+          || (lock_enable && !lock && long_run_seen && run_next == SLIP_RUN)) begin
+        lock_next          = 1'b0;
+        lost_next          = 1'b1;
+        clean_windows_next = '0;
+      end
+
+      if (position == 5'(WINDOW - 1)) begin
+        clean_next = 1'b1;
+        calm_next  = 1'b1;
+
+        // the acquire gear judges its windows by settle_run, lock by lock_run
+        settled_next = calm && run_next <= 10'(settle_run);
+        if (calm && run_next <= 10'(settle_run))
+          alternation_next = 1'b1;
+        if (clean && run_next <= 10'(lock_run)) begin
+          if (lock_enable && clean_windows >= LOCK_WINDOWS - 3'd1 && count_ok
+              && !(lock && run_next > 10'(unlock_run)))
+            lock_next = 1'b1;
+          if (lock_enable && clean_windows != LOCK_WINDOWS)
+            clean_windows_next = clean_windows + 3'd1;
+        end else begin
+          clean_windows_next = '0;
+        end
+      end else begin
+        if (run_next > 10'(lock_run))
+          clean_next = 1'b0;
+        if (run_next > 10'(settle_run))
+          calm_next = 1'b0;
+      end
+    end
+  end
+
+  logic [9:0] results;
+  logic [9:0] results_next;
+  logic       results_clk;
+
+  assign results      = {clean, calm, clean_windows, long_run_seen, alternation, settled, lock, lost};
+  assign results_next = {clean_next, calm_next, clean_windows_next, long_run_seen_next, alternation_next,
+                         settled_next, lock_next, lost_next};
+
+  pll_clock_gate results_gate (
+    .clk       (clk),
+    .enable    (results_next != results),
+    .gated_clk (results_clk)
+  );
+
+  always_ff @(posedge results_clk or negedge rst_n) begin
+    if (!rst_n) begin
       clean         <= 1'b1;
       calm          <= 1'b1;
       clean_windows <= '0;
@@ -209,46 +321,14 @@ module pll_lock_detect (
       lock          <= 1'b0;
       lost          <= 1'b0;
     end else begin
-      last <= early;
-      run  <= run_next;
-      lost <= 1'b0;
-
-      if (lock_enable && !lock && early != last && run >= SLIP_RUN)
-        long_run_seen <= 1'b1;
-
-      // loss of lock on one long run or a count out of band, and the end of tracking without lock
-      if ((lock && (run_next > 10'(unlock_run) || count_bad)) || (lock_enable && run_next == TRACK_RUN)
-          || (lock_enable && !lock && long_run_seen && run_next == SLIP_RUN)) begin
-        lock          <= 1'b0;
-        lost          <= 1'b1;
-        clean_windows <= '0;
-      end
-
-      if (position == 5'(WINDOW - 1)) begin
-        position <= '0;
-        clean    <= 1'b1;
-        calm     <= 1'b1;
-
-        // the acquire gear judges its windows by settle_run, lock by lock_run
-        settled <= calm && run_next <= 10'(settle_run);
-        if (calm && run_next <= 10'(settle_run))
-          alternation <= 1'b1;
-        if (clean && run_next <= 10'(lock_run)) begin
-          if (lock_enable && clean_windows >= LOCK_WINDOWS - 3'd1 && count_ok
-              && !(lock && run_next > 10'(unlock_run)))
-            lock <= 1'b1;
-          if (lock_enable && clean_windows != LOCK_WINDOWS)
-            clean_windows <= clean_windows + 3'd1;
-        end else begin
-          clean_windows <= '0;
-        end
-      end else begin
-        position <= position + 5'd1;
-        if (run_next > 10'(lock_run))
-          clean <= 1'b0;
-        if (run_next > 10'(settle_run))
-          calm <= 1'b0;
-      end
+      clean         <= clean_next;
+      calm          <= calm_next;
+      clean_windows <= clean_windows_next;
+      long_run_seen <= long_run_seen_next;
+      alternation   <= alternation_next;
+      settled       <= settled_next;
+      lock          <= lock_next;
+      lost          <= lost_next;
     end
   end
 
