@@ -91,8 +91,8 @@ module pll_freq_counter (
   );
 
   // two-flop synchronizers into clk
-  // st and tspc are held off the first flops while they are stopped, because tspc toggles at
-  // DCO/4 and the master latch of a stopped flip-flop follows its input.
+  // st and tspc reach the first flops only while these are clocked, because tspc toggles at
+  // DCO/4 and the master latch of a stopped flip-flop still follows its input.
   logic [BITS-1:0] rise_meta, rise_sync;
   logic [BITS-1:0] fall_meta, fall_sync;
   logic [3:0]      st_meta, st_sync, st_held;
