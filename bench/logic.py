@@ -307,6 +307,32 @@ def main():
                                                                "+run_us=40"] + ["+late_reg_" + w for w in writes],
                    guard_check)
 
+    # A search cut short by a disable and followed by skip_search into ACQUIRE, then a fresh search
+    # forced by a disable and enable, against a clean search. The tuning puts whole counts in the top,
+    # bottom and final windows (1804, 1522 and 3328), so that every search on it reads the same counts.
+    window_s = 104 * 6.4e-9
+    cut_base = 1.0 / (2 * 1804 / window_s) ** 2
+    cut_coarse = (1.0 / (2 * 1522 / window_s) ** 2 - cut_base) / 127
+    cut_shape = (cut_base - 128 * fine, cut_coarse, fine)
+    cut_code, cut_fine = ideal_codes(*cut_shape)
+    cut_integ = round(cut_fine * 256)
+    try:
+        clean = figures(run(["vvp", "-n", bench.phase_image] + tuning_args(*cut_shape) + ["+run_us=5"], folder))
+        found = figures(run(["vvp", "-n", bench.phase_image] + tuning_args(*cut_shape) + [
+            "+reg_preset_coarse=%d" % cut_code, "+reg_preset_fine=%d" % (cut_integ >> 8),
+            "+reg_preset_fraction=%d" % (cut_integ & 255), "+control_writes=1.0:56,1.02:59,5.0:56,5.02:57",
+            "+run_us=10"], folder))
+        ok = (found["searches"] == 2 and found["search_results"] == 1 and found["last_search_fail"] == 0
+              and found["last_search_coarse"] == clean["first_search_coarse"]
+              and found["last_search_integ"] == clean["first_search_integ"]
+              and found["state"] in (STATES["ACQUIRE"], STATES["TRACK"]))
+        bench.record("search_cut_short", ok, "coarse %d integ %d, clean search %d %d, %d results, state %d" % (
+            found["last_search_coarse"], found["last_search_integ"], clean["first_search_coarse"],
+            clean["first_search_integ"], found["search_results"], found["state"]))
+    except (BenchError, KeyError) as error:
+        bench.crashed = True
+        bench.record("search_cut_short", False, "no result: %s" % str(error).splitlines()[0])
+
     # a 1 ns reference phase step loses lock and the loop locks again in its band
     def relock_check(found):
         ok = (found["lock_losses"] >= 1 and found["locked"] == 1 and found["state"] == STATES["TRACK"]

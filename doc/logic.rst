@@ -78,7 +78,7 @@ Band search
 4. A preset more than half of ``band_lsb`` from 128 moves the band by one and the preset by ``band_lsb``, so the band is the nearest to 5.0 GHz within the counts' error and the fine code starts within a few LSB of it.
 5. A count of zero (dead oscillator), a range whose top count is not above its bottom count, or a band at coarse 0 or 127 whose double-window count misses the target by more than ``rail_tolerance`` counts in either direction (a signed comparison of ``2 N0 - count``), ends the search with ``cal_fail``.
 
-Each code step is followed by ``settle`` cycles before its window. With the reset values the search takes 465 cycles from ``start`` to ``done`` (2.98 µs), 2 × (8 + 104) + (8 + 208) of them in settling and windows.
+Each code step is followed by ``settle`` cycles before its window. The search returns to IDLE in any sequencer state but BAND_SEARCH, and a ``start`` while it runs begins again at the first trial. A window that ends in the first cycle of the search's own window is left over from a restart or from the lock detector, and its count is not taken. With the reset values the search takes 465 cycles from ``start`` to ``done`` (2.98 µs), 2 × (8 + 104) + (8 + 208) of them in settling and windows.
 
 The arithmetic is spread so that no path between two registers holds more than one carry chain of about 12 bits, or one 24-bit add with its clamp, in a clk_ref cycle. The squares of N0 and of the top count are formed by shift and add, one bit a cycle, while the top and bottom windows are counted, and so are ``254 (top² - N0²)``, ``512 + N0 fine_per_count`` and the rail limits ``2 N0 ± rail_tolerance``. The products that need the bottom count cannot wait for a window, because they set the final band, so they run on three multicycle paths whose operands are held by the search and by the counter, which starts no window until the search asks for one:
 
@@ -96,7 +96,7 @@ preset          counter ``count``, ``target_scaled``,                    ``integ
 
 A restoring divider then gives one quotient bit a cycle for eight cycles, with the remainder compared and subtracted in 10-bit sections whose carries are selected. Bit 8 of the quotient is not formed, because a quotient of 256 or more sets every lower bit and gives band 127 as before. The preset is formed from the upper 19 bits of its 32-bit value, which wrap as the 32-bit value does. A window too short for the arithmetic (``settle`` and ``window`` under about 20 cycles together) makes the search wait for it. The search takes ``target_count``, ``fine_per_count``, ``band_lsb`` and ``rail_tolerance`` when it starts, so a write to them during a search acts from the next search.
 
-``tests/rtl/pll_band_search_match_tb.sv`` runs the search beside its previous revision (``tests/cases/rtl_reference``) on random counts and settings, each with a counter of the product's timing, and compares the band and window of every count, the final band, the fine preset and ``cal_fail``. At a rail the previous revision compared through unsigned casts, so there ``cal_fail`` is checked against the signed rule instead. The testbench also checks that the operands of each multicycle path stay unchanged over the three cycles up to its capture.
+``tests/rtl/pll_band_search_match_tb.sv`` runs the search beside its previous revision (``tests/cases/rtl_reference``) on random counts and settings, each with a counter of the product's timing, and compares the band and window of every count, the final band, the fine preset and ``cal_fail``. One search in eight is first started alone and started again, with the previous revision, up to three windows later. At a rail the previous revision compared through unsigned casts, so there ``cal_fail`` is checked against the signed rule instead. The testbench also checks that the operands of each multicycle path stay unchanged over the three cycles up to its capture.
 
 Gears
 -----
@@ -549,6 +549,10 @@ handover_far                     hand-over 100 LSB off                          
 dco_step_far                     DCO stepped five bands at 12 µs after lock                search again at 14.66 µs, relock
                                                                                            7.76 µs after the loss
 rewrite_while_locked             window and target rewritten byte by byte while locked     no loss
+search_cut_short                 disable 1 µs after release, ``skip_search`` into ACQUIRE  band 55, integ 0x800000 as the
+                                 at the presets, then at 5 µs a disable and enable         clean search
+                                 without it: the new search gives the clean search's
+                                 result on a tuning of whole counts (1804, 1522, 3328)
 johnson_wrap                     400 windows of 8 cycles as the reference walks through    0 beyond two counts at each corner,
                                  every Johnson state, with each corner's tap and state     at two 4, 30 and 2 (tt, slow,
                                  delays from ``tests/cases/logic/counter_delays.txt``      fast)
@@ -639,7 +643,7 @@ Registers that keep their value in TRACK run on clock gates. ``pll_clock_gate`` 
 ===========================  ==========  ===========================================================
 Gate                         Flip-flops  Clock enabled
 ===========================  ==========  ===========================================================
-``search_gate``              463         in RESET, BIAS_WAIT and BAND_SEARCH
+``search_gate``              463         in RESET, BIAS_WAIT and BAND_SEARCH, and while the search runs
 ``sequencer_gate``           52          outside TRACK, on ``lost`` or ``far``, or with ``enable`` low
 ``regs.value_gate``          296         on ``reg_we``
 ``counter.ends_gate``        32          on ``measure`` and on the last cycle of a window
@@ -647,7 +651,7 @@ Gate                         Flip-flops  Clock enabled
 ``lock_detect.judge_gate``   60          on ``clear`` and from a count to the end of its judgement
 ===========================  ==========  ===========================================================
 
-The search's gate stays open in RESET and BIAS_WAIT so that a search cut short by a disable runs on towards IDLE while BIAS_WAIT lasts (``bias_wait`` cycles, 78 at reset). A search cut short more than that before its end and followed by ``skip_search`` into ACQUIRE stays frozen behind its gate, and at the next BAND_SEARCH it runs on from there and does not see its start (listed, search_gate_frozen). In TRACK the sequencer only waits for a loss of lock, a count far off or a disable. The register block's array of configuration values takes a clock only on a write, while ``reg_rdata`` stays on the free clock. The counter's ``start`` is clocked on a window's start and its ``count`` on the window's last cycle. The lock detector's window and target copies are clocked when the loop core is restarted, and the datapath of its count judgement (error, step counter, shift-and-add product) from a count's done pulse to the end of the judgement, 11 cycles in each window of 104. Apart from that case, every gated register's next value equals its present value whenever its gate is closed, so the gates change no result. The changed blocks were run against their ungated versions for 400 000 cycles of random inputs, in a testbench run by hand that the project does not keep, with no difference in any output or register value.
+The search returns to IDLE in every sequencer state but BAND_SEARCH, and its gate stays open until it is idle, so a search cut short by a disable is never left frozen behind its gate to run on at the next BAND_SEARCH. In TRACK the sequencer only waits for a loss of lock, a count far off or a disable. The register block's array of configuration values takes a clock only on a write, while ``reg_rdata`` stays on the free clock. The counter's ``start`` is clocked on a window's start and its ``count`` on the window's last cycle. The lock detector's window and target copies are clocked when the loop core is restarted, and the datapath of its count judgement (error, step counter, shift-and-add product) from a count's done pulse to the end of the judgement, 11 cycles in each window of 104. Apart from that case, every gated register's next value equals its present value whenever its gate is closed, so the gates change no result. The changed blocks were run against their ungated versions for 400 000 cycles of random inputs, in a testbench run by hand that the project does not keep, with no difference in any output or register value.
 
 The frequency counter's Gray counters, synchronizers and window counter (``remaining``, ``busy``, ``done``) are never gated. The lock detector runs its windows back to back in ACQUIRE and TRACK, so a gate on the window counter would stay open.
 

@@ -66,6 +66,7 @@ module pll_phase_tb;
   integer preset_band_offset = 0;
   real    handover_offset_lsb = 0.0;
   integer trace_file = 0;
+  string  control_writes = "";
 
   // register port
   task automatic write_register(input int address, input int value);
@@ -146,6 +147,51 @@ module pll_phase_tb;
   real    correlation [16];
   integer lag_cycles [16];
   real    settled_time = -1.0;
+
+  // result of each search that ends
+  integer search_results = 0;
+  integer first_search_coarse = -1;
+  integer first_search_integ = -1;
+  integer last_search_coarse = -1;
+  integer last_search_integ = -1;
+  integer last_search_fail = -1;
+
+  always @(posedge ref_clk)
+    if (dut.search_done) begin
+      search_results++;
+      if (first_search_coarse < 0) begin
+        first_search_coarse = dut.search_coarse;
+        first_search_integ  = dut.search_integ;
+      end
+      last_search_coarse = dut.search_coarse;
+      last_search_integ  = dut.search_integ;
+      last_search_fail   = dut.search_fail;
+    end
+
+  // timed writes of the control register, from +control_writes=us:value,us:value,...
+  initial begin
+    real    at_us;
+    integer value;
+    integer place;
+    string  rest;
+    void'($value$plusargs("control_writes=%s", control_writes));
+    rest = control_writes;
+    while (rest.len() > 0) begin
+      if ($sscanf(rest, "%f:%d", at_us, value) != 2)
+        $fatal(1, "control_writes: %s", rest);
+      wait (rst_n);
+      if ($realtime < release_time + at_us * 1.0e9)
+        #(release_time + at_us * 1.0e9 - $realtime);
+      write_register(0, value);
+      place = 0;
+      while (place < rest.len() && rest[place] != ",")
+        place++;
+      if (place < rest.len())
+        rest = rest.substr(place + 1, rest.len() - 1);
+      else
+        rest = "";
+    end
+  end
 
   always @(posedge dut.cal_settled)
     if (settled_time < 0.0)
@@ -282,6 +328,12 @@ module pll_phase_tb;
     $display("searches = %0d", searches);
     $display("search_again = %0d", dut.search_again);
     $display("research_us = %.4f", research_time < 0.0 ? -1.0 : (research_time - release_time) / 1.0e9);
+    $display("search_results = %0d", search_results);
+    $display("first_search_coarse = %0d", first_search_coarse);
+    $display("first_search_integ = %0d", first_search_integ);
+    $display("last_search_coarse = %0d", last_search_coarse);
+    $display("last_search_integ = %0d", last_search_integ);
+    $display("last_search_fail = %0d", last_search_fail);
     if (stats_cycles > 0) begin
       mean = error_sum / stats_cycles;
       $display("mean_error_ps = %.4f", mean);

@@ -3,6 +3,7 @@ module pll_band_search (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        start,
+  input  logic        stop,
   input  logic [7:0]  window,
   input  logic [15:0] target,
   input  logic [7:0]  rail_tolerance,
@@ -16,7 +17,8 @@ module pll_band_search (
   output logic [6:0]  coarse,
   output logic [23:0] integ,
   output logic        done,
-  output logic        fail
+  output logic        fail,
+  output logic        busy
 );
 
   typedef enum logic [3:0] {
@@ -152,6 +154,7 @@ module pll_band_search (
   assign count_wide = signed'({4'd0, count});
 
   assign measure_window = (trial == TRIAL_FINAL) ? {window, 1'b0} : {1'b0, window};
+  assign busy           = state != IDLE;
 
   // arithmetic inside the windows
   always_ff @(posedge clk or negedge rst_n) begin
@@ -177,7 +180,7 @@ module pll_band_search (
       rail_low  <= signed'({3'd0, target_held, 1'b0}) - signed'({12'd0, rail_tolerance_held});
       rail_high <= signed'({3'd0, target_held, 1'b0}) + signed'({12'd0, rail_tolerance_held});
 
-      if (state == IDLE && start) begin
+      if (start && !stop) begin
         target_held         <= target;
         fine_per_count_held <= fine_per_count;
         band_lsb_held       <= band_lsb;
@@ -250,16 +253,21 @@ module pll_band_search (
     end else begin
       measure <= 1'b0;
       done    <= 1'b0;
+      if (stop) begin
+        phase <= '0;
+        state <= IDLE;
+      end else if (start) begin
+        // a start while running begins again from the first trial
+        trial      <= TRIAL_TOP;
+        coarse     <= 7'd0;
+        integ      <= 24'h800000;
+        fail       <= 1'b0;
+        phase      <= '0;
+        wait_count <= settle;
+        state      <= SETTLE;
+      end else begin
       case (state)
-        IDLE:
-          if (start) begin
-            trial      <= TRIAL_TOP;
-            coarse     <= 7'd0;
-            integ      <= 24'h800000;
-            fail       <= 1'b0;
-            wait_count <= settle;
-            state      <= SETTLE;
-          end
+        IDLE: ;
 
         // the bank and the synchronizers settle after each code step
         SETTLE:
@@ -270,8 +278,9 @@ module pll_band_search (
             wait_count <= wait_count - 8'd1;
           end
 
+        // A window that ends as this one starts is another's, left over from a restart or a check.
         COUNT:
-          if (count_done) begin
+          if (count_done && !measure) begin
             phase <= '0;
             if (count == 16'd0) begin
               // dead oscillator
@@ -382,6 +391,7 @@ module pll_band_search (
         default:
           state <= IDLE;
       endcase
+      end
     end
   end
 

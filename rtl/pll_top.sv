@@ -174,12 +174,13 @@ module pll_top (
     .done    (count_done)
   );
 
-  // clocked from RESET to BAND_SEARCH, so that a search cut short by a disable runs on towards IDLE
-  logic search_clk;
+  // Clocked from RESET to BAND_SEARCH and on until the search is idle, which it is told to be in
+  // any other state, so that a search cut short never resumes at the next BAND_SEARCH.
+  logic search_clk, search_busy;
 
   pll_clock_gate search_gate (
     .clk       (clk_ref),
-    .enable    (state <= 3'd2),
+    .enable    (state <= 3'd2 || search_busy),
     .gated_clk (search_clk)
   );
 
@@ -187,6 +188,7 @@ module pll_top (
     .clk            (search_clk),
     .rst_n          (rst_sync_n),
     .start          (search_start),
+    .stop           (state != 3'd2),
     .window         (window),
     .target         (target_count),
     .rail_tolerance (rail_tolerance),
@@ -200,7 +202,8 @@ module pll_top (
     .coarse         (search_coarse),
     .integ          (search_integ),
     .done           (search_done),
-    .fail           (search_fail)
+    .fail           (search_fail),
+    .busy           (search_busy)
   );
 
   // the lock detector starts after the pull-in gear, so that its first alternation ends acquire,

@@ -6,6 +6,7 @@ module pll_band_search_match_tb;
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic        start = 1'b0;
+  logic        solo_start = 1'b0;
   logic [7:0]  window = 8'd104;
   logic [15:0] target = 16'd1664;
   logic [7:0]  rail_tolerance = 8'd10;
@@ -31,10 +32,11 @@ module pll_band_search_match_tb;
   logic        busy, reference_busy;
 
   pll_band_search search (
-    .clk (clk), .rst_n (rst_n), .start (start), .window (window), .target (target),
+    .clk (clk), .rst_n (rst_n), .start (start || solo_start), .stop (1'b0), .window (window), .target (target),
     .rail_tolerance (rail_tolerance), .fine_per_count (fine_per_count), .band_lsb (band_lsb),
     .settle (settle), .count (count), .count_done (count_done), .measure (measure),
-    .measure_window (measure_window), .coarse (coarse), .integ (integ), .done (done), .fail (fail)
+    .measure_window (measure_window), .coarse (coarse), .integ (integ), .done (done), .fail (fail),
+    .busy ()
   );
 
   pll_band_search_reference reference (
@@ -46,6 +48,9 @@ module pll_band_search_match_tb;
     .fail (reference_fail)
   );
 
+  // a restart drops the window in flight, as the counter does at the next measure
+  bit restart = 1'b0;
+
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       count      <= '0;
@@ -54,7 +59,9 @@ module pll_band_search_match_tb;
       remaining  <= '0;
     end else begin
       count_done <= 1'b0;
-      if (measure) begin
+      if (restart) begin
+        busy <= 1'b0;
+      end else if (measure) begin
         remaining <= measure_window;
         busy      <= 1'b1;
       end else if (busy) begin
@@ -138,11 +145,11 @@ module pll_band_search_match_tb;
 
   always @(negedge clk) begin
     if (rst_n) begin
-      if (state_before == search.SQUARE_BOTTOM && search.state != search.SQUARE_BOTTOM)
+      if (state_before == search.SQUARE_BOTTOM && search.state == search.PRODUCT)
         hold_check("bottom square", bottom_history[0] == bottom_history[1] && bottom_history[1] == bottom_history[2]);
-      if (state_before == search.PRODUCT && search.state != search.PRODUCT)
+      if (state_before == search.PRODUCT && search.state != search.PRODUCT && search.state != search.SETTLE)
         hold_check("product", product_history[0] == product_history[1] && product_history[1] == product_history[2]);
-      if (state_before == search.PRESET && search.state != search.PRESET)
+      if (state_before == search.PRESET && search.state == search.FINISH)
         hold_check("preset", preset_history[0] == preset_history[1] && preset_history[1] == preset_history[2]);
     end
     state_before       <= search.state;
@@ -181,10 +188,24 @@ module pll_band_search_match_tb;
 
   // the previous revision compares the rail error with an unsigned cast, so at a rail the
   // expected outcome is the signed check of the final count against the tolerance
-  task automatic one_search();
+  int restarts = 0;
+
+  // A search under test may first be started alone and started again some cycles later with the
+  // previous revision, and must then give the result of a search started once.
+  task automatic one_search(input int restart_after = 0);
     bit   search_ended, reference_ended, at_rail, signed_fail;
     int   error;
     searches++;
+    if (restart_after > 0) begin
+      restarts++;
+      windows = 0;
+      @(negedge clk) solo_start = 1'b1;
+      @(negedge clk) solo_start = 1'b0;
+      repeat (restart_after) @(negedge clk);
+      restart = 1'b1;
+      @(posedge clk);
+      #1 restart = 1'b0;
+    end
     windows           = 0;
     reference_windows = 0;
     waited            = 1'b0;
@@ -277,7 +298,7 @@ module pll_band_search_match_tb;
       counts[1] = spread(bottom_count, 2);
       counts[2] = spread(2 * target, ($urandom % 2) ? 2 * rail_tolerance + 4 : 300);
     end
-    one_search();
+    one_search(($urandom % 8 == 0) ? 1 + $urandom % (3 * int'(window) + 40) : 0);
   endtask
 
   int seed = 3;
@@ -308,6 +329,7 @@ module pll_band_search_match_tb;
     $display("failed_searches = %0d", cal_fails);
     $display("waited_searches = %0d", waits);
     $display("longer_searches = %0d", longer);
+    $display("restarts = %0d", restarts);
     $display("hold_checks = %0d", hold_checks);
     $display("hold_failures = %0d", hold_failures);
     $display("failures = %0d", failures + hold_failures);
