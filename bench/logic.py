@@ -19,7 +19,7 @@ CELL_LIBERTY = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "l
 
 # the transistor loop bench compiles the wrapper from exactly these files
 COSIM = ["rtl/pll_logic_cosim.sv", "rtl/pll_reset_sync.sv", "rtl/pll_lfsr.sv", "rtl/pll_gear.sv",
-         "rtl/pll_pi_filter.sv", "rtl/pll_sigma_delta.sv", "rtl/pll_logic.sv"]
+         "rtl/pll_pi_filter.sv", "rtl/pll_sigma_delta.sv", "rtl/pll_logic.sv", "rtl/pll_clock_gate.sv"]
 
 F_TARGET = 5.0e9
 LOCK_LIMIT_US = 10.0

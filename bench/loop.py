@@ -16,7 +16,7 @@ from model import run_model
 ROOT = Path(__file__).resolve().parents[1]
 STEP_TOP = "logic_step_tb"
 RTL = ["bench/logic_step_tb.sv", "rtl/pll_logic_cosim.sv", "rtl/pll_reset_sync.sv", "rtl/pll_lfsr.sv", "rtl/pll_gear.sv",
-       "rtl/pll_pi_filter.sv", "rtl/pll_sigma_delta.sv", "rtl/pll_logic.sv"]
+       "rtl/pll_pi_filter.sv", "rtl/pll_sigma_delta.sv", "rtl/pll_logic.sv", "rtl/pll_clock_gate.sv"]
 
 F_TARGET = 5.0e9
 T_REF = 32 / F_TARGET

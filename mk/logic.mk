@@ -1,6 +1,6 @@
 LOGIC_BUILD  := build/logic
 LOGIC_CORE   := rtl/pll_reset_sync.sv rtl/pll_lfsr.sv rtl/pll_gear.sv rtl/pll_pi_filter.sv \
-                rtl/pll_sigma_delta.sv rtl/pll_logic.sv
+                rtl/pll_sigma_delta.sv rtl/pll_logic.sv rtl/pll_clock_gate.sv
 LOGIC_COSIM  := rtl/pll_logic_cosim.sv $(LOGIC_CORE)
 IVERILOG     ?= iverilog
 VVP          ?= vvp

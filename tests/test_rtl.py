@@ -7,13 +7,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from bench import logic
 from model import budget
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 CORE = [RTL / name for name in (
     "pll_reset_sync.sv", "pll_lfsr.sv", "pll_gear.sv", "pll_pi_filter.sv",
-    "pll_sigma_delta.sv", "pll_logic.sv")]
+    "pll_sigma_delta.sv", "pll_logic.sv", "pll_clock_gate.sv")]
 COSIM = RTL / "pll_logic_cosim.sv"
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 
@@ -50,8 +51,8 @@ def test_reset_leaves_no_unknown_output(tmp_path):
 
 def test_synthesis_has_no_latch(tmp_path):
     sources = " ".join(str(path) for path in CORE)
-    script = ("read_slang %s; synth -top pll_logic; "
-              "select -assert-none t:*latch* t:*LATCH*; stat" % sources)
+    script = ("read_liberty -lib %s; read_slang -D SYNTHESIS %s; synth -top pll_logic; "
+              "select -assert-none t:*latch* t:*LATCH*; stat" % (logic.CELL_LIBERTY, sources))
     result, log = run(["yosys", "-q", "-l", tmp_path / "synth.log", "-p", script], tmp_path)
     assert result.returncode == 0, log
     text = (tmp_path / "synth.log").read_text()
@@ -181,7 +182,8 @@ def test_filter_matches_previous_revision(tmp_path):
     # 40 000 cycles with gains changed in a pair's first cycle, then 40 000 with gains changed on
     # any edge against the previous filter given every gain one cycle later
     log = compile_and_run("pll_filter_match_tb", [ROOT / "tests/rtl/pll_filter_match_tb.sv", RTL / "pll_pi_filter.sv",
-                                                  REFERENCE / "pll_pi_filter_reference.sv"], tmp_path)
+                                                  RTL / "pll_clock_gate.sv", REFERENCE / "pll_pi_filter_reference.sv"],
+                                 tmp_path)
     figures = {name: float(value) for name, value in FIGURE.findall(log)}
     assert figures["boundary_cycles"] >= 40000 and figures["any_edge_cycles"] >= 40000, log
     assert figures["gain_changes"] > 1000 and figures["loads"] > 100 and figures["saturated_cycles"] > 100, log
