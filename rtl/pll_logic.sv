@@ -55,6 +55,7 @@ module pll_logic #(
   logic [23:0]       kp_step;
   logic [23:0]       ki_step;
   logic [3:0]        halvings;
+  logic              gear_clk;
 
   pll_reset_sync reset_sync (
     .clk        (clk_ref),
@@ -72,7 +73,15 @@ module pll_logic #(
 
   assign load = load_reset || restart;
 
-  always_ff @(posedge clk_ref or negedge rst_sync_n) begin
+  // The gears and the coarse code move only on a load, a regear or an update outside tracking, so
+  // in TRACK they are clocked on a load or a regear alone.
+  pll_clock_gate gear_gate (
+    .clk       (clk_ref),
+    .enable    (load || regear || (update && !track)),
+    .gated_clk (gear_clk)
+  );
+
+  always_ff @(posedge gear_clk or negedge rst_sync_n) begin
     if (!rst_sync_n)
       coarse <= RESET_COARSE;
     else if (load)
@@ -81,7 +90,7 @@ module pll_logic #(
 
   // gear
   pll_gear gear (
-    .clk         (clk_ref),
+    .clk         (gear_clk),
     .rst_n       (rst_sync_n),
     .load         (load),
     .regear       (regear),

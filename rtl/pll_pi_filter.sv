@@ -22,13 +22,15 @@ module pll_pi_filter #(
   logic               pair_up;
   logic               pair_down;
   logic [23:0]        kp_held;
+  logic [23:0]        ki_held;
+  logic               step_clk;
+  logic               pair_clk;
   logic [25:0]        integ_raised;
   logic signed [25:0] integ_lowered;
-  logic [25:0]        integ_up;
-  logic signed [25:0] integ_down;
-  logic               integ_over;
   logic [25:0]        code_raised;
   logic signed [25:0] code_lowered;
+  logic               integ_over;
+  logic               code_over;
   logic [23:0]        code_up;
   logic [23:0]        code_down;
   logic               sat_up;
@@ -36,80 +38,106 @@ module pll_pi_filter #(
 
   assign update = second;
 
-  // first cycle of a pair: both integrator outcomes
+  // Both steps are taken on the pair's middle edge into registers of their own, so that the gain
+  // selection has a cycle of its own. Their gate opens only when a step differs from the one held.
+  pll_clock_gate step_gate (
+    .clk       (clk),
+    .enable    (!second && !load && (kp_step != kp_held || ki_step != ki_held)),
+    .gated_clk (step_clk)
+  );
+
+  always_ff @(posedge step_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      kp_held <= '0;
+      ki_held <= '0;
+    end else if (!second && !load) begin
+      kp_held <= kp_step;
+      ki_held <= ki_step;
+    end
+  end
+
+  // second cycle: both integrator outcomes and both codes, the decisions only at the multiplexers
   pll_split_adder integ_raise (
     .a        ({2'd0, integ}),
-    .b        ({2'd0, ki_step}),
+    .b        ({2'd0, ki_held}),
     .carry_in (1'b0),
     .sum      (integ_raised)
   );
 
   pll_split_adder integ_lower (
     .a        ({2'd0, integ}),
-    .b        (~{2'd0, ki_step}),
+    .b        (~{2'd0, ki_held}),
     .carry_in (1'b1),
     .sum      (integ_lowered)
   );
 
-  // second cycle: both codes, and the decisions only at the multiplexers
-  pll_split_adder code_raise (
-    .a        (integ_up),
-    .b        ({2'd0, kp_held}),
-    .carry_in (1'b0),
-    .sum      (code_raised)
+  pll_three_adder code_raise (
+    .a     ({2'd0, integ}),
+    .b     ({2'd0, ki_held}),
+    .c     ({2'd0, kp_held}),
+    .minus (1'b0),
+    .sum   (code_raised)
   );
 
-  pll_split_adder code_lower (
-    .a        (integ_down),
-    .b        (~{2'd0, kp_held}),
-    .carry_in (1'b1),
-    .sum      (code_lowered)
+  pll_three_adder code_lower (
+    .a     ({2'd0, integ}),
+    .b     (~{2'd0, ki_held}),
+    .c     (~{2'd0, kp_held}),
+    .minus (1'b1),
+    .sum   (code_lowered)
   );
 
-  // The integrator outcomes are held unclamped and clamped only here. Neither the integrator nor
-  // the code exceeds CODE_MAX, so a raised value is clamped at the top alone and a lowered one at
-  // zero alone. A code from an outcome beyond its clamp clamps to the same rail, but is counted as
-  // saturated only with a nonzero Kp step, as when the outcome was clamped first.
-  assign integ_over = (integ_up > 26'(CODE_MAX));
-  assign code_up    = (code_raised > 26'(CODE_MAX)) ? CODE_MAX : code_raised[23:0];
+  // The integrator outcomes are clamped only here. Neither the integrator nor the code exceeds
+  // CODE_MAX, so a raised value is clamped at the top alone and a lowered one at zero alone. A code
+  // from an outcome beyond its clamp clamps to the same rail, but is counted as saturated only with
+  // a nonzero Kp step, as when the outcome was clamped first.
+  assign integ_over = (integ_raised > 26'(CODE_MAX));
+  assign code_over  = (code_raised > 26'(CODE_MAX));
+  assign code_up    = code_over ? CODE_MAX : code_raised[23:0];
   assign code_down  = code_lowered[25] ? 24'd0 : code_lowered[23:0];
-  assign sat_up     = (code_raised > 26'(CODE_MAX)) && (!integ_over || kp_held != 24'd0);
-  assign sat_down   = code_lowered[25] && (!integ_down[25] || kp_held != 24'd0);
+  assign sat_up     = code_over && (!integ_over || kp_held != 24'd0);
+  assign sat_down   = code_lowered[25] && (!integ_lowered[25] || kp_held != 24'd0);
 
   assign pair_up   = first && early;
   assign pair_down = !first && !early;
 
-  // Both gains of a pair are taken in its first cycle, so a gain that changes on the pair's
-  // middle edge acts from the next pair on.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      first           <= 1'b0;
-      second          <= 1'b0;
-      integ           <= RESET_INTEG;
-      code            <= RESET_INTEG;
-      sat             <= 1'b0;
-      integ_up        <= '0;
-      integ_down      <= '0;
-      kp_held         <= '0;
+      first  <= 1'b0;
+      second <= 1'b0;
     end else if (load) begin
       first  <= 1'b0;
       second <= 1'b0;
-      integ  <= (preset_integ > CODE_MAX) ? CODE_MAX : preset_integ;
-      code   <= (preset_integ > CODE_MAX) ? CODE_MAX : preset_integ;
-      sat    <= (preset_integ > CODE_MAX);
     end else begin
       second <= !second;
-      if (!second) begin
-        first      <= early;
-        integ_up   <= integ_raised;
-        integ_down <= integ_lowered;
-        kp_held    <= kp_step;
-      end else if (pair_up) begin
-        integ <= integ_over ? CODE_MAX : integ_up[23:0];
+      if (!second)
+        first <= early;
+    end
+  end
+
+  // the integrator, the code and the flag change only on a load or a pair's last edge
+  pll_clock_gate pair_gate (
+    .clk       (clk),
+    .enable    (load || second),
+    .gated_clk (pair_clk)
+  );
+
+  always_ff @(posedge pair_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      integ <= RESET_INTEG;
+      code  <= RESET_INTEG;
+      sat   <= 1'b0;
+    end else if (load) begin
+      integ <= (preset_integ > CODE_MAX) ? CODE_MAX : preset_integ;
+      code  <= (preset_integ > CODE_MAX) ? CODE_MAX : preset_integ;
+      sat   <= (preset_integ > CODE_MAX);
+    end else if (second) begin
+      if (pair_up) begin
+        integ <= integ_over ? CODE_MAX : integ_raised[23:0];
         code  <= code_up;
         sat   <= sat_up;
       end else if (pair_down) begin
-        integ <= integ_down[25] ? 24'd0 : integ_down[23:0];
+        integ <= integ_lowered[25] ? 24'd0 : integ_lowered[23:0];
         code  <= code_down;
         sat   <= sat_down;
       end else begin
@@ -155,5 +183,31 @@ module pll_split_adder (
 
   assign sum = {third_carry ? fourth_section[1] : fourth_section[0], third_sum[5:0], second_sum[6:0],
                 first_section[6:0]};
+
+endmodule
+
+module pll_three_adder (
+  input  logic [25:0] a,
+  input  logic [25:0] b,
+  input  logic [25:0] c,
+  input  logic        minus,
+  output logic [25:0] sum
+);
+
+  // Carry-save layer in front of the split adder. With minus set, b and c arrive inverted, and
+  // the two ones that complete their negation go in as the free low bit of the carry word and
+  // as the adder's carry input.
+  (* keep *) logic [25:0] partial;
+  (* keep *) logic [25:0] carries;
+
+  assign partial = a ^ b ^ c;
+  assign carries = (a & b) | (a & c) | (b & c);
+
+  pll_split_adder adder (
+    .a        (partial),
+    .b        ({carries[24:0], minus}),
+    .carry_in (minus),
+    .sum      (sum)
+  );
 
 endmodule

@@ -23,28 +23,55 @@ module pll_sigma_delta #(
   logic [15:0] accum;
   logic [15:0] dither;
   logic [17:0] sum;
-  logic [8:0]  fine_sum;
-  logic [7:0]  fine_next;
+  logic [7:0]  fine_next [3];
+  logic [14:0] high_next [3];
+  logic [2:0]  high_moves;
+  logic [1:0]  carry;
+  logic        high_clk;
 
   assign dither = dither_en ? 16'(random[DITHER_BITS-1:0]) : '0;
 
   // first-order error feedback on the 16-bit fraction
-  assign sum = 18'(accum) + 18'(code[15:0]) + 18'(dither);
+  assign sum   = 18'(accum) + 18'(code[15:0]) + 18'(dither);
+  assign carry = sum[17:16];
 
-  // the carry can reach 2 when dither meets a full accumulator, so the sum saturates
-  assign fine_sum  = 9'(code[23:16]) + 9'(sum[17:16]);
-  assign fine_next = fine_sum[8] ? 8'd255 : fine_sum[7:0];
+  // The carry can reach 2 when dither meets a full accumulator, so the sum saturates. The fine
+  // code is formed for every carry from the code alone, which changes once a pair, and the carry
+  // only selects.
+  function automatic logic [7:0] raised(input logic [7:0] value, input logic [1:0] step);
+    logic [8:0] total;
+    total = 9'(value) + 9'(step);
+    return total[8] ? 8'd255 : total[7:0];
+  endfunction
+
+  for (genvar k = 0; k < 3; k++) begin : candidate
+    assign fine_next[k]  = raised(code[23:16], 2'(k));
+    assign high_next[k]  = thermometer(fine_next[k][7:4]);
+    assign high_moves[k] = (high_next[k] != fine_t);
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       accum  <= '0;
-      fine_t <= thermometer(RESET_FINE[7:4]);
       fine_b <= RESET_FINE[3:0];
     end else begin
       accum  <= load ? 16'd0 : sum[15:0];
-      fine_t <= thermometer(fine_next[7:4]);
-      fine_b <= fine_next[3:0];
+      fine_b <= fine_next[carry][3:0];
     end
+  end
+
+  // the thermometer is clocked only when its value moves
+  pll_clock_gate high_gate (
+    .clk       (clk),
+    .enable    (high_moves[carry]),
+    .gated_clk (high_clk)
+  );
+
+  always_ff @(posedge high_clk or negedge rst_n) begin
+    if (!rst_n)
+      fine_t <= thermometer(RESET_FINE[7:4]);
+    else
+      fine_t <= high_next[carry];
   end
 
 endmodule

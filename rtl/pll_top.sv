@@ -265,6 +265,7 @@ module pll_top (
   logic [2:0]        acq_lead, trk_lead;
   logic [7:0]        acq_normal, trk_normal;
   logic signed [6:0] stop_stage;
+  logic [3:0]        ramp_next;
 
   assign acq_lead   = leading_one(kp_acq_m);
   assign trk_lead   = leading_one(cal_kp);
@@ -273,15 +274,28 @@ module pll_top (
   assign stop_stage = 7'(kp_acq_e) - 7'(kp_trk_e) + 7'(signed'({1'b0, acq_lead})) - 7'(signed'({1'b0, trk_lead}))
                       + ((acq_normal > trk_normal) ? 7'sd1 : 7'sd0);
 
-  always_ff @(posedge clk_ref or negedge rst_sync_n) begin
+  always_comb
+    if (cal_kp == 8'd0 || stop_stage >= 7'(signed'({1'b0, acq_halvings})))
+      ramp_next = acq_halvings;
+    else if (stop_stage < 7'sd0)
+      ramp_next = '0;
+    else
+      ramp_next = 4'(stop_stage);
+
+  // clocked only when the calibration or a setting moves the end of the ramp
+  logic ramp_clk;
+
+  pll_clock_gate ramp_gate (
+    .clk       (clk_ref),
+    .enable    (ramp_next != ramp_halvings),
+    .gated_clk (ramp_clk)
+  );
+
+  always_ff @(posedge ramp_clk or negedge rst_sync_n) begin
     if (!rst_sync_n)
       ramp_halvings <= '0;
-    else if (cal_kp == 8'd0 || stop_stage >= 7'(signed'({1'b0, acq_halvings})))
-      ramp_halvings <= acq_halvings;
-    else if (stop_stage < 7'sd0)
-      ramp_halvings <= '0;
     else
-      ramp_halvings <= 4'(stop_stage);
+      ramp_halvings <= ramp_next;
   end
 
   // loop core, held at the sequencer's codes outside ACQUIRE and TRACK
