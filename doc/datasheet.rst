@@ -46,7 +46,7 @@ reg_addr[5:0]   in         register address
 reg_wdata[7:0]  in         register write data
 reg_we          in         register write enable, sampled on the reference clock's rising edge
 reg_rdata[7:0]  out        register read data, one reference cycle after the address
-lock            out        lock flag
+lock            out        lock flag, cleared without a reference edge when the reference stops
 fail            out        band search or saturation failure (cal_fail or sat_fail)
 vdd, vss        supply     1.2 V core supply and ground
 ==============  =========  ================================================================
@@ -75,7 +75,7 @@ lock detector             settle_run, lock_run, unlock_run
 calibration               cal_lag, cal_target, cal_block, cal_kp_min, cal_kp_max
 trims                     itail_trim, pd_trim
 status (read)             state, lock, cal_fail, sat_fail, fine_sat, cal_limit, codes,
-                          cal_settled, cal_guard, search_again
+                          cal_settled, cal_guard, search_again, ref_lost
 ========================  ==========================================================
 
 Operating conditions
@@ -116,6 +116,12 @@ it to the band search and set ``search_again``. A range that cannot reach 5.0 GH
 saturations of the fine code, ends in FAIL with ``fail`` set (doc/logic.rst, Sequencer). The
 calibration sets ``cal_settled`` about a millisecond after lock, and ``cal_guard`` flags a
 calibration setting it cannot use and replaces.
+
+If the reference stops for 8 div_clk periods (about 50 ns), ``lock`` is cleared at once and
+the DCO holds its codes. When the reference returns, ``ref_lost`` is set until the flags
+register is written, and the loop acquires again from the held codes, or repeats the band
+search if the loss came during it. A running reference with jitter, a 1 ns phase step or an
+offset of 1000 ppm never sets ``ref_lost``.
 
 .. figure:: img/lock_reset_tt.png
 

@@ -347,6 +347,27 @@ Clock gate over the fanout limit
 Calibration guards on the update path
    The calibration's guards (lag pair, floor, ceiling) and the block's threshold were formed from the registers in the same cycle as the block's end, in front of the sum's compare, the step's add and both clamps. After placement the gain's path missed setup at slow by 3.4 ns, and bounded repair then lengthened the sum's path with a chain of 44 buffers to -4.01 ns (flow bench by hand on the working tree of commit 148c326, routed). The settings, thresholds and both clamped outcomes are now registered, the block's end compares the sum with five thresholds at once, and a block of 0 runs as 1. The RTL against model test matches bit for bit on twelve settings. On the synthesised netlist at slow with ideal clocks and no wires, the gain's worst slack went from 0.38 to 2.44 ns and the sum's is 0.50 ns.
 
+Summed step on the configuration path
+   Holding Kp and Ki as one summed step, so that the code needed a single add, put that add on the path from the register block through the lowered exponent, the gain multiplexer and the shift into the step gate's compare, with +0.10 ns at slow on the synthesised netlist. The filter now holds Kp and Ki in registers of their own and adds them through a carry-save layer in the pair's second cycle (+0.85 to +1.00 ns).
+
+Clock gate wrapped under SYNTHESIS
+   A wrapper that used the clock gate only under ``SYNTHESIS`` and a plain clock otherwise failed the latch test, because ``read_slang`` defines ``SYNTHESIS`` itself and the loop core's file list had no ``pll_clock_gate.sv``. The gate's file is now in every compile list of the loop core, and the latch test reads the kit's Liberty as black boxes as the logic bench does.
+
+Stale snapshot after a window cut short
+   With the counter's synchronizers clocked only near a window's two ends, a start that cut an open window short read synchronizers last clocked at that window's start, and counts of 145 to 193 came out for 128 in the counter's testbench. A start now waits until the synchronizers have had three edges since they were last stopped, and the counter testbench cuts 63 windows short at each corner's delays.
+
+Lock pulse on the watchdog's release
+   The first watchdog cleared its flag as soon as its acknowledge came back, which could be one div_clk period after clk_ref saw the flag and before the lock detector was cleared, so ``lock`` could go high for a few nanoseconds. The acknowledge now waits until clk_ref has seen the flag twice with the lock detector's flag low.
+
+Divider held by the watchdog's flag
+   Holding ACQUIRE's restart for as long as the synchronised flag stood would hold div8 in reset, so div_clk stopped and the watchdog could never release its flag. The sequencer acts on the flag's rising edge alone.
+
+Restarted search taking the old window's count
+   With the reference stopped for 2 µs during the final double window, the window that spanned the gap closed on the cycle of the restarted search's first start, and the search took that count (8334) as its top count and ended in FAIL with ``cal_fail``. The search ignores a count that arrives on the first cycle of its own window, as the lock detector already did.
+
+Two clean searches on different bands
+   The first form of the case search_cut_short compared a search after a cut-short one with a clean search on lock_tt's tuning. Its counts depend on the DCO's phase at each window's start (1811 or 1810 at the top, 1523 or 1522 at the bottom), so two clean searches started at different times ended on bands 57 and 56. The case uses a tuning whose three windows hold whole counts.
+
 Model
 -----
 

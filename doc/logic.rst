@@ -1,7 +1,7 @@
 Loop logic
 ==========
 
-The loop logic turns the bang-bang detector's decisions into the DCO's coarse and fine codes, finds the band at start-up, holds the loop gain and reports lock. The top module is ``pll_top`` in ``rtl/``. Every flip-flop but the frequency counter's Gray counters runs on clk_ref at 156.25 MHz, and the Gray counters run on div_count, the frequency counter's buffered copy of div_clk. One asynchronous active-low reset, ``rst_n``, is released through a two-flop synchronizer on clk_ref, and every output is a flip-flop or a function of flip-flops that is defined while reset is held, with or without a clock.
+The loop logic turns the bang-bang detector's decisions into the DCO's coarse and fine codes, finds the band at start-up, holds the loop gain and reports lock. The top module is ``pll_top`` in ``rtl/``. Every flip-flop but the frequency counter's Gray counters and the reference watchdog's div_clk side runs on clk_ref at 156.25 MHz, and those run on div_count, the frequency counter's buffered copy of div_clk. One asynchronous active-low reset, ``rst_n``, is released through a two-flop synchronizer on clk_ref, and every output is a flip-flop or a function of flip-flops that is defined while reset is held, with or without a clock.
 
 ========================  ==================================================================
 Module                    Function
@@ -19,6 +19,7 @@ Module                    Function
 ``pll_sigma_delta``       first-order ΣΔ with LFSR dither, thermometer and binary outputs
 ``pll_lfsr``              dither source
 ``pll_reset_sync``        reset synchronizer
+``pll_ref_watchdog``      loss of the reference, seen from div_count
 ``pll_clock_gate``        latch-based clock gate, the kit's sg13g2_lgcp_1 in synthesis
 ``pll_logic_cosim``       loop core wrapper for d_cosim and the transistor loop's coupling
 ========================  ==================================================================
@@ -48,10 +49,28 @@ div8's reset ``div_rst`` is high in RESET and BIAS_WAIT and for the first 4 cycl
 
 In ACQUIRE, 64 consecutive updates with ``fine_sat`` move the coarse code one band towards the rail that the fine code holds and restart ACQUIRE with the integrator at ``255 - band_lsb`` or ``band_lsb``, where the frequency of the rail was. A third saturation, or one at coarse 0 or 127, ends in FAIL with ``sat_fail``. A DCO more than about two bands beyond the fine range slips cycles, so its decisions alternate in runs shorter than 64 updates and this rule does not see it. The lock detector's count does. Two full counts in a row more than two bands from the target, in ACQUIRE or in TRACK, start a new band search and set ``search_again`` (bit 2 of 0x35), which is cleared only in RESET. The new search also clears the count of re-searches.
 
+Loss of the reference
+~~~~~~~~~~~~~~~~~~~~~
+
+Every register but the Gray counters and the watchdog's div_clk side runs on clk_ref, so the logic stops with the reference. ``pll_ref_watchdog`` watches a flip-flop that toggles on every reference edge through a two-flop synchronizer on div_count. On the eighth div_clk period in a row with no change (about 50 ns) it sets its flag ``lost``, which clears ``lock`` through one gate with no reference edge. The codes hold, so the DCO runs on in holdover at the held coarse and fine codes. A running reference changes the bit at least every third sample over the DCO's whole range, so jitter, a 1 ns phase step and an offset of 1000 ppm never set the flag. In RESET, BIAS_WAIT and the first 4 cycles of an entry to ACQUIRE, div_clk is held and the watchdog cannot fire.
+
+When the reference returns, the flag reaches clk_ref through a two-flop synchronizer and sets ``ref_lost`` (bit 3 of 0x35), which stays set until 0x35 is written. Its rising edge is one cycle that the sequencer acts on:
+
+=============  ==============================================================================
+State at loss  Action when the reference returns
+=============  ==============================================================================
+ACQUIRE        ACQUIRE again from the held coarse and fine codes, div8 restarted, calibrated
+TRACK          gain kept, no band search
+BAND_SEARCH    the search starts again from its first trial, because the held code may be a
+               trial at a rail and the gap spoils the open window's count
+=============  ==============================================================================
+
+The flag clears only after clk_ref has acknowledged it with the lock detector's own flag low, through a four-phase handshake, so ``lock`` cannot pulse high on release. The sequencer acts on the edge of the synchronised flag, not its level, because holding ACQUIRE's restart for as long as the flag stands would hold div8 in reset and div_clk with it, and the watchdog could then never release.
+
 Frequency counter
 -----------------
 
-A 12-bit Gray counter counts rising edges of div_count, and a copy takes its value on every falling edge. Both copies, the div8 state pins st0 to st3 and the tspc output pass two-flop synchronizers into clk_ref. The sampled Johnson state gives the place in the div_clk cycle, and the copy is picked by it:
+A 10-bit Gray counter counts rising edges of div_count, and a copy takes its value on every falling edge. Both copies, the div8 state pins st0 to st3 and the tspc output pass two-flop synchronizers into clk_ref. The sampled Johnson state gives the place in the div_clk cycle, and the copy is picked by it:
 
 =================  ==========================  =====================================
 Johnson index      Copy                        Last update of that copy
@@ -65,7 +84,7 @@ div_clk rises between index 3 and 4 and falls between 7 and 0, so a copy that th
 
 The tspc level and the Johnson state are read at the same edge. The state follows a rising tspc edge by div8's delay from its clock to st0 to st3 (246 to 301 ps at tt on transistors), and the tspc output reaches the counter as tspc_count, through a tap of five kit buffers in ``pll`` with about the same delay (279 ps at tt, document "Feedback divider", section Counter tap). A reference edge between the tap's edge and the state pin's edge reads the level and the state of two different moments, which is two DCO/2 periods off. A window count is therefore within one count of the periods counted by the environment, and within two when one of its snapshots falls in that gap. The four state pins differ among themselves (by 54 ps at tt and 76 ps at slow), so no single tap meets all of them, and the bench's case johnson_wrap, run with each corner's measured delays, still reads two counts off in 4, 30 and 2 of 400 windows at tt, slow and fast. The case's reference walks about 15 ps a window, so every gap wider than that adds its crossings in full, which is why slow, with the widest spread, gives the most. With the same state delays and 20 ps on the tspc pin, as without the tap, the tt case gave 39.
 
-The counter serves the band search in BAND_SEARCH and the lock detector in ACQUIRE and TRACK. A start from either takes a new snapshot and restarts the window. The Gray counters and their synchronizers run on every edge of their clocks and must never be held by an enable or a clock gate, in any state. A snapshot taken across a hold reads the periods of the whole hold as one window, and a count of 6656 for 1664 would send a locked loop to BAND_SEARCH.
+The counter serves the band search in BAND_SEARCH and the lock detector in ACQUIRE and TRACK. A start from either takes a new snapshot and restarts the window. The Gray counters run on every edge of div_count and are never held by an enable or a clock gate, in any state, because a snapshot taken across a hold reads the periods of the whole hold as one window, and a count of 6656 for 1664 would send a locked loop to BAND_SEARCH. The synchronizers, the window flags and the start and count registers are clocked only while no window is open, through a pending start and over the last four cycles of a window, so every snapshot follows at least three synchronizer edges and none reads a stale copy. A start that cuts an open window short waits for those three edges before its snapshot, so its count ends up to three cycles later, while back-to-back windows in TRACK and starts from an idle counter keep their timing. The Gray counters wrap at 16 384 DCO/2 periods, which a window of up to 511 cycles reaches only above 10 GHz.
 
 Band search
 -----------
@@ -268,7 +287,7 @@ The results are from one run of the logic bench (``SIGNOFF_DIR=<folder> python3 
 Registers
 ---------
 
-The port is synchronous to clk_ref: ``reg_we`` writes ``reg_wdata`` to ``reg_addr`` on a rising edge, and ``reg_rdata`` shows the register at ``reg_addr`` one cycle later. Addresses 0x00 to 0x24 are read and write, 0x30 to 0x35 are read-only status, and every other address reads 0. Exponents are two's complement in bits 3 to 0. The reset values are the product's defaults, and the model bench reads the tracking gains and the calibration settings from them.
+The port is synchronous to clk_ref: ``reg_we`` writes ``reg_wdata`` to ``reg_addr`` on a rising edge, and ``reg_rdata`` shows the register at ``reg_addr`` one cycle later. Addresses 0x00 to 0x24 are read and write, 0x30 to 0x35 are read-only status, and every other address reads 0. Each register stores only the bits of its field, and the other bits read as 0. A write to 0x35 clears ``ref_lost``. Exponents are two's complement in bits 3 to 0. The reset values are the product's defaults, and the model bench reads the tracking gains and the calibration settings from them.
 
 =======  ===================  =======  ===============================================================
 Address  Name                 Reset    Function
@@ -320,7 +339,7 @@ Address  Name                 Reset    Function
 0x32     cal_kp               read     calibrated tracking Kp mantissa
 0x33     fine                 read     fine code
 0x34     progress             read     bits 1 to 0 re-searches, 2 track, 3 pull
-0x35     flags                read     bit 0 cal_settled, 1 cal_guard, 2 search_again
+0x35     flags                read     bit 0 cal_settled, 1 cal_guard, 2 search_again, 3 ref_lost
 =======  ===================  =======  ===============================================================
 
 The trims are products of the register block only: ``itail_trim`` resets to 00, which the bias block must accept at every corner, and ``pd_trim`` to mid-code.
