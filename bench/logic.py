@@ -422,20 +422,20 @@ def main():
         bench.crashed = True
         bench.record("registers", False, "no result: %s" % str(error).splitlines()[0])
 
-    # the band search's multicycle operands held up to each capture, over random searches
+    # the band search against its previous revision, over random searches
     try:
         image = compile_image(folder, "pll_band_search_match_tb",
                               [ROOT / "tests" / "rtl" / "pll_band_search_match_tb.sv",
                                ROOT / "tests" / "cases" / "rtl_reference" / "pll_band_search_reference.sv"] + RTL,
                               "pll_band_search_match_tb")
         found = figures(run(["vvp", "-n", image, "+searches=600", "+seed=7"], folder))
-        bench.record("search_multicycle_operands",
-                     found["hold_failures"] == 0 and found["hold_checks"] >= 1000 and found["searches"] >= 600,
-                     "%d captures over %d searches, %d with an operand changed" % (
-                         found["hold_checks"], found["searches"], found["hold_failures"]))
+        bench.record("search_matches_previous",
+                     found["failures"] == 0 and found["searches"] >= 600 and found["restarts"] >= 50,
+                     "%d searches, %d restarted, %d failures" % (
+                         found["searches"], found["restarts"], found["failures"]))
     except (BenchError, KeyError) as error:
         bench.crashed = True
-        bench.record("search_multicycle_operands", False, "no result: %s" % str(error).splitlines()[0])
+        bench.record("search_matches_previous", False, "no result: %s" % str(error).splitlines()[0])
 
     # the cosimulation wrapper's codes for a fixed decision sequence, against the recorded revision
     try:

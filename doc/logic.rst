@@ -78,25 +78,23 @@ Band search
 4. A preset more than half of ``band_lsb`` from 128 moves the band by one and the preset by ``band_lsb``, so the band is the nearest to 5.0 GHz within the counts' error and the fine code starts within a few LSB of it.
 5. A count of zero (dead oscillator), a range whose top count is not above its bottom count, or a band at coarse 0 or 127 whose double-window count misses the target by more than ``rail_tolerance`` counts in either direction (a signed comparison of ``2 N0 - count``), ends the search with ``cal_fail``.
 
-Each code step is followed by ``settle`` cycles before its window. The search returns to IDLE in any sequencer state but BAND_SEARCH, and a ``start`` while it runs begins again at the first trial. A window that ends in the first cycle of the search's own window is left over from a restart or from the lock detector, and its count is not taken. With the reset values the search takes 465 cycles from ``start`` to ``done`` (2.98 µs), 2 × (8 + 104) + (8 + 208) of them in settling and windows.
+Each code step is followed by ``settle`` cycles before its window. The search returns to IDLE in any sequencer state but BAND_SEARCH, and a ``start`` while it runs begins again at the first trial. A window that ends in the first cycle of the search's own window is left over from a restart or from the lock detector, and its count is not taken. With the reset values the search takes 494 cycles from ``start`` to ``done`` (3.16 µs), 2 × (8 + 104) + (8 + 208) of them in settling and windows.
 
-The arithmetic is spread so that no path between two registers holds more than one carry chain of about 12 bits, or one 24-bit add with its clamp, in a clk_ref cycle. The squares of N0 and of the top count are formed by shift and add, one bit a cycle, while the top and bottom windows are counted, and so are ``254 (top² - N0²)``, ``512 + N0 fine_per_count`` and the rail limits ``2 N0 ± rail_tolerance``. The products that need the bottom count cannot wait for a window, because they set the final band, so they run on three multicycle paths whose operands are held by the search and by the counter, which starts no window until the search asks for one:
+Every product of the search runs on one serial unit, one multiplier bit a cycle, so that no path between two registers holds more than one carry chain of about 18 bits in a clk_ref cycle and none is a multicycle path. A squarer forms the square of a 13-bit operand one bit a cycle, least significant bit first. While the bottom window is counted it forms N0² and top², and serial subtractors form ``254 (top² - N0²)`` from their bits, in 86 cycles. After the bottom count the bits of bottom² are taken, one cycle late, by two shift-and-add rows at once. The numerator row adds ``254 (top² - N0²)`` for each bit of bottom², and the denominator row adds N0² for each bit of ``top² - bottom²``, which a serial subtractor forms from the same bits and top². The same pass finds an empty range. Each row adds in two halves, the upper half formed for both incoming carries.
 
-==============  =======================================================  =====================================  ======
-Path            Operands                                                 Results                                Cycles
-==============  =======================================================  =====================================  ======
-bottom square   counter ``count``, ``top_squared``                       ``bottom_squared``,                    3
-                                                                         ``bottom_difference``,
-                                                                         ``range_empty``
-product         ``scaled``, ``positive``, ``bottom_squared``,            ``remainder``, ``divisor``             3
-                ``bottom_difference``, ``target_squared``
-preset          counter ``count``, ``target_scaled``,                    ``integ``, ``band_up_held``,           3
-                ``fine_per_count_held``, ``band_lsb_held``               ``band_down_held``
-==============  =======================================================  =====================================  ======
+==================  ====  =============================================================================
+Register            Bits  Contents
+==================  ====  =============================================================================
+``target_squared``  26    N0², then ``2 N0 - count`` for the preset
+``scaled``          34    ``254 (top² - N0²)``
+``numerator``       61    the top count, then ``254 (top² - N0²) bottom²``, then remainder and quotient
+``denominator``     52    top², then ``(top² - bottom²) N0²``, then the preset
+``square_partial``  13    the squarer's partial sum
+==================  ====  =============================================================================
 
-A restoring divider then gives one quotient bit a cycle for eight cycles, with the remainder compared and subtracted in 10-bit sections whose carries are selected. Bit 8 of the quotient is not formed, because a quotient of 256 or more sets every lower bit and gives band 127 as before. The preset is formed from the upper 19 bits of its 32-bit value, which wrap as the 32-bit value does. A window too short for the arithmetic (``settle`` and ``window`` under about 20 cycles together) makes the search wait for it. The search takes ``target_count``, ``fine_per_count``, ``band_lsb`` and ``rail_tolerance`` when it starts, so a write to them during a search acts from the next search.
+A restoring divider then gives one quotient bit a cycle for nine cycles, with the remainder compared and subtracted in 9-bit sections whose carries are selected. The first bit only marks a quotient of 256 or more, which gives band 127. The preset's product ``(2 N0 - count) fine_per_count`` runs on the denominator row for eight cycles after the final count, starting from 1024. It is formed modulo 2^19 as the upper 19 bits of the 32-bit preset, which wrap as the 32-bit value does. The serial products take 29 cycles more per search than the previous revision's single-cycle products (0.19 µs). A bottom window shorter than the work on the top count (``window`` under about 86 cycles) makes the search wait for it. The search takes ``target_count``, ``fine_per_count``, ``band_lsb`` and ``rail_tolerance`` when it starts, so a write to them during a search acts from the next search.
 
-``tests/rtl/pll_band_search_match_tb.sv`` runs the search beside its previous revision (``tests/cases/rtl_reference``) on random counts and settings, each with a counter of the product's timing, and compares the band and window of every count, the final band, the fine preset and ``cal_fail``. One search in eight is first started alone and started again, with the previous revision, up to three windows later. At a rail the previous revision compared through unsigned casts, so there ``cal_fail`` is checked against the signed rule instead. The testbench also checks that the operands of each multicycle path stay unchanged over the three cycles up to its capture.
+``tests/rtl/pll_band_search_match_tb.sv`` runs the search beside its previous revision (``tests/cases/rtl_reference``) on random counts and settings, each with a counter of the product's timing, and compares the band and window of every count, the final band, the fine preset and ``cal_fail``. One search in eight is first started alone and started again, with the previous revision, up to three windows later. At a rail the previous revision compared through unsigned casts, so there ``cal_fail`` is checked against the signed rule instead. A search that did not wait for its bottom window may take at most 29 cycles more than the previous revision.
 
 Gears
 -----
@@ -560,8 +558,8 @@ registers                        reset values, two patterns, read-only status an
                                  unused addresses, trims and enable
 reset_unknowns                   no x or z on any output from reset without a clock,       3225 checks, 0 failed
                                  through 3000 cycles, and after a reset between edges
-search_multicycle_operands       operands of the search's three-cycle paths held for the   1535 captures over 601 searches, 0
-                                 cycles the SDC allows                                     changed
+search_matches_previous          600 random searches against the previous revision,        601 searches, 74 restarted,
+                                 equal results and at most 29 cycles longer                0 failures
 cosim_sequence                   wrapper codes for a fixed decision sequence against       1200 cycles, 0 differ
                                  ``tests/cases/logic/cosim_sequence.txt``
 top_skip_matches_wrapper         ``pll_top`` with the search skipped and the wrapper's     1500 cycles, 0 differ

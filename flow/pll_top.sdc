@@ -65,21 +65,3 @@ set_false_path -hold -from [get_clocks div_clk] -to [get_clocks clk_ref]
 # most one count in the first window, which the band search's settle time covers.
 set_max_delay 6.4 -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks div_clk]
 set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks div_clk]
-
-# band search multicycle paths
-# The bottom count's square, its products and the fine preset each have three reference cycles.
-# The search's state machine holds their operands over those cycles: its own registers, and the
-# counter's count, which changes only at the end of a window that the search starts. The hold
-# check stays at the launching edge.
-set bottom_sources  [get_cells {counter.count?* search.top_squared*}]
-set bottom_results  [get_cells {search.bottom_squared* search.bottom_difference* search.range_empty*}]
-set product_sources [get_cells {search.positive* search.scaled* search.bottom_squared* search.bottom_difference* search.target_squared*}]
-set product_results [get_cells {search.remainder* search.divisor*}]
-set preset_sources  [get_cells {counter.count?* search.target_scaled* search.fine_per_count_held* search.band_lsb_held*}]
-set preset_results  [get_cells {search.integ* search.band_up_held* search.band_down_held*}]
-set_multicycle_path 3 -setup -from $bottom_sources -to $bottom_results
-set_multicycle_path 2 -hold -from $bottom_sources -to $bottom_results
-set_multicycle_path 3 -setup -from $product_sources -to $product_results
-set_multicycle_path 2 -hold -from $product_sources -to $product_results
-set_multicycle_path 3 -setup -from $preset_sources -to $preset_results
-set_multicycle_path 2 -hold -from $preset_sources -to $preset_results

@@ -3,6 +3,10 @@ module pll_band_search_match_tb;
 
   localparam time PERIOD = 6400;
 
+  // the serial products with the bottom count and the fine preset's product, against the previous
+  // revision's single-cycle products
+  localparam int EXTRA_CYCLES = 29;
+
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic        start = 1'b0;
@@ -118,52 +122,6 @@ module pll_band_search_match_tb;
       reference_windows <= reference_windows + 1;
   end
 
-  // operands of each multicycle path, held for the three cycles up to its capturing edge
-  logic [41:0]  bottom_operands, bottom_history [3];
-  logic [119:0] product_operands, product_history [3];
-  logic [50:0]  preset_operands, preset_history [3];
-  int           hold_checks = 0;
-  int           hold_failures = 0;
-
-  assign bottom_operands  = {count, search.top_squared};
-  assign product_operands = {search.positive, search.scaled, search.bottom_squared,
-                             search.bottom_difference, search.target_squared, 7'd0};
-  assign preset_operands  = {count, search.target_scaled, search.fine_per_count_held,
-                             search.band_lsb_held, 1'b0};
-
-  task automatic hold_check(input string path, input bit held);
-    hold_checks++;
-    if (!held) begin
-      hold_failures++;
-      if (hold_failures <= 10)
-        $display("FAIL at %0t ps: %s operands changed within the multicycle path", $time, path);
-    end
-  endtask
-
-  // a capture is the state's exit, checked against the operands of the two edges before it
-  logic [3:0] state_before;
-
-  always @(negedge clk) begin
-    if (rst_n) begin
-      if (state_before == search.SQUARE_BOTTOM && search.state == search.PRODUCT)
-        hold_check("bottom square", bottom_history[0] == bottom_history[1] && bottom_history[1] == bottom_history[2]);
-      if (state_before == search.PRODUCT && search.state != search.PRODUCT && search.state != search.SETTLE)
-        hold_check("product", product_history[0] == product_history[1] && product_history[1] == product_history[2]);
-      if (state_before == search.PRESET && search.state == search.FINISH)
-        hold_check("preset", preset_history[0] == preset_history[1] && preset_history[1] == preset_history[2]);
-    end
-    state_before       <= search.state;
-    bottom_history[2]  <= bottom_history[1];
-    bottom_history[1]  <= bottom_history[0];
-    bottom_history[0]  <= bottom_operands;
-    product_history[2] <= product_history[1];
-    product_history[1] <= product_history[0];
-    product_history[0] <= product_operands;
-    preset_history[2]  <= preset_history[1];
-    preset_history[1]  <= preset_history[0];
-    preset_history[0]  <= preset_operands;
-  end
-
   int failures = 0;
   int searches = 0;
   int rail_searches = 0;
@@ -251,7 +209,7 @@ module pll_band_search_match_tb;
     end else if (fail !== reference_fail) begin
       mismatch($sformatf("fail %b, previous %b", fail, reference_fail));
     end
-    if (!waited && cycles > reference_cycles)
+    if (!waited && cycles > reference_cycles + EXTRA_CYCLES)
       mismatch($sformatf("%0d cycles, previous %0d", cycles, reference_cycles));
   endtask
 
@@ -330,10 +288,8 @@ module pll_band_search_match_tb;
     $display("waited_searches = %0d", waits);
     $display("longer_searches = %0d", longer);
     $display("restarts = %0d", restarts);
-    $display("hold_checks = %0d", hold_checks);
-    $display("hold_failures = %0d", hold_failures);
-    $display("failures = %0d", failures + hold_failures);
-    if ((failures + hold_failures) == 0)
+    $display("failures = %0d", failures);
+    if ((failures) == 0)
       $display("PASS");
     else
       $display("FAIL");
