@@ -51,6 +51,27 @@ module pll_band_search (
   logic [7:0]   fine_per_count_held;
   logic [7:0]   band_lsb_held;
   logic [7:0]   rail_tolerance_held;
+  logic         held_clk;
+
+  // the held settings are clocked on a start alone
+  pll_clock_gate held_gate (
+    .clk       (clk),
+    .enable    (start && !stop),
+    .gated_clk (held_clk)
+  );
+
+  always_ff @(posedge held_clk or negedge rst_n)
+    if (!rst_n) begin
+      target_held         <= '0;
+      fine_per_count_held <= '0;
+      band_lsb_held       <= '0;
+      rail_tolerance_held <= '0;
+    end else begin
+      target_held         <= target;
+      fine_per_count_held <= fine_per_count;
+      band_lsb_held       <= band_lsb;
+      rail_tolerance_held <= rail_tolerance;
+    end
 
   logic         working;
   logic         last_square;
@@ -199,7 +220,7 @@ module pll_band_search (
   // one band further when the preset lies more than half a band from mid-scale
   assign band_up   = (offset_wide > band_upper) && coarse != 7'd0;
   assign band_down = (offset_wide < band_lower) && coarse != 7'd127;
-  assign nearest   = band_up ? offset_wide - band_step : (band_down ? offset_wide + band_step : offset_wide);
+  assign nearest   = offset_wide + (band_up ? ~band_step : (band_down ? band_step : 20'sd0)) + 20'(band_up);
 
   assign preset_integ = (nearest < 0) ? 11'd0 : ((nearest > 20'sd2040) ? 11'd2040 : nearest[10:0]);
 
@@ -210,10 +231,6 @@ module pll_band_search (
   // arithmetic
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      target_held         <= '0;
-      fine_per_count_held <= '0;
-      band_lsb_held       <= '0;
-      rail_tolerance_held <= '0;
       work                <= HALT;
       square_partial      <= '0;
       scaled              <= '0;
@@ -225,10 +242,6 @@ module pll_band_search (
       positive            <= 1'b0;
       saturated           <= 1'b0;
     end else if (start && !stop) begin
-      target_held         <= target;
-      fine_per_count_held <= fine_per_count;
-      band_lsb_held       <= band_lsb;
-      rail_tolerance_held <= rail_tolerance;
       work                <= HALT;
       square_partial      <= '0;
     end else if (state == COUNT && count_done && !measure && trial == TRIAL_TOP) begin

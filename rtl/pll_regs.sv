@@ -119,24 +119,22 @@ module pll_regs (
 
   logic [7:0] value [WRITABLE];
 
-  // the array is clocked on a write alone, and rdata stays on the free clock
-  logic value_clk;
+  // Each register has its own clock gate, opened by its write decode, so that no register needs a
+  // hold multiplexer. rdata stays on the free clock.
+  for (genvar k = 0; k < WRITABLE; k++) begin : registers
+    logic write_clk;
 
-  pll_clock_gate value_gate (
-    .clk       (clk),
-    .enable    (we),
-    .gated_clk (value_clk)
-  );
+    pll_clock_gate write_gate (
+      .clk       (clk),
+      .enable    (we && addr == 6'(k)),
+      .gated_clk (write_clk)
+    );
 
-  always_ff @(posedge value_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      for (int k = 0; k < WRITABLE; k++)
+    always_ff @(posedge write_clk or negedge rst_n)
+      if (!rst_n)
         value[k] <= reset_value(k) & field_mask(k);
-    end else if (we) begin
-      for (int k = 0; k < WRITABLE; k++)
-        if (addr == 6'(k))
-          value[k] <= wdata & field_mask(k);
-    end
+      else
+        value[k] <= wdata & field_mask(k);
   end
 
   // ref_lost stays set until the flags byte is written

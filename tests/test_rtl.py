@@ -196,7 +196,7 @@ def test_band_search_matches_previous_revision(tmp_path):
     # revision's unsigned comparison differs, and searches started again while running; the serial
     # products may take 29 cycles more than the previous revision's single-cycle ones
     log = compile_and_run("pll_band_search_match_tb", [ROOT / "tests/rtl/pll_band_search_match_tb.sv",
-                                                       RTL / "pll_band_search.sv",
+                                                       RTL / "pll_band_search.sv", RTL / "pll_clock_gate.sv",
                                                        REFERENCE / "pll_band_search_reference.sv"], tmp_path)
     figures = {name: float(value) for name, value in FIGURE.findall(log)}
     assert figures["searches"] >= 400 and figures["rail_searches"] >= 50, log
