@@ -119,7 +119,7 @@ The ramp stops at the first stage whose Kp is no larger than the calibrated trac
 Loop-gain calibration
 ---------------------
 
-In TRACK, unless ``cal_freeze`` is set, the calibration compares each decision with the one ``cal_lag_a`` decisions before it and with the one ``cal_lag_b`` decisions before it. Each comparison counts +1 when the two decisions are equal and -1 when not, and the calibration sums the first count less the second over a block of 2^``cal_block`` decisions. With ``cal_lag_b`` at 0 the second count is left out, and the sum is the correlation at ``cal_lag_a`` alone. A sum above ``cal_target``/128 of the block means the loop is too slow and raises the tracking Kp mantissa by a sixteenth, otherwise it is lowered by a sixteenth (at least a sixteenth of a mantissa LSB). The mantissa starts at ``kp_trk_m`` on every restart of the loop core and keeps its value across a loss of lock. The tracking Ki mantissa follows it when ``ki_follow`` is set, so Kp/Ki stays at 64 with the reset exponents of 0 and -6.
+In TRACK, unless ``cal_freeze`` is set, the calibration compares each decision with the one ``cal_lag_a`` decisions before it and with the one ``cal_lag_b`` decisions before it. Each comparison counts +1 when the two decisions are equal and -1 when not, and the calibration sums the first count less the second over a block of 2^``cal_block`` decisions. With ``cal_lag_b`` at 0 the second count is left out, and the sum is the correlation at ``cal_lag_a`` alone. A sum above ``cal_target``/128 of the block means the loop is too slow and raises the tracking Kp mantissa by a sixteenth, otherwise it is lowered by a sixteenth (at least a sixteenth of a mantissa LSB). Once ``cal_settled`` is set, the step falls to a 128th of the gain on blocks of 2^14 or longer, with the same least step, so that the settled gain holds near its steady value (section Settled flag). The mantissa starts at ``kp_trk_m`` on every restart of the loop core and keeps its value across a loss of lock. The tracking Ki mantissa follows it when ``ki_follow`` is set, so Kp/Ki stays at 64 with the reset exponents of 0 and -6.
 
 The mantissa stays within ``cal_kp_min`` and ``cal_kp_max``. ``cal_limit`` is set by a block whose step would have passed a bound and was held at it, and cleared by the next block whose step ends within the bounds and by a restart. A step that lands exactly on a bound does not set it.
 
@@ -136,6 +136,10 @@ Settled flag
 ~~~~~~~~~~~~
 
 ``cal_settled`` (bit 0 of 0x35) is set when the direction of the calibration's steps has reversed four times since the last restart, and a restart clears it. Far from its steady gain the calibration steps the same way in every block, so the first reversal marks the crossing of the steady gain and the later ones come from the noise of each block about it. A calibration that keeps pushing against a bound does not reverse and never settles. From reset with the reset values the mantissa starts within a few steps of its steady gain. In the model bench's Python loop (``signoff sim signoff/pll.toml model --corner C`` on the RTL of this section, four seeds a corner, model) the flag was set after 6 to 15 blocks at tt and at slow (0.63 to 1.57 ms) and after 6 to 17 blocks at fast (1.78 ms), and the bench prints these counts with the calibrated mantissas. Lock is flagged within 10 µs, so the flag follows lock by about a millisecond, while the gain moves within a few steps of its start.
+
+Once the flag is set the step is a 128th of the gain on blocks of 2^14 or longer, one bit coarser for each bit the block is shorter (a sixteenth at 2^11 and below), and a sixteenth again after 16 steps in one direction until the next turn. With sixteenths the settled mantissa wandered by about ±20% about its mean at tt (33 to 51 over 8 seeds), and a slow-like part frozen at its low tail gave 1.35 MHz. In runs of ``budget.PhaseLoop`` on the tt figures of the model bench (8 seeds of 8 million cycles, 51 ms, with the settled step alone, model) the mantissa held within ±9.4% of its mean of 41.5 from ten blocks after the flag, with a standard deviation of 3.0%, against ±13.6% and 4.2% with a 64th. The flag comes at a turn of the walk of sixteenths, so the gain at that moment still carries its wander, +13.9% at most in those 8 seeds and -16% to +29% in 32 seeds of 600 000 cycles. From there the 128ths bring it back by 0.8% of the gain a block at most, about 2 ms from 25% to 10%.
+
+The coarser step on short blocks is there because a short block decides far less surely. On blocks of 2^10 the flag was set at 0.29 of the nominal gain in the case calibration_from_low, where about 70% of the blocks step upward, and with a 128th the mantissa stayed at 13 of 44.75 after 400 µs. The run of 16 steps covers a flag set far from the steady gain on long blocks, where the steps then go one way.
 
 Guards
 ~~~~~~
@@ -154,11 +158,13 @@ Value written                                                Value used
 ``cal_block`` of 0                                           blocks of 2 decisions
 ===========================================================  ==============================
 
-A lag pair out of order or equal falls back to the reset pair, because neither a single lag nor the pair as written holds the reset target. A start outside the bounds is only pulled in on the next restart, and a mantissa left beyond a bound written in TRACK is pulled in at the next block's end. A write to ``cal_block`` that makes the block shorter than the decisions already counted ends the block at once, so the block counter never runs on to its 16-bit wrap.
+A lag pair out of order or equal falls back to the reset pair, because neither a single lag nor the pair as written holds the reset target. A start outside the bounds is only pulled in on the next restart, and a mantissa left beyond a bound written in TRACK is pulled in at the next block's end. A write to ``cal_block`` that makes the block shorter than the decisions already counted ends the block at once, so the block counter never runs on to its 15-bit wrap.
 
-The usable settings, the block's length and its thresholds are registered, so a write takes effect one cycle later. The block's end compares the sum so far with the threshold less each of the five products a decision can add (-2 to 2), and the decision's product picks one. Both outcomes of the step, raised and lowered and each clamped to the bounds, are registered from the gain of the cycle before, and the block's end only picks one. A block of one decision would end before those outcomes follow the last step, which is why a ``cal_block`` of 0 runs as 1. With the guards and clamps in one cycle, the gain's path missed setup at slow by 3.4 ns after placement (Design failures, Loop logic).
+The usable settings, the block's length and its thresholds are registered, so a write takes effect one cycle later. These registers are clocked only on an edge where a usable value differs from the one in use. The target is held as the largest sum that is not above ``cal_target``/128 of the block, which needs 17 bits at blocks of 2^15, and the block's end compares the sum so far with that threshold less each of the five products a decision can add (-2 to 2), so the decision's product picks one of five compares. Both outcomes of the step, raised and lowered and each clamped to the bounds, are registered on the edge after the gain, the settled flag or the settings change, and the block's end only picks one. A block of one decision would end before those outcomes follow the last step, which is why a ``cal_block`` of 0 runs as 1. With the guards and clamps in one cycle, the gain's path missed setup at slow by 3.4 ns after placement (Design failures, Loop logic).
 
-``tests/rtl/pll_gain_cal_tb.sv`` runs ``pll_gain_cal`` on a recorded decision sequence with a hold and a restart in mid-block, and pytest compares its gain, ``cal_limit``, ``cal_settled`` and ``cal_guard`` after every decision with the model's calibration for twelve settings, among them a single lag, the ends of the fields and each guarded case. Two further tests check a landing on the ceiling without ``cal_limit`` and the settled flag after four reversals.
+A block whose end falls on the edge after a settings change waits one edge, and the decision of that edge is not counted. Its compare and its clamps then come from the same settings, where otherwise the new thresholds would meet outcomes clamped to the old bounds. Without a write the block ends are those of the model, cycle for cycle.
+
+``tests/rtl/pll_gain_cal_tb.sv`` runs ``pll_gain_cal`` on a recorded decision sequence with a hold and a restart in mid-block, and pytest compares its gain, ``cal_limit``, ``cal_settled`` and ``cal_guard`` after every decision with the model's calibration for twelve settings, among them a single lag, the ends of the fields and each guarded case. Two further tests check a landing on the ceiling without ``cal_limit`` and the settled flag after four reversals. The random sequences settle within their first blocks, so they also check the settled step.
 
 Logic bench cases
 ~~~~~~~~~~~~~~~~~
@@ -640,6 +646,13 @@ Registers that keep their value in TRACK run on clock gates. ``pll_clock_gate`` 
 Gate                         Flip-flops  Clock enabled
 ===========================  ==========  ===========================================================
 ``search_gate``              463         in RESET, BIAS_WAIT and BAND_SEARCH
+``gain_cal.settings_gate``   125         on an edge where a usable setting differs from the one held
+``gain_cal.outcome_gate``    26          on the edge after a restart, a block's end or a settings change
+``gain_cal.step_gate``       23          on a restart and at a block's end
+``gain_cal.shift_gate``      4           on a restart, at a block's end and on a settings change
+``gain_cal.sum_gate``        12          on a carry or borrow out of the sum's low 5 bits, and on a clear
+``gain_cal.position_gate``   11          on a carry out of the position's low 4 bits, and on a clear
+``gain_cal.history_gate``    9           while ``cal_lag_a`` in use is above 6
 ``sequencer_gate``           52          outside TRACK, on ``lost`` or ``far``, or with ``enable`` low
 ``regs.value_gate``          296         on ``reg_we``
 ``counter.ends_gate``        32          on ``measure`` and on the last cycle of a window
@@ -647,7 +660,7 @@ Gate                         Flip-flops  Clock enabled
 ``lock_detect.judge_gate``   60          on ``clear`` and from a count to the end of its judgement
 ===========================  ==========  ===========================================================
 
-The search's gate stays open in RESET and BIAS_WAIT so that a search cut short by a disable runs on towards IDLE while BIAS_WAIT lasts (``bias_wait`` cycles, 78 at reset). A search cut short more than that before its end and followed by ``skip_search`` into ACQUIRE stays frozen behind its gate, and at the next BAND_SEARCH it runs on from there and does not see its start (listed, search_gate_frozen). In TRACK the sequencer only waits for a loss of lock, a count far off or a disable. The register block's array of configuration values takes a clock only on a write, while ``reg_rdata`` stays on the free clock. The counter's ``start`` is clocked on a window's start and its ``count`` on the window's last cycle. The lock detector's window and target copies are clocked when the loop core is restarted, and the datapath of its count judgement (error, step counter, shift-and-add product) from a count's done pulse to the end of the judgement, 11 cycles in each window of 104. Apart from that case, every gated register's next value equals its present value whenever its gate is closed, so the gates change no result. The changed blocks were run against their ungated versions for 400 000 cycles of random inputs, in a testbench run by hand that the project does not keep, with no difference in any output or register value.
+The search's gate stays open in RESET and BIAS_WAIT so that a search cut short by a disable runs on towards IDLE while BIAS_WAIT lasts (``bias_wait`` cycles, 78 at reset). A search cut short more than that before its end and followed by ``skip_search`` into ACQUIRE stays frozen behind its gate, and at the next BAND_SEARCH it runs on from there and does not see its start (listed, search_gate_frozen). In TRACK the sequencer only waits for a loss of lock, a count far off or a disable. The register block's array of configuration values takes a clock only on a write, while ``reg_rdata`` stays on the free clock. The counter's ``start`` is clocked on a window's start and its ``count`` on the window's last cycle. In TRACK the calibration clocks 16 flip-flops on every edge: the first 6 places of the decision history, the low parts of its block sum and position, and the flag that refreshes its outcomes. The history's places 7 to 15 are read only by lags above 6, so after a write that raises the longer lag above 6 the first products of the new lag read places that stopped shifting, up to 15 decisions of one block. The lock detector's window and target copies are clocked when the loop core is restarted, and the datapath of its count judgement (error, step counter, shift-and-add product) from a count's done pulse to the end of the judgement, 11 cycles in each window of 104. Apart from that case and the calibration's history, every gated register's next value equals its present value whenever its gate is closed, so the gates change no result. The calibration was run against its previous revision (with its settled step set to a sixteenth) for 400 000 cycles of random decisions, holds and restarts at lags 6 and 2 and at lags 11 and 3, with no difference in the gain or any output, and with random writes every 200 cycles the first difference came on each of three seeds at a block end that waited for its outcomes. The changed blocks were run against their ungated versions for 400 000 cycles of random inputs, in a testbench run by hand that the project does not keep, with no difference in any output or register value.
 
 The frequency counter's Gray counters, synchronizers and window counter (``remaining``, ``busy``, ``done``) are never gated. The lock detector runs its windows back to back in ACQUIRE and TRACK, so a gate on the window counter would stay open.
 

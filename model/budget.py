@@ -80,8 +80,15 @@ RESET_LAGS = (RESET[ADDRESS["cal_lag"]] & 15, RESET[ADDRESS["cal_lag"]] >> 4)
 # less its correlation with the one lag_b edges before (none with lag_b at 0).
 # lag_a lies beyond the loop's latency of four edges, where the correlation falls with Kp, and
 # the short lag_b takes out the DCO's flicker, which lifts every short lag alike.
+# Once settled, the step falls to a 128th of the gain, so that the settled gain holds near its
+# mean instead of wandering by about a fifth with the sixteenths, unless the last RUN_STEPS steps
+# all went one way.
 class Calibration:
     REVERSALS = 4
+    STEP_SHIFT = 4
+    SETTLED_SHIFT = 7
+    FULL_BLOCK = 14
+    RUN_STEPS = 16
 
     def __init__(self, lag_a=None, lag_b=None, target=None, block=None, kp_min=None, kp_max=None):
         written = {"lag_a": RESET_LAGS[0] if lag_a is None else lag_a,
@@ -129,6 +136,17 @@ class Calibration:
         """The calibrated quantity from the decision correlations by lag."""
         value = correlations[self.lag_a]
         return value - correlations[self.lag_b] if self.lag_b else value
+
+    def step(self, gain, settled, run):
+        """The step of a block's end from the gain (mantissa in 1/16), the settled flag and the count
+        of steps in one direction before it."""
+        fine = settled and run != self.RUN_STEPS - 1
+        return max(gain >> (self.fine_shift if fine else self.STEP_SHIFT), 1)
+
+    @property
+    def fine_shift(self):
+        """The settled step's shift, a bit less for each bit the block is shorter than FULL_BLOCK."""
+        return max(self.SETTLED_SHIFT - max(self.FULL_BLOCK - self.block, 0), self.STEP_SHIFT)
 
 
 CALIBRATION = Calibration.from_registers(RESET)
@@ -415,8 +433,10 @@ class PhaseLoop:
         self.limit = np.zeros(copies, dtype=bool)
         self.reversals = np.zeros(copies, dtype=np.int64)
         self.raised = np.zeros(copies, dtype=bool)
+        self.same_way = np.zeros(copies, dtype=np.int64)
         self.stepped = False
         self.settled_at = np.full(copies, -1, dtype=np.int64)
+        self.block_gains, self.block_settled = [], []
 
         # periods of the 256 fine codes of the band, for 32 DCO cycles
         codes = np.arange(FINE_MAX + 1)
@@ -427,7 +447,7 @@ class PhaseLoop:
         other = PhaseLoop.__new__(PhaseLoop)
         other.__dict__.update(self.__dict__)
         for name in ("gain", "integ", "code", "accum", "fine", "first", "phase", "sum", "limit", "reversals",
-                     "raised", "settled_at"):
+                     "raised", "same_way", "settled_at"):
             setattr(other, name, np.repeat(getattr(self, name), times))
         other.pipe = [np.repeat(p, times) for p in self.pipe]
         other.history = [np.repeat(h, times) for h in self.history]
@@ -547,6 +567,7 @@ class PhaseLoop:
             low, high = cal.kp_min << 4, cal.kp_max << 4
             limit, reversals = self.limit.tolist(), self.reversals.tolist()
             raised, stepped, settled_at = self.raised.tolist(), self.stepped, self.settled_at.tolist()
+            run = self.same_way.tolist()
         rows, seen_rows, early_rows = [], [], []
         lanes = range(copies)
         for k in range(size):
@@ -586,7 +607,7 @@ class PhaseLoop:
                 history.insert(0, used)
                 if position >= last:
                     for j in lanes:
-                        change = max(gain[j] >> 4, 1)
+                        change = cal.step(gain[j], reversals[j] >= cal.REVERSALS, run[j])
                         above = (sums[j] + product[j]) * 128 > threshold
                         candidate = gain[j] + change if above else max(gain[j] - change, 0)
                         gain[j] = min(max(candidate, low), high)
@@ -595,8 +616,11 @@ class PhaseLoop:
                             reversals[j] += 1
                             if reversals[j] == cal.REVERSALS:
                                 settled_at[j] = self.cycle + k
+                        run[j] = min(run[j] + 1, cal.RUN_STEPS - 1) if stepped and above == raised[j] else 0
                         raised[j] = above
                     stepped = True
+                    self.block_gains.append(gain[:])
+                    self.block_settled.append([r >= cal.REVERSALS for r in reversals])
                     sums = [0] * copies
                     position = 0
                 else:
@@ -633,6 +657,7 @@ class PhaseLoop:
             self.position = position
             self.limit, self.reversals = np.array(limit, dtype=bool), np.array(reversals, dtype=np.int64)
             self.raised, self.stepped = np.array(raised, dtype=bool), stepped
+            self.same_way = np.array(run, dtype=np.int64)
             self.settled_at = np.array(settled_at, dtype=np.int64)
 
     def start_modulation(self):
@@ -655,7 +680,9 @@ class PhaseLoop:
         self.history.insert(0, used)
         if self.position >= (1 << cal.block) - 1:
             above = (self.sum + product) * 128 > cal.target << cal.block
-            step = np.maximum(self.gain >> 4, 1)
+            fine = (self.reversals >= cal.REVERSALS) & (self.same_way != cal.RUN_STEPS - 1)
+            shift = np.where(fine, cal.fine_shift, cal.STEP_SHIFT)
+            step = np.maximum(self.gain >> shift, 1)
             candidate = np.where(above, self.gain + step, np.maximum(self.gain - step, 0))
             high, low = cal.kp_max << 4, cal.kp_min << 4
             self.gain = np.minimum(np.maximum(candidate, low), high)
@@ -663,13 +690,28 @@ class PhaseLoop:
             turned = (above != self.raised) & (self.reversals < cal.REVERSALS) & self.stepped
             self.reversals = self.reversals + turned
             self.settled_at = np.where(turned & (self.reversals == cal.REVERSALS), cycle, self.settled_at)
+            same = (above == self.raised) & self.stepped
+            self.same_way = np.where(same, np.minimum(self.same_way + 1, cal.RUN_STEPS - 1), 0)
             self.raised = above
             self.stepped = True
+            self.block_gains.append(self.gain.tolist())
+            self.block_settled.append((self.reversals >= cal.REVERSALS).tolist())
             self.sum[:] = 0
             self.position = 0
         else:
             self.sum += product
             self.position += 1
+
+
+def settled_spread(gains, settled):
+    """Mean, least and largest settled mantissa and the largest deviation from the mean (%), over
+    every block end from each copy's cal_settled on. gains and settled hold one row a block end."""
+    gains, settled = np.asarray(gains, dtype=float) / 16, np.asarray(settled, dtype=bool)
+    if gains.shape != settled.shape or not settled.any():
+        raise BudgetError("no block end after cal_settled")
+    values = gains[settled]
+    mean = float(values.mean())
+    return mean, float(values.min()), float(values.max()), 100 * float(np.max(np.abs(values - mean))) / mean
 
 
 def correlation(decisions, lag):
@@ -700,6 +742,7 @@ class Tracking:
         tail = slice(calibration_cycles // 2, None)
         self.kp_m = loop.kp_m.copy()
         self.settled_at = loop.settled_at.copy()
+        self.block_gains, self.block_settled = list(loop.block_gains), list(loop.block_settled)
         self.limit = loop.limit.copy()
         self.error_rms = float(np.sqrt(np.mean((error[tail] - error[tail].mean(axis=0)) ** 2)))
         self.correlation = {lag: correlation(decisions[tail], lag) for lag in range(1, 16)}

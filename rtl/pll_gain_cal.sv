@@ -2,7 +2,11 @@
 module pll_gain_cal #(
   parameter logic [3:0] FALLBACK_LAG_A = 4'd6,
   parameter logic [3:0] FALLBACK_LAG_B = 4'd2,
-  parameter int         REVERSALS      = 4
+  parameter int         REVERSALS      = 4,
+  parameter int         STEP_SHIFT     = 4,
+  parameter int         SETTLED_SHIFT  = 7,
+  parameter int         FULL_BLOCK     = 14,
+  parameter int         RUN_STEPS      = 16
 ) (
   input  logic              clk,
   input  logic              rst_n,
@@ -22,31 +26,55 @@ module pll_gain_cal #(
   output logic              guard
 );
 
-  logic [15:0]        history;
+  logic [14:0]        history;
+  logic               history_clk;
   logic               lags_unusable;
   logic [3:0]         use_a;
   logic [3:0]         use_b;
   logic [7:0]         ceiling;
   logic [7:0]         floor;
   logic [7:0]         start;
+  logic [3:0]         block_used;
+  logic               changed;
+  logic               refresh;
+  logic               ending;
+  logic               settings_clk;
+  logic               outcome_clk;
+  logic               step_clk;
+  logic [3:0]         lag_a_used;
+  logic [3:0]         lag_b_used;
+  logic [7:0]         high;
+  logic [7:0]         low;
+  logic signed [7:0]  target_used;
+  logic [3:0]         size;
+  logic [14:0]        last;
+  logic signed [16:0] bound_low2, bound_low1, bound_zero, bound_high1, bound_high2;
   logic               equal_a;
   logic               equal_b;
   logic signed [2:0]  product;
-  logic signed [17:0] sum;
-  logic [15:0]        position;
-  logic [15:0]        last;
-  logic signed [24:0] bound_low2, bound_low1, bound_zero, bound_high1, bound_high2;
+  logic signed [16:0] sum;
+  logic [4:0]         sum_low;
+  logic signed [11:0] sum_high;
+  logic signed [6:0]  low_next;
+  logic               carry;
+  logic               borrow;
+  logic               sum_clk;
+  logic [14:0]        position;
+  logic [3:0]         position_low;
+  logic [10:0]        position_high;
+  logic               position_clk;
+  logic               clear;
+  logic               counting;
   logic [4:0]         beyond;
   logic               above;
-  logic [3:0]         lag_a_used;
-  logic [3:0]         lag_b_used;
-  logic [12:0]        high;
-  logic [12:0]        low;
   logic [11:0]        gain;
   logic [11:0]        step;
+  logic [3:0]         shift;
+  logic               shift_clk;
+  logic               fine_next;
+  logic [3:0]         same_next;
   logic [12:0]        raised;
   logic [12:0]        lowered;
-  logic [3:0]         block_used;
   logic [11:0]        raised_gain;
   logic [11:0]        lowered_gain;
   logic               raised_held;
@@ -54,46 +82,76 @@ module pll_gain_cal #(
   logic [2:0]         reversals;
   logic               stepped;
   logic               raised_last;
+  logic [3:0]         same_way;
+  logic               fine_step;
+  logic [3:0]         fine_shift;
+  logic [3:0]         settled_shift;
 
   // unusable settings
   // a lag pair out of order, equal or with lag a at 0 runs as the reset pair, because no single
   // lag or other pair holds the reset target
   assign lags_unusable = lag_a == 4'd0 || (lag_b != 4'd0 && lag_b >= lag_a);
-  assign use_a   = lags_unusable ? FALLBACK_LAG_A : lag_a;
-  assign use_b   = lags_unusable ? FALLBACK_LAG_B : lag_b;
-  assign ceiling = kp_max == 8'd0 ? 8'd1 : kp_max;
-  assign floor   = kp_min == 8'd0 ? 8'd1 : (kp_min > ceiling ? ceiling : kp_min);
-  assign start   = kp_start > ceiling ? ceiling : (kp_start < floor ? floor : kp_start);
+  assign use_a      = lags_unusable ? FALLBACK_LAG_A : lag_a;
+  assign use_b      = lags_unusable ? FALLBACK_LAG_B : lag_b;
+  assign ceiling    = kp_max == 8'd0 ? 8'd1 : kp_max;
+  assign floor      = kp_min == 8'd0 ? 8'd1 : (kp_min > ceiling ? ceiling : kp_min);
+  assign start      = kp_start > ceiling ? ceiling : (kp_start < floor ? floor : kp_start);
   assign block_used = block == 4'd0 ? 4'd1 : block;
-  assign guard   = lags_unusable || kp_min == 8'd0 || kp_max == 8'd0 || kp_min > kp_max
-                   || start != kp_start || block == 4'd0;
+  assign guard      = lags_unusable || kp_min == 8'd0 || kp_max == 8'd0 || kp_min > kp_max
+                      || start != kp_start || block == 4'd0;
 
-  // target in 1/128 scaled to the block, less a product of -2 to 2 still to come
-  function automatic logic signed [24:0] threshold(input logic signed [7:0] value, input logic [3:0] size,
+  // target in 1/128 of the block, as the largest sum that is not above it, less a product of -2
+  // to 2 still to come
+  function automatic logic signed [16:0] threshold(input logic signed [7:0] value, input logic [3:0] shift,
                                                    input int product_value);
-    return (25'(value) <<< size) - 25'(product_value * 128);
+    logic signed [22:0] scaled;
+    scaled = (23'(value) <<< shift) >>> 7;
+    return 17'(scaled) - 17'(product_value);
   endfunction
 
-  // the settings are registered to keep the guards and the block's scaling off the update paths,
-  // so a write takes effect one cycle later
-  always_ff @(posedge clk or negedge rst_n) begin
+  // usable settings
+  // They are registered to keep the guards and the block's scaling off the update paths, and
+  // clocked only when a written value differs from the one in use, so a write takes effect one
+  // cycle later.
+  always_comb
+    if (int'(block_used) >= FULL_BLOCK)
+      settled_shift = 4'(SETTLED_SHIFT);
+    else if (int'(block_used) + SETTLED_SHIFT - FULL_BLOCK > STEP_SHIFT)
+      settled_shift = 4'(int'(block_used) + SETTLED_SHIFT - FULL_BLOCK);
+    else
+      settled_shift = 4'(STEP_SHIFT);
+
+  assign changed = use_a != lag_a_used || use_b != lag_b_used || ceiling != high || floor != low
+                   || target != target_used || block_used != size;
+
+  pll_clock_gate settings_gate (
+    .clk       (clk),
+    .enable    (changed),
+    .gated_clk (settings_clk)
+  );
+
+  always_ff @(posedge settings_clk or negedge rst_n) begin
     if (!rst_n) begin
-      lag_a_used <= FALLBACK_LAG_A;
-      lag_b_used <= FALLBACK_LAG_B;
-      high       <= 13'h0FF0;
-      low        <= 13'h0010;
-      last        <= '0;
+      lag_a_used  <= FALLBACK_LAG_A;
+      lag_b_used  <= FALLBACK_LAG_B;
+      high        <= 8'hFF;
+      low         <= 8'h01;
+      target_used <= '0;
+      size        <= '0;
+      fine_shift  <= 4'(STEP_SHIFT);
       bound_low2  <= '0;
       bound_low1  <= '0;
       bound_zero  <= '0;
       bound_high1 <= '0;
       bound_high2 <= '0;
     end else begin
-      lag_a_used <= use_a;
-      lag_b_used <= use_b;
-      high       <= 13'({ceiling, 4'd0});
-      low        <= 13'({floor, 4'd0});
-      last        <= (16'd1 << block_used) - 16'd1;
+      lag_a_used  <= use_a;
+      lag_b_used  <= use_b;
+      high        <= ceiling;
+      low         <= floor;
+      target_used <= target;
+      size        <= block_used;
+      fine_shift  <= settled_shift;
       bound_low2  <= threshold(target, block_used, -2);
       bound_low1  <= threshold(target, block_used, -1);
       bound_zero  <= threshold(target, block_used, 0);
@@ -102,6 +160,8 @@ module pll_gain_cal #(
     end
   end
 
+  assign last = (15'd1 << size) - 15'd1;
+
   // +1 when the decision equals the one lag a before it, less the same at lag b unless lag b is 0
   assign equal_a = !(early ^ history[lag_a_used - 4'd1]);
   assign equal_b = !(early ^ history[lag_b_used - 4'd1]);
@@ -109,77 +169,196 @@ module pll_gain_cal #(
 
   // the block's sum with this product above the target, as five compares of the sum so far
   // picked by the product
-  assign beyond = {(25'(sum) <<< 7) > bound_high2, (25'(sum) <<< 7) > bound_high1, (25'(sum) <<< 7) > bound_zero,
-                   (25'(sum) <<< 7) > bound_low1, (25'(sum) <<< 7) > bound_low2};
+  assign beyond = {sum > bound_high2, sum > bound_high1, sum > bound_zero, sum > bound_low1, sum > bound_low2};
 
   assign above = product == -3'sd2 ? beyond[0] : product == -3'sd1 ? beyond[1] : product == 3'sd0 ? beyond[2]
                  : product == 3'sd1 ? beyond[3] : beyond[4];
 
-  // both outcomes in steps of a sixteenth of the gain, and at least a sixteenth of a mantissa lsb
-  // they are registered from the gain of the cycle before, which blocks of two decisions or more
-  // leave in place at every block's end
-  assign step    = (gain >> 4) == 12'd0 ? 12'd1 : (gain >> 4);
+  // step outcomes
+  // Both outcomes, raised and lowered and each clamped to the bounds, are registered on the
+  // edge after the gain, its step or the settings change, and held through the block. A
+  // block's end waits one edge while they are refreshed, so that its compare and its clamps
+  // always come from the same settings.
+  // Once settled the step is a 128th of the gain on blocks of 2^FULL_BLOCK or more, a step
+  // coarser by one bit for each bit the block is shorter, and never coarser than before the flag,
+  // unless the last RUN_STEPS steps all went one way. Short blocks decide far less surely near the
+  // steady gain and can set the flag far below it, where a fine step would leave the gain creeping.
+  assign fine_step = settled && same_way != 4'(RUN_STEPS - 1);
+  assign fine_next = stepped && above != raised_last && reversals == 3'(REVERSALS - 1) || settled;
+  assign same_next = stepped && above == raised_last ? (same_way == 4'(RUN_STEPS - 1) ? same_way : same_way + 4'd1)
+                     : 4'd0;
+
+  pll_clock_gate shift_gate (
+    .clk       (clk),
+    .enable    (load || ending || changed),
+    .gated_clk (shift_clk)
+  );
+
+  always_ff @(posedge shift_clk or negedge rst_n) begin
+    if (!rst_n)
+      shift <= 4'(STEP_SHIFT);
+    else if (load)
+      shift <= 4'(STEP_SHIFT);
+    else if (ending ? fine_next && same_next != 4'(RUN_STEPS - 1) : fine_step)
+      shift <= changed ? settled_shift : fine_shift;
+    else
+      shift <= 4'(STEP_SHIFT);
+  end
+
+  assign step    = (gain >> shift) == 12'd0 ? 12'd1 : (gain >> shift);
   assign raised  = 13'(gain) + 13'(step);
   assign lowered = gain > step ? 13'(gain - step) : 13'd0;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  pll_clock_gate outcome_gate (
+    .clk       (clk),
+    .enable    (refresh),
+    .gated_clk (outcome_clk)
+  );
+
+  always_ff @(posedge outcome_clk or negedge rst_n) begin
     if (!rst_n) begin
       raised_held  <= 1'b0;
       raised_gain  <= '0;
       lowered_held <= 1'b0;
       lowered_gain <= '0;
     end else begin
-      raised_held  <= raised > high || raised < low;
-      raised_gain  <= raised > high ? high[11:0] : (raised < low ? low[11:0] : raised[11:0]);
-      lowered_held <= lowered > high || lowered < low;
-      lowered_gain <= lowered > high ? high[11:0] : (lowered < low ? low[11:0] : lowered[11:0]);
+      raised_held  <= raised > {1'b0, high, 4'd0} || raised < {1'b0, low, 4'd0};
+      raised_gain  <= raised > {1'b0, high, 4'd0} ? {high, 4'd0}
+                      : (raised < {1'b0, low, 4'd0} ? {low, 4'd0} : raised[11:0]);
+      lowered_held <= lowered > {1'b0, high, 4'd0} || lowered < {1'b0, low, 4'd0};
+      lowered_gain <= lowered > {1'b0, high, 4'd0} ? {high, 4'd0}
+                      : (lowered < {1'b0, low, 4'd0} ? {low, 4'd0} : lowered[11:0]);
     end
   end
 
-  assign kp = gain[11:4];
+  // block end
+  // a block shortened by a write in mid-block ends at once
+  assign ending = active && !load && position >= last && !refresh;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      refresh <= 1'b1;
+    else
+      refresh <= load || ending || changed;
+  end
+
+  // decision history
+  // the places beyond the longer lag hold what no product reads, so they shift only while a lag
+  // of more than 6 is in use
+  pll_clock_gate history_gate (
+    .clk       (clk),
+    .enable    (lag_a_used > 4'd6),
+    .gated_clk (history_clk)
+  );
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      history[5:0] <= '0;
+    else
+      history[5:0] <= {history[4:0], early};
+  end
+
+  always_ff @(posedge history_clk or negedge rst_n) begin
+    if (!rst_n)
+      history[14:6] <= '0;
+    else
+      history[14:6] <= history[13:5];
+  end
+
+  // block sum and position
+  // Each is split into a low part on the free clock and a high part clocked only on a carry or
+  // borrow out of the low part and on a clear, so that most of their flip-flops hold through a
+  // block. The sum is the two's complement concatenation of its parts, so no add is needed to read
+  // it.
+  assign clear    = load || !active || ending;
+  assign counting = !clear && position < last;
+  assign low_next = $signed({2'b00, sum_low}) + 7'(product);
+  assign carry    = low_next > 7'sd31;
+  assign borrow   = low_next < 7'sd0;
+  assign sum      = {sum_high, sum_low};
+  assign position = {position_high, position_low};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      history     <= '0;
-      sum         <= '0;
-      position    <= '0;
+      sum_low      <= '0;
+      position_low <= '0;
+    end else if (clear) begin
+      sum_low      <= '0;
+      position_low <= '0;
+    end else if (counting) begin
+      sum_low      <= low_next[4:0];
+      position_low <= position_low + 4'd1;
+    end
+  end
+
+  pll_clock_gate sum_gate (
+    .clk       (clk),
+    .enable    (clear ? sum_high != 12'sd0 : counting && (carry || borrow)),
+    .gated_clk (sum_clk)
+  );
+
+  always_ff @(posedge sum_clk or negedge rst_n) begin
+    if (!rst_n)
+      sum_high <= '0;
+    else if (clear)
+      sum_high <= '0;
+    else
+      sum_high <= carry ? sum_high + 12'sd1 : sum_high - 12'sd1;
+  end
+
+  pll_clock_gate position_gate (
+    .clk       (clk),
+    .enable    (clear ? position_high != 11'd0 : counting && position_low == 4'hF),
+    .gated_clk (position_clk)
+  );
+
+  always_ff @(posedge position_clk or negedge rst_n) begin
+    if (!rst_n)
+      position_high <= '0;
+    else if (clear)
+      position_high <= '0;
+    else
+      position_high <= position_high + 11'd1;
+  end
+
+  // gain and its flags, clocked on a restart and at a block's end
+  pll_clock_gate step_gate (
+    .clk       (clk),
+    .enable    (load || ending),
+    .gated_clk (step_clk)
+  );
+
+  assign kp = gain[11:4];
+
+  always_ff @(posedge step_clk or negedge rst_n) begin
+    if (!rst_n) begin
       gain        <= '0;
       limit       <= 1'b0;
       reversals   <= '0;
       stepped     <= 1'b0;
       raised_last <= 1'b0;
       settled     <= 1'b0;
+      same_way    <= '0;
+    end else if (load) begin
+      gain        <= {start, 4'd0};
+      limit       <= 1'b0;
+      reversals   <= '0;
+      stepped     <= 1'b0;
+      settled     <= 1'b0;
+      same_way    <= '0;
     end else begin
-      history <= {history[14:0], early};
-      if (load) begin
-        sum         <= '0;
-        position    <= '0;
-        gain        <= {start, 4'd0};
-        limit       <= 1'b0;
-        reversals   <= '0;
-        stepped     <= 1'b0;
-        settled     <= 1'b0;
-      end else if (!active) begin
-        sum      <= '0;
-        position <= '0;
-      end else if (position >= last) begin
-        // a block shortened by a write in mid-block ends at once
-        gain  <= above ? raised_gain : lowered_gain;
-        limit <= above ? raised_held : lowered_held;
+      gain  <= above ? raised_gain : lowered_gain;
+      limit <= above ? raised_held : lowered_held;
 
-        // settled once the steps have turned REVERSALS times
-        if (stepped && above != raised_last && !settled) begin
-          reversals <= reversals + 3'd1;
-          settled   <= reversals == 3'(REVERSALS - 1);
-        end
-        stepped     <= 1'b1;
-        raised_last <= above;
-        sum         <= '0;
-        position    <= '0;
-      end else begin
-        sum      <= sum + 18'(product);
-        position <= position + 16'd1;
+      // settled once the steps have turned REVERSALS times
+      if (stepped && above != raised_last && !settled) begin
+        reversals <= reversals + 3'd1;
+        settled   <= reversals == 3'(REVERSALS - 1);
       end
+      // steps in one direction, held at RUN_STEPS - 1
+      same_way    <= same_next;
+      stepped     <= 1'b1;
+      raised_last <= above;
     end
   end
 

@@ -201,7 +201,8 @@ def test_scalar_loop_matches_the_array_loop(monkeypatch):
                                 coarse=coarse, fine=fine, calibration=budget.Calibration(block=6))
         runs = loop.run(1500, calibrate=True, block=700) + loop.run(300)
         results.append((runs, loop.gain.copy(), loop.code.copy(), loop.flicker.state.copy(), loop.position,
-                        loop.limit.copy(), loop.reversals.copy(), loop.settled_at.copy()))
+                        loop.limit.copy(), loop.reversals.copy(), loop.settled_at.copy(), loop.block_gains,
+                        loop.block_settled))
     scalar, array = results
     for a, b in zip(scalar[0], array[0]):
         assert np.array_equal(a, b)
@@ -211,6 +212,22 @@ def test_scalar_loop_matches_the_array_loop(monkeypatch):
     for a, b in zip(scalar[5:], array[5:]):
         assert np.array_equal(a, b)
     assert scalar[6].max() > 0
+
+
+def test_settled_step_and_spread():
+    calibration = budget.Calibration()
+    assert [calibration.step(g, False, 0) for g in (640, 15, 0)] == [40, 1, 1]
+    assert [calibration.step(g, True, 14) for g in (640, 127, 0)] == [5, 1, 1]
+    assert calibration.step(640, True, 15) == 40
+    # two copies, the second settled from the second block end on
+    gains = [[640, 800], [656, 720], [624, 736]]
+    settled = [[False, False], [True, True], [True, True]]
+    mean, least, largest, deviation = budget.settled_spread(gains, settled)
+    assert (least, largest) == (39.0, 46.0)
+    assert mean == pytest.approx(42.75)
+    assert deviation == pytest.approx(100 * 3.75 / 42.75)
+    with pytest.raises(budget.BudgetError):
+        budget.settled_spread(gains, [[False, False]] * 3)
 
 
 # register reset values and calibration guards

@@ -97,7 +97,7 @@ def calibration_states(decisions, active, load, lag_a, lag_b, target, block, kp_
             loop.sum[:] = 0
             loop.position = 0
             if restart:
-                for name in ("gain", "limit", "reversals", "raised", "stepped"):
+                for name in ("gain", "limit", "reversals", "raised", "same_way", "stepped"):
                     setattr(loop, name, copy.copy(getattr(fresh, name)))
         else:
             loop._calibrate(used)
@@ -110,7 +110,8 @@ def run_gain_calibration(tmp_path, decisions, active, load, settings):
     path.write_text("".join("%d %d %d\n" % row for row in zip(decisions, active, load)))
     image = tmp_path / "pll_gain_cal_tb.vvp"
     result, log = run(["iverilog", "-g2012", "-s", "pll_gain_cal_tb", "-o", image,
-                       ROOT / "tests/rtl/pll_gain_cal_tb.sv", RTL / "pll_gain_cal.sv"], tmp_path)
+                       ROOT / "tests/rtl/pll_gain_cal_tb.sv", RTL / "pll_gain_cal.sv",
+                       RTL / "pll_clock_gate.sv"], tmp_path)
     assert result.returncode == 0, log
     result, log = run(["vvp", "-n", image, "+decisions=%s" % path]
                       + ["+%s=%d" % item for item in settings.items()], tmp_path)
@@ -172,6 +173,23 @@ def test_calibration_settles_after_four_reversals(tmp_path):
     assert rtl == calibration_states(decisions, active, load, **settings)
     settled = [state[2] for state in rtl]
     assert settled.index(1) == 8 * 9 - 1
+
+
+def test_settled_step_on_full_blocks(tmp_path):
+    # blocks of 2^14 with the target at the sequence's own statistic, so the steps turn at random,
+    # settle and go on at the settled step of a 128th
+    generator = np.random.default_rng(14)
+    decisions = np.repeat(generator.integers(0, 2, 200000), generator.integers(1, 5, 200000))[:360000]
+    signs = 2 * decisions - 1
+    statistic = np.mean(signs[6:] * signs[:-6]) - np.mean(signs[6:] * signs[4:-2])
+    active = np.ones(len(decisions), dtype=int)
+    load = np.zeros(len(decisions), dtype=int)
+    settings = dict(lag_a=6, lag_b=2, target=int(round(128 * statistic)), block=14, kp_start=40, kp_min=4,
+                    kp_max=255)
+    rtl = run_gain_calibration(tmp_path, decisions, active, load, settings)
+    assert rtl == calibration_states(decisions, active, load, **settings)
+    steps = [(before[0], after[0]) for before, after in zip(rtl, rtl[1:]) if after[0] != before[0] and before[2]]
+    assert steps and all(abs(after - before) == max(before >> 7, 1) for before, after in steps)
 
 
 REFERENCE = ROOT / "tests" / "cases" / "rtl_reference"
