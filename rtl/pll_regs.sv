@@ -120,12 +120,21 @@ module pll_regs (
   logic [7:0] value [WRITABLE];
 
   // Each register has its own clock gate, opened by its write decode, so that no register needs a
-  // hold multiplexer. rdata stays on the free clock.
+  // hold multiplexer. The register gates sit behind one gate on reg_we, so that their clock pins
+  // toggle only on a write. rdata stays on the free clock.
+  logic write_any_clk;
+
+  pll_clock_gate write_any_gate (
+    .clk       (clk),
+    .enable    (we),
+    .gated_clk (write_any_clk)
+  );
+
   for (genvar k = 0; k < WRITABLE; k++) begin : registers
     logic write_clk;
 
     pll_clock_gate write_gate (
-      .clk       (clk),
+      .clk       (write_any_clk),
       .enable    (we && addr == 6'(k)),
       .gated_clk (write_clk)
     );
