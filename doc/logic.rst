@@ -663,27 +663,37 @@ Power
 
 Registers that keep their value in TRACK run on clock gates. ``pll_clock_gate`` is a latch that is transparent while the clock is low, followed by an AND, and under ``SYNTHESIS`` it is the kit's integrated gate sg13g2_lgcp_1. ORFS defines ``SYNTHESIS`` for ``read_slang``. The logic bench's synthesis case and ``make logic-synth`` define it too and read the kit's typical Liberty as black boxes, so that they still find no latch in the logic. Clock tree synthesis builds a tree of its own behind each gate.
 
-===========================  ==========  ===========================================================
-Gate                         Flip-flops  Clock enabled
-===========================  ==========  ===========================================================
-``search_gate``              463         in RESET, BIAS_WAIT and BAND_SEARCH, and while the search runs
-``gain_cal.settings_gate``   125         on an edge where a usable setting differs from the one held
-``gain_cal.outcome_gate``    26          on the edge after a restart, a block's end or a settings change
-``gain_cal.step_gate``       23          on a restart and at a block's end
-``gain_cal.shift_gate``      4           on a restart, at a block's end and on a settings change
-``gain_cal.sum_gate``        12          on a carry or borrow out of the sum's low 5 bits, and on a clear
-``gain_cal.position_gate``   11          on a carry out of the position's low 4 bits, and on a clear
-``gain_cal.history_gate``    9           while ``cal_lag_a`` in use is above 6
-``sequencer_gate``           52          outside TRACK, on ``lost`` or ``far``, or with ``enable`` low
-``regs.value_gate``          296         on ``reg_we``
-``counter.ends_gate``        32          on ``measure`` and on the last cycle of a window
-``lock_detect.copy_gate``    24          on ``load``
-``lock_detect.judge_gate``   60          on ``clear`` and from a count to the end of its judgement
-===========================  ==========  ===========================================================
+=============================================================  ==========  ========================================================================================
+Gate                                                           Flip-flops  Clock enabled
+=============================================================  ==========  ========================================================================================
+``search_gate``                                                229         in RESET, BIAS_WAIT and BAND_SEARCH, and while the search runs
+``search.held_gate``                                           40          on a start of the search, for the settings it holds
+``sequencer_gate``                                             53          outside TRACK, on ``lost``, ``far`` or a return of the reference, or with ``enable`` low
+``regs.write_any_gate``                                        37 gates    on ``reg_we``, in front of the register gates
+``regs.registers[k].write_gate``                               259         37 gates, each on a write to its own address
+``loop.filter.pair_gate``                                      47          on a restart and on a pair's second cycle
+``loop.filter.step_gate``                                      46          on a pair's middle edge when a step differs from the one held
+``loop.gear_gate``                                             29          on a restart, a regear or an update outside tracking (gear and coarse code)
+``loop.sigma_delta.high_gate``                                 15          when the thermometer code changes
+``ramp_gate``                                                  4           when the acquire ramp's length changes
+``counter.sync_gate``                                          55          while no window is open, through a pending start and over a window's last four cycles
+``counter.ends_gate``                                          28          on a window's start and its last cycle
+``counter.low_gate``, ``middle_gate``, ``high_gate``           9           the window countdown's three stages, on a borrow into each
+``lock_detect.copy_gate``                                      24          on ``load``
+``lock_detect.judge_gate``                                     40          on ``clear`` and from a count to the end of its judgement
+``lock_detect.run_gate``, ``position_gate``, ``results_gate``  20          when the run length's upper bits, the window position or the results change
+``gain_cal.settings_gate``                                     115         on an edge where a usable setting differs from the one held
+``gain_cal.outcome_gate``                                      26          on the edge after a restart, a block's end or a settings change
+``gain_cal.step_gate``                                         23          on a restart and at a block's end
+``gain_cal.shift_gate``                                        3           on a restart, at a block's end and on a settings change
+``gain_cal.sum_gate``                                          12          on a carry or borrow out of the sum's low 5 bits, and on a clear
+``gain_cal.position_gate``                                     11          on a carry out of the position's low 4 bits, and on a clear
+``gain_cal.history_gate``                                      9           while ``cal_lag_a`` in use is above 6
+=============================================================  ==========  ========================================================================================
 
-The search returns to IDLE in every sequencer state but BAND_SEARCH, and its gate stays open until it is idle, so a search cut short by a disable is never left frozen behind its gate to run on at the next BAND_SEARCH. In TRACK the sequencer only waits for a loss of lock, a count far off or a disable. The register block's array of configuration values takes a clock only on a write, while ``reg_rdata`` stays on the free clock. The counter's ``start`` is clocked on a window's start and its ``count`` on the window's last cycle. In TRACK the calibration clocks 16 flip-flops on every edge: the first 6 places of the decision history, the low parts of its block sum and position, and the flag that refreshes its outcomes. The history's places 7 to 15 are read only by lags above 6, so after a write that raises the longer lag above 6 the first products of the new lag read places that stopped shifting, up to 15 decisions of one block. The lock detector's window and target copies are clocked when the loop core is restarted, and the datapath of its count judgement (error, step counter, shift-and-add product) from a count's done pulse to the end of the judgement, 11 cycles in each window of 104. Apart from that case and the calibration's history, every gated register's next value equals its present value whenever its gate is closed, so the gates change no result. The calibration was run against its previous revision (with its settled step set to a sixteenth) for 400 000 cycles of random decisions, holds and restarts at lags 6 and 2 and at lags 11 and 3, with no difference in the gain or any output, and with random writes every 200 cycles the first difference came on each of three seeds at a block end that waited for its outcomes. The changed blocks were run against their ungated versions for 400 000 cycles of random inputs, in a testbench run by hand that the project does not keep, with no difference in any output or register value.
+The search returns to IDLE in every sequencer state but BAND_SEARCH, and its gate stays open until it is idle, so a search cut short by a disable is never left frozen behind its gate to run on at the next BAND_SEARCH. In TRACK the sequencer only waits for a loss of lock, a count far off or a disable. Each configuration register takes a clock only on a write to its own address, through a gate behind one gate on ``reg_we``, while ``reg_rdata`` stays on the free clock. The counter's ``start`` is clocked on a window's start and its ``count`` on the window's last cycle. In TRACK the calibration clocks 16 flip-flops on every edge: the first 6 places of the decision history, the low parts of its block sum and position, and the flag that refreshes its outcomes. The history's places 7 to 15 are read only by lags above 6, so after a write that raises the longer lag above 6 the first products of the new lag read places that stopped shifting, up to 15 decisions of one block. The lock detector's window and target copies are clocked when the loop core is restarted, and the datapath of its count judgement (error, step counter, shift-and-add product) from a count's done pulse to the end of the judgement, 11 cycles in each window of 104. Apart from that case and the calibration's history, every gated register's next value equals its present value whenever its gate is closed, so the gates change no result. The calibration was run against its previous revision (with its settled step set to a sixteenth) for 400 000 cycles of random decisions, holds and restarts at lags 6 and 2 and at lags 11 and 3, with no difference in the gain or any output, and with random writes every 200 cycles the first difference came on each of three seeds at a block end that waited for its outcomes. The changed blocks were run against their ungated versions for 400 000 cycles of random inputs, in a testbench run by hand that the project does not keep, with no difference in any output or register value.
 
-The frequency counter's Gray counters, synchronizers and window counter (``remaining``, ``busy``, ``done``) are never gated. The lock detector runs its windows back to back in ACQUIRE and TRACK, so a gate on the window counter would stay open.
+The frequency counter's Gray counters and the reference watchdog are never gated. The lock detector runs its windows back to back in ACQUIRE and TRACK, so the low bits of its window counter run on every edge. The flip-flop counts are from the flow's synthesised netlist.
 
 Clock tree synthesis builds every tree from sg13g2_buf_2 alone (``CTS_BUF_LIST``), in clusters of at most 8 sinks within 100 µm. The free clk_ref flip-flops lie scattered among the gated ones, and clusters of 50 µm held about 5 sinks each. After the clock tree with placement parasitics, trees of sg13g2_buf_2 drew 1.02 mW in TRACK against 2.42 mW from sg13g2_buf_8 in clusters of 50 µm, with the same hold slack at fast (Design failures, Logic flow).
 
