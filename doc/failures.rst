@@ -368,6 +368,12 @@ Restarted search taking the old window's count
 Two clean searches on different bands
    The first form of the case search_cut_short compared a search after a cut-short one with a clean search on lock_tt's tuning. Its counts depend on the DCO's phase at each window's start (1811 or 1810 at the top, 1523 or 1522 at the bottom), so two clean searches started at different times ended on bands 57 and 56. The case uses a tuning whose three windows hold whole counts.
 
+Clock trees without latency balancing
+   Clock tree synthesis balances the gated trees against the free clk_ref flip-flops with 33 to 46 delay buffers on the free root, which drew 0.29 mW in TRACK. With ``-delay_buffer_derate 0.0 -no_insertion_delay`` it inserted none, and the flow bench gave 2.93 mW, but every clock gate's enable then had to meet setup against a clock pin at the root, ahead of the deeper trees that launch its inputs. Post-tree repair inserted 193 buffers and 82 hold buffers and the routed logic missed setup at slow by 0.84 ns (a 33-buffer chain into ``loop.sigma_delta.accum``), so the balancing stays.
+
+Read data on a clock gate
+   ``reg_rdata`` on a gate opened only when the value at ``reg_addr`` changed saved about 0.07 mW on the synthesised netlist, but the gate's enable runs from the address through the read multiplexer and an 8-bit compare, and the routed logic missed setup at slow by 0.18 ns on it, with 3.21 mW in TRACK against 3.23 mW without it. The read data stays on the free clock.
+
 Model
 -----
 

@@ -40,13 +40,6 @@ export MAKE_TRACKS      = $(PLL_FLOW_DIR)/make_tracks.tcl
 export CTS_CLUSTER_SIZE       = 8
 export CTS_CLUSTER_DIAMETER   = 100
 export CTS_BUF_LIST           = sg13g2_buf_2
-# The latency balancing of the gated trees put 33 to 46 delay buffers on the free clk_ref root,
-# 0.29 mW in TRACK. Without them (no delay buffers, no insertion delay of the gates) the trees
-# drew 0.19 mW less after the tree with placement parasitics, with the same setup slack at slow,
-# and hold is repaired as before. CTS_ARGS replaces the flow's own arguments, so it repeats them.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 \
-                  -sink_clustering_size 8 -sink_clustering_max_diameter 100 -buf_list sg13g2_buf_2 \
-                  -delay_buffer_derate 0.0 -no_insertion_delay
 export CTS_BUF_DISTANCE       = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(PLL_FLOW_DIR)/post_cts.tcl

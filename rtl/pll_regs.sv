@@ -157,36 +157,21 @@ module pll_regs (
   end
 
   // read-only status from 0x30
-  // rdata is clocked only when the value at addr changes, because the port mostly rests on one address
-  logic [7:0] read_value;
-  logic       read_clk;
-
-  always_comb begin
-    if (addr < 6'(WRITABLE))
-      read_value = value[addr];
-    else
-      case (addr)
-        6'h30:   read_value = status;
-        6'h31:   read_value = {1'b0, coarse};
-        6'h32:   read_value = cal_kp;
-        6'h33:   read_value = fine;
-        6'h34:   read_value = progress;
-        6'h35:   read_value = flags;
-        default: read_value = '0;
-      endcase
-  end
-
-  pll_clock_gate read_gate (
-    .clk       (clk),
-    .enable    (read_value != rdata),
-    .gated_clk (read_clk)
-  );
-
-  always_ff @(posedge read_clk or negedge rst_n) begin
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
       rdata <= '0;
+    else if (addr < 6'(WRITABLE))
+      rdata <= value[addr];
     else
-      rdata <= read_value;
+      case (addr)
+        6'h30:   rdata <= status;
+        6'h31:   rdata <= {1'b0, coarse};
+        6'h32:   rdata <= cal_kp;
+        6'h33:   rdata <= fine;
+        6'h34:   rdata <= progress;
+        6'h35:   rdata <= flags;
+        default: rdata <= '0;
+      endcase
   end
 
   // fields
