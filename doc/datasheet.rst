@@ -27,9 +27,9 @@ Tuning range                         4.561 to 5.420 GHz  transistors, extracted 
 Fine step                            120.5 kHz           transistors, extracted bank
 Phase noise at 1 MHz                 -114.32 dBc/Hz      estimate, extracted bank
 Integrated jitter, 10 kHz to 78 MHz  0.202 ps rms        model, from device noise
-Loop bandwidth, tracking gear        1.89 MHz            model, reset values
-Lock from reset                      7.46 µs             model, worst of 32 runs
-Power, closed loop                   31.6 mW             transistors and routed logic
+Loop bandwidth, tracking gear        1.84 MHz            model, reset values
+Lock from reset                      7.24 µs             model, worst of 32 runs
+Power, closed loop                   27.2 mW             transistors and routed logic
 Bank area                            668.6 µm × 73.0 µm  drawn
 ===================================  ==================  ============================
 
@@ -138,7 +138,7 @@ schematic, with junction areas and estimated wire loads. Model figures come from
 bench, whose block runs, fit and noise sources are made at the same corner in the same run.
 Limits are the specification's, and a miss is marked.
 
-Run: the whole CI run of commit cd36f6c (``bash .ci/run`` on a fresh clone, ``signoff run signoff/pll.toml`` and ``signoff run signoff/bank.toml``). A figure marked * misses or was not run.
+Run: the whole CI run of commit 32d853c (``bash .ci/run`` on a fresh clone, ``signoff run signoff/pll.toml`` and ``signoff run signoff/bank.toml``). A figure marked * misses or was not run.
 
 ======================================  ===============  ==========  ==========  ==========  ===================
 Row                                     Limit            tt          slow        fast        Source
@@ -154,17 +154,17 @@ Phase noise at 1 MHz (dBc/Hz)           at most -106     -114.31     -112.39    
 Detector static phase error (ps)        at most 6        3.16        5.01        2.44        schematic, 20 samples
 Output duty cycle (%)                   47 to 53         49.6-50.2   49.5-50.3   49.6-50.3   schematic, 20 samples
 Divider ratio                           32               32          32          32          schematic
-Loop bandwidth, tracking (MHz)          1.4 to 2.6       1.89        1.85        2.04        model
-Integrated jitter (ps rms)              at most 2.0      0.202       0.268       0.177       model
-Lock from reset (µs)                    at most 10       7.46        7.46        7.87        model, worst of 32
+Loop bandwidth, tracking (MHz)          1.4 to 2.6       1.84        1.78        1.87        model
+Integrated jitter (ps rms)              at most 2.0      0.202       0.267       0.177       model
+Lock from reset (µs)                    at most 10       7.24        8.05        7.64        model, worst of 32
 Closed-loop phase error (ps)            at most 15       7.91        8.49        6.21        transistors (slow, fast: settling run)
 Model against transistors (%)           at most 20       8.09        8.42        6.47        model against transistors
 Power, closed loop (mW)                 at most 50       23.92                               transistors, whole loop
-Logic setup slack (ns)                  at least 0       -0.138*                             routed logic, worse of slow and fast
-Logic hold slack (ns)                   at least 0       0.050                               routed logic, worse of slow and fast
+Logic setup slack (ns)                  at least 0       0.144                               routed logic, worse of slow and fast
+Logic hold slack (ns)                   at least 0       0.028                               routed logic, worse of slow and fast
 Routing and antenna violations          0                0                                   routed logic
 Timing derate (%)                       at least 5       5.0                                 routed logic, read back
-Logic power in TRACK (mW, own row)      at most 3        7.63*                               routed logic, gate-level activity
+Logic power in TRACK (mW, own row)      at most 3        3.23*                               routed logic, gate-level activity
 ======================================  ===============  ==========  ==========  ==========  ===================
 
 The jitter row has a stretch goal of 1.6 ps. The detector and duty rows are the worst of 20
@@ -224,19 +224,19 @@ At tt, 1.2 V                             mW          Source
 =======================================  ==========  ===========================================
 Analog blocks and kit buffers, closed    23.92       loop bench, whole transistor loop, supply
 loop                                                 current over the last 32 reference cycles
-Logic, routed, in TRACK                  7.63        flow bench, OpenSTA at the typical Liberty
+Logic, routed, in TRACK                  3.23        flow bench, OpenSTA at the typical Liberty
                                                      with the VCD of a gate-level run of the
                                                      synthesised netlist, 20 µs of TRACK
-Total                                    31.55       against 50 in the architecture's budget
+Total                                    27.15       against 50 in the architecture's budget
 =======================================  ==========  ===========================================
 
 The specification's power row (50 mW or less at typical, transistors, closed loop) is judged on
 the transistor loop alone and is met, and the total with the routed logic is within the
 architecture's 50 mW. The logic misses the project's own row of 3 mW (the architecture budgets
-2 mW for it), which stands on the open list. The calibration (1.99 mW), the loop core
-(1.97 mW) and the clock trees (1.35 mW) draw most of it. By OpenSTA's default activity (0.10
-toggles a clock period on every input, propagated) the same logic gives 67.6 mW, which the
-activity run replaces.
+2 mW for it), which stands on the open list. The other cells and flow buffers (1.01 mW), the
+loop core (0.76 mW) and the clock trees (0.57 mW) draw most of it. By OpenSTA's default
+activity (0.10 toggles a clock period on every input, propagated) the same logic gives
+15.16 mW, which the activity run replaces.
 
 Tuning
 ------
@@ -272,12 +272,12 @@ The specification is not met in full. Every row and part that misses stands in
 ``signoff/pending`` with its reason and attempts, and a release waits for them. The rows of
 the specification among them:
 
-* flow_setup. The routed logic misses setup at slow by 0.138 ns (+0.739 ns at fast), on a
-  path from the acquire Ki exponent's register through the filter's step shift into its
-  integrator, in the CI run of commit cd36f6c.
-* logic_power, the project's own row. The routed logic draws 7.63 mW at typical in TRACK by
-  the activity of a gate-level run, against 3 mW.
+* logic_power, the project's own row. The routed logic draws 3.23 mW at typical in TRACK by
+  the activity of a gate-level run, against 3 mW, in the CI run of commit 32d853c. Its cell
+  area, 0.150 mm², also misses the architecture's budget of 0.12 mm².
 
 The other open items are the loop's settled mean error against the detector's first-decision
 offset, the detector's offset at slow devices and cold (9.58 ps, outside the specification's
-corners), the CI time, and the spread of one part's calibrated gain (doc/design_review.rst).
+corners), the spread of one part's calibrated gain after its settled flag (10.1% at tt and
+13.2% at slow and fast against ±10%), the planted circuit fault that a row of the model must
+catch, and the drawn DCO core (doc/design_review.rst).

@@ -367,7 +367,7 @@ The same reading found the logic's faults below (S1 to S5 and S9), and a second 
 Review of the signed design
 ---------------------------
 
-A whole CI run of commit 4d19186 on a clean clone, a reading of the netlists, logic, flow reports and open list, and runs that no bench made (the detector with 20 samples at the two crossings, the loop's runs at fast devices, 1.14 V and 105 °C, and an AC run of the DCO core) found the faults below. The logic's rows (T3, T5 to T8, V3 and V5) are repaired here. T1, T2, T4, T9, T10, V1, V2 and V4 concern the DCO's start-up, the detector over temperature and the drawn core, and stay open in the open list under their own keys. Figures are from the CI run of commit @CI@ unless the row names another run.
+A whole CI run of commit 4d19186 on a clean clone, a reading of the netlists, logic, flow reports and open list, and runs that no bench made (the detector with 20 samples at the two crossings, the loop's runs at fast devices, 1.14 V and 105 °C, and an AC run of the DCO core) found the faults below. The logic's rows (T3, T5 to T8, V3 and V5) are repaired here. T1, T2, T4, T9, T10, V1, V2 and V4 concern the DCO's start-up, the detector over temperature and the drawn core, and stay open in the open list under their own keys. Figures are from the CI run of commit 32d853c unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -382,27 +382,27 @@ A whole CI run of commit 4d19186 on a clean clone, a reading of the netlists, lo
      - When the reference stops, every register of the logic stops with it, so lock stays asserted while the DCO drifts on its held codes.
      - high
      - A watchdog on div_count clears ``lock`` through one gate after 8 div_clk periods without a reference edge and sets ``ref_lost``. The codes hold, and ACQUIRE restarts from them when the reference returns (document "Loop logic", section Loss of the reference).
-     - Logic bench cases reference_stop_locked (lock low @STOPLOW@ after the last edge, codes held, lock again @RETLOCK@ after the return with no search), reference_jitter, reference_1000ppm and loss_and_relock (no ``ref_lost``). On the RTL before the watchdog, lock stayed high through the gap and fell 1.2 µs after the stop.
+     - Logic bench cases reference_stop_locked (lock low 64.2 ns after the last edge, codes held, lock again 2.73 µs after the return with no search), reference_jitter, reference_1000ppm and loss_and_relock (no ``ref_lost``). On the RTL before the watchdog, lock stayed high through the gap and fell 1.2 µs after the stop.
    * - V3
      - A reference lost during the band search would restart acquisition on a trial code at a rail, and a short gap spoils the open window's count.
      - high
      - A loss in BAND_SEARCH starts the search again from its first trial, and the search ignores a count that arrives on the first cycle of its own window.
-     - Logic bench cases reference_stop_search_0.3us and reference_stop_search_1us (the band of a clean search, one search, lock within the limit after the return).
+     - Logic bench cases reference_stop_search_0.3us and reference_stop_search_1us (band 56 as in a clean search, one search, lock 6.74 and 7.35 µs after the return).
    * - T5
      - The logic had 20 794 cells, 1487 flip-flops and 0.255 mm² of cells, drew 7.63 mW in TRACK, and its flow set CI at 34 minutes.
      - high
      - The band search's products on one serial unit (36 146 µm² for the search alone, from 150 992), registers as wide as their fields behind a gate each, the loop core's and calibration's held registers on clock gates, the counter's synchronizers clocked only before a snapshot.
-     - Flow bench: @CELLS@ cells, @FFS@ flip-flops, @AREA@ µm² of cells on a die of @DIE@ µm, missing the budget of 0.12 mm² (listed, logic_area); logic_power @POWER@ mW; flow @FLOWMIN@ minutes of wall time.
+     - Flow bench: 11 514 cells, 1204 flip-flops, 150 136 µm² of cells on a die of 684.8 µm, missing the budget of 0.12 mm² (listed, logic_area); logic_power 3.23 mW against 3 (listed) mW; flow 17.0 minutes of wall time.
    * - V5
      - The loop core, counter and lock detector alone drew 3.26 mW in TRACK, above the 3 mW row.
      - high
      - Budgets by block. The loop core's steps are held in registers on a gate, its gear and coarse code gated; the counter's synchronizers and window registers run only around a snapshot; the lock detector's wide registers are gated and narrowed.
-     - Flow bench's power by block: @BLOCKS@.
+     - Flow bench's power by block: loop core 0.76 mW (budget 0.9), calibration 0.21 (0.3), counter 0.30 (0.3), lock detector 0.14 (0.2), clock trees 0.57 and other cells 1.01 (0.3 together), which keep the row missed.
    * - T6
      - Setup missed by 0.138 ns at slow from the acquire exponent's register through the step shift into the integrator's add.
      - high
      - The filter takes its Kp and Ki steps into registers of their own on the pair's middle edge and forms both adds from registers in the second cycle, bit for bit with its reference copy.
-     - Row flow_setup: @SETUP@.
+     - Row flow_setup: +0.144 ns at slow and +0.745 ns at fast, met.
    * - T7
      - A band search cut short by a disable and followed by ``skip_search`` stayed frozen behind its gate and ran on at the next BAND_SEARCH.
      - medium
@@ -412,4 +412,4 @@ A whole CI run of commit 4d19186 on a clean clone, a reading of the netlists, lo
      - The calibrated gain wandered about ±20% about its mean once settled, and a slow-like part frozen at its low tail gave 1.35 MHz.
      - medium
      - Once ``cal_settled`` is set, the step is a 128th of the gain on blocks of 2^14, one bit coarser for each bit the block is shorter.
-     - The model bench's spread over 8 seeds at tt (@SPREAD@ at most from the mean over every block end after the flag, listed as calibration_spread with one attempt) and loop_bandwidth at every corner.
+     - The model bench's spread over 8 seeds at tt (10.1%, and 13.2% at slow and at fast at most from the mean over every block end after the flag, listed as calibration_spread with one attempt) and loop_bandwidth at every corner.

@@ -539,22 +539,22 @@ Verification
 
 The logic bench (``bench/logic.py``, ``signoff sim signoff/pll.toml logic --corner tt`` or ``make logic-bench``) builds its images from source, runs its cases one after another and prints ``failures`` and ``cases``. A case that fails is printed with its name and counted. The loop cases run ``pll_phase_tb`` with each corner's fitted DCO, taken from the dco bench's results in the case table ``tests/cases/logic/dco_fit.txt``. A lock case passes with the lock flag within 10 µs, at most 15 ps of phase error from the flag to the end, TRACK, no failure bit and the band next to the ideal one.
 
-Results of the logic bench in the whole CI run of commit cd36f6c (model, failures = 0, listed misses = 0, cases = 38). The calibration cases are described under Loop-gain calibration and the lock cases under Lock detector.
+Results of the logic bench in the whole CI run of commit 32d853c (model, failures = 0, listed misses = 0, cases = 44). The calibration cases are described under Loop-gain calibration and the lock cases under Lock detector.
 
 ===============================  ========================================================  ====================================
 Case                             Checks                                                    Result
 ===============================  ========================================================  ====================================
-lock_tt, lock_slow, lock_fast    lock from reset on the fitted DCO                         7.05, 6.64, 6.84 µs, 0.37, 0.47,
-                                                                                           0.38 ps, bands 56, 24, 99
-count_within_one                 band 60 half a count above the target at mid-scale        6.43 µs, band 60
-band_edge                        5.0 GHz midway between bands 59 and 60                    6.84 µs, band 60, fine 156.0
+lock_tt, lock_slow, lock_fast    lock from reset on the fitted DCO                         7.64, 7.03, 7.44 µs, 0.40, 0.50,
+                                                                                           0.36 ps, bands 56, 24, 99
+count_within_one                 band 60 half a count above the target at mid-scale        6.82 µs, band 60
+band_edge                        5.0 GHz midway between bands 59 and 60                    6.62 µs, band 60, fine 156.3
 fine_saturation_research         preset three bands low with fine 255, one re-search       1 re-search, 4.79 µs, band 58
                                  and lock
 fine_saturation_fail             coarse step a fifth of the fit, 14 bands off: FAIL        FAIL, sat_fail, 2 re-searches
                                  with sat_fail after two re-searches
 range_below_target               DCO top at 4.9 GHz: FAIL with cal_fail                    FAIL, cal_fail, band 0
 dead_oscillator                  no DCO edge: FAIL with cal_fail                           FAIL, cal_fail
-rail_band_tolerance              target at band 127 within rail_tolerance locks, beyond    6.64 µs at band 127; FAIL,
+rail_band_tolerance              target at band 127 within rail_tolerance locks, beyond    6.42 µs at band 127; FAIL,
                                  it fails with cal_fail                                    cal_fail
 calibration_from_high,           tracking Kp from 179 and from 11 at the model bench's     58 (1.30) and 37 (0.83) of 44.75,
 calibration_from_low             tt noise, blocks of 2^10: within 0.5 to 1.5 of 44.75      settled at 193 and 82 µs
@@ -562,16 +562,23 @@ calibration_frozen               mantissa 179 with cal_freeze                   
 calibration_cannot_converge      target -100/128: mantissa at 255 and cal_limit            255, cal_limit 1
 calibration_guard_* (7 cases)    a setting the calibration cannot use, written at 10 µs    lock held, no loss, cal_guard read
                                                                                            back in each
-loss_and_relock                  1 ns reference step at 12 µs: loss, relock within 10 µs   1 loss, relock 4.10 µs, no new
+loss_and_relock                  1 ns reference step at 12 µs: loss, relock within 10 µs   1 loss, relock 4.31 µs, no new
                                  without a new search                                      search
 preset_far_below,                preset 30 bands low: back to BAND_SEARCH, then lock;      search again at 2.42 µs, lock
-preset_far_below_short_gear      with acq_step at 0, no lock flag before the search        9.56 µs; no lock before it
-handover_high, handover_low      hand-over forced 0.15 and 0.30 LSB off, each sign         lock 0.65 to 0.70 µs after it, no
+preset_far_below_short_gear      with acq_step at 0, no lock flag before the search        9.76 µs; no lock before it
+handover_high, handover_low      hand-over forced 0.15 and 0.30 LSB off, each sign         lock 0.80 to 1.82 µs after it, no
                                                                                            loss
-handover_far                     hand-over 100 LSB off                                     lock 14.24 µs
-dco_step_far                     DCO stepped five bands at 12 µs after lock                search again at 14.66 µs, relock
-                                                                                           7.76 µs after the loss
+handover_far                     hand-over 100 LSB off                                     lock 14.84 µs
+dco_step_far                     DCO stepped five bands at 12 µs after lock                search again at 14.19 µs, relock
+                                                                                           8.19 µs after the loss
 rewrite_while_locked             window and target rewritten byte by byte while locked     no loss
+reference_stop_locked            reference stopped 1 µs at 10 µs while locked: lock low    lock low 64.2 ns after the last
+                                 within 0.1 µs, codes held, lock again within 10 µs of     edge, codes held, lock 2.73 µs
+                                 the return without a search                               after the return, ``ref_lost``
+reference_stop_search_0.3us,     reference stopped 0.3 and 1 µs at 1.0 µs, in the top      band 56 as the clean search, lock
+reference_stop_search_1us        count: the clean search's band, one search                6.74 and 7.35 µs after the return
+reference_jitter                 20 ps rms with 100 ps at 50 kHz: no ``ref_lost``          no ``ref_lost``, no loss
+reference_1000ppm                reference 1000 ppm fast: no ``ref_lost``                  no ``ref_lost``, no loss
 search_cut_short                 disable 1 µs after release, ``skip_search`` into ACQUIRE  band 55, integ 0x800000 as the
                                  at the presets, then at 5 µs a disable and enable         clean search
                                  without it: the new search gives the clean search's
@@ -579,9 +586,9 @@ search_cut_short                 disable 1 µs after release, ``skip_search`` in
 johnson_wrap                     400 windows of 8 cycles as the reference walks through    0 beyond two counts at each corner,
                                  every Johnson state, with each corner's tap and state     at two 4, 30 and 2 (tt, slow,
                                  delays from ``tests/cases/logic/counter_delays.txt``      fast)
-registers                        reset values, two patterns, read-only status and flags,   162 checks, 0 failed
+registers                        reset values, two patterns, read-only status and flags,   207 checks, 0 failed
                                  unused addresses, trims and enable
-reset_unknowns                   no x or z on any output from reset without a clock,       3225 checks, 0 failed
+reset_unknowns                   no x or z on any output from reset without a clock,       3268 checks, 0 failed
                                  through 3000 cycles, and after a reset between edges
 search_matches_previous          600 random searches against the previous revision,        601 searches, 74 restarted,
                                  equal results and at most 29 cycles longer                0 failures
@@ -590,7 +597,7 @@ cosim_sequence                   wrapper codes for a fixed decision sequence aga
 top_skip_matches_wrapper         ``pll_top`` with the search skipped and the wrapper's     1500 cycles, 0 differ
                                  presets, gains and gear set through its registers,
                                  against the wrapper, dither off in both
-synthesis                        Yosys ``read_slang``, ``synth -top pll_top``, no latch    20052 generic cells, no latch
+synthesis                        Yosys ``read_slang``, ``synth -top pll_top``, no latch    10031 generic cells, no latch
 ===============================  ========================================================  ====================================
 
 The bench's fault, ``tests/faults/counter_pick_inverted.patch``, makes the counter read the copy nearest its update. On a patched copy the bench printed ``johnson_wrap`` as failed (15 windows off by 16 counts) and ``failures = 1``. With the measured delays of each corner, the counter's testbench on a patched copy read 12, 13 and 13 windows 16 counts off at tt, slow and fast (this branch before merge, run by hand).
@@ -656,7 +663,7 @@ On commit 7e4563e the worst setup slack was -10.58 ns at slow and -0.71 ns at fa
 
 The flow now runs on four threads at 35% core utilisation and a placement density of 0.50, because it starts late in CI beside the transistor loop and its detailed routing set its time. Flow runs by hand on the same RTL (ORFS's own make, machine loaded) took 17.4 minutes at 50%, of which detailed routing took 12.9 minutes (45 CPU-minutes) from 4427 violations, and 15.1 minutes at 35%, of which detailed routing took 9.0 minutes (33 CPU-minutes) from 4080. ``signoff sim signoff/pll.toml flow`` on this revision before commit then gave a worst setup slack of -9.12 ns at slow and -0.19 ns at fast, hold 0.222 and 0.063 ns, no routing or antenna violation, 19001 cells and 32.8 mW, in 15.3 minutes and 45.7 CPU-minutes.
 
-In the whole CI run of commit cd36f6c, with the band search's products on three-cycle paths, the filter's outcomes over the decision pair, the calibration's settings and outcomes registered and the clock gates below, the routed logic gave a worst setup slack of -0.138 ns at slow and +0.739 ns at fast, hold 0.218 and 0.050 ns, no routing or antenna violation, 20 794 cells and a die of 887.9 µm, and 7.63 mW at typical from the activity run (67.6 mW by the default activity). The worst path runs from the acquire Ki exponent's register (``regs.ki_acq_e``, launched from the register array's gated tree) through the lowered exponent and the step shift into the filter's integrator add, so flow_setup stays on the open list. The flow took 65.4 CPU-minutes and 28.1 minutes of wall time on four threads beside the rest of CI, and the bench 66.1 CPU-minutes.
+In the whole CI run of commit cd36f6c the routed logic missed setup at slow by 0.138 ns, on a path from the acquire Ki exponent's register through the lowered exponent and the step shift into the filter's integrator add, with 20 794 cells on a die of 887.9 µm. The filter now takes both steps into registers of its own on the pair's middle edge, the band search has no multicycle path left, and the logic has 11 514 cells, 1204 flip-flops and 150 140 µm² of cells on a die of 684.8 µm. A flow bench run by hand on this RTL (``signoff sim signoff/pll.toml flow``) gave a worst setup slack of +0.144 ns at slow and +0.745 ns at fast, hold 0.152 and 0.028 ns, no routing or antenna violation, in 9.7 minutes of wall time and 30.1 CPU-minutes on four threads, and the CI run of commit 32d853c gave the same slacks to the last digit in 17.0 minutes of wall time beside the rest of CI. The worst path at slow runs from the detector's input ``early`` through the calibration's product into the high part of its block sum. The cell area misses the architecture's budget of 0.12 mm², and the open list carries it (logic_area).
 
 Power
 -----
@@ -703,38 +710,37 @@ The same testbench is run on the RTL copy, and the bench fails unless both runs 
 
 OpenSTA reads the VCD onto the routed design (``6_final.odb`` with its SPEF) with ``read_vcd -scope pll_activity_tb/dut`` and reports power at the typical Liberty (1.2 V, 25 °C). Register and gate names survive placement and routing, so every register output of the routed design must be annotated, and the bench fails otherwise, or on read_vcd's warning that the VCD's clock period is wrong. Cells that the flow added (the clock trees and buffers) take the activity that OpenSTA propagates from the annotated pins and the clocks. The same report gives ``power_mw`` with the default activity of 0.1 toggles a clock period on every input. The slow report also counts the cells of the clock trees by master.
 
-The figures below come from one run of ``python3 -m bench.flow`` on four threads, by hand, on the working tree of commit 148c326 before commit, from the routed logic with the activity of its synthesised netlist. The whole CI run of commit cd36f6c gave the same figures to the last digit:
+The figures below come from the flow bench in the CI run of commit 32d853c, from the routed logic with the activity of its synthesised netlist:
 
-================================  ==============  =============
-Figure                            Value           Specification
-================================  ==============  =============
-``logic_power_mw``                7.63 mW         at most 3 mW
-``power_mw``, default activity    67.6 mW
-Cells                             20 794
-TRACK from reset                  6.252 µs
-Lock flag from reset              7.042 µs
-Register outputs annotated        1487 of 1487
-================================  ==============  =============
+================================  ================  =======================
+Figure                            Value             Specification
+================================  ================  =======================
+``logic_power_mw``                3.23 mW           at most 3 mW
+``power_mw``, default activity    15.16 mW
+Cells                             11 514
+Flip-flops                        1204
+Cell area                         150 136 µm²       0.12 mm² (architecture)
+Die                               684.8 µm square
+TRACK from reset                  6.591 µs
+Lock flag from reset              7.228 µs
+Register outputs annotated        1204 of 1204
+================================  ================  =======================
 
-The clock trees hold 322 sg13g2_buf_2 and 46 inverters that clock tree synthesis placed as dummy loads.
+==============================================  ==========  ===========================
+Block, routed, activity in TRACK                Power       Budget (architecture)
+==============================================  ==========  ===========================
+Other cells (logic, flow buffers)               1.01 mW
+Loop core ``loop``                              0.76 mW     0.9 mW
+Clock trees                                     0.57 mW     0.3 mW with the other cells
+Frequency counter                               0.30 mW     0.3 mW
+Calibration ``gain_cal``                        0.21 mW     0.3 mW
+Reference watchdog                              0.14 mW
+Lock detector                                   0.14 mW     0.2 mW
+Register block ``regs``                         0.08 mW
+Reset synchronizer, search, sequencer, gates    0.03 mW
+==============================================  ==========  ===========================
 
-==========================================  ==========
-Block, routed, activity in TRACK            Power
-==========================================  ==========
-Calibration ``gain_cal``                    1.99 mW
-Loop core ``loop``                          1.97 mW
-Clock trees                                 1.35 mW
-Frequency counter                           0.94 mW
-Other cells (logic, flow buffers)           0.93 mW
-Lock detector                               0.35 mW
-Register block ``regs``                     0.07 mW
-Reset synchronizer                          0.02 mW
-Band search, sequencer and the gates        0.004 mW
-==========================================  ==========
-
-The flow bench before the gates of the register block, the counter and the lock detector, with the platform's sg13g2_buf_16 trees and a calibration of 68 flip-flops, gave 14.95 mW, of which 6.70 mW in the clock trees and 2.53 mW in the register block's 304 flip-flops. The row is still missed. Of the 536 flip-flops on the free clk_ref tree, about 340 keep their value through the 20 µs of TRACK in the activity run, and each of them still draws about 8 µW at its clock pin before its share of the tree. The calibration holds 167 of them in its registered settings, thresholds, clamped outcomes and gain, and the loop core about 50 in the gear's counters, the filter's held Kp step and the coarse code. The rest of the clock power is in registers that do switch, such as the loop filter, the ΣΔ modulator, the dither LFSR, the counter's synchronizers and the calibration's history and sum.
-
-The activity run and the typical report took 0.7 CPU-minutes and 0.6 minutes of wall time, beside 59.5 CPU-minutes and 19.2 minutes for the flow itself on the shared machine.
+The row is still missed, by less than a tenth. Of the other cells, 46 delay buffers that clock tree synthesis puts on the free clk_ref root to balance the gated trees' latency draw 0.29 mW. Built without them the trees drew 0.30 mW less, but every gate's enable then missed setup against a clock pin at the root (Design failures, Clock trees without latency balancing). In the loop core the dither LFSR and the ΣΔ accumulator (0.20 mW each) switch on every edge with the dither on, its reset value, and the counter's two Gray counters (0.20 mW) must never stop.
 
 Not run
 -------

@@ -27,7 +27,7 @@ ref_in 156.25 MHz ─► refrx ─ ref ─┬───────────�
 
 ## Results
 
-Every figure below is from one whole CI run (`bash .ci/run` on a fresh clone of commit cd36f6c with HOME empty and CI=true: `signoff run signoff/bank.toml` and `signoff run signoff/pll.toml`), unless the row names another run. The bank is drawn, and every bench that holds it simulates its extraction (Magic's capacitance, fingers joined, doc/dco.rst); every other block is its schematic. Limits are the specification's. Model rows come from the model bench, whose block runs are made at the same corner in the same run, the flow rows from the logic routed by the stock OpenROAD flow, and every other row is transistors. Misses and open items stand in `signoff/pending`, and the datasheet (doc/datasheet.rst) holds the same figures with the pins, registers and operating conditions.
+Every figure below is from one whole CI run (`bash .ci/run` on a fresh clone of commit 32d853c with HOME empty and CI=true: `signoff run signoff/bank.toml` and `signoff run signoff/pll.toml`), unless the row names another run. The bank is drawn, and every bench that holds it simulates its extraction (Magic's capacitance, fingers joined, doc/dco.rst); every other block is its schematic. Limits are the specification's. Model rows come from the model bench, whose block runs are made at the same corner in the same run, the flow rows from the logic routed by the stock OpenROAD flow, and every other row is transistors. Misses and open items stand in `signoff/pending`, and the datasheet (doc/datasheet.rst) holds the same figures with the pins, registers and operating conditions.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -46,23 +46,25 @@ Every figure below is from one whole CI run (`bash .ci/run` on a fresh clone of 
 | Divider ratio (divide_ratio, own row) | 32 | 32 | 32 | 32 | divider |
 | Counter tap against the mean of the state pins (printed) | | +12.2 ps | +17.7 ps | +8.8 ps | divider |
 | div8 illegal starts of 16 (div8_self_correcting, own row) | 0 | 0 | 0 | 0 | div8_states |
-| Loop bandwidth in tracking gear (loop_bandwidth) | 1.4 to 2.6 MHz | 1.89 | 1.85 | 2.04 | model, two-lag calibration on the logic's reset values |
-| Integrated jitter, 10 kHz to 78 MHz (jitter, stretch 1.6) | at most 2.0 ps | 0.202 | 0.268 | 0.177 | model, from device noise |
-| Lock from reset (lock_time) | at most 10 µs | 7.46 | 7.46 | 7.87 | model, the logic's RTL from reset, worst of 32 starting phases and tunings |
+| Loop bandwidth in tracking gear (loop_bandwidth) | 1.4 to 2.6 MHz | 1.84 | 1.78 | 1.87 | model, two-lag calibration on the logic's reset values |
+| Integrated jitter, 10 kHz to 78 MHz (jitter, stretch 1.6) | at most 2.0 ps | 0.202 | 0.267 | 0.177 | model, from device noise |
+| Lock from reset (lock_time) | at most 10 µs | 7.24 | 8.05 | 7.64 | model, the logic's RTL from reset, worst of 32 starting phases and tunings |
 | Closed loop phase error, last 32 cycles (lock_typical) | at most 15 ps | 7.91 | | | loop, whole transistor loop |
 | Closed loop phase error at every corner (lock_corners) | at most 15 ps | 7.91 | 8.49 (settling run) | 6.21 (settling run) | loop: whole transistor loop at tt, settling run at slow and fast |
 | Model against transistors on a phase step (model_agreement) | at most 20% | 8.09 | 8.42 (against the settling run) | 6.47 (against the settling run) | loop |
 | Settled mean error at the detector pins (printed) | | -2.18 ps | -4.16 ps (settling run) | -2.61 ps (settling run) | loop |
 | Ten reference cycles on transistors from lock (printed) | 32, both signs | | 32 in every cycle, +4117 and -3970 kHz | 32 in every cycle, +3063 and -3359 kHz | loop, whole transistor loop |
 | Supply power in closed loop (power) | at most 50 mW | 23.92 | | | loop, analog blocks and kit buffers |
-| Logic bench failures and cases (logic_bench, logic_cases) | 0, at least 3 | 0 of 38 | | | logic, RTL in Icarus around the phase-domain model |
-| Worst setup slack, slow and fast Liberty, 5% derate (flow_setup) | at least 0 ns | **-0.138, missed** (slow; +0.739 at fast) | | | flow, routed logic |
-| Worst hold slack (flow_hold) | at least 0 ns | 0.050 (fast; 0.218 at slow) | | | flow, routed logic |
+| Calibrated tracking Kp after cal_settled, 8 seeds (printed) | within ±10% of its mean (architecture) | 36.7 to 44.8, **10.1%** | 39.5 to 48.8, **13.2%** | 32.7 to 40.4, **13.2%** | model, every block end after the flag, listed (calibration_spread) |
+| Logic bench failures and cases (logic_bench, logic_cases) | 0, at least 3 | 0 of 44 | | | logic, RTL in Icarus around the phase-domain model |
+| Worst setup slack, slow and fast Liberty, 5% derate (flow_setup) | at least 0 ns | 0.144 (slow; +0.745 at fast) | | | flow, routed logic |
+| Worst hold slack (flow_hold) | at least 0 ns | 0.028 (fast; 0.152 at slow) | | | flow, routed logic |
 | Routing and antenna violations (flow_violations) | 0 | 0 | | | flow, routed logic |
 | Derate read back from the timing (flow_derate) | at least 5% | 5.00 | | | flow, routed logic |
-| Logic power at typical in TRACK (logic_power, own row) | at most 3 mW | **7.63, missed** | | | flow, routed logic with the activity of a gate-level run of its synthesised netlist |
-| Logic power by OpenSTA's default activity (printed) | | 67.6 mW | | | flow, 0.10 toggles a cycle on every input, propagated |
-| Power of the IP at typical, loop and logic (printed) | | 31.55 mW | | | loop bench 23.92 mW plus the flow bench's 7.63 mW |
+| Logic power at typical in TRACK (logic_power, own row) | at most 3 mW | **3.23, missed** | | | flow, routed logic with the activity of a gate-level run of its synthesised netlist |
+| Logic cells, flip-flops, cell area and die (printed) | 0.12 mm² of cells (architecture) | 11 514 cells, 1204 flip-flops, **150 136 µm²**, die 684.8 µm square | | | flow, routed logic, listed (logic_area) |
+| Logic power by OpenSTA's default activity (printed) | | 15.16 mW | | | flow, 0.10 toggles a cycle on every input, propagated |
+| Power of the IP at typical, loop and logic (printed) | | 27.15 mW | | | loop bench 23.92 mW plus the flow bench's 3.23 mW |
 
 The drawn bank (layout/bank.py, 668.6 µm by 73.0 µm) passes `signoff run signoff/bank.toml` in the same CI run: the kit's KLayout DRC finds nothing, Magic and netgen match its 150 devices and 33 ports, and the row bank_fine_step holds at every corner. The bank bench now takes each fine code's capacitance from one 5 GHz AC point about the code's own operating point, which agreed with the former 256 transients within 0.08 aF on the largest step at every corner (doc/dco.rst). The product coil applies the temperature coefficient of TopMetal2 to the DC part of its resistance only, with the skin-effect part following the square root of resistivity, which moved the phase noise at fast from -111.30 to -114.10 dBc/Hz.
 
@@ -70,15 +72,15 @@ The transistor loop at tt is every analog block as a kit netlist, with the logic
 
 The count of the ten transistor cycles places each divider edge among the DCO edges with its fraction, because at slow the divider's delay is two DCO periods and its edges fall on DCO edges (doc/failures.rst, Ten-cycle count on a DCO edge). It counted 32 in every period at slow and fast in the CI run.
 
-The lock detector now takes four clean windows and the last full 104-cycle count of the frequency counter within ±4 counts of the target, and two full counts in a row more than two bands off send the sequencer back to the band search with a status bit (search_again). The calibration's reset values are the model's (lags 6 and 2, target -7/128, blocks of 2^14, tracking Kp 40 at exponent 0), and the model bench reads them from the RTL, so its loop_bandwidth and lock_time are those of a part that leaves reset with no register written. With the tracking gain starting at its calibrated value, the acquire ramp ends at the first stage whose Kp is no larger, and lock from reset takes 7.46 to 7.87 µs in the model bench's sweep, against 9.30 to 14.0 µs in the CI run of commit d79e170, with no run leaving ±15 ps after its flag. The calibration flags settings it cannot use (cal_guard) and its own settling (cal_settled), and the logic bench runs 38 cases (doc/logic.rst).
+The lock detector now takes four clean windows and the last full 104-cycle count of the frequency counter within ±4 counts of the target, and two full counts in a row more than two bands off send the sequencer back to the band search with a status bit (search_again). The calibration's reset values are the model's (lags 6 and 2, target -7/128, blocks of 2^14, tracking Kp 40 at exponent 0), and the model bench reads them from the RTL, so its loop_bandwidth and lock_time are those of a part that leaves reset with no register written. With the tracking gain starting at its calibrated value, the acquire ramp ends at the first stage whose Kp is no larger, and lock from reset takes 7.24 to 8.05 µs in the model bench's sweep, with no run leaving ±15 ps after its flag. The calibration flags settings it cannot use (cal_guard) and its own settling (cal_settled), and once settled it steps by a 128th of the gain in place of a sixteenth. Its settled gain then stays within 10.1% of its mean at tt and 13.2% at slow and fast over 8 seeds, against about ±20% before, which still misses the architecture's ±10%, because the flag comes at a turn of the coarser walk whose wander the gain still carries (listed, calibration_spread).
 
-The logic misses two rows, both listed. Setup at slow misses by 0.138 ns (from -9.12 ns), on a path from the acquire Ki exponent's register through the filter's step shift into its integrator, after the band search's products moved to declared three-cycle paths, the filter's outcomes were spread over the decision pair and the calibration's settings and outcomes were registered. The logic draws 7.63 mW at typical in TRACK by the activity of a gate-level run against the project's own row of 3 mW (the architecture budgets 2 mW), after clock gates on the band search, the sequencer, the register array, the counter's window registers and the lock detector, and clock trees of sg13g2_buf_2 took it from 14.95 mW. The calibration (1.99 mW), the loop core (1.97 mW) and the clock trees (1.35 mW) draw most of it.
+The routed logic meets setup at slow and fast with the 5% derate (+0.144 ns at slow, from -0.138 ns), because the PI filter takes its Kp and Ki steps into registers of their own on the pair's middle edge and adds from registers alone, bit for bit with its reference copy. The band search forms every product on one serial unit, one bit a cycle (494 cycles from start to done against 465), the register block stores only its fields behind a clock gate each, and the calibration, loop core, counter and lock detector hold their idle registers behind clock gates. The logic went from 20 794 cells, 1487 flip-flops and 0.255 mm² of cells to 11 514 cells, 1204 flip-flops and 0.150 mm², which still misses the architecture's 0.12 mm² (listed, logic_area), and from 7.63 to 3.23 mW in TRACK against the project's own row of 3 mW (listed, logic_power). The other cells and flow buffers (1.01 mW, with 0.29 mW in the delay buffers that balance the gated trees' latency), the loop core (0.76 mW, its dither LFSR and ΣΔ accumulator switching every cycle) and the clock trees (0.57 mW) draw most of it. Clock trees built without that balancing gave 2.93 mW but missed setup at slow by 0.84 ns on the clock gates' enables, so they were not kept (doc/failures.rst).
 
 The detector bench searches from probes 10 ps either side of the pins' own skew and reads each first decision from the operating point at the SR latch 2.5 ns after the pins, in runs that end at 6.4 ns with the time step paced near 5 ps only around the deciding edges. A sample takes 8 runs at tt and 10 at slow and fast against the former 11 runs to 10.7 ns, about 30 CPU-seconds against 80, and the nominal offset stayed within 0.15 ps of the former search (doc/detector.rst). A bench of one transient a sample (bbpd_step, outside the rows) measures the detector in operation, one decision a reference cycle: it reads -2.24, -2.53 and -1.72 ps, 1.5 to 3.2 ps from the first-decision figures, because the latch's tail node does not return to its operating point between decisions. The detector's nominal offset at slow devices, 1.14 V and -40 °C is 9.58 ps. Its cause is the latch's sampling delay, which follows the latch's headroom and grows most at slow and cold against the fixed delay on the div path that cancels it at the three corners. A latch that races the ref and div edges brought the nominal offset there to -0.28 ps, but its mismatch spread reached 7.91 ps, so it was not kept (doc/failures.rst, four attempts; listed).
 
-The logic (rtl/) holds the sequencer, the two-edge Gray frequency counter with the Johnson pick, the count-and-compute band search that presets the fine integrator, the pull-in, acquire and tracking gears, the sign-sign loop-gain calibration with its guards and settled flag, the lock detector on run length and frequency count, clock gates on the blocks idle in TRACK, and the 8-bit register block (doc/logic.rst). The counter now takes the tspc level through a tap of five kit buffers whose delay follows the state pins' (12, 18 and 9 ps later than their mean at tt, slow and fast), and the logic bench's johnson_wrap case runs at each corner's measured delays: 4, 30 and 2 of 400 windows read two counts off, against 39 at tt without the tap. Its bench closes the loop around the phase-domain model in Icarus and runs 38 cases, with a reset test on every output and a Yosys synthesis with no latch, and a case that fails under a key of the open list is printed as a listed miss. The model bench (doc/model.rst) fits the DCO, divider and detector at the corner, sizes each noise source from .noise and the dco_noise bench, and runs the Python phase-domain loop for bandwidth and jitter and the logic's own RTL for lock time.
+The logic (rtl/) holds the sequencer, the reference watchdog, the two-edge Gray frequency counter with the Johnson pick, the count-and-compute band search that presets the fine integrator, the pull-in, acquire and tracking gears, the sign-sign loop-gain calibration with its guards and settled flag, the lock detector on run length and frequency count, clock gates on the blocks idle in TRACK, and the 8-bit register block (doc/logic.rst). The counter now takes the tspc level through a tap of five kit buffers whose delay follows the state pins' (12, 18 and 9 ps later than their mean at tt, slow and fast), and the logic bench's johnson_wrap case runs at each corner's measured delays: 4, 30 and 2 of 400 windows read two counts off, against 39 at tt without the tap. When the reference stops for 8 div_clk periods the watchdog clears lock without a reference edge and the DCO holds its codes. On the reference's return ref_lost is set and the loop acquires again from the held codes, or repeats the band search if the loss came during it (cases reference_stop_locked, reference_stop_search_0.3us and _1us, with lock low 64 ns after the last edge and lock again 2.73 µs after the return). A search cut short by a disable now returns to idle (case search_cut_short). The logic bench closes the loop around the phase-domain model in Icarus and runs 44 cases, with a reset test on every output and a Yosys synthesis with no latch, and a case that fails under a key of the open list is printed as a listed miss. The model bench (doc/model.rst) fits the DCO, divider and detector at the corner, sizes each noise source from .noise and the dco_noise bench, and runs the Python phase-domain loop for bandwidth and jitter and the logic's own RTL for lock time.
 
-Five planted faults, each a patch applied to a copy by signoff, are checked in every run: div8's self-correcting term taken from the wrong stage (div8_self_correcting), the counter's Johnson pick inverted (logic_bench), the lock qualifier ignoring the frequency count (logic_bench) and the detector's output buffer on the wrong latch node (bbpd_decision_sign, a three-cycle detector run that replaced the model bench as its catch) in signoff/pll.toml, and the one-LSB fine unit's gate via stack starting a level too high in layout/bank.py (lvs) in signoff/bank.toml. In the CI run of commit cd36f6c the four faults of signoff/pll.toml and the one of signoff/bank.toml were caught.
+Five planted faults, each a patch applied to a copy by signoff, are checked in every run: div8's self-correcting term taken from the wrong stage (div8_self_correcting), the counter's Johnson pick inverted (logic_bench), the lock qualifier ignoring the frequency count (logic_bench) and the detector's output buffer on the wrong latch node (bbpd_decision_sign, a three-cycle detector run that replaced the model bench as its catch) in signoff/pll.toml, and the one-LSB fine unit's gate via stack starting a level too high in layout/bank.py (lvs) in signoff/bank.toml. In the CI run of commit 32d853c the four faults of signoff/pll.toml and the one of signoff/bank.toml were caught.
 
 `make crossings` runs each block's shortest bench once at the crossings of the ranges, outside CI (doc/crossings.rst). Every row those benches carry was met there except the detector's nominal offset at slow devices and cold (listed). `make drift` runs the DCO with the bias block and the loop's loads for 400 ns at tt (0.08 fine LSB of drift after 60 ns, doc/dco.rst).
 
@@ -86,17 +88,17 @@ Five planted faults, each a patch applied to a copy by signoff, are checked in e
 
 One run of `signoff run signoff/pll.toml --release` on commit 23acd18 (the circuits and logic of the CI run of commit 4211167, with the model bench's stage-noise runs in folders of their own) ended SIGNOFF FAIL: 15 of the 23 specification items passed, and the three planted faults of signoff/pll.toml were caught. `signoff run signoff/bank.toml --release` on the same commit ended SIGNOFF PASS (DRC clean, LVS matched, the extraction checked, bank_fine_step met at every corner, the layout fault caught). The items that stopped the release, and where each stands in the CI run of this revision:
 
-| Item | In the release run | In the CI run of commit cd36f6c |
+| Item | In the release run | In the CI run of commit 32d853c |
 |---|---|---|
-| loop_bandwidth | 2.91 MHz at fast, missed | 1.89, 1.85 and 2.04 MHz at tt, slow and fast, on the logic's reset values, met |
-| lock_time | 10.58 µs at tt and 11.39 µs at slow, missed | 7.46, 7.46 and 7.87 µs at tt, slow and fast, met |
+| loop_bandwidth | 2.91 MHz at fast, missed | 1.84, 1.78 and 1.87 MHz at tt, slow and fast, on the logic's reset values, met |
+| lock_time | 10.58 µs at tt and 11.39 µs at slow, missed | 7.24, 8.05 and 7.64 µs at tt, slow and fast, met |
 | lock_corners | not measured at fast: every transistor run of the loop there falls to time steps below 0.2 ps | 7.91, 8.49 and 6.21 ps, met |
 | model_agreement | not measured at fast, for the same reason | 8.09, 8.42 and 6.47%, met |
-| flow_setup | no flow bench yet | -0.138 ns at slow and +0.739 ns at fast, missed, listed with ten attempts |
-| flow_hold, flow_violations, flow_derate | no flow bench yet | hold 0.050 ns, no violation, derate 5.00%, met |
-| logic_power (own row) | no row yet | 7.63 mW, missed, listed with ten attempts |
+| flow_setup | no flow bench yet | +0.144 ns at slow and +0.745 ns at fast, met |
+| flow_hold, flow_violations, flow_derate | no flow bench yet | hold 0.028 ns, no violation, derate 5.00%, met |
+| logic_power (own row) | no row yet | 3.23 mW, missed, listed with fourteen attempts |
 
-Every other row and part that is not yet met stands in signoff/pending with its reason, and a release waits for them too. The rows with three or more recorded attempts that still miss are flow_setup (ten attempts, doc/failures.rst, Logic flow and Loop logic) and logic_power (ten attempts, Logic flow). Neither is shown out of reach. flow_setup misses by 0.138 ns on one path from a configuration register into the filter, and about 340 flip-flops of the logic still run on the free clock while they hold their value in TRACK.
+Every other row and part that is not yet met stands in signoff/pending with its reason, and a release waits for them too. The row with three or more recorded attempts that still misses is logic_power (fourteen attempts, doc/failures.rst, Logic power over its row, Clock trees without latency balancing and Read data on a clock gate). It is not shown out of reach: it misses by 0.23 mW, and the delay buffers of the clock trees alone draw 0.29 mW.
 
 ## Commands
 
@@ -114,7 +116,7 @@ Run the tests as CI does (installs what it needs, builds the logic image, the Ve
 bash .ci/run
 ```
 
-The whole CI run of commit cd36f6c (a fresh clone with HOME empty and CI=true, on 8 cores, nothing else running) took 42 minutes of wall time. It ended SIGNOFF PASS for signoff/bank.toml beside the loop's configuration, and SIGNOFF OPEN for signoff/pll.toml: 23 of 25 specification items passed, the two that missed (flow_setup and logic_power) are on the open list, and the four planted faults were caught. 325 pytest tests passed, and .ci/run exited 0. .ci/run prints the time of every bench at its end (tools/bench_cpu.py). In that run, in CPU-minutes a corner as printed by the command benches, or in minutes summed over each deck's runs (architecture's budget in brackets): the loop bench 33.6 at tt (30), 15.9 at slow and 20.7 at fast (15), the flow bench with its activity run 66.1 on four threads in 29.3 minutes of wall time (20), the model bench 9.9 to 10.7 (8), dco_noise 4.3 to 4.5 (5), the bbpd bench 10.5 to 13.4 minutes over its 20 samples (6), the duty bench 2.0 to 2.3 (10), div8_states 1.7 to 2.5, divider 0.5 to 0.6, dco 1.8 to 2.1, the logic bench 2.5 minutes and the planted faults 3.9 minutes in all. signoff starts the benches in the order of the rows of the locked limits file, and the model bench, the flow and the loop's settling runs at slow and fast lower their priority (nice 10) beside the whole transistor loop at tt, which loads the kit's devices on two threads and took 16.2 minutes. The flow bench, which grew from 39.5 CPU-minutes and 20.5 minutes of wall time in the CI run of commit d79e170 as the logic grew and gained its clock trees and activity run, now sets the end of the run. The CI run is within the architecture's 45 minutes, not within the specification's aim of 30, and the flow, model, detector and loop benches stay over their own budgets (ci_time). A second run of .ci/run on a fresh clone of commit c614b9c, whose code is that of commit cd36f6c, beside the project's shared folder took 36 minutes with the same verdicts, rows and faults.
+The whole CI run of commit 32d853c (a fresh clone with HOME empty and CI=true, on 8 cores, with a copy of the project's shared folder beside it and nothing else running) took 28 minutes of wall time (184.7 CPU-minutes). It ended SIGNOFF PASS for signoff/bank.toml beside the loop's configuration, and SIGNOFF OPEN for signoff/pll.toml: 24 of 25 specification items passed, the one that missed (logic_power) is on the open list, and the four planted faults were caught. 328 pytest tests passed, and .ci/run exited 0. .ci/run prints the time of every bench at its end (tools/bench_cpu.py). In that run, in CPU-minutes a corner as printed by the command benches, or in minutes summed over each deck's runs (architecture's budget in brackets): the loop bench 27.4 at tt (30), 13.0 at slow and 15.8 at fast (15), the flow bench with its activity run 34.1 on four threads in 17.5 minutes of wall time (20), the model bench 8.4 to 9.0 (8), dco_noise 3.8 to 4.0 (5), the bbpd bench 9.2 to 10.0 minutes over its 20 samples (6), the duty bench 1.4 to 1.9 (10), div8_states 1.6 to 1.7, divider 0.5 to 0.6, dco 1.8 to 2.1, the logic bench 2.1 minutes and the planted faults 7.2 minutes in all. The flow, which took 29.3 minutes of wall time in the CI run of commit cd36f6c, now takes 9.7 minutes on the smaller logic when run alone and 17.0 minutes beside the rest of CI. The run is within the specification's aim of 30 minutes. The model and detector benches and the loop at fast stay over the architecture's budgets a corner, by 0.4 to 1.0 CPU-minutes, 3.2 to 4.0 minutes and 0.8 CPU-minutes.
 
 Other targets: `make flow` (the logic through the stock OpenROAD flow, the flow bench), `make plots PLOT_RUN=build/signoff/pll` (the datasheet's plots from a whole run's folder), `make striped_coil` (the dco and dco_noise benches with the striped-conductor coil at every corner, outside CI), `make layout` (the bank's GDS from layout/bank.py), `make extract` (Magic's extraction through `signoff extract` and the fingers joined), `make layout-plot`, `make bank_bench` (the bank alone at `CORNER`), `make dco`, `make dco_noise`, `make model`, `make bbpd`, `make bbpd_step`, `make bbpd_sign`, `make duty`, `make divider`, `make div8_states` (one bench at `CORNER`, default tt), `make drift` (the 400 ns start-drift run at tt) and `make crossings` (the crossings of the ranges), both outside CI, `make model-loop` and `make model-plot` (the behavioural loop), `make logic-sim`, `make logic-bench` and `make logic-synth` (logic testbenches, the logic bench, synthesis), `make tables` (gm/ID and delay tables from the kit's models).
 
