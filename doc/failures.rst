@@ -345,7 +345,8 @@ Logic power over its row
    counters gated and a write gate for each register behind one      bench and the CI run of commit
    gate on ``reg_we``                                                32d853c), clock trees 0.57 mW
    As above, clock trees without latency balancing (not kept)        2.93 mW, setup at slow -0.84 ns
-   As above with ``reg_rdata`` gated on a change (not kept)          3.21 mW, setup at slow -0.18 ns
+   The 3.23 mW logic with ``reg_rdata`` gated on a change (not       3.21 mW, setup at slow -0.18 ns
+   kept)
    ================================================================  ======================================
 
    Timed at slow and fast with placement parasitics, the trees of sg13g2_buf_8, of sg13g2_buf_4 at 100 µm and of sg13g2_buf_2 kept their hold slack at fast between 51 and 55 ps, and the worst setup slack at slow of the four trees timed lay between -3.33 and -3.48 ns. The routed logic with the kept trees has 0.050 ns of hold slack at fast, -0.138 ns of setup slack at slow and no slew, capacitance or fanout violation.
