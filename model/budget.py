@@ -139,9 +139,10 @@ class Calibration:
 
     def step(self, gain, settled, run):
         """The step of a block's end from the gain (mantissa in 1/16), the settled flag and the count
-        of steps in one direction before it."""
-        fine = settled and run != self.RUN_STEPS - 1
-        return max(gain >> (self.fine_shift if fine else self.STEP_SHIFT), 1)
+        of steps in one direction before it, for one copy or for arrays of copies."""
+        fine = np.logical_and(settled, np.not_equal(run, self.RUN_STEPS - 1))
+        step = np.maximum(np.right_shift(gain, np.where(fine, self.fine_shift, self.STEP_SHIFT)), 1)
+        return int(step) if np.ndim(step) == 0 else step
 
     @property
     def fine_shift(self):
@@ -680,9 +681,7 @@ class PhaseLoop:
         self.history.insert(0, used)
         if self.position >= (1 << cal.block) - 1:
             above = (self.sum + product) * 128 > cal.target << cal.block
-            fine = (self.reversals >= cal.REVERSALS) & (self.same_way != cal.RUN_STEPS - 1)
-            shift = np.where(fine, cal.fine_shift, cal.STEP_SHIFT)
-            step = np.maximum(self.gain >> shift, 1)
+            step = cal.step(self.gain, self.reversals >= cal.REVERSALS, self.same_way)
             candidate = np.where(above, self.gain + step, np.maximum(self.gain - step, 0))
             high, low = cal.kp_max << 4, cal.kp_min << 4
             self.gain = np.minimum(np.maximum(candidate, low), high)
