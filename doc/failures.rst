@@ -358,13 +358,13 @@ Calibration guards on the update path
    The calibration's guards (lag pair, floor, ceiling) and the block's threshold were formed from the registers in the same cycle as the block's end, in front of the sum's compare, the step's add and both clamps. After placement the gain's path missed setup at slow by 3.4 ns, and bounded repair then lengthened the sum's path with a chain of 44 buffers to -4.01 ns (flow bench by hand on the working tree of commit 148c326, routed). The settings, thresholds and both clamped outcomes are now registered, the block's end compares the sum with five thresholds at once, and a block of 0 runs as 1. The RTL against model test matches bit for bit on twelve settings. On the synthesised netlist at slow with ideal clocks and no wires, the gain's worst slack went from 0.38 to 2.44 ns and the sum's is 0.50 ns.
 
 Summed step on the configuration path
-   Holding Kp and Ki as one summed step, so that the code needed a single add, put that add on the path from the register block through the lowered exponent, the gain multiplexer and the shift into the step gate's compare, with +0.10 ns at slow on the synthesised netlist. The filter now holds Kp and Ki in registers of their own and adds them through a carry-save layer in the pair's second cycle (+0.85 to +1.00 ns).
+   Holding Kp and Ki as one summed step, so that the code needed a single add, put that add on the path from the register block through the lowered exponent, the gain multiplexer and the shift into the step gate's compare, with +0.10 ns at slow on the synthesised netlist (sta by hand). The filter now holds Kp and Ki in registers of their own and adds them through a carry-save layer in the pair's second cycle (+0.85 to +1.00 ns in the same kind of run, +0.144 ns on the routed logic in the CI run of commit 32d853c).
 
 Clock gate wrapped under SYNTHESIS
    A wrapper that used the clock gate only under ``SYNTHESIS`` and a plain clock otherwise failed the latch test, because ``read_slang`` defines ``SYNTHESIS`` itself and the loop core's file list had no ``pll_clock_gate.sv``. The gate's file is now in every compile list of the loop core, and the latch test reads the kit's Liberty as black boxes as the logic bench does.
 
 Stale snapshot after a window cut short
-   With the counter's synchronizers clocked only near a window's two ends, a start that cut an open window short read synchronizers last clocked at that window's start, and counts of 145 to 193 came out for 128 in the counter's testbench. A start now waits until the synchronizers have had three edges since they were last stopped, and the counter testbench cuts 63 windows short at each corner's delays.
+   With the counter's synchronizers clocked only near a window's two ends, a start that cut an open window short read synchronizers last clocked at that window's start, and counts of 145 to 193 came out for 128 in the counter's testbench, run by hand on a copy. A start now waits until the synchronizers have had three edges since they were last stopped, and the counter testbench cuts 63 windows short at each corner's delays.
 
 Lock pulse on the watchdog's release
    The first watchdog cleared its flag as soon as its acknowledge came back, which could be one div_clk period after clk_ref saw the flag and before the lock detector was cleared, so ``lock`` could go high for a few nanoseconds. The acknowledge now waits until clk_ref has seen the flag twice with the lock detector's flag low.
@@ -373,16 +373,49 @@ Divider held by the watchdog's flag
    Holding ACQUIRE's restart for as long as the synchronised flag stood would hold div8 in reset, so div_clk stopped and the watchdog could never release its flag. The sequencer acts on the flag's rising edge alone.
 
 Restarted search taking the old window's count
-   With the reference stopped for 2 µs during the final double window, the window that spanned the gap closed on the cycle of the restarted search's first start, and the search took that count (8334) as its top count and ended in FAIL with ``cal_fail``. The search ignores a count that arrives on the first cycle of its own window, as the lock detector already did.
+   With the reference stopped for 2 µs during the final double window, the window that spanned the gap closed on the cycle of the restarted search's first start, and in a phase-domain run by hand the search took that count (8334) as its top count and ended in FAIL with ``cal_fail``. The search ignores a count that arrives on the first cycle of its own window, as the lock detector already did.
 
 Two clean searches on different bands
-   The first form of the case search_cut_short compared a search after a cut-short one with a clean search on lock_tt's tuning. Its counts depend on the DCO's phase at each window's start (1811 or 1810 at the top, 1523 or 1522 at the bottom), so two clean searches started at different times ended on bands 57 and 56. The case uses a tuning whose three windows hold whole counts.
+   The first form of the case search_cut_short compared a search after a cut-short one with a clean search on lock_tt's tuning. Its counts depend on the DCO's phase at each window's start (1811 or 1810 at the top, 1523 or 1522 at the bottom), so two clean searches started at different times ended on bands 57 and 56 (phase-domain runs by hand). The case uses a tuning whose three windows hold whole counts.
 
 Clock trees without latency balancing
-   Clock tree synthesis balances the gated trees against the free clk_ref flip-flops with 33 to 46 delay buffers on the free root, which drew 0.29 mW in TRACK. With ``-delay_buffer_derate 0.0 -no_insertion_delay`` it inserted none, and the flow bench gave 2.93 mW, but every clock gate's enable then had to meet setup against a clock pin at the root, ahead of the deeper trees that launch its inputs. Post-tree repair inserted 193 buffers and 82 hold buffers and the routed logic missed setup at slow by 0.84 ns (a 33-buffer chain into ``loop.sigma_delta.accum``), so the balancing stays.
+   Clock tree synthesis balances the gated trees against the free clk_ref flip-flops with 33 to 46 delay buffers on the free root, which drew 0.29 mW in TRACK. With ``-delay_buffer_derate 0.0 -no_insertion_delay`` it inserted none, and a flow bench run by hand gave 2.93 mW, but every clock gate's enable then had to meet setup against a clock pin at the root, ahead of the deeper trees that launch its inputs. Post-tree repair inserted 193 buffers and 82 hold buffers and the routed logic missed setup at slow by 0.84 ns (a 33-buffer chain into ``loop.sigma_delta.accum``), so the balancing stays.
 
 Read data on a clock gate
-   ``reg_rdata`` on a gate opened only when the value at ``reg_addr`` changed saved about 0.07 mW on the synthesised netlist, but the gate's enable runs from the address through the read multiplexer and an 8-bit compare, and the routed logic missed setup at slow by 0.18 ns on it, with 3.21 mW in TRACK against 3.23 mW without it. The read data stays on the free clock.
+   ``reg_rdata`` on a gate opened only when the value at ``reg_addr`` changed saved about 0.07 mW on the synthesised netlist (estimate by hand), but the gate's enable runs from the address through the read multiplexer and an 8-bit compare, and in a flow bench run by hand the routed logic missed setup at slow by 0.18 ns on it, with 3.21 mW in TRACK against 3.23 mW without it. The read data stays on the free clock.
+
+Loop in an always_comb block
+   The ΣΔ's candidate codes, first written as a for loop with function calls and selects inside ``always_comb``, stopped Icarus with "sorry: constant selects in always_* processes are not fully supported". They are a generate loop of continuous assigns.
+
+Error clamp in the lock detector's judging cycle
+   The lock detector's 16-bit subtract, absolute value and clamp of the count, fed from ``counter.count`` in one cycle, left +0.49 ns at slow on the synthesised netlist (sta by hand). The judging cycle now forms a 9-bit error and a wide flag, and the absolute value and clamp follow in the next cycle (+1.08 ns in the same kind of run).
+
+Window countdown in two stages
+   The counter's window countdown in two gated stages left its three low bits on every edge, and the counter drew 0.305 mW in TRACK against its 0.3 mW budget (estimate on the synthesised netlist with the gate-level activity, ideal clock, by hand). Three stages of 2, 3 and 4 bits took it to 0.300 mW.
+
+Serial band search with ripple carries
+   The first serial band search missed setup at slow by 4.37 ns on the synthesised netlist (sta by hand), in the division's 54-bit subtract, the 35-bit numerator add and the squarer's bit ahead of the rows. The squarer's bit is registered (one cycle more), the rows add in two halves with the upper half formed for both carries, and the division runs in 9-bit carry-select sections. One path from the shared serial subtract's multiplexer into the denominator add then had +0.65 ns, and that subtract got its own gates (+1.32 ns). The search alone grew from 33 524 to 36 880 µm² (Yosys, typical Liberty).
+
+Lock later than the search's added cycles
+   The serial search takes 29 cycles (0.19 µs) more, but lock from reset came 0.39 to 0.60 µs later in the logic bench's lock cases, run by hand. The final window starts 23 cycles later, so its count lands one count apart at each corner's DCO phase and the fine preset moves by about 12 LSB. The CI run of commit 32d853c gave 7.24 to 8.05 µs in the model bench's sweep, within the 9.5 µs that the logic keeps.
+
+Settled step on short blocks
+   A 128th of the gain as the settled step on every block size failed the logic bench case calibration_from_low (mantissa 13 of 44.75 after 400 µs, run by hand). On blocks of 2^10 the flag came at 0.29 of the nominal gain, and a 128th of 13 is a sixteenth of a mantissa LSB. The settled shift now falls by one bit for each bit the block is shorter than 2^14, a sixteenth at 2^11 and below.
+
+Outcome path with the variable shift
+   The settled step's variable shift put the calibration's outcome path at -0.25 ns at slow on the synthesised netlist (sta by hand). The shift is registered at each block's end.
+
+Model counter named after a method
+   The model's count of steps in one direction was first named ``run``, which hid ``PhaseLoop.run()``, and the model bench stopped with "'numpy.ndarray' object is not callable". It is named ``same_way``.
+
+Reset testbench and gated outputs
+   The watchdog's outputs pass through gates, so at reset they changed a delta later than the loop core's outputs and the reset testbench's per-change check saw an unknown value. The watchdog's outputs have a check of their own, 1 ps after each change.
+
+Flow synthesis stopped in ABC
+   With only the band search's held settings on a clock gate, without the single preset adder, the flow's synthesis stopped three times out of three with "ABC failed with status B" (estimate runs by hand). The cause was not found. With both changes the synthesis completes, in the CI run of commit 32d853c too.
+
+Multicycle paths not applied after a merge
+   A flow bench run by hand on the merged RTL before the serial search (the merge of the watchdog, counter and loop core branches) missed setup at slow by 8.09 ns from ``search.target_squared`` to ``search.divisor``, a path that the SDC declared as three cycles. The cause was not found before the serial search removed those paths and the SDC's multicycle section with them. The CI run of commit 32d853c has no multicycle path in the logic.
 
 Model
 -----

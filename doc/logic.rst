@@ -740,7 +740,7 @@ Register block ``regs``                         0.08 mW
 Reset synchronizer, search, sequencer, gates    0.03 mW
 ==============================================  ==========  ===========================
 
-The row is still missed, by less than a tenth. Of the other cells, 46 delay buffers that clock tree synthesis puts on the free clk_ref root to balance the gated trees' latency draw 0.29 mW. Built without them the trees drew 0.30 mW less, but every gate's enable then missed setup against a clock pin at the root (Design failures, Clock trees without latency balancing). In the loop core the dither LFSR and the ΣΔ accumulator (0.20 mW each) switch on every edge with the dither on, its reset value, and the counter's two Gray counters (0.20 mW) must never stop.
+The row is still missed, by less than a tenth. Of the other cells, 46 delay buffers that clock tree synthesis puts on the free clk_ref root to balance the gated trees' latency draw 0.29 mW. Built without them, in a flow bench run by hand, the logic drew 0.30 mW less, but every gate's enable then missed setup against a clock pin at the root (Design failures, Clock trees without latency balancing). In the loop core the dither LFSR and the ΣΔ accumulator (0.20 mW each) switch on every edge with the dither on, its reset value, and the counter's two Gray counters (0.20 mW) must never stop.
 
 Not run
 -------

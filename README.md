@@ -74,7 +74,7 @@ The count of the ten transistor cycles places each divider edge among the DCO ed
 
 The lock detector now takes four clean windows and the last full 104-cycle count of the frequency counter within ±4 counts of the target, and two full counts in a row more than two bands off send the sequencer back to the band search with a status bit (search_again). The calibration's reset values are the model's (lags 6 and 2, target -7/128, blocks of 2^14, tracking Kp 40 at exponent 0), and the model bench reads them from the RTL, so its loop_bandwidth and lock_time are those of a part that leaves reset with no register written. With the tracking gain starting at its calibrated value, the acquire ramp ends at the first stage whose Kp is no larger, and lock from reset takes 7.24 to 8.05 µs in the model bench's sweep, with no run leaving ±15 ps after its flag. The calibration flags settings it cannot use (cal_guard) and its own settling (cal_settled), and once settled it steps by a 128th of the gain in place of a sixteenth. Its settled gain then stays within 10.1% of its mean at tt and 13.2% at slow and fast over 8 seeds, against about ±20% before, which still misses the architecture's ±10%, because the flag comes at a turn of the coarser walk whose wander the gain still carries (listed, calibration_spread).
 
-The routed logic meets setup at slow and fast with the 5% derate (+0.144 ns at slow, from -0.138 ns), because the PI filter takes its Kp and Ki steps into registers of their own on the pair's middle edge and adds from registers alone, bit for bit with its reference copy. The band search forms every product on one serial unit, one bit a cycle (494 cycles from start to done against 465), the register block stores only its fields behind a clock gate each, and the calibration, loop core, counter and lock detector hold their idle registers behind clock gates. The logic went from 20 794 cells, 1487 flip-flops and 0.255 mm² of cells to 11 514 cells, 1204 flip-flops and 0.150 mm², which still misses the architecture's 0.12 mm² (listed, logic_area), and from 7.63 to 3.23 mW in TRACK against the project's own row of 3 mW (listed, logic_power). The other cells and flow buffers (1.01 mW, with 0.29 mW in the delay buffers that balance the gated trees' latency), the loop core (0.76 mW, its dither LFSR and ΣΔ accumulator switching every cycle) and the clock trees (0.57 mW) draw most of it. Clock trees built without that balancing gave 2.93 mW but missed setup at slow by 0.84 ns on the clock gates' enables, so they were not kept (doc/failures.rst).
+The routed logic meets setup at slow and fast with the 5% derate (+0.144 ns at slow, from -0.138 ns), because the PI filter takes its Kp and Ki steps into registers of their own on the pair's middle edge and adds from registers alone, bit for bit with its reference copy. The band search forms every product on one serial unit, one bit a cycle (494 cycles from start to done against 465 in the band search's match testbench, run by hand), the register block stores only its fields behind a clock gate each, and the calibration, loop core, counter and lock detector hold their idle registers behind clock gates. The logic went from 20 794 cells, 1487 flip-flops and 0.255 mm² of cells to 11 514 cells, 1204 flip-flops and 0.150 mm², which still misses the architecture's 0.12 mm² (listed, logic_area), and from 7.63 to 3.23 mW in TRACK against the project's own row of 3 mW (listed, logic_power). The other cells and flow buffers (1.01 mW, with 0.29 mW in the delay buffers that balance the gated trees' latency), the loop core (0.76 mW, its dither LFSR and ΣΔ accumulator switching every cycle) and the clock trees (0.57 mW) draw most of it. Clock trees built without that balancing gave 2.93 mW in a flow bench run by hand but missed setup at slow by 0.84 ns on the clock gates' enables, so they were not kept (doc/failures.rst).
 
 The detector bench searches from probes 10 ps either side of the pins' own skew and reads each first decision from the operating point at the SR latch 2.5 ns after the pins, in runs that end at 6.4 ns with the time step paced near 5 ps only around the deciding edges. A sample takes 8 runs at tt and 10 at slow and fast against the former 11 runs to 10.7 ns, about 30 CPU-seconds against 80, and the nominal offset stayed within 0.15 ps of the former search (doc/detector.rst). A bench of one transient a sample (bbpd_step, outside the rows) measures the detector in operation, one decision a reference cycle: it reads -2.24, -2.53 and -1.72 ps, 1.5 to 3.2 ps from the first-decision figures, because the latch's tail node does not return to its operating point between decisions. The detector's nominal offset at slow devices, 1.14 V and -40 °C is 9.58 ps. Its cause is the latch's sampling delay, which follows the latch's headroom and grows most at slow and cold against the fixed delay on the div path that cancels it at the three corners. A latch that races the ref and div edges brought the nominal offset there to -0.28 ps, but its mismatch spread reached 7.91 ps, so it was not kept (doc/failures.rst, four attempts; listed).
 
@@ -116,7 +116,7 @@ Run the tests as CI does (installs what it needs, builds the logic image, the Ve
 bash .ci/run
 ```
 
-The whole CI run of commit 32d853c (a fresh clone with HOME empty and CI=true, on 8 cores, with a copy of the project's shared folder beside it and nothing else running) took 28 minutes of wall time (184.7 CPU-minutes). It ended SIGNOFF PASS for signoff/bank.toml beside the loop's configuration, and SIGNOFF OPEN for signoff/pll.toml: 24 of 25 specification items passed, the one that missed (logic_power) is on the open list, and the four planted faults were caught. 328 pytest tests passed, and .ci/run exited 0. .ci/run prints the time of every bench at its end (tools/bench_cpu.py). In that run, in CPU-minutes a corner as printed by the command benches, or in minutes summed over each deck's runs (architecture's budget in brackets): the loop bench 27.4 at tt (30), 13.0 at slow and 15.8 at fast (15), the flow bench with its activity run 34.1 on four threads in 17.5 minutes of wall time (20), the model bench 8.4 to 9.0 (8), dco_noise 3.8 to 4.0 (5), the bbpd bench 9.2 to 10.0 minutes over its 20 samples (6), the duty bench 1.4 to 1.9 (10), div8_states 1.6 to 1.7, divider 0.5 to 0.6, dco 1.8 to 2.1, the logic bench 2.1 minutes and the planted faults 7.2 minutes in all. The flow, which took 29.3 minutes of wall time in the CI run of commit cd36f6c, now takes 9.7 minutes on the smaller logic when run alone and 17.0 minutes beside the rest of CI. The run is within the specification's aim of 30 minutes. The model and detector benches and the loop at fast stay over the architecture's budgets a corner, by 0.4 to 1.0 CPU-minutes, 3.2 to 4.0 minutes and 0.8 CPU-minutes.
+The whole CI run of commit 32d853c (a fresh clone with HOME empty and CI=true, on 8 cores, with a copy of the project's shared folder beside it and nothing else running) took 28 minutes of wall time (184.7 CPU-minutes). It ended SIGNOFF PASS for signoff/bank.toml beside the loop's configuration, and SIGNOFF OPEN for signoff/pll.toml: 24 of 25 specification items passed, the one that missed (logic_power) is on the open list, and the four planted faults were caught. 328 pytest tests passed, and .ci/run exited 0. .ci/run prints the time of every bench at its end (tools/bench_cpu.py). In that run, in CPU-minutes a corner as printed by the command benches, or in minutes summed over each deck's runs (architecture's budget in brackets): the loop bench 27.4 at tt (30), 13.0 at slow and 15.8 at fast (15), the flow bench with its activity run 34.1 on four threads in 17.5 minutes of wall time (20), the model bench 8.4 to 9.0 (8), dco_noise 3.8 to 4.0 (5), the bbpd bench 9.2 to 10.0 minutes over its 20 samples (6), the duty bench 1.4 to 1.9 (10), div8_states 1.6 to 1.7, divider 0.5 to 0.6, dco 1.8 to 2.1, the logic bench 2.1 minutes and the planted faults 7.2 minutes in all. The flow, which took 29.3 minutes of wall time in the CI run of commit cd36f6c, now takes 9.7 minutes on the smaller logic when run alone and 17.0 minutes beside the rest of CI. The run is within the specification's aim of 30 minutes. Four benches stay over the architecture's budgets and are listed (bench_budgets): the flow bench by 14.1 CPU-minutes (within its 20 minutes of wall time), the model bench by 0.4 to 1.0 CPU-minutes a corner, the bbpd bench by 3.2 to 4.0 minutes a corner and the loop at fast by 0.8 CPU-minutes.
 
 Other targets: `make flow` (the logic through the stock OpenROAD flow, the flow bench), `make plots PLOT_RUN=build/signoff/pll` (the datasheet's plots from a whole run's folder), `make striped_coil` (the dco and dco_noise benches with the striped-conductor coil at every corner, outside CI), `make layout` (the bank's GDS from layout/bank.py), `make extract` (Magic's extraction through `signoff extract` and the fingers joined), `make layout-plot`, `make bank_bench` (the bank alone at `CORNER`), `make dco`, `make dco_noise`, `make model`, `make bbpd`, `make bbpd_step`, `make bbpd_sign`, `make duty`, `make divider`, `make div8_states` (one bench at `CORNER`, default tt), `make drift` (the 400 ns start-drift run at tt) and `make crossings` (the crossings of the ranges), both outside CI, `make model-loop` and `make model-plot` (the behavioural loop), `make logic-sim`, `make logic-bench` and `make logic-synth` (logic testbenches, the logic bench, synthesis), `make tables` (gm/ID and delay tables from the kit's models).
 
