@@ -256,7 +256,7 @@ Icarus compile and 32 lock runs            80                92
 Whole bench, ``cpu_min``                   1655              1106
 =========================================  ================  ============
 
-The tuning fit, the detector and divider figures, the decision noise and the lock time are the same in every run of a corner, because the tanks and the detector run as before, the stage runs give the same printed digits and the divider's delay keeps its 0.01 ps. With the dco_noise transients on KLU the DCO's noise moved by 0.04% in its flicker corner at tt but by 9% at fast, and the fast corner's Kp mantissas moved from 149 168 149 169 to 169 168 191 169 and its bandwidth from 1.875 to 2.177 MHz. The last revision therefore runs those transients on the sparse solver, and the noise deck's ``noopiter`` leaves every printed density within 1.5e-6 at fast, where plain Newton converged at every operating point and the option costs about 10% of the deck's time. The last revision's fast run gave the DCO noise of the before run to the printed digit and the same 32 lock runs, with one seed's Kp mantissa a sixteenth higher (168 against 149) and the bandwidth at 1.978 MHz (+5.5%). Apart from that, the bandwidth and jitter move with the Python loop's trajectory (see "Numerical noise of the loops"): its bandwidth follows where each seed's calibration froze, and one seed's calibrated gain wandered by about ±20% about its mean with the steps of a sixteenth. With the settled step of a 128th (document "Loop logic", section Settled flag) the bench runs four more seeds of the calibration alone, as long as the tracking loop's, and prints the settled mantissa over the 8 seeds at every block end from ``cal_settled`` (``cal_settled_kp_mean``, ``cal_settled_kp_min``, ``cal_settled_kp_max`` and ``cal_settled_deviation_pct``, no row). At tt it gave 40.80, 36.69 to 44.81 and 10.09%, in 11.3 CPU-seconds (listed, calibration_spread). The same code and fitted figures gave 1.956 MHz at tt in the CI run of commit f691f26 and 1.933 MHz in the before run here, and the first shortened run, whose fit differed by 1.2e-6, gave 1.837 MHz and 0.2014 ps. The planted detector fault was not run on this revision. Its detector search and stage runs are unchanged, so it still gives a detector sign of -1.
+The tuning fit, the detector and divider figures, the decision noise and the lock time are the same in every run of a corner, because the tanks and the detector run as before, the stage runs give the same printed digits and the divider's delay keeps its 0.01 ps. With the dco_noise transients on KLU the DCO's noise moved by 0.04% in its flicker corner at tt but by 9% at fast, and the fast corner's Kp mantissas moved from 149 168 149 169 to 169 168 191 169 and its bandwidth from 1.875 to 2.177 MHz. The last revision therefore runs those transients on the sparse solver, and the noise deck's ``noopiter`` leaves every printed density within 1.5e-6 at fast, where plain Newton converged at every operating point and the option costs about 10% of the deck's time. The last revision's fast run gave the DCO noise of the before run to the printed digit and the same 32 lock runs, with one seed's Kp mantissa a sixteenth higher (168 against 149) and the bandwidth at 1.978 MHz (+5.5%). Apart from that, the bandwidth and jitter move with the Python loop's trajectory (see "Numerical noise of the loops"): its bandwidth follows where each seed's calibration froze, and one seed's calibrated gain wandered by about ±20% about its mean with the steps of a sixteenth. With the settled step of a 128th (document "Loop logic", section Settled flag) the bench runs four more seeds of the calibration alone, as long as the tracking loop's, and prints the settled mantissa over the 8 seeds at every block end from ``cal_settled`` (``cal_settled_kp_mean``, ``cal_settled_kp_min``, ``cal_settled_kp_max`` and ``cal_settled_deviation_pct``, no row). In the CI run of commit 32d853c it gave 40.80, 36.69 to 44.81 and 10.09% at tt, 45.50, 39.50 to 48.81 and 13.19% at slow, and 37.66, 32.69 to 40.44 and 13.21% at fast (model), in 11.3 CPU-seconds at tt in a run by hand (listed, calibration_spread). The same code and fitted figures gave 1.956 MHz at tt in the CI run of commit f691f26 and 1.933 MHz in the before run here, and the first shortened run, whose fit differed by 1.2e-6, gave 1.837 MHz and 0.2014 ps. The planted detector fault was not run on this revision. Its detector search and stage runs are unchanged, so it still gives a detector sign of -1.
 
 In the last revision the dco_noise transients take their earlier time again (at tt 429, 129 and 28 s in the before run against 250, 56 and 24 s on KLU), and the Python loop's change takes about 25 s off, so the bench would take about 22 CPU-minutes at tt on the same full machine, a fifth less than before. The whole-bench figures do not show that at fast: the last revision's run took 19.67 CPU-minutes against 15.43 before, with every stage slower under a heavier load (the unchanged detector search 190 s against 109 s), so only the stage-by-stage comparisons above measure the saving there.
 
