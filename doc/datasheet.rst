@@ -280,4 +280,5 @@ The other open items are the loop's settled mean error against the detector's fi
 offset, the detector's offset at slow devices and cold (9.58 ps, outside the specification's
 corners), the spread of one part's calibrated gain after its settled flag (10.1% at tt and
 13.2% at slow and fast against ±10%), the planted circuit fault that a row of the model must
-catch, and the drawn DCO core (doc/design_review.rst).
+catch, the drawn DCO core, and the CI time (28 and 32 minutes in two runs against an aim
+of 30) (doc/design_review.rst).

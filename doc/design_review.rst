@@ -392,7 +392,7 @@ A whole CI run of commit 4d19186 on a clean clone, a reading of the netlists, lo
      - The logic had 20 794 cells, 1487 flip-flops and 0.255 mm² of cells, drew 7.63 mW in TRACK, and its flow set CI at 34 minutes.
      - high
      - The band search's products on one serial unit (36 146 µm² for the search alone, from 150 992), registers as wide as their fields behind a gate each, the loop core's and calibration's held registers on clock gates, the counter's synchronizers clocked only before a snapshot.
-     - Flow bench: 11 514 cells, 1204 flip-flops, 150 136 µm² of cells on a die of 684.8 µm, missing the budget of 0.12 mm² (listed, logic_area); logic_power 3.23 mW against 3 (listed) mW; flow 17.0 minutes of wall time.
+     - Flow bench: 11 514 cells, 1204 flip-flops, 150 136 µm² of cells on a die of 684.8 µm, missing the budget of 0.12 mm² (listed, logic_area); logic_power 3.23 mW against 3 mW (listed); flow 17.0 minutes of wall time, and 19.7 in the CI run of commit a353ba3, whose whole run took 32 minutes (listed, ci_time).
    * - V5
      - The loop core, counter and lock detector alone drew 3.26 mW in TRACK, above the 3 mW row.
      - high

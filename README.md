@@ -116,7 +116,7 @@ Run the tests as CI does (installs what it needs, builds the logic image, the Ve
 bash .ci/run
 ```
 
-The whole CI run of commit 32d853c (a fresh clone with HOME empty and CI=true, on 8 cores, with a copy of the project's shared folder beside it and nothing else running) took 28 minutes of wall time (184.7 CPU-minutes). It ended SIGNOFF PASS for signoff/bank.toml beside the loop's configuration, and SIGNOFF OPEN for signoff/pll.toml: 24 of 25 specification items passed, the one that missed (logic_power) is on the open list, and the four planted faults were caught. 328 pytest tests passed, and .ci/run exited 0. .ci/run prints the time of every bench at its end (tools/bench_cpu.py). In that run, in CPU-minutes a corner as printed by the command benches, or in minutes summed over each deck's runs (architecture's budget in brackets): the loop bench 27.4 at tt (30), 13.0 at slow and 15.8 at fast (15), the flow bench with its activity run 34.1 on four threads in 17.5 minutes of wall time (20), the model bench 8.4 to 9.0 (8), dco_noise 3.8 to 4.0 (5), the bbpd bench 9.2 to 10.0 minutes over its 20 samples (6), the duty bench 1.4 to 1.9 (10), div8_states 1.6 to 1.7, divider 0.5 to 0.6, dco 1.8 to 2.1, the logic bench 2.1 minutes and the planted faults 7.2 minutes in all. The flow, which took 29.3 minutes of wall time in the CI run of commit cd36f6c, now takes 9.7 minutes on the smaller logic when run alone and 17.0 minutes beside the rest of CI. The run is within the specification's aim of 30 minutes. Four benches stay over the architecture's budgets and are listed (bench_budgets): the flow bench by 14.1 CPU-minutes (within its 20 minutes of wall time), the model bench by 0.4 to 1.0 CPU-minutes a corner, the bbpd bench by 3.2 to 4.0 minutes a corner and the loop at fast by 0.8 CPU-minutes.
+The whole CI run of commit a353ba3 (`git clone` beside the project's shared folder, `CI=true bash .ci/run`, on 8 cores, nothing else running) took 32 minutes of wall time (210 CPU-minutes). It ended SIGNOFF PASS for signoff/bank.toml beside the loop's configuration, and SIGNOFF OPEN for signoff/pll.toml: 24 of 25 specification items passed, the one that missed (logic_power) is on the open list, and the four planted faults were caught. 328 pytest tests passed, and .ci/run exited 0. Its figures equal those of the CI run of commit 32d853c, which holds the same circuits and logic and took 28 minutes (184.7 CPU-minutes), and which the tables above quote. .ci/run prints the time of every bench at its end (tools/bench_cpu.py). In the run of commit a353ba3, in CPU-minutes a corner as printed by the command benches, or in minutes summed over each deck's runs (architecture's budget in brackets): the loop bench 31.5 at tt (30), 14.8 at slow and 18.1 at fast (15), the flow bench with its activity run 37.7 on four threads in 19.7 minutes of wall time (20), the model bench 9.6 to 10.1 (8), dco_noise 4.3 to 4.6 (5), the bbpd bench 11.1 to 11.9 minutes over its 20 samples (6), the duty bench 1.6 to 2.1 (10), div8_states 1.7 to 1.9, divider 0.6 to 0.7, dco 2.0 to 2.2, the logic bench 2.2 minutes and the planted faults 8.0 minutes in all. The flow, which took 29.3 minutes of wall time in the CI run of commit cd36f6c, takes 9.7 minutes on the smaller logic when run alone and 17 to 19 minutes beside the rest of CI. The two runs straddle the specification's aim of 30 minutes, and the flow, model, detector and loop benches stay over the architecture's budgets, so CI time stays on the open list (ci_time).
 
 Other targets: `make flow` (the logic through the stock OpenROAD flow, the flow bench), `make plots PLOT_RUN=build/signoff/pll` (the datasheet's plots from a whole run's folder), `make striped_coil` (the dco and dco_noise benches with the striped-conductor coil at every corner, outside CI), `make layout` (the bank's GDS from layout/bank.py), `make extract` (Magic's extraction through `signoff extract` and the fingers joined), `make layout-plot`, `make bank_bench` (the bank alone at `CORNER`), `make dco`, `make dco_noise`, `make model`, `make bbpd`, `make bbpd_step`, `make bbpd_sign`, `make duty`, `make divider`, `make div8_states` (one bench at `CORNER`, default tt), `make drift` (the 400 ns start-drift run at tt) and `make crossings` (the crossings of the ranges), both outside CI, `make model-loop` and `make model-plot` (the behavioural loop), `make logic-sim`, `make logic-bench` and `make logic-synth` (logic testbenches, the logic bench, synthesis), `make tables` (gm/ID and delay tables from the kit's models).
 
