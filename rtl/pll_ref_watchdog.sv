@@ -30,28 +30,55 @@ module pll_ref_watchdog (
       ref_toggle <= !ref_toggle;
   end
 
-  // lost is cleared only once the reference side has acknowledged it, and set again only once
-  // the acknowledge has fallen, so that neither side can miss a change of the other
+  // div_clk side
+  // While the reference runs, quiet sits at 0 and lost and the acknowledge's synchronizer hold
+  // 0, so their flip-flops are clocked only when the toggle has stopped or a loss is in hand.
+  logic quiet_clk;
+  logic loss_clk;
+
   always_ff @(posedge div_clk or negedge rst_n) begin
     if (!rst_n) begin
-      toggle_meta      <= 1'b0;
-      toggle_sync      <= 1'b0;
-      toggle_last      <= 1'b0;
+      toggle_meta <= 1'b0;
+      toggle_sync <= 1'b0;
+      toggle_last <= 1'b0;
+    end else begin
+      toggle_meta <= ref_toggle;
+      toggle_sync <= toggle_meta;
+      toggle_last <= toggle_sync;
+    end
+  end
+
+  pll_clock_gate quiet_gate (
+    .clk       (div_clk),
+    .enable    (toggle_sync == toggle_last || quiet != '0),
+    .gated_clk (quiet_clk)
+  );
+
+  always_ff @(posedge quiet_clk or negedge rst_n) begin
+    if (!rst_n)
+      quiet <= '0;
+    else if (toggle_sync != toggle_last)
+      quiet <= '0;
+    else if (quiet != QUIET_LIMIT)
+      quiet <= quiet + 3'd1;
+  end
+
+  pll_clock_gate loss_gate (
+    .clk       (div_clk),
+    .enable    (lost || acknowledge_sync || quiet == QUIET_LIMIT),
+    .gated_clk (loss_clk)
+  );
+
+  // lost is cleared only once the reference side has acknowledged it, and set again only once
+  // the acknowledge has fallen, so that neither side can miss a change of the other
+  always_ff @(posedge loss_clk or negedge rst_n) begin
+    if (!rst_n) begin
       acknowledge_meta <= 1'b0;
       acknowledge_sync <= 1'b0;
-      quiet            <= '0;
       lost             <= 1'b0;
     end else begin
-      toggle_meta      <= ref_toggle;
-      toggle_sync      <= toggle_meta;
-      toggle_last      <= toggle_sync;
       acknowledge_meta <= acknowledge;
       acknowledge_sync <= acknowledge_meta;
-
-      if (toggle_sync != toggle_last)
-        quiet <= '0;
-      else if (quiet != QUIET_LIMIT)
-        quiet <= quiet + 3'd1;
 
       if (!lost && !acknowledge_sync && toggle_sync == toggle_last && quiet == QUIET_LIMIT)
         lost <= 1'b1;
