@@ -115,7 +115,8 @@ module pll_pi_filter #(
     end
   end
 
-  // the integrator, the code and the flag change only on a load or a pair's last edge
+  // The integrator, the code and the flag change only on a load or a pair's last edge. The gate
+  // alone selects those edges, so no hold multiplexer sits in front of the registers.
   pll_clock_gate pair_gate (
     .clk       (clk),
     .enable    (load || second),
@@ -131,19 +132,17 @@ module pll_pi_filter #(
       integ <= (preset_integ > CODE_MAX) ? CODE_MAX : preset_integ;
       code  <= (preset_integ > CODE_MAX) ? CODE_MAX : preset_integ;
       sat   <= (preset_integ > CODE_MAX);
-    end else if (second) begin
-      if (pair_up) begin
-        integ <= integ_over ? CODE_MAX : integ_raised[23:0];
-        code  <= code_up;
-        sat   <= sat_up;
-      end else if (pair_down) begin
-        integ <= integ_lowered[25] ? 24'd0 : integ_lowered[23:0];
-        code  <= code_down;
-        sat   <= sat_down;
-      end else begin
-        code <= integ;
-        sat  <= 1'b0;
-      end
+    end else if (pair_up) begin
+      integ <= integ_over ? CODE_MAX : integ_raised[23:0];
+      code  <= code_up;
+      sat   <= sat_up;
+    end else if (pair_down) begin
+      integ <= integ_lowered[25] ? 24'd0 : integ_lowered[23:0];
+      code  <= code_down;
+      sat   <= sat_down;
+    end else begin
+      code <= integ;
+      sat  <= 1'b0;
     end
   end
 
