@@ -43,7 +43,7 @@ export CTS_BUF_LIST           = sg13g2_buf_2
 export CTS_BUF_DISTANCE       = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(PLL_FLOW_DIR)/post_cts.tcl
-export HOLD_SLACK_MARGIN      = 0.05
+export HOLD_SLACK_MARGIN      = 0.1
 
 # timing repair
 # The band search's multiplier and the PI filter's adders miss setup at slow by several ns,
