@@ -39,7 +39,10 @@ module pll_pi_filter #(
   assign update = second;
 
   // Both steps are taken on the pair's middle edge into registers of their own, so that the gain
-  // selection has a cycle of its own. Their gate opens only when a step differs from the one held.
+  // selection has a cycle of its own. Their gate opens only when a step differs from the one held,
+  // and alone picks the edge. The load term below is redundant, but without it the flow's ABC
+  // mapping crashed, and a condition on second put a multiplexer select that toggles on every edge
+  // in front of all 48 bits.
   pll_clock_gate step_gate (
     .clk       (clk),
     .enable    (!second && !load && (kp_step != kp_held || ki_step != ki_held)),
@@ -50,7 +53,7 @@ module pll_pi_filter #(
     if (!rst_n) begin
       kp_held <= '0;
       ki_held <= '0;
-    end else if (!second && !load) begin
+    end else if (!load) begin
       kp_held <= kp_step;
       ki_held <= ki_step;
     end
