@@ -67,6 +67,8 @@ BAND_SEARCH    the search starts again from its first trial, because the held co
 
 The flag clears only after clk_ref has acknowledged it with the lock detector's own flag low, through a four-phase handshake, so ``lock`` cannot pulse high on release. The sequencer acts on the edge of the synchronised flag, not its level, because holding ACQUIRE's restart for as long as the flag stands would hold div8 in reset and div_clk with it, and the watchdog could then never release.
 
+While the reference runs, the count of quiet periods stays at 0 and the flag and the acknowledge's synchronizer hold 0, so their flip-flops are clocked through two gates on div_count only while the toggle has stopped, the count is nonzero or a loss is being acknowledged. Only the toggle's synchronizer and its last value run on every div_count edge.
+
 Frequency counter
 -----------------
 
@@ -424,7 +426,7 @@ Fine code               8       unsigned, 0 to 255
 Fine code
 ---------
 
-Each clk_ref cycle the ΣΔ adds the 16-bit fraction of the code and a dither word to its accumulator, and the carry is added to the integer part. The dither is the low 10 bits of a 16-bit Galois LFSR (x^16 + x^14 + x^13 + x^11 + 1, seed 0xACE1), at most 1/64 LSB, and ``dither_en`` low sets it to zero. The dither raises the mean code by 0.008 LSB, which the integrator removes in closed loop. Near the top of the range the dither can carry 2, so the sum is limited to 255. The thermometer and binary outputs are registered from the next fine code, so they change together on the clock edge.
+Each clk_ref cycle the ΣΔ adds the 16-bit fraction of the code and a dither word to its accumulator, and the carry is added to the integer part. The dither is the low 10 bits of a 16-bit Galois LFSR (x^16 + x^14 + x^13 + x^11 + 1, seed 0xACE1), at most 1/64 LSB, and ``dither_en`` low sets it to zero. The LFSR's register moves four states on every fourth edge, behind a gate, and the three states between are formed from it and picked by a 2-bit phase, so the words are those of a register stepped on every edge while its 16 flip-flops are clocked a quarter as often. The dither raises the mean code by 0.008 LSB, which the integrator removes in closed loop. Near the top of the range the dither can carry 2, so the sum is limited to 255. The thermometer and binary outputs are registered from the next fine code, so they change together on the clock edge.
 
 Timing
 ------
@@ -682,6 +684,8 @@ Gate                                                           Flip-flops  Clock
 ``loop.filter.step_gate``                                      46          on a pair's middle edge when a step differs from the one held
 ``loop.gear_gate``                                             29          on a restart, a regear or an update outside tracking (gear and coarse code)
 ``loop.sigma_delta.high_gate``                                 15          when the thermometer code changes
+``loop.lfsr.held_gate``                                        16          on every fourth edge, for the dither LFSR's register
+``watchdog.quiet_gate``, ``watchdog.loss_gate`` (div_count)    6           while the toggle has stopped, the quiet count is nonzero or a loss is held
 ``ramp_gate``                                                  4           when the acquire ramp's length changes
 ``counter.sync_gate``                                          55          while no window is open, through a pending start and over a window's last four cycles
 ``counter.ends_gate``                                          28          on a window's start and its last cycle
@@ -700,7 +704,7 @@ Gate                                                           Flip-flops  Clock
 
 The search returns to IDLE in every sequencer state but BAND_SEARCH, and its gate stays open until it is idle, so a search cut short by a disable is never left frozen behind its gate to run on at the next BAND_SEARCH. In TRACK the sequencer only waits for a loss of lock, a count far off or a disable. Each configuration register takes a clock only on a write to its own address, through a gate behind one gate on ``reg_we``, while ``reg_rdata`` stays on the free clock. The counter's ``start`` is clocked on a window's start and its ``count`` on the window's last cycle. In TRACK the calibration clocks 16 flip-flops on every edge: the first 6 places of the decision history, the low parts of its block sum and position, and the flag that refreshes its outcomes. The history's places 7 to 15 are read only by lags above 6, so after a write that raises the longer lag above 6 the first products of the new lag read places that stopped shifting, up to 15 decisions of one block. The lock detector's window and target copies are clocked when the loop core is restarted, and the datapath of its count judgement (error, step counter, shift-and-add product) from a count's done pulse to the end of the judgement, 11 cycles in each window of 104. Apart from that case and the calibration's history, every gated register's next value equals its present value whenever its gate is closed, so the gates change no result. The calibration was run against its previous revision (with its settled step set to a sixteenth) for 400 000 cycles of random decisions, holds and restarts at lags 6 and 2 and at lags 11 and 3, with no difference in the gain or any output, and with random writes every 200 cycles the first difference came on each of three seeds at a block end that waited for its outcomes. The changed blocks were run against their ungated versions for 400 000 cycles of random inputs, in a testbench run by hand that the project does not keep, with no difference in any output or register value.
 
-The frequency counter's Gray counters and the reference watchdog are never gated. The lock detector runs its windows back to back in ACQUIRE and TRACK, so the low bits of its window counter run on every edge. The flip-flop counts are from the flow's synthesised netlist.
+The frequency counter's Gray counters and the reference watchdog's toggle and its synchronizers are never gated. The lock detector runs its windows back to back in ACQUIRE and TRACK, so the low bits of its window counter run on every edge. The flip-flop counts are from the flow's synthesised netlist.
 
 Clock tree synthesis builds every tree from sg13g2_buf_2 alone (``CTS_BUF_LIST``), in clusters of at most 8 sinks within 100 µm. The free clk_ref flip-flops lie scattered among the gated ones, and clusters of 50 µm held about 5 sinks each. After the clock tree with placement parasitics, trees of sg13g2_buf_2 drew 1.02 mW in TRACK against 2.42 mW from sg13g2_buf_8 in clusters of 50 µm, with the same hold slack at fast (Design failures, Logic flow).
 

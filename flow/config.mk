@@ -43,6 +43,8 @@ export CTS_BUF_LIST           = sg13g2_buf_2
 export CTS_BUF_DISTANCE       = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(PLL_FLOW_DIR)/post_cts.tcl
+
+# hold repaired to 0.05 ns after the tree came out of routing at -0.3 ps at fast
 export HOLD_SLACK_MARGIN      = 0.1
 
 # timing repair
