@@ -303,7 +303,7 @@ Instance named after a keyword
    ``read_slang`` refused the clock gate's kit cell under the instance name ``cell``, a keyword of SystemVerilog configurations. The instance is named ``gate_cell``.
 
 Logic power over its row
-   In TRACK at typical the logic draws far more than the 3 mW of its row, almost all of it in the clock pins of flip-flops that hold their value and in the clock tree. Attempts, on the synthesised netlist with the activity of its gate-level run in TRACK (standalone OpenSTA at typical, no wires, ideal clock) unless stated:
+   In TRACK at typical the logic drew more than the 3 mW of its row, almost all of it in the clock pins of flip-flops that hold their value, in the clock tree and in selects that toggled on every edge. Attempts, on the synthesised netlist with the activity of its gate-level run in TRACK (standalone OpenSTA at typical, no wires, ideal clock) unless stated:
 
    ================================================================  ======================================
    Change                                                            Logic power in TRACK
@@ -347,6 +347,22 @@ Logic power over its row
    As above, clock trees without latency balancing (not kept)        2.93 mW, setup at slow -0.84 ns
    The 3.23 mW logic with ``reg_rdata`` gated on a change (not       3.21 mW, setup at slow -0.18 ns
    kept)
+   Clock tree options on the placed 3.23 mW logic, each after the    3.20 to 3.28 mW against 3.28 mW
+   tree with placement parasitics (by hand, not kept): no dummy      with the flow's options; setup at
+   loads, 200 µm between buffers, trees of sg13g2_buf_1, clusters    slow down to -0.12 ns
+   of 4, utilisation 50% and 60%
+   Every free flip-flop group behind a gate that is always open,     2.91 mW, setup at slow -0.20 ns,
+   tree without latency balancing (by hand, after the tree with      hold at fast -0.026 ns
+   placement parasitics, not kept)
+   The dither LFSR stepped four states every fourth edge behind a    3.15 mW, setup at slow +0.001 ns,
+   gate, the watchdog's quiet count and handshake gated (flow        hold at fast -0.3 ps
+   bench by hand on commit cfa236c)
+   As above, the filter's integrator and code without the hold       3.02 mW, setup +0.051 ns, hold
+   multiplexer on ``second`` that the pair gate made redundant,      +0.038 ns
+   hold repaired with 0.1 ns of margin (commit 9038030)
+   As above, the filter's step registers without the select on       2.88 mW, setup +0.123 ns, hold
+   ``second`` that toggled on every edge in front of all 48 bits     +0.038 ns (kept)
+   (commit 1f3bf65)
    ================================================================  ======================================
 
    Timed at slow and fast with placement parasitics, the trees of sg13g2_buf_8, of sg13g2_buf_4 at 100 µm and of sg13g2_buf_2 kept their hold slack at fast between 51 and 55 ps, and the worst setup slack at slow of the four trees timed lay between -3.33 and -3.48 ns. The routed logic with the kept trees has 0.050 ns of hold slack at fast, -0.138 ns of setup slack at slow and no slew, capacitance or fanout violation.
@@ -413,6 +429,11 @@ Reset testbench and gated outputs
 
 Flow synthesis stopped in ABC
    With only the band search's held settings on a clock gate, without the single preset adder, the flow's synthesis stopped three times out of three with "ABC failed with status B" (estimate runs by hand). The cause was not found. With both changes the synthesis completes, in the CI run of commit 32d853c too.
+
+   It came back when the PI filter's step registers lost their redundant condition altogether (two runs out of two). Status B is signal 11 of the ABC process. With the condition reduced to ``!load``, which the gate also excludes, the synthesis completes.
+
+Hold at fast after routing
+   With the dither LFSR and the watchdog on gates, hold was repaired after the tree to 0.05 ns as before, and the routed logic came out at -0.3 ps at fast, from the band search's ``measure`` into the counter's countdown, where the clock of the capturing gate ran through a chain of delay buffers. Hold is now repaired after the tree to 0.1 ns, and the routed logic had +0.038 ns at fast.
 
 Multicycle paths not applied after a merge
    A flow bench run by hand on the merged RTL before the serial search (the merge of the watchdog, counter and loop core branches) missed setup at slow by 8.09 ns from ``search.target_squared`` to ``search.divisor``, a path that the SDC declared as three cycles. The cause was not found before the serial search removed those paths and the SDC's multicycle section with them. The CI run of commit 32d853c has no multicycle path in the logic.
