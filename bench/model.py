@@ -28,9 +28,10 @@ PN_OFFSET = 1e6
 KP_START = budget.KP_RESET
 KI_TRACK = budget.KI_RESET
 
-# the settled mantissa's spread over 8 seeds, the tracking loop's 4 and 4 more calibrated as long
+# the settled mantissa's spread over 8 seeds, the tracking loop's 4 and 4 more calibrated as long;
+# the calibration runs 11.5 ms, so that cal_settled comes about 7 ms into it
 SPREAD_SEEDS = 8
-SPREAD_CYCLES = 600000
+CALIBRATION_CYCLES = 1800000
 
 # detector search: bracket at the pins, then this many bisection steps
 BRACKET = 8e-12
@@ -510,10 +511,13 @@ def settled_spread(tuning, sources, coarse, fine, tracking):
     seeds = tuple(range(1 + SPREAD_SEEDS // 2, 1 + SPREAD_SEEDS))
     loop = budget.PhaseLoop(tuning, sources, KP_START, KI_TRACK, copies=len(seeds), seeds=seeds,
                             coarse=coarse, fine=fine)
-    loop.run(SPREAD_CYCLES, calibrate=True)
+    loop.run(CALIBRATION_CYCLES, calibrate=True)
     gains = np.hstack([tracking.block_gains, loop.block_gains])
     settled = np.hstack([tracking.block_settled, loop.block_settled])
-    return budget.settled_spread(gains, settled), gains[-1] / 16
+    try:
+        return budget.settled_spread(gains, settled), gains[-1] / 16, ""
+    except budget.BudgetError as error:
+        return None, gains[-1] / 16, str(error)
 
 
 def lock_figure(run):
@@ -565,7 +569,8 @@ def main():
     sources = budget.Sources(dco_jitter, ref_jitter, pd_sigma, detector.offset, detector.sign, flicker)
 
     coarse, fine = tuning.band()
-    tracking = budget.Tracking(tuning, sources, KP_START, KI_TRACK, coarse=coarse, fine=fine)
+    tracking = budget.Tracking(tuning, sources, KP_START, KI_TRACK, coarse=coarse, fine=fine,
+                               calibration_cycles=CALIBRATION_CYCLES)
     ledger.stage("python loop")
     spread = settled_spread(tuning, sources, coarse, fine, tracking)
     ledger.stage("python calibration spread")
@@ -605,10 +610,15 @@ def main():
           % (" ".join(str(k) for k in tracking.kp_m),
              " ".join("%d" % ((c + 1) >> cal.block) if c >= 0 else "none" for c in tracking.settled_at),
              block_us, tracking.error_rms * 1e15, tracking.amplitude * 1e15))
-    (mean, least, largest, deviation), final = spread
-    print("# model loop: settled mantissa over %d seeds, every block end from cal_settled: mean %.2f, %.2f to %.2f, "
-          "largest deviation %.1f%%; at the end of the calibration run %s"
-          % (SPREAD_SEEDS, mean, least, largest, deviation, " ".join("%.2f" % k for k in final)))
+    figures, final, spread_error = spread
+    if figures is None:
+        print("# model loop: %s, so the settled mantissa's spread is not printed; at the end of the calibration run %s"
+              % (spread_error, " ".join("%.2f" % k for k in final)))
+    else:
+        mean, least, largest, deviation = figures
+        print("# model loop: settled mantissa over %d seeds, every block end from cal_settled: mean %.2f, %.2f to %.2f, "
+              "largest deviation %.1f%%; at the end of the calibration run %s"
+              % (SPREAD_SEEDS, mean, least, largest, deviation, " ".join("%.2f" % k for k in final)))
     print("# model loop: decision correlation after calibration %s, calibrated difference %+.4f"
           % (" ".join("%d: %+.4f" % (lag, float(np.mean(tracking.correlation[lag]))) for lag in range(1, 11)),
              float(np.mean(cal.statistic(tracking.correlation)))))
@@ -646,10 +656,11 @@ def main():
     print("div_delay_ps = %.2f" % (div_delay * 1e12))
     print("cal_kp_m = %d" % int(np.median(tracking.kp_m)))
     print("cal_target = %.4f" % (cal.target / 128))
-    print("cal_settled_kp_mean = %.3f" % mean)
-    print("cal_settled_kp_min = %.3f" % least)
-    print("cal_settled_kp_max = %.3f" % largest)
-    print("cal_settled_deviation_pct = %.2f" % deviation)
+    if figures is not None:
+        print("cal_settled_kp_mean = %.3f" % mean)
+        print("cal_settled_kp_min = %.3f" % least)
+        print("cal_settled_kp_max = %.3f" % largest)
+        print("cal_settled_deviation_pct = %.2f" % deviation)
     if tracking.bandwidth is not None:
         print("bandwidth_mhz = %.4f" % (tracking.bandwidth / 1e6))
     else:

@@ -136,7 +136,7 @@ The ramp stops at the first stage whose Kp is no larger than the calibrated trac
 Loop-gain calibration
 ---------------------
 
-In TRACK, unless ``cal_freeze`` is set, the calibration compares each decision with the one ``cal_lag_a`` decisions before it and with the one ``cal_lag_b`` decisions before it. Each comparison counts +1 when the two decisions are equal and -1 when not, and the calibration sums the first count less the second over a block of 2^``cal_block`` decisions. With ``cal_lag_b`` at 0 the second count is left out, and the sum is the correlation at ``cal_lag_a`` alone. A sum above ``cal_target``/128 of the block means the loop is too slow and raises the tracking Kp mantissa by a sixteenth, otherwise it is lowered by a sixteenth (at least a sixteenth of a mantissa LSB). Once ``cal_settled`` is set, the step falls to a 128th of the gain on blocks of 2^14 or longer, with the same least step, so that the settled gain holds near its steady value (section Settled flag). The mantissa starts at ``kp_trk_m`` on every restart of the loop core and keeps its value across a loss of lock. The tracking Ki mantissa follows it when ``ki_follow`` is set, so Kp/Ki stays at 64 with the reset exponents of 0 and -6.
+In TRACK, unless ``cal_freeze`` is set, the calibration compares each decision with the one ``cal_lag_a`` decisions before it and with the one ``cal_lag_b`` decisions before it. Each comparison counts +1 when the two decisions are equal and -1 when not, and the calibration sums the first count less the second over a block of 2^``cal_block`` decisions. With ``cal_lag_b`` at 0 the second count is left out, and the sum is the correlation at ``cal_lag_a`` alone. A sum above ``cal_target``/128 of the block means the loop is too slow and raises the tracking Kp mantissa by a sixteenth, otherwise it is lowered by a sixteenth (at least a sixteenth of a mantissa LSB). From the fourth reversal of the steps' direction the step halves in stages down to a 256th of the gain on blocks of 2^14 or longer, with the same least step, and ``cal_settled`` is set when it gets there (section Settled flag). The mantissa starts at ``kp_trk_m`` on every restart of the loop core and keeps its value across a loss of lock. The tracking Ki mantissa follows it when ``ki_follow`` is set, so Kp/Ki stays at 64 with the reset exponents of 0 and -6.
 
 The mantissa stays within ``cal_kp_min`` and ``cal_kp_max``. ``cal_limit`` is set by a block whose step would have passed a bound and was held at it, and cleared by the next block whose step ends within the bounds and by a restart. A step that lands exactly on a bound does not set it.
 
@@ -152,11 +152,27 @@ Earlier reset values kept lag 8 alone, a target of 5/128 and blocks of 2^8, foun
 Settled flag
 ~~~~~~~~~~~~
 
-``cal_settled`` (bit 0 of 0x35) is set when the direction of the calibration's steps has reversed four times since the last restart, and a restart clears it. Far from its steady gain the calibration steps the same way in every block, so the first reversal marks the crossing of the steady gain and the later ones come from the noise of each block about it. A calibration that keeps pushing against a bound does not reverse and never settles. From reset with the reset values the mantissa starts within a few steps of its steady gain. In the model bench's Python loop (``signoff sim signoff/pll.toml model --corner C`` on the RTL of this section, four seeds a corner, model) the flag was set after 6 to 15 blocks at tt and at slow (0.63 to 1.57 ms) and after 6 to 17 blocks at fast (1.78 ms), and the bench prints these counts with the calibrated mantissas. Lock is flagged within 10 µs, so the flag follows lock by about a millisecond, while the gain moves within a few steps of its start.
+``cal_settled`` (bit 0 of 0x35) is set when the calibration's step has come down to its finest size, and a restart clears it. Far from its steady gain the calibration steps the same way in every block, so the first reversal of the steps' direction marks the crossing of the steady gain and the later ones come from the noise of each block about it. From the fourth reversal the step is a 32nd of the gain, a 64th after 8 blocks, a 128th after 16 more and a 256th after 32 more. The flag is set at the block end that brings the step to a 256th, 56 blocks (5.9 ms) after the fourth reversal on blocks of 2^14. A calibration that keeps pushing against a bound does not reverse and never settles.
 
-Once the flag is set the step is a 128th of the gain on blocks of 2^14 or longer, one bit coarser for each bit the block is shorter (a sixteenth at 2^11 and below), and a sixteenth again after 16 steps in one direction until the next turn. With sixteenths the settled mantissa wandered by about ±20% about its mean at tt (33 to 51 over 8 seeds), and a slow-like part frozen at its low tail gave 1.35 MHz. In runs of ``budget.PhaseLoop`` on the tt figures of the model bench (8 seeds of 8 million cycles, 51 ms, with the settled step alone, model) the mantissa held within ±9.4% of its mean of 41.5 from ten blocks after the flag, with a standard deviation of 3.0%, against ±13.6% and 4.2% with a 64th. The flag comes at a turn of the walk of sixteenths, so the gain at that moment still carries its wander, +13.9% at most in those 8 seeds and -16% to +29% in 32 seeds of 600 000 cycles. From there the 128ths bring it back by 0.8% of the gain a block at most, about 2 ms from 25% to 10%.
+On a shorter block the finest step is one bit coarser for each bit the block is shorter, and the flag is set when the halvings reach it:
 
-The coarser step on short blocks is there because a short block decides far less surely. On blocks of 2^10 the flag was set at 0.29 of the nominal gain in the case calibration_from_low, where about 70% of the blocks step upward, and with a 128th the mantissa stayed at 13 of 44.75 after 400 µs. The run of 16 steps covers a flag set far from the steady gain on long blocks, where the steps then go one way.
+=================  ============  =========================================
+Block              Finest step   ``cal_settled`` after the fourth reversal
+=================  ============  =========================================
+2^14 and longer    1/256         56 blocks
+2^13               1/128         24 blocks
+2^12               1/64          8 blocks
+2^11               1/32          at the reversal
+2^10 and shorter   1/16          at the reversal
+=================  ============  =========================================
+
+Sixteen steps in one direction take the step back up by one halving, and the halvings go on from the start of that stage, so that a 256th returns to a 128th for 32 blocks. From a 32nd the step is a sixteenth until the next reversal. The flag stays set. In runs of ``budget.PhaseLoop`` on the tt figures of the model bench (8 seeds of 8 million cycles, 51 ms, model) no walk made such a run after its fourth reversal.
+
+A single block of 2^14 decisions tells on which side of the steady gain the gain lies only weakly. In runs of the same loop with the mantissa held (4 seeds of 1.2 million cycles each, model) the blocks raised the gain in 66% of cases at a mantissa of 38, 50% at 42 and 29% at 46. With sixteenths throughout, the settled mantissa wandered by about ±20% about its mean at tt (33 to 51 over 8 seeds), and a slow-like part frozen at its low tail gave 1.35 MHz. A fixed step of a 128th from the fourth reversal held 8 seeds within 10.1% of their mean at tt in the CI run of commit 32d853c, because the gain at the fourth reversal still carries the walk of sixteenths (-16% to +29% of the mean in 32 seeds) and a 128th brings it back by at most 0.8% a block. Steps that halve after stages twice as long as the one before make the walk close to a running mean of the block outcomes, and the flag waits until that mean spans about 60 blocks.
+
+In the model bench (``signoff sim signoff/pll.toml model --corner C``, 8 seeds of 1.8 million cycles, every block end from the flag, model) the settled mantissa stayed within 5.1% of its mean of 41.64 at tt (39.75 to 43.75), 4.6% of 48.38 at slow (46.44 to 50.62) and 6.5% of 38.24 at fast (35.75 to 39.56). The four seeds of its tracking loop set the flag after 62 to 71 blocks at tt (6.5 to 7.4 ms), so the flag follows lock by about 7 ms. In runs of ``budget.PhaseLoop`` on the tt figures (64 seeds of 1.8 million cycles, model) every group of 8 seeds stayed within 4.8 to 7.9% of its mean, the gain at the flag lay within -6.4% and +6.8% of the mean of all 64, and the flag came after 61 to 76 blocks. A 256th on blocks of 2^14 lets the gain follow its steady value by 0.39% a block, or 37% of the gain a second, and with the outcomes' slope above a drift of 1% of the gain a second leaves it about 0.01% behind.
+
+The coarser step on short blocks is there because a short block decides far less surely. On blocks of 2^10 the flag was set at 0.29 of the nominal gain in the case calibration_from_low, where about 70% of the blocks step upward, and with a 128th the mantissa stayed at 13 of 44.75 after 400 µs.
 
 Guards
 ~~~~~~
@@ -177,11 +193,11 @@ Value written                                                Value used
 
 A lag pair out of order or equal falls back to the reset pair, because neither a single lag nor the pair as written holds the reset target. A start outside the bounds is only pulled in on the next restart, and a mantissa left beyond a bound written in TRACK is pulled in at the next block's end. A write to ``cal_block`` that makes the block shorter than the decisions already counted ends the block at once, so the block counter never runs on to its 15-bit wrap.
 
-The usable settings, the block's length and its thresholds are registered, so a write takes effect one cycle later. These registers are clocked only on an edge where a usable value differs from the one in use. The target is held as the largest sum that is not above ``cal_target``/128 of the block, which needs 17 bits at blocks of 2^15, and the block's end compares the sum so far with that threshold less each of the five products a decision can add (-2 to 2), so the decision's product picks one of five compares. Both outcomes of the step, raised and lowered and each clamped to the bounds, are registered on the edge after the gain, the settled flag or the settings change, and the block's end only picks one. A block of one decision would end before those outcomes follow the last step, which is why a ``cal_block`` of 0 runs as 1. With the guards and clamps in one cycle, the gain's path missed setup at slow by 3.4 ns after placement (Design failures, Loop logic).
+The usable settings, the block's length and its thresholds are registered, so a write takes effect one cycle later. These registers are clocked only on an edge where a usable value differs from the one in use. The target is held as the largest sum that is not above ``cal_target``/128 of the block, which needs 17 bits at blocks of 2^15, and the block's end compares the sum so far with that threshold less each of the five products a decision can add (-2 to 2), so the decision's product picks one of five compares. Both outcomes of the step, raised and lowered and each clamped to the bounds, are registered on the edge after the gain, its step or the settings change, and the block's end only picks one. A block of one decision would end before those outcomes follow the last step, which is why a ``cal_block`` of 0 runs as 1. With the guards and clamps in one cycle, the gain's path missed setup at slow by 3.4 ns after placement (Design failures, Loop logic).
 
-A block whose end falls on the edge after a settings change waits one edge, and the decision of that edge is not counted. Its compare and its clamps then come from the same settings, where otherwise the new thresholds would meet outcomes clamped to the old bounds. Without a write the block ends are those of the model, cycle for cycle.
+A block whose end falls on the edge after a settings change waits one edge, and the decision of that edge is not counted. Its compare and its clamps then come from the same settings, where otherwise the new thresholds would meet outcomes clamped to the old bounds. A block's end takes the count of reversals, the halvings and ``cal_settled`` on with the block size that the block ran with, and only the next block's step follows a write on the same edge, which keeps the settings compare off the path into the flag. Without a write the block ends are those of the model, cycle for cycle.
 
-``tests/rtl/pll_gain_cal_tb.sv`` runs ``pll_gain_cal`` on a recorded decision sequence with a hold and a restart in mid-block, and pytest compares its gain, ``cal_limit``, ``cal_settled`` and ``cal_guard`` after every decision with the model's calibration for twelve settings, among them a single lag, the ends of the fields and each guarded case. Two further tests check a landing on the ceiling without ``cal_limit`` and the settled flag after four reversals. The random sequences settle within their first blocks, so they also check the settled step.
+``tests/rtl/pll_gain_cal_tb.sv`` runs ``pll_gain_cal`` on a recorded decision sequence with a hold and a restart in mid-block, and pytest compares its gain, ``cal_limit``, ``cal_settled`` and ``cal_guard`` after every decision with the model's calibration for fourteen settings, among them a single lag, the ends of the fields and each guarded case. Two of them set the testbench's ``FULL_BLOCK`` to their own short block, so that the random sequence runs the halvings down to a 256th and to a 64th, with runs that take the step back. Further tests check a landing on the ceiling without ``cal_limit``, the flag at the fourth reversal on blocks of 2^3, the first halvings on blocks of 2^14, and a scripted sequence of block outcomes on blocks of 2^8 taken as full, through the whole descent, 31 raises in a row and the descent again, with the size of every step.
 
 Logic bench cases
 ~~~~~~~~~~~~~~~~~
@@ -689,10 +705,10 @@ Gate                                                           Flip-flops  Clock
 ``lock_detect.copy_gate``                                      24          on ``load``
 ``lock_detect.judge_gate``                                     40          on ``clear`` and from a count to the end of its judgement
 ``lock_detect.run_gate``, ``position_gate``, ``results_gate``  20          when the run length's upper bits, the window position or the results change
-``gain_cal.settings_gate``                                     115         on an edge where a usable setting differs from the one held
+``gain_cal.settings_gate``                                     117         on an edge where a usable setting differs from the one held
 ``gain_cal.outcome_gate``                                      26          on the edge after a restart, a block's end or a settings change
-``gain_cal.step_gate``                                         23          on a restart and at a block's end
-``gain_cal.shift_gate``                                        3           on a restart, at a block's end and on a settings change
+``gain_cal.step_gate``                                         29          on a restart and at a block's end
+``gain_cal.shift_gate``                                        4           on a restart, at a block's end and on a settings change
 ``gain_cal.sum_gate``                                          12          on a carry or borrow out of the sum's low 5 bits, and on a clear
 ``gain_cal.position_gate``                                     11          on a carry out of the position's low 4 bits, and on a clear
 ``gain_cal.history_gate``                                      9           while ``cal_lag_a`` in use is above 6

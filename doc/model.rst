@@ -106,7 +106,7 @@ where y is the DCO's flicker frequency noise.
 
 The dither is the low 10 bits of the logic's LFSR (x^16 + x^14 + x^13 + x^11 + 1, seed 0xACE1). A decision taken at edge n first moves the DCO over cycle n + 3, the fourth edge after it. The Kp mantissa comes from the calibration, Ki follows it with an exponent six lower (Kp/Ki = 64, the logic's ``ki_follow``), and the tracking exponents are 0 and -6, the RTL's reset values.
 
-The calibration is the logic's ``pll_gain_cal``. Over each block of 2^b decisions it counts +1 for a decision equal to the one ``lag_a`` edges before it and -1 otherwise, less the same count at ``lag_b``. If the mean exceeds target/128, the gain (8.4 bits) rises by a sixteenth, otherwise it falls by a sixteenth, between the mantissas 4 and 255. Settings that the logic cannot use are clamped as the logic clamps them, and the settled flag and ``cal_limit`` follow the logic's rules (document "Loop logic", section "Loop-gain calibration"). The correlation falls with Kp at lags beyond the loop's latency of four edges, and the DCO's flicker lifts every short lag by about the same amount, so the difference of a long and a short lag follows the loop gain and not the flicker. ``Calibration`` in ``model/budget.py`` holds the register fields, and the model's step, limit, settled flag and guard are checked against the RTL's after every decision of a recorded sequence (pytest, ``tests/test_rtl.py``). The model runs with these settings, which are the RTL's reset values:
+The calibration is the logic's ``pll_gain_cal``. Over each block of 2^b decisions it counts +1 for a decision equal to the one ``lag_a`` edges before it and -1 otherwise, less the same count at ``lag_b``. If the mean exceeds target/128, the gain (8.4 bits) rises by a sixteenth, otherwise it falls by a sixteenth, between the mantissas 4 and 255. From the fourth reversal of the steps' direction the step halves in stages down to a 256th, and the settled flag is set there (document "Loop logic", section "Settled flag"). Settings that the logic cannot use are clamped as the logic clamps them, and the step, the settled flag and ``cal_limit`` follow the logic's rules (document "Loop logic", section "Loop-gain calibration"). ``Calibration.block_end`` takes one copy through a block's end, and the scalar and the array loop both call it. The correlation falls with Kp at lags beyond the loop's latency of four edges, and the DCO's flicker lifts every short lag by about the same amount, so the difference of a long and a short lag follows the loop gain and not the flicker. ``Calibration`` in ``model/budget.py`` holds the register fields, and the model's step, limit, settled flag and guard are checked against the RTL's after every decision of a recorded sequence (pytest, ``tests/test_rtl.py``). The model runs with these settings, which are the RTL's reset values:
 
 =================  =======  ===============================================================
 Setting            Value    Reason
@@ -147,7 +147,7 @@ The settings and the tracking gains are read from the ``reset_value`` function o
 Figures
 ~~~~~~~
 
-Four seeds first run 600 000 cycles with the calibration active, starting from ``kp_trk``, and then freeze it. Each seed's loop is copied fourteen times: one copy runs on without modulation and the others with a sinusoidal phase modulation of the reference at 13 frequencies from 0.2 to 10 MHz, all with the same noise draws, for 4000 cycles to settle and 131 072 cycles to measure. The modulation's amplitude is a tenth of the rms phase error at the detector before it. The transfer at each frequency is the tone of the difference between the modulated and plain copies' DCO time error, over the reference's own tone, averaged over the seeds. ``bandwidth_mhz`` is the first -3 dB crossing, interpolated in log frequency and dB.
+Four seeds first run 1 800 000 cycles (11.5 ms) with the calibration active, starting from ``kp_trk``, and then freeze it. The run is that long because ``cal_settled`` comes about 7 ms after the start. Each seed's loop is copied fourteen times: one copy runs on without modulation and the others with a sinusoidal phase modulation of the reference at 13 frequencies from 0.2 to 10 MHz, all with the same noise draws, for 4000 cycles to settle and 131 072 cycles to measure. The modulation's amplitude is a tenth of the rms phase error at the detector before it. The transfer at each frequency is the tone of the difference between the modulated and plain copies' DCO time error, over the reference's own tone, averaged over the seeds. ``bandwidth_mhz`` is the first -3 dB crossing, interpolated in log frequency and dB.
 
 ``jitter_ps`` is the rms DCO time error of the plain copies from 10 kHz to 78 MHz, from Welch spectra (Hann windows of 32768 cycles, half overlap) averaged over the seeds. It holds the limit cycle and the sigma-delta's quantization with the device noise. The bench also prints the reference's and the DCO's parts through the measured transfer, as a guide.
 
@@ -257,6 +257,24 @@ Whole bench, ``cpu_min``                   1655              1106
 =========================================  ================  ============
 
 The tuning fit, the detector and divider figures, the decision noise and the lock time are the same in every run of a corner, because the tanks and the detector run as before, the stage runs give the same printed digits and the divider's delay keeps its 0.01 ps. With the dco_noise transients on KLU the DCO's noise moved by 0.04% in its flicker corner at tt but by 9% at fast, and the fast corner's Kp mantissas moved from 149 168 149 169 to 169 168 191 169 and its bandwidth from 1.875 to 2.177 MHz. The last revision therefore runs those transients on the sparse solver, and the noise deck's ``noopiter`` leaves every printed density within 1.5e-6 at fast, where plain Newton converged at every operating point and the option costs about 10% of the deck's time. The last revision's fast run gave the DCO noise of the before run to the printed digit and the same 32 lock runs, with one seed's Kp mantissa a sixteenth higher (168 against 149) and the bandwidth at 1.978 MHz (+5.5%). Apart from that, the bandwidth and jitter move with the Python loop's trajectory (see "Numerical noise of the loops"): its bandwidth follows where each seed's calibration froze, and one seed's calibrated gain wandered by about ±20% about its mean with the steps of a sixteenth. With the settled step of a 128th (document "Loop logic", section Settled flag) the bench runs four more seeds of the calibration alone, as long as the tracking loop's, and prints the settled mantissa over the 8 seeds at every block end from ``cal_settled`` (``cal_settled_kp_mean``, ``cal_settled_kp_min``, ``cal_settled_kp_max`` and ``cal_settled_deviation_pct``, no row). In the CI run of commit 32d853c it gave 40.80, 36.69 to 44.81 and 10.09% at tt, 45.50, 39.50 to 48.81 and 13.19% at slow, and 37.66, 32.69 to 40.44 and 13.21% at fast (model), in 11.3 CPU-seconds at tt in a run by hand (listed, calibration_spread). The same code and fitted figures gave 1.956 MHz at tt in the CI run of commit f691f26 and 1.933 MHz in the before run here, and the first shortened run, whose fit differed by 1.2e-6, gave 1.837 MHz and 0.2014 ps. The planted detector fault was not run on this revision. Its detector search and stage runs are unchanged, so it still gives a detector sign of -1.
+
+With the halving steps of the calibration (document "Loop logic", section "Settled flag") the tracking loop and the four further seeds run 1 800 000 cycles each, and a seed that never sets ``cal_settled`` leaves the four spread figures out with a comment line naming it. Run alone at each corner on that revision (``signoff sim signoff/pll.toml model --corner C --out <folder>``, extracted bank, model), the bench gave:
+
+==================================================================  ===============  ===============  ===============
+Figure                                                              tt               slow             fast
+==================================================================  ===============  ===============  ===============
+Settled mantissa, 8 seeds, every block end from the flag            39.75 to 43.75   46.44 to 50.62   35.75 to 39.56
+Largest deviation from the mean (41.64, 48.38 and 38.24)            5.07%            4.65%            6.51%
+Blocks of 2^14 decisions to ``cal_settled``, tracking loop's seeds  71 65 63 62      71 65 62 62      73 67 65 62
+Calibrated Kp mantissas of the 4 seeds, exponent 0                  42 42 41 42      48 48 47 50      38 38 38 37
+Loop bandwidth (MHz), row 1.4 to 2.6                                1.885            1.896            1.816
+Integrated jitter 10 kHz to 78 MHz (ps), row 2.0                    0.2019           0.2676           0.1752
+Lock from reset, worst of 32 runs (µs), row 10                      7.237            8.054            7.642
+Python loop and calibration spread, CPU (s)                         37.6 and 35.3    38.6 and 39.4    38.6 and 38.2
+Whole bench, ``cpu_min``                                            8.71             8.20             8.83
+==================================================================  ===============  ===============  ===============
+
+The lock sweep does not reach a block end, and its figures are those of the CI run of commit 32d853c (7.24, 8.05 and 7.64 µs). The spread stage took 35.3 CPU-seconds at tt against 11.3 s with 600 000 cycles, and the whole bench 8.71 CPU-minutes against 8.29. With the fixed 128th from the fourth reversal, 32 seeds of the Python loop on the tt figures had spread by 12 to 28% in their groups of 8, so the 10.09% of the CI run of commit 32d853c was a favourable draw.
 
 In the last revision the dco_noise transients take their earlier time again (at tt 429, 129 and 28 s in the before run against 250, 56 and 24 s on KLU), and the Python loop's change takes about 25 s off, so the bench would take about 22 CPU-minutes at tt on the same full machine, a fifth less than before. The whole-bench figures do not show that at fast: the last revision's run took 19.67 CPU-minutes against 15.43 before, with every stage slower under a heavier load (the unchanged detector search 190 s against 109 s), so only the stage-by-stage comparisons above measure the saving there.
 

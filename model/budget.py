@@ -80,14 +80,17 @@ RESET_LAGS = (RESET[ADDRESS["cal_lag"]] & 15, RESET[ADDRESS["cal_lag"]] >> 4)
 # less its correlation with the one lag_b edges before (none with lag_b at 0).
 # lag_a lies beyond the loop's latency of four edges, where the correlation falls with Kp, and
 # the short lag_b takes out the DCO's flicker, which lifts every short lag alike.
-# Once settled, the step falls to a 128th of the gain, so that the settled gain holds near its
-# mean instead of wandering by about a fifth with the sixteenths, unless the last RUN_STEPS steps
-# all went one way.
+# From the fourth turn the step halves after DESCENT blocks, then after twice as many, and so on
+# down to a 256th of the gain, which sets the settled flag. Each block decides the gain's side
+# only weakly, so the gain at the fourth turn still carries the sixteenths' wander, and the
+# halving steps average it out much as a running mean would. RUN_STEPS steps one way take the
+# step back up by one halving.
 class Calibration:
     REVERSALS = 4
     STEP_SHIFT = 4
-    SETTLED_SHIFT = 7
+    SETTLED_SHIFT = 8
     FULL_BLOCK = 14
+    DESCENT = 8
     RUN_STEPS = 16
 
     def __init__(self, lag_a=None, lag_b=None, target=None, block=None, kp_min=None, kp_max=None):
@@ -137,17 +140,53 @@ class Calibration:
         value = correlations[self.lag_a]
         return value - correlations[self.lag_b] if self.lag_b else value
 
-    def step(self, gain, settled, run):
-        """The step of a block's end from the gain (mantissa in 1/16), the settled flag and the count
-        of steps in one direction before it, for one copy or for arrays of copies."""
-        fine = np.logical_and(settled, np.not_equal(run, self.RUN_STEPS - 1))
-        step = np.maximum(np.right_shift(gain, np.where(fine, self.fine_shift, self.STEP_SHIFT)), 1)
-        return int(step) if np.ndim(step) == 0 else step
-
     @property
     def fine_shift(self):
         """The settled step's shift, a bit less for each bit the block is shorter than FULL_BLOCK."""
         return max(self.SETTLED_SHIFT - max(self.FULL_BLOCK - self.block, 0), self.STEP_SHIFT)
+
+    @property
+    def descent_end(self):
+        """Blocks from the fourth turn to the finest step on full blocks."""
+        return self.DESCENT * ((1 << (self.SETTLED_SHIFT - self.STEP_SHIFT - 1)) - 1)
+
+    def stage(self, descent):
+        """Halvings of the step below a sixteenth after descent blocks, less one, within the block's
+        finest step (-1 where that is a sixteenth)."""
+        passed = 0
+        while passed < self.SETTLED_SHIFT - self.STEP_SHIFT - 1 and descent >= self.DESCENT * ((2 << passed) - 1):
+            passed += 1
+        return min(passed, self.fine_shift - self.STEP_SHIFT - 1)
+
+    def shift(self, turned, descent, same_way):
+        """The step's shift from the count of turns, the blocks of the descent and the steps in one
+        direction."""
+        stage = self.stage(descent)
+        if turned < self.REVERSALS or same_way == self.RUN_STEPS - 1 or stage < 0:
+            return self.STEP_SHIFT
+        return self.STEP_SHIFT + 1 + stage
+
+    def block_end(self, gain, above, state):
+        """One copy's gain (mantissa in 1/16), cal_limit and state after a block's end, the state being
+        turns, descent, steps one way, last direction, stepped and settled."""
+        turns, descent, same_way, raised, stepped, settled = state
+        step = max(gain >> self.shift(turns, descent, same_way), 1)
+        candidate = gain + step if above else max(gain - step, 0)
+        high, low = self.kp_max << 4, self.kp_min << 4
+        limit = candidate > high or candidate < low
+        gain = min(max(candidate, low), high)
+
+        descending = turns == self.REVERSALS and same_way != self.RUN_STEPS - 1
+        onward = min(same_way + 1, self.RUN_STEPS - 1) if stepped and above == raised else 0
+        stage = self.stage(descent)
+        if descending and onward == self.RUN_STEPS - 1 and stage > 0:
+            descent, onward = self.DESCENT * ((1 << (stage - 1)) - 1), 0
+        elif descending and descent < self.descent_end:
+            descent += 1
+        if stepped and above != raised and turns < self.REVERSALS:
+            turns += 1
+        settled = settled or (turns == self.REVERSALS and self.shift(turns, descent, onward) == self.fine_shift)
+        return gain, limit, (turns, descent, onward, above, True, settled)
 
 
 CALIBRATION = Calibration.from_registers(RESET)
@@ -434,7 +473,9 @@ class PhaseLoop:
         self.limit = np.zeros(copies, dtype=bool)
         self.reversals = np.zeros(copies, dtype=np.int64)
         self.raised = np.zeros(copies, dtype=bool)
+        self.descent = np.zeros(copies, dtype=np.int64)
         self.same_way = np.zeros(copies, dtype=np.int64)
+        self.settled = np.zeros(copies, dtype=bool)
         self.stepped = False
         self.settled_at = np.full(copies, -1, dtype=np.int64)
         self.block_gains, self.block_settled = [], []
@@ -448,7 +489,7 @@ class PhaseLoop:
         other = PhaseLoop.__new__(PhaseLoop)
         other.__dict__.update(self.__dict__)
         for name in ("gain", "integ", "code", "accum", "fine", "first", "phase", "sum", "limit", "reversals",
-                     "raised", "same_way", "settled_at"):
+                     "raised", "descent", "same_way", "settled", "settled_at"):
             setattr(other, name, np.repeat(getattr(self, name), times))
         other.pipe = [np.repeat(p, times) for p in self.pipe]
         other.history = [np.repeat(h, times) for h in self.history]
@@ -565,10 +606,10 @@ class PhaseLoop:
             position = self.position
             last = (1 << cal.block) - 1
             threshold = cal.target << cal.block
-            low, high = cal.kp_min << 4, cal.kp_max << 4
-            limit, reversals = self.limit.tolist(), self.reversals.tolist()
-            raised, stepped, settled_at = self.raised.tolist(), self.stepped, self.settled_at.tolist()
-            run = self.same_way.tolist()
+            limit = self.limit.tolist()
+            states = list(zip(self.reversals.tolist(), self.descent.tolist(), self.same_way.tolist(),
+                              self.raised.tolist(), [self.stepped] * copies, self.settled.tolist()))
+            settled_at = self.settled_at.tolist()
         rows, seen_rows, early_rows = [], [], []
         lanes = range(copies)
         for k in range(size):
@@ -608,20 +649,12 @@ class PhaseLoop:
                 history.insert(0, used)
                 if position >= last:
                     for j in lanes:
-                        change = cal.step(gain[j], reversals[j] >= cal.REVERSALS, run[j])
                         above = (sums[j] + product[j]) * 128 > threshold
-                        candidate = gain[j] + change if above else max(gain[j] - change, 0)
-                        gain[j] = min(max(candidate, low), high)
-                        limit[j] = candidate > high or candidate < low
-                        if stepped and above != raised[j] and reversals[j] < cal.REVERSALS:
-                            reversals[j] += 1
-                            if reversals[j] == cal.REVERSALS:
-                                settled_at[j] = self.cycle + k
-                        run[j] = min(run[j] + 1, cal.RUN_STEPS - 1) if stepped and above == raised[j] else 0
-                        raised[j] = above
-                    stepped = True
+                        gain[j], limit[j], states[j] = cal.block_end(gain[j], above, states[j])
+                        if states[j][5] and settled_at[j] < 0:
+                            settled_at[j] = self.cycle + k
                     self.block_gains.append(gain[:])
-                    self.block_settled.append([r >= cal.REVERSALS for r in reversals])
+                    self.block_settled.append([state[5] for state in states])
                     sums = [0] * copies
                     position = 0
                 else:
@@ -656,10 +689,12 @@ class PhaseLoop:
             self.history = [np.array(h, dtype=bool) for h in history]
             self.sum = np.array(sums, dtype=np.int64)
             self.position = position
-            self.limit, self.reversals = np.array(limit, dtype=bool), np.array(reversals, dtype=np.int64)
-            self.raised, self.stepped = np.array(raised, dtype=bool), stepped
-            self.same_way = np.array(run, dtype=np.int64)
-            self.settled_at = np.array(settled_at, dtype=np.int64)
+            self.limit = np.array(limit, dtype=bool)
+            turns, descent, same_way, raised, stepped, settled = (list(column) for column in zip(*states))
+            self.reversals, self.descent = np.array(turns, dtype=np.int64), np.array(descent, dtype=np.int64)
+            self.same_way, self.raised = np.array(same_way, dtype=np.int64), np.array(raised, dtype=bool)
+            self.stepped = self.stepped or any(stepped)
+            self.settled, self.settled_at = np.array(settled, dtype=bool), np.array(settled_at, dtype=np.int64)
 
     def start_modulation(self):
         self._mod_start = self.cycle
@@ -667,10 +702,6 @@ class PhaseLoop:
     @property
     def kp_m(self):
         return self.gain >> 4
-
-    @property
-    def settled(self):
-        return self.reversals >= self.calibration.REVERSALS
 
     def _calibrate(self, used, cycle=0):
         cal = self.calibration
@@ -681,20 +712,17 @@ class PhaseLoop:
         self.history.insert(0, used)
         if self.position >= (1 << cal.block) - 1:
             above = (self.sum + product) * 128 > cal.target << cal.block
-            step = cal.step(self.gain, self.reversals >= cal.REVERSALS, self.same_way)
-            candidate = np.where(above, self.gain + step, np.maximum(self.gain - step, 0))
-            high, low = cal.kp_max << 4, cal.kp_min << 4
-            self.gain = np.minimum(np.maximum(candidate, low), high)
-            self.limit = (candidate > high) | (candidate < low)
-            turned = (above != self.raised) & (self.reversals < cal.REVERSALS) & self.stepped
-            self.reversals = self.reversals + turned
-            self.settled_at = np.where(turned & (self.reversals == cal.REVERSALS), cycle, self.settled_at)
-            same = (above == self.raised) & self.stepped
-            self.same_way = np.where(same, np.minimum(self.same_way + 1, cal.RUN_STEPS - 1), 0)
-            self.raised = above
+            for j in range(self.copies):
+                state = (int(self.reversals[j]), int(self.descent[j]), int(self.same_way[j]), bool(self.raised[j]),
+                         self.stepped, bool(self.settled[j]))
+                gain, self.limit[j], state = cal.block_end(int(self.gain[j]), bool(above[j]), state)
+                self.gain[j] = gain
+                self.reversals[j], self.descent[j], self.same_way[j], self.raised[j], _, self.settled[j] = state
+                if state[5] and self.settled_at[j] < 0:
+                    self.settled_at[j] = cycle
             self.stepped = True
             self.block_gains.append(self.gain.tolist())
-            self.block_settled.append((self.reversals >= cal.REVERSALS).tolist())
+            self.block_settled.append(self.settled.tolist())
             self.sum[:] = 0
             self.position = 0
         else:
@@ -704,10 +732,14 @@ class PhaseLoop:
 
 def settled_spread(gains, settled):
     """Mean, least and largest settled mantissa and the largest deviation from the mean (%), over
-    every block end from each copy's cal_settled on. gains and settled hold one row a block end."""
+    every block end from each copy's cal_settled on. gains and settled hold one row a block end,
+    and every copy must have settled."""
     gains, settled = np.asarray(gains, dtype=float) / 16, np.asarray(settled, dtype=bool)
     if gains.shape != settled.shape or not settled.any():
         raise BudgetError("no block end after cal_settled")
+    never = np.flatnonzero(~settled.any(axis=0))
+    if never.size:
+        raise BudgetError("copy %s never set cal_settled" % ", ".join(str(k) for k in never))
     values = gains[settled]
     mean = float(values.mean())
     return mean, float(values.min()), float(values.max()), 100 * float(np.max(np.abs(values - mean))) / mean

@@ -4,8 +4,9 @@ module pll_gain_cal #(
   parameter logic [3:0] FALLBACK_LAG_B = 4'd2,
   parameter int         REVERSALS      = 4,
   parameter int         STEP_SHIFT     = 4,
-  parameter int         SETTLED_SHIFT  = 7,
+  parameter int         SETTLED_SHIFT  = 8,
   parameter int         FULL_BLOCK     = 14,
+  parameter int         DESCENT        = 8,
   parameter int         RUN_STEPS      = 16
 ) (
   input  logic              clk,
@@ -25,6 +26,18 @@ module pll_gain_cal #(
   output logic              settled,
   output logic              guard
 );
+
+  localparam int HALVINGS    = SETTLED_SHIFT - STEP_SHIFT - 1;
+  localparam int DESCENT_END = DESCENT * ((1 << HALVINGS) - 1);
+  localparam int COUNT_BITS  = $clog2(DESCENT_END + 1);
+
+  typedef struct packed {
+    logic [2:0]            reversals;
+    logic [COUNT_BITS-1:0] descent;
+    logic [3:0]            same_way;
+    logic [3:0]            shift;
+    logic                  settled;
+  } walk_t;
 
   logic [14:0]        history;
   logic               history_clk;
@@ -71,8 +84,12 @@ module pll_gain_cal #(
   logic [11:0]        step;
   logic [3:0]         shift;
   logic               shift_clk;
-  logic               fine_next;
-  logic [3:0]         same_next;
+  logic [3:0]         shift_raised;
+  logic [3:0]         shift_lowered;
+  walk_t              walk_now;
+  walk_t              walk_raised;
+  walk_t              walk_lowered;
+  walk_t              walk_next;
   logic [12:0]        raised;
   logic [12:0]        lowered;
   logic [11:0]        raised_gain;
@@ -83,7 +100,7 @@ module pll_gain_cal #(
   logic               stepped;
   logic               raised_last;
   logic [3:0]         same_way;
-  logic               fine_step;
+  logic [COUNT_BITS-1:0] descent;
   logic [3:0]         fine_shift;
   logic [3:0]         settled_shift;
 
@@ -174,19 +191,68 @@ module pll_gain_cal #(
   assign above = product == -3'sd2 ? beyond[0] : product == -3'sd1 ? beyond[1] : product == 3'sd0 ? beyond[2]
                  : product == 3'sd1 ? beyond[3] : beyond[4];
 
-  // step outcomes
-  // Both outcomes, raised and lowered and each clamped to the bounds, are registered on the
-  // edge after the gain, its step or the settings change, and held through the block. A
-  // block's end waits one edge while they are refreshed, so that its compare and its clamps
-  // always come from the same settings.
-  // Once settled the step is a 128th of the gain on blocks of 2^FULL_BLOCK or more, a step
-  // coarser by one bit for each bit the block is shorter, and never coarser than before the flag,
-  // unless the last RUN_STEPS steps all went one way. Short blocks decide far less surely near the
-  // steady gain and can set the flag far below it, where a fine step would leave the gain creeping.
-  assign fine_step = settled && same_way != 4'(RUN_STEPS - 1);
-  assign fine_next = stepped && above != raised_last && reversals == 3'(REVERSALS - 1) || settled;
-  assign same_next = stepped && above == raised_last ? (same_way == 4'(RUN_STEPS - 1) ? same_way : same_way + 4'd1)
-                     : 4'd0;
+  // step size
+  // From the fourth turn the step halves after DESCENT blocks, again after twice as many and so
+  // on, down to the block's finest step, and the flag is set there. A single block tells the
+  // gain's side of its steady value only weakly, so the halving steps average the walk of
+  // sixteenths out much as a running mean would. The finest step is a 256th of the gain on blocks
+  // of 2^FULL_BLOCK or more and a bit coarser for each bit the block is shorter, down to a
+  // sixteenth at 2^10, because a short block can turn four times far from the steady gain.
+  // RUN_STEPS steps in one direction take the step back up by one halving, and from the first
+  // halving to a sixteenth until the next turn.
+  function automatic int halvings(input logic [COUNT_BITS-1:0] count, input logic [3:0] finest_shift);
+    int passed;
+    passed = 0;
+    for (int k = 1; k <= HALVINGS; k++)
+      if (int'(count) >= DESCENT * ((1 << k) - 1))
+        passed = k;
+    return passed < int'(finest_shift) - STEP_SHIFT - 1 ? passed : int'(finest_shift) - STEP_SHIFT - 1;
+  endfunction
+
+  function automatic logic [3:0] shift_for(input logic [2:0] turns, input logic [COUNT_BITS-1:0] count,
+                                           input logic [3:0] run, input logic [3:0] finest_shift);
+    int passed;
+    passed = halvings(count, finest_shift);
+    if (turns != 3'(REVERSALS) || run == 4'(RUN_STEPS - 1) || passed < 0)
+      return 4'(STEP_SHIFT);
+    return 4'(STEP_SHIFT + 1 + passed);
+  endfunction
+
+  // the walk's state after a block's end that raises or lowers the gain, formed for both
+  // directions so that the block's outcome only picks one
+  function automatic walk_t walk_after(input logic up, input walk_t now, input logic was_stepped,
+                                       input logic was_raised, input logic [3:0] finest_shift);
+    walk_t after;
+    logic  descending;
+    int    passed;
+    after           = now;
+    after.reversals = was_stepped && up != was_raised && now.reversals != 3'(REVERSALS) ? now.reversals + 3'd1
+                      : now.reversals;
+    after.same_way  = !was_stepped || up != was_raised ? 4'd0
+                      : (now.same_way == 4'(RUN_STEPS - 1) ? now.same_way : now.same_way + 4'd1);
+    descending      = now.reversals == 3'(REVERSALS) && now.same_way != 4'(RUN_STEPS - 1);
+    passed          = halvings(now.descent, finest_shift);
+    if (descending && after.same_way == 4'(RUN_STEPS - 1) && passed > 0) begin
+      after.descent  = COUNT_BITS'(DESCENT * ((1 << (passed - 1)) - 1));
+      after.same_way = 4'd0;
+    end else if (descending && int'(now.descent) < DESCENT_END)
+      after.descent = now.descent + COUNT_BITS'(1);
+    after.shift   = shift_for(after.reversals, after.descent, after.same_way, finest_shift);
+    after.settled = now.settled || (after.reversals == 3'(REVERSALS) && after.shift == finest_shift);
+    return after;
+  endfunction
+
+  // A block's end takes the walk on with the settings that the block ran with. The next step's
+  // size follows a write on the same edge, which is picked last to keep the settings compare off
+  // the walk's path.
+  assign walk_now      = {reversals, descent, same_way, shift, settled};
+  assign walk_raised   = walk_after(1'b1, walk_now, stepped, raised_last, fine_shift);
+  assign walk_lowered  = walk_after(1'b0, walk_now, stepped, raised_last, fine_shift);
+  assign walk_next     = above ? walk_raised : walk_lowered;
+  assign shift_raised  = changed ? shift_for(walk_raised.reversals, walk_raised.descent, walk_raised.same_way,
+                                             settled_shift) : walk_raised.shift;
+  assign shift_lowered = changed ? shift_for(walk_lowered.reversals, walk_lowered.descent, walk_lowered.same_way,
+                                             settled_shift) : walk_lowered.shift;
 
   pll_clock_gate shift_gate (
     .clk       (clk),
@@ -199,12 +265,17 @@ module pll_gain_cal #(
       shift <= 4'(STEP_SHIFT);
     else if (load)
       shift <= 4'(STEP_SHIFT);
-    else if (ending ? fine_next && same_next != 4'(RUN_STEPS - 1) : fine_step)
-      shift <= changed ? settled_shift : fine_shift;
+    else if (ending)
+      shift <= above ? shift_raised : shift_lowered;
     else
-      shift <= 4'(STEP_SHIFT);
+      shift <= shift_for(reversals, descent, same_way, settled_shift);
   end
 
+  // step outcomes
+  // Both outcomes, raised and lowered and each clamped to the bounds, are registered on the
+  // edge after the gain, its step or the settings change, and held through the block. A
+  // block's end waits one edge while they are refreshed, so that its compare and its clamps
+  // always come from the same settings.
   assign step    = (gain >> shift) == 12'd0 ? 12'd1 : (gain >> shift);
   assign raised  = 13'(gain) + 13'(step);
   assign lowered = gain > step ? 13'(gain - step) : 13'd0;
@@ -339,6 +410,7 @@ module pll_gain_cal #(
       raised_last <= 1'b0;
       settled     <= 1'b0;
       same_way    <= '0;
+      descent     <= '0;
     end else if (load) begin
       gain        <= {start, 4'd0};
       limit       <= 1'b0;
@@ -346,17 +418,14 @@ module pll_gain_cal #(
       stepped     <= 1'b0;
       settled     <= 1'b0;
       same_way    <= '0;
+      descent     <= '0;
     end else begin
-      gain  <= above ? raised_gain : lowered_gain;
-      limit <= above ? raised_held : lowered_held;
-
-      // settled once the steps have turned REVERSALS times
-      if (stepped && above != raised_last && !settled) begin
-        reversals <= reversals + 3'd1;
-        settled   <= reversals == 3'(REVERSALS - 1);
-      end
-      // steps in one direction, held at RUN_STEPS - 1
-      same_way    <= same_next;
+      gain        <= above ? raised_gain : lowered_gain;
+      limit       <= above ? raised_held : lowered_held;
+      reversals   <= walk_next.reversals;
+      same_way    <= walk_next.same_way;
+      descent     <= walk_next.descent;
+      settled     <= walk_next.settled;
       stepped     <= 1'b1;
       raised_last <= above;
     end

@@ -197,12 +197,15 @@ def test_scalar_loop_matches_the_array_loop(monkeypatch):
     for limit in (budget.SCALAR_COPIES, 0):
         monkeypatch.setattr(budget, "SCALAR_COPIES", limit)
         sources = budget.Sources(4e-15, 400e-15, 550e-15, -0.9e-12, flicker=2e-3)
+        # blocks of 2^4 taken as full, so that the step halves down to a 256th
+        calibration = budget.Calibration(block=4)
+        calibration.FULL_BLOCK = 4
         loop = budget.PhaseLoop(tune, sources, (160, -2), (160, -8), copies=3, seeds=(1, 2, 3),
-                                coarse=coarse, fine=fine, calibration=budget.Calibration(block=6))
+                                coarse=coarse, fine=fine, calibration=calibration)
         runs = loop.run(1500, calibrate=True, block=700) + loop.run(300)
         results.append((runs, loop.gain.copy(), loop.code.copy(), loop.flicker.state.copy(), loop.position,
-                        loop.limit.copy(), loop.reversals.copy(), loop.settled_at.copy(), loop.block_gains,
-                        loop.block_settled))
+                        loop.limit.copy(), loop.reversals.copy(), loop.settled_at.copy(), loop.descent.copy(),
+                        loop.same_way.copy(), loop.settled.copy(), loop.block_gains, loop.block_settled))
     scalar, array = results
     for a, b in zip(scalar[0], array[0]):
         assert np.array_equal(a, b)
@@ -211,14 +214,40 @@ def test_scalar_loop_matches_the_array_loop(monkeypatch):
     assert not np.all(scalar[1] == 160 << 4)
     for a, b in zip(scalar[5:], array[5:]):
         assert np.array_equal(a, b)
-    assert scalar[6].max() > 0
+    assert scalar[6].max() > 0 and scalar[10].all()
 
 
-def test_settled_step_and_spread():
+def test_step_halves_from_the_fourth_turn():
     calibration = budget.Calibration()
-    assert [calibration.step(g, False, 0) for g in (640, 15, 0)] == [40, 1, 1]
-    assert [calibration.step(g, True, 14) for g in (640, 127, 0)] == [5, 1, 1]
-    assert calibration.step(640, True, 15) == 40
+    assert calibration.fine_shift == 8 and calibration.descent_end == 56
+    assert [calibration.shift(3, 0, 0), calibration.shift(4, 0, 0), calibration.shift(4, 7, 0)] == [4, 5, 5]
+    assert [calibration.shift(4, count, 0) for count in (8, 23, 24, 55, 56)] == [6, 6, 7, 7, 8]
+    assert calibration.shift(4, 56, 15) == 4
+    # a block one bit shorter stops at a 128th, four bits shorter at a sixteenth
+    assert [budget.Calibration(block=13).shift(4, 56, 0), budget.Calibration(block=10).shift(4, 56, 0)] == [7, 4]
+
+    # the block end that completes the descent sets the flag, with the step at a 256th
+    gain, limit, state = calibration.block_end(640, False, (4, 55, 0, True, True, False))
+    assert (gain, limit, state) == (640 - 640 // 128, False, (4, 56, 0, False, True, True))
+    assert calibration.shift(*state[:3]) == 8
+
+    # the 16th step one way takes the step back to a 128th, and the flag stays
+    gain, limit, state = calibration.block_end(640, True, (4, 56, 14, True, True, True))
+    assert (gain, state) == (640 + 640 // 256, (4, 24, 0, True, True, True))
+    assert calibration.shift(*state[:3]) == 7
+
+    # from the first halving, a sixteenth until the next turn
+    gain, limit, state = calibration.block_end(640, True, (4, 3, 14, True, True, False))
+    assert state == (4, 4, 15, True, True, False) and calibration.shift(*state[:3]) == 4
+    gain, limit, state = calibration.block_end(680, False, state)
+    assert gain == 680 - 680 // 16 and state == (4, 4, 0, False, True, False)
+
+    # on blocks of 2^10 the flag comes with the fourth turn, as the step stays a sixteenth
+    short = budget.Calibration(block=10)
+    assert short.block_end(640, False, (3, 0, 0, True, True, False))[2] == (4, 0, 0, False, True, True)
+
+
+def test_settled_spread():
     # two copies, the second settled from the second block end on
     gains = [[640, 800], [656, 720], [624, 736]]
     settled = [[False, False], [True, True], [True, True]]
@@ -228,6 +257,8 @@ def test_settled_step_and_spread():
     assert deviation == pytest.approx(100 * 3.75 / 42.75)
     with pytest.raises(budget.BudgetError):
         budget.settled_spread(gains, [[False, False]] * 3)
+    with pytest.raises(budget.BudgetError, match="copy 1"):
+        budget.settled_spread(gains, [[False, False], [True, False], [True, False]])
 
 
 # register reset values and calibration guards

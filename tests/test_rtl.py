@@ -81,13 +81,15 @@ def test_cosim_smoke(tmp_path):
     assert figures["track_end"] == 1, figures
 
 
-def calibration_states(decisions, active, load, lag_a, lag_b, target, block, kp_start, kp_min, kp_max):
+def calibration_states(decisions, active, load, lag_a, lag_b, target, block, kp_start, kp_min, kp_max,
+                       full_block=budget.Calibration.FULL_BLOCK):
     """The model's gain, limit, settled and guard after every decision, with pll_gain_cal's
     load and active applied around the model's calibration step."""
     tuning = budget.Tuning(3.4e-20, 1.0e-22, -1.7e-24)
     sources = budget.Sources(3e-15, 400e-15, 500e-15)
     calibration = budget.Calibration(lag_a=lag_a, lag_b=lag_b, target=target, block=block,
                                      kp_min=kp_min, kp_max=kp_max)
+    calibration.FULL_BLOCK = full_block
     loop = budget.PhaseLoop(tuning, sources, (kp_start, -2), (kp_start, -8), calibration=calibration)
     fresh = budget.PhaseLoop(tuning, sources, (kp_start, -2), (kp_start, -8), calibration=calibration)
     states = []
@@ -99,7 +101,7 @@ def calibration_states(decisions, active, load, lag_a, lag_b, target, block, kp_
             loop.sum[:] = 0
             loop.position = 0
             if restart:
-                for name in ("gain", "limit", "reversals", "raised", "same_way", "stepped"):
+                for name in ("gain", "limit", "reversals", "raised", "descent", "same_way", "stepped", "settled"):
                     setattr(loop, name, copy.copy(getattr(fresh, name)))
         else:
             loop._calibrate(used)
@@ -111,7 +113,10 @@ def run_gain_calibration(tmp_path, decisions, active, load, settings):
     path = tmp_path / "decisions.txt"
     path.write_text("".join("%d %d %d\n" % row for row in zip(decisions, active, load)))
     image = tmp_path / "pll_gain_cal_tb.vvp"
-    result, log = run(["iverilog", "-g2012", "-s", "pll_gain_cal_tb", "-o", image,
+    settings = dict(settings)
+    full_block = settings.pop("full_block", budget.Calibration.FULL_BLOCK)
+    result, log = run(["iverilog", "-g2012", "-s", "pll_gain_cal_tb", "-P", "pll_gain_cal_tb.FULL_BLOCK=%d" % full_block,
+                       "-o", image,
                        ROOT / "tests/rtl/pll_gain_cal_tb.sv", RTL / "pll_gain_cal.sv",
                        RTL / "pll_clock_gate.sv"], tmp_path)
     assert result.returncode == 0, log
@@ -124,12 +129,17 @@ def run_gain_calibration(tmp_path, decisions, active, load, settings):
 
 
 # the last seven write settings that the calibration cannot use: lags out of order, equal lags,
-# lag a of 0, a floor of 0, a start above the ceiling, a floor above the ceiling and a block of 0
-@pytest.mark.parametrize("lag_a, lag_b, target, block, kp_start, kp_min, kp_max", [
-    (6, 2, -8, 4, 120, 4, 255), (6, 0, 0, 3, 40, 4, 255), (8, 2, 5, 5, 250, 4, 255), (15, 14, -128, 2, 6, 4, 255),
-    (6, 2, -7, 9, 40, 4, 255), (2, 6, -7, 4, 40, 4, 255), (6, 6, 0, 4, 40, 4, 255), (0, 2, -7, 4, 40, 4, 255),
-    (6, 2, 20, 3, 8, 0, 255), (6, 2, -40, 3, 200, 4, 100), (6, 2, -7, 4, 40, 120, 60), (6, 2, -7, 0, 40, 4, 255)])
-def test_gain_calibration_matches_the_model(tmp_path, lag_a, lag_b, target, block, kp_start, kp_min, kp_max):
+# lag a of 0, a floor of 0, a start above the ceiling, a floor above the ceiling and a block of 0;
+# the two before them take the full block down to their own, so that the step halves to a 256th
+# and to a 64th after the fourth turn
+@pytest.mark.parametrize("lag_a, lag_b, target, block, kp_start, kp_min, kp_max, full_block", [
+    (6, 2, -8, 4, 120, 4, 255, 14), (6, 0, 0, 3, 40, 4, 255, 14), (8, 2, 5, 5, 250, 4, 255, 14),
+    (15, 14, -128, 2, 6, 4, 255, 14), (6, 2, -7, 9, 40, 4, 255, 14), (6, 2, -7, 4, 40, 4, 255, 4),
+    (6, 0, 0, 3, 40, 4, 255, 5), (2, 6, -7, 4, 40, 4, 255, 14), (6, 6, 0, 4, 40, 4, 255, 14),
+    (0, 2, -7, 4, 40, 4, 255, 14), (6, 2, 20, 3, 8, 0, 255, 14), (6, 2, -40, 3, 200, 4, 100, 14),
+    (6, 2, -7, 4, 40, 120, 60, 14), (6, 2, -7, 0, 40, 4, 255, 14)])
+def test_gain_calibration_matches_the_model(tmp_path, lag_a, lag_b, target, block, kp_start, kp_min, kp_max,
+                                            full_block):
     # decisions in runs of random length, so that short and long lags correlate differently
     generator = np.random.default_rng(lag_a * 100 + block)
     decisions = np.repeat(generator.integers(0, 2, 12000), generator.integers(1, 5, 12000))[:24000]
@@ -139,7 +149,7 @@ def test_gain_calibration_matches_the_model(tmp_path, lag_a, lag_b, target, bloc
     load = np.zeros(len(decisions), dtype=int)
     load[12345] = 1
     settings = dict(lag_a=lag_a, lag_b=lag_b, target=target, block=block, kp_start=kp_start, kp_min=kp_min,
-                    kp_max=kp_max)
+                    kp_max=kp_max, full_block=full_block)
 
     rtl = run_gain_calibration(tmp_path, decisions, active, load, settings)
     model = calibration_states(decisions, active, load, **settings)
@@ -178,8 +188,8 @@ def test_calibration_settles_after_four_reversals(tmp_path):
 
 
 def test_settled_step_on_full_blocks(tmp_path):
-    # blocks of 2^14 with the target at the sequence's own statistic, so the steps turn at random,
-    # settle and go on at the settled step of a 128th
+    # blocks of 2^14 with the target at the sequence's own statistic, so the steps turn at random:
+    # the fourth turn, then steps of a 32nd and a 64th, still unsettled after 22 blocks
     generator = np.random.default_rng(14)
     decisions = np.repeat(generator.integers(0, 2, 200000), generator.integers(1, 5, 200000))[:360000]
     signs = 2 * decisions - 1
@@ -190,8 +200,45 @@ def test_settled_step_on_full_blocks(tmp_path):
                     kp_max=255)
     rtl = run_gain_calibration(tmp_path, decisions, active, load, settings)
     assert rtl == calibration_states(decisions, active, load, **settings)
-    steps = [(before[0], after[0]) for before, after in zip(rtl, rtl[1:]) if after[0] != before[0] and before[2]]
-    assert steps and all(abs(after - before) == max(before >> 7, 1) for before, after in steps)
+    shifts = step_shifts(rtl)
+    assert 5 in shifts and 6 in shifts
+    assert not any(state[2] for state in rtl)
+
+
+def step_shifts(states):
+    """The shift of every step of the gain, as the gain's change is the gain shifted right."""
+    shifts = []
+    for before, after in zip(states, states[1:]):
+        if after[0] != before[0]:
+            change = abs(after[0] - before[0])
+            found = [shift for shift in range(4, 9) if max(before[0] >> shift, 1) == change]
+            assert found, (before, after)
+            shifts.append(found[0])
+    return shifts
+
+
+def test_descent_and_run_back(tmp_path):
+    # Blocks of 2^8 with the full block taken down to 2^8: a block of equal decisions raises the
+    # gain at lag 2 and a block of alternate pairs lowers it. Four turns, 64 turns more, then 31
+    # raises in a row and 40 turns more.
+    raises, lowers = [1] * 256, [1, 1, 0, 0] * 64
+    outcomes = [1, 0, 1, 0, 1] + [0, 1] * 32 + [1] * 31 + [0, 1] * 20
+    decisions = np.array([bit for up in outcomes for bit in (raises if up else lowers)])
+    active = np.ones(len(decisions), dtype=int)
+    load = np.zeros(len(decisions), dtype=int)
+    settings = dict(lag_a=2, lag_b=0, target=0, block=8, kp_start=160, kp_min=4, kp_max=255, full_block=8)
+    rtl = run_gain_calibration(tmp_path, decisions, active, load, settings)
+    assert rtl == calibration_states(decisions, active, load, **settings)
+
+    # a sixteenth to the fourth turn, then 8 steps of a 32nd, 16 of a 64th, 32 of a 128th and a
+    # 256th, settled at the 56th block end after the fourth turn; the 16th raise in a row takes the
+    # step back to a 128th, 15 raises more take it back to a 64th, and the turns after them bring
+    # it down again
+    expected = [4] * 5 + [5] * 8 + [6] * 16 + [7] * 32 + [8] * 23 + [7] * 15 + [6] * 16 + [7] * 25
+    assert step_shifts(rtl) == expected
+    block_ends = [rtl[256 * k - 1] for k in range(1, len(outcomes) + 1)]
+    assert [k for k, state in enumerate(block_ends) if state[2]][0] == 4 + 56
+    assert all(state[2] for state in block_ends[4 + 56:])
 
 
 REFERENCE = ROOT / "tests" / "cases" / "rtl_reference"

@@ -1,5 +1,7 @@
 `timescale 1ps/1ps
-module pll_gain_cal_tb;
+module pll_gain_cal_tb #(
+  parameter int FULL_BLOCK = 14
+);
 
   localparam time PERIOD = 6400;
 
@@ -17,7 +19,7 @@ module pll_gain_cal_tb;
   logic              settled;
   logic              guard;
 
-  pll_gain_cal dut (.*);
+  pll_gain_cal #(.FULL_BLOCK(FULL_BLOCK)) dut (.*);
 
   always #(PERIOD / 2) clk = !clk;
 
