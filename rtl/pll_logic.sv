@@ -137,6 +137,7 @@ module pll_logic #(
     .preset_integ (preset_integ),
     .kp_step      (kp_step),
     .ki_step      (ki_step),
+    .step_source  ({kp_m, kp_e, ki_m, ki_e}),
     .update       (update),
     .integ        (integ),
     .code         (code),

@@ -9,6 +9,7 @@ module pll_pi_filter #(
   input  logic [23:0]       preset_integ,
   input  logic [23:0]       kp_step,
   input  logic [23:0]       ki_step,
+  input  logic [23:0]       step_source,
   output logic              update,
   output logic [23:0]       integ,
   output logic [23:0]       code,
@@ -23,6 +24,7 @@ module pll_pi_filter #(
   logic               pair_down;
   logic [23:0]        kp_held;
   logic [23:0]        ki_held;
+  logic [23:0]        source_held;
   logic               step_clk;
   logic               pair_clk;
   logic [25:0]        integ_raised;
@@ -39,23 +41,26 @@ module pll_pi_filter #(
   assign update = second;
 
   // Both steps are taken on the pair's middle edge into registers of their own, so that the gain
-  // selection has a cycle of its own. Their gate opens only when a step differs from the one held,
-  // and alone picks the edge. The load term below is redundant, but without it the flow's ABC
-  // mapping crashed, and a condition on second put a multiplexer select that toggles on every edge
-  // in front of all 48 bits.
+  // selection has a cycle of its own. Their gate opens only when the mantissas and exponents that
+  // the steps are formed from (step_source) differ from those held, which keeps the step's shift
+  // off the gate's enable, and the gate alone picks the edge. The load term below is redundant,
+  // but without it the flow's ABC mapping crashed, and a condition on second put a multiplexer
+  // select that toggles on every edge in front of all 48 bits.
   pll_clock_gate step_gate (
     .clk       (clk),
-    .enable    (!second && !load && (kp_step != kp_held || ki_step != ki_held)),
+    .enable    (!second && !load && step_source != source_held),
     .gated_clk (step_clk)
   );
 
   always_ff @(posedge step_clk or negedge rst_n) begin
     if (!rst_n) begin
-      kp_held <= '0;
-      ki_held <= '0;
+      kp_held     <= '0;
+      ki_held     <= '0;
+      source_held <= '0;
     end else if (!load) begin
-      kp_held <= kp_step;
-      ki_held <= ki_step;
+      kp_held     <= kp_step;
+      ki_held     <= ki_step;
+      source_held <= step_source;
     end
   end
 

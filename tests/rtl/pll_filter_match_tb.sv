@@ -24,7 +24,7 @@ module pll_filter_match_tb;
 
   pll_pi_filter filter (
     .clk (clk), .rst_n (rst_n), .load (load), .early (early), .preset_integ (preset_integ),
-    .kp_step (pair_step(kp_m, kp_e)), .ki_step (pair_step(ki_m, ki_e)),
+    .kp_step (pair_step(kp_m, kp_e)), .ki_step (pair_step(ki_m, ki_e)), .step_source ({kp_m, kp_e, ki_m, ki_e}),
     .update (update), .integ (integ), .code (code), .sat (sat)
   );
 
