@@ -418,6 +418,12 @@ Lock later than the search's added cycles
 Settled step on short blocks
    A 128th of the gain as the settled step on every block size failed the logic bench case calibration_from_low (mantissa 13 of 44.75 after 400 µs, run by hand). On blocks of 2^10 the flag came at 0.29 of the nominal gain, and a 128th of 13 is a sixteenth of a mantissa LSB. The settled shift now falls by one bit for each bit the block is shorter than 2^14, a sixteenth at 2^11 and below.
 
+Settled flag at the fourth reversal
+   A fixed step of a 128th from the fourth reversal left the settled mantissa within 10.1% of its mean at tt in the model bench (CI run of commit 32d853c), and 32 seeds of the Python loop (model, by hand) spread by 12 to 28% in groups of 8. A block of 2^14 decisions tells the gain's side only weakly (a raise in 66% of blocks at a mantissa of 38 and in 50% at 42), so the gain at the fourth reversal still carried the walk of sixteenths (-16% to +29%), and a 128th brings it back by 0.8% a block. The step now halves in stages, each twice as long as the one before, down to a 256th, and ``cal_settled`` is set there, 56 blocks after the fourth reversal. The model bench by hand gave 5.07% at tt, 4.65% at slow and 6.51% at fast.
+
+Settings compare in the settled flag's path
+   Taking the finest step of a write on the block end's own edge into the walk put ``cal_settled`` at +0.71 ns at slow on the synthesised netlist with no wires (sta by hand), from ``cal_kp_max`` through the settings compare. The walk now uses the finest step of the block that ended, and only the next step's shift is picked on the write (+1.78 ns in the same kind of run).
+
 Outcome path with the variable shift
    The settled step's variable shift put the calibration's outcome path at -0.25 ns at slow on the synthesised netlist (sta by hand). The shift is registered at each block's end.
 

@@ -275,10 +275,34 @@ module pll_gain_cal #(
   // Both outcomes, raised and lowered and each clamped to the bounds, are registered on the
   // edge after the gain, its step or the settings change, and held through the block. A
   // block's end waits one edge while they are refreshed, so that its compare and its clamps
-  // always come from the same settings.
+  // always come from the same settings. Each clamp compares the step with the room between the
+  // gain and a bound, which is formed beside the step's shift, so that no add lies in front of a
+  // compare.
+  logic [11:0]        ceiling_gain;
+  logic [11:0]        floor_gain;
+  logic signed [13:0] room_up;
+  logic signed [13:0] room_down;
+  logic signed [13:0] step_signed;
+  logic               raised_over;
+  logic               raised_under;
+  logic               lowered_over;
+  logic               lowered_under;
+
   assign step    = (gain >> shift) == 12'd0 ? 12'd1 : (gain >> shift);
   assign raised  = 13'(gain) + 13'(step);
   assign lowered = gain > step ? 13'(gain - step) : 13'd0;
+
+  assign ceiling_gain = {high, 4'd0};
+  assign floor_gain   = {low, 4'd0};
+  assign room_up      = $signed({2'b00, ceiling_gain}) - $signed({2'b00, gain});
+  assign room_down    = $signed({2'b00, floor_gain}) - $signed({2'b00, gain});
+  assign step_signed  = $signed({2'b00, step});
+
+  // the floor is at least 16, so a step that takes the lowered gain to zero is below it
+  assign raised_over   = step_signed > room_up;
+  assign raised_under  = step_signed < room_down;
+  assign lowered_over  = step_signed < -room_up;
+  assign lowered_under = step_signed > -room_down;
 
   pll_clock_gate outcome_gate (
     .clk       (clk),
@@ -293,12 +317,10 @@ module pll_gain_cal #(
       lowered_held <= 1'b0;
       lowered_gain <= '0;
     end else begin
-      raised_held  <= raised > {1'b0, high, 4'd0} || raised < {1'b0, low, 4'd0};
-      raised_gain  <= raised > {1'b0, high, 4'd0} ? {high, 4'd0}
-                      : (raised < {1'b0, low, 4'd0} ? {low, 4'd0} : raised[11:0]);
-      lowered_held <= lowered > {1'b0, high, 4'd0} || lowered < {1'b0, low, 4'd0};
-      lowered_gain <= lowered > {1'b0, high, 4'd0} ? {high, 4'd0}
-                      : (lowered < {1'b0, low, 4'd0} ? {low, 4'd0} : lowered[11:0]);
+      raised_held  <= raised_over || raised_under;
+      raised_gain  <= raised_over ? ceiling_gain : (raised_under ? floor_gain : raised[11:0]);
+      lowered_held <= lowered_over || lowered_under;
+      lowered_gain <= lowered_over ? ceiling_gain : (lowered_under ? floor_gain : lowered[11:0]);
     end
   end
 
