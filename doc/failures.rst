@@ -438,6 +438,12 @@ Flow synthesis stopped in ABC
 
    It came back when the PI filter's step registers lost their redundant condition altogether (two runs out of two). Status B is signal 11 of the ABC process. With the condition reduced to ``!load``, which the gate also excludes, the synthesis completes.
 
+Step gate's enable on the merged logic
+   With the calibration's descent merged beside the power work, the routed logic missed setup at slow by 0.076 ns from the gear's ``halvings`` through the lowered exponent, the step's shift and the 48-bit compare of both steps into the step gate's enable (flow bench by hand on the merge). The gate now compares the 24 bits of mantissas and exponents with a copy held beside the steps, so the shift is off the enable.
+
+Calibration clamps behind an add
+   The next flow bench by hand missed setup at slow by 0.041 ns from the calibration's ``shift`` through the step's shift, the lowered gain's subtraction and the clamp's compare into ``lowered_gain``. Each clamp now compares the step with the room between the gain and its bound, which is formed beside the shift, and the outcomes are unchanged (the RTL-against-model tests pass on all 14 settings).
+
 Hold at fast after routing
    With the dither LFSR and the watchdog on gates, hold was repaired after the tree to 0.05 ns as before, and the routed logic came out at -0.3 ps at fast, from the band search's ``measure`` into the counter's countdown, where the clock of the capturing gate ran through a chain of delay buffers. Hold is now repaired after the tree to 0.1 ns, and the routed logic had +0.038 ns at fast.
 

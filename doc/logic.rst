@@ -410,7 +410,7 @@ The input ``early`` is asserted when the divided clock is late and the DCO must 
 
 where clamp limits the value to the fine range, 0 to 255. The integrator is clamped as well as the code, so it does not wind up against a rail. ``fine_sat`` is asserted for the update period in which the requested code lies outside the range. An integrator at a rail with an alternating pair (s = 0) is not counted as saturated.
 
-The update is spread over the pair's two cycles. In the first cycle the filter forms the integrator plus and minus its Ki step, and in the second it clamps both and forms the code from each of them plus or minus its Kp step, clamped. The two decisions only select among the results at the last multiplexer, so neither passes through an add. A code formed from an outcome beyond its clamp clamps to the same rail, and it counts as saturated only with a nonzero Kp step, as when the outcome is clamped first. Each add is split into sections of 7, 7, 6 and 6 bits, with every section above the first formed for both incoming carries. Both gains of a pair are taken in its first cycle, so a gain that changes on the pair's middle edge (a register write, a calibration step or a ``regear`` asserted in the first cycle) acts from the next pair, one reference cycle later than in the previous revision. The gear itself moves only on a pair's last edge, so its shifts and halvings act as before. ``pll_logic`` forms the steps ``m * 2^(e + 9)`` from the selected mantissa and exponent and hands them to the filter.
+The update is spread over the pair's two cycles. In the first cycle the filter forms the integrator plus and minus its Ki step, and in the second it clamps both and forms the code from each of them plus or minus its Kp step, clamped. The two decisions only select among the results at the last multiplexer, so neither passes through an add. A code formed from an outcome beyond its clamp clamps to the same rail, and it counts as saturated only with a nonzero Kp step, as when the outcome is clamped first. Each add is split into sections of 7, 7, 6 and 6 bits, with every section above the first formed for both incoming carries. Both gains of a pair are taken in its first cycle, so a gain that changes on the pair's middle edge (a register write, a calibration step or a ``regear`` asserted in the first cycle) acts from the next pair, one reference cycle later than in the previous revision. The gear itself moves only on a pair's last edge, so its shifts and halvings act as before. ``pll_logic`` forms the steps ``m * 2^(e + 9)`` from the selected mantissa and exponent and hands them to the filter with the mantissas and exponents themselves. The step registers' gate opens only on a pair's middle edge where those 24 bits differ from the copy held beside the steps, so the step's shift is not on the gate's enable.
 
 ``tests/rtl/pll_filter_match_tb.sv`` runs the filter beside its previous revision (``tests/cases/rtl_reference``). With gains changed in a pair's first cycle the two agree bit for bit, and with gains changed on any edge they agree when the previous filter is given every gain one cycle later. ``tests/rtl/pll_logic_match_tb.sv`` runs the loop core beside its previous revision with random decisions, gains, gear settings, restarts on any edge and regears on a pair's last edge, and compares the codes, the gear and the filter's registers every cycle.
 
@@ -697,7 +697,7 @@ Gate                                                           Flip-flops  Clock
 ``regs.write_any_gate``                                        37 gates    on ``reg_we``, in front of the register gates
 ``regs.registers[k].write_gate``                               259         37 gates, each on a write to its own address
 ``loop.filter.pair_gate``                                      47          on a restart and on a pair's second cycle
-``loop.filter.step_gate``                                      46          on a pair's middle edge when a step differs from the one held
+``loop.filter.step_gate``                                      70          on a pair's middle edge when a mantissa or exponent differs from the one held
 ``loop.gear_gate``                                             29          on a restart, a regear or an update outside tracking (gear and coarse code)
 ``loop.sigma_delta.high_gate``                                 15          when the thermometer code changes
 ``loop.lfsr.held_gate``                                        16          on every fourth edge, for the dither LFSR's register
