@@ -282,6 +282,8 @@ module pll_gain_cal #(
   logic [11:0]        floor_gain;
   logic signed [13:0] room_up;
   logic signed [13:0] room_down;
+  logic signed [13:0] above_ceiling;
+  logic signed [13:0] above_floor;
   logic signed [13:0] step_signed;
   logic               raised_over;
   logic               raised_under;
@@ -292,17 +294,19 @@ module pll_gain_cal #(
   assign raised  = 13'(gain) + 13'(step);
   assign lowered = gain > step ? 13'(gain - step) : 13'd0;
 
-  assign ceiling_gain = {high, 4'd0};
-  assign floor_gain   = {low, 4'd0};
-  assign room_up      = $signed({2'b00, ceiling_gain}) - $signed({2'b00, gain});
-  assign room_down    = $signed({2'b00, floor_gain}) - $signed({2'b00, gain});
-  assign step_signed  = $signed({2'b00, step});
+  assign ceiling_gain  = {high, 4'd0};
+  assign floor_gain    = {low, 4'd0};
+  assign room_up       = $signed({2'b00, ceiling_gain}) - $signed({2'b00, gain});
+  assign room_down     = $signed({2'b00, floor_gain}) - $signed({2'b00, gain});
+  assign above_ceiling = $signed({2'b00, gain}) - $signed({2'b00, ceiling_gain});
+  assign above_floor   = $signed({2'b00, gain}) - $signed({2'b00, floor_gain});
+  assign step_signed   = $signed({2'b00, step});
 
   // the floor is at least 16, so a step that takes the lowered gain to zero is below it
   assign raised_over   = step_signed > room_up;
   assign raised_under  = step_signed < room_down;
-  assign lowered_over  = step_signed < -room_up;
-  assign lowered_under = step_signed > -room_down;
+  assign lowered_over  = step_signed < above_ceiling;
+  assign lowered_under = step_signed > above_floor;
 
   pll_clock_gate outcome_gate (
     .clk       (clk),
