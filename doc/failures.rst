@@ -436,7 +436,7 @@ Reset testbench and gated outputs
 Flow synthesis stopped in ABC
    With only the band search's held settings on a clock gate, without the single preset adder, the flow's synthesis stopped three times out of three with "ABC failed with status B" (estimate runs by hand). The cause was not found. With both changes the synthesis completes, in the CI run of commit 32d853c too.
 
-   It came back when the PI filter's step registers lost their redundant condition altogether (two runs out of two). Status B is signal 11 of the ABC process. With the condition reduced to ``!load``, which the gate also excludes, the synthesis completes.
+   It came back when the PI filter's step registers lost their redundant condition altogether (two runs out of two), and again when the calibration's clamps compared the step with the negated rooms to its bounds (flow bench by hand). Status B is signal 11 of the ABC process. With the condition reduced to ``!load``, which the gate also excludes, and with the gain's excess over each bound formed by a subtraction of its own, the synthesis completes.
 
 Step gate's enable on the merged logic
    With the calibration's descent merged beside the power work, the routed logic missed setup at slow by 0.076 ns from the gear's ``halvings`` through the lowered exponent, the step's shift and the 48-bit compare of both steps into the step gate's enable (flow bench by hand on the merge). The gate now compares the 24 bits of mantissas and exponents with a copy held beside the steps, so the shift is off the enable.

@@ -302,7 +302,9 @@ module pll_gain_cal #(
   assign above_floor   = $signed({2'b00, gain}) - $signed({2'b00, floor_gain});
   assign step_signed   = $signed({2'b00, step});
 
-  // the floor is at least 16, so a step that takes the lowered gain to zero is below it
+  // The gain's excess over each bound is formed by a subtraction of its own, because compares
+  // against the negated rooms made the flow's ABC mapping crash. The floor is at least 16, so a
+  // step that takes the lowered gain to zero is below it.
   assign raised_over   = step_signed > room_up;
   assign raised_under  = step_signed < room_down;
   assign lowered_over  = step_signed < above_ceiling;
