@@ -32,8 +32,22 @@ module pll_sigma_delta #(
   assign dither = dither_en ? 16'(random[DITHER_BITS-1:0]) : '0;
 
   // first-order error feedback on the 16-bit fraction
-  assign sum   = 18'(accum) + 18'(code[15:0]) + 18'(dither);
-  assign carry = sum[17:16];
+  // The code's fraction is added to the accumulator first and the dither then to the low bits
+  // alone, whose carry reaches the top through an all-ones test of the bits between. That keeps
+  // the dither word, which the LFSR picks by its phase, off a 16-bit carry chain into the
+  // thermometer's gate and the accumulator.
+  (* keep *) logic [16:0]          base;
+  (* keep *) logic [DITHER_BITS:0] low_sum;
+  logic                            high_carry;
+
+  assign base       = 17'(accum) + 17'(code[15:0]);
+  assign low_sum    = (DITHER_BITS+1)'(base[DITHER_BITS-1:0]) + (DITHER_BITS+1)'(dither[DITHER_BITS-1:0]);
+  assign high_carry = low_sum[DITHER_BITS] && (&base[15:DITHER_BITS]);
+
+  assign sum[DITHER_BITS-1:0] = low_sum[DITHER_BITS-1:0];
+  assign sum[15:DITHER_BITS]  = base[15:DITHER_BITS] + (16-DITHER_BITS)'(low_sum[DITHER_BITS]);
+  assign sum[17:16]           = 2'(base[16]) + 2'(high_carry);
+  assign carry                = sum[17:16];
 
   // The carry can reach 2 when dither meets a full accumulator, so the sum saturates. The fine
   // code is formed for every carry from the code alone, which changes once a pair, and the carry
