@@ -40,8 +40,15 @@ export MAKE_TRACKS      = $(PLL_FLOW_DIR)/make_tracks.tcl
 export CTS_CLUSTER_SIZE       = 8
 export CTS_CLUSTER_DIAMETER   = 100
 export CTS_BUF_LIST           = sg13g2_buf_2
-export CTS_BUF_DISTANCE       = 100
+export CTS_BUF_DISTANCE       = 200
 export SKIP_CTS_REPAIR_TIMING = 1
+
+# The stock arguments with the values above and no dummy loads. On the placed logic, 200 um
+# between buffers and no dummy loads drew 0.09 mW less in TRACK after the tree than 100 um with
+# dummy loads, with the worst setup slack at slow 0.04 ns better and hold at fast 0.04 ns better.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers $(CTS_BUF_DISTANCE) \
+                  -sink_clustering_size $(CTS_CLUSTER_SIZE) -sink_clustering_max_diameter $(CTS_CLUSTER_DIAMETER) \
+                  -buf_list $(CTS_BUF_LIST) -dont_use_dummy_load
 export POST_CTS_TCL           = $(PLL_FLOW_DIR)/post_cts.tcl
 
 # hold repaired to 0.05 ns after the tree came out of routing at -0.3 ps at fast
