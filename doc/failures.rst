@@ -363,6 +363,14 @@ Logic power over its row
    As above, the filter's step registers without the select on       2.88 mW, setup +0.123 ns, hold
    ``second`` that toggled on every edge in front of all 48 bits     +0.038 ns (kept)
    (commit 1f3bf65)
+   As above with the calibration's descent merged and the step      2.89 to 2.97 mW, setup at slow
+   gate on the gains' mantissas and exponents, then the             -0.083 to -0.040 ns (four flow
+   calibration's clamps against the room to their bounds (flow      benches by hand, not kept)
+   benches by hand)
+   As above, the dither added to the fraction's low bits alone      3.0015 mW, setup +0.128 ns
+   (commit 0fc14ee)
+   As above, clock trees with 200 µm between buffers and no dummy   2.91 mW, setup +0.011 ns, hold
+   loads                                                            +0.063 ns (kept)
    ================================================================  ======================================
 
    Timed at slow and fast with placement parasitics, the trees of sg13g2_buf_8, of sg13g2_buf_4 at 100 µm and of sg13g2_buf_2 kept their hold slack at fast between 51 and 55 ps, and the worst setup slack at slow of the four trees timed lay between -3.33 and -3.48 ns. The routed logic with the kept trees has 0.050 ns of hold slack at fast, -0.138 ns of setup slack at slow and no slew, capacitance or fanout violation.
@@ -443,6 +451,9 @@ Step gate's enable on the merged logic
 
 Calibration clamps behind an add
    The next flow bench by hand missed setup at slow by 0.041 ns from the calibration's ``shift`` through the step's shift, the lowered gain's subtraction and the clamp's compare into ``lowered_gain``. Each clamp now compares the step with the room between the gain and its bound, which is formed beside the shift, and the outcomes are unchanged (the RTL-against-model tests pass on all 14 settings).
+
+Dither multiplexer on the sigma-delta's carry
+   With the calibration's clamps repaired, the routed logic missed setup at slow by 0.046 ns from the LFSR's phase through the dither multiplexer and the fraction's carry chain into the thermometer's gate, and by 0.083 ns from the LFSR's register into the accumulator when setup was repaired after the tree to a margin of 0.15 ns (flow bench by hand, both). An LFSR stepped two states every second edge, whose dither bits need no gate in front of their multiplexer, gave the synthesised netlist 0.3 ns more slack at the gate but drew 0.048 mW more (estimate by hand), so it was not kept. The fraction's sum now adds the code to the accumulator first and the dither to the low 10 bits alone, whose carry reaches the top through an all-ones test, the same sums on 400 000 random cycles against the previous form (a testbench run by hand that the project does not keep). The flow bench by hand then met setup at slow with +0.128 ns, but drew 3.0015 mW, 1.5 µW over the row, with 59 delay buffers in the clock trees against 47 on the logic before the merge.
 
 Hold at fast after routing
    With the dither LFSR and the watchdog on gates, hold was repaired after the tree to 0.05 ns as before, and the routed logic came out at -0.3 ps at fast, from the band search's ``measure`` into the counter's countdown, where the clock of the capturing gate ran through a chain of delay buffers. Hold is now repaired after the tree to 0.1 ns, and the routed logic had +0.038 ns at fast.
