@@ -363,14 +363,14 @@ Logic power over its row
    As above, the filter's step registers without the select on       2.88 mW, setup +0.123 ns, hold
    ``second`` that toggled on every edge in front of all 48 bits     +0.038 ns (kept)
    (commit 1f3bf65)
-   As above with the calibration's descent merged and the step      2.89 to 2.97 mW, setup at slow
-   gate on the gains' mantissas and exponents, then the             -0.083 to -0.040 ns (four flow
-   calibration's clamps against the room to their bounds (flow      benches by hand, not kept)
+   As above with the calibration's descent merged and the step       2.89 to 2.97 mW, setup at slow
+   gate on the gains' mantissas and exponents, then the              -0.083 to -0.040 ns (four flow
+   calibration's clamps against the room to their bounds (flow       benches by hand, not kept)
    benches by hand)
-   As above, the dither added to the fraction's low bits alone      3.0015 mW, setup +0.128 ns
+   As above, the dither added to the fraction's low bits alone       3.0015 mW, setup +0.128 ns
    (commit 0fc14ee)
-   As above, clock trees with 200 µm between buffers and no dummy   2.91 mW, setup +0.011 ns, hold
-   loads                                                            +0.063 ns (kept)
+   As above, clock trees with 200 µm between buffers and no dummy    2.91 mW, setup +0.011 ns, hold
+   loads                                                             +0.063 ns (kept)
    ================================================================  ======================================
 
    Timed at slow and fast with placement parasitics, the trees of sg13g2_buf_8, of sg13g2_buf_4 at 100 µm and of sg13g2_buf_2 kept their hold slack at fast between 51 and 55 ps, and the worst setup slack at slow of the four trees timed lay between -3.33 and -3.48 ns. The routed logic with the kept trees has 0.050 ns of hold slack at fast, -0.138 ns of setup slack at slow and no slew, capacitance or fanout violation.
