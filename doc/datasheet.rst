@@ -114,7 +114,7 @@ of the target. It is cleared on a run over ``unlock_run`` or a count outside tha
 returns the loop to the acquire gear. Two full counts in a row more than two bands off return
 it to the band search and set ``search_again``. A range that cannot reach 5.0 GHz, or three
 saturations of the fine code, ends in FAIL with ``fail`` set (doc/logic.rst, Sequencer). The
-calibration sets ``cal_settled`` about a millisecond after lock, and ``cal_guard`` flags a
+calibration sets ``cal_settled`` about 7 ms after lock, and ``cal_guard`` flags a
 calibration setting it cannot use and replaces.
 
 If the reference stops for 8 div_clk periods (about 50 ns), ``lock`` is cleared at once and
@@ -138,7 +138,7 @@ schematic, with junction areas and estimated wire loads. Model figures come from
 bench, whose block runs, fit and noise sources are made at the same corner in the same run.
 Limits are the specification's, and a miss is marked.
 
-Run: the whole CI run of commit 32d853c (``bash .ci/run`` on a fresh clone, ``signoff run signoff/pll.toml`` and ``signoff run signoff/bank.toml``). A figure marked * misses or was not run.
+Run: the whole CI run of commit f27b366 (``bash .ci/run`` on a fresh clone, ``signoff run signoff/pll.toml`` and ``signoff run signoff/bank.toml``). A figure marked * misses or was not run.
 
 ======================================  ===============  ==========  ==========  ==========  ===================
 Row                                     Limit            tt          slow        fast        Source
@@ -160,11 +160,11 @@ Lock from reset (µs)                    at most 10       7.24        8.05      
 Closed-loop phase error (ps)            at most 15       7.91        8.49        6.21        transistors (slow, fast: settling run)
 Model against transistors (%)           at most 20       8.09        8.42        6.47        model against transistors
 Power, closed loop (mW)                 at most 50       23.92                               transistors, whole loop
-Logic setup slack (ns)                  at least 0       0.144                               routed logic, worse of slow and fast
-Logic hold slack (ns)                   at least 0       0.028                               routed logic, worse of slow and fast
+Logic setup slack (ns)                  at least 0       0.011                               routed logic, worse of slow and fast
+Logic hold slack (ns)                   at least 0       0.063                               routed logic, worse of slow and fast
 Routing and antenna violations          0                0                                   routed logic
 Timing derate (%)                       at least 5       5.0                                 routed logic, read back
-Logic power in TRACK (mW, own row)      at most 3        3.23*                               routed logic, gate-level activity
+Logic power in TRACK (mW, own row)      at most 3        2.91                                routed logic, gate-level activity
 ======================================  ===============  ==========  ==========  ==========  ===================
 
 The jitter row has a stretch goal of 1.6 ps. The detector and duty rows are the worst of 20
@@ -224,10 +224,10 @@ At tt, 1.2 V                             mW          Source
 =======================================  ==========  ===========================================
 Analog blocks and kit buffers, closed    23.92       loop bench, whole transistor loop, supply
 loop                                                 current over the last 32 reference cycles
-Logic, routed, in TRACK                  3.23        flow bench, OpenSTA at the typical Liberty
+Logic, routed, in TRACK                  2.91        flow bench, OpenSTA at the typical Liberty
                                                      with the VCD of a gate-level run of the
                                                      synthesised netlist, 20 µs of TRACK
-Total                                    27.15       against 50 in the architecture's budget
+Total                                    26.83       against 50 in the architecture's budget
 =======================================  ==========  ===========================================
 
 The specification's power row (50 mW or less at typical, transistors, closed loop) is judged on
@@ -269,16 +269,10 @@ Open items
 ----------
 
 The specification is not met in full. Every row and part that misses stands in
-``signoff/pending`` with its reason and attempts, and a release waits for them. The rows of
-the specification among them:
-
-* logic_power, the project's own row. The routed logic draws 3.23 mW at typical in TRACK by
-  the activity of a gate-level run, against 3 mW, in the CI run of commit 32d853c. Its cell
-  area, 0.150 mm², also misses the architecture's budget of 0.12 mm².
-
-The other open items are the loop's settled mean error against the detector's first-decision
-offset, the detector's offset at slow devices and cold (9.58 ps, outside the specification's
-corners), the spread of one part's calibrated gain after its settled flag (10.1% at tt and
-13.2% at slow and fast against ±10%), the planted circuit fault that a row of the model must
-catch, the drawn DCO core, and the CI time (28 and 32 minutes in two runs against an aim
-of 30) (doc/design_review.rst).
+``signoff/pending`` with its reason and attempts, and a release waits for them.
+No row of the specification or of the project's own misses in the CI run of commit f27b366.
+The open items are the logic's cell area (0.156 mm² against the architecture's 0.12 mm²), the
+loop's settled mean error against the detector's first-decision offset, the detector's offset
+at slow devices and cold (9.58 ps, outside the specification's corners), the planted circuit
+fault that a row of the model must catch, the drawn DCO core, and the CI time
+(doc/design_review.rst).

@@ -392,17 +392,17 @@ A whole CI run of commit 4d19186 on a clean clone, a reading of the netlists, lo
      - The logic had 20 794 cells, 1487 flip-flops and 0.255 mm² of cells, drew 7.63 mW in TRACK, and its flow set CI at 34 minutes.
      - high
      - The band search's products on one serial unit (36 146 µm² for the search alone, from 150 992), registers as wide as their fields behind a gate each, the loop core's and calibration's held registers on clock gates, the counter's synchronizers clocked only before a snapshot.
-     - Flow bench: 11 514 cells, 1204 flip-flops, 150 136 µm² of cells on a die of 684.8 µm, missing the budget of 0.12 mm² (listed, logic_area); logic_power 3.23 mW against 3 mW (listed); flow 17.0 minutes of wall time, and 19.7 in the CI run of commit a353ba3, whose whole run took 32 minutes (listed, ci_time).
+     - Flow bench in the CI run of commit f27b366: 11 877 cells, 1239 flip-flops, 156 100 µm² of cells on a die of 694.0 µm, missing the budget of 0.12 mm² (listed, logic_area); logic_power 2.91 mW, met; CI time CITIME (ci_time).
    * - V5
      - The loop core, counter and lock detector alone drew 3.26 mW in TRACK, above the 3 mW row.
      - high
      - Budgets by block. The loop core's steps are held in registers on a gate, its gear and coarse code gated; the counter's synchronizers and window registers run only around a snapshot; the lock detector's wide registers are gated and narrowed.
-     - Flow bench's power by block: loop core 0.76 mW (budget 0.9), calibration 0.21 (0.3), counter 0.30 (0.3), lock detector 0.14 (0.2), clock trees 0.57 and other cells 1.01 (0.3 together), which keep the row missed.
+     - Flow bench's power by block in the CI run of commit f27b366: loop core 0.65 mW (budget 0.9), calibration 0.21 (0.3), counter 0.30 (0.3), lock detector 0.14 (0.2), clock trees 0.49 and other cells 0.93 (0.3 together); the row of 3 mW is met at 2.91 mW and the architecture's 2 mW is not reached.
    * - T6
      - Setup missed by 0.138 ns at slow from the acquire exponent's register through the step shift into the integrator's add.
      - high
      - The filter takes its Kp and Ki steps into registers of their own on the pair's middle edge and forms both adds from registers in the second cycle, bit for bit with its reference copy.
-     - Row flow_setup: +0.144 ns at slow and +0.745 ns at fast, met.
+     - Row flow_setup: +0.011 ns at slow and +0.756 ns at fast in the CI run of commit f27b366, met (+0.144 and +0.745 ns in the CI run of commit 32d853c, before the power work and the calibration's descent).
    * - T7
      - A band search cut short by a disable and followed by ``skip_search`` stayed frozen behind its gate and ran on at the next BAND_SEARCH.
      - medium
@@ -411,5 +411,5 @@ A whole CI run of commit 4d19186 on a clean clone, a reading of the netlists, lo
    * - T8
      - The calibrated gain wandered about ±20% about its mean once settled, and a slow-like part frozen at its low tail gave 1.35 MHz.
      - medium
-     - Once ``cal_settled`` is set, the step is a 128th of the gain on blocks of 2^14, one bit coarser for each bit the block is shorter.
-     - The model bench's spread over 8 seeds at tt (10.1%, and 13.2% at slow and at fast at most from the mean over every block end after the flag, listed as calibration_spread with one attempt) and loop_bandwidth at every corner.
+     - From the fourth turn the step halves in stages of 8, 16 and 32 blocks down to a 256th of the gain on blocks of 2^14 (one bit coarser for each bit the block is shorter), and ``cal_settled`` is set at the end of that descent.
+     - The model bench's spread over 8 seeds in the CI run of commit f27b366 (SPREAD at most from the mean over every block end after the flag) and loop_bandwidth at every corner (BANDWIDTH MHz). The fixed 128th from the fourth turn, the first attempt, gave 10.1% at tt.

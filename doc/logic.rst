@@ -683,6 +683,8 @@ The flow now runs on four threads at 35% core utilisation and a placement densit
 
 In the whole CI run of commit cd36f6c the routed logic missed setup at slow by 0.138 ns, on a path from the acquire Ki exponent's register through the lowered exponent and the step shift into the filter's integrator add, with 20 794 cells on a die of 887.9 µm. The filter now takes both steps into registers of its own on the pair's middle edge, the band search has no multicycle path left, and the logic has 11 514 cells, 1204 flip-flops and 150 140 µm² of cells on a die of 684.8 µm. A flow bench run by hand on this RTL (``signoff sim signoff/pll.toml flow``) gave a worst setup slack of +0.144 ns at slow and +0.745 ns at fast, hold 0.152 and 0.028 ns, no routing or antenna violation, in 9.7 minutes of wall time and 30.1 CPU-minutes on four threads, and the CI run of commit 32d853c gave the same slacks to the last digit in 17.0 minutes of wall time beside the rest of CI. The worst path at slow runs from the detector's input ``early`` through the calibration's product into the high part of its block sum. The cell area misses the architecture's budget of 0.12 mm², and the open list carries it (logic_area).
 
+The later power work and the calibration's descent brought the worst setup path back below zero in four flow benches run by hand, each time on another path: the step gate's enable behind the step's shift and a 48-bit compare, the calibration's clamp behind the lowered gain's subtraction, and the dither multiplexer in front of the ΣΔ's carry (Design failures). The step gate now compares the gains' mantissas and exponents, the clamps compare the step with the room to each bound, and the dither is added to the fraction's low 10 bits alone. In the CI run of commit f27b366 the worst setup slack is +0.011 ns at slow and +0.756 ns at fast, and hold 0.236 and 0.063 ns, with 11 877 cells, 1239 flip-flops and 156 100 µm² of cells on a die of 694.0 µm.
+
 Power
 -----
 
@@ -722,7 +724,7 @@ The search returns to IDLE in every sequencer state but BAND_SEARCH, and its gat
 
 The frequency counter's Gray counters and the reference watchdog's toggle and its synchronizers are never gated. The lock detector runs its windows back to back in ACQUIRE and TRACK, so the low bits of its window counter run on every edge. The flip-flop counts are from the flow's synthesised netlist.
 
-Clock tree synthesis builds every tree from sg13g2_buf_2 alone (``CTS_BUF_LIST``), in clusters of at most 8 sinks within 100 µm. The free clk_ref flip-flops lie scattered among the gated ones, and clusters of 50 µm held about 5 sinks each. After the clock tree with placement parasitics, trees of sg13g2_buf_2 drew 1.02 mW in TRACK against 2.42 mW from sg13g2_buf_8 in clusters of 50 µm, with the same hold slack at fast (Design failures, Logic flow).
+Clock tree synthesis builds every tree from sg13g2_buf_2 alone (``CTS_BUF_LIST``), in clusters of at most 8 sinks within 100 µm, with 200 µm between buffers and no dummy loads, which drew 0.09 mW less after the tree than 100 µm with dummy loads on the same placement. The free clk_ref flip-flops lie scattered among the gated ones, and clusters of 50 µm held about 5 sinks each. After the clock tree with placement parasitics, trees of sg13g2_buf_2 drew 1.02 mW in TRACK against 2.42 mW from sg13g2_buf_8 in clusters of 50 µm, with the same hold slack at fast (Design failures, Logic flow).
 
 The logic's power in TRACK comes from simulated activity. The flow bench copies ``rtl/`` into its folder, and the flow synthesises that copy. The synthesised netlist (``1_2_yosys.v``) is then run in Icarus Verilog with the kit's cell models (``sg13g2_stdcell.v``, ``sg13g2_udp.v``) inside the phase-domain environment, with the tt tuning of the case lock_tt, from the testbench ``flow/activity_tb.sv`` (top ``pll_activity_tb``). The register port stays on the status byte at 0x30 with no write, and the testbench reads the state from it. From the first falling clk_ref edge that shows TRACK, it dumps every net and cell pin of ``dut`` for 20 µs into a VCD with a 1 fs time scale. ``rst_n`` is high at time zero and falls at 1 ns, so that the netlist's flip-flops and the RTL's asynchronous resets leave time zero in the same state.
 
@@ -730,37 +732,37 @@ The same testbench is run on the RTL copy, and the bench fails unless both runs 
 
 OpenSTA reads the VCD onto the routed design (``6_final.odb`` with its SPEF) with ``read_vcd -scope pll_activity_tb/dut`` and reports power at the typical Liberty (1.2 V, 25 °C). Register and gate names survive placement and routing, so every register output of the routed design must be annotated, and the bench fails otherwise, or on read_vcd's warning that the VCD's clock period is wrong. Cells that the flow added (the clock trees and buffers) take the activity that OpenSTA propagates from the annotated pins and the clocks. The same report gives ``power_mw`` with the default activity of 0.1 toggles a clock period on every input. The slow report also counts the cells of the clock trees by master.
 
-The figures below come from the flow bench in the CI run of commit 32d853c, from the routed logic with the activity of its synthesised netlist:
+The figures below come from the flow bench in the CI run of commit f27b366, from the routed logic with the activity of its synthesised netlist:
 
 ================================  ================  =======================
 Figure                            Value             Specification
 ================================  ================  =======================
-``logic_power_mw``                3.23 mW           at most 3 mW
-``power_mw``, default activity    15.16 mW
-Cells                             11 514
-Flip-flops                        1204
-Cell area                         150 136 µm²       0.12 mm² (architecture)
-Die                               684.8 µm square
+``logic_power_mw``                2.91 mW           at most 3 mW
+``power_mw``, default activity    14.92 mW
+Cells                             11 877
+Flip-flops                        1239
+Cell area                         156 100 µm²       0.12 mm² (architecture)
+Die                               694.0 µm square
 TRACK from reset                  6.591 µs
 Lock flag from reset              7.228 µs
-Register outputs annotated        1204 of 1204
+Register outputs annotated        1239 of 1239
 ================================  ================  =======================
 
 ==============================================  ==========  ===========================
 Block, routed, activity in TRACK                Power       Budget (architecture)
 ==============================================  ==========  ===========================
-Other cells (logic, flow buffers)               1.01 mW
-Loop core ``loop``                              0.76 mW     0.9 mW
-Clock trees                                     0.57 mW     0.3 mW with the other cells
+Other cells (logic, flow buffers)               0.93 mW
+Loop core ``loop``                              0.65 mW     0.9 mW
+Clock trees                                     0.49 mW     0.3 mW with the other cells
 Frequency counter                               0.30 mW     0.3 mW
 Calibration ``gain_cal``                        0.21 mW     0.3 mW
-Reference watchdog                              0.14 mW
 Lock detector                                   0.14 mW     0.2 mW
+Reference watchdog                              0.10 mW
 Register block ``regs``                         0.08 mW
 Reset synchronizer, search, sequencer, gates    0.03 mW
 ==============================================  ==========  ===========================
 
-The row is still missed, by less than a tenth. Of the other cells, 46 delay buffers that clock tree synthesis puts on the free clk_ref root to balance the gated trees' latency draw 0.29 mW. Built without them, in a flow bench run by hand, the logic drew 0.30 mW less, but every gate's enable then missed setup against a clock pin at the root (Design failures, Clock trees without latency balancing). In the loop core the dither LFSR and the ΣΔ accumulator (0.20 mW each) switch on every edge with the dither on, its reset value, and the counter's two Gray counters (0.20 mW) must never stop.
+The row is met with 0.09 mW to spare, while the architecture's 2 mW is not reached. Of the other cells, 57 delay buffers that clock tree synthesis puts on the free clk_ref root to balance the gated trees' latency draw 0.33 mW, and the buffers and resized cells of timing repair 0.16 mW. Built without the balancing, in a flow bench run by hand, the logic drew 0.30 mW less, but every gate's enable then missed setup against a clock pin at the root (Design failures, Clock trees without latency balancing). In the loop core the ΣΔ accumulator switches on every edge, the dither LFSR's phase with it, and the counter's two Gray counters (0.20 mW) must never stop. The power moves by a few hundredths of a milliwatt with the delay buffers that each placement needs, between 47 and 59 in the flow benches run by hand on this work, so the 0.09 mW is the margin to hold (Design failures, Logic power over its row).
 
 Not run
 -------

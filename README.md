@@ -27,7 +27,7 @@ ref_in 156.25 MHz ─► refrx ─ ref ─┬───────────�
 
 ## Results
 
-Every figure below is from one whole CI run (`bash .ci/run` on a fresh clone of commit 32d853c with HOME empty and CI=true: `signoff run signoff/bank.toml` and `signoff run signoff/pll.toml`), unless the row names another run. The bank is drawn, and every bench that holds it simulates its extraction (Magic's capacitance, fingers joined, doc/dco.rst); every other block is its schematic. Limits are the specification's. Model rows come from the model bench, whose block runs are made at the same corner in the same run, the flow rows from the logic routed by the stock OpenROAD flow, and every other row is transistors. Misses and open items stand in `signoff/pending`, and the datasheet (doc/datasheet.rst) holds the same figures with the pins, registers and operating conditions.
+Every figure below is from one whole CI run (`bash .ci/run` on a fresh clone of commit f27b366 with HOME empty and CI=true: `signoff run signoff/bank.toml` and `signoff run signoff/pll.toml`), unless the row names another run. The bank is drawn, and every bench that holds it simulates its extraction (Magic's capacitance, fingers joined, doc/dco.rst); every other block is its schematic. Limits are the specification's. Model rows come from the model bench, whose block runs are made at the same corner in the same run, the flow rows from the logic routed by the stock OpenROAD flow, and every other row is transistors. Misses and open items stand in `signoff/pending`, and the datasheet (doc/datasheet.rst) holds the same figures with the pins, registers and operating conditions.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -55,16 +55,16 @@ Every figure below is from one whole CI run (`bash .ci/run` on a fresh clone of 
 | Settled mean error at the detector pins (printed) | | -2.18 ps | -4.16 ps (settling run) | -2.61 ps (settling run) | loop |
 | Ten reference cycles on transistors from lock (printed) | 32, both signs | | 32 in every cycle, +4117 and -3970 kHz | 32 in every cycle, +3063 and -3359 kHz | loop, whole transistor loop |
 | Supply power in closed loop (power) | at most 50 mW | 23.92 | | | loop, analog blocks and kit buffers |
-| Calibrated tracking Kp after cal_settled, 8 seeds (printed) | within ±10% of its mean (architecture) | 36.7 to 44.8, **10.1%** | 39.5 to 48.8, **13.2%** | 32.7 to 40.4, **13.2%** | model, every block end after the flag, listed (calibration_spread) |
+| Calibrated tracking Kp after cal_settled, 8 seeds (printed) | within ±10% of its mean (architecture) | 39.75 to 43.75, 5.07% | 46.44 to 50.62, 4.65% | 35.75 to 39.56, 6.51% | model, every block end after the flag |
 | Logic bench failures and cases (logic_bench, logic_cases) | 0, at least 3 | 0 of 44 | | | logic, RTL in Icarus around the phase-domain model |
-| Worst setup slack, slow and fast Liberty, 5% derate (flow_setup) | at least 0 ns | 0.144 (slow; +0.745 at fast) | | | flow, routed logic |
-| Worst hold slack (flow_hold) | at least 0 ns | 0.028 (fast; 0.152 at slow) | | | flow, routed logic |
+| Worst setup slack, slow and fast Liberty, 5% derate (flow_setup) | at least 0 ns | 0.011 (slow; +0.756 at fast) | | | flow, routed logic |
+| Worst hold slack (flow_hold) | at least 0 ns | 0.063 (fast; 0.236 at slow) | | | flow, routed logic |
 | Routing and antenna violations (flow_violations) | 0 | 0 | | | flow, routed logic |
 | Derate read back from the timing (flow_derate) | at least 5% | 5.00 | | | flow, routed logic |
-| Logic power at typical in TRACK (logic_power, own row) | at most 3 mW | **3.23, missed** | | | flow, routed logic with the activity of a gate-level run of its synthesised netlist |
-| Logic cells, flip-flops, cell area and die (printed) | 0.12 mm² of cells (architecture) | 11 514 cells, 1204 flip-flops, **150 136 µm²**, die 684.8 µm square | | | flow, routed logic, listed (logic_area) |
-| Logic power by OpenSTA's default activity (printed) | | 15.16 mW | | | flow, 0.10 toggles a cycle on every input, propagated |
-| Power of the IP at typical, loop and logic (printed) | | 27.15 mW | | | loop bench 23.92 mW plus the flow bench's 3.23 mW |
+| Logic power at typical in TRACK (logic_power, own row) | at most 3 mW | 2.91 | | | flow, routed logic with the activity of a gate-level run of its synthesised netlist |
+| Logic cells, flip-flops, cell area and die (printed) | 0.12 mm² of cells (architecture) | 11 877 cells, 1239 flip-flops, **156 100 µm²**, die 694.0 µm square | | | flow, routed logic, listed (logic_area) |
+| Logic power by OpenSTA's default activity (printed) | | 14.92 mW | | | flow, 0.10 toggles a cycle on every input, propagated |
+| Power of the IP at typical, loop and logic (printed) | | 26.83 mW | | | loop bench 23.92 mW plus the flow bench's 2.91 mW |
 
 The drawn bank (layout/bank.py, 668.6 µm by 73.0 µm) passes `signoff run signoff/bank.toml` in the same CI run: the kit's KLayout DRC finds nothing, Magic and netgen match its 150 devices and 33 ports, and the row bank_fine_step holds at every corner. The bank bench now takes each fine code's capacitance from one 5 GHz AC point about the code's own operating point, which agreed with the former 256 transients within 0.08 aF on the largest step at every corner (doc/dco.rst). The product coil applies the temperature coefficient of TopMetal2 to the DC part of its resistance only, with the skin-effect part following the square root of resistivity, which moved the phase noise at fast from -111.30 to -114.10 dBc/Hz.
 
@@ -72,15 +72,15 @@ The transistor loop at tt is every analog block as a kit netlist, with the logic
 
 The count of the ten transistor cycles places each divider edge among the DCO edges with its fraction, because at slow the divider's delay is two DCO periods and its edges fall on DCO edges (doc/failures.rst, Ten-cycle count on a DCO edge). It counted 32 in every period at slow and fast in the CI run.
 
-The lock detector now takes four clean windows and the last full 104-cycle count of the frequency counter within ±4 counts of the target, and two full counts in a row more than two bands off send the sequencer back to the band search with a status bit (search_again). The calibration's reset values are the model's (lags 6 and 2, target -7/128, blocks of 2^14, tracking Kp 40 at exponent 0), and the model bench reads them from the RTL, so its loop_bandwidth and lock_time are those of a part that leaves reset with no register written. With the tracking gain starting at its calibrated value, the acquire ramp ends at the first stage whose Kp is no larger, and lock from reset takes 7.24 to 8.05 µs in the model bench's sweep, with no run leaving ±15 ps after its flag. The calibration flags settings it cannot use (cal_guard) and its own settling (cal_settled), and once settled it steps by a 128th of the gain in place of a sixteenth. Its settled gain then stays within 10.1% of its mean at tt and 13.2% at slow and fast over 8 seeds, against about ±20% before, which still misses the architecture's ±10%, because the flag comes at a turn of the coarser walk whose wander the gain still carries (listed, calibration_spread).
+The lock detector now takes four clean windows and the last full 104-cycle count of the frequency counter within ±4 counts of the target, and two full counts in a row more than two bands off send the sequencer back to the band search with a status bit (search_again). The calibration's reset values are the model's (lags 6 and 2, target -7/128, blocks of 2^14, tracking Kp 40 at exponent 0), and the model bench reads them from the RTL, so its loop_bandwidth and lock_time are those of a part that leaves reset with no register written. With the tracking gain starting at its calibrated value, the acquire ramp ends at the first stage whose Kp is no larger, and lock from reset takes 7.24 to 8.05 µs in the model bench's sweep, with no run leaving ±15 ps after its flag. The calibration flags settings it cannot use (cal_guard) and its own settling (cal_settled). After the fourth turn of its walk in sixteenths the step halves in stages of 8, 16 and 32 blocks down to a 256th of the gain, which averages the weak verdict of each block much as a running mean would, and cal_settled is set at the end of that descent, about 7 ms after lock at tt. The settled gain then stays within 5.07% of its mean at tt, 4.65% at slow and 6.51% at fast over 8 seeds of 1.8 million cycles, within the architecture's ±10%, against 10.1% and 13.2% with a fixed 128th from the fourth turn.
 
-The routed logic meets setup at slow and fast with the 5% derate (+0.144 ns at slow, from -0.138 ns), because the PI filter takes its Kp and Ki steps into registers of their own on the pair's middle edge and adds from registers alone, bit for bit with its reference copy. The band search forms every product on one serial unit, one bit a cycle (494 cycles from start to done against 465 in the band search's match testbench, run by hand), the register block stores only its fields behind a clock gate each, and the calibration, loop core, counter and lock detector hold their idle registers behind clock gates. The logic went from 20 794 cells, 1487 flip-flops and 0.255 mm² of cells to 11 514 cells, 1204 flip-flops and 0.150 mm², which still misses the architecture's 0.12 mm² (listed, logic_area), and from 7.63 to 3.23 mW in TRACK against the project's own row of 3 mW (listed, logic_power). The other cells and flow buffers (1.01 mW, with 0.29 mW in the delay buffers that balance the gated trees' latency), the loop core (0.76 mW, its dither LFSR and ΣΔ accumulator switching every cycle) and the clock trees (0.57 mW) draw most of it. Clock trees built without that balancing gave 2.93 mW in a flow bench run by hand but missed setup at slow by 0.84 ns on the clock gates' enables, so they were not kept (doc/failures.rst).
+The routed logic meets setup at slow and fast with the 5% derate (+0.011 ns at slow), because the PI filter takes its Kp and Ki steps into registers of their own on the pair's middle edge and adds from registers alone, bit for bit with its reference copy, its step gate compares the gains' mantissas and exponents rather than the shifted steps, the calibration's clamps compare the step with the room to each bound, and the ΣΔ adds the dither to the low 10 bits of the fraction alone. The band search forms every product on one serial unit, one bit a cycle (494 cycles from start to done against 465 in the band search's match testbench, run by hand), the register block stores only its fields behind a clock gate each, and the calibration, loop core, counter and lock detector hold their idle registers behind clock gates. The logic went from 20 794 cells, 1487 flip-flops and 0.255 mm² of cells to 11 877 cells, 1239 flip-flops and 0.156 mm², which still misses the architecture's 0.12 mm² (listed, logic_area), and from 7.63 to 2.91 mW in TRACK against the project's own row of 3 mW. The last 0.32 mW came from the dither LFSR, which moves four states every fourth edge behind a gate, the watchdog's quiet count and handshake on gates, the PI filter's registers without the hold multiplexers that their gates made redundant (one select toggled on every edge in front of 48 bits), and clock trees with 200 µm between buffers and no dummy loads. The other cells and flow buffers (0.93 mW, with 0.33 mW in the delay buffers that balance the gated trees' latency), the loop core (0.65 mW) and the clock trees (0.49 mW) draw most of it (doc/logic.rst, Power).
 
 The detector bench searches from probes 10 ps either side of the pins' own skew and reads each first decision from the operating point at the SR latch 2.5 ns after the pins, in runs that end at 6.4 ns with the time step paced near 5 ps only around the deciding edges. A sample takes 8 runs at tt and 10 at slow and fast against the former 11 runs to 10.7 ns, about 30 CPU-seconds against 80, and the nominal offset stayed within 0.15 ps of the former search (doc/detector.rst). A bench of one transient a sample (bbpd_step, outside the rows) measures the detector in operation, one decision a reference cycle: it reads -2.24, -2.53 and -1.72 ps, 1.5 to 3.2 ps from the first-decision figures, because the latch's tail node does not return to its operating point between decisions. The detector's nominal offset at slow devices, 1.14 V and -40 °C is 9.58 ps. Its cause is the latch's sampling delay, which follows the latch's headroom and grows most at slow and cold against the fixed delay on the div path that cancels it at the three corners. A latch that races the ref and div edges brought the nominal offset there to -0.28 ps, but its mismatch spread reached 7.91 ps, so it was not kept (doc/failures.rst, four attempts; listed).
 
 The logic (rtl/) holds the sequencer, the reference watchdog, the two-edge Gray frequency counter with the Johnson pick, the count-and-compute band search that presets the fine integrator, the pull-in, acquire and tracking gears, the sign-sign loop-gain calibration with its guards and settled flag, the lock detector on run length and frequency count, clock gates on the blocks idle in TRACK, and the 8-bit register block (doc/logic.rst). The counter now takes the tspc level through a tap of five kit buffers whose delay follows the state pins' (12, 18 and 9 ps later than their mean at tt, slow and fast), and the logic bench's johnson_wrap case runs at each corner's measured delays: 4, 30 and 2 of 400 windows read two counts off, against 39 at tt without the tap. When the reference stops for 8 div_clk periods the watchdog clears lock without a reference edge and the DCO holds its codes. On the reference's return ref_lost is set and the loop acquires again from the held codes, or repeats the band search if the loss came during it (cases reference_stop_locked, reference_stop_search_0.3us and _1us, with lock low 64 ns after the last edge and lock again 2.73 µs after the return). A search cut short by a disable now returns to idle (case search_cut_short). The logic bench closes the loop around the phase-domain model in Icarus and runs 44 cases, with a reset test on every output and a Yosys synthesis with no latch, and a case that fails under a key of the open list is printed as a listed miss. The model bench (doc/model.rst) fits the DCO, divider and detector at the corner, sizes each noise source from .noise and the dco_noise bench, and runs the Python phase-domain loop for bandwidth and jitter and the logic's own RTL for lock time.
 
-Five planted faults, each a patch applied to a copy by signoff, are checked in every run: div8's self-correcting term taken from the wrong stage (div8_self_correcting), the counter's Johnson pick inverted (logic_bench), the lock qualifier ignoring the frequency count (logic_bench) and the detector's output buffer on the wrong latch node (bbpd_decision_sign, a three-cycle detector run that replaced the model bench as its catch) in signoff/pll.toml, and the one-LSB fine unit's gate via stack starting a level too high in layout/bank.py (lvs) in signoff/bank.toml. In the CI run of commit 32d853c the four faults of signoff/pll.toml and the one of signoff/bank.toml were caught.
+Five planted faults, each a patch applied to a copy by signoff, are checked in every run: div8's self-correcting term taken from the wrong stage (div8_self_correcting), the counter's Johnson pick inverted (logic_bench), the lock qualifier ignoring the frequency count (logic_bench) and the detector's output buffer on the wrong latch node (bbpd_decision_sign, a three-cycle detector run that replaced the model bench as its catch) in signoff/pll.toml, and the one-LSB fine unit's gate via stack starting a level too high in layout/bank.py (lvs) in signoff/bank.toml. In the CI run of commit f27b366 the four faults of signoff/pll.toml and the one of signoff/bank.toml were caught.
 
 `make crossings` runs each block's shortest bench once at the crossings of the ranges, outside CI (doc/crossings.rst). Every row those benches carry was met there except the detector's nominal offset at slow devices and cold (listed). `make drift` runs the DCO with the bias block and the loop's loads for 400 ns at tt (0.08 fine LSB of drift after 60 ns, doc/dco.rst).
 
@@ -88,7 +88,7 @@ Five planted faults, each a patch applied to a copy by signoff, are checked in e
 
 One run of `signoff run signoff/pll.toml --release` on commit 23acd18 (the circuits and logic of the CI run of commit 4211167, with the model bench's stage-noise runs in folders of their own) ended SIGNOFF FAIL: 15 of the 23 specification items passed, and the three planted faults of signoff/pll.toml were caught. `signoff run signoff/bank.toml --release` on the same commit ended SIGNOFF PASS (DRC clean, LVS matched, the extraction checked, bank_fine_step met at every corner, the layout fault caught). The items that stopped the release, and where each stands in the CI run of this revision:
 
-| Item | In the release run | In the CI run of commit 32d853c |
+| Item | In the release run | In the CI run of commit f27b366 |
 |---|---|---|
 | loop_bandwidth | 2.91 MHz at fast, missed | 1.84, 1.78 and 1.87 MHz at tt, slow and fast, on the logic's reset values, met |
 | lock_time | 10.58 µs at tt and 11.39 µs at slow, missed | 7.24, 8.05 and 7.64 µs at tt, slow and fast, met |
@@ -96,9 +96,9 @@ One run of `signoff run signoff/pll.toml --release` on commit 23acd18 (the circu
 | model_agreement | not measured at fast, for the same reason | 8.09, 8.42 and 6.47%, met |
 | flow_setup | no flow bench yet | +0.144 ns at slow and +0.745 ns at fast, met |
 | flow_hold, flow_violations, flow_derate | no flow bench yet | hold 0.028 ns, no violation, derate 5.00%, met |
-| logic_power (own row) | no row yet | 3.23 mW, missed, listed with fourteen attempts |
+| logic_power (own row) | no row yet | 2.91 mW, met |
 
-Every other row and part that is not yet met stands in signoff/pending with its reason, and a release waits for them too. The row with three or more recorded attempts that still misses is logic_power (fourteen attempts, doc/failures.rst, Logic power over its row, Clock trees without latency balancing and Read data on a clock gate). It is not shown out of reach: it misses by 0.23 mW, and the delay buffers of the clock trees alone draw 0.29 mW.
+Every other row and part that is not yet met stands in signoff/pending with its reason, and a release waits for them too. No row of the specification or of the project's own is missed in the CI run of commit f27b366. The open items are the logic's area, the loop's settled mean error, the detector at slow devices and cold, the planted circuit fault of the model, the drawn DCO core and the CI time.
 
 ## Commands
 
