@@ -27,7 +27,7 @@ Tuning range                         4.561 to 5.420 GHz  transistors, extracted 
 Fine step                            120.5 kHz           transistors, extracted bank
 Phase noise at 1 MHz                 -114.32 dBc/Hz      estimate, extracted bank
 Integrated jitter, 10 kHz to 78 MHz  0.202 ps rms        model, from device noise
-Loop bandwidth, tracking gear        1.84 MHz            model, reset values
+Loop bandwidth, tracking gear        1.89 MHz            model, reset values
 Lock from reset                      7.24 µs             model, worst of 32 runs
 Power, closed loop                   27.2 mW             transistors and routed logic
 Bank area                            668.6 µm × 73.0 µm  drawn
@@ -154,8 +154,8 @@ Phase noise at 1 MHz (dBc/Hz)           at most -106     -114.31     -112.39    
 Detector static phase error (ps)        at most 6        3.16        5.01        2.44        schematic, 20 samples
 Output duty cycle (%)                   47 to 53         49.6-50.2   49.5-50.3   49.6-50.3   schematic, 20 samples
 Divider ratio                           32               32          32          32          schematic
-Loop bandwidth, tracking (MHz)          1.4 to 2.6       1.84        1.78        1.87        model
-Integrated jitter (ps rms)              at most 2.0      0.202       0.267       0.177       model
+Loop bandwidth, tracking (MHz)          1.4 to 2.6       1.89        1.90        1.82        model
+Integrated jitter (ps rms)              at most 2.0      0.202       0.268       0.175       model
 Lock from reset (µs)                    at most 10       7.24        8.05        7.64        model, worst of 32
 Closed-loop phase error (ps)            at most 15       7.91        8.49        6.21        transistors (slow, fast: settling run)
 Model against transistors (%)           at most 20       8.09        8.42        6.47        model against transistors

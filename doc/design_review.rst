@@ -392,7 +392,7 @@ A whole CI run of commit 4d19186 on a clean clone, a reading of the netlists, lo
      - The logic had 20 794 cells, 1487 flip-flops and 0.255 mm² of cells, drew 7.63 mW in TRACK, and its flow set CI at 34 minutes.
      - high
      - The band search's products on one serial unit (36 146 µm² for the search alone, from 150 992), registers as wide as their fields behind a gate each, the loop core's and calibration's held registers on clock gates, the counter's synchronizers clocked only before a snapshot.
-     - Flow bench in the CI run of commit f27b366: 11 877 cells, 1239 flip-flops, 156 100 µm² of cells on a die of 694.0 µm, missing the budget of 0.12 mm² (listed, logic_area); logic_power 2.91 mW, met; CI time CITIME (ci_time).
+     - Flow bench in the CI run of commit f27b366: 11 877 cells, 1239 flip-flops, 156 100 µm² of cells on a die of 694.0 µm, missing the budget of 0.12 mm² (listed, logic_area); logic_power 2.91 mW, met; the whole CI run took 33 minutes, over the aim of 30 (listed, ci_time).
    * - V5
      - The loop core, counter and lock detector alone drew 3.26 mW in TRACK, above the 3 mW row.
      - high
@@ -412,4 +412,4 @@ A whole CI run of commit 4d19186 on a clean clone, a reading of the netlists, lo
      - The calibrated gain wandered about ±20% about its mean once settled, and a slow-like part frozen at its low tail gave 1.35 MHz.
      - medium
      - From the fourth turn the step halves in stages of 8, 16 and 32 blocks down to a 256th of the gain on blocks of 2^14 (one bit coarser for each bit the block is shorter), and ``cal_settled`` is set at the end of that descent.
-     - The model bench's spread over 8 seeds in the CI run of commit f27b366 (SPREAD at most from the mean over every block end after the flag) and loop_bandwidth at every corner (BANDWIDTH MHz). The fixed 128th from the fourth turn, the first attempt, gave 10.1% at tt.
+     - The model bench's spread over 8 seeds in the CI run of commit f27b366 (5.07% at tt, 4.65% at slow and 6.51% at fast at most from the mean over every block end after the flag) and loop_bandwidth at every corner (1.89, 1.90 and 1.82 MHz). The fixed 128th from the fourth turn, the first attempt, gave 10.1% at tt.

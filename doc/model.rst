@@ -274,7 +274,7 @@ Python loop and calibration spread, CPU (s)                         37.6 and 35.
 Whole bench, ``cpu_min``                                            8.71             8.20             8.83
 ==================================================================  ===============  ===============  ===============
 
-The lock sweep does not reach a block end, and its figures are those of the CI run of commit 32d853c (7.24, 8.05 and 7.64 µs). The spread stage took 35.3 CPU-seconds at tt against 11.3 s with 600 000 cycles, and the whole bench 8.71 CPU-minutes against 8.29. With the fixed 128th from the fourth reversal, 32 seeds of the Python loop on the tt figures had spread by 12 to 28% in their groups of 8, so the 10.09% of the CI run of commit 32d853c was a favourable draw.
+The CI run of commit f27b366 gave every figure of the table but the CPU times to the printed digit (whole bench 11.1, 10.7 and 11.5 CPU-minutes beside the rest of CI). The lock sweep does not reach a block end, and its figures are those of the CI run of commit 32d853c (7.24, 8.05 and 7.64 µs). The spread stage took 35.3 CPU-seconds at tt against 11.3 s with 600 000 cycles, and the whole bench 8.71 CPU-minutes against 8.29. With the fixed 128th from the fourth reversal, 32 seeds of the Python loop on the tt figures had spread by 12 to 28% in their groups of 8, so the 10.09% of the CI run of commit 32d853c was a favourable draw.
 
 In the last revision the dco_noise transients take their earlier time again (at tt 429, 129 and 28 s in the before run against 250, 56 and 24 s on KLU), and the Python loop's change takes about 25 s off, so the bench would take about 22 CPU-minutes at tt on the same full machine, a fifth less than before. The whole-bench figures do not show that at fast: the last revision's run took 19.67 CPU-minutes against 15.43 before, with every stage slower under a heavier load (the unchanged detector search 190 s against 109 s), so only the stage-by-stage comparisons above measure the saving there.
 

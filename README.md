@@ -46,8 +46,8 @@ Every figure below is from one whole CI run (`bash .ci/run` on a fresh clone of 
 | Divider ratio (divide_ratio, own row) | 32 | 32 | 32 | 32 | divider |
 | Counter tap against the mean of the state pins (printed) | | +12.2 ps | +17.7 ps | +8.8 ps | divider |
 | div8 illegal starts of 16 (div8_self_correcting, own row) | 0 | 0 | 0 | 0 | div8_states |
-| Loop bandwidth in tracking gear (loop_bandwidth) | 1.4 to 2.6 MHz | 1.84 | 1.78 | 1.87 | model, two-lag calibration on the logic's reset values |
-| Integrated jitter, 10 kHz to 78 MHz (jitter, stretch 1.6) | at most 2.0 ps | 0.202 | 0.267 | 0.177 | model, from device noise |
+| Loop bandwidth in tracking gear (loop_bandwidth) | 1.4 to 2.6 MHz | 1.89 | 1.90 | 1.82 | model, two-lag calibration on the logic's reset values |
+| Integrated jitter, 10 kHz to 78 MHz (jitter, stretch 1.6) | at most 2.0 ps | 0.202 | 0.268 | 0.175 | model, from device noise |
 | Lock from reset (lock_time) | at most 10 µs | 7.24 | 8.05 | 7.64 | model, the logic's RTL from reset, worst of 32 starting phases and tunings |
 | Closed loop phase error, last 32 cycles (lock_typical) | at most 15 ps | 7.91 | | | loop, whole transistor loop |
 | Closed loop phase error at every corner (lock_corners) | at most 15 ps | 7.91 | 8.49 (settling run) | 6.21 (settling run) | loop: whole transistor loop at tt, settling run at slow and fast |
@@ -90,12 +90,12 @@ One run of `signoff run signoff/pll.toml --release` on commit 23acd18 (the circu
 
 | Item | In the release run | In the CI run of commit f27b366 |
 |---|---|---|
-| loop_bandwidth | 2.91 MHz at fast, missed | 1.84, 1.78 and 1.87 MHz at tt, slow and fast, on the logic's reset values, met |
+| loop_bandwidth | 2.91 MHz at fast, missed | 1.89, 1.90 and 1.82 MHz at tt, slow and fast, on the logic's reset values, met |
 | lock_time | 10.58 µs at tt and 11.39 µs at slow, missed | 7.24, 8.05 and 7.64 µs at tt, slow and fast, met |
 | lock_corners | not measured at fast: every transistor run of the loop there falls to time steps below 0.2 ps | 7.91, 8.49 and 6.21 ps, met |
 | model_agreement | not measured at fast, for the same reason | 8.09, 8.42 and 6.47%, met |
-| flow_setup | no flow bench yet | +0.144 ns at slow and +0.745 ns at fast, met |
-| flow_hold, flow_violations, flow_derate | no flow bench yet | hold 0.028 ns, no violation, derate 5.00%, met |
+| flow_setup | no flow bench yet | +0.011 ns at slow and +0.756 ns at fast, met |
+| flow_hold, flow_violations, flow_derate | no flow bench yet | hold 0.063 ns, no violation, derate 5.00%, met |
 | logic_power (own row) | no row yet | 2.91 mW, met |
 
 Every other row and part that is not yet met stands in signoff/pending with its reason, and a release waits for them too. No row of the specification or of the project's own is missed in the CI run of commit f27b366. The open items are the logic's area, the loop's settled mean error, the detector at slow devices and cold, the planted circuit fault of the model, the drawn DCO core and the CI time.
@@ -116,7 +116,7 @@ Run the tests as CI does (installs what it needs, builds the logic image, the Ve
 bash .ci/run
 ```
 
-The whole CI run of commit a353ba3 (`git clone` beside the project's shared folder, `CI=true bash .ci/run`, on 8 cores, nothing else running) took 32 minutes of wall time (210 CPU-minutes). It ended SIGNOFF PASS for signoff/bank.toml beside the loop's configuration, and SIGNOFF OPEN for signoff/pll.toml: 24 of 25 specification items passed, the one that missed (logic_power) is on the open list, and the four planted faults were caught. 328 pytest tests passed, and .ci/run exited 0. Its figures equal those of the CI run of commit 32d853c, which holds the same circuits and logic and took 28 minutes (184.7 CPU-minutes), and which the tables above quote. .ci/run prints the time of every bench at its end (tools/bench_cpu.py). In the run of commit a353ba3, in CPU-minutes a corner as printed by the command benches, or in minutes summed over each deck's runs (architecture's budget in brackets): the loop bench 31.5 at tt (30), 14.8 at slow and 18.1 at fast (15), the flow bench with its activity run 37.7 on four threads in 19.7 minutes of wall time (20), the model bench 9.6 to 10.1 (8), dco_noise 4.3 to 4.6 (5), the bbpd bench 11.1 to 11.9 minutes over its 20 samples (6), the duty bench 1.6 to 2.1 (10), div8_states 1.7 to 1.9, divider 0.6 to 0.7, dco 2.0 to 2.2, the logic bench 2.2 minutes and the planted faults 8.0 minutes in all. The flow, which took 29.3 minutes of wall time in the CI run of commit cd36f6c, takes 9.7 minutes on the smaller logic when run alone and 17 to 19 minutes beside the rest of CI. The two runs straddle the specification's aim of 30 minutes, and the flow, model, detector and loop benches stay over the architecture's budgets, so CI time stays on the open list (ci_time).
+The whole CI run of commit f27b366 (`git clone` beside the project's shared folder, `CI=true bash .ci/run` with HOME empty, on 8 cores, nothing else running) took 33 minutes of wall time (222.6 CPU-minutes). It ended SIGNOFF PASS for signoff/bank.toml and SIGNOFF FAIL for signoff/pll.toml on one item alone: 25 of 26 items passed, and the open list still held a row for logic_power, which the run met, so signoff asked for the row to be removed. Every specification row was met, the four planted faults were caught, 332 pytest tests passed, and .ci/run exited 1. The next commit removes the row (and the calibration's spread, which the run also met), and its own clean-clone run is described below. The tables above quote the run of commit f27b366. .ci/run prints the time of every bench at its end (tools/bench_cpu.py). In that run, in CPU-minutes a corner as printed by the command benches, or in minutes summed over each deck's runs (architecture's budget in brackets): the loop bench 33.0 at tt (30), 15.3 at slow and 18.6 at fast (15), the flow bench with its activity run 39.0 on four threads in 20.3 minutes of wall time (20), the model bench 10.7 to 11.5 (8), dco_noise 4.9 to 5.1 (5), the bbpd bench 10.5 to 12.6 minutes over its 20 samples (6), the duty bench 1.8 to 2.6 (10), div8_states 1.6 to 2.0, divider 0.5 to 0.6, dco 2.3 to 2.5, the logic bench 2.7 minutes and the planted faults 8.2 minutes in all. The flow takes 11.3 minutes alone, of which detailed routing takes about 8 from some 3500 violations, and 20 minutes beside the rest of CI. The run misses the specification's aim of 30 minutes, and the flow, model, detector and loop benches stay over the architecture's budgets, so CI time stays on the open list (ci_time).
 
 Other targets: `make flow` (the logic through the stock OpenROAD flow, the flow bench), `make plots PLOT_RUN=build/signoff/pll` (the datasheet's plots from a whole run's folder), `make striped_coil` (the dco and dco_noise benches with the striped-conductor coil at every corner, outside CI), `make layout` (the bank's GDS from layout/bank.py), `make extract` (Magic's extraction through `signoff extract` and the fingers joined), `make layout-plot`, `make bank_bench` (the bank alone at `CORNER`), `make dco`, `make dco_noise`, `make model`, `make bbpd`, `make bbpd_step`, `make bbpd_sign`, `make duty`, `make divider`, `make div8_states` (one bench at `CORNER`, default tt), `make drift` (the 400 ns start-drift run at tt) and `make crossings` (the crossings of the ranges), both outside CI, `make model-loop` and `make model-plot` (the behavioural loop), `make logic-sim`, `make logic-bench` and `make logic-synth` (logic testbenches, the logic bench, synthesis), `make tables` (gm/ID and delay tables from the kit's models).
 
