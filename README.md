@@ -116,7 +116,7 @@ Run the tests as CI does (installs what it needs, builds the logic image, the Ve
 bash .ci/run
 ```
 
-The whole CI run of commit f27b366 (`git clone` beside the project's shared folder, `CI=true bash .ci/run` with HOME empty, on 8 cores, nothing else running) took 33 minutes of wall time (222.6 CPU-minutes). It ended SIGNOFF PASS for signoff/bank.toml and SIGNOFF FAIL for signoff/pll.toml on one item alone: 25 of 26 items passed, and the open list still held a row for logic_power, which the run met, so signoff asked for the row to be removed. Every specification row was met, the four planted faults were caught, 332 pytest tests passed, and .ci/run exited 1. The next commit removes the row (and the calibration's spread, which the run also met), and its own clean-clone run is described below. The tables above quote the run of commit f27b366. .ci/run prints the time of every bench at its end (tools/bench_cpu.py). In that run, in CPU-minutes a corner as printed by the command benches, or in minutes summed over each deck's runs (architecture's budget in brackets): the loop bench 33.0 at tt (30), 15.3 at slow and 18.6 at fast (15), the flow bench with its activity run 39.0 on four threads in 20.3 minutes of wall time (20), the model bench 10.7 to 11.5 (8), dco_noise 4.9 to 5.1 (5), the bbpd bench 10.5 to 12.6 minutes over its 20 samples (6), the duty bench 1.8 to 2.6 (10), div8_states 1.6 to 2.0, divider 0.5 to 0.6, dco 2.3 to 2.5, the logic bench 2.7 minutes and the planted faults 8.2 minutes in all. The flow takes 11.3 minutes alone, of which detailed routing takes about 8 from some 3500 violations, and 20 minutes beside the rest of CI. The run misses the specification's aim of 30 minutes, and the flow, model, detector and loop benches stay over the architecture's budgets, so CI time stays on the open list (ci_time).
+The whole CI run of commit f27b366 (`git clone` beside the project's shared folder, `CI=true bash .ci/run` with HOME empty, on 8 cores, nothing else running) took 33 minutes of wall time (222.6 CPU-minutes). It ended SIGNOFF PASS for signoff/bank.toml and SIGNOFF FAIL for signoff/pll.toml on one item alone: 25 of 26 items passed, and the open list still held a row for logic_power, which the run met, so signoff asked for the row to be removed. Every specification row was met, the four planted faults were caught, 332 pytest tests passed, and .ci/run exited 1. Commit 6961e39 removes the row (and the calibration's spread, which the run also met), and its own clean-clone run, made the same way (a pytest run of one minute shared its first minutes), took 31 minutes and ended SIGNOFF PASS for signoff/pll.toml (25 of 25 specification items, the four planted faults caught) and SIGNOFF PASS for signoff/bank.toml, with 332 pytest tests passed and .ci/run exiting 0. The tables above quote the run of commit f27b366, whose circuits and logic are those of commit 6961e39. .ci/run prints the time of every bench at its end (tools/bench_cpu.py). In that run, in CPU-minutes a corner as printed by the command benches, or in minutes summed over each deck's runs (architecture's budget in brackets): the loop bench 33.0 at tt (30), 15.3 at slow and 18.6 at fast (15), the flow bench with its activity run 39.0 on four threads in 20.3 minutes of wall time (20), the model bench 10.7 to 11.5 (8), dco_noise 4.9 to 5.1 (5), the bbpd bench 10.5 to 12.6 minutes over its 20 samples (6), the duty bench 1.8 to 2.6 (10), div8_states 1.6 to 2.0, divider 0.5 to 0.6, dco 2.3 to 2.5, the logic bench 2.7 minutes and the planted faults 8.2 minutes in all. The flow takes 11.3 minutes alone, of which detailed routing takes about 8 from some 3500 violations, and 20 minutes beside the rest of CI. The run misses the specification's aim of 30 minutes, and the flow, model, detector and loop benches stay over the architecture's budgets, so CI time stays on the open list (ci_time).
 
 Other targets: `make flow` (the logic through the stock OpenROAD flow, the flow bench), `make plots PLOT_RUN=build/signoff/pll` (the datasheet's plots from a whole run's folder), `make striped_coil` (the dco and dco_noise benches with the striped-conductor coil at every corner, outside CI), `make layout` (the bank's GDS from layout/bank.py), `make extract` (Magic's extraction through `signoff extract` and the fingers joined), `make layout-plot`, `make bank_bench` (the bank alone at `CORNER`), `make dco`, `make dco_noise`, `make model`, `make bbpd`, `make bbpd_step`, `make bbpd_sign`, `make duty`, `make divider`, `make div8_states` (one bench at `CORNER`, default tt), `make drift` (the 400 ns start-drift run at tt) and `make crossings` (the crossings of the ranges), both outside CI, `make model-loop` and `make model-plot` (the behavioural loop), `make logic-sim`, `make logic-bench` and `make logic-synth` (logic testbenches, the logic bench, synthesis), `make tables` (gm/ID and delay tables from the kit's models).
 
