@@ -30,7 +30,6 @@ module pll_ref_watchdog (
       ref_toggle <= !ref_toggle;
   end
 
-  // div_clk side
   // While the reference runs, quiet sits at 0 and lost and the acknowledge's synchronizer hold
   // 0, so their flip-flops are clocked only when the toggle has stopped or a loss is in hand.
   logic quiet_clk;
