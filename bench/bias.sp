@@ -5,7 +5,8 @@ ven en 0 pwl(0 0 100n 0 110n {vdd})
 vtrim0 trim0 0 0
 vtrim1 trim1 0 0
 
-xdut en trim0 trim1 itail ibias_div ibias_c2c ibias_buf vbias vdd 0 bias
+xdut en trim0 trim1 0 itail ibias_div ibias_c2c ibias_buf ibias_amp vbias vdd 0 bias
+rload_amp ibias_amp 0 5k
 
 * each output into a diode nmos like that of the block it feeds
 vsense_tail itail tail_diode 0

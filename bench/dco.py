@@ -39,7 +39,8 @@ CODE_RISE = 30e-12
 
 BIAS_BLOCK = """* bias block, enabled, itail trim at its reset code
 .include {root}/spice/bias.sp
-xbias vdd {trim0} {trim1} tail_ref ibias_div ibias_c2c ibias_buf vbias vdd 0 bias
+xbias vdd {trim0} {trim1} 0 tail_ref ibias_div ibias_c2c ibias_buf ibias_amp vbias vdd 0 bias
+rload_amp ibias_amp 0 5k
 """
 
 NEXT_STAGES = """* next stages on their own schematics, biased by the bias block

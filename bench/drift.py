@@ -23,7 +23,8 @@ CODE_EDGE = 20e-12
 DIV_RESET = 1e-9
 
 BIAS = """* bias block, enabled, itail trim at its reset code 00
-xbias vdd 0 0 tail_ref ibias_div ibias_c2c ibias_buf vbias vdd 0 bias
+xbias vdd 0 0 0 tail_ref ibias_div ibias_c2c ibias_buf ibias_amp vbias vdd 0 bias
+rload_amp ibias_amp 0 5k
 """
 
 LOADS = """* next stages as in the loop

@@ -8,7 +8,8 @@ duty cycle of the output buffer on the tank
 vdd vdd 0 {vdd}
 
 * bias block, enabled, itail trim at its reset code 00
-xbias vdd 0 0 itail ibias_div ibias_c2c ibias_buf vbias vdd 0 bias
+xbias vdd 0 0 0 itail ibias_div ibias_c2c ibias_buf ibias_amp vbias vdd 0 bias
+rload_amp ibias_amp 0 5k
 
 * codes through kit buffers: coarse 55, fine 128, near 5.0 ghz at tt and held at every corner
 xcoarse0 coarse0 vdd vdd 0 sg13g2_buf_1

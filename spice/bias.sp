@@ -1,7 +1,7 @@
 * bias: constant-gm reference, mirrored out to the blocks
 * sized by operating-point runs at tt, slow and fast (bench/bias.sp), not from the gm/ID tables
 
-.subckt bias en trim0 trim1 itail ibias_div ibias_c2c ibias_buf vbias vdd vss
+.subckt bias en trim0 trim1 start itail ibias_div ibias_c2c ibias_buf ibias_amp vbias vdd vss
 
 * enable and trim inverters
 xm_en_p enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
@@ -10,6 +10,8 @@ xm_t0_p trim0b trim0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xm_t0_n trim0b trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xm_t1_p trim1b trim1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xm_t1_n trim1b trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xm_st_p startb start vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xm_st_n startb start vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * core, 50 ua a branch
 * long devices keep the mirror error from channel-length modulation near 1%, and
@@ -42,6 +44,7 @@ xcvb vbias vss cap_cmim w=10u l=10u   ; keeps kickback of the ac-coupled pairs o
 xm_div ibias_div pgate vdd vdd sg13_lv_pmos w=40u l=2u ng=8 m=5
 xm_c2c ibias_c2c pgate vdd vdd sg13_lv_pmos w=40u l=2u ng=8 m=2
 xm_buf ibias_buf pgate vdd vdd sg13_lv_pmos w=40u l=2u ng=8 m=6
+xm_amp ibias_amp pgate vdd vdd sg13_lv_pmos w=40u l=2u ng=8   ; one unit for the amplitude detector
 
 * itail, 55 ua units, 7.75 at reset (426 ua, 8.5 ma in the tail), each trim bit adds current
 * the reset level holds the pair under 1.5 v on the top band at fast, where rppd at bcs lifts
@@ -52,6 +55,10 @@ xm_tail_t0 tail_t0 pgate vdd vdd sg13_lv_pmos w=22u l=2u ng=4   ; half a unit, o
 xm_sw_t0 itail trim0b tail_t0 vdd sg13_lv_pmos w=4u l=0.13u
 xm_tail_t1 tail_t1 pgate vdd vdd sg13_lv_pmos w=44u l=2u ng=8   ; one unit, on while trim1 is high
 xm_sw_t1 itail trim1b tail_t1 vdd sg13_lv_pmos w=4u l=0.13u
+* start boost, on while start is high: 3.5 units over the reset's 7.75 (45%) for a start-up ratio of 2
+* at slow on the band for 4.9 GHz, where gm grows more slowly than the current
+xm_tail_s tail_s pgate vdd vdd sg13_lv_pmos w=154u l=2u ng=28   ; three and a half units, same finger
+xm_sw_s itail startb tail_s vdd sg13_lv_pmos w=14u l=0.13u   ; 3.5 times trim1's switch
 
 * wire estimates on the long output runs
 cw_itail itail vss 20f

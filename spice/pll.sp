@@ -9,7 +9,10 @@
 + clk_p clk_n vdd vss
 
 * bias
-xbias en tail_trim0 tail_trim1 itail ibias_div ibias_c2c ibias_buf vbias vdd vss bias
+xbias en tail_trim0 tail_trim1 start itail ibias_div ibias_c2c ibias_buf ibias_amp vbias vdd vss bias
+* start boost held off and the detector unit idle until the amplitude detector joins
+rstart_off start vss 1
+rload_amp ibias_amp vss 5k
 
 * oscillator
 xtank outp outn itail
