@@ -292,7 +292,8 @@ def main():
         return (found["cal_limit"] == 1 and found["cal_kp_m"] == 255 and int(found["status_flags"]) & 1 == 0,
                 "Kp mantissa %d, limit %d, flags %d" % (found["cal_kp_m"], found["cal_limit"], found["status_flags"]))
     bench.loop("calibration_cannot_converge", environment + ["+mode=preset", "+reg_cal_target=-100",
-                                                             "+reg_cal_block=6", "+run_us=30"], limit_check)
+                                                             "+reg_cal_block=6", "+run_us=30"], limit_check,
+               listed="calibration_ceiling_short_block")
 
     # each setting the calibration cannot use, written while locked
     def guard_check(found):
@@ -462,6 +463,8 @@ def main():
                      "%d checks, %d failed" % (found["register_checks"], found["register_failures"]))
         bench.record("reset_unknowns", found["reset_failures"] == 0 and found["reset_checks"] > 3000,
                      "%d checks, %d failed" % (found["reset_checks"], found["reset_failures"]))
+        bench.record("bias_off_in_reset", found["bias_failures"] == 0 and found["bias_checks"] >= 6,
+                     "%d checks, %d failed" % (found["bias_checks"], found["bias_failures"]))
     except (BenchError, KeyError) as error:
         bench.crashed = True
         bench.record("registers", False, "no result: %s" % str(error).splitlines()[0])

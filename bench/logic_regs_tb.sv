@@ -56,6 +56,8 @@ module logic_regs_tb;
   integer reset_checks = 0;
   integer register_failures = 0;
   integer register_checks = 0;
+  integer bias_failures = 0;
+  integer bias_checks = 0;
   bit     clock_on = 1'b0;
   bit     watching = 1'b0;
 
@@ -99,6 +101,21 @@ module logic_regs_tb;
   always @(outputs)
     if (watching) expect_known("output change");
 
+  task automatic expect_bias(input string when, input logic want);
+    bias_checks++;
+    if (bias_en !== want) begin
+      bias_failures++;
+      $display("bias_en %b %s, expected %b", bias_en, when, want);
+    end
+  endtask
+
+  // the bias falls only with reset or the enable bit, since each fall re-arms the start boost
+  always @(negedge bias_en)
+    if (watching && rst_n === 1'b1 && dut.enable === 1'b1) begin
+      bias_failures++;
+      $display("bias_en fell at %0t ps in state %0d", $time, dut.state);
+    end
+
   // the analog inputs run as in the loop, a johnson counter on a 1.25 GHz clock
   logic [3:0] johnson = 4'b0000;
   bit         divider_on = 1'b0;
@@ -119,7 +136,7 @@ module logic_regs_tb;
     #1;
     expect_known("reset without clock");
     watching = 1'b1;
-    if (coarse !== 7'd64 || div_rst !== 1'b1 || bias_en !== 1'b1 || lock !== 1'b0 || fail !== 1'b0 ||
+    if (coarse !== 7'd32 || div_rst !== 1'b1 || bias_en !== 1'b0 || lock !== 1'b0 || fail !== 1'b0 ||
         pd_trim !== 4'd8 || itail_trim !== 2'd0) begin
       reset_failures++;
       $display("reset values: coarse %0d div_rst %b bias_en %b lock %b fail %b pd_trim %0d itail_trim %0d",
@@ -127,10 +144,24 @@ module logic_regs_tb;
     end
 
     // release, then random decisions with the divider running
+    // the bias stays off while reset is held and in RESET, and comes on with the start band
     clock_on = 1'b1;
     divider_on = 1'b1;
     repeat (4) @(posedge clk_ref);
+    expect_bias("in reset with the reference running", 1'b0);
     @(negedge clk_ref) rst_n = 1'b1;
+    repeat (8) begin
+      @(negedge clk_ref);
+      if (dut.state === 3'd0) expect_bias("in RESET", 1'b0);
+      if (dut.state === 3'd1) break;
+    end
+    expect_bias("on entering BIAS_WAIT", 1'b1);
+    bias_checks++;
+    if (coarse !== 7'd32 || dut.sequence_integ !== 24'h800000) begin
+      bias_failures++;
+      $display("BIAS_WAIT starts on coarse %0d integrator %h, expected the start band 32 at mid-scale",
+               coarse, dut.sequence_integ);
+    end
     repeat (3000) begin
       @(negedge clk_ref) early = $urandom % 2;
       expect_known("running");
@@ -169,11 +200,7 @@ module logic_regs_tb;
     repeat (4) @(negedge clk_ref);
     read_register(8'h30, value);
     expect_register("state with enable low", value & 8'h07, 8'h00);
-    register_checks++;
-    if (bias_en !== 1'b0) begin
-      register_failures++;
-      $display("bias_en %b with enable low", bias_en);
-    end
+    expect_bias("with enable low", 1'b0);
     write_register(8'h30, 8'hFF);
     read_register(8'h30, value);
     expect_register("status after a write", value & 8'h07, 8'h00);
@@ -243,7 +270,11 @@ module logic_regs_tb;
     @(negedge clk_ref) clock_on = 1'b0;
     #1000000 rst_n = 1'b0;
     #1 expect_known("reset with the reference stopped");
-    #100000 clock_on = 1'b1;
+    expect_bias("in reset with the reference stopped", 1'b0);
+    #50000 rst_n = 1'b1;
+    #50000 expect_bias("released with the reference stopped", 1'b0);
+    rst_n = 1'b0;
+    #1 clock_on = 1'b1;
     repeat (3) @(negedge clk_ref);
     @(posedge clk_ref) rst_n = 1'b1;
     repeat (200) @(negedge clk_ref);
@@ -263,6 +294,8 @@ module logic_regs_tb;
     $display("reset_failures = %0d", reset_failures);
     $display("register_checks = %0d", register_checks);
     $display("register_failures = %0d", register_failures);
+    $display("bias_checks = %0d", bias_checks);
+    $display("bias_failures = %0d", bias_failures);
     $finish;
   end
 

@@ -30,8 +30,8 @@ Sequencer
 =============  =====  ===========================================================================
 State          Code   Action and exit
 =============  =====  ===========================================================================
-RESET          0      clears the status bits; next cycle BIAS_WAIT
-BIAS_WAIT      1      ``bias_en`` high, div8 held in reset, waits ``bias_wait`` cycles; then
+RESET          0      ``bias_en`` low, clears the status bits; next cycle BIAS_WAIT
+BIAS_WAIT      1      ``bias_en`` high on the start band, div8 held in reset, waits ``bias_wait`` cycles; then
                       ACQUIRE with the preset codes if ``skip_search`` is set, else BAND_SEARCH
 BAND_SEARCH    2      div8 running, the search drives the coarse code with the fine code at 128;
                       ACQUIRE with its codes, or FAIL with ``cal_fail``
@@ -43,7 +43,9 @@ TRACK          4      tracking gear and calibration; ACQUIRE on loss of lock; BA
 FAIL           5      codes held; left only through reset or ``enable`` low
 =============  =====  ===========================================================================
 
-``enable`` low returns every state to RESET. Outside ACQUIRE and TRACK, and for the first 8 cycles of every entry to ACQUIRE from BIAS_WAIT, BAND_SEARCH or a re-search, the loop core is held on restart: its integrator, code and coarse code follow the sequencer's presets, its ΣΔ is cleared and its gear is back at the start.
+``enable`` low returns every state to RESET. The bias block and the DCO are off while reset is held and in RESET, so a part held in reset or without a reference draws no tail current. ``bias_en`` comes from a flip-flop that is set on entering BIAS_WAIT and cleared only by reset or ``enable`` low, because a fall re-arms the DCO's start boost. On entering BIAS_WAIT the codes are coarse 32 at fine 128, a band at or above 4.9 GHz at every corner, where the DCO's start-up ratio holds (document "DCO tank", section "Start-up"). The amplitude detector releases the boost within nanoseconds of the start, long before the band search's first window.
+
+Outside ACQUIRE and TRACK, and for the first 8 cycles of every entry to ACQUIRE from BIAS_WAIT, BAND_SEARCH or a re-search, the loop core is held on restart: its integrator, code and coarse code follow the sequencer's presets, its ΣΔ is cleared and its gear is back at the start.
 
 div8's reset ``div_rst`` is high in RESET and BIAS_WAIT and for the first 4 cycles of such an entry to ACQUIRE. It comes from a flip-flop on the falling edge of clk_ref, so div8 restarts half a reference period before the next rising edge and its first output edge follows four tspc edges later, within one tspc period of that rising edge. The starting phase error is therefore bounded by one tspc period (0.8 ns) plus the divider's delays. The filter starts 4 cycles after the release, so that its first decisions come from the restarted divider. A loss of lock restarts the gears without a restart of div8 or a new preset.
 
@@ -386,7 +388,7 @@ Port               Direction  Bits    Function
 ``fine_t``         out        15      fine bank unary units
 ``fine_b``         out        4       fine bank binary units
 ``div_rst``        out        1       div8 reset, released on a falling clk_ref edge
-``bias_en``        out        1       bias block enable
+``bias_en``        out        1       bias block enable, low in reset and RESET
 ``itail_trim``     out        2       tail current trim
 ``pd_trim``        out        4       detector offset trim
 ``lock``           out        1       lock flag

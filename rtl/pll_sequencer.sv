@@ -31,7 +31,8 @@ module pll_sequencer (
   output logic        cal_fail,
   output logic        sat_fail,
   output logic [1:0]  researches,
-  output logic        search_again
+  output logic        search_again,
+  output logic        bias_en
 );
 
   localparam logic [2:0] RESET       = 3'd0;
@@ -45,6 +46,9 @@ module pll_sequencer (
   // so that the first decisions come from the restarted divider
   localparam logic [3:0] ALIGN_DIV  = 4'd4;
   localparam logic [3:0] ALIGN_LOOP = 4'd8;
+
+  // the DCO starts on a band at or above 4.9 GHz at every corner, where its start-up ratio is met
+  localparam logic [6:0] START_COARSE = 7'd32;
 
   logic [7:0]  wait_count;
   logic [3:0]  align;
@@ -60,8 +64,9 @@ module pll_sequencer (
       wait_count   <= '0;
       align        <= '0;
       sat_updates  <= '0;
-      coarse_q     <= 7'd64;
+      coarse_q     <= START_COARSE;
       integ_q      <= 24'h800000;
+      bias_en      <= 1'b0;
       search_start <= 1'b0;
       cal_fail     <= 1'b0;
       sat_fail     <= 1'b0;
@@ -75,11 +80,16 @@ module pll_sequencer (
       else
         ref_restart <= 1'b0;
 
+      // a flip-flop, because a state decode could pulse low between states and re-arm the start
       if (!enable) begin
-        state <= RESET;
+        state   <= RESET;
+        bias_en <= 1'b0;
       end else begin
         case (state)
           RESET: begin
+            bias_en      <= 1'b1;
+            coarse_q     <= START_COARSE;
+            integ_q      <= 24'h800000;
             wait_count   <= bias_wait;
             cal_fail     <= 1'b0;
             sat_fail     <= 1'b0;

@@ -175,7 +175,8 @@ module pll_top (
     .cal_fail      (cal_fail),
     .sat_fail      (sat_fail),
     .researches    (researches),
-    .search_again  (search_again)
+    .search_again  (search_again),
+    .bias_en       (bias_en)
   );
 
   pll_freq_counter counter (
@@ -318,7 +319,7 @@ module pll_top (
   end
 
   // loop core, held at the sequencer's codes outside ACQUIRE and TRACK
-  pll_logic loop (
+  pll_logic #(.RESET_COARSE (7'd32)) loop (
     .clk_ref       (clk_ref),
     .rst_n         (rst_sync_n),
     .early         (early),
@@ -362,7 +363,6 @@ module pll_top (
       fine = fine + (fine_t[k] ? 8'd16 : 8'd0);
   end
 
-  assign bias_en = enable;
   assign fail    = cal_fail || sat_fail;
 
 endmodule

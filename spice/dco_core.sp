@@ -1,4 +1,4 @@
-* dco_core: nmos cross-coupled pair on an nmos mirror tail, 11 mA at tt
+* dco_core: nmos cross-coupled pair on an nmos mirror tail, 8.6 mA at tt on the reset trim
 
 .subckt dco_core outp outn tail_ref vdd vss
 
