@@ -55,10 +55,11 @@ xm_tail_t0 tail_t0 pgate vdd vdd sg13_lv_pmos w=22u l=2u ng=4   ; half a unit, o
 xm_sw_t0 itail trim0b tail_t0 vdd sg13_lv_pmos w=4u l=0.13u
 xm_tail_t1 tail_t1 pgate vdd vdd sg13_lv_pmos w=44u l=2u ng=8   ; one unit, on while trim1 is high
 xm_sw_t1 itail trim1b tail_t1 vdd sg13_lv_pmos w=4u l=0.13u
-* start boost, on while start is high: 3.5 units over the reset's 7.75 (45%) for a start-up ratio of 2
-* at slow on the band for 4.9 GHz, where gm grows more slowly than the current
-xm_tail_s tail_s pgate vdd vdd sg13_lv_pmos w=154u l=2u ng=28   ; three and a half units, same finger
-xm_sw_s itail startb tail_s vdd sg13_lv_pmos w=14u l=0.13u   ; 3.5 times trim1's switch
+* start boost, on while start is high: 5 units over the reset's 7.75 (65%) for a start-up ratio of 2.2 at
+* slow on the band for 4.9 GHz, where gm grows more slowly than the current. A larger boost leaves the
+* dco_core tail mirror less than 25 mV above its saturation voltage at slow.
+xm_tail_s tail_s pgate vdd vdd sg13_lv_pmos w=220u l=2u ng=40   ; five units, same finger
+xm_sw_s itail startb tail_s vdd sg13_lv_pmos w=40u l=0.13u ng=8   ; 5 um fingers, a single wide finger drops more
 
 * wire estimates on the long output runs
 cw_itail itail vss 20f
