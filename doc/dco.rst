@@ -295,6 +295,108 @@ between the same nodes at 7 mA, because its output buffer's input coupling keeps
 offset in proportion to the start current (document "Reference receiver, detector,
 bias and output buffer", section "Benches").
 
+Start-up ratio
+--------------
+
+The DCO must start from noise, so the core's small-signal negative differential
+conductance must be at least twice the loss conductance of the rest of the tank at every
+corner (row startup_ratio). The product starts the DCO on the reset trim with the bias
+block's start boost. While start is high, xm_tail_s adds 5 units to itail through
+xm_sw_s, 12.75 units in all and 65% above the reset trim alone. The amplitude detector
+lowers start once the oscillation is established, so the boost never holds the pair at
+its settled amplitude.
+
+The boost is sized at the slow corner, where the ratio is lowest. The pair's gm grows
+more slowly than its current, and each added unit also lowers the tail node of dco_core
+towards the saturation voltage of the tail mirror. At slow the tail node sits at
+0.334 V against a saturation voltage of 0.309 V with 5 units and at 0.328 V against
+0.318 V with 6 units. The switch xm_sw_s has eight 5 µm fingers, because a single wide
+finger of the kit's PMOS drops more as it widens. With 5 units at slow a single finger
+dropped 0.16 V at 16 µm, 0.17 V at 20 µm and 0.20 V at 30 µm, where xm_tail_s left
+saturation, while eight fingers of 5 µm drop 0.07 V.
+
+=============  ==========  ============  =========  ===================  ===================
+Boost (units)  Switch      Ratio, slow   Band       Tail at slow (mA)    Tail node, vdsat (V)
+=============  ==========  ============  =========  ===================  ===================
+3.5            14 µm       2.055         27         12.49                0.343, 0.296
+4.5            36 µm / 8   2.163         27         13.49                0.337, 0.305
+5              40 µm / 8   2.220         26         13.97                0.334, 0.309
+5.5            44 µm / 8   2.270         26         14.45                0.331, 0.314
+6              48 µm / 8   2.319         26         14.91                0.328, 0.318
+=============  ==========  ============  =========  ===================  ===================
+
+The table is from the startup bench at slow with the extracted bank, one run a size. The
+saturation voltage of the tail mirror's output device was read from a hand run of the
+bench's core deck.
+
+Startup bench
+~~~~~~~~~~~~~
+
+``bench/startup.py`` runs AC analyses about the operating point from 3.5 to 7.5 GHz in
+10 MHz steps, each with a 1 V differential drive from two sources that hold outp and
+outn at vdd. The differential admittance of each part is half the difference of the two
+source currents.
+
+The core run holds dco_core on the bias block, enabled at trim 00 with start high, and
+then repeats the sweep with start low. The rest of the tank is the tank netlist without
+its core. It holds the coil, the bank at one coarse code and fine 128 behind its code
+buffers, and the next stages biased by the bias block, whose itail goes into 1 kΩ. The
+band for 4.9 GHz is the coarse code whose resonance, where the imaginary part of the
+sum of both admittances crosses zero, lies nearest 4.9 GHz. It is found by bisection
+over codes 0 to 127, which takes 7 to 9 runs of the rest of the tank. The conductances
+are read at 4.9 GHz.
+
+================  ===================================================================
+Figure            Meaning
+================  ===================================================================
+startup_ratio     -G_core / G_loss on the band for 4.9 GHz, start high
+coarse_4g9        the band for 4.9 GHz at fine 128, start high
+g_core_ms         real part of the core's differential admittance at 4.9 GHz
+g_loss_ms         real part of the rest of the tank's admittance at 4.9 GHz
+c_core_ff         differential capacitance of the core at 4.9 GHz
+start_band_ratio  the ratio on coarse 32 at its own resonance
+start_band_ghz    the resonance on coarse 32
+reset_ratio       the ratio with start low, on the band for 4.9 GHz found with start low
+tail_v, tail_ma   tail node and tail current of dco_core with start high
+mirror_ratio      tail current over itail with start high (20 by finger count)
+================  ===================================================================
+
+Results
+~~~~~~~
+
+Schematics with the extracted bank. Each column is one run of
+``signoff sim signoff/pll.toml startup --corner CORNER`` on the revision that sized the
+boost to 5 units.
+
+==================  ========  ========  ========  ==============
+Figure              tt        slow      fast      specification
+==================  ========  ========  ========  ==============
+startup_ratio       2.574     2.220     3.043     2 or more
+coarse_4g9          61        26        106
+g_core_ms           -17.17    -18.22    -15.91
+g_loss_ms           6.670     8.208     5.229
+c_core_ff           465.4     468.5     461.9
+start_band_ratio    2.824     2.174     3.670
+start_band_ghz      5.091     4.860     5.339
+reset_ratio         1.889     1.655     2.211
+tail_ma             12.92     13.97     12.12
+tail_v              0.394     0.334     0.455
+mirror_ratio        18.39     17.30     19.23
+cpu_s               10.6      8.1       9.5
+==================  ========  ========  ========  ==============
+
+With start low the core gives -12.64, -13.63 and -11.58 mS at tt, slow and fast. On
+the schematic bank (``--schematic``) and on coarse 69, 34 and 113, a hand run of the
+bench's functions gives a ratio of 1.869, 1.630 and 2.197 with start low, with 6.76,
+8.36 and 5.27 mS of loss, which are the figures of the document "Design review",
+row T1, to their rounding. The small-signal resonance lies at 4.93, 4.94 and 4.92 GHz
+on those codes, so the bench's own bands on the schematic bank are 73, 39 and 116.
+The extracted bank moves every band down by about 10 codes.
+
+Note that on the extracted bank coarse 32 resonates at 4.860 GHz at slow, below
+4.9 GHz, and that the highest code that resonates at or above 4.9 GHz at slow is
+coarse 26 (4.903 GHz). The ratio on coarse 32 is still 2.17 at slow.
+
 Start drift
 -----------
 
