@@ -136,7 +136,7 @@ module logic_regs_tb;
     #1;
     expect_known("reset without clock");
     watching = 1'b1;
-    if (coarse !== 7'd32 || div_rst !== 1'b1 || bias_en !== 1'b0 || lock !== 1'b0 || fail !== 1'b0 ||
+    if (coarse !== 7'd16 || div_rst !== 1'b1 || bias_en !== 1'b0 || lock !== 1'b0 || fail !== 1'b0 ||
         pd_trim !== 4'd8 || itail_trim !== 2'd0) begin
       reset_failures++;
       $display("reset values: coarse %0d div_rst %b bias_en %b lock %b fail %b pd_trim %0d itail_trim %0d",
@@ -157,9 +157,9 @@ module logic_regs_tb;
     end
     expect_bias("on entering BIAS_WAIT", 1'b1);
     bias_checks++;
-    if (coarse !== 7'd32 || dut.sequence_integ !== 24'h800000) begin
+    if (coarse !== 7'd16 || dut.sequence_integ !== 24'h800000) begin
       bias_failures++;
-      $display("BIAS_WAIT starts on coarse %0d integrator %h, expected the start band 32 at mid-scale",
+      $display("BIAS_WAIT starts on coarse %0d integrator %h, expected the start band 16 at mid-scale",
                coarse, dut.sequence_integ);
     end
     repeat (3000) begin

@@ -354,8 +354,9 @@ coarse_4g9        the band for 4.9 GHz at fine 128, start high
 g_core_ms         real part of the core's differential admittance at 4.9 GHz
 g_loss_ms         real part of the rest of the tank's admittance at 4.9 GHz
 c_core_ff         differential capacitance of the core at 4.9 GHz
-start_band_ratio  the ratio on coarse 32 at its own resonance
-start_band_ghz    the resonance on coarse 32
+start_band        the coarse code that the sequencer starts on (``START_COARSE`` of the RTL)
+start_band_ratio  the ratio on the start band at its own resonance
+start_band_ghz    the resonance on the start band
 reset_ratio       the ratio with start low, on the band for 4.9 GHz found with start low
 tail_v, tail_ma   tail node and tail current of dco_core with start high
 mirror_ratio      tail current over itail with start high (20 by finger count)
@@ -366,7 +367,7 @@ Results
 
 Schematics with the extracted bank. Each column is one run of
 ``signoff sim signoff/pll.toml startup --corner CORNER`` on the revision that sized the
-boost to 5 units.
+boost to 5 units, with the start band at coarse 16.
 
 ==================  ========  ========  ========  ==============
 Figure              tt        slow      fast      specification
@@ -376,8 +377,9 @@ coarse_4g9          61        26        106
 g_core_ms           -17.17    -18.22    -15.91
 g_loss_ms           6.670     8.208     5.229
 c_core_ff           465.4     468.5     461.9
-start_band_ratio    2.824     2.174     3.670
-start_band_ghz      5.091     4.860     5.339
+start_band          16        16        16
+start_band_ratio    2.988     2.317     3.856
+start_band_ghz      5.206     4.977     5.450
 reset_ratio         1.889     1.655     2.211
 tail_ma             12.92     13.97     12.12
 tail_v              0.394     0.334     0.455
@@ -393,9 +395,9 @@ row T1, to their rounding. The small-signal resonance lies at 4.93, 4.94 and 4.9
 on those codes, so the bench's own bands on the schematic bank are 73, 39 and 116.
 The extracted bank moves every band down by about 10 codes.
 
-Note that on the extracted bank coarse 32 resonates at 4.860 GHz at slow, below
-4.9 GHz, and that the highest code that resonates at or above 4.9 GHz at slow is
-coarse 26 (4.903 GHz). The ratio on coarse 32 is still 2.17 at slow.
+On the extracted bank coarse 32 resonates at 4.860 GHz at slow, below 4.9 GHz, and the
+highest code at or above 4.9 GHz there is coarse 26 (4.903 GHz). The product therefore
+starts on coarse 16, 77 MHz above 4.9 GHz at slow.
 
 Start drift
 -----------

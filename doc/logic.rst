@@ -43,7 +43,7 @@ TRACK          4      tracking gear and calibration; ACQUIRE on loss of lock; BA
 FAIL           5      codes held; left only through reset or ``enable`` low
 =============  =====  ===========================================================================
 
-``enable`` low returns every state to RESET. The bias block and the DCO are off while reset is held and in RESET, so a part held in reset or without a reference draws no tail current. ``bias_en`` comes from a flip-flop that is set on entering BIAS_WAIT and cleared only by reset or ``enable`` low, because a fall re-arms the DCO's start boost. On entering BIAS_WAIT the codes are coarse 32 at fine 128, a band at or above 4.9 GHz at every corner, where the DCO's start-up ratio holds (document "DCO tank", section "Start-up"). The amplitude detector releases the boost within nanoseconds of the start, long before the band search's first window.
+``enable`` low returns every state to RESET. The bias block and the DCO are off while reset is held and in RESET, so a part held in reset or without a reference draws no tail current. ``bias_en`` comes from a flip-flop that is set on entering BIAS_WAIT and cleared only by reset or ``enable`` low, because a fall re-arms the DCO's start boost. On entering BIAS_WAIT the codes are coarse 16 at fine 128, a band at or above 4.9 GHz at every corner, where the DCO's start-up ratio holds (document "DCO tank", section "Start-up"). The amplitude detector releases the boost within nanoseconds of the start, long before the band search's first window.
 
 Outside ACQUIRE and TRACK, and for the first 8 cycles of every entry to ACQUIRE from BIAS_WAIT, BAND_SEARCH or a re-search, the loop core is held on restart: its integrator, code and coarse code follow the sequencer's presets, its ΣΔ is cleared and its gear is back at the start.
 

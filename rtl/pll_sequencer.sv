@@ -48,7 +48,7 @@ module pll_sequencer (
   localparam logic [3:0] ALIGN_LOOP = 4'd8;
 
   // the DCO starts on a band at or above 4.9 GHz at every corner, where its start-up ratio is met
-  localparam logic [6:0] START_COARSE = 7'd32;
+  localparam logic [6:0] START_COARSE = 7'd16;
 
   logic [7:0]  wait_count;
   logic [3:0]  align;

@@ -319,7 +319,7 @@ module pll_top (
   end
 
   // loop core, held at the sequencer's codes outside ACQUIRE and TRACK
-  pll_logic #(.RESET_COARSE (7'd32)) loop (
+  pll_logic #(.RESET_COARSE (7'd16)) loop (
     .clk_ref       (clk_ref),
     .rst_n         (rst_sync_n),
     .early         (early),
