@@ -292,8 +292,7 @@ def main():
         return (found["cal_limit"] == 1 and found["cal_kp_m"] == 255 and int(found["status_flags"]) & 1 == 0,
                 "Kp mantissa %d, limit %d, flags %d" % (found["cal_kp_m"], found["cal_limit"], found["status_flags"]))
     bench.loop("calibration_cannot_converge", environment + ["+mode=preset", "+reg_cal_target=-100",
-                                                             "+reg_cal_block=6", "+run_us=30"], limit_check,
-               listed="calibration_ceiling_short_block")
+                                                             "+reg_cal_block=6", "+run_us=30"], limit_check)
 
     # each setting the calibration cannot use, written while locked
     def guard_check(found):
