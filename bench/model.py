@@ -358,6 +358,31 @@ def stage_total(log, node):
     return found["onoise_total"]
 
 
+def timing_stages(corner, workdir, detector):
+    """Every timing stage of both pin paths as (path, node, noise, slew, jitter), from its noise
+    run and the detector search's slew."""
+    jobs = [(path, "%s%d" % (path, k), force, node)
+            for path, table in (("ref", REF_STAGES), ("div", DIV_STAGES))
+            for k, (force, node) in enumerate(table)]
+
+    # two runs at a time
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        noise = list(pool.map(lambda job: stage_noise(
+            corner, workdir, job[1], job[2], job[3],
+            detector.vref if job[3] == "xdut.div_d" else corner.vdd / 2), jobs))
+    return [(path, node, sigma, detector.slews[node], sigma / detector.slews[node])
+            for (path, _, _, node), sigma in zip(jobs, noise)]
+
+
+def decision_noise(stages):
+    """rms decision noise (s) of the timing stages, with each of the OTHER_STAGES counted at the
+    largest stage's jitter, and that largest jitter."""
+    if not stages:
+        raise ModelError("no timing stage to add up")
+    largest = max(s[4] for s in stages)
+    return math.sqrt(sum(s[4] ** 2 for s in stages) + OTHER_STAGES * largest ** 2), largest
+
+
 def divider_deck(corner, amplitude):
     vdd = corner.vdd
     period = 1 / F_TARGET
@@ -552,19 +577,9 @@ def main():
     div_delay = divider_delay(corner, workdir, fit.amplitude)
     ledger.stage("divider chain")
 
-    # two runs at a time
-    jobs = [(path, "%s%d" % (path, k), force, node)
-            for path, table in (("ref", REF_STAGES), ("div", DIV_STAGES))
-            for k, (force, node) in enumerate(table)]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        noise = list(pool.map(lambda job: stage_noise(
-            corner, workdir, job[1], job[2], job[3],
-            detector.vref if job[3] == "xdut.div_d" else corner.vdd / 2), jobs))
-    stages = [(path, node, sigma, detector.slews[node], sigma / detector.slews[node])
-              for (path, _, _, node), sigma in zip(jobs, noise)]
+    stages = timing_stages(corner, workdir, detector)
     ledger.stage("stage noise")
-    largest = max(s[4] for s in stages)
-    pd_sigma = math.sqrt(sum(s[4] ** 2 for s in stages) + OTHER_STAGES * largest ** 2)
+    pd_sigma, largest = decision_noise(stages)
     ref_jitter = budget.floor_jitter(REF_FLOOR_DBC, budget.F_REF)
     sources = budget.Sources(dco_jitter, ref_jitter, pd_sigma, detector.offset, detector.sign, flicker)
 

@@ -209,7 +209,7 @@ CPU (minutes)                                                       7.57        
 
 The band search's residual, the fine code on entering ACQUIRE less the code of 5.000 GHz in that band, ranged from -10.65 to +17.73 at tt, from +5.09 to +29.01 at slow and from -26.53 to +33.15 at fast (fine LSB). At slow both tunings therefore ended on the same side of 5.000 GHz, and the negative sign was not run there. On the schematic bank the residual ranged from -2.5 to +23.6 at tt, from -17.4 to +4.3 at slow and from -0.9 to +29.1 at fast. Through the measured transfer the reference gives 69.8 fs, the DCO's white noise 31.4 fs and its flicker 15.4 fs at tt. These account for less than half of the loop's own figure. The rest is the detector's and divider's noise, which the loop passes as it passes the reference's, and the bang-bang loop's own dither with the sigma-delta's quantization.
 
-A detector whose output buffer is driven from the wrong latch node (``tests/faults/bbpd_early_inverted.patch``, a deliberate test bug applied to a copy) gives a detector sign of -1 in the search, and the Python loop then runs away: the same bench at tt on the patched copy printed ``jitter_ps`` of 5613 and no ``bandwidth_mhz``, with the Kp mantissa at 255. It is the ``[[fault]]`` of the jitter row.
+A detector whose output buffer is driven from the wrong latch node (``tests/faults/bbpd_early_inverted.patch``, a deliberate test bug applied to a copy) gave a detector sign of -1 in the search while the search read ``early``, and the Python loop then ran away: the same bench at tt on the patched copy printed ``jitter_ps`` of 5613 and no ``bandwidth_mhz``, with the Kp mantissa at 255. The search now reads q, ahead of the output buffer, so it no longer sees that fault, which the bbpd_decision_sign row catches. On the patched copy the decision noise bench, whose search is this bench's, found a sign of +1 and gave 0.3668 ps at tt (``signoff sim signoff/pll.toml decision_noise --corner tt``, schematic, model).
 
 Before the dco_noise bench was merged, the same bench with the DCO's noise from the Leeson estimate gave 1.83, 2.15 and 2.04 MHz, 0.174, 0.255 and 0.143 ps, and 9.10, 8.90 and 9.10 µs at tt, slow and fast, with the calibration target at -3/128 (see the failure notes for the change of target).
 
@@ -256,7 +256,7 @@ Icarus compile and 32 lock runs            80                92
 Whole bench, ``cpu_min``                   1655              1106
 =========================================  ================  ============
 
-The tuning fit, the detector and divider figures, the decision noise and the lock time are the same in every run of a corner, because the tanks and the detector run as before, the stage runs give the same printed digits and the divider's delay keeps its 0.01 ps. With the dco_noise transients on KLU the DCO's noise moved by 0.04% in its flicker corner at tt but by 9% at fast, and the fast corner's Kp mantissas moved from 149 168 149 169 to 169 168 191 169 and its bandwidth from 1.875 to 2.177 MHz. The last revision therefore runs those transients on the sparse solver, and the noise deck's ``noopiter`` leaves every printed density within 1.5e-6 at fast, where plain Newton converged at every operating point and the option costs about 10% of the deck's time. The last revision's fast run gave the DCO noise of the before run to the printed digit and the same 32 lock runs, with one seed's Kp mantissa a sixteenth higher (168 against 149) and the bandwidth at 1.978 MHz (+5.5%). Apart from that, the bandwidth and jitter move with the Python loop's trajectory (see "Numerical noise of the loops"): its bandwidth follows where each seed's calibration froze, and one seed's calibrated gain wandered by about ±20% about its mean with the steps of a sixteenth. With the settled step of a 128th (document "Loop logic", section Settled flag) the bench runs four more seeds of the calibration alone, as long as the tracking loop's, and prints the settled mantissa over the 8 seeds at every block end from ``cal_settled`` (``cal_settled_kp_mean``, ``cal_settled_kp_min``, ``cal_settled_kp_max`` and ``cal_settled_deviation_pct``, no row). In the CI run of commit 32d853c it gave 40.80, 36.69 to 44.81 and 10.09% at tt, 45.50, 39.50 to 48.81 and 13.19% at slow, and 37.66, 32.69 to 40.44 and 13.21% at fast (model), in 11.3 CPU-seconds at tt in a run by hand (listed, calibration_spread). The same code and fitted figures gave 1.956 MHz at tt in the CI run of commit f691f26 and 1.933 MHz in the before run here, and the first shortened run, whose fit differed by 1.2e-6, gave 1.837 MHz and 0.2014 ps. The planted detector fault was not run on this revision. Its detector search and stage runs are unchanged, so it still gives a detector sign of -1.
+The tuning fit, the detector and divider figures, the decision noise and the lock time are the same in every run of a corner, because the tanks and the detector run as before, the stage runs give the same printed digits and the divider's delay keeps its 0.01 ps. With the dco_noise transients on KLU the DCO's noise moved by 0.04% in its flicker corner at tt but by 9% at fast, and the fast corner's Kp mantissas moved from 149 168 149 169 to 169 168 191 169 and its bandwidth from 1.875 to 2.177 MHz. The last revision therefore runs those transients on the sparse solver, and the noise deck's ``noopiter`` leaves every printed density within 1.5e-6 at fast, where plain Newton converged at every operating point and the option costs about 10% of the deck's time. The last revision's fast run gave the DCO noise of the before run to the printed digit and the same 32 lock runs, with one seed's Kp mantissa a sixteenth higher (168 against 149) and the bandwidth at 1.978 MHz (+5.5%). Apart from that, the bandwidth and jitter move with the Python loop's trajectory (see "Numerical noise of the loops"): its bandwidth follows where each seed's calibration froze, and one seed's calibrated gain wandered by about ±20% about its mean with the steps of a sixteenth. With the settled step of a 128th (document "Loop logic", section Settled flag) the bench runs four more seeds of the calibration alone, as long as the tracking loop's, and prints the settled mantissa over the 8 seeds at every block end from ``cal_settled`` (``cal_settled_kp_mean``, ``cal_settled_kp_min``, ``cal_settled_kp_max`` and ``cal_settled_deviation_pct``, no row). In the CI run of commit 32d853c it gave 40.80, 36.69 to 44.81 and 10.09% at tt, 45.50, 39.50 to 48.81 and 13.19% at slow, and 37.66, 32.69 to 40.44 and 13.21% at fast (model), in 11.3 CPU-seconds at tt in a run by hand (listed, calibration_spread). The same code and fitted figures gave 1.956 MHz at tt in the CI run of commit f691f26 and 1.933 MHz in the before run here, and the first shortened run, whose fit differed by 1.2e-6, gave 1.837 MHz and 0.2014 ps.
 
 With the halving steps of the calibration (document "Loop logic", section "Settled flag") the tracking loop and the four further seeds run 1 800 000 cycles each, and a seed that never sets ``cal_settled`` leaves the four spread figures out with a comment line naming it. Run alone at each corner on that revision (``signoff sim signoff/pll.toml model --corner C --out <folder>``, extracted bank, model), the bench gave:
 
@@ -286,6 +286,45 @@ Not run
 * The logic's phase-domain environment has no input for the DCO's flicker or for the detector's sign, so the lock sweep runs with white DCO noise and a detector of the right sign whatever the detector runs give.
 * Convergence from far off is not run here. The Python loop starts the calibration from the product's reset value, near its steady gain, and the logic bench runs the RTL from four times the nominal and a quarter of it.
 * The behavioural ngspice loop below is not fitted to the corner by this bench and is not run by it.
+
+Decision noise bench
+--------------------
+
+The decision noise bench (``bench/decision_noise.py``, bench ``decision_noise``) is the model's budget on the timing paths alone, short enough for a planted fault, which signoff runs at every corner. It runs the detector search and the 17 stage noise runs of the model bench at the corner, on the schematics of refrx, div8 and the detector, adds the stages up as that bench does, and runs the same Python loop with its calibration. Its row, decision_noise_jitter, holds ``jitter_ps`` to the specification's jitter limit of 2.0 ps. The inputs are:
+
+==================  ================================================================================
+Input               Source
+==================  ================================================================================
+Detector            flip point, sign and the slew of every timing node, from the detector search of
+                    this run
+Decision noise      the 17 stage noise runs of this run, with the four stages that are no inverter
+                    counted at the largest
+DCO tuning          the fine_step limit of 200 kHz, with 5.000 GHz at coarse 64 and fine 128
+DCO noise           the phase_noise limit of -106 dBc/Hz at 1 MHz, taken as white: 14.18 fs a cycle
+Reference           the model bench's assumed floor of -150 dBc/Hz, 402.6 fs an edge
+Loop                the RTL's reset values and the model bench's 4 seeds and 1 800 000 cycles of
+                    calibration
+==================  ================================================================================
+
+The DCO's tuning and noise come from the tuning fit and the dco_noise bench, which take most of the model bench's time, so the bench reads the specification's two limits from its limits file instead. White noise is the worse split of the phase-noise limit, because the loop suppresses the DCO's noise below its bandwidth, where flicker would put more of it. On the tt decision noise the bench gives 0.370 ps with the limit as white noise, and the same Python loop gave 0.345 ps with it as flicker (model). The bench prints the loop's -3 dB frequency as a comment, and no row judges it, because the DCO at its limits belongs to no corner.
+
+The bench was run alone at each corner (``signoff sim signoff/pll.toml decision_noise --corner C --out <folder>``, schematic, model):
+
+==================================================================  ===============  ===============  ===============
+Figure                                                              tt               slow             fast
+==================================================================  ===============  ===============  ===============
+Decision noise (fs), ``pd_sigma_ps``                                553.4            849.6            353.4
+Integrated jitter 10 kHz to 78 MHz (ps), row 2.0                    0.3699           0.3845           0.3849
+Calibrated Kp mantissas of the 4 seeds, exponent 0                  18 17 18 18      27 26 27 27      12 12 13 12
+Loop's -3 dB frequency (MHz), no row                                1.315            1.585            1.056
+CPU (s), ``cpu_s``                                                  93.0             102.6            105.1
+==================================================================  ===============  ===============  ===============
+
+The decision noise and the flip points equal those that the model bench printed at each corner on commit 148c326, to the printed digit. The ngspice runs take 73 to 86 CPU-seconds of each run and the Python loop about 20 s.
+
+The planted fault of the row swaps the gates of the StrongARM's input pair, so that div_d drives the nodeq side and vref the nodep side (``tests/faults/bbpd_input_swapped.patch``, a deliberate test bug applied to a copy). The latch and q then decide the other way, the search finds a sign of -1, and the Python loop runs away. On the patched copy at tt the bench printed ``jitter_ps`` of 9044.7 with every Kp mantissa at 255 and no -3 dB point in the sweep (schematic, model). The bbpd_decision_sign row fails on the same slip, with 2 sign errors at tt (``signoff sim signoff/pll.toml bbpd_sign --corner tt`` on the patched copy, schematic).
+
+Slips that only add noise or delay on the timing paths do not reach the row. The Python loop on the inputs above, with the decision noise set by hand, gave 1.46 ps at 6 ps of decision noise and 2.15 ps at 10 ps, where the Kp mantissas reached 255 (model). A ten times longer pull-down in refrx's out1 stage (l=1.3u) gave 1.23 ps of decision noise and 0.43 ps in the bench at tt on a patched copy. Slower edges move the detector out of the search's reach. With refrx's refq pull-up at l=1.3u ref reached the pins 0.55 ns later, and the search's clock shift then moved div4's first edge past div8's reset release, so that div_clk no longer rose in the run. With 2 pF in place of the 2 fF wire estimate at refrx's output, the flip point moved more than 8 ps from the skew at the pins, and both bracket runs gave one decision. Both runs stopped with an error. The flip point itself enters neither loop's figures, and the lock sweep's worst run moved from 7.24 to 8.67 µs with the decision noise raised from 0.553 to 6 ps at the tt figures of commit 148c326 (the model bench's lock sweep run alone, model).
 
 Behavioural loop in ngspice
 ---------------------------
