@@ -308,7 +308,7 @@ Loop                the RTL's reset values and the model bench's 4 seeds and 1 8
 
 The DCO's tuning and noise come from the tuning fit and the dco_noise bench, which take most of the model bench's time, so the bench reads the specification's two limits from its limits file instead. White noise is the worse split of the phase-noise limit, because the loop suppresses the DCO's noise below its bandwidth, where flicker would put more of it. On the tt decision noise the bench gives 0.370 ps with the limit as white noise, and the same Python loop gave 0.345 ps with it as flicker (model). The bench prints the loop's -3 dB frequency as a comment, and no row judges it, because the DCO at its limits belongs to no corner.
 
-The bench was run alone at each corner (``signoff sim signoff/pll.toml decision_noise --corner C --out <folder>``, schematic, model):
+The bench was run alone at each corner on commit b351bb8 (``signoff sim signoff/pll.toml decision_noise --corner C --out <folder>``, schematic, model):
 
 ==================================================================  ===============  ===============  ===============
 Figure                                                              tt               slow             fast
@@ -317,12 +317,12 @@ Decision noise (fs), ``pd_sigma_ps``                                553.4       
 Integrated jitter 10 kHz to 78 MHz (ps), row 2.0                    0.3699           0.3845           0.3849
 Calibrated Kp mantissas of the 4 seeds, exponent 0                  18 17 18 18      27 26 27 27      12 12 13 12
 Loop's -3 dB frequency (MHz), no row                                1.315            1.585            1.056
-CPU (s), ``cpu_s``                                                  93.0             102.6            105.1
+CPU (s), ``cpu_s``                                                  92.0             100.8            114.7
 ==================================================================  ===============  ===============  ===============
 
-The decision noise and the flip points equal those that the model bench printed at each corner on commit 148c326, to the printed digit. The ngspice runs take 73 to 86 CPU-seconds of each run and the Python loop about 20 s.
+The decision noise and the flip points equal those that the model bench printed at each corner on commit 148c326, to the printed digit. The ngspice runs take 73 to 95 CPU-seconds of each run and the Python loop about 20 s.
 
-The planted fault of the row swaps the gates of the StrongARM's input pair, so that div_d drives the nodeq side and vref the nodep side (``tests/faults/bbpd_input_swapped.patch``, a deliberate test bug applied to a copy). The latch and q then decide the other way, the search finds a sign of -1, and the Python loop runs away. On the patched copy at tt the bench printed ``jitter_ps`` of 9044.7 with every Kp mantissa at 255 and no -3 dB point in the sweep (schematic, model). The bbpd_decision_sign row fails on the same slip, with 2 sign errors at tt (``signoff sim signoff/pll.toml bbpd_sign --corner tt`` on the patched copy, schematic).
+The planted fault of the row swaps the gates of the StrongARM's input pair, so that div_d drives the nodeq side and vref the nodep side (``tests/faults/bbpd_input_swapped.patch``, a deliberate test bug applied to a copy). The latch and q then decide the other way, the search finds a sign of -1, and the Python loop runs away. On a patched copy of commit b351bb8 the bench printed ``jitter_ps`` of 9044.7 at tt and slow and 9062.8 at fast, with every Kp mantissa at 255 and no -3 dB point in the sweep (schematic, model). The bbpd_decision_sign row fails on the same slip, with 2 sign errors at tt (``signoff sim signoff/pll.toml bbpd_sign --corner tt`` on the patched copy, schematic).
 
 Slips that only add noise or delay on the timing paths do not reach the row. The Python loop on the inputs above, with the decision noise set by hand, gave 1.46 ps at 6 ps of decision noise and 2.15 ps at 10 ps, where the Kp mantissas reached 255 (model). A ten times longer pull-down in refrx's out1 stage (l=1.3u) gave 1.23 ps of decision noise and 0.43 ps in the bench at tt on a patched copy. Slower edges move the detector out of the search's reach. With refrx's refq pull-up at l=1.3u ref reached the pins 0.55 ns later, and the search's clock shift then moved div4's first edge past div8's reset release, so that div_clk no longer rose in the run. With 2 pF in place of the 2 fF wire estimate at refrx's output, the flip point moved more than 8 ps from the skew at the pins, and both bracket runs gave one decision. Both runs stopped with an error. The flip point itself enters neither loop's figures, and the lock sweep's worst run moved from 7.24 to 8.67 µs with the decision noise raised from 0.553 to 6 ps at the tt figures of commit 148c326 (the model bench's lock sweep run alone, model).
 
