@@ -60,6 +60,10 @@ xm_sw_t1 itail trim1b tail_t1 vdd sg13_lv_pmos w=4u l=0.13u
 * dco_core tail mirror less than 25 mV above its saturation voltage at slow.
 xm_tail_s tail_s pgate vdd vdd sg13_lv_pmos w=220u l=2u ng=40   ; five units, same finger
 xm_sw_s itail startb tail_s vdd sg13_lv_pmos w=40u l=0.13u ng=8   ; 5 um fingers, a single wide finger drops more
+* released, the boost is steered into a diode near itail's level rather than switched off: a switched-off
+* source kicked pgate and left every output about 10% low for 30 ns and 3% low for 200 ns
+xm_dump_s dump start tail_s vdd sg13_lv_pmos w=40u l=0.13u ng=8
+xm_dump_d dump dump vss vss sg13_lv_nmos w=6u l=0.26u ng=2   ; dco_core's mirror reference scaled to 5 of its 12.75 units
 
 * wire estimates on the long output runs
 cw_itail itail vss 20f
