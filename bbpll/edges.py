@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 
 
@@ -106,3 +108,49 @@ def crossing_resolution(t, v, level=0.0):
         cubic = t[i] + min(inside, key=lambda r: abs(t[i] + r - linear))
         largest = max(largest, abs(cubic - linear))
     return largest
+
+
+def envelope(t, v):
+    """Peak |v| of every whole half cycle between sign changes, and the time of each peak.
+
+    The half cycle cut off by the end of the run is left out, and so is a sign held for less
+    than a quarter of the median half cycle, such as the blip of a source's edge about zero
+    at the start of a transient.
+    """
+    t, v = waveform(t, v)
+    positive = v > 0
+    bounds = np.flatnonzero(positive[:-1] != positive[1:]) + 1
+    spans = list(zip(np.concatenate([[0], bounds[:-1]]), bounds))
+    if not spans:
+        return np.array([]), np.array([])
+    least = 0.25 * np.median([t[last] - t[first] for first, last in spans])
+    times, peaks = [], []
+    for first, last in spans:
+        if t[last] - t[first] < least:
+            continue
+        k = first + int(np.argmax(np.abs(v[first:last])))
+        times.append(t[k])
+        peaks.append(abs(v[k]))
+    return np.array(times), np.array(peaks)
+
+
+def start_time(t, v, final, share=0.9):
+    """Time (s) at which the envelope of v first reaches share of final, and the first peak.
+
+    The envelope grows about exponentially, so the time is interpolated on its logarithm
+    between the two peaks either side of the threshold.
+    """
+    if not final > 0:
+        raise ValueError("final amplitude %r is not positive" % (final,))
+    times, peaks = envelope(t, v)
+    if len(peaks) == 0:
+        raise ValueError("no whole half cycle")
+    above = np.flatnonzero(peaks >= share * final)
+    if len(above) == 0:
+        raise ValueError("the envelope reaches %.3g of %.3g, never %g of it" % (peaks.max(), final, share))
+    k = int(above[0])
+    if k == 0:
+        return float(times[0]), float(peaks[0])
+    low, high = peaks[k - 1], peaks[k]
+    fraction = math.log(share * final / low) / math.log(high / low)
+    return float(times[k - 1] + fraction * (times[k] - times[k - 1])), float(peaks[0])

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from bbpll import spice
-from bbpll.edges import frequency, rising_edges
+from bbpll.edges import frequency, rising_edges, start_time
 from bbpll.raw import RawFileError, read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -27,17 +27,30 @@ BAND_LOW, BAND_HIGH = 4.9e9, 5.1e9
 TARGET = 5.0e9
 FINE_MID = 128
 
-# same time step and start in every tank run, so that runs compare within a fine LSB
+# same time step, kick and window in every tank run, so that runs compare within a fine LSB
+# The window opens 12 ns after the kick, because the lowest band at slow (coarse 127, 0.43 V)
+# is the slowest start of any run, 9.6 ns to 90% of its amplitude and about 12 ns to all of it.
 TMAX = 3.3e-12
-SETTLE = 4e-9
-STOP = 12e-9
+SETTLE = 12e-9
+STOP = 20e-9
 
-# start current in the coil, set in the operating point and removed at t = 0
-START_CURRENT = 56e-3
+# kick in the coil, set in the operating point and removed at t = 0
+# 0.2 mA gives 0.4 to 0.8% of the settled amplitude, so that every run shows the tank starting
+# by itself; 0.4 mA gave 1.6% on the lowest band at slow.
+START_CURRENT = 0.2e-3
 START_EDGE = 2e-12
+KICK_LIMIT = 0.01
+START_SHARE = 0.9
 CODE_RISE = 30e-12
 
 BIAS_BLOCK = """* bias block, enabled, itail trim at its reset code
+.include {root}/spice/bias.sp
+xbias vdd {trim0} {trim1} 0 tail_ref ibias_div ibias_c2c ibias_buf ibias_amp vbias vdd 0 bias
+rload_amp ibias_amp 0 5k
+"""
+
+# the bias block with its start pin as in the product, for the start runs
+START_BLOCK = """* bias block, enabled, itail trim at its reset code, start boost tied off
 .include {root}/spice/bias.sp
 xbias vdd {trim0} {trim1} 0 tail_ref ibias_div ibias_c2c ibias_buf ibias_amp vbias vdd 0 bias
 rload_amp ibias_amp 0 5k
@@ -90,13 +103,19 @@ def bias_block(vdd, trim=RESET_TRIM):
     return BIAS_BLOCK.format(root=ROOT, trim0=trim0, trim1=trim1)
 
 
-def start_lines(prefix="xtank"):
-    """Bench line that presets the coil current near the final amplitude.
+def start_block(vdd, trim=RESET_TRIM):
+    """The bias block at an itail trim code with its start pin driven as in the product."""
+    trim1, trim0 = (vdd if bit else 0 for bit in trim)
+    return START_BLOCK.format(root=ROOT, trim0=trim0, trim1=trim1, vdd=vdd)
+
+
+def start_lines(prefix="xtank", current=START_CURRENT):
+    """Bench line that sets a current in the coil in the operating point and removes it at t = 0.
 
     The source sits between the coil's inner nodes, so that its current does not cross the
     coil's series resistance in the operating point and leave an offset on the AC-coupled gates.
     """
-    return ("istart %s.xcoil.nb %s.xcoil.na pwl(0 %g %g 0)\n" % (prefix, prefix, START_CURRENT, START_EDGE))
+    return ("istart %s.xcoil.nb %s.xcoil.na pwl(0 %g %g 0)\n" % (prefix, prefix, current, START_EDGE))
 
 
 def tank_deck(corner, coarse, fine, extra=None, stop=STOP, save=(), tail=None, code_edge=None):
@@ -200,9 +219,9 @@ def tank_mosfets(corner):
 
 
 class TankRun:
-    """One transient of the tank: frequency, amplitude and the largest device voltage."""
+    """One transient of the tank from the kick: frequency, amplitude, start and device voltages."""
 
-    def __init__(self, corner, workdir, coarse, fine, extra=None, name=None, record_bias=False):
+    def __init__(self, corner, workdir, coarse, fine, extra=None, name=None, record_bias=False, tail=None):
         self.coarse, self.fine = coarse, fine
         mosfets = tank_mosfets(corner)
         nodes = sorted({n for _, pins in mosfets for n in pins.values()} - {"0", "outp", "outn"})
@@ -212,7 +231,7 @@ class TankRun:
         name = name or "tank_c%d_f%d" % (coarse, fine)
         workdir = Path(workdir) / name
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        spice.run(tank_deck(corner, coarse, fine, extra, save=save), workdir, name)
+        spice.run(tank_deck(corner, coarse, fine, extra, save=save, tail=tail), workdir, name)
         self.cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         data = read_raw(workdir / "tank.raw", names=["time", "v(outp)", "v(outn)"])
         t = data["time"]
@@ -228,16 +247,30 @@ class TankRun:
             self.fbias = data["v(xtank.fbias)"][window].mean()
             self.cbias = data["v(xtank.cbias)"][window].mean()
 
-        def volts(node):
-            return np.zeros(window.sum()) if node == "0" else data["v(%s)" % node][window]
+        # start from the kick, judged against the settled amplitude
+        try:
+            self.start, self.kick = start_time(t[t < edges[0]], swing[t < edges[0]], self.amplitude, START_SHARE)
+        except ValueError as error:
+            raise BenchError("%s: no start time before the measured window (%s)" % (name, error)) from None
+        if self.kick > KICK_LIMIT * self.amplitude:
+            raise BenchError("%s: the kick gives %.2f mV, more than %.0f%% of the settled %.3f V"
+                             % (name, self.kick * 1e3, 100 * KICK_LIMIT, self.amplitude))
 
-        self.vdev = 0.0
-        self.vdev_device = ""
-        for device, pins in mosfets:
-            d, g, s, b = (volts(pins[k]) for k in "dgsb")
-            for kind, v in (("vgs", g - s), ("vgd", g - d), ("vds", d - s), ("vgb", g - b)):
-                if np.abs(v).max() > self.vdev:
-                    self.vdev, self.vdev_device = np.abs(v).max(), "%s %s" % (device, kind)
+        def volts(node, span):
+            return np.zeros(span.sum()) if node == "0" else data["v(%s)" % node][span]
+
+        def largest(span):
+            found, where = 0.0, ""
+            for device, pins in mosfets:
+                d, g, s, b = (volts(pins[k], span) for k in "dgsb")
+                for kind, v in (("vgs", g - s), ("vgd", g - d), ("vds", d - s), ("vgb", g - b)):
+                    if np.abs(v).max() > found:
+                        found, where = np.abs(v).max(), "%s %s" % (device, kind)
+            return found, where
+
+        # largest device voltage over the settled window, and over the start ahead of it
+        self.vdev, self.vdev_device = largest(window)
+        self.vdev_start, self.vdev_start_device = largest(t < edges[0])
 
 
 def measure_frequency(corner, workdir, coarse, fine, extra=None):
@@ -458,6 +491,11 @@ def main():
         band = model.band(TARGET)
         check = TankRun(corner, workdir, band, FINE_MID + 1)
         runs.append(check)
+
+        # the start on the bands for 4.9 and 5.1 GHz, with the start pin as in the product
+        starts = [TankRun(corner, workdir, model.band(target), FINE_MID, name="start_%s" % label,
+                          tail=start_block(corner.vdd))
+                  for target, label in ((BAND_LOW, "4p9"), (BAND_HIGH, "5p1"))]
     except (spice.SimulationError, BenchError, RawFileError) as error:
         print("dco bench failed: %s" % error, file=sys.stderr)
         return 1
@@ -469,13 +507,20 @@ def main():
     share, share_at = overlap(model, bands)
     step, step_at = largest_fine_step(model, bands)
     model_error = check.frequency - model.frequency(check.coarse, check.fine)
-    cpu = sum(r.cpu for r in runs) + bank.cpu
-    worst = max(runs, key=lambda r: r.vdev)
+    cpu = sum(r.cpu for r in runs + starts) + bank.cpu
+    worst = max(runs + starts, key=lambda r: r.vdev)
+    worst_start = max(starts, key=lambda r: r.vdev_start)
+    kick = max(r.kick / r.amplitude for r in runs + starts)
     write_csv(corner, model, runs)
 
-    for r in runs:
-        print("# tank, coarse %d fine %d: %.6f GHz, amplitude %.3f V, largest device voltage %.3f V (%s), cpu %.1f s"
-              % (r.coarse, r.fine, r.frequency / 1e9, r.amplitude, r.vdev, r.vdev_device, r.cpu))
+    for r in runs + starts:
+        print("# tank, coarse %d fine %d: %.6f GHz, amplitude %.3f V, largest device voltage %.3f V (%s), "
+              "kick %.2f mV, start %.2f ns, largest device voltage over the start %.3f V (%s), cpu %.1f s"
+              % (r.coarse, r.fine, r.frequency / 1e9, r.amplitude, r.vdev, r.vdev_device, r.kick * 1e3,
+                 r.start * 1e9, r.vdev_start, r.vdev_start_device, r.cpu))
+    print("# start runs on the bands for 4.9 and 5.1 GHz (coarse %d and %d, fine %d) with the %s; "
+          "start to %.0f%% of the settled amplitude"
+          % (starts[0].coarse, starts[1].coarse, FINE_MID, START_BLOCK.splitlines()[0][2:], 100 * START_SHARE))
     print("# bank capacitance at %.3f V and %.4f GHz, cpu %.1f s" % (middle.amplitude, middle.frequency / 1e9, bank.cpu))
     print("# coarse bits add %s fF" % ", ".join("%.3f" % (c * 1e15) for c in bank.coarse))
     print("# fine units remove %s aF" % ", ".join("%s %.2f" % (p, bank.fine[p] * 1e18) for p in FINE_PINS))
@@ -488,7 +533,12 @@ def main():
     print("overlap_pct = %.2f" % share)
     print("fine_step_khz = %.2f" % (step / 1e3))
     print("amplitude_v = %.4f" % check.amplitude)
-    print("vdev_max_v = %.4f" % worst.vdev)
+    print("start_4p9_ns = %.3f" % (starts[0].start * 1e9))
+    print("start_5p1_ns = %.3f" % (starts[1].start * 1e9))
+    print("start_ns = %.3f" % (max(r.start for r in starts) * 1e9))
+    print("kick_pct = %.3f" % (100 * kick))
+    print("vdev_start_v = %.4f" % worst_start.vdev_start)
+    print("vdev_max_v = %.4f" % max(worst.vdev, worst_start.vdev_start))
     print("model_error_khz = %.1f" % (model_error / 1e3))
     print("cpu_s = %.1f" % cpu)
     return 0

@@ -65,8 +65,8 @@ SIGNED = {
 # taken about the nominal current.
 TAIL_PATH = ("n.xtank.xcore.xmtail", "n.xtank.xcore.xmref", "n.xbias.")
 PUSH_SHARE = 0.02
-PUSH_START = 5e-9
-PUSH_STOP = 10e-9
+PUSH_START = dco.SETTLE + 1e-9
+PUSH_STOP = dco.SETTLE + 6e-9
 
 GROUPS = ("tail", "pair", "coil", "bank", "varactor", "bias", "load")
 TAIL_MIRROR = 20
@@ -128,7 +128,7 @@ def control(lines):
 
 def probe_frequency(corner, workdir):
     """Frequency at coarse 63 and mid fine, on the dco bench's own step."""
-    deck = dco.tank_deck(corner, FIRST_COARSE, FINE, stop=8e-9)
+    deck = dco.tank_deck(corner, FIRST_COARSE, FINE, stop=dco.SETTLE + 4e-9)
     spice.run(deck, workdir / "probe", "probe")
     data = read_raw(workdir / "probe" / "tank.raw", names=["time", "v(outp)", "v(outn)"])
     return oscillation(data["time"], data["v(outp)"] - data["v(outn)"], dco.SETTLE)

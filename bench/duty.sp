@@ -63,33 +63,33 @@ cw_outn outn 0 8f
 cw_div2p div2p 0 4f
 cw_div2n div2n 0 4f
 
-* start current in the coil, set in the operating point and removed at t = 0
+* kick in the coil, set in the operating point and removed at t = 0, as in the dco bench
 * it flows between the coil's inner nodes, so that the coil's series resistance leaves no offset
-* on the ac-coupled gates. it is kept small because the buffer's input coupling holds an offset
-* in proportion to the start current for about a nanosecond. the tank reaches its full swing within 3 ns.
-istart xtank.xcoil.nb xtank.xcoil.na pwl(0 7m 2p 0)
+* on the ac-coupled gates. the tank grows from under 1% of its swing and is within a few percent
+* of it by 5 ns at every corner.
+istart xtank.xcoil.nb xtank.xcoil.na pwl(0 0.2m 2p 0)
 
 .control
 set num_threads=1
 
 * 5 ps gives about 40 steps a cycle, fewer than the 50 used for frequency, and moves duty_pct by at most 0.02 against 3.5 ps
-tran 5p 4.35n 0 5p
+tran 5p 6.35n 0 5p
 let clk_diff = v(clk_p) - v(clk_n)
 
-* five cycles after the start has settled, ending before 4.35 ns at the slowest period
-meas tran rise1 when clk_diff=0 rise=1 td=3n
-meas tran rise6 when clk_diff=0 rise=6 td=3n
-meas tran fall1 when clk_diff=0 fall=1 td=3n
-meas tran fall2 when clk_diff=0 fall=2 td=3n
-meas tran fall3 when clk_diff=0 fall=3 td=3n
-meas tran fall4 when clk_diff=0 fall=4 td=3n
-meas tran fall5 when clk_diff=0 fall=5 td=3n
-meas tran fall6 when clk_diff=0 fall=6 td=3n
-meas tran rise2 when clk_diff=0 rise=2 td=3n
-meas tran rise3 when clk_diff=0 rise=3 td=3n
-meas tran rise4 when clk_diff=0 rise=4 td=3n
-meas tran rise5 when clk_diff=0 rise=5 td=3n
-meas tran swing max clk_diff from=3n to=4.35n
+* five cycles after the start has settled, ending before 6.35 ns at the slowest period
+meas tran rise1 when clk_diff=0 rise=1 td=5n
+meas tran rise6 when clk_diff=0 rise=6 td=5n
+meas tran fall1 when clk_diff=0 fall=1 td=5n
+meas tran fall2 when clk_diff=0 fall=2 td=5n
+meas tran fall3 when clk_diff=0 fall=3 td=5n
+meas tran fall4 when clk_diff=0 fall=4 td=5n
+meas tran fall5 when clk_diff=0 fall=5 td=5n
+meas tran fall6 when clk_diff=0 fall=6 td=5n
+meas tran rise2 when clk_diff=0 rise=2 td=5n
+meas tran rise3 when clk_diff=0 rise=3 td=5n
+meas tran rise4 when clk_diff=0 rise=4 td=5n
+meas tran rise5 when clk_diff=0 rise=5 td=5n
+meas tran swing max clk_diff from=5n to=6.35n
 
 let period = (rise6 - rise1) / 5
 if fall1 gt rise1

@@ -437,6 +437,10 @@ LOCK_SHIFTS = (-1.5e6, 1.5e6)
 LOCK_ERROR_PS = 15.0
 ACQUIRE = 3
 
+# the sequencer's wait for the bias and the DCO's start ahead of the band search, at the
+# register's reset value; a tank that starts more slowly delays the lock by the excess
+BIAS_WAIT = budget.RESET[budget.ADDRESS["bias_wait"]] * budget.T_REF
+
 
 def lock_environment():
     return all((ROOT / name).exists() for name in ("model/pll_env.sv", "model/pll_phase_tb.sv"))
@@ -526,6 +530,11 @@ def lock_figure(run):
     return run["lock_time_us"]
 
 
+def lock_time(run, start):
+    """Lock figure of a run in us, with the time that the tank's start (s) takes beyond BIAS_WAIT."""
+    return lock_figure(run) + max(0.0, start - BIAS_WAIT) * 1e6
+
+
 def main():
     corner = spice.Corner()
     spice.yield_to_whole_loop()
@@ -535,6 +544,7 @@ def main():
 
     fit = DcoFit(corner, workdir)
     tuning = fit.tuning
+    start = max(r.start for r in fit.runs)
     ledger.stage("tank transients")
     rp, q, f_peak = tank_ac(corner, workdir, fit.band, 128, F_TARGET)
     ledger.stage("tank ac")
@@ -580,8 +590,8 @@ def main():
     print("# figures from the model: block runs at %s, fit, the phase-domain loop in python and "
           "the logic's phase-domain environment in icarus" % corner.name)
     for r in fit.runs:
-        print("# model fit, tank coarse %d fine %d: %.6f GHz, amplitude %.3f V, cpu %.1f s"
-              % (r.coarse, r.fine, r.frequency / 1e9, r.amplitude, r.cpu))
+        print("# model fit, tank coarse %d fine %d: %.6f GHz, amplitude %.3f V, start %.2f ns, cpu %.1f s"
+              % (r.coarse, r.fine, r.frequency / 1e9, r.amplitude, r.start * 1e9, r.cpu))
     print("# model fit, 1/f^2 = %.6e + %.6e coarse %+.6e fine s^2; band %d, fine %.2f for 5.000 GHz; "
           "fine step %.1f kHz; error at coarse %d fine 128 %.1f kHz"
           % (tuning.base, tuning.coarse, tuning.fine, coarse, fine, tuning.fine_step(coarse, fine) / 1e3,
@@ -640,6 +650,10 @@ def main():
               "never locks or leaves +-%.0f ps counts as the run's length"
               % (len(lock), LOCK_RUN_US, min(residuals, default=float("nan")), max(residuals, default=float("nan")),
                  LOCK_ERROR_PS))
+        print("# model lock: the fit's tanks start in %.2f ns at most from the kick, against BIAS_WAIT of %d cycles "
+              "(%.1f ns, the reset value in %s); lock_time_us adds %.3f us for the excess"
+              % (start * 1e9, budget.RESET[budget.ADDRESS["bias_wait"]], BIAS_WAIT * 1e9,
+                 budget.REGISTERS.relative_to(ROOT), max(0.0, start - BIAS_WAIT) * 1e6))
 
     print("inv_f2_base = %.6e" % tuning.base)
     print("inv_f2_coarse = %.6e" % tuning.coarse)
@@ -666,8 +680,9 @@ def main():
     else:
         print("# model loop: no -3 dB point in the sweep (%s), so bandwidth_mhz is not printed" % tracking.bandwidth_error)
     print("jitter_ps = %.4f" % (tracking.jitter * 1e12))
+    print("start_ns = %.3f" % (start * 1e9))
     if lock is not None:
-        print("lock_time_us = %.4f" % lock_figure(worst))
+        print("lock_time_us = %.4f" % lock_time(worst, start))
     for name, own, children in ledger.rows:
         print("# model cpu, %s: %.1f s in python, %.1f s in simulators, %.1f%% of the bench"
               % (name, own, children, 100 * (own + children) / ledger.total()))

@@ -28,8 +28,8 @@ class BudgetError(ValueError):
 REGISTERS = Path(__file__).resolve().parents[1] / "rtl" / "pll_regs.sv"
 RESET_ENTRY = re.compile(r"^(\d+|default)\s*:\s*return\s+8'([hdb])([0-9a-fA-F_]+)\s*;$")
 RADIX = {"h": 16, "d": 10, "b": 2}
-ADDRESS = {"control": 0, "kp_trk_m": 16, "kp_trk_e": 17, "ki_trk_m": 18, "ki_trk_e": 19, "cal_lag": 31,
-           "cal_target": 32, "cal_block": 33, "cal_kp_min": 34, "cal_kp_max": 35}
+ADDRESS = {"control": 0, "kp_trk_m": 16, "kp_trk_e": 17, "ki_trk_m": 18, "ki_trk_e": 19, "bias_wait": 20,
+           "cal_lag": 31, "cal_target": 32, "cal_block": 33, "cal_kp_min": 34, "cal_kp_max": 35}
 
 
 def reset_values(path=REGISTERS):

@@ -90,3 +90,12 @@ def test_loop_starts_from_the_reset_values_of_the_rtl():
     assert model.KP_START == (values[16], budget.signed_field(values[17]))
     assert model.KI_TRACK == (values[18], budget.signed_field(values[19]))
     assert budget.CALIBRATION.register_values()["cal_lag"] == values[31]
+
+
+def test_lock_time_adds_a_start_longer_than_bias_wait():
+    assert model.BIAS_WAIT == pytest.approx(budget.reset_values()[20] * budget.T_REF)
+    locked = {"lock_time_us": 7.0, "phase_error_ps": 3.0}
+    assert model.lock_time(locked, 10e-9) == 7.0
+    assert model.lock_time(locked, model.BIAS_WAIT + 1e-6) == pytest.approx(8.0)
+    lost = {"lock_time_us": -1.0, "phase_error_ps": 3.0}
+    assert model.lock_time(lost, 10e-9) == model.LOCK_RUN_US
