@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from bench import dco_noise
+from bench import dco, dco_noise
 from bench.dco import BenchError
 
 
@@ -86,3 +86,9 @@ def test_coarse_code_moves_toward_five_gigahertz():
     # one code is about 0.29% of 1/f^2
     f = 5.0e9 * math.sqrt(1 + 10 * dco_noise.COARSE_SLOPE)
     assert dco_noise.coarse_for(f) == dco_noise.FIRST_COARSE + 10
+
+
+def test_runs_follow_the_dco_window():
+    times, _ = dco_noise.kick_schedule(200e-12)
+    assert times[0] == dco.SETTLE
+    assert dco.SETTLE < dco_noise.PUSH_START < dco_noise.PUSH_STOP

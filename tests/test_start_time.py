@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from bbpll.edges import envelope, start_time
+from bench import dco
 
 FREQUENCY = 5e9
 FINAL = 0.86
@@ -58,3 +59,10 @@ def test_a_blip_about_zero_is_no_half_cycle():
     times, peaks = envelope(t, v)
     assert times[0] > 20e-12
     assert start_time(t, v, FINAL)[1] == pytest.approx(KICK, rel=0.1)
+
+
+def test_start_line_kicks_the_coil_between_its_inner_nodes():
+    words = dco.start_lines("xpll.xtank").split()
+    assert words[:3] == ["istart", "xpll.xtank.xcoil.nb", "xpll.xtank.xcoil.na"]
+    assert float(words[4]) == dco.START_CURRENT
+    assert float(dco.start_lines(current=56e-3).split()[4]) == 56e-3
