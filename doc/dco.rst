@@ -281,19 +281,69 @@ coarse switch nodes settle through their own resistors in about 4 ns.
 Start-up
 --------
 
-Every tank run starts from its operating point with 56 mA flowing through the coil
-from a bench source between the coil's inner nodes, which is removed at t = 0. The
-tank then starts at about 1 V differential, near the final amplitude (0.86 V at tt at
-the reset trim), and its amplitude settles within 3 ns. The bias nodes take longer, and the frequency still
-drifts by about 40 ppm from the first to the second half of the measured window, alike
-in every run. Preset node voltages (.ic) cannot do this: without uic the coil shorts
-outp to outn in the operating point, and a preset on the AC-coupled gates latches the
-pair and decays over tens of nanoseconds. A bench above the tank takes the same line
-from ``bench.dco.start_lines``, with the tank's instance path as its argument
-(``xpll.xtank`` in the loop bench). The duty bench, a plain deck, has its own source
-between the same nodes at 7 mA, because its output buffer's input coupling keeps an
-offset in proportion to the start current (document "Reference receiver, detector,
-bias and output buffer", section "Benches").
+Every tank run starts from its operating point with 0.2 mA flowing through the coil from a
+bench source between the coil's inner nodes, which is removed at t = 0. This kick leaves
+the tank at 3 to 5 mV differential, 0.4 to 0.8% of its settled amplitude, and the pair
+then grows the oscillation by itself. On the bands in use the envelope reaches 90% of its
+settled value 3.4 to 4.6 ns after the kick at the reset trim. The source sits between the
+inner nodes so that its current does not cross the coil's series resistance in the
+operating point, which would leave an offset on the AC-coupled gates. Preset node voltages
+(.ic) cannot start the tank either: without uic the coil shorts outp to outn in the
+operating point, and a preset on the AC-coupled gates latches the pair and decays over tens
+of nanoseconds.
+
+Every bench above the tank takes the same line from ``bench.dco.start_lines``, with the
+tank's instance path as its argument (``xpll.xtank`` in the loop bench), and the duty bench,
+a plain deck, has the same 0.2 mA source between the same nodes. The kick is the peak of
+the first half cycle, and a tank run whose kick exceeds 1% of its settled amplitude stops
+the bench. 0.4 mA gave 1.6% on the lowest band at slow.
+
+The start time is the time from the kick to the first point at which the envelope (the
+peak of each half cycle of outp minus outn) reaches 90% of the settled amplitude,
+interpolated on the envelope's logarithm between the two peaks either side. The dco bench
+measures it on the bands for 4.9 and 5.1 GHz at fine code 128 (start_4p9_ns, start_5p1_ns,
+and start_ns, the larger), in two tank runs of their own with the bias block's start pin as
+in the product. Until the amplitude detector drives that pin, these runs tie it low, which
+leaves the boost off and gives the slower start. vdev_start_v is the largest device voltage
+of the two start runs ahead of the measured window, and vdev_max_v is the larger of it and
+the settled figure.
+
+=====================  =========  =========  =========  =========  =========
+Figure                 tt         slow       fast       slow_cold  fast_hot
+=====================  =========  =========  =========  =========  =========
+start_4p9_ns           4.083      4.010      4.446      4.640      4.097
+start_5p1_ns           3.622      3.412      3.993      4.145      3.454
+kick_pct               0.498      0.814      0.366      0.493      0.714
+vdev_start_v           1.2301     1.1621     1.2917     1.1689     1.1577
+vdev_max_v             1.2301     1.1628     1.3869     1.3070     1.1628
+cpu_s                  269.7      229.4      253.8      186.3      192.8
+=====================  =========  =========  =========  =========  =========
+
+The columns tt, slow and fast are runs of ``signoff sim signoff/pll.toml dco --corner
+CORNER`` (extracted bank, schematics of the rest), and slow_cold and fast_hot runs of
+``signoff sim mk/crossings.toml dco --corner CORNER --samples 0`` (schematic bank), all on
+this branch before merge with the start pin tied low. kick_pct is the largest kick of the
+bench's six runs as a share of that run's settled amplitude, which falls on the lowest band
+(coarse 127) at every corner.
+
+The slowest start of any run is on the lowest band at slow, 9.6 ns to 90% of its 0.43 V
+(8.7 ns at fast_hot), and its envelope is within 0.1% of the settled value by 12 ns. Every
+tank run therefore measures from 12 to 20 ns, 8 ns later than from the 56 mA preset that
+the benches used before, which started the tank at about 1 V and settled it within 3 ns.
+The bias nodes still drift slowly with either start, and in runs to 28 ns the frequency
+from 12 to 20 ns lay 10 to 25 ppm below that from 20 to 28 ns at slow and fast_hot, the
+lowest band included. The dco_noise bench moves its probe, kicks and pushing runs by the
+same 8 ns.
+
+At tt the kick start moved f_min_ghz by +0.05 MHz, f_max_ghz by +0.32 MHz, fine_step_khz by
++0.05 kHz, amplitude_v by -0.3 mV and vdev_max_v by -0.8 mV against the preset, and at slow
+and fast the figures agree with the preset's runs under Coil skin effect against
+temperature to the digits printed there. The dco bench took 270 CPU-seconds at tt against
+124 with the preset (``signoff sim signoff/pll.toml dco --corner tt`` on this branch before
+and after the change, machine shared), because it runs six transients of 20 ns instead of
+four of 12 ns, and 229 and 254 CPU-seconds at slow and fast. The dco_noise bench took 5.9
+CPU-minutes at tt, and its pn_1mhz_dbc read -114.50 dBc/Hz against -114.31 from the preset,
+through the settled cycle that it freezes 8 ns later (bias group -118.39 against -117.95 dBc/Hz).
 
 Start drift
 -----------
@@ -345,14 +395,14 @@ nodes.
 dco bench
 ---------
 
-``bench/dco.py`` runs four transients of the tank with its code buffers (sg13g2_buf_2)
+``bench/dco.py`` runs six transients of the tank with its code buffers (sg13g2_buf_2)
 and the bias block, enabled at its reset trim, which drives tail_ref and biases the
 next stages. The tank drives the schematics of cml_div2 and cml_buf, and cml_div2
 drives cml2cmos, so that ibias_div, ibias_c2c, ibias_buf and vbias all carry their
 loads. cml2cmos's output carries 6 fF for tspc_div2 and its wire, and the buffer
 output 50 fF a side for the serializer, both estimates.
 Every run uses trap integration, the same TMAX of 3.3 ps (53 steps a cycle at 5.7 GHz)
-and the same start, and measures from 4 to 12 ns.
+and the same kick (Start-up), and measures from 12 to 20 ns.
 
 The runs give f_min_ghz (coarse 127, fine 0), f_max_ghz (coarse 0, fine 255) and a
 run near 5 GHz. A second run of the bank alone then measures the capacitance that each
@@ -360,14 +410,15 @@ coarse bit adds, under a sine of the tank's swing, and that each fine unit remov
 a small-signal run. The fine units see only a fifth of the swing, and a small-signal
 run resolves an LSB exactly. 1/(2πf)\ :sup:`2` is fitted as a quadratic in the bank
 capacitance through the three transients. A fourth transient at the band that the fit
-picks for 5.000 GHz checks the fit (model_error_khz).
+picks for 5.000 GHz checks the fit (model_error_khz). The last two transients, on the
+bands for 4.9 and 5.1 GHz, measure the start and do not enter the fit.
 
 From the fit the bench takes overlap_pct, the least overlap of adjacent coarse bands
 as a share of the lower band, over every band that reaches 4.9 to 5.1 GHz, and
 fine_step_khz, the largest step between adjacent fine codes, every unit boundary
 included, on the same bands. amplitude_v is the differential peak of the run at
 5 GHz. vdev_max_v is the largest absolute Vgs, Vgd, Vds or Vgb of any MOSFET in the
-tank over the measured window of every run.
+tank over the measured window of every run and over the start of the two start runs.
 
 Results
 -------
@@ -390,8 +441,9 @@ model_error_khz         -3.9 (-0.1)        154.7 (55.6)       -533.4 (26.8)
 cpu_s                   187 (131)          170 (147)          213 (133)          240 (budget)
 ======================  =================  =================  =================  =================
 
-These runs applied TC1 to the coil's whole resistance. The figures with its present
-split are under Coil skin effect against temperature.
+These runs applied TC1 to the coil's whole resistance and started every tank from the
+56 mA preset. The figures with its present split are under Coil skin effect against
+temperature, and the figures and run time with the kick start under Start-up.
 
 The extraction lowered the top of the range by about 1.5% and the fixed cap was cut by
 31 fF to bring it back (document "Design failures", section "Bank layout"). The fine step
@@ -566,7 +618,8 @@ that code and fine 128.
 ISF
 ~~~
 
-One transient at the 5 GHz code runs on a 0.997 ps step (200 steps a cycle). After 4 ns,
+One transient at the 5 GHz code runs on a 0.997 ps step (200 steps a cycle). From the
+opening of the dco bench's window (12 ns after the start kick, section Start-up),
 24 charge kicks of 10 fC and then 4 of 20 fC are injected into outp and drawn from outn,
 each a triangle 4 ps wide, 3.382 periods apart, so that their phases walk evenly over the
 cycle. A kick at the voltage peak moves the amplitude, which recovers in about 0.7 ns, and

@@ -13,9 +13,9 @@ Run                     What it gives                                           
 ======================  ===================================================================  ================================
 dco_noise               L(f) = white / f² + flicker / f³ from .noise at the cycle's bias     ``measure`` of the dco_noise
                         points and the impulse sensitivity function                          bench, imported
-Four tank transients    frequency and amplitude at coarse 64 fine 128, at a second band      ``TankRun`` of the dco bench,
-                        (coarse 32 or 96), and at fine 0 and 255 of the band nearest         imported
-                        5.000 GHz
+Four tank transients    frequency, amplitude and start from the kick at coarse 64 fine 128,  ``TankRun`` of the dco bench,
+                        at a second band (coarse 32 or 96), and at fine 0 and 255 of the     imported
+                        band nearest 5.000 GHz
 Tank AC                 Rp at the resonance and Q from the -3 dB width, with the tail off    the dco bench's tank deck, itail
                         and the next stages on the tank, for the Leeson estimate             to a dummy load, AC current
                                                                                              across the tank
@@ -152,6 +152,20 @@ Four seeds first run 1 800 000 cycles (11.5 ms) with the calibration active, sta
 ``jitter_ps`` is the rms DCO time error of the plain copies from 10 kHz to 78 MHz, from Welch spectra (Hann windows of 32768 cycles, half overlap) averaged over the seeds. It holds the limit cycle and the sigma-delta's quantization with the device noise. The bench also prints the reference's and the DCO's parts through the measured transfer, as a guide.
 
 ``lock_time_us`` comes from the logic's phase-domain environment (``model/pll_env.sv``, ``model/pll_phase_tb.sv``, top ``pll_phase_tb``) with the product's RTL, compiled by Icarus Verilog and run by vvp one run at a time. Each run starts from reset with the product's register defaults and the fitted tuning, detector, divider and noise figures of this corner as plusargs, and lasts 14 µs. The starting phase of the reference steps across a reference period in 16 steps, and the DCO's tuning is moved by -1.5 MHz and +1.5 MHz, so that the band search ends on both sides of 5.000 GHz. The figure is the worst run's time from reset release to the lock flag. A run whose phase error leaves ±15 ps after the flag, or that never locks, counts as 14 µs. The environment's detector takes ``pd_offset_ps`` as minus the flip point, so that its decision flips at the measured skew, and it has no input for the detector's sign.
+
+The environment's DCO runs at its full amplitude from the start, while the product's tank starts from noise once the sequencer enables the bias in BIAS_WAIT. ``start_ns`` is the longest start of the fit's four tank transients, from the dco bench's kick to 90% of the settled amplitude with the start boost off (document "DCO tank", section Start-up). BIAS_WAIT lasts ``bias_wait`` reference cycles, read as the register's reset value (78 cycles, 499.2 ns) from the RTL's ``reset_value`` function like the calibration's settings, and ``lock_time_us`` adds whatever the start takes beyond it. At every corner the start is about a hundredth of BIAS_WAIT, so nothing is added.
+
+The fit's tanks started from the 56 mA preset and were measured from 4 ns until the kick start moved their window to 12 ns. One run of ``signoff sim signoff/pll.toml model --corner CORNER`` at each corner on this branch before merge (model, schematics and the extracted bank, machine shared) gave the figures below against the CI run of commit f27b366 in brackets. Every lock run locked and stayed within ±2.6 ps of zero at every corner, so no run of the sweep turned into a false lock. The lock sweep moves with the fit's seventh digit (Numerical noise of the loops), and the worst run moved by +0.61 µs at tt and by -0.20 and -0.41 µs at slow and fast.
+
+=================================  ===============  ===============  ===============
+Figure, kick start (CI)            tt               slow             fast
+=================================  ===============  ===============  ===============
+lock_time_us                       7.85 (7.24)      7.85 (8.05)      7.24 (7.64)
+bandwidth_mhz                      1.913 (1.89)     1.861 (1.90)     1.916 (1.82)
+jitter_ps                          0.2005 (0.202)   0.2661 (0.268)   0.1663 (0.175)
+start_ns                           3.99             5.06             4.23
+cpu_min                            11.42            10.98            11.28
+=================================  ===============  ===============  ===============
 
 
 Results
