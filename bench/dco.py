@@ -50,11 +50,16 @@ rload_amp ibias_amp 0 5k
 """
 
 # the bias block with its start pin as in the product, for the start runs
-START_BLOCK = """* bias block, enabled, itail trim at its reset code, start boost tied off
+# The detector's en rises just after t = 0, so that its latch is armed and the boost is on in
+# the operating point, where the bias settles.
+START_BLOCK = """* bias block, enabled, itail trim at its reset code, start boost from the amplitude detector
 .include {root}/spice/bias.sp
-xbias vdd {trim0} {trim1} 0 tail_ref ibias_div ibias_c2c ibias_buf ibias_amp vbias vdd 0 bias
-rload_amp ibias_amp 0 5k
+.include {root}/spice/amp_det.sp
+xbias vdd {trim0} {trim1} start tail_ref ibias_div ibias_c2c ibias_buf ibias_amp vbias vdd 0 bias
+xamp outp outn amp_en ibias_amp start vdd 0 amp_det
+vamp_en amp_en 0 pwl(0 0 {arm:.4g} 0 {armed:.4g} {vdd})
 """
+ARM_EDGE = 50e-12
 
 NEXT_STAGES = """* next stages on their own schematics, biased by the bias block
 .include {root}/spice/cml_div2.sp
@@ -106,7 +111,7 @@ def bias_block(vdd, trim=RESET_TRIM):
 def start_block(vdd, trim=RESET_TRIM):
     """The bias block at an itail trim code with its start pin driven as in the product."""
     trim1, trim0 = (vdd if bit else 0 for bit in trim)
-    return START_BLOCK.format(root=ROOT, trim0=trim0, trim1=trim1, vdd=vdd)
+    return START_BLOCK.format(root=ROOT, trim0=trim0, trim1=trim1, vdd=vdd, arm=ARM_EDGE, armed=ARM_EDGE + CODE_RISE)
 
 
 def start_lines(prefix="xtank", current=START_CURRENT):
