@@ -77,6 +77,11 @@ CODE_BITS = ([("coarse%d" % i, i) for i in range(7)]
              + [("fine_b%d" % i, 22 + i) for i in range(4)])
 CODE_SOURCES = {"vcode%d" % bit: bit for _, bit in CODE_BITS}
 
+# The transistor tank starts from the dco bench's kick and is settled well before MEASURE_START,
+# which the bank's bias sets. The behavioural resonator, fitted to the settled tank, starts
+# near its amplitude as before.
+MODEL_START_CURRENT = 56e-3
+
 # divider chain and detector nodes, for the fit of the behavioural divider and the offset trace
 PROBES = ["v(xpll.div2p)", "v(xpll.div2n)", "v(xpll.div2_cmos)", "v(xpll.div4)", "v(xpll.xpd.vref)",
           "v(xpll.xpd.outp)", "v(xpll.xpd.outn)", "v(xpll.xpd.div_d)", "v(xpll.xpd.clk)"]
@@ -197,7 +202,7 @@ cload_ref_clk ref_clk 0 20f
 cload_div_count div_count 0 20f
 
 {code_lines(codes, vdd, external, True)}
-* preset tank state, and a kick for the divider's latches, which a noiseless run can hold at their midpoint
+* kicks for the tank and for the divider's latches, which a noiseless run can hold at their midpoint
 {dco.start_lines("xpll.xtank")}.ic v(xpll.div2n)={0.8:.3f}
 {extra}
 .option method=trap klu
@@ -247,8 +252,8 @@ vdd vdd 0 {vdd}
 vdd_stim vdd_stim 0 {vdd}
 
 {reference_lines(vdd, ref_starts)}
-* DCO, started by a coil current that is removed at t = 0
-{behavioural.dco_lines("dco_fit", tank, code_nodes)}istart outn outp pwl(0 {dco.START_CURRENT} {dco.START_EDGE} 0)
+* DCO, started near its amplitude by a coil current that is removed at t = 0
+{behavioural.dco_lines("dco_fit", tank, code_nodes)}istart outn outp pwl(0 {MODEL_START_CURRENT} {dco.START_EDGE} 0)
 
 * divide by 32 into div8's output stage, through the same drive as ref, counted by the coupling
 vdiv div_drive 0 dc 0 external

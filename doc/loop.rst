@@ -56,6 +56,8 @@ Presets
 
 The logic holds its coarse code and the integer part of its fine preset through reset, so an open-loop run with the logic in reset shows the DCO as the loop will see it. The coarse search starts at code 57, the band of 5.000 GHz at tt, and takes 1/f^2 as linear in the coarse code until 5.000 GHz lies within the fine range. A second run 16 or more codes away on the same band gives the local fine step, and the secant through the two runs gives the fine preset with its fraction. The reference is then placed so that its first edge after release meets div_clk 100 ps early (div late).
 
+Every transistor deck of the bench starts the tank from the dco bench's kick of 0.2 mA in the coil (document "DCO tank", section Start-up). The tank reaches 90% of its amplitude within about 5 ns on the bands in use, long before MEASURE_START (20 ns), which the bank's bias nodes set after the code step, so the kick costs the bench no simulated time. The behavioural resonator of the settling run is fitted to the settled tank and still starts from 56 mA near its amplitude. With the kick, one run of ``signoff sim signoff/pll.toml loop --corner tt`` on this branch before merge (extracted bank, schematics of the rest, machine shared) gave presets of coarse 53 and fine 130.352 (fine step 105.59 kHz), settle_cycle 24, phase_error_ps 7.943, mean_error_ps -2.691, power_mw 23.979 and step_error_pct 9.69, in 27.67 CPU-minutes, against 7.92 ps, -2.17 ps, 23.92 mW and 7.66% from the 56 mA preset in the CI run of commit b98f3c1. The bench was not run at slow or fast with the kick.
+
 Gears
 -----
 
