@@ -285,31 +285,61 @@ Every tank run starts from its operating point with 0.2 mA flowing through the c
 bench source between the coil's inner nodes, which is removed at t = 0. This kick leaves
 the tank at 3 to 5 mV differential, 0.4 to 0.8% of its settled amplitude, and the pair
 then grows the oscillation by itself. On the bands in use the envelope reaches 90% of its
-settled value 3.4 to 4.6 ns after the kick at the reset trim. The source sits between the
-inner nodes so that its current does not cross the coil's series resistance in the
-operating point, which would leave an offset on the AC-coupled gates. Preset node voltages
+settled value 1.9 to 2.5 ns after the kick with the start boost, and 3.4 to 4.6 ns at the
+reset trim alone. The source sits between the inner nodes so that its current does not
+cross the coil's series resistance in the operating point, which would leave an offset on
+the AC-coupled gates. Preset node voltages
 (.ic) cannot start the tank either: without uic the coil shorts outp to outn in the
 operating point, and a preset on the AC-coupled gates latches the pair and decays over tens
 of nanoseconds.
 
 Every bench above the tank takes the same line from ``bench.dco.start_lines``, with the
 tank's instance path as its argument (``xpll.xtank`` in the loop bench), and the duty bench,
-a plain deck, has the same 0.2 mA source between the same nodes. The kick is the peak of
-the first half cycle, and a tank run whose kick exceeds 1% of its settled amplitude stops
-the bench. 0.4 mA gave 1.6% on the lowest band at slow.
+a plain deck, has the same 0.2 mA source between the same nodes. No bench keeps a shorter
+start. The loop bench measures from 20 ns, which the bank's bias nodes set, so the kick
+costs it no simulated time (document "Loop bench", section Presets). The duty bench reads
+2 ns later than from its earlier 7 mA start and takes about half as long again (document
+"Reference receiver, detector, bias and output buffer", section Benches). The kick is the
+peak of the first half cycle, and a tank run whose kick exceeds 1% of its settled
+amplitude stops the bench. 0.4 mA gave 1.6% on the lowest band at slow.
 
 The start time is the time from the kick to the first point at which the envelope (the
 peak of each half cycle of outp minus outn) reaches 90% of the settled amplitude,
 interpolated on the envelope's logarithm between the two peaks either side. The dco bench
 measures it on the bands for 4.9 and 5.1 GHz at fine code 128 (start_4p9_ns, start_5p1_ns,
 and start_ns, the larger), in two tank runs of their own with the bias block's start pin as
-in the product. Until the amplitude detector drives that pin, these runs tie it low, which
-leaves the boost off and gives the slower start. vdev_start_v is the largest device voltage
-of the two start runs ahead of the measured window, and vdev_max_v is the larger of it and
-the settled figure.
+in the product, driven by the amplitude detector (amp_det) from the tank's swing. The bias
+block is enabled from the operating point, and the detector's en rises from 0 to vdd
+between 50 and 80 ps, so that its latch is armed and the boost is on in the operating
+point, where the bias settles. The boost then holds until the swing passes the detector's
+target and start falls. vdev_start_v is the largest device voltage of the two start runs
+ahead of the measured window, which holds the boosted swing, and vdev_max_v is the larger
+of it and the settled figure. The start runs do not enter the fit.
 
 =====================  =========  =========  =========  =========  =========
 Figure                 tt         slow       fast       slow_cold  fast_hot
+=====================  =========  =========  =========  =========  =========
+start_4p9_ns           2.218      2.127      2.446      2.467      2.140
+start_5p1_ns           1.999      1.875      2.231      2.233      1.882
+kick_pct               0.513      0.814      0.413      0.565      0.714
+vdev_start_v           1.2584     1.2117     1.3477     1.2423     1.2119
+vdev_max_v             1.2584     1.2117     1.3869     1.3070     1.2119
+cpu_s                  224.4      216.5      255.1      181.4      170.9
+=====================  =========  =========  =========  =========  =========
+
+The columns tt, slow and fast are runs of ``signoff sim signoff/pll.toml dco --corner
+CORNER`` (extracted bank, schematics of the rest), and slow_cold and fast_hot runs of
+``signoff sim mk/crossings.toml dco --corner CORNER --samples 0`` (schematic bank), all on
+this branch before merge. kick_pct is the largest kick of the bench's six runs as a share
+of that run's settled amplitude. The boost's largest device voltage is the pair's gate to
+bulk or drain to source at every corner, and it stays below the settled figure of the top
+band at fast and slow_cold.
+
+The boost halves the start. With the start pin tied low, the slower start, the same calls
+gave the figures below.
+
+=====================  =========  =========  =========  =========  =========
+Start pin tied low     tt         slow       fast       slow_cold  fast_hot
 =====================  =========  =========  =========  =========  =========
 start_4p9_ns           4.083      4.010      4.446      4.640      4.097
 start_5p1_ns           3.622      3.412      3.993      4.145      3.454
@@ -319,12 +349,14 @@ vdev_max_v             1.2301     1.1628     1.3869     1.3070     1.1628
 cpu_s                  269.7      229.4      253.8      186.3      192.8
 =====================  =========  =========  =========  =========  =========
 
-The columns tt, slow and fast are runs of ``signoff sim signoff/pll.toml dco --corner
-CORNER`` (extracted bank, schematics of the rest), and slow_cold and fast_hot runs of
-``signoff sim mk/crossings.toml dco --corner CORNER --samples 0`` (schematic bank), all on
-this branch before merge with the start pin tied low. kick_pct is the largest kick of the
-bench's six runs as a share of that run's settled amplitude, which falls on the lowest band
-(coarse 127) at every corner.
+With the detector the start runs settle 8% below the same bands with the pin tied low over
+their window from 12 to 20 ns (0.740 against 0.806 V at tt on coarse 70, 0.633 against
+0.689 V at slow on coarse 33, 0.927 against 1.008 V at fast on coarse 116), and their
+frequency lies 0.03 to 0.08% lower, of which the detector's input capacitance takes a part.
+The lower amplitude points to itail running low after the boost switches off, while the
+bias block's mirror gate recovers from the step, and the window ends before that recovery.
+Their start time is therefore taken against the lower amplitude. The fit's runs hold no
+detector and are unaffected.
 
 The slowest start of any run is on the lowest band at slow, 9.6 ns to 90% of its 0.43 V
 (8.7 ns at fast_hot), and its envelope is within 0.1% of the settled value by 12 ns. Every
@@ -338,12 +370,20 @@ same 8 ns.
 At tt the kick start moved f_min_ghz by +0.05 MHz, f_max_ghz by +0.32 MHz, fine_step_khz by
 +0.05 kHz, amplitude_v by -0.3 mV and vdev_max_v by -0.8 mV against the preset, and at slow
 and fast the figures agree with the preset's runs under Coil skin effect against
-temperature to the digits printed there. The dco bench took 270 CPU-seconds at tt against
-124 with the preset (``signoff sim signoff/pll.toml dco --corner tt`` on this branch before
-and after the change, machine shared), because it runs six transients of 20 ns instead of
-four of 12 ns, and 229 and 254 CPU-seconds at slow and fast. The dco_noise bench took 5.9
-CPU-minutes at tt, and its pn_1mhz_dbc read -114.50 dBc/Hz against -114.31 from the preset,
-through the settled cycle that it freezes 8 ns later (bias group -118.39 against -117.95 dBc/Hz).
+temperature to the digits printed there. The dco bench took 224 CPU-seconds at tt with the
+detector and 270 with the start pin tied low, against 124 with the preset (``signoff sim
+signoff/pll.toml dco --corner tt`` on this branch before and after the change, machine
+shared), because it runs six transients of 20 ns instead of four of 12 ns. It took up to
+255 CPU-seconds at the other corners, against the architecture's 4 CPU-minutes.
+
+The dco_noise bench took 5.9 and 5.3 CPU-minutes at tt and fast (``signoff sim
+signoff/pll.toml dco_noise --corner CORNER``, same branch, machine shared), and its figures
+moved against the preset's runs under Coil skin effect against temperature. At tt
+pn_1mhz_dbc read -114.50 against -114.31 dBc/Hz (bias group -118.39 against -117.95). At
+fast it read -115.23 against -114.10 dBc/Hz, because the pushing by the tail current, now
+taken from 13 to 18 ns instead of 5 to 10 ns, fell from -3.62 to -3.18 MHz/mA and the tail
+path's 1/f noise with it (tail group -119.54 against -118.61, flicker corner 2526 against
+3616 kHz). The coil group and Leeson's estimate moved by 0.06 dB or less at both corners.
 
 Start drift
 -----------
@@ -381,6 +421,13 @@ The last two columns have the present bank bias. The first of them ran with itai
 (7.75 units) the largest offset from 20 ns on is -70.3 kHz (0.6 LSB, 20 to 40 ns), fbias
 and cbias are within 0.3 mV of their final values from 40 ns, and the run took 20
 CPU-minutes (``signoff sim signoff/pll.toml drift --corner tt``).
+
+From the kick of section Start-up the same call on this branch before merge gave a largest
+window offset of -111.4 kHz from 20 to 40 ns, a drift after 60 ns of 10.9 kHz (0.09 LSB) and
+an amplitude of 0.823 V from 20 ns to the end, in 15.6 CPU-minutes. The first window holds
+the tank's start, and the bench reads nothing from it. The reset trim column was run on an
+earlier revision of the coil and the bias block, so the kick's share of the larger offset
+at 20 to 40 ns is not known.
 
 Three hand runs with the earlier bias found the slow node. Each ran 200 ns at tt,
 coarse 63 and fine 128, with the codes at their levels in the operating point: the
