@@ -62,8 +62,8 @@ mk/crossings.toml dco --corner CORNER --samples 0``, this branch before merge, s
 with the amplitude detector driving the start boost) gave start_ns 2.467 and 2.140 and
 vdev_max_v 1.307 and 1.212, and the start figures of both corners are listed in the
 document "DCO tank", section Start-up. In the same runs f_min_ghz was 4.891 at slow_cold,
-9 MHz inside its row, and f_max_ghz 5.259 at fast_hot. The bias block and the coil have
-changed since the table above, and the table was not run again.
+9 MHz inside its row, and f_max_ghz 5.259 at fast_hot. The table above is from an earlier
+revision, as stated at the top of this document, and was not run again.
 
 **divider** (row divide_ratio) and **div8_states** (row div8_self_correcting)
 
