@@ -35,8 +35,8 @@ SETTLE = 12e-9
 STOP = 20e-9
 
 # kick in the coil, set in the operating point and removed at t = 0
-# 0.2 mA gives 0.4 to 0.8% of the settled amplitude, so that every run shows the tank starting
-# by itself; 0.4 mA gave 1.6% on the lowest band at slow.
+# 0.2 mA leaves 0.4 to 0.8% of the settled amplitude at every corner, so that every run shows
+# the tank starting by itself. 0.4 mA left 1.6% on the lowest band at slow.
 START_CURRENT = 0.2e-3
 START_EDGE = 2e-12
 KICK_LIMIT = 0.01
