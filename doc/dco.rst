@@ -376,14 +376,15 @@ signoff/pll.toml dco --corner tt`` on this branch before and after the change, m
 shared), because it runs six transients of 20 ns instead of four of 12 ns. It took up to
 255 CPU-seconds at the other corners, against the architecture's 4 CPU-minutes.
 
-The dco_noise bench took 5.9 and 5.3 CPU-minutes at tt and fast (``signoff sim
+The dco_noise bench took 5.9, 5.2 and 5.3 CPU-minutes at tt, slow and fast (``signoff sim
 signoff/pll.toml dco_noise --corner CORNER``, same branch, machine shared), and its figures
 moved against the preset's runs under Coil skin effect against temperature. At tt
-pn_1mhz_dbc read -114.50 against -114.31 dBc/Hz (bias group -118.39 against -117.95). At
+pn_1mhz_dbc read -114.50 against -114.31 dBc/Hz (bias group -118.39 against -117.95), and at
+slow -112.51 against -112.39 dBc/Hz. At
 fast it read -115.23 against -114.10 dBc/Hz, because the pushing by the tail current, now
 taken from 13 to 18 ns instead of 5 to 10 ns, fell from -3.62 to -3.18 MHz/mA and the tail
 path's 1/f noise with it (tail group -119.54 against -118.61, flicker corner 2526 against
-3616 kHz). The coil group and Leeson's estimate moved by 0.06 dB or less at both corners.
+3616 kHz). The coil group and Leeson's estimate moved by 0.12 dB or less at every corner.
 
 Start drift
 -----------

@@ -451,7 +451,7 @@ bench/bbpd_sign.sp (bench bbpd_sign) checks the sign of the decision in one tran
 
 bench/duty.sp includes the tank and runs it with the bias block, cml_div2 and cml_buf as its loads, at coarse 55 and fine 128 (4.95 GHz at tt) at every corner. The codes reach the bank through sg13g2_buf_1 cells. cml_div2's outputs carry 5 fF each as an estimate of cml2cmos. The tank starts from the dco bench's kick of 0.2 mA in the coil, from a source between the coil's inner nodes, set in the operating point and removed at t = 0 (document "DCO tank", section "Start-up"). duty_pct is the high share of clk_p minus clk_n over the five cycles after 5 ns, and the run stops at 6.35 ns, which holds six periods at slow. A period outside 150 to 260 ps or a differential swing below 0.2 V prints 0, so a stopped oscillator fails the row.
 
-The earlier bench took the start current across outp and outn, ran 7 ns at 3.5 ps and read after 5.5 ns. Its 56 mA crossed the coil's series resistance in the operating point and put 105 mV between the tank outputs, which the AC-coupled gates of the core, cml_div2 and cml_buf stored as an offset when the tank started. The core's gates return with a time constant near 10 ns, so at 5.5 ns the tank's own duty still read 0.05 points high. A source between the inner nodes leaves no such offset. An abrupt start still leaves cml_buf's input coupling (150 fF, 5 kOhm, about 1 ns) with an offset in proportion to the coil current, and at 56 mA the output needed about 5 ns at slow to come within 0.01 points of its settled duty. At 7 mA it is within 0.012 points at 3 ns at every corner, and the tank's swing is then within about 1% of its final value at each corner. The kick of 0.2 mA starts the tank from under 1% of its swing, and the read moved 2 ns later, about the time that the growth from 0.5 to 16% of the swing takes. The nominal duty_pct then reads 49.999, 50.003 and 50.012% at tt, slow and fast against 50.002, 50.011 and 50.001% with 7 mA, and at tt the 20 samples span 49.724 to 50.391% against 49.725 to 50.393%. The call with 20 samples at tt took 156 CPU-seconds against 103 (``signoff sim signoff/pll.toml duty --corner tt``, extracted bank, machine shared). The step is 5 ps, and the deck uses KLU, which factors the matrix of the extracted bank about three times faster than the default solver.
+The earlier bench took the start current across outp and outn, ran 7 ns at 3.5 ps and read after 5.5 ns. Its 56 mA crossed the coil's series resistance in the operating point and put 105 mV between the tank outputs, which the AC-coupled gates of the core, cml_div2 and cml_buf stored as an offset when the tank started. The core's gates return with a time constant near 10 ns, so at 5.5 ns the tank's own duty still read 0.05 points high. A source between the inner nodes leaves no such offset. An abrupt start still leaves cml_buf's input coupling (150 fF, 5 kOhm, about 1 ns) with an offset in proportion to the coil current, and at 56 mA the output needed about 5 ns at slow to come within 0.01 points of its settled duty. At 7 mA it is within 0.012 points at 3 ns at every corner, and the tank's swing is then within about 1% of its final value at each corner. The kick of 0.2 mA starts the tank from under 1% of its swing, and the read moved 2 ns later, about the time that the growth from 0.5 to 16% of the swing takes. The nominal duty_pct then reads 49.999, 50.003 and 50.012% at tt, slow and fast against 50.002, 50.011 and 50.001% with 7 mA, and the 20 samples span 49.724 to 50.391% against 49.725 to 50.393% at tt, 49.647 to 50.458% against 49.662 to 50.459% at slow and 49.692 to 50.401% against 49.707 to 50.395% at fast. The calls with 20 samples took 156, 116 and 146 CPU-seconds at tt, slow and fast against 103, 86 and 133 (``signoff sim signoff/pll.toml duty --corner CORNER``, extracted bank, machine shared, -j 1 at slow and fast). The step is 5 ps, and the deck uses KLU, which factors the matrix of the extracted bank about three times faster than the default solver.
 
 Every figure in the next table is on the extracted bank and the schematics of the other blocks. The nominal runs are ``signoff sim signoff/pll.toml duty --corner C --samples 0``, on commit 0fffdc4 for the earlier bench and on this branch before merge for the new one. The rows at 3.5 ps are the new deck before its step was raised (commit 7c312df). The settled figures are from the new start run for 20 ns at 3.5 ps by hand (ngspice on signoff's generated deck), read over five cycles from 18.2 ns, and from the earlier deck run for 40 ns and read from 38.2 ns.
 
