@@ -437,8 +437,8 @@ LOCK_SHIFTS = (-1.5e6, 1.5e6)
 LOCK_ERROR_PS = 15.0
 ACQUIRE = 3
 
-# the sequencer's wait for the bias and the DCO's start ahead of the band search, at the
-# register's reset value; a tank that starts more slowly delays the lock by the excess
+# The sequencer waits this long for the bias and the DCO's start before the band search, at the
+# register's reset value. A tank that starts more slowly delays the lock by the excess.
 BIAS_WAIT = budget.RESET[budget.ADDRESS["bias_wait"]] * budget.T_REF
 
 
