@@ -10,9 +10,9 @@ xrbp vb xp vss rhigh w=0.5u l=15.5u   ; 50 kohm, high-pass corner near 300 MHz
 xrbn vb xn vss rhigh w=0.5u l=15.5u
 
 * gate bias and reference taps, 10 ua from vdd
-* the follower gates sit at 0.54 vdd and the replica 0.05 vdd above them
-xrtop vdd vref vss rhigh w=0.5u l=15.5u
-xrmid vref vb vss rhigh w=0.5u l=1.6u   ; sets the threshold, 0.5 V differential
+* the follower gates sit at 0.54 vdd and the replica 0.03 vdd above them
+xrtop vdd vref vss rhigh w=0.5u l=16.05u
+xrmid vref vb vss rhigh w=0.5u l=1.05u   ; sets the threshold, 0.42 V differential
 xrbot vb vss vss rhigh w=0.5u l=20.2u
 xcvref vref vss cap_cmim w=10u l=10u
 xcvb vb vss cap_cmim w=10u l=10u
