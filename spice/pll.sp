@@ -10,9 +10,9 @@
 
 * bias
 xbias en tail_trim0 tail_trim1 start itail ibias_div ibias_c2c ibias_buf ibias_amp vbias vdd vss bias
-* start boost held off and the detector unit idle until the amplitude detector joins
-rstart_off start vss 1
-rload_amp ibias_amp vss 5k
+
+* amplitude detector, start boost until the tank swings
+xamp outp outn en ibias_amp start vdd vss amp_det
 
 * oscillator
 xtank outp outn itail
