@@ -295,6 +295,134 @@ between the same nodes at 7 mA, because its output buffer's input coupling keeps
 offset in proportion to the start current (document "Reference receiver, detector,
 bias and output buffer", section "Benches").
 
+Amplitude detector
+------------------
+
+While the bias block's start pin is high, 3.5 tail units add to itail, so that the tank
+starts with a margin that the reset trim alone does not give at slow. Held on, the boost
+would put the pair over its 1.5 V rating at fast. The amplitude detector
+(``spice/amp_det.sp``) holds start high from the time en rises until the differential peak
+amplitude of the tank passes 0.42 V, and then latches start low until en falls.
+
+Each tank node drives a 6.3 fF cap_cmim onto the gate of an NMOS source follower, biased
+at 0.54 vdd through 50 kΩ of rhigh. About 0.59 of the swing reaches the gates. A gate
+on the tank itself would see vdd + 0.9 V against the bulk at fast, and a PMOS rectifier
+on the tank, with its source at vdd, conducts about 4 nA per micrometre of width at the
+peak of the target amplitude (a DC sweep at tt). The two followers share one source
+node (sr) with a 4 µA sink and 20 fF, so sr rides on the peaks of the coupled swing. A
+replica of the same pair, at the same current and with the same capacitance, sits on a
+tap of the same resistor string 0.03 vdd higher and gives sref. At 2 µA each the followers are in weak inversion, where the rise
+of sr depends on the coupled swing over nU\ :sub:`T` and the threshold voltage cancels
+against the replica, so the threshold moves by 6 mV over the corners.
+
+A PMOS pair compares sr with sref and drives an NMOS gain stage and an inverter (hit).
+A NOR latch, cleared while en is low, sets on hit and drives start through an
+inverter. Every current is mirrored from ibias_amp, the bias block's 50 µA unit, through
+an NMOS diode, and the resistor string draws 10 µA from vdd.
+
+While en is low the bias block is off. Three switches then pull sr low, cmp low and
+out2 high. Without the first, the peak held on sr from the last run sets the latch as soon
+as en rises again. The other two make the floating comparator read as no hit while
+ibias_amp comes up, which takes about 0.5 µs after en rises.
+
+::
+
+   outp -||- xp -> follower --+
+   outn -||- xn -> follower --+-> sr ---+
+   vref ---------> 2 followers -> sref -+-> comparator -> gain stage -> hit -> latch -> start
+                                                                               ^
+   en, low clears -------------------------------------------------------------+
+
+===========  =========  ==================================================================
+Pin          Direction  Function
+===========  =========  ==================================================================
+outp, outn   in         tank nodes, AC-coupled, 2.6 fF of load each
+en           in         the bias block's enable, low clears the latch and sets start
+ibias        in         50 µA unit from the bias block (ibias_amp), sourced from vdd
+start        out        high until the amplitude passes the threshold, to the bias block
+vdd, vss     supply
+===========  =========  ==================================================================
+
+Threshold
+~~~~~~~~~
+
+The threshold lies below the settled amplitude at the reset trim on the logic's reset
+band (coarse 64) at every corner, and the release comes once the oscillation is well
+established. These amplitudes come from hand runs of the dco bench's tank deck
+(``bench.dco.tank_deck``, coarse 64, fine 128, schematic tank with the extracted bank) with
+the bias block's start tied low and the bench's start current, over 4 to 12 ns.
+
+==========================================  ========  ========  ========
+Differential peak amplitude (V)             tt        slow      fast
+==========================================  ========  ========  ========
+settled, reset trim, coarse 64              0.825     0.590     1.145
+detector threshold (cell bench)              0.416     0.422     0.421
+threshold as a share of settled              50%       72%       37%
+==========================================  ========  ========  ========
+
+Bench
+~~~~~
+
+``bench/amp_det.sp`` runs one transient of the cell with the bias block enabled from
+the operating point, because the bias block takes about 0.5 µs to settle. The tank nodes
+carry a 5 GHz sine about vdd, whose differential peak amplitude ramps from 0 to 1.2 V
+between 25 and 65 ns. The detector's en rises at 5 ns, falls at 75 ns with the swing
+still at 1.2 V, and rises again at 90 ns with no swing, and at 110 ns the swing steps
+from 0 to 1.0 V. threshold_v is the ramp's amplitude when start falls, which includes the
+detector's delay at 30 mV/ns. release_delay_ns is the time from the step to the fall of
+start. start_rearm_v is start with en low and the swing at 1.2 V, and
+start_idle_min_v the lowest start from 91 to 110 ns. supply_ua is the cell's current from
+vdd without the unit, input_cap_ff the load on each tank node from the quadrature part of
+its current at 1.2 V, and vdev_max_v the largest voltage across two terminals of a MOSFET
+of the cell, taken as the spread of the cell's nodes at each time step and, for the two
+followers, from their own gate voltages. No row reads the bench.
+
+Each column is one run of ``signoff sim signoff/pll.toml amp_det --corner CORNER`` on
+commit fc94460, schematic, without mismatch.
+
+=====================  ========  ========  ========
+Figure                 tt        slow      fast
+=====================  ========  ========  ========
+threshold_v            0.416     0.422     0.421
+release_delay_ns       1.03      1.22      0.89
+start_armed_min_v      1.20      1.14      1.26
+start_rearm_v          1.20      1.14      1.26
+start_idle_min_v       1.20      1.14      1.26
+supply_ua              31.1      32.8      32.1
+ibias_ua               50.8      58.7      45.6
+input_cap_ff           2.58      2.64      2.50
+vdev_max_v             1.33      1.27      1.39
+vcap_max_v             0.84      0.79      0.89
+=====================  ========  ========  ========
+
+Two hand runs of the bench's deck at tt and fast, with the bias block's en tied to the
+detector's en and stepped at 5 ns, the swing held at zero for 600 ns and then ramped
+as above, kept start high throughout the bias block's start-up, with sref at least
+30 mV above sr, and released at 0.416 and 0.421 V.
+
+Start of the tank with the boost
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same tank deck, with the bias block enabled and its start pin on the detector, the
+detector's en stepped from 0 to vdd at 50 ps and the coil preset to 0.5 mA in place of
+the bench's start current, was run by hand for 30 ns at each corner (coarse 64, fine 128).
+
+==============================================  ========  ========  ========
+Tank start with the detector                    tt        slow      fast
+==============================================  ========  ========  ========
+start falls (ns)                                2.81      3.56      2.41
+largest amplitude, boost on (V)                 1.112     0.873     1.346
+largest tank device voltage, whole run (V)      1.244     1.172     1.383
+amplitude, 25 to 30 ns (V)                      0.761     0.541     1.072
+==============================================  ========  ========  ========
+
+The tank grows from the preset to 0.75 V at tt within 2 ns, and the detector releases
+about 1.5 ns after the swing passes its threshold, so the boost is on for about 3 ns.
+The amplitude 25 to 30 ns after start lies 6 to 8% below
+the runs with start tied low, because switching the boost off moves the bias block's
+pgate by 11 mV at tt, and in a 150 ns run at tt the reference had not recovered by the
+end. itail is 0.397 mA at 28 ns against 0.429 mA with start tied low.
+
 Start drift
 -----------
 
