@@ -423,6 +423,29 @@ the runs with start tied low, because switching the boost off moves the bias blo
 pgate by 11 mV at tt, and in a 150 ns run at tt the reference had not recovered by the
 end. itail is 0.397 mA at 28 ns against 0.429 mA with start tied low.
 
+In the loop the detector shares en with the bias block, which comes up over about
+0.5 µs, so the tank starts on the boost while the reference is still low and the detector
+releases it early. Hand runs of ``spice/pll.sp`` for 500 ns (en stepped at 50 ps, codes
+held at coarse 64 and fine 128, reference input held low, coil preset to 0.5 mA,
+schematic) show this at both corners run.
+
+==============================================  ========  ========
+Loop netlist, en stepped at 50 ps               tt        slow
+==============================================  ========  ========
+start falls (ns)                                50.9      212.7
+amplitude before the fall (V)                   0.43      0.40
+least amplitude after the fall (V)              0.21      0.066
+amplitude at 480 ns (V)                         0.76      0.48
+==============================================  ========  ========
+
+At slow the tank came within 66 mV of stopping after the release and recovered only
+as the reference rose, so the boost gives no start-up margin while the bias block is
+still settling. A faster bias start-up, or an en for the detector that follows the bias
+block's settling, would keep the boost on until the tail current is at its reset level.
+Benches that hold en high from the operating point find the latch released (start low)
+at tt, slow and fast. ``.ic v(xamp.q)=0 v(xamp.qb)=vdd`` arms it, which in a hand run at tt
+gave the same release at 2.82 ns as a stepped en.
+
 Start drift
 -----------
 
