@@ -217,6 +217,50 @@ def flatten(text, top, prefix, ports):
     return found
 
 
+BIAS_ENABLE = 10e-9
+BIAS_STOP = 2.5e-6
+BIAS_SETTLED = 0.01
+
+
+def bias_settling(corner, workdir):
+    """Time from the bias block's enable until the supply current, nearly all of it the core's
+    tail, stays within 1% of its final value, with the core's drains at vdd and the boost off."""
+    vdd = corner.vdd
+    deck = f"""* bias block from its enable, into dco_core
+.include {corner.header}
+.include {corner.netlist}
+
+vdd vdd 0 {vdd}
+ven en 0 pwl(0 0 {BIAS_ENABLE:.4g} 0 {BIAS_ENABLE + 50e-12:.4g} {vdd})
+xbias en 0 0 0 tail_ref ibias_div ibias_c2c ibias_buf ibias_amp vbias vdd 0 bias
+xcore vdd vdd tail_ref vdd 0 dco_core
+rload_div ibias_div 0 2k
+rload_c2c ibias_c2c 0 4k
+rload_buf ibias_buf 0 2k
+rload_amp ibias_amp 0 5k
+.control
+set num_threads=1
+tran 100p {BIAS_STOP:.4g}
+write bias.raw i(vdd)
+.endc
+.end
+"""
+    workdir = Path(workdir) / "bias_settling"
+    spice.run(deck, workdir, "bias")
+    data = read_raw(workdir / "bias.raw")
+    t = np.real(data["time"])
+    current = -np.real(data["i(vdd)"])
+    final = current[-1]
+    if not final > 0:
+        raise BenchError("the bias block drew no current at the end of its run")
+    outside = np.flatnonzero(np.abs(current - final) > BIAS_SETTLED * final)
+    if len(outside) == 0 or t[outside[-1]] < BIAS_ENABLE:
+        raise BenchError("no settling of the tail current seen after the enable")
+    if t[outside[-1]] > 0.8 * BIAS_STOP:
+        raise BenchError("the tail current had not settled %.2f us after the enable" % (0.8 * BIAS_STOP * 1e6))
+    return t[outside[-1]] - BIAS_ENABLE
+
+
 def tank_mosfets(corner):
     text = Path(corner.netlist).read_text() + "\n" + (ROOT / "spice/tank.sp").read_text()
     ports = ["outp", "outn", "tail_ref"] + COARSE_PINS + FINE_PINS + ["vdd", "0"]

@@ -204,6 +204,9 @@ cload_div_count div_count 0 20f
 {code_lines(codes, vdd, external, True)}
 * kicks for the tank and for the divider's latches, which a noiseless run can hold at their midpoint
 {dco.start_lines("xpll.xtank")}.ic v(xpll.div2n)={0.8:.3f}
+* the amplitude detector's latch released, so the tank starts at the reset trim without the boost;
+* the dco bench starts it with the boost at every corner
+.ic v(xpll.xamp.q)={vdd:.3f} v(xpll.xamp.qb)=0
 {extra}
 .option method=trap klu
 .save {" ".join(WHOLE_SAVES)}

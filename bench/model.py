@@ -569,7 +569,9 @@ def main():
 
     fit = DcoFit(corner, workdir)
     tuning = fit.tuning
-    start = max(r.start for r in fit.runs)
+    tank_start = max(r.start for r in fit.runs)
+    bias_settle = dco.bias_settling(corner, workdir)
+    start = bias_settle + tank_start
     ledger.stage("tank transients")
     rp, q, f_peak = tank_ac(corner, workdir, fit.band, 128, F_TARGET)
     ledger.stage("tank ac")
@@ -665,10 +667,11 @@ def main():
               "never locks or leaves +-%.0f ps counts as the run's length"
               % (len(lock), LOCK_RUN_US, min(residuals, default=float("nan")), max(residuals, default=float("nan")),
                  LOCK_ERROR_PS))
-        print("# model lock: the fit's tanks start in %.2f ns at most from the kick, against BIAS_WAIT of %d cycles "
-              "(%.1f ns, the reset value in %s); lock_time_us adds %.3f us for the excess"
-              % (start * 1e9, budget.RESET[budget.ADDRESS["bias_wait"]], BIAS_WAIT * 1e9,
-                 budget.REGISTERS.relative_to(ROOT), max(0.0, start - BIAS_WAIT) * 1e6))
+        print("# model lock: the bias settles in %.1f ns from its enable and the fit's tanks start in %.2f ns at "
+              "most from the kick, %.1f ns in all, against BIAS_WAIT of %d cycles (%.1f ns, the reset value in %s); "
+              "lock_time_us adds %.3f us for the excess"
+              % (bias_settle * 1e9, tank_start * 1e9, start * 1e9, budget.RESET[budget.ADDRESS["bias_wait"]],
+                 BIAS_WAIT * 1e9, budget.REGISTERS.relative_to(ROOT), max(0.0, start - BIAS_WAIT) * 1e6))
 
     print("inv_f2_base = %.6e" % tuning.base)
     print("inv_f2_coarse = %.6e" % tuning.coarse)
@@ -695,6 +698,8 @@ def main():
     else:
         print("# model loop: no -3 dB point in the sweep (%s), so bandwidth_mhz is not printed" % tracking.bandwidth_error)
     print("jitter_ps = %.4f" % (tracking.jitter * 1e12))
+    print("bias_settle_ns = %.1f" % (bias_settle * 1e9))
+    print("tank_start_ns = %.3f" % (tank_start * 1e9))
     print("start_ns = %.3f" % (start * 1e9))
     if lock is not None:
         print("lock_time_us = %.4f" % lock_time(worst, start))
