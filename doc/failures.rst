@@ -19,7 +19,7 @@ Fine unit length offset
    The kit model applies a length offset to rfmode=1 devices with fewer than three fingers, which would break the match between units. The LSB unit has 4 fingers and no unit has fewer.
 
 Tank preset by initial condition
-   ``.ic`` cannot preset this tank. Without ``uic`` the coil shorts the outputs in the operating point, and a preset on the AC-coupled gates latched the pair. The operating point is now taken with 56 mA through the coil's inner nodes, removed at the start, so the tank starts near its final amplitude.
+   ``.ic`` cannot preset this tank. Without ``uic`` the coil shorts the outputs in the operating point, and a preset on the AC-coupled gates latched the pair. The operating point was then taken with 56 mA through the coil's inner nodes, removed at the start, so that the tank started near its final amplitude. It is now taken with 0.2 mA in the same source, a kick of under 1% of the final amplitude (next entries).
 
 Start drift after a code step
    In the whole loop the DCO drifted down by about 2 MHz over its first 300 ns, with its amplitude rising from 1.03 to 1.09 V. The loop's logic holds the codes at 0 in the operating point and sets them just after start, and that step couples charge from the fine control lines and the coarse switch gates into fbias, cbias and the coarse switch nodes. fbias carries about 10 pF of varactor gate nodes and was fed from a 91 kΩ string (21 kΩ Thevenin), so it settled with a time constant near 200 ns, and cbias and the switch nodes (100 kΩ each) followed it. The bias block, the divider chain and the next stages were not involved. A 0.36 mA string alone, in a 200 ns run with the stand-in bias, still drifted 760 kHz after 60 ns through the slow return of the coarse switch nodes. The string now carries 0.5 mA and each switch node's resistor is about 4 ns over its capacitance. The drift bench at tt (schematic) now drifts 17.6 kHz (0.15 fine LSB) after 60 ns, against 1148 kHz (9.6 LSB, still falling at 400 ns) with the earlier bias.
@@ -32,6 +32,37 @@ Singular matrix at slow and cold
 
 Coil temperature coefficient on the whole resistance
    The coil applied TopMetal2's DC coefficient of 3800 ppm/K to its whole 5 GHz series resistance, while the skin effect's share (0.24 of it at 27 °C) goes only as the square root of the resistivity. It lay 4.6% above the full skin-effect working of the striped coil at 105 °C and 5.8% below it at -40 °C. Each half is now a DC resistor with TC1 and a skin resistor with the square root's second-order coefficients, with the same total at 27 °C. The model still lies 1.5% above the full working at 105 °C and 2.1% below it at -40 °C, because the metal is only 2.0 to 2.7 skin depths thick. The phase noise moved by -0.4 dB at slow and -2.8 dB at fast (document "DCO tank", section "Coil skin effect against temperature").
+
+
+Start-up ratio under 2
+   An AC run of the core at the reset trim against the rest of the tank gave a start-up ratio of 1.87, 1.63 and 2.20 at tt, slow and fast on the bands for 4.9 GHz, under the 2 that an LC oscillator is held to. The trim's two bits add at most 18% and could not reach it. The bias block now has a start boost of 5 tail units over the reset's 7.75, on while the amplitude detector's ``start`` is high, and the startup bench gives 2.57, 2.22 and 3.04 (schematics with the extracted bank). The boost sizes tried at slow were 3.5, 4.5, 5, 5.5 and 6 units (2.06, 2.16, 2.22, 2.26 and 2.32). A larger boost leaves the core's tail mirror less than 25 mV above its saturation voltage at slow.
+
+Start boost switch
+   With the 5-unit boost at slow a single-finger pmos switch of L 0.13 µm dropped 0.16 V at 16 µm, 0.17 V at 20 µm and 0.20 V at 30 µm, and at 30 µm its drop put the boost's source out of saturation (Vsd 0.256 V against 0.280 V). The switch's source sits 0.26 V below its well, so its threshold is 0.68 V and its overdrive small. It now has eight fingers of 5 µm, which drop 0.07 V.
+
+Boost switched off kicked the bias
+   Opening the boost's switch at release coupled into pgate, which moved up by 10 mV and recovered over more than 500 ns, so itail was 10% low 10 ns after the release and 3% low after 180 ns (hand run at tt, bias block into a copy of the core's mirror). The start runs of the dco bench settled 8% low in amplitude. The boost is now steered into a diode near itail's level when released, so its source keeps its current and itail is within 0.3% of its final value 10 ns after the release.
+
+Start band below 4.9 GHz at slow
+   The product was to start on coarse 32, which the schematic bank puts above 4.9 GHz at every corner. On the extracted bank it resonates at 4.860 GHz at slow (startup bench), and the highest code at or above 4.9 GHz there is 26. The sequencer now starts on coarse 16, at 5.21, 4.98 and 5.45 GHz at tt, slow and fast.
+
+Bias slower than BIAS_WAIT
+   With the bias block off in RESET, its own start falls inside BIAS_WAIT. From its enable the tail current takes 0.82, 0.93 and 0.65 µs at tt, slow and fast to come within 1% of its final value, because the constant-gm core's 50 µA branch slews the output mirrors' gates, about 2600 µm² at L 2 µm, and its loop settles slowly near the operating point. BIAS_WAIT was 0.5 µs. With a start-up device of 4 µm instead of 1 µm the current passed its final value within 10 ns at tt and fast, but stood 24% above it at fast 100 ns after the enable, and slow still took 0.64 µs. With 10 µm it overshot by 27% at tt and 51% at fast, which the pair cannot take with the boost on. ``bias_wait`` now resets to 156 cycles (1.0 µs), which adds 0.5 µs to the lock from reset. The amplitude detector shares the bias's enable, so in a whole-netlist run at slow it released the boost at 212 ns with the bias near 60%, and the tank fell to 66 mV before it grew with the bias (0.48 V at 480 ns). The tank starts within BIAS_WAIT at every corner, but a faster bias start would release the boost on a settled bias. Not fixed.
+
+Kick too large at slow
+   0.4 mA in the coil left 7 to 9 mV on the tank at slow, 1.1 to 1.6% of the settled amplitude (1.6% on coarse 127 at 0.43 V). The kick is now 0.2 mA (0.37 to 0.81% at every corner), and the dco bench stops on any run whose kick exceeds 1%.
+
+Slow start on the lowest band
+   From the kick, coarse 127 at slow needs 9.6 ns to reach 90% of its amplitude, and the window from 4 to 12 ns read 3300 ppm low. Every tank run now measures from 12 to 20 ns, and the dco bench went from 124 to 224 to 270 CPU-seconds a corner.
+
+Amplitude detector held its last peak
+   With en low the bias is off, so the detector's rectifier node kept its last peak and the latch set as soon as en rose again. A switch now clears the node while en is low.
+
+Amplitude detector too slow to release
+   The comparator's gain stage slewed at 0.35 V/ns through its Miller capacitance, so the release came 4.1 ns after the start and the fast tank reached 1.492 V across the pair during the boost. A smaller pair on a 12 µA tail, a smaller gain device and 20 fF hold capacitors bring the delay to about 1 ns and the largest tank voltage to 1.38 V (hand runs).
+
+Amplitude detector's threshold against the wrong amplitude
+   The threshold was first set against the dco bench's settled amplitude at slow, 0.718 V on the band for 5 GHz, while the start band and the lower bands give less (0.590 V on coarse 64), so a 0.5 V threshold was 85% of it. It is now 0.42 V. A weak pull-up on the comparator's second stage also moved the trip point by 0.8 to 1.9 µA by corner and was replaced by switches that act only while en is low. Unequal pull-ups in the latch, tried so that the operating point would come up armed, left tt at the metastable midpoint and were removed.
 
 Bank layout
 -----------
@@ -268,6 +299,9 @@ Setup missed at slow
 
 Loop logic
 ----------
+
+Calibration case on one trajectory
+   With the DCO started on coarse 32 with the bias off in RESET, the logic bench's case calibration_cannot_converge (target -100/128, blocks of 2^6 updates, 30 µs at tt) read a Kp mantissa of 239 with the limit flag clear. The gain reached its ceiling of 255 by 22 µs and held it to 28 µs, and one block of 64 updates then read a correlation below the target and stepped the gain down by a sixteenth. On the earlier logic the same case held 255 from 25 to 35 µs, and on the start band 16 it passes. A block that short can read a correlation below any that the loop settles at, so the case holds on some trajectories only. It stays as it is.
 
 Calibration reset values that did not calibrate
    The calibration's reset values (lag 8 alone, a target of 5/128, blocks of 2^8 and a start of 34 at exponent -2) were found in the phase-domain environment at its default decision noise of 100 fs. The model bench measures 353 to 850 fs, and with that noise the Python loop calibrated those values to 0.63 to 0.95 MHz, below the bandwidth row's 1.4 MHz. The model bench met the row only on settings that no register held at reset. The model's settings (lags 6 and 2, a target of -7/128, blocks of 2^14) are now the reset values, the tracking gains moved to 40 at exponent 0 and Ki at -6 so that four times the nominal fits the 8-bit mantissa, the model bench reads all of them from ``pll_regs``, and the logic bench's calibration cases run at the model bench's fitted noise.
@@ -561,6 +595,12 @@ KLU with d_cosim
 
 Model bench
 -----------
+
+Model bench blind to an inverted output buffer
+   Since its runs were shortened to 5.6 ns, the model bench's detector search reads the SR latch's q, not ``early``. A slip after q, such as the planted fault bbpd_early_inverted, leaves the model's sign at +1 (decision noise bench at tt on that patch: +1 and 0.3668 ps). The row bbpd_decision_sign catches that slip, and the model's jitter budget now has a fault ahead of q (swapped StrongARM inputs) through decision_noise_jitter.
+
+Limited reach of the detector search
+   The search stops with an error if a pin path's delay changes by more than about 0.35 ns, or if the flip point moves more than 8 ps from the pin skew. Slips that slow an edge in refrx (a pull-down or pull-up at L 1.3 µm) or load its output with 2 pF therefore either stop the bench or leave the jitter met (0.43 ps for 1.23 ps of decision noise), and none of them served as the circuit fault on a row of the model.
 
 Stage noise runs without an AC source
    The first model bench run stopped at its first stage noise run, because ngspice's ``noise`` needs an AC value on its input source and aborted without it. The source that holds each stage's input now carries ``ac 1``.
