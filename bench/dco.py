@@ -85,6 +85,14 @@ class BenchError(RuntimeError):
     pass
 
 
+def start_band(path=ROOT / "rtl" / "pll_sequencer.sv"):
+    """The coarse code that the sequencer starts the DCO on."""
+    found = re.search(r"START_COARSE\s*=\s*7'd(\d+)\s*;", Path(path).read_text())
+    if not found:
+        raise BenchError("no START_COARSE in %s" % path)
+    return int(found.group(1))
+
+
 def code_levels(coarse, fine):
     """Pin name to logic level for a coarse code and a fine code."""
     if not 0 <= coarse <= COARSE_MAX or not 0 <= fine <= FINE_MAX:
@@ -541,10 +549,11 @@ def main():
         check = TankRun(corner, workdir, band, FINE_MID + 1)
         runs.append(check)
 
-        # the start on the bands for 4.9 and 5.1 GHz, with the start pin as in the product
-        starts = [TankRun(corner, workdir, model.band(target), FINE_MID, name="start_%s" % label,
-                          tail=start_block(corner.vdd))
-                  for target, label in ((BAND_LOW, "4p9"), (BAND_HIGH, "5p1"))]
+        # the start on the bands for 4.9 and 5.1 GHz and on the band the product starts on,
+        # with the start pin as in the product
+        codes = [(model.band(BAND_LOW), "4p9"), (model.band(BAND_HIGH), "5p1"), (start_band(), "band")]
+        starts = [TankRun(corner, workdir, code, FINE_MID, name="start_%s" % label, tail=start_block(corner.vdd))
+                  for code, label in codes]
     except (spice.SimulationError, BenchError, RawFileError) as error:
         print("dco bench failed: %s" % error, file=sys.stderr)
         return 1
@@ -567,9 +576,10 @@ def main():
               "kick %.2f mV, start %.2f ns, largest device voltage over the start %.3f V (%s), cpu %.1f s"
               % (r.coarse, r.fine, r.frequency / 1e9, r.amplitude, r.vdev, r.vdev_device, r.kick * 1e3,
                  r.start * 1e9, r.vdev_start, r.vdev_start_device, r.cpu))
-    print("# start runs on the bands for 4.9 and 5.1 GHz (coarse %d and %d, fine %d) with the %s; "
-          "start to %.0f%% of the settled amplitude"
-          % (starts[0].coarse, starts[1].coarse, FINE_MID, START_BLOCK.splitlines()[0][2:], 100 * START_SHARE))
+    print("# start runs on the bands for 4.9 and 5.1 GHz and on the start band (coarse %d, %d and %d, fine %d) "
+          "with the %s; start to %.0f%% of the settled amplitude"
+          % (starts[0].coarse, starts[1].coarse, starts[2].coarse, FINE_MID, START_BLOCK.splitlines()[0][2:],
+             100 * START_SHARE))
     print("# bank capacitance at %.3f V and %.4f GHz, cpu %.1f s" % (middle.amplitude, middle.frequency / 1e9, bank.cpu))
     print("# coarse bits add %s fF" % ", ".join("%.3f" % (c * 1e15) for c in bank.coarse))
     print("# fine units remove %s aF" % ", ".join("%s %.2f" % (p, bank.fine[p] * 1e18) for p in FINE_PINS))
@@ -584,6 +594,7 @@ def main():
     print("amplitude_v = %.4f" % check.amplitude)
     print("start_4p9_ns = %.3f" % (starts[0].start * 1e9))
     print("start_5p1_ns = %.3f" % (starts[1].start * 1e9))
+    print("start_band_ns = %.3f" % (starts[2].start * 1e9))
     print("start_ns = %.3f" % (max(r.start for r in starts) * 1e9))
     print("kick_pct = %.3f" % (100 * kick))
     print("vdev_start_v = %.4f" % worst_start.vdev_start)

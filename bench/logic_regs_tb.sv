@@ -34,7 +34,7 @@ module logic_regs_tb;
       8: return 8'd128;  9: return 8'h05;   10: return 8'd128; 11: return 8'h0C;
       12: return 8'd128; 13: return 8'h05;  14: return 8'd64;  15: return 8'h01;
       16: return 8'd40;   17: return 8'h00;  18: return 8'd40;   19: return 8'h0A;
-      20: return 8'd156;  21: return 8'd104; 22: return 8'h80;  23: return 8'h06;
+      20: return 8'd78;   21: return 8'd104; 22: return 8'h80;  23: return 8'h06;
       24: return 8'd10;  25: return 8'd99;  26: return 8'd55;  27: return 8'd8;
       28: return 8'd12;  29: return 8'd24;  30: return 8'd128; 31: return 8'h26;
       32: return 8'hF9;  33: return 8'd14;  34: return 8'd4;   35: return 8'd255;

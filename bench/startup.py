@@ -1,5 +1,4 @@
 import math
-import re
 import resource
 import sys
 from pathlib import Path
@@ -13,7 +12,6 @@ from bench import dco
 ROOT = Path(__file__).resolve().parents[1]
 
 TARGET = 4.9e9
-SEQUENCER = ROOT / "rtl" / "pll_sequencer.sv"
 FINE = dco.FINE_MID
 
 # 10 MHz steps that reach past the top and bottom bands at every corner
@@ -26,12 +24,6 @@ class BenchError(RuntimeError):
     pass
 
 
-def start_band(path=SEQUENCER):
-    """The coarse code that the sequencer starts the DCO on."""
-    found = re.search(r"START_COARSE\s*=\s*7'd(\d+)\s*;", Path(path).read_text())
-    if not found:
-        raise BenchError("no START_COARSE in %s" % path)
-    return int(found.group(1))
 
 
 def startup_ratio(g_core, g_loss):
@@ -265,7 +257,7 @@ def main():
         reset_ratio = startup_ratio(reset_g_core, reset_g_loss)
 
         freq = core.freq
-        y_start_band = rest.admittance(start_band(), freq)
+        y_start_band = rest.admittance(dco.start_band(), freq)
         start_freq = resonance(freq, np.imag(core.start + y_start_band))
         start_ratio = startup_ratio(at(freq, core.start, start_freq).real, at(freq, y_start_band, start_freq).real)
     except (spice.SimulationError, BenchError, RawFileError) as error:
@@ -289,7 +281,7 @@ def main():
     print("g_core_ms = %.4f" % (g_core * 1e3))
     print("g_loss_ms = %.4f" % (g_loss * 1e3))
     print("c_core_ff = %.2f" % (c_core * 1e15))
-    print("start_band = %d" % start_band())
+    print("start_band = %d" % dco.start_band())
     print("start_band_ratio = %.4f" % start_ratio)
     print("start_band_ghz = %.5f" % (start_freq / 1e9))
     print("reset_ratio = %.4f" % reset_ratio)

@@ -106,7 +106,7 @@ Operation
 
 The bias block and the DCO are off while ``rst_n`` is low. After its release, the sequencer enables
 the bias block with the DCO on coarse 16, where it starts with a boost of its tail current that
-the amplitude detector removes, and waits 1.0 µs for the bias to settle. It then
+the amplitude detector removes, and waits 0.5 µs. It then
 counts the DCO at coarse 0 and 127, computes the band for 5.0 GHz, counts it on a double
 window and presets the fine code (about 3 µs). It then restarts the divider, runs the
 pull-in and acquire gears, shifts to the tracking gear and calibrates the tracking gain.

@@ -43,7 +43,7 @@ TRACK          4      tracking gear and calibration; ACQUIRE on loss of lock; BA
 FAIL           5      codes held; left only through reset or ``enable`` low
 =============  =====  ===========================================================================
 
-``enable`` low returns every state to RESET. The bias block and the DCO are off while reset is held and in RESET, so a part held in reset or without a reference draws no tail current. ``bias_en`` comes from a flip-flop that is set on entering BIAS_WAIT and cleared only by reset or ``enable`` low, because a fall re-arms the DCO's start boost. On entering BIAS_WAIT the codes are coarse 16 at fine 128, a band at or above 4.9 GHz at every corner, where the DCO's start-up ratio holds (document "DCO tank", section "Start-up"). The bias block takes 0.65 to 0.93 µs from its enable to bring the tail current within 1% of its final value (model bench), so ``bias_wait`` resets to 156 cycles (1.0 µs), and the band search's first window sees a settled DCO.
+``enable`` low returns every state to RESET. The bias block and the DCO are off while reset is held and in RESET, so a part held in reset or without a reference draws no tail current. ``bias_en`` comes from a flip-flop that is set on entering BIAS_WAIT and cleared only by reset or ``enable`` low, because a fall re-arms the DCO's start boost. On entering BIAS_WAIT the codes are coarse 16 at fine 128, a band at or above 4.9 GHz at every corner, where the DCO's start-up ratio holds (document "DCO tank", section "Start-up"). The bias block takes 0.65 to 0.93 µs from its enable to bring the tail current within 1% of its final value (hand runs of the model bench's bias run), longer than the 0.5 µs of ``bias_wait`` at its reset value, so the band search's first window starts on a bias still settling. The model bench adds the excess to the lock time.
 
 Outside ACQUIRE and TRACK, and for the first 8 cycles of every entry to ACQUIRE from BIAS_WAIT, BAND_SEARCH or a re-search, the loop core is held on restart: its integrator, code and coarse code follow the sequencer's presets, its ΣΔ is cleared and its gear is back at the start.
 
@@ -338,7 +338,7 @@ Address  Name                 Reset    Function
 0x11     kp_trk_e             0        tracking Kp exponent (0.156 LSB)
 0x12     ki_trk_m             40       tracking Ki mantissa when ki_follow is clear
 0x13     ki_trk_e             -6       tracking Ki exponent
-0x14     bias_wait            156      BIAS_WAIT length, cycles (1.0 µs)
+0x14     bias_wait            78       BIAS_WAIT length, cycles (0.5 µs)
 0x15     window               104      count window of the search and the lock detector, cycles
                                        (0.666 µs, 3.0 MHz a count)
 0x16     target_low           0x80     target count for one window at 5.0 GHz (1664)

@@ -153,7 +153,7 @@ Four seeds first run 1 800 000 cycles (11.5 ms) with the calibration active, sta
 
 ``lock_time_us`` comes from the logic's phase-domain environment (``model/pll_env.sv``, ``model/pll_phase_tb.sv``, top ``pll_phase_tb``) with the product's RTL, compiled by Icarus Verilog and run by vvp one run at a time. Each run starts from reset with the product's register defaults and the fitted tuning, detector, divider and noise figures of this corner as plusargs, and lasts 14 µs. The starting phase of the reference steps across a reference period in 16 steps, and the DCO's tuning is moved by -1.5 MHz and +1.5 MHz, so that the band search ends on both sides of 5.000 GHz. The figure is the worst run's time from reset release to the lock flag. A run whose phase error leaves ±15 ps after the flag, or that never locks, counts as 14 µs. The environment's detector takes ``pd_offset_ps`` as minus the flip point, so that its decision flips at the measured skew, and it has no input for the detector's sign.
 
-The environment's DCO runs at its full amplitude from the start, while the product's tank starts from noise once the sequencer enables the bias in BIAS_WAIT. ``start_ns`` is the sum of two parts. ``bias_settle_ns`` is the time from the bias block's enable until the supply current of the bias block and dco_core (drains at vdd, boost off) stays within 1% of its final value, from a 2.5 µs transient at the corner (``bench.dco.bias_settling``). ``tank_start_ns`` is the longest start of the fit's four tank transients, from the dco bench's kick to 90% of the settled amplitude with the start boost off (document "DCO tank", section Start-up). BIAS_WAIT lasts ``bias_wait`` reference cycles, read as the register's reset value (156 cycles, 998.4 ns) from the RTL's ``reset_value`` function like the calibration's settings, and ``lock_time_us`` adds whatever the start takes beyond it. The bias takes 0.82, 0.93 and 0.65 µs at tt, slow and fast (hand runs of the function on the cell netlists of the startup bench, schematic), so the start fits BIAS_WAIT at every corner and nothing is added.
+The environment's DCO runs at its full amplitude from the start, while the product's tank starts from noise once the sequencer enables the bias in BIAS_WAIT. ``start_ns`` is the sum of two parts. ``bias_settle_ns`` is the time from the bias block's enable until the supply current of the bias block and dco_core (drains at vdd, boost off) stays within 1% of its final value, from a 2.5 µs transient at the corner (``bench.dco.bias_settling``). ``tank_start_ns`` is the longest start of the fit's four tank transients, from the dco bench's kick to 90% of the settled amplitude with the start boost off (document "DCO tank", section Start-up). BIAS_WAIT lasts ``bias_wait`` reference cycles, read as the register's reset value (78 cycles, 499.2 ns) from the RTL's ``reset_value`` function like the calibration's settings, and ``lock_time_us`` adds whatever the start takes beyond it. The bias takes 0.82, 0.93 and 0.65 µs at tt, slow and fast (hand runs of the function on the cell netlists of the startup bench, schematic), so the start is longer than BIAS_WAIT at every corner and ``lock_time_us`` adds the excess (0.27 µs at tt in a model bench run at tt on this branch, lock_time 7.33 µs with BIAS_WAIT of 1.0 µs before it went back to 0.5 µs).
 
 The fit's tanks started from the 56 mA preset and were measured from 4 ns until the kick start moved their window to 12 ns. One run of ``signoff sim signoff/pll.toml model --corner CORNER`` at each corner on this branch before merge (model, schematics and the extracted bank, machine shared) gave the figures below against the CI run of commit f27b366 in brackets. Every lock run locked and stayed within ±2.6 ps of zero at every corner, so no run of the sweep turned into a false lock. The lock sweep moves with the fit's seventh digit (Numerical noise of the loops), and the worst run moved by +0.61 µs at tt and by -0.20 and -0.41 µs at slow and fast.
 

@@ -85,7 +85,7 @@ module pll_regs (
       17:      return 8'h00;
       18:      return 8'd40;
       19:      return 8'h0A;
-      20:      return 8'd156;
+      20:      return 8'd78;
       21:      return 8'd104;
       22:      return 8'h80;
       23:      return 8'h06;
