@@ -29,6 +29,8 @@ ref_in 156.25 MHz ─► refrx ─ ref ─┬───────────�
 
 Every figure below is from one whole CI run (`bash .ci/run` on a fresh clone of commit f27b366 with HOME empty and CI=true: `signoff run signoff/bank.toml` and `signoff run signoff/pll.toml`), unless the row names another run. The bank is drawn, and every bench that holds it simulates its extraction (Magic's capacitance, fingers joined, doc/dco.rst); every other block is its schematic. Limits are the specification's. Model rows come from the model bench, whose block runs are made at the same corner in the same run, the flow rows from the logic routed by the stock OpenROAD flow, and every other row is transistors. Misses and open items stand in `signoff/pending`, and the datasheet (doc/datasheet.rst) holds the same figures with the pins, registers and operating conditions.
 
+The DCO's start-up work that followed that run (the start boost and its amplitude detector, the start band coarse 16, the bias off in RESET, the start from a small kick in every DCO bench, the rows startup_ratio and decision_noise_jitter and the fault bbpd_input_swapped) has had no whole CI run yet. Its figures come from benches run by hand, one corner at a time, and stand in doc/dco.rst, doc/model.rst and doc/design_review.rst. In those runs device_voltage is missed at fast through the start on the start band (1.632 V, schematics with the extracted bank), which the open list holds, and the table below does not show that start.
+
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
 | DCO lowest frequency (tuning_low) | at most 4.9 GHz | 4.561 | 4.307 | 4.831 | dco, extracted bank |
