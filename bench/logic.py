@@ -402,6 +402,20 @@ def main():
     bench.loop("preset_far_below_short_gear", ["+mode=preset", "+preset_band_offset=30", "+reg_acq_step=0",
                                                "+run_us=8"], short_gear_check)
 
+    # the same 38 bands low, where the slip's runs (about 12 decisions) end the acquire gear on its
+    # first alternation, and with a count window twice as long (window, target and fine_per_count
+    # written at reset), so that the tracking gear's four clean windows come about 1.7 us before the
+    # first count; lock must wait for the count, which sends the loop back to the search
+    def short_runs_check(found):
+        ok = (found["search_again"] == 1 and found["searches"] == 1 and found["research_us"] > 0
+              and found["lock_losses"] == 0
+              and (found["lock_time_us"] < 0 or found["lock_time_us"] > found["research_us"]))
+        return ok, "first lock %.2f us, search again at %.2f us, %d losses" % (
+            found["lock_time_us"], found["research_us"], found["lock_losses"])
+    bench.loop("preset_far_below_short_runs", ["+mode=preset", "+preset_band_offset=38", "+reg_acq_step=0",
+                                               "+reg_window=208", "+reg_target_low=0", "+reg_target_high=13",
+                                               "+reg_fine_per_count=50", "+run_us=8"], short_runs_check)
+
     # a residual forced on the first hand-over, at the decision noise of the model's slow fit, where a
     # drifting phase can still give short runs
     noise = ["+pd_sigma_ps=0.85", "+dco_jitter_fs=5.0", "+ref_jitter_fs=400"]

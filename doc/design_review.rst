@@ -257,7 +257,7 @@ The lock detector was changed from the plan's four clean windows to three, and t
      - Run-length lock cannot tell frequency. A coarse preset 30 bands low (about 200 MHz off) locked at 3.04 µs with runs of 11 to 12 decisions and never lost lock. Runs stay under lock_run up to about 100 MHz off. This is the plan's detector, not the change.
      - medium
      - Lock is qualified by the last full 104-cycle count within ±4 counts (about ±12 MHz), and a count outside that band while locked loses lock.
-     - Logic bench cases preset_far_below and preset_far_below_short_gear, and the planted fault lock_ignores_count.
+     - Logic bench cases preset_far_below, preset_far_below_short_gear and preset_far_below_short_runs, and the planted fault lock_ignores_count (caught by preset_far_below_short_runs).
 
 Review of the built design
 --------------------------
@@ -322,7 +322,7 @@ The same reading found the logic's faults below (S1 to S5 and S9), and a second 
      - The lock flag came up on a DCO 100 MHz off, and with three windows on a drifting hand-over.
      - high
      - Four clean windows and the last full 104-cycle count within ±4 counts of the target, and a bounded hand-over residual.
-     - Logic bench cases preset_far_below, preset_far_below_short_gear, handover_high and handover_low at 0.15 and 0.30 LSB, handover_far, and the planted fault lock_ignores_count.
+     - Logic bench cases preset_far_below, preset_far_below_short_gear, preset_far_below_short_runs, handover_high and handover_low at 0.15 and 0.30 LSB, handover_far, and the planted fault lock_ignores_count.
    * - S4
      - A DCO more than about two bands beyond the fine range stayed in ACQUIRE without a status bit, and one more than 9.8 MHz off stayed in TRACK.
      - high

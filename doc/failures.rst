@@ -315,6 +315,9 @@ Calibration settings run as written
 Lock flagged on a slipping DCO
    The run-length lock detector flagged lock on a DCO about 100 MHz from its target. A preset 30 bands low locked at 3.04 µs with runs of 11 to 12 decisions and never lost lock, because a phase that slips a cycle every few reference cycles also gives short runs. Lock now also needs the last full count of the frequency counter within ±4 counts of the target, a count outside that band loses lock, and two counts in a row more than two bands off return the sequencer to BAND_SEARCH with ``search_again``.
 
+Fault no longer caught after the start band
+   With the DCO started on coarse 16, the whole CI run of commit d5c97e5 failed on the planted fault lock_ignores_count: no case of the logic bench failed with the count dropped from the lock condition. The fault had been caught by preset_far_below_short_gear alone, whose short gear reached tracking on an alternation at 2.01 µs, 0.4 µs before the first count. From the start band the preset's runs came out one decision longer, 12 to 13 against ``settle_run`` 12, the gear stayed in acquire until the count, and the race went the other way. A new case, preset_far_below_short_runs (38 bands low, a count window twice as long), gives the tracking gear 1.7 µs before the first count; the faulted logic fails it, flagging lock at 2.01 µs and never searching again (logic bench by hand, both with and without the fault).
+
 Lock flagged on a drifting hand-over
    With three lock windows and the earlier tracking gains (Kp 34 at exponent -2), a hand-over forced with a residual of 0.15 to 0.2 LSB flagged lock while the phase still drifted and then broke ±15 ps after the flag in 5 of 36 runs of the phase-domain environment. Lock now takes four windows, and the tracking gains of 40 at exponent 0 take a residual below their Kp of 0.156 LSB without a drift. Residuals of up to ±1.0 LSB forced at the slow fit's noise locked without a loss.
 

@@ -293,20 +293,22 @@ Logic bench cases
 ====================================  ==========================================================  =================================
 Case                                  Setting                                                     Result (model)
 ====================================  ==========================================================  =================================
-loss_and_relock                       reference phase step of 1 ns at 12 µs                       1 loss, relock 4.10 µs, no search
-preset_far_below                      preset 30 bands low (200 MHz)                               search again at 2.42 µs, lock 9.56 µs
+loss_and_relock                       reference phase step of 1 ns at 12 µs                       1 loss, relock 4.51 µs, no search
+preset_far_below                      preset 30 bands low (200 MHz)                               search again at 2.42 µs, lock 9.15 µs
 preset_far_below_short_gear           as above, ``acq_step`` 0 (tracking at the first             search again at 2.42 µs, no lock
                                       alternation)
+preset_far_below_short_runs           preset 38 bands low, ``acq_step`` 0, ``window`` 208,       search again at 3.75 µs, no lock
+                                      ``target_count`` 3328, ``fine_per_count`` 50
 handover_high_0.15 to _low_0.30       residual of ±0.15 and ±0.3 LSB forced at the hand-over,     lock 0.65 to 0.70 µs after the
                                       0.85 ps of decision noise, 5 fs of DCO jitter               hand-over, no loss
-handover_far                          residual of 100 LSB (12.1 MHz) forced at the hand-over      lock 14.24 µs
-dco_step_far                          DCO moved 5 bands (about 33 MHz) down at 12 µs              search again at 14.66 µs, relock
-                                                                                                  7.76 µs after the loss
+handover_far                          residual of 100 LSB (12.1 MHz) forced at the hand-over      lock 14.68 µs
+dco_step_far                          DCO moved 5 bands (about 33 MHz) down at 12 µs              search again at 14.19 µs, relock
+                                                                                                  8.39 µs after the loss
 rewrite_while_locked                  ``window`` 208 and ``target_count`` 3328 written byte by    no loss
                                       byte at 10 µs
 ====================================  ==========================================================  =================================
 
-The results are from one run of the logic bench (``SIGNOFF_DIR=<folder> python3 -m bench.logic``) on this revision. The preset 30 bands low slips in runs of 11 to 12 decisions, which the run-length test alone takes for lock. With the product's gears the count sends it back to the search before the acquire ramp ends. With the short gear the tracking gear reaches its four windows first, and only the count keeps ``lock`` low. ``tests/faults/lock_ignores_count.patch`` drops the count from the lock condition, and the bench then fails that case.
+The results are from one run of the logic bench (``SIGNOFF_DIR=<folder> python3 -m bench.logic``) by hand on the revision that added preset_far_below_short_runs. The preset 30 bands low slips in runs of 12 to 13 decisions, which the run-length test alone takes for lock. With the product's gears the count sends it back to the search before the acquire ramp ends. ``tests/faults/lock_ignores_count.patch`` drops the count from the lock condition. Until the start band moved to coarse 16 the short gear's runs were 11 to 12 decisions, within ``settle_run`` (12), so its tracking gear reached its four windows at 2.01 µs, before the count at 2.42 µs, and the fault failed preset_far_below_short_gear. On the start band the runs are one decision longer, the gear never ends on an alternation before the count, and the fault passed every case (CI run of commit d5c97e5). preset_far_below_short_runs guards the count on its own: 38 bands low the runs are shorter than ``settle_run``, and with a count window twice as long the tracking gear's four clean windows come 1.7 µs before the first count. With the fault the loop flags lock at 2.01 µs, loses it four times by 8 µs and never searches again, and the bench fails that case (run by hand).
 
 Registers
 ---------
@@ -586,6 +588,8 @@ loss_and_relock                  1 ns reference step at 12 µs: loss, relock wit
                                  without a new search                                      search
 preset_far_below,                preset 30 bands low: back to BAND_SEARCH, then lock;      search again at 2.42 µs, lock
 preset_far_below_short_gear      with acq_step at 0, no lock flag before the search        9.76 µs; no lock before it
+preset_far_below_short_runs      38 bands low, acq_step 0, count window twice as long: no  search again at 3.75 µs, no lock
+                                 lock flag before the search                               before it
 handover_high, handover_low      hand-over forced 0.15 and 0.30 LSB off, each sign         lock 0.80 to 1.82 µs after it, no
                                                                                            loss
 handover_far                     hand-over 100 LSB off                                     lock 14.84 µs
