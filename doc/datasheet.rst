@@ -240,6 +240,10 @@ loop core (0.76 mW) and the clock trees (0.57 mW) draw most of it. By OpenSTA's 
 activity (0.10 toggles a clock period on every input, propagated) the same logic gives
 15.16 mW, which the activity run replaces.
 
+The DCO's tail draws 8.6 mA at tt on the reset trim (428 µA of itail mirrored 1:20, doc/dco.rst,
+Tail current), about 10 mW of the analog power. The start boost adds 65% to it only until the
+amplitude detector releases it at the end of the DCO's start.
+
 Tuning
 ------
 

@@ -40,7 +40,7 @@ The plan was reviewed before design by working concrete cases through it: headro
    * - 6
      - An NMOS-only pair gives (2/π)·I·Rp, so 6 mA gave 0.58 V at tt and 0.42 V at slow, with 5 dB less phase-noise margin and too little drive for cml_div2.
      - medium
-     - Tail 11 mA at tt from the constant-gm reference. Device voltages checked against the 1.5 V rating, with the itail trim at fast.
+     - Tail 11 mA at tt from the constant-gm reference, since lowered to 8.6 mA at the reset trim (428 µA of itail mirrored 1:20) so that the pair stays within its rating at fast. Device voltages checked against the 1.5 V rating, with the itail trim at fast.
      - dco bench prints amplitude_v and vdev_max_v at every corner, and the row device_voltage holds vdev_max_v to 1.5 V.
    * - 7
      - cml_div2's clock pair at the tank's 1.2 V common mode is in triode, and the tank gives too little swing at slow to steer it fully.

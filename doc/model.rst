@@ -378,7 +378,7 @@ Parameter           Typical     Origin
 ``c_coarse_step``   4.8 fF      band step of 7.1 MHz at 5 GHz
 ``c_fine_step``     81 aF       fine LSB of 120 kHz at 5 GHz
 ``g_loss``          6.62 mS     Rp of 151 Ω (tank Q of 8)
-``amplitude``       1.06 V      differential peak at an 11 mA tail
+``amplitude``       1.06 V      default only; the model bench sets the dco bench's peak
 ``start_gain``      2           small-signal loop gain at start-up
 ``v_smooth``        30 mV       width of the code threshold
 ``r_tap``           10 kΩ       centre-tap resistors, set the common mode only

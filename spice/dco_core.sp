@@ -3,7 +3,8 @@
 .subckt dco_core outp outn tail_ref vdd vss
 
 * tail mirror, 1:20 by finger count
-* L 0.26 and gm/ID 7 (tables/gmid_nmos_vds0p3.csv) hold 11 mA down to 0.3 V on the tail node
+* L 0.26 and gm/ID 7 (tables/gmid_nmos_vds0p3.csv) hold 11 mA down to 0.3 V on the tail node,
+* and the start boost's 14 mA at slow leaves 0.33 v there
 xmref tail_ref tail_ref vss vss sg13_lv_nmos w=16u l=0.26u ng=4
 xmtail tail tail_ref vss vss sg13_lv_nmos w=320u l=0.26u ng=80
 
