@@ -16,7 +16,7 @@ def read_loop(path):
     data = np.genfromtxt(path, delimiter=",", names=True, skip_header=1)
     if data.size < 2 or "cycle" not in data.dtype.names or "error_ps" not in data.dtype.names:
         raise SystemExit("%s holds no cycles" % path)
-    return data["cycle"], data["error_ps"], "reference cycle after reset release", title + ", schematic"
+    return data["cycle"], data["error_ps"], "reference cycle after reset release", title + ", extracted bank"
 
 
 def read_model(path):
