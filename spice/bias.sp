@@ -64,6 +64,10 @@ xm_sw_s itail startb tail_s vdd sg13_lv_pmos w=40u l=0.13u ng=8   ; 5 um fingers
 * source kicked pgate and left every output about 10% low for 30 ns and 3% low for 200 ns
 xm_dump_s dump start tail_s vdd sg13_lv_pmos w=40u l=0.13u ng=8
 xm_dump_d dump dump vss vss sg13_lv_nmos w=6u l=0.26u ng=2   ; dco_core's mirror reference scaled to 5 of its 12.75 units
+* start's fall pulls itail down through this capacitor by about the step from its boosted to its reset level,
+* so the tail current drops at once rather than as the mirror's 0.9 pF of gate discharges. The tank
+* would otherwise keep growing for 0.4 ns after the release at fast.
+xc_release start itail cap_cmim w=5.1u l=5.1u   ; 40 fF, 50 fC from the 1.26 V step
 
 * wire estimates on the long output runs
 cw_itail itail vss 20f
