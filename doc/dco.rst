@@ -493,26 +493,31 @@ starts on coarse 16, 77 MHz above 4.9 GHz at slow.
 Amplitude detector
 ------------------
 
-While the bias block's start pin is high, 3.5 tail units add to itail, so that the tank
+While the bias block's start pin is high, 5 tail units add to itail, so that the tank
 starts with a margin that the reset trim alone does not give at slow. Held on, the boost
 would put the pair over its 1.5 V rating at fast. The amplitude detector
 (``spice/amp_det.sp``) holds start high from the time en rises until the differential peak
-amplitude of the tank passes 0.42 V, and then latches start low until en falls.
+amplitude of the tank passes its threshold (0.37 to 0.42 V from slow to fast), and then latches
+start low until en falls. A 40 fF capacitor from start to itail in the bias block moves the
+tail mirror to its reset level as start falls, so the boost ends at once.
 
-Each tank node drives a 6.3 fF cap_cmim onto the gate of an NMOS source follower, biased
-at 0.54 vdd through 50 kΩ of rhigh. About 0.59 of the swing reaches the gates. A gate
+Each tank node drives a 14 fF cap_cmim onto the gate of an NMOS source follower, biased
+at 0.52 vdd through 50 kΩ of rhigh. About 0.78 of the swing reaches the gates. A gate
 on the tank itself would see vdd + 0.9 V against the bulk at fast, and a PMOS rectifier
 on the tank, with its source at vdd, conducts about 4 nA per micrometre of width at the
 peak of the target amplitude (a DC sweep at tt). The two followers share one source
-node (sr) with a 4 µA sink and 20 fF, so sr rides on the peaks of the coupled swing. A
-replica of the same pair, at the same current and with the same capacitance, sits on a
-tap of the same resistor string 0.03 vdd higher and gives sref. At 2 µA each the followers are in weak inversion, where the rise
-of sr depends on the coupled swing over nU\ :sub:`T` and the threshold voltage cancels
-against the replica, so the threshold moves by 6 mV over the corners.
+node (sr) with a 4 µA sink and 5 fF, so sr rides on the peaks of the coupled swing and
+keeps up with an envelope that grows by e in 0.25 ns at fast. A replica of the same pair,
+at the same current and with the same capacitance, sits on a tap of the same resistor
+string 0.06 vdd higher and gives sref. At 2 µA each the followers are in weak inversion,
+where the replica cancels their threshold voltage, and the threshold moves from 0.37 V at
+slow to 0.42 V at fast with the comparator's offset.
 
-A PMOS pair compares sr with sref and drives an NMOS gain stage and an inverter (hit).
-A NOR latch, cleared while en is low, sets on hit and drives start through an
-inverter. Every current is mirrored from ibias_amp, the bias block's 50 µA unit, through
+A PMOS pair at 48 µA on short loads compares sr with sref and drives an NMOS gain stage
+with a 12 µA load and an inverter (hit). A NOR latch, cleared while en is low, sets on hit,
+drives start through an inverter and turns the comparator off, so the cell draws about
+21 µA once released. The boost must be gone within about 0.5 ns of the tank passing the
+threshold at fast, which sets these currents. Every current is mirrored from ibias_amp, the bias block's 50 µA unit, through
 an NMOS diode, and the resistor string draws 10 µA from vdd.
 
 While en is low the bias block is off. Three switches then pull sr low, cmp low and
@@ -531,7 +536,7 @@ ibias_amp comes up, which takes about 0.5 µs after en rises.
 ===========  =========  ==================================================================
 Pin          Direction  Function
 ===========  =========  ==================================================================
-outp, outn   in         tank nodes, AC-coupled, 2.6 fF of load each
+outp, outn   in         tank nodes, AC-coupled, 4.6 fF of load each
 en           in         the bias block's enable, low clears the latch and sets start
 ibias        in         50 µA unit from the bias block (ibias_amp), sourced from vdd
 start        out        high until the amplitude passes the threshold, to the bias block
@@ -551,8 +556,8 @@ the bias block's start tied low and the bench's start current, over 4 to 12 ns.
 Differential peak amplitude (V)             tt        slow      fast
 ==========================================  ========  ========  ========
 settled, reset trim, coarse 64              0.825     0.590     1.145
-detector threshold (cell bench)              0.416     0.422     0.421
-threshold as a share of settled              50%       72%       37%
+detector threshold (cell bench)              0.396     0.373     0.423
+threshold as a share of settled              48%       63%       37%
 ==========================================  ========  ========  ========
 
 Bench
@@ -572,25 +577,27 @@ its current at 1.2 V, and vdev_max_v the largest voltage across two terminals of
 of the cell, taken as the spread of the cell's nodes at each time step and, for the two
 followers, from their own gate voltages. No row reads the bench.
 
-Each column is one run of ``signoff sim signoff/pll.toml amp_det --corner CORNER`` on
-commit fc94460, schematic, without mismatch.
+Each column is one run of ``signoff sim signoff/pll.toml amp_det --corner CORNER`` by hand
+on the revision that made the release faster, schematic, without mismatch.
 
 =====================  ========  ========  ========
 Figure                 tt        slow      fast
 =====================  ========  ========  ========
-threshold_v            0.416     0.422     0.421
-release_delay_ns       1.03      1.22      0.89
+threshold_v            0.396     0.373     0.423
+release_delay_ns       0.70      0.77      0.64
 start_armed_min_v      1.20      1.14      1.26
 start_rearm_v          1.20      1.14      1.26
 start_idle_min_v       1.20      1.14      1.26
-supply_ua              31.1      32.8      32.1
+supply_ua              63.2      65.9      63.2
 ibias_ua               50.8      58.7      45.6
-input_cap_ff           2.58      2.64      2.50
-vdev_max_v             1.33      1.27      1.39
-vcap_max_v             0.84      0.79      0.89
+input_cap_ff           4.58      4.65      4.48
+vdev_max_v             1.31      1.25      1.36
+vcap_max_v             0.81      0.75      0.86
 =====================  ========  ========  ========
 
-Two hand runs of the bench's deck at tt and fast, with the bias block's en tied to the
+supply_ua is the armed figure, and the comparator draws none once the latch is set.
+
+Two hand runs of the bench's deck at tt and fast on the earlier detector (commit fc94460), with the bias block's en tied to the
 detector's en and stepped at 5 ns, the swing held at zero for 600 ns and then ramped
 as above, kept start high throughout the bias block's start-up, with sref at least
 30 mV above sr, and released at 0.416 and 0.421 V.
@@ -600,7 +607,9 @@ Start of the tank with the boost
 
 The same tank deck, with the bias block enabled and its start pin on the detector, the
 detector's en stepped from 0 to vdd at 50 ps and the coil preset to 0.5 mA in place of
-the bench's start current, was run by hand for 30 ns at each corner (coarse 64, fine 128).
+the bench's start current, was run by hand for 30 ns at each corner (coarse 64, fine 128),
+on the earlier detector and a boost of 3.5 units. The dco bench's start runs on the start band
+and the bands for 4.9 and 5.1 GHz hold the product's detector and boost (Start-up).
 
 ==============================================  ========  ========  ========
 Tank start with the detector                    tt        slow      fast

@@ -50,7 +50,7 @@ Bias slower than BIAS_WAIT
    With the bias block off in RESET, its own start falls inside BIAS_WAIT. From its enable the tail current takes 0.82, 0.93 and 0.65 µs at tt, slow and fast to come within 1% of its final value, because the constant-gm core's 50 µA branch slews the output mirrors' gates, about 2600 µm² at L 2 µm, and its loop settles slowly near the operating point. BIAS_WAIT was 0.5 µs. With a start-up device of 4 µm instead of 1 µm the current passed its final value within 10 ns at tt and fast, but stood 24% above it at fast 100 ns after the enable, and slow still took 0.64 µs. With 10 µm it overshot by 27% at tt and 51% at fast, which the pair cannot take with the boost on. A reset value of 156 cycles (1.0 µs) for ``bias_wait`` covered it, but moved four logic bench cases whose events are timed from reset (search_cut_short, reference_stop_search_0.3us and _1us, reference_jitter) into other states, so it went back to 78 cycles. The model bench adds the bias's settling to the tank's start and lock_time_us adds what exceeds BIAS_WAIT. The amplitude detector shares the bias's enable, so in a whole-netlist run at slow it released the boost at 212 ns with the bias near 60%, and the tank fell to 66 mV before it grew with the bias (0.48 V at 480 ns). The tank starts within BIAS_WAIT at every corner, but a faster bias start would release the boost on a settled bias. Not fixed.
 
 Start boost over the rating at fast
-   The dco bench's start run on the start band at fast (coarse 16, 5.50 GHz) put 1.632 V across the pair through the start, against 1.5 V, while the settled oscillation there gives 1.329 V and the start on the band for 5.1 GHz 1.453 V. On that band the start-up ratio is 3.9 with the boost, and the envelope grows with a time constant near 0.2 ns, so the tank reaches the boosted amplitude within the detector's release of about 0.9 ns. A lower threshold cannot help, because the growth outruns any release of that speed. Not fixed: a boost that falls from slow to fast, or a start band nearer 4.9 GHz at fast, is open (device_voltage on the open list).
+   The dco bench's start run on the start band at fast (coarse 16, 5.50 GHz) put 1.632 V across the pair through the start, against 1.5 V, while the settled oscillation there gives 1.329 V and the start on the band for 5.1 GHz 1.453 V. On that band the start-up ratio is 3.9 with the boost, and the envelope grows with a time constant near 0.2 ns, so the tank reaches the boosted amplitude within the detector's release of about 0.9 ns. A lower threshold cannot help, because the growth outruns any release of that speed. Driven from an ideal source, start must fall within about 0.5 ns of the tank passing 0.42 V to keep the pair within its rating there. A boost that falls from slow to fast was not built, because a current set by a threshold voltage over a resistor stays within 3% from slow to fast, and steering the boost straight from the rectifier would need a pair of about 0.8 pF on a 20 fF node. The detector now releases within 0.64 ns at fast. Its comparator runs at 48 µA on short devices with a lighter second stage and is turned off once the latch is set, and the rectifier has 5 fF holds, larger followers and more coupling. A 40 fF capacitor from start to itail moves the tail mirror to its reset level as start falls, so the tail current drops at once rather than as the mirror's 0.9 pF of gate discharges. The start on the start band at fast now gives 1.419 V across the pair (dco bench by hand at fast, schematics with the extracted bank), where the faster comparator alone reached 1.49 to 1.50 V. The detector's threshold now follows the corner (0.373, 0.397 and 0.424 V at slow, tt and fast, amp_det bench by hand), below the smallest settled amplitude of 0.59 V at slow.
 
 Kick too large at slow
    0.4 mA in the coil left 7 to 9 mV on the tank at slow, 1.1 to 1.6% of the settled amplitude (1.6% on coarse 127 at 0.43 V). The kick is now 0.2 mA (0.37 to 0.81% at every corner), and the dco bench stops on any run whose kick exceeds 1%.
