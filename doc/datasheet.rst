@@ -25,10 +25,10 @@ Parameter                            Value               Source
 Output frequency                     5.000 GHz           N = 32, 156.25 MHz reference
 Tuning range                         4.561 to 5.420 GHz  transistors, extracted bank
 Fine step                            120.5 kHz           transistors, extracted bank
-Phase noise at 1 MHz                 -114.32 dBc/Hz      estimate, extracted bank
-Integrated jitter, 10 kHz to 78 MHz  0.202 ps rms        model, from device noise
-Loop bandwidth, tracking gear        1.89 MHz            model, reset values
-Lock from reset                      7.24 µs             model, worst of 32 runs
+Phase noise at 1 MHz                 -114.52 dBc/Hz      estimate, extracted bank
+Integrated jitter, 10 kHz to 78 MHz  0.201 ps rms        model, from device noise
+Loop bandwidth, tracking gear        1.92 MHz            model, reset values
+Lock from reset                      7.91 µs             model, worst of 32 runs
 Power, closed loop                   27.2 mW             transistors and routed logic
 Bank area                            668.6 µm × 73.0 µm  drawn
 ===================================  ==================  ============================
@@ -128,7 +128,9 @@ offset of 1000 ppm never sets ``ref_lost``.
 .. figure:: img/lock_reset_tt.png
 
    Lock from reset at tt, the slowest of the 32 runs of the model bench's lock sweep
-   (the logic's RTL in its phase-domain environment, model), the CI run of commit b98f3c1.
+   (the logic's RTL in its phase-domain environment, model), the CI run of commit 5871ae9.
+   The flag at 7.64 µs is that of the RTL run, and the row adds the 0.26 µs by which the
+   bias block's start exceeds BIAS_WAIT.
 
 Results
 -------
@@ -140,7 +142,7 @@ schematic, with junction areas and estimated wire loads. Model figures come from
 bench, whose block runs, fit and noise sources are made at the same corner in the same run.
 Limits are the specification's, and a miss is marked.
 
-Run: the whole CI run of commit f27b366 (``bash .ci/run`` on a fresh clone, ``signoff run signoff/pll.toml`` and ``signoff run signoff/bank.toml``). A figure marked * misses or was not run.
+Run: the whole CI run of commit 5871ae9 (``bash .ci/run`` on a fresh clone, ``signoff run signoff/pll.toml`` and ``signoff run signoff/bank.toml``). A figure marked * misses or was not run.
 
 ======================================  ===============  ==========  ==========  ==========  ===================
 Row                                     Limit            tt          slow        fast        Source
@@ -150,23 +152,25 @@ Highest frequency (GHz)                 at least 5.1     5.420       5.183      
 Least band overlap (%)                  at least 30      74.8        74.4        74.8        transistors, extracted bank
 Largest fine step (kHz)                 at most 200      120.5       144.7       101.1       transistors, extracted bank
 Largest bank capacitance step (aF)      at most 131      75.8        81.9        68.8        extracted, bank alone
-Largest tank device voltage (V)         at most 1.5      1.231       1.163       1.387       transistors, extracted bank
+Start-up ratio at 4.9 GHz (own row)     at least 2       2.574       2.220       3.043       transistors, AC runs
+Largest tank device voltage (V)         at most 1.5      1.280       1.217       1.419       transistors, through the start
 Differential amplitude (V)                               0.855       0.739       1.056       transistors, extracted bank
-Phase noise at 1 MHz (dBc/Hz)           at most -106     -114.31     -112.39     -114.10     estimate, extracted bank
+Phase noise at 1 MHz (dBc/Hz)           at most -106     -114.52     -112.53     -115.19     estimate, extracted bank
 Detector static phase error (ps)        at most 6        3.16        5.01        2.44        schematic, 20 samples
-Output duty cycle (%)                   47 to 53         49.6-50.2   49.5-50.3   49.6-50.3   schematic, 20 samples
+Output duty cycle (%)                   47 to 53         49.5-50.5   49.4-50.6   49.5-50.4   schematic, 20 samples
 Divider ratio                           32               32          32          32          schematic
-Loop bandwidth, tracking (MHz)          1.4 to 2.6       1.89        1.90        1.82        model
-Integrated jitter (ps rms)              at most 2.0      0.202       0.268       0.175       model
-Lock from reset (µs)                    at most 10       7.24        8.05        7.64        model, worst of 32
-Closed-loop phase error (ps)            at most 15       7.91        8.49        6.21        transistors (slow, fast: settling run)
-Model against transistors (%)           at most 20       8.09        8.42        6.47        model against transistors
-Power, closed loop (mW)                 at most 50       23.92                               transistors, whole loop
-Logic setup slack (ns)                  at least 0       0.011                               routed logic, worse of slow and fast
-Logic hold slack (ns)                   at least 0       0.063                               routed logic, worse of slow and fast
+Loop bandwidth, tracking (MHz)          1.4 to 2.6       1.92        1.86        1.92        model
+Integrated jitter (ps rms)              at most 2.0      0.201       0.265       0.166       model
+Jitter, measured decision noise (ps)    at most 2.0      0.370       0.385       0.385       model, own row
+Lock from reset (µs)                    at most 10       7.91        8.23        7.14        model, worst of 32
+Closed-loop phase error (ps)            at most 15       7.39        6.95        6.81        transistors (slow, fast: settling run)
+Model against transistors (%)           at most 20       8.68        4.76        6.89        model against transistors
+Power, closed loop (mW)                 at most 50       24.36                               transistors, whole loop
+Logic setup slack (ns)                  at least 0       0.141                               routed logic, worse of slow and fast
+Logic hold slack (ns)                   at least 0       0.064                               routed logic, worse of slow and fast
 Routing and antenna violations          0                0                                   routed logic
 Timing derate (%)                       at least 5       5.0                                 routed logic, read back
-Logic power in TRACK (mW, own row)      at most 3        2.91                                routed logic, gate-level activity
+Logic power in TRACK (mW, own row)      at most 3        2.85                                routed logic, gate-level activity
 ======================================  ===============  ==========  ==========  ==========  ===================
 
 The jitter row has a stretch goal of 1.6 ps. The detector and duty rows are the worst of 20
@@ -216,7 +220,7 @@ at tt and slow and worse at fast, so the product keeps its coil (doc/dco.rst, St
 
 .. figure:: img/phase_noise_tt.png
 
-   Phase noise by source group against offset at tt, dco_noise bench, extracted bank, the CI run of commit b98f3c1.
+   Phase noise by source group against offset at tt, dco_noise bench, extracted bank, the CI run of commit 5871ae9.
 
 Power
 -----
@@ -224,21 +228,21 @@ Power
 =======================================  ==========  ===========================================
 At tt, 1.2 V                             mW          Source
 =======================================  ==========  ===========================================
-Analog blocks and kit buffers, closed    23.92       loop bench, whole transistor loop, supply
+Analog blocks and kit buffers, closed    24.36       loop bench, whole transistor loop, supply
 loop                                                 current over the last 32 reference cycles
-Logic, routed, in TRACK                  2.91        flow bench, OpenSTA at the typical Liberty
+Logic, routed, in TRACK                  2.85        flow bench, OpenSTA at the typical Liberty
                                                      with the VCD of a gate-level run of the
                                                      synthesised netlist, 20 µs of TRACK
-Total                                    26.83       against 50 in the architecture's budget
+Total                                    27.20       against 50 in the architecture's budget
 =======================================  ==========  ===========================================
 
 The specification's power row (50 mW or less at typical, transistors, closed loop) is judged on
 the transistor loop alone and is met, and the total with the routed logic is within the
-architecture's 50 mW. The logic misses the project's own row of 3 mW (the architecture budgets
-2 mW for it), which stands on the open list. The other cells and flow buffers (1.01 mW), the
-loop core (0.76 mW) and the clock trees (0.57 mW) draw most of it. By OpenSTA's default
-activity (0.10 toggles a clock period on every input, propagated) the same logic gives
-15.16 mW, which the activity run replaces.
+architecture's 50 mW. The logic meets the project's own row of 3 mW, above the architecture's
+budget of 2 mW. By block, the other cells and flow buffers, the loop core and the clock trees
+draw most of it (doc/logic.rst, Power). By OpenSTA's default activity (0.10 toggles a clock
+period on every input, propagated) the same logic gives 13.91 mW, which the activity run
+replaces.
 
 The DCO's tail draws 8.6 mA at tt on the reset trim (428 µA of itail mirrored 1:20, doc/dco.rst,
 Tail current), about 10 mW of the analog power. The start boost adds 65% to it only until the
@@ -250,7 +254,7 @@ Tuning
 .. figure:: img/tuning_corners.png
 
    Bands of the fit and the tank transients at tt, slow and fast, dco bench, extracted bank,
-   the CI run of commit b98f3c1.
+   the CI run of commit 5871ae9.
 
 Closed loop on transistors
 --------------------------
@@ -258,7 +262,7 @@ Closed loop on transistors
 .. figure:: img/lock_tt.png
 
    The whole transistor loop at tt from a 100 ps phase step, with the model on the same
-   step (loop bench, extracted bank), the CI run of commit b98f3c1.
+   step (loop bench, extracted bank), the CI run of commit 5871ae9.
 
 Layout
 ------
@@ -276,9 +280,9 @@ Open items
 
 The specification is not met in full. Every row and part that misses stands in
 ``signoff/pending`` with its reason and attempts, and a release waits for them.
-No row of the specification or of the project's own misses in the CI run of commit f27b366.
+No row of the specification or of the project's own misses in the CI run of commit 5871ae9.
 The open items are the logic's cell area (0.156 mm² against the architecture's 0.12 mm²), the
 loop's settled mean error against the detector's first-decision offset, the detector's offset
-at slow devices and cold (9.58 ps, outside the specification's corners), the planted circuit
-fault that a row of the model must catch, the drawn DCO core, and the CI time
-(doc/design_review.rst).
+at slow devices and cold (9.58 ps, outside the specification's corners), the bias block's
+start from its enable (0.60 to 0.88 µs) against BIAS_WAIT's 0.5 µs, the drawn DCO core, and
+the CI time (doc/design_review.rst).

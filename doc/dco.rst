@@ -774,7 +774,7 @@ crossings of the ranges are kept in the document "Crossings of the ranges".
 .. figure:: img/tuning_corners.png
 
    Bands of the fit and the four tank transients at tt, slow and fast, dco bench, extracted
-   bank, CI run of commit f691f26 (``make plots``).
+   bank, CI run of commit 5871ae9 (``make plots``).
 
 Bank bench
 ----------
@@ -1048,7 +1048,7 @@ pushing (-5.33 against -4.43 MHz/mA).
 .. figure:: img/phase_noise_tt.png
 
    Phase noise by group against offset, dco_noise bench at tt, extracted bank, CI run of
-   commit f691f26 (``make plots``).
+   commit 5871ae9 (``make plots``).
 
 The ISF's fit residual was 0.7 to 2.0% of its rms, and the 20 fC kicks lay within 0.6
 to 3.8% of the fit. The row is met at every corner. The bench takes about 5 CPU-minutes a

@@ -381,28 +381,33 @@ A whole CI run of commit 4d19186 on a clean clone, a reading of the netlists, lo
    * - T1
      - No run started the DCO from noise, and the start-up ratio at the reset trim was 1.87, 1.63 and 2.20 on the bands for 4.9 GHz.
      - high
-     - A start boost of 5 tail units, on from the enable until the amplitude detector (spice/amp_det.sp) sees 0.42 V of swing, and every DCO bench started from a kick of under 1% (document "DCO tank", sections Start-up, Start-up ratio and Amplitude detector).
-     - Own row startup_ratio, 2.574, 2.220 and 3.043 at tt, slow and fast (startup bench, one run a corner by hand on this branch, schematics with the extracted bank). The dco bench's start times on the bands for 4.9 and 5.1 GHz and on the start band, 1.7 to 2.2 ns at slow and fast in runs by hand. The whole CI run of this state is not made yet.
+     - A start boost of 5 tail units, on from the enable until the amplitude detector (spice/amp_det.sp) sees 0.37 to 0.42 V of swing, and every DCO bench started from a kick of under 1% (document "DCO tank", sections Start-up, Start-up ratio and Amplitude detector).
+     - Own row startup_ratio, 2.574, 2.220 and 3.043 at tt, slow and fast (startup bench, schematics with the extracted bank), and the dco bench's start times on the bands for 4.9 and 5.1 GHz and on the start band, 1.67 to 2.21 ns at every corner, in the CI run of commit 5871ae9. The crossings run of the start times is not made yet.
    * - V1
      - ``bias_en`` was the enable bit, so the DCO ran at the reset current while reset was held or the reference missing.
      - high
      - ``bias_en`` from a flip-flop of the sequencer, low in reset and RESET, set on entering BIAS_WAIT with coarse 16 at fine 128.
-     - Logic bench case bias_off_in_reset (8 checks). device_voltage through the start at fast is missed on the start band, 1.632 V (dco bench by hand, listed as pll:spec:device_voltage).
+     - Logic bench case bias_off_in_reset (8 checks). device_voltage through the start, 1.280, 1.217 and 1.419 V at tt, slow and fast, with the detector's release of 0.64 ns at fast and a 40 fF capacitor from start to itail (CI run of commit 5871ae9; 1.632 V at fast with the earlier detector).
    * - V2
      - The trim added at most 18%, and the start band coarse 64 lay at 4.75 GHz at slow.
      - high
      - The boost of 5 units (65% over the reset) and the start band coarse 16, 4.98 GHz at slow on the extracted bank, where coarse 32 gives 4.860 GHz.
-     - startup bench: start band ratio 2.99, 2.32 and 3.86 at 5.21, 4.98 and 5.45 GHz. The bias's own start takes 0.65 to 0.93 µs against BIAS_WAIT's 0.5 µs (listed, bias_start_slower_than_bias_wait), and the model bench adds the excess to lock_time.
+     - startup bench: start band ratio 2.99, 2.32 and 3.86 at 5.21, 4.98 and 5.45 GHz. The bias's own start takes 0.60 to 0.88 µs against BIAS_WAIT's 0.5 µs (listed, bias_start_slower_than_bias_wait), and the model bench adds the excess to lock_time (CI run of commit 5871ae9).
    * - T4
      - No circuit fault moved a row of the model.
      - high
      - The decision noise bench runs the model's jitter budget on refrx, div8 and the detector measured at the corner, with the DCO at its limits, and the planted fault bbpd_input_swapped swaps the StrongARM's input gates.
-     - Row decision_noise_jitter, 0.370, 0.385 and 0.385 ps at tt, slow and fast, and about 9050 ps on the patched copy at each corner (runs by hand, document "Loop model", section Decision noise bench).
+     - Row decision_noise_jitter, 0.370, 0.385 and 0.385 ps at tt, slow and fast, and the fault caught at every corner, in the CI run of commit 5871ae9 (about 9050 ps on the patched copy in runs by hand, document "Loop model", section Decision noise bench).
    * - V4
      - A fault on the model bench would rerun it at every corner, about 10 minutes of wall time.
      - medium
      - The fault's row is on the decision noise bench, 92 to 115 CPU-seconds a corner.
-     - signoff's fault check in CI, not run yet on this state.
+     - signoff's fault check in the CI run of commit 5871ae9: the fault's three decision noise runs took 1.4 to 2.9 minutes each, 4.3 minutes of the faults' wall time.
+   * - T10
+     - The committed plots named older runs (lock at 9.30 µs, a schematic title on a loop that runs the extracted bank), and the core's header and the datasheet gave an 11 mA tail.
+     - low
+     - The plots remade by ``make plots`` from the CI run that the README names, the lock plot's title naming the extracted bank, and the tail current of the reset trim (8.6 mA at tt) in the core's header, the datasheet's power section and the model's parameter table.
+     - The CI run of commit 5871ae9, from which the README's, the datasheet's tables and the four plots come.
    * - T3
      - When the reference stops, every register of the logic stops with it, so lock stays asserted while the DCO drifts on its held codes.
      - high
