@@ -319,24 +319,24 @@ of it and the settled figure. The start runs do not enter the fit.
 =====================  =========  =========  =========  =========  =========
 Figure                 tt         slow       fast       slow_cold  fast_hot
 =====================  =========  =========  =========  =========  =========
-start_4p9_ns           2.218      2.127      2.446      2.467      2.140
-start_5p1_ns           1.999      1.875      2.231      2.233      1.882
-kick_pct               0.513      0.814      0.413      0.565      0.714
-vdev_start_v           1.2584     1.2117     1.3477     1.2423     1.2119
-vdev_max_v             1.2584     1.2117     1.3869     1.3070     1.2119
-cpu_s                  224.4      216.5      255.1      181.4      170.9
+start_4p9_ns           1.982      1.882      2.206      2.205      1.891
+start_5p1_ns           1.797      1.678      2.018      2.010      1.674
+start_band_ns          1.667      1.740      1.695      1.632      1.682
+kick_pct               0.498      0.814      0.387      0.525      0.714
+vdev_start_v           1.2800     1.2168     1.4187     1.4096     1.2109
+vdev_max_v             1.2800     1.2168     1.4187     1.4096     1.2109
+cpu_s                  417.7      405.5      439.5      256.0      246.3
 =====================  =========  =========  =========  =========  =========
 
-The columns tt, slow and fast are runs of ``signoff sim signoff/pll.toml dco --corner
-CORNER`` (extracted bank, schematics of the rest), and slow_cold and fast_hot runs of
-``signoff sim mk/crossings.toml dco --corner CORNER --samples 0`` (schematic bank), all on
-this branch before merge. kick_pct is the largest kick of the bench's six runs as a share
-of that run's settled amplitude. The boost's largest device voltage is the pair's gate to
-bulk or drain to source at every corner, and it stays below the settled figure of the top
-band at fast and slow_cold.
+The columns tt, slow and fast are the dco bench in the CI run of commit 5871ae9 (extracted
+bank, schematics of the rest), and slow_cold and fast_hot runs of ``signoff sim
+mk/crossings.toml dco --corner CORNER`` by hand on commit 9089bc6 (schematic bank), each with
+the three start runs (the bands for 4.9 and 5.1 GHz and the start band). kick_pct is the
+largest kick of the bench's runs as a share of that run's settled amplitude. The largest
+device voltage through the start is the pair's at fast and slow_cold, on the start band.
 
 The boost halves the start. With the start pin tied low, the slower start, the same calls
-gave the figures below.
+on the earlier detector gave the figures below.
 
 =====================  =========  =========  =========  =========  =========
 Start pin tied low     tt         slow       fast       slow_cold  fast_hot

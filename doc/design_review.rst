@@ -382,7 +382,7 @@ A whole CI run of commit 4d19186 on a clean clone, a reading of the netlists, lo
      - No run started the DCO from noise, and the start-up ratio at the reset trim was 1.87, 1.63 and 2.20 on the bands for 4.9 GHz.
      - high
      - A start boost of 5 tail units, on from the enable until the amplitude detector (spice/amp_det.sp) sees 0.37 to 0.42 V of swing, and every DCO bench started from a kick of under 1% (document "DCO tank", sections Start-up, Start-up ratio and Amplitude detector).
-     - Own row startup_ratio, 2.574, 2.220 and 3.043 at tt, slow and fast (startup bench, schematics with the extracted bank), and the dco bench's start times on the bands for 4.9 and 5.1 GHz and on the start band, 1.67 to 2.21 ns at every corner, in the CI run of commit 5871ae9. The crossings run of the start times is not made yet.
+     - Own row startup_ratio, 2.574, 2.220 and 3.043 at tt, slow and fast (startup bench, schematics with the extracted bank), and the dco bench's start times on the bands for 4.9 and 5.1 GHz and on the start band, 1.67 to 2.21 ns at every corner, in the CI run of commit 5871ae9. At the crossings, 1.63 to 2.21 ns with 1.410 V at slow_cold and 1.211 V at fast_hot through the start (dco bench by hand on commit 9089bc6).
    * - V1
      - ``bias_en`` was the enable bit, so the DCO ran at the reset current while reset was held or the reference missing.
      - high
