@@ -10,7 +10,7 @@ MODEL_PARAMS := PRESET_COARSE=62 PRESET_INTEG=7072589 KP_ACQ_M=128 KP_ACQ_E=2 KI
 
 MODEL_LOGIC := $(wildcard rtl/*.sv)
 
-.PHONY: model-build model-loop model-deck model-plot
+.PHONY: model-build model-loop model-deck model-plot temperature
 
 BUILD_TARGETS += $(MODEL_BUILD)/dco.osdi
 
@@ -35,3 +35,9 @@ model-deck: model-build
 model-plot:
 	$(PYTHON) tools/plot_lock.py $(MODEL_BUILD)/run_tt/lock_tt.txt doc/img/lock_model_tt.png \
 	  --title "run_model.py at tt, 100 ps step, behavioural model"
+
+# the DCO over -40 to 105 °C at the codes for 5.0 GHz at 27 °C, each corner on its own core, outside CI
+temperature: build
+	mkdir -p build
+	set -o pipefail; $(SIGNOFF) sim mk/temperature.toml temperature --corner tt,slow,fast -j 3 \
+	  --out build/signoff/temperature 2>&1 | tee build/temperature.log
