@@ -10,7 +10,7 @@ YOSYS        ?= yosys
 # parameter overrides for the cosimulation image, for example -Ppll_logic_cosim.ACQ_UPDATES=64
 LOGIC_PARAMS ?=
 
-.PHONY: logic logic-sim logic-cosim-smoke logic-synth logic-bench FORCE
+.PHONY: logic logic-sim logic-cosim-smoke logic-synth logic-bench temperature-lock FORCE
 
 BUILD_TARGETS += $(LOGIC_BUILD)/pll_logic_cosim.vvp
 
@@ -55,3 +55,7 @@ logic-synth:
 # the logic bench as signoff runs it, with its images built in build/logic/bench
 logic-bench:
 	$(PYTHON) -m bench.logic
+
+# the drift of a locked part over the temperature range, as signoff runs it
+temperature-lock:
+	$(PYTHON) -m bench.temperature_lock

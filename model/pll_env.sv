@@ -41,6 +41,9 @@ module pll_env (
   real    ref_stop_length_us = 0.0;
   real    dco_step_bands = 0.0;
   real    dco_step_us   = -1.0;
+  real    dco_drift_pct = 0.0;
+  real    dco_drift_us  = -1.0;
+  real    dco_drift_pct_per_ms = 1.0;
   integer seed          = 1;
 
   // moved by the testbench, in fine LSB
@@ -97,6 +100,9 @@ module pll_env (
     void'($value$plusargs("ref_stop_length_us=%f", ref_stop_length_us));
     void'($value$plusargs("dco_step_bands=%f", dco_step_bands));
     void'($value$plusargs("dco_step_us=%f", dco_step_us));
+    void'($value$plusargs("dco_drift_pct=%f", dco_drift_pct));
+    void'($value$plusargs("dco_drift_us=%f", dco_drift_us));
+    void'($value$plusargs("dco_drift_pct_per_ms=%f", dco_drift_pct_per_ms));
     void'($value$plusargs("seed=%d", seed));
     seed_dco = 3 * seed + 1;
     seed_ref = 5 * seed + 2;
@@ -110,12 +116,24 @@ module pll_env (
     return value;
   endfunction
 
+  // relative frequency at held codes, ramped from dco_drift_us towards dco_drift_pct, as a die
+  // that warms or cools after lock
+  function automatic real drift_scale();
+    real moved;
+    if (dco_drift_us < 0.0 || $realtime <= dco_drift_us * 1.0e9)
+      return 1.0;
+    moved = dco_drift_pct_per_ms * ($realtime - dco_drift_us * 1.0e9) / 1.0e12;
+    if (moved > (dco_drift_pct < 0.0 ? -dco_drift_pct : dco_drift_pct))
+      moved = (dco_drift_pct < 0.0 ? -dco_drift_pct : dco_drift_pct);
+    return 1.0 + (dco_drift_pct < 0.0 ? -moved : moved) / 100.0;
+  endfunction
+
   // dco period from the fitted tuning, 1/f^2 linear in both codes
   function automatic real dco_period_fs();
     real inv_f2 = inv_f2_base + inv_f2_coarse * coarse + inv_f2_fine * (fine_code() + fine_offset);
     if (dco_step_us >= 0.0 && $realtime > dco_step_us * 1.0e9)
       inv_f2 += inv_f2_coarse * dco_step_bands;
-    return (inv_f2 > 0.0) ? $sqrt(inv_f2) * 1.0e15 : 1.0e9;
+    return (inv_f2 > 0.0) ? $sqrt(inv_f2) * 1.0e15 / drift_scale() : 1.0e9;
   endfunction
 
   // the tspc output toggles every second dco cycle

@@ -132,6 +132,7 @@ module pll_phase_tb;
   real    lock_time = -1.0;
   real    last_loss_time = -1.0;
   real    relock_time = -1.0;
+  real    loss_start = -1.0;
   real    handover_time = -1.0;
   real    handover_residual = 0.0;
   real    research_time = -1.0;
@@ -150,6 +151,8 @@ module pll_phase_tb;
   real    stop_lock_low = -1.0;
   real    return_lock = -1.0;
   integer gap_code_changes = 0;
+  integer band_moves = 0;
+  real    longest_loss = 0.0;
 
   // result of each search that ends
   integer search_results = 0;
@@ -212,6 +215,11 @@ module pll_phase_tb;
     if (env.ref_gap)
       gap_code_changes++;
 
+  // coarse moves after the first lock outside a band search
+  always @(coarse)
+    if (lock_time >= 0.0 && dut.state != 3'd2)
+      band_moves++;
+
   function automatic real fine_position();
     return dut.loop.filter.code / 65536.0;
   endfunction
@@ -247,7 +255,10 @@ module pll_phase_tb;
       losses++;
       if (last_loss_time < 0.0)
         last_loss_time = $realtime;
+      loss_start = $realtime;
     end
+    if (lock && !lock_before && loss_start >= 0.0 && $realtime - loss_start > longest_loss)
+      longest_loss = $realtime - loss_start;
     lock_before = lock;
 
     if (lock_time >= 0.0 && (error_ps < 0 ? -error_ps : error_ps) > largest_error)
@@ -342,6 +353,9 @@ module pll_phase_tb;
     $display("phase_error_ps = %.4f", lock_time < 0.0 ? -1.0 : largest_error);
     $display("lock_losses = %0d", losses);
     $display("relock_us = %.4f", relock_time < 0.0 ? -1.0 : (relock_time - last_loss_time) / 1.0e9);
+    $display("band_moves = %0d", band_moves);
+    $display("longest_loss_us = %.4f", longest_loss / 1.0e9);
+    $display("unlocked_at_end_us = %.4f", (lock || loss_start < 0.0) ? 0.0 : ($realtime - loss_start) / 1.0e9);
     $display("handover_us = %.4f", handover_time < 0.0 ? -1.0 : (handover_time - release_time) / 1.0e9);
     $display("handover_residual_lsb = %.4f", handover_residual);
     $display("searches = %0d", searches);
