@@ -115,9 +115,19 @@ pull-in and acquire gears, shifts to the tracking gear and calibrates the tracki
 of the target. It is cleared on a run over ``unlock_run`` or a count outside that band, which
 returns the loop to the acquire gear. Two full counts in a row more than two bands off return
 it to the band search and set ``search_again``. A range that cannot reach 5.0 GHz, or three
-saturations of the fine code, ends in FAIL with ``fail`` set (doc/logic.rst, Sequencer). The
+band moves on saturation of the fine code with no lock between them, ends in FAIL with ``fail``
+set (doc/logic.rst, Sequencer). The
 calibration sets ``cal_settled`` about 7 ms after lock, and ``cal_guard`` flags a
 calibration setting it cannot use and replaces.
+
+At held codes the DCO falls by 0.69 to 0.98% from -40 to 105 °C, more than the fine range of
+about 27 MHz, so a part that warms or cools after lock changes coarse band. When the fine code
+reaches its end, ``lock`` falls, the coarse code moves one band, the divider restarts and the
+loop acquires again. ``lock`` is low for about 4 µs at each move, and the clock's phase is not
+kept across it. From 27 to 105 °C a part makes 1 move at tt and slow and 4 at fast, and from
+-40 to 105 °C 3, 2 and 7 moves, and every move ends in lock with no reset (temperature lock
+bench, model, with the drift that the transistors give at held codes, doc/logic.rst,
+Temperature after lock). Each move also starts the gain calibration again.
 
 If the reference stops for 8 div_clk periods (about 50 ns), ``lock`` is cleared at once and
 the DCO holds its codes. When the reference returns, ``ref_lost`` is set until the flags

@@ -443,3 +443,8 @@ A whole CI run of commit 4d19186 on a clean clone, a reading of the netlists, lo
      - medium
      - From the fourth turn the step halves in stages of 8, 16 and 32 blocks down to a 256th of the gain on blocks of 2^14 (one bit coarser for each bit the block is shorter), and ``cal_settled`` is set at the end of that descent.
      - The model bench's spread over 8 seeds in the CI run of commit f27b366 (5.07% at tt, 4.65% at slow and 6.51% at fast at most from the mean over every block end after the flag) and loop_bandwidth at every corner (1.89, 1.90 and 1.82 MHz). The fixed 128th from the fourth turn, the first attempt, gave 10.1% at tt.
+   * - T11
+     - A locked part warming from -40 to 105 °C needs 2 to 7 band moves, and the third ended in FAIL.
+     - high
+     - FAIL only after three moves without lock between them.
+     - Row temperature_drift_lock, 7 cases.

@@ -49,7 +49,23 @@ Outside ACQUIRE and TRACK, and for the first 8 cycles of every entry to ACQUIRE 
 
 div8's reset ``div_rst`` is high in RESET and BIAS_WAIT and for the first 4 cycles of such an entry to ACQUIRE. It comes from a flip-flop on the falling edge of clk_ref, so div8 restarts half a reference period before the next rising edge and its first output edge follows four tspc edges later, within one tspc period of that rising edge. The starting phase error is therefore bounded by one tspc period (0.8 ns) plus the divider's delays. The filter starts 4 cycles after the release, so that its first decisions come from the restarted divider. A loss of lock restarts the gears without a restart of div8 or a new preset.
 
-In ACQUIRE, 64 consecutive updates with ``fine_sat`` move the coarse code one band towards the rail that the fine code holds and restart ACQUIRE with the integrator at ``255 - band_lsb`` or ``band_lsb``, where the frequency of the rail was. A third saturation, or one at coarse 0 or 127, ends in FAIL with ``sat_fail``. A DCO more than about two bands beyond the fine range slips cycles, so its decisions alternate in runs shorter than 64 updates and this rule does not see it. The lock detector's count does. Two full counts in a row more than two bands from the target, in ACQUIRE or in TRACK, start a new band search and set ``search_again`` (bit 2 of 0x35), which is cleared only in RESET. The new search also clears the count of re-searches.
+In ACQUIRE, 64 consecutive updates with ``fine_sat`` move the coarse code one band towards the rail that the fine code holds and restart ACQUIRE with the integrator at ``255 - band_lsb`` or ``band_lsb``, where the frequency of the rail was. A third band move with no lock since the one before it, or a move beyond coarse 0 or 127, ends in FAIL with ``sat_fail``. The count of band moves (``researches``) starts again at one on the first move after a lock, so that a DCO which drifts through several bands while the part runs is followed band by band. The sequencer's clock gate opens for one edge when lock is first set in TRACK, so that the sequencer notes the lock. A DCO more than about two bands beyond the fine range slips cycles, so its decisions alternate in runs shorter than 64 updates and this rule does not see it. The lock detector's count does. Two full counts in a row more than two bands from the target, in ACQUIRE or in TRACK, start a new band search and set ``search_again`` (bit 2 of 0x35), which is cleared only in RESET. The new search also clears the count of band moves.
+
+Temperature after lock
+~~~~~~~~~~~~~~~~~~~~~~
+
+At held codes the DCO's frequency falls as the die warms, by 0.45 to 0.65% from 27 to 105 °C and by 0.69 to 0.98% from -40 to 105 °C (34.8 MHz at tt and 49.0 MHz at fast), while the fine range spans about 27 MHz and one band about 55 fine LSB (temperature bench, ``make temperature``, transistors with the extracted bank, codes for 5.0 GHz at 27 °C). A part that locks at one temperature therefore changes band as the die warms or cools. The tracking gear follows the drift on the fine code until the code reaches its rail. Lock then falls on a run over ``unlock_run``, and in ACQUIRE the saturation moves the coarse code one band with the integrator at ``255 - band_lsb`` (or ``band_lsb`` when cooling), restarts div8 and acquires again. Each move therefore leaves ``lock`` low for about 4 µs, and the output's phase is not kept across it. The gain calibration starts again from ``kp_trk_m`` at each move, and ``cal_settled`` is set again once its descent ends.
+
+==========================  ============  ============  ============
+Move after lock             tt            slow          fast
+==========================  ============  ============  ============
+27 to 105 °C                1 band        1 band        4 bands
+-40 to 105 °C               3 bands       2 bands       7 bands
+105 to -40 °C               4 bands
+Longest loss of ``lock``    4.15 µs       3.95 µs       4.15 µs
+==========================  ============  ============  ============
+
+The figures are from one run of the temperature lock bench by hand on the revision that made the count of band moves start again after lock (model, the drift of the temperature bench at 0.35% a millisecond). The number of moves depends on where in the fine range the loop locked, and each band gives about 55 LSB of room after the first move, because the integrator starts where the rail left the frequency.
 
 Loss of the reference
 ~~~~~~~~~~~~~~~~~~~~~
@@ -364,7 +380,7 @@ Address  Name                 Reset    Function
 0x31     coarse               read     coarse code
 0x32     cal_kp               read     calibrated tracking Kp mantissa
 0x33     fine                 read     fine code
-0x34     progress             read     bits 1 to 0 re-searches, 2 track, 3 pull
+0x34     progress             read     bits 1 to 0 band moves since the last lock, 2 track, 3 pull
 0x35     flags                read     bit 0 cal_settled, 1 cal_guard, 2 search_again, 3 ref_lost
 =======  ===================  =======  ===============================================================
 
@@ -625,6 +641,8 @@ synthesis                        Yosys ``read_slang``, ``synth -top pll_top``, n
 ===============================  ========================================================  ====================================
 
 The bench's fault, ``tests/faults/counter_pick_inverted.patch``, makes the counter read the copy nearest its update. On a patched copy the bench printed ``johnson_wrap`` as failed (15 windows off by 16 counts) and ``failures = 1``. With the measured delays of each corner, the counter's testbench on a patched copy read 12, 13 and 13 windows 16 counts off at tt, slow and fast (this branch before merge, run by hand).
+
+The temperature lock bench (``bench/temperature_lock.py``, ``signoff sim signoff/pll.toml temperature_lock --corner tt`` or ``make temperature-lock``) runs ``pll_phase_tb`` from reset on each corner's fitted DCO and, from 12 µs, moves the DCO's frequency at held codes by the change that the temperature bench measured at that corner (``tests/cases/logic/dco_temperature.txt``): from 27 and from -40 to 105 °C at tt, slow and fast, and from 105 to -40 °C at tt. The drift runs at 0.35% a millisecond, far faster than a die heats but slow enough for the tracking gear to follow it up to the fine code's rail. At 0.5% a millisecond the fast fit lost lock on the ramp 3.4 LSB short of the rail and stayed unlocked for 14.3 µs. A case fails on FAIL, on no lock at the end and on a loss of lock longer than 10 µs, and its own row is ``temperature_drift_lock``. The seven cases run three at a time.
 
 pytest runs ``tests/test_rtl.py`` (the loop core's filter and reset testbenches, its synthesis, the d_cosim smoke run, ``pll_gain_cal`` against the model's calibration, and the filter, the loop core and the band search against their previous revision in ``tests/cases/rtl_reference``) and ``tests/test_logic.py`` (the bench's helpers, lock at tt in the environment, the wrapper's recorded sequence, the product against the wrapper with the search skipped, and the fault patch's header).
 

@@ -17,6 +17,7 @@ module pll_sequencer (
   input  logic        fine_sat,
   input  logic        fine_high,
   input  logic        lost,
+  input  logic        lock,
   input  logic        far,
   input  logic        ref_back,
   input  logic [7:0]  held_fine,
@@ -32,6 +33,7 @@ module pll_sequencer (
   output logic        sat_fail,
   output logic [1:0]  researches,
   output logic        search_again,
+  output logic        lock_seen,
   output logic        bias_en
 );
 
@@ -71,6 +73,7 @@ module pll_sequencer (
       cal_fail     <= 1'b0;
       sat_fail     <= 1'b0;
       researches   <= '0;
+      lock_seen    <= 1'b0;
       search_again <= 1'b0;
       ref_restart  <= 1'b0;
     end else begin
@@ -79,6 +82,11 @@ module pll_sequencer (
         align <= align + 4'd1;
       else
         ref_restart <= 1'b0;
+
+      // lock since the last band move: a die that warms or cools through several bands, each
+      // move ending in lock, is no failure
+      if (lock)
+        lock_seen <= 1'b1;
 
       // a flip-flop, because a state decode could pulse low between states and re-arm the start
       if (!enable) begin
@@ -94,6 +102,7 @@ module pll_sequencer (
             cal_fail     <= 1'b0;
             sat_fail     <= 1'b0;
             researches   <= '0;
+            lock_seen    <= 1'b0;
             search_again <= 1'b0;
             state        <= BIAS_WAIT;
           end
@@ -141,16 +150,19 @@ module pll_sequencer (
               search_start <= 1'b1;
               search_again <= 1'b1;
               researches   <= '0;
+              lock_seen    <= 1'b0;
               state        <= BAND_SEARCH;
             end else if (update && fine_sat && sat_updates == 7'd63) begin
-              // one band towards the rail the fine code holds, at most twice
+              // one band towards the rail the fine code holds, at most twice without lock between
               sat_updates <= '0;
-              if (researches == 2'd2 || (fine_high && coarse_q == 7'd0) || (!fine_high && coarse_q == 7'd127)) begin
+              if ((researches == 2'd2 && !lock_seen) || (fine_high && coarse_q == 7'd0)
+                  || (!fine_high && coarse_q == 7'd127)) begin
                 sat_fail <= 1'b1;
                 state    <= FAIL;
               end else begin
                 // the new band starts where the rail left the frequency
-                researches <= researches + 2'd1;
+                researches <= lock_seen ? 2'd1 : researches + 2'd1;
+                lock_seen  <= 1'b0;
                 coarse_q   <= fine_high ? coarse_q - 7'd1 : coarse_q + 7'd1;
                 integ_q    <= fine_high ? {8'd255 - band_lsb, 16'd0} : {band_lsb, 16'd0};
                 align      <= '0;
@@ -171,6 +183,7 @@ module pll_sequencer (
               search_start <= 1'b1;
               search_again <= 1'b1;
               researches   <= '0;
+              lock_seen    <= 1'b0;
               state        <= BAND_SEARCH;
             end else if (lost) begin
               state <= ACQUIRE;

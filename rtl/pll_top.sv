@@ -134,12 +134,14 @@ module pll_top (
     .returned   (ref_back)
   );
 
-  // in TRACK the sequencer waits for a loss of lock, a count far off, the reference's return or a disable
+  // in TRACK the sequencer waits for a loss of lock, a count far off, the reference's return or a
+  // disable, and takes one edge to note the first lock after a band move
   logic sequencer_clk;
+  logic lock_seen;
 
   pll_clock_gate sequencer_gate (
     .clk       (clk_ref),
-    .enable    (state != 3'd4 || lost || far || ref_back || !enable),
+    .enable    (state != 3'd4 || lost || far || ref_back || !enable || (lock_found && !lock_seen)),
     .gated_clk (sequencer_clk)
   );
 
@@ -161,6 +163,7 @@ module pll_top (
     .fine_sat      (fine_sat),
     .fine_high     (fine_t[7]),
     .lost          (lost),
+    .lock          (lock_found),
     .far           (far),
     .ref_back      (ref_back),
     .held_fine     (fine),
@@ -176,6 +179,7 @@ module pll_top (
     .sat_fail      (sat_fail),
     .researches    (researches),
     .search_again  (search_again),
+    .lock_seen     (lock_seen),
     .bias_en       (bias_en)
   );
 
