@@ -76,19 +76,24 @@ def delay_args(delays):
             "+st_fall_ps=" + ",".join("%.1f" % value for value in delays["fall"])]
 
 
-def read_model_noise(path=MODEL_NOISE):
-    """Corner name to the model bench's fitted tuning, noise and calibrated Kp, from the case table."""
+def read_corner_table(path, columns):
+    """Corner name to its figures under columns, from a case table with a row for tt, slow and fast."""
     table = {}
     for line in Path(path).read_text().splitlines():
         words = line.split("#")[0].split()
         if not words:
             continue
-        if len(words) != len(MODEL_COLUMNS) + 1:
-            raise BenchError("%s: a corner needs %d figures: %s" % (Path(path).name, len(MODEL_COLUMNS), line))
-        table[words[0]] = dict(zip(MODEL_COLUMNS, (float(word) for word in words[1:])))
+        if len(words) != len(columns) + 1:
+            raise BenchError("%s: a corner needs %d figures: %s" % (Path(path).name, len(columns), line))
+        table[words[0]] = dict(zip(columns, (float(word) for word in words[1:])))
     if set(table) != {"tt", "slow", "fast"}:
         raise BenchError("%s: figures for %s, not tt, slow and fast" % (Path(path).name, ", ".join(sorted(table))))
     return table
+
+
+def read_model_noise(path=MODEL_NOISE):
+    """Corner name to the model bench's fitted tuning, noise and calibrated Kp, from the case table."""
+    return read_corner_table(path, MODEL_COLUMNS)
 
 
 def model_noise_args(figures):
@@ -157,6 +162,16 @@ class Bench:
             self.misses.append((name, listed, detail))
         word = "pass" if ok else ("listed miss, %s" % listed if miss else "FAIL")
         print("case %s: %s%s" % (name, word, " (%s)" % detail if detail else ""), flush=True)
+
+    def summary(self):
+        """Prints the listed misses and the counts, and gives the exit status."""
+        failures = sum(1 for _, ok, _ in self.results if not ok)
+        for name, key, detail in self.misses:
+            print("# listed miss: case %s, open item %s: %s" % (name, key, detail))
+        print("listed_misses = %d" % len(self.misses))
+        print("failures = %d" % failures)
+        print("cases = %d" % len(self.results))
+        return 1 if self.crashed else 0
 
     def loop(self, name, args, check, listed=None):
         try:
@@ -531,13 +546,7 @@ def main():
     except BenchError as error:
         bench.record("synthesis", False, str(error).splitlines()[0])
 
-    failures = sum(1 for _, ok, _ in bench.results if not ok)
-    for name, key, detail in bench.misses:
-        print("# listed miss: case %s, open item %s: %s" % (name, key, detail))
-    print("listed_misses = %d" % len(bench.misses))
-    print("failures = %d" % failures)
-    print("cases = %d" % len(bench.results))
-    return 1 if bench.crashed else 0
+    return bench.summary()
 
 
 if __name__ == "__main__":

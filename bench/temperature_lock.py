@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from bench.logic import (ENVIRONMENT, LOCK_LIMIT_US, ROOT, RTL, STATES, Bench, BenchError, compile_image, figures,
-                         read_fits, run, tuning, tuning_args)
+                         read_corner_table, read_fits, run, tuning, tuning_args)
 
 TABLE = ROOT / "tests" / "cases" / "logic" / "dco_temperature.txt"
 COLUMNS = ("coarse", "fine", "f_cold_ghz", "f_27_ghz", "f_hot_ghz", "drift_27_to_105_pct", "drift_cold_to_105_pct")
@@ -19,17 +19,7 @@ WORKERS = 3
 
 def read_table(path=TABLE):
     """Corner name to the DCO's held codes, frequencies and drifts over temperature, from the case table."""
-    table = {}
-    for line in Path(path).read_text().splitlines():
-        words = line.split("#")[0].split()
-        if not words:
-            continue
-        if len(words) != len(COLUMNS) + 1:
-            raise BenchError("%s: a corner needs %d figures: %s" % (Path(path).name, len(COLUMNS), line))
-        table[words[0]] = dict(zip(COLUMNS, (float(word) for word in words[1:])))
-    if set(table) != {"tt", "slow", "fast"}:
-        raise BenchError("%s: figures for %s, not tt, slow and fast" % (Path(path).name, ", ".join(sorted(table))))
-    return table
+    return read_corner_table(path, COLUMNS)
 
 
 def cases(table):
@@ -97,17 +87,11 @@ def main():
             bench.crashed = True
             bench.record(name, False, "no result: %s missing" % missing)
             continue
-        bench.record(name, ok, "drift %+.3f%%, %s" % (drift, detail), listed="temperature_drift_after_lock")
+        bench.record(name, ok, "drift %+.3f%%, %s" % (drift, detail))
         print("%s_band_moves = %d" % (name, found["band_moves"]))
         print("%s_longest_loss_us = %.4f" % (name, found["longest_loss_us"]))
 
-    failures = sum(1 for _, ok, _ in bench.results if not ok)
-    for name, key, detail in bench.misses:
-        print("# listed miss: case %s, open item %s: %s" % (name, key, detail))
-    print("listed_misses = %d" % len(bench.misses))
-    print("failures = %d" % failures)
-    print("cases = %d" % len(bench.results))
-    return 1 if bench.crashed else 0
+    return bench.summary()
 
 
 if __name__ == "__main__":
