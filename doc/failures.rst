@@ -249,6 +249,9 @@ Bench expectations corrected before the first whole run
 Logic flow
 ----------
 
+ABC crash on the sequencer's gate enable
+   With the term that notes the first lock after a band move written in ``pll_top`` as ``lock_found && !lock_seen`` on the sequencer's clock gate, the flow's synthesis stopped at its area mapping with "ABC failed with status B" (a segmentation fault of ABC, in the whole CI run and again by hand, with and without a terminal type). The same term as the sequencer's own output ``lock_note`` maps, and so does a continuous assignment of it in ``pll_top``. The logic is the same in both, so this is a fault of the tool on one netlist shape.
+
 abc without an end on prefix adders
    With the stock flow's Kogge-Stone map of the carry chains, the ``abc -fast`` step inside Yosys' ``synth`` ran for over 11 CPU-minutes on ``pll_top`` and was stopped. Yosys' own Han-Carlson map stopped the same way within 4 minutes, while plain ripple carries synthesised in 10 s. The flow now maps the arithmetic with Yosys' Booth pass (``SYNTH_OPERATIONS_ARGS = -booth``) and ripple-carry adders, and synthesis takes about 25 s.
 

@@ -33,7 +33,7 @@ module pll_sequencer (
   output logic        sat_fail,
   output logic [1:0]  researches,
   output logic        search_again,
-  output logic        lock_seen,
+  output logic        lock_note,
   output logic        bias_en
 );
 
@@ -59,6 +59,7 @@ module pll_sequencer (
   logic [23:0] integ_q;
   logic        div_rst_request;
   logic        ref_restart;
+  logic        lock_seen;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -198,6 +199,9 @@ module pll_sequencer (
   // the gears restart on the same edge, so that a stale track cannot return the state to TRACK
   assign regear   = enable && state == TRACK && lost && !far && !ref_back;
   assign hold     = (state != ACQUIRE && state != TRACK) || align != ALIGN_LOOP;
+
+  // opens the gated clock for one edge, to note a lock in TRACK
+  assign lock_note = lock && !lock_seen;
 
   // the calibrated gain is kept through a gap in the reference
   assign cal_load = hold && !ref_restart;

@@ -137,11 +137,11 @@ module pll_top (
   // in TRACK the sequencer waits for a loss of lock, a count far off, the reference's return or a
   // disable, and takes one edge to note the first lock after a band move
   logic sequencer_clk;
-  logic lock_seen;
+  logic lock_note;
 
   pll_clock_gate sequencer_gate (
     .clk       (clk_ref),
-    .enable    (state != 3'd4 || lost || far || ref_back || !enable || (lock_found && !lock_seen)),
+    .enable    (state != 3'd4 || lost || far || ref_back || !enable || lock_note),
     .gated_clk (sequencer_clk)
   );
 
@@ -179,7 +179,7 @@ module pll_top (
     .sat_fail      (sat_fail),
     .researches    (researches),
     .search_again  (search_again),
-    .lock_seen     (lock_seen),
+    .lock_note     (lock_note),
     .bias_en       (bias_en)
   );
 
