@@ -126,8 +126,8 @@ reaches its end, ``lock`` falls, the coarse code moves one band, the divider res
 loop acquires again. ``lock`` is low for about 4 µs at each move, and the clock's phase is not
 kept across it. From 27 to 105 °C a part makes 1 move at tt and slow and 4 at fast, and from
 -40 to 105 °C 3, 2 and 7 moves, and every move ends in lock with no reset (temperature lock
-bench, model, with the drift that the transistors give at held codes, doc/logic.rst,
-Temperature after lock). Each move also starts the gain calibration again.
+bench in the CI run of commit edaf203, model, with the drift that the transistors give at
+held codes, doc/logic.rst, Temperature after lock). Each move also starts the gain calibration again.
 
 If the reference stops for 8 div_clk periods (about 50 ns), ``lock`` is cleared at once and
 the DCO holds its codes. When the reference returns, ``ref_lost`` is set until the flags
@@ -152,7 +152,7 @@ schematic, with junction areas and estimated wire loads. Model figures come from
 bench, whose block runs, fit and noise sources are made at the same corner in the same run.
 Limits are the specification's, and a miss is marked.
 
-Run: the whole CI run of commit 5871ae9 (``bash .ci/run`` on a fresh clone, ``signoff run signoff/pll.toml`` and ``signoff run signoff/bank.toml``). A figure marked * misses or was not run.
+Run: the whole CI run of commit edaf203 (``bash .ci/run`` on a fresh clone, ``signoff run signoff/pll.toml`` and ``signoff run signoff/bank.toml``). A figure marked * misses or was not run.
 
 ======================================  ===============  ==========  ==========  ==========  ===================
 Row                                     Limit            tt          slow        fast        Source
@@ -176,11 +176,12 @@ Lock from reset (µs)                    at most 10       7.91        8.23      
 Closed-loop phase error (ps)            at most 15       7.39        6.95        6.81        transistors (slow, fast: settling run)
 Model against transistors (%)           at most 20       8.68        4.76        6.89        model against transistors
 Power, closed loop (mW)                 at most 50       24.36                               transistors, whole loop
-Logic setup slack (ns)                  at least 0       0.141                               routed logic, worse of slow and fast
-Logic hold slack (ns)                   at least 0       0.064                               routed logic, worse of slow and fast
+Logic setup slack (ns)                  at least 0       0.192                               routed logic, worse of slow and fast
+Logic hold slack (ns)                   at least 0       0.061                               routed logic, worse of slow and fast
 Routing and antenna violations          0                0                                   routed logic
 Timing derate (%)                       at least 5       5.0                                 routed logic, read back
-Logic power in TRACK (mW, own row)      at most 3        2.85                                routed logic, gate-level activity
+Logic power in TRACK (mW, own row)      at most 3        2.91                                routed logic, gate-level activity
+Temperature after lock, failed cases    0                0 of 7                              model, own row
 ======================================  ===============  ==========  ==========  ==========  ===================
 
 The jitter row has a stretch goal of 1.6 ps. The detector and duty rows are the worst of 20
@@ -240,10 +241,10 @@ At tt, 1.2 V                             mW          Source
 =======================================  ==========  ===========================================
 Analog blocks and kit buffers, closed    24.36       loop bench, whole transistor loop, supply
 loop                                                 current over the last 32 reference cycles
-Logic, routed, in TRACK                  2.85        flow bench, OpenSTA at the typical Liberty
+Logic, routed, in TRACK                  2.91        flow bench, OpenSTA at the typical Liberty
                                                      with the VCD of a gate-level run of the
                                                      synthesised netlist, 20 µs of TRACK
-Total                                    27.20       against 50 in the architecture's budget
+Total                                    27.27       against 50 in the architecture's budget
 =======================================  ==========  ===========================================
 
 The specification's power row (50 mW or less at typical, transistors, closed loop) is judged on
@@ -251,7 +252,7 @@ the transistor loop alone and is met, and the total with the routed logic is wit
 architecture's 50 mW. The logic meets the project's own row of 3 mW, above the architecture's
 budget of 2 mW. By block, the other cells and flow buffers, the loop core and the clock trees
 draw most of it (doc/logic.rst, Power). By OpenSTA's default activity (0.10 toggles a clock
-period on every input, propagated) the same logic gives 13.91 mW, which the activity run
+period on every input, propagated) the same logic gives 12.85 mW, which the activity run
 replaces.
 
 The DCO's tail draws 8.6 mA at tt on the reset trim (428 µA of itail mirrored 1:20, doc/dco.rst,
@@ -290,7 +291,7 @@ Open items
 
 The specification is not met in full. Every row and part that misses stands in
 ``signoff/pending`` with its reason and attempts, and a release waits for them.
-No row of the specification or of the project's own misses in the CI run of commit 5871ae9.
+No row of the specification or of the project's own misses in the CI run of commit edaf203.
 The open items are the logic's cell area (0.156 mm² against the architecture's 0.12 mm²), the
 loop's settled mean error against the detector's first-decision offset, the detector's offset
 at slow devices and cold (9.58 ps, outside the specification's corners), the bias block's

@@ -65,7 +65,7 @@ Move after lock             tt            slow          fast
 Longest loss of ``lock``    4.15 µs       3.95 µs       4.15 µs
 ==========================  ============  ============  ============
 
-The figures are from one run of the temperature lock bench by hand on the revision that made the count of band moves start again after lock (model, the drift of the temperature bench at 0.35% a millisecond). The number of moves depends on where in the fine range the loop locked, and each band gives about 55 LSB of room after the first move, because the integrator starts where the rail left the frequency.
+The figures are from the temperature lock bench in the whole CI run of commit edaf203 (model, the drift of the temperature bench at 0.35% a millisecond), and a run by hand on the revision before the gate's wake term moved into the sequencer gave the same. The number of moves depends on where in the fine range the loop locked, and each band gives about 55 LSB of room after the first move, because the integrator starts where the rail left the frequency.
 
 Loss of the reference
 ~~~~~~~~~~~~~~~~~~~~~

@@ -27,7 +27,7 @@ ref_in 156.25 MHz ─► refrx ─ ref ─┬───────────�
 
 ## Results
 
-Every figure below is from one whole CI run (`bash .ci/run` on a fresh clone of commit 5871ae9 with HOME empty and CI=true: `signoff run signoff/bank.toml` and `signoff run signoff/pll.toml`), unless the row names another run. Both configurations ended SIGNOFF PASS. The bank is drawn, and every bench that holds it simulates its extraction (Magic's capacitance, fingers joined, doc/dco.rst); every other block is its schematic. Limits are the specification's. Model rows come from the model bench, whose block runs are made at the same corner in the same run, the flow rows from the logic routed by the stock OpenROAD flow, and every other row is transistors. Open items stand in `signoff/pending`, and the datasheet (doc/datasheet.rst) holds the pins, registers and operating conditions.
+Every figure below is from one whole CI run (`bash .ci/run` on a fresh clone of commit edaf203 with HOME empty and CI=true: `signoff run signoff/bank.toml` and `signoff run signoff/pll.toml`), unless the row names another run. Both configurations ended SIGNOFF PASS. The bank is drawn, and every bench that holds it simulates its extraction (Magic's capacitance, fingers joined, doc/dco.rst); every other block is its schematic. Limits are the specification's. Model rows come from the model bench, whose block runs are made at the same corner in the same run, the flow rows from the logic routed by the stock OpenROAD flow, and every other row is transistors. Open items stand in `signoff/pending`, and the datasheet (doc/datasheet.rst) holds the pins, registers and operating conditions.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -61,14 +61,16 @@ Every figure below is from one whole CI run (`bash .ci/run` on a fresh clone of 
 | Supply power in closed loop (power) | at most 50 mW | 24.36 | | | loop, analog blocks and kit buffers |
 | Calibrated tracking Kp after cal_settled, 8 seeds (printed) | within ±10% of its mean (architecture) | 38.31 to 44.06, 8.33% | 44.31 to 50.38, 6.91% | 35.13 to 39.50, 7.37% | model, every block end after the flag |
 | Logic bench failures and cases (logic_bench, logic_cases) | 0, at least 3 | 0 of 46 | | | logic, RTL in Icarus around the phase-domain model |
-| Worst setup slack, slow and fast Liberty, 5% derate (flow_setup) | at least 0 ns | 0.141 (slow; +0.751 at fast) | | | flow, routed logic |
-| Worst hold slack (flow_hold) | at least 0 ns | 0.064 (fast; 0.180 at slow) | | | flow, routed logic |
+| Locked part whose die then moves over the temperature range, failed cases (temperature_drift_lock, own row) | 0 | 0 of 7 | | | temperature_lock, RTL around the phase-domain model with the transistors' drift at held codes |
+| Band moves from 27 and from -40 to 105 °C, longest loss of lock (printed) | | 1 and 3, 4.15 µs (4 moves from 105 to -40 °C) | 1 and 2, 3.95 µs | 4 and 7, 4.15 µs | temperature_lock, model; drift from the temperature bench (transistors, extracted bank, by hand) |
+| Worst setup slack, slow and fast Liberty, 5% derate (flow_setup) | at least 0 ns | 0.192 (slow; +0.734 at fast) | | | flow, routed logic |
+| Worst hold slack (flow_hold) | at least 0 ns | 0.061 (fast; 0.186 at slow) | | | flow, routed logic |
 | Routing and antenna violations (flow_violations) | 0 | 0 | | | flow, routed logic |
 | Derate read back from the timing (flow_derate) | at least 5% | 5.00 | | | flow, routed logic |
-| Logic power at typical in TRACK (logic_power, own row) | at most 3 mW | 2.85 | | | flow, routed logic with the activity of a gate-level run of its synthesised netlist |
-| Logic cells, flip-flops, cell area and die (printed) | 0.12 mm² of cells (architecture) | 11 965 cells, 1240 flip-flops, **156 180 µm²**, die 693.8 µm square | | | flow, routed logic, listed (logic_area) |
-| Logic power by OpenSTA's default activity (printed) | | 13.91 mW | | | flow, 0.10 toggles a cycle on every input, propagated |
-| Power of the IP at typical, loop and logic (printed) | | 27.20 mW | | | loop bench 24.36 mW plus the flow bench's 2.85 mW |
+| Logic power at typical in TRACK (logic_power, own row) | at most 3 mW | 2.91 | | | flow, routed logic with the activity of a gate-level run of its synthesised netlist |
+| Logic cells, flip-flops, cell area and die (printed) | 0.12 mm² of cells (architecture) | 11 879 cells, 1241 flip-flops, **156 334 µm²**, die 693.9 µm square | | | flow, routed logic, listed (logic_area) |
+| Logic power by OpenSTA's default activity (printed) | | 12.85 mW | | | flow, 0.10 toggles a cycle on every input, propagated |
+| Power of the IP at typical, loop and logic (printed) | | 27.27 mW | | | loop bench 24.36 mW plus the flow bench's 2.91 mW |
 
 The drawn bank (layout/bank.py, 668.6 µm by 73.0 µm) passes `signoff run signoff/bank.toml` in the same CI run: the kit's KLayout DRC finds nothing, Magic and netgen match its 150 devices and 33 ports, and the row bank_fine_step holds at every corner. The bank bench now takes each fine code's capacitance from one 5 GHz AC point about the code's own operating point, which agreed with the former 256 transients within 0.08 aF on the largest step at every corner (doc/dco.rst). The product coil applies the temperature coefficient of TopMetal2 to the DC part of its resistance only, with the skin-effect part following the square root of resistivity, which moved the phase noise at fast from -111.30 to -114.10 dBc/Hz.
 
@@ -76,15 +78,15 @@ The transistor loop at tt is every analog block as a kit netlist, with the logic
 
 The count of the ten transistor cycles places each divider edge among the DCO edges with its fraction, because at slow the divider's delay is two DCO periods and its edges fall on DCO edges (doc/failures.rst, Ten-cycle count on a DCO edge). It counted 32 in every period at slow and fast in the CI run.
 
-The lock detector now takes four clean windows and the last full 104-cycle count of the frequency counter within ±4 counts of the target, and two full counts in a row more than two bands off send the sequencer back to the band search with a status bit (search_again). The calibration's reset values are the model's (lags 6 and 2, target -7/128, blocks of 2^14, tracking Kp 40 at exponent 0), and the model bench reads them from the RTL, so its loop_bandwidth and lock_time are those of a part that leaves reset with no register written. With the tracking gain starting at its calibrated value, the acquire ramp ends at the first stage whose Kp is no larger, and lock from reset takes 7.14 to 8.23 µs in the model bench's sweep (CI run of commit 5871ae9, with the bias block's start beyond BIAS_WAIT added), with no run leaving ±15 ps after its flag. The calibration flags settings it cannot use (cal_guard) and its own settling (cal_settled). After the fourth turn of its walk in sixteenths the step halves in stages of 8, 16 and 32 blocks down to a 256th of the gain, which averages the weak verdict of each block much as a running mean would, and cal_settled is set at the end of that descent, about 7 ms after lock at tt. The settled gain then stays within 8.33% of its mean at tt, 6.91% at slow and 7.37% at fast over 8 seeds of 1.8 million cycles, within the architecture's ±10%, against 10.1% and 13.2% with a fixed 128th from the fourth turn.
+The lock detector now takes four clean windows and the last full 104-cycle count of the frequency counter within ±4 counts of the target, and two full counts in a row more than two bands off send the sequencer back to the band search with a status bit (search_again). The calibration's reset values are the model's (lags 6 and 2, target -7/128, blocks of 2^14, tracking Kp 40 at exponent 0), and the model bench reads them from the RTL, so its loop_bandwidth and lock_time are those of a part that leaves reset with no register written. With the tracking gain starting at its calibrated value, the acquire ramp ends at the first stage whose Kp is no larger, and lock from reset takes 7.14 to 8.23 µs in the model bench's sweep (CI run of commit edaf203, with the bias block's start beyond BIAS_WAIT added), with no run leaving ±15 ps after its flag. The calibration flags settings it cannot use (cal_guard) and its own settling (cal_settled). After the fourth turn of its walk in sixteenths the step halves in stages of 8, 16 and 32 blocks down to a 256th of the gain, which averages the weak verdict of each block much as a running mean would, and cal_settled is set at the end of that descent, about 7 ms after lock at tt. The settled gain then stays within 8.33% of its mean at tt, 6.91% at slow and 7.37% at fast over 8 seeds of 1.8 million cycles, within the architecture's ±10%, against 10.1% and 13.2% with a fixed 128th from the fourth turn.
 
-The routed logic meets setup at slow and fast with the 5% derate (+0.141 ns at slow in the CI run of commit 5871ae9), because the PI filter takes its Kp and Ki steps into registers of their own on the pair's middle edge and adds from registers alone, bit for bit with its reference copy, its step gate compares the gains' mantissas and exponents rather than the shifted steps, the calibration's clamps compare the step with the room to each bound, and the ΣΔ adds the dither to the low 10 bits of the fraction alone. The band search forms every product on one serial unit, one bit a cycle (494 cycles from start to done against 465 in the band search's match testbench, run by hand), the register block stores only its fields behind a clock gate each, and the calibration, loop core, counter and lock detector hold their idle registers behind clock gates. The logic went from 20 794 cells, 1487 flip-flops and 0.255 mm² of cells to 11 965 cells, 1240 flip-flops and 0.156 mm², which still misses the architecture's 0.12 mm² (listed, logic_area), and from 7.63 to 2.85 mW in TRACK (CI run of commit 5871ae9) against the project's own row of 3 mW. The last 0.32 mW came from the dither LFSR, which moves four states every fourth edge behind a gate, the watchdog's quiet count and handshake on gates, the PI filter's registers without the hold multiplexers that their gates made redundant (one select toggled on every edge in front of 48 bits), and clock trees with 200 µm between buffers and no dummy loads. The other cells and flow buffers (0.93 mW, with 0.33 mW in the delay buffers that balance the gated trees' latency), the loop core (0.65 mW) and the clock trees (0.49 mW) draw most of it (doc/logic.rst, Power).
+The routed logic meets setup at slow and fast with the 5% derate (+0.192 ns at slow in the CI run of commit edaf203), because the PI filter takes its Kp and Ki steps into registers of their own on the pair's middle edge and adds from registers alone, bit for bit with its reference copy, its step gate compares the gains' mantissas and exponents rather than the shifted steps, the calibration's clamps compare the step with the room to each bound, and the ΣΔ adds the dither to the low 10 bits of the fraction alone. The band search forms every product on one serial unit, one bit a cycle (494 cycles from start to done against 465 in the band search's match testbench, run by hand), the register block stores only its fields behind a clock gate each, and the calibration, loop core, counter and lock detector hold their idle registers behind clock gates. The logic went from 20 794 cells, 1487 flip-flops and 0.255 mm² of cells to 11 879 cells, 1241 flip-flops and 0.156 mm², which still misses the architecture's 0.12 mm² (listed, logic_area), and from 7.63 to 2.91 mW in TRACK (CI run of commit edaf203) against the project's own row of 3 mW. The last 0.32 mW came from the dither LFSR, which moves four states every fourth edge behind a gate, the watchdog's quiet count and handshake on gates, the PI filter's registers without the hold multiplexers that their gates made redundant (one select toggled on every edge in front of 48 bits), and clock trees with 200 µm between buffers and no dummy loads. The other cells and flow buffers (0.89 mW in the CI run of commit edaf203), the loop core (0.65 mW) and the clock trees (0.52 mW) draw most of it (doc/logic.rst, Power).
 
 The detector bench searches from probes 10 ps either side of the pins' own skew and reads each first decision from the operating point at the SR latch 2.5 ns after the pins, in runs that end at 6.4 ns with the time step paced near 5 ps only around the deciding edges. A sample takes 8 runs at tt and 10 at slow and fast against the former 11 runs to 10.7 ns, about 30 CPU-seconds against 80, and the nominal offset stayed within 0.15 ps of the former search (doc/detector.rst). A bench of one transient a sample (bbpd_step, outside the rows) measures the detector in operation, one decision a reference cycle: it reads -2.24, -2.53 and -1.72 ps, 1.5 to 3.2 ps from the first-decision figures, because the latch's tail node does not return to its operating point between decisions. The detector's nominal offset at slow devices, 1.14 V and -40 °C is 9.58 ps. Its cause is the latch's sampling delay, which follows the latch's headroom and grows most at slow and cold against the fixed delay on the div path that cancels it at the three corners. A latch that races the ref and div edges brought the nominal offset there to -0.28 ps, but its mismatch spread reached 7.91 ps, so it was not kept (doc/failures.rst, four attempts; listed).
 
-The logic (rtl/) holds the sequencer, the reference watchdog, the two-edge Gray frequency counter with the Johnson pick, the count-and-compute band search that presets the fine integrator, the pull-in, acquire and tracking gears, the sign-sign loop-gain calibration with its guards and settled flag, the lock detector on run length and frequency count, clock gates on the blocks idle in TRACK, and the 8-bit register block (doc/logic.rst). The counter now takes the tspc level through a tap of five kit buffers whose delay follows the state pins' (12, 18 and 9 ps later than their mean at tt, slow and fast), and the logic bench's johnson_wrap case runs at each corner's measured delays: 4, 30 and 2 of 400 windows read two counts off, against 39 at tt without the tap. When the reference stops for 8 div_clk periods the watchdog clears lock without a reference edge and the DCO holds its codes. On the reference's return ref_lost is set and the loop acquires again from the held codes, or repeats the band search if the loss came during it (cases reference_stop_locked, reference_stop_search_0.3us and _1us, with lock low 64 ns after the last edge and lock again 2.73 µs after the return). A search cut short by a disable now returns to idle (case search_cut_short). The logic bench closes the loop around the phase-domain model in Icarus and runs 46 cases, with a reset test on every output and a Yosys synthesis with no latch, and a case that fails under a key of the open list is printed as a listed miss. The model bench (doc/model.rst) fits the DCO, divider and detector at the corner, sizes each noise source from .noise and the dco_noise bench, and runs the Python phase-domain loop for bandwidth and jitter and the logic's own RTL for lock time.
+The logic (rtl/) holds the sequencer, the reference watchdog, the two-edge Gray frequency counter with the Johnson pick, the count-and-compute band search that presets the fine integrator, the pull-in, acquire and tracking gears, the sign-sign loop-gain calibration with its guards and settled flag, the lock detector on run length and frequency count, clock gates on the blocks idle in TRACK, and the 8-bit register block (doc/logic.rst). The counter now takes the tspc level through a tap of five kit buffers whose delay follows the state pins' (12, 18 and 9 ps later than their mean at tt, slow and fast), and the logic bench's johnson_wrap case runs at each corner's measured delays: 4, 30 and 2 of 400 windows read two counts off, against 39 at tt without the tap. At held codes the DCO falls by 0.69 to 0.98% from -40 to 105 °C, more than the fine range of about 27 MHz, so a part that warms or cools after lock changes band. Lock then falls for about 4 µs while the coarse code moves one band and the loop acquires again. The count of band moves starts again after each lock, and only a third move with no lock between them ends in FAIL (doc/logic.rst, Temperature after lock). When the reference stops for 8 div_clk periods the watchdog clears lock without a reference edge and the DCO holds its codes. On the reference's return ref_lost is set and the loop acquires again from the held codes, or repeats the band search if the loss came during it (cases reference_stop_locked, reference_stop_search_0.3us and _1us, with lock low 64 ns after the last edge and lock again 2.73 µs after the return). A search cut short by a disable now returns to idle (case search_cut_short). The logic bench closes the loop around the phase-domain model in Icarus and runs 46 cases, with a reset test on every output and a Yosys synthesis with no latch, and a case that fails under a key of the open list is printed as a listed miss. The model bench (doc/model.rst) fits the DCO, divider and detector at the corner, sizes each noise source from .noise and the dco_noise bench, and runs the Python phase-domain loop for bandwidth and jitter and the logic's own RTL for lock time.
 
-Six planted faults, each a patch applied to a copy by signoff, are checked in every run: div8's self-correcting term taken from the wrong stage (div8_self_correcting), the counter's Johnson pick inverted (logic_bench), the lock qualifier ignoring the frequency count (logic_bench, caught by the case preset_far_below_short_runs), the detector's output buffer on the wrong latch node (bbpd_decision_sign, a three-cycle detector run that replaced the model bench as its catch) and the StrongARM's input gates swapped (decision_noise_jitter, a row of the model's budget on the decision noise measured at the corner) in signoff/pll.toml, and the one-LSB fine unit's gate via stack starting a level too high in layout/bank.py (lvs) in signoff/bank.toml. In the CI run of commit 5871ae9 the five faults of signoff/pll.toml and the one of signoff/bank.toml were caught. The CI run of commit d5c97e5 had failed on lock_ignores_count, which no case caught once the DCO started on coarse 16 (doc/failures.rst, Fault no longer caught after the start band).
+Six planted faults, each a patch applied to a copy by signoff, are checked in every run: div8's self-correcting term taken from the wrong stage (div8_self_correcting), the counter's Johnson pick inverted (logic_bench), the lock qualifier ignoring the frequency count (logic_bench, caught by the case preset_far_below_short_runs), the detector's output buffer on the wrong latch node (bbpd_decision_sign, a three-cycle detector run that replaced the model bench as its catch) and the StrongARM's input gates swapped (decision_noise_jitter, a row of the model's budget on the decision noise measured at the corner) in signoff/pll.toml, and the one-LSB fine unit's gate via stack starting a level too high in layout/bank.py (lvs) in signoff/bank.toml. In the CI run of commit edaf203 the five faults of signoff/pll.toml and the one of signoff/bank.toml were caught. The CI run of commit d5c97e5 had failed on lock_ignores_count, which no case caught once the DCO started on coarse 16 (doc/failures.rst, Fault no longer caught after the start band).
 
 `make crossings` runs each block's shortest bench once at the crossings of the ranges, outside CI (doc/crossings.rst). Every row those benches carry was met there except the detector's nominal offset at slow devices and cold (listed). `make drift` runs the DCO with the bias block and the loop's loads for 400 ns at tt (0.08 fine LSB of drift after 60 ns, doc/dco.rst).
 
@@ -92,17 +94,17 @@ Six planted faults, each a patch applied to a copy by signoff, are checked in ev
 
 One run of `signoff run signoff/pll.toml --release` on commit 23acd18 (the circuits and logic of the CI run of commit 4211167, with the model bench's stage-noise runs in folders of their own) ended SIGNOFF FAIL: 15 of the 23 specification items passed, and the three planted faults of signoff/pll.toml were caught. `signoff run signoff/bank.toml --release` on the same commit ended SIGNOFF PASS (DRC clean, LVS matched, the extraction checked, bank_fine_step met at every corner, the layout fault caught). The items that stopped the release, and where each stands in the CI run of this revision:
 
-| Item | In the release run | In the CI run of commit 5871ae9 |
+| Item | In the release run | In the CI run of commit edaf203 |
 |---|---|---|
 | loop_bandwidth | 2.91 MHz at fast, missed | 1.92, 1.86 and 1.92 MHz at tt, slow and fast, on the logic's reset values, met |
 | lock_time | 10.58 µs at tt and 11.39 µs at slow, missed | 7.91, 8.23 and 7.14 µs at tt, slow and fast, met |
 | lock_corners | not measured at fast: every transistor run of the loop there falls to time steps below 0.2 ps | 7.39, 6.95 and 6.81 ps, met |
 | model_agreement | not measured at fast, for the same reason | 8.68, 4.76 and 6.89%, met |
-| flow_setup | no flow bench yet | +0.141 ns at slow and +0.751 ns at fast, met |
-| flow_hold, flow_violations, flow_derate | no flow bench yet | hold 0.064 ns, no violation, derate 5.00%, met |
-| logic_power (own row) | no row yet | 2.85 mW, met |
+| flow_setup | no flow bench yet | +0.192 ns at slow and +0.734 ns at fast, met |
+| flow_hold, flow_violations, flow_derate | no flow bench yet | hold 0.061 ns, no violation, derate 5.00%, met |
+| logic_power (own row) | no row yet | 2.91 mW, met |
 
-Every other row and part that is not yet met stands in signoff/pending with its reason, and a release waits for them too. No row of the specification or of the project's own is missed in the CI run of commit 5871ae9. The open items are the logic's area, the loop's settled mean error, the detector at slow devices and cold, the bias block's start against BIAS_WAIT, the drawn DCO core and the CI time.
+Every other row and part that is not yet met stands in signoff/pending with its reason, and a release waits for them too. No row of the specification or of the project's own is missed in the CI run of commit edaf203. The open items are the logic's area, the loop's settled mean error, the detector at slow devices and cold, the bias block's start against BIAS_WAIT, the drawn DCO core and the CI time.
 
 ## Commands
 
@@ -120,9 +122,9 @@ Run the tests as CI does (installs what it needs, builds the logic image, the Ve
 bash .ci/run
 ```
 
-The whole CI run of commit 5871ae9 (`git clone` beside the project's shared folder, `CI=true bash .ci/run` with HOME empty, on 8 cores, nothing else running) took 44 minutes of wall time. It ended SIGNOFF PASS for signoff/bank.toml and for signoff/pll.toml (27 of 27 specification items, the five planted faults caught), with 357 pytest tests passed and .ci/run exiting 0. The README's and datasheet's tables quote that run; later commits change documents and plots only. .ci/run prints the time of every bench at its end (tools/bench_cpu.py). In that run, in CPU-minutes a corner as printed by the command benches, or in minutes of each run's log (architecture's budget in brackets): the loop bench 36.3 at tt (30), 16.8 at slow and 19.5 at fast (15), the flow bench with its activity run 50.0 on four threads in 25.0 minutes of wall time (20), the model bench 14.6 to 15.2 (8), dco_noise 7.7 to 7.9 (5), the bbpd bench 12.0 to 13.2 minutes over its 20 samples (6), the dco bench 7.0 to 7.6 with its three start runs, decision_noise 1.8 to 3.2, the duty bench 2.0 to 2.5 (10), div8_states 1.9 to 2.3, divider 0.6 to 0.7, startup 0.2 to 0.3, the logic bench 2.3 minutes and the planted faults 15.4 minutes in all. The CI run of commit d5c97e5, whose circuits differ only in the amplitude detector and the 40 fF release capacitor, took 31 minutes, with the loop bench at 25.7 CPU-minutes at tt against 36.3 here and the model bench at 10.7 against 14.9. Its planted-fault run of the logic bench alone, the same Icarus run on one more case here, took 2.0 minutes against 2.4 to 2.5, so part of the difference is the machine's speed on the day, which this run did not measure. The run misses the specification's aim of 30 minutes, and the flow, model, detector, dco_noise and loop benches stay over the architecture's budgets, so CI time stays on the open list (ci_time).
+The whole CI run of commit edaf203 (`git clone` beside the project's shared folder, `CI=true bash .ci/run` with HOME empty, on 8 cores, nothing else running) took 53 minutes of wall time. It ended SIGNOFF PASS for signoff/bank.toml and for signoff/pll.toml (28 of 28 specification items, the five planted faults caught), with 368 pytest tests passed and .ci/run exiting 0. Every row's worst figure and span, and the printed start times, amplitudes, Leeson estimates, calibration spread and bias start that were read from its logs, came out as in the CI run of commit 5871ae9, whose circuits are the same. The flow's figures moved with the sequencer's added flip-flop and gate term. The README's and datasheet's tables quote the run of commit edaf203; later commits change documents and plots only. .ci/run prints the time of every bench at its end (tools/bench_cpu.py). In that run, in CPU-minutes a corner as printed by the command benches, or in minutes of each run's log (architecture's budget in brackets): the loop bench 43.2 at tt (30), 20.1 at slow and 24.9 at fast (15), the flow bench with its activity run 56.1 on four threads in 31.9 minutes of wall time (20), the model bench 19.1 to 19.8 (8), dco_noise 7.1 to 7.8 (5), the bbpd bench 10.9 to 13.5 minutes over its 20 samples (6), the dco bench 6.9 to 7.5 with its three start runs, decision_noise 2.4 to 3.7, the duty bench 2.7 to 3.1 (10), div8_states 2.5 to 2.8, divider 0.7 to 0.8, startup 0.2, the logic bench 3.0 minutes, the temperature lock bench 8.2 minutes on three threads (about 20 CPU-minutes in runs by hand), and the planted faults 22.1 minutes in all. The CI run of commit 5871ae9, without the temperature lock bench, took 44 minutes with the loop bench at 36.3 CPU-minutes at tt and the model bench at 14.6 to 15.2, and the CI run of commit 5d9276b, which stopped at the flow's synthesis, took 42 minutes. The same benches ran 15 to 30% slower here, with the temperature lock bench's three Icarus runs beside them. The run misses the specification's aim of 30 minutes, and the flow, model, detector, dco_noise and loop benches stay over the architecture's budgets, so CI time stays on the open list (ci_time).
 
-Other targets: `make flow` (the logic through the stock OpenROAD flow, the flow bench), `make plots PLOT_RUN=build/signoff/pll` (the datasheet's plots from a whole run's folder), `make striped_coil` (the dco and dco_noise benches with the striped-conductor coil at every corner, outside CI), `make layout` (the bank's GDS from layout/bank.py), `make extract` (Magic's extraction through `signoff extract` and the fingers joined), `make layout-plot`, `make bank_bench` (the bank alone at `CORNER`), `make dco`, `make dco_noise`, `make model`, `make bbpd`, `make bbpd_step`, `make bbpd_sign`, `make duty`, `make divider`, `make div8_states` (one bench at `CORNER`, default tt), `make drift` (the 400 ns start-drift run at tt) and `make crossings` (the crossings of the ranges), both outside CI, `make model-loop` and `make model-plot` (the behavioural loop), `make logic-sim`, `make logic-bench` and `make logic-synth` (logic testbenches, the logic bench, synthesis), `make tables` (gm/ID and delay tables from the kit's models).
+Other targets: `make flow` (the logic through the stock OpenROAD flow, the flow bench), `make plots PLOT_RUN=build/signoff/pll` (the datasheet's plots from a whole run's folder), `make striped_coil` (the dco and dco_noise benches with the striped-conductor coil at every corner, outside CI), `make layout` (the bank's GDS from layout/bank.py), `make extract` (Magic's extraction through `signoff extract` and the fingers joined), `make layout-plot`, `make bank_bench` (the bank alone at `CORNER`), `make dco`, `make dco_noise`, `make model`, `make bbpd`, `make bbpd_step`, `make bbpd_sign`, `make duty`, `make divider`, `make div8_states` (one bench at `CORNER`, default tt), `make drift` (the 400 ns start-drift run at tt), `make crossings` (the crossings of the ranges) and `make temperature` (the DCO at held codes at -40, 27 and 105 °C at each corner, which gives the temperature lock bench its drift), all outside CI, `make temperature-lock` (the temperature lock bench), `make model-loop` and `make model-plot` (the behavioural loop), `make logic-sim`, `make logic-bench` and `make logic-synth` (logic testbenches, the logic bench, synthesis), `make tables` (gm/ID and delay tables from the kit's models).
 
 ## Layout of the repository
 
