@@ -120,8 +120,8 @@ set (doc/logic.rst, Sequencer). The
 calibration sets ``cal_settled`` about 7 ms after lock, and ``cal_guard`` flags a
 calibration setting it cannot use and replaces.
 
-At held codes the DCO falls by 0.69 to 0.98% from -40 to 105 °C, more than the fine range of
-about 27 MHz, so a part that warms or cools after lock changes coarse band. When the fine code
+At held codes the DCO falls by 0.69 to 0.98% from -40 to 105 °C (temperature bench on commit
+7bdd3af, transistors, extracted bank), more than the fine range of about 27 MHz, so a part that warms or cools after lock changes coarse band. When the fine code
 reaches its end, ``lock`` falls, the coarse code moves one band, the divider restarts and the
 loop acquires again. ``lock`` is low for about 4 µs at each move, and the clock's phase is not
 kept across it. From 27 to 105 °C a part makes 1 move at tt and slow and 4 at fast, and from

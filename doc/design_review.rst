@@ -447,4 +447,4 @@ A whole CI run of commit 4d19186 on a clean clone, a reading of the netlists, lo
      - A locked part warming from -40 to 105 °C needs 2 to 7 band moves, and the third ended in FAIL.
      - high
      - FAIL only after three moves without lock between them.
-     - Row temperature_drift_lock, 7 cases.
+     - Row temperature_drift_lock, 7 cases, CI run of commit edaf203 (model).

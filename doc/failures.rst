@@ -238,7 +238,10 @@ Re-search blind to a DCO far beyond the fine range
    With the preset six bands off and the fine code at 255, the DCO sat 24 MHz below the target. The phase slipped a whole cycle about every 200 reference cycles, so the decisions alternated in runs of about 100, no 64 updates in a row were saturated, and the sequencer stayed in ACQUIRE with no status bit. The bench's failure case uses a coarse step a fifth of the fit, where each re-search moves the frequency little, and the far case stays on the open list.
 
 FAIL after a locked part warmed
-   The sequencer counted band moves on fine saturation from reset and went to FAIL on the third, a rule meant for a target the coarse bank cannot reach. At held codes the DCO falls by 0.69 to 0.98% from -40 to 105 °C (temperature bench, transistors), more than the fine range of about 27 MHz, so a locked part that warms or cools must change band while it runs, and band moves added up over its whole life. In the temperature lock bench, 4 of its 7 cases ended in FAIL with ``sat_fail`` after two moves that had each ended in lock, and the codes stayed frozen with ``lock`` low until a reset (warming from -40 °C at tt, from 27 and from -40 °C at fast, and cooling over the range at tt). No earlier case changed the DCO slowly after lock. The count now starts again at the first move after a lock, which the sequencer notes through one extra edge of its clock gate, and FAIL needs a third move with no lock since the one before. Every case then ends in lock, with 1 to 7 moves and at most 4.15 µs of lost lock at each.
+   The sequencer counted band moves on fine saturation from reset and went to FAIL on the third, a rule meant for a target the coarse bank cannot reach. At held codes the DCO falls by 0.69 to 0.98% from -40 to 105 °C (temperature bench on commit 7bdd3af, transistors, extracted bank), more than the fine range of about 27 MHz, so a locked part that warms or cools must change band while it runs, and band moves added up over its whole life. In the temperature lock bench (run by hand on commit 15ff008, model), 4 of its 7 cases ended in FAIL with ``sat_fail`` after two moves that had each ended in lock, and the codes stayed frozen with ``lock`` low until a reset (warming from -40 °C at tt, from 27 and from -40 °C at fast, and cooling over the range at tt). No earlier case changed the DCO slowly after lock. The count now starts again at the first move after a lock, which the sequencer notes through one extra edge of its clock gate, and FAIL needs a third move with no lock since the one before. Every case then ends in lock, with 1 to 7 moves and at most 4.15 µs of lost lock at each (CI run of commit edaf203, model).
+
+Temperature drift too fast for the fast fit
+   The temperature lock bench first drifted the DCO at 0.5% a millisecond. The fast fit's smaller fine step made that 0.27 LSB a microsecond, beyond what the tracking gear follows, so decisions ran long and lock fell 3.4 LSB short of the fine rail. The pull-in gear then kicked the code off the rail on every opposite decision, so 64 saturated updates in a row came only 11 µs later, and lock stayed low for 14.3 µs (run by hand on commit 9192fe4's logic, model). The bench now drifts at 0.35% a millisecond, where every move at every corner leaves lock low for at most 4.15 µs. A real die heats far more slowly.
 
 Lock late and lost with more DCO jitter
    With 5 fs of white DCO jitter a cycle instead of 3, lock came at 8.48 to 13.60 µs over eight seeds and phases at tt, because the ramp and the lock windows shared one run threshold of 12, and one run lost lock on a run of 49 decisions against ``unlock_run`` of 48 and swung 23.7 ps in the new acquisition. The ramp now keeps 12 (``settle_run``), lock windows allow 24 (``lock_run``) and a loss needs a run over 128. The same runs then locked in 6.64 to 9.51 µs with no loss.

@@ -54,7 +54,7 @@ In ACQUIRE, 64 consecutive updates with ``fine_sat`` move the coarse code one ba
 Temperature after lock
 ~~~~~~~~~~~~~~~~~~~~~~
 
-At held codes the DCO's frequency falls as the die warms, by 0.45 to 0.65% from 27 to 105 °C and by 0.69 to 0.98% from -40 to 105 °C (34.8 MHz at tt and 49.0 MHz at fast), while the fine range spans about 27 MHz and one band about 55 fine LSB (temperature bench, ``make temperature``, transistors with the extracted bank, codes for 5.0 GHz at 27 °C). A part that locks at one temperature therefore changes band as the die warms or cools. The tracking gear follows the drift on the fine code until the code reaches its rail. Lock then falls on a run over ``unlock_run``, and in ACQUIRE the saturation moves the coarse code one band with the integrator at ``255 - band_lsb`` (or ``band_lsb`` when cooling), restarts div8 and acquires again. Each move therefore leaves ``lock`` low for about 4 µs, and the output's phase is not kept across it. The gain calibration starts again from ``kp_trk_m`` at each move, and ``cal_settled`` is set again once its descent ends.
+At held codes the DCO's frequency falls as the die warms, by 0.45 to 0.65% from 27 to 105 °C and by 0.69 to 0.98% from -40 to 105 °C (34.8 MHz at tt and 49.0 MHz at fast), while the fine range spans about 27 MHz and one band about 55 fine LSB (temperature bench, ``make temperature`` on commit 7bdd3af, transistors with the extracted bank, codes for 5.0 GHz at 27 °C). A part that locks at one temperature therefore changes band as the die warms or cools. The tracking gear follows the drift on the fine code until the code reaches its rail. Lock then falls on a run over ``unlock_run``, and in ACQUIRE the saturation moves the coarse code one band with the integrator at ``255 - band_lsb`` (or ``band_lsb`` when cooling), restarts div8 and acquires again. Each move therefore leaves ``lock`` low for about 4 µs, and the output's phase is not kept across it. The gain calibration starts again from ``kp_trk_m`` at each move, and ``cal_settled`` is set again once its descent ends.
 
 ==========================  ============  ============  ============
 Move after lock             tt            slow          fast
@@ -66,6 +66,8 @@ Longest loss of ``lock``    4.15 µs       3.95 µs       4.15 µs
 ==========================  ============  ============  ============
 
 The figures are from the temperature lock bench in the whole CI run of commit edaf203 (model, the drift of the temperature bench at 0.35% a millisecond), and a run by hand on the revision before the gate's wake term moved into the sequencer gave the same. The number of moves depends on where in the fine range the loop locked, and each band gives about 55 LSB of room after the first move, because the integrator starts where the rail left the frequency.
+
+The loop follows a drift as fast as a die can heat. A drift faster than the tracking gear can follow is not recovered in every case. With a drift of -0.5% at 2% a millisecond at tt (run by hand on the logic of commit 8f2d7a9, whose count of band moves does not enter this case, model), the loop lost lock during the drift and was still in ACQUIRE's last gear about 240 µs after the drift had stopped, slipping with its fine code near 178, about 40 LSB (4 MHz) from the code the drift called for (estimated from the fit). That is too little for the far count and too much for the gear to pull in, and the fine code never saturated. ACQUIRE has no time limit that would restart it.
 
 Loss of the reference
 ~~~~~~~~~~~~~~~~~~~~~
@@ -540,6 +542,9 @@ Plusarg                      Default (tt)                Meaning
 ``+ref_jitter_fs=``          20                          rms reference edge jitter
 ``+ref_mod_ps=``, ``_hz=``   0, 1e6                      sinusoidal reference phase modulation
 ``+ref_step_ps=``, ``_us=``  0, off                      reference phase step at a time
+``+dco_drift_pct=``          0                           DCO frequency change at held codes, in percent
+``+dco_drift_us=``           off                         start of that change, a ramp from this time
+``+dco_drift_pct_per_ms=``   1                           rate of the ramp
 ``+seed=``                   1                           integer seed
 ``+run_us=``                 12                          run length from reset release
 ``+mode=``                   reset                       ``reset``, or ``preset`` (search skipped, codes of
@@ -553,7 +558,7 @@ Plusarg                      Default (tt)                Meaning
 
 The state and tspc delays' defaults are estimates that predate the counter tap. Only johnson_wrap sets the measured ones, and every other case, the model bench's lock sweep among them, runs with the defaults.
 
-A trace line holds the time (ns), the phase error at the detector (ps, ±3200 when no divider edge is near), the coarse code, the fine code with its fraction, the state, the lock flag and the decision. The run prints ``lock_time_us`` (reset release to the first lock flag, -1 if never), ``locked``, ``state``, ``coarse``, ``fine``, ``fail``, ``cal_fail``, ``sat_fail``, ``researches``, ``cal_kp_m``, ``cal_limit``, ``phase_error_ps`` (largest absolute error from the first lock flag to the end, -1 without lock), ``lock_losses`` and ``relock_us``, and with ``+stats_from_us`` also ``mean_error_ps``, ``rms_error_ps`` and ``corr_1`` to ``corr_15``.
+A trace line holds the time (ns), the phase error at the detector (ps, ±3200 when no divider edge is near), the coarse code, the fine code with its fraction, the state, the lock flag and the decision. The run prints ``lock_time_us`` (reset release to the first lock flag, -1 if never), ``locked``, ``state``, ``coarse``, ``fine``, ``fail``, ``cal_fail``, ``sat_fail``, ``researches``, ``cal_kp_m``, ``cal_limit``, ``phase_error_ps`` (largest absolute error from the first lock flag to the end, -1 without lock), ``lock_losses``, ``relock_us``, ``band_moves`` (coarse changes after the first lock outside a band search), ``longest_loss_us`` (the longest time ``lock`` was low before it was set again) and ``unlocked_at_end_us``, and with ``+stats_from_us`` also ``mean_error_ps``, ``rms_error_ps`` and ``corr_1`` to ``corr_15``.
 
 In reset mode, a sweep of six seeds and reference phases a corner (pll_phase_tb, model, the defaults of an earlier revision with four lock windows) locked in 7.05 to 8.08 µs at tt, 6.64 to 7.25 µs at slow and 6.23 to 6.64 µs at fast, with at most 0.30 ps of error after the flag. The search ends at about 3.6 µs, so the gears and the lock detector take 2.6 to 4.5 µs. Sixteen reference phases 400 ps apart with seeds 20 to 35 gave at worst 8.08 µs at tt, 7.46 µs at slow and 7.25 µs at fast, with at most 0.4 ps of error after the flag.
 
@@ -642,7 +647,7 @@ synthesis                        Yosys ``read_slang``, ``synth -top pll_top``, n
 
 The bench's fault, ``tests/faults/counter_pick_inverted.patch``, makes the counter read the copy nearest its update. On a patched copy the bench printed ``johnson_wrap`` as failed (15 windows off by 16 counts) and ``failures = 1``. With the measured delays of each corner, the counter's testbench on a patched copy read 12, 13 and 13 windows 16 counts off at tt, slow and fast (this branch before merge, run by hand).
 
-The temperature lock bench (``bench/temperature_lock.py``, ``signoff sim signoff/pll.toml temperature_lock --corner tt`` or ``make temperature-lock``) runs ``pll_phase_tb`` from reset on each corner's fitted DCO and, from 12 µs, moves the DCO's frequency at held codes by the change that the temperature bench measured at that corner (``tests/cases/logic/dco_temperature.txt``): from 27 and from -40 to 105 °C at tt, slow and fast, and from 105 to -40 °C at tt. The drift runs at 0.35% a millisecond, far faster than a die heats but slow enough for the tracking gear to follow it up to the fine code's rail. At 0.5% a millisecond the fast fit lost lock on the ramp 3.4 LSB short of the rail and stayed unlocked for 14.3 µs. A case fails on FAIL, on no lock at the end and on a loss of lock longer than 10 µs, and its own row is ``temperature_drift_lock``. The seven cases run three at a time.
+The temperature lock bench (``bench/temperature_lock.py``, ``signoff sim signoff/pll.toml temperature_lock --corner tt`` or ``make temperature-lock``) runs ``pll_phase_tb`` from reset on each corner's fitted DCO and, from 12 µs, moves the DCO's frequency at held codes by the change that the temperature bench measured at that corner (``tests/cases/logic/dco_temperature.txt``): from 27 and from -40 to 105 °C at tt, slow and fast, and from 105 to -40 °C at tt. The drift runs at 0.35% a millisecond, far faster than a die heats but slow enough for the tracking gear to follow it up to the fine code's rail. At 0.5% a millisecond the fast fit lost lock on the ramp 3.4 LSB short of the rail and stayed unlocked for 14.3 µs (run by hand on commit 9192fe4's logic, model). A case fails on FAIL, on no lock at the end and on a loss of lock longer than 10 µs, and its own row is ``temperature_drift_lock``. The seven cases run three at a time.
 
 pytest runs ``tests/test_rtl.py`` (the loop core's filter and reset testbenches, its synthesis, the d_cosim smoke run, ``pll_gain_cal`` against the model's calibration, and the filter, the loop core and the band search against their previous revision in ``tests/cases/rtl_reference``) and ``tests/test_logic.py`` (the bench's helpers, lock at tt in the environment, the wrapper's recorded sequence, the product against the wrapper with the search skipped, and the fault patch's header).
 

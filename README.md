@@ -62,7 +62,7 @@ Every figure below is from one whole CI run (`bash .ci/run` on a fresh clone of 
 | Calibrated tracking Kp after cal_settled, 8 seeds (printed) | within ±10% of its mean (architecture) | 38.31 to 44.06, 8.33% | 44.31 to 50.38, 6.91% | 35.13 to 39.50, 7.37% | model, every block end after the flag |
 | Logic bench failures and cases (logic_bench, logic_cases) | 0, at least 3 | 0 of 46 | | | logic, RTL in Icarus around the phase-domain model |
 | Locked part whose die then moves over the temperature range, failed cases (temperature_drift_lock, own row) | 0 | 0 of 7 | | | temperature_lock, RTL around the phase-domain model with the transistors' drift at held codes |
-| Band moves from 27 and from -40 to 105 °C, longest loss of lock (printed) | | 1 and 3, 4.15 µs (4 moves from 105 to -40 °C) | 1 and 2, 3.95 µs | 4 and 7, 4.15 µs | temperature_lock, model; drift from the temperature bench (transistors, extracted bank, by hand) |
+| Band moves from 27 and from -40 to 105 °C, longest loss of lock (printed) | | 1 and 3, 4.15 µs (4 moves from 105 to -40 °C) | 1 and 2, 3.95 µs | 4 and 7, 4.15 µs | temperature_lock, model; drift from the temperature bench (transistors, extracted bank, `make temperature` on commit 7bdd3af) |
 | Worst setup slack, slow and fast Liberty, 5% derate (flow_setup) | at least 0 ns | 0.192 (slow; +0.734 at fast) | | | flow, routed logic |
 | Worst hold slack (flow_hold) | at least 0 ns | 0.061 (fast; 0.186 at slow) | | | flow, routed logic |
 | Routing and antenna violations (flow_violations) | 0 | 0 | | | flow, routed logic |
@@ -84,7 +84,7 @@ The routed logic meets setup at slow and fast with the 5% derate (+0.192 ns at s
 
 The detector bench searches from probes 10 ps either side of the pins' own skew and reads each first decision from the operating point at the SR latch 2.5 ns after the pins, in runs that end at 6.4 ns with the time step paced near 5 ps only around the deciding edges. A sample takes 8 runs at tt and 10 at slow and fast against the former 11 runs to 10.7 ns, about 30 CPU-seconds against 80, and the nominal offset stayed within 0.15 ps of the former search (doc/detector.rst). A bench of one transient a sample (bbpd_step, outside the rows) measures the detector in operation, one decision a reference cycle: it reads -2.24, -2.53 and -1.72 ps, 1.5 to 3.2 ps from the first-decision figures, because the latch's tail node does not return to its operating point between decisions. The detector's nominal offset at slow devices, 1.14 V and -40 °C is 9.58 ps. Its cause is the latch's sampling delay, which follows the latch's headroom and grows most at slow and cold against the fixed delay on the div path that cancels it at the three corners. A latch that races the ref and div edges brought the nominal offset there to -0.28 ps, but its mismatch spread reached 7.91 ps, so it was not kept (doc/failures.rst, four attempts; listed).
 
-The logic (rtl/) holds the sequencer, the reference watchdog, the two-edge Gray frequency counter with the Johnson pick, the count-and-compute band search that presets the fine integrator, the pull-in, acquire and tracking gears, the sign-sign loop-gain calibration with its guards and settled flag, the lock detector on run length and frequency count, clock gates on the blocks idle in TRACK, and the 8-bit register block (doc/logic.rst). The counter now takes the tspc level through a tap of five kit buffers whose delay follows the state pins' (12, 18 and 9 ps later than their mean at tt, slow and fast), and the logic bench's johnson_wrap case runs at each corner's measured delays: 4, 30 and 2 of 400 windows read two counts off, against 39 at tt without the tap. At held codes the DCO falls by 0.69 to 0.98% from -40 to 105 °C, more than the fine range of about 27 MHz, so a part that warms or cools after lock changes band. Lock then falls for about 4 µs while the coarse code moves one band and the loop acquires again. The count of band moves starts again after each lock, and only a third move with no lock between them ends in FAIL (doc/logic.rst, Temperature after lock). When the reference stops for 8 div_clk periods the watchdog clears lock without a reference edge and the DCO holds its codes. On the reference's return ref_lost is set and the loop acquires again from the held codes, or repeats the band search if the loss came during it (cases reference_stop_locked, reference_stop_search_0.3us and _1us, with lock low 64 ns after the last edge and lock again 2.73 µs after the return). A search cut short by a disable now returns to idle (case search_cut_short). The logic bench closes the loop around the phase-domain model in Icarus and runs 46 cases, with a reset test on every output and a Yosys synthesis with no latch, and a case that fails under a key of the open list is printed as a listed miss. The model bench (doc/model.rst) fits the DCO, divider and detector at the corner, sizes each noise source from .noise and the dco_noise bench, and runs the Python phase-domain loop for bandwidth and jitter and the logic's own RTL for lock time.
+The logic (rtl/) holds the sequencer, the reference watchdog, the two-edge Gray frequency counter with the Johnson pick, the count-and-compute band search that presets the fine integrator, the pull-in, acquire and tracking gears, the sign-sign loop-gain calibration with its guards and settled flag, the lock detector on run length and frequency count, clock gates on the blocks idle in TRACK, and the 8-bit register block (doc/logic.rst). The counter now takes the tspc level through a tap of five kit buffers whose delay follows the state pins' (12, 18 and 9 ps later than their mean at tt, slow and fast), and the logic bench's johnson_wrap case runs at each corner's measured delays: 4, 30 and 2 of 400 windows read two counts off, against 39 at tt without the tap. At held codes the DCO falls by 0.69 to 0.98% from -40 to 105 °C (`make temperature` on commit 7bdd3af, transistors, extracted bank), more than the fine range of about 27 MHz, so a part that warms or cools after lock changes band. Lock then falls for about 4 µs while the coarse code moves one band and the loop acquires again. The count of band moves starts again after each lock, and only a third move with no lock between them ends in FAIL (doc/logic.rst, Temperature after lock). When the reference stops for 8 div_clk periods the watchdog clears lock without a reference edge and the DCO holds its codes. On the reference's return ref_lost is set and the loop acquires again from the held codes, or repeats the band search if the loss came during it (cases reference_stop_locked, reference_stop_search_0.3us and _1us, with lock low 64 ns after the last edge and lock again 2.73 µs after the return). A search cut short by a disable now returns to idle (case search_cut_short). The logic bench closes the loop around the phase-domain model in Icarus and runs 46 cases, with a reset test on every output and a Yosys synthesis with no latch, and a case that fails under a key of the open list is printed as a listed miss. The model bench (doc/model.rst) fits the DCO, divider and detector at the corner, sizes each noise source from .noise and the dco_noise bench, and runs the Python phase-domain loop for bandwidth and jitter and the logic's own RTL for lock time.
 
 Six planted faults, each a patch applied to a copy by signoff, are checked in every run: div8's self-correcting term taken from the wrong stage (div8_self_correcting), the counter's Johnson pick inverted (logic_bench), the lock qualifier ignoring the frequency count (logic_bench, caught by the case preset_far_below_short_runs), the detector's output buffer on the wrong latch node (bbpd_decision_sign, a three-cycle detector run that replaced the model bench as its catch) and the StrongARM's input gates swapped (decision_noise_jitter, a row of the model's budget on the decision noise measured at the corner) in signoff/pll.toml, and the one-LSB fine unit's gate via stack starting a level too high in layout/bank.py (lvs) in signoff/bank.toml. In the CI run of commit edaf203 the five faults of signoff/pll.toml and the one of signoff/bank.toml were caught. The CI run of commit d5c97e5 had failed on lock_ignores_count, which no case caught once the DCO started on coarse 16 (doc/failures.rst, Fault no longer caught after the start band).
 
