@@ -135,66 +135,15 @@ Raising vref by 8.6 mV moved the offset by -3.0 ps with a 6 um tail and a 4 um i
 bias
 ----
 
-The reference is a beta multiplier with a 4:1 NMOS pair and an rppd source resistor of about 3.5 kohm, giving 50 uA in each branch at tt. The current therefore follows 1/(mu R^2), so it rises at hot and falls at cold. All devices of the core and of the mirrors are 2 um long, which keeps the output error from channel-length modulation near 1% with the outputs at 0.45 to 0.65 V. The length and the doubled width (four times the area of the first revision's 1 um devices) also keep the core's 1/f noise, which the itail mirror and the tail mirror carry into the DCO's tail about 170 times, below the tank's own noise (document "DCO", section "Phase noise").
+The reference is a beta multiplier with a 4:1 NMOS pair and an rppd source resistor of about 3.5 kohm, giving 50 uA in each branch at tt. The current therefore follows 1/(mu R^2), so it rises at hot and falls at cold. All devices of the core and of the mirrors are 2 um long, which keeps the output error from channel-length modulation near 1% with the outputs at 0.45 to 0.65 V. The length and the doubled width (four times the area of the first revision's 1 um devices) also keep the core's 1/f noise, which the itail mirror and the tail mirror carry into the DCO's tail about 170 times, below the tank's own noise (document "DCO tank", section "Phase noise").
 
 A start-up branch senses the NMOS gate. While it is low, a weak 8 um long PMOS holds the sense node high and an NMOS pulls the PMOS gate down until the core conducts. When en is low, the PMOS gate is pulled to vdd, the NMOS gate to vss and the start-up branch is cut, so every output is off.
 
 vbias is made by 25 uA through an rppd resistor over a diode-connected NMOS. The diode voltage rises at cold while the current falls, which holds vbias near 0.8 V. A 150 fF cap_cmim decouples it against the kickback of the AC-coupled pairs.
 
-The outputs are PMOS mirrors from vdd, each into the diode-connected NMOS of the block that it feeds. itail is built from 55 uA units, with 8 fixed, 2 switched off while trim1 is high and 1 switched on while trim0 is high. The code is therefore a two's-complement step of 10%.
+The outputs are PMOS mirrors from vdd, each into the diode-connected NMOS of the block that it feeds. itail is built from 55 uA units, 7.75 of them at code 00. trim0 adds half a unit and trim1 one unit, so codes 00, 01, 10 and 11 give 7.75, 8.25, 8.75 and 9.25 units, and every code above 00 raises the current. While start is high, a boost adds five units more (document "DCO tank", section "Start-up ratio").
 
-.. list-table:: itail trim at tt
-   :header-rows: 1
-
-   * - trim1 trim0
-     - itail
-     - Step
-   * - 0 0
-     - 0.555 mA
-     - nominal
-   * - 0 1
-     - 0.609 mA
-     - +10%
-   * - 1 0
-     - 0.446 mA
-     - -20%
-   * - 1 1
-     - 0.500 mA
-     - -10%
-
-.. list-table:: Bias outputs, bench/bias.sp (en raised at 100 ns, read at 2 us, trim 00)
-   :header-rows: 1
-
-   * - Output
-     - tt
-     - slow
-     - fast
-   * - itail
-     - 0.551 mA
-     - 0.600 mA
-     - 0.515 mA
-   * - ibias_div
-     - 0.252 mA
-     - 0.278 mA
-     - 0.236 mA
-   * - ibias_c2c
-     - 0.101 mA
-     - 0.111 mA
-     - 0.094 mA
-   * - ibias_buf
-     - 0.295 mA
-     - 0.299 mA
-     - 0.278 mA
-   * - vbias
-     - 0.80 V
-     - 0.91 V
-     - 0.71 V
-   * - supply, outputs included
-     - 1.32 mA
-     - 1.43 mA
-     - 1.24 mA
-
-Each output in bench/bias.sp runs into a small diode-connected NMOS. ibias_buf at slow reads low there because that diode sits higher than the one inside cml_buf, so the PMOS output has less headroom at 1.14 V.
+The currents at each code and corner, the other outputs at reset and the reason for the reset code are given in document "DCO tank", section "Tail current". They come from the bias bench (bench/bias.sp, schematic), which raises en at 100 ns and reads each output at 2 us through a diode-connected NMOS like the input of the block it feeds. The bench also prints the block's supply current, which is not quoted for the present netlist. ibias_buf at slow reads low on that bench, because its diode sits higher than the one inside cml_buf, so the PMOS output has less headroom at 1.14 V.
 
 cml_buf
 -------
