@@ -122,7 +122,7 @@ Run the tests as CI does (installs what it needs, builds the logic image, the Ve
 bash .ci/run
 ```
 
-The whole CI run of commit edaf203 (`git clone` beside the project's shared folder, `CI=true bash .ci/run` with HOME empty, on 8 cores, nothing else running) took 53 minutes of wall time. It ended SIGNOFF PASS for signoff/bank.toml and for signoff/pll.toml (28 of 28 specification items, the five planted faults caught), with 368 pytest tests passed and .ci/run exiting 0. Every row's worst figure and span, and the printed start times, amplitudes, Leeson estimates, calibration spread and bias start that were read from its logs, came out as in the CI run of commit 5871ae9, whose circuits are the same. The flow's figures moved with the sequencer's added flip-flop and gate term. The README's and datasheet's tables quote the run of commit edaf203; later commits change documents and plots only. .ci/run prints the time of every bench at its end (tools/bench_cpu.py). In that run, in CPU-minutes a corner as printed by the command benches, or in minutes of each run's log (architecture's budget in brackets): the loop bench 43.2 at tt (30), 20.1 at slow and 24.9 at fast (15), the flow bench with its activity run 56.1 on four threads in 31.9 minutes of wall time (20), the model bench 19.1 to 19.8 (8), dco_noise 7.1 to 7.8 (5), the bbpd bench 10.9 to 13.5 minutes over its 20 samples (6), the dco bench 6.9 to 7.5 with its three start runs, decision_noise 2.4 to 3.7, the duty bench 2.7 to 3.1 (10), div8_states 2.5 to 2.8, divider 0.7 to 0.8, startup 0.2, the logic bench 3.0 minutes, the temperature lock bench 8.2 minutes on three threads (about 20 CPU-minutes in runs by hand), and the planted faults 22.1 minutes in all. The CI run of commit 5871ae9, without the temperature lock bench, took 44 minutes with the loop bench at 36.3 CPU-minutes at tt and the model bench at 14.6 to 15.2, and the CI run of commit 5d9276b, which stopped at the flow's synthesis, took 42 minutes. The same benches ran 15 to 30% slower here, with the temperature lock bench's three Icarus runs beside them. The run misses the specification's aim of 30 minutes, and the flow, model, detector, dco_noise and loop benches stay over the architecture's budgets, so CI time stays on the open list (ci_time).
+The whole CI run of commit d426264 (`git clone` beside the project's shared folder, `CI=true bash .ci/run` with HOME empty, on 8 cores, nothing else running) took 47 minutes of wall time. It ended SIGNOFF PASS for signoff/bank.toml and for signoff/pll.toml (28 of 28 specification items, the five planted faults caught), with 368 pytest tests passed and .ci/run exiting 0. Its circuits, logic and benches are those of commit edaf203, whose CI run (53 minutes, same verdicts) made the figures that the README's and datasheet's tables quote. The row figures of the run of commit d426264 were not read back. .ci/run prints the time of every bench at its end (tools/bench_cpu.py). In the run of commit d426264, in CPU-minutes a corner as printed by the command benches, or in minutes of each run's log (architecture's budget in brackets): the loop bench 36.4 at tt (30), 16.5 at slow and 19.8 at fast (15), the flow bench with its activity run 47.4 on four threads in 27.1 minutes of wall time (20), the model bench 14.4 to 15.0 (8), dco_noise 7.4 to 7.8 (5), the bbpd bench 13.4 to 14.1 minutes over its 20 samples (6), the dco bench 6.7 to 7.4 with its three start runs, decision_noise 1.9 to 2.4, the duty bench 2.6 to 3.1 (10), div8_states 1.8 to 2.4, divider 0.7, startup 0.1 to 0.2, the logic bench 2.7 minutes, the temperature lock bench 8.1 minutes on three threads (about 20 CPU-minutes in runs by hand), and the planted faults 16.8 minutes in all. The same benches took 15 to 30% longer in the run of commit edaf203, and the CI run of commit 5871ae9, without the temperature lock bench, took 44 minutes. The run misses the specification's aim of 30 minutes, and the flow, model, detector, dco_noise and loop benches stay over the architecture's budgets, so CI time stays on the open list (ci_time).
 
 Other targets: `make flow` (the logic through the stock OpenROAD flow, the flow bench), `make plots PLOT_RUN=build/signoff/pll` (the datasheet's plots from a whole run's folder), `make striped_coil` (the dco and dco_noise benches with the striped-conductor coil at every corner, outside CI), `make layout` (the bank's GDS from layout/bank.py), `make extract` (Magic's extraction through `signoff extract` and the fingers joined), `make layout-plot`, `make bank_bench` (the bank alone at `CORNER`), `make dco`, `make dco_noise`, `make model`, `make bbpd`, `make bbpd_step`, `make bbpd_sign`, `make duty`, `make divider`, `make div8_states` (one bench at `CORNER`, default tt), `make drift` (the 400 ns start-drift run at tt), `make crossings` (the crossings of the ranges) and `make temperature` (the DCO at held codes at -40, 27 and 105 °C at each corner, which gives the temperature lock bench its drift), all outside CI, `make temperature-lock` (the temperature lock bench), `make model-loop` and `make model-plot` (the behavioural loop), `make logic-sim`, `make logic-bench` and `make logic-synth` (logic testbenches, the logic bench, synthesis), `make tables` (gm/ID and delay tables from the kit's models).
 
