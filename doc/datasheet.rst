@@ -280,7 +280,8 @@ Layout
 
 The switched bank is the one drawn block (doc/dco.rst, Layout). It is clean in the kit's
 KLayout DRC and matches its schematic in netgen (150 devices, 33 ports), and every bench
-that holds it simulates Magic's extraction.
+that holds it simulates Magic's extraction. The deck does not check the space between two
+wide lines side by side (Mn.e), and a pytest test checks it on Metal1 to Metal5 in its place.
 
 .. figure:: img/bank_layout.png
 
@@ -295,5 +296,6 @@ No row of the specification or of the project's own misses in the CI run of comm
 The open items are the logic's cell area (0.156 mm² against the architecture's 0.12 mm²), the
 loop's settled mean error against the detector's first-decision offset, the detector's offset
 at slow devices and cold (9.58 ps, outside the specification's corners), the bias block's
-start from its enable (0.60 to 0.88 µs) against BIAS_WAIT's 0.5 µs, the drawn DCO core, and
-the CI time (doc/design_review.rst).
+start from its enable (0.60 to 0.88 µs) against BIAS_WAIT's 0.5 µs, the drawn DCO core,
+the CI time (doc/design_review.rst), and the bank's wide-line space, which signoff's DRC
+does not check.

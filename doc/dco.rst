@@ -164,7 +164,9 @@ the outp/finep side has its mirror image on the outn/finen side.
 * Each unit has its source-drain bar toward the axis and its gate bar, contacted over every
   finger, away from it. Above the gate bar stand the unit's bias resistor and its series
   cap, whose bottom plate reaches the gate bar through a via stack. finep and finen are
-  TopMetal1 strips over the top plates of the caps.
+  TopMetal1 strips over the top plates of the caps. Where the caps crowd beside each
+  other, their Metal5 bottom plates stand 0.24 µm apart, the kit's space beside a line
+  wider than 0.39 µm (Mn.e).
 * Coarse section. The fixed cap sits across the axis at the left end. Each coarse bit is
   a column with its switch on the axis, gated from both ends, its two caps above and
   below, and a bias resistor beside the switch on each side. outp and outn are TopMetal1
@@ -189,7 +191,10 @@ coarse taps along the axis).
 The bank measures 668.6 µm by 73.0 µm (48 809 µm², signoff's bank.area_um2). In one
 ``signoff run signoff/bank.toml`` on this machine, KLayout's DRC with the kit's deck found
 no violation in 12 s, Magic and netgen matched its 150 devices and 33 ports in 6 s, and
-the extraction took 6 s (wall-clock times).
+the extraction took 6 s (wall-clock times). The deck's Mn.e check reports a narrow line
+beside a wide one but not two wide lines side by side, so ``tests/test_bank_layout.py``
+checks that space on Metal1 to Metal5 of the drawn bank, and a planted patch with the
+plates at 0.21 µm shows that it finds them (open list, bank_wide_space).
 
 .. figure:: img/bank_layout.png
 

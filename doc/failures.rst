@@ -73,8 +73,11 @@ Bank layout
 Fine caps off the drawing grid
    The first drawing failed DRC with 72 off-grid edges each on MIM and Metal5 and 16 on Vmim, because the fine series caps were 21.044, 1.344 and 2.662 µm wide, solved exactly for their weights. The widths are now 21.045, 1.345 and 2.66 µm, on the kit's 5 nm grid, and the drawing is clean.
 
+Wide plates at the plain metal space
+   Two fine caps' Metal5 bottom plates stood 0.21 µm apart over a run of 2.34 µm on each side of the axis (x = 368.55 µm), against Mn.e's 0.24 µm beside a line wider than 0.39 µm over a run of more than 1 µm. The fine row packed each cap beside the one before at the plain Metal5 space. signoff's DRC passed the drawing, because the kit deck's Mn.e check reports a narrow line beside a wide one but not two wide lines side by side. The plates are now 0.24 µm apart (``PLATE_GAP``), and ``tests/test_bank_layout.py`` checks the wide-line space of Metal1 to Metal5 on the drawn bank, with a planted patch that draws the plates at 0.21 µm as its catch.
+
 Two layout builds at once
-   Four copies of the project that built their bank GDS at the same time failed in two of them, because the kit's PCell library writes and then deletes fixed files under /tmp (via_stack_code_pre.py, bondpad_code_pre.py) each time it loads, and one build deleted the file that another was reading. A build run alone passed. Layout builds are never started side by side: CI builds the GDS once before sign-off, and the only other build is the bank fault's, inside signoff/bank.toml.
+   Four copies of the project that built their bank GDS at the same time failed in two of them, because the kit's PCell library writes and then deletes fixed files under /tmp (via_stack_code_pre.py, bondpad_code_pre.py) each time it loads, and one build deleted the file that another was reading. A build run alone passed. Layout builds are never started side by side: CI builds the GDS once, pytest then draws two copies one after the other in tests/test_bank_layout.py, and the only other build is the bank fault's, inside signoff/bank.toml, after pytest has ended.
 
 Finger-by-finger extraction
    Magic writes one MOSFET for each gate finger (2183 in the bank). With rfmode=1 the kit model gives each single finger the length offset of devices under three fingers, and one tank transient of the dco bench at tt ran for 29 minutes, against under a minute with the fingers joined, and gave 0.4% lower frequency (4.506 against 4.525 GHz at coarse 127, fine 0). ``layout/merge_fingers.py`` joins the fingers of each device again and keeps every wiring capacitor, and the benches simulate that netlist through the bank's ``extracted`` key (document "DCO tank", section "Extraction").

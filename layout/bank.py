@@ -23,6 +23,7 @@ VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 
 PITCH = 0.51      # gate pitch of the kit's nmos pcell
 GAP = 0.21        # active spacing between fine units
+PLATE_GAP = 0.24  # space of the caps' wide Metal5 bottom plates (Mn.e)
 FINE_Y = 1.6      # bottom of the fine varactor active
 SWITCH_W = 4.0    # coarse switch finger, active from -2 to 2 about the axis
 DUMMY_NG = 4
@@ -151,7 +152,7 @@ def fine_row(devices):
         cap = devices[f"xcf{unit}p"][2]
         preferred = x + 10.0 if unit[0] == "t" else x + 0.6
         cx = max(preferred, plate_free + 0.6)
-        plate_free = cx + cap["w"] + 0.6 + 0.21
+        plate_free = cx + cap["w"] + 0.6 + PLATE_GAP
         row.append((unit, x, ng, (resistor["w"], resistor["l"]), (cap["w"], cap["l"], cx)))
         x += width_of(ng) + GAP
     row.append(("dummy", x, DUMMY_NG, None, None))

@@ -72,7 +72,7 @@ Every figure below is from one whole CI run (`bash .ci/run` on a fresh clone of 
 | Logic power by OpenSTA's default activity (printed) | | 12.85 mW | | | flow, 0.10 toggles a cycle on every input, propagated |
 | Power of the IP at typical, loop and logic (printed) | | 27.27 mW | | | loop bench 24.36 mW plus the flow bench's 2.91 mW |
 
-The drawn bank (layout/bank.py, 668.6 µm by 73.0 µm) passes `signoff run signoff/bank.toml` in the same CI run: the kit's KLayout DRC finds nothing, Magic and netgen match its 150 devices and 33 ports, and the row bank_fine_step holds at every corner. The bank bench now takes each fine code's capacitance from one 5 GHz AC point about the code's own operating point, which agreed with the former 256 transients within 0.08 aF on the largest step at every corner (doc/dco.rst). The product coil applies the temperature coefficient of TopMetal2 to the DC part of its resistance only, with the skin-effect part following the square root of resistivity, which moved the phase noise at fast from -111.30 to -114.10 dBc/Hz.
+The drawn bank (layout/bank.py, 668.6 µm by 73.0 µm) passes `signoff run signoff/bank.toml` in the same CI run: the kit's KLayout DRC finds nothing (its Mn.e check, blind to two wide lines side by side, is stood in for by tests/test_bank_layout.py, open list bank_wide_space), Magic and netgen match its 150 devices and 33 ports, and the row bank_fine_step holds at every corner. The bank bench now takes each fine code's capacitance from one 5 GHz AC point about the code's own operating point, which agreed with the former 256 transients within 0.08 aF on the largest step at every corner (doc/dco.rst). The product coil applies the temperature coefficient of TopMetal2 to the DC part of its resistance only, with the skin-effect part following the square root of resistivity, which moved the phase noise at fast from -111.30 to -114.10 dBc/Hz.
 
 The transistor loop at tt is every analog block as a kit netlist, with the logic's RTL in Icarus and kit buffers between them. The reference enters through the IP's own receiver (refrx), and the logic clock and the frequency counter take their own buffers off both detector pins. The bench measures the DCO in the whole loop with the logic held in reset, sets the coarse and fine presets for 5.000 GHz by secant steps, places the reference 100 ps ahead of the divider and runs an acquire gear (Ki 1/64 LSB, 10 updates) and a faster tracking gear than the product's, both register settings of the product (doc/loop.rst). At slow and fast the specification's two runs take its place: the settling run with the behavioural DCO and divider fitted at the corner, with refrx, div8's output stage, the detector and the logic real, run for 104 reference cycles after release, and ten reference cycles on the whole transistor loop started in lock. At fast any XSPICE instance in a transistor deck brought the time step down to about 0.15 ps, so no transistor run holds one: the open-loop runs hold the codes with constant sources, and the closed runs reach the logic, run once in Icarus, through ngspice's shared library, with external code sources stepped at each interpolated reference edge (doc/loop.rst, Coupling to the logic). Every transistor run solves on KLU, and the whole loop at tt loads the kit's devices on two threads, which took it from about 3 to about 5 reference cycles a minute. The settling run's divider counts the behavioural tank's zero crossings interpolated between time points, so its phase is read to 0.008 ps where the former bridge read it in steps of one time step. `make loop CORNER=tt` prints each stage and, in the closed runs, every reference cycle with its phase error while it runs.
 
@@ -104,7 +104,7 @@ One run of `signoff run signoff/pll.toml --release` on commit 23acd18 (the circu
 | flow_hold, flow_violations, flow_derate | no flow bench yet | hold 0.061 ns, no violation, derate 5.00%, met |
 | logic_power (own row) | no row yet | 2.91 mW, met |
 
-Every other row and part that is not yet met stands in signoff/pending with its reason, and a release waits for them too. No row of the specification or of the project's own is missed in the CI run of commit edaf203. The open items are the logic's area, the loop's settled mean error, the detector at slow devices and cold, the bias block's start against BIAS_WAIT, the drawn DCO core and the CI time.
+Every other row and part that is not yet met stands in signoff/pending with its reason, and a release waits for them too. No row of the specification or of the project's own is missed in the CI run of commit edaf203. The open items are the logic's area, the loop's settled mean error, the detector at slow devices and cold, the bias block's start against BIAS_WAIT, the drawn DCO core, the CI time, and the wide-line space of the bank's metals, which signoff's DRC does not check and a pytest test checks in its place.
 
 ## Commands
 
