@@ -23,13 +23,13 @@ Figures at tt (typical devices, 1.2 V, 27 °C), from the run named under Results
 Parameter                            Value               Source
 ===================================  ==================  ============================
 Output frequency                     5.000 GHz           N = 32, 156.25 MHz reference
-Tuning range                         4.561 to 5.420 GHz  transistors, extracted bank
-Fine step                            120.5 kHz           transistors, extracted bank
+Tuning range                         4.562 to 5.420 GHz  transistors, extracted bank
+Fine step                            120.7 kHz           transistors, extracted bank
 Phase noise at 1 MHz                 -114.52 dBc/Hz      estimate, extracted bank
-Integrated jitter, 10 kHz to 78 MHz  0.201 ps rms        model, from device noise
-Loop bandwidth, tracking gear        1.92 MHz            model, reset values
+Integrated jitter, 10 kHz to 78 MHz  0.200 ps rms        model, from device noise
+Loop bandwidth, tracking gear        1.90 MHz            model, reset values
 Lock from reset                      7.91 µs             model, worst of 32 runs
-Power, closed loop                   27.2 mW             transistors and routed logic
+Power, closed loop                   27.3 mW             transistors and routed logic
 Bank area                            668.6 µm × 73.0 µm  drawn
 ===================================  ==================  ============================
 
@@ -126,7 +126,7 @@ reaches its end, ``lock`` falls, the coarse code moves one band, the divider res
 loop acquires again. ``lock`` is low for about 4 µs at each move, and the clock's phase is not
 kept across it. From 27 to 105 °C a part makes 1 move at tt and slow and 4 at fast, and from
 -40 to 105 °C 3, 2 and 7 moves, and every move ends in lock with no reset (temperature lock
-bench in the CI run of commit edaf203, model, with the drift that the transistors give at
+bench in the CI run of commit 0724f6c, model, with the drift that the transistors give at
 held codes, doc/logic.rst, Temperature after lock). Each move also starts the gain calibration again.
 
 If the reference stops for 8 div_clk periods (about 50 ns), ``lock`` is cleared at once and
@@ -152,29 +152,29 @@ schematic, with junction areas and estimated wire loads. Model figures come from
 bench, whose block runs, fit and noise sources are made at the same corner in the same run.
 Limits are the specification's, and a miss is marked.
 
-Run: the whole CI run of commit edaf203 (``bash .ci/run`` on a fresh clone, ``signoff run signoff/pll.toml`` and ``signoff run signoff/bank.toml``). A figure marked * misses or was not run.
+Run: the whole CI run of commit 0724f6c (``bash .ci/run`` on a fresh clone, ``signoff run signoff/pll.toml`` and ``signoff run signoff/bank.toml``). A figure marked * misses or was not run.
 
 ======================================  ===============  ==========  ==========  ==========  ===================
 Row                                     Limit            tt          slow        fast        Source
 ======================================  ===============  ==========  ==========  ==========  ===================
-Lowest frequency (GHz)                  at most 4.9      4.561       4.307       4.831       transistors, extracted bank
+Lowest frequency (GHz)                  at most 4.9      4.562       4.307       4.831       transistors, extracted bank
 Highest frequency (GHz)                 at least 5.1     5.420       5.183       5.633       transistors, extracted bank
 Least band overlap (%)                  at least 30      74.8        74.4        74.8        transistors, extracted bank
-Largest fine step (kHz)                 at most 200      120.5       144.7       101.1       transistors, extracted bank
-Largest bank capacitance step (aF)      at most 131      75.8        81.9        68.8        extracted, bank alone
+Largest fine step (kHz)                 at most 200      120.7       144.3       101.3       transistors, extracted bank
+Largest bank capacitance step (aF)      at most 131      75.8        81.9        68.7        extracted, bank alone
 Start-up ratio at 4.9 GHz (own row)     at least 2       2.574       2.220       3.043       transistors, AC runs
 Largest tank device voltage (V)         at most 1.5      1.280       1.217       1.419       transistors, through the start
 Differential amplitude (V)                               0.855       0.739       1.056       transistors, extracted bank
-Phase noise at 1 MHz (dBc/Hz)           at most -106     -114.52     -112.53     -115.19     estimate, extracted bank
+Phase noise at 1 MHz (dBc/Hz)           at most -106     -114.52     -112.53     -115.49     estimate, extracted bank
 Detector static phase error (ps)        at most 6        3.16        5.01        2.44        schematic, 20 samples
-Output duty cycle (%)                   47 to 53         49.5-50.5   49.4-50.6   49.5-50.4   schematic, 20 samples
+Output duty cycle (%)                   47 to 53         49.5-50.5   49.4-50.6   49.6-50.4   schematic, 20 samples
 Divider ratio                           32               32          32          32          schematic
-Loop bandwidth, tracking (MHz)          1.4 to 2.6       1.92        1.86        1.92        model
-Integrated jitter (ps rms)              at most 2.0      0.201       0.265       0.166       model
+Loop bandwidth, tracking (MHz)          1.4 to 2.6       1.90        1.91        1.87        model
+Integrated jitter (ps rms)              at most 2.0      0.200       0.267       0.165       model
 Jitter, measured decision noise (ps)    at most 2.0      0.370       0.385       0.385       model, own row
 Lock from reset (µs)                    at most 10       7.91        8.23        7.14        model, worst of 32
-Closed-loop phase error (ps)            at most 15       7.39        6.95        6.81        transistors (slow, fast: settling run)
-Model against transistors (%)           at most 20       8.68        4.76        6.89        model against transistors
+Closed-loop phase error (ps)            at most 15       7.38        6.80        6.75        transistors (slow, fast: settling run)
+Model against transistors (%)           at most 20       8.72        4.65        6.78        model against transistors
 Power, closed loop (mW)                 at most 50       24.36                               transistors, whole loop
 Logic setup slack (ns)                  at least 0       0.192                               routed logic, worse of slow and fast
 Logic hold slack (ns)                   at least 0       0.061                               routed logic, worse of slow and fast
@@ -292,7 +292,7 @@ Open items
 
 The specification is not met in full. Every row and part that misses stands in
 ``signoff/pending`` with its reason and attempts, and a release waits for them.
-No row of the specification or of the project's own misses in the CI run of commit edaf203.
+No row of the specification or of the project's own misses in the CI run of commit 0724f6c.
 The open items are the logic's cell area (0.156 mm² against the architecture's 0.12 mm²), the
 loop's settled mean error against the detector's first-decision offset, the detector's offset
 at slow devices and cold (9.58 ps, outside the specification's corners), the bias block's
