@@ -297,5 +297,5 @@ The open items are the logic's cell area (0.156 mm² against the architecture's 
 loop's settled mean error against the detector's first-decision offset, the detector's offset
 at slow devices and cold (9.58 ps, outside the specification's corners), the bias block's
 start from its enable (0.60 to 0.88 µs) against BIAS_WAIT's 0.5 µs, the drawn DCO core,
-the CI time (doc/design_review.rst), and the bank's wide-line space, which signoff's DRC
-does not check.
+the CI time (doc/design_review.rst), and the tool row on the bank's wide-line space
+(Layout, above).

@@ -43,13 +43,8 @@ def wide_space_pairs(gds):
     return sorted(pairs)
 
 
-@pytest.fixture(scope="module")
-def bank_gds(tmp_path_factory):
-    return draw(ROOT, tmp_path_factory.mktemp("bank") / "bank.gds")
-
-
-def test_drawn_bank_keeps_the_wide_line_space(bank_gds):
-    assert wide_space_pairs(bank_gds) == []
+def test_drawn_bank_keeps_the_wide_line_space(tmp_path):
+    assert wide_space_pairs(draw(ROOT, tmp_path / "bank.gds")) == []
 
 
 def test_plates_at_the_plain_space_are_found(tmp_path):

@@ -104,7 +104,7 @@ One run of `signoff run signoff/pll.toml --release` on commit 23acd18 (the circu
 | flow_hold, flow_violations, flow_derate | no flow bench yet | hold 0.061 ns, no violation, derate 5.00%, met |
 | logic_power (own row) | no row yet | 2.91 mW, met |
 
-Every other row and part that is not yet met stands in signoff/pending with its reason, and a release waits for them too. No row of the specification or of the project's own is missed in the CI run of commit 0724f6c. The open items are the logic's area, the loop's settled mean error, the detector at slow devices and cold, the bias block's start against BIAS_WAIT, the drawn DCO core, the CI time, and the wide-line space of the bank's metals, which signoff's DRC does not check and a pytest test checks in its place.
+Every other row and part that is not yet met stands in signoff/pending with its reason, and a release waits for them too. No row of the specification or of the project's own is missed in the CI run of commit 0724f6c. The open items are the logic's area, the loop's settled mean error, the detector at slow devices and cold, the bias block's start against BIAS_WAIT, the drawn DCO core, the CI time, and the tool row on the bank's wide-line space (bank_wide_space).
 
 ## Commands
 
